@@ -1,0 +1,1 @@
+"""assure-lock: measurement, model and bench support for the clock generator IP."""

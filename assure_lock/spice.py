@@ -1,0 +1,95 @@
+"""Run plain ngspice decks, one folder and one thread a run."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf|-inf)(?:\s|$)")
+FAILED = re.compile(r"(^|\s)(error|failed|not found|singular|timestep too small)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def fill(template, values):
+    """Replace @KEY@ placeholders; an unknown or unused key is an error."""
+    text = template
+    for key, value in values.items():
+        token = f"@{key}@"
+        if token not in text:
+            raise KeyError(f"placeholder {token} not in deck")
+        text = text.replace(token, str(value))
+    left = re.findall(r"@[A-Z_][A-Z0-9_]*@", text)
+    if left:
+        raise KeyError(f"unfilled placeholders {sorted(set(left))}")
+    return text
+
+
+def parse_figures(text):
+    """'name = number' lines; the last value of a name wins."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+class Simulator:
+    """Corner context: model header, cell netlist and a work folder."""
+
+    def __init__(self, header, netlist, workdir, corner="tt", vdd=1.8, temp=27.0, seed=1):
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.workdir = Path(workdir).resolve()
+        self.corner = corner
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+        self.seed = seed
+        self.root = Path(__file__).resolve().parent.parent
+
+    @classmethod
+    def from_environment(cls):
+        env = os.environ
+        return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
+                   env.get("SIGNOFF_CORNER", "tt"), env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"],
+                   env.get("SIGNOFF_SEED") or 1)
+
+    def deck(self, name):
+        return (self.root / "benches" / "decks" / f"{name}.spice").read_text()
+
+    def run(self, name, template, values=None, temp=None, timeout=None):
+        """Run one deck in its own folder and return (figures, folder)."""
+        folder = self.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        header = self.header
+        if temp is not None:
+            header = folder / "header.spice"
+            text = self.header.read_text()
+            text = re.sub(r"^\.temp\s+\S+", f".temp {temp}", text, flags=re.MULTILINE)
+            header.write_text(text)
+        filled = dict(HEADER=header, NETLIST=self.netlist, ROOT=self.root)
+        filled.update(values or {})
+        used = {k: v for k, v in filled.items() if f"@{k}@" in template or k in (values or {})}
+        (folder / "deck.spice").write_text(fill(template, used))
+        log = folder / "run.log"
+        with open(log, "w") as out:
+            proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=out,
+                                  stderr=subprocess.STDOUT, timeout=timeout)
+        text = log.read_text(errors="replace")
+        if proc.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {log}")
+        for line in text.splitlines():
+            if FAILED.search(line) and not line.lstrip().startswith(("*", "Note", "Warning")):
+                raise SimulationError(f"{name}: {line.strip()} (see {log})")
+        return parse_figures(text), folder
