@@ -32,8 +32,13 @@ def main(argv=None):
     netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "build" / "cells").glob("*.spice"))))
     sim = Simulator(header, netlist, ROOT / "build" / "dev" / "runs", args.corner, vdd, temp)
     values = dict(item.split("=", 1) for item in args.values)
+    template = deck.read_text()
+    if "@HEADER@" not in template:
+        # a signoff deck: models and cells are supplied, as signoff does
+        title, _, body = template.partition("\n")
+        template = f'{title}\n.include "@HEADER@"\n.include "@NETLIST@"\n{body}'
     try:
-        figures, folder = sim.run(name, deck.read_text(), values, temp=args.temp)
+        figures, folder = sim.run(name, template, values, temp=args.temp)
     except SimulationError as error:
         sys.exit(str(error))
     for key, value in figures.items():
