@@ -1,0 +1,106 @@
+"""Sampled loop model: pump charge per reference cycle into the exact filter update."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import expm
+
+
+@dataclass
+class Loop:
+    icp: float = 20e-6          # A
+    resistor: float = 17e3      # ohm
+    c1: float = 38e-12          # F
+    c2: float = 1.9e-12         # F
+    kvco: float = 496e6         # Hz/V at the operating point
+    ndiv: int = 31
+    fref: float = 32e6
+
+    @property
+    def period(self):
+        return 1.0 / self.fref
+
+    def filter_matrices(self):
+        """State (vc1, vctrl), input pump current into vctrl."""
+        r, c1, c2 = self.resistor, self.c1, self.c2
+        a = np.array([[-1 / (r * c1), 1 / (r * c1)],
+                      [1 / (r * c2), -1 / (r * c2)]])
+        b = np.array([0.0, 1 / c2])
+        return a, b
+
+    def loop_matrices(self):
+        """State (vc1, vctrl, divider time lead); the lead grows at Kvco * dv / (N * Fref) per second."""
+        a2, b2 = self.filter_matrices()
+        a = np.zeros((3, 3))
+        a[:2, :2] = a2
+        a[2, 1] = self.kvco / (self.ndiv * self.fref)
+        b = np.array([b2[0], b2[1], 0.0])
+        return a, b
+
+
+def _step(a, b, duration, current):
+    """Exact state update over duration with a constant input current."""
+    n = a.shape[0]
+    block = np.zeros((n + 1, n + 1))
+    block[:n, :n] = a
+    block[:n, n] = b
+    e = expm(block * duration)
+    return e[:n, :n], e[:n, n] * current
+
+
+def jitter_transfer(loop, frequencies):
+    """Output over reference phase, impulse pump charge at each reference edge."""
+    a, b = loop.loop_matrices()
+    t = loop.period
+    ad = expm(a * t)
+    bd = ad @ b
+    c = np.array([0.0, 0.0, 1.0])
+    # charge = Icp * (t_ref - t_div_edge): a lead of the divider reads as negative error
+    acl = ad - loop.icp * np.outer(bd, c)
+    bcl = loop.icp * bd
+    response = []
+    for f in frequencies:
+        z = np.exp(2j * np.pi * f * t)
+        x = np.linalg.solve(z * np.eye(3) - acl, bcl)
+        response.append(c @ x)
+    return np.array(response)
+
+
+def bandwidth_and_peaking(loop, points=2000):
+    """-3 dB frequency and peak of the jitter transfer, up to half the reference."""
+    f = np.logspace(3, np.log10(loop.fref / 2) - 1e-6, points)
+    h = np.abs(jitter_transfer(loop, f))
+    h = h / h[0]
+    peaking_db = 20 * np.log10(h.max())
+    below = np.nonzero(h < 10 ** (-3 / 20))[0]
+    if below.size == 0:
+        raise ValueError("jitter transfer never falls 3 dB below half the reference")
+    k = below[0]
+    # interpolate in log frequency
+    f3 = np.exp(np.interp(np.log(10 ** (-3 / 20)), np.log([h[k], h[k - 1]]), np.log([f[k], f[k - 1]])))
+    return f3, peaking_db
+
+
+def phase_step(loop, first_error, cycles, start_frequency=None, steps=64):
+    """Phase error of each cycle (fdiv minus ref, seconds) after a step, pump as pulses of the error's width.
+
+    start_frequency is the ring frequency at the first edge; its offset from N * Fref adds a frequency step.
+    """
+    a, b = loop.loop_matrices()
+    t = loop.period
+    offset = 0.0 if start_frequency is None else start_frequency / loop.ndiv - loop.fref
+    # the divider leads by offset / Fref of a period each cycle before any correction
+    drift = offset / loop.fref * t
+    state = np.zeros(3)
+    errors = []
+    error = first_error
+    for _ in range(cycles):
+        errors.append(error)
+        width = min(abs(error), t)
+        current = loop.icp if error > 0 else -loop.icp
+        ad, bd = _step(a, b, width, current)
+        state = ad @ state + bd
+        ad, bd = _step(a, b, t - width, 0.0)
+        state = ad @ state + bd
+        error = first_error - state[2] - drift * (len(errors))
+    return np.array(errors)

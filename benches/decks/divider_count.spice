@@ -1,0 +1,78 @@
+divider count at one input frequency and one code
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/cells/divider.spice"
+
+.param fin=@FIN@
+.param period={1/fin}
+.param tstep={period/50}
+.param release={6.75*period}
+.param cycles=@CYCLES@
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vdiv vdd_div 0 {vdd}
+
+* INPUT LIKE A RING TAP
+* 60 ps source edges, then a copy of the ring's own tap inverter (1.5/0.75)
+vclock src 0 pulse(0 {vdd} 0 60p 60p {period/2-60p} {period})
+xshape1 src src_b vdd 0 bench_inverter
+xtap src_b in vdd 0 bench_inverter
+cin in 0 2f
+
+* CODE AND RESET
+vcode0 c0 0 {@NCODE0@*vdd}
+vcode1 c1 0 {@NCODE1@*vdd}
+vcode2 c2 0 {@NCODE2@*vdd}
+vcode3 c3 0 {@NCODE3@*vdd}
+xc0a c0 c0_b vdd 0 bench_inverter
+xc0b c0_b n0 vdd 0 bench_inverter
+xc1a c1 c1_b vdd 0 bench_inverter
+xc1b c1_b n1 vdd 0 bench_inverter
+xc2a c2 c2_b vdd 0 bench_inverter
+xc2b c2_b n2 vdd 0 bench_inverter
+xc3a c3 c3_b vdd 0 bench_inverter
+xc3b c3_b n3 vdd 0 bench_inverter
+vreset r0 0 pwl(0 0 {release} 0 {release+100p} {vdd})
+xra r0 r0_b vdd 0 bench_inverter
+xrb r0_b rst_n vdd 0 bench_inverter
+
+* DIVIDER AND ITS LOAD
+xdut in n0 n1 n2 n3 rst_n fdiv vdd_div 0 divider
+* detector input: 5 fF of wire and one flip-flop clock input
+cfdiv fdiv 0 5f
+xload fdiv fdiv_b vdd 0 bench_inverter
+
+.subckt bench_inverter a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.387 nrs=0.387 sa=0 sb=0 sd=0
+.ends bench_inverter
+
+.option method=trap
+.tran {tstep} {release+cycles*period} 0 {tstep}
+
+* FDIV PERIODS
+* Each period in input cycles is exactly N, because the source period is exact.
+.control
+run
+let fin = @FIN@
+let supply = mean(v(vdd_div))
+let tstart = 6.75/fin
+let half = supply/2
+meas tran tfirst when v(fdiv)=$&half rise=1 from=$&tstart
+let start = (tfirst - tstart)*fin
+echo "start_cycles = $&start"
+let count = 1
+while count < 6
+  let next = count + 1
+  meas tran ta when v(fdiv)=$&half rise=$&count from=$&tstart
+  meas tran tb when v(fdiv)=$&half rise=$&next from=$&tstart
+  let cycles = (tb - ta)*fin
+  echo "cycles_$&count = $&cycles"
+  let count = count + 1
+end
+meas tran iavg avg i(vdiv) from=$&tfirst to=$&tb
+let power = -iavg*supply*1e3
+echo "power_mw = $&power"
+.endc
+.end

@@ -1,0 +1,62 @@
+"""Divider count over every ratio at one input frequency, and the highest frequency that counts right."""
+
+from concurrent.futures import ThreadPoolExecutor
+
+from assure_lock.spice import SimulationError
+
+RATIOS = range(16, 32)
+PERIODS = 5        # fdiv periods the deck measures
+TOLERANCE = 0.1    # input cycles
+
+
+def count(sim, fin_hz, ratio, temp=None):
+    """Input cycles in the fdiv period furthest from ratio, or 0 when fdiv stalls."""
+    code = ratio - 16
+    values = {"FIN": f"{fin_hz:.6e}", "CYCLES": 24 + (PERIODS + 1) * ratio}
+    values.update({f"NCODE{bit}": (code >> bit) & 1 for bit in range(4)})
+    name = f"divider_{fin_hz / 1e6:.0f}mhz_n{ratio}"
+    try:
+        figures, _ = sim.run(name, sim.deck("divider_count"), values, temp=temp)
+    except SimulationError as error:
+        # a measure that finds too few fdiv edges is a miscount, a crash is not
+        if "exited" in str(error):
+            raise
+        return 0
+    cycles = [figures.get(f"cycles_{k}") for k in range(1, PERIODS + 1)]
+    if None in cycles:
+        return 0
+    worst = max(cycles, key=lambda value: abs(value - ratio))
+    return ratio if abs(worst - ratio) < TOLERANCE else round(worst, 2)
+
+
+def measure(sim, fin_hz, temp=None, workers=4):
+    with ThreadPoolExecutor(max_workers=min(workers, 4)) as pool:
+        jobs = {ratio: pool.submit(count, sim, fin_hz, ratio, temp) for ratio in RATIOS}
+        counts = {ratio: job.result() for ratio, job in jobs.items()}
+    errors = sum(1 for ratio, counted in counts.items() if counted != ratio)
+    return {"divider_errors": errors, "divider_counts": counts}
+
+
+def counts_right(sim, fin_hz, temp=None, workers=4):
+    """True when every ratio counts right; stops at the first miscount."""
+    with ThreadPoolExecutor(max_workers=min(workers, 4)) as pool:
+        jobs = [(ratio, pool.submit(count, sim, fin_hz, ratio, temp)) for ratio in reversed(RATIOS)]
+        for position, (ratio, job) in enumerate(jobs):
+            if job.result() != ratio:
+                for _, pending in jobs[position + 1:]:
+                    pending.cancel()
+                return False
+    return True
+
+
+def fmax(sim, low_hz=1e9, high_hz=6e9, steps=6, temp=None, workers=4):
+    """Bisection for the highest input frequency at which every ratio counts right."""
+    if not counts_right(sim, low_hz, temp, workers):
+        raise RuntimeError(f"divider miscounts already at {low_hz / 1e9:g} GHz")
+    for _ in range(steps):
+        middle = (low_hz + high_hz) / 2
+        if counts_right(sim, middle, temp, workers):
+            low_hz = middle
+        else:
+            high_hz = middle
+    return low_hz

@@ -1,0 +1,120 @@
+"""Sign-off benches `blocks` and `loop`: python3 -m benches.signoff_bench blocks|loop."""
+
+import sys
+
+import numpy as np
+
+from assure_lock.model import Loop, bandwidth_and_peaking
+from assure_lock.spice import Simulator
+from benches import divider, oscillator, pump
+from benches.loop import LoopRun
+
+FREF = 32e6
+DIVIDER_MARGIN = 1.2
+
+
+def filter_values(sim):
+    figures, _ = sim.run("filter_ac", sim.deck("filter_ac"))
+    return figures["filter_r_ohm"], figures["filter_ctotal_f"] - figures["filter_c2_f"], figures["filter_c2_f"]
+
+
+def pump_current(sim):
+    figures = pump.measure(sim)
+    return 0.5 * (figures["icp_up_ua"] + figures["icp_dn_ua"]) * 1e-6
+
+
+def curve(f_table, band, temp):
+    points = sorted((v, f) for (b, v, t), f in f_table.items() if b == band and t == temp)
+    if len(points) < 3:
+        raise ValueError(f"band {band} has {len(points)} control points at {temp} C")
+    return np.array(points).T
+
+
+def band_for(f_table, target, vmid, temp):
+    """The band nearest the target at mid-rail, as the band search picks it."""
+    bands = sorted({b for (b, _, t) in f_table if t == temp})
+    return min(bands, key=lambda b: abs(np.interp(vmid, *curve(f_table, b, temp)) - target))
+
+
+def kvco_at(f_table, band, temp, vctrl):
+    v, f = curve(f_table, band, temp)
+    fit = np.polyfit(v, f, 2)
+    return float(np.polyval(np.polyder(fit), vctrl))
+
+
+def loop_dynamics(sim, f_table, icp, resistor, c1, c2):
+    """Bandwidth and peaking over N and the tracking window, and Kvco / N at mid-rail."""
+    vmid = sim.vdd / 2
+    bandwidths, peaks, kvco_over_n = [], [], {}
+    for ndiv in range(16, 32):
+        band = band_for(f_table, ndiv * FREF, vmid, sim.temp)
+        for share in (0.45, 0.5, 0.55):
+            kvco = kvco_at(f_table, band, sim.temp, share * sim.vdd)
+            loop = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco, ndiv=ndiv, fref=FREF)
+            bandwidth, peaking = bandwidth_and_peaking(loop)
+            bandwidths.append(bandwidth)
+            peaks.append(peaking)
+            if share == 0.5:
+                kvco_over_n[ndiv] = kvco / ndiv
+    return min(bandwidths), max(bandwidths), max(peaks), kvco_over_n
+
+
+def blocks(sim):
+    figures = {}
+    ring = oscillator.measure(sim)
+    for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct",
+                "f_band0_mid_mhz", "f_band15_mid_mhz", "f_clamp_mhz"):
+        figures[key] = ring[key]
+    for band, kv in sorted(ring["kv_mid"].items()):
+        figures[f"kv_band{band}_per_v"] = kv
+
+    counted = divider.measure(sim, DIVIDER_MARGIN * ring["f_clamp_mhz"] * 1e6)
+    figures["divider_errors"] = counted["divider_errors"]
+    figures["divider_test_mhz"] = DIVIDER_MARGIN * ring["f_clamp_mhz"]
+
+    icp = pump_current(sim)
+    resistor, c1, c2 = filter_values(sim)
+    figures.update(icp_ua=icp * 1e6, filter_r_kohm=resistor / 1e3, filter_c1_pf=c1 * 1e12, filter_c2_pf=c2 * 1e12)
+    bw_min, bw_max, peaking, kvco_over_n = loop_dynamics(sim, ring["f_table"], icp, resistor, c1, c2)
+    figures.update(bw_min_mhz=bw_min / 1e6, bw_max_mhz=bw_max / 1e6, peaking_db=peaking)
+    for ndiv, value in kvco_over_n.items():
+        figures[f"kvco_over_n{ndiv}_mhz_per_v"] = value / 1e6
+    values = np.array(list(kvco_over_n.values()))
+    figures["kvco_over_n_spread_pct"] = 100 * (values.max() - values.min()) / values.mean()
+
+    band = band_for(ring["f_table"], 31 * FREF, sim.vdd / 2, sim.temp)
+    figures["spur_dbc"] = pump.spur(sim, kvco_at(ring["f_table"], band, sim.temp, sim.vdd / 2))
+    return figures
+
+
+def loop(sim):
+    ring = oscillator.measure(sim, temps=(sim.temp,))
+    target = 31 * FREF
+    band = band_for(ring["f_table"], target, sim.vdd / 2, sim.temp)
+    v, f = curve(ring["f_table"], band, sim.temp)
+    if not f.min() <= target <= f.max():
+        raise ValueError(f"band {band} does not reach {target / 1e6:.0f} MHz")
+    vctrl = float(np.interp(target, f, v)) if f[-1] > f[0] else float(np.interp(target, f[::-1], v[::-1]))
+
+    run = LoopRun(sim, band, 64, vctrl).run()
+    figures = run.figures()
+    icp = pump_current(sim)
+    resistor, c1, c2 = filter_values(sim)
+    model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco_at(ring["f_table"], band, sim.temp, vctrl),
+                 ndiv=31, fref=FREF)
+    figures["agreement_pct"] = run.agreement_pct(model)
+    figures.update(start_band=band, start_vctrl_v=vctrl)
+    return figures
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("blocks", "loop"):
+        sys.exit("usage: python3 -m benches.signoff_bench blocks|loop")
+    sim = Simulator.from_environment()
+    figures = blocks(sim) if argv[0] == "blocks" else loop(sim)
+    for key, value in figures.items():
+        print(f"{key} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
