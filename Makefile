@@ -3,7 +3,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
-.PHONY: all netlists dev test signoff clean
+.PHONY: all deps netlists dev test signoff clean
 
 all: netlists
 
@@ -24,10 +24,13 @@ dev: netlists
 		cp build/signoff/assure_lock.sim.blocks/spec/blocks/$$corner/header.spice build/dev/header_$$corner.spice; \
 	done
 
-test:
+deps:
+	python3 -m pip install -q -r requirements.txt
+
+test: deps
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: deps netlists
 	signoff run signoff/assure_lock.toml
 
 clean:
