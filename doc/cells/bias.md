@@ -9,13 +9,13 @@ The bias cell makes the one temperature-flat reference current of the IP. A serv
 - The reference units run two mirror units at 10 uA, so a 20 uA output is a 1 to 2 copy and the reference devices add half the noise that a single unit would. MF has the same cascode and cascode gate as the outputs, so its drain sits at the same voltage as every output unit's drain.
 - Each output is a stack of mirror units (W 3, L 6, 0.3 V overdrive) and cascodes (W 4, L 1): four for iref_cp and iref_v2i, one for iref_track and iref_range.
 - The cascode gate vcas comes from a long nfet diode (W 0.5, L 8) fed from vdd through six resistor units. Its current scales as vdd/R like the outputs, so the unit drains stay 0.1 V or more above saturation over process and temperature. The first version fed this diode from the beta multiplier and failed compliance at ff, as recorded in the failure notes.
-- The loop has one high-impedance node, vg, loaded by about 0.9 pF of mirror gates. The pole at x (Rb against the cascode drain and input gate) sits far above the loop crossover, and start-up shows under 4 % overshoot at every corner.
+- The loop has one high-impedance node, vg, loaded by about 1 pF of mirror gates. The pole at x (Rb against the cascode drain and input gate) sits far above the loop crossover, and start-up shows under 4 % overshoot at every corner.
 
 ### Start-up and power-down
 
-The beta multiplier (MB1 to MB4, K = 4, RS L = 45) rests at zero current unless kicked. While nb is low, MS4 pulls node st high and MS3 passes current from pb into nb. Once nb rises, MS2 pulls st to ground and MS4 falls to under 0.2 uA. With the beta current up, the amplifier drives vg up from ground because x starts at vdd, so the loop has no second rest state.
+The beta multiplier (MB1 to MB4, K = 4, RS L = 45) rests at zero current unless kicked. While nb is low, MS4 pulls node st high and MS3 passes current from pb into nb. Once nb rises, MS2 pulls st to ground, and MS4 passes only 0.14 uA at tt (0.6 uA at ff, 125 C). With the beta current up, the amplifier drives vg up from ground because x starts at vdd, so the loop has no second rest state.
 
-pd = 1 clamps nb, st, vg and vcas to ground and pb to vdd. The outputs then leak under 1.1 nA. The divider and the cascode feed still draw about 8 uA in power-down. The cell stays on in standby, and start-up runs again when pd returns to 0.
+pd = 1 clamps nb, st, vg and vcas to ground and pb to vdd, and MA5 opens the amplifier load so that the load cannot feed the vg clamp through the input pair. The divider and the cascode feed still draw 7.4 uA (13.4 uW at tt), and the outputs settle near 1 nA. The cell stays on in standby, and start-up runs again when pd returns to 0.
 
 ## Ports
 
@@ -32,7 +32,7 @@ Every output scales as vdd/(3 Rb), so with nominal resistors it is 20 uA times v
 
 ## Results
 
-All figures come from the schematic with junction areas and estimated wire loads, measured by benches/bias.py through the decks named in the table. Power is the bias supply alone, and "with outputs" adds the 50 uA that the receivers' diodes draw. Compliance is the spread of output current over port voltages from 0.5 V to vdd - 0.3 V. Start-up is the time from the start of a 100 ns supply ramp until every output stays within 1 % of its final value, and restart the same after pd returns to 0.
+All figures come from the schematic with junction areas and estimated wire loads, measured by benches/bias.py through the decks named in the table. Power is the bias supply alone, and "with outputs" adds the 50 uA that the receivers' diodes draw. Compliance is the spread of output current over port voltages from 0.5 V to vdd - 0.3 V. Start-up is the time from the start of a 100 ns supply ramp until every output stays within 1 % of its final value, and restart the same after pd returns to 0. The pd = 1 figures are taken 3.3 us after pd is asserted, because the clamps pull the unit drains slightly below ground and the port current takes a few microseconds to settle.
 
 | Figure | Deck | tt | ss | ff | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,9 @@ All figures come from the schematic with junction areas and estimated wire loads
 | Power (uW) | bias_dc | 35.6 | 29.5 | 44.0 | 28.2 | 45.1 |
 | Power with outputs (uW) | bias_dc | 125.8 | 99.2 | 160.0 | 104.0 | 151.8 |
 | Start-up (us) | bias_startup | 0.36 | 0.36 | 0.35 | 0.52 | 0.26 |
-| Restart after pd (us) | bias_startup | 0.20 | 0.22 | 0.15 | 0.34 | 0.17 |
-| Output with pd = 1 (nA) | bias_startup | 0.58 | 1.04 | 0.33 | 0.60 | 0.66 |
+| Restart after pd (us) | bias_startup | 0.20 | 0.23 | 0.18 | 0.35 | 0.18 |
+| Output with pd = 1 (nA) | bias_startup | 1.00 | 0.91 | 0.81 | 0.89 | 0.87 |
+| Power with pd = 1 (uW) | bias_startup | 13.4 | 10.3 | 17.2 | 11.3 | 16.6 |
 | Compliance (%) | bias_compliance | 0.09 | 0.19 | 0.08 | 0.07 | 0.45 |
 | iref_v2i noise at 10 kHz (pA/rtHz) | bias_noise | 12.1 | 10.2 | 14.6 | 12.1 | 12.1 |
 | iref_v2i noise at 100 kHz (pA/rtHz) | bias_noise | 6.2 | 5.9 | 6.9 | 5.9 | 6.7 |
@@ -56,4 +57,4 @@ Over -40 to 125 C (bias_temp, a DC sweep at each process corner), iref_v2i sprea
 
 ### Noise
 
-The noise is taken from .noise with iref_v2i into a pfet_01v8_lvt diode, at the corner temperature. The reference units (MF) and the iref_v2i units contribute most of it, as flicker below about 300 kHz and channel noise above. The amplifier input pair comes next, then the thermal noise of Rb and the divider. These densities are inputs to the jitter estimate, and they are device noise from .noise only.
+The noise is taken from .noise with iref_v2i into a pfet_01v8_lvt diode, at the corner temperature. The reference units (MF) and the iref_v2i units contribute most of it, as flicker below about 100 kHz and channel noise above. The amplifier input pair comes next, then the thermal noise of Rb and the divider. These densities are inputs to the jitter estimate, and they are device noise from .noise only.

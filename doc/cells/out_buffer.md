@@ -19,7 +19,7 @@ The output buffer takes the ring tap p2 and drives the SoC's 100 fF load. A NAND
 
 ## Results
 
-All figures come from the schematic, deck out_buffer_duty. A 992 MHz, 50 % pulse source drives two inverters (W 2/1 and W 1/0.42) with 4 fF on their output, which gives input edges of 49 to 77 ps (20 to 80 %). The load is a 100 fF capacitor. Duty is taken at vdd/2 over one settled cycle, power is the buffer supply averaged over 20 cycles, and pd is asserted at 31 ns with out watched from 33 to 40 ns.
+All figures come from the schematic, deck out_buffer_duty. A 992 MHz, 50 % pulse source drives two inverters (W 2/1 and W 1/0.42) with 4 fF on their output, which gives input edges of 35 to 77 ps (20 to 80 %) over the corners. The load is a 100 fF capacitor. Duty is taken at vdd/2 over one settled cycle, power is the buffer supply averaged over 20 cycles, and pd is asserted at 31 ns with out watched from 33 to 40 ns.
 
 | Figure | tt | ss | ff | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|
