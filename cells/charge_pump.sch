@@ -15,35 +15,35 @@ C {devices/iopin.sym} 660 -200 0 0 {name=p8 lab=iref}
 C {devices/opin.sym} 740 -200 0 0 {name=p9 lab=out}
 C {devices/iopin.sym} 820 -200 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} 900 -200 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=M1 L=0.15 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=M1 L=1.0 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 120 130 0 0 {name=l2 lab=iref_s}
-C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 120 130 0 0 {name=l2 lab=iref_m}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
-T {replica of the up switch, same drop at 20 uA} 140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 100 0 0 {name=M2 L=1.0 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 70 0 0 {name=l5 lab=iref_s}
+T {iref mirror input, two source units at 20 uA} 140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 100 0 0 {name=M2 L=0.15 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 70 0 0 {name=l5 lab=iref_m}
 C {devices/lab_pin.sym} 440 130 0 0 {name=l6 lab=iref_c}
-C {devices/lab_pin.sym} 400 100 0 0 {name=l7 lab=iref}
+C {devices/lab_pin.sym} 400 100 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 440 100 0 0 {name=l8 lab=vdd}
-T {iref mirror input, two source units at 20 uA} 460 40 0 0 0.2 0.2 {}
+T {replica of the up switch, same drop at 20 uA} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 740 100 0 0 {name=M3 L=0.5 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 70 0 0 {name=l9 lab=iref_c}
 C {devices/lab_pin.sym} 760 130 0 0 {name=l10 lab=iref}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l11 lab=vbpc}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l12 lab=vdd}
 T {cascode sets the same drain voltage as the units} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 100 0 0 {name=M4 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 100 0 0 {name=M4 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 70 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1080 130 0 0 {name=l14 lab=nref_s}
-C {devices/lab_pin.sym} 1040 100 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 1080 130 0 0 {name=l14 lab=nref_m}
+C {devices/lab_pin.sym} 1040 100 0 0 {name=l15 lab=iref}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 100 0 0 {name=M5 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 70 0 0 {name=l17 lab=nref_s}
+T {one unit, 10 uA into the n mirror} 1100 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 100 0 0 {name=M5 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 70 0 0 {name=l17 lab=nref_m}
 C {devices/lab_pin.sym} 1400 130 0 0 {name=l18 lab=nref_c}
-C {devices/lab_pin.sym} 1360 100 0 0 {name=l19 lab=iref}
+C {devices/lab_pin.sym} 1360 100 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1400 100 0 0 {name=l20 lab=vdd}
-T {one unit, 10 uA into the n diode} 1420 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 100 0 0 {name=M6 L=0.5 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l21 lab=nref_c}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l22 lab=vbn}
@@ -51,22 +51,22 @@ C {devices/lab_pin.sym} 1680 100 0 0 {name=l23 lab=vbpc}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l24 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=M7 L=0.5 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 70 0 0 {name=l25 lab=vbn}
-C {devices/lab_pin.sym} 2040 130 0 0 {name=l26 lab=nref_m}
+C {devices/lab_pin.sym} 2040 130 0 0 {name=l26 lab=nref_k}
 C {devices/lab_pin.sym} 2000 100 0 0 {name=l27 lab=vbnc}
 C {devices/lab_pin.sym} 2040 100 0 0 {name=l28 lab=vss}
 T {cascode sets the same drain voltage as the units} 2060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 100 0 0 {name=M8 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 70 0 0 {name=l29 lab=nref_m}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 100 0 0 {name=M8 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 70 0 0 {name=l29 lab=nref_k}
 C {devices/lab_pin.sym} 2360 130 0 0 {name=l30 lab=nref_n}
-C {devices/lab_pin.sym} 2320 100 0 0 {name=l31 lab=vbn}
+C {devices/lab_pin.sym} 2320 100 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 2360 100 0 0 {name=l32 lab=vss}
-T {n mirror input, one source unit at 10 uA} 2380 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2660 100 0 0 {name=M9 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica of the dn switch at half current} 2380 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 100 0 0 {name=M9 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 70 0 0 {name=l33 lab=nref_n}
 C {devices/lab_pin.sym} 2680 130 0 0 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 2640 100 0 0 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 2640 100 0 0 {name=l35 lab=vbn}
 C {devices/lab_pin.sym} 2680 100 0 0 {name=l36 lab=vss}
-T {replica of the dn switch at half current} 2700 40 0 0 0.2 0.2 {}
+T {n mirror input, one source unit at 10 uA} 2700 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2980 100 0 0 {name=M10 L=4.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 70 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 3000 130 0 0 {name=l38 lab=vbpc}
@@ -262,39 +262,39 @@ C {devices/lab_pin.sym} 2040 950 0 0 {name=l185 lab=gn_c}
 C {devices/lab_pin.sym} 2040 1010 0 0 {name=l186 lab=vss}
 C {devices/lab_pin.sym} 2000 980 0 0 {name=l187 lab=bit1_off}
 C {devices/lab_pin.sym} 2040 980 0 0 {name=l188 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 980 0 0 {name=M48 L=0.15 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 980 0 0 {name=M48 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 950 0 0 {name=l189 lab=vdd}
 C {devices/lab_pin.sym} 2360 1010 0 0 {name=l190 lab=up_s}
-C {devices/lab_pin.sym} 2320 980 0 0 {name=l191 lab=up_b}
+C {devices/lab_pin.sym} 2320 980 0 0 {name=l191 lab=gp_a}
 C {devices/lab_pin.sym} 2360 980 0 0 {name=l192 lab=vdd}
-T {up switch at the source, W 16.0: 40 uA at a few tens of mV} 2380 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2660 980 0 0 {name=M49 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 950 0 0 {name=l193 lab=up_s}
+T {10 uA units, W 8.0 L 1.0: matching and low overdrive} 2380 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2660 980 0 0 {name=M49 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 950 0 0 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 2680 1010 0 0 {name=l194 lab=up_s}
-C {devices/lab_pin.sym} 2640 980 0 0 {name=l195 lab=up}
+C {devices/lab_pin.sym} 2640 980 0 0 {name=l195 lab=gp_b}
 C {devices/lab_pin.sym} 2680 980 0 0 {name=l196 lab=vdd}
-T {half-size dummy cancels the switch charge} 2700 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2980 980 0 0 {name=M50 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 950 0 0 {name=l197 lab=up_s}
-C {devices/lab_pin.sym} 3000 1010 0 0 {name=l198 lab=up_c}
-C {devices/lab_pin.sym} 2960 980 0 0 {name=l199 lab=gp_a}
+C {devices/lab_pin.sym} 3000 950 0 0 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 3000 1010 0 0 {name=l198 lab=up_s}
+C {devices/lab_pin.sym} 2960 980 0 0 {name=l199 lab=gp_c}
 C {devices/lab_pin.sym} 3000 980 0 0 {name=l200 lab=vdd}
-T {10 uA units, W 8.0 L 1.0: matching and low overdrive} 3020 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=M51 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1170 0 0 {name=l201 lab=up_s}
-C {devices/lab_pin.sym} 120 1230 0 0 {name=l202 lab=up_c}
-C {devices/lab_pin.sym} 80 1200 0 0 {name=l203 lab=gp_b}
+C {devices/lab_pin.sym} 120 1170 0 0 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 120 1230 0 0 {name=l202 lab=up_s}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l203 lab=gp_c}
 C {devices/lab_pin.sym} 120 1200 0 0 {name=l204 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1200 0 0 {name=M52 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1200 0 0 {name=M52 L=0.15 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1170 0 0 {name=l205 lab=up_s}
 C {devices/lab_pin.sym} 440 1230 0 0 {name=l206 lab=up_c}
-C {devices/lab_pin.sym} 400 1200 0 0 {name=l207 lab=gp_c}
+C {devices/lab_pin.sym} 400 1200 0 0 {name=l207 lab=up_b}
 C {devices/lab_pin.sym} 440 1200 0 0 {name=l208 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 740 1200 0 0 {name=M53 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 1170 0 0 {name=l209 lab=up_s}
+T {up switch between source and cascode, W 16.0: the source gates never discharge} 460 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 1200 0 0 {name=M53 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1170 0 0 {name=l209 lab=up_c}
 C {devices/lab_pin.sym} 760 1230 0 0 {name=l210 lab=up_c}
-C {devices/lab_pin.sym} 720 1200 0 0 {name=l211 lab=gp_c}
+C {devices/lab_pin.sym} 720 1200 0 0 {name=l211 lab=up}
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l212 lab=vdd}
+T {half-size dummy cancels the switch charge} 780 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 1200 0 0 {name=M54 L=0.5 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1170 0 0 {name=l213 lab=up_c}
 C {devices/lab_pin.sym} 1080 1230 0 0 {name=l214 lab=out}
@@ -307,36 +307,36 @@ C {devices/lab_pin.sym} 1400 1230 0 0 {name=l218 lab=dn_c}
 C {devices/lab_pin.sym} 1360 1200 0 0 {name=l219 lab=vbnc}
 C {devices/lab_pin.sym} 1400 1200 0 0 {name=l220 lab=vss}
 T {shared cascode, W 4.0 L 0.5} 1420 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1200 0 0 {name=M56 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1200 0 0 {name=M56 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1170 0 0 {name=l221 lab=dn_c}
-C {devices/lab_pin.sym} 1720 1230 0 0 {name=l222 lab=dn_s}
-C {devices/lab_pin.sym} 1680 1200 0 0 {name=l223 lab=gn_a}
+C {devices/lab_pin.sym} 1720 1230 0 0 {name=l222 lab=dn_c}
+C {devices/lab_pin.sym} 1680 1200 0 0 {name=l223 lab=dn_b}
 C {devices/lab_pin.sym} 1720 1200 0 0 {name=l224 lab=vss}
-T {10 uA units, W 4.0 L 1.0} 1740 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 1200 0 0 {name=M57 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half-size dummy cancels the switch charge} 1740 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1200 0 0 {name=M57 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 1170 0 0 {name=l225 lab=dn_c}
 C {devices/lab_pin.sym} 2040 1230 0 0 {name=l226 lab=dn_s}
-C {devices/lab_pin.sym} 2000 1200 0 0 {name=l227 lab=gn_b}
+C {devices/lab_pin.sym} 2000 1200 0 0 {name=l227 lab=dn}
 C {devices/lab_pin.sym} 2040 1200 0 0 {name=l228 lab=vss}
+T {dn switch between cascode and source, W 6.0} 2060 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 1200 0 0 {name=M58 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 1170 0 0 {name=l229 lab=dn_c}
-C {devices/lab_pin.sym} 2360 1230 0 0 {name=l230 lab=dn_s}
-C {devices/lab_pin.sym} 2320 1200 0 0 {name=l231 lab=gn_c}
+C {devices/lab_pin.sym} 2360 1170 0 0 {name=l229 lab=dn_s}
+C {devices/lab_pin.sym} 2360 1230 0 0 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 2320 1200 0 0 {name=l231 lab=gn_a}
 C {devices/lab_pin.sym} 2360 1200 0 0 {name=l232 lab=vss}
+T {10 uA units, W 4.0 L 1.0} 2380 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2660 1200 0 0 {name=M59 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 1170 0 0 {name=l233 lab=dn_c}
-C {devices/lab_pin.sym} 2680 1230 0 0 {name=l234 lab=dn_s}
-C {devices/lab_pin.sym} 2640 1200 0 0 {name=l235 lab=gn_c}
+C {devices/lab_pin.sym} 2680 1170 0 0 {name=l233 lab=dn_s}
+C {devices/lab_pin.sym} 2680 1230 0 0 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 2640 1200 0 0 {name=l235 lab=gn_b}
 C {devices/lab_pin.sym} 2680 1200 0 0 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2980 1200 0 0 {name=M60 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 1200 0 0 {name=M60 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 1170 0 0 {name=l237 lab=dn_s}
-C {devices/lab_pin.sym} 3000 1230 0 0 {name=l238 lab=dn_s}
-C {devices/lab_pin.sym} 2960 1200 0 0 {name=l239 lab=dn_b}
+C {devices/lab_pin.sym} 3000 1230 0 0 {name=l238 lab=vss}
+C {devices/lab_pin.sym} 2960 1200 0 0 {name=l239 lab=gn_c}
 C {devices/lab_pin.sym} 3000 1200 0 0 {name=l240 lab=vss}
-T {half-size dummy cancels the switch charge} 3020 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1420 0 0 {name=M61 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1420 0 0 {name=M61 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1390 0 0 {name=l241 lab=dn_s}
 C {devices/lab_pin.sym} 120 1450 0 0 {name=l242 lab=vss}
-C {devices/lab_pin.sym} 80 1420 0 0 {name=l243 lab=dn}
+C {devices/lab_pin.sym} 80 1420 0 0 {name=l243 lab=gn_c}
 C {devices/lab_pin.sym} 120 1420 0 0 {name=l244 lab=vss}
-T {dn switch at the source, W 6.0} 140 1360 0 0 0.2 0.2 {}

@@ -20,6 +20,8 @@ let lo = vsup/3
 let hi = 2*vsup/3
 let step = (hi - lo)/8
 let vmax = vsup
+let first = floor((lo + 1e-9)/0.01)
+let last = floor((hi + 1e-9)/0.01)
 
 * UP AND DN OVER THE WINDOW
 dc vout 0 $&vmax 0.01
@@ -50,5 +52,91 @@ let cp_iup_hi_ua = 1e6*dc1.iup[floor((hi + 1e-9)/0.01)]
 let cp_idn_lo_ua = 1e6*dc2.idn[floor((lo + 1e-9)/0.01)]
 let cp_idn_hi_ua = 1e6*dc2.idn[floor((hi + 1e-9)/0.01)]
 print cp_match_pct cp_iup_mid_ua cp_idn_mid_ua cp_iup_lo_ua cp_iup_hi_ua cp_idn_lo_ua cp_idn_hi_ua
+
+* CODE STEPS AT MID-RAIL
+let half = vsup/2
+alter vout dc = $&half
+alter vicp0 dc = 0
+alter vicp1 dc = 0
+alter vup dc = $&vmax
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $&vmax
+op
+let cp_iup_code0_ua = 1e6*i(vout)
+print cp_iup_code0_ua
+alter vup dc = 0
+alter vupb dc = $&vmax
+alter vdn dc = $&vmax
+alter vdnb dc = 0
+op
+let cp_idn_code0_ua = -1e6*i(vout)
+print cp_idn_code0_ua
+
+alter vicp0 dc = $&vmax
+alter vicp1 dc = 0
+alter vup dc = $&vmax
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $&vmax
+op
+let cp_iup_code1_ua = 1e6*i(vout)
+print cp_iup_code1_ua
+alter vup dc = 0
+alter vupb dc = $&vmax
+alter vdn dc = $&vmax
+alter vdnb dc = 0
+op
+let cp_idn_code1_ua = -1e6*i(vout)
+print cp_idn_code1_ua
+
+alter vicp0 dc = 0
+alter vicp1 dc = $&vmax
+alter vup dc = $&vmax
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $&vmax
+op
+let cp_iup_code2_ua = 1e6*i(vout)
+print cp_iup_code2_ua
+alter vup dc = 0
+alter vupb dc = $&vmax
+alter vdn dc = $&vmax
+alter vdnb dc = 0
+op
+let cp_idn_code2_ua = -1e6*i(vout)
+print cp_idn_code2_ua
+
+alter vicp0 dc = $&vmax
+alter vicp1 dc = $&vmax
+alter vup dc = $&vmax
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $&vmax
+op
+let cp_iup_code3_ua = 1e6*i(vout)
+print cp_iup_code3_ua
+alter vup dc = 0
+alter vupb dc = $&vmax
+alter vdn dc = $&vmax
+alter vdnb dc = 0
+op
+let cp_idn_code3_ua = -1e6*i(vout)
+print cp_idn_code3_ua
+
+* TRI-STATE LEAKAGE, SWITCHES OPEN AND CLOSED
+alter vicp0 dc = $&vmax
+alter vicp1 dc = $&vmax
+alter vcpen dc = 0
+dc vout 0 $&vmax 0.01
+let cp_leak_on_na = 1e9*vecmax(abs(i(vout))[first,last])
+print cp_leak_on_na
+alter vup dc = 0
+alter vupb dc = $&vmax
+alter vdn dc = 0
+alter vdnb dc = $&vmax
+dc vout 0 $&vmax 0.01
+let cp_leak_off_na = 1e9*vecmax(abs(i(vout))[first,last])
+print cp_leak_off_na
 .endc
 .end

@@ -33,11 +33,13 @@ xf1 fdiv_src fdiv_n vdd vss bench_inv
 xf2 fdiv_n fdiv vdd vss bench_inv
 
 xpfd ref fdiv en up up_b dn dn_b phase_ok vdd vss pfd
-* pump switch gates until the pump is drawn
-cup up 0 15f
-cupb up_b 0 15f
-cdn dn 0 15f
-cdnb dn_b 0 15f
+* PUMP AS LOAD
+vicp0 icp0 0 {vdd}
+vicp1 icp1 0 0
+vcp_en cp_en 0 {vdd}
+vout out 0 {vdd/2}
+iref iref 0 {20u*vdd/1.8}
+xpump up up_b dn dn_b icp0 icp1 cp_en iref out vdd vss charge_pump
 
 .option method=trap xmu=0.49
 .tran 5p {t0+8*tcyc} 0 5p

@@ -1,0 +1,27 @@
+# loop_filter
+
+The filter is the second-order passive network of the loop: R from vctrl to vc1, C1 from vc1 to vss and C2 from vctrl to vss. It contains only kit devices.
+
+| Port | Direction | Description |
+|---|---|---|
+| vctrl | inout | pump output and control voltage |
+| vc1 | inout | integrating capacitor node, also driven by the preset |
+| vss | inout | ground and resistor body |
+
+## Sizes
+
+- R is four series segments of res_high_po_1p41 with L = 17.25 um. The wide body keeps the resistor noise and mismatch low.
+- C1 is 47 units of cap_mim_m3_1, 19.95 um x 19.95 um, each its own instance.
+- C2 is 2 units of cap_mim_m3_1, 21.65 um x 21.65 um.
+
+The kit's MIM model computes C = Ca (W + dw)(L + dw) with Ca = 2.0 fF/um2 and dw = 0.15 um at the nominal corner. This is an area term plus an edge term of 0.15 fF per um of perimeter (Ca dw / 2). One C1 unit is 808 fF and one C2 unit 950 fF at tt. The resistor body is 325 ohm per square with a single head of 346 ohm um over the width, so one segment is about 4.25 kOhm.
+
+## Measured values
+
+From the schematic, testbench cp_filter (small-signal admittance at 100 kHz):
+
+| Corner | R | C1 | C2 |
+|---|---|---|---|
+| tt, 27 C | 17.00 kOhm | 37.98 pF | 1.905 pF |
+| ss, 125 C | 20.32 kOhm | 42.75 pF | 2.143 pF |
+| ff, -40 C | 14.23 kOhm | 33.48 pF | 1.680 pF |
