@@ -266,7 +266,8 @@ C {devices/lab_pin.sym} 1120 120 2 0 {name=l185 lab=pre_b}
 C {devices/lab_pin.sym} 1120 180 2 0 {name=l186 lab=vss}
 C {devices/lab_pin.sym} 1080 150 0 0 {name=l187 lab=preset_mid}
 C {devices/lab_pin.sym} 1120 150 2 0 {name=l188 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MD2P L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {D1 minimum: one gate load on preset_mid, D2 W 2/4} 1160 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 0 0 0 {name=MD2P L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 30 2 0 {name=l189 lab=pre_buf}
 C {devices/lab_pin.sym} 1320 -30 2 0 {name=l190 lab=vdd}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l191 lab=pre_b}
@@ -287,7 +288,7 @@ C {devices/lab_pin.sym} 1520 180 2 0 {name=l202 lab=vss}
 C {devices/lab_pin.sym} 1480 150 0 0 {name=l203 lab=pre_buf}
 C {devices/lab_pin.sym} 1520 150 2 0 {name=l204 lab=vss}
 T {D3, D4 W 10/20: switch gates of 1 to 3 pF, edges of a few ns} 1560 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MD4P L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 0 0 0 {name=MD4P L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 30 2 0 {name=l205 lab=en}
 C {devices/lab_pin.sym} 1720 -30 2 0 {name=l206 lab=vdd}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l207 lab=en_b}
@@ -297,98 +298,104 @@ C {devices/lab_pin.sym} 1720 120 2 0 {name=l209 lab=en}
 C {devices/lab_pin.sym} 1720 180 2 0 {name=l210 lab=vss}
 C {devices/lab_pin.sym} 1680 150 0 0 {name=l211 lab=en_b}
 C {devices/lab_pin.sym} 1720 150 2 0 {name=l212 lab=vss}
+T {D2, D4 pfets hvt: they are off while preset is released, and pfet_01v8 leaks 3 uA here at ff 125 C} 1760 220 0 0 0.2 0.2 {}
 T {MID-RAIL DIVIDER} 2000 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -400 0 0 {name=MSP1 L=0.15 W=980 nf=49 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -370 2 0 {name=l213 lab=rail_hi}
-C {devices/lab_pin.sym} 2020 -430 2 0 {name=l214 lab=vdd}
-C {devices/lab_pin.sym} 1980 -400 0 0 {name=l215 lab=en_b}
-C {devices/lab_pin.sym} 2020 -400 2 0 {name=l216 lab=vdd}
-T {MSP1, MSP2 hvt W 2 x 980: drop equal to MSN's near 40 C, and off leakage of a few nA at ff 125 C} 2060 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 0 0 0 {name=MSP2 L=0.15 W=980 nf=49 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 30 2 0 {name=l217 lab=rail_hi}
-C {devices/lab_pin.sym} 2020 -30 2 0 {name=l218 lab=vdd}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l219 lab=en_b}
-C {devices/lab_pin.sym} 2020 0 2 0 {name=l220 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -800 0 0 {name=MSP1 L=0.18 W=714 nf=35 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -770 2 0 {name=l213 lab=rail_hi}
+C {devices/lab_pin.sym} 2020 -830 2 0 {name=l214 lab=vdd}
+C {devices/lab_pin.sym} 1980 -800 0 0 {name=l215 lab=en_b}
+C {devices/lab_pin.sym} 2020 -800 2 0 {name=l216 lab=vdd}
+T {MSP1 to MSP3 hvt W 3 x 714 L 0.18: drop equal to MSN's near 40 C, and off leakage about 7 nA at ff 125 C, which the keeper passes into the ladder} 2060 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -400 0 0 {name=MSP2 L=0.18 W=714 nf=35 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -370 2 0 {name=l217 lab=rail_hi}
+C {devices/lab_pin.sym} 2020 -430 2 0 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 1980 -400 0 0 {name=l219 lab=en_b}
+C {devices/lab_pin.sym} 2020 -400 2 0 {name=l220 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 0 0 0 {name=MSP3 L=0.18 W=714 nf=35 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 30 2 0 {name=l221 lab=rail_hi}
+C {devices/lab_pin.sym} 2020 -30 2 0 {name=l222 lab=vdd}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l223 lab=en_b}
+C {devices/lab_pin.sym} 2020 0 2 0 {name=l224 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MSN L=0.15 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 220 2 0 {name=l221 lab=rail_lo}
-C {devices/lab_pin.sym} 2020 280 2 0 {name=l222 lab=vss}
-C {devices/lab_pin.sym} 1980 250 0 0 {name=l223 lab=en}
-C {devices/lab_pin.sym} 2020 250 2 0 {name=l224 lab=vss}
+C {devices/lab_pin.sym} 2020 220 2 0 {name=l225 lab=rail_lo}
+C {devices/lab_pin.sym} 2020 280 2 0 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 1980 250 0 0 {name=l227 lab=en}
+C {devices/lab_pin.sym} 2020 250 2 0 {name=l228 lab=vss}
 T {W 400: under 3 Ohm at full drive} 2060 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2400 0 0 0 {name=RT1 L=26.8 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 -30 2 0 {name=l225 lab=rail_hi}
-C {devices/lab_pin.sym} 2400 30 2 0 {name=l226 lab=mid}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 2400 -30 2 0 {name=l229 lab=rail_hi}
+C {devices/lab_pin.sym} 2400 30 2 0 {name=l230 lab=mid}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l231 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2400 250 0 0 {name=RB1 L=26.8 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 220 2 0 {name=l228 lab=mid}
-C {devices/lab_pin.sym} 2400 280 2 0 {name=l229 lab=rail_lo}
-C {devices/lab_pin.sym} 2380 250 0 0 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 2400 220 2 0 {name=l232 lab=mid}
+C {devices/lab_pin.sym} 2400 280 2 0 {name=l233 lab=rail_lo}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=l234 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2550 0 0 0 {name=RT2 L=26.8 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2550 -30 2 0 {name=l231 lab=rail_hi}
-C {devices/lab_pin.sym} 2550 30 2 0 {name=l232 lab=mid}
-C {devices/lab_pin.sym} 2530 0 0 0 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 2550 -30 2 0 {name=l235 lab=rail_hi}
+C {devices/lab_pin.sym} 2550 30 2 0 {name=l236 lab=mid}
+C {devices/lab_pin.sym} 2530 0 0 0 {name=l237 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2550 250 0 0 {name=RB2 L=26.8 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2550 220 2 0 {name=l234 lab=mid}
-C {devices/lab_pin.sym} 2550 280 2 0 {name=l235 lab=rail_lo}
-C {devices/lab_pin.sym} 2530 250 0 0 {name=l236 lab=vss}
+C {devices/lab_pin.sym} 2550 220 2 0 {name=l238 lab=mid}
+C {devices/lab_pin.sym} 2550 280 2 0 {name=l239 lab=rail_lo}
+C {devices/lab_pin.sym} 2530 250 0 0 {name=l240 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2700 0 0 0 {name=RT3 L=26.8 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2700 -30 2 0 {name=l237 lab=rail_hi}
-C {devices/lab_pin.sym} 2700 30 2 0 {name=l238 lab=mid}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l239 lab=vss}
+C {devices/lab_pin.sym} 2700 -30 2 0 {name=l241 lab=rail_hi}
+C {devices/lab_pin.sym} 2700 30 2 0 {name=l242 lab=mid}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l243 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2700 250 0 0 {name=RB3 L=26.8 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2700 220 2 0 {name=l240 lab=mid}
-C {devices/lab_pin.sym} 2700 280 2 0 {name=l241 lab=rail_lo}
-C {devices/lab_pin.sym} 2680 250 0 0 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 2700 220 2 0 {name=l244 lab=mid}
+C {devices/lab_pin.sym} 2700 280 2 0 {name=l245 lab=rail_lo}
+C {devices/lab_pin.sym} 2680 250 0 0 {name=l246 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2850 0 0 0 {name=RT4 L=26.8 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2850 -30 2 0 {name=l243 lab=rail_hi}
-C {devices/lab_pin.sym} 2850 30 2 0 {name=l244 lab=mid}
-C {devices/lab_pin.sym} 2830 0 0 0 {name=l245 lab=vss}
+C {devices/lab_pin.sym} 2850 -30 2 0 {name=l247 lab=rail_hi}
+C {devices/lab_pin.sym} 2850 30 2 0 {name=l248 lab=mid}
+C {devices/lab_pin.sym} 2830 0 0 0 {name=l249 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2850 250 0 0 {name=RB4 L=26.8 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2850 220 2 0 {name=l246 lab=mid}
-C {devices/lab_pin.sym} 2850 280 2 0 {name=l247 lab=rail_lo}
-C {devices/lab_pin.sym} 2830 250 0 0 {name=l248 lab=vss}
+C {devices/lab_pin.sym} 2850 220 2 0 {name=l250 lab=mid}
+C {devices/lab_pin.sym} 2850 280 2 0 {name=l251 lab=rail_lo}
+C {devices/lab_pin.sym} 2830 250 0 0 {name=l252 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 3000 0 0 0 {name=RT5 L=26.8 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 -30 2 0 {name=l249 lab=rail_hi}
-C {devices/lab_pin.sym} 3000 30 2 0 {name=l250 lab=mid}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 3000 -30 2 0 {name=l253 lab=rail_hi}
+C {devices/lab_pin.sym} 3000 30 2 0 {name=l254 lab=mid}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l255 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 3000 250 0 0 {name=RB5 L=26.8 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 220 2 0 {name=l252 lab=mid}
-C {devices/lab_pin.sym} 3000 280 2 0 {name=l253 lab=rail_lo}
-C {devices/lab_pin.sym} 2980 250 0 0 {name=l254 lab=vss}
+C {devices/lab_pin.sym} 3000 220 2 0 {name=l256 lab=mid}
+C {devices/lab_pin.sym} 3000 280 2 0 {name=l257 lab=rail_lo}
+C {devices/lab_pin.sym} 2980 250 0 0 {name=l258 lab=vss}
 T {RT, RB: five 3.2 kOhm units each, 0.32 kOhm source into 38 pF, 1.4 mA only in preset} 2400 350 0 0 0.2 0.2 {}
 T {FILTER SWITCHES} 2000 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 700 0 0 {name=MC1N L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 670 2 0 {name=l255 lab=vc1}
-C {devices/lab_pin.sym} 2020 730 2 0 {name=l256 lab=mid}
-C {devices/lab_pin.sym} 1980 700 0 0 {name=l257 lab=en}
-C {devices/lab_pin.sym} 2020 700 2 0 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 2020 670 2 0 {name=l259 lab=vc1}
+C {devices/lab_pin.sym} 2020 730 2 0 {name=l260 lab=mid}
+C {devices/lab_pin.sym} 1980 700 0 0 {name=l261 lab=en}
+C {devices/lab_pin.sym} 2020 700 2 0 {name=l262 lab=vss}
 T {lvt: conducts at mid-rail at ss -40 C, and is off with |Vgs| of 0.6 V or more when open} 2060 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MC1P L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 930 2 0 {name=l259 lab=vc1}
-C {devices/lab_pin.sym} 2020 870 2 0 {name=l260 lab=mid}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l261 lab=en_b}
-C {devices/lab_pin.sym} 2020 900 2 0 {name=l262 lab=vdd}
+C {devices/lab_pin.sym} 2020 930 2 0 {name=l263 lab=vc1}
+C {devices/lab_pin.sym} 2020 870 2 0 {name=l264 lab=mid}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l265 lab=en_b}
+C {devices/lab_pin.sym} 2020 900 2 0 {name=l266 lab=vdd}
 T {MC1 W 12/20: about 100 Ohm into 38 pF, nfet drain kept small because its junction leaks 3 pA/um at 125 C} 2060 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1100 0 0 {name=MC1D L=0.35 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1130 2 0 {name=l263 lab=vc1}
-C {devices/lab_pin.sym} 2020 1070 2 0 {name=l264 lab=vc1}
-C {devices/lab_pin.sym} 1980 1100 0 0 {name=l265 lab=en}
-C {devices/lab_pin.sym} 2020 1100 2 0 {name=l266 lab=vdd}
+C {devices/lab_pin.sym} 2020 1130 2 0 {name=l267 lab=vc1}
+C {devices/lab_pin.sym} 2020 1070 2 0 {name=l268 lab=vc1}
+C {devices/lab_pin.sym} 1980 1100 0 0 {name=l269 lab=en}
+C {devices/lab_pin.sym} 2020 1100 2 0 {name=l270 lab=vdd}
 T {MC1D dummy, half of MC1P: takes back its channel charge at release} 2060 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 700 0 0 {name=MCTN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2520 670 2 0 {name=l267 lab=vctrl}
-C {devices/lab_pin.sym} 2520 730 2 0 {name=l268 lab=mid}
-C {devices/lab_pin.sym} 2480 700 0 0 {name=l269 lab=en}
-C {devices/lab_pin.sym} 2520 700 2 0 {name=l270 lab=vss}
+C {devices/lab_pin.sym} 2520 670 2 0 {name=l271 lab=vctrl}
+C {devices/lab_pin.sym} 2520 730 2 0 {name=l272 lab=mid}
+C {devices/lab_pin.sym} 2480 700 0 0 {name=l273 lab=en}
+C {devices/lab_pin.sym} 2520 700 2 0 {name=l274 lab=vss}
 T {MCT small: 1.9 pF only, small release step} 2560 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 900 0 0 {name=MCTP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2520 930 2 0 {name=l271 lab=vctrl}
-C {devices/lab_pin.sym} 2520 870 2 0 {name=l272 lab=mid}
-C {devices/lab_pin.sym} 2480 900 0 0 {name=l273 lab=en_b}
-C {devices/lab_pin.sym} 2520 900 2 0 {name=l274 lab=vdd}
+C {devices/lab_pin.sym} 2520 930 2 0 {name=l275 lab=vctrl}
+C {devices/lab_pin.sym} 2520 870 2 0 {name=l276 lab=mid}
+C {devices/lab_pin.sym} 2480 900 0 0 {name=l277 lab=en_b}
+C {devices/lab_pin.sym} 2520 900 2 0 {name=l278 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 700 0 0 {name=MK L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 670 2 0 {name=l275 lab=mid}
-C {devices/lab_pin.sym} 3020 730 2 0 {name=l276 lab=vmid}
-C {devices/lab_pin.sym} 2980 700 0 0 {name=l277 lab=en_b}
-C {devices/lab_pin.sym} 3020 700 2 0 {name=l278 lab=vss}
+C {devices/lab_pin.sym} 3020 670 2 0 {name=l279 lab=mid}
+C {devices/lab_pin.sym} 3020 730 2 0 {name=l280 lab=vmid}
+C {devices/lab_pin.sym} 2980 700 0 0 {name=l281 lab=en_b}
+C {devices/lab_pin.sym} 3020 700 2 0 {name=l282 lab=vss}
 T {MK holds mid at the ladder's vdd/2 when open, so the filter switches see under 0.3 V} 3060 720 0 0 0.2 0.2 {}

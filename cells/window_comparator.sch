@@ -14,12 +14,12 @@ C {devices/opin.sym} 600 -400 0 0 {name=p7 lab=out_hi}
 C {devices/iopin.sym} 700 -400 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 800 -400 0 0 {name=p9 lab=vss}
 T {BIAS} 0 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD L=2 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=ibias}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=vdd}
-T {MPD 20 units of W 1 L 2: diode for the 5 uA sink of the bias cell} 60 20 0 0 0.2 0.2 {}
+T {MPD 20 units of W 2 L 1: diode for the 5 uA sink of the bias cell, low overdrive so the lower pair keeps its tails saturated} 60 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPDIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l5 lab=pd_b}
 C {devices/lab_pin.sym} 20 170 2 0 {name=l6 lab=vdd}
@@ -46,12 +46,13 @@ C {devices/lab_pin.sym} 320 370 2 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l23 lab=pd_b}
 C {devices/lab_pin.sym} 320 400 2 0 {name=l24 lab=vdd}
 T {MBN, MBP pass the mirror gate, MBU parks it at vdd in power-down} 360 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPN L=2 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPN L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 2 0 {name=l25 lab=nb}
 C {devices/lab_pin.sym} 620 -30 2 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l27 lab=pbs}
 C {devices/lab_pin.sym} 620 0 2 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MND L=2 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MPN, MND 2 units: 0.5 uA feed for the nfet bias} 660 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MND L=2 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 2 0 {name=l29 lab=nb}
 C {devices/lab_pin.sym} 620 280 2 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l31 lab=nb}
@@ -63,13 +64,13 @@ C {devices/lab_pin.sym} 620 480 2 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l35 lab=pd}
 C {devices/lab_pin.sym} 620 450 2 0 {name=l36 lab=vss}
 T {UPPER THRESHOLD (out_hi), NFET LVT PAIR FOR 0.55 TO 0.67 VDD} 1000 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MH1 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MH1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 2 0 {name=l37 lab=ho1}
 C {devices/lab_pin.sym} 1020 330 2 0 {name=l38 lab=hs_t}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l39 lab=th_hi}
 C {devices/lab_pin.sym} 1020 300 2 0 {name=l40 lab=vss}
-T {lvt W 8 L 1: weak inversion, source 0.4 V above the tails at 0.55 vdd, ss -40 C} 1060 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=MH2 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt W 4 L 1: tails keep 0.28 V at 0.55 vdd, ss -40 C, and small gates on vctrl} 1060 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=MH2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 270 2 0 {name=l41 lab=hd}
 C {devices/lab_pin.sym} 1320 330 2 0 {name=l42 lab=hs_v}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l43 lab=vctrl}
@@ -95,6 +96,7 @@ C {devices/lab_pin.sym} 1620 870 2 0 {name=l56 lab=hx}
 C {devices/lab_pin.sym} 1620 930 2 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l58 lab=nb}
 C {devices/lab_pin.sym} 1620 900 2 0 {name=l59 lab=vss}
+T {MHI, MLI 2 units: 0.5 uA of hysteresis current} 1660 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MHS1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 470 2 0 {name=l60 lab=hs_t}
 C {devices/lab_pin.sym} 1620 530 2 0 {name=l61 lab=hx}
@@ -105,18 +107,19 @@ C {devices/lab_pin.sym} 1820 470 2 0 {name=l64 lab=hs_v}
 C {devices/lab_pin.sym} 1820 530 2 0 {name=l65 lab=hx}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l66 lab=hyb}
 C {devices/lab_pin.sym} 1820 500 2 0 {name=l67 lab=vss}
-T {hysteresis current goes to the side that holds the present state} 1860 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MHL2 L=0.5 W=5.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum switches: the hysteresis current goes to the side that holds the present state} 1860 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MHL2 L=0.5 W=8.25 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 2 0 {name=l68 lab=ho1}
 C {devices/lab_pin.sym} 1020 -30 2 0 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l70 lab=hd}
 C {devices/lab_pin.sym} 1020 0 2 0 {name=l71 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MHL1 L=0.5 W=5.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MHL1 L=0.5 W=8.25 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 30 2 0 {name=l72 lab=hd}
 C {devices/lab_pin.sym} 1320 -30 2 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l74 lab=hd}
 C {devices/lab_pin.sym} 1320 0 2 0 {name=l75 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MH7 L=0.5 W=5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {loads L 0.5, 11 fingers of 0.75: the W 5.5 bins fail the BSIM4 parameter check} 1360 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MH7 L=0.5 W=7.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 2 0 {name=l76 lab=hy}
 C {devices/lab_pin.sym} 1620 -30 2 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l78 lab=ho1}
@@ -137,6 +140,7 @@ C {devices/lab_pin.sym} 1920 220 2 0 {name=l88 lab=hy}
 C {devices/lab_pin.sym} 1920 280 2 0 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 1880 250 0 0 {name=l90 lab=pd}
 C {devices/lab_pin.sym} 1920 250 2 0 {name=l91 lab=vss}
+T {power-down clamps and logic at minimum size} 1960 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MHI1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 30 2 0 {name=l92 lab=hyb}
 C {devices/lab_pin.sym} 2220 -30 2 0 {name=l93 lab=vdd}
@@ -178,17 +182,17 @@ C {devices/lab_pin.sym} 3120 330 2 0 {name=l121 lab=vss}
 C {devices/lab_pin.sym} 3080 300 0 0 {name=l122 lab=pd}
 C {devices/lab_pin.sym} 3120 300 2 0 {name=l123 lab=vss}
 T {LOWER THRESHOLD (out_lo), PFET LVT PAIR FOR 0.33 TO 0.45 VDD} 1000 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1400 0 0 {name=MLT1 L=2 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1400 0 0 {name=MLT1 L=1 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1430 2 0 {name=l124 lab=ls_t}
 C {devices/lab_pin.sym} 1020 1370 2 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 980 1400 0 0 {name=l126 lab=pbs}
 C {devices/lab_pin.sym} 1020 1400 2 0 {name=l127 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1400 0 0 {name=MLT2 L=2 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1400 0 0 {name=MLT2 L=1 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1430 2 0 {name=l128 lab=ls_v}
 C {devices/lab_pin.sym} 1320 1370 2 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 1280 1400 0 0 {name=l130 lab=pbs}
 C {devices/lab_pin.sym} 1320 1400 2 0 {name=l131 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1400 0 0 {name=MLI L=2 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1400 0 0 {name=MLI L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1430 2 0 {name=l132 lab=lx}
 C {devices/lab_pin.sym} 1620 1370 2 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 1580 1400 0 0 {name=l134 lab=pbs}
@@ -212,28 +216,29 @@ C {devices/lab_pin.sym} 1020 1830 2 0 {name=l147 lab=lo1}
 C {devices/lab_pin.sym} 1020 1770 2 0 {name=l148 lab=ls_t}
 C {devices/lab_pin.sym} 980 1800 0 0 {name=l149 lab=th_lo}
 C {devices/lab_pin.sym} 1020 1800 2 0 {name=l150 lab=vdd}
-T {lvt W 16 L 1: tails keep 0.35 V at 0.45 vdd, ss -40 C} 1060 1820 0 0 0.2 0.2 {}
+T {lvt W 16 L 1: tails keep 0.19 V at 0.45 vdd, ss -40 C, wider adds kickback} 1060 1820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1800 0 0 {name=ML2 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1830 2 0 {name=l151 lab=ld}
 C {devices/lab_pin.sym} 1320 1770 2 0 {name=l152 lab=ls_v}
 C {devices/lab_pin.sym} 1280 1800 0 0 {name=l153 lab=vctrl}
 C {devices/lab_pin.sym} 1320 1800 2 0 {name=l154 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=MLL2 L=0.5 W=5.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=MLL2 L=0.5 W=8.25 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2070 2 0 {name=l155 lab=lo1}
 C {devices/lab_pin.sym} 1020 2130 2 0 {name=l156 lab=vss}
 C {devices/lab_pin.sym} 980 2100 0 0 {name=l157 lab=ld}
 C {devices/lab_pin.sym} 1020 2100 2 0 {name=l158 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2100 0 0 {name=MLL1 L=0.5 W=5.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2100 0 0 {name=MLL1 L=0.5 W=8.25 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 2070 2 0 {name=l159 lab=ld}
 C {devices/lab_pin.sym} 1320 2130 2 0 {name=l160 lab=vss}
 C {devices/lab_pin.sym} 1280 2100 0 0 {name=l161 lab=ld}
 C {devices/lab_pin.sym} 1320 2100 2 0 {name=l162 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=ML7 L=0.5 W=5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror of the upper comparator: nfet loads, nfet second stage, pfet 2.5 uA load} 1360 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=ML7 L=0.5 W=7.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2070 2 0 {name=l163 lab=ly}
 C {devices/lab_pin.sym} 1620 2130 2 0 {name=l164 lab=vss}
 C {devices/lab_pin.sym} 1580 2100 0 0 {name=l165 lab=lo1}
 C {devices/lab_pin.sym} 1620 2100 2 0 {name=l166 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1950 0 0 {name=ML8 L=2 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1950 0 0 {name=ML8 L=1 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1980 2 0 {name=l167 lab=ly}
 C {devices/lab_pin.sym} 1620 1920 2 0 {name=l168 lab=vdd}
 C {devices/lab_pin.sym} 1580 1950 0 0 {name=l169 lab=pbs}

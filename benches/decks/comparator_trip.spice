@@ -63,8 +63,13 @@ Bkick kick 0 v='abs(v(vctrl)-v(vctrl2))'
 .meas tran tap_track_hi find v(track_hi) at=20u
 .meas tran tap_range_hi find v(range_hi) at=20u
 
-* EXTRA EDGES WOULD MEAN CHATTER
-.meas tran edges_rlo_extra when v(rlo)='vdd/2' cross=3 td=20u
+* EDGE TIMES: ONE EDGE A RAMP, THEN POWER-DOWN AT 740 US
+.meas tran edge2_rlo when v(rlo)='vdd/2' cross=2
+.meas tran edge2_tlo when v(tlo)='vdd/2' cross=2
+.meas tran edge2_thi when v(thi)='vdd/2' cross=2
+.meas tran edge2_rhi when v(rhi)='vdd/2' cross=2
+.meas tran edge3_rlo when v(rlo)='vdd/2' cross=3
+.meas tran edge3_tlo when v(tlo)='vdd/2' cross=3
 .meas tran kick_max max v(kick) from=20u to=735u
 .meas tran icmp avg i(vddc) from=20u to=735u
 .meas tran icmp_pd avg i(vddc) from=745u to=760u

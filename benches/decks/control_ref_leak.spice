@@ -44,9 +44,9 @@ let vc1_leak[4] = i(vc5)
 print vctrl_leak vc1_leak
 let leak_vctrl_na = vecmax(abs(vctrl_leak))*1e9
 let leak_vc1_na = vecmax(abs(vc1_leak))*1e9
-let ladder_ua = -i(vdd)*1e6/5
+let supply_ua = -i(vdd)*1e6/5
 echo "leak_vctrl_na = $&leak_vctrl_na"
 echo "leak_vc1_na = $&leak_vc1_na"
-echo "ladder_ua = $&ladder_ua"
+echo "supply_ua = $&supply_ua"
 .endc
 .end

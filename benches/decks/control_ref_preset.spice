@@ -41,6 +41,7 @@ meas tran vsupply find v(vdd) at=610n
 meas tran vrel_peak max v(vctrl_lo) from=620n to=1.6u
 meas tran vrel_min min v(vctrl_lo) from=620n to=1.6u
 meas tran vrel_end find v(vctrl_lo) at=1.6u
+meas tran ipreset avg i(vdd) from=400n to=600n
 let half = vsupply/2
 let preset_settle_lo_ns = (t_lo - t_on)*1e9
 let preset_settle_hi_ns = (t_hi - t_on)*1e9
@@ -51,6 +52,7 @@ let preset_error_vc1_hi_mv = (err_vc1_hi - half)*1e3
 let release_peak_mv = (vrel_peak - err_vctrl_lo)*1e3
 let release_dip_mv = (vrel_min - err_vctrl_lo)*1e3
 let release_final_mv = (vrel_end - err_vctrl_lo)*1e3
+let preset_supply_ma = -ipreset*1e3/2
 echo "preset_settle_lo_ns = $&preset_settle_lo_ns"
 echo "preset_settle_hi_ns = $&preset_settle_hi_ns"
 echo "preset_error_vctrl_lo_mv = $&preset_error_vctrl_lo_mv"
@@ -60,5 +62,6 @@ echo "preset_error_vc1_hi_mv = $&preset_error_vc1_hi_mv"
 echo "release_peak_mv = $&release_peak_mv"
 echo "release_dip_mv = $&release_dip_mv"
 echo "release_final_mv = $&release_final_mv"
+echo "preset_supply_ma = $&preset_supply_ma"
 .endc
 .end
