@@ -1,11 +1,11 @@
-"""Closed loop at N = 31: pump off for 100 ns, then a 1 ns reference step, compared with the model."""
+"""Closed loop at N = 31: pump off for 100 ns, then a reference step, compared with the model."""
 
 import resource
 
 import numpy as np
 
 from assure_lock import measure
-from assure_lock.model import Loop, phase_step
+from assure_lock.model import phase_step
 from benches.netlists import divider_netlist, kit_cells, with_stand_ins
 
 FREF = 32e6
@@ -15,6 +15,7 @@ STEP = 1e-9
 LOCK_WINDOW = 0.5e-6
 LOCK_ERROR = 100e-12
 BUFFER = "sky130_fd_sc_hd__buf_2"
+SETTLED = 10e-9
 
 
 def code_lines(codes):
@@ -31,7 +32,7 @@ def codes_for(band, trim, ndiv, icp=1):
     codes = {f"band{k}": (band >> k) & 1 for k in range(4)}
     codes.update({f"trim{k}": (trim >> k) & 1 for k in range(7)})
     codes.update({f"n{k}": (n_code >> k) & 1 for k in range(4)})
-    codes.update(icp0=icp & 1, icp1=(icp >> 1) & 1, bias_pd=0, settle=0, preset_mid=0)
+    codes.update(icp0=icp & 1, icp1=(icp >> 1) & 1, pd=0, bias_pd=0, settle=0, preset_mid=0)
     return codes
 
 
@@ -41,18 +42,24 @@ def _cpu():
 
 
 class LoopRun:
-    def __init__(self, sim, band, trim, vctrl, ndiv=31, behavioural=(), stop=3e-6, step=20e-12):
+    """One closed-loop transient: a free run to time the step, then the step itself.
+
+    step_error is the phase error that the step starts with (fdiv minus ref, so a late reference is negative).
+    """
+
+    def __init__(self, sim, band, trim, vctrl, ndiv=31, behavioural=(), fitted=None, stop=3e-6,
+                 step=20e-12, step_error=-STEP, name="loop"):
         self.sim = sim
         self.band, self.trim, self.vctrl, self.ndiv = band, trim, vctrl, ndiv
         self.behavioural = tuple(behavioural)
-        self.stop, self.step = stop, step
-        tag = "_".join(self.behavioural) or "transistors"
-        self.name = f"loop_{tag}"
+        self.fitted = fitted or {}
+        self.stop, self.step, self.step_error = stop, step, step_error
+        self.name = name
 
     def _values(self, folder, ref_delay, pump_start, stop):
         netlist = self.sim.netlist
         if self.behavioural:
-            netlist = with_stand_ins(netlist, self.behavioural, folder)
+            netlist = with_stand_ins(netlist, self.behavioural, folder, self.fitted)
         return dict(
             NETLIST=netlist,
             DIVIDER=divider_netlist(self.behavioural),
@@ -70,20 +77,22 @@ class LoopRun:
         )
 
     def _simulate(self, suffix, ref_delay, pump_start, stop):
-        folder = self.sim.workdir / f"{self.name}_{suffix}"
+        name = f"{self.name}_{suffix}"
+        folder = self.sim.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
         values = self._values(folder, ref_delay, pump_start, stop)
-        _, folder = self.sim.run(f"{self.name}_{suffix}", self.sim.deck("loop"), values)
-        time, (ref, fdiv, vctrl, current) = measure.read_wrdata(folder / "loop.txt", 4)
-        return time, ref, fdiv, vctrl, -current
+        _, folder = self.sim.run(name, self.sim.deck("loop"), values)
+        time, (ref, fdiv, vctrl, current, ring) = measure.read_wrdata(folder / "loop.txt", 5)
+        return time, ref, fdiv, vctrl, -current, ring
 
     def run(self):
         vdd = self.sim.vdd
 
-        # ring alone: fdiv edges with the pump off fix the start frequency and the step's timing
-        time, ref, fdiv, _, _ = self._simulate("free", 0.0, 1.0, PUMP_OFF)
+        # FREE RUN
+        # fdiv edges with the pump off fix the start frequency and the step's timing
+        time, ref, fdiv, _, _, _ = self._simulate("free", 0.0, 1.0, PUMP_OFF)
         free_edges = measure.crossings(time, fdiv, vdd / 2)
-        free_edges = free_edges[free_edges > 10e-9]
+        free_edges = free_edges[free_edges > SETTLED]
         if free_edges.size < 2:
             raise measure.MeasurementError(f"only {free_edges.size} fdiv edges in the first {PUMP_OFF * 1e9:.0f} ns")
         fdiv_period = np.mean(np.diff(free_edges))
@@ -91,43 +100,60 @@ class LoopRun:
         next_edge = free_edges[-1] + fdiv_period
         while next_edge < PUMP_OFF:
             next_edge += fdiv_period
-        pump_start = next_edge - 5e-9
+        self.pump_start = next_edge - 5e-9
         ref_edges = measure.crossings(time, ref, vdd / 2)
         if ref_edges.size < 1:
             raise measure.MeasurementError("no reference edge in the free run")
-        # the driver's own delay is kept: shift the source so the node's edge lands 1 ns late
-        ref_delay = (next_edge + STEP - ref_edges[0]) % PERIOD
+        # the driver's own delay is kept: the source moves so that the node's edge lands on the step
+        ref_delay = (next_edge - self.step_error - ref_edges[0]) % PERIOD
 
+        # STEP
         cpu = _cpu()
-        time, ref, fdiv, vctrl, current = self._simulate("step", ref_delay, pump_start, self.stop)
+        time, ref, fdiv, vctrl, current, ring = self._simulate("step", ref_delay, self.pump_start, self.stop)
         self.cpu_seconds = _cpu() - cpu
-        self.time, self.vctrl_wave = time, vctrl
-
-        ref_edges = measure.crossings(time, ref, vdd / 2)
+        self.time, self.vctrl_wave, self.current = time, vctrl, current
+        self.ref_edges = measure.crossings(time, ref, vdd / 2)
         fdiv_edges = measure.crossings(time, fdiv, vdd / 2)
-        fdiv_edges = fdiv_edges[fdiv_edges > pump_start]
-        self.errors = measure.phase_errors(ref_edges, fdiv_edges)
+        self.ring_edges = measure.crossings(time, ring, vdd / 2)
+        self.fdiv_edges = fdiv_edges[fdiv_edges > self.pump_start]
+        self.errors = measure.phase_errors(self.ref_edges, self.fdiv_edges)
         self.first_error = self.errors[0]
-
-        window = ref_edges[ref_edges >= self.stop - LOCK_WINDOW]
-        counts = measure.counts_between(fdiv_edges, window)
-        last = fdiv_edges >= window[0]
-        self.locked = int(bool(np.all(counts == 1)) and bool(np.all(np.abs(self.errors[last]) < LOCK_ERROR)))
-        self.static_phase_error = float(np.mean(self.errors[-16:]))
-        self.power = measure.mean_power(time, current, vdd, self.stop - LOCK_WINDOW, self.stop)
         return self
 
-    def agreement_pct(self, loop):
-        """Largest difference of transistor and model phase errors, as a share of the 1 ns step."""
-        model = phase_step(loop, self.first_error, len(self.errors), self.start_frequency)
-        return float(np.max(np.abs(model - self.errors)) / STEP * 100.0)
-
-    def figures(self):
+    def lock_figures(self):
+        """Lock over the last 0.5 us, static phase error of the last 16 cycles, power over the same window."""
+        window = self.ref_edges[self.ref_edges >= self.stop - LOCK_WINDOW]
+        counts = measure.counts_between(self.fdiv_edges, window)
+        last = self.fdiv_edges >= window[0]
+        locked = bool(np.all(counts == 1)) and bool(np.all(np.abs(self.errors[last]) < LOCK_ERROR))
         return {
-            "locked": self.locked,
-            "static_phase_error_ps": abs(self.static_phase_error) * 1e12,
-            "power_mw": self.power * 1e3,
-            "cpu_seconds": self.cpu_seconds,
-            "start_frequency_mhz": self.start_frequency / 1e6,
-            "first_error_ps": self.first_error * 1e12,
+            "locked": int(locked),
+            "static_phase_error_ps": abs(float(np.mean(self.errors[-16:]))) * 1e12,
+            "power_mw": measure.mean_power(self.time, self.current, self.sim.vdd,
+                                           self.stop - LOCK_WINDOW, self.stop) * 1e3,
         }
+
+    def cycle_figures(self, cycles):
+        """Counts and the sign of the correction over the first cycles after the step."""
+        window = self.ref_edges[self.ref_edges > self.pump_start][: cycles + 1]
+        if window.size < cycles + 1:
+            raise measure.MeasurementError(f"only {window.size} reference edges after the pump starts")
+        fdiv_counts = measure.counts_between(self.fdiv_edges, window)
+        inside = self.fdiv_edges[(self.fdiv_edges >= window[0] - PERIOD / 2) & (self.fdiv_edges <= window[-1])]
+        ring_counts = measure.counts_between(self.ring_edges, inside)
+        start = np.interp(self.pump_start, self.time, self.vctrl_wave)
+        end = np.interp(window[-1], self.time, self.vctrl_wave)
+        # a late reference (negative error) must pull vctrl down, an early one up
+        right_sign = np.sign(end - start) == np.sign(-self.step_error)
+        return {
+            "cycles_fdiv_count_ok": int(bool(np.all(fdiv_counts == 1))),
+            "cycles_ring_count_ok": int(ring_counts.size >= cycles - 1 and bool(np.all(ring_counts == self.ndiv))),
+            "cycles_correction_ok": int(bool(right_sign)),
+            "cycles_vctrl_change_mv": (end - start) * 1e3,
+            "cycles_power_mw": measure.mean_power(self.time, self.current, self.sim.vdd, window[0], window[-1]) * 1e3,
+        }
+
+    def agreement_pct(self, loop):
+        """Largest difference of loop and model phase errors, as a share of the step."""
+        model = phase_step(loop, self.first_error, len(self.errors), self.start_frequency)
+        return float(np.max(np.abs(model - self.errors)) / abs(self.step_error) * 100.0)

@@ -24,14 +24,18 @@ def kit_cells(names, folder):
     return path
 
 
-def with_stand_ins(netlist, behavioural, folder):
-    """The cell netlist with the named cells swapped for their behavioural stand-ins."""
+def with_stand_ins(netlist, behavioural, folder, fitted=None):
+    """The cell netlist with the named cells swapped for behavioural stand-ins.
+
+    fitted maps a cell to stand-in text made for this corner; the others come from benches/behavioural.
+    """
     text = Path(netlist).read_text()
     cells = subcircuits(text)
+    fitted = fitted or {}
     for name in behavioural:
         if name == "divider":
             continue
-        stand_in = (ROOT / "benches" / "behavioural" / f"{name}.spice").read_text()
+        stand_in = fitted.get(name) or (ROOT / "benches" / "behavioural" / f"{name}.spice").read_text()
         if name in cells:
             text = text.replace(cells[name], "")
         text += "\n" + stand_in
@@ -44,3 +48,27 @@ def divider_netlist(behavioural):
     if "divider" in behavioural:
         return ROOT / "benches" / "behavioural" / "divider.spice"
     return ROOT / "cells" / "divider.spice"
+
+
+def fitted_ring(band, controls, frequencies, vdd):
+    """Ring stand-in for one band: frequency against control voltage from the ring bench, trim at mid-code.
+
+    The behavioural v2i hands vctrl to the ring on istarve_n, and the curve is extended to both rails
+    along its end slopes.
+    """
+    v = [float(x) for x in controls]
+    f = [float(x) for x in frequencies]
+    low = max(f[0] - (f[1] - f[0]) / (v[1] - v[0]) * v[0], 0.05 * min(f))
+    high = max(f[-1] + (f[-1] - f[-2]) / (v[-1] - v[-2]) * (vdd - v[-1]), 0.05 * min(f))
+    points_v = [0.0] + v + [vdd]
+    points_f = [low] + f + [high]
+    cntl = " ".join(f"{x:.6g}" for x in points_v)
+    freq = " ".join(f"{x:.6g}" for x in points_f)
+    return f"""* band {band} fitted to the ring bench at this corner
+.subckt ring band0 band1 band2 band3 istarve_p istarve_n pd p1 p2 p3 vdd vss
+aosc istarve_n clock oscillator
+adac [clock clock clock] [p1 p2 p3] bridge_out
+.model oscillator d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12)
+.ends ring
+"""

@@ -7,10 +7,12 @@ import numpy as np
 from assure_lock.model import Loop, bandwidth_and_peaking
 from assure_lock.spice import Simulator
 from benches import divider, oscillator, pump
-from benches.loop import LoopRun
+from benches.loop import PUMP_OFF, LoopRun
+from benches.netlists import fitted_ring
 
 FREF = 32e6
 DIVIDER_MARGIN = 1.2
+CYCLES_STEP = -200e-12       # reference 200 ps late at the start of the ten transistor cycles
 
 
 def filter_values(sim):
@@ -88,22 +90,40 @@ def blocks(sim):
 
 
 def loop(sim):
+    """Two runs: the settling run with the ring, V-to-I and divider fitted to their benches, and ten
+    reference cycles with every block on transistors, started in lock."""
     ring = oscillator.measure(sim, temps=(sim.temp,))
     target = 31 * FREF
     band = band_for(ring["f_table"], target, sim.vdd / 2, sim.temp)
     v, f = curve(ring["f_table"], band, sim.temp)
     if not f.min() <= target <= f.max():
         raise ValueError(f"band {band} does not reach {target / 1e6:.0f} MHz")
-    vctrl = float(np.interp(target, f, v)) if f[-1] > f[0] else float(np.interp(target, f[::-1], v[::-1]))
+    order = np.argsort(f)
+    vctrl = float(np.interp(target, f[order], v[order]))
 
-    run = LoopRun(sim, band, 64, vctrl).run()
-    figures = run.figures()
+    # SETTLING RUN
+    settling = LoopRun(sim, band, 64, vctrl, behavioural=("v2i", "ring", "divider"),
+                       fitted={"ring": fitted_ring(band, v, f, sim.vdd)}, name="settling").run()
+    figures = {f"settling_{key}": value for key, value in settling.lock_figures().items()}
+    figures["settling_cpu_seconds"] = settling.cpu_seconds
     icp = pump_current(sim)
     resistor, c1, c2 = filter_values(sim)
     model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco_at(ring["f_table"], band, sim.temp, vctrl),
                  ndiv=31, fref=FREF)
-    figures["agreement_pct"] = run.agreement_pct(model)
-    figures.update(start_band=band, start_vctrl_v=vctrl)
+    figures["agreement_pct"] = settling.agreement_pct(model)
+    figures["static_phase_error_ps"] = figures["settling_static_phase_error_ps"]
+
+    # TEN CYCLES ON TRANSISTORS
+    held = settling.time >= settling.stop - 100e-9
+    vlock = float(np.mean(settling.vctrl_wave[held]))
+    cycles = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF + 12 / FREF, step_error=CYCLES_STEP, name="cycles").run()
+    figures.update(cycles.cycle_figures(10))
+    figures["cycles_cpu_seconds"] = cycles.cpu_seconds
+    figures["power_mw"] = figures["cycles_power_mw"]
+
+    checks = ("settling_locked", "cycles_fdiv_count_ok", "cycles_ring_count_ok", "cycles_correction_ok")
+    figures["locked"] = int(all(figures[key] == 1 for key in checks))
+    figures.update(start_band=band, start_vctrl_v=vctrl, lock_vctrl_v=vlock)
     return figures
 
 

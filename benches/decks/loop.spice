@@ -18,9 +18,7 @@ xrefdriver refsource 0 0 bench bench ref sky130_fd_sc_hd__buf_2
 
 * CODES AND CONTROLS
 @CODES@
-* ring parked for 2 ns, divider released at 6 ns, detector and pump from @PUMP_START@
-vpdsource pdsource 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-xpddriver pdsource 0 0 bench bench pd sky130_fd_sc_hd__buf_2
+* divider released at 6 ns, detector and pump from @PUMP_START@
 vdivsource divsource 0 pwl(0 0 6n 0 6.1n {vdd})
 xdivdriver divsource 0 0 bench bench div_rst_n sky130_fd_sc_hd__buf_2
 vpumpsource pumpsource 0 pwl(0 0 @PUMP_START@ 0 @PUMP_RISE@ {vdd})
@@ -32,13 +30,14 @@ xpll ref clk_out fdiv vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim
 + n0 n1 n2 n3 icp0 icp1 pd bias_pd settle cp_en pfd_en preset_mid div_rst_n
 + phase_ok track_lo track_hi range_lo range_hi vdd 0 assure_lock_pll
 cload clk_out 0 100f
-.ic v(vctrl)=@VCTRL@ v(xpll.vc1)=@VCTRL@
+* the operating point starts every block settled, and the first ring node is pulled low to start it
+.ic v(vctrl)=@VCTRL@ v(xpll.vc1)=@VCTRL@ v(xpll.xring.n1)=0
 
-.save v(ref) v(fdiv) v(vctrl) i(vdd) v(clk_out)
+.save v(ref) v(fdiv) v(vctrl) i(vdd) v(xpll.p1)
 .tran @STEP@ @STOP@
 .control
 run
-wrdata loop.txt v(ref) v(fdiv) v(vctrl) i(vdd)
+wrdata loop.txt v(ref) v(fdiv) v(vctrl) i(vdd) v(xpll.p1)
 rusage totiter
 .endc
 .end
