@@ -39,16 +39,26 @@ xrb r0_b rst_n vdd 0 bench_inverter
 
 * DIVIDER AND ITS LOAD
 xdut in n0 n1 n2 n3 rst_n fdiv vdd_div 0 divider
-* detector input: 5 fF of wire and one flip-flop clock input
+* detector input: 5 fF of wire and the gates that fdiv meets in the pfd
 cfdiv fdiv 0 5f
-xload fdiv fdiv_b vdd 0 bench_inverter
+xload fdiv vdd 0 pfd_input
+
+.subckt pfd_input a vdd vss
+xp1 y1 a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173 sa=0 sb=0 sd=0
+xn1 y1 a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0
+xp2 y2 a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+xn2 y2 a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0
+xp3 y3 a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+xn3 y3 a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+.ends pfd_input
 
 .subckt bench_inverter a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
 xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.387 nrs=0.387 sa=0 sb=0 sd=0
 .ends bench_inverter
 
-.option method=trap
+* minbreak stops rounded pulse breakpoints from stalling the time step
+.option method=trap minbreak=1e-14
 .tran {tstep} {release+cycles*period} 0 {tstep}
 
 * FDIV PERIODS
