@@ -6,7 +6,7 @@ import numpy as np
 
 from assure_lock import measure
 from assure_lock.model import phase_step
-from benches.netlists import divider_netlist, kit_cells, with_stand_ins
+from benches.netlists import divider_netlist, fitted_divider, kit_cells, with_stand_ins
 
 FREF = 32e6
 PERIOD = 1 / FREF
@@ -55,14 +55,20 @@ class LoopRun:
         self.fitted = fitted or {}
         self.stop, self.step, self.step_error = stop, step, step_error
         self.name = name
+        # a fitted ring leaves p1 digital, so its edges are not probed
+        self.probes = "v(ref) v(fdiv) v(vctrl) i(vdd)" + ("" if "ring" in self.fitted else " v(xpll.p1)")
 
     def _values(self, folder, ref_delay, pump_start, stop):
         netlist = self.sim.netlist
         if self.behavioural:
             netlist = with_stand_ins(netlist, self.behavioural, folder, self.fitted)
+        divider = divider_netlist(self.behavioural)
+        if "ring" in self.fitted:
+            divider = fitted_divider(folder, self.sim.vdd)
         return dict(
             NETLIST=netlist,
-            DIVIDER=divider_netlist(self.behavioural),
+            DIVIDER=divider,
+            PROBES=self.probes,
             KITCELLS=kit_cells([BUFFER], folder),
             NDIV=self.ndiv,
             REF_DELAY=f"{ref_delay:.6e}",
@@ -82,8 +88,10 @@ class LoopRun:
         folder.mkdir(parents=True, exist_ok=True)
         values = self._values(folder, ref_delay, pump_start, stop)
         _, folder = self.sim.run(name, self.sim.deck("loop"), values)
-        time, (ref, fdiv, vctrl, current, ring) = measure.read_wrdata(folder / "loop.txt", 5)
-        return time, ref, fdiv, vctrl, -current, ring
+        columns = len(self.probes.split())
+        time, waves = measure.read_wrdata(folder / "loop.txt", columns)
+        ring = waves[4] if columns == 5 else None
+        return time, waves[0], waves[1], waves[2], -waves[3], ring
 
     def run(self):
         vdd = self.sim.vdd
@@ -114,7 +122,7 @@ class LoopRun:
         self.time, self.vctrl_wave, self.current = time, vctrl, current
         self.ref_edges = measure.crossings(time, ref, vdd / 2)
         fdiv_edges = measure.crossings(time, fdiv, vdd / 2)
-        self.ring_edges = measure.crossings(time, ring, vdd / 2)
+        self.ring_edges = None if ring is None else measure.crossings(time, ring, vdd / 2)
         self.fdiv_edges = fdiv_edges[fdiv_edges > self.pump_start]
         self.errors = measure.phase_errors(self.ref_edges, self.fdiv_edges)
         self.first_error = self.errors[0]
@@ -138,6 +146,8 @@ class LoopRun:
         window = self.ref_edges[self.ref_edges > self.pump_start][: cycles + 1]
         if window.size < cycles + 1:
             raise measure.MeasurementError(f"only {window.size} reference edges after the pump starts")
+        if self.ring_edges is None:
+            raise measure.MeasurementError("the ring was not probed in this run")
         fdiv_counts = measure.counts_between(self.fdiv_edges, window)
         inside = self.fdiv_edges[(self.fdiv_edges >= window[0] - PERIOD / 2) & (self.fdiv_edges <= window[-1])]
         ring_counts = measure.counts_between(self.ring_edges, inside)

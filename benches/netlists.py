@@ -54,21 +54,33 @@ def fitted_ring(band, controls, frequencies, vdd):
     """Ring stand-in for one band: frequency against control voltage from the ring bench, trim at mid-code.
 
     The behavioural v2i hands vctrl to the ring on istarve_n, and the curve is extended to both rails
-    along its end slopes.
+    along its end slopes. p1 is a digital node that only the fitted divider reads, and p2 and p3 rest
+    low, so nothing analog switches at the ring's rate.
     """
     v = [float(x) for x in controls]
     f = [float(x) for x in frequencies]
     low = max(f[0] - (f[1] - f[0]) / (v[1] - v[0]) * v[0], 0.05 * min(f))
     high = max(f[-1] + (f[-1] - f[-2]) / (v[-1] - v[-2]) * (vdd - v[-1]), 0.05 * min(f))
-    points_v = [0.0] + v + [vdd]
-    points_f = [low] + f + [high]
-    cntl = " ".join(f"{x:.6g}" for x in points_v)
-    freq = " ".join(f"{x:.6g}" for x in points_f)
+    cntl = " ".join(f"{x:.6g}" for x in [0.0] + v + [vdd])
+    freq = " ".join(f"{x:.6g}" for x in [low] + f + [high])
     return f"""* band {band} fitted to the ring bench at this corner
 .subckt ring band0 band1 band2 band3 istarve_p istarve_n pd p1 p2 p3 vdd vss
-aosc istarve_n clock oscillator
-adac [clock clock clock] [p1 p2 p3] bridge_out
+aosc istarve_n p1 oscillator
+rp2 p2 vss 1k
+rp3 p3 vss 1k
 .model oscillator d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12)
 .ends ring
 """
+
+
+def fitted_divider(folder, vdd):
+    """Divider stand-in that counts the fitted ring's digital p1 directly; N is the deck's ndiv."""
+    path = Path(folder) / "divider_fitted.spice"
+    path.write_text(f""".subckt divider in n0 n1 n2 n3 rst_n fdiv vdd vss
+adiv in dout counter
+adac [dout] [fdiv] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=60e-12 t_fall=60e-12)
+.model counter d_fdiv(div_factor={{ndiv}} high_cycles=2 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+.ends divider
+""")
+    return path

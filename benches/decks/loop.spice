@@ -33,11 +33,11 @@ cload clk_out 0 100f
 * the operating point starts every block settled, and the first ring node is pulled low to start it
 .ic v(vctrl)=@VCTRL@ v(xpll.vc1)=@VCTRL@ v(xpll.xring.n1)=0
 
-.save v(ref) v(fdiv) v(vctrl) i(vdd) v(xpll.p1)
+.save @PROBES@
 .tran @STEP@ @STOP@
 .control
 run
-wrdata loop.txt v(ref) v(fdiv) v(vctrl) i(vdd) v(xpll.p1)
+wrdata loop.txt @PROBES@
 rusage totiter
 .endc
 .end
