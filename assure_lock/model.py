@@ -15,6 +15,7 @@ class Loop:
     kvco: float = 496e6         # Hz/V at the operating point
     ndiv: int = 31
     fref: float = 32e6
+    offset: float = 0.0         # s, static phase offset of detector and pump (fdiv minus ref in lock)
 
     @property
     def period(self):
@@ -96,8 +97,10 @@ def phase_step(loop, first_error, cycles, start_frequency=None, steps=64):
     error = first_error
     for _ in range(cycles):
         errors.append(error)
-        width = min(abs(error), t)
-        current = loop.icp if error > 0 else -loop.icp
+        # the pump's own offset is a charge that a phase error of exactly offset cancels
+        drive = error - loop.offset
+        width = min(abs(drive), t)
+        current = loop.icp if drive > 0 else -loop.icp
         ad, bd = _step(a, b, width, current)
         state = ad @ state + bd
         ad, bd = _step(a, b, t - width, 0.0)

@@ -16,6 +16,7 @@ LOCK_WINDOW = 0.5e-6
 LOCK_ERROR = 100e-12
 BUFFER = "sky130_fd_sc_hd__buf_2"
 SETTLED = 10e-9
+PUMP_LEAD = 20e-9           # the pump is on and settled before the first edge of the step
 
 
 def code_lines(codes):
@@ -108,7 +109,7 @@ class LoopRun:
         next_edge = free_edges[-1] + fdiv_period
         while next_edge < PUMP_OFF:
             next_edge += fdiv_period
-        self.pump_start = next_edge - 5e-9
+        self.pump_start = next_edge - PUMP_LEAD
         ref_edges = measure.crossings(time, ref, vdd / 2)
         if ref_edges.size < 1:
             raise measure.MeasurementError("no reference edge in the free run")
