@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l4 lab=vdd}
-T {iref diode, lvt for headroom at ss cold} 40 180 0 0 0.15 0.15 {}
+T {iref diode, 20 units of W 1 L 4. lvt: headroom at ss cold} 40 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 200 0 0 {name=MPC L=4 W=1 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l5 lab=iref}
 C {devices/lab_pin.sym} 280 170 0 0 {name=l6 lab=vdd}
@@ -38,27 +38,27 @@ C {devices/lab_pin.sym} 540 170 0 0 {name=l10 lab=cp}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l11 lab=nbr}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l12 lab=vdd}
 T {off in pd} 560 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MND L=4 W=0.5 nf=1 mult=129 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MND L=4 W=0.5 nf=1 mult=190 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l13 lab=nbr}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l14 lab=nbr}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l15 lab=sd}
 C {devices/lab_pin.sym} 800 200 0 0 {name=l16 lab=vss}
-T {129 units} 820 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MSD L=0.15 W=0.5 nf=1 mult=129 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {190 units carry 20 uA, so one unit is one trim LSB} 820 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MSD L=0.15 W=0.5 nf=1 mult=190 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1060 170 0 0 {name=l18 lab=sd}
 C {devices/lab_pin.sym} 1060 230 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l20 lab=vss}
-T {matches the trim switches} 1080 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 200 0 0 {name=RF L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {always on, same drop as the trim switches} 1080 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 200 0 0 {name=RF L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 170 0 0 {name=l21 lab=nbr}
 C {devices/lab_pin.sym} 1300 230 0 0 {name=l22 lab=nb}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l23 lab=vss}
-T {filter R} 1340 180 0 0 0.15 0.15 {}
+T {filter R, about 0.93 MOhm. With CF and the unit gates near 20 kHz} 1340 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 200 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 170 0 0 {name=l24 lab=nb}
 C {devices/lab_pin.sym} 1560 230 0 0 {name=l25 lab=vss}
-T {filter C, with the unit gates near 20 kHz} 1600 180 0 0 0.15 0.15 {}
+T {filter C, about 1.8 pF} 1600 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 200 0 0 {name=MNB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 200 0 0 {name=l26 lab=settle}
 C {devices/lab_pin.sym} 1840 170 0 0 {name=l27 lab=nb}
@@ -77,13 +77,13 @@ C {devices/lab_pin.sym} 280 330 0 0 {name=l35 lab=nb}
 C {devices/lab_pin.sym} 280 390 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 280 360 0 0 {name=l37 lab=vss}
 T {OFFSET AND TRIM} -60 430 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MNO L=4 W=0.5 nf=1 mult=88 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MNO L=4 W=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l38 lab=nb}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l39 lab=istarve_p}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l40 lab=so}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l41 lab=vss}
 T {offset units} 40 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MSO L=0.15 W=0.5 nf=1 mult=88 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MSO L=0.15 W=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 520 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 280 490 0 0 {name=l43 lab=so}
 C {devices/lab_pin.sym} 280 550 0 0 {name=l44 lab=vss}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 500 520 0 0 {name=l46 lab=nb}
 C {devices/lab_pin.sym} 540 490 0 0 {name=l47 lab=istarve_p}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l48 lab=st0}
 C {devices/lab_pin.sym} 540 520 0 0 {name=l49 lab=vss}
-T {L 4: matching and flicker, one LSB a unit} 560 500 0 0 0.15 0.15 {}
+T {trim unit, L 4: matching and flicker} 560 500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MST0 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 520 0 0 {name=l50 lab=trim0}
 C {devices/lab_pin.sym} 800 490 0 0 {name=l51 lab=st0}
@@ -162,30 +162,30 @@ C {devices/lab_pin.sym} 1840 650 0 0 {name=l99 lab=st6}
 C {devices/lab_pin.sym} 1840 710 0 0 {name=l100 lab=vss}
 C {devices/lab_pin.sym} 1840 680 0 0 {name=l101 lab=vss}
 T {INPUT AND CLAMP} -60 750 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 840 0 0 {name=MNI L=1 W=20 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 840 0 0 {name=MNI L=1 W=20 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l102 lab=vctrl}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l103 lab=istarve_p}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l104 lab=src}
 C {devices/lab_pin.sym} 20 840 0 0 {name=l105 lab=vss}
-T {lvt, wide: weak inversion at vdd/3, ss cold} 40 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 260 840 0 0 {name=RD L=69 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {input, lvt W 480 L 1: weak inversion, gm Rd above 4 at vdd/3, ss cold} 40 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 260 840 0 0 {name=RD L=81 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 810 0 0 {name=l106 lab=src}
 C {devices/lab_pin.sym} 260 870 0 0 {name=l107 lab=rb}
 C {devices/lab_pin.sym} 240 840 0 0 {name=l108 lab=vss}
-T {degeneration Rd} 300 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 840 0 0 {name=MNL L=4 W=5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Rd, about 39 kOhm: sets kv with the offset} 300 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 840 0 0 {name=MNL L=4 W=5 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 840 0 0 {name=l109 lab=nb}
 C {devices/lab_pin.sym} 540 810 0 0 {name=l110 lab=rb}
 C {devices/lab_pin.sym} 540 870 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 540 840 0 0 {name=l112 lab=vss}
-T {clamp, triode in the window} 560 820 0 0 0.15 0.15 {}
+T {clamp, 28 times W 5 L 4 on the filtered bias. Triode inside the window} 560 820 0 0 0.15 0.15 {}
 T {OUTPUT DIODES} -60 910 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPO L=0.35 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l113 lab=istarve_p}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l114 lab=vdd}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l115 lab=istarve_p}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l116 lab=vdd}
-T {one ring starve unit} 40 980 0 0 0.15 0.15 {}
+T {output diode, one ring starve unit} 40 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1000 0 0 {name=MPM L=0.35 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 1000 0 0 {name=l117 lab=istarve_p}
 C {devices/lab_pin.sym} 280 970 0 0 {name=l118 lab=vdd}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 500 1000 0 0 {name=l121 lab=istarve_n}
 C {devices/lab_pin.sym} 540 970 0 0 {name=l122 lab=istarve_n}
 C {devices/lab_pin.sym} 540 1030 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 540 1000 0 0 {name=l124 lab=vss}
-T {one ring starve unit} 560 980 0 0 0.15 0.15 {}
+T {output diode, one ring starve unit} 560 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 1000 0 0 {name=MPP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1000 0 0 {name=l125 lab=pd_b}
 C {devices/lab_pin.sym} 800 970 0 0 {name=l126 lab=vdd}

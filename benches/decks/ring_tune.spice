@@ -59,19 +59,19 @@ xl1 p1 aux tapload
 xl2 p2 aux tapload
 xl3 p3 aux tapload
 
-* The operating point is a balanced ring, so one node is released from ground to start it.
+* From the balanced operating point the oscillation takes several cycles to grow, so one node
+* is released from ground to start the ring at full swing.
 .ic v(xring.n1)=0
 
 .control
-let fmax = @FMAX@
-let tstep = 1/(50*fmax)
-let tstop = 48/(fmax/2.4)
+let tstep = 1/(50*@FMAX@)
+let tstop = @TSTOP@
 tran $&tstep $&tstop 0 $&tstep
 let supply = v(vdd)[0]
 let half = supply/2
-meas tran t_start when v(p1)=$&half rise=8
-meas tran t_stop when v(p1)=$&half rise=38
-let freq = 30/(t_stop-t_start)
+meas tran t_start when v(p1)=$&half rise=4
+meas tran t_stop when v(p1)=$&half rise=14
+let freq = 10/(t_stop-t_start)
 meas tran i_supply avg i(vdd) from=$&t_start to=$&t_stop
 let power = -i_supply*supply
 echo freq = $&freq

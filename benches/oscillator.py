@@ -1,0 +1,153 @@
+"""Oscillator sweep: v2i and ring tuning over bands, control voltage, trim and temperature."""
+
+from concurrent.futures import ThreadPoolExecutor
+
+from assure_lock.spice import SimulationError
+
+WORKERS = 4
+BANDS = range(16)
+WINDOW = (1 / 3, 5 / 12, 1 / 2, 7 / 12, 2 / 3)  # control points, fractions of vdd
+TRACKING = (0.45, 0.55)
+MID = 0.5
+STEPS = ((0, 1), (31, 32), (63, 64), (95, 96), (126, 127))
+TARGETS_MHZ = (992, 512)
+CYCLES = 17  # simulated cycles, at 0.9 of the expected frequency
+
+
+class MissingFigure(RuntimeError):
+    pass
+
+
+def _job(sim, tag, temp, band, trim, fraction, guess, window=1):
+    """One ring_tune run; guess is the expected frequency in Hz, window stretches the run."""
+    name = f"ring_{tag}_{temp:g}C_b{band}_t{trim}_v{fraction * 1000:.0f}"
+    values = dict(BAND=band, TRIM=trim, VCTRL=f"{fraction * sim.vdd:.5f}",
+                  FMAX=f"{guess:.5g}", TSTOP=f"{window * CYCLES / (0.9 * guess):.5g}")
+    try:
+        figures, _ = sim.run(name, sim.deck("ring_tune"), values, temp=temp)
+    except SimulationError:
+        # a guess far too high leaves too few cycles, so retry once with a long window
+        values["TSTOP"] = f"{3 * CYCLES / (0.9 * guess):.5g}"
+        figures, _ = sim.run(name, sim.deck("ring_tune"), values, temp=temp)
+    for key in ("freq", "power"):
+        if key not in figures:
+            raise MissingFigure(f"{name}: no {key}")
+    return figures["freq"], figures["power"]
+
+
+def _run_all(sim, tag, jobs):
+    """jobs: {key: (temp, band, trim, fraction, guess, window)} -> {key: (freq, power)}"""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(_job, sim, tag, *args) for key, args in jobs.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def _first_guess(band):
+    # near the fast corner, so the step holds at every corner and the doubled window holds enough cycles
+    return 1.8e9 / (1 + 0.22 * band)
+
+
+def measure(sim, temps=None):
+    temps = [sim.temp] if temps is None else list(temps)
+    own = sim.temp if sim.temp in temps else temps[0]
+
+    # FIRST ESTIMATE AT MID-RAIL
+    mid = _run_all(sim, "estimate", {(t, b): (t, b, 64, MID, _first_guess(b), 2) for t in temps for b in BANDS})
+
+    # TUNING TABLE
+    # All points of one band share one step, set for its top of window, and one window.
+    jobs = {}
+    for t in temps:
+        points = WINDOW + (TRACKING if t == own else ())
+        for b in BANDS:
+            for fraction in points:
+                jobs[(t, b, fraction)] = (t, b, 64, fraction, 1.15 * mid[(t, b)][0], 1.3)
+    table = _run_all(sim, "table", jobs)
+    mid = {(t, b): table[(t, b, MID)] for t in temps for b in BANDS}
+    f_table = {(b, round(fraction * sim.vdd, 5), t): table[(t, b, fraction)][0]
+               for (t, b, fraction) in table}
+
+    # KV, SPAN AND OVERLAP
+    vdd = sim.vdd
+    kv = {}
+    for b in BANDS:
+        low, high = table[(own, b, TRACKING[0])][0], table[(own, b, TRACKING[1])][0]
+        kv[b] = (high - low) / ((TRACKING[1] - TRACKING[0]) * vdd) / table[(own, b, MID)][0]
+    span_pct, overlap_pct = {}, []
+    for t in temps:
+        for b in BANDS:
+            bottom, top = table[(t, b, WINDOW[0])][0], table[(t, b, WINDOW[-1])][0]
+            span_pct[(b, t)] = 100 * (top - bottom) / table[(t, b, MID)][0]
+        for b in BANDS[:-1]:
+            fast_bottom = table[(t, b, WINDOW[0])][0]
+            slow_top = table[(t, b + 1, WINDOW[-1])][0]
+            narrower = min(table[(t, x, WINDOW[-1])][0] - table[(t, x, WINDOW[0])][0] for x in (b, b + 1))
+            overlap_pct.append(100 * (slow_top - fast_bottom) / narrower)
+
+    # TRIM STEPS AND RANGE
+    # Every code of one band and threshold runs with the same step and window, so that
+    # the 0.3 % differences are not lost in the spread between differently timed runs.
+    mid_own = {b: mid[(own, b)][0] for b in BANDS}
+    trim_bands = sorted({min(BANDS, key=lambda b: abs(mid_own[b] - target * 1e6)) for target in TARGETS_MHZ})
+    jobs = {}
+    for b in trim_bands:
+        for fraction in TRACKING:
+            guess = 1.25 * table[(own, b, fraction)][0]
+            for pair in STEPS:
+                for code in pair:
+                    jobs[(b, fraction, code)] = (own, b, code, fraction, guess, 1.75)
+        for code in (0, 63, 64, 127):
+            jobs[(b, MID, code)] = (own, b, code, MID, 1.25 * mid_own[b], 1.75)
+    for t in temps:
+        jobs[("clamp", t)] = (t, 0, 127, 1.0, 1.5 * mid[(t, 0)][0], 2)
+    trims = _run_all(sim, "trim", jobs)
+    steps = {}
+    for b in trim_bands:
+        for fraction in TRACKING:
+            for low, high in STEPS:
+                f_low, f_high = trims[(b, fraction, low)][0], trims[(b, fraction, high)][0]
+                steps[(b, fraction, low)] = 100 * (f_high - f_low) / f_low
+    lsb_pct = {b: 100 * (trims[(b, MID, 64)][0] / trims[(b, MID, 63)][0] - 1) for b in trim_bands}
+    trim_low_pct = {b: 100 * (trims[(b, MID, 0)][0] / trims[(b, MID, 64)][0] - 1) for b in trim_bands}
+    trim_high_pct = {b: 100 * (trims[(b, MID, 127)][0] / trims[(b, MID, 64)][0] - 1) for b in trim_bands}
+
+    # TEMPERATURE DRIFT AT FIXED CODES
+    # half the full swing over temperature, as a share of its centre
+    drift = 0.0
+    for b in BANDS:
+        for fraction in WINDOW:
+            values = [table[(t, b, fraction)][0] for t in temps]
+            drift = max(drift, (max(values) - min(values)) / (max(values) + min(values)))
+
+    # POWER NEAR 992 MHZ
+    nearest = min(BANDS, key=lambda b: abs(mid_own[b] - 992e6))
+
+    bottoms = [table[(t, 15, WINDOW[0])][0] for t in temps]
+    tops = [table[(t, 0, WINDOW[-1])][0] for t in temps]
+    return {
+        "f_table": f_table,
+        "kv_mid": kv,
+        "kv_min": min(kv.values()),
+        "kv_max": max(kv.values()),
+        "span_pct": span_pct,
+        "span_min_pct": min(span_pct.values()),
+        "span_max_pct": max(span_pct.values()),
+        "f_lowest_mhz": max(bottoms) / 1e6,
+        "f_highest_mhz": min(tops) / 1e6,
+        "band_overlap_pct": min(overlap_pct),
+        "trim_bands": trim_bands,
+        "trim_steps_pct": steps,
+        "trim_step_pct": max(abs(v) for v in steps.values()),
+        "trim_lsb_pct": lsb_pct,
+        "trim_low_pct": trim_low_pct,
+        "trim_high_pct": trim_high_pct,
+        "f_band0_mid_mhz": mid_own[0] / 1e6,
+        "f_band15_mid_mhz": mid_own[15] / 1e6,
+        "f_band0_mid_min_mhz": min(mid[(t, 0)][0] for t in temps) / 1e6,
+        "f_band15_mid_max_mhz": max(mid[(t, 15)][0] for t in temps) / 1e6,
+        "f_clamp_mhz": max(trims[("clamp", t)][0] for t in temps) / 1e6,
+        "f_clamp_by_temp_mhz": {t: trims[("clamp", t)][0] / 1e6 for t in temps},
+        "drift_pct": 100 * drift,
+        "power_band": nearest,
+        "power_mw": mid[(own, nearest)][1] * 1e3,
+    }
