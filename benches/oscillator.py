@@ -2,6 +2,7 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
+from assure_lock.measure import band_overlap_pct
 from assure_lock.spice import SimulationError
 
 WORKERS = 4
@@ -78,11 +79,8 @@ def measure(sim, temps=None):
         for b in BANDS:
             bottom, top = table[(t, b, WINDOW[0])][0], table[(t, b, WINDOW[-1])][0]
             span_pct[(b, t)] = 100 * (top - bottom) / table[(t, b, MID)][0]
-        for b in BANDS[:-1]:
-            fast_bottom = table[(t, b, WINDOW[0])][0]
-            slow_top = table[(t, b + 1, WINDOW[-1])][0]
-            narrower = min(table[(t, x, WINDOW[-1])][0] - table[(t, x, WINDOW[0])][0] for x in (b, b + 1))
-            overlap_pct.append(100 * (slow_top - fast_bottom) / narrower)
+        spans = [(table[(t, b, WINDOW[0])][0], table[(t, b, WINDOW[-1])][0]) for b in BANDS]
+        overlap_pct.append(band_overlap_pct(spans))
 
     # TRIM STEPS AND RANGE
     # Every code of one band and threshold runs with the same step and window, so that

@@ -12,12 +12,26 @@ from benches.netlists import fitted_ring
 
 FREF = 32e6
 DIVIDER_MARGIN = 1.2
+# nothing analog switches at the ring's rate in the settling run: 100 ps steps gave the same phase errors
+# within 1.1 ps as 20 ps steps at tt, in a third of the time
+SETTLING_STEP = 100e-12
 CYCLES_STEP = -200e-12       # reference 200 ps late at the start of the ten transistor cycles
 
 
 def filter_values(sim):
+    """R, C1 and C2 of the filter, with C2 carrying what the blocks on vctrl add."""
     figures, _ = sim.run("filter_ac", sim.deck("filter_ac"))
-    return figures["filter_r_ohm"], figures["filter_ctotal_f"] - figures["filter_c2_f"], figures["filter_c2_f"]
+    load, _ = sim.run("vctrl_load", sim.deck("vctrl_load"))
+    c1 = figures["filter_ctotal_f"] - figures["filter_c2_f"]
+    return figures["filter_r_ohm"], c1, figures["filter_c2_f"] + load["vctrl_load_f"]
+
+
+def pump_offset(sim):
+    """Static phase offset of detector and pump from the locked pump deck, in seconds."""
+    title, _, body = (sim.root / "benches" / "pump.spice").read_text().partition("\n")
+    deck = f'{title}\n.include "@HEADER@"\n.include "@NETLIST@"\n{body}'
+    figures, _ = sim.run("pump_locked", deck)
+    return figures["phase_offset_ps"] * 1e-12
 
 
 def pump_current(sim):
@@ -102,14 +116,16 @@ def loop(sim):
     vctrl = float(np.interp(target, f[order], v[order]))
 
     # SETTLING RUN
-    settling = LoopRun(sim, band, 64, vctrl, behavioural=("v2i", "ring", "divider"),
+    settling = LoopRun(sim, band, 64, vctrl, behavioural=("v2i", "ring", "divider"), step=SETTLING_STEP,
                        fitted={"ring": fitted_ring(band, v, f, sim.vdd)}, name="settling").run()
     figures = {f"settling_{key}": value for key, value in settling.lock_figures().items()}
     figures["settling_cpu_seconds"] = settling.cpu_seconds
     icp = pump_current(sim)
     resistor, c1, c2 = filter_values(sim)
+    offset = pump_offset(sim)
     model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco_at(ring["f_table"], band, sim.temp, vctrl),
-                 ndiv=31, fref=FREF)
+                 ndiv=31, fref=FREF, offset=offset)
+    figures["model_pump_offset_ps"] = offset * 1e12
     figures["agreement_pct"] = settling.agreement_pct(model)
     figures["static_phase_error_ps"] = figures["settling_static_phase_error_ps"]
 

@@ -7,7 +7,11 @@ ring_tune: v2i and ring at one band, trim code and control voltage
 vdd vdd 0 {vdd}
 vss vss 0 0
 vaux aux 0 {vdd}
-ibias iref vss {20u*vdd/1.8}
+xbias 0 iref_cp iref iref_track iref_range vdd vss bias
+* the bias cell's other outputs into their receivers' diodes
+xcp_load iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xtrack_load iref_track iref_track vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xrange_load iref_range iref_range vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 vctrl vctrl 0 @VCTRL@
 
 * CODE BITS
