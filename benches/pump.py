@@ -4,6 +4,7 @@ import math
 
 REFERENCE_HZ = 32e6
 IREF_SINK = "iref iref 0 {20u*vdd/1.8}"
+DEFAULT_CODE = 1        # icp1 icp0 = 01, 20 uA
 
 
 def _need(figures, names, deck):
@@ -13,31 +14,65 @@ def _need(figures, names, deck):
     return [figures[name] for name in names]
 
 
-def measure(sim):
+def detector(sim, icp):
     figures = {}
-
-    # DETECTOR TIMING
     timing, _ = sim.run(f"pfd_timing_{sim.corner}", sim.deck("pfd_timing"))
     names = [f"{side}_w{cycle}" for cycle in range(6) for side in ("up", "dn")]
     widths = dict(zip(names, _need(timing, names, "pfd_timing")))
-    up_delay, dn_delay, up_b_delay, dn_b_delay, ok_delay, ok_near, ok_lag = _need(
-        timing, ["up_delay", "dn_delay", "up_b_delay", "dn_b_delay", "ok_delay", "ok_near", "ok_lag"], "pfd_timing")
+    (window,) = _need(timing, ["ok_window"], "pfd_timing")
+    (charge,) = _need(timing, ["q_level"], "pfd_timing")
+    verdicts = _need(timing, ["ok_level", "ok_lag", "ok_small_lag", "ok_lead", "ok_small_lead"], "pfd_timing")
+    expected = (1, 0, 1, 0, 1)
+
+    # fdiv moved by +5 ps in cycle 4 and by -5 ps in cycle 5
     difference = [widths[f"up_w{cycle}"] - widths[f"dn_w{cycle}"] for cycle in range(6)]
-    response = (difference[4] - difference[5]) / 2   # fdiv moved by +5 ps and -5 ps
-    figures["pfd_reset_ps"] = 1e12 * (widths["up_w0"] + widths["dn_w0"]) / 2
+    response = (difference[4] - difference[5]) / 2
+    figures["pfd_reset_ps"] = 1e12 * (widths["up_w0"] + widths["dn_w0"] + widths["up_w1"] + widths["dn_w1"]) / 4
     figures["pfd_dead_zone_ps"] = max(0.0, 5.0 - 1e12 * response)
-    figures["pfd_path_skew_ps"] = 1e12 * max(abs(up_delay - dn_delay), abs(up_b_delay - dn_b_delay))
-    figures["pfd_ok_delay_ns"] = 1e9 * ok_delay
-    figures["pfd_ok_verdicts"] = float(ok_near > sim.vdd / 2 and ok_lag < sim.vdd / 2)
+    # The two halves turn at different gate levels by design, so the skew that the loop sees is
+    # taken from the charge at zero error, two cycles into the held output.
+    figures["pfd_path_skew_ps"] = 1e12 * abs(charge / 2) / icp
+    figures["pfd_ok_window_ns"] = 1e9 * window
+    figures["pfd_ok_verdicts"] = float(all((level > sim.vdd / 2) == bool(want)
+                                           for level, want in zip(verdicts, expected)))
+
+    release, _ = sim.run(f"pfd_enable_{sim.corner}", sim.deck("pfd_enable"))
+    held = _need(release, ["lag_up_held", "lag_dn_held", "lead_up_held", "lead_dn_held"], "pfd_enable")
+    ok_held, start, error = _need(release, ["lag_ok_held", "lag_up_start", "true_error"], "pfd_enable")
+    long_pulses = _need(release, ["lag_up_first", "lead_dn_first"], "pfd_enable")
+    short_pulses = _need(release, ["lag_dn_first", "lead_up_first"], "pfd_enable")
+    reset = figures["pfd_reset_ps"] * 1e-12
+    excess = max(long_pulses) - error
+    figures["pfd_release_excess_ps"] = 1e12 * excess
+    figures["pfd_release_ok"] = float(max(held) < 0.1 * sim.vdd and ok_held < 0.1 * sim.vdd and start > 0
+                                      and min(long_pulses) > error and excess < 1.5 * reset
+                                      and max(short_pulses) < 1.5 * reset)
+    return figures
+
+
+def measure(sim):
+    figures = {}
 
     # PUMP CURRENTS AND MATCH
     currents, _ = sim.run(f"cp_dc_{sim.corner}", sim.deck("cp_dc"), {"IREF": IREF_SINK})
     keys = ["cp_match_pct"] + [f"cp_i{side}_code{code}_ua" for code in range(4) for side in ("up", "dn")]
     figures.update(zip(keys, _need(currents, keys, "cp_dc")))
+    figures["icp_up_ua"] = figures[f"cp_iup_code{DEFAULT_CODE}_ua"]
+    figures["icp_dn_ua"] = figures[f"cp_idn_code{DEFAULT_CODE}_ua"]
+    if not min(figures["icp_up_ua"], figures["icp_dn_ua"]) > 0:
+        raise ValueError(f"cp_dc: pump currents {figures['icp_up_ua']}, {figures['icp_dn_ua']} uA")
+
+    # DETECTOR WITH THE PUMP AS LOAD
+    figures.update(detector(sim, 0.5e-6 * (figures["icp_up_ua"] + figures["icp_dn_ua"])))
 
     # OFF LEAKAGE AT 125 C
     hot, _ = sim.run(f"cp_dc_{sim.corner}_125C", sim.deck("cp_dc"), {"IREF": IREF_SINK}, temp=125)
     figures["cp_leak_na"] = max(_need(hot, ["cp_leak_on_na", "cp_leak_off_na"], "cp_dc at 125 C"))
+
+    # CHARGE BALANCE OVER THE WINDOW
+    balance, _ = sim.run(f"cp_offset_{sim.corner}", sim.deck("cp_offset"))
+    keys = ["cp_offset_lo_ps", "cp_offset_mid_ps", "cp_offset_hi_ps", "cp_slope_ua"]
+    figures.update(zip(keys, _need(balance, keys, "cp_offset")))
 
     # FILTER VALUES
     passives, _ = sim.run(f"cp_filter_{sim.corner}", sim.deck("cp_filter"))

@@ -1,12 +1,13 @@
 """Sign-off benches `blocks` and `loop`: python3 -m benches.signoff_bench blocks|loop."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from assure_lock.model import Loop, bandwidth_and_peaking
 from assure_lock.spice import Simulator
-from benches import divider, oscillator, pump
+from benches import bias, divider, oscillator, pump, window
 from benches.loop import PUMP_OFF, LoopRun
 from benches.netlists import fitted_ring
 
@@ -34,9 +35,16 @@ def pump_offset(sim):
     return figures["phase_offset_ps"] * 1e-12
 
 
+BIAS_FOR_PUMP = """xbias 0 iref iref_v2i iref_track iref_range vdd 0 bias
+xv2i_load iref_v2i iref_v2i vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xtrack_load iref_track iref_track vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xrange_load iref_range iref_range vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1"""
+
+
 def pump_current(sim):
-    figures = pump.measure(sim)
-    return 0.5 * (figures["icp_up_ua"] + figures["icp_dn_ua"]) * 1e-6
+    """Default pump current, up and down averaged at mid-rail, fed by the bias cell."""
+    figures, _ = sim.run("cp_dc_bias", sim.deck("cp_dc"), {"IREF": BIAS_FOR_PUMP})
+    return 0.5 * (figures["cp_iup_code1_ua"] + figures["cp_idn_code1_ua"]) * 1e-6
 
 
 def curve(f_table, band, temp):
@@ -75,22 +83,36 @@ def loop_dynamics(sim, f_table, icp, resistor, c1, c2):
     return min(bandwidths), max(bandwidths), max(peaks), kvco_over_n
 
 
-def blocks(sim):
+def side_blocks(sim):
+    """Every leaf cell but the oscillator and the divider, with the loop filter as loaded in the loop."""
     figures = {}
-    ring = oscillator.measure(sim)
-    for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct",
-                "f_band0_mid_mhz", "f_band15_mid_mhz", "f_clamp_mhz"):
+    figures.update(pump.measure(sim))
+    figures.update({f"bias_{key}": value for key, value in bias.measure(sim).items()})
+    figures.update({f"window_{key}": value for key, value in window.measure(sim).items()})
+    return figures
+
+
+def blocks(sim):
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(side_blocks, sim)
+        ring = oscillator.measure(sim)
+        counted = divider.measure(sim, DIVIDER_MARGIN * ring["f_clamp_mhz"] * 1e6)
+        figures = side.result()
+
+    for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct", "f_band0_mid_mhz",
+                "f_band15_mid_mhz", "f_band0_mid_min_mhz", "f_band15_mid_max_mhz", "f_clamp_mhz"):
         figures[key] = ring[key]
+    for key in ("drift_pct", "kv_min", "kv_max", "power_mw"):
+        figures[f"ring_{key}"] = ring[key]
     for band, kv in sorted(ring["kv_mid"].items()):
         figures[f"kv_band{band}_per_v"] = kv
-
-    counted = divider.measure(sim, DIVIDER_MARGIN * ring["f_clamp_mhz"] * 1e6)
     figures["divider_errors"] = counted["divider_errors"]
     figures["divider_test_mhz"] = DIVIDER_MARGIN * ring["f_clamp_mhz"]
 
+    # LOOP DYNAMICS IN THE MODEL
     icp = pump_current(sim)
     resistor, c1, c2 = filter_values(sim)
-    figures.update(icp_ua=icp * 1e6, filter_r_kohm=resistor / 1e3, filter_c1_pf=c1 * 1e12, filter_c2_pf=c2 * 1e12)
+    figures.update(icp_ua=icp * 1e6, loop_r_kohm=resistor / 1e3, loop_c1_pf=c1 * 1e12, loop_c2_pf=c2 * 1e12)
     bw_min, bw_max, peaking, kvco_over_n = loop_dynamics(sim, ring["f_table"], icp, resistor, c1, c2)
     figures.update(bw_min_mhz=bw_min / 1e6, bw_max_mhz=bw_max / 1e6, peaking_db=peaking)
     for ndiv, value in kvco_over_n.items():

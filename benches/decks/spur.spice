@@ -2,8 +2,8 @@ reference spur on vctrl, detector and pump in lock
 .include "@HEADER@"
 .include "@NETLIST@"
 .param tref=31.25n tdref=2n
-.param kdelay=0.6u lag0=300p
-.param ncyc=40
+.param kdelay=1.2u lag0=300p
+.param ncyc=28
 
 * BENCH DRIVER
 .subckt bench_inv a y vdd vss
@@ -34,10 +34,9 @@ xref2 ref_n ref vdd 0 bench_inv
 * OSCILLATOR AND DIVIDER STAND-IN
 * Test equipment only: the divided edge is the reference delayed by lag0 - kdelay*(vc1 - vdd/2).
 * vc1 is used rather than vctrl, so the resistor step during a pump pulse does not move the edge
-* it is acting on, as a real oscillator's phase would not jump.
-bfdiv fdiv_src 0 v = {vdd} * max(0, min(min(
-+ (tref*((time - tdref - lag0 + kdelay*(v(vc1) - vdd/2))/tref - floor((time - tdref - lag0 + kdelay*(v(vc1) - vdd/2))/tref)))/50p, 1),
-+ (tref/2 + 50p - tref*((time - tdref - lag0 + kdelay*(v(vc1) - vdd/2))/tref - floor((time - tdref - lag0 + kdelay*(v(vc1) - vdd/2))/tref)))/50p))
+* it is acting on, as a real oscillator's phase would not jump. The edge is a tanh of a sine,
+* about 50 ps wide and smooth, so the time step control resolves it.
+bfdiv fdiv_src 0 v = {vdd/2} * (1 + tanh(200 * sin(2*pi*(time - tdref - lag0 + kdelay*(v(vc1) - vdd/2))/tref)))
 xfdiv1 fdiv_src fdiv_n vdd 0 bench_inv
 xfdiv2 fdiv_n fdiv vdd 0 bench_inv
 
@@ -47,8 +46,9 @@ xpump up up_b dn dn_b icp0 icp1 cp_en iref_cp vctrl vdd_core 0 charge_pump
 xfilter vctrl vc1 0 loop_filter
 .ic v(vctrl)={vdd/2} v(vc1)={vdd/2}
 
-.option method=trap
-.tran 20p {tdref + ncyc*tref} 0 100p
+* minbreak merges the pulse source's own near-coincident breakpoints, which otherwise stop a fine-step run
+.option method=trap minbreak=1e-15
+.tran 10p {tdref + ncyc*tref} 0 20p
 
 * STATIC PHASE OFFSET, LAST 16 CYCLES
 .meas tran skew1 trig v(ref) val={vdd/2} rise={ncyc-16} targ v(fdiv) val={vdd/2} rise={ncyc-16}
