@@ -94,11 +94,11 @@ def draw(sizes, out):
 
     # DUMP BUFFER
     # The up and dn units differ by a few percent, and the difference flows into dump between pulses.
-    # Two stages hold dump within a fraction of a millivolt of out, since every millivolt between them
-    # moves the lock point by a picosecond or two.
+    # Two stages keep it from moving dump away from out, since every millivolt between them moves the
+    # lock point by a picosecond or two.
     g.nfet("buf_t", "vbn", "vss", s.wns / 4, s.lns, note="first stage tail, 2.5 uA")
     g.nfet("buf_d", "dump", "buf_t", s.wbi, s.lbi, model="nfet_01v8_lvt",
-           note=f"lvt pair, W {s.wbi} L {s.lbi}: follows vctrl down to vdd/3 at ss, offset 1.5 mV")
+           note=f"lvt pair, W {s.wbi} L {s.lbi}: follows vctrl down to vdd/3 at ss, 2 mV offset (sigma)")
     g.nfet("buf_o", "out", "buf_t", s.wbi, s.lbi, model="nfet_01v8_lvt")
     g.pfet("buf_d", "buf_d", "vdd", s.wbl, s.lbl, model="pfet_01v8_lvt",
            note=f"lvt load, W {s.wbl} L {s.lbl}: high overdrive, so its mismatch counts little")

@@ -1,35 +1,53 @@
 # pfd
 
-The detector is a tri-state phase-frequency detector built from two static edge-triggered flip-flops with D tied high (the six-NAND 7474 form, with an active-low clear). An AOI21 gate clears both flops when both outputs are high or when en is low. Its input devices have L = 0.18 um, which sets the reset pulse. Each flop drives up (two inverters) and up_b (a pass gate and an inverter), so the pair switches together.
+The detector is a tri-state phase-frequency detector built from two static edge-triggered flip-flops with D tied high (the six-NAND 7474 form with an active-low clear). An AOI21 gate clears both flops when both outputs are high or when en is low, and its L = 0.18 um input devices set the reset pulse. The flops are drawn at twice the minimum widths, so that their mismatch adds only about 5 ps (sigma) to the lock offset.
 
-phase_ok comes from a third 7474-form flop with a data input. It samples NOR(up, dn) on a copy of ref delayed by seven inverters (six at L = 0.5 um), so phase_ok is 1 when neither pump switch is on 1 ns after the ref edge. A matching inverter tap on fdiv keeps the two inputs equally loaded.
+Each flop drives a pair of outputs for one half of the steering pump: the true output through two inverters, the complement through a pass gate and an inverter, so that the pair crosses together. The last inverters are skewed on purpose. up and up_b pull down hard and pull up weakly, dn and dn_b the reverse, so both p switches (and both n switches) of the pump are on while their drives cross and the steering node never floats. The two halves therefore turn at different gate levels and their crossing times differ by about 20 ps, while the charge they deliver balances. We judge the path match by that charge, taken at the pump output.
+
+The schematic is drawn by tools/schematics/pfd.py.
+
+## Phase window
+
+phase_ok is 1 when neither pump half stays on longer than about 1 ns, whichever input leads. The rising edge of up OR dn sets a one-shot flop. Its output runs through four inverters (L = 0.55 um) and clocks a sample flop whose data is up OR dn, and the same edge clears the one-shot. A narrow reset pulse can therefore never be lost in the delay line, and the one-shot is idle again about 2 ns after the first edge. phase_ok is the inverted output of the sample flop.
+
+In lock the pulses are about 250 ps wide and have ended at the sample, so phase_ok = 1. A pulse wider than the window (error plus reset pulse longer than about 1 ns at tt) is still high at the sample, so phase_ok = 0.
+
+## Enable
+
+en low clears both detector flops and the one-shot, and presets the sample flop, so up = dn = 0 and phase_ok = 0. Because en acts on the clear, a flop whose clock is high when en rises does not capture. Only the next rising edge of ref or fdiv sets it, so the first ref and fdiv edges after en rises pair correctly.
+
+## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | ref | in | reference clock |
 | fdiv | in | divided clock |
-| en | in | 0 holds both flops clear (up = dn = 0) |
-| up, up_b | out | pump up switch drive and its complement |
-| dn, dn_b | out | pump down switch drive and its complement |
-| phase_ok | out | registered, 1 when up and dn are both low 1 ns after ref rises |
+| en | in | 0 holds both flops clear (up = dn = 0) and phase_ok at 0 |
+| up, up_b | out | drives of the pump's p steering pair (up_b low sends current to out) |
+| dn, dn_b | out | drives of the pump's n steering pair (dn high sends current to out) |
+| phase_ok | out | 1 when up or dn was low again 1 ns after the first of the two edges |
 | vdd, vss | supply | |
 
 ## Sizes
 
-- The clear path (AOI21, qb NAND3 with 1.68 um pfets, set NAND3 with 1.68 um pfets) was sized so the reset loop is three loaded gates. Its corner spread is then 0.79 to 1.27 of typical.
-- The sample delay uses L = 0.5 um inverters, so six stages give 1 ns at little power.
-- Because en acts on the clear, a flop held clear with its clock high does not capture. Only the next rising edge after en is released sets it.
+- Flop NANDs 1.68 to 3.36 um wide, twice the first cut, for matching.
+- Clear gate W 3.36, L 0.18 um: three loaded gates in the reset loop give 250 ps at tt.
+- up and up_b last inverters: nfet 2.52, pfet 1.26. dn and dn_b last inverters: nfet 0.84, pfet 5.04. These ratios were set on the charge balance testbench, for zero net charge at vdd/2 and tt.
+- Phase window inverters W 0.42/0.84, L 0.55 um, four stages: 1 ns at little power.
+- 5 fF wire load estimates on up, up_b, dn and dn_b.
 
 ## Measured figures
 
-From the schematic, testbench pfd_timing (edges through two inverters, the real charge_pump as load):
+From the schematic, testbenches pfd_timing and pfd_enable (edges through two bench inverters, the real charge_pump as load with its output held at vdd/2 and a bench iref sink). The path skew is the net charge into the held output over two cycles at zero phase error, per cycle, over the pump current. The dead zone is 5 ps minus the width response to a +-5 ps step.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Reset pulse (ps) | 257 | 316 | 197 | 150 to 350 |
-| up and dn response to a 5 ps step (ps) | 6.1 | | | dead zone under 5 ps |
-| ref to up, fdiv to dn (ps) | 320, 324 | | | matched within 10 ps |
-| ref to up_b, fdiv to dn (ps) | 343, 324 | | | |
-| Sample delay of phase_ok (ns) | 1.07 | 1.43 | 0.79 | 0.6 to 1.6 |
+| Figure | tt | ss | ff | ss, -40 C | ff, 125 C | Limit |
+|---|---|---|---|---|---|---|
+| Reset pulse (ps) | 250 | 319 | 195 | 284 | 228 | 150 to 350 |
+| Dead zone (ps) | 0 | 0 | 0 | 0 | 0 | under 5 |
+| Path skew, charge-based (ps) | 3.4 | 5.7 | 4.1 | 13.3 | 25.4 | 10 |
+| Phase window, first edge to sample (ns) | 0.99 | 1.31 | 0.75 | 1.22 | 0.86 | about 1 |
+| phase_ok at zero error, 2 ns lag, 0.4 ns lag, 2 ns lead, 0.4 ns lead | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 |
+| First pulse after en, minus the 3 ns error (ps) | 270 | 341 | 215 | 323 | 240 | error plus reset |
+| up and dn held while en is low, phase_ok held at 0 | yes | yes | yes | yes | yes | |
 
-The ss and ff reset pulse and sample delay were measured with estimated 15 fF loads in place of the pump. Note that up_b, which turns on the larger pfet switch, arrives 19 ps after dn at tt. Since phase_ok samples the buffered outputs 1 ns after ref, a lead of fdiv is never seen by it, and a lag is seen only when it exceeds about 0.3 ns.
+Each ss and ff column is at the corner's own temperature (125 C and -40 C). The path skew misses its 10 ps budget at the two crossings (13.3 ps at ss, -40 C and 25.4 ps at ff, 125 C). It is the same charge that sets the lock offset, which stays within 26 ps there (see the charge_pump note), so the 40 ps static phase error budget still holds. With 12 fixed-seed mismatch samples at tt, mismatch in the detector alone spreads the lock offset by 4.8 ps (sigma, charge balance testbench cp_offset's circuit). The supply current of the detector is included in the pump's power figure.
