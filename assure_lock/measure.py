@@ -70,6 +70,20 @@ def counts_between(fast_edges, slow_edges):
     return np.diff(np.searchsorted(fast, slow, side="left"))
 
 
+def counts_around(edges, centres, half_width):
+    """Number of edges within [c - half_width, c + half_width) of each centre.
+
+    Unlike counts_between, a train that moves across its centres gives 1 in every window.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    centres = np.asarray(centres, dtype=float)
+    if centres.size < 1 or not half_width > 0:
+        raise MeasurementError("need one or more centres and a positive half width")
+    if np.any(np.diff(centres) < 2 * half_width * (1 - 1e-3)):
+        raise MeasurementError("windows overlap")
+    return np.searchsorted(edges, centres + half_width, side="left") - np.searchsorted(edges, centres - half_width, side="left")
+
+
 def phase_errors(ref_edges, fdiv_edges):
     """fdiv minus ref time for each fdiv edge, paired with the nearest ref edge."""
     ref = np.sort(np.asarray(ref_edges, dtype=float))

@@ -94,11 +94,9 @@ class LoopRun:
         ring = waves[4] if columns == 5 else None
         return time, waves[0], waves[1], waves[2], -waves[3], ring
 
-    def run(self):
+    def _free_run(self):
+        """fdiv edges with the pump off fix the start frequency and the step's timing."""
         vdd = self.sim.vdd
-
-        # FREE RUN
-        # fdiv edges with the pump off fix the start frequency and the step's timing
         time, ref, fdiv, _, _, _ = self._simulate("free", 0.0, 1.0, PUMP_OFF)
         free_edges = measure.crossings(time, fdiv, vdd / 2)
         free_edges = free_edges[free_edges > SETTLED]
@@ -114,11 +112,19 @@ class LoopRun:
         if ref_edges.size < 1:
             raise measure.MeasurementError("no reference edge in the free run")
         # the driver's own delay is kept: the source moves so that the node's edge lands on the step
-        ref_delay = (next_edge - self.step_error - ref_edges[0]) % PERIOD
+        self.ref_delay = (next_edge - self.step_error - ref_edges[0]) % PERIOD
+
+    def free_frequency(self):
+        self._free_run()
+        return self.start_frequency
+
+    def run(self):
+        vdd = self.sim.vdd
+        self._free_run()
 
         # STEP
         cpu = _cpu()
-        time, ref, fdiv, vctrl, current, ring = self._simulate("step", ref_delay, self.pump_start, self.stop)
+        time, ref, fdiv, vctrl, current, ring = self._simulate("step", self.ref_delay, self.pump_start, self.stop)
         self.cpu_seconds = _cpu() - cpu
         self.time, self.vctrl_wave, self.current = time, vctrl, current
         self.ref_edges = measure.crossings(time, ref, vdd / 2)
@@ -131,9 +137,9 @@ class LoopRun:
 
     def lock_figures(self):
         """Lock over the last 0.5 us, static phase error of the last 16 cycles, power over the same window."""
-        window = self.ref_edges[self.ref_edges >= self.stop - LOCK_WINDOW]
-        counts = measure.counts_between(self.fdiv_edges, window)
-        last = self.fdiv_edges >= window[0]
+        window = self.ref_edges[(self.ref_edges >= self.stop - LOCK_WINDOW) & (self.ref_edges <= self.stop - PERIOD / 2)]
+        counts = measure.counts_around(self.fdiv_edges, window, PERIOD / 2)
+        last = self.fdiv_edges >= window[0] - PERIOD / 2
         locked = bool(np.all(counts == 1)) and bool(np.all(np.abs(self.errors[last]) < LOCK_ERROR))
         return {
             "locked": int(locked),
@@ -144,22 +150,24 @@ class LoopRun:
 
     def cycle_figures(self, cycles):
         """Counts and the sign of the correction over the first cycles after the step."""
-        window = self.ref_edges[self.ref_edges > self.pump_start][: cycles + 1]
-        if window.size < cycles + 1:
+        window = self.ref_edges[self.ref_edges > self.pump_start][:cycles]
+        if window.size < cycles:
             raise measure.MeasurementError(f"only {window.size} reference edges after the pump starts")
         if self.ring_edges is None:
             raise measure.MeasurementError("the ring was not probed in this run")
-        fdiv_counts = measure.counts_between(self.fdiv_edges, window)
-        inside = self.fdiv_edges[(self.fdiv_edges >= window[0] - PERIOD / 2) & (self.fdiv_edges <= window[-1])]
+        fdiv_counts = measure.counts_around(self.fdiv_edges, window, PERIOD / 2)
+        inside = self.fdiv_edges[(self.fdiv_edges >= window[0] - PERIOD / 2) & (self.fdiv_edges <= window[-1] + PERIOD / 2)]
         ring_counts = measure.counts_between(self.ring_edges, inside)
+        errors = self.errors[: len(inside)]
         start = np.interp(self.pump_start, self.time, self.vctrl_wave)
-        end = np.interp(window[-1], self.time, self.vctrl_wave)
-        # a late reference (negative error) must pull vctrl down, an early one up
-        right_sign = np.sign(end - start) == np.sign(-self.step_error)
+        end = np.interp(inside[-1], self.time, self.vctrl_wave)
+        # fdiv late on average must pull vctrl up, early pull it down
+        right_sign = np.sign(end - start) == np.sign(np.mean(errors)) and abs(np.mean(errors)) > 50e-12
         return {
             "cycles_fdiv_count_ok": int(bool(np.all(fdiv_counts == 1))),
             "cycles_ring_count_ok": int(ring_counts.size >= cycles - 1 and bool(np.all(ring_counts == self.ndiv))),
             "cycles_correction_ok": int(bool(right_sign)),
+            "cycles_mean_error_ps": float(np.mean(errors)) * 1e12,
             "cycles_vctrl_change_mv": (end - start) * 1e3,
             "cycles_power_mw": measure.mean_power(self.time, self.current, self.sim.vdd, window[0], window[-1]) * 1e3,
         }

@@ -102,7 +102,8 @@ def blocks(sim):
     for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct", "f_band0_mid_mhz",
                 "f_band15_mid_mhz", "f_band0_mid_min_mhz", "f_band15_mid_max_mhz", "f_clamp_mhz"):
         figures[key] = ring[key]
-    for key in ("drift_pct", "kv_min", "kv_max", "power_mw"):
+    # the sweep runs at the corner's own temperature alone, so it gives no drift over temperature
+    for key in ("kv_min", "kv_max", "power_mw"):
         figures[f"ring_{key}"] = ring[key]
     for band, kv in sorted(ring["kv_mid"].items()):
         figures[f"kv_band{band}_per_v"] = kv
@@ -152,9 +153,16 @@ def loop(sim):
     figures["static_phase_error_ps"] = figures["settling_static_phase_error_ps"]
 
     # TEN CYCLES ON TRANSISTORS
+    # the ring in the loop runs a little off its bench curve, so one free run moves vctrl onto N x Fref
     held = settling.time >= settling.stop - 100e-9
     vlock = float(np.mean(settling.vctrl_wave[held]))
+    kvco = kvco_at(ring["f_table"], band, sim.temp, vlock)
+    trial = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF, name="cycles_trial")
+    trial_frequency = trial.free_frequency()
+    vlock += (target - trial_frequency) / kvco
+    figures["cycles_trial_frequency_mhz"] = trial_frequency / 1e6
     cycles = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF + 12 / FREF, step_error=CYCLES_STEP, name="cycles").run()
+    figures["cycles_start_frequency_mhz"] = cycles.start_frequency / 1e6
     figures.update(cycles.cycle_figures(10))
     figures["cycles_cpu_seconds"] = cycles.cpu_seconds
     figures["power_mw"] = figures["cycles_power_mw"]

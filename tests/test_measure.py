@@ -88,6 +88,23 @@ def test_counter_rejects_bad_slow_train():
         measure.counts_between([0.1], [1.0, 0.5])
 
 
+def test_centred_count_holds_while_the_phase_crosses_zero():
+    period = 31.25e-9
+    ref = np.arange(12) * period
+    # fdiv starts 700 ps early and drifts 213 ps later each cycle, so it crosses its ref edges at the fourth
+    fdiv = ref - 700e-12 + np.arange(12) * 213e-12
+    assert list(measure.counts_around(fdiv, ref[1:-1], period / 2)) == [1] * 10
+    assert 0 in measure.counts_between(fdiv, ref[1:])
+
+
+def test_centred_count_sees_a_missing_and_a_double_edge():
+    ref = np.array([0.0, 1.0, 2.0, 3.0])
+    fdiv = np.array([0.01, 0.98, 1.02, 2.9])
+    assert list(measure.counts_around(fdiv, ref, 0.5)) == [1, 2, 0, 1]
+    with pytest.raises(MeasurementError):
+        measure.counts_around(fdiv, ref, 0.6)
+
+
 # PHASE ERROR
 def test_phase_error_sign_and_size():
     ref = np.arange(10) * 31.25e-9
