@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sheet import Gates, Sheet  # noqa: E402
+from sheet import Gates, Sheet, draw_cell  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -94,17 +94,7 @@ def draw(sizes, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default=str(ROOT / "cells" / "pfd.sch"))
-    parser.add_argument("sizes", nargs="*", help="NAME=VALUE overrides of SIZES")
-    args = parser.parse_args(argv)
-    sizes = dict(SIZES)
-    for item in args.sizes:
-        name, value = item.split("=", 1)
-        if name not in sizes:
-            sys.exit(f"unknown size {name}")
-        sizes[name] = float(value)
-    draw(sizes, out=args.out)
+    draw_cell(draw, SIZES, ROOT / "cells" / "pfd.sch", argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 """Writes xschem schematics from device lists, with a label on every pin."""
 
+import argparse
+import sys
+
 JUNCTION = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
             'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
             'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
@@ -140,3 +143,18 @@ class Gates:
     def tgate(self, a, y, wn, wp, note=None):
         self.nfet(y, "vdd", a, wn, note=note)
         self.pfet(y, "vss", a, wp)
+
+
+def draw_cell(draw, sizes, default_out, argv=None):
+    """Command line of a generator: --out and NAME=VALUE overrides of its sizes while designing."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(default_out))
+    parser.add_argument("sizes", nargs="*", help="NAME=VALUE overrides of the sizes")
+    args = parser.parse_args(argv)
+    chosen = dict(sizes)
+    for item in args.sizes:
+        name, value = item.split("=", 1)
+        if name not in chosen:
+            sys.exit(f"unknown size {name}")
+        chosen[name] = float(value)
+    draw(chosen, args.out)
