@@ -3,7 +3,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
-.PHONY: all deps netlists schematics dev test signoff clean
+.PHONY: all deps netlists schematics dev test signoff plots clean
 
 all: netlists
 
@@ -35,6 +35,11 @@ test: deps
 
 signoff: deps netlists
 	signoff run signoff/assure_lock.toml
+
+# doc/plots from the last sign-off run
+plots:
+	python3 -m pip install -q matplotlib
+	python3 tools/plots.py build/signoff/assure_lock
 
 clean:
 	rm -rf build

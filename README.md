@@ -39,11 +39,11 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.35 to 1.64 | 1.06 to 1.46 | 1.59 to 1.77 | blocks, model over N and the tracking window |
 | peaking (dB) | at most 2.5 | 1.77 | 1.69 | 1.98 | blocks, model |
 | reference_spur (dBc) | at most -32 at ss | -94.9 | -92.7 | -90.3 | blocks, locked detector and pump bench with Kvco |
-| static_phase_error_mismatch, mean and 3 sigma (ps) | within +-120 | @MISMATCH@ | | | pump deck, 12 fixed-seed samples |
-| static_phase_error (ps) | at most 120 | @SPE@ | loop, settling run |
-| model_agreement (% of the step) | at most 20 | @AGREE@ | loop, settling run against the model |
-| lock_typical, lock | 1 | @LOCK@ | loop, both runs |
-| power at 992 MHz (mW) | at most 28 at tt | @POWER@ | loop, ten transistor cycles |
+| static_phase_error_mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -17.4 to 22.9 | | | pump deck, 12 fixed-seed samples at tt |
+| static_phase_error (ps) | at most 120 | 12.5 | 22.5 | 6.1 | loop, settling run |
+| model_agreement (% of the step) | at most 20 | 11.8 | 9.5 | 13.9 | loop, settling run against the model |
+| lock_typical, lock | 1 | 1 | 1 | 1 | loop, both runs |
+| power at 992 MHz (mW) | at most 28 at tt | 2.63 | 2.09 | 3.25 | loop, ten transistor cycles |
 
 Rows for relock, cold start, the temperature ramps, jitter and the logic have no figure yet, and stand in signoff/pending with their reasons. The stretch rows (relock_fast, oscillator_fom) have none either.
 
@@ -67,14 +67,22 @@ Band 0 at mid-rail stays above the plan's 1.04 GHz at ss, and band 15 below its 
 
 ## The loop on transistors
 
-The whole transistor loop at tt (N = 31, band 2, 3 us, trap with a 20 ps step) took 3358 s of CPU on this machine, which is over the 30 minutes that the specification allows for a corner. It would not fit at ss or ff either, so the `loop` bench takes the two-run form at every corner:
+The whole transistor loop at tt (N = 31, band 2, 3 us, trap with a 20 ps step) took 3358 s of CPU on this machine, which is over the 30 minutes that the specification allows for a corner. It was run at tt alone. The ss and ff loops have the same circuit and about the same number of steps and were not run whole, so the `loop` bench takes the two-run form at every corner:
 
 - The settling run has the ring, the V-to-I and the divider as behavioural stand-ins fitted at that corner (frequency against vctrl for the chosen band, from the bench's own ring sweep), and every other block on transistors. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us. Because nothing analog switches at the ring's rate in this run, its step is 100 ps (it gave the same phase errors within 1.1 ps as a 20 ps step at tt). Lock, the static phase error and the comparison with the model come from this run.
 - Ten reference cycles run with every block on transistors, started on N x 32 MHz (one free run moves vctrl onto it) with the reference 200 ps late. They must show one fdiv edge for every reference edge, 31 ring cycles in every fdiv period, and a vctrl change of the sign of the mean phase error. Power comes from this run.
 
+![Ring tuning at tt](doc/plots/tuning_tt.png)
+
+![Lock after the step at tt](doc/plots/lock_tt.png)
+
+The plots are drawn by `make plots` (tools/plots.py) from the sign-off run's folders, here from the run that `.ci/run` made on a clean clone. Note the 5 mV kick on vctrl when the pump is enabled at 97 ns: the pump's own turn-on moves vctrl up before the first down pulses, so the error grows for two cycles before it falls. The model has no such kick, and the comparison still holds within the row.
+
 `locked` is 1 only when the settling run is locked and the ten cycles pass all three checks. The first full transistor run at tt did not lock: the first pump had a static offset of -121 ps, outside the 100 ps lock window, and that pump has since been replaced (see doc/failures).
 
-CI (`.ci/run`) took @CIWALL@ of wall time on 8 cores.
+In the ten transistor cycles the ring started at 992.1, 992.1 and 991.9 MHz (tt, ss, ff), every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl fell by 2.1, 3.4 and 1.0 mV for a mean error of -192, -316 and -118 ps. Each corner's two runs took about 11 minutes of CPU together.
+
+CI (`.ci/run`) took 1638 s of wall time on 8 cores, with the three corners of both command benches and the mismatch samples running at once.
 
 ## Set-up and use
 
