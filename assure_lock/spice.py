@@ -34,6 +34,14 @@ def fill(template, values):
     return text
 
 
+def with_includes(template):
+    """A signoff deck, which names no models or cells, as a template that includes them."""
+    if "@HEADER@" in template:
+        return template
+    title, _, body = template.partition("\n")
+    return f'{title}\n.include "@HEADER@"\n.include "@NETLIST@"\n{body}'
+
+
 def parse_figures(text):
     """'name = number' lines; the last value of a name wins."""
     figures = {}

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from assure_lock.spice import Simulator, SimulationError
+from assure_lock.spice import Simulator, SimulationError, with_includes
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {"tt": (1.8, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
@@ -32,11 +32,7 @@ def main(argv=None):
     netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "build" / "cells").glob("*.spice"))))
     sim = Simulator(header, netlist, ROOT / "build" / "dev" / "runs", args.corner, vdd, temp)
     values = dict(item.split("=", 1) for item in args.values)
-    template = deck.read_text()
-    if "@HEADER@" not in template:
-        # a signoff deck: models and cells are supplied, as signoff does
-        title, _, body = template.partition("\n")
-        template = f'{title}\n.include "@HEADER@"\n.include "@NETLIST@"\n{body}'
+    template = with_includes(deck.read_text())
     try:
         figures, folder = sim.run(name, template, values, temp=args.temp)
     except SimulationError as error:

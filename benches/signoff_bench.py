@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from assure_lock.model import Loop, bandwidth_and_peaking
-from assure_lock.spice import Simulator
+from assure_lock.spice import Simulator, with_includes
 from benches import bias, divider, oscillator, pump, window
 from benches.loop import PUMP_OFF, LoopRun
 from benches.netlists import fitted_ring
@@ -29,8 +29,7 @@ def filter_values(sim):
 
 def pump_offset(sim):
     """Static phase offset of detector and pump from the locked pump deck, in seconds."""
-    title, _, body = (sim.root / "benches" / "pump.spice").read_text().partition("\n")
-    deck = f'{title}\n.include "@HEADER@"\n.include "@NETLIST@"\n{body}'
+    deck = with_includes((sim.root / "benches" / "pump.spice").read_text())
     figures, _ = sim.run("pump_locked", deck)
     return figures["phase_offset_ps"] * 1e-12
 
