@@ -3,14 +3,11 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNERS := tt ss ff
 
-.PHONY: all deps netlists schematics dev test signoff plots clean
+.PHONY: all deps netlists dev test signoff plots clean
 
 all: netlists
 
 netlists: $(NETLISTS)
-
-schematics:
-	for script in $(filter-out %/sheet.py,$(wildcard tools/schematics/*.py)); do python3 $$script || exit 1; done
 
 # top_is_subckt keeps the full device format, junction areas included
 build/cells/%.spice: cells/%.sch

@@ -102,7 +102,6 @@ While designing, one bench runs at one corner with `signoff sim signoff/assure_l
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, the divider and the top level as SPICE |
-| tools/schematics/ | the scripts that draw the schematics |
 | benches/ | the sign-off benches, block decks and behavioural stand-ins for debugging |
 | assure_lock/ | measurements, deck runner and the sampled loop model |
 | signoff/ | the configuration, the locked limits and the pending list |

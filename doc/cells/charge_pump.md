@@ -2,8 +2,6 @@
 
 The pump is a cascoded current-steering pump. Each half has four 10 uA source units (one for cp_en, one for icp0, two for icp1), a shared cascode and a steering pair. The units run all the time, and the pair sends their current either to out or to a dump node, so no node between a source and its switch ever swings when the pump turns on or off. dump is held at out by a two-stage buffer, so the steering node sits at the same voltage whichever path it feeds. In lock both halves steer to out together for the 250 ps reset pulse, and between pulses the up current flows into dump and the dn current out of it.
 
-The schematic is drawn by tools/schematics/charge_pump.py.
-
 ## Design
 
 - Mirrors. The bias cell sinks its reference current from iref, which is the bottom of a low-voltage cascode stack of two p units. The unit gates are taken from iref, below the cascode. One more p unit feeds the n mirror, built the same way. The cascode gates come from long diodes at 2.5 uA.

@@ -1,6 +1,6 @@
 # loop_filter
 
-The filter is the second-order passive network of the loop: R from vctrl to vc1, C1 from vc1 to vss and C2 from vctrl to vss. It contains only kit devices, and the schematic is drawn by tools/schematics/loop_filter.py.
+The filter is the second-order passive network of the loop: R from vctrl to vc1, C1 from vc1 to vss and C2 from vctrl to vss. It contains only kit devices.
 
 | Port | Direction | Description |
 |---|---|---|

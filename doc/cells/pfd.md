@@ -4,8 +4,6 @@ The detector is a tri-state phase-frequency detector built from two static edge-
 
 Each flop drives a pair of outputs for one half of the steering pump: the true output through two inverters, the complement through a pass gate and an inverter, so that the pair crosses together. The last inverters are skewed on purpose. up and up_b pull down hard and pull up weakly, dn and dn_b the reverse, so both p switches (and both n switches) of the pump are on while their drives cross and the steering node never floats. The two halves therefore turn at different gate levels and their crossing times differ by about 20 ps, while the charge they deliver balances. We judge the path match by that charge, taken at the pump output.
 
-The schematic is drawn by tools/schematics/pfd.py.
-
 ## Phase window
 
 phase_ok is 1 when neither pump half stays on longer than about 1 ns, whichever input leads. The rising edge of up OR dn sets a one-shot flop. Its output runs through four inverters (L = 0.55 um) and clocks a sample flop whose data is up OR dn, and the same edge clears the one-shot. A narrow reset pulse can therefore never be lost in the delay line, and the one-shot is idle again about 2 ns after the first edge. phase_ok is the inverted output of the sample flop.
