@@ -5,8 +5,11 @@ import resource
 import numpy as np
 
 from assure_lock import measure
-from assure_lock.model import phase_step
-from benches.netlists import divider_netlist, fitted_divider, kit_cells, with_stand_ins
+from assure_lock.model import Loop, phase_step
+from assure_lock.spice import with_includes
+from benches import oscillator
+from benches.blocks import band_for, curve, filter_values, kvco_at, pump_current
+from benches.netlists import divider_netlist, fitted_divider, fitted_ring, kit_cells, with_stand_ins
 
 FREF = 32e6
 PERIOD = 1 / FREF
@@ -17,6 +20,10 @@ LOCK_ERROR = 100e-12
 BUFFER = "sky130_fd_sc_hd__buf_2"
 SETTLED = 10e-9
 PUMP_LEAD = 20e-9           # the pump is on and settled before the first edge of the step
+# nothing analog switches at the ring's rate in the settling run: 100 ps steps gave the same phase errors
+# within 1.1 ps as 20 ps steps at tt, in a third of the time
+SETTLING_STEP = 100e-12
+CYCLES_STEP = -200e-12       # reference 200 ps late at the start of the ten transistor cycles
 
 
 def code_lines(codes):
@@ -176,3 +183,57 @@ class LoopRun:
         """Largest difference of loop and model phase errors, as a share of the step."""
         model = phase_step(loop, self.first_error, len(self.errors), self.start_frequency)
         return float(np.max(np.abs(model - self.errors)) / abs(self.step_error) * 100.0)
+
+
+def pump_offset(sim):
+    """Static phase offset of detector and pump from the locked pump deck, in seconds."""
+    deck = with_includes((sim.root / "benches" / "pump.spice").read_text())
+    figures, _ = sim.run("pump_locked", deck)
+    return figures["phase_offset_ps"] * 1e-12
+
+
+def bench(sim):
+    """Two runs: the settling run with the ring, V-to-I and divider fitted to their benches, and ten
+    reference cycles with every block on transistors, started in lock."""
+    ring = oscillator.measure(sim, temps=(sim.temp,))
+    target = 31 * FREF
+    band = band_for(ring["f_table"], target, sim.vdd / 2, sim.temp)
+    v, f = curve(ring["f_table"], band, sim.temp)
+    if not f.min() <= target <= f.max():
+        raise ValueError(f"band {band} does not reach {target / 1e6:.0f} MHz")
+    order = np.argsort(f)
+    vctrl = float(np.interp(target, f[order], v[order]))
+
+    # SETTLING RUN
+    settling = LoopRun(sim, band, 64, vctrl, behavioural=("v2i", "ring", "divider"), step=SETTLING_STEP,
+                       fitted={"ring": fitted_ring(band, v, f, sim.vdd)}, name="settling").run()
+    figures = {f"settling_{key}": value for key, value in settling.lock_figures().items()}
+    figures["settling_cpu_seconds"] = settling.cpu_seconds
+    icp = pump_current(sim)
+    resistor, c1, c2 = filter_values(sim)
+    offset = pump_offset(sim)
+    model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco_at(ring["f_table"], band, sim.temp, vctrl),
+                 ndiv=31, fref=FREF, offset=offset)
+    figures["model_pump_offset_ps"] = offset * 1e12
+    figures["agreement_pct"] = settling.agreement_pct(model)
+    figures["static_phase_error_ps"] = figures["settling_static_phase_error_ps"]
+
+    # TEN CYCLES ON TRANSISTORS
+    # the ring in the loop runs a little off its bench curve, so one free run moves vctrl onto N x Fref
+    held = settling.time >= settling.stop - 100e-9
+    vlock = float(np.mean(settling.vctrl_wave[held]))
+    kvco = kvco_at(ring["f_table"], band, sim.temp, vlock)
+    trial = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF, name="cycles_trial")
+    trial_frequency = trial.free_frequency()
+    vlock += (target - trial_frequency) / kvco
+    figures["cycles_trial_frequency_mhz"] = trial_frequency / 1e6
+    cycles = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF + 12 / FREF, step_error=CYCLES_STEP, name="cycles").run()
+    figures["cycles_start_frequency_mhz"] = cycles.start_frequency / 1e6
+    figures.update(cycles.cycle_figures(10))
+    figures["cycles_cpu_seconds"] = cycles.cpu_seconds
+    figures["power_mw"] = figures["cycles_power_mw"]
+
+    checks = ("settling_locked", "cycles_fdiv_count_ok", "cycles_ring_count_ok", "cycles_correction_ok")
+    figures["locked"] = int(all(figures[key] == 1 for key in checks))
+    figures.update(start_band=band, start_vctrl_v=vctrl, lock_vctrl_v=vlock)
+    return figures
