@@ -7,9 +7,10 @@ module assure_lock_fdiv_domain (
     output logic       ref_lost
 );
 
-    // The flag rises on the eighth fdiv edge after the last reference edge:
-    // two edges in the synchroniser, one to register the change, five silent.
-    localparam logic [2:0] SILENT_LIMIT = 3'd5;
+    // The flag rises by the eighth fdiv edge after the last reference edge: up to
+    // three edges in the synchroniser, one to register the change, four silent.
+    // A false flag needs fdiv above four times the reference.
+    localparam logic [2:0] SILENT_LIMIT = 3'd4;
 
     logic       fdiv_rst_n;
     logic [7:0] count;

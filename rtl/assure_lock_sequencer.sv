@@ -277,6 +277,8 @@ module assure_lock_sequencer (
     end
 
     // OUTPUTS
+    // The divider runs in SETTLE only while a reference loss is pending, because
+    // the watchdog needs fdiv edges to see the reference return.
     // Every output is a flop set from the next state, so the divider, detector
     // and pump are released on the same reference edge and never glitch.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -295,8 +297,8 @@ module assure_lock_sequencer (
             settle     <= state_next == BIAS || state_next == SETTLE;
             preset_mid <= state_next == BIAS || state_next == SETTLE || state_next == SEARCH
                        || state_next == ARM || state_next == FAIL;
-            div_rst_n  <= state_next == SETTLE || state_next == SEARCH || state_next == FAIL
-                       || state_next == ACQUIRE || state_next == LOCKED;
+            div_rst_n  <= state_next == SEARCH || state_next == FAIL || state_next == ACQUIRE
+                       || state_next == LOCKED || (state_next == SETTLE && ref_lost);
             pfd_en     <= state_next == ACQUIRE || state_next == LOCKED;
             cp_en      <= state_next == ACQUIRE || state_next == LOCKED;
             locked     <= state_next == LOCKED;

@@ -1,0 +1,159 @@
+"""Logic bench: python3 -m benches.logic, and model_rows() for the blocks bench."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC_TESTS = ROOT / "tests" / "logic"
+PARAMS_TT = ROOT / "model" / "params_tt.toml"
+SEED = 1
+TOPLEVEL = "logic_harness"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# PARSING
+def parse_figure(text, name):
+    """The integer printed as `name = N`, exactly once."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{name}: {len(found)} lines in the output")
+    if not re.fullmatch(r"\d+", found[0]):
+        raise BenchError(f"{name}: unparsed value {found[0]!r}")
+    return int(found[0])
+
+
+def parse_results(path):
+    """Cases and failing cases from a cocotb results file; a case that errored or was skipped fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no results file {path}")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{path}: {error}") from error
+    cases = root.findall(".//testcase")
+    if not cases:
+        raise BenchError(f"{path}: no cases")
+    failures = sum(1 for case in cases if case.find("failure") is not None or case.find("error") is not None
+                   or case.find("skipped") is not None)
+    return len(cases), failures
+
+
+def slowest(figures, names):
+    """Largest of the named figures; every one must be there and finite."""
+    values = []
+    for name in names:
+        value = figures.get(name)
+        if value is None or not isinstance(value, (int, float)) or value != value or value in (float("inf"), float("-inf")):
+            raise BenchError(f"{name}: no figure ({value!r})")
+        values.append(value)
+    if not values:
+        raise BenchError("no figures")
+    return max(values)
+
+
+# BUILD AND RUN
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not files:
+        raise BenchError("no RTL in rtl/")
+    return files
+
+
+def run_reset_test(workdir):
+    build = Path(workdir) / "reset"
+    build.mkdir(parents=True, exist_ok=True)
+    image = build / "reset.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image),
+                    *map(str, sources()), str(LOGIC_TESTS / "reset_test.sv")], check=True, cwd=build)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=build, timeout=120)
+    (build / "reset.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"reset test exited with {result.returncode}")
+    if parse_figure(result.stdout, "reset_samples") < 100:
+        raise BenchError("reset test sampled too few cycles")
+    return parse_figure(result.stdout, "unknown_outputs")
+
+
+def run_cocotb(workdir, test_module, params_path, extra_env=None, timeout=None):
+    """Builds the harness in workdir and runs one cocotb module; the results file's path."""
+    from cocotb_tools.runner import get_runner
+
+    workdir = Path(workdir).resolve()
+    for path in (str(LOGIC_TESTS), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    build = workdir / f"build_{test_module}"
+    runner.build(sources=[*sources(), LOGIC_TESTS / "harness.sv"], hdl_toplevel=TOPLEVEL, build_dir=build,
+                 timescale=("1ps", "1ps"), always=True, log_file=workdir / f"{test_module}_build.log")
+    results = workdir / f"{test_module}.xml"
+    if results.exists():
+        results.unlink()
+    env = {"LOGIC_PARAMS": str(Path(params_path).resolve()), "PYTHONHASHSEED": "0"}
+    env.update(extra_env or {})
+    runner.test(test_module=test_module, hdl_toplevel=TOPLEVEL, build_dir=build, test_dir=workdir,
+                results_xml=str(results), seed=SEED, extra_env=env, log_file=workdir / f"{test_module}.log")
+    return results
+
+
+# MODEL ROWS
+COLD = ("cold_start_n16_us", "cold_start_n31_us")
+RELOCK = ("relock_n16_low_us", "relock_n16_high_us", "relock_n31_low_us", "relock_n31_high_us")
+RAMPS = ("ramp_n16_cold_losses", "ramp_n16_hot_losses", "ramp_n31_cold_losses", "ramp_n31_hot_losses")
+
+
+def model_rows(params_path, workdir):
+    """Cold start, relock from standby and lock losses on temperature ramps, with the RTL around one corner's plant."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    figures_path = workdir / "model_rows.json"
+    if figures_path.exists():
+        figures_path.unlink()
+    results = run_cocotb(workdir, "rows", params_path, {"LOGIC_ROWS": str(figures_path.resolve())})
+    cases, failures = parse_results(results)
+    if failures:
+        raise BenchError(f"{failures} of {cases} model-row cases failed, see {workdir / 'rows.log'}")
+    if not figures_path.is_file():
+        raise BenchError(f"no figures in {figures_path}")
+    figures = json.loads(figures_path.read_text())
+    rows = {
+        "cold_start_us": slowest(figures, COLD),
+        "relock_us": slowest(figures, RELOCK),
+        "ramp_lock_losses": sum(int(slowest(figures, (name,))) for name in RAMPS),
+    }
+    rows.update({name: figures[name] for name in (*COLD, *RELOCK, *RAMPS)})
+    return rows
+
+
+# COMMAND BENCH
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR")
+    if not workdir:
+        sys.exit("SIGNOFF_DIR is not set; the logic bench runs in a run folder of its own")
+    workdir = Path(workdir).resolve()
+    if workdir == ROOT or ROOT in workdir.parents and "build" not in workdir.relative_to(ROOT).parts:
+        sys.exit(f"{workdir} is in the source tree")
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not PARAMS_TT.is_file():
+        sys.exit(f"no parameter set {PARAMS_TT}")
+    try:
+        unknown = run_reset_test(workdir)
+        cases, failures = parse_results(run_cocotb(workdir, "test_cases", PARAMS_TT))
+    except (BenchError, subprocess.SubprocessError, OSError) as error:
+        sys.exit(f"logic bench: {error}")
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()
