@@ -40,3 +40,23 @@ plots:
 
 clean:
 	rm -rf build
+
+# LOGIC
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: rtl-lint rtl-synth logic-bench logic-rows
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module assure_lock_logic $(RTL)
+
+rtl-synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang $(RTL) --top assure_lock_logic; synth -top assure_lock_logic; stat"
+
+logic-bench:
+	@mkdir -p build/logic/bench
+	SIGNOFF_DIR=$(CURDIR)/build/logic/bench python3 -m benches.logic
+
+logic-rows:
+	@mkdir -p build/logic/rows
+	python3 -c "from benches.logic import model_rows; rows = model_rows('model/params_tt.toml', 'build/logic/rows'); [print(f'{k} = {v:.6g}') for k, v in rows.items()]"

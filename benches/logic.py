@@ -60,6 +60,14 @@ def slowest(figures, names):
     return max(values)
 
 
+def defined_cases(path):
+    """Cases in a cocotb module; one that never reported counts as failed."""
+    count = len(re.findall(r"^@cocotb\.test\(\)", Path(path).read_text(), re.MULTILINE))
+    if not count:
+        raise BenchError(f"no cases in {path}")
+    return count
+
+
 # BUILD AND RUN
 def sources():
     files = sorted((ROOT / "rtl").glob("*.sv"))
@@ -148,6 +156,10 @@ def main():
     try:
         unknown = run_reset_test(workdir)
         cases, failures = parse_results(run_cocotb(workdir, "test_cases", PARAMS_TT))
+        written = defined_cases(LOGIC_TESTS / "test_cases.py")
+        if cases > written:
+            raise BenchError(f"{cases} results for {written} cases")
+        failures += written - cases
     except (BenchError, subprocess.SubprocessError, OSError) as error:
         sys.exit(f"logic bench: {error}")
     print(f"failures = {failures}")

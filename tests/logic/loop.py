@@ -208,6 +208,22 @@ class Loop:
         self.plant.ref_present = True
 
 
+class LossCounter:
+    """Falls of locked; a run that starts unlocked counts one loss."""
+
+    def __init__(self):
+        self.losses = 0
+        self.locked = True
+
+    def update(self, locked):
+        if locked not in (0, 1):
+            raise ValueError(f"locked must be 0 or 1, not {locked!r}")
+        if self.locked and not locked:
+            self.losses += 1
+        self.locked = bool(locked)
+        return self.losses
+
+
 def plant_band_frequencies(params_path, n_code, temp=27.0, scale=1.0, trim=64):
     """Ring frequency of every band with vctrl preset to mid-rail, from a plant of its own."""
     params = load_parameters(params_path)
@@ -229,6 +245,8 @@ def plant_band_frequencies(params_path, n_code, temp=27.0, scale=1.0, trim=64):
 
 def nearest_bands(frequencies, n_code, tolerance=1.5 / 64):
     """Bands whose relative error from N x Fref is within tolerance of the best one's."""
+    if len(frequencies) != 16 or any(not f >= 0 for f in frequencies):
+        raise ValueError(f"need 16 band frequencies, got {frequencies!r}")
     target = (16 + n_code) * FREF
     errors = [abs(f - target) / target for f in frequencies]
     best = min(errors)

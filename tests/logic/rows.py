@@ -6,7 +6,7 @@ from pathlib import Path
 
 import cocotb
 
-from loop import CTRL, DIV, ENABLE, FORCE_CODES, PERIOD, STANDBY, TRACK_EN, TRIM, Loop
+from loop import CTRL, DIV, ENABLE, FORCE_CODES, PERIOD, STANDBY, TRACK_EN, TRIM, Loop, LossCounter
 
 PARAMS = os.environ["LOGIC_PARAMS"]
 FIGURES = Path(os.environ["LOGIC_ROWS"])
@@ -95,19 +95,16 @@ async def ramp_row(dut, n_code, start):
     first, last = (TEMPS[0], TEMPS[1]) if start == 0 else (TEMPS[1], TEMPS[0])
     loop, _ = await cold_start(dut, n_code, temp=first, track=True)
     await loop.run(steps(2e-6))
-    losses = 0
-    locked = loop.out.locked
+    counter = LossCounter()
+    counter.update(loop.out.locked)
     total = steps(2 * RAMP_TIME)
     for index in range(total):
         share = index / steps(RAMP_TIME)
         share = share if share <= 1 else 2 - share
         loop.plant.temp = first + (last - first) * share
         await loop.step()
-        if locked and not loop.out.locked:
-            losses += 1
-        locked = loop.out.locked
-    if not locked:
-        losses += 1
+        counter.update(loop.out.locked)
+    losses = counter.losses
     name = f"ramp_n{16 + n_code}_{('cold', 'hot')[start]}_losses"
     dut._log.info("%s: %d, trim %d at the end", name, losses, loop.out.trim)
     record(name, losses)

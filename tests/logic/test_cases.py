@@ -122,6 +122,7 @@ async def search_fails(dut):
     await loop.write(CTRL, ENABLE)
     count = await loop.run_until(lambda l: l.status & CAL_FAIL, steps(30e-6))
     assert count is not None, "cal_fail not set"
+    dut._log.info("cal_fail at band %d", loop.out.band)
     expected = nearest_bands(plant_band_frequencies(PARAMS, 15, scale=scale), 15)
     searched = [out for _, out, _ in loop.history if state_of(out.rdata) == STATE_SEARCH]
     assert searched, "no band search"
@@ -149,6 +150,8 @@ async def trim_end(dut):
             lost = loop
             break
     assert lost is not None, f"no loss of lock down to scale {loop.plant.scale_frequency:.3f}"
+    dut._log.info("lock lost at scale %.3f, trim %d, vctrl %.3f V", loop.plant.scale_frequency, loop.out.trim,
+                  loop.step_result.vctrl)
     assert all(b >= a for a, b in zip(trims, trims[1:])), "trim stepped down on a falling frequency"
     assert loop.out.trim == 127, f"lost lock at trim {loop.out.trim}"
     assert loop.status & TRIM_END, "trim_end not set"
@@ -169,6 +172,7 @@ async def reference_loss(dut):
     assert count is not None, "ref_lost not set"
     await loop.step()
     after = int(dut.lost_after.value)
+    dut._log.info("ref_lost after %d fdiv cycles", after)
     assert 0 < after <= 8, f"ref_lost after {after} fdiv cycles"
     assert not loop.out.cp_en and not loop.out.pfd_en and not loop.out.locked
     await loop.run(steps(3e-6))
@@ -208,6 +212,7 @@ async def standby(dut):
     await loop.write(CTRL, ENABLE | TRACK_EN)
     count = await loop.run_until(lambda l: l.out.locked, steps(10e-6))
     assert count is not None, "no relock after standby"
+    dut._log.info("relocked %.2f us after the standby exit", (count + 1) * PERIOD * 1e6)
     window = [out for _, out, _ in loop.history[exit_at:]]
     assert all(state_of(out.rdata) != STATE_SEARCH for out in window), "band search on exit"
     settled = [out for out in window if not out.pd and not out.cp_en]

@@ -1,0 +1,138 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from benches.logic import BenchError, parse_figure, parse_results, slowest
+
+sys.path.insert(0, str(Path(__file__).parent / "logic"))
+from loop import FIELDS, SLOTS, LossCounter, decode, nearest_bands, pack_schedule  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "logic"
+
+
+# FIGURES
+def test_figure_read():
+    text = "reset_samples = 136\nunknown_outputs = 3\n"
+    assert parse_figure(text, "unknown_outputs") == 3
+    assert parse_figure(text, "reset_samples") == 136
+
+
+@pytest.mark.parametrize("text", ["", "unknown_outputs = \n", "unknown_outputs = x\n", "unknown_outputs = -1\n",
+                                  "unknown_outputs = 2\nunknown_outputs = 0\n", "unknown_outputs=2.5\n"])
+def test_figure_missing_or_garbled(text):
+    with pytest.raises(BenchError):
+        parse_figure(text, "unknown_outputs")
+
+
+# RESULTS
+def test_results_counted():
+    assert parse_results(CASES / "results_mixed.xml") == (4, 2)
+    assert parse_results(CASES / "results_pass.xml") == (2, 0)
+
+
+@pytest.mark.parametrize("name", ["results_garbled.xml", "results_empty.xml", "no_such_file.xml"])
+def test_results_missing_or_garbled(name):
+    with pytest.raises(BenchError):
+        parse_results(CASES / name)
+
+
+# WORST OF
+def test_slowest_either_order():
+    assert slowest({"a": 2.5, "b": 7.0}, ("a", "b")) == 7.0
+    assert slowest({"a": 7.0, "b": 2.5}, ("a", "b")) == 7.0
+    assert slowest({"a": -3.0, "b": -1.0}, ("a", "b")) == -1.0
+
+
+@pytest.mark.parametrize("figures", [{"a": 1.0}, {"a": 1.0, "b": None}, {"a": 1.0, "b": math.nan},
+                                     {"a": 1.0, "b": "2"}, {"a": 1.0, "b": math.inf}])
+def test_slowest_missing_figure(figures):
+    with pytest.raises(BenchError):
+        slowest(figures, ("a", "b"))
+
+
+# LOSSES
+def test_losses_counted():
+    counter = LossCounter()
+    for locked in (1, 1, 0, 0, 1, 0, 1, 1):
+        counter.update(locked)
+    assert counter.losses == 2
+
+
+def test_losses_start_unlocked():
+    counter = LossCounter()
+    for locked in (0, 0, 1, 1):
+        counter.update(locked)
+    assert counter.losses == 1
+
+
+@pytest.mark.parametrize("value", [None, 2, "1", -1])
+def test_losses_garbled(value):
+    with pytest.raises(ValueError):
+        LossCounter().update(value)
+
+
+# NEAREST BAND
+def ladder(top, ratio=0.92):
+    return [top * ratio ** band for band in range(16)]
+
+
+def test_nearest_band_known():
+    # N = 16 wants 512 MHz; 1300 MHz * 0.92^11 = 520 MHz, band 12 gives 478 MHz
+    assert nearest_bands(ladder(1.3e9), 0, tolerance=0) == [11]
+    # N = 31 wants 992 MHz: band 3 gives 1012 MHz
+    assert nearest_bands(ladder(1.3e9), 15, tolerance=0) == [3]
+
+
+def test_nearest_band_either_order():
+    frequencies = ladder(1.3e9)
+    reversed_bands = frequencies[::-1]
+    assert nearest_bands(reversed_bands, 0, tolerance=0) == [15 - 11]
+
+
+def test_nearest_band_tie_within_tolerance():
+    frequencies = [0.0] * 16
+    frequencies[4], frequencies[5] = 514e6, 508e6
+    assert nearest_bands(frequencies, 0) == [4, 5]
+
+
+@pytest.mark.parametrize("frequencies", [[], [1e9] * 15, [1e9] * 15 + [math.nan], [1e9] * 15 + [-1.0]])
+def test_nearest_band_garbled(frequencies):
+    with pytest.raises(ValueError):
+        nearest_bands(frequencies, 0)
+
+
+# HARNESS WORDS
+class Step:
+    def __init__(self, edges, **levels):
+        self.fdiv_edges = edges
+        for name in ("phase_ok", "track_lo", "track_hi", "range_lo", "range_hi"):
+            setattr(self, name, levels.get(name, False))
+
+
+def test_schedule_fields():
+    word = pack_schedule(1, 1, Step([5e-9, 20e-9], track_hi=True))
+    assert word & 1 == 1 and (word >> 1) & 1 == 1
+    assert (word >> 2) & 0x1F == 0b00100
+    first = word >> 23
+    assert (first >> 32) & 1 == 1
+    assert (first >> 16) & 0xFFFF == 4999
+    assert first & 0xFFFF == 4999 + 4000
+    second = word >> (23 + 33)
+    assert (second >> 16) & 0xFFFF == 19999
+    assert (word >> (23 + 66 + 32)) & 1 == 0
+
+
+def test_schedule_too_many_edges():
+    with pytest.raises(RuntimeError):
+        pack_schedule(0, 1, Step([1e-9 * k for k in range(1, SLOTS + 2)]))
+
+
+def test_outputs_decoded():
+    widths = dict(FIELDS)
+    assert sum(widths.values()) == 34
+    word = (0xA5 << 26) | (13 << 22) | (100 << 15) | (2 << 13) | (15 << 9) | (1 << 5) | 1
+    out = decode(word)
+    assert (out.rdata, out.band, out.trim, out.icp, out.n_code) == (0xA5, 13, 100, 2, 15)
+    assert (out.cp_en, out.lock_lost, out.locked, out.pd) == (1, 1, 0, 0)
