@@ -5,10 +5,14 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from assure_lock.model import Loop, bandwidth_and_peaking
+from assure_lock.parameters import build, read_table, ring_fit
+from assure_lock.plant import Plant, dump_parameters, load_parameters
 from benches import bias, divider, oscillator, pump, window
 
 FREF = 32e6
 DIVIDER_MARGIN = 1.2
+TEMPS = (-40.0, 27.0, 125.0)
+TRACKING = (0.45, 0.5, 0.55)
 
 
 def filter_values(sim):
@@ -51,12 +55,12 @@ def kvco_at(f_table, band, temp, vctrl):
 
 
 def loop_dynamics(sim, f_table, icp, resistor, c1, c2):
-    """Bandwidth and peaking over N and the tracking window, and Kvco / N at mid-rail."""
+    """Bandwidth and peaking over N and the tracking window at trim 64, and Kvco / N at mid-rail."""
     vmid = sim.vdd / 2
     bandwidths, peaks, kvco_over_n = [], [], {}
     for ndiv in range(16, 32):
         band = band_for(f_table, ndiv * FREF, vmid, sim.temp)
-        for share in (0.45, 0.5, 0.55):
+        for share in TRACKING:
             kvco = kvco_at(f_table, band, sim.temp, share * sim.vdd)
             loop = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco, ndiv=ndiv, fref=FREF)
             bandwidth, peaking = bandwidth_and_peaking(loop)
@@ -65,6 +69,125 @@ def loop_dynamics(sim, f_table, icp, resistor, c1, c2):
             if share == 0.5:
                 kvco_over_n[ndiv] = kvco / ndiv
     return min(bandwidths), max(bandwidths), max(peaks), kvco_over_n
+
+
+def lock_point(plant, band, trim, target):
+    """vctrl where the settled ring runs at target, or None outside the rails."""
+    low, high = 0.05 * plant.vdd, 0.95 * plant.vdd
+    f_low, f_high = plant.frequency(band, trim, low), plant.frequency(band, trim, high)
+    if not f_low <= target <= f_high:
+        return None
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if plant.frequency(band, trim, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def tracked_code(plant, band, trim, target):
+    """The trim code that drift tracking settles on from trim: one LSB at a time until vctrl is inside."""
+    low, high = (share * plant.vdd for share in (TRACKING[0], TRACKING[-1]))
+    for _ in range(128):
+        vctrl = lock_point(plant, band, trim, target)
+        if vctrl is None:
+            step = 1 if plant.frequency(band, trim, plant.vdd / 2) < target else -1
+        elif vctrl > high:
+            step = 1
+        elif vctrl < low:
+            step = -1
+        else:
+            return trim, vctrl
+        if not 0 <= trim + step <= 127:
+            return trim, vctrl
+        trim += step
+    raise RuntimeError(f"tracking did not settle on band {band}")
+
+
+def kvco_model(plant, band, trim, vctrl, delta=5e-3):
+    return (plant.frequency(band, trim, vctrl + delta) - plant.frequency(band, trim, vctrl - delta)) / (2 * delta)
+
+
+def reached_dynamics(plant, icp, resistor, c1, c2):
+    """Bandwidth and peaking at the band that the search picks at each temperature and the trim code
+    that tracking reaches from there at each temperature, over the tracking window, for every N."""
+    vmid = plant.vdd / 2
+    bandwidths, peaks, codes, outside = [], [], [], 0
+    for ndiv in range(16, 32):
+        target = ndiv * FREF
+        for calibration in TEMPS:
+            plant.temp = calibration
+            band = min(range(16), key=lambda b: abs(plant.frequency(b, 64, vmid) - target))
+            for temp in TEMPS:
+                plant.temp = temp
+                trim, vctrl = tracked_code(plant, band, 64, target)
+                codes.append(trim)
+                if vctrl is None or not TRACKING[0] * plant.vdd <= vctrl <= TRACKING[-1] * plant.vdd:
+                    outside += 1
+                for share in TRACKING:
+                    kvco = kvco_model(plant, band, trim, share * plant.vdd)
+                    loop = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco, ndiv=ndiv, fref=FREF)
+                    bandwidth, peaking = bandwidth_and_peaking(loop)
+                    bandwidths.append(bandwidth)
+                    peaks.append(peaking)
+    plant.temp = TEMPS[1]
+    return {"bw_min": min(bandwidths), "bw_max": max(bandwidths), "peaking": max(peaks),
+            "trim_min": min(codes), "trim_max": max(codes), "outside": outside}
+
+
+def starve_tables(sim):
+    """V-to-I starve current against vctrl at trim 0 and 127 for each temperature, and the mirror corner."""
+    base, top, corner = [], [], None
+    for temp in TEMPS:
+        figures, folder = sim.run(f"starve_table_{temp:g}C", sim.deck("starve_table"), temp=temp)
+        vgrid, low = read_table(folder / "starve_code0.txt")
+        vgrid_top, high = read_table(folder / "starve_code127.txt")
+        if not np.allclose(vgrid, vgrid_top):
+            raise ValueError("starve tables on different vctrl grids")
+        base.append(-low)
+        top.append(-high)
+        if temp == sim.temp:
+            corner = figures["mirror_corner_hz"]
+    if corner is None:
+        raise ValueError(f"the corner's own {sim.temp} C is not among {TEMPS}")
+    return vgrid, np.array(base), np.array(top), corner
+
+
+def settle_time(sim):
+    """Time for the ring current to reach 1 % of its final value after pd falls, settle bypass on."""
+    figures, _ = sim.run("v2i_settle_bypass", sim.deck("v2i_settle"),
+                         {"SETTLE": 1, "TSTOP": "1.6u", "TFINAL": "1.2u"})
+    return figures["settle_ns"] * 1e-9
+
+
+def model_parameters(sim, ring, figures, icp, resistor, c1, c2):
+    vgrid, base, top, mirror_corner = starve_tables(sim)
+    points = {}
+    for (band, vctrl, temp), f in ring["f_table"].items():
+        points.setdefault((temp, band), []).append((vctrl, f))
+    ring_a, ring_b, fit_error = ring_fit(TEMPS, vgrid, base, top, points)
+    # the pump deck's codes run on a bench sink; the bias cell's own current scales them
+    scale = icp / (0.5e-6 * (figures["cp_iup_code1_ua"] + figures["cp_idn_code1_ua"]))
+    blocks = {
+        "pump_up": [scale * 1e-6 * figures[f"cp_iup_code{code}_ua"] for code in range(4)],
+        "pump_down": [scale * 1e-6 * figures[f"cp_idn_code{code}_ua"] for code in range(4)],
+        "leakage": figures["cp_leak_na"] * 1e-9,
+        "kick": figures["cp_kick_fc"] * 1e-15,
+        "r": resistor, "c1": c1, "c2": c2,
+        "reset": figures["pfd_reset_ps"] * 1e-12,
+        "window": figures["pfd_ok_window_ns"] * 1e-9,
+        "mirror_corner": mirror_corner,
+        "settle": settle_time(sim),
+        "bias_startup": figures["bias_startup_us"] * 1e-6,
+        "preset_settle": figures["window_preset_settle_ns"] * 1e-9,
+        "hysteresis": figures["window_hysteresis_max_mv"] * 1e-3,
+    }
+    for name in ("range_lo", "track_lo", "track_hi", "range_hi"):
+        blocks[f"trip_{name}_up"] = figures[f"window_trip_{name}_up_v"]
+        blocks[f"trip_{name}_dn"] = figures[f"window_trip_{name}_dn_v"]
+    params = build(sim.corner, sim.vdd, TEMPS, vgrid, base, top, ring_a, ring_b, blocks)
+    return params, fit_error
 
 
 def side_blocks(sim):
@@ -79,27 +202,27 @@ def side_blocks(sim):
 def bench(sim):
     with ThreadPoolExecutor(max_workers=1) as pool:
         side = pool.submit(side_blocks, sim)
-        ring = oscillator.measure(sim)
+        ring = oscillator.measure(sim, temps=TEMPS)
         counted = divider.measure(sim, DIVIDER_MARGIN * ring["f_clamp_mhz"] * 1e6)
         figures = side.result()
 
     for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct", "f_band0_mid_mhz",
                 "f_band15_mid_mhz", "f_band0_mid_min_mhz", "f_band15_mid_max_mhz", "f_clamp_mhz"):
         figures[key] = ring[key]
-    # the sweep runs at the corner's own temperature alone, so it gives no drift over temperature
-    for key in ("kv_min", "kv_max", "power_mw"):
+    for key in ("kv_min", "kv_max", "power_mw", "drift_pct"):
         figures[f"ring_{key}"] = ring[key]
     for band, kv in sorted(ring["kv_mid"].items()):
         figures[f"kv_band{band}_per_v"] = kv
     figures["divider_errors"] = counted["divider_errors"]
     figures["divider_test_mhz"] = DIVIDER_MARGIN * ring["f_clamp_mhz"]
 
-    # LOOP DYNAMICS IN THE MODEL
+    # LOOP VALUES AND KVCO / N AT TRIM 64
     icp = pump_current(sim)
     resistor, c1, c2 = filter_values(sim)
     figures.update(icp_ua=icp * 1e6, loop_r_kohm=resistor / 1e3, loop_c1_pf=c1 * 1e12, loop_c2_pf=c2 * 1e12)
     bw_min, bw_max, peaking, kvco_over_n = loop_dynamics(sim, ring["f_table"], icp, resistor, c1, c2)
-    figures.update(bw_min_mhz=bw_min / 1e6, bw_max_mhz=bw_max / 1e6, peaking_db=peaking)
+    figures.update(bw_mid_code_min_mhz=bw_min / 1e6, bw_mid_code_max_mhz=bw_max / 1e6,
+                   peaking_mid_code_db=peaking)
     for ndiv, value in kvco_over_n.items():
         figures[f"kvco_over_n{ndiv}_mhz_per_v"] = value / 1e6
     values = np.array(list(kvco_over_n.values()))
@@ -107,4 +230,23 @@ def bench(sim):
 
     band = band_for(ring["f_table"], 31 * FREF, sim.vdd / 2, sim.temp)
     figures["spur_dbc"] = pump.spur(sim, kvco_at(ring["f_table"], band, sim.temp, sim.vdd / 2))
+
+    # MODEL OF THE CORNER
+    params, fit_error = model_parameters(sim, ring, figures, icp, resistor, c1, c2)
+    path = sim.workdir / "params.toml"
+    dump_parameters(params, path, f"the blocks bench (benches/blocks.py) at corner {sim.corner}")
+    plant = Plant(load_parameters(path), temp=sim.temp)
+    figures["model_ring_fit_error_pct"] = 100 * fit_error
+    figures["model_trim_error_pct"] = 100 * max(
+        abs(plant.frequency(band, code, vctrl) / f - 1) for (band, vctrl, code), f in ring["trim_table"].items())
+
+    # BANDWIDTH AND PEAKING AT THE CODES REACHED
+    reached = reached_dynamics(plant, icp, resistor, c1, c2)
+    figures.update(bw_min_mhz=reached["bw_min"] / 1e6, bw_max_mhz=reached["bw_max"] / 1e6,
+                   peaking_db=reached["peaking"], reached_trim_min=reached["trim_min"],
+                   reached_trim_max=reached["trim_max"], reached_outside_window=reached["outside"])
+
+    # LOGIC AROUND THE MODEL
+    from benches.logic import model_rows
+    figures.update(model_rows(path, sim.workdir / "model_rows"))
     return figures

@@ -10,6 +10,7 @@ BANDS = range(16)
 WINDOW = (1 / 3, 5 / 12, 1 / 2, 7 / 12, 2 / 3)  # control points, fractions of vdd
 TRACKING = (0.45, 0.55)
 MID = 0.5
+ENDS = (WINDOW[0], MID, WINDOW[-1])
 STEPS = ((0, 1), (31, 32), (63, 64), (95, 96), (126, 127))
 TARGETS_MHZ = (992, 512)
 CYCLES = 17  # simulated cycles, at 0.9 of the expected frequency
@@ -53,16 +54,17 @@ def measure(sim, temps=None):
     own = sim.temp if sim.temp in temps else temps[0]
 
     # FIRST ESTIMATE AT MID-RAIL
-    mid = _run_all(sim, "estimate", {(t, b): (t, b, 64, MID, _first_guess(b), 2) for t in temps for b in BANDS})
+    estimate = _run_all(sim, "estimate", {b: (own, b, 64, MID, _first_guess(b), 2) for b in BANDS})
 
     # TUNING TABLE
-    # All points of one band share one step, set for its top of window, and one window.
+    # All points of one band share one step, set for its top of window, and one window. The other
+    # temperatures need only the window's ends and mid-rail for the drift and the model's fit.
     jobs = {}
     for t in temps:
-        points = WINDOW + (TRACKING if t == own else ())
+        points = WINDOW + TRACKING if t == own else ENDS
         for b in BANDS:
             for fraction in points:
-                jobs[(t, b, fraction)] = (t, b, 64, fraction, 1.15 * mid[(t, b)][0], 1.3)
+                jobs[(t, b, fraction)] = (t, b, 64, fraction, 1.15 * estimate[b][0], 1.3)
     table = _run_all(sim, "table", jobs)
     mid = {(t, b): table[(t, b, MID)] for t in temps for b in BANDS}
     f_table = {(b, round(fraction * sim.vdd, 5), t): table[(t, b, fraction)][0]
@@ -113,7 +115,7 @@ def measure(sim, temps=None):
     # half the full swing over temperature, as a share of its centre
     drift = 0.0
     for b in BANDS:
-        for fraction in WINDOW:
+        for fraction in ENDS:
             values = [table[(t, b, fraction)][0] for t in temps]
             drift = max(drift, (max(values) - min(values)) / (max(values) + min(values)))
 
@@ -145,6 +147,8 @@ def measure(sim, temps=None):
         "f_band15_mid_max_mhz": max(mid[(t, 15)][0] for t in temps) / 1e6,
         "f_clamp_mhz": max(trims[("clamp", t)][0] for t in temps) / 1e6,
         "f_clamp_by_temp_mhz": {t: trims[("clamp", t)][0] / 1e6 for t in temps},
+        "trim_table": {(key[0], round(key[1] * vdd, 5), key[2]): value[0]
+                       for key, value in trims.items() if key[0] != "clamp"},
         "drift_pct": 100 * drift,
         "power_band": nearest,
         "power_mw": mid[(own, nearest)][1] * 1e3,
