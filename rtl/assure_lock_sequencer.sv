@@ -39,8 +39,8 @@ module assure_lock_sequencer (
 
     // TIMING
     localparam logic [6:0] BIAS_CYCLES   = 7'd48;   // 1.5 us, bias settles in about 1 us
-    localparam logic [6:0] SETTLE_CYCLES = 7'd16;   // 500 ns of settle bypass and preset
-    localparam logic [6:0] ARM_CYCLES    = 7'd2;
+    localparam logic [6:0] SETTLE_CYCLES = 7'd13;   // 406 ns of settle bypass and preset
+    localparam logic [6:0] ARM_CYCLES    = 7'd1;
     localparam logic [6:0] COUNT_START   = 7'd4;
     localparam logic [6:0] COUNT_END     = 7'd68;   // 64 reference cycles after the start
     localparam logic [7:0] TARGET        = 8'd64;

@@ -3,7 +3,7 @@
 from collections import deque
 from dataclasses import dataclass
 
-from cocotb.triggers import ReadOnly, Timer
+from cocotb.triggers import Timer
 
 from assure_lock.plant import Controls, Plant, load_parameters
 
@@ -76,7 +76,7 @@ def pack_schedule(toggle, ref_next, step):
 
 
 class Loop:
-    """RTL and plant stepped together; the outputs sampled just after each reference edge drive the plant."""
+    """RTL and plant stepped together; the outputs sampled 1 ps after each reference edge drive the plant."""
 
     def __init__(self, dut, params_path, temp=27.0, seed=1, history=True):
         self.dut = dut
@@ -116,10 +116,8 @@ class Loop:
         _toggle[0] ^= 1
         dut.schedule.value = 2 | _toggle[0]
         self.ref_at_start = True
-        await Timer(PERIOD_PS - 1, "ps")
-        await ReadOnly()
+        await Timer(PERIOD_PS, "ps")
         self._sample()
-        await Timer(1, "ps")
         for _ in range(4):
             await self.step()
         dut.rst_n.value = 1
@@ -146,11 +144,9 @@ class Loop:
             dut.reg_addr.value = self.read_addr
             self.we_high = False
 
-        await Timer(PERIOD_PS - 1, "ps")
-        await ReadOnly()
+        await Timer(PERIOD_PS, "ps")
         self.steps += 1
         self._sample()
-        await Timer(1, "ps")
         for watcher in self.watchers:
             watcher(self)
 

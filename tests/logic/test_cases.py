@@ -200,9 +200,10 @@ async def standby(dut):
     loop = await new_loop(dut)
     await cold_start(loop, 15, track=True)
     await loop.run(steps(2e-6))
+    loop.writes.append((CTRL, ENABLE | TRACK_EN | STANDBY))
+    count = await loop.run_until(lambda l: l.out.pd, 8)
+    assert count is not None, "no standby"
     band, trim = loop.out.band, loop.out.trim
-
-    await loop.write(CTRL, ENABLE | TRACK_EN | STANDBY)
     await loop.run(steps(2e-6))
     out = loop.out
     assert out.pd and not out.cp_en and not out.pfd_en and not out.bias_pd and not out.locked
