@@ -155,8 +155,8 @@ def main():
         sys.exit(f"no parameter set {PARAMS_TT}")
     try:
         unknown = run_reset_test(workdir)
-        cases, failures = parse_results(run_cocotb(workdir, "test_cases", PARAMS_TT))
-        written = defined_cases(LOGIC_TESTS / "test_cases.py")
+        cases, failures = parse_results(run_cocotb(workdir, "cases", PARAMS_TT))
+        written = defined_cases(LOGIC_TESTS / "cases.py")
         if cases > written:
             raise BenchError(f"{cases} results for {written} cases")
         failures += written - cases

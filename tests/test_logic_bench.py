@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.logic import BenchError, parse_figure, parse_results, slowest
+from benches.logic import BenchError, defined_cases, parse_figure, parse_results, slowest
 
 sys.path.insert(0, str(Path(__file__).parent / "logic"))
 from loop import FIELDS, SLOTS, LossCounter, decode, nearest_bands, pack_schedule  # noqa: E402
@@ -36,6 +36,16 @@ def test_results_counted():
 def test_results_missing_or_garbled(name):
     with pytest.raises(BenchError):
         parse_results(CASES / name)
+
+
+def test_cases_defined():
+    assert defined_cases(CASES / "three_cases.py") == 3
+
+
+@pytest.mark.parametrize("name", ["no_cases.py", "no_such_module.py"])
+def test_cases_missing(name):
+    with pytest.raises((BenchError, OSError)):
+        defined_cases(CASES / name)
 
 
 # WORST OF
