@@ -1,5 +1,3 @@
-"""Logic bench: python3 -m benches.logic, and model_rows() for the blocks bench."""
-
 import json
 import os
 import re

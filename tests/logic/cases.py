@@ -1,5 +1,3 @@
-"""Self-checking cases of the logic closed around the plant."""
-
 import os
 
 import cocotb

@@ -1,5 +1,3 @@
-"""The logic's loops closed around the plant, one reference period a step."""
-
 from collections import deque
 from dataclasses import dataclass
 

@@ -1,5 +1,3 @@
-"""Model rows of one corner: cold start, relock from standby, lock losses on temperature ramps."""
-
 import json
 import os
 from pathlib import Path
