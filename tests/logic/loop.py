@@ -157,7 +157,7 @@ class Loop:
 
     def _release_rules(self, loop):
         out, previous = self.out, self._previous
-        if out.pfd_en and not out.cp_en and self.ref_running:
+        if out.pfd_en and not out.cp_en:
             self.violations.append(f"{self.time * 1e6:.3f} us: detector enabled with the pump off")
         if out.cp_en and not previous.cp_en:
             if not (out.pfd_en and out.div_rst_n and not previous.div_rst_n and not previous.pfd_en):
