@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 SPICEINIT = """set num_threads=1
@@ -55,7 +56,7 @@ def parse_figures(text):
 class Simulator:
     """Corner context: model header, cell netlist and a work folder."""
 
-    def __init__(self, header, netlist, workdir, corner="tt", vdd=1.8, temp=27.0, seed=1):
+    def __init__(self, header, netlist, workdir, corner="tt", vdd=1.8, temp=27.0, seed=1, workers=1):
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.workdir = Path(workdir).resolve()
@@ -64,13 +65,15 @@ class Simulator:
         self.temp = float(temp)
         self.seed = seed
         self.root = Path(__file__).resolve().parent.parent
+        # signoff starts every corner of a bench at once, so each corner's process caps its own runs
+        self.slots = threading.BoundedSemaphore(workers)
 
     @classmethod
-    def from_environment(cls):
+    def from_environment(cls, workers=1):
         env = os.environ
         return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
                    env.get("SIGNOFF_CORNER", "tt"), env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"],
-                   env.get("SIGNOFF_SEED") or 1)
+                   env.get("SIGNOFF_SEED") or 1, workers)
 
     def deck(self, name):
         return (self.root / "benches" / "decks" / f"{name}.spice").read_text()
@@ -91,7 +94,7 @@ class Simulator:
         used = {k: v for k, v in filled.items() if f"@{k}@" in template or k in (values or {})}
         (folder / "deck.spice").write_text(fill(template, used))
         log = folder / "run.log"
-        with open(log, "w") as out:
+        with self.slots, open(log, "w") as out:
             proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=out,
                                   stderr=subprocess.STDOUT, timeout=timeout)
         text = log.read_text(errors="replace")

@@ -145,8 +145,8 @@ def starve_tables(sim):
         vgrid_top, high = read_table(folder / "starve_code127.txt")
         if not np.allclose(vgrid, vgrid_top):
             raise ValueError("starve tables on different vctrl grids")
-        base.append(-low)
-        top.append(-high)
+        base.append(low)
+        top.append(high)
         if temp == sim.temp:
             corner = figures["mirror_corner_hz"]
     if corner is None:
@@ -172,7 +172,8 @@ def model_parameters(sim, ring, figures, icp, resistor, c1, c2):
     blocks = {
         "pump_up": [scale * 1e-6 * figures[f"cp_iup_code{code}_ua"] for code in range(4)],
         "pump_down": [scale * 1e-6 * figures[f"cp_idn_code{code}_ua"] for code in range(4)],
-        "leakage": figures["cp_leak_na"] * 1e-9,
+        # pump off and preset released, both at 125 C, whatever the corner's own temperature
+        "leakage": (figures["cp_leak_na"] + figures["window_preset_leak_hot_na"]) * 1e-9,
         "kick": figures["cp_kick_fc"] * 1e-15,
         "r": resistor, "c1": c1, "c2": c2,
         "reset": figures["pfd_reset_ps"] * 1e-12,
@@ -190,21 +191,17 @@ def model_parameters(sim, ring, figures, icp, resistor, c1, c2):
     return params, fit_error
 
 
-def side_blocks(sim):
-    """Every leaf cell but the oscillator and the divider, with the loop filter as loaded in the loop."""
-    figures = {}
-    figures.update(pump.measure(sim))
-    figures.update({f"bias_{key}": value for key, value in bias.measure(sim).items()})
-    figures.update({f"window_{key}": value for key, value in window.measure(sim).items()})
-    return figures
-
-
 def bench(sim):
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        side = pool.submit(side_blocks, sim)
+    # the threads only queue runs; the simulator caps how many run at once
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pumps = pool.submit(pump.measure, sim)
+        biases = pool.submit(bias.measure, sim)
+        windows = pool.submit(window.measure, sim)
         ring = oscillator.measure(sim, temps=TEMPS)
         counted = divider.measure(sim, DIVIDER_MARGIN * ring["f_clamp_mhz"] * 1e6)
-        figures = side.result()
+        figures = dict(pumps.result())
+        figures.update({f"bias_{key}": value for key, value in biases.result().items()})
+        figures.update({f"window_{key}": value for key, value in windows.result().items()})
 
     for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct", "f_band0_mid_mhz",
                 "f_band15_mid_mhz", "f_band0_mid_min_mhz", "f_band15_mid_max_mhz", "f_clamp_mhz"):

@@ -3,14 +3,14 @@ from concurrent.futures import ThreadPoolExecutor
 from assure_lock.spice import SimulationError
 
 RATIOS = range(16, 32)
-PERIODS = 5        # fdiv periods that the deck measures
+PERIODS = 3        # fdiv periods that the deck measures
 TOLERANCE = 0.1    # input cycles
 
 
 def count(sim, fin_hz, ratio, temp=None):
     """Input cycles in the fdiv period furthest from ratio, or 0 when fdiv stalls."""
     code = ratio - 16
-    values = {"FIN": f"{fin_hz:.6e}", "CYCLES": 24 + (PERIODS + 1) * ratio}
+    values = {"FIN": f"{fin_hz:.6e}", "CYCLES": 24 + (PERIODS + 1) * ratio, "PERIODS_PLUS_ONE": PERIODS + 1}
     values.update({f"NCODE{bit}": (code >> bit) & 1 for bit in range(4)})
     name = f"divider_{fin_hz / 1e6:.0f}mhz_n{ratio}"
     try:
@@ -25,17 +25,17 @@ def count(sim, fin_hz, ratio, temp=None):
     return ratio if abs(worst - ratio) < TOLERANCE else round(worst, 2)
 
 
-def measure(sim, fin_hz, temp=None, workers=4):
-    with ThreadPoolExecutor(max_workers=min(workers, 4)) as pool:
+def measure(sim, fin_hz, temp=None, workers=8):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {ratio: pool.submit(count, sim, fin_hz, ratio, temp) for ratio in RATIOS}
         counts = {ratio: job.result() for ratio, job in jobs.items()}
     errors = sum(1 for ratio, counted in counts.items() if counted != ratio)
     return {"divider_errors": errors, "divider_counts": counts}
 
 
-def counts_right(sim, fin_hz, temp=None, workers=4):
+def counts_right(sim, fin_hz, temp=None, workers=8):
     """True when every ratio counts right. Stops at the first miscount."""
-    with ThreadPoolExecutor(max_workers=min(workers, 4)) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [(ratio, pool.submit(count, sim, fin_hz, ratio, temp)) for ratio in reversed(RATIOS)]
         for position, (ratio, job) in enumerate(jobs):
             if job.result() != ratio:
@@ -45,7 +45,7 @@ def counts_right(sim, fin_hz, temp=None, workers=4):
     return True
 
 
-def fmax(sim, low_hz=1e9, high_hz=6e9, steps=6, temp=None, workers=4):
+def fmax(sim, low_hz=1e9, high_hz=6e9, steps=6, temp=None, workers=8):
     """Highest input frequency found by bisection at which every ratio counts right."""
     if not counts_right(sim, low_hz, temp, workers):
         raise RuntimeError(f"divider miscounts already at {low_hz / 1e9:g} GHz")

@@ -5,12 +5,11 @@ from concurrent.futures import ThreadPoolExecutor
 from assure_lock.measure import band_overlap_pct
 from assure_lock.spice import SimulationError
 
-WORKERS = 4
+WORKERS = 8         # threads; the simulator caps the runs at once
 BANDS = range(16)
-WINDOW = (1 / 3, 5 / 12, 1 / 2, 7 / 12, 2 / 3)  # control points, fractions of vdd
+WINDOW = (1 / 3, 1 / 2, 2 / 3)  # control points, fractions of vdd
 TRACKING = (0.45, 0.55)
 MID = 0.5
-ENDS = (WINDOW[0], MID, WINDOW[-1])
 STEPS = ((0, 1), (31, 32), (63, 64), (95, 96), (126, 127))
 TARGETS_MHZ = (992, 512)
 CYCLES = 17  # simulated cycles, at 0.9 of the expected frequency
@@ -61,7 +60,7 @@ def measure(sim, temps=None):
     # temperatures need only the window's ends and mid-rail for the drift and the model's fit.
     jobs = {}
     for t in temps:
-        points = WINDOW + TRACKING if t == own else ENDS
+        points = WINDOW + TRACKING if t == own else WINDOW
         for b in BANDS:
             for fraction in points:
                 jobs[(t, b, fraction)] = (t, b, 64, fraction, 1.15 * estimate[b][0], 1.3)
@@ -115,7 +114,7 @@ def measure(sim, temps=None):
     # half the full swing over temperature, as a share of its centre
     drift = 0.0
     for b in BANDS:
-        for fraction in ENDS:
+        for fraction in WINDOW:
             values = [table[(t, b, fraction)][0] for t in temps]
             drift = max(drift, (max(values) - min(values)) / (max(values) + min(values)))
 

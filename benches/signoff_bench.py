@@ -6,12 +6,14 @@ from assure_lock.spice import Simulator
 from benches import blocks, loop
 
 BENCHES = {"blocks": blocks.bench, "loop": loop.bench}
+# ngspice runs at once in one corner's process: three corners of blocks and of loop share 8 cores
+WORKERS = {"blocks": 3, "loop": 1}
 
 
 def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         sys.exit("usage: python3 -m benches.signoff_bench blocks|loop")
-    sim = Simulator.from_environment()
+    sim = Simulator.from_environment(WORKERS[argv[0]])
     figures = BENCHES[argv[0]](sim)
     for key, value in figures.items():
         print(f"{key} = {float(value):.6g}")

@@ -32,7 +32,7 @@ def test_every_ratio_right():
 def test_worst_period_is_reported_in_either_order(order):
     # one period short by two cycles and one long by one: the short one is further off
     def periods(n):
-        values = [n, n - 2, n, n + 1, n]
+        values = [n - 2, n, n + 1]
         return values[::order]
     sim = StubSim(periods)
     assert divider.count(sim, 2e9, 24) == 22

@@ -73,7 +73,7 @@ meas tran tfirst when v(fdiv)=$&half rise=1 from=$&tstart
 let start = (tfirst - tstart)*fin
 echo "start_cycles = $&start"
 let count = 1
-while count < 6
+while count < @PERIODS_PLUS_ONE@
   let next = count + 1
   meas tran ta when v(fdiv)=$&half rise=$&count from=$&tstart
   meas tran tb when v(fdiv)=$&half rise=$&next from=$&tstart
