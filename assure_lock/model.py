@@ -59,12 +59,10 @@ def jitter_transfer(loop, frequencies):
     # charge = Icp * (t_ref - t_div_edge): a lead of the divider reads as negative error
     acl = ad - loop.icp * np.outer(bd, c)
     bcl = loop.icp * bd
-    response = []
-    for f in frequencies:
-        z = np.exp(2j * np.pi * f * t)
-        x = np.linalg.solve(z * np.eye(3) - acl, bcl)
-        response.append(c @ x)
-    return np.array(response)
+    z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) * t)
+    system = z[:, None, None] * np.eye(3) - acl
+    x = np.linalg.solve(system, np.broadcast_to(bcl, (z.size, 3))[..., None])[..., 0]
+    return x @ c
 
 
 def bandwidth_and_peaking(loop, points=2000):
