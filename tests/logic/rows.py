@@ -95,6 +95,8 @@ async def ramp_row(dut, n_code, start):
     await loop.run(steps(2e-6))
     counter = LossCounter()
     counter.update(loop.out.locked)
+    trims = {loop.out.trim}
+    vctrl = [loop.step_result.vctrl] * 2
     total = steps(2 * RAMP_TIME)
     for index in range(total):
         share = index / steps(RAMP_TIME)
@@ -102,9 +104,12 @@ async def ramp_row(dut, n_code, start):
         loop.plant.temp = first + (last - first) * share
         await loop.step()
         counter.update(loop.out.locked)
+        trims.add(loop.out.trim)
+        vctrl = [min(vctrl[0], loop.step_result.vctrl), max(vctrl[1], loop.step_result.vctrl)]
     losses = counter.losses
     name = f"ramp_n{16 + n_code}_{('cold', 'hot')[start]}_losses"
-    dut._log.info("%s: %d, trim %d at the end", name, losses, loop.out.trim)
+    dut._log.info("%s: %d, trim %d to %d, vctrl %.3f to %.3f V, trim %d at the end", name, losses, min(trims),
+                  max(trims), vctrl[0], vctrl[1], loop.out.trim)
     record(name, losses)
 
 
