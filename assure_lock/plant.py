@@ -257,8 +257,10 @@ class Plant:
         origin = self.time
         t = 0.0
         pending_ref = ref_edge
+        # with the ring stopped nothing but exact exponentials moves, so one piece serves
+        substep = MAX_SUBSTEP if running else duration
         while t < duration:
-            stop = min(duration, t + MAX_SUBSTEP)
+            stop = min(duration, t + substep)
             if pending_ref is not None and pending_ref < stop:
                 stop = max(pending_ref, t)
             if self.reset_at is not None and self.reset_at - origin < stop:

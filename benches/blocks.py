@@ -8,6 +8,7 @@ from assure_lock.model import Loop, bandwidth_and_peaking
 from assure_lock.parameters import build, read_table, ring_fit
 from assure_lock.plant import Plant, dump_parameters, load_parameters
 from benches import bias, divider, oscillator, pump, window
+from benches.logic import model_rows
 
 FREF = 32e6
 DIVIDER_MARGIN = 1.2
@@ -244,6 +245,5 @@ def bench(sim):
                    reached_trim_max=reached["trim_max"], reached_outside_window=reached["outside"])
 
     # LOGIC AROUND THE MODEL
-    from benches.logic import model_rows
     figures.update(model_rows(path, sim.workdir / "model_rows"))
     return figures
