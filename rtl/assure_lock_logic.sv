@@ -48,7 +48,8 @@ module assure_lock_logic (
     logic band_write, trim_write, lock_lost_clear;
     logic cal_fail, trim_end;
     logic [2:0] state;
-    logic seq_cp_en, seq_pfd_en, seq_locked;
+    logic seq_cp_en, seq_pfd_en, seq_locked, acquiring;
+    logic [1:0] icp_setting;
 
     assign ref_clk = \ref ;
 
@@ -124,7 +125,7 @@ module assure_lock_logic (
         .track_en       (track_en),
         .force_codes    (force_codes),
         .n_code         (n_code),
-        .icp            (icp),
+        .icp            (icp_setting),
         .band_write     (band_write),
         .trim_write     (trim_write),
         .lock_lost_clear(lock_lost_clear),
@@ -168,6 +169,7 @@ module assure_lock_logic (
         .preset_mid     (preset_mid),
         .div_rst_n      (div_rst_n),
         .locked         (seq_locked),
+        .acquiring      (acquiring),
         .lock_lost      (lock_lost),
         .cal_fail       (cal_fail),
         .trim_end       (trim_end),
@@ -178,5 +180,9 @@ module assure_lock_logic (
     assign cp_en  = seq_cp_en && !ref_lost;
     assign pfd_en = seq_pfd_en && !ref_lost;
     assign locked = seq_locked && !ref_lost;
+
+    // The pump runs at its top code until lock is declared, so that the loop pulls in faster after
+    // a start, a standby exit or a reference return. Lock holds the register's code.
+    assign icp = acquiring ? 2'd3 : icp_setting;
 
 endmodule

@@ -31,6 +31,7 @@ module assure_lock_sequencer (
     output logic       preset_mid,
     output logic       div_rst_n,
     output logic       locked,
+    output logic       acquiring,
     output logic       lock_lost,
     output logic       cal_fail,
     output logic       trim_end,
@@ -291,6 +292,7 @@ module assure_lock_sequencer (
             pfd_en     <= 1'b0;
             cp_en      <= 1'b0;
             locked     <= 1'b0;
+            acquiring  <= 1'b0;
         end else begin
             bias_pd    <= state_next == OFF;
             pd         <= state_next == OFF || state_next == BIAS || state_next == STANDBY;
@@ -302,6 +304,7 @@ module assure_lock_sequencer (
             pfd_en     <= state_next == ACQUIRE || state_next == LOCKED;
             cp_en      <= state_next == ACQUIRE || state_next == LOCKED;
             locked     <= state_next == LOCKED;
+            acquiring  <= state_next == ACQUIRE;
         end
     end
 

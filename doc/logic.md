@@ -42,6 +42,8 @@ In acquire the logic keeps, from cycle to cycle, the difference between referenc
 
 From lock on, the running difference is kept, and a change of 2 is a loss of lock. A range comparator asserted with the trim at its end in that direction (range_hi with trim 127, range_lo with trim 0) is also a loss of lock, as is a reference loss seen in lock. A loss sets the sticky STATUS.lock_lost, clears locked and returns to acquire with the loop closed. No band search follows.
 
+While the logic is in acquire the pump runs at its top code (icp = 3, about 40 uA) whatever PUMP holds, and it returns to the register's code on the edge that declares lock. The phase error is then inside the detector's window, so the change of current moves vctrl by little. Acquisition after a standby exit starts from vctrl at mid-rail while the lock point may sit at a tracking threshold, about 4 % off in frequency. At the default code the loop took 3.22 us from the exit to locked at ss (logic around the plant of a development blocks run at ss, schematic parameters), above the 3 us of the relock row. With the top code in acquire the same run gives 2.72 us. The bandwidth and peaking rows hold the locked loop at the register's code.
+
 ## Drift tracking
 
 With CTRL.track_en set and the logic in lock, an asserted track_hi steps the trim up by one LSB and track_lo steps it down by one, each followed by a wait of 64 cycles. A trim code up raises the ring frequency, so vctrl moves back toward mid-rail. The trim saturates at 0 and 127, and trim_end is set when a step lands on an end or is asked for past it. trim_end is cleared by a step away from the end, a forced trim write or a new search. Tracking is idle outside lock, so it waits for lock to be declared again after any loss.
