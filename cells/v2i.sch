@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 400 320 0 0 {name=l36 lab=pd}
 C {devices/lab_pin.sym} 440 320 0 0 {name=l37 lab=vss}
 T {OFFSET AND TRIM} 40 430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 540 0 0 {name=MNO L=4 W=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 510 0 0 {name=l38 lab=istarve_p}
+C {devices/lab_pin.sym} 120 510 0 0 {name=l38 lab=sum}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l39 lab=so}
 C {devices/lab_pin.sym} 80 540 0 0 {name=l40 lab=nb}
 C {devices/lab_pin.sym} 120 540 0 0 {name=l41 lab=vss}
@@ -89,20 +89,20 @@ C {devices/lab_pin.sym} 440 570 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 400 540 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 440 540 0 0 {name=l45 lab=vss}
 T {always on} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 540 0 0 {name=MNT0 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 510 0 0 {name=l46 lab=istarve_p}
+C {sky130_fd_pr/nfet_01v8.sym} 740 540 0 0 {name=MNT0 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 510 0 0 {name=l46 lab=sum}
 C {devices/lab_pin.sym} 760 570 0 0 {name=l47 lab=st0}
 C {devices/lab_pin.sym} 720 540 0 0 {name=l48 lab=nb}
 C {devices/lab_pin.sym} 760 540 0 0 {name=l49 lab=vss}
-T {trim unit, L 4: matching and flicker} 780 480 0 0 0.2 0.2 {}
+T {trim unit W 1 L 8: 2.5 % sigma, a fifth of the carry error of W 0.5 L 4} 780 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 540 0 0 {name=MST0 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 510 0 0 {name=l50 lab=st0}
 C {devices/lab_pin.sym} 1080 570 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1040 540 0 0 {name=l52 lab=trim0}
 C {devices/lab_pin.sym} 1080 540 0 0 {name=l53 lab=vss}
 T {source switch, same drop on every unit} 1100 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 540 0 0 {name=MNT1 L=4 W=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 510 0 0 {name=l54 lab=istarve_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 540 0 0 {name=MNT1 L=8 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 510 0 0 {name=l54 lab=sum}
 C {devices/lab_pin.sym} 1400 570 0 0 {name=l55 lab=st1}
 C {devices/lab_pin.sym} 1360 540 0 0 {name=l56 lab=nb}
 C {devices/lab_pin.sym} 1400 540 0 0 {name=l57 lab=vss}
@@ -111,8 +111,8 @@ C {devices/lab_pin.sym} 1720 510 0 0 {name=l58 lab=st1}
 C {devices/lab_pin.sym} 1720 570 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1680 540 0 0 {name=l60 lab=trim1}
 C {devices/lab_pin.sym} 1720 540 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 540 0 0 {name=MNT2 L=4 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 510 0 0 {name=l62 lab=istarve_p}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 540 0 0 {name=MNT2 L=8 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 510 0 0 {name=l62 lab=sum}
 C {devices/lab_pin.sym} 2040 570 0 0 {name=l63 lab=st2}
 C {devices/lab_pin.sym} 2000 540 0 0 {name=l64 lab=nb}
 C {devices/lab_pin.sym} 2040 540 0 0 {name=l65 lab=vss}
@@ -121,8 +121,8 @@ C {devices/lab_pin.sym} 2360 510 0 0 {name=l66 lab=st2}
 C {devices/lab_pin.sym} 2360 570 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 2320 540 0 0 {name=l68 lab=trim2}
 C {devices/lab_pin.sym} 2360 540 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MNT3 L=4 W=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 730 0 0 {name=l70 lab=istarve_p}
+C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MNT3 L=8 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 730 0 0 {name=l70 lab=sum}
 C {devices/lab_pin.sym} 120 790 0 0 {name=l71 lab=st3}
 C {devices/lab_pin.sym} 80 760 0 0 {name=l72 lab=nb}
 C {devices/lab_pin.sym} 120 760 0 0 {name=l73 lab=vss}
@@ -131,8 +131,8 @@ C {devices/lab_pin.sym} 440 730 0 0 {name=l74 lab=st3}
 C {devices/lab_pin.sym} 440 790 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 400 760 0 0 {name=l76 lab=trim3}
 C {devices/lab_pin.sym} 440 760 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 740 760 0 0 {name=MNT4 L=4 W=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 730 0 0 {name=l78 lab=istarve_p}
+C {sky130_fd_pr/nfet_01v8.sym} 740 760 0 0 {name=MNT4 L=8 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 730 0 0 {name=l78 lab=sum}
 C {devices/lab_pin.sym} 760 790 0 0 {name=l79 lab=st4}
 C {devices/lab_pin.sym} 720 760 0 0 {name=l80 lab=nb}
 C {devices/lab_pin.sym} 760 760 0 0 {name=l81 lab=vss}
@@ -141,29 +141,40 @@ C {devices/lab_pin.sym} 1080 730 0 0 {name=l82 lab=st4}
 C {devices/lab_pin.sym} 1080 790 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1040 760 0 0 {name=l84 lab=trim4}
 C {devices/lab_pin.sym} 1080 760 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=MNT5 L=4 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 730 0 0 {name=l86 lab=istarve_p}
-C {devices/lab_pin.sym} 1400 790 0 0 {name=l87 lab=st5}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=MNU0 L=8 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 730 0 0 {name=l86 lab=sum}
+C {devices/lab_pin.sym} 1400 790 0 0 {name=l87 lab=su0}
 C {devices/lab_pin.sym} 1360 760 0 0 {name=l88 lab=nb}
 C {devices/lab_pin.sym} 1400 760 0 0 {name=l89 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 760 0 0 {name=MST5 L=0.15 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 730 0 0 {name=l90 lab=st5}
+T {unary group of 32 units for trim6 and trim5, so a major carry swaps 32 units for 31} 1420 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 760 0 0 {name=MSU0 L=0.15 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 730 0 0 {name=l90 lab=su0}
 C {devices/lab_pin.sym} 1720 790 0 0 {name=l91 lab=vss}
-C {devices/lab_pin.sym} 1680 760 0 0 {name=l92 lab=trim5}
+C {devices/lab_pin.sym} 1680 760 0 0 {name=l92 lab=u0}
 C {devices/lab_pin.sym} 1720 760 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 760 0 0 {name=MNT6 L=4 W=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 730 0 0 {name=l94 lab=istarve_p}
-C {devices/lab_pin.sym} 2040 790 0 0 {name=l95 lab=st6}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 760 0 0 {name=MNU1 L=8 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 730 0 0 {name=l94 lab=sum}
+C {devices/lab_pin.sym} 2040 790 0 0 {name=l95 lab=su1}
 C {devices/lab_pin.sym} 2000 760 0 0 {name=l96 lab=nb}
 C {devices/lab_pin.sym} 2040 760 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 760 0 0 {name=MST6 L=0.15 W=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 730 0 0 {name=l98 lab=st6}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 760 0 0 {name=MSU1 L=0.15 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 730 0 0 {name=l98 lab=su1}
 C {devices/lab_pin.sym} 2360 790 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2320 760 0 0 {name=l100 lab=trim6}
 C {devices/lab_pin.sym} 2360 760 0 0 {name=l101 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 760 0 0 {name=MNU2 L=8 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 730 0 0 {name=l200 lab=sum}
+C {devices/lab_pin.sym} 2680 790 0 0 {name=l201 lab=su2}
+C {devices/lab_pin.sym} 2640 760 0 0 {name=l202 lab=nb}
+C {devices/lab_pin.sym} 2680 760 0 0 {name=l203 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 760 0 0 {name=MSU2 L=0.15 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 730 0 0 {name=l204 lab=su2}
+C {devices/lab_pin.sym} 3000 790 0 0 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 2960 760 0 0 {name=l206 lab=u2}
+C {devices/lab_pin.sym} 3000 760 0 0 {name=l207 lab=vss}
 T {INPUT AND CLAMP} 40 870 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=1 W=20 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 950 0 0 {name=l102 lab=istarve_p}
+C {devices/lab_pin.sym} 120 950 0 0 {name=l102 lab=sum}
 C {devices/lab_pin.sym} 120 1010 0 0 {name=l103 lab=src}
 C {devices/lab_pin.sym} 80 980 0 0 {name=l104 lab=vctrl}
 C {devices/lab_pin.sym} 120 980 0 0 {name=l105 lab=vss}
@@ -180,36 +191,60 @@ C {devices/lab_pin.sym} 720 980 0 0 {name=l111 lab=nb}
 C {devices/lab_pin.sym} 760 980 0 0 {name=l112 lab=vss}
 T {clamp, 28 times W 5 L 4 on the filtered bias. Triode inside the window} 780 920 0 0 0.2 0.2 {}
 T {OUTPUT DIODES} 40 1090 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=MPO L=0.35 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=MPS L=0.35 W=3.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1170 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 120 1230 0 0 {name=l114 lab=istarve_p}
-C {devices/lab_pin.sym} 80 1200 0 0 {name=l115 lab=istarve_p}
+C {devices/lab_pin.sym} 120 1230 0 0 {name=l114 lab=sum}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l115 lab=sum}
 C {devices/lab_pin.sym} 120 1200 0 0 {name=l116 lab=vdd}
-T {output diode, one ring starve unit} 140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1200 0 0 {name=MPM L=0.35 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {summing diode, 2 starve units at half the ring's density: headroom for the input} 140 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1200 0 0 {name=MPM L=0.35 W=3.5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1170 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 440 1230 0 0 {name=l118 lab=istarve_n}
-C {devices/lab_pin.sym} 400 1200 0 0 {name=l119 lab=istarve_p}
+C {devices/lab_pin.sym} 400 1200 0 0 {name=l119 lab=sum}
 C {devices/lab_pin.sym} 440 1200 0 0 {name=l120 lab=vdd}
-T {copy of MPO into the nfet diode} 460 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 1200 0 0 {name=MNO2 L=0.3 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gain of 3 into the nfet diode} 460 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 1200 0 0 {name=MNO2 L=0.3 W=1.25 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1170 0 0 {name=l121 lab=istarve_n}
 C {devices/lab_pin.sym} 760 1230 0 0 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 720 1200 0 0 {name=l123 lab=istarve_n}
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l124 lab=vss}
-T {output diode, one ring starve unit} 780 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 1200 0 0 {name=MPP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 1170 0 0 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} 1080 1230 0 0 {name=l126 lab=istarve_p}
-C {devices/lab_pin.sym} 1040 1200 0 0 {name=l127 lab=pd_b}
-C {devices/lab_pin.sym} 1080 1200 0 0 {name=l128 lab=vdd}
-T {pd pullup} 1100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1200 0 0 {name=MNP3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1170 0 0 {name=l129 lab=istarve_n}
-C {devices/lab_pin.sym} 1400 1230 0 0 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 1360 1200 0 0 {name=l131 lab=pd}
-C {devices/lab_pin.sym} 1400 1200 0 0 {name=l132 lab=vss}
-T {pd pulldown} 1420 1140 0 0 0.2 0.2 {}
+T {output diode, 3 ring starve units: the ring copies it 6 times} 780 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1200 0 0 {name=MNC L=0.3 W=1.25 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1170 0 0 {name=l210 lab=cn}
+C {devices/lab_pin.sym} 1080 1230 0 0 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 1040 1200 0 0 {name=l212 lab=istarve_n}
+C {devices/lab_pin.sym} 1080 1200 0 0 {name=l213 lab=vss}
+T {copy into the pfet diode} 1100 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1200 0 0 {name=MNK L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1170 0 0 {name=l214 lab=istarve_p}
+C {devices/lab_pin.sym} 1400 1230 0 0 {name=l215 lab=cn}
+C {devices/lab_pin.sym} 1360 1200 0 0 {name=l216 lab=istarve_p}
+C {devices/lab_pin.sym} 1400 1200 0 0 {name=l217 lab=vss}
+T {level shift: MNC drain near the nfet diode's own} 1420 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1200 0 0 {name=MPO L=0.35 W=3.5 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1170 0 0 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 1720 1230 0 0 {name=l219 lab=istarve_p}
+C {devices/lab_pin.sym} 1680 1200 0 0 {name=l220 lab=istarve_p}
+C {devices/lab_pin.sym} 1720 1200 0 0 {name=l221 lab=vdd}
+T {output diode, 3 ring starve units} 1740 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1200 0 0 {name=MPP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 1170 0 0 {name=l125 lab=vdd}
+C {devices/lab_pin.sym} 2040 1230 0 0 {name=l126 lab=istarve_p}
+C {devices/lab_pin.sym} 2000 1200 0 0 {name=l127 lab=pd_b}
+C {devices/lab_pin.sym} 2040 1200 0 0 {name=l128 lab=vdd}
+T {pd pullup} 2060 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 1200 0 0 {name=MPP2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1170 0 0 {name=l222 lab=vdd}
+C {devices/lab_pin.sym} 2360 1230 0 0 {name=l223 lab=sum}
+C {devices/lab_pin.sym} 2320 1200 0 0 {name=l224 lab=pd_b}
+C {devices/lab_pin.sym} 2360 1200 0 0 {name=l225 lab=vdd}
+T {pd pullup} 2380 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 1200 0 0 {name=MNP3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 1170 0 0 {name=l129 lab=istarve_n}
+C {devices/lab_pin.sym} 2680 1230 0 0 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 2640 1200 0 0 {name=l131 lab=pd}
+C {devices/lab_pin.sym} 2680 1200 0 0 {name=l132 lab=vss}
+T {pd pulldown} 2700 1140 0 0 0.2 0.2 {}
 T {POWER DOWN} 40 1310 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1420 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1390 0 0 {name=l133 lab=vdd}
@@ -222,3 +257,66 @@ C {devices/lab_pin.sym} 440 1390 0 0 {name=l137 lab=pd_b}
 C {devices/lab_pin.sym} 440 1450 0 0 {name=l138 lab=vss}
 C {devices/lab_pin.sym} 400 1420 0 0 {name=l139 lab=pd}
 C {devices/lab_pin.sym} 440 1420 0 0 {name=l140 lab=vss}
+T {UNARY DECODE} 40 1530 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1640 0 0 {name=MPG1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1610 0 0 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 120 1670 0 0 {name=l231 lab=g1}
+C {devices/lab_pin.sym} 80 1640 0 0 {name=l232 lab=trim5}
+C {devices/lab_pin.sym} 120 1640 0 0 {name=l233 lab=vdd}
+T {u0 = trim5 or trim6: nor and inverter} 140 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1640 0 0 {name=MPG2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1610 0 0 {name=l234 lab=g1}
+C {devices/lab_pin.sym} 440 1670 0 0 {name=l235 lab=u0_b}
+C {devices/lab_pin.sym} 400 1640 0 0 {name=l236 lab=trim6}
+C {devices/lab_pin.sym} 440 1640 0 0 {name=l237 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 740 1640 0 0 {name=MNG1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1610 0 0 {name=l238 lab=u0_b}
+C {devices/lab_pin.sym} 760 1670 0 0 {name=l239 lab=vss}
+C {devices/lab_pin.sym} 720 1640 0 0 {name=l240 lab=trim5}
+C {devices/lab_pin.sym} 760 1640 0 0 {name=l241 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1640 0 0 {name=MNG2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1610 0 0 {name=l242 lab=u0_b}
+C {devices/lab_pin.sym} 1080 1670 0 0 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 1040 1640 0 0 {name=l244 lab=trim6}
+C {devices/lab_pin.sym} 1080 1640 0 0 {name=l245 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1640 0 0 {name=MPG3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1610 0 0 {name=l246 lab=vdd}
+C {devices/lab_pin.sym} 1400 1670 0 0 {name=l247 lab=u0}
+C {devices/lab_pin.sym} 1360 1640 0 0 {name=l248 lab=u0_b}
+C {devices/lab_pin.sym} 1400 1640 0 0 {name=l249 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1640 0 0 {name=MNG3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1610 0 0 {name=l250 lab=u0}
+C {devices/lab_pin.sym} 1720 1670 0 0 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 1680 1640 0 0 {name=l252 lab=u0_b}
+C {devices/lab_pin.sym} 1720 1640 0 0 {name=l253 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1860 0 0 {name=MPG4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1830 0 0 {name=l254 lab=vdd}
+C {devices/lab_pin.sym} 120 1890 0 0 {name=l255 lab=u2_b}
+C {devices/lab_pin.sym} 80 1860 0 0 {name=l256 lab=trim5}
+C {devices/lab_pin.sym} 120 1860 0 0 {name=l257 lab=vdd}
+T {u2 = trim5 and trim6: nand and inverter} 140 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1860 0 0 {name=MPG5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1830 0 0 {name=l258 lab=vdd}
+C {devices/lab_pin.sym} 440 1890 0 0 {name=l259 lab=u2_b}
+C {devices/lab_pin.sym} 400 1860 0 0 {name=l260 lab=trim6}
+C {devices/lab_pin.sym} 440 1860 0 0 {name=l261 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 740 1860 0 0 {name=MNG4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1830 0 0 {name=l262 lab=u2_b}
+C {devices/lab_pin.sym} 760 1890 0 0 {name=l263 lab=g2}
+C {devices/lab_pin.sym} 720 1860 0 0 {name=l264 lab=trim5}
+C {devices/lab_pin.sym} 760 1860 0 0 {name=l265 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1860 0 0 {name=MNG5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1830 0 0 {name=l266 lab=g2}
+C {devices/lab_pin.sym} 1080 1890 0 0 {name=l267 lab=vss}
+C {devices/lab_pin.sym} 1040 1860 0 0 {name=l268 lab=trim6}
+C {devices/lab_pin.sym} 1080 1860 0 0 {name=l269 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1860 0 0 {name=MPG6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1830 0 0 {name=l270 lab=vdd}
+C {devices/lab_pin.sym} 1400 1890 0 0 {name=l271 lab=u2}
+C {devices/lab_pin.sym} 1360 1860 0 0 {name=l272 lab=u2_b}
+C {devices/lab_pin.sym} 1400 1860 0 0 {name=l273 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1860 0 0 {name=MNG6 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1830 0 0 {name=l274 lab=u2}
+C {devices/lab_pin.sym} 1720 1890 0 0 {name=l275 lab=vss}
+C {devices/lab_pin.sym} 1680 1860 0 0 {name=l276 lab=u2_b}
+C {devices/lab_pin.sym} 1720 1860 0 0 {name=l277 lab=vss}
