@@ -50,11 +50,11 @@ C {devices/lab_pin.sym} 1400 130 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 1360 100 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1400 100 0 0 {name=l20 lab=vss}
 T {always on, same drop as the trim switches} 1420 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 100 0 0 {name=RF L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 100 0 0 {name=RF L=770 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 70 0 0 {name=l21 lab=nbr}
 C {devices/lab_pin.sym} 1700 130 0 0 {name=l22 lab=nb}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l23 lab=vss}
-T {filter R, about 0.93 MOhm. With CF and the unit gates near 20 kHz} 1730 40 0 0 0.2 0.2 {}
+T {filter R, about 0.72 MOhm. With CF and the unit gates near 20 kHz} 1730 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 100 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 0 {name=l24 lab=nb}
 C {devices/lab_pin.sym} 2020 130 0 0 {name=l25 lab=vss}
@@ -89,19 +89,19 @@ C {devices/lab_pin.sym} 440 570 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 400 540 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 440 540 0 0 {name=l45 lab=vss}
 T {always on} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 540 0 0 {name=MNT0 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 540 0 0 {name=MNT0 L=8 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 510 0 0 {name=l46 lab=sum}
 C {devices/lab_pin.sym} 760 570 0 0 {name=l47 lab=st0}
 C {devices/lab_pin.sym} 720 540 0 0 {name=l48 lab=nb}
 C {devices/lab_pin.sym} 760 540 0 0 {name=l49 lab=vss}
-T {trim unit W 1 L 8: 2.5 % sigma, a fifth of the carry error of W 0.5 L 4} 780 480 0 0 0.2 0.2 {}
+T {trim unit W 1.1 L 8: the current of a W 0.5 L 4 unit at half its mismatch} 780 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 540 0 0 {name=MST0 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 510 0 0 {name=l50 lab=st0}
 C {devices/lab_pin.sym} 1080 570 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1040 540 0 0 {name=l52 lab=trim0}
 C {devices/lab_pin.sym} 1080 540 0 0 {name=l53 lab=vss}
 T {source switch, same drop on every unit} 1100 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 540 0 0 {name=MNT1 L=8 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 540 0 0 {name=MNT1 L=8 W=1.1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 510 0 0 {name=l54 lab=sum}
 C {devices/lab_pin.sym} 1400 570 0 0 {name=l55 lab=st1}
 C {devices/lab_pin.sym} 1360 540 0 0 {name=l56 lab=nb}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1720 510 0 0 {name=l58 lab=st1}
 C {devices/lab_pin.sym} 1720 570 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1680 540 0 0 {name=l60 lab=trim1}
 C {devices/lab_pin.sym} 1720 540 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 540 0 0 {name=MNT2 L=8 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 540 0 0 {name=MNT2 L=8 W=1.1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 510 0 0 {name=l62 lab=sum}
 C {devices/lab_pin.sym} 2040 570 0 0 {name=l63 lab=st2}
 C {devices/lab_pin.sym} 2000 540 0 0 {name=l64 lab=nb}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 2360 510 0 0 {name=l66 lab=st2}
 C {devices/lab_pin.sym} 2360 570 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 2320 540 0 0 {name=l68 lab=trim2}
 C {devices/lab_pin.sym} 2360 540 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MNT3 L=8 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MNT3 L=8 W=1.1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l70 lab=sum}
 C {devices/lab_pin.sym} 120 790 0 0 {name=l71 lab=st3}
 C {devices/lab_pin.sym} 80 760 0 0 {name=l72 lab=nb}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 440 730 0 0 {name=l74 lab=st3}
 C {devices/lab_pin.sym} 440 790 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 400 760 0 0 {name=l76 lab=trim3}
 C {devices/lab_pin.sym} 440 760 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 740 760 0 0 {name=MNT4 L=8 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 760 0 0 {name=MNT4 L=8 W=1.1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 730 0 0 {name=l78 lab=sum}
 C {devices/lab_pin.sym} 760 790 0 0 {name=l79 lab=st4}
 C {devices/lab_pin.sym} 720 760 0 0 {name=l80 lab=nb}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1080 730 0 0 {name=l82 lab=st4}
 C {devices/lab_pin.sym} 1080 790 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1040 760 0 0 {name=l84 lab=trim4}
 C {devices/lab_pin.sym} 1080 760 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=MNU0 L=8 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=MNU0 L=8 W=1.1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 730 0 0 {name=l86 lab=sum}
 C {devices/lab_pin.sym} 1400 790 0 0 {name=l87 lab=su0}
 C {devices/lab_pin.sym} 1360 760 0 0 {name=l88 lab=nb}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1720 730 0 0 {name=l90 lab=su0}
 C {devices/lab_pin.sym} 1720 790 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1680 760 0 0 {name=l92 lab=u0}
 C {devices/lab_pin.sym} 1720 760 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 760 0 0 {name=MNU1 L=8 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 760 0 0 {name=MNU1 L=8 W=1.1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 730 0 0 {name=l94 lab=sum}
 C {devices/lab_pin.sym} 2040 790 0 0 {name=l95 lab=su1}
 C {devices/lab_pin.sym} 2000 760 0 0 {name=l96 lab=nb}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 2360 730 0 0 {name=l98 lab=su1}
 C {devices/lab_pin.sym} 2360 790 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2320 760 0 0 {name=l100 lab=trim6}
 C {devices/lab_pin.sym} 2360 760 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2660 760 0 0 {name=MNU2 L=8 W=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 760 0 0 {name=MNU2 L=8 W=1.1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 730 0 0 {name=l200 lab=sum}
 C {devices/lab_pin.sym} 2680 790 0 0 {name=l201 lab=su2}
 C {devices/lab_pin.sym} 2640 760 0 0 {name=l202 lab=nb}
@@ -215,12 +215,12 @@ C {devices/lab_pin.sym} 1080 1230 0 0 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 1040 1200 0 0 {name=l212 lab=istarve_n}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l213 lab=vss}
 T {copy into the pfet diode} 1100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1200 0 0 {name=MNK L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1200 0 0 {name=MNK L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1170 0 0 {name=l214 lab=istarve_p}
 C {devices/lab_pin.sym} 1400 1230 0 0 {name=l215 lab=cn}
 C {devices/lab_pin.sym} 1360 1200 0 0 {name=l216 lab=istarve_p}
 C {devices/lab_pin.sym} 1400 1200 0 0 {name=l217 lab=vss}
-T {level shift: MNC drain near the nfet diode's own} 1420 1140 0 0 0.2 0.2 {}
+T {level shift, so MNC works near the drain voltage that balances n and p at mid-rail} 1420 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1200 0 0 {name=MPO L=0.35 W=3.5 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1170 0 0 {name=l218 lab=vdd}
 C {devices/lab_pin.sym} 1720 1230 0 0 {name=l219 lab=istarve_p}
