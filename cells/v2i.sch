@@ -191,13 +191,13 @@ C {devices/lab_pin.sym} 720 980 0 0 {name=l111 lab=nb}
 C {devices/lab_pin.sym} 760 980 0 0 {name=l112 lab=vss}
 T {clamp, 28 times W 5 L 4 on the filtered bias. Triode inside the window} 780 920 0 0 0.2 0.2 {}
 T {OUTPUT DIODES} 40 1090 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=MPS L=0.35 W=3.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=MPS L=1 W=10 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1170 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 120 1230 0 0 {name=l114 lab=sum}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=l115 lab=sum}
 C {devices/lab_pin.sym} 120 1200 0 0 {name=l116 lab=vdd}
-T {summing diode, 2 starve units at half the ring's density: headroom for the input} 140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1200 0 0 {name=MPM L=0.35 W=3.5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {summing diode. L 1: the gain of 3 must not move with the drain voltage of MPM} 140 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1200 0 0 {name=MPM L=1 W=10 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1170 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 440 1230 0 0 {name=l118 lab=istarve_n}
 C {devices/lab_pin.sym} 400 1200 0 0 {name=l119 lab=sum}
