@@ -1,6 +1,6 @@
 # ring
 
-The ring is three current-starved inverters. In each stage a starve pfet and a starve nfet sit at the rails and the switching pair between them drives the stage output. The starve devices are 18 copies of the output diodes of the v2i, with the same unit geometry, so every stage carries 18 times the v2i output current. Each stage output carries a 4-bit binary bank of cap_mim_m3_1 units (1, 2, 4 and 8 units), each switched to vss by an nfet driven by its band bit, and an equal tap inverter that drives p1, p2 or p3. A band bit at 1 adds its capacitors, so band 0 is the fastest band and band 15 the slowest.
+The ring is three current-starved inverters. In each stage a starve pfet and a starve nfet sit at the rails and the switching pair between them drives the stage output. The starve devices are 18 units of the same geometry as the v2i's output diodes, which are three units each, so every stage carries 6 times the current of an output diode. Each stage output carries a 4-bit binary bank of cap_mim_m3_1 units (1, 2, 4 and 8 units), each switched to vss by an nfet driven by its band bit, and an equal tap inverter that drives p1, p2 or p3. A band bit at 1 adds its capacitors, so band 0 is the fastest band and band 15 the slowest.
 
 Asserting pd parks the nodes: n1 and n3 are pulled low and n2 high. The park devices are on every node, with the unused ones held off, so the three stages see the same load. The park devices overpower one stage's starve current, but the ring is meant to go down together with the v2i, whose pd releases the starve lines. In testbench ring_pd (schematic, band 3, trim 64, vctrl at vdd/2, one pd line to both cells) the last edge at p1 came 1.1 ns after pd rose at tt, 2.1 ns at ss and 0.8 ns at ff, and the nodes then sat at n1 = 0, n2 = vdd and n3 = 0. The supply current of both cells in pd was 22.7 uA at tt, of which 20 uA is the bias cell's own branch through the iref diode.
 
@@ -19,8 +19,8 @@ Asserting pd parks the nodes: n1 and n3 are pulled low and n2 high. The park dev
 
 | Device | Size | Reason |
 |---|---|---|
-| starve pfet | 18 x pfet_01v8_lvt W 3.5 L 0.35 | copy of the v2i pfet diode; lvt keeps headroom at ss and -40 C |
-| starve nfet | 18 x nfet_01v8 W 1.25 L 0.3 | copy of the v2i nfet diode; twice minimum length for flicker |
+| starve pfet | 18 x pfet_01v8_lvt W 3.5 L 0.35 | 6 times the v2i pfet diode of 3 units; lvt keeps headroom at ss and -40 C |
+| starve nfet | 18 x nfet_01v8 W 1.25 L 0.3 | 6 times the v2i nfet diode of 3 units; twice minimum length for flicker |
 | pull-up switch | pfet_01v8_lvt W 16 L 0.35 | turns on early in the slow input edge, so the starve current sets the delay |
 | pull-down switch | nfet_01v8_lvt W 8 L 0.15 | speed |
 | bank unit | cap_mim_m3_1 2.6 x 2.6 um, about 15 fF | band ratio, see below |
@@ -58,6 +58,22 @@ From the schematic, testbench ring_tune driven by benches/oscillator.py (v2i and
 | ring and v2i power at trim 64, mid-rail, band nearest 992 MHz (mW) | 1.28 (band 2, 934 MHz) | 1.04 (band 1, 916 MHz) | 1.67 (band 3, 1009 MHz) | 2.5 at tt |
 
 The kv row misses the architecture budget of 0.5 /V within 20 % at every corner, narrowly at tt (0.617 on band 15) and clearly at ss (0.388 on band 0) and ff (0.695 on band 15). See the open items below. The trim LSB was set below the budgeted 0.4 %, because the step from code 0 to 1 at the lower tracking threshold is 1.7 times the mid-code LSB and must stay under 0.6 %.
+
+The table above was taken with the previous V-to-I (fully binary trim, single-unit output diodes). With the segmented trim, three-unit output diodes and the bias cell in place of the bench sink, the ring sweep of benches/oscillator.py gave the following at tt and at ss (schematic, trim 64 unless stated, the corner's own temperature only). The ff corner has not been rerun.
+
+| Figure | tt, 27 C | ss, 125 C | Target |
+|---|---|---|---|
+| lowest frequency, band 15 at vdd/3 (MHz) | 237.7 | 180.5 | at most 512 |
+| highest frequency, band 0 at 2vdd/3 (MHz) | 1505 | 1167 | at least 992 |
+| adjacent band overlap, smallest (%) | 43.4 | 26.8 | at least 10 |
+| kv at mid-rail over bands 0 to 15 (/V) | 0.541 to 0.631 | 0.461 to 0.578 | 0.4 to 0.6 |
+| trim LSB at mid-rail, code 63 to 64 (%) | 0.39 (band 1), 0.42 (band 7) | 0.30 (band 0), 0.37 (band 4) | 0.3 to 0.35 |
+| trim at code 0 and 127 against 64, mid-rail (%) | -27.1 / +22.1, -28.1 / +24.6 | -21.7 / +16.6, -25.4 / +21.1 | about -20 / +18 or wider |
+| largest single trim step at 0.45 and 0.55 vdd (%) | 0.72 | 0.65 | under 0.6, specification 1 |
+| clamped maximum (MHz) | 1922 | 1430 | reported |
+| ring and v2i power, band nearest 992 MHz (mW) | 1.60 (band 1) | 1.24 (band 0) | 2.5 at tt |
+
+The largest step is the step from code 0 to 1 at 0.45 vdd. The mid-code LSB came out above the 0.3 to 0.35 % aimed at, because the starve mirror no longer compresses the trim steps. A trim unit of W 0.9 L 8 would bring it back by about a fifth, and has not been run.
 
 ## Open items
 
