@@ -49,12 +49,12 @@ pd = 1 opens the copy that feeds the filtered diode, pulls nb and istarve_n to v
 | copy MNC | 3 x nfet_01v8 W 1.25 L 0.3 | copy of the nfet diode into the pfet diode |
 | level shift MNK | nfet_01v8_lvt W 40 L 0.15, gate and drain on istarve_p | lowers the drain of MNC, see below |
 | pfet output diode | 3 x pfet_01v8_lvt W 3.5 L 0.35 | three ring units, so the ring copies it 6 times |
-| filter | res_high_po_0p35 L 1000 and 1.8 pF plus unit gates | see the figures |
+| filter | res_high_po_0p35 L 770, about 0.72 MOhm, and 1.8 pF plus unit gates | about 20 kHz with the larger trim units |
 | clamp | 28 x nfet_01v8 W 5 L 4 on nb | bounds the input current above the window |
 
 MPM works with about 0.37 V more source-drain voltage than MPS at tt. With the ring's own L 0.35 the gain was 3.7 rather than 3 and fell as the current rose, which compressed the V-to-I's relative gain and cost band overlap at ss (see the failure notes). At L 1 the excess is small and nearly constant.
 
-The n to p balance that the ring sees depends on the drain voltages of the copies and of the ring's own units. With MNC's drain on istarve_p, a ring stage of starve units with drains at mid-rail carried 0.88 times as much in its nfets as in its pfets at tt. MNK lowers MNC's drain by one lvt gate voltage, which brings the ratio near 1 at tt and at 125 C. At ss and -40 C MNK's gate voltage is larger, MNC comes near triode and the ratio rises (see the figures).
+The n to p balance that the ring sees depends on the drain voltages of the copies and of the ring's own units. With MNC's drain on istarve_p, a ring stage of starve units with drains at mid-rail carried 0.88 times as much in its nfets as in its pfets at tt (nominal run of testbench trim, before MPS and MPM went to L 1). MNK lowers MNC's drain by one lvt gate voltage, which raised that ratio to 0.95 at tt and at ss and 125 C, and to 1.09 at ss and -40 C, where MNC comes near triode. With the final cell the trim testbench gives 0.93 at tt (below). The previous cell's in-cell offset of 15 % did not show at mid-rail drains, where it gave 0.99.
 
 ## Figures
 
