@@ -10,8 +10,9 @@ xbias 0 iref_cp iref iref_track iref_range vdd vss bias
 xcp_load iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xtrack_load iref_track iref_track vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xrange_load iref_range iref_range vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-vctrl vctrl 0 {vdd/2}
-.csparam supply={vdd}
+* reset reloads the deck and drops an alter, so the control level is a parameter
+.param level=0.5
+vctrl vctrl 0 {level*vdd}
 
 * CODE BITS THROUGH INVERTER PAIRS
 .param trim=64
@@ -85,15 +86,10 @@ vsink_n aux sink_n {vdd/2}
 
 .control
 set codes = ( 15 16 31 32 47 48 63 64 79 80 95 96 111 112 )
-let level = vector(2)
-let level[0] = 0.45*supply
-let level[1] = 0.55*supply
 let current = vector(28)
 let k = 0
-let j = 0
-while j < 2
-  let vc = level[j]
-  alter vctrl dc = $&vc
+foreach fraction 0.45 0.55
+  alterparam level = $fraction
   foreach code $codes
     alterparam trim = $code
     reset
@@ -101,7 +97,6 @@ while j < 2
     let current[k] = i(vsink_p) + i(vsink_n)
     let k = k + 1
   end
-  let j = j + 1
 end
 
 * steps as shares of current, worst sign and size over both levels
@@ -122,8 +117,7 @@ echo trim_step_pct = $&worst
 echo trim_step_min_pct = $&lowest
 
 * n to p ratio at mid-code and mid-rail
-let half = supply/2
-alter vctrl dc = $&half
+alterparam level = 0.5
 alterparam trim = 64
 reset
 op

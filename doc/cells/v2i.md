@@ -82,11 +82,11 @@ From the schematic, testbench trim (V-to-I on the bias cell with its other outpu
 
 | Figure, 12 mismatch samples at tt | Mean | Sigma | Mean + 3 sigma | Range | Limit |
 |---|---|---|---|---|---|
-| trim_step_pct, largest step at the carries (%) | 0.589 | 0.055 | 0.755 | 0.488 to 0.705 | at most 1 for mean + 3 sigma |
-| trim_step_min_pct, smallest step at the carries (%) | 0.327 | 0.044 | | 0.259 to 0.380 | above 0, no step backwards |
+| trim_step_pct, largest step at the carries (%) | 0.643 | 0.059 | 0.820 | 0.534 to 0.763 | at most 1 for mean + 3 sigma |
+| trim_step_min_pct, smallest step at the carries (%) | 0.310 | 0.042 | | 0.246 to 0.361 | above 0, no step backwards |
 | n_to_p_ratio | 0.929 | 0.032 | | 0.856 to 0.975 | |
 
-With the fully binary trim of W 0.5 L 4 units and single-unit output diodes, the same testbench gave a mean of 0.550 %, a sigma of 0.176 % and a mean plus 3 sigma of 1.078 %, with two steps going backwards, and an n to p ratio of 0.988 with a sigma of 0.058.
+The previous cell (fully binary trim of W 0.5 L 4 units, single-unit output diodes) was run through the same deck with the same 12 seeds in plain ngspice, outside signoff. It gave a mean of 0.629 %, a sigma of 0.123 % and a mean plus 3 sigma of 1.00 %, two steps going backwards, and an n to p ratio of 1.03 with a sigma of 0.092.
 
 The trim figure is a current share. The ring's frequency follows the starve current with an exponent below 1, so we take the current share as the frequency share, which overstates the frequency step. In testbench v2i_trim_ring (v2i and ring on the bias cell, band 7, vctrl at 0.45 vdd, the same step for every code) at tt, the exponent between codes 48 and 80 was 0.92, and the step from code 63 to 64 was 0.45 % of frequency against 0.49 % of current.
 
