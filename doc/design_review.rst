@@ -95,3 +95,53 @@ Second review
      - high
      - Standby exit always presets vctrl to mid-rail.
      - logic_standby_preset (pending)
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed as netlists and sign-off waveforms, with short decks at ss and tt. The repairs below are in the circuits, benches and logic, each with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - At the 63 to 64 carry of the binary trim, 40 mismatch samples at tt gave steps from -0.30 to +2.41 LSB, 6 of them backwards, and mean plus 3 sigma reached about 1.1 % of f.
+     - high
+     - trim5 and trim6 select three unary groups of 32 units, decoded in the V-to-I, so a major carry swaps at most 32 units for 31. The units grew from W 0.5 L 4 to W 1.1 L 8.
+     - trim_step_mismatch (bench trim, 12 samples at tt, carries 15-16 to 111-112 at both tracking thresholds), trim_step
+   * - RV2
+     - kv = (dI/dV)/I falls as the trim code adds offset current. At ss kv spanned 0.31 to 0.93 /V over code and temperature, while the rows were taken at code 64 only.
+     - high
+     - The rows are taken at the band that the search picks at -40, 27 and 125 C and the code that tracking reaches from it at each of them, over the tracking window, for every N. The plant carries kv against code from the V-to-I's starve tables at trim 0 and 127. No lever had to be pulled: the filter and pump values stand, and the codes reached stay within about 38 to 92 at ss.
+     - bandwidth_min, bandwidth_max, peaking; reached_trim_min, reached_trim_max and reached_outside_window printed by blocks
+   * - RV3
+     - The settling run had the V-to-I behavioural and the ring on its own static curve, so the model was compared with itself. The one whole transistor loop saw 628 MHz/V where the DC sweep gave 518 MHz/V.
+     - high
+     - The V-to-I stays on transistors in the settling run, with the ring as a current-controlled stand-in on the real starve load. The model's Kvco comes from a short transient on the transistor V-to-I and ring. The ten transistor cycles are compared with the model cycle by cycle. The whole transistor loop is a make target, run at tt and recorded.
+     - model_agreement, lock, lock_typical; the whole transistor run in the README
+   * - RV4
+     - vctrl rose 4 to 6 mV when cp_en and pfd_en rose, before any detector pulse, on every standby exit and reference return.
+     - medium
+     - The pump's units and cascodes stay biased while it is disabled, and cp_en parks the switch gates in the dump state. What is left is printed as cp_kick_mv and cp_kick_fc, and the plant adds that charge when cp_en rises.
+     - cp_kick_mv, cp_kick_fc printed by blocks; relock
+   * - RV5
+     - Each starve line was referenced to one small diode and copied 18 times per stage, with a 15 % systematic n to p offset.
+     - medium
+     - Output diodes of three units behind a gain of three, so the ring copies each six times, and a level shift that matches the drain voltage of the n to p copy.
+     - n_to_p_ratio printed by the trim bench (mean and sigma over 12 samples); jitter (pending)
+   * - RV6
+     - Every schematic was written by a generator script, so an edit in xschem was lost at the next run.
+     - low
+     - The scripts are gone. The .sch files are the sources and keep their sizing notes beside the devices.
+     - CI builds every netlist from the .sch files
+   * - RV7
+     - The blocks benches of three corners ran four ring workers each beside the loop benches, a load near 28 on 8 cores, and the loop bench re-ran the full ring sweep.
+     - medium
+     - Each corner's bench process caps its own ngspice runs (blocks 3, loop 1), the side cells run beside the ring sweep instead of after it, and the loop bench measures only the band it uses.
+     - the CI wall time that .ci/run prints
