@@ -86,95 +86,34 @@ C {devices/lab_pin.sym} 440 320 0 0 {name=l48 lab=vss}
 T {start-up} 460 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 740 320 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 290 0 0 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 760 350 0 0 {name=l50 lab=unit_off}
+C {devices/lab_pin.sym} 760 350 0 0 {name=l50 lab=cp_off}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l51 lab=cp_en}
 C {devices/lab_pin.sym} 760 320 0 0 {name=l52 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 320 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 290 0 0 {name=l53 lab=unit_off}
+C {devices/lab_pin.sym} 1080 290 0 0 {name=l53 lab=cp_off}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1040 320 0 0 {name=l55 lab=cp_en}
 C {devices/lab_pin.sym} 1080 320 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 320 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 290 0 0 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 1400 350 0 0 {name=l58 lab=bit0_off}
-C {devices/lab_pin.sym} 1360 320 0 0 {name=l59 lab=cp_en}
-C {devices/lab_pin.sym} 1400 320 0 0 {name=l60 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 320 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 290 0 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 1720 350 0 0 {name=l62 lab=bit0_off}
 C {devices/lab_pin.sym} 1680 320 0 0 {name=l63 lab=icp0}
 C {devices/lab_pin.sym} 1720 320 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 320 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 290 0 0 {name=l65 lab=bit0_off}
-C {devices/lab_pin.sym} 2040 350 0 0 {name=l66 lab=bit0_off_n1}
-C {devices/lab_pin.sym} 2000 320 0 0 {name=l67 lab=cp_en}
-C {devices/lab_pin.sym} 2040 320 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 320 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 290 0 0 {name=l69 lab=bit0_off_n1}
+C {devices/lab_pin.sym} 2360 290 0 0 {name=l69 lab=bit0_off}
 C {devices/lab_pin.sym} 2360 350 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 2320 320 0 0 {name=l71 lab=icp0}
 C {devices/lab_pin.sym} 2360 320 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2660 320 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 290 0 0 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 2680 350 0 0 {name=l74 lab=bit1_off}
-C {devices/lab_pin.sym} 2640 320 0 0 {name=l75 lab=cp_en}
-C {devices/lab_pin.sym} 2680 320 0 0 {name=l76 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2980 320 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 290 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 3000 350 0 0 {name=l78 lab=bit1_off}
 C {devices/lab_pin.sym} 2960 320 0 0 {name=l79 lab=icp1}
 C {devices/lab_pin.sym} 3000 320 0 0 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 540 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 510 0 0 {name=l81 lab=bit1_off}
-C {devices/lab_pin.sym} 120 570 0 0 {name=l82 lab=bit1_off_n1}
-C {devices/lab_pin.sym} 80 540 0 0 {name=l83 lab=cp_en}
-C {devices/lab_pin.sym} 120 540 0 0 {name=l84 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 420 540 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 510 0 0 {name=l85 lab=bit1_off_n1}
+C {devices/lab_pin.sym} 440 510 0 0 {name=l85 lab=bit1_off}
 C {devices/lab_pin.sym} 440 570 0 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 400 540 0 0 {name=l87 lab=icp1}
 C {devices/lab_pin.sym} 440 540 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 740 540 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 510 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 760 570 0 0 {name=l90 lab=a_on}
-C {devices/lab_pin.sym} 720 540 0 0 {name=l91 lab=unit_off}
-C {devices/lab_pin.sym} 760 540 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 540 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 510 0 0 {name=l93 lab=a_on}
-C {devices/lab_pin.sym} 1080 570 0 0 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 1040 540 0 0 {name=l95 lab=unit_off}
-C {devices/lab_pin.sym} 1080 540 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 540 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 510 0 0 {name=l97 lab=gp_a}
-C {devices/lab_pin.sym} 1400 570 0 0 {name=l98 lab=iref}
-C {devices/lab_pin.sym} 1360 540 0 0 {name=l99 lab=a_on}
-C {devices/lab_pin.sym} 1400 540 0 0 {name=l100 lab=vss}
-T {group a gates: bias when on, rail when off} 1420 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 540 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 510 0 0 {name=l101 lab=iref}
-C {devices/lab_pin.sym} 1720 570 0 0 {name=l102 lab=gp_a}
-C {devices/lab_pin.sym} 1680 540 0 0 {name=l103 lab=unit_off}
-C {devices/lab_pin.sym} 1720 540 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 540 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 510 0 0 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 2040 570 0 0 {name=l106 lab=gp_a}
-C {devices/lab_pin.sym} 2000 540 0 0 {name=l107 lab=a_on}
-C {devices/lab_pin.sym} 2040 540 0 0 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 540 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 510 0 0 {name=l109 lab=gn_a}
-C {devices/lab_pin.sym} 2360 570 0 0 {name=l110 lab=vbn}
-C {devices/lab_pin.sym} 2320 540 0 0 {name=l111 lab=a_on}
-C {devices/lab_pin.sym} 2360 540 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2660 540 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 510 0 0 {name=l113 lab=vbn}
-C {devices/lab_pin.sym} 2680 570 0 0 {name=l114 lab=gn_a}
-C {devices/lab_pin.sym} 2640 540 0 0 {name=l115 lab=unit_off}
-C {devices/lab_pin.sym} 2680 540 0 0 {name=l116 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2980 540 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 510 0 0 {name=l117 lab=gn_a}
-C {devices/lab_pin.sym} 3000 570 0 0 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 2960 540 0 0 {name=l119 lab=unit_off}
-C {devices/lab_pin.sym} 3000 540 0 0 {name=l120 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 760 0 0 {name=M31 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 120 790 0 0 {name=l122 lab=b_on}
@@ -257,43 +196,12 @@ C {devices/lab_pin.sym} 1720 950 0 0 {name=l181 lab=gn_c}
 C {devices/lab_pin.sym} 1720 1010 0 0 {name=l182 lab=vss}
 C {devices/lab_pin.sym} 1680 980 0 0 {name=l183 lab=bit1_off}
 C {devices/lab_pin.sym} 1720 980 0 0 {name=l184 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 980 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 950 0 0 {name=l185 lab=vbpc_o}
-C {devices/lab_pin.sym} 2040 1010 0 0 {name=l186 lab=vbpc}
-C {devices/lab_pin.sym} 2000 980 0 0 {name=l187 lab=a_on}
-C {devices/lab_pin.sym} 2040 980 0 0 {name=l188 lab=vss}
-T {output cascode gates follow cp_en} 2060 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 980 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 950 0 0 {name=l189 lab=vbpc}
-C {devices/lab_pin.sym} 2360 1010 0 0 {name=l190 lab=vbpc_o}
-C {devices/lab_pin.sym} 2320 980 0 0 {name=l191 lab=unit_off}
-C {devices/lab_pin.sym} 2360 980 0 0 {name=l192 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2660 980 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 950 0 0 {name=l193 lab=vdd}
-C {devices/lab_pin.sym} 2680 1010 0 0 {name=l194 lab=vbpc_o}
-C {devices/lab_pin.sym} 2640 980 0 0 {name=l195 lab=a_on}
-C {devices/lab_pin.sym} 2680 980 0 0 {name=l196 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2980 980 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 950 0 0 {name=l197 lab=vbnc_o}
-C {devices/lab_pin.sym} 3000 1010 0 0 {name=l198 lab=vbnc}
-C {devices/lab_pin.sym} 2960 980 0 0 {name=l199 lab=a_on}
-C {devices/lab_pin.sym} 3000 980 0 0 {name=l200 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=M51 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1170 0 0 {name=l201 lab=vbnc}
-C {devices/lab_pin.sym} 120 1230 0 0 {name=l202 lab=vbnc_o}
-C {devices/lab_pin.sym} 80 1200 0 0 {name=l203 lab=unit_off}
-C {devices/lab_pin.sym} 120 1200 0 0 {name=l204 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1200 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 1170 0 0 {name=l205 lab=vbnc_o}
-C {devices/lab_pin.sym} 440 1230 0 0 {name=l206 lab=vss}
-C {devices/lab_pin.sym} 400 1200 0 0 {name=l207 lab=unit_off}
-C {devices/lab_pin.sym} 440 1200 0 0 {name=l208 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1200 0 0 {name=M53 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1170 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 760 1230 0 0 {name=l210 lab=up_s}
-C {devices/lab_pin.sym} 720 1200 0 0 {name=l211 lab=gp_a}
+C {devices/lab_pin.sym} 720 1200 0 0 {name=l211 lab=iref}
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l212 lab=vdd}
-T {10 uA units: cp_en, icp0, icp1 twice} 780 1140 0 0 0.2 0.2 {}
+T {10 uA units: one always on, icp0, icp1 twice} 780 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 1200 0 0 {name=M54 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1170 0 0 {name=l213 lab=vdd}
 C {devices/lab_pin.sym} 1080 1230 0 0 {name=l214 lab=up_s}
@@ -312,41 +220,41 @@ C {devices/lab_pin.sym} 1720 1200 0 0 {name=l224 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 1200 0 0 {name=M57 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 1170 0 0 {name=l225 lab=up_s}
 C {devices/lab_pin.sym} 2040 1230 0 0 {name=l226 lab=up_k}
-C {devices/lab_pin.sym} 2000 1200 0 0 {name=l227 lab=vbpc_o}
+C {devices/lab_pin.sym} 2000 1200 0 0 {name=l227 lab=vbpc}
 C {devices/lab_pin.sym} 2040 1200 0 0 {name=l228 lab=vdd}
 T {shared cascode, W 4: small drain at the steering node} 2060 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 1200 0 0 {name=M58 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2360 1170 0 0 {name=l229 lab=up_k}
 C {devices/lab_pin.sym} 2360 1230 0 0 {name=l230 lab=out}
-C {devices/lab_pin.sym} 2320 1200 0 0 {name=l231 lab=up_b}
+C {devices/lab_pin.sym} 2320 1200 0 0 {name=l231 lab=g_up_b}
 C {devices/lab_pin.sym} 2360 1200 0 0 {name=l232 lab=vdd}
 T {steering pair, lvt W 2 L 0.35: the current only changes path, so up_k hardly moves} 2380 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 1200 0 0 {name=M59 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2680 1170 0 0 {name=l233 lab=up_k}
 C {devices/lab_pin.sym} 2680 1230 0 0 {name=l234 lab=dump}
-C {devices/lab_pin.sym} 2640 1200 0 0 {name=l235 lab=up}
+C {devices/lab_pin.sym} 2640 1200 0 0 {name=l235 lab=g_up}
 C {devices/lab_pin.sym} 2680 1200 0 0 {name=l236 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2980 1200 0 0 {name=M60 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 1170 0 0 {name=l237 lab=out}
 C {devices/lab_pin.sym} 3000 1230 0 0 {name=l238 lab=dn_k}
-C {devices/lab_pin.sym} 2960 1200 0 0 {name=l239 lab=dn}
+C {devices/lab_pin.sym} 2960 1200 0 0 {name=l239 lab=g_dn}
 C {devices/lab_pin.sym} 3000 1200 0 0 {name=l240 lab=vss}
 T {steering pair, W 1: small, little charge at dn_k} 3020 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1420 0 0 {name=M61 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1390 0 0 {name=l241 lab=dump}
 C {devices/lab_pin.sym} 120 1450 0 0 {name=l242 lab=dn_k}
-C {devices/lab_pin.sym} 80 1420 0 0 {name=l243 lab=dn_b}
+C {devices/lab_pin.sym} 80 1420 0 0 {name=l243 lab=g_dn_b}
 C {devices/lab_pin.sym} 120 1420 0 0 {name=l244 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1420 0 0 {name=M62 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1390 0 0 {name=l245 lab=dn_k}
 C {devices/lab_pin.sym} 440 1450 0 0 {name=l246 lab=dn_s}
-C {devices/lab_pin.sym} 400 1420 0 0 {name=l247 lab=vbnc_o}
+C {devices/lab_pin.sym} 400 1420 0 0 {name=l247 lab=vbnc}
 C {devices/lab_pin.sym} 440 1420 0 0 {name=l248 lab=vss}
 T {shared cascode, W 4: room for 40 uA} 460 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 1420 0 0 {name=M63 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1390 0 0 {name=l249 lab=dn_s}
 C {devices/lab_pin.sym} 760 1450 0 0 {name=l250 lab=vss}
-C {devices/lab_pin.sym} 720 1420 0 0 {name=l251 lab=gn_a}
+C {devices/lab_pin.sym} 720 1420 0 0 {name=l251 lab=vbn}
 C {devices/lab_pin.sym} 760 1420 0 0 {name=l252 lab=vss}
 T {10 uA units} 780 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 1420 0 0 {name=M64 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -425,3 +333,66 @@ C {devices/capa.sym} 2340 1640 0 0 {name=C3 m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 2340 1610 0 0 {name=l302 lab=dump}
 C {devices/lab_pin.sym} 2340 1670 0 0 {name=l303 lab=vss}
 T {wire load estimate} 2370 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1860 0 0 {name=M74 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1830 0 0 {name=l304 lab=g_up_b}
+C {devices/lab_pin.sym} 120 1890 0 0 {name=l305 lab=up_b}
+C {devices/lab_pin.sym} 80 1860 0 0 {name=l306 lab=cp_en}
+C {devices/lab_pin.sym} 120 1860 0 0 {name=l307 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1860 0 0 {name=M75 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1830 0 0 {name=l308 lab=g_up_b}
+C {devices/lab_pin.sym} 440 1890 0 0 {name=l309 lab=up_b}
+C {devices/lab_pin.sym} 400 1860 0 0 {name=l310 lab=cp_off}
+C {devices/lab_pin.sym} 440 1860 0 0 {name=l311 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 740 1860 0 0 {name=M76 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1830 0 0 {name=l312 lab=g_up_b}
+C {devices/lab_pin.sym} 760 1890 0 0 {name=l313 lab=vdd}
+C {devices/lab_pin.sym} 720 1860 0 0 {name=l314 lab=cp_en}
+C {devices/lab_pin.sym} 760 1860 0 0 {name=l315 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1860 0 0 {name=M77 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1830 0 0 {name=l316 lab=g_up}
+C {devices/lab_pin.sym} 1080 1890 0 0 {name=l317 lab=up}
+C {devices/lab_pin.sym} 1040 1860 0 0 {name=l318 lab=cp_en}
+C {devices/lab_pin.sym} 1080 1860 0 0 {name=l319 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1860 0 0 {name=M78 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1830 0 0 {name=l320 lab=g_up}
+C {devices/lab_pin.sym} 1400 1890 0 0 {name=l321 lab=up}
+C {devices/lab_pin.sym} 1360 1860 0 0 {name=l322 lab=cp_off}
+C {devices/lab_pin.sym} 1400 1860 0 0 {name=l323 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1860 0 0 {name=M79 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1830 0 0 {name=l324 lab=g_up}
+C {devices/lab_pin.sym} 1720 1890 0 0 {name=l325 lab=vss}
+C {devices/lab_pin.sym} 1680 1860 0 0 {name=l326 lab=cp_off}
+C {devices/lab_pin.sym} 1720 1860 0 0 {name=l327 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1860 0 0 {name=M80 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 1830 0 0 {name=l328 lab=g_dn}
+C {devices/lab_pin.sym} 2040 1890 0 0 {name=l329 lab=dn}
+C {devices/lab_pin.sym} 2000 1860 0 0 {name=l330 lab=cp_en}
+C {devices/lab_pin.sym} 2040 1860 0 0 {name=l331 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 1860 0 0 {name=M81 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1830 0 0 {name=l332 lab=g_dn}
+C {devices/lab_pin.sym} 2360 1890 0 0 {name=l333 lab=dn}
+C {devices/lab_pin.sym} 2320 1860 0 0 {name=l334 lab=cp_off}
+C {devices/lab_pin.sym} 2360 1860 0 0 {name=l335 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 1860 0 0 {name=M82 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 1830 0 0 {name=l336 lab=g_dn}
+C {devices/lab_pin.sym} 2680 1890 0 0 {name=l337 lab=vss}
+C {devices/lab_pin.sym} 2640 1860 0 0 {name=l338 lab=cp_off}
+C {devices/lab_pin.sym} 2680 1860 0 0 {name=l339 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 1860 0 0 {name=M83 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1830 0 0 {name=l340 lab=g_dn_b}
+C {devices/lab_pin.sym} 3000 1890 0 0 {name=l341 lab=dn_b}
+C {devices/lab_pin.sym} 2960 1860 0 0 {name=l342 lab=cp_en}
+C {devices/lab_pin.sym} 3000 1860 0 0 {name=l343 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2080 0 0 {name=M84 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2050 0 0 {name=l344 lab=g_dn_b}
+C {devices/lab_pin.sym} 120 2110 0 0 {name=l345 lab=dn_b}
+C {devices/lab_pin.sym} 80 2080 0 0 {name=l346 lab=cp_off}
+C {devices/lab_pin.sym} 120 2080 0 0 {name=l347 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2080 0 0 {name=M85 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2050 0 0 {name=l348 lab=g_dn_b}
+C {devices/lab_pin.sym} 440 2110 0 0 {name=l349 lab=vdd}
+C {devices/lab_pin.sym} 400 2080 0 0 {name=l350 lab=cp_en}
+C {devices/lab_pin.sym} 440 2080 0 0 {name=l351 lab=vdd}
+T {switch gates pass the drives while cp_en is high. Low, they park in the dump state, so out is tri-stated and the units, cascodes and bias never move} 140 1790 0 0 0.2 0.2 {}
+T {pass gates W 1 and 2, L 0.15: a few ps against 15 fF of gate} 140 1810 0 0 0.2 0.2 {}
+T {minimum clamps, unloaded once the drives are parked} 780 1810 0 0 0.2 0.2 {}
