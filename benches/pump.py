@@ -50,6 +50,19 @@ def detector(sim, icp):
     return figures
 
 
+def kick(sim):
+    """vctrl step and filter charge when cp_en and pfd_en rise on idle inputs, 20 ns later."""
+    figures, _ = sim.run(f"cp_kick_{sim.corner}", sim.deck("cp_kick"))
+    step, charge, up, dn = _need(figures, ["cp_kick_mv", "cp_kick_fc", "kick_up_max", "kick_dn_max"], "cp_kick")
+    if not (math.isfinite(step) and math.isfinite(charge)):
+        raise ValueError(f"cp_kick: step {step} mV, charge {charge} fC")
+    # a drive that rose means the detector fired, so the step would hold a pump pulse
+    if max(up, dn) > 0.5 * sim.vdd:
+        raise ValueError(f"cp_kick: up {up} V, dn {dn} V after enable on idle inputs")
+    # Positive is charge into vctrl, raising it. The loop model adds it at every enable.
+    return {"cp_kick_mv": step, "cp_kick_fc": charge}
+
+
 def measure(sim):
     figures = {}
 
@@ -73,6 +86,9 @@ def measure(sim):
     balance, _ = sim.run(f"cp_offset_{sim.corner}", sim.deck("cp_offset"))
     keys = ["cp_offset_lo_ps", "cp_offset_mid_ps", "cp_offset_hi_ps", "cp_slope_ua"]
     figures.update(zip(keys, _need(balance, keys, "cp_offset")))
+
+    # TURN-ON KICK
+    figures.update(kick(sim))
 
     # FILTER VALUES
     passives, _ = sim.run(f"cp_filter_{sim.corner}", sim.deck("cp_filter"))
