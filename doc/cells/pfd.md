@@ -30,7 +30,7 @@ en low clears both detector flops and the one-shot, and presets the sample flop,
 
 - Flop NANDs 1.68 to 3.36 um wide, twice the first cut, for matching.
 - Clear gate W 3.36, L 0.18 um: three loaded gates in the reset loop give 250 ps at tt.
-- up and up_b last inverters: nfet 2.52, pfet 1.26. dn and dn_b last inverters: nfet 0.84, pfet 5.04. These ratios were set on the charge balance testbench, for zero net charge at vdd/2 and tt.
+- up and up_b last inverters: nfet 2.52, pfet 1.26. dn and dn_b last inverters: nfet 0.84, pfet 6.72. These ratios set the net charge at zero phase error, vdd/2 and tt. The pump's switch gates are fed through pass gates, which slow every drive edge a little, and with the earlier dn pull-up of 5.04 the net charge in pfd_timing at tt was -0.31 fC over two cycles. The pull-up of 6.72 brings it to -0.12 fC.
 - Phase window inverters W 0.42/0.84, L 0.55 um, four stages: 1 ns at little power.
 - 5 fF wire load estimates on up, up_b, dn and dn_b.
 
@@ -38,14 +38,14 @@ en low clears both detector flops and the one-shot, and presets the sample flop,
 
 From the schematic, testbenches pfd_timing and pfd_enable (edges through two bench inverters, the real charge_pump as load with its output held at vdd/2 and a bench iref sink). The path skew is the net charge into the held output over two cycles at zero phase error, per cycle, over the pump current. The dead zone is 5 ps minus the width response to a +-5 ps step.
 
-| Figure | tt | ss | ff | ss, -40 C | ff, 125 C | Limit |
-|---|---|---|---|---|---|---|
-| Reset pulse (ps) | 250 | 319 | 195 | 284 | 228 | 150 to 350 |
-| Dead zone (ps) | 0 | 0 | 0 | 0 | 0 | under 5 |
-| Path skew, charge-based (ps) | 3.4 | 5.7 | 4.1 | 13.3 | 25.4 | 10 |
-| Phase window, first edge to sample (ns) | 0.99 | 1.31 | 0.75 | 1.22 | 0.86 | about 1 |
-| phase_ok at zero error, 2 ns lag, 0.4 ns lag, 2 ns lead, 0.4 ns lead | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 |
-| First pulse after en, minus the 3 ns error (ps) | 270 | 341 | 215 | 323 | 240 | error plus reset |
-| up and dn held while en is low, phase_ok held at 0 | yes | yes | yes | yes | yes | |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Reset pulse (ps) | 247 | 316 | 193 | 150 to 350 |
+| Dead zone (ps) | 0 | 0 | 0 | under 5 |
+| Path skew, charge-based (ps) | 3.0 | 3.2 | 0.8 | 10 |
+| Phase window, first edge to sample (ns) | 0.99 | 1.31 | 0.75 | about 1 |
+| phase_ok at zero error, 2 ns lag, 0.4 ns lag, 2 ns lead, 0.4 ns lead | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 |
+| First pulse after en, minus the 3 ns error (ps) | 268 | 339 | 212 | error plus reset |
+| up and dn held while en is low, phase_ok held at 0 | yes | yes | yes | |
 
-Each ss and ff column is at the corner's own temperature (125 C and -40 C). The path skew misses its 10 ps budget at the two crossings (13.3 ps at ss, -40 C and 25.4 ps at ff, 125 C). It is the same charge that sets the lock offset, which stays within 26 ps there (see the charge_pump note), so the 40 ps static phase error budget still holds. With 12 fixed-seed mismatch samples at tt, mismatch in the detector alone spreads the lock offset by 4.8 ps (sigma, charge balance testbench cp_offset's circuit). The supply current of the detector is included in the pump's power figure.
+Each ss and ff column is at the corner's own temperature (125 C and -40 C). The crossings were not rerun after the pump's switch gates got their pass gates. On the earlier circuit the path skew missed its 10 ps budget there (13.3 ps at ss, -40 C and 25.4 ps at ff, 125 C), and the lock offset that the same charge sets stayed within 26 ps, so the 40 ps static phase error budget still held. With 12 fixed-seed mismatch samples at tt, mismatch in the detector alone spread the lock offset by 4.8 ps (sigma, charge balance testbench cp_offset's circuit), also on the earlier circuit. The supply current of the detector is included in the pump's power figure.
