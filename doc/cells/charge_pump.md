@@ -6,7 +6,7 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 
 - Mirrors. The bias cell sinks its reference current from iref, which is the bottom of a low-voltage cascode stack of two p units. The unit gates are taken from iref, below the cascode. One more p unit feeds the n mirror, built the same way. The cascode gates come from long diodes at 2.5 uA.
 - Code. A unit is on when its gate is steered to the mirror gate and off when it is pulled to the rail. Only icp0 and icp1 do this, and the first unit of each half is wired on.
-- Enable. cp_en reaches the pump through the four steering switch gates alone. Each gate is fed from its drive through a pass gate that is on while cp_en is high, and a clamp parks it in the dump state while cp_en is low, whatever the drives do. The units, cascodes, bias and dump buffer therefore stay at their operating point while the pump is disabled, and enabling it moves none of them. The output is isolated by the two open switches, whose far sides sit at dump, which the buffer holds at out, so the off leakage is small even with a drive still active.
+- Enable. cp_en reaches the pump through the four steering switch gates alone. Each gate is fed from its drive through a pass gate that is on while cp_en is high, and a clamp parks it in the dump state while cp_en is low, whatever the drives do. The units, cascodes, bias and dump buffer therefore stay at their operating point while the pump is disabled, and enabling it moves none of them. The output is isolated by the two open switches, whose far sides sit at dump, which the buffer holds at out, so the off leakage is small even with a drive still active. While disabled the pump still draws its current (20 uA at code 01), which runs from the up units through dump into the dn units.
 - Start-up. vbpc is sunk through the n mirror, which is fed through a cascode on vbpc, so the bias loop can rest at zero current. A long nfet diode from vbpc to ground pulls it out of that state and is off at the working point.
 - Steering pairs. The p pair is pfet_01v8_lvt, whose low threshold keeps it conducting with its gate near mid-rail. The detector skews its drives so that both switches of a pair are on while they cross.
 - Dump buffer. An nfet_01v8_lvt pair with a pfet_01v8_lvt load feeds a pfet_01v8_lvt common-source stage with a 10 uA sink, compensated by a 1 pF Miller capacitor with 15 kOhm in series. The up and dn units differ by a few percent, and between pulses that difference flows into dump. A single-stage follower turned it into millivolts between dump and out, each worth about 2 ps of lock offset, while two stages keep it to microvolts. A 0.5 pF capacitor on dump holds it during pulses.
@@ -30,7 +30,7 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 - Steering pairs: pfet_01v8_lvt W 2, L 0.35 and nfet_01v8 W 1, L 0.15. They are small because the charge held at the steering nodes, times the voltage between dump and out, is what reaches the loop at each change of path.
 - Cascode bias diodes W 0.42, L 4, which leave about 0.3 V across the units.
 - Buffer: pair W 16, L 2 (offset 0.4 mV, and 2.1 mV sigma over 16 mismatch samples at tt), load W 2, L 4 at high overdrive so that its mismatch counts little, tail 2.5 uA, second stage W 8, L 1 at 10 uA. Its loop crosses unity at 3.4 to 5 MHz with at least 70 degrees of margin at every corner and crossing over vdd/3 to 2vdd/3.
-- Switch gate pass gates: nfet W 1 and pfet W 2, L 0.15. They add a few ps to the drive edges into about 15 fF of gate and wire. Larger ones load the detector's output inverters and shift the charge balance further.
+- Switch gate pass gates: nfet W 1 and pfet W 2, L 0.15. They add a few ps to the drive edges into about 15 fF of gate and wire. Larger ones load the detector's output inverters and shift the charge balance further (W 3 and 6 doubled the shift in pfd_timing at tt).
 - Switch gate clamps W 0.42, L 0.15. They only hold a gate that nothing else drives.
 - 5 fF and 2 fF wire load estimates on out and dump.
 
