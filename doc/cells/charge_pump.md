@@ -69,6 +69,13 @@ Before the units and cascodes were left running, the same testbench gave 4.14, 3
 
 In lock, testbench pump (real bias cell, loop filter, a stand-in oscillator whose edge follows vc1, last 16 of 28 cycles, 20 ps maximum step). With 12 fixed-seed mismatch samples at tt, as sign-off runs it (signoff sim pump --samples 12), the static phase offset has a mean of 2.0 ps and a sigma of 9.2 ps, so mean and 3 sigma span -25.7 to 29.7 ps against +-120 ps. The first circuit gave a mean of 2.8 ps and a sigma of 6.7 ps. The larger spread has not been traced to a device. The pass gates in the switch drives and the wider dn pull-up of the detector are the changes in the pulse path. The power of detector and pump averages 177.5 uW over the samples, against 200 uW at tt.
 
+Without mismatch, the same testbench at each corner (python3 -m benches.dev benches/pump.spice):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Static phase offset (ps) | 2.6 | 2.9 | 0.9 | 120 |
+| Power of detector and pump (uW) | 177 | 146 | 217 | 200 at tt |
+
 Reference spur from the same locked loop (testbench spur, 32 MHz component of vctrl) with an assumed oscillator gain of 496 MHz/V (kv of 0.5 /V at 992 MHz): -108.5 dBc at tt, -97.4 dBc at ss and -99.8 dBc at ff, against -32 dBc at ss.
 
 The crossings (ss at -40 C and ff at 125 C) and the split of the mismatch spread between pump and detector have not been rerun on this circuit. On the first circuit, whose units and output cascodes were switched by cp_en, the widest current gap was at ss and -40 C, code 11 (36.1 against 37.7 uA).
