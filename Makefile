@@ -40,3 +40,9 @@ plots:
 
 clean:
 	rm -rf build
+
+# whole loop on transistors at one corner, about an hour of CPU
+CORNER ?= tt
+.PHONY: loop-transistors
+loop-transistors: netlists
+	python3 -m benches.loop transistors --corner $(CORNER)

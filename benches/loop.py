@@ -1,15 +1,18 @@
 """Closed loop at N = 31: pump off for 100 ns, then a reference step, compared with the model."""
 
+import argparse
 import resource
+import sys
+from pathlib import Path
 
 import numpy as np
 
 from assure_lock import measure
 from assure_lock.model import Loop, phase_step
 from assure_lock.spice import with_includes
-from benches import oscillator
-from benches.blocks import band_for, curve, filter_values, kvco_at, pump_current
-from benches.netlists import divider_netlist, fitted_divider, fitted_ring, kit_cells, with_stand_ins
+from benches import kvco, oscillator
+from benches.blocks import filter_values, pump_current
+from benches.netlists import divider_netlist, fitted_current_ring, fitted_divider, kit_cells, with_stand_ins
 
 FREF = 32e6
 PERIOD = 1 / FREF
@@ -24,6 +27,17 @@ PUMP_LEAD = 20e-9           # the pump is on and settled before the first edge o
 # within 1.1 ps as 20 ps steps at tt, in a third of the time
 SETTLING_STEP = 100e-12
 CYCLES_STEP = -200e-12       # reference 200 ps late at the start of the ten transistor cycles
+
+
+def agreement(measured, modelled, step):
+    """Largest difference of two phase-error sequences, cycle by cycle, in percent of the step."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape or measured.size < 1:
+        raise measure.MeasurementError("the two sequences must be equal and not empty")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled)) and step != 0):
+        raise measure.MeasurementError("a phase error or the step is not a finite number")
+    return float(np.max(np.abs(modelled - measured)) / abs(step) * 100.0)
 
 
 def code_lines(codes):
@@ -155,8 +169,8 @@ class LoopRun:
                                            self.stop - LOCK_WINDOW, self.stop) * 1e3,
         }
 
-    def cycle_figures(self, cycles):
-        """Counts and the sign of the correction over the first cycles after the step."""
+    def cycle_figures(self, cycles, loop):
+        """Counts, the sign of the correction and the model, cycle by cycle, over the first cycles after the step."""
         window = self.ref_edges[self.ref_edges > self.pump_start][:cycles]
         if window.size < cycles:
             raise measure.MeasurementError(f"only {window.size} reference edges after the pump starts")
@@ -170,7 +184,9 @@ class LoopRun:
         end = np.interp(inside[-1], self.time, self.vctrl_wave)
         # fdiv late on average must pull vctrl up, early pull it down
         right_sign = np.sign(end - start) == np.sign(np.mean(errors)) and abs(np.mean(errors)) > 50e-12
+        modelled = phase_step(loop, self.first_error, cycles, self.start_frequency)
         return {
+            "cycles_agreement_pct": agreement(self.errors[:cycles], modelled, self.step_error),
             "cycles_fdiv_count_ok": int(bool(np.all(fdiv_counts == 1))),
             "cycles_ring_count_ok": int(ring_counts.size >= cycles - 1 and bool(np.all(ring_counts == self.ndiv))),
             "cycles_correction_ok": int(bool(right_sign)),
@@ -180,9 +196,78 @@ class LoopRun:
         }
 
     def agreement_pct(self, loop):
-        """Largest difference of loop and model phase errors, as a share of the step."""
-        model = phase_step(loop, self.first_error, len(self.errors), self.start_frequency)
-        return float(np.max(np.abs(model - self.errors)) / abs(self.step_error) * 100.0)
+        """Largest difference of loop and model phase errors over the run, as a share of the step."""
+        return agreement(self.errors, phase_step(loop, self.first_error, len(self.errors), self.start_frequency),
+                         self.step_error)
+
+
+def ring_curve(sim, target):
+    """The band that the search picks for target at mid-rail, and its tuning curve, at the corner's own temperature."""
+    mid = {}
+
+    def at_mid(band):
+        if band not in mid:
+            mid[band], _ = oscillator._job(sim, "search", sim.temp, band, 64, oscillator.MID,
+                                           oscillator._first_guess(band), 2)
+        return mid[band]
+
+    # the bands follow f ~ 1 / (1 + 0.23 band) from about 1.4 GHz on band 0
+    band = int(np.clip(round((1.4e9 / target - 1) / 0.23), 0, 15))
+    while band > 0 and at_mid(band) < target:
+        band -= 1
+    while band < 15 and at_mid(band + 1) >= target:
+        band += 1
+    if band < 15 and abs(at_mid(band + 1) - target) < abs(at_mid(band) - target):
+        band += 1
+
+    points = []
+    for fraction in oscillator.WINDOW:
+        frequency, _ = oscillator._job(sim, "curve", sim.temp, band, 64, fraction, 1.15 * at_mid(band), 1.3)
+        points.append((fraction * sim.vdd, frequency))
+    v, f = np.array(points).T
+    if not f.min() <= target <= f.max():
+        raise ValueError(f"band {band} does not reach {target / 1e6:.0f} MHz")
+    order = np.argsort(f)
+    return band, v, f, float(np.interp(target, f[order], v[order]))
+
+
+def model_for(sim, band, vctrl):
+    """The model at the lock point, with Kvco from a small vctrl step on the transistor v2i and ring."""
+    icp = pump_current(sim)
+    resistor, c1, c2 = filter_values(sim)
+    offset = pump_offset(sim)
+    gain = kvco.measure_kvco(sim, band, 64, vctrl)
+    model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=gain["kvco"], ndiv=31, fref=FREF, offset=offset)
+    figures = dict(model_icp_ua=icp * 1e6, model_c2_pf=c2 * 1e12, model_pump_offset_ps=offset * 1e12,
+                   model_kvco_mhz_per_v=gain["kvco"] / 1e6, model_kvco_up_mhz_per_v=gain["kvco_up"] / 1e6,
+                   model_kvco_down_mhz_per_v=gain["kvco_down"] / 1e6)
+    return model, figures
+
+
+def transistors(sim):
+    """The whole loop on transistors, 3 us with trap and a 20 ps step, against the model."""
+    cpu = _cpu()
+    band, v, f, vctrl = ring_curve(sim, 31 * FREF)
+    figures = dict(band=band, start_vctrl_v=vctrl)
+    model, model_figures = model_for(sim, band, vctrl)
+    figures.update(model_figures)
+    figures["dc_kvco_mhz_per_v"] = float(np.polyval(np.polyder(np.polyfit(v, f, 2)), vctrl)) / 1e6
+    report(sim, "transistors", figures)
+
+    whole = LoopRun(sim, band, 64, vctrl, name="transistors").run()
+    figures.update(whole.lock_figures())
+    figures.update(start_frequency_mhz=whole.start_frequency / 1e6, first_error_ps=whole.first_error * 1e12,
+                   loop_cpu_seconds=whole.cpu_seconds)
+    report(sim, "transistors", figures)
+    figures["agreement_pct"] = whole.agreement_pct(model)
+    figures["cpu_seconds"] = _cpu() - cpu
+    report(sim, "transistors", figures)
+    return figures
+
+
+def report(sim, name, figures):
+    lines = [f"{key} = {float(value):.6g}" for key, value in figures.items()]
+    (sim.workdir / f"{name}.txt").write_text("\n".join(lines) + "\n")
 
 
 def pump_offset(sim):
@@ -192,48 +277,77 @@ def pump_offset(sim):
     return figures["phase_offset_ps"] * 1e-12
 
 
+def settling_ring(sim, band, controls, frequencies):
+    """Ring stand-in run by the v2i current into an equal load, fitted to the ring curve at this corner."""
+    _, folder = sim.run("v2i_load", sim.deck("loop_v2i_load"), {"TRIM": 64})
+    sweep, (current,) = measure.read_wrdata(folder / "v2i_load.txt", 1)
+    currents = [current[0]] + list(np.interp(controls, sweep, current)) + [current[-1]]
+    return fitted_current_ring(band, currents, frequencies)
+
+
 def bench(sim):
-    """Two runs: the settling run with the ring, V-to-I and divider fitted to their benches, and ten
-    reference cycles with every block on transistors, started in lock."""
-    ring = oscillator.measure(sim, temps=(sim.temp,))
+    """Two runs: the settling run with the ring and divider fitted at this corner and every other block on
+    transistors, and ten reference cycles with every block on transistors, started in lock."""
     target = 31 * FREF
-    band = band_for(ring["f_table"], target, sim.vdd / 2, sim.temp)
-    v, f = curve(ring["f_table"], band, sim.temp)
-    if not f.min() <= target <= f.max():
-        raise ValueError(f"band {band} does not reach {target / 1e6:.0f} MHz")
-    order = np.argsort(f)
-    vctrl = float(np.interp(target, f[order], v[order]))
+    band, v, f, vctrl = ring_curve(sim, target)
+    model, figures = model_for(sim, band, vctrl)
+    figures["dc_kvco_mhz_per_v"] = float(np.polyval(np.polyder(np.polyfit(v, f, 2)), vctrl)) / 1e6
 
     # SETTLING RUN
-    settling = LoopRun(sim, band, 64, vctrl, behavioural=("v2i", "ring", "divider"), step=SETTLING_STEP,
-                       fitted={"ring": fitted_ring(band, v, f, sim.vdd)}, name="settling").run()
-    figures = {f"settling_{key}": value for key, value in settling.lock_figures().items()}
-    figures["settling_cpu_seconds"] = settling.cpu_seconds
-    icp = pump_current(sim)
-    resistor, c1, c2 = filter_values(sim)
-    offset = pump_offset(sim)
-    model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco_at(ring["f_table"], band, sim.temp, vctrl),
-                 ndiv=31, fref=FREF, offset=offset)
-    figures["model_pump_offset_ps"] = offset * 1e12
-    figures["agreement_pct"] = settling.agreement_pct(model)
+    cpu = _cpu()
+    settling = LoopRun(sim, band, 64, vctrl, behavioural=("ring", "divider"), step=SETTLING_STEP,
+                       fitted={"ring": settling_ring(sim, band, v, f)}, name="settling").run()
+    figures.update({f"settling_{key}": value for key, value in settling.lock_figures().items()})
+    figures["settling_start_frequency_mhz"] = settling.start_frequency / 1e6
+    figures["settling_agreement_pct"] = settling.agreement_pct(model)
+    figures["settling_cpu_seconds"] = _cpu() - cpu
     figures["static_phase_error_ps"] = figures["settling_static_phase_error_ps"]
 
     # TEN CYCLES ON TRANSISTORS
     # the ring in the loop runs a little off its bench curve, so one free run moves vctrl onto N x Fref
+    cpu = _cpu()
     held = settling.time >= settling.stop - 100e-9
     vlock = float(np.mean(settling.vctrl_wave[held]))
-    kvco = kvco_at(ring["f_table"], band, sim.temp, vlock)
     trial = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF, name="cycles_trial")
     trial_frequency = trial.free_frequency()
-    vlock += (target - trial_frequency) / kvco
+    vlock += (target - trial_frequency) / model.kvco
     figures["cycles_trial_frequency_mhz"] = trial_frequency / 1e6
     cycles = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF + 12 / FREF, step_error=CYCLES_STEP, name="cycles").run()
     figures["cycles_start_frequency_mhz"] = cycles.start_frequency / 1e6
-    figures.update(cycles.cycle_figures(10))
-    figures["cycles_cpu_seconds"] = cycles.cpu_seconds
+    figures.update(cycles.cycle_figures(10, model))
+    figures["cycles_cpu_seconds"] = _cpu() - cpu
     figures["power_mw"] = figures["cycles_power_mw"]
 
+    figures["agreement_pct"] = max(figures["settling_agreement_pct"], figures["cycles_agreement_pct"])
     checks = ("settling_locked", "cycles_fdiv_count_ok", "cycles_ring_count_ok", "cycles_correction_ok")
     figures["locked"] = int(all(figures[key] == 1 for key in checks))
     figures.update(start_band=band, start_vctrl_v=vctrl, lock_vctrl_v=vlock)
     return figures
+
+def main(argv=None):
+    """make loop-transistors: the whole transistor loop at one corner, on the development headers."""
+    from assure_lock.spice import Simulator
+    from benches.dev import CORNERS
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", choices=["transistors"])
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    args = parser.parse_args(argv)
+
+    root = Path(__file__).resolve().parent.parent
+    header = root / "build" / "dev" / f"header_{args.corner}.spice"
+    if not header.exists():
+        sys.exit(f"{header} missing: run make dev")
+    folder = root / "build" / "loop" / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in sorted((root / "build" / "cells").glob("*.spice"))))
+    vdd, temp = CORNERS[args.corner]
+    sim = Simulator(header, netlist, folder, args.corner, vdd, temp)
+    figures = transistors(sim)
+    for key, value in figures.items():
+        print(f"{key} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -50,27 +50,32 @@ def divider_netlist(behavioural):
     return ROOT / "cells" / "divider.spice"
 
 
-def fitted_ring(band, controls, frequencies, vdd):
-    """Ring stand-in for one band: frequency against control voltage from the ring bench, trim at mid-code.
+def fitted_current_ring(band, currents, frequencies):
+    """Ring stand-in for one band, run by the starve current that the transistor v2i delivers into it.
 
-    The behavioural v2i hands vctrl to the ring on istarve_n, and the curve is extended to both rails
-    along its end slopes. p1 is a digital node that only the fitted divider reads, and p2 and p3 rest
-    low, so nothing analog switches at the ring's rate.
+    currents are the stand-in load's sensed currents (mA) from vctrl = 0 to vdd, frequencies the ring
+    bench's at the first and last but one of them; the ends follow the end slopes of the fitted part.
+    p1 is a digital node that only the fitted divider reads, and p2 and p3 rest low.
     """
-    v = [float(x) for x in controls]
+    i = [float(x) for x in currents]
     f = [float(x) for x in frequencies]
-    low = max(f[0] - (f[1] - f[0]) / (v[1] - v[0]) * v[0], 0.05 * min(f))
-    high = max(f[-1] + (f[-1] - f[-2]) / (v[-1] - v[-2]) * (vdd - v[-1]), 0.05 * min(f))
-    cntl = " ".join(f"{x:.6g}" for x in [0.0] + v + [vdd])
+    if len(i) != len(f) + 2 or any(b <= a for a, b in zip(i, i[1:])) or any(b <= a for a, b in zip(f, f[1:])):
+        raise ValueError("currents and frequencies must rise together, with one more current at either end")
+    inner = i[1:-1]
+    low = max(f[0] - (f[1] - f[0]) / (inner[1] - inner[0]) * (inner[0] - i[0]), 0.05 * f[0])
+    high = f[-1] + (f[-1] - f[-2]) / (inner[-1] - inner[-2]) * (i[-1] - inner[-1])
+    cntl = " ".join(f"{x:.6g}" for x in i)
     freq = " ".join(f"{x:.6g}" for x in [low] + f + [high])
-    return f"""* band {band} fitted to the ring bench at this corner
+    load = (ROOT / "benches" / "behavioural" / "ring_starve_load.spice").read_text()
+    return f"""* band {band} fitted to the ring bench at this corner, against the starve current
 .subckt ring band0 band1 band2 band3 istarve_p istarve_n pd p1 p2 p3 vdd vss
-aosc istarve_n p1 oscillator
+xload istarve_p istarve_n current vdd vss ring_starve_load
+aosc current p1 oscillator
 rp2 p2 vss 1k
 rp3 p3 vss 1k
 .model oscillator d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 .ends ring
-"""
+{load}"""
 
 
 def fitted_divider(folder, vdd):
