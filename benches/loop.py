@@ -232,15 +232,17 @@ def ring_curve(sim, target):
 
 
 def model_for(sim, band, vctrl):
-    """The model at the lock point, with Kvco from a small vctrl step on the transistor v2i and ring."""
+    """The model at the lock point, with Kvco from a pump pulse into the filter on the transistor v2i and ring."""
     icp = pump_current(sim)
     resistor, c1, c2 = filter_values(sim)
     offset = pump_offset(sim)
-    gain = kvco.measure_kvco(sim, band, 64, vctrl)
-    model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=gain["kvco"], ndiv=31, fref=FREF, offset=offset)
+    kick = kvco.measure_kick(sim, band, 64, vctrl, icp)
+    step = kvco.measure_kvco(sim, band, 64, vctrl)
+    model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kick["kvco"], ndiv=31, fref=FREF, offset=offset)
     figures = dict(model_icp_ua=icp * 1e6, model_c2_pf=c2 * 1e12, model_pump_offset_ps=offset * 1e12,
-                   model_kvco_mhz_per_v=gain["kvco"] / 1e6, model_kvco_up_mhz_per_v=gain["kvco_up"] / 1e6,
-                   model_kvco_down_mhz_per_v=gain["kvco_down"] / 1e6)
+                   model_kvco_mhz_per_v=kick["kvco"] / 1e6, kick_kvco_up_mhz_per_v=kick["kvco_up"] / 1e6,
+                   kick_kvco_down_mhz_per_v=kick["kvco_down"] / 1e6, step_kvco_mhz_per_v=step["kvco"] / 1e6,
+                   step_kvco_up_mhz_per_v=step["kvco_up"] / 1e6, step_kvco_down_mhz_per_v=step["kvco_down"] / 1e6)
     return model, figures
 
 
