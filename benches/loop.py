@@ -23,8 +23,8 @@ LOCK_ERROR = 100e-12
 BUFFER = "sky130_fd_sc_hd__buf_2"
 SETTLED = 10e-9
 PUMP_LEAD = 20e-9           # the pump is on and settled before the first edge of the step
-# nothing analog switches at the ring's rate in the settling run: 100 ps steps gave the same phase errors
-# within 1.1 ps as 20 ps steps at tt, in a third of the time
+# Nothing analog switches at the ring's rate in the settling run. With the v2i behavioural, 100 ps steps gave
+# the same phase errors within 1.1 ps as 20 ps steps at tt; with the v2i on transistors this is not rechecked.
 SETTLING_STEP = 100e-12
 CYCLES_STEP = -200e-12       # reference 200 ps late at the start of the ten transistor cycles
 
