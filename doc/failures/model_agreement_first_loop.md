@@ -8,3 +8,5 @@ What was seen:
 - The transistor loop moved less in its first cycle (199 ps) than the frequency offset alone accounts for (213 ps), so the first pump pulse acted late or short.
 
 With the measured Kvco, the loaded C2 and the pump offset, the model came to 25 %. The cause of the remaining difference is not found yet, and model_agreement stays pending with that figure.
+
+Later runs placed most of the gap. The DC sweep gives the static gain correctly. The v2i responds more to the fast part of vctrl than to its DC level, so a pump pulse into the filter on the transistor v2i and ring gives 565.7 MHz/V at the same point, and the second whole transistor run at tt agrees with the model within 18.4 % with that Kvco. The loop bench note has the runs.

@@ -1,0 +1,106 @@
+# Loop bench
+
+The loop bench closes the PLL at N = 31 (992 MHz from 32 MHz) at one corner and compares it with the sampled model. It runs as the command bench `loop` (benches/loop.py). The IP is the hand-written top level cells/pll.spice around the netlists of the leaf schematics in cells/, with the kit's sky130_fd_sc_hd buffers as the reference, code and enable drivers and 100 fF on clk_out. Each transient starts with the pump and detector off for 100 ns, and fdiv edges in that time give the start frequency. The pump then starts 20 ns before an fdiv edge, with the reference placed so that the first phase error is the step.
+
+## Lock point
+
+We measure only what the loop uses. Mid-rail runs of the ring_tune deck, starting at the band that the band law predicts, walk to the band whose mid-rail frequency is nearest 992 MHz, as the band search picks it. That band's tuning curve is then run at the five control points from vdd/3 to 2vdd/3 at the corner's own temperature and trim 64, and the start vctrl is interpolated at 992 MHz. At tt this takes three mid-rail runs and five curve runs, where the first loop bench ran the whole ring sweep of the blocks bench.
+
+## Two runs
+
+The whole loop on transistors takes one to one and a half hours of CPU for 3 us, so the sign-off bench uses two shorter runs. Every ngspice run of the bench is sequential, so each corner holds one process at a time.
+
+| Block | Settling run | Ten cycles | Whole transistor run |
+|---|---|---|---|
+| bias, pfd, charge_pump, loop_filter, control_ref, window_comparator, out_buffer | transistors | transistors | transistors |
+| v2i | transistors | transistors | transistors |
+| ring | current-controlled stand-in fitted at the corner | transistors | transistors |
+| divider | counter stand-in | transistors | transistors |
+| Length, method | 3 us, trap, 100 ps step | 100 ns free, then 12 reference cycles, trap, 20 ps step | 3 us, trap, 20 ps step |
+
+The settling run replaces the ring by a stand-in that loads istarve_p and istarve_n with the ring's own 54 starve pfets and 54 starve nfets (benches/behavioural/ring_starve_load.spice). Their drains are held at 0.75 vdd and 0.25 vdd, and the mean of the two sensed currents sets the frequency of a d_osc. Its table pairs the current that the transistor v2i drives into that load (deck loop_v2i_load, DC sweep of vctrl) with the ring_tune frequency at the same vctrl, so the stand-in follows the ring bench at that corner while the v2i, its mirror filter and every load on vctrl stay on transistors. The divider is a d_fdiv counter on the stand-in's digital p1. Nothing analog switches at the ring rate, which is why the run can take 100 ps steps.
+
+The ten cycles start in lock. vctrl is the mean of the settling run's last 100 ns, moved once by a free run of 100 ns onto N x Fref with the model's Kvco. The reference then starts 200 ps late. We check that every reference cycle holds one fdiv edge and every fdiv period 31 ring edges, that vctrl moves with the sign of the mean error, and we compare the phase error of each cycle with the model.
+
+## Oscillator gain
+
+Kvco is measured on the transistor v2i and ring, with the bias cell, the band and trim codes of the lock point and the loop filter on vctrl (benches/kvco.py). Two forms are run.
+
+- Step (deck kvco_step). vctrl is driven through a res_high_po_0p35 of about 1 kOhm and moved by 5 mV at 60 ns, so it settles in a few nanoseconds. The ring frequency at p1 is read over 30 ns before the step and over 30 ns from 10 ns after it, against the mean vctrl over the same edges. A step up and a step down, centred on the lock point, are averaged, because the ring still drifts after its start (see the failure note on the ring's start drift) and the drift enters the two steps with opposite signs.
+- Pump pulse (deck kvco_kick). vctrl carries the loop filter alone and takes one pulse of the pump current for 1 ns at 40 ns, as in the first cycle of a 1 ns phase step. A run without the pulse is the reference. The extra ring cycles by 200 ns, over the integral of the extra vctrl from 40 to 200 ns, is the gain. The drift is the same in both runs and cancels. A pulse of either sign is run.
+
+The model takes the pump-pulse gain, because it is the gain that the proportional path of the loop sees. The step gain is printed beside it.
+
+| Figure (tt, 27 C, band 2, trim 64, vctrl 1.0099 V) | MHz/V | Run |
+|---|---|---|
+| ring_tune curve, derivative of a quadratic through the five points | 517.4 | ring_curve runs of the loop bench |
+| vctrl held at 1.0074 and 1.0124 V, same 30 ns windows | 518.5 | kvco_step without a step, development run |
+| step, up and down averaged (up / down) | 536.5 (619.3 / 453.8) | kvco_step, make loop-transistors |
+| step with the mirror filter bypassed (settle = 1) | 520.2 | kvco_step, development run |
+| pump pulse, up and down averaged (up / down) | 565.7 (565.3 / 566.0) | kvco_kick, development run |
+| inside the settling run, fdiv periods against their mean vctrl | 582.0 | settling run, signoff sim loop, tt |
+| static curve applied to the settling run's own vctrl | 524.5 | the same run, stand-in table |
+
+### Why the DC sweep reads low
+
+The DC sweep is not wrong about the static gain. The held runs and the ring_tune curve agree within 0.3 %. The ring_tune window (rising edges 4 to 14 of p1) sits in the ring's start-up, where the frequency is still about 0.8 % above its settled value, so the sweep reads the absolute frequency high but the slope right. That is why the loop's free run at the start vctrl gives 985.2 MHz against 992 MHz.
+
+The gain that the loop sees is larger because the v2i responds more to fast movement of vctrl than to slow. Three facts show it.
+
+- A step read 10 to 40 ns later gives 3.7 % more than the static gain, and most of that (536.5 against 520.2) goes away with the mirror filter bypassed. We take this to be vctrl coupling through the clamp onto the filtered unit gates (nb), which hold the change for the filter's time constant of several microseconds.
+- A 1 ns pump pulse, read over 160 ns, gives 9 % more than the static gain. Its vctrl moves by about 7.5 mV within a nanosecond and decays over R C2 (47 ns). We take this to be the input device, which works in weak inversion and whose degeneration acts through the capacitance of its source node, so the fast part of each pulse sees more transconductance than the DC transfer. This has not been separated by a run yet. The gain read at shorter times after the pulse is lower (368 MHz/V at 20 ns, 532 MHz/V at 60 ns), so the ring also lags vctrl by several nanoseconds.
+- Inside the settling run, where the ring is a memoryless function of the starve current, fdiv periods give 582 MHz/V, while the same stand-in table applied to that run's vctrl gives 524.5 MHz/V. The 11 % extra therefore comes from the transistor v2i under the loop's own vctrl waveform.
+
+The whole transistor run gives 624 MHz/V read in the same way, close to the first transistor loop's 628 MHz/V. That figure is the gain under the loop's own vctrl waveform, with the ring's lag and its start drift in it, and not a fault of the sweep.
+
+## Agreement with the model
+
+The model (the sampled loop of the model's phase_step) is built from the pump current of the cp_dc deck with the bias cell, R, C1 and C2 of the filter_ac deck with the vctrl_load capacitance added to C2, the static offset of the locked pump deck and the pump-pulse Kvco. Each comparison starts the model from the run's own start frequency and first phase error. agreement_pct is the largest difference between the measured and modelled phase error of any cycle, as a share of the run's step. The sign-off figure is the larger of the settling run's (1 ns step, 3 us) and the ten cycles' (200 ps step).
+
+Figures from `signoff sim signoff/assure_lock.toml loop --corner tt` on the schematics. The first run took the model's Kvco from the step, the second from the pump pulse.
+
+| Figure | First run (step Kvco) | Second run (pump-pulse Kvco) | Limit |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| static_phase_error_ps (settling run) | 12.5 | 12.5 | 120 |
+| settling_agreement_pct | 15.6 | 16.0 | |
+| cycles_agreement_pct | 57.7 | 60.4 | |
+| agreement_pct | 57.7 | 60.4 | 20 |
+| power_mw (ten cycles) | 2.63 | 2.63 | 28 |
+| settling start frequency (MHz) | 992.0 | 992.0 | |
+| cycles trial and start frequency (MHz) | 985.2, 991.8 | 985.2, 991.4 | |
+| cycles mean error (ps), vctrl change (mV) | -168.5, -1.78 | -134.0, -1.26 | |
+| settling run CPU (s) | 747 | 877 | |
+| ten cycles CPU, with the trial run (s) | 1062 | 1061 | |
+| whole bench CPU, wall (s) | 2318, 2378 | 2508, 2534 | |
+
+model_agreement is missed at tt. Both comparisons are largest in the cycles just after the detector and pump are enabled, where vctrl moves before any detector pulse and the first cycle acts long. The failure note on the pump-enable disagreement has the waveforms. After those cycles the settling run follows the model within about 20 ps.
+
+The bench holds one ngspice process at a time. Its CPU is about 40 minutes a corner at tt, of which the settling run is 12 to 15 and the ten cycles with their trial run 18. The pump deck cp_dc with the bias cell takes another 4, and the two Kvco forms about 5. This is above the 25 minutes that the plan allows the loop bench. ss and ff were not run in this round.
+
+## Whole transistor run
+
+`make loop-transistors CORNER=tt` runs the same lock point and model measurements on the development headers, then the loop with every block on transistors, 3 us, trap with a 20 ps step, reference 1 ns late. It writes its figures to build/loop/CORNER/transistors.txt.
+
+It was run once at tt, on the schematics, with the model's Kvco still taken from the step. The agreement with the pump-pulse Kvco was then computed from the same waveform.
+
+| Figure (make loop-transistors CORNER=tt) | Value |
+|---|---|
+| band, start vctrl | 2, 1.0099 V |
+| start frequency from the free run, first phase error | 985.19 MHz, -1026 ps |
+| locked (counts and errors under 100 ps over the last 0.5 us) | 1 |
+| static phase error, mean of the last 16 cycles | -8.3 ps (8.3 ps as printed) |
+| power over the last 0.5 us | 2.63 mW |
+| agreement with the model, Kvco 536.5 MHz/V from the step (as printed) | 24.6 %, at cycle 19 |
+| agreement with the model, Kvco 565.7 MHz/V from the pump pulse | 18.4 %, at cycle 19 |
+| Kvco from fdiv periods against their mean vctrl | 624 MHz/V |
+| CPU of the 3 us run, of the whole target | 5200 s, 5900 s |
+
+The loop locked. It peaked at +914 ps after 12 cycles, where the model with the pump-pulse Kvco peaks at +1078 ps, and the largest difference (184 ps) falls on the way down. The first cycle moved less than the model (from -1026 to -892 ps against -715 ps), as in the first transistor loop. The run's CPU was 1.5 times that of the first transistor loop on a machine loaded near 11 on 8 cores.
+
+## Open items
+
+- model_agreement misses at tt in the sign-off bench. See the failure note on the pump-enable disagreement.
+- The settling run's 100 ps step was checked against 20 ps with the v2i behavioural, not with the v2i on transistors.
+- ss and ff have not been run with this bench.
+- The ring's start drift is carried by the whole transistor run and by the ten cycles, and not by the model.
