@@ -67,3 +67,9 @@ logic-bench:
 logic-rows:
 	@mkdir -p build/logic/rows
 	python3 -c "from benches.logic import model_rows; rows = model_rows('model/params_tt.toml', 'build/logic/rows'); [print(f'{k} = {v:.6g}') for k, v in rows.items()]"
+
+# whole loop on transistors at one corner, about an hour of CPU
+CORNER ?= tt
+.PHONY: loop-transistors
+loop-transistors: netlists
+	python3 -m benches.loop transistors --corner $(CORNER)
