@@ -126,32 +126,31 @@ The fault tests/faults/logic_tracking_direction.patch steps the trim up on track
 
 ## Results
 
-We ran the logic bench and model_rows on model/params_tt.toml (the blocks bench's first tt parameter set), with the RTL of this branch, in Icarus 13 with cocotb 2.1.
+We ran the logic bench through `signoff sim signoff/assure_lock.toml logic --corner tt` on model/params_tt.toml as `make model-params` wrote it from the tt blocks run of the final cells (schematic parameters), in Icarus 13 with cocotb 2.1.
 
 | Logic bench case | Result | Figure |
 |---|---|---|
 | registers | pass | |
-| cold_start_n16 | pass | lock 14.91 us after enable, band 7 |
-| cold_start_n31 | pass | lock 14.84 us after enable, band 2 |
+| cold_start_n16 | pass | lock 14.03 us after enable, band 7 |
+| cold_start_n31 | pass | lock 14.87 us after enable, band 1 |
 | search_fails | pass | cal_fail at band 0 |
-| trim_end | pass | trim 127 and trim_end, lock lost with range_hi at vctrl 1.208 V, plant.scale_frequency 0.713 |
-| reference_loss | pass | ref_lost on the 7th fdiv edge after the last reference edge, relock without a search |
+| trim_end | pass | trim 127 and trim_end, lock lost with range_hi at vctrl 1.208 V, plant.scale_frequency 0.710 |
+| reference_loss | pass | ref_lost 7 fdiv cycles after the last reference edge, relock without a search |
 | standby | pass | relock 2.56 us after the exit was written |
 
-The bench printed failures = 0, cases = 7 and unknown_outputs = 0, also through `signoff sim` at tt. It took 4.2 s of CPU, builds included. With the tracking fault applied to a copy of the branch, it printed failures = 1 (trim_end: the trim stepped down on a falling frequency).
+The bench printed failures = 0, cases = 7 and unknown_outputs = 0 and took about 5 s of CPU, builds included. With the tracking fault applied to a copy, it printed failures = 1 (trim_end: the trim stepped down on a falling frequency).
 
-| Model row (model_rows, params_tt) | Figure |
+The model rows come from the blocks bench, which runs model_rows on its own corner's parameters. The tt run that wrote model/params_tt.toml gave:
+
+| Model row (blocks, tt, plant of that run) | Figure |
 |---|---|
-| cold_start_n16_us, cold_start_n31_us | 14.94, 14.88 |
-| cold_start_us | 14.94 |
-| relock_n16_low_us, relock_n16_high_us | 2.84, 2.47 |
-| relock_n31_low_us, relock_n31_high_us | 2.88, 2.50 |
-| relock_us | 2.88 |
+| cold_start_n16_us, cold_start_n31_us | 14.06, 14.91 |
+| relock_n16_low_us, relock_n16_high_us | 2.50, 1.44 |
+| relock_n31_low_us, relock_n31_high_us | 2.47, 1.41 |
 | ramp_n16_cold_losses, ramp_n16_hot_losses, ramp_n31_cold_losses, ramp_n31_hot_losses | 0, 0, 0, 0 |
-| ramp_lock_losses | 0 |
 
-The relock cases started with vctrl at 0.821 to 0.822 V (low) and 0.978 to 0.979 V (high). Relock is about 1 us of fixed sequence (13 settle cycles, one arm cycle, 16 qualifying cycles and two or three synchroniser cycles) plus the loop's own settling from mid-rail, so it meets the specification's 3 us at tt with little margin and misses its 1.5 us stretch row. On the ramps the trim stayed at 64 at N = 16, where vctrl moved between 0.843 and 0.940 V inside the tracking window. At N = 31 vctrl reached 1.038 V and the trim rose to 73 (from -40 C) and 74 (from 125 C), which brought vctrl back into the window without a loss.
+The README gives the three corners from the sign-off run. Relock is about 1 us of fixed sequence (13 settle cycles, one arm cycle, 16 qualifying cycles and two or three synchroniser cycles) plus the loop's own settling from mid-rail. It meets the specification's 3 us and misses the 1.5 us stretch row. Before the pump ran at its top code in acquire, relock from the lower threshold took 2.88 us at tt and 3.22 us at ss.
 
-model_rows took 102 s of CPU. Most of it is the plant's own stepping in the four 2 ms ramps, and each 10 ms standby step costs about 7 s because the plant keeps its 8 ns sub-step with the ring stopped.
+model_rows takes about two minutes of CPU, most of it the plant's stepping in the four 2 ms ramps.
 
-Yosys (read_slang, generic synth) maps the design to 1072 cells, 162 of them flops. Verilator lint with -Wall is clean. The logic has not been through the kit's flow here, and nothing was run at the ss or ff parameter sets.
+Yosys (read_slang, generic synth) maps the design to about 1070 cells, 162 of them flops. Verilator lint with -Wall is clean. The logic has not been through the kit's flow here.
