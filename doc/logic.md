@@ -153,4 +153,4 @@ The README gives the three corners from the sign-off run. Relock is about 1 us o
 
 model_rows takes about two minutes of CPU, most of it the plant's stepping in the four 2 ms ramps.
 
-Yosys (read_slang, generic synth) maps the design to about 1070 cells, 162 of them flops. Verilator lint with -Wall is clean. The logic has not been through the kit's flow here.
+Yosys (read_slang, generic synth) maps the design to 1081 cells, 163 of them flops (make rtl-synth). Verilator lint with -Wall is clean. The logic has not been through the kit's flow here.
