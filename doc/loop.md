@@ -74,7 +74,9 @@ Figures from `signoff sim signoff/assure_lock.toml loop --corner tt` on the sche
 | ten cycles CPU, with the trial run (s) | 1062 | 1061 | |
 | whole bench CPU, wall (s) | 2318, 2378 | 2508, 2534 | |
 
-model_agreement is missed at tt. Both comparisons are largest in the cycles just after the detector and pump are enabled, where vctrl moves before any detector pulse and the first cycle acts long. The failure note on the pump-enable disagreement has the waveforms. After those cycles the settling run follows the model within about 20 ps.
+These runs were made before the pump's enable kick was removed (doc/failures/pump-enable-kick.md) and before the V-to-I's segmented trim, and the table keeps them as they were. The sign-off run's figures on the final cells are in the README.
+
+In these runs model_agreement was missed at tt. Both comparisons are largest in the cycles just after the detector and pump are enabled, where vctrl moves before any detector pulse and the first cycle acts long. The failure note on the pump-enable disagreement has the waveforms. After those cycles the settling run follows the model within about 20 ps.
 
 The bench holds one ngspice process at a time. Its CPU is about 40 minutes a corner at tt, of which the settling run is 12 to 15 and the ten cycles with their trial run 18. The pump deck cp_dc with the bias cell takes another 4, and the two Kvco forms about 5. This is above the 25 minutes that the plan allows the loop bench. ss and ff were not run in this round.
 
@@ -100,7 +102,7 @@ The loop locked. It peaked at +914 ps after 12 cycles, where the model with the 
 
 ## Open items
 
-- model_agreement misses at tt in the sign-off bench. See the failure note on the pump-enable disagreement.
+- model_agreement missed at tt in these runs, before the kick was removed. See the failure note on the pump-enable disagreement and the README for the sign-off run.
 - The settling run's 100 ps step was checked against 20 ps with the v2i behavioural, not with the v2i on transistors.
 - ss and ff have not been run with this bench.
 - The ring's start drift is carried by the whole transistor run and by the ten cycles, and not by the model.
