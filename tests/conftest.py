@@ -38,6 +38,22 @@ def synthetic_parameters(kick=0.0, leakage=0.1e-9):
     return build("tt", VDD, TEMPS, VGRID, base, top, ring_a, ring_b, blocks)
 
 
+class StubSim:
+    """Stands in for a simulator: every run returns the same figures."""
+
+    corner = "tt"
+    vdd = 1.8
+
+    def __init__(self, figures):
+        self.figures = figures
+
+    def deck(self, name):
+        return ""
+
+    def run(self, name, template, values=None, temp=None):
+        return dict(self.figures), None
+
+
 @pytest.fixture
 def synthetic():
     return synthetic_parameters()

@@ -1,22 +1,9 @@
 import math
 
 import pytest
+from conftest import StubSim
 
 from benches import pump
-
-
-class StubSim:
-    corner = "tt"
-    vdd = 1.8
-
-    def __init__(self, figures):
-        self.figures = figures
-
-    def deck(self, name):
-        return ""
-
-    def run(self, name, template, values=None, temp=None):
-        return dict(self.figures), None
 
 
 def idle(step, charge):
