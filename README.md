@@ -1,6 +1,6 @@
 # assure-lock
 
-assure-lock is a clock generator IP for a SoC on SKY130. It is an integer-N charge-pump PLL that multiplies a 32 MHz reference by N = 16 to 31 and delivers 512 to 992 MHz into 100 fF, from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. A three-stage current-starved ring is tuned coarsely by a 4-bit MIM bank on each stage and finely by the control voltage through a degenerated V-to-I converter with a 7-bit offset trim. One temperature-flat reference current, vdd/3 across a res_high_po resistor, feeds the V-to-I offset, the trim and the pump.
+assure-lock is a clock generator IP for a SoC on SKY130. It is an integer-N charge-pump PLL that multiplies a 32 MHz reference by N = 16 to 31 and delivers 512 to 992 MHz into 100 fF, from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. A three-stage current-starved ring is tuned coarsely by a 4-bit MIM bank on each stage and finely by the control voltage through a degenerated V-to-I converter with a 7-bit offset trim. One temperature-flat reference current, vdd/3 across a res_high_po resistor, feeds the V-to-I offset, the trim and the pump. Logic in the reference domain brings the blocks up, picks the band, declares lock, tracks temperature drift with the trim and holds its codes through standby.
 
 ```
             +-----+ up  +----+ icp  +--------+ vctrl +-----+ istarve +-----------------+
@@ -11,99 +11,137 @@ assure-lock is a clock generator IP for a SoC on SKY130. It is an integer-N char
                | fdiv                   | preset to mid-rail (control_ref)                 |
                +------------ divider: four TSPC 2/3 cells, N = 16 + n_code <--------------+
   bias: beta multiplier with start-up, servo to vdd/3 across res_high_po
+  logic (ref domain, rtl/): sequencer, band search, lock and loss of lock, drift tracking, standby, watchdog, registers
 ```
 
 ## Constant bandwidth over N
 
 The bank scales the load capacitance, so every band spans the same share of its own frequency over the control window and the oscillator gain is proportional to frequency, Kvco = kv f. At lock f = N Fref, so Kvco / N = kv Fref and the loop gain does not depend on N. One pump current serves every N.
 
-The table gives Kvco / N at mid-rail for every N, each at the band that the band search picks for it (the band nearest N x 32 MHz at mid-rail), from the ring sweep of the blocks bench at tt (schematic, V-to-I and ring on the bias cell, trim at mid-code). Over N = 16 to 31 it spreads by 15.8 % of its mean (26.6 % at ss and 8.0 % at ff, same bench), inside the loop-gain spread that the bandwidth rows allow.
+The table gives Kvco / N at mid-rail and trim 64 for every N, each at the band that the band search picks for it, from the ring sweep of the blocks bench at tt in the same `.ci/run` sign-off run as the Results below (schematic, V-to-I and ring on the bias cell). Over N = 16 to 31 it spreads by 13.5 % of its mean (21.7 % at ss and 9.1 % at ff, same run).
 
 | N | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Kvco / N (MHz/V) | 19.63 | 20.21 | 19.08 | 19.93 | 18.94 | 20.05 | 19.14 | 18.31 | 19.69 | 18.90 | 18.18 | 17.50 | 19.08 | 18.42 | 17.80 | 17.23 |
+| Kvco / N (MHz/V) | 19.53 | 20.14 | 19.02 | 19.92 | 18.92 | 20.11 | 19.19 | 20.70 | 19.84 | 19.05 | 18.31 | 20.09 | 19.37 | 18.70 | 18.08 | 20.04 |
 
-The saw-tooth comes from the band steps: within one band N moves along the band's own curve, where kv falls slightly towards the top of the window. kv at mid-rail itself is 0.49 /V on band 0 and 0.59 to 0.62 /V on the other bands at tt.
+The saw-tooth comes from the band steps: within one band N moves along the band's own curve, where kv falls slightly towards the top of the window.
+
+The trim adds offset current and so lowers kv = (dI/dV)/I as its code rises. The bandwidth and peaking rows are therefore taken at the codes that the logic reaches, not at trim 64 (doc/model.md). In the same run tracking reached codes 45 to 94 at tt, 31 to 107 at ss and 61 to 73 at ff over N, calibration temperature and operating temperature, and the rows still hold with margin. No lever (band placement, filter zero, trim range) had to be moved for it.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff run` as `.ci/run` runs it on a clean clone. Rows with "model" are computed by the sampled loop model from block figures of the same corner. Corners are the specification's: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
+Every figure below comes from the schematics (no block is drawn yet), from the `signoff run` that `.ci/run` made on a clean clone of commit 2ebc100. After that run only the README, notes, the pending list, the blocks bench's pool (three runs a corner to two) and the benches' time-outs changed, and the pump tests share one simulator stand-in. "Model" figures are computed by the loop model from block figures of the same corner and run. Corners are the specification's: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
 
-| Row | Limit | tt | ss | ff | Bench and source |
+| Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 15 (MHz) | at most 512 | 245.7 | 184.9 | 343.6 | blocks, ring sweep |
-| range_high, highest frequency of band 0 (MHz) | at least 992 | 1551 | 1191 | 2030 | blocks, ring sweep |
-| band_overlap (% of the narrower span) | at least 10 | 37.1 | 22.5 | 50.9 | blocks, ring sweep |
-| trim_step (% of f) | at most 1 | 0.56 | 0.51 | 0.60 | blocks, ring sweep |
-| divider_count, miscounted N | 0 | 0 at 2311 MHz | 0 at 1718 MHz | 0 at 3120 MHz | blocks, divider at 1.2 x the clamped ring maximum |
-| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.35 to 1.64 | 1.06 to 1.46 | 1.59 to 1.77 | blocks, model over N and the tracking window |
-| peaking (dB) | at most 2.5 | 1.77 | 1.69 | 1.98 | blocks, model |
-| reference_spur (dBc) | at most -32 at ss | -94.9 | -92.7 | -90.3 | blocks, locked detector and pump bench with Kvco |
-| static_phase_error_mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -17.4 to 22.9 | | | pump deck, 12 fixed-seed samples at tt |
-| static_phase_error (ps) | at most 120 | 12.5 | 22.5 | 6.1 | loop, settling run |
-| model_agreement (% of the step) | at most 20 | 11.8 | 9.5 | 13.9 | loop, settling run against the model |
-| lock_typical, lock | 1 | 1 | 1 | 1 | loop, both runs |
-| power at 992 MHz (mW) | at most 28 at tt | 2.63 | 2.09 | 3.25 | loop, ten transistor cycles |
+| range_low, lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 245.2 | 180.5 | 335.6 | blocks, ring sweep, schematic |
+| range_high, highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1376 | 1167 | 1642 | blocks, ring sweep, schematic |
+| band_overlap (% of the narrower span) | at least 10 | 36.6 | 11.2 | 60.2 | blocks, ring sweep, schematic |
+| trim_step (% of f) | at most 1 | 0.72 | 0.65 | 0.77 | blocks, ring sweep, schematic |
+| trim_step_mismatch, mean + 3 sigma of the largest carry step (% of current) | at most 1 | 0.82 (mean 0.64, 12 samples, no step backwards) | | | trim deck, 12 fixed-seed samples at tt, schematic |
+| divider_count, miscounted N | 0 | 0 at 2488 MHz | 0 at 1945 MHz | 0 at 3071 MHz | blocks, divider at 1.2 x the clamped ring maximum, schematic |
+| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.25 to 1.84 | 1.03 to 1.61 | 1.48 to 1.97 | blocks, model at the codes reached |
+| peaking (dB) | at most 2.5 | 1.86 | 1.71 | 2.08 | blocks, model at the codes reached |
+| cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.9 | 15.4 | 14.3 | blocks, RTL around the plant of the corner (model) |
+| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.50 | 2.75 | 2.31 | blocks, RTL around the plant (model) |
+| temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
+| reference_spur (dBc) | at most -32 at ss | -106.6 | -97.7 | -97.2 | blocks, locked detector and pump bench with Kvco, schematic |
+| static_phase_error_mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -25.7 to 29.7 | | | pump deck, 12 fixed-seed samples at tt, schematic |
+| static_phase_error (ps) | at most 120 | 11.8 | 23.1 | no figure | loop, settling run, schematic |
+| model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 69.2 (settling 4.5) | 156.1 (settling 5.6) | no figure | loop, both runs against the model; unmet, on signoff/pending |
+| lock_typical, lock | 1 | 1 | 1 | no figure | loop, both runs, schematic |
+| power at 992 MHz (mW) | at most 28 at tt | 2.71 | 2.28 | no figure | loop, ten transistor cycles, schematic |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 7, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml |
+| relock_fast, stretch (us) | at most 1.5 | 2.50 | 2.75 | 2.31 | blocks, model, printed only |
 
-Rows for relock, cold start, the temperature ramps, jitter and the logic have no figure yet, and stand in signoff/pending with their reasons. The stretch rows (relock_fast, oscillator_fom) have none either.
+The loop bench at ff ran out of its 60 minutes in that run (doc/failures/loop_ff_time_out.md), so static_phase_error, lock and model_agreement have no ff figure from it. The blocks bench now runs two ngspice runs a corner and the loop bench is allowed 100 minutes. model_agreement is missed: the settling run follows the model within 6 %, but the ten transistor cycles differ by 69 and 156 % of their 200 ps step (doc/failures/model_agreement_ten_cycles.md). It stands on signoff/pending.
 
-Block figures that no row holds, from the same blocks bench:
+The band overlap at ss is 11.2 %, against 22.5 % before the V-to-I's repairs of this round, which leaves little margin over the specification's 10 %.
+
+Block figures that no row holds, from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band 0 at mid-rail (MHz) | 1363 | 1068 | 1750 |
-| band 15 at mid-rail (MHz) | 302 | 222 | 431 |
-| kv at mid-rail over the bands (/V) | 0.49 to 0.62 | 0.43 to 0.57 | 0.54 to 0.64 |
-| clamped ring maximum (MHz) | 1926 | 1432 | 2600 |
-| pump current, default code (uA), bias cell | 20.05 | 16.31 | 24.58 |
+| band 0 and band 15 at mid-rail, own temperature (MHz) | 1306, 293 | 1039, 217 | 1606, 408 |
+| ring drift at fixed codes over -40 to 125 C (+- %) | 8.0 | 6.0 | 7.5 |
+| kv at mid-rail over the bands (/V) | 0.54 to 0.63 | 0.46 to 0.58 | 0.63 to 0.68 |
+| clamped ring maximum (MHz) | 2073 | 1621 | 2559 |
+| pump current, default code, bias cell (uA) | 20.05 | 16.31 | 24.58 |
+| pump kick on enable, charge into the loaded filter (fC) | -0.002 | -0.001 | 0.002 |
 | loop R (kOhm), C1 (pF), C2 with its loads (pF) | 17.0, 37.9, 2.77 | 20.3, 42.6, 3.01 | 14.2, 33.5, 2.54 |
-| detector reset pulse (ps) | 250 | 319 | 195 |
-| pump up and down match over the window (%) | 0.44 | 0.84 | 0.45 |
-| pump leakage at 125 C (nA) | 0.14 | 0.12 | 0.16 |
-| preset settling to 1 mV (ns) | 126 | 191 | 89 |
-| comparator hysteresis (mV) | 7.0 to 7.6 | 7.9 to 8.4 | 6.4 to 6.9 |
+| bandwidth and peaking at trim 64, own temperature (MHz, dB) | 1.42 to 1.69, 1.72 | 1.11 to 1.46, 1.63 | 1.71 to 1.90, 1.90 |
+| cold start at N = 16 and N = 31 (us) | 14.1, 14.9 | 14.6, 15.4 | 14.3, 14.3 |
+| relock from the lower and upper threshold, N = 31 (us) | 2.47, 1.41 | 2.75, 1.50 | 2.31, 1.59 |
+| model fit: ring power law, trim points (largest error, %) | 0.58, 3.35 | 0.41, 2.97 | 0.64, 2.37 |
+| detector reset pulse (ps) | 247 | 316 | 193 |
+| pump leakage at 125 C (nA) | 0.010 | 0.010 | 0.010 |
 
-Band 0 at mid-rail stays above the plan's 1.04 GHz at ss, and band 15 below its 465 MHz at ff (457 MHz at ff and 125 C, ring bench during design). kv misses the plan's 0.5 /V within 20 % on most bands. The bandwidth rows still hold, because Icp times R is held by the shared resistor type and the spread of kv stays inside the gain range that they allow.
+The model fit compares the plant with the ring sweep's own trim runs at codes 0, 1, 63, 64, 126 and 127. Its largest error sits at code 0 and the lower tracking threshold, where the power law is extrapolated below the currents of the trim-64 sweep.
 
 ## The loop on transistors
 
-The whole transistor loop at tt (N = 31, band 2, 3 us, trap with a 20 ps step) took 3358 s of CPU on this machine, which is over the 30 minutes that the specification allows for a corner. It was run at tt alone. The ss and ff loops have the same circuit and about the same number of steps and were not run whole, so the `loop` bench takes the two-run form at every corner:
+The whole transistor loop (N = 31, 3 us, trap with a 20 ps step) took 3358 s and 5200 s of CPU in its two runs at tt on this machine, over the 30 minutes that the specification allows for a corner. The `loop` bench therefore takes the two-run form at every corner:
 
-- The settling run has the ring, the V-to-I and the divider as behavioural stand-ins fitted at that corner (frequency against vctrl for the chosen band, from the bench's own ring sweep), and every other block on transistors. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us. Because nothing analog switches at the ring's rate in this run, its step is 100 ps (it gave the same phase errors within 1.1 ps as a 20 ps step at tt). Lock, the static phase error and the comparison with the model come from this run.
-- Ten reference cycles run with every block on transistors, started on N x 32 MHz (one free run moves vctrl onto it) with the reference 200 ps late. They must show one fdiv edge for every reference edge, 31 ring cycles in every fdiv period, and a vctrl change of the sign of the mean phase error. Power comes from this run.
+- The settling run keeps every block on transistors but the ring and the divider. The ring is a current-controlled stand-in that loads the V-to-I with the ring's own 54 + 54 starve devices and runs at the frequency that the corner's ring sweep gives for the sensed current, and the divider is a counter. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us with a 100 ps step. Lock and the static phase error come from this run.
+- Ten reference cycles run with every block on transistors, started on N x 32 MHz with the reference 200 ps late. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run.
+- Both runs are compared with the model cycle by cycle, and model_agreement is the larger of the two differences. The model's Kvco is taken from one 1 ns pump pulse into the filter on the transistor V-to-I and ring (benches/kvco.py), which reads about 9 % above the DC sweep at tt. doc/loop.md explains the difference.
+
+In the sign-off run the ring started at 992.0 and 991.8 MHz (tt, ss) for the ten cycles, every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl moved -1.76 and -2.96 mV for a mean error of -162 and -259 ps. The model's Kvco from the pump pulse was 686 and 531 MHz/V on the band that the loop uses (band 1 at tt).
+
+The whole transistor loop is the make target `make loop-transistors CORNER=tt`. It was run once at tt, before the pump's enable kick was removed (RV4): it locked, with a static phase error of 8.3 ps, 2.63 mW, and an agreement of 18.4 % with the model (24.6 % as printed, with the step Kvco that the bench then used). The 3 us run took 5200 s of CPU on a loaded machine. It has not been run again since the pump and V-to-I changes, and not at ss or ff.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
 ![Lock after the step at tt](doc/plots/lock_tt.png)
 
-The plots are drawn by `make plots` (tools/plots.py) from the sign-off run's folders, here from the run that `.ci/run` made on a clean clone. Note the 5 mV kick on vctrl when the pump is enabled at 97 ns: the pump's own turn-on moves vctrl up before the first down pulses, so the error grows for two cycles before it falls. The model has no such kick, and the comparison still holds within the row.
+The plots were drawn by `make plots` (tools/plots.py) from the previous sign-off run, before the repairs of this round, and have not been redrawn.
 
-`locked` is 1 only when the settling run is locked and the ten cycles pass all three checks. The first full transistor run at tt did not lock: the first pump had a static offset of -121 ps, outside the 100 ps lock window, and that pump has since been replaced (see doc/failures).
+## Logic
 
-In the ten transistor cycles the ring started at 992.1, 992.1 and 991.9 MHz (tt, ss, ff), every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl fell by 2.1, 3.4 and 1.0 mV for a mean error of -192, -316 and -118 ps. Each corner's two runs took about 11 minutes of CPU together.
+The logic is synthesisable SystemVerilog in rtl/ (doc/logic.md), clocked by the reference, with an fdiv domain for the cycle counter and the reference watchdog. Yosys maps it to 1081 generic cells, 163 of them flops (make rtl-synth). It has not been through the kit's flow yet.
 
-CI (`.ci/run`) took 1638 s of wall time on 8 cores, with the three corners of both command benches and the mismatch samples running at once.
+| Addr | Register | Fields |
+|---|---|---|
+| 0 | CTRL | enable, standby, calibrate (self-clearing), track_en, force_codes |
+| 1 | DIV | n_code[3:0], N = 16 + n_code |
+| 2 | PUMP | icp[1:0], the pump code in lock |
+| 3 | BAND | band[3:0], written when force_codes is set |
+| 4 | TRIM | trim[6:0], written when force_codes is set |
+| 5 | STATUS | locked, lock_lost (write 1 to clear), cal_fail, trim_end, ref_lost, state[2:0] |
+
+While the loop acquires, the pump runs at its top code, and it returns to the PUMP code when lock is declared. Without that, relock at ss took 3.22 us in the model (doc/failures/relock_slow_corner.md).
+
+The `logic` bench runs seven cocotb cases in Icarus around the plant with the committed parameter set model/params_tt.toml (`make model-params` writes it from a tt run of the blocks bench): cold start at N = 16 and N = 31, a band search that cannot succeed, the trim driven to its end, loss and return of the reference, standby entry and exit with the codes held, and register write and read-back. An Icarus reset test counts unknown outputs after reset.
+
+## Faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/filter_resistor_half.patch | a label at the second filter resistor segment reads vc1, so R is half its value | peaking (blocks, model) |
+| tests/faults/logic_tracking_direction.patch | drift tracking steps the trim up on track_lo | logic_bench (the trim_end case) |
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine with the SKY130 PDK, ngspice, xschem and `signoff` installed:
+Two commands do all the set-up on a fresh machine with the SKY130 PDK, ngspice, xschem, Icarus and `signoff` installed:
 
 ```
 make signoff     # builds the netlists and runs the sign-off, the main job
-make test        # installs the Python requirements and runs the tests
+make test        # installs the Python requirements (cocotb among them) and runs the tests
 ```
 
 `signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics, runs `make test` and then `signoff run` on every configuration in signoff/.
 
-While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`.
+While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, the divider and the top level as SPICE |
-| benches/ | the sign-off benches, block decks and behavioural stand-ins for debugging |
-| assure_lock/ | measurements, deck runner and the sampled loop model |
+| rtl/ | the logic, one module a file |
+| benches/ | the sign-off benches, block decks and behavioural stand-ins |
+| assure_lock/ | measurements, deck runner, the sampled loop model and the plant |
+| model/ | the plant's committed parameter set for the logic bench |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | cell notes, design review, failures |
-| tests/ | pytest cases with known answers |
+| doc/ | cell notes, logic, model and loop notes, design review, failures |
+| tests/ | pytest cases with known answers, the cocotb benches (tests/logic) and the fault patches |
