@@ -94,7 +94,7 @@ The whole transistor loop is the make target `make loop-transistors CORNER=tt`. 
 
 ![Lock after the step at tt](doc/plots/lock_tt.png)
 
-The plots were drawn by `make plots` (tools/plots.py) from the previous sign-off run, before the repairs of this round, and have not been redrawn.
+The plots are drawn by `make plots` (tools/plots.py), here from the folders of the same `.ci/run` sign-off run. The first detector pulse after the pump starts at 0.12 us moves vctrl down by about 7 mV, which is the 1 ns step's own charge. No kick on enable precedes it any more.
 
 ## Logic
 
