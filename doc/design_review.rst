@@ -118,13 +118,13 @@ The first closed loop was reviewed as netlists and sign-off waveforms, with shor
    * - RV2
      - kv = (dI/dV)/I falls as the trim code adds offset current. At ss kv spanned 0.31 to 0.93 /V over code and temperature, while the rows were taken at code 64 only.
      - high
-     - The rows are taken at the band that the search picks at -40, 27 and 125 C and the code that tracking reaches from it at each of them, over the tracking window, for every N. The plant carries kv against code from the V-to-I's starve tables at trim 0 and 127. No lever had to be pulled: the filter and pump values stand, and the codes reached stay within about 38 to 92 at ss.
+     - The rows are taken at the band that the search picks at -40, 27 and 125 C and the code that tracking reaches from it at each of them, over the tracking window, for every N. The plant carries kv against code from the V-to-I's starve tables at trim 0 and 127. No lever had to be pulled: the filter and pump values stand, and the codes reached span 31 to 107 at ss in the clean-clone sign-off run.
      - bandwidth_min, bandwidth_max, peaking; reached_trim_min, reached_trim_max and reached_outside_window printed by blocks
    * - RV3
      - The settling run had the V-to-I behavioural and the ring on its own static curve, so the model was compared with itself. The one whole transistor loop saw 628 MHz/V where the DC sweep gave 518 MHz/V.
      - high
      - The V-to-I stays on transistors in the settling run, with the ring as a current-controlled stand-in on the real starve load. The model's Kvco comes from a short transient on the transistor V-to-I and ring. The ten transistor cycles are compared with the model cycle by cycle. The whole transistor loop is a make target, run at tt and recorded.
-     - model_agreement, lock, lock_typical; the whole transistor run in the README
+     - model_agreement (pending: the settling run agrees within 6 %, the ten cycles do not), lock, lock_typical; the whole transistor run in the README
    * - RV4
      - vctrl rose 4 to 6 mV when cp_en and pfd_en rose, before any detector pulse, on every standby exit and reference return.
      - medium
