@@ -8,7 +8,7 @@ Both take their numbers from the blocks bench of the same corner. Nothing is typ
 
 The plant advances in steps of one reference period. Inside a step it cuts at every reference edge, fdiv edge and detector reset, and at least every 8 ns, so that vctrl's relaxation through R into C1 (about 40 ns) is followed.
 
-- Ring. The frequency of band b at temperature T is f = exp(a + b_exp ln I), where I is the starve current of one ring unit. a and b_exp are fitted per band and temperature to the ring sweep at trim 64 (five control points at the corner's own temperature plus the tracking thresholds, three at the other two). Between -40, 27 and 125 C the fit constants and the current tables are blended linearly.
+- Ring. The frequency of band b at temperature T is f = exp(a + b_exp ln I), where I is the starve current of one ring unit. a and b_exp are fitted per band and temperature to the ring sweep at trim 64 (vdd/3, 0.45, 0.5, 0.55 and 2vdd/3 at the corner's own temperature, vdd/3, vdd/2 and 2vdd/3 at the other two). Between -40, 27 and 125 C the fit constants and the current tables are blended linearly.
 - V-to-I. The starve current against vctrl comes from DC sweeps at trim 0 and 127 (benches/decks/starve_table.spice, with the real bias cell), and is linear in the code between them. This carries the drop of kv with the trim code, because the offset current adds to I but not to dI/dV. The input part alone is the sweep at trim 0 less its value at 0 V.
 - Mirror filter. The offset and trim mirrors share a filtered gate node. Its charge relaxes toward the bias level with the mirror corner's time constant (about 8 us), or with the settle bypass's (the time to 1 % after power-up, over ln 100). A trim step acts at once, because the trim switches sit at the unit sources. pd discharges the node, so every exit from standby needs the bypass again.
 - Bias. It rises from 0 with a time constant of the bias cell's start-up time over ln 100.
