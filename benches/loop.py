@@ -3,6 +3,7 @@
 import argparse
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -292,13 +293,16 @@ def bench(sim):
     transistors, and ten reference cycles with every block on transistors, started in lock."""
     target = 31 * FREF
     band, v, f, vctrl = ring_curve(sim, target)
-    model, figures = model_for(sim, band, vctrl)
-    figures["dc_kvco_mhz_per_v"] = float(np.polyval(np.polyder(np.polyfit(v, f, 2)), vctrl)) / 1e6
 
-    # SETTLING RUN
+    # SETTLING RUN, WITH THE MODEL'S MEASUREMENTS BESIDE IT
+    # The CPU figures count every run that ends while they are timed, the model's runs among them.
     cpu = _cpu()
-    settling = LoopRun(sim, band, 64, vctrl, behavioural=("ring", "divider"), step=SETTLING_STEP,
-                       fitted={"ring": settling_ring(sim, band, v, f)}, name="settling").run()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measured = pool.submit(model_for, sim, band, vctrl)
+        settling = LoopRun(sim, band, 64, vctrl, behavioural=("ring", "divider"), step=SETTLING_STEP,
+                           fitted={"ring": settling_ring(sim, band, v, f)}, name="settling").run()
+        model, figures = measured.result()
+    figures["dc_kvco_mhz_per_v"] = float(np.polyval(np.polyder(np.polyfit(v, f, 2)), vctrl)) / 1e6
     figures.update({f"settling_{key}": value for key, value in settling.lock_figures().items()})
     figures["settling_start_frequency_mhz"] = settling.start_frequency / 1e6
     figures["settling_agreement_pct"] = settling.agreement_pct(model)

@@ -6,9 +6,9 @@ from assure_lock.spice import Simulator
 from benches import blocks, loop
 
 BENCHES = {"blocks": blocks.bench, "loop": loop.bench}
-# ngspice runs at once in one corner's process: three corners of blocks and of loop share 8 cores,
-# and the loop's sequential runs at ff need most of an hour
-WORKERS = {"blocks": 2, "loop": 1}
+# ngspice runs at once in one corner's process. Three corners of blocks and of loop share 8 cores;
+# the loop's second run is its model measurements beside the settling run, which end early.
+WORKERS = {"blocks": 3, "loop": 2}
 
 
 def main(argv):
