@@ -143,5 +143,5 @@ The first closed loop was reviewed as netlists and sign-off waveforms, with shor
    * - RV7
      - The blocks benches of three corners ran four ring workers each beside the loop benches, a load near 28 on 8 cores, and the loop bench re-ran the full ring sweep.
      - medium
-     - Each corner's bench process caps its own ngspice runs (blocks 2, loop 1), the side cells run beside the ring sweep instead of after it, and the loop bench measures only the band it uses.
+     - Each corner's bench process caps its own ngspice runs (blocks 3, loop 2), the side cells run beside the ring sweep instead of after it, the loop bench measures only the band it uses, and its model measurements run beside its settling run.
      - the CI wall time that .ci/run prints

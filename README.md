@@ -30,7 +30,7 @@ The trim adds offset current and so lowers kv = (dI/dV)/I as its code rises. The
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet), from the `signoff run` that `.ci/run` made on a clean clone of commit 2ebc100. After that run only the README, notes, the pending list, the blocks bench's pool (three runs a corner to two) and the benches' time-outs changed, and the pump tests share one simulator stand-in. "Model" figures are computed by the loop model from block figures of the same corner and run. Corners are the specification's: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
+Every figure below comes from the schematics (no block is drawn yet), from the `signoff run` that `.ci/run` made on a clean clone of commit 2ebc100. After that run only the README, notes, plots, the pending list and the benches' time-outs changed, the loop bench runs its model measurements beside its settling run (a second ngspice run a corner), and the pump tests share one simulator stand-in. "Model" figures are computed by the loop model from block figures of the same corner and run. Corners are the specification's: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure below comes from the schematics (no block is drawn yet), from the `
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 7, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml |
 | relock_fast, stretch (us) | at most 1.5 | 2.50 | 2.75 | 2.31 | blocks, model, printed only |
 
-The loop bench at ff ran out of its 60 minutes in that run (doc/failures/loop_ff_time_out.md), so static_phase_error, lock and model_agreement have no ff figure from it. The blocks bench now runs two ngspice runs a corner and the loop bench is allowed 100 minutes. model_agreement is missed: the settling run follows the model within 6 %, but the ten transistor cycles differ by 69 and 156 % of their 200 ps step (doc/failures/model_agreement_ten_cycles.md). It stands on signoff/pending.
+The loop bench at ff ran out of its 60 minutes in that run (doc/failures/loop_ff_time_out.md), so static_phase_error, lock and model_agreement have no ff figure from it. The loop bench now runs its model measurements beside its settling run and is allowed 100 minutes. model_agreement is missed: the settling run follows the model within 6 %, but the ten transistor cycles differ by 69 and 156 % of their 200 ps step (doc/failures/model_agreement_ten_cycles.md). It stands on signoff/pending.
 
 The band overlap at ss is 11.2 %, against 22.5 % before the V-to-I's repairs of this round, which leaves little margin over the specification's 10 %.
 

@@ -8,7 +8,7 @@ We measure only what the loop uses. Mid-rail runs of the ring_tune deck, startin
 
 ## Two runs
 
-The whole loop on transistors takes one to one and a half hours of CPU for 3 us, so the sign-off bench uses two shorter runs. Every ngspice run of the bench is sequential, so each corner holds one process at a time.
+The whole loop on transistors takes one to one and a half hours of CPU for 3 us, so the sign-off bench uses two shorter runs. The model's measurements run beside the settling run, so each corner holds at most two processes at a time, and the other runs follow one another.
 
 | Block | Settling run | Ten cycles | Whole transistor run |
 |---|---|---|---|
@@ -78,7 +78,7 @@ These runs were made before the pump's enable kick was removed (doc/failures/pum
 
 In these runs model_agreement was missed at tt. Both comparisons are largest in the cycles just after the detector and pump are enabled, where vctrl moves before any detector pulse and the first cycle acts long. The failure note on the pump-enable disagreement has the waveforms. After those cycles the settling run follows the model within about 20 ps.
 
-The bench holds one ngspice process at a time. Its CPU is about 40 minutes a corner at tt, of which the settling run is 12 to 15 and the ten cycles with their trial run 18. The pump deck cp_dc with the bias cell takes another 4, and the two Kvco forms about 5. This is above the 25 minutes that the plan allows the loop bench. ss and ff were not run in this round.
+In these runs the bench held one ngspice process at a time. Its CPU was about 40 minutes a corner at tt, of which the settling run is 12 to 15 and the ten cycles with their trial run 18. The pump deck cp_dc with the bias cell takes another 4, and the two Kvco forms about 5. This is above the 25 minutes that the plan allows the loop bench. ss and ff were not run in this round.
 
 ## Whole transistor run
 
