@@ -47,14 +47,14 @@ Every figure below comes from the schematics (no block is drawn yet), from the `
 | temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
 | reference_spur (dBc) | at most -32 at ss | -106.6 | -97.7 | -97.2 | blocks, locked detector and pump bench with Kvco, schematic |
 | static_phase_error_mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -25.7 to 29.7 | | | pump deck, 12 fixed-seed samples at tt, schematic |
-| static_phase_error (ps) | at most 120 | 11.8 | 23.1 | no figure | loop, settling run, schematic |
-| model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 69.2 (settling 4.5) | 156.1 (settling 5.6) | no figure | loop, both runs against the model; unmet, on signoff/pending |
-| lock_typical, lock | 1 | 1 | 1 | no figure | loop, both runs, schematic |
-| power at 992 MHz (mW) | at most 28 at tt | 2.71 | 2.28 | no figure | loop, ten transistor cycles, schematic |
+| static_phase_error (ps) | at most 120 | 11.8 | 23.1 | 7.0 (a) | loop, settling run, schematic |
+| model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 69.2 (settling 4.5) | 156.1 (settling 5.6) | 21.8 (settling 4.5) (a) | loop, both runs against the model; unmet, on signoff/pending |
+| lock_typical, lock | 1 | 1 | 1 | 1 (a) | loop, both runs, schematic |
+| power at 992 MHz (mW) | at most 28 at tt | 2.71 | 2.28 | 3.43 (a) | loop, ten transistor cycles, schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 7, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml |
 | relock_fast, stretch (us) | at most 1.5 | 2.50 | 2.75 | 2.31 | blocks, model, printed only |
 
-The loop bench at ff ran out of its 60 minutes in that run (doc/failures/loop_ff_time_out.md), so static_phase_error, lock and model_agreement have no ff figure from it. The loop bench now runs its model measurements beside its settling run and is allowed 100 minutes. model_agreement is missed: the settling run follows the model within 6 %, but the ten transistor cycles differ by 69 and 156 % of their 200 ps step (doc/failures/model_agreement_ten_cycles.md). It stands on signoff/pending.
+(a) The loop bench at ff ran out of its 60 minutes in that run (doc/failures/loop_ff_time_out.md), so static_phase_error, lock and model_agreement had no ff figure from it. The ff figures marked (a) come from `signoff sim signoff/assure_lock.toml loop --corner ff` on commit 48b54f9 (same cells and loop bench), run outside CI after it. The loop bench now runs its model measurements beside its settling run and is allowed 100 minutes. model_agreement is missed: the settling run follows the model within 6 %, but the ten transistor cycles differ by 69, 156 and 21.8 % (tt, ss, ff) of their 200 ps step (doc/failures/model_agreement_ten_cycles.md). It stands on signoff/pending.
 
 The band overlap at ss is 11.2 %, against 22.5 % before the V-to-I's repairs of this round, which leaves little margin over the specification's 10 %.
 
