@@ -4,7 +4,7 @@ The loop bench closes the PLL at N = 31 (992 MHz from 32 MHz) at one corner and 
 
 ## Lock point
 
-We measure only what the loop uses. Mid-rail runs of the ring_tune deck, starting at the band that the band law predicts, walk to the band whose mid-rail frequency is nearest 992 MHz, as the band search picks it. That band's tuning curve is then run at the five control points from vdd/3 to 2vdd/3 at the corner's own temperature and trim 64, and the start vctrl is interpolated at 992 MHz. At tt this takes three mid-rail runs and five curve runs, where the first loop bench ran the whole ring sweep of the blocks bench.
+We measure only what the loop uses. Mid-rail runs of the ring_tune deck, starting at the band that the band law predicts, walk to the band whose mid-rail frequency is nearest 992 MHz, as the band search picks it. That band's tuning curve is then run at vdd/3, vdd/2 and 2vdd/3 (the blocks bench's window points) at the corner's own temperature and trim 64, and the start vctrl is interpolated at 992 MHz. At tt this takes two or three mid-rail runs and three curve runs, where the first loop bench ran the whole ring sweep of the blocks bench.
 
 ## Two runs
 
@@ -33,7 +33,7 @@ The model takes the pump-pulse gain, because it is the gain that the proportiona
 
 | Figure (tt, 27 C, band 2, trim 64, vctrl 1.0099 V) | MHz/V | Run |
 |---|---|---|
-| ring_tune curve, derivative of a quadratic through the five points | 517.4 | ring_curve runs of the loop bench |
+| ring_tune curve, derivative of a quadratic through five points (before the window was cut to three) | 517.4 | ring_curve runs of the loop bench |
 | vctrl held at 1.0074 and 1.0124 V, same 30 ns windows | 518.5 | kvco_step without a step, development run |
 | step, up and down averaged (up / down) | 536.5 (619.3 / 453.8) | kvco_step, make loop-transistors |
 | step with the mirror filter bypassed (settle = 1) | 520.2 | kvco_step, development run |
