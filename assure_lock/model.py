@@ -80,20 +80,29 @@ def bandwidth_and_peaking(loop, points=2000):
     return f3, peaking_db
 
 
-def phase_step(loop, first_error, cycles, start_frequency=None, steps=64):
+def phase_step(loop, first_error, cycles, start_frequency=None, free_drift=None):
     """Phase error of each cycle (fdiv minus ref, seconds) after a step, pump as pulses of the error's width.
 
-    start_frequency is the ring frequency at the first edge; its offset from N * Fref adds a frequency step.
+    The ring's own phase, with the pump off, enters as a disturbance in one of two forms:
+    start_frequency, a constant frequency whose offset from N * Fref adds a frequency step, or
+    free_drift, the free-running phase error of each cycle less that of the first (seconds), as a run
+    with the pump held off measures it, start-up creep included.
     """
+    if start_frequency is not None and free_drift is not None:
+        raise ValueError("give the ring's free phase as start_frequency or free_drift, not both")
     a, b = loop.loop_matrices()
     t = loop.period
-    offset = 0.0 if start_frequency is None else start_frequency / loop.ndiv - loop.fref
-    # the divider leads by offset / Fref of a period each cycle before any correction
-    drift = offset / loop.fref * t
+    if free_drift is None:
+        offset = 0.0 if start_frequency is None else start_frequency / loop.ndiv - loop.fref
+        # the divider leads by offset / Fref of a period each cycle before any correction
+        free_drift = -offset / loop.fref * t * np.arange(cycles)
+    free_drift = np.asarray(free_drift, dtype=float)
+    if free_drift.shape != (cycles,) or free_drift[0] != 0.0:
+        raise ValueError(f"free_drift needs {cycles} values from 0, one for each cycle")
     state = np.zeros(3)
     errors = []
-    error = first_error
-    for _ in range(cycles):
+    for cycle in range(cycles):
+        error = first_error + free_drift[cycle] - state[2]
         errors.append(error)
         # the pump's own offset is a charge that a phase error of exactly offset cancels
         drive = error - loop.offset
@@ -103,5 +112,4 @@ def phase_step(loop, first_error, cycles, start_frequency=None, steps=64):
         state = ad @ state + bd
         ad, bd = _step(a, b, t - width, 0.0)
         state = ad @ state + bd
-        error = first_error - state[2] - drift * (len(errors))
     return np.array(errors)

@@ -78,8 +78,8 @@ class Simulator:
     def deck(self, name):
         return (self.root / "benches" / "decks" / f"{name}.spice").read_text()
 
-    def run(self, name, template, values=None, temp=None, timeout=None):
-        """Run one deck in its own folder and return (figures, folder)."""
+    def run(self, name, template, values=None, temp=None):
+        """Run one deck in its own folder and return (figures, folder); its CPU seconds go to cpu.txt."""
         folder = self.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
@@ -95,11 +95,14 @@ class Simulator:
         (folder / "deck.spice").write_text(fill(template, used))
         log = folder / "run.log"
         with self.slots, open(log, "w") as out:
-            proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
+            proc = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+            # wait4 gives this run's own CPU time, which the benches' reports add up
+            _, status, usage = os.wait4(proc.pid, 0)
+        returncode = proc.returncode = os.waitstatus_to_exitcode(status)
+        (folder / "cpu.txt").write_text(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.2f}\n")
         text = log.read_text(errors="replace")
-        if proc.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {log}")
+        if returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {returncode}, see {log}")
         for line in text.splitlines():
             if FAILED.search(line) and not line.lstrip().startswith(("*", "Note", "Warning")):
                 raise SimulationError(f"{name}: {line.strip()} (see {log})")

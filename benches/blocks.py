@@ -162,8 +162,9 @@ def settle_time(sim):
     return figures["settle_ns"] * 1e-9
 
 
-def model_parameters(sim, ring, figures, icp, resistor, c1, c2):
-    vgrid, base, top, mirror_corner = starve_tables(sim)
+def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle):
+    """starved: the starve tables and mirror corner; settle: the ring current's settling time with the bypass."""
+    vgrid, base, top, mirror_corner = starved
     points = {}
     for (band, vctrl, temp), f in ring["f_table"].items():
         points.setdefault((temp, band), []).append((vctrl, f))
@@ -180,7 +181,7 @@ def model_parameters(sim, ring, figures, icp, resistor, c1, c2):
         "reset": figures["pfd_reset_ps"] * 1e-12,
         "window": figures["pfd_ok_window_ns"] * 1e-9,
         "mirror_corner": mirror_corner,
-        "settle": settle_time(sim),
+        "settle": settle,
         "bias_startup": figures["bias_startup_us"] * 1e-6,
         "preset_settle": figures["window_preset_settle_ns"] * 1e-9,
         "hysteresis": figures["window_hysteresis_max_mv"] * 1e-3,
@@ -193,9 +194,15 @@ def model_parameters(sim, ring, figures, icp, resistor, c1, c2):
 
 
 def bench(sim):
-    # the threads only queue runs; the simulator caps how many run at once
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # The threads only queue runs and the simulator caps how many run at once. Every run that does not
+    # need the ring's sweep is queued first, so that the long ones do not trail the sweep.
+    with ThreadPoolExecutor(max_workers=8) as pool:
         pumps = pool.submit(pump.measure, sim)
+        ripple = pool.submit(pump.ripple, sim)
+        pumped = pool.submit(pump_current, sim)
+        filtered = pool.submit(filter_values, sim)
+        starves = pool.submit(starve_tables, sim)
+        settled = pool.submit(settle_time, sim)
         biases = pool.submit(bias.measure, sim)
         windows = pool.submit(window.measure, sim)
         ring = oscillator.measure(sim, temps=TEMPS)
@@ -203,6 +210,11 @@ def bench(sim):
         figures = dict(pumps.result())
         figures.update({f"bias_{key}": value for key, value in biases.result().items()})
         figures.update({f"window_{key}": value for key, value in windows.result().items()})
+        icp = pumped.result()
+        resistor, c1, c2 = filtered.result()
+        amplitude = ripple.result()
+        starved = starves.result()
+        settle = settled.result()
 
     for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct", "f_band0_mid_mhz",
                 "f_band15_mid_mhz", "f_band0_mid_min_mhz", "f_band15_mid_max_mhz", "f_clamp_mhz"):
@@ -215,8 +227,6 @@ def bench(sim):
     figures["divider_test_mhz"] = DIVIDER_MARGIN * ring["f_clamp_mhz"]
 
     # LOOP VALUES AND KVCO / N AT TRIM 64
-    icp = pump_current(sim)
-    resistor, c1, c2 = filter_values(sim)
     figures.update(icp_ua=icp * 1e6, loop_r_kohm=resistor / 1e3, loop_c1_pf=c1 * 1e12, loop_c2_pf=c2 * 1e12)
     bw_min, bw_max, peaking, kvco_over_n = loop_dynamics(sim, ring["f_table"], icp, resistor, c1, c2)
     figures.update(bw_mid_code_min_mhz=bw_min / 1e6, bw_mid_code_max_mhz=bw_max / 1e6,
@@ -227,10 +237,10 @@ def bench(sim):
     figures["kvco_over_n_spread_pct"] = 100 * (values.max() - values.min()) / values.mean()
 
     band = band_for(ring["f_table"], 31 * FREF, sim.vdd / 2, sim.temp)
-    figures["spur_dbc"] = pump.spur(sim, kvco_at(ring["f_table"], band, sim.temp, sim.vdd / 2))
+    figures["spur_dbc"] = pump.spur(amplitude, kvco_at(ring["f_table"], band, sim.temp, sim.vdd / 2))
 
     # MODEL OF THE CORNER
-    params, fit_error = model_parameters(sim, ring, figures, icp, resistor, c1, c2)
+    params, fit_error = model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle)
     path = sim.workdir / "params.toml"
     dump_parameters(params, path, f"the blocks bench (benches/blocks.py) at corner {sim.corner}")
     plant = Plant(load_parameters(path), temp=sim.temp)

@@ -23,10 +23,12 @@ LOCK_WINDOW = 0.5e-6
 LOCK_ERROR = 100e-12
 BUFFER = "sky130_fd_sc_hd__buf_2"
 SETTLED = 10e-9
+DIVIDER_RELEASE = 6e-9      # the loop deck releases the divider's reset at 6 ns
 PUMP_LEAD = 20e-9           # the pump is on and settled before the first edge of the step
-# Nothing analog switches at the ring's rate in the settling run. With the v2i behavioural, 100 ps steps gave
-# the same phase errors within 1.1 ps as 20 ps steps at tt; with the v2i on transistors this is not rechecked.
-SETTLING_STEP = 100e-12
+# Nothing analog switches at the ring's rate in the settling run. With the v2i on transistors at tt, 250 ps
+# steps gave 11.70 ps of static error against 11.85 ps with 100 ps steps, each cycle within 2.7 ps, in three
+# quarters of the time.
+SETTLING_STEP = 250e-12
 CYCLES_STEP = -200e-12       # reference 200 ps late at the start of the ten transistor cycles
 
 
@@ -78,6 +80,7 @@ class LoopRun:
         self.fitted = fitted or {}
         self.stop, self.step, self.step_error = stop, step, step_error
         self.name = name
+        self.timed = False
         # a fitted ring leaves p1 digital, so its edges are not probed
         self.probes = "v(ref) v(fdiv) v(vctrl) i(vdd)" + ("" if "ring" in self.fitted else " v(xpll.p1)")
 
@@ -121,20 +124,50 @@ class LoopRun:
         vdd = self.sim.vdd
         time, ref, fdiv, _, _, _ = self._simulate("free", 0.0, 1.0, PUMP_OFF)
         free_edges = measure.crossings(time, fdiv, vdd / 2)
-        free_edges = free_edges[free_edges > SETTLED]
-        if free_edges.size < 2:
-            raise measure.MeasurementError(f"only {free_edges.size} fdiv edges in the first {PUMP_OFF * 1e9:.0f} ns")
-        fdiv_period = np.mean(np.diff(free_edges))
-        self.start_frequency = self.ndiv / fdiv_period
-        next_edge = free_edges[-1] + fdiv_period
-        while next_edge < PUMP_OFF:
-            next_edge += fdiv_period
-        self.pump_start = next_edge - PUMP_LEAD
+        self.free_edges = free_edges[free_edges > SETTLED]
+        if self.free_edges.size < 2:
+            raise measure.MeasurementError(f"only {self.free_edges.size} fdiv edges in the first {PUMP_OFF * 1e9:.0f} ns")
+        self.start_frequency = self.ndiv / np.mean(np.diff(self.free_edges))
         ref_edges = measure.crossings(time, ref, vdd / 2)
         if ref_edges.size < 1:
             raise measure.MeasurementError("no reference edge in the free run")
-        # the driver's own delay is kept: the source moves so that the node's edge lands on the step
-        self.ref_delay = (next_edge - self.step_error - ref_edges[0]) % PERIOD
+        self.ref_first = ref_edges[0]
+        self._place(self.free_edges, self.ref_first)
+
+    def _place(self, edges, ref_first):
+        """Pump start PUMP_LEAD before the first fdiv edge after PUMP_OFF, and the reference delay that puts
+        the step on that edge; the driver's own delay is kept, the source moves."""
+        fdiv_period = np.mean(np.diff(edges))
+        next_edge = edges[-1] + fdiv_period
+        while next_edge < PUMP_OFF:
+            next_edge += fdiv_period
+        self.pump_start = next_edge - PUMP_LEAD
+        self.ref_delay = (next_edge - self.step_error - ref_first) % PERIOD
+        self.timed = True
+
+    def time_from(self, trial, frequency):
+        """The step's timing from a free run at another control voltage: its fdiv edges, counted from the
+        divider's release, scaled to the frequency that this run starts at. The first error is measured, so
+        an error of the prediction moves only the size of the step."""
+        scale = trial.start_frequency / frequency
+        self._place(DIVIDER_RELEASE + (trial.free_edges - DIVIDER_RELEASE) * scale, trial.ref_first)
+        return self
+
+    def free_drift(self, cycles):
+        """The ring's own phase over the step's window: a run with the pump held off, on the step's timing.
+        Its fdiv edges from the first after the pump's start, less a reference period each, from the first."""
+        if not self.timed:
+            raise RuntimeError("the step's timing is not set")
+        time, _, fdiv, _, _, _ = self._simulate("free_window", 0.0, 1.0, self.stop)
+        edges = measure.crossings(time, fdiv, self.sim.vdd / 2)
+        before = edges[(edges > SETTLED) & (edges < self.pump_start)]
+        if before.size < 2:
+            raise measure.MeasurementError(f"only {before.size} fdiv edges before the pump's start in the free run")
+        self.start_frequency = self.ndiv / np.mean(np.diff(before))
+        edges = edges[edges > self.pump_start][:cycles]
+        if edges.size < cycles:
+            raise measure.MeasurementError(f"only {edges.size} fdiv edges after the pump's start in the free run")
+        return edges - edges[0] - np.arange(cycles) * PERIOD
 
     def free_frequency(self):
         self._free_run()
@@ -142,7 +175,8 @@ class LoopRun:
 
     def run(self):
         vdd = self.sim.vdd
-        self._free_run()
+        if not self.timed:
+            self._free_run()
 
         # STEP
         cpu = _cpu()
@@ -170,8 +204,10 @@ class LoopRun:
                                            self.stop - LOCK_WINDOW, self.stop) * 1e3,
         }
 
-    def cycle_figures(self, cycles, loop):
-        """Counts, the sign of the correction and the model, cycle by cycle, over the first cycles after the step."""
+    def cycle_figures(self, cycles, loop, free_drift):
+        """Counts, the sign of the correction and the model, cycle by cycle, over the first cycles after the step.
+
+        free_drift is the ring's own phase over the same cycles with the pump off, the model's disturbance."""
         window = self.ref_edges[self.ref_edges > self.pump_start][:cycles]
         if window.size < cycles:
             raise measure.MeasurementError(f"only {window.size} reference edges after the pump starts")
@@ -185,7 +221,7 @@ class LoopRun:
         end = np.interp(inside[-1], self.time, self.vctrl_wave)
         # fdiv late on average must pull vctrl up, early pull it down
         right_sign = np.sign(end - start) == np.sign(np.mean(errors)) and abs(np.mean(errors)) > 50e-12
-        modelled = phase_step(loop, self.first_error, cycles, self.start_frequency)
+        modelled = phase_step(loop, self.first_error, cycles, free_drift=free_drift)
         return {
             "cycles_agreement_pct": agreement(self.errors[:cycles], modelled, self.step_error),
             "cycles_fdiv_count_ok": int(bool(np.all(fdiv_counts == 1))),
@@ -232,13 +268,15 @@ def ring_curve(sim, target):
     return band, v, f, float(np.interp(target, f[order], v[order]))
 
 
-def model_for(sim, band, vctrl):
-    """The model at the lock point, with Kvco from a pump pulse into the filter on the transistor v2i and ring."""
+def model_for(sim, band, vctrl, stepped=None):
+    """The model at the lock point, with Kvco from a pump pulse into the filter on the transistor v2i and ring.
+
+    stepped, where given, is a future of the 5 mV step's gain, which is printed beside it."""
     icp = pump_current(sim)
     resistor, c1, c2 = filter_values(sim)
     offset = pump_offset(sim)
     kick = kvco.measure_kick(sim, band, 64, vctrl, icp)
-    step = kvco.measure_kvco(sim, band, 64, vctrl)
+    step = stepped.result() if stepped is not None else kvco.measure_kvco(sim, band, 64, vctrl)
     model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kick["kvco"], ndiv=31, fref=FREF, offset=offset)
     figures = dict(model_icp_ua=icp * 1e6, model_c2_pf=c2 * 1e12, model_pump_offset_ps=offset * 1e12,
                    model_kvco_mhz_per_v=kick["kvco"] / 1e6, kick_kvco_up_mhz_per_v=kick["kvco_up"] / 1e6,
@@ -288,46 +326,62 @@ def settling_ring(sim, band, controls, frequencies):
     return fitted_current_ring(band, currents, frequencies)
 
 
+def ten_cycles(sim, band, vctrl, stepped):
+    """Ten reference cycles on transistors from N x Fref with the reference 200 ps late, and the ring's own
+    phase over the same cycles with the pump held off, which the model takes as its disturbance."""
+    target = 31 * FREF
+    # the ring in the loop runs a little off its bench curve, so a free run moves vctrl onto N x Fref
+    trial = LoopRun(sim, band, 64, vctrl, stop=PUMP_OFF, name="cycles_trial")
+    trial_frequency = trial.free_frequency()
+    vlock = vctrl + (target - trial_frequency) / stepped.result()["kvco"]
+    cycles = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF + 12 / FREF, step_error=CYCLES_STEP,
+                     name="cycles").time_from(trial, target)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        drift = pool.submit(cycles.free_drift, 10)
+        cycles.run()
+        drift = drift.result()
+    figures = dict(cycles_trial_frequency_mhz=trial_frequency / 1e6, lock_vctrl_v=vlock,
+                   cycles_free_drift_ps=drift[-1] * 1e12)
+    return cycles, drift, figures
+
+
 def bench(sim):
-    """Two runs: the settling run with the ring and divider fitted at this corner and every other block on
-    transistors, and ten reference cycles with every block on transistors, started in lock."""
+    """The settling run, with the ring and divider fitted at this corner and every other block on transistors,
+    and ten reference cycles with every block on transistors, started on N x Fref; the model's measurements and
+    the ten cycles run beside the settling run."""
     target = 31 * FREF
     band, v, f, vctrl = ring_curve(sim, target)
 
-    # SETTLING RUN, WITH THE MODEL'S MEASUREMENTS BESIDE IT
-    # The CPU figures count every run that ends while they are timed, the model's runs among them.
+    # The CPU figure counts every run of the bench.
     cpu = _cpu()
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        measured = pool.submit(model_for, sim, band, vctrl)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        stepped = pool.submit(kvco.measure_kvco, sim, band, 64, vctrl)
+        measured = pool.submit(model_for, sim, band, vctrl, stepped)
+        timed = pool.submit(ten_cycles, sim, band, vctrl, stepped)
         settling = LoopRun(sim, band, 64, vctrl, behavioural=("ring", "divider"), step=SETTLING_STEP,
                            fitted={"ring": settling_ring(sim, band, v, f)}, name="settling").run()
         model, figures = measured.result()
+        cycles, drift, cycle_figures = timed.result()
+    figures["cpu_seconds"] = _cpu() - cpu
+
+    # SETTLING RUN
     figures["dc_kvco_mhz_per_v"] = float(np.polyval(np.polyder(np.polyfit(v, f, 2)), vctrl)) / 1e6
     figures.update({f"settling_{key}": value for key, value in settling.lock_figures().items()})
     figures["settling_start_frequency_mhz"] = settling.start_frequency / 1e6
     figures["settling_agreement_pct"] = settling.agreement_pct(model)
-    figures["settling_cpu_seconds"] = _cpu() - cpu
     figures["static_phase_error_ps"] = figures["settling_static_phase_error_ps"]
 
     # TEN CYCLES ON TRANSISTORS
-    # the ring in the loop runs a little off its bench curve, so one free run moves vctrl onto N x Fref
-    cpu = _cpu()
-    held = settling.time >= settling.stop - 100e-9
-    vlock = float(np.mean(settling.vctrl_wave[held]))
-    trial = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF, name="cycles_trial")
-    trial_frequency = trial.free_frequency()
-    vlock += (target - trial_frequency) / model.kvco
-    figures["cycles_trial_frequency_mhz"] = trial_frequency / 1e6
-    cycles = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF + 12 / FREF, step_error=CYCLES_STEP, name="cycles").run()
+    figures.update(cycle_figures)
     figures["cycles_start_frequency_mhz"] = cycles.start_frequency / 1e6
-    figures.update(cycles.cycle_figures(10, model))
-    figures["cycles_cpu_seconds"] = _cpu() - cpu
+    figures["cycles_first_error_ps"] = cycles.first_error * 1e12
+    figures.update(cycles.cycle_figures(10, model, drift))
     figures["power_mw"] = figures["cycles_power_mw"]
 
     figures["agreement_pct"] = max(figures["settling_agreement_pct"], figures["cycles_agreement_pct"])
     checks = ("settling_locked", "cycles_fdiv_count_ok", "cycles_ring_count_ok", "cycles_correction_ok")
     figures["locked"] = int(all(figures[key] == 1 for key in checks))
-    figures.update(start_band=band, start_vctrl_v=vctrl, lock_vctrl_v=vlock)
+    figures.update(start_band=band, start_vctrl_v=vctrl)
     return figures
 
 def main(argv=None):

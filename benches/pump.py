@@ -97,10 +97,15 @@ def measure(sim):
     return figures
 
 
-def spur(sim, kvco_hz_per_v):
-    """Narrowband FM spur in dBc from the 32 MHz ripple of vctrl in lock."""
+def ripple(sim):
+    """Amplitude in volts of the 32 MHz ripple of vctrl in lock, from the locked spur deck."""
     figures, _ = sim.run(f"spur_{sim.corner}", sim.deck("spur"))
     (amplitude,) = _need(figures, ["ripple_a1_v"], "spur")
+    return amplitude
+
+
+def spur(amplitude, kvco_hz_per_v):
+    """Narrowband FM spur in dBc from the ripple's amplitude and the oscillator gain."""
     if not amplitude > 0 or not kvco_hz_per_v > 0:
         raise ValueError(f"spur: ripple {amplitude} V, Kvco {kvco_hz_per_v} Hz/V")
     return 20 * math.log10(kvco_hz_per_v * amplitude / (2 * REFERENCE_HZ))

@@ -7,8 +7,8 @@ from benches import blocks, loop
 
 BENCHES = {"blocks": blocks.bench, "loop": loop.bench}
 # ngspice runs at once in one corner's process. Three corners of blocks and of loop share 8 cores;
-# the loop's second run is its model measurements beside the settling run, which end early.
-WORKERS = {"blocks": 3, "loop": 2}
+# the loop runs its model measurements and its ten transistor cycles beside the settling run.
+WORKERS = {"blocks": 3, "loop": 3}
 
 
 def main(argv):

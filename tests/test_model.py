@@ -60,3 +60,19 @@ def test_frequency_offset_is_pulled_in():
     loop = Loop()
     errors = phase_step(loop, 0.0, 400, start_frequency=1.003 * loop.ndiv * loop.fref)
     assert errors[5] < 0 and abs(errors[-1]) < 2e-12
+
+
+def test_free_drift_of_a_constant_frequency_is_the_frequency_step():
+    # a ring 0.1 % fast leads by 0.1 % of a reference period each cycle with the pump off
+    loop = Loop()
+    lead = 1e-3 * loop.period * np.arange(12)
+    by_frequency = phase_step(loop, -200e-12, 12, start_frequency=1.001 * loop.ndiv * loop.fref)
+    by_drift = phase_step(loop, -200e-12, 12, free_drift=-lead)
+    assert np.allclose(by_frequency, by_drift, rtol=0, atol=1e-16)
+
+
+def test_free_drift_must_start_at_zero_and_cover_every_cycle():
+    with pytest.raises(ValueError):
+        phase_step(Loop(), -200e-12, 5, free_drift=np.ones(5))
+    with pytest.raises(ValueError):
+        phase_step(Loop(), -200e-12, 5, free_drift=np.zeros(4))

@@ -9,18 +9,18 @@ from benches import pump
 def test_spur_of_a_known_ripple():
     # 1 mV of 32 MHz ripple at 496 MHz/V: beta = 496e3 / 32e6, spur = 20 log(beta / 2)
     expected = 20 * math.log10(496e6 * 1e-3 / (2 * 32e6))
-    assert pump.spur(StubSim({"ripple_a1_v": 1e-3}), 496e6) == pytest.approx(expected)
+    assert pump.spur(pump.ripple(StubSim({"ripple_a1_v": 1e-3})), 496e6) == pytest.approx(expected)
     assert expected == pytest.approx(-42.21, abs=0.01)
 
 
 def test_spur_doubles_with_gain_and_ripple():
-    base = pump.spur(StubSim({"ripple_a1_v": 1e-3}), 250e6)
-    assert pump.spur(StubSim({"ripple_a1_v": 1e-3}), 500e6) - base == pytest.approx(6.0206, abs=1e-3)
-    assert pump.spur(StubSim({"ripple_a1_v": 2e-3}), 250e6) - base == pytest.approx(6.0206, abs=1e-3)
+    base = pump.spur(1e-3, 250e6)
+    assert pump.spur(1e-3, 500e6) - base == pytest.approx(6.0206, abs=1e-3)
+    assert pump.spur(2e-3, 250e6) - base == pytest.approx(6.0206, abs=1e-3)
 
 
 def test_spur_without_a_ripple_fails():
     with pytest.raises(RuntimeError):
-        pump.spur(StubSim({}), 500e6)
+        pump.ripple(StubSim({}))
     with pytest.raises(ValueError):
-        pump.spur(StubSim({"ripple_a1_v": 0.0}), 500e6)
+        pump.spur(0.0, 500e6)

@@ -5,7 +5,8 @@ divider count at one input frequency and one code
 
 .param fin=@FIN@
 .param period={1/fin}
-.param tstep={period/50}
+* 25 points a period: the n31 count at 2488 MHz (tt) read 31, 31, 31 at 25 and at 50, in half the time
+.param tstep={period/25}
 .param release={6.75*period}
 .param cycles=@CYCLES@
 
