@@ -123,8 +123,8 @@ The first closed loop was reviewed as netlists and sign-off waveforms, with shor
    * - RV3
      - The settling run had the V-to-I behavioural and the ring on its own static curve, so the model was compared with itself. The one whole transistor loop saw 628 MHz/V where the DC sweep gave 518 MHz/V.
      - high
-     - The V-to-I stays on transistors in the settling run, with the ring as a current-controlled stand-in on the real starve load. The model's Kvco comes from a short transient on the transistor V-to-I and ring. The ten transistor cycles are compared with the model cycle by cycle. The whole transistor loop is a make target, run at tt and recorded.
-     - model_agreement (pending: the settling run agrees within 6 %, the ten cycles do not), lock, lock_typical; the whole transistor run in the README
+     - The V-to-I stays on transistors in the settling run, with the ring as a current-controlled stand-in on the real starve load. The model's Kvco comes from a short transient on the transistor V-to-I and ring. The ten transistor cycles are compared with the model cycle by cycle, the model driven by the ring's own phase from a run of the same window with the pump held off. The whole transistor loop is a make target, run at tt and recorded.
+     - model_agreement, lock, lock_typical; the whole transistor run in the README
    * - RV4
      - vctrl rose 4 to 6 mV when cp_en and pfd_en rose, before any detector pulse, on every standby exit and reference return.
      - medium
@@ -143,5 +143,5 @@ The first closed loop was reviewed as netlists and sign-off waveforms, with shor
    * - RV7
      - The blocks benches of three corners ran four ring workers each beside the loop benches, a load near 28 on 8 cores, and the loop bench re-ran the full ring sweep.
      - medium
-     - Each corner's bench process caps its own ngspice runs (blocks 3, loop 2), the side cells run beside the ring sweep instead of after it, the loop bench measures only the band it uses, and its model measurements run beside its settling run.
+     - Each corner's bench process caps its own ngspice runs (blocks 3, loop 3), every blocks run that does not need the ring sweep is queued before it, the divider test reads three fdiv periods at 25 points a period, the loop bench measures only the band it uses, and its model measurements and ten cycles run beside its settling run. The whole of CI stays above the plan's 45 minutes (README).
      - the CI wall time that .ci/run prints

@@ -8,7 +8,7 @@ We measure only what the loop uses. Mid-rail runs of the ring_tune deck, startin
 
 ## Two runs
 
-The whole loop on transistors takes one to one and a half hours of CPU for 3 us, so the sign-off bench uses two shorter runs. The model's measurements run beside the settling run, so each corner holds at most two processes at a time, and the other runs follow one another.
+The whole loop on transistors takes one to one and a half hours of CPU for 3 us, so the sign-off bench uses two shorter runs. The model's measurements and the ten cycles run beside the settling run, and each corner holds at most three ngspice processes at a time.
 
 | Block | Settling run | Ten cycles | Whole transistor run |
 |---|---|---|---|
@@ -16,11 +16,13 @@ The whole loop on transistors takes one to one and a half hours of CPU for 3 us,
 | v2i | transistors | transistors | transistors |
 | ring | current-controlled stand-in fitted at the corner | transistors | transistors |
 | divider | counter stand-in | transistors | transistors |
-| Length, method | 3 us, trap, 100 ps step | 100 ns free, then 12 reference cycles, trap, 20 ps step | 3 us, trap, 20 ps step |
+| Length, method | 3 us, trap, 250 ps step | 100 ns trial, then 100 ns and 12 reference cycles twice (pump held off, and the step), trap, 20 ps step | 3 us, trap, 20 ps step |
 
-The settling run replaces the ring by a stand-in that loads istarve_p and istarve_n with the ring's own 54 starve pfets and 54 starve nfets (benches/behavioural/ring_starve_load.spice). Their drains are held at 0.75 vdd and 0.25 vdd, and the mean of the two sensed currents sets the frequency of a d_osc. Its table pairs the current that the transistor v2i drives into that load (deck loop_v2i_load, DC sweep of vctrl) with the ring_tune frequency at the same vctrl, so the stand-in follows the ring bench at that corner while the v2i, its mirror filter and every load on vctrl stay on transistors. The divider is a d_fdiv counter on the stand-in's digital p1. Nothing analog switches at the ring rate, which is why the run can take 100 ps steps.
+The settling run replaces the ring by a stand-in that loads istarve_p and istarve_n with the ring's own 54 starve pfets and 54 starve nfets (benches/behavioural/ring_starve_load.spice). Their drains are held at 0.75 vdd and 0.25 vdd, and the mean of the two sensed currents sets the frequency of a d_osc. Its table pairs the current that the transistor v2i drives into that load (deck loop_v2i_load, DC sweep of vctrl) with the ring_tune frequency at the same vctrl, so the stand-in follows the ring bench at that corner while the v2i, its mirror filter and every load on vctrl stay on transistors. The divider is a d_fdiv counter on the stand-in's digital p1. Nothing analog switches at the ring rate, which is why the run can take 250 ps steps. At tt, 250 ps steps gave a static phase error of 11.70 ps against 11.85 ps with 100 ps steps, and no cycle differed by more than 2.7 ps.
 
-The ten cycles start in lock. vctrl is the mean of the settling run's last 100 ns, moved once by a free run of 100 ns onto N x Fref with the model's Kvco. The reference then starts 200 ps late. We check that every reference cycle holds one fdiv edge and every fdiv period 31 ring edges, that vctrl moves with the sign of the mean error, and we compare the phase error of each cycle with the model.
+The ten cycles start in lock. vctrl starts at the ring curve's point for N x Fref and is moved once onto N x Fref by a trial run of 100 ns, with the 5 mV step's Kvco. The window of the ten cycles then runs twice on transistors, on the same timing. In the first run the pump stays off. In the second the pump starts 20 ns before an fdiv edge, with the reference 200 ps late on that edge. The timing of both comes from the trial run's fdiv edges, scaled from the divider's release to the new frequency, so the first error is measured rather than set (220 ps at tt). We check that every reference cycle holds one fdiv edge and every fdiv period 31 ring edges, that vctrl moves with the sign of the mean error, and we compare the phase error of each cycle with the model.
+
+The run with the pump held off gives the ring's own phase over the ten cycles. The ring starts from its operating point, and on the low bands the bottom plates of the switched-off bank units settle for microseconds (doc/failures/loop_ring_start_drift.md), so the free phase drifts by 120 to 470 ps over the ten cycles. The model takes that drift as its disturbance.
 
 ## Oscillator gain
 
@@ -55,7 +57,7 @@ The whole transistor run gives 624 MHz/V read in the same way, close to the firs
 
 ## Agreement with the model
 
-The model (the sampled loop of the model's phase_step) is built from the pump current of the cp_dc deck with the bias cell, R, C1 and C2 of the filter_ac deck with the vctrl_load capacitance added to C2, the static offset of the locked pump deck and the pump-pulse Kvco. Each comparison starts the model from the run's own start frequency and first phase error. agreement_pct is the largest difference between the measured and modelled phase error of any cycle, as a share of the run's step. The sign-off figure is the larger of the settling run's (1 ns step, 3 us) and the ten cycles' (200 ps step).
+The model (the sampled loop of the model's phase_step) is built from the pump current of the cp_dc deck with the bias cell, R, C1 and C2 of the filter_ac deck with the vctrl_load capacitance added to C2, the static offset of the locked pump deck and the pump-pulse Kvco. The settling run's comparison starts the model from the run's own start frequency and first phase error. The ten cycles' comparison starts it from their first phase error and drives it with the ring's free phase, cycle by cycle. agreement_pct is the largest difference between the measured and modelled phase error of any cycle, as a share of the run's step. The sign-off figure is the larger of the settling run's (1 ns step, 3 us) and the ten cycles' (200 ps step).
 
 Figures from `signoff sim signoff/assure_lock.toml loop --corner tt` on the schematics. The first run took the model's Kvco from the step, the second from the pump pulse.
 
@@ -78,7 +80,23 @@ These runs were made before the pump's enable kick was removed (doc/failures/pum
 
 In these runs model_agreement was missed at tt. Both comparisons are largest in the cycles just after the detector and pump are enabled, where vctrl moves before any detector pulse and the first cycle acts long. The failure note on the pump-enable disagreement has the waveforms. After those cycles the settling run follows the model within about 20 ps.
 
-In these runs the bench held one ngspice process at a time. Its CPU was about 40 minutes a corner at tt, of which the settling run is 12 to 15 and the ten cycles with their trial run 18. The pump deck cp_dc with the bias cell takes another 4, and the two Kvco forms about 5. This is above the 25 minutes that the plan allows the loop bench. ss and ff were not run in this round.
+In these runs the bench held one ngspice process at a time. Its CPU was about 40 minutes a corner at tt, of which the settling run is 12 to 15 and the ten cycles with their trial run 18. ss and ff were not run in this round.
+
+With the free-running phase as the model's disturbance (doc/attempts/model_agreement.md), `signoff sim` of the loop bench on commit ec78c6e gave the figures below. That bench stopped on a missing attribute after every run had finished, and the figures were computed from its run folders with the repaired bench. The sign-off figures are in the README.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| static_phase_error_ps (settling run) | 11.7 | 23.0 | 7.0 |
+| settling_agreement_pct | 4.4 | 5.6 | 4.5 |
+| cycles_agreement_pct | 7.5 | 4.3 | 7.1 |
+| free drift over the ten cycles (ps) | -297 | -469 | -119 |
+| first error of the ten cycles (ps) | -220 | -232 | -201 |
+| Kvco from the pump pulse (MHz/V) | 686 | 531 | 733 |
+| power_mw (ten cycles) | 2.71 | 2.28 | 3.43 |
+| wall time with three processes, beside other runs (min) | 21 | 18 | 21 |
+
+The CPU of a corner is about 50 minutes: settling run 10, each 475 ns transistor run 15 to 17, trial run 4, the model's measurements 8. This is twice the plan's 25 minutes.
 
 ## Whole transistor run
 
@@ -102,7 +120,5 @@ The loop locked. It peaked at +914 ps after 12 cycles, where the model with the 
 
 ## Open items
 
-- model_agreement missed at tt in these runs, before the kick was removed. See the failure note on the pump-enable disagreement and the README for the sign-off run.
-- The settling run's 100 ps step was checked against 20 ps with the v2i behavioural, not with the v2i on transistors.
-- ss and ff have not been run with this bench.
-- The ring's start drift is carried by the whole transistor run and by the ten cycles, and not by the model.
+- The ring's start drift is measured and fed to the model for the ten cycles. The whole transistor run still compares with a model started from one constant frequency.
+- The whole transistor run has not been repeated since the pump and V-to-I changes.

@@ -4,4 +4,6 @@ With the pump's enable kick removed, the settling run (every block on transistor
 
 The difference has not been broken down cycle by cycle yet. A frequency offset of about 0.05 % between the run and the model would give the ss figure over ten cycles, and two sources of more than that are absent from the model: the ring's creep after its start (loop_ring_start_drift.md, about 0.18 % over 1.3 us on band 2 at tt) and the start frequency, which the model takes from three fdiv periods of a 100 ns free run while the ring is still creeping. Neither has been separated by a run yet.
 
-Not fixed. model_agreement stays on signoff/pending with these figures.
+Cause. A run with the pump held off over the same window shows the ring's own phase drifting by -297 ps (tt), -469 ps (ss) and -119 ps (ff) over the ten cycles, more than the step at tt and ss. The 100 ns free run saw only its start.
+
+Fix. The ten cycles now run twice on the same timing, with the pump held off and with the step, and the model takes the first run's phase as its disturbance (doc/attempts/model_agreement.md, attempt 3). The ten cycles then agree within 7.5, 4.3 and 7.1 % (tt, ss, ff, `signoff sim` of the loop bench on commit ec78c6e, figures from its run folders).
