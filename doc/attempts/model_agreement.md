@@ -32,8 +32,10 @@ The bench now runs the window of the ten cycles twice on transistors, on the sam
 
 | Run (schematic) | tt | ss | ff |
 |---|---|---|---|
-| free drift over ten cycles | -297 ps | | |
-| ten cycles | 7.5 % | | |
-| settling run | 4.4 % | | |
+| free drift over ten cycles | -297 ps | -469 ps | -119 ps |
+| ten cycles | 7.5 % | 4.3 % | 7.1 % |
+| settling run | 4.4 % | 5.6 % | 4.5 % |
 
 The tt figures are from `signoff sim` of the loop bench at tt on commit ec78c6e, whose last step failed on a missing attribute after every run had finished; the figures were computed from the same run folders with the repaired bench.
+
+The `.ci/run` sign-off run on commit 5be016b gave the same figures at every corner (ten cycles 7.5, 4.3 and 7.1 %, settling run 4.4, 5.6 and 4.5 %). The row is met.
