@@ -143,5 +143,5 @@ The first closed loop was reviewed as netlists and sign-off waveforms, with shor
    * - RV7
      - The blocks benches of three corners ran four ring workers each beside the loop benches, a load near 28 on 8 cores, and the loop bench re-ran the full ring sweep.
      - medium
-     - Each corner's bench process caps its own ngspice runs (blocks 3, loop 3), every blocks run that does not need the ring sweep is queued before it, the divider test reads three fdiv periods at 25 points a period, the loop bench measures only the band it uses, and its model measurements and ten cycles run beside its settling run. The spec part of .ci/run alone took 63 minutes on commit 5be016b, above the plan's 45 (README).
+     - Each corner's bench process caps its own ngspice runs (blocks 3, loop 3), every blocks run that does not need the ring sweep is queued before it, the divider test reads three fdiv periods at 25 points a period, the loop bench measures only the band it uses, and its model measurements and ten cycles run beside its settling run. .ci/run took 5237 s on commit 5be016b (spec 3793 s, faults 1431 s), above the plan's 45 minutes (README).
      - the CI wall time that .ci/run prints

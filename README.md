@@ -54,7 +54,7 @@ Every figure below comes from the schematics (no block is drawn yet), from the `
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 7, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml |
 | relock_fast, stretch (us) | at most 1.5 | 2.50 | 2.75 | 2.31 | blocks, model, printed only |
 
-(a) The loop rows (static_phase_error, model_agreement, lock, power) come from the `.ci/run` sign-off run on commit 5be016b, whose spec check ended OPEN with 22 of 26 items passed in 3793 s; the other rows of this table are from the earlier run on commit 2ebc100 with the same cells, and the blocks bench at tt on the new bench code gave the same figures. model_agreement is met since the ten cycles' model is driven by the ring's own phase from a run with the pump held off (doc/attempts/model_agreement.md). The whole `.ci/run` of 5be016b had not finished when this was written; its spec part alone took 63 minutes, above the plan's 45-minute budget for CI (see doc/loop.md for the loop bench's CPU).
+(a) The loop rows (static_phase_error, model_agreement, lock, power) come from the `.ci/run` sign-off run on commit 5be016b, whose spec check ended OPEN with 22 of 26 items passed in 3793 s; the other rows of this table are from the earlier run on commit 2ebc100 with the same cells, and the blocks bench at tt on the new bench code gave the same figures. model_agreement is met since the ten cycles' model is driven by the ring's own phase from a run with the pump held off (doc/attempts/model_agreement.md). That `.ci/run` ended SIGNOFF OPEN (142 tests passed, faults 2 of 2 caught in 1431 s) after 5237 s of wall time, well above the plan's 45-minute budget and 30-minute aim for CI (see doc/loop.md for the loop bench's CPU).
 
 The band overlap at ss is 11.2 %, against 22.5 % before the V-to-I's repairs of this round, which leaves little margin over the specification's 10 %.
 
