@@ -30,7 +30,7 @@ The trim adds offset current and so lowers kv = (dI/dV)/I as its code rises. The
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet), from the `signoff run` that `.ci/run` made on a clean clone of commit 2ebc100. After that run only the README, notes, plots, the pending list and the benches' time-outs changed, the loop bench runs its model measurements beside its settling run (a second ngspice run a corner), and the pump tests share one simulator stand-in. "Model" figures are computed by the loop model from block figures of the same corner and run. Corners are the specification's: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
+Every figure below comes from the schematics (no block is drawn yet), from the `signoff run` that `.ci/run` made on a clean clone of commit 5be016b (its values.csv and the benches' logs). After that run only the README and notes changed. That run ended SIGNOFF OPEN (142 tests passed, spec 22 of 26 items in 3793 s, faults 2 of 2 caught in 1431 s) after 5237 s of wall time, well above the plan's 45-minute budget and 30-minute aim for CI (see doc/loop.md for the loop bench's CPU).
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
@@ -47,14 +47,14 @@ Every figure below comes from the schematics (no block is drawn yet), from the `
 | temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
 | reference_spur (dBc) | at most -32 at ss | -106.6 | -97.7 | -97.2 | blocks, locked detector and pump bench with Kvco, schematic |
 | static_phase_error_mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -25.7 to 29.7 | | | pump deck, 12 fixed-seed samples at tt, schematic |
-| static_phase_error (ps) | at most 120 | 11.8 | 23.1 | 7.0 (a) | loop, settling run, schematic |
-| model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 7.5 (settling 4.4) | 5.6 (ten cycles 4.3) | 7.1 (settling 4.5) (a) | loop, both runs against the model, the ten cycles with the ring's free phase as the model's disturbance, schematic |
-| lock_typical, lock | 1 | 1 | 1 | 1 (a) | loop, both runs, schematic |
-| power at 992 MHz (mW) | at most 28 at tt | 2.71 | 2.28 | 3.43 (a) | loop, ten transistor cycles, schematic |
+| static_phase_error (ps) | at most 120 | 11.7 | 23.0 | 7.0 | loop, settling run, schematic |
+| model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 7.5 (settling 4.4) | 5.6 (ten cycles 4.3) | 7.1 (settling 4.5) | loop, both runs against the model, the ten cycles with the ring's free phase as the model's disturbance, schematic |
+| lock_typical, lock | 1 | 1 | 1 | 1 | loop, both runs, schematic |
+| power at 992 MHz (mW) | at most 28 at tt | 2.71 | 2.28 | 3.43 | loop, ten transistor cycles, schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 7, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml |
 | relock_fast, stretch (us) | at most 1.5 | 2.50 | 2.75 | 2.31 | blocks, model, printed only |
 
-(a) The loop rows (static_phase_error, model_agreement, lock, power) come from the `.ci/run` sign-off run on commit 5be016b, whose spec check ended OPEN with 22 of 26 items passed in 3793 s; the other rows of this table are from the earlier run on commit 2ebc100 with the same cells, and the blocks bench at tt on the new bench code gave the same figures. model_agreement is met since the ten cycles' model is driven by the ring's own phase from a run with the pump held off (doc/attempts/model_agreement.md). That `.ci/run` ended SIGNOFF OPEN (142 tests passed, faults 2 of 2 caught in 1431 s) after 5237 s of wall time, well above the plan's 45-minute budget and 30-minute aim for CI (see doc/loop.md for the loop bench's CPU).
+The block rows gave the same figures as the previous sign-off run on commit 2ebc100. model_agreement is met since the ten cycles' model is driven by the ring's own phase from a run with the pump held off (doc/attempts/model_agreement.md). Power is judged at tt only; the ss and ff figures are printed by the loop bench.
 
 The band overlap at ss is 11.2 %, against 22.5 % before the V-to-I's repairs of this round, which leaves little margin over the specification's 10 %.
 
@@ -82,11 +82,11 @@ The model fit compares the plant with the ring sweep's own trim runs at codes 0,
 
 The whole transistor loop (N = 31, 3 us, trap with a 20 ps step) took 3358 s and 5200 s of CPU in its two runs at tt on this machine, over the 30 minutes that the specification allows for a corner. The `loop` bench therefore takes the two-run form at every corner:
 
-- The settling run keeps every block on transistors but the ring and the divider. The ring is a current-controlled stand-in that loads the V-to-I with the ring's own 54 + 54 starve devices and runs at the frequency that the corner's ring sweep gives for the sensed current, and the divider is a counter. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us with a 100 ps step. Lock and the static phase error come from this run.
-- Ten reference cycles run with every block on transistors, started on N x 32 MHz with the reference 200 ps late. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run.
-- Both runs are compared with the model cycle by cycle, and model_agreement is the larger of the two differences. The model's Kvco is taken from one 1 ns pump pulse into the filter on the transistor V-to-I and ring (benches/kvco.py), which reads about 9 % above the DC sweep at tt. doc/loop.md explains the difference.
+- The settling run keeps every block on transistors but the ring and the divider. The ring is a current-controlled stand-in that loads the V-to-I with the ring's own 54 + 54 starve devices and runs at the frequency that the corner's ring sweep gives for the sensed current, and the divider is a counter. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us with a 250 ps step. Lock and the static phase error come from this run.
+- Ten reference cycles run with every block on transistors, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run.
+- Both runs are compared with the model cycle by cycle, the ten cycles with the ring's own phase as the model's disturbance, and model_agreement is the larger of the two differences. The model's Kvco is taken from one 1 ns pump pulse into the filter on the transistor V-to-I and ring (benches/kvco.py), which reads about 9 % above the DC sweep at tt. doc/loop.md explains the difference.
 
-In the sign-off run the ring started at 992.0 and 991.8 MHz (tt, ss) for the ten cycles, every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl moved -1.76 and -2.96 mV for a mean error of -162 and -259 ps. The model's Kvco from the pump pulse was 686 and 531 MHz/V on the band that the loop uses (band 1 at tt).
+In the sign-off run on 5be016b the ring started at 992.0 and 991.9 MHz (tt, ss) for the ten cycles, every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl moved -1.77 and -3.13 mV for a mean error of -165 and -274 ps. The model's Kvco from the pump pulse was 686 and 531 MHz/V on the band that the loop uses (band 1 at tt).
 
 The whole transistor loop is the make target `make loop-transistors CORNER=tt`. It was run once at tt, before the pump's enable kick was removed (RV4): it locked, with a static phase error of 8.3 ps, 2.63 mW, and an agreement of 18.4 % with the model (24.6 % as printed, with the step Kvco that the bench then used). The 3 us run took 5200 s of CPU on a loaded machine. It has not been run again since the pump and V-to-I changes, and not at ss or ff.
 
@@ -94,7 +94,7 @@ The whole transistor loop is the make target `make loop-transistors CORNER=tt`. 
 
 ![Lock after the step at tt](doc/plots/lock_tt.png)
 
-The plots are drawn by `make plots` (tools/plots.py), here from the folders of the same `.ci/run` sign-off run. The first detector pulse after the pump starts at 0.12 us moves vctrl down by about 7 mV, which is the 1 ns step's own charge. No kick on enable precedes it any more.
+The plots are drawn by `make plots` (tools/plots.py), here from the folders of the `.ci/run` sign-off run on commit 2ebc100, before the ten cycles' second run was added. The first detector pulse after the pump starts at 0.12 us moves vctrl down by about 7 mV, which is the 1 ns step's own charge. No kick on enable precedes it any more.
 
 ## Logic
 
