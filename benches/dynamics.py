@@ -1,0 +1,50 @@
+"""Sign-off bench dynamics: the loop filter on its schematic, closed around the committed typical plant.
+
+The filter's R, C1 and C2 (with what the blocks on vctrl add) come from two AC runs at the typical corner.
+The ring, the trim and the pump current come from the committed parameter set of a typical blocks run
+(model/params_tt.toml). Bandwidth and peaking are then computed as the blocks bench computes them: at the
+band and trim code that the search and tracking reach for every N at -40, 27 and 125 C. The blocks bench
+judges the same rows at every corner with its own measured plant; this bench takes seconds, not an hour,
+so a slip in the filter shows without the ring sweep.
+"""
+
+import sys
+
+from assure_lock.plant import Plant, load_parameters
+from assure_lock.spice import Simulator
+from benches.blocks import filter_values, reached_dynamics
+from benches.logic import PARAMS_TT
+
+DEFAULT_CODE = 1        # icp1 icp0 = 01, the pump current that the loop runs on
+
+
+def bench(sim):
+    params = load_parameters(PARAMS_TT)
+    if params["corner"] != "tt":
+        raise ValueError(f"{PARAMS_TT} is from corner {params['corner']}, not tt")
+    plant = Plant(params, temp=sim.temp)
+    pump = params["pump"]
+    icp = 0.5 * (pump["up"][DEFAULT_CODE] + pump["down"][DEFAULT_CODE])
+    resistor, c1, c2 = filter_values(sim)
+    reached = reached_dynamics(plant, icp, resistor, c1, c2)
+    return {
+        "r_kohm": resistor / 1e3,
+        "c1_pf": c1 * 1e12,
+        "c2_pf": c2 * 1e12,
+        "icp_ua": icp * 1e6,
+        "bw_min_mhz": reached["bw_min"] / 1e6,
+        "bw_max_mhz": reached["bw_max"] / 1e6,
+        "peaking_db": reached["peaking"],
+    }
+
+
+def main(argv):
+    if argv:
+        sys.exit("usage: python3 -m benches.dynamics")
+    figures = bench(Simulator.from_environment(1))
+    for key, value in figures.items():
+        print(f"{key} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
