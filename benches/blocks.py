@@ -32,7 +32,7 @@ xrange_load iref_range iref_range vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 a
 
 def pump_current(sim):
     """Default pump current, up and down averaged at mid-rail, fed by the bias cell."""
-    figures, _ = sim.run("cp_dc_bias", sim.deck("cp_dc"), {"IREF": BIAS_FOR_PUMP})
+    figures, _ = sim.run("cp_bias", sim.deck("cp_bias"), {"IREF": BIAS_FOR_PUMP})
     return 0.5 * (figures["cp_iup_code1_ua"] + figures["cp_idn_code1_ua"]) * 1e-6
 
 
