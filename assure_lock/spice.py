@@ -1,9 +1,12 @@
 """Run plain ngspice decks, one folder and one thread a run."""
 
+import fcntl
 import os
 import re
 import subprocess
 import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 SPICEINIT = """set num_threads=1
@@ -19,6 +22,38 @@ FAILED = re.compile(r"(^|\s)(error|failed|not found|singular|timestep too small)
 
 class SimulationError(RuntimeError):
     pass
+
+
+class CoreSlots:
+    """At most one ngspice run a core across every bench process of the project, one lock file a core.
+
+    signoff starts every corner of every bench at once. Each process caps its own runs, but only a pool
+    that all of them share keeps the runs together at the number of cores, so that no run is slowed by
+    time-sharing and the longest runs of the loop keep a core of their own once they start."""
+
+    def __init__(self, folder, count=None, poll=0.2):
+        self.folder = Path(folder)
+        self.count = count or os.cpu_count() or 1
+        self.poll = poll
+
+    @contextmanager
+    def core(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            for k in range(self.count):
+                handle = open(self.folder / f"core{k}.lock", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                try:
+                    yield k
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                    handle.close()
+                return
+            time.sleep(self.poll)
 
 
 def fill(template, values):
@@ -65,8 +100,10 @@ class Simulator:
         self.temp = float(temp)
         self.seed = seed
         self.root = Path(__file__).resolve().parent.parent
-        # signoff starts every corner of a bench at once, so each corner's process caps its own runs
+        # signoff starts every corner of a bench at once, so each corner's process caps its own runs,
+        # and every run of the project waits for a free core of the shared pool
         self.slots = threading.BoundedSemaphore(workers)
+        self.cores = CoreSlots(self.root / "build" / "cores")
 
     @classmethod
     def from_environment(cls, workers=1):
@@ -94,7 +131,7 @@ class Simulator:
         used = {k: v for k, v in filled.items() if f"@{k}@" in template or k in (values or {})}
         (folder / "deck.spice").write_text(fill(template, used))
         log = folder / "run.log"
-        with self.slots, open(log, "w") as out:
+        with self.slots, self.cores.core(), open(log, "w") as out:
             proc = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
             # wait4 gives this run's own CPU time, which the benches' reports add up
             _, status, usage = os.wait4(proc.pid, 0)
