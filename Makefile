@@ -16,12 +16,13 @@ build/cells/%.spice: cells/%.sch
 		-o $(CURDIR)/build/cells -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# development netlist and corner headers, the same files that signoff hands a bench
+# development netlist and corner headers, the same files that signoff hands a bench, taken from the
+# dynamics bench, which runs in seconds
 dev: netlists
 	@mkdir -p build/dev
 	for corner in $(CORNERS); do \
-		signoff sim signoff/assure_lock.toml blocks --corner $$corner >/dev/null 2>&1 || true; \
-		cp build/signoff/assure_lock.sim.blocks/spec/blocks/$$corner/header.spice build/dev/header_$$corner.spice; \
+		signoff sim signoff/assure_lock.toml dynamics --corner $$corner --out build/signoff/dev_$$corner >/dev/null 2>&1 || true; \
+		cp build/signoff/dev_$$corner/spec/dynamics/$$corner/header.spice build/dev/header_$$corner.spice; \
 	done
 
 deps:
