@@ -117,8 +117,10 @@ The `logic` bench runs seven cocotb cases in Icarus around the plant with the co
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/filter_resistor_half.patch | a label at the second filter resistor segment reads vc1, so R is half its value | peaking (blocks, model) |
+| tests/faults/filter_resistor_half.patch | a label at the second filter resistor segment reads vc1, so R is half its value | typical_filter_peaking (dynamics bench) |
 | tests/faults/logic_tracking_direction.patch | drift tracking steps the trim up on track_lo | logic_bench (the trim_end case) |
+
+The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. It prints the same bandwidth and peaking at tt (1.25 to 1.84 MHz, 1.86 dB, `signoff sim ... dynamics` on the schematic) in about 3 s, so the filter fault is judged there rather than by a blocks run at every corner (25 to 30 CPU-minutes each at tt on this machine); with the fault planted it printed 4.32 dB. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
 
 ## Set-up and use
 
