@@ -57,7 +57,7 @@ The whole transistor run gives 624 MHz/V read in the same way, close to the firs
 
 ## Agreement with the model
 
-The model (the sampled loop of the model's phase_step) is built from the pump current of the cp_dc deck with the bias cell, R, C1 and C2 of the filter_ac deck with the vctrl_load capacitance added to C2, the static offset of the locked pump deck and the pump-pulse Kvco. The settling run's comparison starts the model from the run's own start frequency and first phase error. The ten cycles' comparison starts it from their first phase error and drives it with the ring's free phase, cycle by cycle. agreement_pct is the largest difference between the measured and modelled phase error of any cycle, as a share of the run's step. The sign-off figure is the larger of the settling run's (1 ns step, 3 us) and the ten cycles' (200 ps step).
+The model (the sampled loop of the model's phase_step) is built from the pump current of the cp_bias deck (two operating points with the bias cell), R, C1 and C2 of the filter_ac deck with the vctrl_load capacitance added to C2, the static offset of the locked pump deck and the pump-pulse Kvco. The settling run's comparison starts the model from the run's own start frequency and first phase error. The ten cycles' comparison starts it from their first phase error and drives it with the ring's free phase, cycle by cycle. agreement_pct is the largest difference between the measured and modelled phase error of any cycle, as a share of the run's step. The sign-off figure is the larger of the settling run's (1 ns step, 3 us) and the ten cycles' (200 ps step).
 
 Figures from `signoff sim signoff/assure_lock.toml loop --corner tt` on the schematics. The first run took the model's Kvco from the step, the second from the pump pulse.
 
@@ -97,6 +97,8 @@ With the free-running phase as the model's disturbance (doc/attempts/model_agree
 | wall time with three processes, beside other runs (min) | 21 | 18 | 21 |
 
 The CPU of a corner is about 50 minutes: settling run 10, each 475 ns transistor run 15 to 17, trial run 4, the model's measurements 8. This is twice the plan's 25 minutes.
+
+That CPU was read on a machine that ran far more processes than cores. In a `signoff run` on a clone of commit 68efeb9, where every ngspice run of every bench waits for a core of one shared pool of 8, the loop bench's runs added up to 1499, 1416 and 1692 s of CPU at tt, ss and ff (each 475 ns transistor run 410 to 515 s, the settling run 278 to 311 s, the trial run 94 to 123 s, the locked pump deck 96 to 103 s), and the bench's wall time was 1470, 1370 and 1599 s from the start of the sign-off. A `make loop-transistors` run on one more core went on beside it. The figures were those of the 5be016b run.
 
 ## Whole transistor run
 
