@@ -47,12 +47,13 @@ Every figure below comes from the schematics (no block is drawn yet), from the `
 | temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
 | reference_spur (dBc) | at most -32 at ss | -106.6 | -97.7 | -97.2 | blocks, locked detector and pump bench with Kvco, schematic |
 | static_phase_error_mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -25.7 to 29.7 | | | pump deck, 12 fixed-seed samples at tt, schematic |
-| static_phase_error (ps) | at most 120 | 11.7 | 23.0 | 7.0 | loop, settling run, schematic |
-| model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 7.5 (settling 4.4) | 5.6 (ten cycles 4.3) | 7.1 (settling 4.5) | loop, both runs against the model, the ten cycles with the ring's free phase as the model's disturbance, schematic |
-| lock_typical, lock | 1 | 1 | 1 | 1 | loop, both runs, schematic |
+| static_phase_error (ps) | at most 120 | 11.7 | 23.0 | 7.0 | loop, settling run, schematic; the whole transistor loop gave 19.1 at tt (make loop-transistors on 5f33af1, schematic) |
+| model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 7.5 (settling 4.4) | 5.6 (ten cycles 4.3) | 7.1 (settling 4.5) | loop, both runs against the model, the ten cycles with the ring's free phase as the model's disturbance, schematic; the whole transistor loop gave 17.8 at tt against a model from one start frequency (make loop-transistors on 5f33af1) |
+| lock_typical, lock | 1 | 1 | 1 | 1 | loop, both runs, schematic; the whole transistor loop locked at tt (make loop-transistors on 5f33af1) |
 | power at 992 MHz (mW) | at most 28 at tt | 2.71 | 2.28 | 3.43 | loop, ten transistor cycles, schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 7, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml |
 | relock_fast, stretch (us) | at most 1.5 | 2.50 | 2.75 | 2.31 | blocks, model, printed only |
+| typical_filter_bandwidth_min, _max, typical_filter_peaking (the project's own rows) | 0.8 to 2.2 MHz, at most 2.5 dB | 1.25 to 1.84, 1.86 | | | dynamics, filter schematic at tt with the committed typical plant (model) |
 
 The block rows gave the same figures as the previous sign-off run on commit 2ebc100. model_agreement is met since the ten cycles' model is driven by the ring's own phase from a run with the pump held off (doc/attempts/model_agreement.md). Power is judged at tt only; the ss and ff figures are printed by the loop bench.
 
@@ -80,7 +81,7 @@ The model fit compares the plant with the ring sweep's own trim runs at codes 0,
 
 ## The loop on transistors
 
-The whole transistor loop (N = 31, 3 us, trap with a 20 ps step) took 3358 s and 5200 s of CPU in its two runs at tt on this machine, over the 30 minutes that the specification allows for a corner. The `loop` bench therefore takes the two-run form at every corner:
+The whole transistor loop (N = 31, 3 us, trap with a 20 ps step) took 2791 s of CPU at tt in its latest run (3358 s and 5200 s in the two before), over the 30 minutes that the specification allows for a corner. The `loop` bench therefore takes the two-run form at every corner:
 
 - The settling run keeps every block on transistors but the ring and the divider. The ring is a current-controlled stand-in that loads the V-to-I with the ring's own 54 + 54 starve devices and runs at the frequency that the corner's ring sweep gives for the sensed current, and the divider is a counter. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us with a 250 ps step. Lock and the static phase error come from this run.
 - Ten reference cycles run with every block on transistors, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run.
@@ -88,7 +89,7 @@ The whole transistor loop (N = 31, 3 us, trap with a 20 ps step) took 3358 s and
 
 In the sign-off run on 5be016b the ring started at 992.0 and 991.9 MHz (tt, ss) for the ten cycles, every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl moved -1.77 and -3.13 mV for a mean error of -165 and -274 ps. The model's Kvco from the pump pulse was 686 and 531 MHz/V on the band that the loop uses (band 1 at tt).
 
-The whole transistor loop is the make target `make loop-transistors CORNER=tt`. It was run once at tt, before the pump's enable kick was removed (RV4): it locked, with a static phase error of 8.3 ps, 2.63 mW, and an agreement of 18.4 % with the model (24.6 % as printed, with the step Kvco that the bench then used). The 3 us run took 5200 s of CPU on a loaded machine. It has not been run again since the pump and V-to-I changes, and not at ss or ff.
+The whole transistor loop is the make target `make loop-transistors CORNER=tt`. It was run again at tt on commit 5f33af1, on the schematics with every block on transistors (band 1, trim 64, 3 us, reference 1 ns late): it locked, with a static phase error of 19.1 ps (mean of the last 16 cycles), 2.71 mW over the last 0.5 us, and an agreement of 17.8 % with the model (pump-pulse Kvco 686 MHz/V, model started from the run's own start frequency of 990.6 MHz and first error of -1014 ps, without the ring's free phase). The 3 us run took 2495 s of CPU and the whole target 2791 s, beside a `signoff run` for its first 25 minutes. It has not been run at ss or ff. The first run, before the pump's enable kick was removed (RV4), had locked with 8.3 ps, 2.63 mW and 18.4 % (doc/loop.md).
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 

@@ -120,7 +120,22 @@ It was run once at tt, on the schematics, with the model's Kvco still taken from
 
 The loop locked. It peaked at +914 ps after 12 cycles, where the model with the pump-pulse Kvco peaks at +1078 ps, and the largest difference (184 ps) falls on the way down. The first cycle moved less than the model (from -1026 to -892 ps against -715 ps), as in the first transistor loop. The run's CPU was 1.5 times that of the first transistor loop on a machine loaded near 11 on 8 cores.
 
+The target was run again at tt on commit 5f33af1, on the same schematics as the sign-off runs of that day (segmented trim, no enable kick, multi-unit starve mirrors), on the development headers:
+
+| Figure (make loop-transistors CORNER=tt, 5f33af1) | Value |
+|---|---|
+| band, start vctrl | 1, 0.7843 V |
+| start frequency from the free run, first phase error | 990.63 MHz, -1014 ps |
+| locked (counts and errors under 100 ps over the last 0.5 us) | 1 |
+| static phase error, mean of the last 16 cycles (as printed) | 19.1 ps |
+| power over the last 0.5 us | 2.71 mW |
+| agreement with the model, Kvco 686.2 MHz/V from the pump pulse | 17.8 % |
+| Kvco from the 5 mV step (up, down), from the DC sweep | 672.5 (776.4, 568.6), 641.9 MHz/V |
+| CPU of the 3 us run, of the whole target | 2495 s, 2791 s |
+
+The loop locked. Its agreement with a model started from one constant frequency is 17.8 %, inside the 20 % of model_agreement, though the sign-off row takes the bench's two runs and not this one. Its static phase error is 19.1 ps against 11.7 ps in the settling run, where the ring and the divider are stand-ins. For its first 25 minutes the run shared the machine with a `signoff run` on 8 cores.
+
 ## Open items
 
 - The ring's start drift is measured and fed to the model for the ten cycles. The whole transistor run still compares with a model started from one constant frequency.
-- The whole transistor run has not been repeated since the pump and V-to-I changes.
+- The whole transistor run has been made at tt only.
