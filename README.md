@@ -30,7 +30,7 @@ The trim adds offset current and so lowers kv = (dI/dV)/I as its code rises. The
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet), from the `signoff run` that `.ci/run` made on a clean clone of commit 5be016b (its values.csv and the benches' logs). After that run only the README and notes changed. That run ended SIGNOFF OPEN (142 tests passed, spec 22 of 26 items in 3793 s, faults 2 of 2 caught in 1431 s) after 5237 s of wall time, well above the plan's 45-minute budget and 30-minute aim for CI (see doc/loop.md for the loop bench's CPU).
+Every figure below comes from the schematics (no block is drawn yet), from the `signoff run` that `.ci/run` made on a clean clone of commit e049af1 with an empty HOME (its values.csv and the benches' logs), unless the row names another run. After that run only the README and notes changed. That run ended SIGNOFF OPEN (144 tests passed, spec 25 of 29 items in 1735 s, faults 2 of 2 caught in 4 s) after 1744 s (29 minutes) of wall time on 8 cores, inside the plan's 45-minute budget and near its 30-minute aim. Every figure that the run on 5be016b also printed came out the same; that run had taken 5237 s, before the benches shared one pool of cores (doc/design_review.rst, RV7).
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The whole transistor loop (N = 31, 3 us, trap with a 20 ps step) took 2791 s of 
 - Ten reference cycles run with every block on transistors, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run.
 - Both runs are compared with the model cycle by cycle, the ten cycles with the ring's own phase as the model's disturbance, and model_agreement is the larger of the two differences. The model's Kvco is taken from one 1 ns pump pulse into the filter on the transistor V-to-I and ring (benches/kvco.py), which reads about 9 % above the DC sweep at tt. doc/loop.md explains the difference.
 
-In the sign-off run on 5be016b the ring started at 992.0 and 991.9 MHz (tt, ss) for the ten cycles, every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl moved -1.77 and -3.13 mV for a mean error of -165 and -274 ps. The model's Kvco from the pump pulse was 686 and 531 MHz/V on the band that the loop uses (band 1 at tt).
+In the sign-off run on e049af1 (as on 5be016b) the ring started at 992.0 and 991.9 MHz (tt, ss) for the ten cycles, every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl moved -1.77 and -3.13 mV for a mean error of -165 and -274 ps. The model's Kvco from the pump pulse was 686 and 531 MHz/V on the band that the loop uses (band 1 at tt).
 
 The whole transistor loop is the make target `make loop-transistors CORNER=tt`. It was run again at tt on commit 5f33af1, on the schematics with every block on transistors (band 1, trim 64, 3 us, reference 1 ns late): it locked, with a static phase error of 19.1 ps (mean of the last 16 cycles), 2.71 mW over the last 0.5 us, and an agreement of 17.8 % with the model (pump-pulse Kvco 686 MHz/V, model started from the run's own start frequency of 990.6 MHz and first error of -1014 ps, without the ring's free phase). The 3 us run took 2495 s of CPU and the whole target 2791 s, beside a `signoff run` for its first 25 minutes. It has not been run at ss or ff. The first run, before the pump's enable kick was removed (RV4), had locked with 8.3 ps, 2.63 mW and 18.4 % (doc/loop.md).
 
