@@ -25,11 +25,13 @@ class SimulationError(RuntimeError):
 
 
 class CoreSlots:
-    """At most one ngspice run a core across every bench process of the project, one lock file a core.
+    """At most one ngspice run a core across every process of the project's command benches, one lock
+    file a core.
 
     signoff starts every corner of every bench at once. Each process caps its own runs, but only a pool
-    that all of them share keeps the runs together at the number of cores, so that no run is slowed by
-    time-sharing and the longest runs of the loop keep a core of their own once they start."""
+    that all of them share keeps their runs together at the number of cores, so that the longest runs of
+    the loop keep a core of their own once they start. The deck benches (pump, trim) are run by signoff
+    itself and stay outside the pool."""
 
     def __init__(self, folder, count=None, poll=0.2):
         self.folder = Path(folder)

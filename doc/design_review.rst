@@ -143,5 +143,5 @@ The first closed loop was reviewed as netlists and sign-off waveforms, with shor
    * - RV7
      - The blocks benches of three corners ran four ring workers each beside the loop benches, a load near 28 on 8 cores, and the loop bench re-ran the full ring sweep.
      - medium
-     - Every ngspice run of every bench process waits for a core of one pool that all of them share (assure_lock.spice.CoreSlots, a lock file a core), so the corners of all benches together hold at most 8 runs, and the loop's long runs keep a core each once they start. Each corner's process also caps its own runs (blocks 8, loop 3); every blocks run that does not need the ring sweep is queued before it, the divider test reads three fdiv periods at 25 points a period, the loop bench measures only the band it uses, and its model measurements and ten cycles run beside its settling run. The model's pump current comes from two operating points (cp_bias) instead of the whole cp_dc sweep with the bias cell, which needed gmin stepping at every point (75 s a run). The filter fault is judged by the dynamics bench (3 s) instead of blocks at three corners. .ci/run took 5237 s on commit 5be016b (spec 3793 s, faults 1431 s); a `signoff run` on a clone of 68efeb9 took 1599 s for the spec and 4 s for the faults, and .ci/run on a clean clone of e049af1 with an empty HOME took 1744 s in all (spec 1735 s, faults 4 s), with the same figures (README).
+     - Every ngspice run of every bench process waits for a core of one pool that all of them share (assure_lock.spice.CoreSlots, a lock file a core), so the corners of the command benches (blocks, loop, dynamics) together hold at most 8 runs, and the loop's long runs keep a core each once they start; the pump and trim decks, which signoff runs itself, stay outside the pool. Each corner's process also caps its own runs (blocks 8, loop 3); every blocks run that does not need the ring sweep is queued before it, the divider test reads three fdiv periods at 25 points a period, the loop bench measures only the band it uses, and its model measurements and ten cycles run beside its settling run. The model's pump current comes from two operating points (cp_bias) instead of the whole cp_dc sweep with the bias cell, which needed gmin stepping at every point (75 s a run). The filter fault is judged by the dynamics bench (3 s) instead of blocks at three corners. .ci/run took 5237 s on commit 5be016b (spec 3793 s, faults 1431 s); a `signoff run` on a clone of 68efeb9 took 1599 s for the spec and 4 s for the faults, and .ci/run on a clean clone of e049af1 with an empty HOME took 1744 s in all (spec 1735 s, faults 4 s), with the same figures (README).
      - the CI wall time that .ci/run prints
