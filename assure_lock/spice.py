@@ -103,7 +103,7 @@ class Simulator:
         self.seed = seed
         self.root = Path(__file__).resolve().parent.parent
         # signoff starts every corner of a bench at once, so each corner's process caps its own runs,
-        # and every run of the project waits for a free core of the shared pool
+        # and every run of the command benches waits for a free core of the shared pool
         self.slots = threading.BoundedSemaphore(workers)
         self.cores = CoreSlots(self.root / "build" / "cores")
 

@@ -4,7 +4,7 @@ The filter's R, C1 and C2 (with what the blocks on vctrl add) come from two AC r
 The ring, the trim and the pump current come from the committed parameter set of a typical blocks run
 (model/params_tt.toml). Bandwidth and peaking are then computed as the blocks bench computes them: at the
 band and trim code that the search and tracking reach for every N at -40, 27 and 125 C. The blocks bench
-judges the same rows at every corner with its own measured plant; this bench takes seconds, not an hour,
+judges the same rows at every corner with its own measured plant; this bench takes seconds, not the blocks bench's half hour of CPU a corner,
 so a slip in the filter shows without the ring sweep.
 """
 
@@ -14,8 +14,7 @@ from assure_lock.plant import Plant, load_parameters
 from assure_lock.spice import Simulator
 from benches.blocks import filter_values, reached_dynamics
 from benches.logic import PARAMS_TT
-
-DEFAULT_CODE = 1        # icp1 icp0 = 01, the pump current that the loop runs on
+from benches.pump import DEFAULT_CODE
 
 
 def bench(sim):

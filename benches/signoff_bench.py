@@ -7,7 +7,7 @@ from benches import blocks, loop
 
 BENCHES = {"blocks": blocks.bench, "loop": loop.bench}
 # ngspice runs at once in one corner's process. Every run also waits for a core of the project's shared
-# pool (assure_lock.spice.CoreSlots), which holds the runs of all benches and corners at the 8 cores; the
+# pool (assure_lock.spice.CoreSlots), which holds the runs of every command bench and corner at the 8 cores; the
 # loop runs its model measurements and its ten transistor cycles beside the settling run.
 WORKERS = {"blocks": 8, "loop": 3}
 
