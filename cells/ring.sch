@@ -17,30 +17,30 @@ C {devices/opin.sym} 820 -200 0 0 {name=p10 lab=p3}
 C {devices/iopin.sym} 900 -200 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 980 -200 0 0 {name=p12 lab=vss}
 T {STAGE 1} 40 -10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MPS1 L=0.35 W=3.5 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MPS1 L=0.35 W=3.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l2 lab=sp1}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=istarve_p}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
-T {starve, 24 copies of the v2i pfet diode: band 0 clears 992 MHz at ss after extraction. lvt: headroom at ss cold} 140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPI1 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {starve, 20 copies of the v2i pfet diode: band 0 clears 992 MHz at ss with the wire loads. lvt: headroom at ss cold} 140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPI1 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 70 0 0 {name=l5 lab=sp1}
 C {devices/lab_pin.sym} 440 130 0 0 {name=l6 lab=n1}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l7 lab=n3}
 C {devices/lab_pin.sym} 440 100 0 0 {name=l8 lab=vdd}
-T {switch. lvt W 12: on early in the input edge; less gate load on the node than W 16 widens the band ratio} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 100 0 0 {name=MNI1 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {switch. lvt W 6: the gate is most of a node's fixed load, so a small switch widens the band ratio} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 100 0 0 {name=MNI1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 70 0 0 {name=l9 lab=n1}
 C {devices/lab_pin.sym} 760 130 0 0 {name=l10 lab=sn1}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l11 lab=n3}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l12 lab=vss}
-T {switch. lvt W 8: speed} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MNS1 L=0.3 W=1.25 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch. lvt W 6: speed, and little gate load} 780 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MNS1 L=0.3 W=1.25 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 70 0 0 {name=l13 lab=sn1}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 1040 100 0 0 {name=l15 lab=istarve_n}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l16 lab=vss}
-T {starve, 24 copies of the v2i nfet diode. L 0.3: flicker} 1100 40 0 0 0.2 0.2 {}
+T {starve, 20 copies of the v2i nfet diode. L 0.3: flicker} 1100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 100 0 0 {name=MTP1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1400 130 0 0 {name=l18 lab=p1}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 760 290 0 0 {name=l39 lab=n1}
 C {devices/lab_pin.sym} 760 350 0 0 {name=l40 lab=b10}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l41 lab=band0}
 C {devices/lab_pin.sym} 760 320 0 0 {name=l42 lab=vdd}
-T {follower: an off unit's plate is tied to its node, never left floating, so the ring starts at its final frequency. Minimum size} 780 260 0 0 0.2 0.2 {}
+T {follower: an off group's plate is tied to its node, never left floating, so the ring starts at its final frequency. One minimum device a group, since its gate loads the node} 780 260 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1060 320 0 0 {name=CP10 m=1 value=0.6f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1060 290 0 0 {name=l43 lab=b10}
 C {devices/lab_pin.sym} 1060 350 0 0 {name=l44 lab=vss}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 760 510 0 0 {name=l51 lab=b11}
 C {devices/lab_pin.sym} 760 570 0 0 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 720 540 0 0 {name=l53 lab=band1}
 C {devices/lab_pin.sym} 760 540 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 540 0 0 {name=MF11 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 540 0 0 {name=MF11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 510 0 0 {name=l55 lab=n1}
 C {devices/lab_pin.sym} 1080 570 0 0 {name=l56 lab=b11}
 C {devices/lab_pin.sym} 1040 540 0 0 {name=l57 lab=band1}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1400 730 0 0 {name=l69 lab=b12}
 C {devices/lab_pin.sym} 1400 790 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 1360 760 0 0 {name=l71 lab=band2}
 C {devices/lab_pin.sym} 1400 760 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 760 0 0 {name=MF12 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 760 0 0 {name=MF12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 730 0 0 {name=l73 lab=n1}
 C {devices/lab_pin.sym} 1720 790 0 0 {name=l74 lab=b12}
 C {devices/lab_pin.sym} 1680 760 0 0 {name=l75 lab=band2}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 2680 950 0 0 {name=l95 lab=b13}
 C {devices/lab_pin.sym} 2680 1010 0 0 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 2640 980 0 0 {name=l97 lab=band3}
 C {devices/lab_pin.sym} 2680 980 0 0 {name=l98 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2980 980 0 0 {name=MF13 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 980 0 0 {name=MF13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 950 0 0 {name=l99 lab=n1}
 C {devices/lab_pin.sym} 3000 1010 0 0 {name=l100 lab=b13}
 C {devices/lab_pin.sym} 2960 980 0 0 {name=l101 lab=band3}
@@ -174,22 +174,22 @@ C {devices/capa.sym} 3300 980 0 0 {name=CP13 m=1 value=4.8f footprint=1206 devic
 C {devices/lab_pin.sym} 3300 950 0 0 {name=l103 lab=b13}
 C {devices/lab_pin.sym} 3300 1010 0 0 {name=l104 lab=vss}
 T {STAGE 2} 40 1190 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=MPS2 L=0.35 W=3.5 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=MPS2 L=0.35 W=3.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1270 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 120 1330 0 0 {name=l106 lab=sp2}
 C {devices/lab_pin.sym} 80 1300 0 0 {name=l107 lab=istarve_p}
 C {devices/lab_pin.sym} 120 1300 0 0 {name=l108 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MPI2 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MPI2 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1270 0 0 {name=l109 lab=sp2}
 C {devices/lab_pin.sym} 440 1330 0 0 {name=l110 lab=n2}
 C {devices/lab_pin.sym} 400 1300 0 0 {name=l111 lab=n1}
 C {devices/lab_pin.sym} 440 1300 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1300 0 0 {name=MNI2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1300 0 0 {name=MNI2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 1270 0 0 {name=l113 lab=n2}
 C {devices/lab_pin.sym} 760 1330 0 0 {name=l114 lab=sn2}
 C {devices/lab_pin.sym} 720 1300 0 0 {name=l115 lab=n1}
 C {devices/lab_pin.sym} 760 1300 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1300 0 0 {name=MNS2 L=0.3 W=1.25 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1300 0 0 {name=MNS2 L=0.3 W=1.25 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1270 0 0 {name=l117 lab=sn2}
 C {devices/lab_pin.sym} 1080 1330 0 0 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 1040 1300 0 0 {name=l119 lab=istarve_n}
@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 760 1710 0 0 {name=l155 lab=b21}
 C {devices/lab_pin.sym} 760 1770 0 0 {name=l156 lab=vss}
 C {devices/lab_pin.sym} 720 1740 0 0 {name=l157 lab=band1}
 C {devices/lab_pin.sym} 760 1740 0 0 {name=l158 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 1740 0 0 {name=MF21 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 1740 0 0 {name=MF21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1710 0 0 {name=l159 lab=n2}
 C {devices/lab_pin.sym} 1080 1770 0 0 {name=l160 lab=b21}
 C {devices/lab_pin.sym} 1040 1740 0 0 {name=l161 lab=band1}
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 1400 1930 0 0 {name=l173 lab=b22}
 C {devices/lab_pin.sym} 1400 1990 0 0 {name=l174 lab=vss}
 C {devices/lab_pin.sym} 1360 1960 0 0 {name=l175 lab=band2}
 C {devices/lab_pin.sym} 1400 1960 0 0 {name=l176 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1960 0 0 {name=MF22 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1960 0 0 {name=MF22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1930 0 0 {name=l177 lab=n2}
 C {devices/lab_pin.sym} 1720 1990 0 0 {name=l178 lab=b22}
 C {devices/lab_pin.sym} 1680 1960 0 0 {name=l179 lab=band2}
@@ -312,7 +312,7 @@ C {devices/lab_pin.sym} 2680 2150 0 0 {name=l199 lab=b23}
 C {devices/lab_pin.sym} 2680 2210 0 0 {name=l200 lab=vss}
 C {devices/lab_pin.sym} 2640 2180 0 0 {name=l201 lab=band3}
 C {devices/lab_pin.sym} 2680 2180 0 0 {name=l202 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2980 2180 0 0 {name=MF23 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 2180 0 0 {name=MF23 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 2150 0 0 {name=l203 lab=n2}
 C {devices/lab_pin.sym} 3000 2210 0 0 {name=l204 lab=b23}
 C {devices/lab_pin.sym} 2960 2180 0 0 {name=l205 lab=band3}
@@ -321,22 +321,22 @@ C {devices/capa.sym} 3300 2180 0 0 {name=CP23 m=1 value=4.8f footprint=1206 devi
 C {devices/lab_pin.sym} 3300 2150 0 0 {name=l207 lab=b23}
 C {devices/lab_pin.sym} 3300 2210 0 0 {name=l208 lab=vss}
 T {STAGE 3} 40 2390 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2500 0 0 {name=MPS3 L=0.35 W=3.5 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2500 0 0 {name=MPS3 L=0.35 W=3.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 2470 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 120 2530 0 0 {name=l210 lab=sp3}
 C {devices/lab_pin.sym} 80 2500 0 0 {name=l211 lab=istarve_p}
 C {devices/lab_pin.sym} 120 2500 0 0 {name=l212 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2500 0 0 {name=MPI3 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2500 0 0 {name=MPI3 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 2470 0 0 {name=l213 lab=sp3}
 C {devices/lab_pin.sym} 440 2530 0 0 {name=l214 lab=n3}
 C {devices/lab_pin.sym} 400 2500 0 0 {name=l215 lab=n2}
 C {devices/lab_pin.sym} 440 2500 0 0 {name=l216 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 2500 0 0 {name=MNI3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 2500 0 0 {name=MNI3 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 2470 0 0 {name=l217 lab=n3}
 C {devices/lab_pin.sym} 760 2530 0 0 {name=l218 lab=sn3}
 C {devices/lab_pin.sym} 720 2500 0 0 {name=l219 lab=n2}
 C {devices/lab_pin.sym} 760 2500 0 0 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 2500 0 0 {name=MNS3 L=0.3 W=1.25 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2500 0 0 {name=MNS3 L=0.3 W=1.25 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 2470 0 0 {name=l221 lab=sn3}
 C {devices/lab_pin.sym} 1080 2530 0 0 {name=l222 lab=vss}
 C {devices/lab_pin.sym} 1040 2500 0 0 {name=l223 lab=istarve_n}
@@ -395,7 +395,7 @@ C {devices/lab_pin.sym} 760 2910 0 0 {name=l259 lab=b31}
 C {devices/lab_pin.sym} 760 2970 0 0 {name=l260 lab=vss}
 C {devices/lab_pin.sym} 720 2940 0 0 {name=l261 lab=band1}
 C {devices/lab_pin.sym} 760 2940 0 0 {name=l262 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 2940 0 0 {name=MF31 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 2940 0 0 {name=MF31 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 2910 0 0 {name=l263 lab=n3}
 C {devices/lab_pin.sym} 1080 2970 0 0 {name=l264 lab=b31}
 C {devices/lab_pin.sym} 1040 2940 0 0 {name=l265 lab=band1}
@@ -421,7 +421,7 @@ C {devices/lab_pin.sym} 1400 3130 0 0 {name=l277 lab=b32}
 C {devices/lab_pin.sym} 1400 3190 0 0 {name=l278 lab=vss}
 C {devices/lab_pin.sym} 1360 3160 0 0 {name=l279 lab=band2}
 C {devices/lab_pin.sym} 1400 3160 0 0 {name=l280 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 3160 0 0 {name=MF32 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 3160 0 0 {name=MF32 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 3130 0 0 {name=l281 lab=n3}
 C {devices/lab_pin.sym} 1720 3190 0 0 {name=l282 lab=b32}
 C {devices/lab_pin.sym} 1680 3160 0 0 {name=l283 lab=band2}
@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 2680 3350 0 0 {name=l303 lab=b33}
 C {devices/lab_pin.sym} 2680 3410 0 0 {name=l304 lab=vss}
 C {devices/lab_pin.sym} 2640 3380 0 0 {name=l305 lab=band3}
 C {devices/lab_pin.sym} 2680 3380 0 0 {name=l306 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2980 3380 0 0 {name=MF33 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 3380 0 0 {name=MF33 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 3350 0 0 {name=l307 lab=n3}
 C {devices/lab_pin.sym} 3000 3410 0 0 {name=l308 lab=b33}
 C {devices/lab_pin.sym} 2960 3380 0 0 {name=l309 lab=band3}
