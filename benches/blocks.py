@@ -14,6 +14,7 @@ FREF = 32e6
 DIVIDER_MARGIN = 1.2
 TEMPS = (-40.0, 27.0, 125.0)
 TRACKING = (0.45, 0.5, 0.55)
+CREEP_BANDS = (0, 15)       # every bank unit off, every unit on
 
 
 def filter_values(sim):
@@ -205,6 +206,7 @@ def bench(sim):
         settled = pool.submit(settle_time, sim)
         biases = pool.submit(bias.measure, sim)
         windows = pool.submit(window.measure, sim)
+        creeps = {band: pool.submit(oscillator.creep, sim, band) for band in CREEP_BANDS}
         ring = oscillator.measure(sim, temps=TEMPS)
         counted = divider.measure(sim, DIVIDER_MARGIN * ring["f_clamp_mhz"] * 1e6)
         figures = dict(pumps.result())
@@ -215,6 +217,10 @@ def bench(sim):
         amplitude = ripple.result()
         starved = starves.result()
         settle = settled.result()
+        for band, future in creeps.items():
+            crept = future.result()
+            figures[f"ring_creep_band{band}_pct"] = crept["creep_pct"]
+            figures[f"ring_creep_band{band}_early_mhz"] = crept["f_early"] / 1e6
 
     for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct", "f_band0_mid_mhz",
                 "f_band15_mid_mhz", "f_band0_mid_min_mhz", "f_band15_mid_max_mhz", "f_clamp_mhz"):

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from assure_lock.spice import Simulator, SimulationError, with_includes
+from benches.netlists import development_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {"tt": (1.8, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
@@ -28,8 +29,7 @@ def main(argv=None):
     # every netlisted cell, as signoff lists them for a bench
     folder = ROOT / "build" / "dev" / "runs" / name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "build" / "cells").glob("*.spice"))))
+    netlist = development_netlist(folder)
     sim = Simulator(header, netlist, ROOT / "build" / "dev" / "runs", args.corner, vdd, temp)
     values = dict(item.split("=", 1) for item in args.values)
     template = with_includes(deck.read_text())

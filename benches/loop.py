@@ -13,7 +13,8 @@ from assure_lock.model import Loop, phase_step
 from assure_lock.spice import with_includes
 from benches import kvco, oscillator
 from benches.blocks import filter_values, pump_current
-from benches.netlists import divider_netlist, fitted_current_ring, fitted_divider, kit_cells, with_stand_ins
+from benches.netlists import (development_netlist, divider_netlist, fitted_current_ring, fitted_divider, kit_cells,
+                              with_stand_ins)
 
 FREF = 32e6
 PERIOD = 1 / FREF
@@ -222,8 +223,11 @@ class LoopRun:
         # fdiv late on average must pull vctrl up, early pull it down
         right_sign = np.sign(end - start) == np.sign(np.mean(errors)) and abs(np.mean(errors)) > 50e-12
         modelled = phase_step(loop, self.first_error, cycles, free_drift=free_drift)
+        # the same model with the ring at its measured start frequency instead of its free phase
+        constant = phase_step(loop, self.first_error, cycles, start_frequency=self.start_frequency)
         return {
             "cycles_agreement_pct": agreement(self.errors[:cycles], modelled, self.step_error),
+            "cycles_agreement_constant_pct": agreement(self.errors[:cycles], constant, self.step_error),
             "cycles_fdiv_count_ok": int(bool(np.all(fdiv_counts == 1))),
             "cycles_ring_count_ok": int(ring_counts.size >= cycles - 1 and bool(np.all(ring_counts == self.ndiv))),
             "cycles_correction_ok": int(bool(right_sign)),
@@ -392,6 +396,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=["transistors"])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--ring", help="ring netlist in place of the schematic, for example build/extracted/ring.spice")
     args = parser.parse_args(argv)
 
     root = Path(__file__).resolve().parent.parent
@@ -400,8 +405,7 @@ def main(argv=None):
         sys.exit(f"{header} missing: run make dev")
     folder = root / "build" / "loop" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in sorted((root / "build" / "cells").glob("*.spice"))))
+    netlist = development_netlist(folder, args.ring)
     vdd, temp = CORNERS[args.corner]
     sim = Simulator(header, netlist, folder, args.corner, vdd, temp)
     figures = transistors(sim)

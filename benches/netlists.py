@@ -9,6 +9,17 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 
 
+def development_netlist(folder, ring=None):
+    """Every netlisted cell in one file, as signoff lists them for a bench; ring, where given, replaces the
+    ring's schematic (for example the extracted ring)."""
+    paths = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    if ring is not None:
+        paths = [path for path in paths if path.stem != "ring"] + [Path(ring)]
+    netlist = Path(folder) / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in paths))
+    return netlist
+
+
 def subcircuits(text):
     return {match.group(1): match.group(0) for match in SUBCKT.finditer(text)}
 

@@ -1,6 +1,9 @@
 """Oscillator sweep: v2i and ring tuning over bands, control voltage, trim and temperature."""
 
+import argparse
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from assure_lock.measure import band_overlap_pct
 from assure_lock.spice import SimulationError
@@ -12,6 +15,8 @@ TRACKING = (0.45, 0.55)
 MID = 0.5
 STEPS = ((0, 1), (31, 32), (63, 64), (95, 96), (126, 127))
 TARGETS_MHZ = (992, 512)
+RANGE_TEMPS = (-40.0, 27.0, 125.0)
+DRIVERS = ("v2i", "bias")  # schematic cells that drive the drawn ring in its own bench
 CYCLES = 17  # simulated cycles, at 0.9 of the expected frequency
 
 
@@ -46,6 +51,16 @@ def _run_all(sim, tag, jobs):
 def _first_guess(band):
     # near the fast corner, so the step holds at every corner and the doubled window holds enough cycles
     return 1.8e9 / (1 + 0.22 * band)
+
+
+def creep(sim, band):
+    """Change of frequency at mid-rail and trim 64 from 50 ns to 2 us after the ring starts, in percent."""
+    figures, _ = sim.run(f"ring_creep_b{band}", sim.deck("ring_creep"),
+                         {"BAND": band, "FMAX": f"{1.2 * _first_guess(band):.5g}"})
+    for key in ("f_early", "f_late", "creep_pct"):
+        if key not in figures:
+            raise MissingFigure(f"ring_creep_b{band}: no {key}")
+    return figures
 
 
 def measure(sim, temps=None):
@@ -152,3 +167,62 @@ def measure(sim, temps=None):
         "power_band": nearest,
         "power_mw": mid[(own, nearest)][1] * 1e3,
     }
+
+
+def range_ends(sim):
+    """Band 0 at 2vdd/3 and band 15 at vdd/3 over temperature, and both bands at mid-rail at the corner's own."""
+    jobs = {}
+    for t in RANGE_TEMPS:
+        jobs[("top", t)] = (t, 0, 64, WINDOW[-1], _first_guess(0), 2)
+        jobs[("bottom", t)] = (t, 15, 64, WINDOW[0], _first_guess(15), 2)
+    jobs["band0"] = (sim.temp, 0, 64, MID, _first_guess(0), 2)
+    jobs["band15"] = (sim.temp, 15, 64, MID, _first_guess(15), 2)
+    runs = _run_all(sim, "range", jobs)
+    return {
+        "f_highest_mhz": min(runs[("top", t)][0] for t in RANGE_TEMPS) / 1e6,
+        "f_lowest_mhz": max(runs[("bottom", t)][0] for t in RANGE_TEMPS) / 1e6,
+        "f_band0_mid_mhz": runs["band0"][0] / 1e6,
+        "f_band15_mid_mhz": runs["band15"][0] / 1e6,
+        "power_band0_mw": runs["band0"][1] * 1e3,
+    }
+
+
+def bench(sim):
+    """The drawn ring's bench: signoff hands the ring alone, so the V-to-I and bias come from their schematics."""
+    cells = sim.root / "build" / "cells"
+    missing = [name for name in DRIVERS if not (cells / f"{name}.spice").exists()]
+    if missing:
+        raise FileNotFoundError(f"schematic netlists {missing} not built in {cells}: run make netlists")
+    netlist = sim.workdir / "ring_with_drivers.spice"
+    netlist.write_text(sim.netlist.read_text() + "".join((cells / f"{name}.spice").read_text() for name in DRIVERS))
+    sim.netlist = netlist
+    return range_ends(sim)
+
+
+def main(argv=None):
+    """The range ends at one corner on the development headers and the current netlists."""
+    from assure_lock.spice import Simulator
+    from benches.dev import CORNERS
+    from benches.netlists import development_netlist
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--ring", help="ring netlist in place of the schematic, for example build/extracted/ring.spice")
+    args = parser.parse_args(argv)
+
+    root = Path(__file__).resolve().parent.parent
+    header = root / "build" / "dev" / f"header_{args.corner}.spice"
+    if not header.exists():
+        sys.exit(f"{header} missing: run make dev")
+    tag = "schematic" if args.ring is None else Path(args.ring).stem
+    folder = root / "build" / "oscillator" / f"{tag}_{args.corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = development_netlist(folder, args.ring)
+    vdd, temp = CORNERS[args.corner]
+    sim = Simulator(header, netlist, folder, args.corner, vdd, temp, workers=WORKERS)
+    for key, value in range_ends(sim).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
