@@ -23,18 +23,18 @@ C {devices/lab_pin.sym} 120 130 0 0 {name=l2 lab=sp1}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=istarve_p}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
 T {starve, 20 copies of the v2i pfet diode: band 0 clears 992 MHz at ss with the wire loads. lvt: headroom at ss cold} 140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPI1 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPI1 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 70 0 0 {name=l5 lab=sp1}
 C {devices/lab_pin.sym} 440 130 0 0 {name=l6 lab=n1}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l7 lab=n3}
 C {devices/lab_pin.sym} 440 100 0 0 {name=l8 lab=vdd}
-T {switch. lvt W 6: the gate is most of a node's fixed load, so a small switch widens the band ratio} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 100 0 0 {name=MNI1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {switch. lvt W 10: its gate is most of a node's fixed load. Smaller widens the band ratio but lowers kv and the band overlap at ss} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 100 0 0 {name=MNI1 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 70 0 0 {name=l9 lab=n1}
 C {devices/lab_pin.sym} 760 130 0 0 {name=l10 lab=sn1}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l11 lab=n3}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l12 lab=vss}
-T {switch. lvt W 6: speed, and little gate load} 780 40 0 0 0.2 0.2 {}
+T {switch. lvt W 8: speed} 780 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MNS1 L=0.3 W=1.25 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 70 0 0 {name=l13 lab=sn1}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l14 lab=vss}
@@ -179,12 +179,12 @@ C {devices/lab_pin.sym} 120 1270 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 120 1330 0 0 {name=l106 lab=sp2}
 C {devices/lab_pin.sym} 80 1300 0 0 {name=l107 lab=istarve_p}
 C {devices/lab_pin.sym} 120 1300 0 0 {name=l108 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MPI2 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MPI2 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1270 0 0 {name=l109 lab=sp2}
 C {devices/lab_pin.sym} 440 1330 0 0 {name=l110 lab=n2}
 C {devices/lab_pin.sym} 400 1300 0 0 {name=l111 lab=n1}
 C {devices/lab_pin.sym} 440 1300 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1300 0 0 {name=MNI2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1300 0 0 {name=MNI2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 1270 0 0 {name=l113 lab=n2}
 C {devices/lab_pin.sym} 760 1330 0 0 {name=l114 lab=sn2}
 C {devices/lab_pin.sym} 720 1300 0 0 {name=l115 lab=n1}
@@ -326,12 +326,12 @@ C {devices/lab_pin.sym} 120 2470 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 120 2530 0 0 {name=l210 lab=sp3}
 C {devices/lab_pin.sym} 80 2500 0 0 {name=l211 lab=istarve_p}
 C {devices/lab_pin.sym} 120 2500 0 0 {name=l212 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2500 0 0 {name=MPI3 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2500 0 0 {name=MPI3 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 2470 0 0 {name=l213 lab=sp3}
 C {devices/lab_pin.sym} 440 2530 0 0 {name=l214 lab=n3}
 C {devices/lab_pin.sym} 400 2500 0 0 {name=l215 lab=n2}
 C {devices/lab_pin.sym} 440 2500 0 0 {name=l216 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 2500 0 0 {name=MNI3 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 2500 0 0 {name=MNI3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 2470 0 0 {name=l217 lab=n3}
 C {devices/lab_pin.sym} 760 2530 0 0 {name=l218 lab=sn3}
 C {devices/lab_pin.sym} 720 2500 0 0 {name=l219 lab=n2}
