@@ -75,3 +75,24 @@ CORNER ?= tt
 .PHONY: loop-transistors
 loop-transistors: netlists
 	python3 -m benches.loop transistors --corner $(CORNER)
+
+# LAYOUT
+# the ring with its bank, drawn by Magic with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-plot extracted
+
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring.tcl < /dev/null > ring.log 2>&1
+	@test -f $@ || { tail -20 build/layout/ring.log; exit 1; }
+
+# doc/plots/ring_layout.png from the built layout
+layout-plot: build/layout/ring.gds
+	$(PYTHON_EXE) tools/layout_plot.py $< doc/plots/ring_layout.png
+
+# build/extracted/ring.spice, the extracted ring that the benches simulate
+extracted: netlists build/layout/ring.gds
+	signoff extract signoff/ring.toml ring
