@@ -81,14 +81,6 @@ C {devices/lab_pin.sym} 760 350 0 0 {name=l40 lab=b10}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l41 lab=band0}
 C {devices/lab_pin.sym} 760 320 0 0 {name=l42 lab=vdd}
 T {follower: an off group's plate is tied to its node, never left floating, so the ring starts at its final frequency. One minimum device a group, since its gate loads the node} 780 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1060 320 0 0 {name=CP10 m=1 value=0.6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1060 290 0 0 {name=l43 lab=b10}
-C {devices/lab_pin.sym} 1060 350 0 0 {name=l44 lab=vss}
-T {plate wire estimate, 0.6 fF a unit} 1090 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1380 320 0 0 {name=CW1 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1380 290 0 0 {name=l45 lab=n1}
-C {devices/lab_pin.sym} 1380 350 0 0 {name=l46 lab=vss}
-T {node wire estimate from the kit's extraction coefficients} 1410 260 0 0 0.2 0.2 {}
 T {BANK 1, BIT 1} 40 430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 540 0 0 {name=CB110 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 510 0 0 {name=l47 lab=n1}
@@ -106,9 +98,6 @@ C {devices/lab_pin.sym} 1080 510 0 0 {name=l55 lab=n1}
 C {devices/lab_pin.sym} 1080 570 0 0 {name=l56 lab=b11}
 C {devices/lab_pin.sym} 1040 540 0 0 {name=l57 lab=band1}
 C {devices/lab_pin.sym} 1080 540 0 0 {name=l58 lab=vdd}
-C {devices/capa.sym} 1380 540 0 0 {name=CP11 m=1 value=1.2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1380 510 0 0 {name=l59 lab=b11}
-C {devices/lab_pin.sym} 1380 570 0 0 {name=l60 lab=vss}
 T {BANK 1, BIT 2} 40 650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 760 0 0 {name=CB120 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 730 0 0 {name=l61 lab=n1}
@@ -132,9 +121,6 @@ C {devices/lab_pin.sym} 1720 730 0 0 {name=l73 lab=n1}
 C {devices/lab_pin.sym} 1720 790 0 0 {name=l74 lab=b12}
 C {devices/lab_pin.sym} 1680 760 0 0 {name=l75 lab=band2}
 C {devices/lab_pin.sym} 1720 760 0 0 {name=l76 lab=vdd}
-C {devices/capa.sym} 2020 760 0 0 {name=CP12 m=1 value=2.4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2020 730 0 0 {name=l77 lab=b12}
-C {devices/lab_pin.sym} 2020 790 0 0 {name=l78 lab=vss}
 T {BANK 1, BIT 3} 40 870 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 980 0 0 {name=CB130 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 950 0 0 {name=l79 lab=n1}
@@ -170,9 +156,6 @@ C {devices/lab_pin.sym} 3000 950 0 0 {name=l99 lab=n1}
 C {devices/lab_pin.sym} 3000 1010 0 0 {name=l100 lab=b13}
 C {devices/lab_pin.sym} 2960 980 0 0 {name=l101 lab=band3}
 C {devices/lab_pin.sym} 3000 980 0 0 {name=l102 lab=vdd}
-C {devices/capa.sym} 3300 980 0 0 {name=CP13 m=1 value=4.8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3300 950 0 0 {name=l103 lab=b13}
-C {devices/lab_pin.sym} 3300 1010 0 0 {name=l104 lab=vss}
 T {STAGE 2} 40 1190 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=MPS2 L=0.35 W=3.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1270 0 0 {name=l105 lab=vdd}
@@ -230,12 +213,6 @@ C {devices/lab_pin.sym} 760 1490 0 0 {name=l143 lab=n2}
 C {devices/lab_pin.sym} 760 1550 0 0 {name=l144 lab=b20}
 C {devices/lab_pin.sym} 720 1520 0 0 {name=l145 lab=band0}
 C {devices/lab_pin.sym} 760 1520 0 0 {name=l146 lab=vdd}
-C {devices/capa.sym} 1060 1520 0 0 {name=CP20 m=1 value=0.6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1060 1490 0 0 {name=l147 lab=b20}
-C {devices/lab_pin.sym} 1060 1550 0 0 {name=l148 lab=vss}
-C {devices/capa.sym} 1380 1520 0 0 {name=CW2 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1380 1490 0 0 {name=l149 lab=n2}
-C {devices/lab_pin.sym} 1380 1550 0 0 {name=l150 lab=vss}
 T {BANK 2, BIT 1} 40 1630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1740 0 0 {name=CB210 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1710 0 0 {name=l151 lab=n2}
@@ -253,9 +230,6 @@ C {devices/lab_pin.sym} 1080 1710 0 0 {name=l159 lab=n2}
 C {devices/lab_pin.sym} 1080 1770 0 0 {name=l160 lab=b21}
 C {devices/lab_pin.sym} 1040 1740 0 0 {name=l161 lab=band1}
 C {devices/lab_pin.sym} 1080 1740 0 0 {name=l162 lab=vdd}
-C {devices/capa.sym} 1380 1740 0 0 {name=CP21 m=1 value=1.2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1380 1710 0 0 {name=l163 lab=b21}
-C {devices/lab_pin.sym} 1380 1770 0 0 {name=l164 lab=vss}
 T {BANK 2, BIT 2} 40 1850 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1960 0 0 {name=CB220 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1930 0 0 {name=l165 lab=n2}
@@ -279,9 +253,6 @@ C {devices/lab_pin.sym} 1720 1930 0 0 {name=l177 lab=n2}
 C {devices/lab_pin.sym} 1720 1990 0 0 {name=l178 lab=b22}
 C {devices/lab_pin.sym} 1680 1960 0 0 {name=l179 lab=band2}
 C {devices/lab_pin.sym} 1720 1960 0 0 {name=l180 lab=vdd}
-C {devices/capa.sym} 2020 1960 0 0 {name=CP22 m=1 value=2.4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2020 1930 0 0 {name=l181 lab=b22}
-C {devices/lab_pin.sym} 2020 1990 0 0 {name=l182 lab=vss}
 T {BANK 2, BIT 3} 40 2070 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2180 0 0 {name=CB230 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 2150 0 0 {name=l183 lab=n2}
@@ -317,9 +288,6 @@ C {devices/lab_pin.sym} 3000 2150 0 0 {name=l203 lab=n2}
 C {devices/lab_pin.sym} 3000 2210 0 0 {name=l204 lab=b23}
 C {devices/lab_pin.sym} 2960 2180 0 0 {name=l205 lab=band3}
 C {devices/lab_pin.sym} 3000 2180 0 0 {name=l206 lab=vdd}
-C {devices/capa.sym} 3300 2180 0 0 {name=CP23 m=1 value=4.8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3300 2150 0 0 {name=l207 lab=b23}
-C {devices/lab_pin.sym} 3300 2210 0 0 {name=l208 lab=vss}
 T {STAGE 3} 40 2390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2500 0 0 {name=MPS3 L=0.35 W=3.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 2470 0 0 {name=l209 lab=vdd}
@@ -377,12 +345,6 @@ C {devices/lab_pin.sym} 760 2690 0 0 {name=l247 lab=n3}
 C {devices/lab_pin.sym} 760 2750 0 0 {name=l248 lab=b30}
 C {devices/lab_pin.sym} 720 2720 0 0 {name=l249 lab=band0}
 C {devices/lab_pin.sym} 760 2720 0 0 {name=l250 lab=vdd}
-C {devices/capa.sym} 1060 2720 0 0 {name=CP30 m=1 value=0.6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1060 2690 0 0 {name=l251 lab=b30}
-C {devices/lab_pin.sym} 1060 2750 0 0 {name=l252 lab=vss}
-C {devices/capa.sym} 1380 2720 0 0 {name=CW3 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1380 2690 0 0 {name=l253 lab=n3}
-C {devices/lab_pin.sym} 1380 2750 0 0 {name=l254 lab=vss}
 T {BANK 3, BIT 1} 40 2830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2940 0 0 {name=CB310 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 2910 0 0 {name=l255 lab=n3}
@@ -400,9 +362,6 @@ C {devices/lab_pin.sym} 1080 2910 0 0 {name=l263 lab=n3}
 C {devices/lab_pin.sym} 1080 2970 0 0 {name=l264 lab=b31}
 C {devices/lab_pin.sym} 1040 2940 0 0 {name=l265 lab=band1}
 C {devices/lab_pin.sym} 1080 2940 0 0 {name=l266 lab=vdd}
-C {devices/capa.sym} 1380 2940 0 0 {name=CP31 m=1 value=1.2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1380 2910 0 0 {name=l267 lab=b31}
-C {devices/lab_pin.sym} 1380 2970 0 0 {name=l268 lab=vss}
 T {BANK 3, BIT 2} 40 3050 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3160 0 0 {name=CB320 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 3130 0 0 {name=l269 lab=n3}
@@ -426,9 +385,6 @@ C {devices/lab_pin.sym} 1720 3130 0 0 {name=l281 lab=n3}
 C {devices/lab_pin.sym} 1720 3190 0 0 {name=l282 lab=b32}
 C {devices/lab_pin.sym} 1680 3160 0 0 {name=l283 lab=band2}
 C {devices/lab_pin.sym} 1720 3160 0 0 {name=l284 lab=vdd}
-C {devices/capa.sym} 2020 3160 0 0 {name=CP32 m=1 value=2.4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2020 3130 0 0 {name=l285 lab=b32}
-C {devices/lab_pin.sym} 2020 3190 0 0 {name=l286 lab=vss}
 T {BANK 3, BIT 3} 40 3270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3380 0 0 {name=CB330 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 3350 0 0 {name=l287 lab=n3}
@@ -464,9 +420,6 @@ C {devices/lab_pin.sym} 3000 3350 0 0 {name=l307 lab=n3}
 C {devices/lab_pin.sym} 3000 3410 0 0 {name=l308 lab=b33}
 C {devices/lab_pin.sym} 2960 3380 0 0 {name=l309 lab=band3}
 C {devices/lab_pin.sym} 3000 3380 0 0 {name=l310 lab=vdd}
-C {devices/capa.sym} 3300 3380 0 0 {name=CP33 m=1 value=4.8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3300 3350 0 0 {name=l311 lab=b33}
-C {devices/lab_pin.sym} 3300 3410 0 0 {name=l312 lab=vss}
 T {POWER DOWN} 40 3590 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 3700 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 3670 0 0 {name=l313 lab=vdd}
