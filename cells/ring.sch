@@ -17,30 +17,30 @@ C {devices/opin.sym} 820 -200 0 0 {name=p10 lab=p3}
 C {devices/iopin.sym} 900 -200 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 980 -200 0 0 {name=p12 lab=vss}
 T {STAGE 1} 40 -10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MPS1 L=0.35 W=3.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MPS1 L=0.35 W=3.5 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l2 lab=sp1}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=istarve_p}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
-T {starve, 20 copies of the v2i pfet diode: band 0 clears 992 MHz at ss with the wire loads. lvt: headroom at ss cold} 140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPI1 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {starve, 28 copies of the v2i pfet diode: band 0 of the drawn ring clears 992 MHz at ss with 10 % to spare. lvt: headroom at ss cold} 140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPI1 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 70 0 0 {name=l5 lab=sp1}
 C {devices/lab_pin.sym} 440 130 0 0 {name=l6 lab=n1}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l7 lab=n3}
 C {devices/lab_pin.sym} 440 100 0 0 {name=l8 lab=vdd}
-T {switch. lvt W 10: its gate is most of a node's fixed load. Smaller widens the band ratio but lowers kv and the band overlap at ss} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 100 0 0 {name=MNI1 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {switch. lvt W 12: its gate is much of a node's fixed load. Smaller widens the band ratio but lowers kv and the band overlap at ss} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 100 0 0 {name=MNI1 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 70 0 0 {name=l9 lab=n1}
 C {devices/lab_pin.sym} 760 130 0 0 {name=l10 lab=sn1}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l11 lab=n3}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l12 lab=vss}
-T {switch. lvt W 8: speed} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MNS1 L=0.3 W=1.25 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch. lvt W 10: speed} 780 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MNS1 L=0.3 W=1.25 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 70 0 0 {name=l13 lab=sn1}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 1040 100 0 0 {name=l15 lab=istarve_n}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l16 lab=vss}
-T {starve, 20 copies of the v2i nfet diode. L 0.3: flicker} 1100 40 0 0 0.2 0.2 {}
+T {starve, 28 copies of the v2i nfet diode. L 0.3: flicker} 1100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 100 0 0 {name=MTP1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1400 130 0 0 {name=l18 lab=p1}
@@ -65,10 +65,10 @@ C {devices/lab_pin.sym} 2320 100 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 2360 100 0 0 {name=l32 lab=vdd}
 T {dummy for equal load} 2380 40 0 0 0.2 0.2 {}
 T {BANK 1, BIT 0} 40 210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 320 0 0 {name=CB100 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 320 0 0 {name=CB100 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 290 0 0 {name=l33 lab=n1}
 C {devices/lab_pin.sym} 100 350 0 0 {name=l34 lab=b10}
-T {bank unit, about 15 fF. Band 0 to band 15 near 4 in frequency} 130 260 0 0 0.2 0.2 {}
+T {bank unit 2.9 um square, about 19 fF: band 15 of the drawn ring under 465 MHz at vdd/3 at ff} 130 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 320 0 0 {name=MB10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 290 0 0 {name=l35 lab=b10}
 C {devices/lab_pin.sym} 440 350 0 0 {name=l36 lab=vss}
@@ -82,10 +82,10 @@ C {devices/lab_pin.sym} 720 320 0 0 {name=l41 lab=band0}
 C {devices/lab_pin.sym} 760 320 0 0 {name=l42 lab=vdd}
 T {follower: an off group's plate is tied to its node, never left floating, so the ring starts at its final frequency. One minimum device a group, since its gate loads the node} 780 260 0 0 0.2 0.2 {}
 T {BANK 1, BIT 1} 40 430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 540 0 0 {name=CB110 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 540 0 0 {name=CB110 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 510 0 0 {name=l47 lab=n1}
 C {devices/lab_pin.sym} 100 570 0 0 {name=l48 lab=b11}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 540 0 0 {name=CB111 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 540 0 0 {name=CB111 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l49 lab=n1}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l50 lab=b11}
 C {sky130_fd_pr/nfet_01v8.sym} 740 540 0 0 {name=MB11 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -99,16 +99,16 @@ C {devices/lab_pin.sym} 1080 570 0 0 {name=l56 lab=b11}
 C {devices/lab_pin.sym} 1040 540 0 0 {name=l57 lab=band1}
 C {devices/lab_pin.sym} 1080 540 0 0 {name=l58 lab=vdd}
 T {BANK 1, BIT 2} 40 650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 760 0 0 {name=CB120 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 760 0 0 {name=CB120 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 730 0 0 {name=l61 lab=n1}
 C {devices/lab_pin.sym} 100 790 0 0 {name=l62 lab=b12}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 760 0 0 {name=CB121 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 760 0 0 {name=CB121 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l63 lab=n1}
 C {devices/lab_pin.sym} 420 790 0 0 {name=l64 lab=b12}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 760 0 0 {name=CB122 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 760 0 0 {name=CB122 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 730 0 0 {name=l65 lab=n1}
 C {devices/lab_pin.sym} 740 790 0 0 {name=l66 lab=b12}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 760 0 0 {name=CB123 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 760 0 0 {name=CB123 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 730 0 0 {name=l67 lab=n1}
 C {devices/lab_pin.sym} 1060 790 0 0 {name=l68 lab=b12}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=MB12 L=0.15 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -122,28 +122,28 @@ C {devices/lab_pin.sym} 1720 790 0 0 {name=l74 lab=b12}
 C {devices/lab_pin.sym} 1680 760 0 0 {name=l75 lab=band2}
 C {devices/lab_pin.sym} 1720 760 0 0 {name=l76 lab=vdd}
 T {BANK 1, BIT 3} 40 870 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 980 0 0 {name=CB130 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 980 0 0 {name=CB130 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 950 0 0 {name=l79 lab=n1}
 C {devices/lab_pin.sym} 100 1010 0 0 {name=l80 lab=b13}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 980 0 0 {name=CB131 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 980 0 0 {name=CB131 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 950 0 0 {name=l81 lab=n1}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l82 lab=b13}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 980 0 0 {name=CB132 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 980 0 0 {name=CB132 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 950 0 0 {name=l83 lab=n1}
 C {devices/lab_pin.sym} 740 1010 0 0 {name=l84 lab=b13}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 980 0 0 {name=CB133 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 980 0 0 {name=CB133 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 950 0 0 {name=l85 lab=n1}
 C {devices/lab_pin.sym} 1060 1010 0 0 {name=l86 lab=b13}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 980 0 0 {name=CB134 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 980 0 0 {name=CB134 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 950 0 0 {name=l87 lab=n1}
 C {devices/lab_pin.sym} 1380 1010 0 0 {name=l88 lab=b13}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 980 0 0 {name=CB135 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 980 0 0 {name=CB135 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 950 0 0 {name=l89 lab=n1}
 C {devices/lab_pin.sym} 1700 1010 0 0 {name=l90 lab=b13}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 980 0 0 {name=CB136 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 980 0 0 {name=CB136 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 950 0 0 {name=l91 lab=n1}
 C {devices/lab_pin.sym} 2020 1010 0 0 {name=l92 lab=b13}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 980 0 0 {name=CB137 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 980 0 0 {name=CB137 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 950 0 0 {name=l93 lab=n1}
 C {devices/lab_pin.sym} 2340 1010 0 0 {name=l94 lab=b13}
 C {sky130_fd_pr/nfet_01v8.sym} 2660 980 0 0 {name=MB13 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -157,22 +157,22 @@ C {devices/lab_pin.sym} 3000 1010 0 0 {name=l100 lab=b13}
 C {devices/lab_pin.sym} 2960 980 0 0 {name=l101 lab=band3}
 C {devices/lab_pin.sym} 3000 980 0 0 {name=l102 lab=vdd}
 T {STAGE 2} 40 1190 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=MPS2 L=0.35 W=3.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=MPS2 L=0.35 W=3.5 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1270 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 120 1330 0 0 {name=l106 lab=sp2}
 C {devices/lab_pin.sym} 80 1300 0 0 {name=l107 lab=istarve_p}
 C {devices/lab_pin.sym} 120 1300 0 0 {name=l108 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MPI2 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1300 0 0 {name=MPI2 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1270 0 0 {name=l109 lab=sp2}
 C {devices/lab_pin.sym} 440 1330 0 0 {name=l110 lab=n2}
 C {devices/lab_pin.sym} 400 1300 0 0 {name=l111 lab=n1}
 C {devices/lab_pin.sym} 440 1300 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1300 0 0 {name=MNI2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1300 0 0 {name=MNI2 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 1270 0 0 {name=l113 lab=n2}
 C {devices/lab_pin.sym} 760 1330 0 0 {name=l114 lab=sn2}
 C {devices/lab_pin.sym} 720 1300 0 0 {name=l115 lab=n1}
 C {devices/lab_pin.sym} 760 1300 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1300 0 0 {name=MNS2 L=0.3 W=1.25 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1300 0 0 {name=MNS2 L=0.3 W=1.25 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1270 0 0 {name=l117 lab=sn2}
 C {devices/lab_pin.sym} 1080 1330 0 0 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 1040 1300 0 0 {name=l119 lab=istarve_n}
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 2320 1300 0 0 {name=l135 lab=pd_b}
 C {devices/lab_pin.sym} 2360 1300 0 0 {name=l136 lab=vdd}
 T {park high in pd} 2380 1240 0 0 0.2 0.2 {}
 T {BANK 2, BIT 0} 40 1410 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1520 0 0 {name=CB200 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1520 0 0 {name=CB200 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1490 0 0 {name=l137 lab=n2}
 C {devices/lab_pin.sym} 100 1550 0 0 {name=l138 lab=b20}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1520 0 0 {name=MB20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -214,10 +214,10 @@ C {devices/lab_pin.sym} 760 1550 0 0 {name=l144 lab=b20}
 C {devices/lab_pin.sym} 720 1520 0 0 {name=l145 lab=band0}
 C {devices/lab_pin.sym} 760 1520 0 0 {name=l146 lab=vdd}
 T {BANK 2, BIT 1} 40 1630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1740 0 0 {name=CB210 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1740 0 0 {name=CB210 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1710 0 0 {name=l151 lab=n2}
 C {devices/lab_pin.sym} 100 1770 0 0 {name=l152 lab=b21}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1740 0 0 {name=CB211 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1740 0 0 {name=CB211 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1710 0 0 {name=l153 lab=n2}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l154 lab=b21}
 C {sky130_fd_pr/nfet_01v8.sym} 740 1740 0 0 {name=MB21 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -231,16 +231,16 @@ C {devices/lab_pin.sym} 1080 1770 0 0 {name=l160 lab=b21}
 C {devices/lab_pin.sym} 1040 1740 0 0 {name=l161 lab=band1}
 C {devices/lab_pin.sym} 1080 1740 0 0 {name=l162 lab=vdd}
 T {BANK 2, BIT 2} 40 1850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1960 0 0 {name=CB220 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1960 0 0 {name=CB220 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1930 0 0 {name=l165 lab=n2}
 C {devices/lab_pin.sym} 100 1990 0 0 {name=l166 lab=b22}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1960 0 0 {name=CB221 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1960 0 0 {name=CB221 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1930 0 0 {name=l167 lab=n2}
 C {devices/lab_pin.sym} 420 1990 0 0 {name=l168 lab=b22}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1960 0 0 {name=CB222 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1960 0 0 {name=CB222 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1930 0 0 {name=l169 lab=n2}
 C {devices/lab_pin.sym} 740 1990 0 0 {name=l170 lab=b22}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1960 0 0 {name=CB223 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1960 0 0 {name=CB223 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1930 0 0 {name=l171 lab=n2}
 C {devices/lab_pin.sym} 1060 1990 0 0 {name=l172 lab=b22}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 1960 0 0 {name=MB22 L=0.15 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -254,28 +254,28 @@ C {devices/lab_pin.sym} 1720 1990 0 0 {name=l178 lab=b22}
 C {devices/lab_pin.sym} 1680 1960 0 0 {name=l179 lab=band2}
 C {devices/lab_pin.sym} 1720 1960 0 0 {name=l180 lab=vdd}
 T {BANK 2, BIT 3} 40 2070 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2180 0 0 {name=CB230 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2180 0 0 {name=CB230 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 2150 0 0 {name=l183 lab=n2}
 C {devices/lab_pin.sym} 100 2210 0 0 {name=l184 lab=b23}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2180 0 0 {name=CB231 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2180 0 0 {name=CB231 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2150 0 0 {name=l185 lab=n2}
 C {devices/lab_pin.sym} 420 2210 0 0 {name=l186 lab=b23}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2180 0 0 {name=CB232 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2180 0 0 {name=CB232 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 2150 0 0 {name=l187 lab=n2}
 C {devices/lab_pin.sym} 740 2210 0 0 {name=l188 lab=b23}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 2180 0 0 {name=CB233 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 2180 0 0 {name=CB233 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 2150 0 0 {name=l189 lab=n2}
 C {devices/lab_pin.sym} 1060 2210 0 0 {name=l190 lab=b23}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2180 0 0 {name=CB234 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 2180 0 0 {name=CB234 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 2150 0 0 {name=l191 lab=n2}
 C {devices/lab_pin.sym} 1380 2210 0 0 {name=l192 lab=b23}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2180 0 0 {name=CB235 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2180 0 0 {name=CB235 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 2150 0 0 {name=l193 lab=n2}
 C {devices/lab_pin.sym} 1700 2210 0 0 {name=l194 lab=b23}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 2180 0 0 {name=CB236 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 2180 0 0 {name=CB236 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2150 0 0 {name=l195 lab=n2}
 C {devices/lab_pin.sym} 2020 2210 0 0 {name=l196 lab=b23}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 2180 0 0 {name=CB237 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 2180 0 0 {name=CB237 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 2150 0 0 {name=l197 lab=n2}
 C {devices/lab_pin.sym} 2340 2210 0 0 {name=l198 lab=b23}
 C {sky130_fd_pr/nfet_01v8.sym} 2660 2180 0 0 {name=MB23 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -289,22 +289,22 @@ C {devices/lab_pin.sym} 3000 2210 0 0 {name=l204 lab=b23}
 C {devices/lab_pin.sym} 2960 2180 0 0 {name=l205 lab=band3}
 C {devices/lab_pin.sym} 3000 2180 0 0 {name=l206 lab=vdd}
 T {STAGE 3} 40 2390 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2500 0 0 {name=MPS3 L=0.35 W=3.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2500 0 0 {name=MPS3 L=0.35 W=3.5 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 2470 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 120 2530 0 0 {name=l210 lab=sp3}
 C {devices/lab_pin.sym} 80 2500 0 0 {name=l211 lab=istarve_p}
 C {devices/lab_pin.sym} 120 2500 0 0 {name=l212 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2500 0 0 {name=MPI3 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2500 0 0 {name=MPI3 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 2470 0 0 {name=l213 lab=sp3}
 C {devices/lab_pin.sym} 440 2530 0 0 {name=l214 lab=n3}
 C {devices/lab_pin.sym} 400 2500 0 0 {name=l215 lab=n2}
 C {devices/lab_pin.sym} 440 2500 0 0 {name=l216 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 2500 0 0 {name=MNI3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 2500 0 0 {name=MNI3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 2470 0 0 {name=l217 lab=n3}
 C {devices/lab_pin.sym} 760 2530 0 0 {name=l218 lab=sn3}
 C {devices/lab_pin.sym} 720 2500 0 0 {name=l219 lab=n2}
 C {devices/lab_pin.sym} 760 2500 0 0 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 2500 0 0 {name=MNS3 L=0.3 W=1.25 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2500 0 0 {name=MNS3 L=0.3 W=1.25 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 2470 0 0 {name=l221 lab=sn3}
 C {devices/lab_pin.sym} 1080 2530 0 0 {name=l222 lab=vss}
 C {devices/lab_pin.sym} 1040 2500 0 0 {name=l223 lab=istarve_n}
@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 2320 2500 0 0 {name=l239 lab=vdd}
 C {devices/lab_pin.sym} 2360 2500 0 0 {name=l240 lab=vdd}
 T {dummy for equal load} 2380 2440 0 0 0.2 0.2 {}
 T {BANK 3, BIT 0} 40 2610 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2720 0 0 {name=CB300 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2720 0 0 {name=CB300 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 2690 0 0 {name=l241 lab=n3}
 C {devices/lab_pin.sym} 100 2750 0 0 {name=l242 lab=b30}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2720 0 0 {name=MB30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -346,10 +346,10 @@ C {devices/lab_pin.sym} 760 2750 0 0 {name=l248 lab=b30}
 C {devices/lab_pin.sym} 720 2720 0 0 {name=l249 lab=band0}
 C {devices/lab_pin.sym} 760 2720 0 0 {name=l250 lab=vdd}
 T {BANK 3, BIT 1} 40 2830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2940 0 0 {name=CB310 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2940 0 0 {name=CB310 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 2910 0 0 {name=l255 lab=n3}
 C {devices/lab_pin.sym} 100 2970 0 0 {name=l256 lab=b31}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2940 0 0 {name=CB311 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2940 0 0 {name=CB311 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2910 0 0 {name=l257 lab=n3}
 C {devices/lab_pin.sym} 420 2970 0 0 {name=l258 lab=b31}
 C {sky130_fd_pr/nfet_01v8.sym} 740 2940 0 0 {name=MB31 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -363,16 +363,16 @@ C {devices/lab_pin.sym} 1080 2970 0 0 {name=l264 lab=b31}
 C {devices/lab_pin.sym} 1040 2940 0 0 {name=l265 lab=band1}
 C {devices/lab_pin.sym} 1080 2940 0 0 {name=l266 lab=vdd}
 T {BANK 3, BIT 2} 40 3050 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3160 0 0 {name=CB320 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3160 0 0 {name=CB320 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 3130 0 0 {name=l269 lab=n3}
 C {devices/lab_pin.sym} 100 3190 0 0 {name=l270 lab=b32}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3160 0 0 {name=CB321 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3160 0 0 {name=CB321 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 3130 0 0 {name=l271 lab=n3}
 C {devices/lab_pin.sym} 420 3190 0 0 {name=l272 lab=b32}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 3160 0 0 {name=CB322 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 3160 0 0 {name=CB322 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 3130 0 0 {name=l273 lab=n3}
 C {devices/lab_pin.sym} 740 3190 0 0 {name=l274 lab=b32}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 3160 0 0 {name=CB323 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 3160 0 0 {name=CB323 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 3130 0 0 {name=l275 lab=n3}
 C {devices/lab_pin.sym} 1060 3190 0 0 {name=l276 lab=b32}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 3160 0 0 {name=MB32 L=0.15 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -386,28 +386,28 @@ C {devices/lab_pin.sym} 1720 3190 0 0 {name=l282 lab=b32}
 C {devices/lab_pin.sym} 1680 3160 0 0 {name=l283 lab=band2}
 C {devices/lab_pin.sym} 1720 3160 0 0 {name=l284 lab=vdd}
 T {BANK 3, BIT 3} 40 3270 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3380 0 0 {name=CB330 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3380 0 0 {name=CB330 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 3350 0 0 {name=l287 lab=n3}
 C {devices/lab_pin.sym} 100 3410 0 0 {name=l288 lab=b33}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3380 0 0 {name=CB331 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3380 0 0 {name=CB331 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 3350 0 0 {name=l289 lab=n3}
 C {devices/lab_pin.sym} 420 3410 0 0 {name=l290 lab=b33}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 3380 0 0 {name=CB332 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 3380 0 0 {name=CB332 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 3350 0 0 {name=l291 lab=n3}
 C {devices/lab_pin.sym} 740 3410 0 0 {name=l292 lab=b33}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 3380 0 0 {name=CB333 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 3380 0 0 {name=CB333 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 3350 0 0 {name=l293 lab=n3}
 C {devices/lab_pin.sym} 1060 3410 0 0 {name=l294 lab=b33}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3380 0 0 {name=CB334 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3380 0 0 {name=CB334 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 3350 0 0 {name=l295 lab=n3}
 C {devices/lab_pin.sym} 1380 3410 0 0 {name=l296 lab=b33}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 3380 0 0 {name=CB335 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 3380 0 0 {name=CB335 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 3350 0 0 {name=l297 lab=n3}
 C {devices/lab_pin.sym} 1700 3410 0 0 {name=l298 lab=b33}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 3380 0 0 {name=CB336 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 3380 0 0 {name=CB336 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 3350 0 0 {name=l299 lab=n3}
 C {devices/lab_pin.sym} 2020 3410 0 0 {name=l300 lab=b33}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 3380 0 0 {name=CB337 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 3380 0 0 {name=CB337 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 3350 0 0 {name=l301 lab=n3}
 C {devices/lab_pin.sym} 2340 3410 0 0 {name=l302 lab=b33}
 C {sky130_fd_pr/nfet_01v8.sym} 2660 3380 0 0 {name=MB33 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

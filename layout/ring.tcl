@@ -1,10 +1,10 @@
 # SIZES (um)
-set starve_units 20           ;# starve devices a stage, each side
+set starve_units 28           ;# starve devices a stage, each side
 set starve_p {3.5 0.35}
 set starve_n {1.25 0.3}
-set switch_p_width 10         ;# pull-up switch, drawn as two fingers
-set switch_n_width 8          ;# pull-down switch, two fingers
-set unit_cap 2.6              ;# bank unit, square
+set switch_p_width 12         ;# pull-up switch, drawn as two fingers
+set switch_n_width 10         ;# pull-down switch, two fingers
+set unit_cap 2.9              ;# bank unit, square
 set stage_gap 2.6             ;# between two banks: band risers and well taps
 set track_pitch 4.0           ;# ring node tracks, with a shield between two
 
