@@ -70,11 +70,11 @@ logic-rows:
 	@mkdir -p build/logic/rows
 	python3 -c "from benches.logic import model_rows; rows = model_rows('model/params_tt.toml', 'build/logic/rows'); [print(f'{k} = {v:.6g}') for k, v in rows.items()]"
 
-# whole loop on transistors at one corner, about an hour of CPU
+# whole loop on transistors at one corner with the extracted ring, 30 to 45 minutes of CPU
 CORNER ?= tt
 .PHONY: loop-transistors
-loop-transistors: netlists
-	python3 -m benches.loop transistors --corner $(CORNER)
+loop-transistors: netlists extracted
+	python3 -m benches.loop transistors --corner $(CORNER) --ring build/extracted/ring.spice
 
 # LAYOUT
 # the ring with its bank, drawn by Magic with the kit's device generators
@@ -94,5 +94,7 @@ layout-plot: build/layout/ring.gds
 	$(PYTHON_EXE) tools/layout_plot.py $< doc/plots/ring_layout.png
 
 # build/extracted/ring.spice, the extracted ring that the benches simulate
-extracted: netlists build/layout/ring.gds
+extracted: build/extracted/ring.spice
+
+build/extracted/ring.spice: build/cells/ring.spice build/layout/ring.gds
 	signoff extract signoff/ring.toml ring
