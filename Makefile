@@ -31,7 +31,8 @@ deps:
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps netlists
+signoff: deps netlists layout
+	signoff run signoff/ring.toml
 	signoff run signoff/assure_lock.toml
 
 # the logic bench's parameter set, from a tt run of the blocks bench
