@@ -7,20 +7,20 @@ E {}
 C {devices/iopin.sym} 100 -200 0 0 {name=p1 lab=vctrl}
 C {devices/iopin.sym} 180 -200 0 0 {name=p2 lab=vc1}
 C {devices/iopin.sym} 260 -200 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 100 100 0 0 {name=R1 L=17.25 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 100 0 0 {name=R1 L=20 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 70 0 0 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 100 130 0 0 {name=l2 lab=r1}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=vss}
-T {17 k in four 1.41 um wide segments: noise and matching} 130 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 100 0 0 {name=R2 L=17.25 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {19.5 k in four 1.41 um wide segments: noise and matching. Centred on the drawn ring's gain} 130 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 100 0 0 {name=R2 L=20 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 70 0 0 {name=l4 lab=r1}
 C {devices/lab_pin.sym} 260 130 0 0 {name=l5 lab=r2}
 C {devices/lab_pin.sym} 240 100 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 100 0 0 {name=R3 L=17.25 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 100 0 0 {name=R3 L=20 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l7 lab=r2}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l8 lab=r3}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 580 100 0 0 {name=R4 L=17.25 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 580 100 0 0 {name=R4 L=20 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 580 70 0 0 {name=l10 lab=r3}
 C {devices/lab_pin.sym} 580 130 0 0 {name=l11 lab=vc1}
 C {devices/lab_pin.sym} 560 100 0 0 {name=l12 lab=vss}
