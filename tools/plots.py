@@ -16,7 +16,7 @@ from assure_lock import measure  # noqa: E402
 from assure_lock.spice import parse_figures  # noqa: E402
 
 VDD = 1.8
-FOOTER = "schematic, tt; drawn by tools/plots.py from the sign-off run"
+FOOTER = "tt, ring extracted from its layout, other blocks schematic; drawn by tools/plots.py from the sign-off run"
 
 
 def tuning(spec, out):
