@@ -2,7 +2,6 @@
 
 import argparse
 import resource
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,8 +12,7 @@ from assure_lock.model import Loop, phase_step
 from assure_lock.spice import with_includes
 from benches import kvco, oscillator
 from benches.blocks import filter_values, pump_current
-from benches.netlists import (development_netlist, divider_netlist, fitted_current_ring, fitted_divider, kit_cells,
-                              with_stand_ins)
+from benches.netlists import divider_netlist, fitted_current_ring, fitted_divider, kit_cells, with_stand_ins
 
 FREF = 32e6
 PERIOD = 1 / FREF
@@ -390,8 +388,7 @@ def bench(sim):
 
 def main(argv=None):
     """make loop-transistors: the whole transistor loop at one corner, on the development headers."""
-    from assure_lock.spice import Simulator
-    from benches.dev import CORNERS
+    from benches.dev import CORNERS, simulator
 
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=["transistors"])
@@ -399,19 +396,10 @@ def main(argv=None):
     parser.add_argument("--ring", help="ring netlist in place of the schematic, for example build/extracted/ring.spice")
     args = parser.parse_args(argv)
 
-    root = Path(__file__).resolve().parent.parent
-    header = root / "build" / "dev" / f"header_{args.corner}.spice"
-    if not header.exists():
-        sys.exit(f"{header} missing: run make dev")
-    folder = root / "build" / "loop" / args.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = development_netlist(folder, args.ring)
-    vdd, temp = CORNERS[args.corner]
-    sim = Simulator(header, netlist, folder, args.corner, vdd, temp)
+    sim = simulator(args.corner, Path(__file__).resolve().parent.parent / "build" / "loop" / args.corner, args.ring)
     figures = transistors(sim)
     for key, value in figures.items():
         print(f"{key} = {float(value):.6g}")
-
 
 if __name__ == "__main__":
     main()

@@ -1,7 +1,6 @@
 """Oscillator sweep: v2i and ring tuning over bands, control voltage, trim and temperature."""
 
 import argparse
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -201,28 +200,18 @@ def bench(sim):
 
 def main(argv=None):
     """The range ends at one corner on the development headers and the current netlists."""
-    from assure_lock.spice import Simulator
-    from benches.dev import CORNERS
-    from benches.netlists import development_netlist
+    from benches.dev import CORNERS, simulator
 
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--ring", help="ring netlist in place of the schematic, for example build/extracted/ring.spice")
     args = parser.parse_args(argv)
 
-    root = Path(__file__).resolve().parent.parent
-    header = root / "build" / "dev" / f"header_{args.corner}.spice"
-    if not header.exists():
-        sys.exit(f"{header} missing: run make dev")
     tag = "schematic" if args.ring is None else Path(args.ring).stem
-    folder = root / "build" / "oscillator" / f"{tag}_{args.corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = development_netlist(folder, args.ring)
-    vdd, temp = CORNERS[args.corner]
-    sim = Simulator(header, netlist, folder, args.corner, vdd, temp, workers=WORKERS)
+    folder = Path(__file__).resolve().parent.parent / "build" / "oscillator" / f"{tag}_{args.corner}"
+    sim = simulator(args.corner, folder, args.ring, WORKERS)
     for key, value in range_ends(sim).items():
         print(f"{key} = {value:.6g}")
-
 
 if __name__ == "__main__":
     main()
