@@ -54,8 +54,9 @@ def _first_guess(band):
 
 def creep(sim, band):
     """Change of frequency at mid-rail and trim 64 from 50 ns to 2 us after the ring starts, in percent."""
+    # 25 points a cycle: the two windows share the step's error, and a creep of 0.005 % still shows
     figures, _ = sim.run(f"ring_creep_b{band}", sim.deck("ring_creep"),
-                         {"BAND": band, "FMAX": f"{1.2 * _first_guess(band):.5g}"})
+                         {"BAND": band, "FMAX": f"{1.2 * _first_guess(band):.5g}", "POINTS": 25})
     for key in ("f_early", "f_late", "creep_pct"):
         if key not in figures:
             raise MissingFigure(f"ring_creep_b{band}: no {key}")

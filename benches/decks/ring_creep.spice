@@ -68,7 +68,7 @@ xl3 p3 aux tapload
 
 * Two windows of 40 cycles at p1: the first from 50 ns, the last ending before 2 us.
 .control
-let tstep = 1/(50*@FMAX@)
+let tstep = 1/(@POINTS@*@FMAX@)
 tran $&tstep 2.05u 0 $&tstep
 let half = v(vdd)[0]/2
 meas tran t_early_start when v(p1)=$&half rise=1 td=50n
