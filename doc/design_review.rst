@@ -145,3 +145,48 @@ The first closed loop was reviewed as netlists and sign-off waveforms, with shor
      - medium
      - Every ngspice run of every bench process waits for a core of one pool that all of them share (assure_lock.spice.CoreSlots, a lock file a core), so the corners of the command benches (blocks, loop, dynamics) together hold at most 8 runs, and the loop's long runs keep a core each once they start; the pump and trim decks, which signoff runs itself, stay outside the pool. Each corner's process also caps its own runs (blocks 8, loop 3); every blocks run that does not need the ring sweep is queued before it, the divider test reads three fdiv periods at 25 points a period, the loop bench measures only the band it uses, and its model measurements and ten cycles run beside its settling run. The model's pump current comes from two operating points (cp_bias) instead of the whole cp_dc sweep with the bias cell, which needed gmin stepping at every point (75 s a run). The filter fault is judged by the dynamics bench (3 s) instead of blocks at three corners. .ci/run took 5237 s on commit 5be016b (spec 3793 s, faults 1431 s); a `signoff run` on a clone of 68efeb9 took 1599 s for the spec and 4 s for the faults, and .ci/run on a clean clone of e049af1 with an empty HOME took 1744 s in all (spec 1735 s, faults 4 s), with the same figures (README).
      - the CI wall time that .ci/run prints
+
+Review of logic, model and corners
+----------------------------------
+
+The landed logic, model and corners were read as netlists and sign-off waveforms, the whole transistor loop was run at ss and ff, eight mode changes were driven through the RTL around the typical plant, and the ring's sensitivity to load was run at ss. RV8, RV9 and RV13 are repaired in the ring and its drawing; RV10 to RV12 are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV8
+     - Band 0 at 2vdd/3 reached 1167 MHz at ss and 125 C on a schematic with 4 fF a node. Loads estimated from the kit's extraction coefficients (8 fF a node, 0.6 fF a plate) took it to about 950 MHz, under ring_range_high.
+     - high
+     - The estimated loads went into the ring schematic first. The drawn ring then came out slower still (about 23 fF a node and 1.4 to 2.1 fF a plate unit to other nets), so the ring was sized on its extraction: 28 starve units in place of 18, switches of W 12 and W 10 and bank units of 2.9 um. On the drawn ring band 0 reaches 1120 MHz at ss and band 15 at vdd/3 is 400 MHz at ff, a margin of 13 % and 22 %. The loop filter's R went from 17 to 19.5 kOhm for the drawn ring's lower gain.
+     - ring_range_high (signoff/ring.toml, extracted), range_high, range_low, band_overlap, cold_start; the ratio of extracted to schematic frequency in the README
+   * - RV9
+     - The whole transistor loop at ss locked but overshot to +459 ps and agreed with the model to 43.6 %, because the floating bottom plates of the off bank units let the ring creep for microseconds after every start.
+     - high
+     - A minimum pfet on each bank group, gated by the group's band bit, ties an off group's plates to its node, so they follow the node and never float. The frequency at fixed vctrl holds within 0.003 % from 50 ns to 2 us after the start at every corner (blocks bench, CI run on 7e23d37), and the ten cycles now agree with a constant-frequency model as well as with one driven by the ring's free phase.
+     - ring_creep_band0_pct and ring_creep_band15_pct printed by blocks, cycles_agreement_pct and cycles_agreement_constant_pct printed by loop, model_agreement; the whole transistor runs at tt, ss and ff in the README
+   * - RV10
+     - Mode changes through the RTL left the logic waiting for ever or with flags that lie: DIV written in lock, forced codes out of reach, the trim at its end by drift, cal_fail kept after a new enable, a calibrate with the standby exit dropped, a missing reference edge in lock not flagged.
+     - medium
+     - Open. The logic has not been repaired yet.
+     - logic_bench, once a case for each finding is added
+   * - RV11
+     - At icp = 3 the pump's up and down currents differ by 5.6 to 6.1 % at ss and 2vdd/3, against a budget of 5 %.
+     - low
+     - Open. The pump has not been rerun at the crossings yet.
+     - the corner crossings, still on signoff/pending
+   * - RV12
+     - The detector's up-to-down skew reached about 12 ps at ff, 125 C and 1.71 V, against a budget of 10 ps.
+     - low
+     - Open. The detector has not been rerun at the crossings yet.
+     - the corner crossings, still on signoff/pending
+   * - RV13
+     - Grouped bank capacitors used m= with mult at 1, so a mismatch run scaled their spread as one unit's. p1 drives the divider input (W 1.2 / 0.6) while p2 and p3 drive a buffer input of W 1 / 0.5.
+     - low
+     - Every bank unit is its own capacitor (45 instances) and is drawn as such. The tap loads are left as they are and stated in the ring note, because they sit behind the tap inverters and every ring node sees the same load.
+     - the ring's schematic and extracted netlist, the ring note

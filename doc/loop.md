@@ -14,15 +14,15 @@ The whole loop on transistors takes one to one and a half hours of CPU for 3 us,
 |---|---|---|---|
 | bias, pfd, charge_pump, loop_filter, control_ref, window_comparator, out_buffer | transistors | transistors | transistors |
 | v2i | transistors | transistors | transistors |
-| ring | current-controlled stand-in fitted at the corner | transistors | transistors |
+| ring | current-controlled stand-in fitted at the corner to the extracted ring | extracted ring | extracted ring |
 | divider | counter stand-in | transistors | transistors |
 | Length, method | 3 us, trap, 250 ps step | 100 ns trial, then 100 ns and 12 reference cycles twice (pump held off, and the step), trap, 20 ps step | 3 us, trap, 20 ps step |
 
-The settling run replaces the ring by a stand-in that loads istarve_p and istarve_n with the ring's own 54 starve pfets and 54 starve nfets (benches/behavioural/ring_starve_load.spice). Their drains are held at 0.75 vdd and 0.25 vdd, and the mean of the two sensed currents sets the frequency of a d_osc. Its table pairs the current that the transistor v2i drives into that load (deck loop_v2i_load, DC sweep of vctrl) with the ring_tune frequency at the same vctrl, so the stand-in follows the ring bench at that corner while the v2i, its mirror filter and every load on vctrl stay on transistors. The divider is a d_fdiv counter on the stand-in's digital p1. Nothing analog switches at the ring rate, which is why the run can take 250 ps steps. At tt, 250 ps steps gave a static phase error of 11.70 ps against 11.85 ps with 100 ps steps, and no cycle differed by more than 2.7 ps.
+The settling run replaces the ring by a stand-in that loads istarve_p and istarve_n with the ring's own 84 starve pfets and 84 starve nfets (benches/behavioural/ring_starve_load.spice, held equal to the ring by a test). Their drains are held at 0.75 vdd and 0.25 vdd, and the mean of the two sensed currents sets the frequency of a d_osc. Its table pairs the current that the transistor v2i drives into that load (deck loop_v2i_load, DC sweep of vctrl) with the ring_tune frequency at the same vctrl, so the stand-in follows the ring bench at that corner while the v2i, its mirror filter and every load on vctrl stay on transistors. The divider is a d_fdiv counter on the stand-in's digital p1. Nothing analog switches at the ring rate, which is why the run can take 250 ps steps. At tt, 250 ps steps gave a static phase error of 11.70 ps against 11.85 ps with 100 ps steps, and no cycle differed by more than 2.7 ps.
 
 The ten cycles start in lock. vctrl starts at the ring curve's point for N x Fref and is moved once onto N x Fref by a trial run of 100 ns, with the 5 mV step's Kvco. The window of the ten cycles then runs twice on transistors, on the same timing. In the first run the pump stays off. In the second the pump starts 20 ns before an fdiv edge, with the reference 200 ps late on that edge. The timing of both comes from the trial run's fdiv edges, scaled from the divider's release to the new frequency, so the first error is measured rather than set (220 ps at tt). We check that every reference cycle holds one fdiv edge and every fdiv period 31 ring edges, that vctrl moves with the sign of the mean error, and we compare the phase error of each cycle with the model.
 
-The run with the pump held off gives the ring's own phase over the ten cycles. The ring starts from its operating point, and on the low bands the bottom plates of the switched-off bank units settle for microseconds (doc/failures/loop_ring_start_drift.md), so the free phase drifts by 120 to 470 ps over the ten cycles. The model takes that drift as its disturbance.
+The run with the pump held off gives the ring's own phase over the ten cycles, which the model takes as its disturbance. While the bottom plates of the switched-off bank units floated, they settled for microseconds after the ring's start (doc/failures/loop_ring_start_drift.md) and the free phase drifted by 120 to 470 ps over the ten cycles. With the plates tied to their node by the followers it drifts by -11 to +7 ps, and the bench also prints the agreement with a model that takes the ring at its measured start frequency instead (cycles_agreement_constant_pct), which comes out within 1.3 points of the other.
 
 ## Oscillator gain
 
@@ -135,7 +135,26 @@ The target was run again at tt on commit 5f33af1, on the same schematics as the 
 
 The loop locked. Its agreement with a model started from one constant frequency is 17.8 %, inside the 20 % of model_agreement, though the sign-off row takes the bench's two runs and not this one. Its static phase error is 19.1 ps against 11.7 ps in the settling run, where the ring and the divider are stand-ins. For its first 25 minutes the run shared the machine with a `signoff run` on 8 cores.
 
+## On the drawn ring
+
+Every run below has the ring from its extracted layout (signoff/ring.toml, Magic extraction with capacitance only), with the bank plates tied to their nodes by the followers, the 19.5 kOhm filter, and every other block on its schematic.
+
+`make loop-transistors CORNER=...` on commit 6cd6a25 (the same cells as the sign-off run in the README), one core each, the three corners side by side with a `signoff sim` of the loop bench:
+
+| Figure (make loop-transistors) | tt | ss | ff |
+|---|---|---|---|
+| band, start vctrl (V) | 2, 0.9923 | 0, 0.8008 | 4, 0.9774 |
+| start frequency from the free run (MHz), first phase error (ps) | 992.36, -1000 | 990.61, -999 | 991.81, -998 |
+| locked (counts and errors under 100 ps over the last 0.5 us) | 1 | 1 | 1 |
+| static phase error, mean of the last 16 cycles (ps) | 4.6 | 23.3 | 1.5 |
+| power over the last 0.5 us (mW) | 3.23 | 2.55 | 3.99 |
+| agreement with the model, started from the run's own start frequency (%) | 2.7 | 3.6 | 3.1 |
+| Kvco from the pump pulse, up and down (MHz/V) | 502.4, 502.4 | 432.0, 434.1 | 598.6, 600.4 |
+| Kvco from the 5 mV step, up and down, and from the DC sweep (MHz/V) | 493.2, 492.2, 467.6 | 415.2, 412.6, 408.9 | 590.2, 592.2, 553.1 |
+| CPU of the 3 us run, of the whole target (s) | 2498, 2871 | 2324, 2676 | 2720, 3143 |
+
+The whole loop locks at every corner and agrees with the model within 3.6 %. At ss, where the floating plates had let it overshoot to +459 ps and agree only to 43.6 %, it now follows the model started from one constant frequency. The step gains up and down agree within 0.7 %, where they had differed by 37 % at tt, because the ring no longer drifts after its start. The whole transistor run takes 45 to 52 minutes of CPU a corner, over the 30 minutes that the specification allows, so the sign-off keeps the two-run form.
+
 ## Open items
 
-- The ring's start drift is measured and fed to the model for the ten cycles. The whole transistor run still compares with a model started from one constant frequency.
-- The whole transistor run has been made at tt only.
+- The whole transistor runs are make targets, recorded here and in the README, and not part of the sign-off.

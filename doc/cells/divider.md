@@ -64,7 +64,7 @@ The highest input frequencies were found by bisection on N = 16, 17, 30 and 31 (
 | ss, 1.71 V, -40 C | 2.875 | 3.0 |
 | ff, 1.89 V, 125 C | 5.1875 | 5.34 |
 
-The divider_count row compares the count with 1.2 times the clamped ring maximum at the same corner. That maximum is expected near 2 to 2.5 GHz at tt and lower at ss, which is below every figure above. The slowest case is ss at -40 C.
+The divider_count row compares the count with 1.2 times the clamped ring maximum at the same corner. In the sign-off run on commit 7e23d37 the extracted ring's clamped maximum was 1862, 1415 and 2353 MHz at tt, ss and ff, so the divider counted every N correctly at 2235, 1698 and 2824 MHz, below every figure above. The slowest case is ss at -40 C.
 
 | Figure | Value | Run |
 |---|---|---|
