@@ -71,7 +71,7 @@ logic-rows:
 	@mkdir -p build/logic/rows
 	python3 -c "from benches.logic import model_rows; rows = model_rows('model/params_tt.toml', 'build/logic/rows'); [print(f'{k} = {v:.6g}') for k, v in rows.items()]"
 
-# whole loop on transistors at one corner with the extracted ring, 30 to 45 minutes of CPU
+# whole loop on transistors at one corner with the extracted ring, 45 to 55 minutes of CPU
 CORNER ?= tt
 .PHONY: loop-transistors
 loop-transistors: netlists extracted
