@@ -214,5 +214,6 @@ def main(argv=None):
     for key, value in range_ends(sim).items():
         print(f"{key} = {value:.6g}")
 
+
 if __name__ == "__main__":
     main()
