@@ -11,7 +11,6 @@ from benches import bias, divider, oscillator, pump, window
 from benches.logic import model_rows
 
 FREF = 32e6
-DIVIDER_MARGIN = 1.2
 TEMPS = (-40.0, 27.0, 125.0)
 TRACKING = (0.45, 0.5, 0.55)
 CREEP_BANDS = (0, 15)       # every bank unit off, every unit on
@@ -208,7 +207,7 @@ def bench(sim):
         windows = pool.submit(window.measure, sim)
         creeps = {band: pool.submit(oscillator.creep, sim, band) for band in CREEP_BANDS}
         ring = oscillator.measure(sim, temps=TEMPS)
-        counted = divider.measure(sim, DIVIDER_MARGIN * ring["f_clamp_mhz"] * 1e6)
+        counted = divider.measure(sim, divider.MARGIN * ring["f_clamp_mhz"] * 1e6)
         figures = dict(pumps.result())
         figures.update({f"bias_{key}": value for key, value in biases.result().items()})
         figures.update({f"window_{key}": value for key, value in windows.result().items()})
@@ -230,7 +229,7 @@ def bench(sim):
     for band, kv in sorted(ring["kv_mid"].items()):
         figures[f"kv_band{band}_per_v"] = kv
     figures["divider_errors"] = counted["divider_errors"]
-    figures["divider_test_mhz"] = DIVIDER_MARGIN * ring["f_clamp_mhz"]
+    figures["divider_test_mhz"] = divider.MARGIN * ring["f_clamp_mhz"]
 
     # LOOP VALUES AND KVCO / N AT TRIM 64
     figures.update(icp_ua=icp * 1e6, loop_r_kohm=resistor / 1e3, loop_c1_pf=c1 * 1e12, loop_c2_pf=c2 * 1e12)

@@ -1,8 +1,10 @@
 from concurrent.futures import ThreadPoolExecutor
 
 from assure_lock.spice import SimulationError
+from benches import oscillator
 
 RATIOS = range(16, 32)
+MARGIN = 1.2       # test frequency over the clamped ring maximum
 PERIODS = 3        # fdiv periods that the deck measures
 TOLERANCE = 0.1    # input cycles
 
@@ -56,3 +58,14 @@ def fmax(sim, low_hz=1e9, high_hz=6e9, steps=6, temp=None, workers=8):
         else:
             high_hz = middle
     return low_hz
+
+
+def bench(sim):
+    """Every ratio at MARGIN times the ring's clamped maximum over temperature, measured on the same ring."""
+    clamped = oscillator.clamp(sim)
+    test_hz = MARGIN * max(clamped.values())
+    counted = measure(sim, test_hz)
+    figures = {"divider_errors": counted["divider_errors"], "divider_test_mhz": test_hz / 1e6}
+    for ratio, cycles in counted["divider_counts"].items():
+        figures[f"divider_count_n{ratio}"] = cycles
+    return figures

@@ -169,6 +169,14 @@ def measure(sim, temps=None):
     }
 
 
+def clamp(sim, temps=RANGE_TEMPS):
+    """The clamped maximum (band 0, trim 127, vctrl at vdd) at each temperature, in Hz, with the same
+    first guess from band 0 at mid-rail that the sweep uses."""
+    estimate = _run_all(sim, "clamp_estimate", {t: (t, 0, 64, MID, _first_guess(0), 2) for t in temps})
+    runs = _run_all(sim, "clamp", {t: (t, 0, 127, 1.0, 1.5 * estimate[t][0], 2) for t in temps})
+    return {t: runs[t][0] for t in temps}
+
+
 def range_ends(sim):
     """Band 0 at 2vdd/3 and band 15 at vdd/3 over temperature, and both bands at mid-rail at the corner's own."""
     jobs = {}

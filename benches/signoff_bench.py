@@ -1,20 +1,20 @@
-"""Sign-off benches `blocks`, `loop` and `oscillator`: python3 -m benches.signoff_bench blocks|loop|oscillator."""
+"""Sign-off benches `blocks`, `loop`, `oscillator` and `divider`: python3 -m benches.signoff_bench NAME."""
 
 import sys
 
 from assure_lock.spice import Simulator
-from benches import blocks, loop, oscillator
+from benches import blocks, divider, loop, oscillator
 
-BENCHES = {"blocks": blocks.bench, "loop": loop.bench, "oscillator": oscillator.bench}
+BENCHES = {"blocks": blocks.bench, "loop": loop.bench, "oscillator": oscillator.bench, "divider": divider.bench}
 # ngspice runs at once in one corner's process. Every run also waits for a core of the project's shared
 # pool (assure_lock.spice.CoreSlots), which holds the runs of every command bench and corner at the 8 cores; the
 # loop runs its model measurements and its ten transistor cycles beside the settling run.
-WORKERS = {"blocks": 8, "loop": 3, "oscillator": 4}
+WORKERS = {"blocks": 8, "loop": 3, "oscillator": 4, "divider": 4}
 
 
 def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
-        sys.exit("usage: python3 -m benches.signoff_bench blocks|loop|oscillator")
+        sys.exit("usage: python3 -m benches.signoff_bench " + "|".join(BENCHES))
     sim = Simulator.from_environment(WORKERS[argv[0]])
     figures = BENCHES[argv[0]](sim)
     for key, value in figures.items():
