@@ -99,3 +99,14 @@ extracted: build/extracted/ring.spice
 
 build/extracted/ring.spice: build/cells/ring.spice build/layout/ring.gds
 	signoff extract signoff/ring.toml ring
+
+# CORNER CROSSINGS
+# each leaf block's shortest bench at the four crossings, two ngspice runs at a time, outside CI;
+# BLOCKS and POINTS pick a subset (make crossings BLOCKS="charge_pump pfd"), and tt, ss and ff are also points
+BLOCKS ?= bias v2i ring div23 out_buffer pfd charge_pump loop_filter control_ref window_comparator
+POINTS ?= ss_cold ff_hot_low ss_passives_low ff_passives_high
+.PHONY: crossings
+# make dev reruns the dynamics bench at every corner, so it is called only while a header is missing
+crossings: netlists extracted
+	@for corner in $(CORNERS); do test -f build/dev/header_$$corner.spice || { $(MAKE) dev || exit 1; break; }; done
+	python3 -m benches.crossings --blocks $(BLOCKS) --points $(POINTS)
