@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.crossings import CROSSINGS, HeaderError, crossing_header
+from benches.crossings import CROSSINGS, HeaderError, Rows, at_most, between, crossing_header, pump_code_deck
 
 CASES = Path(__file__).parent / "cases" / "crossings"
 
@@ -72,3 +72,38 @@ def test_a_repeated_line_fails():
 def test_a_header_of_the_wrong_process_fails():
     with pytest.raises(HeaderError):
         crossing_header(header("ff"), header("ss"), "ss", "ss_cold", 1.71, -40)
+
+
+@pytest.mark.parametrize("code, bits", [(0, ("0", "0")), (1, ("1", "0")), (2, ("0", "1")), (3, ("1", "1"))])
+def test_pump_code_sets_both_sources(code, bits):
+    text = pump_code_deck((CASES / "cp_dc_sources.spice").read_text(), code)
+    assert f"vicp0 icp0 0 {{vdd*{bits[0]}}}" in text
+    assert f"vicp1 icp1 0 {{vdd*{bits[1]}}}" in text
+    assert "vcpen cp_en 0 {vdd}" in text
+
+
+def test_pump_code_needs_its_sources():
+    text = (CASES / "cp_dc_sources.spice").read_text().replace("vicp1 icp1 0 0\n", "")
+    with pytest.raises(RuntimeError):
+        pump_code_deck(text, 3)
+
+
+def test_a_figure_outside_its_limit_is_a_miss():
+    rows = Rows()
+    rows.add("match", 5.6, "%", at_most(5))
+    rows.add("match", 4.9, "%", at_most(5))
+    rows.add("offset", -45, "ps", at_most(40), magnitude=True)
+    rows.add("reset", 140, "ps", between(150, 350))
+    rows.add("printed", 1e9)
+    assert [row[4] for row in rows.rows] == ["miss", "pass", "miss", "miss", "-"]
+
+
+def test_a_raising_measurement_is_a_failed_row():
+    rows = Rows()
+
+    def broken():
+        raise RuntimeError("cp_dc: figure cp_match_pct missing\nsecond line")
+
+    assert rows.guard("cp_dc", broken) is None
+    assert rows.rows[0][0] == "cp_dc" and rows.rows[0][4] == "fail"
+    assert rows.rows[0][3] == "cp_dc: figure cp_match_pct missing"
