@@ -71,6 +71,11 @@ logic-rows:
 	@mkdir -p build/logic/rows
 	python3 -c "from benches.logic import model_rows; rows = model_rows('model/params_tt.toml', 'build/logic/rows'); [print(f'{k} = {v:.6g}') for k, v in rows.items()]"
 
+# the logic through the stock OpenROAD flow on sky130hd, in build/flow
+.PHONY: flow
+flow:
+	flow/run build/flow
+
 # whole loop on transistors at one corner with the extracted ring, 45 to 55 minutes of CPU
 CORNER ?= tt
 .PHONY: loop-transistors
