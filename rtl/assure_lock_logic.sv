@@ -45,7 +45,7 @@ module assure_lock_logic (
     logic [4:0] analog_sync;
 
     logic enable, standby, calibrate, track_en, force_codes;
-    logic band_write, trim_write, lock_lost_clear;
+    logic band_write, trim_write, div_write, lock_lost_clear;
     logic cal_fail, trim_end;
     logic [2:0] state;
     logic seq_cp_en, seq_pfd_en, seq_locked, acquiring;
@@ -128,6 +128,7 @@ module assure_lock_logic (
         .icp            (icp_setting),
         .band_write     (band_write),
         .trim_write     (trim_write),
+        .div_write      (div_write),
         .lock_lost_clear(lock_lost_clear),
         .band           (band),
         .trim           (trim),
@@ -150,6 +151,7 @@ module assure_lock_logic (
         .force_codes    (force_codes),
         .band_write     (band_write),
         .trim_write     (trim_write),
+        .div_write      (div_write),
         .lock_lost_clear(lock_lost_clear),
         .reg_wdata      (reg_wdata[6:0]),
         .fdiv_count     (fdiv_count),

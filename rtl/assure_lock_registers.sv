@@ -18,6 +18,7 @@ module assure_lock_registers (
     output logic [1:0] icp,
     output logic       band_write,
     output logic       trim_write,
+    output logic       div_write,       // a write that changes n_code
     output logic       lock_lost_clear,
 
     input  logic [3:0] band,
@@ -69,6 +70,7 @@ module assure_lock_registers (
     // Forced codes take the written value only while force_codes is already set.
     assign band_write      = reg_we && reg_addr == ADDR_BAND && force_codes;
     assign trim_write      = reg_we && reg_addr == ADDR_TRIM && force_codes;
+    assign div_write       = reg_we && reg_addr == ADDR_DIV && reg_wdata[3:0] != n_code;
     assign lock_lost_clear = reg_we && reg_addr == ADDR_STATUS && reg_wdata[1];
 
     // READ

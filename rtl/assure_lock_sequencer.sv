@@ -10,6 +10,7 @@ module assure_lock_sequencer (
     input  logic       force_codes,
     input  logic       band_write,
     input  logic       trim_write,
+    input  logic       div_write,
     input  logic       lock_lost_clear,
     input  logic [6:0] reg_wdata,
 
@@ -46,6 +47,8 @@ module assure_lock_sequencer (
     localparam logic [6:0] COUNT_END     = 7'd68;   // 64 reference cycles after the start
     localparam logic [7:0] TARGET        = 8'd64;
     localparam logic [4:0] LOCK_CYCLES   = 5'd16;
+    localparam logic [8:0] ACQUIRE_LIMIT = 9'd256;  // 8 us, over three times the slowest acquisition
+    localparam logic [2:0] PHASE_LIMIT   = 3'd4;    // cycles of phase_ok low in a row that make a loss
     localparam logic [5:0] TRACK_WAIT    = 6'd63;   // 64 cycles after each trim step
     localparam logic [6:0] TRIM_MID      = 7'd64;
     localparam logic [6:0] TRIM_MAX      = 7'd127;
@@ -79,6 +82,9 @@ module assure_lock_sequencer (
     logic [4:0]  qualified;
     logic signed [9:0] balance;
     logic [5:0]  holdoff;
+    logic [8:0]  acquire_cycles;
+    logic [2:0]  phase_low;
+    logic        retried;         // the last search followed a time-out in acquire
 
     // COUNTS
     logic [7:0]  window_count;
@@ -114,17 +120,31 @@ module assure_lock_sequencer (
     assign band_step    = distance(count_a, window_count);
     assign search_fails = {best_error, 1'b0} > {1'b0, band_step};
 
-    logic loses_lock;
-    assign loses_lock = !balance_ok
-                      || (range_hi && trim == TRIM_MAX)
-                      || (range_lo && trim == 7'd0);
+    // LOSS OF LOCK
+    logic trim_stuck, phase_lost, loses_lock;
+    assign trim_stuck = (range_hi && trim == TRIM_MAX) || (range_lo && trim == 7'd0);
+    assign phase_lost = !phase_ok && phase_low == PHASE_LIMIT - 3'd1;
+    assign loses_lock = !balance_ok || trim_stuck || phase_lost;
 
-    // A reference loss seen in lock is a loss of lock as well.
-    logic calibrate_accepted;
-    logic lost_event;
+    logic qualifies, timed_out;
+    assign qualifies = phase_ok && balance_ok && qualified == LOCK_CYCLES - 5'd1;
+    assign timed_out = acquire_cycles == ACQUIRE_LIMIT - 9'd1;
+
+    // USER RESTARTS
+    // A calibrate or DIV write in bias or standby is kept for the search that follows.
+    logic calibrate_accepted, calibrate_kept, div_accepted, div_kept;
+    logic restart;
     assign calibrate_accepted = enable && calibrate
                              && state != OFF && state != BIAS && state != STANDBY;
-    assign lost_event = enable && state == LOCKED && !calibrate_accepted && !standby
+    assign calibrate_kept     = enable && calibrate && (state == BIAS || state == STANDBY);
+    assign div_accepted       = enable && div_write
+                             && state != OFF && state != BIAS && state != STANDBY;
+    assign div_kept           = enable && div_write && state == STANDBY;
+    assign restart            = calibrate_accepted || div_accepted;
+
+    // A reference loss seen in lock is a loss of lock as well.
+    logic lost_event;
+    assign lost_event = enable && state == LOCKED && !restart && !standby
                      && (loses_lock || ref_lost);
 
     // NEXT STATE
@@ -147,15 +167,18 @@ module assure_lock_sequencer (
                              else state_next = ARM;
                          end
                 ARM:     if (timer == ARM_CYCLES - 7'd1) state_next = ACQUIRE;
-                ACQUIRE: if (phase_ok && balance_ok && qualified == LOCK_CYCLES - 5'd1)
-                             state_next = LOCKED;
-                LOCKED:  if (loses_lock) state_next = ACQUIRE;
+                ACQUIRE: if (qualifies) state_next = LOCKED;
+                         else if (timed_out && (force_codes || retried)) state_next = FAIL;
+                         else if (timed_out) state_next = SETTLE;
+                LOCKED:  if (trim_stuck && force_codes) state_next = FAIL;
+                         else if (trim_stuck) state_next = SETTLE;
+                         else if (loses_lock) state_next = ACQUIRE;
                 STANDBY: if (!standby) state_next = SETTLE;
                 FAIL:    ;
                 default: state_next = OFF;
             endcase
 
-            if (calibrate_accepted)
+            if (restart)
                 state_next = SETTLE;
             else if (standby && (state == ARM || state == ACQUIRE || state == LOCKED))
                 state_next = STANDBY;
@@ -180,6 +203,9 @@ module assure_lock_sequencer (
             qualified     <= '0;
             balance       <= '0;
             holdoff       <= '0;
+            acquire_cycles <= '0;
+            phase_low     <= '0;
+            retried       <= 1'b0;
             band          <= 4'd8;
             trim          <= TRIM_MID;
             lock_lost     <= 1'b0;
@@ -191,12 +217,34 @@ module assure_lock_sequencer (
             if (state_next != state) timer <= '0;
             else if (timer != 7'd127) timer <= timer + 7'd1;
 
+            // search requests
             if (state == OFF && state_next == BIAS)
-                search_needed <= !force_codes;
-            else if (calibrate_accepted)
+                search_needed <= !force_codes || calibrate;
+            else if (calibrate_accepted || calibrate_kept)
+                search_needed <= 1'b1;
+            else if ((div_accepted || div_kept) && !force_codes)
+                search_needed <= 1'b1;
+            else if (state_next == SETTLE && !force_codes
+                     && ((state == ACQUIRE && timed_out) || (state == LOCKED && trim_stuck)))
                 search_needed <= 1'b1;
             else if (state == SEARCH && (state_next == ARM || state_next == FAIL))
                 search_needed <= 1'b0;
+
+            if (state == OFF || restart || calibrate_kept || div_kept || state_next == LOCKED)
+                retried <= 1'b0;
+            else if (state == ACQUIRE && state_next == SETTLE && timed_out)
+                retried <= 1'b1;
+
+            // acquire time-out and phase loss
+            if (state == ACQUIRE && state_next == ACQUIRE)
+                acquire_cycles <= acquire_cycles + 9'd1;
+            else
+                acquire_cycles <= '0;
+
+            if (state == LOCKED && state_next == LOCKED && !phase_ok)
+                phase_low <= phase_low + 3'd1;
+            else
+                phase_low <= '0;
 
             // band search
             if (state_next == SEARCH && state != SEARCH) begin
@@ -228,6 +276,14 @@ module assure_lock_sequencer (
                 band     <= best_band;
                 cal_fail <= search_fails;
             end
+
+            // cal_fail is set only in fail and cleared on every way out but disable
+            if (state == OFF && state_next == BIAS)
+                cal_fail <= 1'b0;
+            else if (state != FAIL && state_next == FAIL)
+                cal_fail <= 1'b1;
+            else if (state == FAIL && state_next != FAIL && state_next != OFF)
+                cal_fail <= 1'b0;
 
             // lock qualification and running balance
             if (state == ACQUIRE && state_next == ACQUIRE) begin

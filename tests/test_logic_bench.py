@@ -7,7 +7,8 @@ import pytest
 from benches.logic import BenchError, defined_cases, parse_figure, parse_results, slowest
 
 sys.path.insert(0, str(Path(__file__).parent / "logic"))
-from loop import FIELDS, SLOTS, LossCounter, decode, nearest_bands, pack_schedule  # noqa: E402
+from loop import (EXTRA_BASE, FIELDS, PERIOD, SLOTS, Extremes, LossCounter, Outputs, decode,  # noqa: E402
+                  nearest_bands, pack_schedule)
 
 CASES = Path(__file__).parent / "cases" / "logic"
 
@@ -83,6 +84,40 @@ def test_losses_garbled(value):
         LossCounter().update(value)
 
 
+# LONGEST RUNS
+class Sample:
+    def __init__(self, cp_en, locked, phase_ok=True):
+        self.out = Outputs(cp_en=cp_en, locked=locked)
+        self.step_result = Step([], phase_ok=phase_ok)
+
+
+def longest(samples):
+    extremes = Extremes()
+    for sample in samples:
+        extremes(sample)
+    return extremes.acquire_longest, extremes.phase_low_longest
+
+
+def test_longest_runs_known():
+    acquire = [Sample(1, 0)] * 3 + [Sample(1, 1)] * 2 + [Sample(1, 0)] * 5 + [Sample(0, 0)]
+    phase = [Sample(1, 1, False)] * 2 + [Sample(1, 1)] + [Sample(1, 1, False)] * 4 + [Sample(1, 0, False)] * 3
+    assert longest(acquire) == (5, 0)
+    assert longest(phase) == (3, 4)
+
+
+def test_longest_runs_either_order():
+    short, long = [Sample(1, 0)] * 2, [Sample(1, 0)] * 7
+    gap = [Sample(0, 0)]
+    assert longest(short + gap + long)[0] == 7
+    assert longest(long + gap + short)[0] == 7
+
+
+@pytest.mark.parametrize("cp_en, locked", [(None, 0), (1, 2), ("1", 0)])
+def test_longest_runs_garbled(cp_en, locked):
+    with pytest.raises(ValueError):
+        longest([Sample(cp_en, locked)])
+
+
 # NEAREST BAND
 def ladder(top, ratio=0.92):
     return [top * ratio ** band for band in range(16)]
@@ -132,6 +167,20 @@ def test_schedule_fields():
     second = word >> (23 + 33)
     assert (second >> 16) & 0xFFFF == 19999
     assert (word >> (23 + 66 + 32)) & 1 == 0
+
+
+def test_schedule_extra_edge():
+    word = pack_schedule(0, 0, Step([]), extra_ref=0.6 * PERIOD)
+    assert (word >> EXTRA_BASE) & 1 == 1
+    assert (word >> (EXTRA_BASE + 1)) & 0xFFFF == 18749
+    assert (word >> 1) & 1 == 0
+    assert pack_schedule(0, 1, Step([])) >> EXTRA_BASE == 0
+
+
+@pytest.mark.parametrize("share", [0.2, 0.5, 0.9])
+def test_schedule_extra_edge_outside(share):
+    with pytest.raises(RuntimeError):
+        pack_schedule(0, 1, Step([]), extra_ref=share * PERIOD)
 
 
 def test_schedule_too_many_edges():

@@ -3,12 +3,14 @@ import os
 import cocotb
 
 from loop import (BAND, CAL_FAIL, CTRL, DIV, ENABLE, FORCE_CODES, LOCK_LOST, PERIOD, PUMP, REF_LOST, STANDBY,
-                  STATE_SEARCH, STATUS, TRACK_EN, TRIM, TRIM_END, CALIBRATE, Loop, nearest_bands,
-                  plant_band_frequencies)
+                  STATE_FAIL, STATE_SEARCH, STATUS, TRACK_EN, TRIM, TRIM_END, CALIBRATE, Extremes, Loop,
+                  nearest_bands, plant_band_frequencies)
 
 PARAMS = os.environ["LOGIC_PARAMS"]
 BIAS_SETTLE = 1.0e-6                # the bias settles within about 1 us of bias_pd falling
 SETTLE_AFTER_BIAS = 400e-9
+ACQUIRE_LIMIT = 256                 # reference cycles in acquire before a search or fail
+PHASE_LIMIT = 4                     # reference cycles of phase_ok low in lock that make a loss
 
 
 def steps(seconds):
@@ -17,6 +19,22 @@ def steps(seconds):
 
 def state_of(status):
     return status >> 5
+
+
+def rises(history, start=0):
+    """Rises of locked in the history from index start on."""
+    levels = [out.locked for _, out, _ in history[start:]]
+    return sum(1 for a, b in zip(levels, levels[1:]) if b and not a)
+
+
+def searched(history, start=0):
+    return any(state_of(out.rdata) == STATE_SEARCH for _, out, _ in history[start:])
+
+
+def flags_apart(loop):
+    """locked and cal_fail never high together, read inside the logic so that register writes do not hide it."""
+    if loop.out.locked and int(loop.dut.dut.cal_fail.value):
+        loop.violations.append(f"{loop.time * 1e6:.3f} us: locked with cal_fail set")
 
 
 async def new_loop(dut, temp=27.0):
@@ -132,21 +150,24 @@ async def search_fails(dut):
     assert not loop.violations, loop.violations
 
 
+async def drift_to_loss(loop, step_size=0.002, limit=400):
+    """Ring slowed by step_size a microsecond until lock_lost rises; the trims seen and the step of the loss."""
+    trims = [loop.out.trim]
+    for _ in range(limit):
+        loop.plant.scale_frequency *= 1 - step_size
+        count = await loop.run_until(lambda l: l.out.lock_lost, steps(1e-6))
+        trims.append(loop.out.trim)
+        if count is not None:
+            return trims, loop.steps
+    return trims, None
+
+
 @cocotb.test()
 async def trim_end(dut):
     """A drift the trim cannot follow: the trim steps up to 127, trim_end, then loss of lock by range_hi."""
     loop = await new_loop(dut)
     await cold_start(loop, 0, track=True)
-    trims = [loop.out.trim]
-    step_size = 0.002
-    lost = None
-    for _ in range(400):
-        loop.plant.scale_frequency *= 1 - step_size
-        await loop.run(steps(1e-6))
-        trims.append(loop.out.trim)
-        if loop.out.lock_lost:
-            lost = loop
-            break
+    trims, lost = await drift_to_loss(loop)
     assert lost is not None, f"no loss of lock down to scale {loop.plant.scale_frequency:.3f}"
     dut._log.info("lock lost at scale %.3f, trim %d, vctrl %.3f V", loop.plant.scale_frequency, loop.out.trim,
                   loop.step_result.vctrl)
@@ -219,3 +240,157 @@ async def standby(dut):
         "settle and preset shorter than 400 ns on exit"
     assert (loop.out.band, loop.out.trim) == (band, trim)
     assert not loop.violations, loop.violations
+
+
+@cocotb.test()
+async def div_write_in_lock(dut):
+    """DIV written from 16 to 31 in lock: a band search and lock at the new N, no loss flagged."""
+    loop = await new_loop(dut)
+    extremes = Extremes()
+    loop.watchers.append(extremes)
+    await cold_start(loop, 0)
+    await loop.run(steps(2e-6))
+    written = len(loop.history)
+    loop.writes.append((DIV, 15))
+    count = await loop.run_until(lambda l: l.out.locked and l.out.n_code == 15, steps(25e-6))
+    assert count is not None, "no lock at N = 31 within 25 us of the DIV write"
+    dut._log.info("locked at N = 31 %.2f us after the DIV write, band %d, longest acquisition %d cycles",
+                  count * PERIOD * 1e6, loop.out.band, extremes.acquire_longest)
+    assert searched(loop.history, written), "no band search after the DIV write"
+    expected = nearest_bands(plant_band_frequencies(PARAMS, 15), 15)
+    assert loop.out.band in expected, f"band {loop.out.band}, the plant's nearest {expected}"
+    await loop.run(steps(2e-6))
+    assert loop.out.locked and not loop.out.lock_lost, "a DIV write marked a loss of lock, or lock not held"
+    assert extremes.acquire_longest < ACQUIRE_LIMIT
+    assert not loop.violations, loop.violations
+
+
+@cocotb.test()
+async def forced_codes_out_of_reach(dut):
+    """Forced band 15 at N = 31: acquire ends after its limit in fail with cal_fail, codes and loop left as forced."""
+    loop = await new_loop(dut)
+    loop.watchers.append(flags_apart)
+    await loop.write(DIV, 15)
+    await loop.write(CTRL, FORCE_CODES)
+    await loop.write(BAND, 15)
+    await loop.write(TRIM, 64)
+    enabled = len(loop.history)
+    await loop.write(CTRL, ENABLE | FORCE_CODES)
+    count = await loop.run_until(lambda l: l.status & CAL_FAIL, steps(15e-6))
+    assert count is not None, "cal_fail not set within 15 us of enable"
+    window = loop.history[enabled:]
+    acquired = sum(1 for _, out, _ in window if out.cp_en)
+    dut._log.info("cal_fail %.2f us after enable, after %d cycles with the pump on", count * PERIOD * 1e6, acquired)
+    assert not searched(loop.history, enabled), "band search with force_codes set"
+    assert abs(acquired - ACQUIRE_LIMIT) <= 2, f"pump on for {acquired} cycles"
+    await loop.run(steps(3e-6))
+    out = loop.out
+    assert state_of(out.rdata) == STATE_FAIL and loop.status & CAL_FAIL
+    assert not out.cp_en and not out.pfd_en and not out.locked and out.preset_mid
+    assert (out.band, out.trim) == (15, 64), "forced codes changed"
+    assert not loop.violations, loop.violations
+
+
+@cocotb.test()
+async def trim_end_search(dut):
+    """Trim driven to its end by drift: one loss, then a band search and one lock held for 30 us."""
+    loop = await new_loop(dut)
+    await cold_start(loop, 0, track=True)
+    band = loop.out.band
+    _, lost = await drift_to_loss(loop)
+    assert lost is not None, f"no loss of lock down to scale {loop.plant.scale_frequency:.3f}"
+    start = len(loop.history) - 1
+    await loop.run(steps(30e-6))
+    dut._log.info("after the loss: %d rises of locked in 30 us, band %d to %d, trim %d", rises(loop.history, start),
+                  band, loop.out.band, loop.out.trim)
+    assert searched(loop.history, start), "no band search after the loss at the trim end"
+    assert rises(loop.history, start) == 1, f"locked rose {rises(loop.history, start)} times"
+    assert loop.out.locked and loop.out.band < band, f"band {loop.out.band}, a faster band than {band} expected"
+    expected = nearest_bands(plant_band_frequencies(PARAMS, 0, scale=loop.plant.scale_frequency), 0)
+    assert loop.out.band in expected, f"band {loop.out.band}, the plant's nearest {expected}"
+    assert not loop.violations, loop.violations
+
+
+@cocotb.test()
+async def cal_fail_on_enable(dut):
+    """A failed search, then a new enable with forced codes: cal_fail clears on enable and never shows with locked."""
+    loop = await new_loop(dut)
+    loop.watchers.append(flags_apart)
+    loop.plant.scale_frequency = 0.5
+    await loop.write(DIV, 15)
+    await loop.write(CTRL, ENABLE)
+    count = await loop.run_until(lambda l: l.status & CAL_FAIL, steps(30e-6))
+    assert count is not None, "cal_fail not set"
+    await loop.write(CTRL, 0)
+    assert loop.status & CAL_FAIL, "cal_fail cleared by the disable"
+
+    loop.plant.scale_frequency = 1.0
+    band = nearest_bands(plant_band_frequencies(PARAMS, 15), 15)[0]
+    await loop.write(CTRL, FORCE_CODES)
+    await loop.write(BAND, band)
+    await loop.write(TRIM, 64)
+    loop.writes.append((CTRL, ENABLE | FORCE_CODES))
+    await loop.run(3)
+    assert not loop.status & CAL_FAIL, "cal_fail still set after the new enable"
+    count = await loop.run_until(lambda l: l.out.locked, steps(20e-6))
+    assert count is not None, "no lock with the forced codes"
+    await loop.run(steps(2e-6))
+    assert loop.out.locked and not loop.status & CAL_FAIL
+    assert not loop.violations, loop.violations
+
+
+@cocotb.test()
+async def calibrate_with_standby_exit(dut):
+    """A calibrate written together with the standby exit: a band search before the relock."""
+    loop = await new_loop(dut)
+    await cold_start(loop, 15, track=True)
+    await loop.run(steps(2e-6))
+    await loop.write(CTRL, ENABLE | TRACK_EN | STANDBY)
+    await loop.run(steps(1e-6))
+    assert loop.out.pd and not loop.out.cp_en, "no standby"
+
+    exit_at = len(loop.history)
+    await loop.write(CTRL, ENABLE | TRACK_EN | CALIBRATE)
+    count = await loop.run_until(lambda l: l.out.locked, steps(25e-6))
+    assert count is not None, "no relock after the standby exit"
+    dut._log.info("relocked %.2f us after the exit with calibrate", (count + 2) * PERIOD * 1e6)
+    assert searched(loop.history, exit_at), "calibrate with the standby exit was dropped"
+    expected = nearest_bands(plant_band_frequencies(PARAMS, 15), 15)
+    assert loop.out.band in expected, f"band {loop.out.band}, the plant's nearest {expected}"
+    assert not loop.violations, loop.violations
+
+
+async def slip(loop, missing):
+    """One reference edge dropped or added in lock; the cycles from it to locked falling, and to the relock."""
+    band = loop.out.band
+    await loop.write(STATUS, LOCK_LOST)
+    assert loop.out.locked and not loop.status & LOCK_LOST
+    if missing:
+        loop.drop_reference_edge()
+    else:
+        loop.add_reference_edge()
+    start = len(loop.history)
+    fall = await loop.run_until(lambda l: not l.out.locked, 2 * PHASE_LIMIT + 8)
+    assert fall is not None, f"locked still high {2 * PHASE_LIMIT + 8} cycles after the {('extra', 'missing')[missing]} edge"
+    assert loop.status & LOCK_LOST, "no lock_lost"
+    relock = await loop.run_until(lambda l: l.out.locked, steps(10e-6))
+    assert relock is not None, "no relock"
+    assert not searched(loop.history, start) and loop.out.band == band, "band search after a single edge"
+    worst = max(abs(step.frequency / ((16 + out.n_code) / PERIOD) - 1) for _, out, step in loop.history[start:]
+                if out.locked and step is not None)
+    await loop.run(steps(2e-6))
+    return fall, relock, worst
+
+
+@cocotb.test()
+async def reference_edge_slip(dut):
+    """A single missing and a single extra reference edge in lock: phase_ok low ends the lock, then a relock."""
+    loop = await new_loop(dut)
+    await cold_start(loop, 0, track=True)
+    await loop.run(steps(2e-6))
+    for missing in (True, False):
+        fall, relock, worst = await slip(loop, missing)
+        dut._log.info("%s edge: locked fell after %d cycles, relock %d cycles later, worst error in lock %.2f %%",
+                      ("extra", "missing")[missing], fall, relock, 100 * worst)
+        assert fall <= PHASE_LIMIT + 4, f"locked fell {fall} cycles after the edge"
+    assert loop.out.locked and not loop.violations, loop.violations

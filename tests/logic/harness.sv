@@ -6,16 +6,19 @@ module logic_harness (
     input  logic         reg_we,
     input  logic [2:0]   reg_addr,
     input  logic [7:0]   reg_wdata,
-    input  logic [142:0] schedule,
+    input  logic [171:0] schedule,
     output logic [33:0]  outputs,
     output logic [31:0]  lost_after      // fdiv edges after the last reference edge when ref_lost rose
 );
 
     localparam int SLOTS = 4;
+    localparam int EXTRA = 23 + 33 * SLOTS;
+    localparam int PULSE = 4000;
 
     // SCHEDULE FIELDS
     // [0] step toggle, [1] reference edge at the end of the step, [6:2] comparators and phase_ok,
-    // [22:7] comparator update time, then per slot {valid, rise[15:0], fall[15:0]}
+    // [22:7] comparator update time, per slot {valid, rise[15:0], fall[15:0]}, then an extra reference
+    // pulse {rise[15:0], valid} in the low half of the period
     logic ref_clk = 1'b0;
     logic fdiv = 1'b0;
     logic phase_ok = 1'b0, track_lo = 1'b0, track_hi = 1'b0, range_lo = 1'b0, range_hi = 1'b0;
@@ -66,6 +69,10 @@ module logic_harness (
     always @(schedule) begin
         ref_clk <= #(PERIOD / 2 - 1) 1'b0;
         if (schedule[1]) ref_clk <= #(PERIOD - 1) 1'b1;
+        if (schedule[EXTRA]) begin
+            ref_clk <= #(schedule[EXTRA + 1 +: 16]) 1'b1;
+            ref_clk <= #(schedule[EXTRA + 1 +: 16] + PULSE) 1'b0;
+        end
         {phase_ok, track_lo, track_hi, range_lo, range_hi} <= #(schedule[22:7]) schedule[6:2];
         for (int slot = 0; slot < SLOTS; slot++) begin
             if (schedule[23 + 33 * slot + 32]) begin

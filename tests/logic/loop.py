@@ -10,6 +10,7 @@ PERIOD_PS = 31250
 SLOTS = 4
 PULSE_PS = 4000
 COMPARE_PS = PERIOD_PS - 501        # end-of-step comparator levels land 500 ps before the next edge
+EXTRA_BASE = 23 + 33 * SLOTS        # schedule bits of the extra reference pulse: valid, then its rise
 FREF = 1 / PERIOD
 _toggle = [0]                       # shared by every loop in one simulation, so each schedule write is an event
 
@@ -17,7 +18,7 @@ _toggle = [0]                       # shared by every loop in one simulation, so
 CTRL, DIV, PUMP, BAND, TRIM, STATUS = range(6)
 ENABLE, STANDBY, CALIBRATE, TRACK_EN, FORCE_CODES = 1, 2, 4, 8, 16
 LOCKED, LOCK_LOST, CAL_FAIL, TRIM_END, REF_LOST = 1, 2, 4, 8, 16
-STATE_SEARCH = 3
+STATE_SEARCH, STATE_FAIL = 3, 7
 
 # OUTPUT VECTOR, LSB FIRST
 FIELDS = (("lock_lost", 1), ("locked", 1), ("div_rst_n", 1), ("preset_mid", 1), ("pfd_en", 1),
@@ -57,8 +58,8 @@ def controls_of(out):
                     pfd_en=bool(out.pfd_en), preset_mid=bool(out.preset_mid), div_rst_n=bool(out.div_rst_n))
 
 
-def pack_schedule(toggle, ref_next, step):
-    """One step's stimulus for the harness: reference edge, comparator levels and fdiv pulses."""
+def pack_schedule(toggle, ref_next, step, extra_ref=None):
+    """One step's stimulus for the harness: reference edges, comparator levels and fdiv pulses."""
     levels = (step.phase_ok << 4) | (step.track_lo << 3) | (step.track_hi << 2) | (step.range_lo << 1) | step.range_hi
     word = toggle | (ref_next << 1) | (levels << 2) | (COMPARE_PS << 7)
     edges = step.fdiv_edges
@@ -70,6 +71,11 @@ def pack_schedule(toggle, ref_next, step):
         fall = rise + max(1, min(PULSE_PS, gap // 2))
         base = 23 + 33 * slot
         word |= (1 << (base + 32)) | (rise << (base + 16)) | (fall << base)
+    if extra_ref is not None:
+        rise = round(extra_ref * 1e12) - 1
+        if not PERIOD_PS // 2 < rise <= PERIOD_PS - 2 * PULSE_PS:
+            raise RuntimeError(f"extra reference edge at {extra_ref * 1e9:.2f} ns is not in the low half of the period")
+        word |= (1 << EXTRA_BASE) | (rise << (EXTRA_BASE + 1))
     return word
 
 
@@ -87,6 +93,8 @@ class Loop:
         self.steps = 0
         self.ref_at_start = False
         self.ref_running = True
+        self.skip_edges = 0
+        self.extra_edge = None
         self.writes = deque()
         self.read_addr = STATUS
         self.we_high = False
@@ -125,11 +133,21 @@ class Loop:
     # STEP
     async def step(self):
         dut = self.dut
-        step = self.plant.advance(PERIOD, self.controls, 0.0 if self.ref_at_start else None)
+        ref_start = 0.0 if self.ref_at_start else None
+        extra, self.extra_edge = self.extra_edge, None
+        if extra is None:
+            step = self.plant.advance(PERIOD, self.controls, ref_start)
+        else:
+            # the plant takes one reference edge a call, so the period is cut at the extra edge
+            first = self.plant.advance(extra, self.controls, ref_start)
+            step = self.plant.advance(PERIOD - extra, self.controls, 0.0)
+            step.fdiv_edges = first.fdiv_edges + [extra + t for t in step.fdiv_edges]
         self.step_result = step
+        ref_next = self.ref_running and not self.skip_edges
+        self.skip_edges = max(0, self.skip_edges - 1)
         _toggle[0] ^= 1
-        dut.schedule.value = pack_schedule(_toggle[0], int(self.ref_running), step)
-        self.ref_at_start = self.ref_running
+        dut.schedule.value = pack_schedule(_toggle[0], int(ref_next), step, extra)
+        self.ref_at_start = ref_next
 
         if self.writes:
             addr, data = self.writes.popleft()
@@ -200,6 +218,32 @@ class Loop:
     def start_reference(self):
         self.ref_running = True
         self.plant.ref_present = True
+
+    def drop_reference_edge(self):
+        """The edge that ends the next step is left out, in the RTL and in the plant."""
+        self.skip_edges = 1
+
+    def add_reference_edge(self, at=0.6 * PERIOD):
+        """One more reference edge, at seconds into the next step."""
+        self.extra_edge = at
+
+
+class Extremes:
+    """Longest acquisition (pump on, not locked) and longest run of phase_ok low in lock, in reference cycles."""
+
+    def __init__(self):
+        self.acquire = self.acquire_longest = 0
+        self.phase_low = self.phase_low_longest = 0
+
+    def __call__(self, loop):
+        out = loop.out
+        if out.cp_en not in (0, 1) or out.locked not in (0, 1):
+            raise ValueError(f"cp_en and locked must be 0 or 1, not {out.cp_en!r} and {out.locked!r}")
+        self.acquire = self.acquire + 1 if out.cp_en and not out.locked else 0
+        self.acquire_longest = max(self.acquire_longest, self.acquire)
+        low = out.locked and loop.step_result is not None and not loop.step_result.phase_ok
+        self.phase_low = self.phase_low + 1 if low else 0
+        self.phase_low_longest = max(self.phase_low_longest, self.phase_low)
 
 
 class LossCounter:

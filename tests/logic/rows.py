@@ -4,7 +4,7 @@ from pathlib import Path
 
 import cocotb
 
-from loop import CTRL, DIV, ENABLE, FORCE_CODES, PERIOD, STANDBY, TRACK_EN, TRIM, Loop, LossCounter
+from loop import CTRL, DIV, ENABLE, FORCE_CODES, PERIOD, STANDBY, TRACK_EN, TRIM, Extremes, Loop, LossCounter
 
 PARAMS = os.environ["LOGIC_PARAMS"]
 FIGURES = Path(os.environ["LOGIC_ROWS"])
@@ -26,6 +26,12 @@ def record(name, value):
     FIGURES.write_text(json.dumps(figures, indent=1, sort_keys=True))
 
 
+def record_extremes(name, extremes):
+    """Longest acquisition and longest phase_ok-low run in lock of one row, in reference cycles."""
+    record(f"{name}_acquire_cycles", extremes.acquire_longest)
+    record(f"{name}_phase_low_cycles", extremes.phase_low_longest)
+
+
 async def lock_time(loop, limit=LOCK_LIMIT):
     """Seconds from the edge that took the last write to locked."""
     start = loop.time
@@ -36,6 +42,8 @@ async def lock_time(loop, limit=LOCK_LIMIT):
 
 async def cold_start(dut, n_code, temp=27.0, track=False, history=False):
     loop = Loop(dut, PARAMS, temp=temp, history=history)
+    loop.extremes = Extremes()
+    loop.watchers.append(loop.extremes)
     await loop.start()
     await loop.write(DIV, n_code)
     loop.writes.append((CTRL, ENABLE | (TRACK_EN if track else 0)))
@@ -44,9 +52,11 @@ async def cold_start(dut, n_code, temp=27.0, track=False, history=False):
 
 
 async def cold_start_row(dut, n_code):
-    _, seconds = await cold_start(dut, n_code)
+    loop, seconds = await cold_start(dut, n_code)
+    await loop.run(steps(2e-6))
     dut._log.info("cold start N = %d: %.2f us", 16 + n_code, seconds * 1e6)
     record(f"cold_start_n{16 + n_code}_us", seconds * 1e6)
+    record_extremes(f"cold_start_n{16 + n_code}", loop.extremes)
 
 
 async def settled_vctrl(loop, trim):
@@ -81,11 +91,14 @@ async def relock_row(dut, n_code, edge):
     assert loop.out.pd and not loop.out.cp_en
     loop.plant.advance(STANDBY_TIME, loop.controls, 0.0)
     loop.writes.append((CTRL, ENABLE | FORCE_CODES))
+    loop.extremes.__init__()
     await loop.step()
     seconds = await lock_time(loop)
-    name = f"relock_n{16 + n_code}_{('low', 'high')[edge]}_us"
+    await loop.run(steps(2e-6))
+    name = f"relock_n{16 + n_code}_{('low', 'high')[edge]}"
     dut._log.info("%s: trim %d, vctrl %.3f V before standby, %.2f us", name, trim, vctrl, seconds * 1e6)
-    record(name, seconds * 1e6)
+    record(f"{name}_us", seconds * 1e6)
+    record_extremes(name, loop.extremes)
 
 
 async def ramp_row(dut, n_code, start):
@@ -107,10 +120,11 @@ async def ramp_row(dut, n_code, start):
         trims.add(loop.out.trim)
         vctrl = [min(vctrl[0], loop.step_result.vctrl), max(vctrl[1], loop.step_result.vctrl)]
     losses = counter.losses
-    name = f"ramp_n{16 + n_code}_{('cold', 'hot')[start]}_losses"
-    dut._log.info("%s: %d, trim %d to %d, vctrl %.3f to %.3f V, trim %d at the end", name, losses, min(trims),
-                  max(trims), vctrl[0], vctrl[1], loop.out.trim)
-    record(name, losses)
+    name = f"ramp_n{16 + n_code}_{('cold', 'hot')[start]}"
+    dut._log.info("%s: %d losses, trim %d to %d, vctrl %.3f to %.3f V, trim %d at the end", name, losses,
+                  min(trims), max(trims), vctrl[0], vctrl[1], loop.out.trim)
+    record(f"{name}_losses", losses)
+    record_extremes(name, loop.extremes)
 
 
 @cocotb.test()
