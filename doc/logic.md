@@ -21,7 +21,7 @@ Arm lasts one reference cycle and holds the divider reset with vctrl still prese
 
 ## Start-up
 
-Setting CTRL.enable takes the logic from off to bias, and bias_pd falls on that edge. The bias settles in about 1 us, and we wait 48 cycles (1.5 us) with settle and preset_mid already high and the ring still powered down. In settle the ring runs, the divider is held, and settle and preset_mid stay high for 13 more cycles (406 ns). The V-to-I offset and trim filters are therefore charged well before the first count, and vctrl sits at mid-rail. The band search follows, unless force_codes was set at enable, in which case the logic goes straight to arm with the written band and trim.
+Setting CTRL.enable takes the logic from off to bias, and bias_pd falls on that edge. The bias settles in about 1 us, and we wait 48 cycles (1.5 us) with settle and preset_mid already high and the ring still powered down. In settle the ring runs, the divider is held, and settle and preset_mid stay high for 13 more cycles (406 ns). The V-to-I offset and trim filters are therefore charged well before the first count, and vctrl sits at mid-rail. The band search follows, unless force_codes was set at enable without a calibrate, in which case the logic goes straight to arm with the written band and trim.
 
 ## Band search
 
@@ -34,13 +34,36 @@ After the fourth count the logic holds the counts of two adjacent bands, or make
 
 The band whose count is nearer 64 wins (the earlier count on a tie). The band step is the difference of the two counts. If the winner misses 64 by more than half that step, cal_fail is set and the logic stays in fail at that band with the pump off, the detector held and vctrl preset. A ring that does not run gives two equal counts and always fails. The search takes 5 x 69 cycles, about 10.8 us, and a cold start reaches lock in about 15 us with the plant parameters we ran (see Results).
 
-A new search runs on CTRL.calibrate (self-clearing) from any state but off, bias and standby. It goes through settle first.
+## Restarts
+
+A new search runs on CTRL.calibrate (self-clearing) and on a DIV write that changes n_code. From settle, search, arm, acquire, lock and fail the logic goes through settle to the search at once. In bias and standby a calibrate is kept, and so is a DIV write in standby, and the search follows the bias wait or the standby exit. A DIV write in bias needs nothing, since the divider has not counted yet. A calibrate written together with the standby exit (CTRL = enable | calibrate while in standby) is therefore kept, and the exit searches instead of relocking on the held codes. A DIV write of the value already held does nothing, so software can rewrite DIV without disturbing a locked loop.
+
+With force_codes set, a DIV write restarts the loop through settle and arm on the forced codes, without a search, because the user chose the codes. A calibrate searches even then, keeping the forced trim.
+
+A restart by the user is not a loss of lock, so neither sets lock_lost.
 
 ## Lock
 
 In acquire the logic keeps, from cycle to cycle, the difference between reference cycles and fdiv edges since the last restart. Lock is declared after 16 consecutive cycles with phase_ok high and that difference within one edge. One edge of slack is needed because, in lock, fdiv edges land within picoseconds of the reference edge and the synchroniser can place an edge in either cycle.
 
-From lock on, the running difference is kept, and a change of 2 is a loss of lock. A range comparator asserted with the trim at its end in that direction (range_hi with trim 127, range_lo with trim 0) is also a loss of lock, as is a reference loss seen in lock. A loss sets the sticky STATUS.lock_lost, clears locked and returns to acquire with the loop closed. No band search follows.
+From lock on, the running difference is kept. Each of these is a loss of lock:
+
+- the running difference changes by 2;
+- phase_ok is low for 4 reference cycles in a row;
+- a range comparator is asserted with the trim at its end in that direction (range_hi with trim 127, range_lo with trim 0);
+- a reference loss is seen.
+
+A loss sets the sticky STATUS.lock_lost and clears locked. After the first two the logic returns to acquire with the loop closed and the codes kept. A loss at the trim end starts a band search through settle, because the band no longer covers the frequency at this temperature and the loop would relock on the same codes and lose lock again at once. With force_codes set the logic goes to fail with cal_fail instead, since it may not pick codes of its own.
+
+The phase_ok rule catches a cycle slip. A single missing or extra reference edge moves the fdiv count against the reference count by one edge, which the running difference allows, while the detector sees a whole period of phase error and the frequency swings by up to 17 %. In every model row at tt phase_ok never went low in lock (Results), so the count is set by how fast a slip is flagged. With 4 cycles, two synchroniser cycles and the cycle that the detector takes to report, locked falls 6 to 8 reference cycles (190 to 250 ns) after the slip, well inside the 0.5 to 1 us that the loop takes to pull the phase back.
+
+## Acquire time-out and fail
+
+Acquire is bounded to 256 reference cycles (8 us). The slowest acquisition in the model rows at tt took 71 cycles (relock from the lower tracking threshold at N = 31), and a cold start's acquisition after the search took 58, so the bound is over three times the longest we ran. When it runs out the logic starts a band search through settle. If the acquisition after that search runs out as well, or if force_codes is set, the logic goes to fail with cal_fail set. Without the second rule a loop that cannot lock for a reason the search does not fix would search and acquire for ever.
+
+Fail leaves the loop open with the pump off, the detector held and vctrl preset, and keeps the codes in use, so that a user with forced codes can read back what did not lock. It is left by a calibrate, a DIV write that changes n_code, or a new enable.
+
+cal_fail is set on entry to fail and cleared on every way out of it except a disable, so it can still be read after the IP has been disabled. A new enable clears it. locked and cal_fail are therefore never high together.
 
 While the logic is in acquire the pump runs at its top code (icp = 3, about 40 uA) whatever PUMP holds, and it returns to the register's code on the edge that declares lock. The phase error is then inside the detector's window, so the change of current moves vctrl by little. Acquisition after a standby exit starts from vctrl at mid-rail while the lock point may sit at a tracking threshold, about 4 % off in frequency. At the default code the loop took 3.22 us from the exit to locked at ss (logic around the plant of a development blocks run at ss, schematic parameters), above the 3 us of the relock row. With the top code in acquire the same run gives 2.72 us. The bandwidth and peaking rows hold the locked loop at the register's code.
 
@@ -56,14 +79,16 @@ CTRL.standby is taken from arm, acquire or lock. It powers down the ring, divide
 
 The reference domain keeps a 4-bit Gray count of reference cycles. The fdiv domain synchronises it and counts fdiv edges with no change. After four silent edges ref_lost is set in the fdiv domain. With the synchroniser, that is the seventh or eighth fdiv edge after the last reference edge. The flag clears the reference-domain loss synchroniser asynchronously, so cp_en, pfd_en and locked fall at once, without a reference edge. The codes freeze because their clock has stopped.
 
-When the reference returns, the fdiv domain sees the count move and clears the flag, and the reference domain sees ref_lost for at least two cycles. From arm, acquire or lock the logic goes to settle and relocks without a search. The divider keeps running in settle while ref_lost is still set, because the watchdog needs fdiv edges to see the reference return. A loss during a search restarts the search. The watchdog cannot see a loss while fdiv is stopped (standby, off, or the divider held).
+When the reference returns, the fdiv domain sees the count move and clears the flag, and the reference domain sees ref_lost for at least two cycles. From arm, acquire or lock the logic goes to settle and relocks without a search. The divider keeps running in settle while ref_lost is still set, because the watchdog needs fdiv edges to see the reference return. A loss during a search restarts the search.
+
+The watchdog cannot see a loss while fdiv is stopped, that is in off, bias, standby and settle, where the divider is held. In standby a stopped reference therefore leaves STATUS.ref_lost at 0. Nothing is driven then (pump, detector and ring are off), and band and trim are held because the logic's own clock has stopped. Register writes are taken on the reference edge as well, so a standby exit written while the reference is stopped is lost and must be written again once it is back. In a scratch run at tt (not kept in the bench) the reference was stopped for 3 us in standby and the exit written in that time: ref_lost stayed 0, the logic stayed in standby with its codes after the reference returned, and the exit written again relocked in 2.25 us on the held codes.
 
 ## Registers
 
 | Addr | Register | Bits | Reset |
 |---|---|---|---|
 | 0 | CTRL | [0] enable, [1] standby, [2] calibrate (self-clearing, reads 0), [3] track_en, [4] force_codes | 0 |
-| 1 | DIV | [3:0] n_code, N = 16 + n_code | 0 |
+| 1 | DIV | [3:0] n_code, N = 16 + n_code; a write that changes it restarts the loop (Restarts) | 0 |
 | 2 | PUMP | [1:0] icp | 1 |
 | 3 | BAND | [3:0] band; a write takes effect only while force_codes is set and no search runs | 8 |
 | 4 | TRIM | [6:0] trim; a write takes effect only while force_codes is set and no search runs | 64 |
@@ -104,15 +129,22 @@ The logic bench (`python3 -m benches.logic`, no corners) builds and runs two tes
 
 - The Icarus reset test runs both clocks, holds every input at a defined level, and counts X or Z bits on every output, reg_rdata at every address included, for 8 cycles in reset and 128 after it. With the reset value of icp removed from a scratch copy of the RTL it counted 306 unknown bits.
 - The cocotb bench closes the loops around the plant. The harness makes the reference edge, the fdiv pulses at the plant's edge times, and the comparator and phase_ok levels 500 ps before the next edge. Python samples the outputs 1 ps after each reference edge, advances the plant one reference period, and writes the next period's stimulus. Every case also checks that pfd_en is never high with the pump off and that the pump is released on the same edge as the divider and the detector.
+- A reference edge can be left out of a step, in the RTL and the plant together, or one more edge added in the low half of a period. The plant then takes the period in two parts, one for each edge.
 
 | Case | What it shows |
 |---|---|
 | registers | write and read-back of every register, codes ignored without force_codes, calibrate self-clearing and ignored when disabled |
 | cold_start_n16, cold_start_n31 | bias first, settle and preset held at least 1.4 us from bias_pd falling with no fdiv edge, lock, the band the plant calls nearest (within one count of error), lock held for 2 us |
 | search_fails | plant.scale_frequency = 0.5 at N = 31: cal_fail, band at the best band, pump and detector off |
-| trim_end | plant.scale_frequency falling 0.2 % a microsecond with tracking on: the trim never steps down, reaches 127, trim_end, then a loss of lock with range_hi |
+| trim_end | plant.scale_frequency falling 0.2 % a microsecond with tracking on: the trim never steps down, reaches 127, trim_end, then a loss of lock with range_hi, all read on the cycle of the loss |
 | reference_loss | ref stopped in lock: ref_lost within 8 fdiv edges, pump, detector and locked off, codes frozen for 3 us; relock after return without a search, lock_lost set and cleared by a write of 1 |
 | standby | codes held, bias on, pump and detector off; on exit settle and preset for at least 400 ns, relock without a search |
+| div_write_in_lock | DIV written from 16 to 31 in lock: a search, lock at N = 31 within 25 us on the plant's nearest band, no lock_lost, no acquisition reaching the limit |
+| forced_codes_out_of_reach | band 15 forced at N = 31: no search, fail with cal_fail after 256 (within 2) cycles of the pump on, codes kept, pump and detector off, vctrl preset |
+| trim_end_search | the drift of trim_end until the loss, then 30 us at that plant: a search, locked rising exactly once, a faster band and the plant's nearest one |
+| cal_fail_on_enable | a failed search, a disable (cal_fail still read), then enable with the plant's nearest band forced at N = 31: cal_fail low within 3 cycles, lock, never locked with cal_fail |
+| calibrate_with_standby_exit | CTRL = enable, track_en and calibrate written in standby: a search before the relock, the plant's nearest band |
+| reference_edge_slip | one reference edge missing, then after the relock one extra edge: each time locked falls within 8 cycles, lock_lost is set, and the loop relocks without a search |
 
 model_rows (benches/logic.py) runs rows.py around one corner's parameter file, in its own work folder:
 
@@ -122,35 +154,47 @@ model_rows (benches/logic.py) runs rows.py around one corner's parameter file, i
 
 A case that fails, for example one that never locks, makes model_rows raise rather than return a figure.
 
-The fault tests/faults/logic_tracking_direction.patch steps the trim up on track_lo instead of track_hi. The trim_end case fails on it.
+The fault tests/faults/logic_tracking_direction.patch steps the trim up on track_lo instead of track_hi. The trim_end and trim_end_search cases fail on it.
+
+model_rows also records, for each row, the longest acquisition (pump on and not locked) and the longest run of phase_ok low in lock, in reference cycles. They are printed in its model_rows.json and set the two counts above.
 
 ## Results
 
-We ran the logic bench through `signoff sim signoff/assure_lock.toml logic --corner tt` on model/params_tt.toml as `make model-params` wrote it from the tt blocks run of the final cells (schematic parameters), in Icarus 13 with cocotb 2.1.
+We ran the logic bench on commit 4ce0858 with `make logic-bench` and through `signoff sim signoff/assure_lock.toml logic` (no corners), on model/params_tt.toml as `make model-params` wrote it from the tt blocks run on the drawn ring and the 19.5 kOhm filter (commit 6cd6a25), in Icarus 13 with cocotb 2.1. Every figure below comes from the model around the RTL.
 
 | Logic bench case | Result | Figure |
 |---|---|---|
 | registers | pass | |
-| cold_start_n16 | pass | lock 14.03 us after enable, band 7 |
-| cold_start_n31 | pass | lock 14.87 us after enable, band 1 |
+| cold_start_n16 | pass | lock 14.53 us after enable, band 8 |
+| cold_start_n31 | pass | lock 13.75 us after enable, band 2 |
 | search_fails | pass | cal_fail at band 0 |
-| trim_end | pass | trim 127 and trim_end, lock lost with range_hi at vctrl 1.208 V, plant.scale_frequency 0.710 |
+| trim_end | pass | trim 127 and trim_end, lock lost with range_hi at vctrl 1.205 V, plant.scale_frequency 0.717 |
 | reference_loss | pass | ref_lost 7 fdiv cycles after the last reference edge, relock without a search |
-| standby | pass | relock 2.56 us after the exit was written |
+| standby | pass | relock 1.50 us after the exit was written |
+| div_write_in_lock | pass | lock at N = 31 12.28 us after the write, band 2, longest acquisition 58 cycles |
+| forced_codes_out_of_reach | pass | cal_fail 9.94 us after enable, after 256 cycles with the pump on |
+| trim_end_search | pass | band 8 to 4 and trim 64 after the search, locked rose once in 30 us |
+| cal_fail_on_enable | pass | cal_fail low 3 cycles after the enable write, lock on the forced codes |
+| calibrate_with_standby_exit | pass | relock through a search 12.31 us after the exit |
+| reference_edge_slip | pass | missing edge: locked fell after 8 cycles, relock 52 cycles later; extra edge: 6 and 54 cycles. The frequency error reached 17.2 % and 14.0 % before locked fell |
 
-The bench printed failures = 0, cases = 7 and unknown_outputs = 0 and took about 5 s of CPU, builds included. With the tracking fault applied to a copy, it printed failures = 1 (trim_end: the trim stepped down on a falling frequency).
+The bench printed failures = 0, cases = 13 and unknown_outputs = 0 and took about 3 s of CPU, builds included. With the tracking fault applied by `patch -p1` to a copy of the project, `signoff sim signoff/assure_lock.toml logic` printed failures = 2 (trim_end: the trim stepped down on a falling frequency; trim_end_search: no band search after the loss at the trim end), so the logic_bench row is missed.
 
-The model rows come from the blocks bench, which runs model_rows on its own corner's parameters. The tt run that wrote model/params_tt.toml gave:
+The blocks bench runs model_rows on its own corner's parameters. We ran model_rows on the RTL of commit 4ce0858 with `make logic-rows` and, for the other files, the same call with the path changed. The filter variants are copies of model/params_tt.toml with only [filter] r changed.
 
-| Model row (blocks, tt, plant of that run) | Figure |
-|---|---|
-| cold_start_n16_us, cold_start_n31_us | 14.06, 14.91 |
-| relock_n16_low_us, relock_n16_high_us | 2.50, 1.44 |
-| relock_n31_low_us, relock_n31_high_us | 2.47, 1.41 |
-| ramp_n16_cold_losses, ramp_n16_hot_losses, ramp_n31_cold_losses, ramp_n31_hot_losses | 0, 0, 0, 0 |
+| Model row (model, RTL of 4ce0858) | tt | tt, R 17 kOhm | tt, R 19.5 kOhm |
+|---|---|---|---|
+| cold_start_n16_us, cold_start_n31_us | 14.56, 13.78 | 14.59, 13.91 | 14.56, 13.78 |
+| relock_n16_low_us, relock_n16_high_us | 2.63, 1.44 | 2.56, 1.50 | 2.63, 1.44 |
+| relock_n31_low_us, relock_n31_high_us | 2.69, 1.50 | 2.59, 1.69 | 2.69, 1.50 |
+| ramp losses, N = 16 cold and hot, N = 31 cold and hot | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| longest acquisition, any row (cycles) | 71 | 68 | 71 |
+| longest run of phase_ok low in lock, any row (cycles) | 0 | 0 | 0 |
+
+The tt figures equal those of the RTL before the repairs (commit 8d882f7) on the same file, so the new rules did not act in any row. model/params_tt.toml holds R = 19.52 kOhm, which the 19.5 kOhm copy matches to the printed digits.
 
 The README gives the three corners from the sign-off run. Relock is about 1 us of fixed sequence (13 settle cycles, one arm cycle, 16 qualifying cycles and two or three synchroniser cycles) plus the loop's own settling from mid-rail. It meets the specification's 3 us and misses the 1.5 us stretch row. Before the pump ran at its top code in acquire, relock from the lower threshold took 2.88 us at tt and 3.22 us at ss.
 
-model_rows takes about two minutes of CPU, most of it the plant's stepping in the four 2 ms ramps.
+model_rows takes about 45 s of CPU at tt, most of it the plant's stepping in the four 2 ms ramps.
 
-Yosys (read_slang, generic synth) maps the design to 1081 cells, 163 of them flops (make rtl-synth). Verilator lint with -Wall is clean. The logic has not been through the kit's flow here.
+Yosys (read_slang, generic synth) maps the design to 1172 cells, 176 of them flops (make rtl-synth), against 1081 and 163 before the repairs. Verilator lint with -Wall is clean. The kit's flow is run by its own bench and is not covered here.
