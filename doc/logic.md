@@ -180,6 +180,12 @@ We ran the logic bench on commit 4ce0858 with `make logic-bench` and through `si
 
 The bench printed failures = 0, cases = 13 and unknown_outputs = 0 and took about 3 s of CPU, builds included. With the tracking fault applied by `patch -p1` to a copy of the project, `signoff sim signoff/assure_lock.toml logic` printed failures = 2 (trim_end: the trim stepped down on a falling frequency; trim_end_search: no band search after the loss at the trim end), so the logic_bench row is missed.
 
+Three paths that no case of the bench takes were run once in scratch cases at tt on commit 4ce0858 and not kept:
+
+- with the pump currents of a copy of model/params_tt.toml set to 1 pA, so that the loop cannot pull in, a cold start searched twice, timed out twice and ended in fail with cal_fail 39.9 us after enable, and locked never rose;
+- DIV written from 16 to 31 in standby gave a search on the exit and a lock on band 2;
+- with force_codes set and the trim driven to 127 by drift, the loss at the trim end went to fail with cal_fail and trim 127 kept, without a search.
+
 The blocks bench runs model_rows on its own corner's parameters. We ran model_rows on the RTL of commit 4ce0858 with `make logic-rows` and, for the other files, the same call with the path changed. The filter variants are copies of model/params_tt.toml with only [filter] r changed.
 
 | Model row (model, RTL of 4ce0858) | tt | tt, R 17 kOhm | tt, R 19.5 kOhm |
