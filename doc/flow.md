@@ -81,7 +81,7 @@ The clear arcs of the flops are not timed (OpenSTA's default), so no path runs f
 
 ## Results
 
-The figures come from `signoff sim signoff/assure_lock.toml flow --out build/signoff/flow_h` at commit 331d949, whose RTL is that of commit 4ce0858, on two cores. They are from the routed layout with OpenRCX parasitics. `make flow` on the same RTL gave the same slacks to the picosecond.
+The figures come from `signoff sim signoff/assure_lock.toml flow --out build/signoff/flow_h` at commit 7a9c715, whose RTL is that of commit 4ce0858, on two cores. They are from the routed layout with OpenRCX parasitics. The same command at commit 331d949 and `make flow` on the same RTL gave the same slacks, cells and areas, so the flow repeats itself on this machine.
 
 | Slack (ns) | slow | fast | Row |
 |---|---|---|---|
@@ -94,7 +94,7 @@ The figures come from `signoff sim signoff/assure_lock.toml flow --out build/sig
 | standard cells without taps and fill (flops) | 1151 (176) | |
 | their area (um2) | 11790 | |
 | die area (um2) | 32202 | |
-| run time of the flow (s) | 196 | |
+| run time of the flow (s) | 203 | |
 
 The worst setup path at slow is the fdiv domain's 8-bit edge counter, from count[0] to count[7] (2.09 ns of 6.75 ns). The worst reference-domain setup path runs from the synchronised fdiv count to the sequencer's count register (7.01 ns of 31.25 ns). The worst hold check at both corners is the removal of the synchronised reset at the comparator synchroniser's flops (0.16 ns at slow, 0.12 ns at fast). The detailed router went from 503 violations after its first pass to 0 after its fifth. The flow's antenna checks found no net or pin violations.
 
