@@ -186,21 +186,23 @@ Three paths that no case of the bench takes were run once in scratch cases at tt
 - DIV written from 16 to 31 in standby gave a search on the exit and a lock on band 2;
 - with force_codes set and the trim driven to 127 by drift, the loss at the trim end went to fail with cal_fail and trim 127 kept, without a search.
 
-The blocks bench runs model_rows on its own corner's parameters. We ran model_rows on the RTL of commit 4ce0858 with `make logic-rows` and, for the other files, the same call with the path changed. The filter variants are copies of model/params_tt.toml with only [filter] r changed.
+The blocks bench runs model_rows on its own corner's parameters. We ran model_rows on the RTL of commit 4ce0858 with `make logic-rows` and, for the other files, the same call with the path changed. The filter variants are copies of model/params_tt.toml with only [filter] r changed. The ss and ff files are the params.toml of `signoff sim signoff/assure_lock.toml blocks --corner ss` and `--corner ff` runs made on the working tree while the logic was repaired (HEAD near 4ce0858, with uncommitted pump changes of another block), so they serve the logic here and are not the corners' sign-off figures. Their SHA-1 sums start bc5652c3 (ss, R = 23.3 kOhm) and 014010c6 (ff, R = 16.3 kOhm).
 
-| Model row (model, RTL of 4ce0858) | tt | tt, R 17 kOhm | tt, R 19.5 kOhm |
-|---|---|---|---|
-| cold_start_n16_us, cold_start_n31_us | 14.56, 13.78 | 14.59, 13.91 | 14.56, 13.78 |
-| relock_n16_low_us, relock_n16_high_us | 2.63, 1.44 | 2.56, 1.50 | 2.63, 1.44 |
-| relock_n31_low_us, relock_n31_high_us | 2.69, 1.50 | 2.59, 1.69 | 2.69, 1.50 |
-| ramp losses, N = 16 cold and hot, N = 31 cold and hot | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
-| longest acquisition, any row (cycles) | 71 | 68 | 71 |
-| longest run of phase_ok low in lock, any row (cycles) | 0 | 0 | 0 |
+| Model row (model, RTL of 4ce0858) | tt | tt, R 17 kOhm | tt, R 19.5 kOhm | ss | ff |
+|---|---|---|---|---|---|
+| cold_start_n16_us, cold_start_n31_us | 14.56, 13.78 | 14.59, 13.91 | 14.56, 13.78 | 13.78, 15.19 | 14.56, 14.31 |
+| relock_n16_low_us, relock_n16_high_us | 2.63, 1.44 | 2.56, 1.50 | 2.63, 1.44 | 2.75, 1.47 | 2.44, 1.53 |
+| relock_n31_low_us, relock_n31_high_us | 2.69, 1.50 | 2.59, 1.69 | 2.69, 1.50 | 2.84, 1.50 | 2.47, 1.78 |
+| ramp losses, N = 16 cold and hot, N = 31 cold and hot | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| longest acquisition, any row (cycles) | 71 | 68 | 71 | 78 | 64 |
+| longest run of phase_ok low in lock, any row (cycles) | 0 | 0 | 0 | 0 | 0 |
 
-The tt figures equal those of the RTL before the repairs (commit 8d882f7) on the same file, so the new rules did not act in any row. model/params_tt.toml holds R = 19.52 kOhm, which the 19.5 kOhm copy matches to the printed digits.
+Every row meets the specification's limits (cold start at most 30 us, relock at most 3 us, no loss on the ramps). The tt figures equal those of the RTL before the repairs (commit 8d882f7) on the same file, so the new rules did not act in any row, and the ss and ff rows equal those that the blocks runs printed. model/params_tt.toml holds R = 19.52 kOhm, which the 19.5 kOhm copy matches to the printed digits. The slowest acquisition, 78 cycles at ss, leaves the 256-cycle bound 3.3 times above it.
+
+We also ran the bench's 13 cases once on the ss and ff files, outside the bench. At ff all 13 passed. At ss 12 passed and reference_edge_slip failed its bound of 8 cycles on the extra edge, with locked falling after 9. There the plant's detector did not report the whole period of phase error that it reports at tt. The phase error stayed between 0.1 and 1.9 ns, the frequency moved by at most 3.2 %, and phase_ok rose for one cycle among the lows, which restarted the count. We have not traced why the ss detector takes the extra edge differently. The loss was flagged, later and at a far smaller error than on the missing edge (8 cycles and 14.8 % at ss).
 
 The README gives the three corners from the sign-off run. Relock is about 1 us of fixed sequence (13 settle cycles, one arm cycle, 16 qualifying cycles and two or three synchroniser cycles) plus the loop's own settling from mid-rail. It meets the specification's 3 us and misses the 1.5 us stretch row. Before the pump ran at its top code in acquire, relock from the lower threshold took 2.88 us at tt and 3.22 us at ss.
 
-model_rows takes about 45 s of CPU at tt, most of it the plant's stepping in the four 2 ms ramps.
+model_rows takes about 45 s of CPU a file, most of it the plant's stepping in the four 2 ms ramps.
 
 Yosys (read_slang, generic synth) maps the design to 1172 cells, 176 of them flops (make rtl-synth), against 1081 and 163 before the repairs. Verilator lint with -Wall is clean. The kit's flow is run by its own bench and is not covered here.
