@@ -79,6 +79,8 @@ The bound of one fdiv period keeps the bits of a Gray code within one edge of ea
 
 The clear arcs of the flops are not timed (OpenSTA's default), so no path runs from rst_n or from the loss flag through a clear pin to an output.
 
+On the layout of the run under Results, every timed path from the asynchronous inputs and across the two clocks ends at the first flop of a synchroniser (the comparator and phase_ok synchroniser, the 8-bit fdiv count synchroniser, the 4-bit reference count synchroniser in the fdiv domain) or at the clear pins of the three reset synchronisers (ref_reset, fdiv_reset, ref_lost_sync), as listed by OpenSTA's report_checks at the slow view.
+
 ## Results
 
 The figures come from `signoff sim signoff/assure_lock.toml flow --out build/signoff/flow_h` at commit 7a9c715, whose RTL is that of commit 4ce0858, on two cores. They are from the routed layout with OpenRCX parasitics. The same command at commit 331d949 and `make flow` on the same RTL gave the same slacks, cells and areas, so the flow repeats itself on this machine.
@@ -96,7 +98,7 @@ The figures come from `signoff sim signoff/assure_lock.toml flow --out build/sig
 | die area (um2) | 32202 | |
 | run time of the flow (s) | 203 | |
 
-The worst setup path at slow is the fdiv domain's 8-bit edge counter, from count[0] to count[7] (2.09 ns of 6.75 ns). The worst reference-domain setup path runs from the synchronised fdiv count to the sequencer's count register (7.01 ns of 31.25 ns). The worst hold check at both corners is the removal of the synchronised reset at the comparator synchroniser's flops (0.16 ns at slow, 0.12 ns at fast). The detailed router went from 503 violations after its first pass to 0 after its fifth. The flow's antenna checks found no net or pin violations.
+The worst setup path at slow is the fdiv domain's 8-bit edge counter, from count[0] to count[7], with 2.09 ns of slack in the 6.75 ns period. The worst reference-domain setup path runs from the synchronised fdiv count to the sequencer's count register, with 7.01 ns of slack. The worst hold check at both corners is the removal of the synchronised reset at the comparator synchroniser's flops (0.16 ns at slow, 0.12 ns at fast). The detailed router went from 503 violations after its first pass to 0 after its fifth. The flow's antenna checks found no net or pin violations.
 
 ## Not run
 
