@@ -131,7 +131,7 @@ module assure_lock_sequencer (
     assign timed_out = acquire_cycles == ACQUIRE_LIMIT - 9'd1;
 
     // USER RESTARTS
-    // A calibrate or DIV write in bias or standby is kept for the search that follows.
+    // A calibrate in bias or standby, or a DIV write in standby, is kept for the search that follows.
     logic calibrate_accepted, calibrate_kept, div_accepted, div_kept;
     logic restart;
     assign calibrate_accepted = enable && calibrate
