@@ -83,7 +83,7 @@ On the layout of the run under Results, every timed path from the asynchronous i
 
 ## Results
 
-The figures come from `signoff sim signoff/assure_lock.toml flow --out build/signoff/flow_h` at commit 7a9c715, whose RTL is that of commit 4ce0858, on two cores. They are from the routed layout with OpenRCX parasitics. The same command at commit 331d949 and `make flow` on the same RTL gave the same slacks, cells and areas, so the flow repeats itself on this machine.
+The figures come from `signoff sim signoff/assure_lock.toml flow --out build/signoff/flow_h` at commit 7a9c715, whose RTL is that of commit 4ce0858, on two cores. They are from the routed layout with OpenRCX parasitics. The same command at commit 331d949, on the same RTL, gave the same slacks, cells and areas.
 
 | Slack (ns) | slow | fast | Row |
 |---|---|---|---|
