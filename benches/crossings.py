@@ -469,7 +469,7 @@ MEASURES = {
 
 def measured_blocks(blocks):
     keys = [block for block in MEASURES if block in blocks]
-    if "pfd" in blocks or "charge_pump" in blocks:
+    if ("pfd" in blocks or "charge_pump" in blocks) and "pfd, charge_pump" not in keys:
         keys.append("pfd, charge_pump")
     return keys
 

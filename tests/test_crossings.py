@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from benches.crossings import CROSSINGS, HeaderError, Rows, at_most, between, crossing_header, pump_code_deck
+from benches.crossings import (CROSSINGS, HeaderError, Rows, at_most, between, crossing_header, measured_blocks,
+                               pump_code_deck)
 
 CASES = Path(__file__).parent / "cases" / "crossings"
 
@@ -107,3 +108,9 @@ def test_a_raising_measurement_is_a_failed_row():
     assert rows.guard("cp_dc", broken) is None
     assert rows.rows[0][0] == "cp_dc" and rows.rows[0][4] == "fail"
     assert rows.rows[0][3] == "cp_dc: figure cp_match_pct missing"
+
+
+def test_the_pump_deck_is_listed_once():
+    assert measured_blocks(["pfd", "charge_pump"]).count("pfd, charge_pump") == 1
+    assert measured_blocks({"charge_pump": {}, "pfd, charge_pump": {}}).count("pfd, charge_pump") == 1
+    assert "pfd, charge_pump" not in measured_blocks(["bias", "ring"])
