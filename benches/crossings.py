@@ -236,6 +236,24 @@ def ring_runs(sim):
     return figures
 
 
+# kv = (df/dV)/f from vctrl 0.05 vdd either side, as the ring sweep takes it at mid-rail
+KV_POINTS = {"vdd/3": 1 / 3, "mid-rail": oscillator.MID, "2vdd/3": 2 / 3}
+KV_SPAN = 0.05
+
+
+def ring_kv(sim, ring):
+    """kv of band 0 and band 15 at both range thresholds and at mid-rail: {(band, where): per volt}."""
+    known = {(0, 2 / 3): ring["top"], (15, 1 / 3): ring["bottom"], (0, oscillator.MID): ring["band0"],
+             (15, oscillator.MID): ring["band15"]}
+    fractions = sorted({x + d for x in KV_POINTS.values() for d in (-KV_SPAN, 0, KV_SPAN)})
+    jobs = {(band, x): (sim.temp, band, 64, x, oscillator._first_guess(band), 2)
+            for band in (0, 15) for x in fractions if (band, x) not in known}
+    runs = {key: value[0] / 1e6 for key, value in oscillator._run_all(sim, "kv", jobs).items()}
+    runs.update(known)
+    return {(band, where): (runs[(band, x + KV_SPAN)] - runs[(band, x - KV_SPAN)]) / (2 * KV_SPAN * sim.vdd)
+            / runs[(band, x)] for band in (0, 15) for where, x in KV_POINTS.items()}
+
+
 # BLOCKS
 def bias_rows(point):
     rows = Rows()
@@ -276,6 +294,16 @@ def ring_rows(point):
     rows.add("band 15 at mid-rail", ring["band15"], "MHz", at_most(465, PLAN_TABLE))
     rows.add("clamped maximum, band 0, trim 127, vdd", ring["clamp"], "MHz")
     rows.add("ring and V-to-I power, band 0 at mid-rail", ring["power_band0_mw"], "mW")
+
+    # KV AT THE RANGE THRESHOLDS AND MID-RAIL
+    kv = rows.guard("kv runs", ring_kv, point.sim, ring)
+    if kv is not None:
+        for (band, where), value in kv.items():
+            limit = between(0.4, 0.6, PLAN_TABLE) if where == "mid-rail" else None
+            rows.add(f"kv, band {band} at {where}", value, "/V", limit)
+        for band in (0, 15):
+            for where in ("vdd/3", "2vdd/3"):
+                rows.add(f"kv at {where} over kv at mid-rail, band {band}", kv[(band, where)] / kv[(band, "mid-rail")])
     return rows
 
 

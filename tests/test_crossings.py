@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from benches import oscillator
 from benches.crossings import (CROSSINGS, HeaderError, Rows, at_most, between, crossing_header, measured_blocks,
-                               pump_code_deck)
+                               pump_code_deck, ring_kv)
 
 CASES = Path(__file__).parent / "cases" / "crossings"
 
@@ -114,3 +115,27 @@ def test_the_pump_deck_is_listed_once():
     assert measured_blocks(["pfd", "charge_pump"]).count("pfd, charge_pump") == 1
     assert measured_blocks({"charge_pump": {}, "pfd, charge_pump": {}}).count("pfd, charge_pump") == 1
     assert "pfd, charge_pump" not in measured_blocks(["bias", "ring"])
+
+
+def test_kv_of_a_linear_ring_and_the_runs_it_adds(monkeypatch):
+    class Sim:
+        temp = -40.0
+        vdd = 1.71
+
+    def frequency(band, fraction):
+        return (1000 if band == 0 else 300) * (1 + 0.5 * fraction * Sim.vdd)
+
+    added = {}
+
+    def run_all(sim, tag, jobs):
+        added.update(jobs)
+        return {key: (1e6 * frequency(*key), 0.0) for key in jobs}
+
+    monkeypatch.setattr(oscillator, "_run_all", run_all)
+    ring = {"top": frequency(0, 2 / 3), "bottom": frequency(15, 1 / 3), "band0": frequency(0, 0.5),
+            "band15": frequency(15, 0.5)}
+    kv = ring_kv(Sim, ring)
+    assert len(added) == 14
+    for (band, where), value in kv.items():
+        fraction = {"vdd/3": 1 / 3, "mid-rail": 0.5, "2vdd/3": 2 / 3}[where]
+        assert value == pytest.approx(0.5 / (1 + 0.5 * fraction * Sim.vdd))
