@@ -198,31 +198,31 @@ C {devices/lab_pin.sym} 1680 980 0 0 {name=l183 lab=bit1_off}
 C {devices/lab_pin.sym} 1720 980 0 0 {name=l184 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 740 1200 0 0 {name=M53 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1170 0 0 {name=l209 lab=vdd}
-C {devices/lab_pin.sym} 760 1230 0 0 {name=l210 lab=up_s}
+C {devices/lab_pin.sym} 760 1230 0 0 {name=l210 lab=up_sa}
 C {devices/lab_pin.sym} 720 1200 0 0 {name=l211 lab=iref}
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l212 lab=vdd}
 T {10 uA units: one always on, icp0, icp1 twice} 780 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 1200 0 0 {name=M54 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1170 0 0 {name=l213 lab=vdd}
-C {devices/lab_pin.sym} 1080 1230 0 0 {name=l214 lab=up_s}
+C {devices/lab_pin.sym} 1080 1230 0 0 {name=l214 lab=up_sb}
 C {devices/lab_pin.sym} 1040 1200 0 0 {name=l215 lab=gp_b}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l216 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 1200 0 0 {name=M55 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1170 0 0 {name=l217 lab=vdd}
-C {devices/lab_pin.sym} 1400 1230 0 0 {name=l218 lab=up_s}
+C {devices/lab_pin.sym} 1400 1230 0 0 {name=l218 lab=up_sc}
 C {devices/lab_pin.sym} 1360 1200 0 0 {name=l219 lab=gp_c}
 C {devices/lab_pin.sym} 1400 1200 0 0 {name=l220 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1200 0 0 {name=M56 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1170 0 0 {name=l221 lab=vdd}
-C {devices/lab_pin.sym} 1720 1230 0 0 {name=l222 lab=up_s}
+C {devices/lab_pin.sym} 1720 1230 0 0 {name=l222 lab=up_sc}
 C {devices/lab_pin.sym} 1680 1200 0 0 {name=l223 lab=gp_c}
 C {devices/lab_pin.sym} 1720 1200 0 0 {name=l224 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 1200 0 0 {name=M57 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 1170 0 0 {name=l225 lab=up_s}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 1200 0 0 {name=M57 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 1170 0 0 {name=l225 lab=up_sa}
 C {devices/lab_pin.sym} 2040 1230 0 0 {name=l226 lab=up_k}
 C {devices/lab_pin.sym} 2000 1200 0 0 {name=l227 lab=vbpc}
 C {devices/lab_pin.sym} 2040 1200 0 0 {name=l228 lab=vdd}
-T {shared cascode, W 4: small drain at the steering node} 2060 1140 0 0 0.2 0.2 {}
+T {cascode of each unit group, W 2 a unit: 10 uA a unit at every code, as in the mirror input} 2060 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 1200 0 0 {name=M58 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2360 1170 0 0 {name=l229 lab=up_k}
 C {devices/lab_pin.sym} 2360 1230 0 0 {name=l230 lab=out}
@@ -245,30 +245,30 @@ C {devices/lab_pin.sym} 120 1390 0 0 {name=l241 lab=dump}
 C {devices/lab_pin.sym} 120 1450 0 0 {name=l242 lab=dn_k}
 C {devices/lab_pin.sym} 80 1420 0 0 {name=l243 lab=g_dn_b}
 C {devices/lab_pin.sym} 120 1420 0 0 {name=l244 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1420 0 0 {name=M62 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1420 0 0 {name=M62 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1390 0 0 {name=l245 lab=dn_k}
-C {devices/lab_pin.sym} 440 1450 0 0 {name=l246 lab=dn_s}
+C {devices/lab_pin.sym} 440 1450 0 0 {name=l246 lab=dn_sa}
 C {devices/lab_pin.sym} 400 1420 0 0 {name=l247 lab=vbnc}
 C {devices/lab_pin.sym} 440 1420 0 0 {name=l248 lab=vss}
-T {shared cascode, W 4: room for 40 uA} 460 1360 0 0 0.2 0.2 {}
+T {cascode of each unit group, W 2 a unit, as on the p side} 460 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 1420 0 0 {name=M63 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 1390 0 0 {name=l249 lab=dn_s}
+C {devices/lab_pin.sym} 760 1390 0 0 {name=l249 lab=dn_sa}
 C {devices/lab_pin.sym} 760 1450 0 0 {name=l250 lab=vss}
 C {devices/lab_pin.sym} 720 1420 0 0 {name=l251 lab=vbn}
 C {devices/lab_pin.sym} 760 1420 0 0 {name=l252 lab=vss}
 T {10 uA units} 780 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 1420 0 0 {name=M64 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 1390 0 0 {name=l253 lab=dn_s}
+C {devices/lab_pin.sym} 1080 1390 0 0 {name=l253 lab=dn_sb}
 C {devices/lab_pin.sym} 1080 1450 0 0 {name=l254 lab=vss}
 C {devices/lab_pin.sym} 1040 1420 0 0 {name=l255 lab=gn_b}
 C {devices/lab_pin.sym} 1080 1420 0 0 {name=l256 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 1420 0 0 {name=M65 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1390 0 0 {name=l257 lab=dn_s}
+C {devices/lab_pin.sym} 1400 1390 0 0 {name=l257 lab=dn_sc}
 C {devices/lab_pin.sym} 1400 1450 0 0 {name=l258 lab=vss}
 C {devices/lab_pin.sym} 1360 1420 0 0 {name=l259 lab=gn_c}
 C {devices/lab_pin.sym} 1400 1420 0 0 {name=l260 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1420 0 0 {name=M66 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1390 0 0 {name=l261 lab=dn_s}
+C {devices/lab_pin.sym} 1720 1390 0 0 {name=l261 lab=dn_sc}
 C {devices/lab_pin.sym} 1720 1450 0 0 {name=l262 lab=vss}
 C {devices/lab_pin.sym} 1680 1420 0 0 {name=l263 lab=gn_c}
 C {devices/lab_pin.sym} 1720 1420 0 0 {name=l264 lab=vss}
@@ -396,3 +396,27 @@ C {devices/lab_pin.sym} 440 2080 0 0 {name=l351 lab=vdd}
 T {switch gates pass the drives while cp_en is high. Low, they park in the dump state, so out is tri-stated and the units, cascodes and bias never move} 140 1790 0 0 0.2 0.2 {}
 T {pass gates W 1 and 2, L 0.15: a few ps against 15 fF of gate} 140 1810 0 0 0.2 0.2 {}
 T {minimum clamps, unloaded once the drives are parked} 780 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 2300 0 0 {name=M86 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 2270 0 0 {name=l352 lab=up_sb}
+C {devices/lab_pin.sym} 2040 2330 0 0 {name=l353 lab=up_k}
+C {devices/lab_pin.sym} 2000 2300 0 0 {name=l354 lab=vbpc}
+C {devices/lab_pin.sym} 2040 2300 0 0 {name=l355 lab=vdd}
+T {icp0 group cascode, W 2} 2060 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 2300 0 0 {name=M87 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 2270 0 0 {name=l356 lab=up_sc}
+C {devices/lab_pin.sym} 2360 2330 0 0 {name=l357 lab=up_k}
+C {devices/lab_pin.sym} 2320 2300 0 0 {name=l358 lab=vbpc}
+C {devices/lab_pin.sym} 2360 2300 0 0 {name=l359 lab=vdd}
+T {icp1 group cascode, W 4 for its two units} 2380 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 2300 0 0 {name=M88 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 2270 0 0 {name=l360 lab=dn_k}
+C {devices/lab_pin.sym} 2680 2330 0 0 {name=l361 lab=dn_sb}
+C {devices/lab_pin.sym} 2640 2300 0 0 {name=l362 lab=vbnc}
+C {devices/lab_pin.sym} 2680 2300 0 0 {name=l363 lab=vss}
+T {icp0 group cascode, W 2} 2700 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 2300 0 0 {name=M89 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 2270 0 0 {name=l364 lab=dn_k}
+C {devices/lab_pin.sym} 3000 2330 0 0 {name=l365 lab=dn_sc}
+C {devices/lab_pin.sym} 2960 2300 0 0 {name=l366 lab=vbnc}
+C {devices/lab_pin.sym} 3000 2300 0 0 {name=l367 lab=vss}
+T {icp1 group cascode, W 4 for its two units} 3020 2240 0 0 0.2 0.2 {}
