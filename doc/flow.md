@@ -83,7 +83,7 @@ On the layout of the run under Results, every timed path from the asynchronous i
 
 ## Results
 
-The figures come from `signoff sim signoff/assure_lock.toml flow --out build/signoff/flow_h` at commit 7a9c715, whose RTL is that of commit 4ce0858, on two cores. They are from the routed layout with OpenRCX parasitics. The same command at commit 331d949, on the same RTL, gave the same slacks, cells and areas.
+The figures come from `signoff sim signoff/assure_lock.toml flow --out build/signoff/flow_h` at commit 35d0d79, whose RTL is that of commit 70940e7, on two cores. They are from the routed layout with OpenRCX parasitics. The same command at commits 331d949 and 7a9c715, on the RTL of commit 4ce0858 (which differs only in a comment), gave the same slacks, cells and areas.
 
 | Slack (ns) | slow | fast | Row |
 |---|---|---|---|
@@ -96,7 +96,7 @@ The figures come from `signoff sim signoff/assure_lock.toml flow --out build/sig
 | standard cells without taps and fill (flops) | 1151 (176) | |
 | their area (um2) | 11790 | |
 | die area (um2) | 32202 | |
-| run time of the flow (s) | 203 | |
+| run time of the flow (s) | 191 | |
 
 The worst setup path at slow is the fdiv domain's 8-bit edge counter, from count[0] to count[7], with 2.09 ns of slack in the 6.75 ns period. The worst reference-domain setup path runs from the synchronised fdiv count to the sequencer's count register, with 7.01 ns of slack. The worst hold check at both corners is the removal of the synchronised reset at the comparator synchroniser's flops (0.16 ns at slow, 0.12 ns at fast). The detailed router went from 503 violations after its first pass to 0 after its fifth. The flow's antenna checks found no net or pin violations.
 
