@@ -81,6 +81,8 @@ The reference domain keeps a 4-bit Gray count of reference cycles. The fdiv doma
 
 When the reference returns, the fdiv domain sees the count move and clears the flag, and the reference domain sees ref_lost for at least two cycles. From arm, acquire or lock the logic goes to settle and relocks without a search. The divider keeps running in settle while ref_lost is still set, because the watchdog needs fdiv edges to see the reference return. A loss during a search restarts the search.
 
+A running reference can also raise a false flag, once fdiv runs faster than four reference cycles (128 MHz). The ring reaches that only near its clamp at ff: the blocks bench at ff on the tree of commit 8e4599a gave a clamped maximum of 2353 MHz (147 MHz at N = 16), against 1616 MHz (101 MHz) for band 0 at mid-rail. A false flag sends the loop to settle, which presets vctrl to mid-rail, and a loop that runs away again is caught by the bounded acquire. We keep the 8-cycle detection of the architecture rather than a longer count.
+
 The watchdog cannot see a loss while fdiv is stopped, that is in off, bias, standby and settle, where the divider is held. In standby a stopped reference therefore leaves STATUS.ref_lost at 0. Nothing is driven then (pump, detector and ring are off), and band and trim are held because the logic's own clock has stopped. Register writes are taken on the reference edge as well, so a standby exit written while the reference is stopped is lost and must be written again once it is back. In a scratch run at tt (not kept in the bench) the reference was stopped for 3 us in standby and the exit written in that time: ref_lost stayed 0, the logic stayed in standby with its codes after the reference returned, and the exit written again relocked in 2.25 us on the held codes.
 
 ## Registers
@@ -205,4 +207,4 @@ The README gives the three corners from the sign-off run. Relock is about 1 us o
 
 model_rows takes about 45 s of CPU a file, most of it the plant's stepping in the four 2 ms ramps.
 
-Yosys (read_slang, generic synth) maps the design to 1172 cells, 176 of them flops (make rtl-synth), against 1081 and 163 before the repairs. Verilator lint with -Wall is clean. The kit's flow is run by its own bench and is not covered here.
+Yosys (read_slang, generic synth) maps the design to 1172 cells, 176 of them flops (make rtl-synth), against 1081 and 163 before the repairs. Verilator lint with -Wall is clean. On sky130hd the stock OpenROAD flow places 1151 standard cells (176 flops, 11790 um2) and meets setup and hold at slow and fast (flow bench at commit 35d0d79, see the logic flow notes).
