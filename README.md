@@ -132,7 +132,7 @@ The plots are drawn by `make plots` (tools/plots.py), here from the folders of t
 
 ## Logic
 
-The logic is synthesisable SystemVerilog in rtl/ (doc/logic.md), clocked by the reference, with an fdiv domain for the cycle counter and the reference watchdog. Yosys maps it to 1081 generic cells, 163 of them flops (make rtl-synth). It has not been through the kit's flow yet.
+The logic is synthesisable SystemVerilog in rtl/ (doc/logic.md), clocked by the reference, with an fdiv domain for the cycle counter and the reference watchdog. Yosys maps it to 1172 generic cells, 176 of them flops (make rtl-synth). The kit's stock OpenROAD flow takes it to a routed layout on sky130hd (flow/, doc/flow.md, `make flow`), and the `flow` bench judges the specification's slack and routing rows from the flow's own reports. In the flow bench at commit 35d0d79 (RTL of commit 70940e7) the logic is 1151 standard cells, 176 of them flops, with 11790 um2 of cell area on a 32202 um2 die. Setup slack is 2.087 ns at slow (ss, -40 C, 1.60 V) and 4.482 ns at fast (ff, -40 C, 1.95 V), hold slack 0.162 and 0.120 ns, with a 5 % derate, ref at 31.25 ns and fdiv at 6.75 ns, and the router ends with 0 violations. The flow took 191 s of wall time on two cores.
 
 | Addr | Register | Fields |
 |---|---|---|
@@ -145,7 +145,7 @@ The logic is synthesisable SystemVerilog in rtl/ (doc/logic.md), clocked by the 
 
 While the loop acquires, the pump runs at its top code, and it returns to the PUMP code when lock is declared. Without that, relock at ss took 3.22 us in the model (doc/failures/relock_slow_corner.md).
 
-The `logic` bench runs seven cocotb cases in Icarus around the plant with the committed parameter set model/params_tt.toml (`make model-params` writes it from a tt run of the blocks bench): cold start at N = 16 and N = 31, a band search that cannot succeed, the trim driven to its end, loss and return of the reference, standby entry and exit with the codes held, and register write and read-back. An Icarus reset test counts unknown outputs after reset.
+The `logic` bench runs thirteen cocotb cases in Icarus around the plant with the committed parameter set model/params_tt.toml (`make model-params` writes it from a tt run of the blocks bench): cold start at N = 16 and N = 31, a band search that cannot succeed, the trim driven to its end, loss and return of the reference, standby entry and exit with the codes held, and register write and read-back, and six for the mode changes that once left the logic waiting for ever or flagging wrongly: a DIV write in lock, forced codes out of reach, the trim driven to its end by drift with a search after it, cal_fail cleared by a new enable, a calibrate written with the standby exit, and a missing and an extra reference edge in lock. An Icarus reset test counts unknown outputs after reset. Acquire now gives up after 256 reference cycles and searches, and four cycles of phase_ok low in lock are a loss (doc/logic.md).
 
 ## Faults
 
@@ -153,6 +153,7 @@ The `logic` bench runs seven cocotb cases in Icarus around the plant with the co
 |---|---|---|
 | tests/faults/filter_resistor_half.patch | a label at the second filter resistor segment reads vc1, so R is half its value | typical_filter_peaking (dynamics bench) |
 | tests/faults/logic_tracking_direction.patch | drift tracking steps the trim up on track_lo | logic_bench (the trim_end case) |
+| tests/faults/divider_modulus_net.patch | the second divider cell takes its modulus input from the third cell's input (mod2) instead of its output (mod1), so it swallows on the wrong cycles | divider_count_alone (divider bench) |
 | tests/faults/ring_switch_off_plate.patch | the via stack on each bank switch's drain stops at metal2, one via short of its plate | lvs of signoff/ring.toml |
 
 The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, renewed from the blocks bench on the extracted ring), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. It prints the same bandwidth and peaking at tt as the blocks bench (1.25 to 1.80 MHz, 1.70 dB in the CI run) in seconds, so the filter fault is judged there rather than by a blocks run at every corner. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
