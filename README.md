@@ -178,6 +178,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/assure_l
 | cells/ | leaf cells as xschem schematics, the divider and the top level as SPICE |
 | layout/ | the ring's Magic script |
 | rtl/ | the logic, one module a file |
+| flow/ | the stock OpenROAD flow's configuration, constraints and hooks for the logic |
 | benches/ | the sign-off benches, block decks and behavioural stand-ins |
 | assure_lock/ | measurements, deck runner, the sampled loop model and the plant |
 | model/ | the plant's committed parameter set for the logic bench |
