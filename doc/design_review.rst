@@ -173,8 +173,8 @@ The landed logic, model and corners were read as netlists and sign-off waveforms
    * - RV10
      - Mode changes through the RTL left the logic waiting for ever or with flags that lie: DIV written in lock, forced codes out of reach, the trim at its end by drift, cal_fail kept after a new enable, a calibrate with the standby exit dropped, a missing reference edge in lock not flagged.
      - medium
-     - Open. The logic has not been repaired yet.
-     - logic_bench, once a case for each finding is added
+     - Acquire gives up after 256 reference cycles (8 us, against 78 at most in the model rows) and searches, and a second time-out, or one with force_codes set, ends in fail with cal_fail. A loss with the trim at its end in the direction of the range comparator and a DIV write that changes N start a search. A new enable clears cal_fail, a calibrate written in bias or standby is kept, and four reference cycles of phase_ok low in lock are a loss.
+     - logic_bench with its six cases div_write_in_lock, forced_codes_out_of_reach, trim_end_search, cal_fail_on_enable, calibrate_with_standby_exit and reference_edge_slip (13 of 13 pass at tt, make logic-bench on 4ce0858); cold_start, relock and temperature_ramp at every corner through the blocks bench's model rows
    * - RV11
      - At icp = 3 the pump's up and down currents differ by 5.6 to 6.1 % at ss and 2vdd/3, against a budget of 5 %.
      - low
