@@ -1,0 +1,272 @@
+# Corner crossings
+
+The sign-off corners pair slow transistors with a hot, low supply and fast transistors with a cold, high supply, with the resistors and capacitors following the transistors. The specification's ranges (1.71 to 1.89 V, -40 to 125 C) allow other combinations, and some of them are harder for a single block. We run each leaf block's shortest bench once at four such crossings, outside CI, with `make crossings`. The target runs two ngspice processes at a time and writes build/crossings/POINT/results.txt and results.json. `BLOCKS` and `POINTS` pick a subset, and tt, ss and ff are also accepted as points.
+
+The ring is simulated from its extracted layout (capacitance only), driven by the schematic V-to-I and bias. Every other block is simulated from its schematic. Each run below was made in a clean checkout of the named commit, where make rebuilt the netlists and extracted the ring again. The three extracted rings are identical.
+
+## RV11: pump mismatch at the top code
+
+The review of logic, model and corners found up and dn at icp = 3 (40 uA) differing by 5.6 % at ss and 125 C and by 6.1 % at ss and -40 C, near 2vdd/3, against the 5 % budget of the pump. Run A reproduced it on the circuit of 5c4ea22: 6.19 % at ss_cold and 5.68 % at ss_passives_low with the bench's reference sink. Fed by the bias cell, which with low resistors delivers 21.7 uA where the sink gives 19.0 uA, the pump reached 10.37 % at ss_passives_low.
+
+The repair in a177a85 gives each unit group its own cascode. Run B repeats the pump and detector benches on it, and code 3 then holds 1.62 % or less from the sink and 2.76 % or less from the bias cell at every crossing.
+
+| Point | Code 3, sink, run A (%) | Code 3, sink, run B (%) | Code 3, bias cell, run A (%) | Code 3, bias cell, run B (%) | Worst other code, run B (%) |
+|---|---|---|---|---|---|
+| ss_cold | 6.19 | 0.63 | 4.99 | 0.51 | 0.52 |
+| ff_hot_low | 2.02 | 1.33 | 3.13 | 1.23 | 1.26 |
+| ss_passives_low | 5.68 | 1.62 | 10.37 | 2.76 | 1.69 |
+| ff_passives_high | 1.16 | 0.32 | 1.04 | 0.32 | 0.37 |
+
+## RV12: detector path skew at fast and hot with low supply
+
+The same review found about 12 ps of charge-based path skew at ff, 125 C and 1.71 V, against the detector's 10 ps budget, and the pass gates added later to the pump's switch drives had not been run there. The skew is the magnitude of the net charge at zero phase error over the pump current. Run A gave 12.35 ps at ff_hot_low. The repair in a177a85 sets the dn and dn_b pull-downs of the detector to W 0.42, and run B gives 7.80 ps there. The reset pulse did not move, and the lock offset of the pump deck stayed well inside the 40 ps budget in both runs.
+
+| Point | Path skew, run A (ps) | Path skew, run B (ps) | Reset pulse, run A (ps) | Reset pulse, run B (ps) | Static phase offset, run A (ps) | Static phase offset, run B (ps) |
+|---|---|---|---|---|---|---|
+| ss_cold | 9.04 | 5.86 | 282.4 | 281.2 | 9.1 | 5.4 |
+| ff_hot_low | 12.35 | 7.80 | 256.5 | 256.4 | -9.8 | -5.6 |
+| ss_passives_low | 3.17 | 1.15 | 316.1 | 314.4 | 3.4 | 2.4 |
+| ff_passives_high | 0.81 | 0.68 | 193.1 | 193.3 | -1.0 | -0.5 |
+
+## Points
+
+| Point | Transistors | Resistors and capacitors | vdd (V) | Temperature (C) |
+|---|---|---|---|---|
+| ss_cold | ss | high (ss) | 1.71 | -40 |
+| ff_hot_low | ff | low (ff) | 1.71 | 125 |
+| ss_passives_low | ss | low (ff) | 1.71 | 125 |
+| ff_passives_high | ff | high (ss) | 1.89 | -40 |
+
+Each header is the corner header of make dev for the transistor corner, with the four resistor and capacitor lines taken from the other corner's header and the point's own temperature and supply. A header that lacks one of those lines, or holds it twice, or names another process, stops the run.
+
+We kept the supply and temperature of the sign-off corner for the two passives crossings. Each then differs from ss or ff in its resistors and capacitors alone, so any change from the sign-off figures is theirs. This pairing also stresses the currents. The bias cell sets its current as vdd/3 over res_high_po, so low resistors raise every current copied from it while slow, hot transistors at 1.71 V have the least headroom. High resistors lower the currents while fast, cold transistors at 1.89 V run fastest, which gives the divider the highest test frequency of the four points (2417 MHz).
+
+## Runs
+
+| Run | Command | Commit | Date (UTC) | Blocks | ngspice runs, CPU |
+|---|---|---|---|---|---|
+| A | `make crossings` | 5c4ea22 | 2026-12-23, 02:58 to 03:41 | every leaf block | 204 runs, 3655 s |
+| B | `make crossings BLOCKS="charge_pump pfd"` | a177a85 | 2026-12-23, 03:52 to 04:12 | pfd, charge_pump and the pump deck | 32 runs, 2251 s |
+| C | `make crossings BLOCKS=ring` | 35d0d79 | 2026-12-23, 03:42 to 03:48 | ring, with kv at the range thresholds added | 80 runs, 660 s |
+
+Run A holds the detector and pump before the RV11 and RV12 repair, and run B after it. Run C repeats the ring on the same ring as run A, and its range figures equal run A's to the last digit. The cp_dc testbench changed between runs A and B (331d949). In run A each code's window sweep is one run of cp_dc with its two code sources set. In run B cp_dc sweeps every code itself. Both take the worst of nine points from vdd/3 to 2vdd/3. The runs shared the machine's eight cores with other jobs through the project's core pool, so wall times are longer than the CPU alone would give.
+
+## Misses
+
+After the repair no specification row and no block budget of the detector or pump is missed at any crossing. The misses that stand are budgets from the plan's frequency plan, on the extracted ring (run C).
+
+| Point | Block | Figure | Value | Limit |
+|---|---|---|---|---|
+| ss_cold | ring | band 0 at mid-rail, trim 64 | 1031 MHz | at least 1040 MHz (architecture, Frequency plan and loop budget) |
+| ss_cold | ring | kv, band 15 at mid-rail | 0.608 /V | 0.4 to 0.6 /V (same) |
+| ss_passives_low | ring | kv, band 0 at mid-rail | 0.333 /V | 0.4 to 0.6 /V (same) |
+| ff_passives_high | ring | kv, band 15 at mid-rail | 0.628 /V | 0.4 to 0.6 /V (same) |
+
+The sign-off corners already miss both budgets. In the sign-off run on 7e23d37 (README, Results) band 0 at mid-rail stays at 1015 MHz at ss, and kv at mid-rail spans 0.39 to 0.50 /V over the bands at ss. At ss_cold, 992 MHz still lies between band 0 at 0.45 vdd (987 MHz) and at mid-rail, inside the tracking window. Whether kv of 0.333 /V keeps the bandwidth rows at ss_passives_low was not computed (see below).
+
+Run A's misses, all repaired in run B, were:
+
+| Point | Block | Figure | Value, run A | Limit |
+|---|---|---|---|---|
+| ss_cold | charge_pump | up and dn mismatch, code 3, bench sink | 6.19 % | at most 5 % (architecture, Blocks) |
+| ss_passives_low | charge_pump | up and dn mismatch, code 3, bench sink | 5.68 % | at most 5 % (same) |
+| ss_passives_low | charge_pump | up and dn mismatch, code 3, bias cell | 10.37 % | at most 5 % (same) |
+| ff_hot_low | pfd | path skew, charge-based | 12.35 ps | at most 10 ps (same) |
+
+## Results
+
+Every figure of the four points follows, one table a block. A limit names the specification row (from the locked specification limits) or the section of the assure-lock architecture that gives the budget. A figure with no limit is printed only. A miss is marked beside the value.
+
+### Bias
+
+Run A, schematic, testbenches bias_dc, bias_startup, bias_compliance, bias_temp and bias_noise.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| iref_cp (uA) |  | 17.73 | 20.39 | 21.72 | 18.42 |
+| iref_v2i (uA) |  | 17.73 | 20.39 | 21.72 | 18.42 |
+| iref_track (uA) |  | 4.433 | 5.098 | 5.43 | 4.604 |
+| iref_range (uA) |  | 4.433 | 5.098 | 5.43 | 4.604 |
+| start-up from 0 V (us) | at most 1 (architecture, Blocks) | 0.5176 | 0.3208 | 0.3313 | 0.3903 |
+| restart after pd (us) |  | 0.3515 | 0.1856 | 0.2285 | 0.1748 |
+| output with pd = 1 (nA) |  | 0.8941 | 0.8724 | 0.9555 | 0.812 |
+| compliance, 0.5 V to vdd - 0.3 V (%) |  | 0.06942 | 0.3008 | 0.4258 | 0.08488 |
+| iref_v2i spread over -40 to 125 C (%) |  | 4.187 | 4.173 | 4.237 | 4.046 |
+| power (uW) |  | 28.15 | 37.05 | 41.01 | 32.63 |
+| iref_v2i noise at 10 kHz (pA/rtHz) |  | 12.05 | 11.5 | 12.03 | 12.18 |
+
+### V-to-I
+
+Run A, schematic, testbenches v2i_dc at trim 64 and v2i_settle with the settle bypass, where the extracted ring is parked as the load.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| gm Rd at vdd/3 | at least 4 (architecture, Blocks) | 4.473 | 5.561 | 4.921 | 6.997 |
+| output current at vdd/2 (uA) |  | 25.91 | 30.97 | 29.99 | 31.18 |
+| (dI/dV)/I over 0.45 to 0.55 vdd (/V) |  | 0.7118 | 0.6938 | 0.7266 | 0.6116 |
+| clamped current over vdd/2 current |  | 1.426 | 1.495 | 1.497 | 1.499 |
+| input capacitance (pF) |  | 0.7779 | 0.7519 | 0.7562 | 0.7423 |
+| settling to 1 %, settle = 1 (ns) |  | 558.6 | 378.6 | 423.9 | 381.8 |
+| supply current in pd (uA) |  | 19 | 20.03 | 19.05 | 21 |
+
+### Ring
+
+Run C, extracted layout driven by the schematic V-to-I and bias, testbench ring_tune at trim 64 and the point's own temperature. The clamped maximum is band 0 at trim 127 with vctrl at vdd.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| band 0 at 2vdd/3 (MHz) | at least 992 (spec row range_high) | 1164 | 1532 | 1273 | 1528 |
+| band 15 at vdd/3 (MHz) | at most 512 (spec row range_low) | 185.3 | 371.3 | 331.5 | 229.5 |
+| band 0 at mid-rail (MHz) | at least 1040 (architecture, Frequency plan and loop budget) | 1031, miss | 1381 | 1174 | 1310 |
+| band 15 at mid-rail (MHz) | at most 465 (architecture, Frequency plan and loop budget) | 224.9 | 438.4 | 381.6 | 286.5 |
+| clamped maximum, band 0, trim 127, vdd (MHz) |  | 1415 | 1811 | 1436 | 2014 |
+| ring and V-to-I power, band 0 at mid-rail (mW) |  | 1.339 | 2.137 | 1.756 | 2.228 |
+| kv, band 0 at vdd/3 (/V) |  | 0.5965 | 0.5698 | 0.4486 | 0.7242 |
+| kv, band 0 at mid-rail (/V) | 0.4 to 0.6 (architecture, Frequency plan and loop budget) | 0.4864 | 0.425 | 0.3331, miss | 0.5568 |
+| kv, band 0 at 2vdd/3 (/V) |  | 0.3742 | 0.3096 | 0.2393 | 0.4264 |
+| kv, band 15 at vdd/3 (/V) |  | 0.7329 | 0.6584 | 0.5642 | 0.7779 |
+| kv, band 15 at mid-rail (/V) | 0.4 to 0.6 (architecture, Frequency plan and loop budget) | 0.6081, miss | 0.5075 | 0.4223 | 0.6284, miss |
+| kv, band 15 at 2vdd/3 (/V) |  | 0.4754 | 0.378 | 0.3028 | 0.5 |
+| kv at vdd/3 over kv at mid-rail, band 0 |  | 1.226 | 1.341 | 1.347 | 1.301 |
+| kv at 2vdd/3 over kv at mid-rail, band 0 |  | 0.7693 | 0.7284 | 0.7182 | 0.7659 |
+| kv at vdd/3 over kv at mid-rail, band 15 |  | 1.205 | 1.297 | 1.336 | 1.238 |
+| kv at 2vdd/3 over kv at mid-rail, band 15 |  | 0.7818 | 0.7448 | 0.7171 | 0.7957 |
+
+The design review's DR6 asked for kv at both range thresholds at ss and -40 C. At ss_cold, kv at vdd/3 is 1.23 times its mid-rail value on band 0 and 1.21 times on band 15, so the V-to-I input is far from cut-off there (gm Rd 4.47 against at least 4).
+
+### Divider
+
+Run A, the divider of schematic div23 cells, testbench divider_count at every ratio at 1.2 times the extracted ring's clamped maximum at the same point.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| test frequency, 1.2 x clamped maximum (MHz) |  | 1698 | 2174 | 1723 | 2417 |
+| ratios 16 to 31 miscounted | at most 0 (spec row divider_count) | 0 | 0 | 0 | 0 |
+
+### Output buffer
+
+Run A, schematic, testbench out_buffer_duty at 992 MHz into 100 fF.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| duty at out (%) | 45 to 55 (architecture, Blocks) | 51.15 | 51.39 | 50.89 | 51.62 |
+| duty at in (%) |  | 50.23 | 50.54 | 51.93 | 49.52 |
+| output rise (ps) |  | 51.21 | 39.35 | 48.04 | 33.85 |
+| output fall (ps) |  | 43.36 | 42.93 | 52.91 | 32.36 |
+| power at 992 MHz (mW) |  | 0.6181 | 0.659 | 0.6429 | 0.7631 |
+| out with pd = 1 (mV) |  | 0.003747 | 0.2471 | 0.01147 | 0.005294 |
+
+### Detector
+
+Run B, schematic, testbenches pfd_timing and pfd_enable with the schematic pump as load and a bench iref sink.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| reset pulse (ps) | 150 to 350 (architecture, Blocks) | 281.2 | 256.4 | 314.4 | 193.3 |
+| dead zone (ps) | at most 5 (architecture, Blocks) | 0 | 0 | 0 | 0 |
+| path skew, charge-based (ps) | at most 10 (architecture, Blocks) | 5.863 | 7.802 | 1.152 | 0.6819 |
+| phase window (ns) |  | 1.219 | 1.004 | 1.306 | 0.7501 |
+| phase_ok verdicts right | at least 1 (architecture, Blocks) | 1 | 1 | 1 | 1 |
+| release after en right | at least 1 (architecture, Blocks) | 1 | 1 | 1 | 1 |
+| first pulse after en, excess (ps) |  | 322.8 | 272.5 | 340.9 | 214.6 |
+
+Run A, before the repair, gave path skews of 9.04, 12.35 (miss), 3.17 and 0.81 ps and reset pulses of 282.4, 256.5, 316.1 and 193.1 ps in the same order. Its other detector figures equal run B's within 2 %.
+
+### Charge pump
+
+Run B, schematic, testbenches cp_dc (fed by the bench sink and by the bias cell), cp_dc at 125 C, cp_offset, and cp_kick with the extracted ring.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| up at code 0, vdd/2 (uA) |  | 9.51 | 9.498 | 9.503 | 10.51 |
+| dn at code 0, vdd/2 (uA) |  | 9.513 | 9.505 | 9.508 | 10.52 |
+| up at code 1, vdd/2 (uA) |  | 19.02 | 18.99 | 19 | 21.02 |
+| dn at code 1, vdd/2 (uA) |  | 19.02 | 18.86 | 19.01 | 21.03 |
+| up at code 2, vdd/2 (uA) |  | 28.48 | 28.46 | 28.47 | 31.5 |
+| dn at code 2, vdd/2 (uA) |  | 28.57 | 28.22 | 28.53 | 31.58 |
+| up at code 3, vdd/2 (uA) |  | 37.98 | 37.94 | 37.93 | 42.01 |
+| dn at code 3, vdd/2 (uA) |  | 38.08 | 37.6 | 38.03 | 42.1 |
+| up and dn mismatch over vdd/3 to 2vdd/3, code 0, bench iref sink (%) | at most 5 (architecture, Blocks) | 0.1229 | 0.413 | 0.4463 | 0.1213 |
+| up and dn mismatch over vdd/3 to 2vdd/3, code 1, bench iref sink (%) | at most 5 (architecture, Blocks) | 0.1662 | 1.032 | 0.665 | 0.1243 |
+| up and dn mismatch over vdd/3 to 2vdd/3, code 2, bench iref sink (%) | at most 5 (architecture, Blocks) | 0.5199 | 1.265 | 1.113 | 0.3502 |
+| up and dn mismatch over vdd/3 to 2vdd/3, code 3, bench iref sink (%) | at most 5 (architecture, Blocks) | 0.6258 | 1.33 | 1.62 | 0.3189 |
+| up at 2vdd/3, code 1, bench iref sink (uA) |  | 18.99 | 18.9 | 18.89 | 21.01 |
+| dn at 2vdd/3, code 1, bench iref sink (uA) |  | 19.03 | 18.9 | 19.01 | 21.03 |
+| up at 2vdd/3, code 3, bench iref sink (uA) |  | 37.84 | 37.61 | 37.42 | 41.97 |
+| dn at 2vdd/3, code 3, bench iref sink (uA) |  | 38.08 | 37.71 | 38.03 | 42.1 |
+| up and dn mismatch over vdd/3 to 2vdd/3, code 0, bias cell (%) | at most 5 (architecture, Blocks) | 0.1082 | 0.4609 | 0.59 | 0.1276 |
+| up and dn mismatch over vdd/3 to 2vdd/3, code 1, bias cell (%) | at most 5 (architecture, Blocks) | 0.1366 | 0.9121 | 0.9603 | 0.1253 |
+| up and dn mismatch over vdd/3 to 2vdd/3, code 2, bias cell (%) | at most 5 (architecture, Blocks) | 0.4592 | 1.144 | 1.693 | 0.3697 |
+| up and dn mismatch over vdd/3 to 2vdd/3, code 3, bias cell (%) | at most 5 (architecture, Blocks) | 0.507 | 1.229 | 2.765 | 0.3163 |
+| up at 2vdd/3, code 1, bias cell (uA) |  | 17.72 | 20.26 | 21.51 | 18.42 |
+| dn at 2vdd/3, code 1, bias cell (uA) |  | 17.75 | 20.28 | 21.72 | 18.44 |
+| up at 2vdd/3, code 3, bias cell (uA) |  | 35.34 | 40.24 | 42.25 | 36.81 |
+| dn at 2vdd/3, code 3, bias cell (uA) |  | 35.52 | 40.47 | 43.44 | 36.92 |
+| off leakage at 125 C (nA) | at most 1 (architecture, Blocks) | 0.009841 | 0.05357 | 0.009841 | 0.009732 |
+| charge-balance offset at vdd/3 (ps) | at most 40 (architecture, Budgets) | -8.789 | -12.76 | -6.68 | -10.05 |
+| charge-balance offset at vdd/2 (ps) | at most 40 (architecture, Budgets) | 6.608 | -8.22 | 1.363 | 0.06635 |
+| charge-balance offset at 2vdd/3 (ps) | at most 40 (architecture, Budgets) | 8.573 | -5.819 | -1.438 | 0.258 |
+| turn-on charge into the filter (fC) |  | -0.00038 | -0.00063 | -0.00071 | -0.001297 |
+| turn-on vctrl step (mV) |  | 0 | 0.0001 | 0 | 0 |
+
+In run B, cp_dc gives up and dn at 2vdd/3 for codes 1 and 3 only. Run A's code 3 figures are in the RV11 table above. Its other pump figures held their budgets, with charge-balance offsets from -19.0 to 11.2 ps.
+
+### Detector and pump in lock
+
+Run B, schematic, the pump deck of the sign-off (bias cell, detector, pump, loop filter and a stand-in oscillator) without mismatch.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| static phase offset, no mismatch (ps) | within +-120 (spec row static_phase_error_mismatch) | 5.401 | -5.566 | 2.426 | -0.4794 |
+| static phase offset, no mismatch (ps) | at most 40 (architecture, Budgets) | 5.401 | -5.566 | 2.426 | -0.4794 |
+| detector and pump power (uW) |  | 148.9 | 177.8 | 175.1 | 177.4 |
+
+### Loop filter
+
+Run A, schematic, testbench filter_ac.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| R (kOhm) |  | 21.43 | 17.78 | 17.51 | 21.77 |
+| C1 (pF) |  | 42.61 | 33.44 | 33.44 | 42.61 |
+| C2 (pF) |  | 2.144 | 1.681 | 1.681 | 2.144 |
+
+### Control reference
+
+Run A, schematic, testbenches control_ref_preset, and control_ref_leak at the point and at 125 C.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| preset settling to 1 mV (ns) | at most 250 (architecture, Blocks) | 200.8 | 110.9 | 128.3 | 139.6 |
+| preset error against vdd/2 (mV) | at most 1 (architecture, Blocks) | -0.248 | 0.5016 | 0.3459 | -0.2621 |
+| release step on vctrl (mV) |  | -0.4051 | 0.508 | 0.1267 | 0.2736 |
+| release peak on vctrl (mV) |  | -0.4051 | 1.325 | 0.5867 | 0.7644 |
+| leakage into vctrl and vc1 (nA) |  | 0.00342 | 0.02447 | 0.01523 | 0.00378 |
+| leakage into vctrl and vc1 at 125 C (nA) |  | 0.01523 | 0.02447 | 0.01523 | 0.01708 |
+| worst tap error (mV) |  | 0 | 0.2372 | -0.3016 | 2.2e-13 |
+
+### Window comparators
+
+Run A, schematic, testbenches comparator_trip and comparator_step.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| least hysteresis (mV) | at least 5 (architecture, Blocks) | 6.794 | 6.488 | 5.972 | 8.361 |
+| most hysteresis (mV) | at most 10 (architecture, Blocks) | 7.576 | 6.885 | 6.474 | 9.021 |
+| slowest response to 20 mV overdrive (ns) | at most 200 (architecture, Blocks) | 50.01 | 39.91 | 46.02 | 40 |
+| range_lo trip offset (mV) |  | -0.0118 | 0.05415 | -0.2947 | -0.08065 |
+| track_lo trip offset (mV) |  | 0.06835 | 0.1544 | -0.355 | -0.043 |
+| track_hi trip offset (mV) |  | -0.1723 | -0.06725 | -0.439 | -0.1945 |
+| range_hi trip offset (mV) |  | -0.164 | -0.042 | -0.358 | -0.135 |
+| kickback (mV) |  | 0.04935 | 0.0572 | 0.0575 | 0.05109 |
+| comparator power (uW) |  | 59.03 | 66.93 | 65.77 | 79.08 |
+
+## Not run
+
+- The sign-off corners as points. The target accepts tt, ss and ff, and the sign-off run covers them.
+- Loop dynamics at the crossings. Bandwidth, peaking, relock, cold start, jitter and the reference spur need the blocks bench's whole ring sweep and its model fit, about 50 minutes of CPU a point, and are not part of a block's shortest bench. So the effect of the kv misses on bandwidth_min and peaking is open.
+- The whole loop on transistors, and the two-run loop bench.
+- Mismatch. Every run is nominal, including the pump deck, so its static phase offset is held here to the 40 ps budget and to static_phase_error_mismatch without the 3 sigma spread.
+- Trim steps (the trim deck) and the full ring sweep over bands, trims and three temperatures. The ring was run at trim 64, at the point's own temperature, on band 0 and band 15 alone.
+- The divider at other temperatures. Its test frequency is 1.2 times the clamped maximum at the point's own temperature, where the blocks bench takes the largest clamp over -40, 27 and 125 C.
+- The other blocks on a177a85. Between 5c4ea22 and a177a85 only the pump and detector schematics changed among the cells and the layout, so run A stands for the other blocks.
