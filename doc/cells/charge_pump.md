@@ -1,10 +1,10 @@
 # charge_pump
 
-The pump is a cascoded current-steering pump. Each half has four 10 uA source units (one always on, one for icp0, two for icp1), a shared cascode and a steering pair. The units run all the time, also while the pump is disabled, and the pair sends their current either to out or to a dump node, so no node between a source and its switch ever swings when the pump turns on or off. dump is held at out by a two-stage buffer, so the steering node sits at the same voltage whichever path it feeds. In lock both halves steer to out together for the 250 ps reset pulse, and between pulses the up current flows into dump and the dn current out of it.
+The pump is a cascoded current-steering pump. Each half has four 10 uA source units in three groups (one always on, one for icp0, two for icp1), a cascode for each group and a steering pair. The units run all the time, also while the pump is disabled, and the pair sends their current either to out or to a dump node, so no node between a source and its switch ever swings when the pump turns on or off. dump is held at out by a two-stage buffer, so the steering node sits at the same voltage whichever path it feeds. In lock both halves steer to out together for the 250 ps reset pulse, and between pulses the up current flows into dump and the dn current out of it.
 
 ## Design
 
-- Mirrors. The bias cell sinks its reference current from iref, which is the bottom of a low-voltage cascode stack of two p units. The unit gates are taken from iref, below the cascode. One more p unit feeds the n mirror, built the same way. The cascode gates come from long diodes at 2.5 uA.
+- Mirrors. The bias cell sinks its reference current from iref, which is the bottom of a low-voltage cascode stack of two p units. The unit gates are taken from iref, below the cascode. One more p unit feeds the n mirror, built the same way. The cascode gates come from long diodes at 2.5 uA. Each unit group has its own cascode, sized for the same current density as the mirror input's cascode, so the units sit at the mirror input's source-drain voltage at every code. A single cascode for all four units carried twice that density at code 11 and pushed the units to the edge of saturation (failure note on the pump's top code).
 - Code. A unit is on when its gate is steered to the mirror gate and off when it is pulled to the rail. Only icp0 and icp1 do this, and the first unit of each half is wired on.
 - Enable. cp_en reaches the pump through the four steering switch gates alone. Each gate is fed from its drive through a pass gate that is on while cp_en is high, and a clamp parks it in the dump state while cp_en is low, whatever the drives do. The units, cascodes, bias and dump buffer therefore stay at their operating point while the pump is disabled, and enabling it moves none of them. The output is isolated by the two open switches, whose far sides sit at dump, which the buffer holds at out, so the off leakage is small even with a drive still active. While disabled the pump still draws its current (20 uA at code 01), which runs from the up units through dump into the dn units.
 - Start-up. vbpc is sunk through the n mirror, which is fed through a cascode on vbpc, so the bias loop can rest at zero current. A long nfet diode from vbpc to ground pulls it out of that state and is off at the working point.
@@ -26,7 +26,7 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 ## Sizes
 
 - Units: pfet W 16, L 2 and nfet W 8, L 2. The area keeps the up and dn mismatch near 1.8 % (sigma).
-- Shared cascodes W 4, L 0.5 on both sides, with half-width copies in the mirror inputs at half the current. They are small to keep the charge at the steering node low, and the n one is wide enough for 40 uA.
+- Group cascodes L 0.5 on both sides, W 2 for the always-on unit, W 2 for the icp0 unit and W 4 for the two icp1 units, so each carries 10 uA per 2 um of width at every code. The p mirror input's cascode is W 4 at 20 uA and the n one W 2 at 10 uA. The drains of all three sit on the steering node, and their charge is part of the detector's balance (detector note).
 - Steering pairs: pfet_01v8_lvt W 2, L 0.35 and nfet_01v8 W 1, L 0.15. They are small because the charge held at the steering nodes, times the voltage between dump and out, is what reaches the loop at each change of path.
 - Cascode bias diodes W 0.42, L 4, which leave about 0.3 V across the units.
 - Buffer: pair W 16, L 2 (offset 0.4 mV, and 2.1 mV sigma over 16 mismatch samples at tt), load W 2, L 4 at high overdrive so that its mismatch counts little, tail 2.5 uA, second stage W 8, L 1 at 10 uA. Its loop crosses unity at 3.4 to 5 MHz with at least 70 degrees of margin at every corner and crossing over vdd/3 to 2vdd/3.
@@ -36,27 +36,49 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 
 ## Measured figures
 
-All figures come from the schematic, with each corner at its own temperature (tt 27 C, ss 125 C, ff -40 C) unless a row says otherwise.
+All figures come from the schematic at commit a177a85, with each corner at its own temperature (tt 27 C, ss 125 C, ff -40 C) unless a row says otherwise.
 
-Pump alone, testbench cp_dc (iref from a bench sink of 20 uA times vdd/1.8). The leakage row is at 125 C in every column.
+Pump alone, testbench cp_dc (iref from a bench sink of 20 uA times vdd/1.8), run as `python3 -m benches.dev benches/decks/cp_dc.spice --corner C -D 'IREF=iref iref 0 {20u*vdd/1.8}'`. The leakage row is at 125 C in every column (`--temp 125` at tt and ff).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| up, dn at code 01, vdd/2 (uA) | 19.99, 20.05 | 18.99, 19.04 | 20.99, 21.07 | |
-| up and dn mismatch over vdd/3 to 2vdd/3 (%) | 0.44 | 0.84 | 0.45 | 5 |
-| up at codes 00 to 11 (uA) | 10.0, 20.0, 29.8, 39.4 | 9.5, 19.0, 28.3, 37.4 | 10.5, 21.0, 31.3, 41.2 | |
-| dn at codes 00 to 11 (uA) | 10.1, 20.0, 29.9, 39.6 | 9.6, 19.0, 28.4, 37.6 | 10.6, 21.1, 31.4, 41.5 | |
+| up, dn at code 01, vdd/2 (uA) | 20.01, 20.02 | 19.00, 19.01 | 21.02, 21.03 | |
+| up and dn mismatch over vdd/3 to 2vdd/3, code 01 (%) | 0.23 | 0.66 | 0.12 | 5 |
+| up and dn mismatch over vdd/3 to 2vdd/3, worst code (%) | 0.57 (11) | 1.62 (11) | 0.35 (10) | 5 |
+| up at codes 00 to 11 (uA) | 10.0, 20.0, 30.0, 40.0 | 9.5, 19.0, 28.5, 37.9 | 10.5, 21.0, 31.5, 42.0 | |
+| dn at codes 00 to 11 (uA) | 10.0, 20.0, 30.1, 40.1 | 9.5, 19.0, 28.5, 38.0 | 10.5, 21.0, 31.6, 42.1 | |
 | Off leakage at 125 C (nA) | 0.010 | 0.010 | 0.010 | 1 |
 
-The match row is at code 01. The leakage is the larger of two cases, drives idle and dn held on, which now read the same because the drives no longer reach the switches while cp_en is low.
+The code currents are at vdd/2. The leakage is the larger of two cases, drives idle and dn held on, which read the same because the drives no longer reach the switches while cp_en is low.
 
-Charge balance with the detector, testbench cp_offset (zero phase error, out held through the loop filter at the given control voltage). The figure is the lock offset that the net charge implies, with fdiv ahead of ref counted negative.
+The mismatch at every code was also taken at the corner crossings, both from the bench sink and with the bias cell feeding iref (its netlist as the blocks bench places it, BIAS_FOR_PUMP). The crossing points use the transistor corner's header with the passive corner's resistor and capacitor models and the point's supply and temperature, made by crossing_header() of the corner crossings bench, with cp_dc on the schematics of commit a177a85. Worst up and dn mismatch over vdd/3 to 2vdd/3 (%):
+
+| Point (transistors, passives, vdd, temperature) | iref | code 00 | code 01 | code 10 | code 11 |
+|---|---|---|---|---|---|
+| tt, tt, 1.8 V, 27 C | sink | 0.16 | 0.23 | 0.47 | 0.57 |
+| ss, ss, 1.71 V, 125 C | sink | 0.45 | 0.66 | 1.11 | 1.62 |
+| ff, ff, 1.89 V, -40 C | sink | 0.12 | 0.12 | 0.35 | 0.32 |
+| ss, ss, 1.71 V, -40 C | sink | 0.12 | 0.17 | 0.52 | 0.63 |
+| ff, ff, 1.71 V, 125 C | sink | 0.41 | 1.03 | 1.26 | 1.33 |
+| tt, tt, 1.8 V, 27 C | bias cell | 0.16 | 0.23 | 0.47 | 0.57 |
+| ss, ss, 1.71 V, 125 C | bias cell | 0.34 | 0.46 | 0.77 | 1.01 |
+| ff, ff, 1.89 V, -40 C | bias cell | 0.12 | 0.14 | 0.37 | 0.38 |
+| ss, ss, 1.71 V, -40 C | bias cell | 0.11 | 0.14 | 0.46 | 0.51 |
+| ff, ff, 1.71 V, 125 C | bias cell | 0.46 | 0.91 | 1.14 | 1.23 |
+| ss, ff, 1.71 V, 125 C | bias cell | 0.59 | 0.96 | 1.69 | 2.76 |
+| ff, ss, 1.89 V, -40 C | bias cell | 0.13 | 0.13 | 0.37 | 0.32 |
+
+The bias cell delivers the most current at ss with low resistors (21.7 uA at code 01, up 42.3 and dn 43.4 uA at 2vdd/3 and code 11), which is the case nearest the budget. With one cascode for all four units the same sink runs gave 5.68 % at ss and 125 C and 6.19 % at ss, 1.71 V and -40 C at code 11 (failure note on the pump's top code).
+
+Charge balance with the detector, testbench cp_offset (zero phase error, out held through the loop filter at the given control voltage), run as `python3 -m benches.dev benches/decks/cp_offset.spice --corner C`. The figure is the lock offset that the net charge implies, with fdiv ahead of ref counted negative.
 
 | Control voltage | tt | ss | ff |
 |---|---|---|---|
-| vdd/3 (ps) | -9.1 | -6.4 | -13.3 |
-| vdd/2 (ps) | 2.9 | 3.2 | 0.0 |
-| 2vdd/3 (ps) | 0.5 | 1.5 | -4.2 |
+| vdd/3 (ps) | -7.5 | -7.0 | -9.9 |
+| vdd/2 (ps) | 2.9 | 1.3 | 0.1 |
+| 2vdd/3 (ps) | 1.8 | -1.3 | 0.1 |
+
+With one cascode for all units and the detector's dn pull-downs at W 0.84 the same testbench gave -9.1, 2.9 and 0.5 ps at tt, -6.4, 3.2 and 1.5 ps at ss and -13.3, 0.0 and -4.2 ps at ff.
 
 Turn-on, testbench cp_kick. cp_en and pfd_en rise together through bench inverters while ref and fdiv idle low, so the detector never fires. The pump is fed by the real bias cell and loaded by the loop filter, control_ref, both window comparators and the V-to-I, which drives a running ring with the divider and output buffers on its outputs, as in the loop. The step is the 5 ns average of vctrl 20 ns after the enable minus the one before it, and the charge is the running integral of the filter current, averaged over the same windows so the ring ripple cancels. Both are signed, positive raising vctrl, and the blocks bench prints them as cp_kick_mv and cp_kick_fc.
 
@@ -65,19 +87,30 @@ Turn-on, testbench cp_kick. cp_en and pfd_en rise together through bench inverte
 | vctrl step (mV) | -0.0063 | -0.0028 | -0.0093 |
 | Charge into the filter (fC) | -0.004 | -0.038 | -0.270 |
 
-Before the units and cascodes were left running, the same testbench gave 4.14, 3.18 and 4.74 mV (10.8, 8.6 and 12.2 fC). What is left is of the order of the ring ripple on vctrl (about 0.2 mV peak to peak), and the charge leaving the pump itself is under 0.01 fC at every corner.
+Before the units and cascodes were left running, the same testbench gave 4.14, 3.18 and 4.74 mV (10.8, 8.6 and 12.2 fC). What is left is of the order of the ring ripple on vctrl (about 0.2 mV peak to peak), and the charge leaving the pump itself is under 0.01 fC at every corner. These figures are from the circuit before the group cascodes and have not been rerun.
 
-In lock, testbench pump (real bias cell, loop filter, a stand-in oscillator whose edge follows vc1, last 16 of 28 cycles, 20 ps maximum step). With 12 fixed-seed mismatch samples at tt, as sign-off runs it (signoff sim pump --samples 12), the static phase offset has a mean of 2.0 ps and a sigma of 9.2 ps, so mean and 3 sigma span -25.7 to 29.7 ps against +-120 ps. The first circuit gave a mean of 2.8 ps and a sigma of 6.7 ps. The larger spread has not been traced to a device. The pass gates in the switch drives and the wider dn pull-up of the detector are the changes in the pulse path. The power of detector and pump averages 177.5 uW over the samples, against 200 uW at tt.
-
-Without mismatch, the same testbench at each corner (python3 -m benches.dev benches/pump.spice):
+In lock, testbench pump (real bias cell, loop filter, a stand-in oscillator whose edge follows vc1, last 16 of 28 cycles, 20 ps maximum step). With 12 fixed-seed mismatch samples at each corner, as sign-off runs it (`signoff sim signoff/assure_lock.toml pump --corner C`, commit a177a85, schematic):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Static phase offset (ps) | 2.6 | 2.9 | 0.9 | 120 |
-| Power of detector and pump (uW) | 177 | 146 | 217 | 200 at tt |
+| Static phase offset, mean (ps) | 0.3 | -2.9 | 1.0 | |
+| Static phase offset, sigma (ps) | 12.2 | 18.0 | 8.7 | |
+| Mean - 3 sigma to mean + 3 sigma (ps) | -36.2 to 36.8 | -57.0 to 51.1 | -25.0 to 26.9 | +-120 |
+| Power of detector and pump, mean of the samples (uW) | 176.9 | 145.1 | 217.0 | 200 at tt |
 
-Reference spur from the same locked loop (testbench spur, 32 MHz component of vctrl) with an assumed oscillator gain of 496 MHz/V (kv of 0.5 /V at 992 MHz): -108.5 dBc at tt, -97.4 dBc at ss and -99.8 dBc at ff, against -32 dBc at ss.
+Before the group cascodes the tt run gave a mean of 2.0 ps and a sigma of 9.2 ps (-25.7 to 29.7 ps), and the first circuit a mean of 2.8 ps and a sigma of 6.7 ps. The spread has grown with each change in the pulse path (the pass gates in the switch drives, the detector's output inverters and the group cascodes) and has not been traced to a device.
 
-The crossings (ss at -40 C and ff at 125 C) and the split of the mismatch spread between pump and detector have not been rerun on this circuit. On the first circuit, whose units and output cascodes were switched by cp_en, the widest current gap was at ss and -40 C, code 11 (36.1 against 37.7 uA).
+Without mismatch, the same testbench at each corner (`python3 -m benches.dev benches/pump.spice --corner C`, commit a177a85):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Static phase offset (ps) | 2.2 | 0.9 | 1.7 | 120 |
+| Power of detector and pump (uW) | 176 | 145 | 216 | 200 at tt |
+
+Before the group cascodes these were 2.6, 2.9 and 0.9 ps and 177, 146 and 217 uW.
+
+Reference spur from the same locked loop (testbench spur, 32 MHz component of vctrl) with an assumed oscillator gain of 496 MHz/V (kv of 0.5 /V at 992 MHz), on the circuit before the group cascodes: -108.5 dBc at tt, -97.4 dBc at ss and -99.8 dBc at ff, against -32 dBc at ss. It has not been rerun on this circuit.
+
+The split of the mismatch spread between pump and detector has not been rerun on this circuit.
 
 With the real bias cell, iref sits at 0.59 V at tt, 0.64 V at ss, 0.58 V at ff, 0.41 V at ss and -40 C and 0.81 V at ff and 125 C. The ss, -40 C value is below the 0.5 V that the bias cell's note gives for its outputs, but its iref_cp output still matches its iref_v2i output within 0.1 % there.

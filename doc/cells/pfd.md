@@ -2,7 +2,7 @@
 
 The detector is a tri-state phase-frequency detector built from two static edge-triggered flip-flops with D tied high (the six-NAND 7474 form with an active-low clear). An AOI21 gate clears both flops when both outputs are high or when en is low, and its L = 0.18 um input devices set the reset pulse. The flops are drawn at twice the minimum widths, so that their mismatch adds only about 5 ps (sigma) to the lock offset.
 
-Each flop drives a pair of outputs for one half of the steering pump: the true output through two inverters, the complement through a pass gate and an inverter, so that the pair crosses together. The last inverters are skewed on purpose. up and up_b pull down hard and pull up weakly, dn and dn_b the reverse, so both p switches (and both n switches) of the pump are on while their drives cross and the steering node never floats. The two halves therefore turn at different gate levels and their crossing times differ by about 20 ps, while the charge they deliver balances. We judge the path match by that charge, taken at the pump output.
+Each flop drives a pair of outputs for one half of the steering pump: the true output through two inverters, the complement through a pass gate and an inverter, so that the pair crosses together. The last inverters are skewed on purpose. up and up_b pull down hard and pull up weakly, dn and dn_b the reverse, so both p switches (and both n switches) of the pump are on while their drives cross and the steering node never floats. The two halves therefore turn at different gate levels and their crossing times differ by 27 to 54 ps over the corners and crossings, while the charge they deliver balances. We judge the path match by that charge, taken at the pump output.
 
 ## Phase window
 
@@ -30,22 +30,26 @@ en low clears both detector flops and the one-shot, and presets the sample flop,
 
 - Flop NANDs 1.68 to 3.36 um wide, twice the first cut, for matching.
 - Clear gate W 3.36, L 0.18 um: three loaded gates in the reset loop give 250 ps at tt.
-- up and up_b last inverters: nfet 2.52, pfet 1.26. dn and dn_b last inverters: nfet 0.84, pfet 6.72. These ratios set the net charge at zero phase error, vdd/2 and tt. The pump's switch gates are fed through pass gates, which slow every drive edge a little, and with the earlier dn pull-up of 5.04 the net charge in pfd_timing at tt was -0.31 fC over two cycles. The pull-up of 6.72 brings it to -0.12 fC.
+- up and up_b last inverters: nfet 2.52, pfet 1.26. dn and dn_b last inverters: nfet 0.42, pfet 6.72. These ratios set the net charge at zero phase error and vdd/2. The pump's switch gates are fed through pass gates, which slow every drive edge a little, and with the earlier dn pull-up of 5.04 the net charge in pfd_timing at tt was -0.31 fC over two cycles. The pull-up of 6.72 brought it to -0.12 fC. The dn pull-down was 0.84 until the pump got its group cascodes. At the minimum width it moves the slow, cold crossing further than the fast, hot one, and so centres the two inside the 10 ps budget (failure note on the detector's path skew at the crossings).
 - Phase window inverters W 0.42/0.84, L 0.55 um, four stages: 1 ns at little power.
 - 5 fF wire load estimates on up, up_b, dn and dn_b.
 
 ## Measured figures
 
-From the schematic, testbenches pfd_timing and pfd_enable (edges through two bench inverters, the real charge_pump as load with its output held at vdd/2 and a bench iref sink). The path skew is the net charge into the held output over two cycles at zero phase error, per cycle, over the pump current. The dead zone is 5 ps minus the width response to a +-5 ps step.
+From the schematic at commit a177a85, testbenches pfd_timing and pfd_enable (edges through two bench inverters, the real charge_pump as load with its output held at vdd/2 and a bench iref sink), run through the pump bench's detector() as the blocks bench calls it. The path skew is the net charge into the held output over two cycles at zero phase error, per cycle, over the code 01 pump current, positive where up delivers more. The dead zone is 5 ps minus the width response to a +-5 ps step.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Reset pulse (ps) | 247 | 316 | 193 | 150 to 350 |
-| Dead zone (ps) | 0 | 0 | 0 | under 5 |
-| Path skew, charge-based (ps) | 3.0 | 3.2 | 0.8 | 10 |
-| Phase window, first edge to sample (ns) | 0.99 | 1.31 | 0.75 | about 1 |
-| phase_ok at zero error, 2 ns lag, 0.4 ns lag, 2 ns lead, 0.4 ns lead | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 |
-| First pulse after en, minus the 3 ns error (ps) | 268 | 339 | 212 | error plus reset |
-| up and dn held while en is low, phase_ok held at 0 | yes | yes | yes | |
+The crossing columns use the transistor corner's header with the same corner's resistor and capacitor models and the point's supply and temperature, made by crossing_header() of the corner crossings bench. Each ss and ff column is at the corner's own temperature (125 C and -40 C).
 
-Each ss and ff column is at the corner's own temperature (125 C and -40 C). The crossings were not rerun after the pump's switch gates got their pass gates. On the earlier circuit the path skew missed its 10 ps budget there (13.3 ps at ss, -40 C and 25.4 ps at ff, 125 C), and the lock offset that the same charge sets stayed within 26 ps, so the 40 ps static phase error budget still held. With 12 fixed-seed mismatch samples at tt, mismatch in the detector alone spread the lock offset by 4.8 ps (sigma, charge balance testbench cp_offset's circuit), also on the earlier circuit. The supply current of the detector is included in the pump's power figure.
+| Figure | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | Limit |
+|---|---|---|---|---|---|---|
+| Reset pulse (ps) | 247 | 314 | 193 | 281 | 256 | 150 to 350 |
+| Dead zone (ps) | 0 | 0 | 0 | 0 | 0 | under 5 |
+| Path skew, charge-based (ps) | -2.6 | -1.2 | 0.7 | -5.9 | 7.8 | within +-10 |
+| Phase window, first edge to sample (ns) | 0.99 | 1.31 | 0.75 | 1.22 | 1.00 | about 1 |
+| phase_ok at zero error, 2 ns lag, 0.4 ns lag, 2 ns lead, 0.4 ns lead | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 |
+| First pulse after en, minus the 3 ns error (ps) | 270 | 341 | 215 | 323 | 273 | error plus reset |
+| up and dn held while en is low, phase_ok held at 0 | yes | yes | yes | yes | yes | |
+
+Before the pump's group cascodes and the narrower dn pull-downs, the same runs gave a path skew of -3.0, -3.2 and 0.8 ps at tt, ss and ff, -9.1 ps at ss, 1.71 V, -40 C and 12.3 ps at ff, 1.71 V, 125 C, which missed the budget (failure note on the detector's path skew at the crossings). The reset pulse was 247, 316, 193, 282 and 257 ps, so it has moved by 0.6 % at most. On the circuit before the pump's pass gates the path skew was 13.3 ps at ss, -40 C and 25.4 ps at ff, 125 C.
+
+With 12 fixed-seed mismatch samples at tt, mismatch in the detector alone spread the lock offset by 4.8 ps (sigma, charge balance testbench cp_offset's circuit), on the circuit before the pump's pass gates. This has not been rerun. The supply current of the detector is included in the pump's power figure.
