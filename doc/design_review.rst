@@ -149,7 +149,7 @@ The first closed loop was reviewed as netlists and sign-off waveforms, with shor
 Review of logic, model and corners
 ----------------------------------
 
-The landed logic, model and corners were read as netlists and sign-off waveforms, the whole transistor loop was run at ss and ff, eight mode changes were driven through the RTL around the typical plant, and the ring's sensitivity to load was run at ss. RV8, RV9 and RV13 are repaired in the ring and its drawing; RV10 to RV12 are still open.
+The landed logic, model and corners were read as netlists and sign-off waveforms, the whole transistor loop was run at ss and ff, eight mode changes were driven through the RTL around the typical plant, and the ring's sensitivity to load was run at ss. RV8, RV9 and RV13 are repaired in the ring and its drawing, RV10 in the logic, and RV11 and RV12 in the pump and detector after a rerun at the corner crossings.
 
 .. list-table::
    :header-rows: 1
@@ -178,13 +178,13 @@ The landed logic, model and corners were read as netlists and sign-off waveforms
    * - RV11
      - At icp = 3 the pump's up and down currents differ by 5.6 to 6.1 % at ss and 2vdd/3, against a budget of 5 %.
      - low
-     - Open. The pump has not been rerun at the crossings yet.
-     - the corner crossings, still on signoff/pending
+     - One shared W 4 cascode over the four unit groups left the p units 0.14 to 0.19 V of source-drain voltage at code 3. Each unit group now has its own cascode on both sides (a177a85). Worst up and dn mismatch at code 3 over vdd/3 to 2vdd/3 went from 6.19 to 0.63 % at ss, 1.71 V, -40 C and from 5.68 to 1.62 % at ss, 1.71 V, 125 C with the bench's sink, and is 2.76 % at worst fed by the bias cell (ss transistors, low resistors). Code 1 moved by under 0.3 %.
+     - cp_dc's every-code mismatch in the corner crossings (runs A and B of the crossings note, make crossings on 5c4ea22 and a177a85); static_phase_error_mismatch (bench pump, tt, ss and ff) and the CI run
    * - RV12
      - The detector's up-to-down skew reached about 12 ps at ff, 125 C and 1.71 V, against a budget of 10 ps.
      - low
-     - Open. The detector has not been rerun at the crossings yet.
-     - the corner crossings, still on signoff/pending
+     - Rerun at the crossing, the skew was 12.35 ps. The dn and dn_b pull-downs of the detector go from W 0.84 to W 0.42 (a177a85), which centres the two crossings: 7.80 ps at ff, 1.71 V, 125 C and -5.86 ps at ss, 1.71 V, -40 C. The reset pulse moved by 0.6 % at most.
+     - pfd_path_skew_ps in the corner crossings (runs A and B of the crossings note) and printed by blocks at every corner
    * - RV13
      - Grouped bank capacitors used m= with mult at 1, so a mismatch run scaled their spread as one unit's. p1 drives the divider input (W 1.2 / 0.6) while p2 and p3 drive a buffer input of W 1 / 0.5.
      - low
