@@ -107,11 +107,13 @@ build/extracted/ring.spice: build/cells/ring.spice build/layout/ring.gds
 
 # CORNER CROSSINGS
 # each leaf block's shortest bench at the four crossings, two ngspice runs at a time, outside CI;
-# BLOCKS and POINTS pick a subset (make crossings BLOCKS="charge_pump pfd"), and tt, ss and ff are also points
+# BLOCKS and POINTS pick a subset (make crossings BLOCKS="charge_pump pfd"), and tt, ss and ff are also points;
+# BLOCKS=loop runs the whole blocks bench at each point, about 50 minutes of CPU a point (WORKERS=8 for it)
 BLOCKS ?= bias v2i ring div23 out_buffer pfd charge_pump loop_filter control_ref window_comparator
+WORKERS ?= 2
 POINTS ?= ss_cold ff_hot_low ss_passives_low ff_passives_high
 .PHONY: crossings
 # make dev reruns the dynamics bench at every corner, so it is called only while a header is missing
 crossings: netlists extracted
 	@for corner in $(CORNERS); do test -f build/dev/header_$$corner.spice || { $(MAKE) dev || exit 1; break; }; done
-	python3 -m benches.crossings --blocks $(BLOCKS) --points $(POINTS)
+	python3 -m benches.crossings --blocks $(BLOCKS) --points $(POINTS) --workers $(WORKERS)

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from assure_lock.spice import Simulator, with_includes
-from benches import bias, divider, oscillator, pump, window
+from benches import bias, blocks, divider, oscillator, pump, window
 from benches.blocks import BIAS_FOR_PUMP
 from benches.netlists import development_netlist
 
@@ -41,7 +41,9 @@ CORNERS = {
 POINTS = {**CROSSINGS, **CORNERS}
 
 BLOCKS = ("bias", "v2i", "ring", "div23", "out_buffer", "pfd", "charge_pump", "loop_filter", "control_ref",
-          "window_comparator")
+          "window_comparator", "loop")
+# the loop model takes the whole blocks bench, about 50 minutes of CPU a point, so it runs only when named
+DEFAULT_BLOCKS = BLOCKS[:-1]
 ALIASES = {"pump": "charge_pump", "divider": "div23", "window": "window_comparator"}
 
 
@@ -479,6 +481,24 @@ def window_rows(point):
     return rows
 
 
+def loop_rows(point):
+    """The blocks bench at the point: its loop model, fitted to the point's own cells, against the loop rows."""
+    rows = Rows()
+    figures = blocks.bench(point.sim)
+    rows.add("bandwidth, lowest over N and the codes reached", figures["bw_min_mhz"], "MHz", at_least(0.8, spec("bandwidth_min")))
+    rows.add("bandwidth, highest over N and the codes reached", figures["bw_max_mhz"], "MHz", at_most(2.2, spec("bandwidth_max")))
+    rows.add("peaking", figures["peaking_db"], "dB", at_most(2.5, spec("peaking")))
+    rows.add("trim codes reached, lowest", figures["reached_trim_min"])
+    rows.add("trim codes reached, highest", figures["reached_trim_max"])
+    rows.add("codes reached outside the tracking window", figures["reached_outside_window"])
+    rows.add("cold start", figures["cold_start_us"], "us", at_most(30, spec("cold_start")))
+    rows.add("relock from standby", figures["relock_us"], "us", at_most(3, spec("relock")))
+    rows.add("lock losses on the temperature ramps", figures["ramp_lock_losses"], "", at_most(0, spec("temperature_ramp")))
+    rows.add("reference spur", figures["spur_dbc"], "dBc", at_most(-32, spec("reference_spur")))
+    rows.add("model fit error of the ring", figures["model_ring_fit_error_pct"], "%")
+    return rows
+
+
 # block: (function, source)
 MEASURES = {
     "bias": (bias_rows, "schematic"),
@@ -492,6 +512,7 @@ MEASURES = {
     "loop_filter": (loop_filter_rows, "schematic"),
     "control_ref": (control_ref_rows, "schematic"),
     "window_comparator": (window_rows, "schematic"),
+    "loop": (loop_rows, "blocks bench: the loop model fitted to the extracted ring and the schematic blocks, the RTL around it"),
 }
 
 
@@ -582,7 +603,7 @@ def write_summary():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser()
-    parser.add_argument("--blocks", nargs="+", default=list(BLOCKS))
+    parser.add_argument("--blocks", nargs="+", default=list(DEFAULT_BLOCKS))
     parser.add_argument("--points", nargs="+", default=list(CROSSINGS), choices=sorted(POINTS))
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
