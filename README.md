@@ -30,7 +30,7 @@ The trim adds offset current and so lowers kv = (dI/dV)/I as its code rises. The
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of commit 7e23d37 with an empty HOME (its values.csv and the benches' logs), unless the row names another run. In that run every bench of the loop simulated the ring from its extracted layout (signoff/ring.toml, capacitance only) and every other block from its schematic; signoff's notes list the blocks that were simulated with no layout extracted, and the ring is not among them, although its values.csv labels these rows "schematic". After that run only the README and notes changed. The run ended SIGNOFF OPEN for assure_lock (151 tests passed, spec 25 of 29 items in 1929 s, faults 2 of 2 caught in 6 s) and SIGNOFF PASS for the ring, after 1985 s (33 minutes) of wall time on 8 cores, inside the plan's 45-minute budget and 10 % over its 30-minute aim. The blocks bench took 2867 to 3277 s of CPU a corner, against 1589 to 1646 s on the schematic ring (signoff run on a clone of 68efeb9), because every run of the extracted ring's sweep is slower.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of commit f6dd44b with an empty HOME (report.json and the benches' logs), unless the row names another run. In that run every bench of the loop simulated the ring from its extracted layout (signoff/ring.toml, capacitance only) and every other block from its schematic. After that run only the README, the notes and the pending list changed. The run ended SIGNOFF OPEN for assure_lock (199 tests passed, spec 29 of 30 items in 2511 s, faults 3 of 3 caught in 150 s) and SIGNOFF PASS for the ring, after 2723 s (45 minutes) of wall time on 8 cores. A run of the corner crossings shared the machine at low priority for the whole run, so that figure is longer than CI alone would take. The run before it, on 46206bf, took 2393 s, and its divider bench timed out at tt behind the other benches (failure note on the divider bench's time-out).
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
@@ -39,21 +39,23 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | ring_range_high, the same on the drawn ring alone (MHz) | at least 992 | 1378 | 1120 | 1693 | ring.toml, oscillator bench, extracted layout |
 | band_overlap (% of the narrower span) | at least 10 | 48.4 | 35.2 | 59.6 | blocks, ring sweep, extracted layout |
 | trim_step (% of f) | at most 1 | 0.66 | 0.58 | 0.69 | blocks, ring sweep, extracted layout |
-| trim_step_mismatch, mean + 3 sigma of the largest carry step (% of current) | at most 1 | 0.82 (mean 0.64, 12 samples, no step backwards) | | | trim deck, 12 fixed-seed samples at tt, schematic V-to-I |
+| trim_step_mismatch, mean + 3 sigma of the largest carry step (% of current) | at most 1 | 0.82 (12 samples) | | | trim deck, 12 fixed-seed samples at tt, schematic V-to-I |
 | divider_count, miscounted N | 0 | 0 at 2235 MHz | 0 at 1698 MHz | 0 at 2824 MHz | blocks, divider schematic at 1.2 x the clamped maximum of the extracted ring |
+| divider_count_alone, the same in the divider bench | 0 | 0 at 2235 MHz | 0 at 1698 MHz | 0 at 2824 MHz | divider, extracted ring and divider schematic |
 | bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.25 to 1.80 | 1.09 to 1.69 | 1.40 to 1.86 | blocks, model at the codes reached, fitted to the extracted ring |
 | peaking (dB) | at most 2.5 | 1.70 | 1.51 | 1.96 | blocks, model at the codes reached, fitted to the extracted ring |
-| cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.6 | 15.2 | 14.6 | blocks, RTL around the plant of the corner (model) |
-| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.69 | 2.84 | 2.47 | blocks, RTL around the plant (model) |
+| cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.3 | 14.8 | 14.4 | blocks, RTL around the plant of the corner (model) |
+| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.44 | 2.47 | 2.28 | blocks, RTL around the plant (model) |
 | temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
-| reference_spur (dBc) | at most -32 at ss | -113.8 | -98.6 | -98.6 | blocks, locked detector and pump bench with the extracted ring's Kvco, schematic pump |
-| static_phase_error_mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -25.7 to 29.6 | | | pump deck, 12 fixed-seed samples at tt, schematic |
-| static_phase_error (ps) | at most 120 | 15.0 | 26.8 | 8.1 | loop, settling run, ring stand-in fitted to the extracted ring; the whole transistor loop gave 4.6, 23.3 and 1.5 (below) |
-| model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 6.3 (settling 2.8) | 7.5 (ten cycles 7.1) | 7.4 (settling 3.4) | loop, both runs against the model, ten cycles on the extracted ring; the whole transistor loop gave 2.7, 3.6 and 3.1 |
+| reference_spur (dBc) | at most -32 at ss | -90.6 | -91.4 | -95.9 | blocks, locked detector and pump bench with the extracted ring's Kvco, schematic pump |
+| static_phase_error_mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -36.2 to 36.8 | | | pump deck, 12 fixed-seed samples at tt, schematic |
+| static_phase_error (ps) | at most 120 | 15.6 | 23.1 | 8.7 | loop, settling run, ring stand-in fitted to the extracted ring |
+| model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 8.0 (settling 2.9) | 8.4 (settling 7.8) | 7.6 (settling 3.5) | loop, both runs against the model, ten cycles on the extracted ring |
 | lock_typical, lock | 1 | 1 | 1 | 1 | loop, both runs, extracted ring in the ten cycles; the whole transistor loop locked at every corner |
 | power at 992 MHz (mW) | at most 28 at tt | 3.23 | 2.55 | 3.99 | loop, ten transistor cycles, extracted ring |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 7, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml |
-| relock_fast, stretch (us) | at most 1.5 | 2.69 | 2.84 | 2.47 | blocks, model, printed only |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 13, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml |
+| setup_slack, hold_slack (ns), route_violations | at least 0, at least 0, 0 | 2.087, 0.120, 0 | | | flow, stock OpenROAD flow, worst of slow and fast, routed layout with OpenRCX parasitics |
+| relock_fast, stretch (us) | at most 1.5 | 2.44 | 2.47 | 2.28 | blocks, model, printed only |
 | typical_filter_bandwidth_min, _max, typical_filter_peaking (the project's own rows) | 0.8 to 2.2 MHz, at most 2.5 dB | 1.25 to 1.80, 1.70 | | | dynamics, filter schematic at tt with the committed typical plant (model, fitted to the extracted ring) |
 
 Power is judged at tt only; the ss and ff figures are printed by the loop bench. The ring and V-to-I take 1.95 mW at tt on the band nearest 992 MHz (2.61 mW at ff).
@@ -68,14 +70,17 @@ Block figures that no row holds, from the same run:
 | ring drift at fixed codes over -40 to 125 C (+- %) | 4.0 | 6.7 | 4.6 |
 | kv at mid-rail over the bands (/V) | 0.46 to 0.56 | 0.39 to 0.50 | 0.51 to 0.60 |
 | clamped ring maximum (MHz) | 1862 | 1415 | 2353 |
-| pump current, default code, bias cell (uA) | 20.05 | 16.31 | 24.58 |
-| pump kick on enable, charge into the loaded filter (fC) | -0.0003 | -0.0006 | -0.002 |
+| pump current, default code, bias cell (uA) | 20.05 | 16.30 | 24.57 |
+| pump kick on enable, charge into the loaded filter (fC) | -0.0001 | -0.0005 | 0.0014 |
 | loop R (kOhm), C1 (pF), C2 with its loads (pF) | 19.5, 37.9, 2.77 | 23.3, 42.6, 3.01 | 16.3, 33.4, 2.54 |
 | bandwidth and peaking at trim 64, own temperature (MHz, dB) | 1.38 to 1.70, 1.60 | 1.07 to 1.45, 1.53 | 1.65 to 1.88, 1.76 |
-| cold start at N = 16 and N = 31 (us) | 14.6, 13.8 | 13.8, 15.2 | 14.6, 14.3 |
-| relock from the lower and upper threshold, N = 31 (us) | 2.69, 1.50 | 2.84, 1.50 | 2.47, 1.78 |
+| cold start at N = 16 and N = 31 (us) | 14.3, 13.8 | 13.8, 14.8 | 14.4, 14.1 |
+| relock from the lower and upper threshold, N = 31 (us) | 2.44, 1.47 | 2.47, 1.47 | 2.28, 1.56 |
 | model fit: ring power law, trim points (largest error, %) | 0.50, 2.99 | 0.43, 2.92 | 0.57, 2.79 |
-| detector reset pulse (ps) | 247 | 316 | 193 |
+| detector reset pulse (ps) | 247 | 314 | 193 |
+| detector phase window, first edge to sample (ns) | 1.33 | 1.77 | 1.01 |
+| detector path skew, charge-based (ps) | 2.6 | 1.2 | 0.7 |
+| pump up and dn mismatch at the default code over vdd/3 to 2vdd/3 (%) | 0.23 | 0.66 | 0.12 |
 | pump leakage at 125 C (nA) | 0.010 | 0.010 | 0.010 |
 
 The model fit compares the plant with the ring sweep's own trim runs at codes 0, 1, 63, 64, 126 and 127. Its largest error sits at code 0 and the lower tracking threshold, where the power law is extrapolated below the currents of the trim-64 sweep.
@@ -107,11 +112,11 @@ The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on 
 
 - The settling run keeps every block on transistors but the ring and the divider. The ring is a current-controlled stand-in that loads the V-to-I with the ring's own 84 + 84 starve devices and runs at the frequency that the corner's sweep of the extracted ring gives for the sensed current, and the divider is a counter. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us with a 250 ps step. Lock and the static phase error come from this run.
 - Ten reference cycles run with every block on transistors and the extracted ring, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run.
-- Both runs are compared with the model cycle by cycle, the ten cycles with the ring's own phase as the model's disturbance, and model_agreement is the larger of the two differences. The bench also prints the ten cycles' agreement with a model that takes the ring at its measured start frequency instead: 7.5, 7.3 and 7.3 % against 6.3, 7.1 and 7.4 % (tt, ss, ff), since the ring's own phase now drifts by only -10.6, -1.7 and +6.7 ps over the ten cycles. The model's Kvco is taken from one 1 ns pump pulse into the filter on the transistor V-to-I and extracted ring (benches/kvco.py): 502, 433 and 599 MHz/V on bands 2, 0 and 4. doc/loop.md explains why it reads above the DC sweep.
+- Both runs are compared with the model cycle by cycle, the ten cycles with the ring's own phase as the model's disturbance, and model_agreement is the larger of the two differences. The bench also prints the ten cycles' agreement with a model that takes the ring at its measured start frequency instead: 9.3, 8.6 and 7.5 % against 8.0, 8.4 and 7.6 % (tt, ss, ff). The ring's own phase drifted by only -10.6, -1.7 and +6.7 ps over the ten cycles in the sign-off run on 7e23d37; this figure was not read from the later run. The model's Kvco is taken from one 1 ns pump pulse into the filter on the transistor V-to-I and extracted ring (benches/kvco.py): 502, 433 and 599 MHz/V on bands 2, 0 and 4. doc/loop.md explains why it reads above the DC sweep.
 
-In the same sign-off run the ring started at 992.1, 992.0 and 992.0 MHz for the ten cycles, every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl moved -0.77, -1.08 and -0.33 mV for a mean error of -91, -112 and -60 ps.
+In the sign-off run on 7e23d37 the ring started at 992.1, 992.0 and 992.0 MHz for the ten cycles, every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl moved -0.77, -1.08 and -0.33 mV for a mean error of -91, -112 and -60 ps.
 
-The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff). It was run at all three corners on commit 6cd6a25, whose cells are those of the sign-off run, with the extracted ring, one core each beside a `signoff sim` of the loop bench:
+The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff). It was run at all three corners on commit 6cd6a25, whose cells were those of the sign-off run on 7e23d37, with the extracted ring, one core each beside a `signoff sim` of the loop bench:
 
 | Figure (make loop-transistors, extracted ring) | tt | ss | ff |
 |---|---|---|---|
@@ -122,7 +127,7 @@ The whole transistor loop is the make target `make loop-transistors CORNER=tt` (
 | start frequency, first phase error | 992.4 MHz, -1000 ps | 990.6 MHz, -999 ps | 991.8 MHz, -998 ps |
 | CPU of the 3 us run, of the whole target (s) | 2498, 2871 | 2324, 2676 | 2720, 3143 |
 
-At ss the whole loop had overshot to +459 ps and agreed with the model only to 43.6 % while the bank plates floated. doc/loop.md has the other figures of these runs.
+The pump's group cascodes, the detector's narrower dn pull-downs and its wider phase window came after these runs, and the whole loop has not been rerun on them. At ss the whole loop had overshot to +459 ps and agreed with the model only to 43.6 % while the bank plates floated. doc/loop.md has the other figures of these runs.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
@@ -156,7 +161,7 @@ The `logic` bench runs thirteen cocotb cases in Icarus around the plant with the
 | tests/faults/divider_modulus_net.patch | the second divider cell takes its modulus input from the third cell's input (mod2) instead of its output (mod1), so it swallows on the wrong cycles | divider_count_alone (divider bench) |
 | tests/faults/ring_switch_off_plate.patch | the via stack on each bank switch's drain stops at metal2, one via short of its plate | lvs of signoff/ring.toml |
 
-The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, renewed from the blocks bench on the extracted ring), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. It prints the same bandwidth and peaking at tt as the blocks bench (1.25 to 1.80 MHz, 1.70 dB in the CI run) in seconds, so the filter fault is judged there rather than by a blocks run at every corner. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
+The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, renewed from the blocks bench on the extracted ring), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. It prints the same bandwidth and peaking at tt as the blocks bench (1.25 to 1.80 MHz, 1.70 dB in the CI run). The committed plant was made before the detector's phase window changed (0.99 ns in it against 1.33 ns now at tt), so the logic bench and this bench run on the older window until `make model-params` renews it; the blocks bench uses its own fresh plant at every corner in seconds, so the filter fault is judged there rather than by a blocks run at every corner. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
 
 ## Set-up and use
 
