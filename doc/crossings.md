@@ -48,8 +48,50 @@ We kept the supply and temperature of the sign-off corner for the two passives c
 | A | `make crossings` | 5c4ea22 | 2026-12-23, 02:58 to 03:41 | every leaf block | 204 runs, 3655 s |
 | B | `make crossings BLOCKS="charge_pump pfd"` | a177a85 | 2026-12-23, 03:52 to 04:12 | pfd, charge_pump and the pump deck | 32 runs, 2251 s |
 | C | `make crossings BLOCKS=ring` | 35d0d79 | 2026-12-23, 03:42 to 03:48 | ring, with kv at the range thresholds added | 80 runs, 660 s |
+| D | `make crossings BLOCKS=loop WORKERS=8` | 158d813 | 2026-12-23, 04:50 to 05:14 | the blocks bench at each point, its loop model and the RTL around it | 10997 s of CPU in all |
+| E | `make crossings BLOCKS="pfd loop" POINTS=ff_passives_high WORKERS=3` | 5ae2fe2 | 2026-12-23, 05:58 to 07:00 | detector, pump deck and the blocks bench at ff_passives_high after the phase window change, beside the CI run at low priority | 288 runs, 3995 s |
 
 Run A holds the detector and pump before the RV11 and RV12 repair, and run B after it. Run C repeats the ring on the same ring as run A, and its range figures equal run A's to the last digit. The cp_dc testbench changed between runs A and B (331d949). In run A each code's window sweep is one run of cp_dc with its two code sources set. In run B cp_dc sweeps every code itself. Both take the worst of nine points from vdd/3 to 2vdd/3. The runs shared the machine's eight cores with other jobs through the project's core pool, so wall times are longer than the CPU alone would give.
+
+## Loop at the crossings
+
+Run D closes the loop model of the blocks bench at each point, fitted to the point's own ring sweep and blocks, with the RTL of 70940e7 around it. It answers the question the kv misses below leave open. bandwidth_min holds at ss_passives_low with 0.99 MHz, where band 0's kv at mid-rail is 0.333 /V, because the loop's gain is kv times f, f is higher there (band 0 at mid-rail 1174 MHz against 1015 MHz at ss), and the pump current, vdd/3 across a resistor, rises as the resistors fall.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| bandwidth, lowest over N and the codes reached (MHz) | at least 0.8 (spec row bandwidth_min) | 1.094 | 1.260 | 0.987 | 1.454 |
+| bandwidth, highest (MHz) | at most 2.2 (spec row bandwidth_max) | 1.706 | 1.803 | 1.536 | 1.933 |
+| peaking (dB) | at most 2.5 (spec row peaking) | 1.598 | 1.976 | 2.355 | 1.335 |
+| trim codes reached | | 40 to 86 | 57 to 70 | 52 to 78 | 59 to 73 |
+| cold start (us) | at most 30 (spec row cold_start) | 15.13 | 14.56 | 14.41 | 15.56 |
+| relock from standby (us) | at most 3 (spec row relock) | 2.75 | 2.44 | 2.34 | 3.16, miss |
+| lock losses on the temperature ramps | 0 (spec row temperature_ramp) | 0 | 0 | 0 | 3, miss |
+| reference spur (dBc) | at most -32 (spec row reference_spur) | -82.4 | -91.2 | -87.7 | -97.2 |
+
+At ff_passives_high the three losses are on the N = 31 cold ramp. After a trim step phase_ok stayed low for five cycles, and the logic ends a lock after four. The relock from the lower tracking threshold at N = 16 took 86 cycles in acquire. Both come from the detector's phase window, which is 0.75 ns at fast transistors (pfd_timing) against the 1 ns of the plan, so the phase leaves it on every trim step and needs longer to settle inside it for the 16 cycles of lock.
+
+We tried three repairs on the parameter set of run D at ff_passives_high (model rows alone, `benches.logic.model_rows`), as the failure note on the phase window records:
+
+- Not counting phase_ok for 16 cycles after a trim step. No ramp losses, but the logic bench's reference_edge_slip case failed, because a missing edge in those cycles was flagged after more than 16 cycles. Relock unchanged.
+- Eight cycles instead of four in the 16 cycles after a step. No ramp losses, but the missing edge was flagged after 12 cycles against the case's 8. Relock unchanged.
+- The window alone widened in the parameter set to 0.85, 0.92 and 1.0 ns. Relock 3.00, 2.94 and 2.81 us, no ramp losses, the logic unchanged.
+
+The third was taken into the circuit. The window inverters of the detector went from L = 0.55 to L = 0.7 um (5ae2fe2), which gives 1.01 ns at ff, 1.33 ns at tt and 1.77 ns at ss (pfd_timing, `python3 -m benches.dev`). Run E repeats the detector, the pump deck and the loop at ff_passives_high on that circuit.
+
+| Figure | Limit | ff_passives_high, run D | ff_passives_high, run E |
+|---|---|---|---|
+| phase window (ns) | about 1 (architecture, Blocks) | 0.750 | 1.006 |
+| reset pulse (ps) | 150 to 350 (architecture, Blocks) | 193.1 | 193.3 |
+| path skew, charge-based (ps) | at most 10 (architecture, Blocks) | 0.68 | 0.68 |
+| static phase offset in the pump deck, no mismatch (ps) | at most 40 (architecture, Budgets) | -0.5 | -0.5 |
+| bandwidth, lowest and highest (MHz) | 0.8 to 2.2 (spec rows bandwidth_min, bandwidth_max) | 1.454, 1.933 | 1.454, 1.933 |
+| peaking (dB) | at most 2.5 (spec row peaking) | 1.335 | 1.335 |
+| cold start (us) | at most 30 (spec row cold_start) | 15.56 | 15.25 |
+| relock from standby (us) | at most 3 (spec row relock) | 3.16, miss | 2.81 |
+| lock losses on the temperature ramps | 0 (spec row temperature_ramp) | 3, miss | 0 |
+| reference spur (dBc) | at most -32 (spec row reference_spur) | -97.2 | -97.2 |
+
+Run E misses nothing at ff_passives_high. The clean-clone CI run on f6dd44b, which holds the same circuit, gives relock of 2.44, 2.47 and 2.28 us at tt, ss and ff against 2.69, 2.84 and 2.47 us before, with the same bandwidth and peaking. The loop of run D at the other three points was not rerun on the wider window. A wider window only lets lock be declared sooner and keeps phase_ok high over a larger error, so their relock, cold start and ramp figures are expected to hold or improve, but that is an expectation, not a run. The detector at those three points on the new circuit is in the Detector table below only where a run is named.
 
 ## Misses
 
@@ -62,7 +104,7 @@ After the repair no specification row and no block budget of the detector or pum
 | ss_passives_low | ring | kv, band 0 at mid-rail | 0.333 /V | 0.4 to 0.6 /V (same) |
 | ff_passives_high | ring | kv, band 15 at mid-rail | 0.628 /V | 0.4 to 0.6 /V (same) |
 
-The sign-off corners already miss both budgets. In the sign-off run on 7e23d37 (README, Results) band 0 at mid-rail stays at 1015 MHz at ss, and kv at mid-rail spans 0.39 to 0.50 /V over the bands at ss. At ss_cold, 992 MHz still lies between band 0 at 0.45 vdd (987 MHz) and at mid-rail, inside the tracking window. Whether kv of 0.333 /V keeps the bandwidth rows at ss_passives_low was not computed (see below).
+The sign-off corners already miss both budgets. In the sign-off run on 7e23d37 (README, Results) band 0 at mid-rail stays at 1015 MHz at ss, and kv at mid-rail spans 0.39 to 0.50 /V over the bands at ss. At ss_cold, 992 MHz still lies between band 0 at 0.45 vdd (987 MHz) and at mid-rail, inside the tracking window. kv of 0.333 /V keeps the bandwidth rows at ss_passives_low (run D, Loop at the crossings).
 
 Run A's misses, all repaired in run B, were:
 
@@ -159,6 +201,8 @@ Run A, schematic, testbench out_buffer_duty at 992 MHz into 100 fF.
 ### Detector
 
 Run B, schematic, testbenches pfd_timing and pfd_enable with the schematic pump as load and a bench iref sink.
+
+Run B has the phase window inverters at L = 0.55 um. Run E, at L = 0.7 um, gives a window of 1.006 ns at ff_passives_high with the other figures of that column unchanged (Loop at the crossings).
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
@@ -264,7 +308,7 @@ Run A, schematic, testbenches comparator_trip and comparator_step.
 ## Not run
 
 - The sign-off corners as points. The target accepts tt, ss and ff, and the sign-off run covers them.
-- Loop dynamics at the crossings. Bandwidth, peaking, relock, cold start, jitter and the reference spur need the blocks bench's whole ring sweep and its model fit, about 50 minutes of CPU a point, and are not part of a block's shortest bench. So the effect of the kv misses on bandwidth_min and peaking is open.
+- Jitter at the crossings. The noise estimate is not built yet.
 - The whole loop on transistors, and the two-run loop bench.
 - Mismatch. Every run is nominal, including the pump deck, so its static phase offset is held here to the 40 ps budget and to static_phase_error_mismatch without the 3 sigma spread.
 - Trim steps (the trim deck) and the full ring sweep over bands, trims and three temperatures. The ring was run at trim 64, at the point's own temperature, on band 0 and band 15 alone.

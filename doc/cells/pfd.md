@@ -6,7 +6,7 @@ Each flop drives a pair of outputs for one half of the steering pump: the true o
 
 ## Phase window
 
-phase_ok is 1 when neither pump half stays on longer than about 1 ns, whichever input leads. The rising edge of up OR dn sets a one-shot flop. Its output runs through four inverters (L = 0.55 um) and clocks a sample flop whose data is up OR dn, and the same edge clears the one-shot. A narrow reset pulse can therefore never be lost in the delay line, and the one-shot is idle again about 2 ns after the first edge. phase_ok is the inverted output of the sample flop.
+phase_ok is 1 when neither pump half stays on longer than about 1 ns, whichever input leads. The rising edge of up OR dn sets a one-shot flop. Its output runs through four inverters (L = 0.7 um) and clocks a sample flop whose data is up OR dn, and the same edge clears the one-shot. A narrow reset pulse can therefore never be lost in the delay line, and the one-shot is idle again about 2 ns after the first edge. phase_ok is the inverted output of the sample flop.
 
 In lock the pulses are about 250 ps wide and have ended at the sample, so phase_ok = 1. A pulse wider than the window (error plus reset pulse longer than about 1 ns at tt) is still high at the sample, so phase_ok = 0.
 
@@ -31,7 +31,7 @@ en low clears both detector flops and the one-shot, and presets the sample flop,
 - Flop NANDs 1.68 to 3.36 um wide, twice the first cut, for matching.
 - Clear gate W 3.36, L 0.18 um: three loaded gates in the reset loop give 250 ps at tt.
 - up and up_b last inverters: nfet 2.52, pfet 1.26. dn and dn_b last inverters: nfet 0.42, pfet 6.72. These ratios set the net charge at zero phase error and vdd/2. The pump's switch gates are fed through pass gates, which slow every drive edge a little, and with the earlier dn pull-up of 5.04 the net charge in pfd_timing at tt was -0.31 fC over two cycles. The pull-up of 6.72 brought it to -0.12 fC. The dn pull-down was 0.84 until the pump got its group cascodes. At the minimum width it moves the slow, cold crossing further than the fast, hot one, and so centres the two inside the 10 ps budget (failure note on the detector's path skew at the crossings).
-- Phase window inverters W 0.42/0.84, L 0.55 um, four stages: 1 ns at little power.
+- Phase window inverters W 0.42/0.84, L 0.7 um, four stages: at least 1 ns at every corner at little power. At L = 0.55 um the window was 0.75 ns at ff, and the loop model lost lock on trim steps at ff with high passives (failure note on the phase window at fast corners).
 - 5 fF wire load estimates on up, up_b, dn and dn_b.
 
 ## Measured figures
@@ -45,7 +45,8 @@ The crossing columns use the transistor corner's header with the same corner's r
 | Reset pulse (ps) | 247 | 314 | 193 | 281 | 256 | 150 to 350 |
 | Dead zone (ps) | 0 | 0 | 0 | 0 | 0 | under 5 |
 | Path skew, charge-based (ps) | -2.6 | -1.2 | 0.7 | -5.9 | 7.8 | within +-10 |
-| Phase window, first edge to sample (ns) | 0.99 | 1.31 | 0.75 | 1.22 | 1.00 | about 1 |
+| Phase window, first edge to sample (ns), L = 0.55 um | 0.99 | 1.31 | 0.75 | 1.22 | 1.00 | about 1 |
+| Phase window, first edge to sample (ns), L = 0.7 um (5ae2fe2) | 1.33 | 1.77 | 1.01 | not rerun | not rerun | about 1 |
 | phase_ok at zero error, 2 ns lag, 0.4 ns lag, 2 ns lead, 0.4 ns lead | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 |
 | First pulse after en, minus the 3 ns error (ps) | 270 | 341 | 215 | 323 | 273 | error plus reset |
 | up and dn held while en is low, phase_ok held at 0 | yes | yes | yes | yes | yes | |
