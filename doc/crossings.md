@@ -50,6 +50,7 @@ We kept the supply and temperature of the sign-off corner for the two passives c
 | C | `make crossings BLOCKS=ring` | 35d0d79 | 2026-12-23, 03:42 to 03:48 | ring, with kv at the range thresholds added | 80 runs, 660 s |
 | D | `make crossings BLOCKS=loop WORKERS=8` | 158d813 | 2026-12-23, 04:50 to 05:14 | the blocks bench at each point, its loop model and the RTL around it | 10997 s of CPU in all |
 | E | `make crossings BLOCKS="pfd loop" POINTS=ff_passives_high WORKERS=3` | 5ae2fe2 | 2026-12-23, 05:58 to 07:00 | detector, pump deck and the blocks bench at ff_passives_high after the phase window change, beside the CI run at low priority | 288 runs, 3995 s |
+| F | `make crossings BLOCKS=pfd POINTS="ss_cold ff_hot_low ss_passives_low" WORKERS=3` | e565339 | 2026-12-23, 07:00 to 07:04 | detector and pump deck at the other three points on the wider window (same circuit as 5ae2fe2) | |
 
 Run A holds the detector and pump before the RV11 and RV12 repair, and run B after it. Run C repeats the ring on the same ring as run A, and its range figures equal run A's to the last digit. The cp_dc testbench changed between runs A and B (331d949). In run A each code's window sweep is one run of cp_dc with its two code sources set. In run B cp_dc sweeps every code itself. Both take the worst of nine points from vdd/3 to 2vdd/3. The runs shared the machine's eight cores with other jobs through the project's core pool, so wall times are longer than the CPU alone would give.
 
@@ -91,7 +92,7 @@ The third was taken into the circuit. The window inverters of the detector went 
 | lock losses on the temperature ramps | 0 (spec row temperature_ramp) | 3, miss | 0 |
 | reference spur (dBc) | at most -32 (spec row reference_spur) | -97.2 | -97.2 |
 
-Run E misses nothing at ff_passives_high. The clean-clone CI run on f6dd44b, which holds the same circuit, gives relock of 2.44, 2.47 and 2.28 us at tt, ss and ff against 2.69, 2.84 and 2.47 us before, with the same bandwidth and peaking. The loop of run D at the other three points was not rerun on the wider window. A wider window only lets lock be declared sooner and keeps phase_ok high over a larger error, so their relock, cold start and ramp figures are expected to hold or improve, but that is an expectation, not a run. The detector at those three points on the new circuit is in the Detector table below only where a run is named.
+Run E misses nothing at ff_passives_high. The clean-clone CI run on f6dd44b, which holds the same circuit, gives relock of 2.44, 2.47 and 2.28 us at tt, ss and ff against 2.69, 2.84 and 2.47 us before, with the same bandwidth and peaking. The loop of run D at the other three points was not rerun on the wider window. A wider window only lets lock be declared sooner and keeps phase_ok high over a larger error, so their relock, cold start and ramp figures are expected to hold or improve, but that is an expectation, not a run. The detector and the pump deck at those three points on the new circuit are in run F.
 
 ## Misses
 
@@ -202,7 +203,7 @@ Run A, schematic, testbench out_buffer_duty at 992 MHz into 100 fF.
 
 Run B, schematic, testbenches pfd_timing and pfd_enable with the schematic pump as load and a bench iref sink.
 
-Run B has the phase window inverters at L = 0.55 um. Run E, at L = 0.7 um, gives a window of 1.006 ns at ff_passives_high with the other figures of that column unchanged (Loop at the crossings).
+Run B has the phase window inverters at L = 0.55 um. Run E, at L = 0.7 um, gives a window of 1.006 ns at ff_passives_high with the other figures of that column unchanged (Loop at the crossings). Run F gives 1.616, 1.388 and 1.768 ns at ss_cold, ff_hot_low and ss_passives_low, with every other figure of the table above equal to run B's to the digits shown and the pump deck's static phase offset at 5.4, -5.6 and 2.4 ps.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|

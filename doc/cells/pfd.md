@@ -38,7 +38,7 @@ en low clears both detector flops and the one-shot, and presets the sample flop,
 
 From the schematic at commit a177a85, testbenches pfd_timing and pfd_enable (edges through two bench inverters, the real charge_pump as load with its output held at vdd/2 and a bench iref sink), run through the pump bench's detector() as the blocks bench calls it. The path skew is the net charge into the held output over two cycles at zero phase error, per cycle, over the code 01 pump current, positive where up delivers more. The dead zone is 5 ps minus the width response to a +-5 ps step.
 
-The crossing columns use the transistor corner's header with the same corner's resistor and capacitor models and the point's supply and temperature, made by crossing_header() of the corner crossings bench. Each ss and ff column is at the corner's own temperature (125 C and -40 C).
+The tt, ss and ff windows at L = 0.7 um are from pfd_timing (`python3 -m benches.dev`) and the crossing windows from run F of the corner crossings. The crossing columns use the transistor corner's header with the same corner's resistor and capacitor models and the point's supply and temperature, made by crossing_header() of the corner crossings bench. Each ss and ff column is at the corner's own temperature (125 C and -40 C).
 
 | Figure | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | Limit |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The crossing columns use the transistor corner's header with the same corner's r
 | Dead zone (ps) | 0 | 0 | 0 | 0 | 0 | under 5 |
 | Path skew, charge-based (ps) | -2.6 | -1.2 | 0.7 | -5.9 | 7.8 | within +-10 |
 | Phase window, first edge to sample (ns), L = 0.55 um | 0.99 | 1.31 | 0.75 | 1.22 | 1.00 | about 1 |
-| Phase window, first edge to sample (ns), L = 0.7 um (5ae2fe2) | 1.33 | 1.77 | 1.01 | not rerun | not rerun | about 1 |
+| Phase window, first edge to sample (ns), L = 0.7 um (5ae2fe2) | 1.33 | 1.77 | 1.01 | 1.62 | 1.39 | about 1 |
 | phase_ok at zero error, 2 ns lag, 0.4 ns lag, 2 ns lead, 0.4 ns lead | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 | 1 0 1 0 1 |
 | First pulse after en, minus the 3 ns error (ps) | 270 | 341 | 215 | 323 | 273 | error plus reset |
 | up and dn held while en is low, phase_ok held at 0 | yes | yes | yes | yes | yes | |
