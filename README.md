@@ -79,7 +79,7 @@ Block figures that no row holds, from the same run:
 | model fit: ring power law, trim points (largest error, %) | 0.50, 2.99 | 0.43, 2.92 | 0.57, 2.79 |
 | detector reset pulse (ps) | 247 | 314 | 193 |
 | detector phase window, first edge to sample (ns) | 1.33 | 1.77 | 1.01 |
-| detector path skew, charge-based (ps) | 2.6 | 1.2 | 0.7 |
+| detector path skew, charge-based, magnitude (ps) | 2.6 | 1.2 | 0.7 |
 | pump up and dn mismatch at the default code over vdd/3 to 2vdd/3 (%) | 0.23 | 0.66 | 0.12 |
 | pump leakage at 125 C (nA) | 0.010 | 0.010 | 0.010 |
 
