@@ -39,11 +39,8 @@ def nearest_band(sim, vctrl):
             found[band] = oscillator_run(sim, band, vctrl, _first_guess(band))[0]
         return found[band]
 
+    # the ends are run only when the search comes to them
     low, high = BANDS[0], BANDS[-1]
-    if frequency(low) <= TARGET_HZ:
-        return low, found
-    if frequency(high) >= TARGET_HZ:
-        return high, found
     while high - low > 1:
         middle = (low + high) // 2
         if frequency(middle) > TARGET_HZ:

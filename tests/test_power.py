@@ -95,3 +95,17 @@ def test_target_outside_the_window_fails():
 def test_wrong_or_missing_figures_fail(deck, figures, message):
     with pytest.raises(RuntimeError, match=message):
         power.measure(StubSim({deck: figures}))
+
+
+@pytest.mark.parametrize("scale, band", [(0.5, 0), (4.0, 15), (1.0, 2)])
+def test_band_search_reaches_both_ends(scale, band):
+    sim = StubSim()
+    sim.run_original = sim.run
+
+    def scaled(name, template, values=None, temp=None):
+        figures, folder = sim.run_original(name, template, values, temp)
+        figures["freq"] *= scale
+        return figures, folder
+    sim.run = scaled
+    found, _ = power.nearest_band(sim, VDD / 2)
+    assert found == band
