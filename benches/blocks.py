@@ -4,11 +4,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from assure_lock.measure import fom_db
 from assure_lock.model import Loop, bandwidth_and_peaking
 from assure_lock.parameters import build, read_table, ring_fit
 from assure_lock.plant import Plant, dump_parameters, load_parameters
-from benches import bias, divider, oscillator, pump, window
+from benches import bias, divider, oscillator, power, pump, window
+from benches import noise as noise_bench
 from benches.logic import model_rows
+from benches.netlists import kit_cells
 
 FREF = 32e6
 TEMPS = (-40.0, 27.0, 125.0)
@@ -16,12 +19,18 @@ TRACKING = (0.45, 0.5, 0.55)
 CREEP_BANDS = (0, 15)       # every bank unit off, every unit on
 
 
-def filter_values(sim):
-    """R, C1 and C2 of the filter, with C2 carrying what the blocks on vctrl add."""
+def filter_parts(sim):
+    """R, C1 and C2 of the filter, and the capacitance that the blocks on vctrl add."""
     figures, _ = sim.run("filter_ac", sim.deck("filter_ac"))
     load, _ = sim.run("vctrl_load", sim.deck("vctrl_load"))
     c1 = figures["filter_ctotal_f"] - figures["filter_c2_f"]
-    return figures["filter_r_ohm"], c1, figures["filter_c2_f"] + load["vctrl_load_f"]
+    return figures["filter_r_ohm"], c1, figures["filter_c2_f"], load["vctrl_load_f"]
+
+
+def filter_values(sim):
+    """R, C1 and C2 of the filter, with C2 carrying what the blocks on vctrl add."""
+    resistor, c1, c2, load = filter_parts(sim)
+    return resistor, c1, c2 + load
 
 
 BIAS_FOR_PUMP = """xbias 0 iref iref_v2i iref_track iref_range vdd 0 bias
@@ -200,7 +209,7 @@ def bench(sim):
         pumps = pool.submit(pump.measure, sim)
         ripple = pool.submit(pump.ripple, sim)
         pumped = pool.submit(pump_current, sim)
-        filtered = pool.submit(filter_values, sim)
+        filtered = pool.submit(filter_parts, sim)
         starves = pool.submit(starve_tables, sim)
         settled = pool.submit(settle_time, sim)
         biases = pool.submit(bias.measure, sim)
@@ -212,7 +221,8 @@ def bench(sim):
         figures.update({f"bias_{key}": value for key, value in biases.result().items()})
         figures.update({f"window_{key}": value for key, value in windows.result().items()})
         icp = pumped.result()
-        resistor, c1, c2 = filtered.result()
+        resistor, c1, c2, vctrl_load = filtered.result()
+        c2 += vctrl_load
         amplitude = ripple.result()
         starved = starves.result()
         settle = settled.result()
@@ -253,12 +263,27 @@ def bench(sim):
     figures["model_trim_error_pct"] = 100 * max(
         abs(plant.frequency(band, code, vctrl) / f - 1) for (band, vctrl, code), f in ring["trim_table"].items())
 
-    # BANDWIDTH AND PEAKING AT THE CODES REACHED
-    reached = reached_dynamics(plant, icp, resistor, c1, c2)
+    # JITTER ESTIMATE AND POWER BY BLOCK AT 992 MHZ, BESIDE THE MODEL'S ROWS
+    point = noise_bench.operating_point(plant)
+    locked = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, ndiv=noise_bench.NDIV, fref=FREF,
+                  kvco=kvco_model(plant, point["band"], point["trim"], point["vctrl"]))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jitter = pool.submit(noise_bench.estimate, sim, point, locked, BIAS_FOR_PUMP, figures["pfd_reset_ps"] * 1e-12,
+                             vctrl_load, kit_cells(["sky130_fd_sc_hd__buf_2"], sim.workdir))
+        powered = pool.submit(power.measure, sim, point["band"])
+
+        # BANDWIDTH AND PEAKING AT THE CODES REACHED
+        reached = reached_dynamics(plant, icp, resistor, c1, c2)
+        rows = model_rows(path, sim.workdir / "model_rows")
+        figures.update(jitter.result())
+        figures.update(powered.result())
+    figures.update(jitter_point_band=point["band"], jitter_point_trim=point["trim"], jitter_point_vctrl_v=point["vctrl"])
+    figures["fom_db"] = fom_db(noise_bench.F0, noise_bench.OFFSET, figures["oscillator_pn_1mhz_dbc"],
+                               figures["power_v2i_ring_uw"] * 1e-3)
     figures.update(bw_min_mhz=reached["bw_min"] / 1e6, bw_max_mhz=reached["bw_max"] / 1e6,
                    peaking_db=reached["peaking"], reached_trim_min=reached["trim_min"],
                    reached_trim_max=reached["trim_max"], reached_outside_window=reached["outside"])
 
     # LOGIC AROUND THE MODEL
-    figures.update(model_rows(path, sim.workdir / "model_rows"))
+    figures.update(rows)
     return figures

@@ -1,0 +1,424 @@
+"""Jitter estimate at 992 MHz: the drawn ring's impulse sensitivity, .noise of every source, the loop's shaping."""
+
+import argparse
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from assure_lock import measure
+from assure_lock import noise
+from assure_lock.model import Loop, jitter_transfer
+from benches.netlists import subcircuits
+
+F0 = 992e6
+FREF = 32e6
+NDIV = 31
+BAND_LOW, BAND_HIGH = 10e3, 16e6
+OFFSET = 1e6                 # phase noise and figure of merit offset
+NODES = ("n1", "n2", "n3")
+PHASES = 24                  # single kicks, one at each 1/24 of a cycle
+DOUBLED = (0, 6, 12, 18)     # phases of the kicks at twice the charge
+KICK = 2e-15                 # C, about 1 % of a node's swing charge
+KICK_WIDTH = 20e-12
+WARM = 40                    # cycles before the first kick
+SPACING = 8                  # cycles from kick to kick
+POINTS = 200                 # steps a cycle
+BIAS_POINTS = 24
+SOURCES = ("ring", "v2i", "bias", "pump", "filter_resistor", "reference")
+
+
+class NoiseBenchError(RuntimeError):
+    pass
+
+
+def probe_netlist(sim):
+    """The ring as simulated, with its three stage nodes as extra ports, for kicks and forcing sources."""
+    cells = subcircuits(sim.netlist.read_text())
+    if "ring" not in cells:
+        raise NoiseBenchError(f"no ring in {sim.netlist}")
+    text = cells["ring"]
+    head, _, body = text.partition("\n")
+    if not re.match(r"(?i)^\.subckt\s+ring\s", head):
+        raise NoiseBenchError(f"unexpected ring header {head!r}")
+    for node in NODES:
+        if not re.search(rf"\s{node}\s", body):
+            raise NoiseBenchError(f"node {node} not in the ring netlist")
+    path = sim.workdir / "ring_probe.spice"
+    path.write_text(re.sub(r"(?i)^\.subckt\s+ring\s", ".subckt ring_probe ", head) + " " + " ".join(NODES) + "\n" + body)
+    return path
+
+
+# IMPULSE SENSITIVITY
+
+def kick_schedule(period):
+    """Kick times and charges: single kicks over one cycle, then the doubled ones."""
+    times, charges = [], []
+    for k in range(PHASES + len(DOUBLED)):
+        phase = k if k < PHASES else DOUBLED[k - PHASES]
+        times.append((WARM + k * SPACING + phase / PHASES) * period)
+        charges.append(KICK if k < PHASES else 2 * KICK)
+    return np.array(times), np.array(charges)
+
+
+def kick_source(times, charges):
+    peak = 2 * charges / KICK_WIDTH
+    points = ["0 0"]
+    for t, i in zip(times, peak):
+        points += [f"{t - KICK_WIDTH / 2:.6e} 0", f"{t:.6e} {i:.6e}", f"{t + KICK_WIDTH / 2:.6e} 0"]
+    return " ".join(points)
+
+
+def isf_run(sim, probe, point, node):
+    """One transient with every kick into node: phases of the kicks, delays and the node voltages."""
+    period = 1 / F0
+    times, charges = kick_schedule(period)
+    stop = times[-1] + (SPACING + 2) * period
+    values = dict(PROBE=probe, BAND=point["band"], TRIM=point["trim"], VCTRL=f"{point['vctrl']:.5f}", NODE=node,
+                  KICKS=kick_source(times, charges), TSTEP=f"{period / POINTS:.5e}", TSTOP=f"{stop:.5e}")
+    _, folder = sim.run(f"ring_isf_{node}", sim.deck("ring_isf"), values)
+    time, waves = measure.read_wrdata(folder / "nodes.txt", 3)
+    warm = time < times[0] - period
+    low, high = min(w[warm & (time > times[0] / 2)].min() for w in waves), max(w[warm & (time > times[0] / 2)].max() for w in waves)
+    level = 0.5 * (low + high)
+    reference = measure.crossings(time, waves[0], level, "rise")
+    phases = noise.kick_phases(reference, times)
+    before = reference[(reference > times[0] / 2) & (reference < times[0])]
+    # every edge of the three nodes carries the delay; the median of the six trains drops a train whose
+    # edge falls on the kick itself
+    trains = [measure.crossings(time, w, level, edge) for w in waves for edge in ("rise", "fall")]
+    shifts = np.median([noise.kick_shifts(train, times, 3, 2, 3) for train in trains], axis=0)
+    return dict(time=time, waves=waves, level=level, reference=reference, phases=phases, delays=shifts,
+                charges=charges, swing=high - low, frequency=(before.size - 1) / (before[-1] - before[0]))
+
+
+def impulse_sensitivity(run):
+    """s/C at the single kicks' phases, sorted, and the doubled kick's ratio to twice the single response."""
+    single = slice(0, PHASES)
+    phases, delays, charges = run["phases"][single], run["delays"][single], run["charges"][single]
+    order = np.argsort(phases)
+    phases, isf = phases[order], (delays / charges)[order]
+    doubled = run["delays"][PHASES:] / run["charges"][PHASES:]
+    expected = noise.periodic_interp(phases, isf, run["phases"][PHASES:])
+    pick = int(np.argmax(np.abs(expected)))
+    return phases, isf, doubled[pick] / expected[pick] - 1
+
+
+def bias_points(run, count=BIAS_POINTS):
+    """Node voltages at count phases of the last whole cycle before the first kick, from the n1 rising edge."""
+    time, waves, reference = run["time"], run["waves"], run["reference"]
+    first_kick = WARM / F0
+    start = reference[reference < first_kick - 1.2 / F0][-1]
+    stop = reference[reference > start][0]
+    at = start + (stop - start) * np.arange(count) / count
+    return np.arange(count) / count, np.array([[np.interp(t, time, w) for w in waves] for t in at])
+
+
+# LINE GAINS
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside]
+    if t.size < 10:
+        raise NoiseBenchError(f"too few points from {start:.3g} to {stop:.3g} s")
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))
+
+
+def line_gains(sim, point, step=2e-6):
+    """Hz per volt of the p and the n starve line, from small current steps on each in turn."""
+    period = 1 / F0
+    t1, t2 = 60 * period, 120 * period
+    stop = 180 * period
+    values = dict(PROBE=sim.workdir / "ring_probe.spice", BAND=point["band"], TRIM=point["trim"],
+                  VCTRL=f"{point['vctrl']:.5f}", T1=f"{t1:.5e}", T1R=f"{t1 + 1e-9:.5e}", T2=f"{t2:.5e}",
+                  T2R=f"{t2 + 1e-9:.5e}", STEP_P=f"{step:.3e}", STEP_N=f"{step:.3e}",
+                  TSTEP=f"{period / 50:.5e}", TSTOP=f"{stop:.5e}")
+    _, folder = sim.run("ring_line_gain", sim.deck("ring_line_gain"), values)
+    time, (ring, line_p, line_n) = measure.read_wrdata(folder / "lines.txt", 3)
+    level = 0.5 * (ring.min() + ring.max())
+    edges = measure.crossings(time, ring, level, "rise")
+    states = []
+    for start, end in ((30 * period, t1), (t1 + 30 * period, t2), (t2 + 30 * period, stop - period)):
+        inside = edges[(edges >= start) & (edges <= end)]
+        if inside.size < 10:
+            raise NoiseBenchError(f"ring_line_gain: {inside.size} edges from {start:.3g} s")
+        first, last = inside[0], inside[-1]
+        states.append(((inside.size - 1) / (last - first), window_mean(time, line_p, first, last),
+                       window_mean(time, line_n, first, last)))
+    base = np.array(states[0])
+    moved = np.array(states[1:]) - base
+    kp, kn = np.linalg.solve(moved[:, 1:], moved[:, 0])
+    return dict(kp=float(kp), kn=float(kn), f_ring=float(base[0]))
+
+
+# RING DEVICE NOISE AT THE BIAS POINTS
+
+def ring_noise(sim, probe, point, voltages):
+    """Flicker and white density of every ring device into each held node at each bias point."""
+    lines = []
+    for k, levels in enumerate(voltages):
+        lines += [f"alter vhold{j + 1} dc = {v:.6f}" for j, v in enumerate(levels)]
+        for j, node in enumerate(NODES):
+            lines += [f"noise v(sense{j + 1}) vdd dec 1 1e5 1e9 1", "setplot noise1",
+                      f"write ring_noise_{k}_{node}.raw", "destroy all"]
+    values = dict(PROBE=probe, BAND=point["band"], TRIM=point["trim"], VCTRL=f"{point['vctrl']:.5f}",
+                  ANALYSES="\n".join(lines))
+    _, folder = sim.run("ring_noise", sim.deck("ring_noise"), values)
+    result = {}
+    for k in range(len(voltages)):
+        for node in NODES:
+            vectors = noise.read_raw(folder / f"ring_noise_{k}_{node}.raw")
+            frequency = vectors["frequency"]
+            if not np.allclose(frequency, [1e5, 1e6, 1e7, 1e8, 1e9], rtol=1e-6):
+                raise NoiseBenchError(f"ring_noise: unexpected frequencies {frequency}")
+            devices = {name: value for name, value in noise.device_noise(vectors).items() if ".xring." in name}
+            if not devices:
+                raise NoiseBenchError(f"ring_noise: no ring device at point {k}, node {node}")
+            result[(k, node)] = devices
+    return result
+
+
+def ring_rate_psd(offsets, isfs, phases, device_noise):
+    """Timing-rate PSD of the ring's own devices through each node's impulse sensitivity."""
+    rate = np.zeros_like(offsets)
+    count = len(phases)
+    for node in NODES:
+        isf = noise.periodic_interp(*isfs[node], phases)
+        names = sorted(set().union(*(device_noise[(k, node)] for k in range(count))))
+        flicker = np.zeros((len(names), count))
+        white = np.zeros((len(names), count))
+        slope = np.ones(len(names))
+        for d, name in enumerate(names):
+            low = np.zeros(count)
+            high = np.zeros(count)
+            for k in range(count):
+                if name not in device_noise[(k, node)]:
+                    continue
+                flicker_power, white_power = device_noise[(k, node)][name]
+                flicker[d, k] = math.sqrt(flicker_power[0])
+                white[d, k] = white_power[-1]
+                low[k], high[k] = flicker_power[0], flicker_power[1]
+            strongest = int(np.argmax(low))
+            if low[strongest] > 0 and high[strongest] > 0:
+                slope[d] = math.log10(low[strongest] / high[strongest])
+        rate += noise.cyclostationary_rate_psd(offsets, isf, flicker, slope, white, 1e5)
+    return rate
+
+
+# V-TO-I AND BIAS
+
+V2I_GROUPS = (
+    ("v2i_starve", re.compile(r"\.xv2i\.x?(mps|mpm|mno2|mnc|mnk|mpo)\.")),
+    ("v2i_input", re.compile(r"\.xv2i\.x?(mni|rd)\.")),
+    ("v2i_offset_trim", re.compile(r"\.xv2i\.")),
+    ("bias", re.compile(r"\.xbias\.")),
+)
+
+
+def group_of(name, groups):
+    for group, pattern in groups:
+        if pattern.search(name):
+            return group
+    return None
+
+
+def v2i_noise(sim, point, gains):
+    """Frequency noise (Hz^2/Hz) of each V-to-I group and of the bias, on the .noise sweep's frequencies."""
+    values = dict(BAND=point["band"], TRIM=point["trim"], VCTRL=f"{point['vctrl']:.5f}",
+                  KP=f"{gains['kp']:.6e}", KN=f"{gains['kn']:.6e}")
+    _, folder = sim.run("v2i_noise", sim.deck("v2i_noise"), values)
+    vectors = noise.read_raw(folder / "v2i_noise.raw")
+    frequency = vectors["frequency"]
+    groups = {group: np.zeros_like(frequency) for group, _ in V2I_GROUPS}
+    for name, (flicker, white) in noise.device_noise(vectors).items():
+        group = group_of(name, V2I_GROUPS)
+        if group is not None:
+            groups[group] += flicker + white
+    for group, psd in groups.items():
+        if not np.all(psd > 0):
+            raise NoiseBenchError(f"v2i_noise: no noise in group {group}")
+    return frequency, groups
+
+
+# PUMP, FILTER RESISTOR AND REFERENCE
+
+def spectrum_sum(vectors, select=lambda name: True):
+    flicker = white = 0.0
+    for name, (f_power, w_power) in noise.device_noise(vectors).items():
+        if select(name):
+            flicker = flicker + f_power
+            white = white + w_power
+    return flicker, white
+
+
+def pump_noise(sim, iref_lines):
+    """Output current noise of the pump with both switches on: frequency, flicker and white, A^2/Hz."""
+    figures, folder = sim.run("cp_noise", sim.deck("cp_noise"), {"IREF": iref_lines})
+    vectors = noise.read_raw(folder / "cp_noise.raw")
+    flicker, white = spectrum_sum(vectors)
+    return vectors["frequency"], flicker, white
+
+
+def filter_noise(sim, load):
+    """vctrl noise of the filter with the pump off, V^2/Hz."""
+    _, folder = sim.run("filter_noise", sim.deck("filter_noise"), {"CLOAD": f"{load:.5e}"})
+    vectors = noise.read_raw(folder / "filter_noise.raw")
+    return vectors["frequency"], vectors["onoise_spectrum"] ** 2
+
+
+def reference_noise(sim, kit_cells):
+    """Timing PSD of the reference edges that the driver adds, on the .noise sweep's frequencies.
+
+    Below half the reference the driver's input-referred noise moves its switching point, so it is read
+    against the edge rate at its input. Its output noise above that folds onto the edge samples as white
+    timing noise, read against the output's edge rate. Both are taken at the frozen switching point, which
+    the edge passes through in a fraction of a nanosecond, so the folded part is an upper estimate."""
+    figures, folder = sim.run("ref_noise", sim.deck("ref_noise"), {"KITCELLS": kit_cells})
+    for key in ("ref_slope_v_per_s", "ref_input_slope_v_per_s", "ref_bias_v"):
+        if key not in figures:
+            raise NoiseBenchError(f"ref_noise: no {key}")
+    if abs(figures["ref_bias_v"] - sim.vdd / 2) > 0.1 * sim.vdd:
+        raise NoiseBenchError(f"ref_noise: driver held at {figures['ref_bias_v']:.3f} V, not at its switching point")
+    vectors = noise.read_raw(folder / "ref_noise.raw")
+    frequency = vectors["frequency"]
+    output, source = vectors["onoise_spectrum"] ** 2, vectors["inoise_spectrum"] ** 2
+    slope, input_slope = figures["ref_slope_v_per_s"], figures["ref_input_slope_v_per_s"]
+    above, below = frequency >= FREF / 2, frequency <= FREF / 2
+
+    def area(f, psd):
+        return float(np.sum(np.diff(f) * (psd[1:] + psd[:-1]) / 2))
+
+    folded = area(frequency[above], output[above]) / slope ** 2
+    slow = source / input_slope ** 2
+    timing = slow + noise.sampled_edge_psd(math.sqrt(folded), FREF)
+    sigma = math.sqrt(area(frequency[below], slow[below]) + folded)
+    return frequency, timing, sigma, slope
+
+
+# ESTIMATE
+
+def operating_point(plant):
+    """Band, trim and vctrl of the lock at 992 MHz: the band that the search picks at mid-rail, and the trim
+    code that tracking settles on at the corner's own temperature."""
+    from benches.blocks import tracked_code
+
+    band = min(range(16), key=lambda b: abs(plant.frequency(b, 64, plant.vdd / 2) - F0))
+    trim, vctrl = tracked_code(plant, band, 64, F0)
+    if vctrl is None:
+        raise NoiseBenchError(f"no lock point for {F0 / 1e6:g} MHz on band {band}")
+    return dict(band=band, trim=trim, vctrl=vctrl)
+
+
+def on_grid(grid, frequency, psd):
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(psd)))
+
+
+def estimate(sim, point, loop, icp_lines, pump_on, load, kit_cells):
+    """Every source's output timing PSD at 992 MHz in lock, the integrated jitter and the ring's figures.
+
+    point: band, trim, vctrl of the lock; loop: the model's Loop at that point; pump_on: seconds that the
+    pump conducts in a locked cycle (the detector's reset pulse)."""
+    probe = probe_netlist(sim)
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        kicked = {node: pool.submit(isf_run, sim, probe, point, node) for node in NODES}
+        gained = pool.submit(line_gains, sim, point)
+        pumped = pool.submit(pump_noise, sim, icp_lines)
+        filtered = pool.submit(filter_noise, sim, load)
+        referenced = pool.submit(reference_noise, sim, kit_cells)
+        runs = {node: future.result() for node, future in kicked.items()}
+        gains = gained.result()
+        bias_phases, voltages = bias_points(runs["n1"])
+        devices = pool.submit(ring_noise, sim, probe, point, voltages)
+        v2i = pool.submit(v2i_noise, sim, point, gains)
+        device_noise = devices.result()
+        v2i_frequency, v2i_groups = v2i.result()
+        pump_frequency, pump_flicker, pump_white = pumped.result()
+        filter_frequency, filter_psd = filtered.result()
+        reference_frequency, reference_psd, reference_sigma, reference_slope = referenced.result()
+
+    figures = {}
+    isfs, linearity = {}, []
+    for node, run in runs.items():
+        phases, isf, error = impulse_sensitivity(run)
+        isfs[node] = (phases, isf)
+        linearity.append(error)
+    figures["isf_max_ps_per_fc"] = max(np.abs(isf).max() for _, isf in isfs.values()) * 1e-3
+    figures["isf_linearity_pct"] = 100 * max(linearity, key=abs)
+    figures.update(line_gain_p_mhz_per_v=gains["kp"] / 1e6, line_gain_n_mhz_per_v=gains["kn"] / 1e6,
+                   noise_ring_mhz=runs["n1"]["frequency"] / 1e6)
+
+    # OPEN-LOOP TIMING PSD OF EACH SOURCE
+    grid = np.unique(np.r_[np.geomspace(1e3, 1e8, 301), OFFSET])
+    open_loop = {"ring": noise.timing_from_rate(grid, ring_rate_psd(grid, isfs, bias_phases, device_noise))}
+    v2i_parts = {group: noise.timing_from_frequency(grid, on_grid(grid, v2i_frequency, psd), F0)
+                 for group, psd in v2i_groups.items()}
+    open_loop["v2i"] = sum(psd for group, psd in v2i_parts.items() if group != "bias")
+    open_loop["bias"] = v2i_parts["bias"]
+    open_loop["filter_resistor"] = noise.timing_from_frequency(
+        grid, loop.kvco ** 2 * on_grid(grid, filter_frequency, filter_psd), F0)
+    duty = pump_on * FREF
+    pump_current = noise.switched_current_psd(on_grid(grid, pump_frequency, pump_white),
+                                              on_grid(grid, pump_frequency, pump_flicker), duty)
+    open_loop["pump"] = pump_current * (loop.period / loop.icp) ** 2
+    open_loop["reference"] = on_grid(grid, reference_frequency, reference_psd)
+
+    # THE LOOP'S SHAPING
+    transfer = jitter_transfer(loop, grid)
+    low_pass = np.abs(transfer) ** 2
+    high_pass = np.abs(1 - transfer) ** 2
+    shaped = {name: psd * (low_pass if name in ("pump", "reference") else high_pass) for name, psd in open_loop.items()}
+    total = sum(shaped.values())
+    for name in SOURCES:
+        figures[f"jitter_{name}_ps"] = noise.integrated_rms(grid, shaped[name], BAND_LOW, BAND_HIGH) * 1e12
+    for group, psd in v2i_parts.items():
+        if group != "bias":
+            figures[f"jitter_{group}_ps"] = noise.integrated_rms(grid, psd * high_pass, BAND_LOW, BAND_HIGH) * 1e12
+    figures["jitter_ps"] = noise.integrated_rms(grid, total, BAND_LOW, BAND_HIGH) * 1e12
+
+    # FREE-RUNNING RING
+    at = int(np.argmin(np.abs(grid - OFFSET)))
+    free = open_loop["ring"] + open_loop["v2i"] + open_loop["bias"]
+    figures["ring_pn_1mhz_dbc"] = float(noise.phase_noise_dbc(open_loop["ring"][at], F0))
+    figures["oscillator_pn_1mhz_dbc"] = float(noise.phase_noise_dbc(free[at], F0))
+    figures.update(pump_duty_pct=100 * duty, reference_edge_jitter_fs=reference_sigma * 1e15,
+                   reference_slope_v_per_ns=reference_slope * 1e-9)
+
+    columns = [noise.phase_noise_dbc(shaped[name], F0) for name in SOURCES]
+    columns += [noise.phase_noise_dbc(total, F0), noise.phase_noise_dbc(free, F0)]
+    table = np.column_stack([grid] + columns)
+    header = "frequency_hz " + " ".join(SOURCES) + " total free_running"
+    np.savetxt(sim.workdir / "jitter_spectrum.txt", table, fmt="%.6e", header=header)
+    return figures
+
+
+def main(argv=None):
+    """The jitter estimate at one corner on the development headers, around a parameter set of the model."""
+    from assure_lock.plant import Plant, load_parameters
+    from benches.blocks import BIAS_FOR_PUMP, kvco_model, tracked_code
+    from benches.dev import CORNERS, simulator
+    from benches.netlists import kit_cells
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--params", required=True, help="the corner's params.toml from a blocks run")
+    parser.add_argument("--load", type=float, default=0.9e-12, help="capacitance of the blocks on vctrl, F")
+    args = parser.parse_args(argv)
+    root = Path(__file__).resolve().parent.parent
+    folder = root / "build" / "noise" / args.corner
+    sim = simulator(args.corner, folder, root / "build" / "extracted" / "ring.spice", 4)
+    params = load_parameters(args.params)
+    plant = Plant(params, temp=sim.temp)
+    point = operating_point(plant)
+    icp = 0.5 * (params["pump"]["up"][1] + params["pump"]["down"][1])
+    loop = Loop(icp=icp, resistor=params["filter"]["r"], c1=params["filter"]["c1"], c2=params["filter"]["c2"],
+                kvco=kvco_model(plant, point["band"], point["trim"], point["vctrl"]), ndiv=NDIV, fref=FREF)
+    figures = estimate(sim, point, loop, BIAS_FOR_PUMP, params["detector"]["reset"], args.load,
+                       kit_cells(["sky130_fd_sc_hd__buf_2"], folder))
+    for key, value in {**point, **figures}.items():
+        print(f"{key} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    main()
