@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +11,15 @@ from assure_lock import noise
 CASES = Path(__file__).parent / "cases" / "noise"
 F0 = 1e9
 PERIOD = 1 / F0
+
+
+@pytest.fixture(scope="module")
+def divider_raw(tmp_path_factory):
+    """The .noise output of the divider deck, written by ngspice for this run."""
+    folder = tmp_path_factory.mktemp("rc_divider")
+    shutil.copy(CASES / "rc_divider.spice", folder)
+    subprocess.run(["ngspice", "-b", "rc_divider.spice"], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder / "rc_divider.raw"
 
 
 def isf_true(phase):
@@ -112,8 +123,8 @@ def test_integration_outside_the_spectrum_fails():
 
 # NGSPICE NOISE OUTPUT
 
-def test_raw_noise_output_of_a_divider():
-    vectors = noise.read_raw(CASES / "rc_divider.raw")
+def test_raw_noise_output_of_a_divider(divider_raw):
+    vectors = noise.read_raw(divider_raw)
     assert vectors["frequency"] == pytest.approx([1e3, 1e4, 1e5])
     devices = noise.device_noise(vectors)
     assert sorted(devices) == ["r1", "r2"]
@@ -135,8 +146,8 @@ def test_missing_noise_output_fails(tmp_path):
     ("\t3\tonoise_r1_1overf", "\t3onoise_r1_1overf"),       # variable line run together
     ("Flags: real", "Flags: complex"),
 ])
-def test_garbled_noise_output_fails(tmp_path, change):
-    text = (CASES / "rc_divider.raw").read_text()
+def test_garbled_noise_output_fails(tmp_path, change, divider_raw):
+    text = divider_raw.read_text()
     assert change[0] in text
     path = tmp_path / "garbled.raw"
     path.write_text(text.replace(change[0], change[1], 1))
@@ -144,8 +155,8 @@ def test_garbled_noise_output_fails(tmp_path, change):
         noise.read_raw(path)
 
 
-def test_truncated_noise_output_fails(tmp_path):
-    lines = (CASES / "rc_divider.raw").read_text().splitlines()
+def test_truncated_noise_output_fails(tmp_path, divider_raw):
+    lines = divider_raw.read_text().splitlines()
     path = tmp_path / "truncated.raw"
     path.write_text("\n".join(lines[:-3]) + "\n")
     with pytest.raises(noise.NoiseError):

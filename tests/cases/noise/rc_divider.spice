@@ -1,4 +1,4 @@
-rc_divider: thermal noise of two resistors at a divider node, the source of rc_divider.raw
+rc_divider: thermal noise of two resistors at a divider node; the noise tests run it into a temporary folder
 vin in 0 dc 0 ac 1
 r1 in out 1k
 r2 out 0 2k
