@@ -26,25 +26,25 @@ C {devices/lab_pin.sym} 120 130 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
 T {iref diode, 20 units of W 1 L 4. lvt: headroom at ss cold} 140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPC L=4 W=1 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPC L=4 W=1 nf=1 mult=320 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 70 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 440 130 0 0 {name=l6 lab=cp}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l7 lab=iref}
 C {devices/lab_pin.sym} 440 100 0 0 {name=l8 lab=vdd}
-T {copy} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 100 0 0 {name=MPE L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of 16: the V-to-I runs at 16 times the reference, so its white noise is small beside the ring's} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 100 0 0 {name=MPE L=0.15 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 70 0 0 {name=l9 lab=cp}
 C {devices/lab_pin.sym} 760 130 0 0 {name=l10 lab=nbr}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l11 lab=pd}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l12 lab=vdd}
-T {off in pd} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MND L=4 W=0.5 nf=1 mult=190 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {off in pd. Four units: 320 uA} 780 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MND L=4 W=0.5 nf=1 mult=760 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 70 0 0 {name=l13 lab=nbr}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l14 lab=sd}
 C {devices/lab_pin.sym} 1040 100 0 0 {name=l15 lab=nbr}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l16 lab=vss}
-T {190 units carry 20 uA, so one unit is one trim LSB} 1100 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 100 0 0 {name=MSD L=0.15 W=0.5 nf=1 mult=190 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {760 units carry 320 uA, so four units are one trim LSB} 1100 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 100 0 0 {name=MSD L=0.15 W=0.5 nf=1 mult=760 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 0 {name=l17 lab=sd}
 C {devices/lab_pin.sym} 1400 130 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 1360 100 0 0 {name=l19 lab=vdd}
@@ -77,156 +77,168 @@ C {devices/lab_pin.sym} 440 350 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 400 320 0 0 {name=l36 lab=pd}
 C {devices/lab_pin.sym} 440 320 0 0 {name=l37 lab=vss}
 T {OFFSET AND TRIM} 40 430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 540 0 0 {name=MNO L=4 W=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 540 0 0 {name=MNO L=4 W=0.5 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 510 0 0 {name=l38 lab=sum}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l39 lab=so}
 C {devices/lab_pin.sym} 80 540 0 0 {name=l40 lab=nb}
 C {devices/lab_pin.sym} 120 540 0 0 {name=l41 lab=vss}
-T {offset units} 140 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 540 0 0 {name=MSO L=0.15 W=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {offset units, 256} 140 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 540 0 0 {name=MSO L=0.15 W=0.5 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 510 0 0 {name=l42 lab=so}
 C {devices/lab_pin.sym} 440 570 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 400 540 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 440 540 0 0 {name=l45 lab=vss}
 T {always on} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 540 0 0 {name=MNT0 L=8 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 540 0 0 {name=MNT0 L=8 W=1.1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 510 0 0 {name=l46 lab=sum}
 C {devices/lab_pin.sym} 760 570 0 0 {name=l47 lab=st0}
 C {devices/lab_pin.sym} 720 540 0 0 {name=l48 lab=nb}
 C {devices/lab_pin.sym} 760 540 0 0 {name=l49 lab=vss}
-T {trim unit W 1.1 L 8: the current of a W 0.5 L 4 unit at half its mismatch} 780 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 540 0 0 {name=MST0 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {trim unit W 1.1 L 8: the current of a W 0.5 L 4 unit at half its mismatch. Four units a LSB} 780 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 540 0 0 {name=MST0 L=0.15 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 510 0 0 {name=l50 lab=st0}
 C {devices/lab_pin.sym} 1080 570 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1040 540 0 0 {name=l52 lab=trim0}
 C {devices/lab_pin.sym} 1080 540 0 0 {name=l53 lab=vss}
 T {source switch, same drop on every unit} 1100 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 540 0 0 {name=MNT1 L=8 W=1.1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 540 0 0 {name=MNT1 L=8 W=1.1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 510 0 0 {name=l54 lab=sum}
 C {devices/lab_pin.sym} 1400 570 0 0 {name=l55 lab=st1}
 C {devices/lab_pin.sym} 1360 540 0 0 {name=l56 lab=nb}
 C {devices/lab_pin.sym} 1400 540 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 540 0 0 {name=MST1 L=0.15 W=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 540 0 0 {name=MST1 L=0.15 W=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 510 0 0 {name=l58 lab=st1}
 C {devices/lab_pin.sym} 1720 570 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1680 540 0 0 {name=l60 lab=trim1}
 C {devices/lab_pin.sym} 1720 540 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 540 0 0 {name=MNT2 L=8 W=1.1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 540 0 0 {name=MNT2 L=8 W=1.1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 510 0 0 {name=l62 lab=sum}
 C {devices/lab_pin.sym} 2040 570 0 0 {name=l63 lab=st2}
 C {devices/lab_pin.sym} 2000 540 0 0 {name=l64 lab=nb}
 C {devices/lab_pin.sym} 2040 540 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 540 0 0 {name=MST2 L=0.15 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 540 0 0 {name=MST2 L=0.15 W=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 510 0 0 {name=l66 lab=st2}
 C {devices/lab_pin.sym} 2360 570 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 2320 540 0 0 {name=l68 lab=trim2}
 C {devices/lab_pin.sym} 2360 540 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MNT3 L=8 W=1.1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MNT3 L=8 W=1.1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l70 lab=sum}
 C {devices/lab_pin.sym} 120 790 0 0 {name=l71 lab=st3}
 C {devices/lab_pin.sym} 80 760 0 0 {name=l72 lab=nb}
 C {devices/lab_pin.sym} 120 760 0 0 {name=l73 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 420 760 0 0 {name=MST3 L=0.15 W=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 760 0 0 {name=MST3 L=0.15 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 730 0 0 {name=l74 lab=st3}
 C {devices/lab_pin.sym} 440 790 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 400 760 0 0 {name=l76 lab=trim3}
 C {devices/lab_pin.sym} 440 760 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 740 760 0 0 {name=MNT4 L=8 W=1.1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 760 0 0 {name=MNT4 L=8 W=1.1 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 730 0 0 {name=l78 lab=sum}
 C {devices/lab_pin.sym} 760 790 0 0 {name=l79 lab=st4}
 C {devices/lab_pin.sym} 720 760 0 0 {name=l80 lab=nb}
 C {devices/lab_pin.sym} 760 760 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 760 0 0 {name=MST4 L=0.15 W=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 760 0 0 {name=MST4 L=0.15 W=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 730 0 0 {name=l82 lab=st4}
 C {devices/lab_pin.sym} 1080 790 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1040 760 0 0 {name=l84 lab=trim4}
 C {devices/lab_pin.sym} 1080 760 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=MNU0 L=8 W=1.1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=MNU0 L=8 W=1.1 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 730 0 0 {name=l86 lab=sum}
 C {devices/lab_pin.sym} 1400 790 0 0 {name=l87 lab=su0}
 C {devices/lab_pin.sym} 1360 760 0 0 {name=l88 lab=nb}
 C {devices/lab_pin.sym} 1400 760 0 0 {name=l89 lab=vss}
-T {unary group of 32 units for trim6 and trim5, so a major carry swaps 32 units for 31} 1420 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 760 0 0 {name=MSU0 L=0.15 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {unary groups of 32 LSB for trim6 and trim5, so a major carry swaps 32 LSB for 31} 1420 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 760 0 0 {name=MSU0 L=0.15 W=0.5 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 730 0 0 {name=l90 lab=su0}
 C {devices/lab_pin.sym} 1720 790 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1680 760 0 0 {name=l92 lab=u0}
 C {devices/lab_pin.sym} 1720 760 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 760 0 0 {name=MNU1 L=8 W=1.1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 760 0 0 {name=MNU1 L=8 W=1.1 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 730 0 0 {name=l94 lab=sum}
 C {devices/lab_pin.sym} 2040 790 0 0 {name=l95 lab=su1}
 C {devices/lab_pin.sym} 2000 760 0 0 {name=l96 lab=nb}
 C {devices/lab_pin.sym} 2040 760 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 760 0 0 {name=MSU1 L=0.15 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 760 0 0 {name=MSU1 L=0.15 W=0.5 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 730 0 0 {name=l98 lab=su1}
 C {devices/lab_pin.sym} 2360 790 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2320 760 0 0 {name=l100 lab=trim6}
 C {devices/lab_pin.sym} 2360 760 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2660 760 0 0 {name=MNU2 L=8 W=1.1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 760 0 0 {name=MNU2 L=8 W=1.1 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 730 0 0 {name=l200 lab=sum}
 C {devices/lab_pin.sym} 2680 790 0 0 {name=l201 lab=su2}
 C {devices/lab_pin.sym} 2640 760 0 0 {name=l202 lab=nb}
 C {devices/lab_pin.sym} 2680 760 0 0 {name=l203 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2980 760 0 0 {name=MSU2 L=0.15 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 760 0 0 {name=MSU2 L=0.15 W=0.5 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 730 0 0 {name=l204 lab=su2}
 C {devices/lab_pin.sym} 3000 790 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 2960 760 0 0 {name=l206 lab=u2}
 C {devices/lab_pin.sym} 3000 760 0 0 {name=l207 lab=vss}
 T {INPUT AND CLAMP} 40 870 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=1 W=20 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=1 W=20 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 950 0 0 {name=l102 lab=sum}
 C {devices/lab_pin.sym} 120 1010 0 0 {name=l103 lab=src}
 C {devices/lab_pin.sym} 80 980 0 0 {name=l104 lab=vctrl}
 C {devices/lab_pin.sym} 120 980 0 0 {name=l105 lab=vss}
-T {input, lvt W 480 L 1: weak inversion, gm Rd above 4 at vdd/3, ss cold} 140 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 420 980 0 0 {name=RD L=81 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {input, lvt W 960 L 1: near weak inversion at 16 times the reference; half the gate load on vctrl of W 1920} 140 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 420 980 0 0 {name=RD L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 950 0 0 {name=l106 lab=src}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l107 lab=rb}
 C {devices/lab_pin.sym} 400 980 0 0 {name=l108 lab=vss}
-T {Rd, about 39 kOhm: sets kv with the offset} 450 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 980 0 0 {name=MNL L=4 W=5 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 510 980 0 0 {name=RD2 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 510 950 0 0 {name=l300 lab=src}
+C {devices/lab_pin.sym} 510 1010 0 0 {name=l301 lab=rb}
+C {devices/lab_pin.sym} 490 980 0 0 {name=l302 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 980 0 0 {name=RD3 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 950 0 0 {name=l303 lab=src}
+C {devices/lab_pin.sym} 600 1010 0 0 {name=l304 lab=rb}
+C {devices/lab_pin.sym} 580 980 0 0 {name=l305 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 690 980 0 0 {name=RD4 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 690 950 0 0 {name=l306 lab=src}
+C {devices/lab_pin.sym} 690 1010 0 0 {name=l307 lab=rb}
+C {devices/lab_pin.sym} 670 980 0 0 {name=l308 lab=vss}
+T {Rd, RD to RD4: four of about 11 kOhm in parallel, drawn apart because the kit resistor's mult scales only its mismatch. Sets kv with the offset} 450 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 980 0 0 {name=MNL L=1 W=5 nf=1 mult=112 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 950 0 0 {name=l109 lab=rb}
 C {devices/lab_pin.sym} 760 1010 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 720 980 0 0 {name=l111 lab=nb}
 C {devices/lab_pin.sym} 760 980 0 0 {name=l112 lab=vss}
-T {clamp, 28 times W 5 L 4 on the filtered bias. Triode inside the window} 780 920 0 0 0.2 0.2 {}
+T {clamp, 112 times W 5 L 1 on the filtered bias: four times the L 4 clamp's current. Triode inside the window} 780 920 0 0 0.2 0.2 {}
 T {OUTPUT DIODES} 40 1090 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=MPS L=1 W=10 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=MPS L=1 W=10 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1170 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 120 1230 0 0 {name=l114 lab=sum}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=l115 lab=sum}
 C {devices/lab_pin.sym} 120 1200 0 0 {name=l116 lab=vdd}
-T {summing diode. L 1: the gain of 3 must not move with the drain voltage of MPM} 140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1200 0 0 {name=MPM L=1 W=10 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {summing diode, 32 units. L 1: the gain must not move with the drain voltage of MPM} 140 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1200 0 0 {name=MPM L=1 W=10 nf=1 mult=504 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1170 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 440 1230 0 0 {name=l118 lab=istarve_n}
 C {devices/lab_pin.sym} 400 1200 0 0 {name=l119 lab=sum}
 C {devices/lab_pin.sym} 440 1200 0 0 {name=l120 lab=vdd}
-T {gain of 3 into the nfet diode} 460 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 1200 0 0 {name=MNO2 L=0.3 W=1.25 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gain of 15.75 into the nfet diode} 460 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 1200 0 0 {name=MNO2 L=0.3 W=1.25 nf=1 mult=252 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1170 0 0 {name=l121 lab=istarve_n}
 C {devices/lab_pin.sym} 760 1230 0 0 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 720 1200 0 0 {name=l123 lab=istarve_n}
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l124 lab=vss}
-T {output diode, 3 ring starve units: the ring copies it 6 times} 780 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1200 0 0 {name=MNC L=0.3 W=1.25 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output diode of 252 units, nine stages' worth. Its flicker noise reaches all stages at once, and the n line moves the ring three times as much as the p line} 780 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1200 0 0 {name=MNC L=0.3 W=1.25 nf=1 mult=112 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1170 0 0 {name=l210 lab=cn}
 C {devices/lab_pin.sym} 1080 1230 0 0 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 1040 1200 0 0 {name=l212 lab=istarve_n}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l213 lab=vss}
-T {copy into the pfet diode} 1100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1200 0 0 {name=MNK L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {copy into the pfet diode, 112 units} 1100 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1200 0 0 {name=MNK L=0.15 W=40 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1170 0 0 {name=l214 lab=istarve_p}
 C {devices/lab_pin.sym} 1400 1230 0 0 {name=l215 lab=cn}
 C {devices/lab_pin.sym} 1360 1200 0 0 {name=l216 lab=istarve_p}
 C {devices/lab_pin.sym} 1400 1200 0 0 {name=l217 lab=vss}
-T {level shift, so MNC works near the drain voltage that balances n and p at mid-rail} 1420 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1200 0 0 {name=MPO L=0.35 W=3.5 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {level shift, so MNC works near the drain voltage that balances n and p at mid-rail. One unit for three of MNC} 1420 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1200 0 0 {name=MPO L=0.35 W=3.5 nf=1 mult=112 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1170 0 0 {name=l218 lab=vdd}
 C {devices/lab_pin.sym} 1720 1230 0 0 {name=l219 lab=istarve_p}
 C {devices/lab_pin.sym} 1680 1200 0 0 {name=l220 lab=istarve_p}
 C {devices/lab_pin.sym} 1720 1200 0 0 {name=l221 lab=vdd}
-T {output diode, 3 ring starve units} 1740 1140 0 0 0.2 0.2 {}
+T {output diode of 112 units, four stages' worth} 1740 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 1200 0 0 {name=MPP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 1170 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 2040 1230 0 0 {name=l126 lab=istarve_p}

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan, and again later on the plan and the specification alone. Each fault below was shown on a concrete case. The fixes are in the plan and in the first-cut circuits. No limit was eased.
 
-"Covered by" names the sign-off row or run that must show the fault gone. A name without a colon is a row of signoff/pending, where that run is not built yet.
+"Covered by" names what must show the fault gone. A bare name is a specification row in signoff/, judged by the sign-off run, and a stretch row is printed only. A figure printed by a bench is not judged. Cases of the logic bench and its model rows are named with their file in tests/logic, pytest cases with their file in tests/, and a fault by its name in signoff/ (its patch is in tests/faults). Runs outside the sign-off are named with the note that records them. A name marked (pending) is on signoff/pending, where its run is not built yet, and a name marked (missing) is a check that does not exist yet.
 
 First review
 ------------
@@ -21,12 +21,12 @@ First review
      - Calibrated at 512 MHz at -40 C and ramped to 125 C, a beta-multiplier offset current rose about two times and the trim ran out near 65 C.
      - high
      - One temperature-flat current (a servo holds vdd/3 across res_high_po) feeds the V-to-I offset, the trim and the pump.
-     - temperature_ramp (pending), ring drift at fixed codes from the blocks bench
+     - temperature_ramp (model rows ramp_n16_cold, ramp_n16_hot, ramp_n31_cold and ramp_n31_hot in tests/logic/rows.py); ring_drift_pct and bias_temp_spread_pct printed by blocks
    * - DR2
      - With a bank unit of 0.13 C0, band 15 at mid-rail stayed near 490 MHz and the search for N = 16 set cal_fail at a fast corner.
      - high
      - Unit 0.18 C0. Band 15 at mid-rail at most 465 MHz at the fastest corner, band 0 at least 1.04 GHz at the slowest.
-     - range_low, range_high, band_overlap; f_band0_mid_mhz and f_band15_mid_mhz printed by blocks; cold_start (pending)
+     - range_low, range_high, band_overlap; f_band0_mid_mhz, f_band15_mid_mhz, f_band0_mid_min_mhz and f_band15_mid_max_mhz printed by blocks; cold_start (model rows cold_start_n16 and cold_start_n31 in tests/logic/rows.py)
    * - DR3
      - A model started exactly on frequency disagreed with a transistor loop that started 0.3 % off by 40 to 50 % of the step.
      - high
@@ -36,32 +36,32 @@ First review
      - Tracking on the range thresholds and a held vctrl after a long standby gave 3.0 to 3.45 us relock.
      - high
      - A tracking window at 0.45 and 0.55 vdd, a second comparator pair, lock after 16 cycles of phase_ok and equal counts.
-     - relock, relock_fast (pending)
+     - relock (model rows relock_n16_low, relock_n16_high, relock_n31_low and relock_n31_high in tests/logic/rows.py); relock_fast (stretch, printed, not met)
    * - DR5
      - A slow residual error never set lock_lost, and with ref stopped locked stayed high.
      - medium
      - A running count difference since lock, and an fdiv-domain watchdog that tri-states the pump.
-     - model_with_logic (pending)
+     - logic case reference_loss in tests/logic/cases.py (logic_bench) for the stopped reference; count_difference_loss (pending), a logic case with a slow residual error in lock that only the running count difference flags
    * - DR6
      - At ss, -40 C, 1.71 V the V-to-I input was near cut-off at vdd/3, and bandwidth fell to 0.65 MHz.
      - medium
      - The input keeps gm times Rd of at least 4 at vdd/3 at ss -40 C.
-     - bandwidth_min, bandwidth_max, peaking; corner_crossings (pending)
+     - bandwidth_min, bandwidth_max, peaking; gm Rd at vdd/3 (run A), kv at vdd/3 (run C) and the loop rows (run D) at ss_cold in the corner crossings note (make crossings)
    * - DR7
      - The divider was checked only below the frequency that the clamp allows, so a dropped pulse could latch the loop at the clamp.
      - medium
      - The divider must count right at 1.2 times the clamped ring maximum at the same corner.
-     - divider_count
+     - divider_count, divider_count_alone; fault divider_modulus_net
    * - DR8
      - The first filter gave 1.48 MHz nominal and reached 2.2 MHz at 1.46 times nominal gain.
      - high
      - R = 17 kOhm, C1 = 38 pF, C2 = 1.9 pF, 1.25 MHz nominal.
-     - bandwidth_min, bandwidth_max, peaking
+     - bandwidth_min, bandwidth_max, peaking, typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking; fault filter_resistor_half
    * - DR9
      - The noise of the mirrored bias current was missing from the jitter budget and alone reached 12 to 20 ps.
      - high
      - Bias, V-to-I and trim noise in the budget, RC-filtered offset and trim mirrors, a last mirror at high overdrive.
-     - jitter (pending), noise_estimate (pending)
+     - jitter; its breakdown by source (jitter_bias_ps, jitter_v2i_offset_trim_ps, jitter_v2i_starve_ps) printed by blocks
    * - DR10
      - A fixed trim step became 0.91 to 0.96 % of f near code 0 at the lower threshold.
      - medium
@@ -84,17 +84,17 @@ Second review
      - At power-up the 20 kHz filter on the offset current is still charging when the band search counts, so the ring reads far slow and the search rejects the right band.
      - high
      - The V-to-I has a settle input that bypasses the filter resistor. The sequencer must hold it until the bias has settled, before the search starts.
-     - logic_startup_settle, model_state (pending)
+     - logic cases cold_start_n16 and cold_start_n31 in tests/logic/cases.py (logic_bench); cold_start; test_mirror_filter_and_settle_bypass in tests/test_plant.py
    * - R2.2
      - In standby the detector latches UP on the first reference edge. On exit it pumps up for most of a cycle and the loop must pull in a whole cycle.
      - high
      - The detector has an en input that holds both flip-flops reset. The loop bench holds it with the pump for the first 100 ns.
-     - lock_typical (released together with the pump), logic_pfd_reset, model_state (pending)
+     - lock_typical and lock (released together with the pump); pfd_release_ok printed by blocks; logic case standby in tests/logic/cases.py, with the release rule of tests/logic/loop.py checked in every case; relock
    * - R2.3
      - A vctrl held through a long standby drifts by leakage to the edge of the tracking window, and the ring restarts 8 % off.
      - high
      - Standby exit always presets vctrl to mid-rail.
-     - logic_standby_preset (pending)
+     - logic case standby in tests/logic/cases.py (logic_bench); relock (model rows relock_n16_low, relock_n16_high, relock_n31_low and relock_n31_high after 10 ms of standby in tests/logic/rows.py); window_preset_settle_ns printed by blocks
 
 Review of the first loop
 ------------------------
@@ -124,17 +124,17 @@ The first closed loop was reviewed as netlists and sign-off waveforms, with shor
      - The settling run had the V-to-I behavioural and the ring on its own static curve, so the model was compared with itself. The one whole transistor loop saw 628 MHz/V where the DC sweep gave 518 MHz/V.
      - high
      - The V-to-I stays on transistors in the settling run, with the ring as a current-controlled stand-in on the real starve load. The model's Kvco comes from a short transient on the transistor V-to-I and ring. The ten transistor cycles are compared with the model cycle by cycle, the model driven by the ring's own phase from a run of the same window with the pump held off. The whole transistor loop is a make target, run at tt and recorded.
-     - model_agreement, lock, lock_typical; the whole transistor run in the README
+     - model_agreement, lock, lock_typical; the whole transistor loop of make loop-transistors at tt, ss and ff in the README
    * - RV4
      - vctrl rose 4 to 6 mV when cp_en and pfd_en rose, before any detector pulse, on every standby exit and reference return.
      - medium
      - The pump's units and cascodes stay biased while it is disabled, and cp_en parks the switch gates in the dump state. What is left is printed as cp_kick_mv and cp_kick_fc, and the plant adds that charge when cp_en rises.
-     - cp_kick_mv, cp_kick_fc printed by blocks; relock
+     - cp_kick_mv, cp_kick_fc printed by blocks; relock; test_kick_moves_vctrl_on_pump_enable in tests/test_plant.py
    * - RV5
      - Each starve line was referenced to one small diode and copied 18 times per stage, with a 15 % systematic n to p offset.
      - medium
      - Output diodes of three units behind a gain of three, so the ring copies each six times, and a level shift that matches the drain voltage of the n to p copy.
-     - n_to_p_ratio printed by the trim bench (mean and sigma over 12 samples); jitter (pending)
+     - n_to_p_ratio printed by the trim bench (mean and sigma over 12 samples); jitter. The output diodes were later made nine and four stages' worth for noise (attempts on the jitter row)
    * - RV6
      - Every schematic was written by a generator script, so an edit in xschem was lost at the next run.
      - low
@@ -144,7 +144,7 @@ The first closed loop was reviewed as netlists and sign-off waveforms, with shor
      - The blocks benches of three corners ran four ring workers each beside the loop benches, a load near 28 on 8 cores, and the loop bench re-ran the full ring sweep.
      - medium
      - Every ngspice run of every bench process waits for a core of one pool that all of them share (assure_lock.spice.CoreSlots, a lock file a core), so the corners of the command benches (blocks, loop, dynamics) together hold at most 8 runs, and the loop's long runs keep a core each once they start; the pump and trim decks, which signoff runs itself, stay outside the pool. Each corner's process also caps its own runs (blocks 8, loop 3); every blocks run that does not need the ring sweep is queued before it, the divider test reads three fdiv periods at 25 points a period, the loop bench measures only the band it uses, and its model measurements and ten cycles run beside its settling run. The model's pump current comes from two operating points (cp_bias) instead of the whole cp_dc sweep with the bias cell, which needed gmin stepping at every point (75 s a run). The filter fault is judged by the dynamics bench (3 s) instead of blocks at three corners. .ci/run took 5237 s on commit 5be016b (spec 3793 s, faults 1431 s); a `signoff run` on a clone of 68efeb9 took 1599 s for the spec and 4 s for the faults, and .ci/run on a clean clone of e049af1 with an empty HOME took 1744 s in all (spec 1735 s, faults 4 s), with the same figures (README).
-     - the CI wall time that .ci/run prints
+     - the CI wall time that .ci/run prints; tests/test_core_slots.py
 
 Review of logic, model and corners
 ----------------------------------
@@ -174,7 +174,7 @@ The landed logic, model and corners were read as netlists and sign-off waveforms
      - Mode changes through the RTL left the logic waiting for ever or with flags that lie: DIV written in lock, forced codes out of reach, the trim at its end by drift, cal_fail kept after a new enable, a calibrate with the standby exit dropped, a missing reference edge in lock not flagged.
      - medium
      - Acquire gives up after 256 reference cycles (8 us, against 78 at most in the model rows) and searches, and a second time-out, or one with force_codes set, ends in fail with cal_fail. A loss with the trim at its end in the direction of the range comparator and a DIV write that changes N start a search. A new enable clears cal_fail, a calibrate written in bias or standby is kept, and four reference cycles of phase_ok low in lock are a loss.
-     - logic_bench with its six cases div_write_in_lock, forced_codes_out_of_reach, trim_end_search, cal_fail_on_enable, calibrate_with_standby_exit and reference_edge_slip (13 of 13 pass at tt, make logic-bench on 4ce0858); cold_start, relock and temperature_ramp at every corner through the blocks bench's model rows
+     - logic_bench and logic_cases, with the six cases div_write_in_lock, forced_codes_out_of_reach, trim_end_search, cal_fail_on_enable, calibrate_with_standby_exit and reference_edge_slip in tests/logic/cases.py (13 of 13 pass at tt, make logic-bench on 4ce0858); cold_start, relock and temperature_ramp at every corner through the blocks bench's model rows
    * - RV11
      - At icp = 3 the pump's up and down currents differ by 5.6 to 6.1 % at ss and 2vdd/3, against a budget of 5 %.
      - low
