@@ -41,7 +41,7 @@ First review
      - A slow residual error never set lock_lost, and with ref stopped locked stayed high.
      - medium
      - A running count difference since lock, and an fdiv-domain watchdog that tri-states the pump.
-     - logic case reference_loss in tests/logic/cases.py (logic_bench) for the stopped reference; count_difference_loss (pending), a logic case with a slow residual error in lock that only the running count difference flags
+     - logic case reference_loss in tests/logic/cases.py (logic_bench) for the stopped reference; logic case count_difference_loss in tests/logic/cases.py (logic_bench) for a slow residual error in lock that only the running count difference flags
    * - DR6
      - At ss, -40 C, 1.71 V the V-to-I input was near cut-off at vdd/3, and bandwidth fell to 0.65 MHz.
      - medium

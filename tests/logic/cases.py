@@ -3,8 +3,8 @@ import os
 import cocotb
 
 from loop import (BAND, CAL_FAIL, CTRL, DIV, ENABLE, FORCE_CODES, LOCK_LOST, PERIOD, PUMP, REF_LOST, STANDBY,
-                  STATE_FAIL, STATE_SEARCH, STATUS, TRACK_EN, TRIM, TRIM_END, CALIBRATE, Extremes, Loop,
-                  nearest_bands, plant_band_frequencies)
+                  STATE_ACQUIRE, STATE_FAIL, STATE_SEARCH, STATUS, TRACK_EN, TRIM, TRIM_END, CALIBRATE, Extremes,
+                  Loop, nearest_bands, plant_band_frequencies)
 
 PARAMS = os.environ["LOGIC_PARAMS"]
 BIAS_SETTLE = 1.0e-6                # the bias settles within about 1 us of bias_pd falling
@@ -394,3 +394,41 @@ async def reference_edge_slip(dut):
                       ("extra", "missing")[missing], fall, relock, 100 * worst)
         assert fall <= PHASE_LIMIT + 4, f"locked fell {fall} cycles after the edge"
     assert loop.out.locked and not loop.violations, loop.violations
+
+
+def loss_terms(loop):
+    """The sequencer's loss terms for the coming reference edge: count, phase, trim end, reference."""
+    sequencer = loop.dut.dut.sequencer
+    return dict(count=not int(sequencer.balance_ok.value), phase=int(sequencer.phase_lost.value),
+                trim=int(sequencer.trim_stuck.value), reference=int(sequencer.ref_lost.value),
+                difference=sequencer.balance_next.value.to_signed())
+
+
+@cocotb.test()
+async def count_difference_loss(dut):
+    """Two fdiv edges kept from the logic 4 us apart in lock: the running count ends the lock with phase_ok high."""
+    loop = await new_loop(dut)
+    terms = []
+    loop.watchers.append(lambda l: terms.append(loss_terms(l)))
+    await cold_start(loop, 0)
+    await loop.run(steps(2e-6))
+    start = len(loop.history)
+
+    # the plant's detector still sees every edge, so only the count slips
+    loop.hide_fdiv_edge()
+    await loop.run(steps(4e-6))
+    assert loop.out.locked and not loop.out.lock_lost, "lock lost on a count difference of one"
+    difference = terms[-1]["difference"]
+
+    loop.hide_fdiv_edge()
+    fall = await loop.run_until(lambda l: not l.out.locked, 8)
+    assert fall is not None, "locked still high 8 cycles after the second hidden edge"
+    fired = terms[-2]
+    dut._log.info("locked fell %d cycles after the second hidden edge, count difference %d then %d", fall,
+                  difference, fired["difference"])
+    assert loop.status & LOCK_LOST, "no lock_lost"
+    assert state_of(loop.status) == STATE_ACQUIRE, f"state {state_of(loop.status)} after the loss, acquire expected"
+    assert all(step.phase_ok for _, _, step in loop.history[start:]), "phase_ok low after the first hidden edge"
+    assert fired["count"] and not (fired["phase"] or fired["trim"] or fired["reference"]), f"loss terms {fired}"
+    assert abs(difference) == 1 and abs(fired["difference"]) == 2, f"count difference {difference}, then {fired}"
+    assert not loop.violations, loop.violations

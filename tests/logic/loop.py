@@ -1,5 +1,5 @@
 from collections import deque
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from cocotb.triggers import Timer
 
@@ -18,7 +18,7 @@ _toggle = [0]                       # shared by every loop in one simulation, so
 CTRL, DIV, PUMP, BAND, TRIM, STATUS = range(6)
 ENABLE, STANDBY, CALIBRATE, TRACK_EN, FORCE_CODES = 1, 2, 4, 8, 16
 LOCKED, LOCK_LOST, CAL_FAIL, TRIM_END, REF_LOST = 1, 2, 4, 8, 16
-STATE_SEARCH, STATE_FAIL = 3, 7
+STATE_SEARCH, STATE_ACQUIRE, STATE_FAIL = 3, 4, 7
 
 # OUTPUT VECTOR, LSB FIRST
 FIELDS = (("lock_lost", 1), ("locked", 1), ("div_rst_n", 1), ("preset_mid", 1), ("pfd_en", 1),
@@ -95,6 +95,7 @@ class Loop:
         self.ref_running = True
         self.skip_edges = 0
         self.extra_edge = None
+        self.hidden_fdiv = 0
         self.writes = deque()
         self.read_addr = STATUS
         self.we_high = False
@@ -143,10 +144,14 @@ class Loop:
             step = self.plant.advance(PERIOD - extra, self.controls, 0.0)
             step.fdiv_edges = first.fdiv_edges + [extra + t for t in step.fdiv_edges]
         self.step_result = step
+        stimulus = step
+        if self.hidden_fdiv and step.fdiv_edges:
+            stimulus = replace(step, fdiv_edges=step.fdiv_edges[1:])
+            self.hidden_fdiv -= 1
         ref_next = self.ref_running and not self.skip_edges
         self.skip_edges = max(0, self.skip_edges - 1)
         _toggle[0] ^= 1
-        dut.schedule.value = pack_schedule(_toggle[0], int(ref_next), step, extra)
+        dut.schedule.value = pack_schedule(_toggle[0], int(ref_next), stimulus, extra)
         self.ref_at_start = ref_next
 
         if self.writes:
@@ -226,6 +231,11 @@ class Loop:
     def add_reference_edge(self, at=0.6 * PERIOD):
         """One more reference edge, at seconds into the next step."""
         self.extra_edge = at
+
+    # FDIV
+    def hide_fdiv_edge(self):
+        """The plant's next fdiv edge is kept from the logic; its detector still pairs the edge."""
+        self.hidden_fdiv += 1
 
 
 class Extremes:

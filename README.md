@@ -53,7 +53,7 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 8.0 (settling 2.9) | 8.4 (settling 7.8) | 7.6 (settling 3.5) | loop, both runs against the model, ten cycles on the extracted ring |
 | lock_typical, lock | 1 | 1 | 1 | 1 | loop, both runs, extracted ring in the ten cycles; the whole transistor loop locked at every corner |
 | power at 992 MHz (mW) | at most 28 at tt | 3.23 | 2.55 | 3.99 | loop, ten transistor cycles, extracted ring |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 13, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 14, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml, from `make logic-bench` after count_difference_loss was added (the CI run had 13 cases, none failed) |
 | setup_slack, hold_slack (ns), route_violations | at least 0, at least 0, 0 | 2.087, 0.120, 0 | | | flow, stock OpenROAD flow, worst of slow and fast, routed layout with OpenRCX parasitics |
 | relock_fast, stretch (us) | at most 1.5 | 2.44 | 2.47 | 2.28 | blocks, model, printed only |
 | typical_filter_bandwidth_min, _max, typical_filter_peaking (the project's own rows) | 0.8 to 2.2 MHz, at most 2.5 dB | 1.25 to 1.80, 1.70 | | | dynamics, filter schematic at tt with the committed typical plant (model, fitted to the extracted ring) |
@@ -150,7 +150,7 @@ The logic is synthesisable SystemVerilog in rtl/ (doc/logic.md), clocked by the 
 
 While the loop acquires, the pump runs at its top code, and it returns to the PUMP code when lock is declared. Without that, relock at ss took 3.22 us in the model (doc/failures/relock_slow_corner.md).
 
-The `logic` bench runs thirteen cocotb cases in Icarus around the plant with the committed parameter set model/params_tt.toml (`make model-params` writes it from a tt run of the blocks bench): cold start at N = 16 and N = 31, a band search that cannot succeed, the trim driven to its end, loss and return of the reference, standby entry and exit with the codes held, and register write and read-back, and six for the mode changes that once left the logic waiting for ever or flagging wrongly: a DIV write in lock, forced codes out of reach, the trim driven to its end by drift with a search after it, cal_fail cleared by a new enable, a calibrate written with the standby exit, and a missing and an extra reference edge in lock. An Icarus reset test counts unknown outputs after reset. Acquire now gives up after 256 reference cycles and searches, and four cycles of phase_ok low in lock are a loss (doc/logic.md).
+The `logic` bench runs fourteen cocotb cases in Icarus around the plant with the committed parameter set model/params_tt.toml (`make model-params` writes it from a tt run of the blocks bench): cold start at N = 16 and N = 31, a band search that cannot succeed, the trim driven to its end, loss and return of the reference, standby entry and exit with the codes held, and register write and read-back, and six for the mode changes that once left the logic waiting for ever or flagging wrongly: a DIV write in lock, forced codes out of reach, the trim driven to its end by drift with a search after it, cal_fail cleared by a new enable, a calibrate written with the standby exit, and a missing and an extra reference edge in lock. The fourteenth keeps two fdiv edges from the logic in lock, 4 us apart, so that only the running count difference flags the loss. An Icarus reset test counts unknown outputs after reset. Acquire now gives up after 256 reference cycles and searches, and four cycles of phase_ok low in lock are a loss (doc/logic.md).
 
 ## Faults
 

@@ -132,6 +132,7 @@ The logic bench (`python3 -m benches.logic`, no corners) builds and runs two tes
 - The Icarus reset test runs both clocks, holds every input at a defined level, and counts X or Z bits on every output, reg_rdata at every address included, for 8 cycles in reset and 128 after it. With the reset value of icp removed from a scratch copy of the RTL it counted 306 unknown bits.
 - The cocotb bench closes the loops around the plant. The harness makes the reference edge, the fdiv pulses at the plant's edge times, and the comparator and phase_ok levels 500 ps before the next edge. Python samples the outputs 1 ps after each reference edge, advances the plant one reference period, and writes the next period's stimulus. Every case also checks that pfd_en is never high with the pump off and that the pump is released on the same edge as the divider and the detector.
 - A reference edge can be left out of a step, in the RTL and the plant together, or one more edge added in the low half of a period. The plant then takes the period in two parts, one for each edge.
+- An fdiv edge of the plant can be kept from the RTL while the plant's detector still pairs it. The fdiv count then slips against the reference count with phase_ok high. The plant cannot do this by itself, because its detector pairs every edge and a frequency error shows as phase error first. In a scratch run at tt on commit f65d087 (not kept in the bench), the ring slowed by 0.5 % a microsecond with tracking off lost lock by the phase_ok rule at 1.1 ns of phase error, far short of the two periods that a count difference of 2 needs.
 
 | Case | What it shows |
 |---|---|
@@ -147,6 +148,7 @@ The logic bench (`python3 -m benches.logic`, no corners) builds and runs two tes
 | cal_fail_on_enable | a failed search, a disable (cal_fail still read), then enable with the plant's nearest band forced at N = 31: cal_fail low within 3 cycles, lock, never locked with cal_fail |
 | calibrate_with_standby_exit | CTRL = enable, track_en and calibrate written in standby: a search before the relock, the plant's nearest band |
 | reference_edge_slip | one reference edge missing, then after the relock one extra edge: each time locked falls within 8 cycles, lock_lost is set, and the loop relocks without a search |
+| count_difference_loss | one fdiv edge kept from the RTL in lock, then a second 4 us later: lock held at a count difference of 1, then locked low within 8 cycles, lock_lost set and the logic back in acquire, with phase_ok high throughout and only the count term of the loss asserted on the edge of the loss |
 
 model_rows (benches/logic.py) runs rows.py around one corner's parameter file, in its own work folder:
 
@@ -181,6 +183,8 @@ We ran the logic bench on commit 4ce0858 with `make logic-bench` and through `si
 | reference_edge_slip | pass | missing edge: locked fell after 8 cycles, relock 52 cycles later; extra edge: 6 and 54 cycles. The frequency error reached 17.2 % and 14.0 % before locked fell |
 
 The bench printed failures = 0, cases = 13 and unknown_outputs = 0 and took about 3 s of CPU, builds included. With the tracking fault applied by `patch -p1` to a copy of the project, `signoff sim signoff/assure_lock.toml logic` printed failures = 2 (trim_end: the trim stepped down on a falling frequency; trim_end_search: no band search after the loss at the trim end), so the logic_bench row is missed.
+
+count_difference_loss was added after that run. We ran the bench with it through `make logic-bench` on commit f65d087 with the case added, on model/params_tt.toml as renewed in commit 79c30ab, and it printed failures = 0, cases = 14 and unknown_outputs = 0. In count_difference_loss locked fell 3 cycles after the second edge kept from the RTL, with the count difference at 1 after the first edge and at 2 on the edge of the loss. With the count term removed from the loss rule in a scratch copy of the RTL, the case failed with locked still high 8 cycles after the second edge.
 
 Three paths that no case of the bench takes were run once in scratch cases at tt on commit 4ce0858 and not kept:
 
