@@ -54,7 +54,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1700 100 0 0 {name=RF L=770 model=res_high
 C {devices/lab_pin.sym} 1700 70 0 0 {name=l21 lab=nbr}
 C {devices/lab_pin.sym} 1700 130 0 0 {name=l22 lab=nb}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l23 lab=vss}
-T {filter R, about 0.72 MOhm. With CF and the unit gates near 20 kHz} 1730 40 0 0 0.2 0.2 {}
+T {filter R, about 0.72 MOhm. With CF and the unit gates a time constant near 19 us} 1730 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 100 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 0 {name=l24 lab=nb}
 C {devices/lab_pin.sym} 2020 130 0 0 {name=l25 lab=vss}

@@ -128,14 +128,20 @@ def read_spectrum(path):
 
 def phase_noise(spec, run, out):
     data = read_spectrum(spec / "blocks" / "ss" / "jitter_spectrum.txt")
+
+    # the sampled loop repeats at multiples of the reference, so stop at the band's upper end
+    inside = data["frequency_hz"] <= 16e6
+    data = {name: column[inside] for name, column in data.items()}
     frequency = data["frequency_hz"]
     figure, axes = plt.subplots(figsize=(6, 4.2), dpi=100)
     for number, name in enumerate(SOURCES):
         axes.semilogx(frequency, data[name], linewidth=1, color=plt.cm.tab10(number), label=name.replace("_", " "))
     axes.semilogx(frequency, data["total"], linewidth=2, color="black", label="total")
     axes.semilogx(frequency, data["free_running"], linewidth=1, linestyle="--", color="0.5",
-                  label="free-running ring")
-    axes.set_xlabel("offset from 992 MHz (Hz)")
+                  label="free-running oscillator")
+    axes.axvspan(10e3, 16e6, color="0.96", zorder=0)
+    axes.set_ylim(max(data["total"].min() - 60, -200), data["free_running"].max() + 10)
+    axes.set_xlabel("offset from 992 MHz (Hz), integrated from 10 kHz to 16 MHz")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title("Phase noise at the output by source, ss (estimate)")
     axes.grid(True, which="both", color="0.92")

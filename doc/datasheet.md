@@ -4,8 +4,6 @@ assure-lock is a clock generator for a SoC on SKY130. It is an integer-N charge-
 
 The IP has two views, joined by the internal interface below: the analog top level `assure_lock_pll` (SPICE, with xschem leaf cells and the drawn ring) and the logic `assure_lock_logic` (synthesisable SystemVerilog, clocked by the reference). The project holds no netlist that joins the two, so the integrator connects them.
 
-This is a draft. Its figures come from the runs named beside them, and the jitter figures are still open.
-
 ## Operation
 
 In normal use the user sets the ratio, enables the loop and waits for lock:
@@ -63,63 +61,80 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from the `signoff run` of the CI job on a clean clone of commit f6dd44b. In that run every loop bench simulated the ring from its extracted layout (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters are measured at the same corner by the blocks bench. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from the `signoff run` of the CI job on a clean clone of commit 79c30ab (empty HOME, 8 cores, 2556 s, SIGNOFF PASS for assure_lock and for the ring). In that run every loop bench simulated the ring from its extracted layout (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters are measured at the same corner by the blocks bench. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
-| Lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 290.7 | 211.7 | 399.8 | blocks bench ring sweep, extracted ring |
-| Highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1378 | 1119 | 1693 | blocks bench ring sweep, extracted ring |
-| Band overlap (% of the narrower span) | at least 10 | 48.4 | 35.2 | 59.6 | blocks bench ring sweep, extracted ring |
-| Trim step (% of f) | at most 1 | 0.66 | 0.58 | 0.69 | blocks bench ring sweep, extracted ring |
-| Trim step under mismatch, mean + 3 sigma of the largest carry (% of current) | at most 1 | 0.82 | | | trim deck, 12 fixed-seed samples, V-to-I schematic |
-| Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2235 MHz | 0 at 1698 MHz | 0 at 2824 MHz | divider bench, divider schematic |
-| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.25 to 1.80 | 1.09 to 1.69 | 1.40 to 1.86 | model, fitted to the extracted ring |
-| Peaking (dB) | at most 2.5 | 1.70 | 1.51 | 1.96 | model, fitted to the extracted ring |
-| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.3 | 14.8 | 14.4 | logic RTL around the model |
-| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.44 | 2.47 | 2.28 | logic RTL around the model |
+| Lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 267.5 | 193.4 | 370.0 | blocks bench ring sweep, extracted ring |
+| Highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1335 | 1081 | 1647 | blocks bench ring sweep, extracted ring |
+| Band overlap (% of the narrower span) | at least 10 | 53.2 | 40.7 | 64.7 | blocks bench ring sweep, extracted ring |
+| Trim step (% of f) | at most 1 | 0.71 | 0.64 | 0.74 | blocks bench ring sweep, extracted ring |
+| Trim step under mismatch, mean + 3 sigma of the largest carry (% of current) | at most 1 | 0.71 | | | trim deck, 12 fixed-seed samples, V-to-I schematic |
+| Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2212 MHz | 0 at 1662 MHz | 0 at 2823 MHz | divider bench, divider schematic |
+| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.40 to 1.91 | 1.22 to 1.79 | 1.59 to 2.03 | model, fitted to the extracted ring |
+| Peaking (dB) | at most 2.5 | 1.75 | 1.57 | 2.00 | model, fitted to the extracted ring |
+| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.7 | 13.8 | 14.4 | logic RTL around the model |
+| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.34 | 2.22 | 2.22 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |
-| Reference spur (dBc) | at most -32 at ss | -90.6 | -91.4 | -95.9 | locked detector and pump bench, schematic, with the extracted ring's Kvco |
-| Static phase error (ps) | at most 120 | 15.6 | 23.1 | 8.7 | loop bench settling run, transistors with a ring stand-in fitted to the extracted ring |
+| Reference spur (dBc) | at most -32 at ss | -89.2 | -90.6 | -94.6 | locked detector and pump bench, schematic, with the extracted ring's Kvco |
+| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 14.3 | 13.8 | 13.1 | blocks bench, estimate (see Jitter) |
+| Static phase error (ps) | at most 120 | 13.7 | 24.7 | 5.2 | loop bench settling run, transistors with a ring stand-in fitted to the extracted ring |
 | Static phase error under mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -36.2 to 36.8 | | | pump deck, 12 fixed-seed samples, schematic |
 | Transistor loop locks | yes | yes | yes | yes | loop bench, settling run and ten cycles on the extracted ring |
-| Model agreement on the phase step (% of the step) | at most 20 | 8.0 | 8.4 | 7.6 | loop bench, transistors against the model |
-| Supply power at 992 MHz (mW) | at most 28 at tt | 3.23 | 2.55 | 3.99 | loop bench, ten transistor cycles with the extracted ring |
+| Model agreement on the phase step (% of the step) | at most 20 | 7.2 | 9.1 | 6.2 | loop bench, transistors against the model |
+| Supply power at 992 MHz (mW) | at most 28 at tt | 19.1 | 16.9 | 24.9 | loop bench, ten transistor cycles with the extracted ring |
 | Default pump current (uA) | | 20.05 | 16.30 | 24.57 | blocks bench, pump schematic fed by the bias cell |
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.087, 0.120, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The stretch goal of 1.5 us for relock is not met (2.28 to 2.47 us over the corners). The whole transistor loop, run as a make target on the cells of the sign-off run on 7e23d37, locked at every corner with a static phase error of 4.6, 23.3 and 1.5 ps (tt, ss, ff). It has not been rerun since the pump's cascodes and the detector's wider phase window were added.
+The stretch goal of 1.5 us for relock is not met (2.22 to 2.34 us over the corners). The whole transistor loop, run as a make target on the cells of the sign-off run on 7e23d37, locked at every corner with a static phase error of 4.6, 23.3 and 1.5 ps (tt, ss, ff). It has not been rerun since the pump's cascodes, the detector's wider phase window and the V-to-I at 16 times the reference were added.
+
+Band 0 at mid-rail and trim 64 runs at 965.5 MHz at ss and 125 C, below 992 MHz. At ss the loop therefore locks N = 31 on band 0 with vctrl at 0.92 V (0.54 vdd), inside the tracking window, and tracking raises the trim as the temperature moves. The rows that depend on it (range_high, cold_start, temperature_ramp) are met at ss.
 
 No offset is trimmed. The static phase error and both mismatch rows above are untrimmed figures. The 7-bit trim sets the V-to-I's offset current, which moves the ring's frequency, and drift tracking drives it to keep vctrl near mid-rail. It does not correct an offset.
 
 ## Jitter
 
-Jitter and phase noise are estimates. ngspice has no periodic noise analysis, so the ring's noise comes from its impulse sensitivity function and .noise at bias points of its cycle, the other sources from .noise of their blocks, and the loop's shaping from the model. The figures are taken at 992 MHz.
+Jitter and phase noise are estimates from simulated sensitivities and device noise. ngspice has no periodic noise analysis, and its devices are silent in transient, so no figure here comes from a noiseless transient. The ring's noise comes from its impulse sensitivity, measured with 24 small charge kicks over one cycle of the extracted ring (and four kicks of twice the charge to show the response is linear), and from .noise of the extracted ring at 24 bias points of its cycle. The bias, V-to-I, pump, filter resistor and reference driver come from .noise of their schematics. The model's loop shapes each source, and the sum is integrated from 10 kHz to 16 MHz at 992 MHz (N = 31). The jitter row is judged at ss.
 
-| Figure | Limit | Value | Run and source |
-|---|---|---|---|
-| Integrated jitter, 10 kHz to 16 MHz, ss (ps rms) | at most 15 | see the sign-off run | blocks bench, estimate |
-| Share of the ring, V-to-I, bias, pump, filter resistor and reference, ss | | see the sign-off run | blocks bench, estimate |
-| Free-running ring phase noise at 1 MHz offset (dBc/Hz) | | see the sign-off run | blocks bench, estimate, extracted ring |
-| Oscillator figure of merit at 1 MHz offset (dB) | stretch, at most -140 | see the sign-off run | blocks bench, estimate |
+| Figure (estimate, ps rms unless stated) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss | 14.25 | 13.84 | 13.06 |
+| Ring, its own devices | | 10.32 | 9.87 | 9.42 |
+| V-to-I | | 9.42 | 9.19 | 8.74 |
+| of which starve mirrors and output diodes | | 8.01 | 7.75 | 7.62 |
+| of which offset and trim units | | 4.90 | 4.89 | 4.25 |
+| of which input and Rd | | 0.65 | 0.67 | 0.52 |
+| Bias | | 0.44 | 0.50 | 0.37 |
+| Pump | | 1.30 | 1.56 | 1.00 |
+| Filter resistor | | 1.95 | 2.15 | 1.65 |
+| Reference driver | | 1.48 | 1.51 | 1.26 |
+| Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -90.7 | -93.0 | -90.2 |
+| Oscillator phase noise at 1 MHz, ring, V-to-I and bias, free-running (dBc/Hz) | | -88.1 | -90.3 | -87.6 |
+| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -135.5 | -138.3 | -133.8 |
+| Band and vctrl of the estimate, trim 64 | | band 1, 0.811 V | band 0, 0.922 V | band 3, 0.873 V |
+
+The figure of merit uses the oscillator's phase noise and the supply power of the V-to-I and ring, and the stretch goal is not met. The jitter row was first missed by a factor of four, because the V-to-I's output diodes passed their noise to the ring with a large current gain. The V-to-I now runs at 16 times the reference, with output diodes of nine ring stages' worth on the n line and four on the p line, which costs about 16 mW at tt. The three attempts and their figures are in the attempts record on the jitter row.
+
+In the run above, doubling one kick's charge changed the response by up to 2.9 % at tt, 8.9 % at ss and 3.1 % at ff. The single and doubled kicks scatter by a few percent at every phase, which is the resolution of the delay measurement on a ring whose period drifts by a few hundred ppm during the run, so the ring's share carries an uncertainty of that order.
 
 ## Power by block
 
-The table gives the supply power of each block at 992 MHz (N = 31), each from its own deck at its operating point and loaded by its next stage. It was run with `python3 -m benches.power --corner tt` (and ss, ff) on commit 55faaed, on the corner headers that signoff hands a bench, with the ring from its extracted layout and every other block from its schematic. The V-to-I and ring run at trim 64 on the band nearest 992 MHz, at the control voltage where the ring runs at 992 MHz. Each reference current is counted in the block that receives it.
+The table gives the supply power of each block at 992 MHz (N = 31) from the blocks bench of the same run, each from its own deck at its operating point and loaded by its next stage. The V-to-I and ring run at trim 64 on the band nearest 992 MHz, at the control voltage where the ring runs at 992 MHz. Each reference current is counted in the block that receives it.
 
-| Block | tt (uW) | ss (uW) | ff (uW) | Deck and operating point |
-|---|---|---|---|---|
-| V-to-I and ring | 1943 | 1388 | 2538 | power_v2i_ring, band 2 at 0.990 V (tt), band 0 at 0.798 V (ss), band 4 at 0.977 V (ff) |
-| Output buffer | 700 | 643 | 763 | out_buffer_duty, 992 MHz into 100 fF |
-| Divider | 309 | 293 | 333 | divider_count, 992 MHz input, N = 31 |
-| Detector and pump | 177 | 145 | 217 | spur, in lock with the filter, default code |
-| Window comparators, both | 77.8 | 60.8 | 99.4 | power_window_comparators, vctrl at mid-rail, bias cell currents |
-| Bias | 35.6 | 29.5 | 44.0 | bias_dc, outputs into receiver diodes |
-| control_ref ladder | 9.1 | 6.9 | 11.9 | power_window_comparators, preset released |
-| Sum | 3251 | 2567 | 4006 | |
-| Whole loop, loop bench | 3230 | 2550 | 3990 | ten transistor cycles, CI run on f6dd44b |
+| Block | tt (uW) | ss (uW) | ff (uW) |
+|---|---|---|---|
+| V-to-I and ring | 17835 | 15683 | 23427 |
+| Output buffer | 700 | 643 | 763 |
+| Divider | 309 | 293 | 333 |
+| Detector and pump | 177 | 145 | 217 |
+| Window comparators, both | 77.8 | 60.8 | 99.4 |
+| Bias | 35.6 | 29.5 | 44.0 |
+| control_ref ladder | 9.1 | 6.9 | 11.9 |
+| Sum | 19143 | 16861 | 24895 |
+| Whole loop, loop bench | 19145 | 16870 | 24876 |
 
-The sum lies within 1 % of the whole loop's figure at every corner. The V-to-I and ring draw nearly the same power on every band (1.76 mW on band 15 and 1.89 mW on band 0 at mid-rail, tt, in the band search of the same bench on commit c7c510b), because the starve current sets their supply current and the bank sets the frequency. The loop filter draws no supply current. The run took 145, 137 and 168 s of ngspice CPU (tt, ss, ff) on two cores.
+The sum lies within 0.1 % of the whole loop's figure at every corner. The V-to-I and ring take over 90 % of the power. Most of it is the V-to-I's output diodes, which carry nine and four times a ring stage's starve current to keep their noise below the ring's own (Jitter). The loop filter draws no supply current.
 
 The logic was not simulated for power. The final report of `make flow` on the RTL of commit 70940e7, which gives the same slacks as the logic flow note (Results), holds a vectorless estimate of 0.83 mW at slow and 1.24 mW at fast, at the flow's default activity and with fdiv at its 148 MHz constraint. In lock fdiv runs at 32 MHz, so this is an upper estimate. Standby power was not measured.
 
@@ -127,22 +142,22 @@ The logic was not simulated for power. The final report of `make flow` on the RT
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| Ring with its bank | 3149 | drawn layout, 69.8 x 45.1 um, lvs check of the ring's sign-off in the CI run on f6dd44b |
+| Ring with its bank | 3149 | drawn layout, 69.8 x 45.1 um, ring sign-off in the CI run on 79c30ab |
 | Loop filter | 23200 | estimate from the schematic |
-| V-to-I | 17400 | estimate from the schematic |
+| V-to-I | 79400 | estimate from the schematic |
 | control_ref | 8600 | estimate from the schematic |
 | Bias | 4000 | estimate from the schematic |
 | Charge pump | 3100 | estimate from the schematic |
 | Window comparators, both | 2500 | estimate from the schematic |
 | Detector, divider, output buffer and its dummy | 500 | estimate from the schematics |
 | Logic | 32202 (11790 of cells) | die of the logic flow, routed on sky130hd |
-| Total | about 94600 (0.095 mm2) | |
+| Total | about 156700 (0.157 mm2) | |
 
 The estimate sums W x L over every device of each schematic, with every instance counted (two window comparators, two buffers, four divider cells). MIM capacitors are multiplied by 1.15 for their spacing in an array. Transistors and resistors are multiplied by 5. That allows a factor of about 3 from W x L to each device's footprint (3.0 over these schematics, with 0.55 um of contacted diffusion beside every gate, 0.9 um across every finger and 2 um at each resistor head), and 1.75 for wiring, which is the drawn ring's area over the summed footprints of its own devices. The same method gives 1240 um2 for the ring against its drawn 3149 um2, because its minimum-length switches and small bank units carry the most overhead. The estimate is therefore low for the small cells, which add up to under 1 % of it. No analog block but the ring has been drawn, and the joined floorplan of the analog blocks and the logic has not been made.
 
 ## Plots
 
-The plots are drawn by `make plots` from the folders of one sign-off run and from the built layout. The tuning and lock plots below come from the sign-off run on commit 7e23d37. The phase-noise plot has not been drawn yet, because no sign-off run has written the jitter spectrum.
+The plots are drawn by `make plots` from the folders of the sign-off run on commit 79c30ab named above and from the layout that its clone built: the extracted ring's tuning at tt, the settling run's lock after a 1 ns step at tt, the phase noise at the output by source at ss (estimate, shown up to 16 MHz, where the integration ends) and the drawn ring. The plotting script drew them with its phase-noise range of the following commit.
 
 ![Ring tuning at tt](plots/tuning_tt.png)
 
@@ -154,8 +169,8 @@ The plots are drawn by `make plots` from the folders of one sign-off run and fro
 
 ## Not run
 
-- The jitter estimate and the figure of merit (pending in this draft).
-- The whole transistor loop on the current pump and detector.
+- The whole transistor loop on the current pump, detector and V-to-I.
+- The V-to-I cell's own testbenches (v2i_dc, v2i_settle) on the cell at 16 times the reference (the V-to-I cell note).
 - Mismatch at any corner but tt, and with more than 12 samples.
 - Layout, extraction and area of every analog block but the ring, and of the joined IP.
 - Power of the logic in simulation, and standby power.

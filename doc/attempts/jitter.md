@@ -70,3 +70,5 @@ Attempt 2 met the row at ss by 0.4 ps, and tt gave 15.1 ps, so the loop still ha
 All four columns are from `signoff sim signoff/assure_lock.toml blocks` on the schematics of each attempt before they were committed; the tt run of attempt 2 is the one that `make model-params` made. Every other row of the blocks bench was met at both corners, and the stretch rows relock_fast and oscillator_fom were not. We keep attempt 3: the row is met at ss with 1.2 ps to spare, and tt is under the limit too.
 
 What is left is about equal parts of the ring's own devices and the V-to-I. A further step on the V-to-I would cost several mW for a few tenths of a ps, and the ring's own share needs longer starve devices in the drawn ring. The ring's impulse sensitivity moved by up to 8.9 % at ss and 2.9 % at tt when one kick's charge was doubled. The single and doubled kicks scatter by a few percent either way at every phase of both runs, so we read this as the resolution of the delay measurement over a ring whose period drifts by a few hundred ppm during the run, rather than as a nonlinearity in the charge. The ring's share of the estimate carries about that uncertainty.
+
+The `.ci/run` sign-off run on a clean clone of commit 79c30ab, which holds attempt 3, gave the same figures at tt and ss (14.25 and 13.84 ps) and 13.06 ps at ff, and met the row.

@@ -17,7 +17,7 @@ The trim is segmented. trim0 to trim4 switch binary groups of 4 to 64 units (1 t
 
 u0 is trim5 or trim6, u1 is trim6 and u2 is trim5 and trim6, decoded inside the cell by a NOR and a NAND gate, each followed by an inverter. Every carry into the top bits then swaps 32 LSB for 31, instead of 64 LSB for 63 at mid-code. The trim units are W 1.1 L 8, which carry the current of a W 0.5 L 4 unit with about half its relative mismatch. Each unit has its own switch at its source, driven by its bit, so every unit sees the same switch drop. The offset units and the filtered diode have the same switches, held on.
 
-Rd is four res_high_po_0p69 resistors of L 19, about 11 kOhm each, in parallel. They are drawn as four instances because in the kit's combined models the resistor's mult scales only its mismatch, not its value (failure note "V-to-I gain lost to the kit resistor's mult"). Rd does not return to vss directly. It returns through a clamp of 112 devices of W 5 L 1 on nb. Inside the control window the clamp is in triode and adds little to Rd. Above it the clamp saturates and bounds the input current, and with it the ring's highest frequency.
+Rd is four res_high_po_0p69 resistors of L 19, about 11 kOhm each, in parallel. They are drawn as four instances because in the kit's combined models the resistor's mult scales only its mismatch, not its value (failure note "V-to-I gain lost to the kit resistor's mult"). Rd does not return to vss directly. It returns through a clamp of 112 devices of W 5 L 1 on nb. Inside the control window the clamp is in triode and adds little to Rd. Above it the clamp saturates and bounds the input current, and with it the ring's highest frequency. At L 1 and four times the old diode density the clamp carries about four times its old share of the input current, so it may no longer be what bounds the current. The clamped ring maximum of the blocks bench stayed at 1843 MHz at tt and 1385 MHz at ss in attempt 3 (1862 and 1415 MHz before), and v2i_dc has not been rerun to show which device sets it.
 
 settle = 1 shorts the filter resistor with an nfet, so the unit gates charge in a few hundred nanoseconds at start-up. The sequencer must release it before the band search counts, because the filter only removes the bias noise while the resistor is in the path. The unit gates on nb are several times larger than in the cell before, so the filter corner is lower and the current settles more slowly after settle is released.
 
@@ -56,7 +56,7 @@ pd = 1 opens the copy that feeds the filtered diode, pulls the diode's gate, nb 
 | level shift MNK | 36 x nfet_01v8_lvt W 40 L 0.15, gate and drain on istarve_p | lowers the drain of MNC (see below), one unit for about three of MNC as before |
 | pfet output diode MPO | 112 x pfet_01v8_lvt W 3.5 L 0.35 | four stages' worth, since the p line moves the ring about a third as much per volt as the n line |
 | filter | res_high_po_0p35 L 770, about 0.72 MOhm, and 1.8 pF plus unit gates | unchanged. The larger unit gates lower the corner |
-| clamp MNL | 112 x nfet_01v8 W 5 L 1 on nb | bounds the input current above the window. L 1 carries four times the current of the same count at L 4 |
+| clamp MNL | 112 x nfet_01v8 W 5 L 1 on nb | bounds the input current above the window (see above). L 1 carries four times the current of the same count at L 4 |
 
 MPS, MPM and the output diodes keep the current densities of the cell before. There MPM worked with about 0.37 V more source-drain voltage than MPS at tt. With the ring's own L 0.35 the gain was 3.7 rather than 3 and fell as the current rose, which compressed the V-to-I's relative gain and cost band overlap at ss (failure note "Band overlap lost at ss to a compressive starve mirror"). At L 1 the excess is small and nearly constant.
 
@@ -74,7 +74,7 @@ The figures of the present cell come from the blocks bench (`signoff sim signoff
 | of which the offset and trim units (ps) | 4.9 | 4.9 |
 | of which the input (ps) | 0.6 | 0.7 |
 
-The committed typical plant was made by `make model-params` from the tt blocks run of attempt 2, whose reference, filter, trim and input are those of the present cell (only MPM, MNC, MNK and the output diodes differ). In that run testbench starve_table gave a mirror filter corner of 8.6 kHz at 27 C, against 19.9 kHz on the cell before (v2i_settle, below), and testbench v2i_settle gave 356 ns to 1 % of the final current with settle = 1 (V-to-I schematic, extracted ring as the parked load).
+The committed typical plant (model/params_tt.toml) comes from the tt blocks run of attempt 3 on the present cell, schematic V-to-I with the extracted ring. It holds the mirror filter's time constant, 18.6 us, and the ring current's settling time constant with settle = 1, 77 ns, both fitted by that run. The cell before had a filter corner of 19.9 kHz (v2i_settle, below).
 
 The three tables below were measured on the cell before the change to 16 times the reference (commit c769d6c and earlier) and were not rerun on the present cell, and neither was the v2i_trim_ring figure after them. The exception is the trim mismatch row, which the sign-off bench trim re-measures in every sign-off run. Its figures are given in the README's Results, which at present come from the sign-off run on commit f6dd44b, also before the change.
 
