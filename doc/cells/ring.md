@@ -1,6 +1,6 @@
 # ring
 
-The ring is three current-starved inverters. In each stage a starve pfet and a starve nfet sit at the rails and a switching pair between them drives the stage's node. The starve devices are 28 units of the same geometry as the v2i's output diodes, which are three units each, so every stage carries about 9.3 times the current of an output diode. Each node carries a 4-bit binary bank of cap_mim_m3_1 units (1, 2, 4 and 8 units, each its own capacitor) and an equal tap inverter that drives p1, p2 or p3. A band bit at 1 closes its group's switches and adds its capacitors, so band 0 is the fastest band and band 15 the slowest.
+The ring is three current-starved inverters. In each stage a starve pfet and a starve nfet sit at the rails and a switching pair between them drives the stage's node. The starve devices are 28 units of the same geometry as the v2i's output diodes, which are 252 units on the n line and 112 on the p line, so every stage carries 28/252 and 28/112 of their currents. Each node carries a 4-bit binary bank of cap_mim_m3_1 units (1, 2, 4 and 8 units, each its own capacitor) and an equal tap inverter that drives p1, p2 or p3. A band bit at 1 closes its group's switches and adds its capacitors, so band 0 is the fastest band and band 15 the slowest.
 
 A band bit at 0 opens the switches and turns on the group's follower, a minimum pfet from the node to the group's bottom plates. The plates then follow the node over the top of every cycle, so they never float. An off plate used to find its level through the switch's junction after every start of the ring, and the frequency crept at fixed vctrl for microseconds (see the failure note on holding the off bank plates). With the follower the frequency at fixed vctrl holds from the first cycles on: the blocks bench prints the change from 50 ns to 2 us after the start (ring_creep_band0_pct and ring_creep_band15_pct).
 
@@ -46,26 +46,26 @@ The drawn ring runs well below its schematic, and below the schematic with the e
 
 ## Figures
 
-From the `.ci/run` sign-off run on commit 7e23d37 (blocks bench, every corner), the extracted ring driven by the v2i and the bias cell on their schematics, trim code 64, f measured at p1 over 10 cycles, each tap loaded by an inverter of pfet W 1 and nfet W 0.5 plus 2 fF. Each corner was run at -40, 27 and 125 C, and kv at the corner's own temperature uses the tracking thresholds 0.45 and 0.55 vdd.
+From the `.ci/run` sign-off run on a clean clone of commit 79c30ab (blocks bench, every corner), the extracted ring driven by the v2i and the bias cell on their schematics, trim code 64, f measured at p1 over 10 cycles, each tap loaded by an inverter of pfet W 1 and nfet W 0.5 plus 2 fF. Each corner was run at -40, 27 and 125 C, and kv at the corner's own temperature uses the tracking thresholds 0.45 and 0.55 vdd.
 
 | Figure | tt, 27 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
-| band 0 at mid-rail, own and slowest temperature (MHz) | 1283, 1240 | 1015, 1015 | 1616, 1512 |
-| band 15 at mid-rail, own and fastest temperature (MHz) | 338, 344 | 249, 249 | 470, 477 |
-| lowest frequency, band 15 at vdd/3, worst temperature (MHz) | 290.7 | 211.7 | 399.8 |
-| highest frequency, band 0 at 2vdd/3, worst temperature (MHz) | 1378 | 1119 | 1693 |
-| kv at mid-rail over bands 0 to 15 (/V) | 0.46 to 0.56 | 0.39 to 0.50 | 0.51 to 0.60 |
-| adjacent band overlap, smallest (% of the narrower span) | 48.4 | 35.2 | 59.6 |
-| largest single trim step at 0.45 and 0.55 vdd (%) | 0.66 | 0.58 | 0.69 |
-| drift at fixed codes over -40 to 125 C (+- %) | 4.0 | 6.7 | 4.6 |
-| creep at fixed vctrl from 50 ns to 2 us, band 0 and band 15 (%) | -0.002, 0.000 | -0.001, 0.000 | -0.002, 0.002 |
-| clamped maximum, band 0, trim 127, vctrl at vdd, fastest temperature (MHz) | 1862 | 1415 | 2353 |
-| ring and v2i power at mid-rail, band nearest 992 MHz (mW) | 1.95 | 1.49 | 2.61 |
+| band 0 at mid-rail, own and slowest temperature (MHz) | 1222, 1182 | 966, 963 | 1544, 1445 |
+| band 15 at mid-rail, own and fastest temperature (MHz) | 317, 324 | 233, 233 | 442, 452 |
+| lowest frequency, band 15 at vdd/3, worst temperature (MHz) | 267.5 | 193.4 | 370.0 |
+| highest frequency, band 0 at 2vdd/3, worst temperature (MHz) | 1335 | 1081 | 1647 |
+| kv at mid-rail over bands 0 to 15 (/V) | 0.51 to 0.63 | 0.45 to 0.58 | 0.56 to 0.66 |
+| adjacent band overlap, smallest (% of the narrower span) | 53.2 | 40.7 | 64.7 |
+| largest single trim step at 0.45 and 0.55 vdd (%) | 0.71 | 0.64 | 0.74 |
+| drift at fixed codes over -40 to 125 C (+- %) | 4.6 | 8.3 | 4.5 |
+| creep at fixed vctrl from 50 ns to 2 us, band 0 and band 15 (%) | 0.000, 0.000 | -0.002, -0.002 | 0.000, -0.001 |
+| clamped maximum, band 0, trim 127, vctrl at vdd, fastest temperature (MHz) | 1843 | 1385 | 2352 |
+| ring and v2i power at mid-rail, band nearest 992 MHz (mW) | 19.23 | 15.09 | 24.91 |
 
 The gain is lowest on band 0, where the switches limit part of each transition, and lowest at ss and 125 C. The bandwidth rows hold at every corner with the 19.5 kOhm filter (README).
 
 ## Open items
 
-- Band 15 at mid-rail reaches 477 MHz at ff at the worst temperature, above the architecture's budget of 465 MHz. It stays under 512 MHz, so the search for N = 16 always has a band on either side of its target.
+- Band 15 at mid-rail reaches 452 MHz at ff at the worst temperature, under the architecture's budget of 465 MHz, where it reached 477 MHz on the V-to-I before. It stays under 512 MHz, so the search for N = 16 always has a band on either side of its target.
 - The clamped maximum at ff sets the divider's test frequency (see the divider note).
 - The extraction has no wire resistance (parasitics = "c").

@@ -76,7 +76,7 @@ The figures of the present cell come from the blocks bench (`signoff sim signoff
 
 The committed typical plant (model/params_tt.toml) comes from the tt blocks run of attempt 3 on the present cell, schematic V-to-I with the extracted ring. It holds the mirror filter's time constant, 18.6 us, and the ring current's settling time constant with settle = 1, 77 ns, both fitted by that run. The cell before had a filter corner of 19.9 kHz (v2i_settle, below).
 
-The three tables below were measured on the cell before the change to 16 times the reference (commit c769d6c and earlier) and were not rerun on the present cell, and neither was the v2i_trim_ring figure after them. The exception is the trim mismatch row, which the sign-off bench trim re-measures in every sign-off run. Its figures are given in the README's Results, which at present come from the sign-off run on commit f6dd44b, also before the change.
+The three tables below were measured on the cell before the change to 16 times the reference (commit c769d6c and earlier) and were not rerun on the present cell, and neither was the v2i_trim_ring figure after them. The exception is the trim mismatch row, which the sign-off bench trim re-measures in every sign-off run. In the sign-off run on commit 79c30ab, on the present cell, its mean + 3 sigma was 0.71 % (README, Results).
 
 From the schematic, testbench v2i_dc (iref from a bench sink of 20 uA times vdd/1.8, trim 64, output read through one ring nfet starve unit with its drain at vdd):
 
