@@ -52,7 +52,7 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | static_phase_error_mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -36.2 to 36.8 | | | pump deck, 12 fixed-seed samples at tt, schematic |
 | static_phase_error (ps) | at most 120 | 13.7 | 24.7 | 5.2 | loop, settling run, ring stand-in fitted to the extracted ring |
 | model_agreement, larger of the settling run and the ten cycles (% of the step) | at most 20 | 7.2 (settling 5.7) | 9.1 (settling 4.0) | 6.2 (settling 4.8) | loop, both runs against the model, ten cycles on the extracted ring |
-| lock_typical, lock | 1 | 1 | 1 | 1 | loop, both runs, extracted ring in the ten cycles. The whole transistor loop locked at every corner on 6cd6a25, with the V-to-I before the present one |
+| lock_typical, lock | 1 | 1 | 1 | 1 | loop, both runs, extracted ring in the ten cycles. The whole transistor loop locked at every corner on c79e254 (below) |
 | power at 992 MHz (mW) | at most 28 at tt | 19.15 | 16.87 | 24.88 | loop, ten transistor cycles, extracted ring |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 14, 0 | | | logic, cocotb and Icarus on the RTL around model/params_tt.toml, from `make logic-bench` after count_difference_loss was added (the CI run had 13 cases, none failed) |
 | setup_slack, hold_slack (ns), route_violations | at least 0, at least 0, 0 | 2.087, 0.120, 0 | | | flow, stock OpenROAD flow, worst of slow and fast, routed layout with OpenRCX parasitics |
@@ -129,7 +129,7 @@ Each switched-off bank group has its bottom plates tied to its node by a minimum
 
 ## The loop on transistors
 
-The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on transistors with the extracted ring) took 45 to 52 minutes of CPU a corner in the runs on 6cd6a25 (below), over the 30 minutes that the specification allows. The `loop` bench therefore takes the two-run form at every corner:
+The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on transistors with the extracted ring) took 38 to 43 minutes of CPU a corner in the runs on c79e254 (below), over the 30 minutes that the specification allows. The `loop` bench therefore takes the two-run form at every corner:
 
 - The settling run keeps every block on transistors but the ring and the divider. The ring is a current-controlled stand-in that loads the V-to-I with the ring's own 84 + 84 starve devices and runs at the frequency that the corner's sweep of the extracted ring gives for the sensed current, and the divider is a counter. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us with a 250 ps step. Lock and the static phase error come from this run.
 - Ten reference cycles run with every block on transistors and the extracted ring, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run.
@@ -137,18 +137,18 @@ The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on 
 
 In the sign-off run of the Results the ring started at 992.1, 992.0 and 992.1 MHz for the ten cycles, every reference edge had its fdiv edge, every fdiv period held 31 ring cycles, and vctrl moved -0.90, -1.26 and -0.46 mV for a mean error of -100, -116 and -72 ps.
 
-The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff). It was run at all three corners on commit 6cd6a25, whose cells were those of the sign-off run on 7e23d37, with the extracted ring, one core each beside a `signoff sim` of the loop bench:
+The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff). It was run at all three corners on commit c79e254, whose cells are those of the sign-off run on 79c30ab, with the extracted ring, one core each, after that run:
 
 | Figure (make loop-transistors, extracted ring) | tt | ss | ff |
 |---|---|---|---|
 | locked (counts and errors under 100 ps over the last 0.5 us) | 1 | 1 | 1 |
-| static phase error, mean of the last 16 cycles (ps) | 4.6 | 23.3 | 1.5 |
-| agreement with the model started from the run's own start frequency (%) | 2.7 | 3.6 | 3.1 |
-| power over the last 0.5 us (mW) | 3.23 | 2.55 | 3.99 |
-| start frequency, first phase error | 992.4 MHz, -1000 ps | 990.6 MHz, -999 ps | 991.8 MHz, -998 ps |
-| CPU of the 3 us run, of the whole target (s) | 2498, 2871 | 2324, 2676 | 2720, 3143 |
+| static phase error, mean of the last 16 cycles (ps) | 2.4 | 9.5 | 1.4 |
+| agreement with the model started from the run's own start frequency (%) | 3.6 | 3.9 | 3.6 |
+| power over the last 0.5 us (mW) | 19.16 | 16.89 | 24.90 |
+| start frequency, first phase error | 991.6 MHz, -1000 ps | 992.0 MHz, -1000 ps | 991.6 MHz, -998 ps |
+| CPU of the 3 us run, of the whole target (s) | 2064, 2395 | 1945, 2256 | 2216, 2591 |
 
-The pump's group cascodes, the detector's narrower dn pull-downs and its wider phase window came after these runs, and the whole loop has not been rerun on them. Nor has it been rerun on the present V-to-I at 16 times the reference, so every figure of this table, the power among them, is that of the V-to-I before. At ss the whole loop had overshot to +459 ps and agreed with the model only to 43.6 % while the bank plates floated. doc/loop.md has the other figures of these runs.
+The whole loop agrees with the loop bench's settling run, whose ring is a stand-in fitted to the extracted ring: power 19.1, 16.9 and 24.9 mW and static phase errors of 13.7, 24.7 and 5.2 ps there, against 2.4, 9.5 and 1.4 ps on transistors alone. The earlier runs on 6cd6a25, on the V-to-I, pump and detector before, are in the loop note.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 

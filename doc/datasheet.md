@@ -87,7 +87,7 @@ Unless a row names another run, every figure comes from the `signoff run` of the
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.087, 0.120, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The stretch goal of 1.5 us for relock is not met (2.22 to 2.34 us over the corners). The whole transistor loop, run as a make target on the cells of the sign-off run on 7e23d37, locked at every corner with a static phase error of 4.6, 23.3 and 1.5 ps (tt, ss, ff). It has not been rerun since the pump's cascodes, the detector's wider phase window and the V-to-I at 16 times the reference were added.
+The stretch goal of 1.5 us for relock is not met (2.22 to 2.34 us over the corners). The whole transistor loop (`make loop-transistors`, every block on transistors with the extracted ring), run on commit c79e254 whose cells are those of the sign-off run, locked at every corner with a static phase error of 2.4, 9.5 and 1.4 ps (tt, ss, ff), at 19.16, 16.89 and 24.90 mW, and agreed with the model to 3.6, 3.9 and 3.6 %.
 
 Band 0 at mid-rail and trim 64 runs at 965.5 MHz at ss and 125 C, below 992 MHz. At ss the loop therefore locks N = 31 on band 0 with vctrl at 0.92 V (0.54 vdd), inside the tracking window, and tracking raises the trim as the temperature moves. The rows that depend on it (range_high, cold_start, temperature_ramp) are met at ss.
 
@@ -169,7 +169,6 @@ The plots are drawn by `make plots` from the folders of the sign-off run on comm
 
 ## Not run
 
-- The whole transistor loop on the current pump, detector and V-to-I.
 - The V-to-I cell's own testbenches (v2i_dc, v2i_settle) on the cell at 16 times the reference (the V-to-I cell note).
 - Mismatch at any corner but tt, and with more than 12 samples.
 - Layout, extraction and area of every analog block but the ring, and of the joined IP.
