@@ -42,7 +42,7 @@ xdp pdl pd aux drive
 xds stl settle aux drive
 
 * DEVICE UNDER TEST
-xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref istarve_p istarve_n vdd vss v2i
+xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref istarve_p istarve_n istatic_p istatic_n vdd vss v2i
 
 * ONE RING STAGE OF STARVE UNITS AS THE LOAD, DRAINS HELD AT MID-RAIL
 xp1 sink_p istarve_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1

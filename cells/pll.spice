@@ -14,8 +14,8 @@ xfilter vctrl vc1 vss loop_filter
 xpreset preset_mid vctrl vc1 v_range_lo v_track_lo v_track_hi v_range_hi vdd vss control_ref
 
 * OSCILLATOR
-xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref_v2i istarve_p istarve_n vdd vss v2i
-xring band0 band1 band2 band3 istarve_p istarve_n pd p1 p2 p3 vdd vss ring
+xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref_v2i istarve_p istarve_n istatic_p istatic_n vdd vss v2i
+xring band0 band1 band2 band3 istarve_p istarve_n istatic_p istatic_n pd p1 p2 p3 vdd vss ring
 
 * DIVIDER AND OUTPUT
 xdivider p1 n0 n1 n2 n3 div_rst_n fdiv vdd vss divider

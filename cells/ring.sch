@@ -10,6 +10,8 @@ C {devices/ipin.sym} 260 -200 0 0 {name=p3 lab=band2}
 C {devices/ipin.sym} 340 -200 0 0 {name=p4 lab=band3}
 C {devices/ipin.sym} 420 -200 0 0 {name=p5 lab=istarve_p}
 C {devices/ipin.sym} 500 -200 0 0 {name=p6 lab=istarve_n}
+C {devices/ipin.sym} 1060 -200 0 0 {name=p13 lab=istatic_p}
+C {devices/ipin.sym} 1140 -200 0 0 {name=p14 lab=istatic_n}
 C {devices/ipin.sym} 580 -200 0 0 {name=p7 lab=pd}
 C {devices/opin.sym} 660 -200 0 0 {name=p8 lab=p1}
 C {devices/opin.sym} 740 -200 0 0 {name=p9 lab=p2}
@@ -17,12 +19,12 @@ C {devices/opin.sym} 820 -200 0 0 {name=p10 lab=p3}
 C {devices/iopin.sym} 900 -200 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 980 -200 0 0 {name=p12 lab=vss}
 T {STAGE 1} 40 -10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MPS1 L=0.35 W=3.5 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MPF1 L=1 W=3.5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l2 lab=sp1}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=istarve_p}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
-T {starve, 28 copies of the v2i pfet diode: band 0 of the drawn ring clears 992 MHz at ss with 10 % to spare. lvt: headroom at ss cold} 140 40 0 0 0.2 0.2 {}
+T {fast starve, 11 copies of the v2i's fast pfet diode: the input's share of the current. L 1 for flicker. W 3.5 keeps the drain load of the shorter unit, since a wider unit holds its node up and the stage stops being starved. lvt: headroom at ss cold} 140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPI1 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 70 0 0 {name=l5 lab=sp1}
 C {devices/lab_pin.sym} 440 130 0 0 {name=l6 lab=n1}
@@ -35,12 +37,12 @@ C {devices/lab_pin.sym} 760 130 0 0 {name=l10 lab=sn1}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l11 lab=n3}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l12 lab=vss}
 T {switch. lvt W 10: speed} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MNS1 L=0.3 W=1.25 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MNF1 L=0.7 W=1.25 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 70 0 0 {name=l13 lab=sn1}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 1040 100 0 0 {name=l15 lab=istarve_n}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l16 lab=vss}
-T {starve, 28 copies of the v2i nfet diode. L 0.3: flicker} 1100 40 0 0 0.2 0.2 {}
+T {fast starve, 11 copies of the v2i's fast nfet diode. L 0.7 for flicker. Longer lowers band 0 at ss} 1100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 100 0 0 {name=MTP1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1400 130 0 0 {name=l18 lab=p1}
@@ -157,7 +159,7 @@ C {devices/lab_pin.sym} 3000 1010 0 0 {name=l100 lab=b13}
 C {devices/lab_pin.sym} 2960 980 0 0 {name=l101 lab=band3}
 C {devices/lab_pin.sym} 3000 980 0 0 {name=l102 lab=vdd}
 T {STAGE 2} 40 1190 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=MPS2 L=0.35 W=3.5 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=MPF2 L=1 W=3.5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1270 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 120 1330 0 0 {name=l106 lab=sp2}
 C {devices/lab_pin.sym} 80 1300 0 0 {name=l107 lab=istarve_p}
@@ -172,7 +174,7 @@ C {devices/lab_pin.sym} 760 1270 0 0 {name=l113 lab=n2}
 C {devices/lab_pin.sym} 760 1330 0 0 {name=l114 lab=sn2}
 C {devices/lab_pin.sym} 720 1300 0 0 {name=l115 lab=n1}
 C {devices/lab_pin.sym} 760 1300 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1300 0 0 {name=MNS2 L=0.3 W=1.25 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1300 0 0 {name=MNF2 L=0.7 W=1.25 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1270 0 0 {name=l117 lab=sn2}
 C {devices/lab_pin.sym} 1080 1330 0 0 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 1040 1300 0 0 {name=l119 lab=istarve_n}
@@ -289,7 +291,7 @@ C {devices/lab_pin.sym} 3000 2210 0 0 {name=l204 lab=b23}
 C {devices/lab_pin.sym} 2960 2180 0 0 {name=l205 lab=band3}
 C {devices/lab_pin.sym} 3000 2180 0 0 {name=l206 lab=vdd}
 T {STAGE 3} 40 2390 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2500 0 0 {name=MPS3 L=0.35 W=3.5 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2500 0 0 {name=MPF3 L=1 W=3.5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 2470 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 120 2530 0 0 {name=l210 lab=sp3}
 C {devices/lab_pin.sym} 80 2500 0 0 {name=l211 lab=istarve_p}
@@ -304,7 +306,7 @@ C {devices/lab_pin.sym} 760 2470 0 0 {name=l217 lab=n3}
 C {devices/lab_pin.sym} 760 2530 0 0 {name=l218 lab=sn3}
 C {devices/lab_pin.sym} 720 2500 0 0 {name=l219 lab=n2}
 C {devices/lab_pin.sym} 760 2500 0 0 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 2500 0 0 {name=MNS3 L=0.3 W=1.25 nf=1 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2500 0 0 {name=MNF3 L=0.7 W=1.25 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 2470 0 0 {name=l221 lab=sn3}
 C {devices/lab_pin.sym} 1080 2530 0 0 {name=l222 lab=vss}
 C {devices/lab_pin.sym} 1040 2500 0 0 {name=l223 lab=istarve_n}
@@ -432,3 +434,34 @@ C {devices/lab_pin.sym} 440 3670 0 0 {name=l317 lab=pd_b}
 C {devices/lab_pin.sym} 440 3730 0 0 {name=l318 lab=vss}
 C {devices/lab_pin.sym} 400 3700 0 0 {name=l319 lab=pd}
 C {devices/lab_pin.sym} 440 3700 0 0 {name=l320 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 100 0 0 {name=MPS1 L=1 W=3.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2680 70 0 0 {name=l920 lab=vdd}
+C {devices/lab_pin.sym} 2680 130 0 0 {name=l921 lab=sp1}
+C {devices/lab_pin.sym} 2640 100 0 0 {name=l922 lab=istatic_p}
+C {devices/lab_pin.sym} 2680 100 0 0 {name=l923 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 100 0 0 {name=MNS1 L=0.7 W=1.25 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 70 0 0 {name=l924 lab=sn1}
+C {devices/lab_pin.sym} 3000 130 0 0 {name=l925 lab=vss}
+C {devices/lab_pin.sym} 2960 100 0 0 {name=l926 lab=istatic_n}
+C {devices/lab_pin.sym} 3000 100 0 0 {name=l927 lab=vss}
+T {static starve, 10 copies of the v2i's filtered static diodes: the offset and trim share of the current. Same units as the fast side} 2700 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 1300 0 0 {name=MPS2 L=1 W=3.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2680 1270 0 0 {name=l940 lab=vdd}
+C {devices/lab_pin.sym} 2680 1330 0 0 {name=l941 lab=sp2}
+C {devices/lab_pin.sym} 2640 1300 0 0 {name=l942 lab=istatic_p}
+C {devices/lab_pin.sym} 2680 1300 0 0 {name=l943 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 1300 0 0 {name=MNS2 L=0.7 W=1.25 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1270 0 0 {name=l944 lab=sn2}
+C {devices/lab_pin.sym} 3000 1330 0 0 {name=l945 lab=vss}
+C {devices/lab_pin.sym} 2960 1300 0 0 {name=l946 lab=istatic_n}
+C {devices/lab_pin.sym} 3000 1300 0 0 {name=l947 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 2500 0 0 {name=MPS3 L=1 W=3.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2680 2470 0 0 {name=l960 lab=vdd}
+C {devices/lab_pin.sym} 2680 2530 0 0 {name=l961 lab=sp3}
+C {devices/lab_pin.sym} 2640 2500 0 0 {name=l962 lab=istatic_p}
+C {devices/lab_pin.sym} 2680 2500 0 0 {name=l963 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 2500 0 0 {name=MNS3 L=0.7 W=1.25 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 2470 0 0 {name=l964 lab=sn3}
+C {devices/lab_pin.sym} 3000 2530 0 0 {name=l965 lab=vss}
+C {devices/lab_pin.sym} 2960 2500 0 0 {name=l966 lab=istatic_n}
+C {devices/lab_pin.sym} 3000 2500 0 0 {name=l967 lab=vss}

@@ -17,60 +17,41 @@ C {devices/ipin.sym} 820 -200 0 0 {name=p10 lab=settle}
 C {devices/iopin.sym} 900 -200 0 0 {name=p11 lab=iref}
 C {devices/opin.sym} 980 -200 0 0 {name=p12 lab=istarve_p}
 C {devices/opin.sym} 1060 -200 0 0 {name=p13 lab=istarve_n}
+C {devices/opin.sym} 1300 -200 0 0 {name=p16 lab=istatic_p}
+C {devices/opin.sym} 1380 -200 0 0 {name=p17 lab=istatic_n}
 C {devices/iopin.sym} 1140 -200 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} 1220 -200 0 0 {name=p15 lab=vss}
-T {REFERENCE AND FILTER} 40 -10 0 0 0.3 0.3 {}
+T {REFERENCE} 40 -10 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MPR L=4 W=1 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
 T {iref diode, 20 units of W 1 L 4. lvt: headroom at ss cold} 140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPC L=4 W=1 nf=1 mult=320 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPC L=4 W=1 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 70 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 440 130 0 0 {name=l6 lab=cp}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l7 lab=iref}
 C {devices/lab_pin.sym} 440 100 0 0 {name=l8 lab=vdd}
-T {copy of 16: the V-to-I runs at 16 times the reference, so its white noise is small beside the ring's} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 100 0 0 {name=MPE L=0.15 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of 4 into the reference diode. Its noise, like every device of the static path, is filtered before the ring} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 100 0 0 {name=MPE L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 70 0 0 {name=l9 lab=cp}
-C {devices/lab_pin.sym} 760 130 0 0 {name=l10 lab=nbr}
+C {devices/lab_pin.sym} 760 130 0 0 {name=l10 lab=nb}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l11 lab=pd}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l12 lab=vdd}
-T {off in pd. Four units: 320 uA} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MND L=4 W=0.5 nf=1 mult=760 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 70 0 0 {name=l13 lab=nbr}
+T {off in pd} 780 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MND L=4 W=0.5 nf=1 mult=190 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 70 0 0 {name=l13 lab=nb}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l14 lab=sd}
-C {devices/lab_pin.sym} 1040 100 0 0 {name=l15 lab=nbr}
+C {devices/lab_pin.sym} 1040 100 0 0 {name=l15 lab=nb}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l16 lab=vss}
-T {760 units carry 320 uA, so four units are one trim LSB} 1100 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 100 0 0 {name=MSD L=0.15 W=0.5 nf=1 mult=760 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {190 units carry 80 uA at the density of the offset and trim units, so four units are one trim LSB} 1100 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 100 0 0 {name=MSD L=0.15 W=0.5 nf=1 mult=190 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 0 {name=l17 lab=sd}
 C {devices/lab_pin.sym} 1400 130 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 1360 100 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1400 100 0 0 {name=l20 lab=vss}
 T {always on, same drop as the trim switches} 1420 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 100 0 0 {name=RF L=770 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 70 0 0 {name=l21 lab=nbr}
-C {devices/lab_pin.sym} 1700 130 0 0 {name=l22 lab=nb}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l23 lab=vss}
-T {filter R, about 0.72 MOhm. With CF and the unit gates a time constant near 19 us} 1730 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 100 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 70 0 0 {name=l24 lab=nb}
-C {devices/lab_pin.sym} 2020 130 0 0 {name=l25 lab=vss}
-T {filter C, about 1.8 pF} 2050 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 100 0 0 {name=MNB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 70 0 0 {name=l26 lab=nb}
-C {devices/lab_pin.sym} 2360 130 0 0 {name=l27 lab=nbr}
-C {devices/lab_pin.sym} 2320 100 0 0 {name=l28 lab=settle}
-C {devices/lab_pin.sym} 2360 100 0 0 {name=l29 lab=vss}
-T {settle bypass} 2380 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 320 0 0 {name=MNP1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 290 0 0 {name=l30 lab=nbr}
-C {devices/lab_pin.sym} 120 350 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 80 320 0 0 {name=l32 lab=pd}
-C {devices/lab_pin.sym} 120 320 0 0 {name=l33 lab=vss}
-T {pd pulldown} 140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 320 0 0 {name=MNP2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 290 0 0 {name=l34 lab=nb}
 C {devices/lab_pin.sym} 440 350 0 0 {name=l35 lab=vss}
@@ -78,7 +59,7 @@ C {devices/lab_pin.sym} 400 320 0 0 {name=l36 lab=pd}
 C {devices/lab_pin.sym} 440 320 0 0 {name=l37 lab=vss}
 T {OFFSET AND TRIM} 40 430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 540 0 0 {name=MNO L=4 W=0.5 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 510 0 0 {name=l38 lab=sum}
+C {devices/lab_pin.sym} 120 510 0 0 {name=l38 lab=sdp}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l39 lab=so}
 C {devices/lab_pin.sym} 80 540 0 0 {name=l40 lab=nb}
 C {devices/lab_pin.sym} 120 540 0 0 {name=l41 lab=vss}
@@ -90,7 +71,7 @@ C {devices/lab_pin.sym} 400 540 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 440 540 0 0 {name=l45 lab=vss}
 T {always on} 460 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 540 0 0 {name=MNT0 L=8 W=1.1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 510 0 0 {name=l46 lab=sum}
+C {devices/lab_pin.sym} 760 510 0 0 {name=l46 lab=sdp}
 C {devices/lab_pin.sym} 760 570 0 0 {name=l47 lab=st0}
 C {devices/lab_pin.sym} 720 540 0 0 {name=l48 lab=nb}
 C {devices/lab_pin.sym} 760 540 0 0 {name=l49 lab=vss}
@@ -102,7 +83,7 @@ C {devices/lab_pin.sym} 1040 540 0 0 {name=l52 lab=trim0}
 C {devices/lab_pin.sym} 1080 540 0 0 {name=l53 lab=vss}
 T {source switch, same drop on every unit} 1100 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 540 0 0 {name=MNT1 L=8 W=1.1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 510 0 0 {name=l54 lab=sum}
+C {devices/lab_pin.sym} 1400 510 0 0 {name=l54 lab=sdp}
 C {devices/lab_pin.sym} 1400 570 0 0 {name=l55 lab=st1}
 C {devices/lab_pin.sym} 1360 540 0 0 {name=l56 lab=nb}
 C {devices/lab_pin.sym} 1400 540 0 0 {name=l57 lab=vss}
@@ -112,7 +93,7 @@ C {devices/lab_pin.sym} 1720 570 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1680 540 0 0 {name=l60 lab=trim1}
 C {devices/lab_pin.sym} 1720 540 0 0 {name=l61 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 540 0 0 {name=MNT2 L=8 W=1.1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 510 0 0 {name=l62 lab=sum}
+C {devices/lab_pin.sym} 2040 510 0 0 {name=l62 lab=sdp}
 C {devices/lab_pin.sym} 2040 570 0 0 {name=l63 lab=st2}
 C {devices/lab_pin.sym} 2000 540 0 0 {name=l64 lab=nb}
 C {devices/lab_pin.sym} 2040 540 0 0 {name=l65 lab=vss}
@@ -122,7 +103,7 @@ C {devices/lab_pin.sym} 2360 570 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 2320 540 0 0 {name=l68 lab=trim2}
 C {devices/lab_pin.sym} 2360 540 0 0 {name=l69 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MNT3 L=8 W=1.1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 730 0 0 {name=l70 lab=sum}
+C {devices/lab_pin.sym} 120 730 0 0 {name=l70 lab=sdp}
 C {devices/lab_pin.sym} 120 790 0 0 {name=l71 lab=st3}
 C {devices/lab_pin.sym} 80 760 0 0 {name=l72 lab=nb}
 C {devices/lab_pin.sym} 120 760 0 0 {name=l73 lab=vss}
@@ -132,7 +113,7 @@ C {devices/lab_pin.sym} 440 790 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 400 760 0 0 {name=l76 lab=trim3}
 C {devices/lab_pin.sym} 440 760 0 0 {name=l77 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 740 760 0 0 {name=MNT4 L=8 W=1.1 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 730 0 0 {name=l78 lab=sum}
+C {devices/lab_pin.sym} 760 730 0 0 {name=l78 lab=sdp}
 C {devices/lab_pin.sym} 760 790 0 0 {name=l79 lab=st4}
 C {devices/lab_pin.sym} 720 760 0 0 {name=l80 lab=nb}
 C {devices/lab_pin.sym} 760 760 0 0 {name=l81 lab=vss}
@@ -142,7 +123,7 @@ C {devices/lab_pin.sym} 1080 790 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1040 760 0 0 {name=l84 lab=trim4}
 C {devices/lab_pin.sym} 1080 760 0 0 {name=l85 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 760 0 0 {name=MNU0 L=8 W=1.1 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 730 0 0 {name=l86 lab=sum}
+C {devices/lab_pin.sym} 1400 730 0 0 {name=l86 lab=sdp}
 C {devices/lab_pin.sym} 1400 790 0 0 {name=l87 lab=su0}
 C {devices/lab_pin.sym} 1360 760 0 0 {name=l88 lab=nb}
 C {devices/lab_pin.sym} 1400 760 0 0 {name=l89 lab=vss}
@@ -153,7 +134,7 @@ C {devices/lab_pin.sym} 1720 790 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1680 760 0 0 {name=l92 lab=u0}
 C {devices/lab_pin.sym} 1720 760 0 0 {name=l93 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 760 0 0 {name=MNU1 L=8 W=1.1 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 730 0 0 {name=l94 lab=sum}
+C {devices/lab_pin.sym} 2040 730 0 0 {name=l94 lab=sdp}
 C {devices/lab_pin.sym} 2040 790 0 0 {name=l95 lab=su1}
 C {devices/lab_pin.sym} 2000 760 0 0 {name=l96 lab=nb}
 C {devices/lab_pin.sym} 2040 760 0 0 {name=l97 lab=vss}
@@ -163,7 +144,7 @@ C {devices/lab_pin.sym} 2360 790 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2320 760 0 0 {name=l100 lab=trim6}
 C {devices/lab_pin.sym} 2360 760 0 0 {name=l101 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2660 760 0 0 {name=MNU2 L=8 W=1.1 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 730 0 0 {name=l200 lab=sum}
+C {devices/lab_pin.sym} 2680 730 0 0 {name=l200 lab=sdp}
 C {devices/lab_pin.sym} 2680 790 0 0 {name=l201 lab=su2}
 C {devices/lab_pin.sym} 2640 760 0 0 {name=l202 lab=nb}
 C {devices/lab_pin.sym} 2680 760 0 0 {name=l203 lab=vss}
@@ -173,12 +154,12 @@ C {devices/lab_pin.sym} 3000 790 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 2960 760 0 0 {name=l206 lab=u2}
 C {devices/lab_pin.sym} 3000 760 0 0 {name=l207 lab=vss}
 T {INPUT AND CLAMP} 40 870 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=1 W=20 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 950 0 0 {name=l102 lab=sum}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=1 W=20 nf=1 mult=84 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 950 0 0 {name=l102 lab=istarve_p}
 C {devices/lab_pin.sym} 120 1010 0 0 {name=l103 lab=src}
 C {devices/lab_pin.sym} 80 980 0 0 {name=l104 lab=vctrl}
 C {devices/lab_pin.sym} 120 980 0 0 {name=l105 lab=vss}
-T {input, lvt W 960 L 1: near weak inversion at 16 times the reference; half the gate load on vctrl of W 1920} 140 920 0 0 0.2 0.2 {}
+T {input, lvt 84 x W 20 L 1: near weak inversion, gm Rd of four at vdd/3 at ss cold. Its drain is the fast pfet diode} 140 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 420 980 0 0 {name=RD L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 950 0 0 {name=l106 lab=src}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l107 lab=rb}
@@ -195,50 +176,26 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 690 980 0 0 {name=RD4 L=19 model=res_high_
 C {devices/lab_pin.sym} 690 950 0 0 {name=l306 lab=src}
 C {devices/lab_pin.sym} 690 1010 0 0 {name=l307 lab=rb}
 C {devices/lab_pin.sym} 670 980 0 0 {name=l308 lab=vss}
-T {Rd, RD to RD4: four of about 11 kOhm in parallel, drawn apart because the kit resistor's mult scales only its mismatch. Sets kv with the offset} 450 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 980 0 0 {name=MNL L=1 W=5 nf=1 mult=112 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Rd, RD to RD7: seven of about 11 kOhm in parallel, drawn apart because the kit resistor's mult scales only its mismatch. Sets kv with the offset} 450 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 980 0 0 {name=MNL L=1 W=5 nf=1 mult=196 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 950 0 0 {name=l109 lab=rb}
 C {devices/lab_pin.sym} 760 1010 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 720 980 0 0 {name=l111 lab=nb}
 C {devices/lab_pin.sym} 760 980 0 0 {name=l112 lab=vss}
-T {clamp, 112 times W 5 L 1 on the filtered bias: four times the L 4 clamp's current. Triode inside the window} 780 920 0 0 0.2 0.2 {}
-T {OUTPUT DIODES} 40 1090 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=MPS L=1 W=10 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 1170 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 120 1230 0 0 {name=l114 lab=sum}
-C {devices/lab_pin.sym} 80 1200 0 0 {name=l115 lab=sum}
-C {devices/lab_pin.sym} 120 1200 0 0 {name=l116 lab=vdd}
-T {summing diode, 32 units. L 1: the gain must not move with the drain voltage of MPM} 140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1200 0 0 {name=MPM L=1 W=10 nf=1 mult=504 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 1170 0 0 {name=l117 lab=vdd}
-C {devices/lab_pin.sym} 440 1230 0 0 {name=l118 lab=istarve_n}
-C {devices/lab_pin.sym} 400 1200 0 0 {name=l119 lab=sum}
-C {devices/lab_pin.sym} 440 1200 0 0 {name=l120 lab=vdd}
-T {gain of 15.75 into the nfet diode} 460 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 1200 0 0 {name=MNO2 L=0.3 W=1.25 nf=1 mult=252 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 1170 0 0 {name=l121 lab=istarve_n}
-C {devices/lab_pin.sym} 760 1230 0 0 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 720 1200 0 0 {name=l123 lab=istarve_n}
-C {devices/lab_pin.sym} 760 1200 0 0 {name=l124 lab=vss}
-T {output diode of 252 units, nine stages' worth. Its flicker noise reaches all stages at once, and the n line moves the ring three times as much as the p line} 780 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1200 0 0 {name=MNC L=0.3 W=1.25 nf=1 mult=112 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 1170 0 0 {name=l210 lab=cn}
-C {devices/lab_pin.sym} 1080 1230 0 0 {name=l211 lab=vss}
-C {devices/lab_pin.sym} 1040 1200 0 0 {name=l212 lab=istarve_n}
-C {devices/lab_pin.sym} 1080 1200 0 0 {name=l213 lab=vss}
-T {copy into the pfet diode, 112 units} 1100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1200 0 0 {name=MNK L=0.15 W=40 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1170 0 0 {name=l214 lab=istarve_p}
-C {devices/lab_pin.sym} 1400 1230 0 0 {name=l215 lab=cn}
-C {devices/lab_pin.sym} 1360 1200 0 0 {name=l216 lab=istarve_p}
-C {devices/lab_pin.sym} 1400 1200 0 0 {name=l217 lab=vss}
-T {level shift, so MNC works near the drain voltage that balances n and p at mid-rail. One unit for three of MNC} 1420 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1200 0 0 {name=MPO L=0.35 W=3.5 nf=1 mult=112 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1170 0 0 {name=l218 lab=vdd}
-C {devices/lab_pin.sym} 1720 1230 0 0 {name=l219 lab=istarve_p}
-C {devices/lab_pin.sym} 1680 1200 0 0 {name=l220 lab=istarve_p}
-C {devices/lab_pin.sym} 1720 1200 0 0 {name=l221 lab=vdd}
-T {output diode of 112 units, four stages' worth} 1740 1140 0 0 0.2 0.2 {}
+T {clamp, 196 times W 5 L 1 on the unit bias, scaled with the input. Triode inside the window, bounds the current above it} 780 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 780 1060 0 0 {name=RD5 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 1030 0 0 {name=l401 lab=src}
+C {devices/lab_pin.sym} 780 1090 0 0 {name=l402 lab=rb}
+C {devices/lab_pin.sym} 760 1060 0 0 {name=l403 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 870 1060 0 0 {name=RD6 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 870 1030 0 0 {name=l404 lab=src}
+C {devices/lab_pin.sym} 870 1090 0 0 {name=l405 lab=rb}
+C {devices/lab_pin.sym} 850 1060 0 0 {name=l406 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 960 1060 0 0 {name=RD7 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 1030 0 0 {name=l407 lab=src}
+C {devices/lab_pin.sym} 960 1090 0 0 {name=l408 lab=rb}
+C {devices/lab_pin.sym} 940 1060 0 0 {name=l409 lab=vss}
+T {POWER-DOWN CLAMPS OF THE LINES} 40 1090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 1200 0 0 {name=MPP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 1170 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 2040 1230 0 0 {name=l126 lab=istarve_p}
@@ -247,7 +204,7 @@ C {devices/lab_pin.sym} 2040 1200 0 0 {name=l128 lab=vdd}
 T {pd pullup} 2060 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 1200 0 0 {name=MPP2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 1170 0 0 {name=l222 lab=vdd}
-C {devices/lab_pin.sym} 2360 1230 0 0 {name=l223 lab=sum}
+C {devices/lab_pin.sym} 2360 1230 0 0 {name=l223 lab=sdp}
 C {devices/lab_pin.sym} 2320 1200 0 0 {name=l224 lab=pd_b}
 C {devices/lab_pin.sym} 2360 1200 0 0 {name=l225 lab=vdd}
 T {pd pullup} 2380 1140 0 0 0.2 0.2 {}
@@ -257,6 +214,21 @@ C {devices/lab_pin.sym} 2680 1230 0 0 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 2640 1200 0 0 {name=l131 lab=pd}
 C {devices/lab_pin.sym} 2680 1200 0 0 {name=l132 lab=vss}
 T {pd pulldown} 2700 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 1200 0 0 {name=MPP3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1170 0 0 {name=l411 lab=vdd}
+C {devices/lab_pin.sym} 3000 1230 0 0 {name=l412 lab=istatic_p}
+C {devices/lab_pin.sym} 2960 1200 0 0 {name=l413 lab=pd_b}
+C {devices/lab_pin.sym} 3000 1200 0 0 {name=l414 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1200 0 0 {name=MNP4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 1170 0 0 {name=l415 lab=sdn}
+C {devices/lab_pin.sym} 3320 1230 0 0 {name=l416 lab=vss}
+C {devices/lab_pin.sym} 3280 1200 0 0 {name=l417 lab=pd}
+C {devices/lab_pin.sym} 3320 1200 0 0 {name=l418 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 1200 0 0 {name=MNP5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3640 1170 0 0 {name=l419 lab=istatic_n}
+C {devices/lab_pin.sym} 3640 1230 0 0 {name=l420 lab=vss}
+C {devices/lab_pin.sym} 3600 1200 0 0 {name=l421 lab=pd}
+C {devices/lab_pin.sym} 3640 1200 0 0 {name=l422 lab=vss}
 T {POWER DOWN} 40 1310 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1420 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1390 0 0 {name=l133 lab=vdd}
@@ -269,6 +241,17 @@ C {devices/lab_pin.sym} 440 1390 0 0 {name=l137 lab=pd_b}
 C {devices/lab_pin.sym} 440 1450 0 0 {name=l138 lab=vss}
 C {devices/lab_pin.sym} 400 1420 0 0 {name=l139 lab=pd}
 C {devices/lab_pin.sym} 440 1420 0 0 {name=l140 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 740 1420 0 0 {name=MPD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1390 0 0 {name=l423 lab=vdd}
+C {devices/lab_pin.sym} 760 1450 0 0 {name=l424 lab=settle_b}
+C {devices/lab_pin.sym} 720 1420 0 0 {name=l425 lab=settle}
+C {devices/lab_pin.sym} 760 1420 0 0 {name=l426 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1420 0 0 {name=MPD4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1390 0 0 {name=l427 lab=settle_b}
+C {devices/lab_pin.sym} 1080 1450 0 0 {name=l428 lab=vss}
+C {devices/lab_pin.sym} 1040 1420 0 0 {name=l429 lab=settle}
+C {devices/lab_pin.sym} 1080 1420 0 0 {name=l430 lab=vss}
+T {settle inverter, for the pfet bypass} 780 1360 0 0 0.2 0.2 {}
 T {UNARY DECODE} 40 1530 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1640 0 0 {name=MPG1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1610 0 0 {name=l230 lab=vdd}
@@ -332,3 +315,75 @@ C {devices/lab_pin.sym} 1720 1830 0 0 {name=l274 lab=u2}
 C {devices/lab_pin.sym} 1720 1890 0 0 {name=l275 lab=vss}
 C {devices/lab_pin.sym} 1680 1860 0 0 {name=l276 lab=u2_b}
 C {devices/lab_pin.sym} 1720 1860 0 0 {name=l277 lab=vss}
+T {FAST PATH} 40 1990 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2100 0 0 {name=MPFD L=1 W=3.5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 2070 0 0 {name=l431 lab=vdd}
+C {devices/lab_pin.sym} 120 2130 0 0 {name=l432 lab=istarve_p}
+C {devices/lab_pin.sym} 80 2100 0 0 {name=l433 lab=istarve_p}
+C {devices/lab_pin.sym} 120 2100 0 0 {name=l434 lab=vdd}
+T {fast pfet diode, one stage's worth of the ring's fast units. It carries only the input's current, about half of a stage's} 140 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2100 0 0 {name=MPFC L=1 W=3.5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 2070 0 0 {name=l435 lab=vdd}
+C {devices/lab_pin.sym} 440 2130 0 0 {name=l436 lab=istarve_n}
+C {devices/lab_pin.sym} 400 2100 0 0 {name=l437 lab=istarve_p}
+C {devices/lab_pin.sym} 440 2100 0 0 {name=l438 lab=vdd}
+T {copy into the fast nfet diode} 460 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 2100 0 0 {name=MNFD L=0.7 W=1.25 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 2070 0 0 {name=l439 lab=istarve_n}
+C {devices/lab_pin.sym} 760 2130 0 0 {name=l440 lab=vss}
+C {devices/lab_pin.sym} 720 2100 0 0 {name=l441 lab=istarve_n}
+C {devices/lab_pin.sym} 760 2100 0 0 {name=l442 lab=vss}
+T {fast nfet diode, one stage's worth of the ring's units} 780 2040 0 0 0.2 0.2 {}
+T {STATIC PATH} 40 2210 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2320 0 0 {name=MPSD L=1 W=3.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 2290 0 0 {name=l443 lab=vdd}
+C {devices/lab_pin.sym} 120 2350 0 0 {name=l444 lab=sdp}
+C {devices/lab_pin.sym} 80 2320 0 0 {name=l445 lab=sdp}
+C {devices/lab_pin.sym} 120 2320 0 0 {name=l446 lab=vdd}
+T {static pfet diode, the offset and trim sum. Ten units, one for each static unit of a ring stage} 140 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 2320 0 0 {name=RSP L=535 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 2290 0 0 {name=l447 lab=sdp}
+C {devices/lab_pin.sym} 420 2350 0 0 {name=l448 lab=istatic_p}
+C {devices/lab_pin.sym} 400 2320 0 0 {name=l449 lab=vss}
+T {filter R, about 0.5 MOhm after the last noisy device of the p line} 450 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 2320 0 0 {name=CSP L=20 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 760 2290 0 0 {name=l450 lab=vdd}
+C {devices/lab_pin.sym} 760 2350 0 0 {name=l451 lab=vdd}
+C {devices/lab_pin.sym} 720 2320 0 0 {name=l452 lab=istatic_p}
+C {devices/lab_pin.sym} 760 2320 0 0 {name=l453 lab=vdd}
+T {filter C, gate of 800 um2, with the ring gates about 10 pF to vdd. Inverted at every corner} 780 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 2320 0 0 {name=MBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 2290 0 0 {name=l454 lab=sdp}
+C {devices/lab_pin.sym} 1080 2350 0 0 {name=l455 lab=istatic_p}
+C {devices/lab_pin.sym} 1040 2320 0 0 {name=l456 lab=settle_b}
+C {devices/lab_pin.sym} 1080 2320 0 0 {name=l457 lab=vdd}
+T {settle bypass} 1100 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2320 0 0 {name=MPSC L=1 W=3.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2290 0 0 {name=l458 lab=vdd}
+C {devices/lab_pin.sym} 1400 2350 0 0 {name=l459 lab=sdn}
+C {devices/lab_pin.sym} 1360 2320 0 0 {name=l460 lab=sdp}
+C {devices/lab_pin.sym} 1400 2320 0 0 {name=l461 lab=vdd}
+T {copy into the static nfet diode, four tenths of the sum: its noise is filtered, so it need not be large} 1420 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2320 0 0 {name=MNSD L=0.7 W=1.25 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2290 0 0 {name=l462 lab=sdn}
+C {devices/lab_pin.sym} 1720 2350 0 0 {name=l463 lab=vss}
+C {devices/lab_pin.sym} 1680 2320 0 0 {name=l464 lab=sdn}
+C {devices/lab_pin.sym} 1720 2320 0 0 {name=l465 lab=vss}
+T {static nfet diode} 1740 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 2320 0 0 {name=RSN L=535 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 2290 0 0 {name=l466 lab=sdn}
+C {devices/lab_pin.sym} 2020 2350 0 0 {name=l467 lab=istatic_n}
+C {devices/lab_pin.sym} 2000 2320 0 0 {name=l468 lab=vss}
+T {filter R of the n line} 2050 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 2320 0 0 {name=CSN L=20 W=20 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2360 2290 0 0 {name=l469 lab=vss}
+C {devices/lab_pin.sym} 2360 2350 0 0 {name=l470 lab=vss}
+C {devices/lab_pin.sym} 2320 2320 0 0 {name=l471 lab=istatic_n}
+C {devices/lab_pin.sym} 2360 2320 0 0 {name=l472 lab=vss}
+T {filter C, lvt so that its channel is inverted at the line voltage} 2380 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 2320 0 0 {name=MBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 2290 0 0 {name=l473 lab=sdn}
+C {devices/lab_pin.sym} 2680 2350 0 0 {name=l474 lab=istatic_n}
+C {devices/lab_pin.sym} 2640 2320 0 0 {name=l475 lab=settle}
+C {devices/lab_pin.sym} 2680 2320 0 0 {name=l476 lab=vss}
+T {settle bypass} 2700 2260 0 0 0.2 0.2 {}

@@ -47,11 +47,11 @@ xfilter filter_in vc1 0 loop_filter
 xpreset 0 vctrl vc1 v_range_lo v_track_lo v_track_hi v_range_hi vdd 0 control_ref
 xtrack vctrl v_track_lo v_track_hi iref_track 0 track_lo track_hi vdd 0 window_comparator
 xrange vctrl v_range_lo v_range_hi iref_range 0 range_lo range_hi vdd 0 window_comparator
-xv2i vctrl 0 0 0 0 0 0 vdd 0 0 iref_v2i istarve_p istarve_n vdd 0 v2i
+xv2i vctrl 0 0 0 0 0 0 vdd 0 0 iref_v2i istarve_p istarve_n istatic_p istatic_n vdd 0 v2i
 
 * RING RUNNING, WITH ITS OWN LOADS
 * The V-to-I is only stable as the loop runs it, with the ring on, so the ring runs here too.
-xring 0 0 0 0 istarve_p istarve_n 0 p1 p2 p3 vdd 0 ring
+xring 0 0 0 0 istarve_p istarve_n istatic_p istatic_n 0 p1 p2 p3 vdd 0 ring
 xdivider p1 vdd vdd vdd vdd 0 fdiv_ring vdd 0 divider
 xbuffer p2 clk_out 0 vdd 0 out_buffer
 xdummy p3 dummy_out vdd vdd 0 out_buffer
