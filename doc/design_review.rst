@@ -190,3 +190,8 @@ The landed logic, model and corners were read as netlists and sign-off waveforms
      - low
      - Every bank unit is its own capacitor (45 instances) and is drawn as such. The tap loads are left as they are and stated in the ring note, because they sit behind the tap inverters and every ring node sees the same load.
      - the ring's schematic and extracted netlist, the ring note
+   * - RV18
+     - With force_codes set, band 11 at N = 16 and trim 64 locked at 511.8 MHz with vctrl at 1.381 V and range_hi asserted, and locked stayed high with no flag. With forced codes and tracking off the trim cannot move, so the asserted range comparator is the trim end and the loop has no margin left against drift.
+     - low
+     - With force_codes set and track_en clear, either range comparator asserted in lock is taken as the trim end whatever the code. The logic sets trim_end and lock_lost and goes to fail with cal_fail, without a search, as a loss at the trim end already does with forced codes. With track_en set, tracking still moves the forced trim and only a trim at its end counts.
+     - logic case forced_codes_range_lock in tests/logic/cases.py (logic_bench), with a band past range_hi and one past range_lo (15 of 15 pass at tt, make logic-bench on 2e6ee05 with the repair)

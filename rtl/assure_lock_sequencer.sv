@@ -121,8 +121,11 @@ module assure_lock_sequencer (
     assign search_fails = {best_error, 1'b0} > {1'b0, band_step};
 
     // LOSS OF LOCK
-    logic trim_stuck, phase_lost, loses_lock;
-    assign trim_stuck = (range_hi && trim == TRIM_MAX) || (range_lo && trim == 7'd0);
+    // With forced codes and tracking off the trim cannot move, so either range comparator is its end.
+    logic trim_fixed, trim_stuck, phase_lost, loses_lock;
+    assign trim_fixed = force_codes && !track_en;
+    assign trim_stuck = (range_hi && (trim == TRIM_MAX || trim_fixed))
+                     || (range_lo && (trim == 7'd0 || trim_fixed));
     assign phase_lost = !phase_ok && phase_low == PHASE_LIMIT - 3'd1;
     assign loses_lock = !balance_ok || trim_stuck || phase_lost;
 
@@ -321,6 +324,10 @@ module assure_lock_sequencer (
                     trim_end <= trim <= 7'd1;
                 end
             end
+
+            // trim end in fail
+            if (state == LOCKED && state_next == FAIL)
+                trim_end <= 1'b1;
 
             // forced codes
             if (state != SEARCH) begin

@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from benches.logic import BenchError, defined_cases, parse_figure, parse_results, slowest
+from assure_lock.plant import Plant, load_parameters
+from benches.logic import PARAMS_TT, BenchError, defined_cases, parse_figure, parse_results, slowest
 
 sys.path.insert(0, str(Path(__file__).parent / "logic"))
 from loop import (EXTRA_BASE, FIELDS, PERIOD, SLOTS, Extremes, LossCounter, Outputs, decode,  # noqa: E402
-                  nearest_bands, pack_schedule)
+                  lock_vctrl, nearest_bands, pack_schedule)
 
 CASES = Path(__file__).parent / "cases" / "logic"
 
@@ -146,6 +147,19 @@ def test_nearest_band_tie_within_tolerance():
 def test_nearest_band_garbled(frequencies):
     with pytest.raises(ValueError):
         nearest_bands(frequencies, 0)
+
+
+# LOCK VCTRL
+def test_lock_vctrl_on_the_curve():
+    vctrl = lock_vctrl(PARAMS_TT, 8, 0)
+    params = load_parameters(PARAMS_TT)
+    assert 0 < vctrl < params["vdd"]
+    assert Plant(params).frequency(8, 64, vctrl) == pytest.approx(16 / PERIOD, rel=1e-6)
+
+
+def test_lock_vctrl_out_of_reach():
+    assert lock_vctrl(PARAMS_TT, 15, 15) is None
+    assert lock_vctrl(PARAMS_TT, 0, 0) is None
 
 
 # HARNESS WORDS

@@ -2,9 +2,10 @@ import os
 
 import cocotb
 
+from assure_lock.plant import load_parameters
 from loop import (BAND, CAL_FAIL, CTRL, DIV, ENABLE, FORCE_CODES, LOCK_LOST, PERIOD, PUMP, REF_LOST, STANDBY,
                   STATE_ACQUIRE, STATE_FAIL, STATE_SEARCH, STATUS, TRACK_EN, TRIM, TRIM_END, CALIBRATE, Extremes,
-                  Loop, nearest_bands, plant_band_frequencies)
+                  Loop, lock_vctrl, nearest_bands, plant_band_frequencies)
 
 PARAMS = os.environ["LOGIC_PARAMS"]
 BIAS_SETTLE = 1.0e-6                # the bias settles within about 1 us of bias_pd falling
@@ -431,4 +432,61 @@ async def count_difference_loss(dut):
     assert all(step.phase_ok for _, _, step in loop.history[start:]), "phase_ok low after the first hidden edge"
     assert fired["count"] and not (fired["phase"] or fired["trim"] or fired["reference"]), f"loss terms {fired}"
     assert abs(difference) == 1 and abs(fired["difference"]) == 2, f"count difference {difference}, then {fired}"
+    assert not loop.violations, loop.violations
+
+
+def band_past_range(side, n_code, margin=0.1):
+    """The band nearest the range window whose lock at trim 64 lies at least margin past the range_hi or range_lo
+    threshold; the band and its lock vctrl."""
+    threshold = load_parameters(PARAMS)["comparator"][side]
+    found = []
+    for band in range(16):
+        vctrl = lock_vctrl(PARAMS, band, n_code)
+        if vctrl is not None and (vctrl >= threshold + margin if side == "range_hi" else vctrl <= threshold - margin):
+            found.append((band, vctrl))
+    assert found, f"no band locks {margin} V past {side} at N = {16 + n_code}"
+    return found[0] if side == "range_hi" else found[-1]
+
+
+@cocotb.test()
+async def forced_codes_range_lock(dut):
+    """Forced bands that lock past range_hi and past range_lo at N = 16: trim_end, lock_lost and fail, no search."""
+    loop = await new_loop(dut)
+    terms = []
+    loop.watchers.append(flags_apart)
+    loop.watchers.append(lambda l: terms.append(loss_terms(l)))
+    await loop.write(CTRL, FORCE_CODES)
+
+    for side in ("range_hi", "range_lo"):
+        band, expected = band_past_range(side, 0)
+        await loop.write(BAND, band)
+        await loop.write(TRIM, 64)
+        await loop.write(STATUS, LOCK_LOST)
+        assert not loop.status & (TRIM_END | LOCK_LOST), f"{side}: trim_end or lock_lost set before the enable"
+
+        enabled = len(loop.history)
+        await loop.write(CTRL, ENABLE | FORCE_CODES)
+        count = await loop.run_until(lambda l: l.out.locked, steps(20e-6))
+        assert count is not None, f"band {band}: no lock within 20 us of enable"
+        step = loop.step_result
+        dut._log.info("band %d: locked with vctrl %.3f V (%.3f V on the plant's curve) at %.1f MHz, %s %d", band,
+                      step.vctrl, expected, step.frequency / 1e6, side, getattr(step, side))
+        assert getattr(step, side), f"band {band}: {side} not asserted in lock, vctrl {step.vctrl:.3f} V"
+        fall = await loop.run_until(lambda l: not l.out.locked, 8)
+        assert fall is not None, f"band {band}: locked still high 8 cycles after lock with {side} asserted"
+        fired = terms[-2]
+        dut._log.info("band %d: locked fell after %d cycles", band, fall)
+        assert fired["trim"] and not (fired["count"] or fired["phase"] or fired["reference"]), f"loss terms {fired}"
+
+        await loop.run(steps(2e-6))
+        out = loop.out
+        assert loop.status & TRIM_END, f"band {band}: trim_end not set"
+        assert loop.status & LOCK_LOST, f"band {band}: no lock_lost"
+        assert state_of(out.rdata) == STATE_FAIL and loop.status & CAL_FAIL, f"band {band}: not in fail with cal_fail"
+        assert not out.cp_en and not out.pfd_en and not out.locked and out.preset_mid
+        assert rises(loop.history, enabled) == 1, f"locked rose {rises(loop.history, enabled)} times"
+        assert not searched(loop.history, enabled), "band search with force_codes set"
+        assert (out.band, out.trim) == (band, 64), "forced codes changed"
+        await loop.write(CTRL, FORCE_CODES)
+
     assert not loop.violations, loop.violations

@@ -291,6 +291,23 @@ def plant_band_frequencies(params_path, n_code, temp=27.0, scale=1.0, trim=64):
     return frequencies
 
 
+def lock_vctrl(params_path, band, n_code, temp=27.0, trim=64):
+    """vctrl at which the settled ring of a band runs at N x Fref, or None if no vctrl between the rails does."""
+    params = load_parameters(params_path)
+    plant = Plant(params, temp=temp, seed=1)
+    target = (16 + n_code) * FREF
+    low, high = 0.0, params["vdd"]
+    if not plant.frequency(band, trim, low) < target <= plant.frequency(band, trim, high):
+        return None
+    for _ in range(40):
+        middle = (low + high) / 2
+        if plant.frequency(band, trim, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
 def nearest_bands(frequencies, n_code, tolerance=1.5 / 64):
     """Bands whose relative error from N x Fref is within tolerance of the best one's."""
     if len(frequencies) != 16 or any(not f >= 0 for f in frequencies):

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import cocotb
 
-from loop import CTRL, DIV, ENABLE, FORCE_CODES, PERIOD, STANDBY, TRACK_EN, TRIM, Extremes, Loop, LossCounter
+from loop import (CAL_FAIL, CTRL, DIV, ENABLE, FORCE_CODES, PERIOD, STANDBY, TRACK_EN, TRIM, Extremes, Loop,
+                  LossCounter)
 
 PARAMS = os.environ["LOGIC_PARAMS"]
 FIGURES = Path(os.environ["LOGIC_ROWS"])
@@ -60,11 +61,19 @@ async def cold_start_row(dut, n_code):
 
 
 async def settled_vctrl(loop, trim):
+    """vctrl in lock at a forced trim, or where the lock ended past a range threshold."""
     await loop.write(TRIM, trim)
-    await loop.run(steps(3e-6))
-    count = await loop.run_until(lambda l: l.out.locked, steps(20e-6))
-    assert count is not None, f"lost lock at forced trim {trim}"
-    await loop.run(steps(1e-6))
+
+    # a forced-code lock past a range threshold ends in fail, and a new enable relocks on the new trim
+    if loop.status & CAL_FAIL:
+        await loop.write(CTRL, FORCE_CODES)
+        await loop.write(CTRL, ENABLE | FORCE_CODES)
+
+    failed = await loop.run_until(lambda l: l.status & CAL_FAIL, steps(3e-6))
+    if failed is None:
+        count = await loop.run_until(lambda l: l.out.locked, steps(20e-6))
+        assert count is not None, f"lost lock at forced trim {trim}"
+        await loop.run_until(lambda l: l.status & CAL_FAIL, steps(1e-6))
     return loop.step_result.vctrl
 
 

@@ -55,6 +55,8 @@ From lock on, the running difference is kept. Each of these is a loss of lock:
 
 A loss sets the sticky STATUS.lock_lost and clears locked. After the first two the logic returns to acquire with the loop closed and the codes kept. A loss at the trim end starts a band search through settle, because the band no longer covers the frequency at this temperature and the loop would relock on the same codes and lose lock again at once. With force_codes set the logic goes to fail with cal_fail instead, since it may not pick codes of its own.
 
+With force_codes set and track_en clear, nothing moves the trim, so either range comparator asserted in lock is taken as the trim end, whatever the code. The logic sets trim_end and lock_lost and goes to fail with cal_fail, without a search. A forced band that locks outside the range window thus fails at once instead of holding a lock with no margin left against drift. With track_en set as well, tracking still steps the forced trim, and only a trim at its end counts.
+
 The phase_ok rule catches a cycle slip. A single missing or extra reference edge moves the fdiv count against the reference count by one edge, which the running difference allows, while the detector sees a whole period of phase error and the frequency swings by up to 17 %. In every model row at tt phase_ok never went low in lock (Results), so the count is set by how fast a slip is flagged. With 4 cycles, two synchroniser cycles and the cycle that the detector takes to report, locked falls 6 to 8 reference cycles (190 to 250 ns) after the slip, well inside the 0.5 to 1 us that the loop takes to pull the phase back.
 
 ## Acquire time-out and fail
@@ -69,7 +71,7 @@ While the logic is in acquire the pump runs at its top code (icp = 3, about 40 u
 
 ## Drift tracking
 
-With CTRL.track_en set and the logic in lock, an asserted track_hi steps the trim up by one LSB and track_lo steps it down by one, each followed by a wait of 64 cycles. A trim code up raises the ring frequency, so vctrl moves back toward mid-rail. The trim saturates at 0 and 127, and trim_end is set when a step lands on an end or is asked for past it. trim_end is cleared by a step away from the end, a forced trim write or a new search. Tracking is idle outside lock, so it waits for lock to be declared again after any loss.
+With CTRL.track_en set and the logic in lock, an asserted track_hi steps the trim up by one LSB and track_lo steps it down by one, each followed by a wait of 64 cycles. A trim code up raises the ring frequency, so vctrl moves back toward mid-rail. The trim saturates at 0 and 127, and trim_end is set when a step lands on an end or is asked for past it, or when a loss at the trim end goes to fail. trim_end is cleared by a step away from the end, a forced trim write or a new search. Tracking is idle outside lock, so it waits for lock to be declared again after any loss.
 
 ## Standby
 
@@ -149,11 +151,12 @@ The logic bench (`python3 -m benches.logic`, no corners) builds and runs two tes
 | calibrate_with_standby_exit | CTRL = enable, track_en and calibrate written in standby: a search before the relock, the plant's nearest band |
 | reference_edge_slip | one reference edge missing, then after the relock one extra edge: each time locked falls within 8 cycles, lock_lost is set, and the loop relocks without a search |
 | count_difference_loss | one fdiv edge kept from the RTL in lock, then a second 4 us later: lock held at a count difference of 1, then locked low within 8 cycles, lock_lost set and the logic back in acquire, with phase_ok high throughout and only the count term of the loss asserted on the edge of the loss |
+| forced_codes_range_lock | force_codes at N = 16 and trim 64, first with the fastest band whose lock on the plant's curve lies 0.1 V or more above range_hi, then with the slowest whose lock lies 0.1 V or more below range_lo: each locks with its range comparator asserted, locked falls within 8 cycles with only the trim term of the loss asserted, and trim_end, lock_lost and cal_fail are set in fail with the codes kept, pump and detector off and no search |
 
 model_rows (benches/logic.py) runs rows.py around one corner's parameter file, in its own work folder:
 
 - cold start from enable with the bias at 0 V, at N = 16 and 31;
-- relock after 10 ms of standby (one plant step while the RTL idles), from lock with a forced trim that holds vctrl 10 mV inside each tracking threshold, at N = 16 and 31;
+- relock after 10 ms of standby (one plant step while the RTL idles), from lock with a forced trim that holds vctrl 10 mV inside each tracking threshold, at N = 16 and 31 (a trim tried on the way that takes vctrl past a range threshold ends in fail, and the row enables the loop again with the next trim);
 - lock losses while the temperature ramps from -40 C to 125 C in 1 ms and back, and from 125 C to -40 C and back, calibrated at the start temperature, at N = 16 and 31, tracking on.
 
 A case that fails, for example one that never locks, makes model_rows raise rather than return a figure.
@@ -186,6 +189,13 @@ The bench printed failures = 0, cases = 13 and unknown_outputs = 0 and took abou
 
 count_difference_loss was added after that run. We ran the bench with it through `make logic-bench` on commit f65d087 with the case added, on model/params_tt.toml as renewed in commit 79c30ab, and it printed failures = 0, cases = 14 and unknown_outputs = 0. In count_difference_loss locked fell 3 cycles after the second edge kept from the RTL, with the count difference at 1 after the first edge and at 2 on the edge of the loss. With the count term removed from the loss rule in a scratch copy of the RTL, the case failed with locked still high 8 cycles after the second edge.
 
+forced_codes_range_lock came with the range rule for forced codes. On commit 2e6ee05 with the rule and the case added, `make logic-bench` printed failures = 0, cases = 15 and unknown_outputs = 0 on model/params_tt.toml as renewed in commit 79c30ab. Band 11 locked at 511.8 MHz with vctrl at 1.381 V and range_hi asserted, band 4 at 510.8 MHz with vctrl at 0.446 V and range_lo asserted, and in both locked fell one cycle after it rose. On the RTL without the rule the case failed on band 11, with locked still high 8 cycles after lock. `make logic-rows` on the same tree gave every row and log line of the RTL without the rule, since no trim that a relock row tries at tt leaves the range window.
+
+Two more paths were run once in scratch cases at tt on the same tree and not kept:
+
+- with track_en set as well, forced band 11 stayed locked while tracking stepped the trim from 64 to 127 in about 130 us and brought vctrl from 1.381 to 1.001 V, with trim_end set at 127 and no loss;
+- the relock rows at N = 16 (both thresholds) and N = 31 (upper threshold), with the tracking window of rows.py widened to 0.35 and 0.65 vdd, tried trims past a range threshold, went through fail and the new enable, and completed.
+
 Three paths that no case of the bench takes were run once in scratch cases at tt on commit 4ce0858 and not kept:
 
 - with the pump currents of a copy of model/params_tt.toml set to 1 pA, so that the loop cannot pull in, a cold start searched twice, timed out twice and ended in fail with cal_fail 39.9 us after enable, and locked never rose;
@@ -211,4 +221,4 @@ The README gives the three corners from the sign-off run. Relock is about 1 us o
 
 model_rows takes about 45 s of CPU a file, most of it the plant's stepping in the four 2 ms ramps.
 
-Yosys (read_slang, generic synth) maps the design to 1172 cells, 176 of them flops (make rtl-synth), against 1081 and 163 before the repairs. Verilator lint with -Wall is clean. On sky130hd the stock OpenROAD flow places 1151 standard cells (176 flops, 11790 um2) and meets setup and hold at slow and fast (flow bench at commit 35d0d79, see the logic flow notes).
+Yosys (read_slang, generic synth) maps the design to 1162 cells, 176 of them flops (make rtl-synth on commit 2e6ee05 with the range rule for forced codes), against 1172 and 176 without that rule and 1081 and 163 before the repairs. Verilator lint with -Wall is clean. On sky130hd the stock OpenROAD flow places 1151 standard cells (176 flops, 11790 um2) and meets setup and hold at slow and fast (flow bench at commit 35d0d79, see the logic flow notes).
