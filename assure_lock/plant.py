@@ -109,12 +109,13 @@ class Plant:
         self.ring_a = np.array(params["ring"]["a"], dtype=float)
         self.ring_b = np.array(params["ring"]["b"], dtype=float)
         self._grid = self.vgrid.tolist()
-        self._cached_key = self._cached = None
+        self._currents_key = self._currents_cached = None
+        self._law_key = self._law_cached = None
         self.time = 0.0
 
         # analog state at power-up
         self.bias = 0.0
-        self.mirror = 0.0               # charge of the mirror gates, 1 when settled
+        self.static = 0.0               # offset and trim current on the ring, after the static filter
         self.vc1 = 0.0
         self.vctrl = 0.0
         self.ring_phase = 0.0           # ring cycles since the divider was released
@@ -140,41 +141,57 @@ class Plant:
         w = (t - self.temps[k]) / (self.temps[k + 1] - self.temps[k])
         return k, w
 
-    def _curve(self, band, trim):
-        """Starve currents over the vctrl grid and the ring's power law, blended at the temperature."""
-        key = (self.temp, band, trim, self.scale_frequency)
-        if self._cached_key != key:
+    def _currents(self, trim):
+        """Input and settled starve currents over the vctrl grid at a code, blended at the temperature."""
+        key = (self.temp, trim)
+        if self._currents_key != key:
             k, w = self._weights()
             base = (1 - w) * self.base[k] + w * self.base[k + 1]
             top = (1 - w) * self.top[k] + w * self.top[k + 1]
             alone = base - float(np.interp(0.0, self.vgrid, base))
             settled = base + trim / 127 * (top - base)
+            self._currents_cached = (alone.tolist(), settled.tolist())
+            self._currents_key = key
+        return self._currents_cached
+
+    def _law(self, band):
+        """The ring's power law of one band, blended at the temperature."""
+        key = (self.temp, band, self.scale_frequency)
+        if self._law_key != key:
+            k, w = self._weights()
             a = (1 - w) * self.ring_a[k][band] + w * self.ring_a[k + 1][band] + math.log(self.scale_frequency)
             b = (1 - w) * self.ring_b[k][band] + w * self.ring_b[k + 1][band]
-            self._cached = (alone.tolist(), settled.tolist(), a, b)
-            self._cached_key = key
-        return self._cached
+            self._law_cached = (a, b)
+            self._law_key = key
+        return self._law_cached
 
-    def frequency_at(self, band, trim, vctrl, mirror):
-        """mirror is the charge of the offset and trim mirror gates, 1 when settled at full bias.
-
-        The trim switches sit at the unit sources, so a code acts at once; only the shared gate
-        node is filtered.
-        """
-        alone, settled, a, b = self._curve(band, trim)
+    def _at(self, values, vctrl):
         grid = self._grid
         position = min(max(bisect.bisect_right(grid, vctrl) - 1, 0), len(grid) - 2)
         share = min(max((vctrl - grid[position]) / (grid[position + 1] - grid[position]), 0.0), 1.0)
-        low = alone[position] + share * (alone[position + 1] - alone[position])
-        high = settled[position] + share * (settled[position + 1] - settled[position])
-        current = low + mirror * (high - low)
+        return values[position] + share * (values[position + 1] - values[position])
+
+    def static_current(self, trim, vctrl):
+        """Offset and trim current at a code, settled, in the units of the starve tables."""
+        alone, settled = self._currents(trim)
+        return self._at(settled, vctrl) - self._at(alone, vctrl)
+
+    def frequency_at(self, band, trim, vctrl, static):
+        """static is the offset and trim current as the static lines' filter passes it to the ring.
+
+        The trim switches sit at the unit sources, but the static lines are filtered after the last
+        noisy device, so a code acts on the ring with the filter's time constant.
+        """
+        alone, _ = self._currents(trim)
+        a, b = self._law(band)
+        current = self._at(alone, vctrl) + static
         if current <= 0:
             return 0.0
         return math.exp(a + b * math.log(current))
 
     def frequency(self, band, trim, vctrl):
         """Settled ring frequency at a code and control voltage, bias up."""
-        return self.frequency_at(band, trim, vctrl, 1.0)
+        return self.frequency_at(band, trim, vctrl, self.static_current(trim, vctrl))
 
     # FILTER
 
@@ -248,9 +265,7 @@ class Plant:
         self.previous = controls
 
         bias_tau = self.params["bias"]["tau"]
-        mirror_tau = self.params["v2i"]["tau_settle" if controls.settle else "tau_filter"]
-        if controls.pd:
-            mirror_tau = self.params["v2i"]["tau_settle"]
+        static_tau = self.params["v2i"]["tau_settle" if controls.settle or controls.pd else "tau_filter"]
         running = not controls.pd
         counting = running and controls.div_rst_n
 
@@ -270,10 +285,11 @@ class Plant:
             vc1, vctrl = self._filter(self.vc1, self.vctrl, current, dt, controls.preset_mid)
             target_bias = 0.0 if controls.bias_pd else 1.0
             bias = target_bias + (self.bias - target_bias) * math.exp(-dt / bias_tau)
-            target = 0.0 if controls.pd or controls.bias_pd else self.bias
-            mirror = target + (self.mirror - target) * math.exp(-dt / mirror_tau)
-            f0 = self.frequency_at(controls.band, controls.trim, self.vctrl, self.mirror) if running else 0.0
-            f1 = self.frequency_at(controls.band, controls.trim, vctrl, mirror) if running else 0.0
+            level = 0.0 if controls.pd or controls.bias_pd else self.bias
+            target = level * self.static_current(controls.trim, self.vctrl)
+            static = target + (self.static - target) * math.exp(-dt / static_tau)
+            f0 = self.frequency_at(controls.band, controls.trim, self.vctrl, self.static) if running else 0.0
+            f1 = self.frequency_at(controls.band, controls.trim, vctrl, static) if running else 0.0
             phase = self.ring_phase + 0.5 * (f0 + f1) * dt
 
             if counting and phase >= ndiv and dt > 0:
@@ -287,7 +303,7 @@ class Plant:
                 x = min(max(x, 0.0), dt)
                 vc1, vctrl = self._filter(self.vc1, self.vctrl, current, x, controls.preset_mid)
                 bias = target_bias + (self.bias - target_bias) * math.exp(-x / bias_tau)
-                mirror = target + (self.mirror - target) * math.exp(-x / mirror_tau)
+                static = target + (self.static - target) * math.exp(-x / static_tau)
                 stop, phase = t + x, 0.0
                 edge = True
             else:
@@ -295,7 +311,7 @@ class Plant:
                 if not counting:
                     phase = 0.0
 
-            self.vc1, self.vctrl, self.bias, self.mirror, self.ring_phase = vc1, vctrl, bias, mirror, phase
+            self.vc1, self.vctrl, self.bias, self.static, self.ring_phase = vc1, vctrl, bias, static, phase
             t = stop
             self.time = origin + t
             if edge:
@@ -316,7 +332,7 @@ class Plant:
             step.track_lo = step.track_hi = step.range_lo = step.range_hi = False
         step.phase_ok = self.phase_ok
         step.vctrl = self.vctrl
-        step.frequency = self.frequency_at(controls.band, controls.trim, self.vctrl, self.mirror) if running else 0.0
+        step.frequency = self.frequency_at(controls.band, controls.trim, self.vctrl, self.static) if running else 0.0
         step.phase_error = self.phase_error
         return step
 

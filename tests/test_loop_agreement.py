@@ -52,7 +52,7 @@ def test_current_ring_table():
     assert _arrays(text, "cntl_array") == [0.8, 1.0, 1.2, 1.4, 2.0]
     # 500 MHz per mA at both ends
     assert _arrays(text, "freq_array") == pytest.approx([700e6, 800e6, 900e6, 1000e6, 1300e6])
-    assert ".subckt ring_starve_load" in text and "xload istarve_p istarve_n current" in text
+    assert ".subckt ring_starve_load" in text and "xload istarve_p istarve_n istatic_p istatic_n current" in text
 
 
 def test_current_ring_rejects_falling_or_short_tables():

@@ -13,7 +13,7 @@ def mult(text, name):
 def test_stand_in_loads_the_v2i_like_the_ring():
     ring = (ROOT / "cells" / "ring.sch").read_text()
     load = (ROOT / "benches" / "behavioural" / "ring_starve_load.spice").read_text()
-    starve_p = sum(mult(ring, f"MPS{stage}") for stage in (1, 2, 3))
-    starve_n = sum(mult(ring, f"MNS{stage}") for stage in (1, 2, 3))
-    assert re.search(rf"^xp .*__pfet_01v8_lvt .*\bmult={starve_p} m={starve_p}$", load, re.MULTILINE)
-    assert re.search(rf"^xn .*__nfet_01v8 .*\bmult={starve_n} m={starve_n}$", load, re.MULTILINE)
+    for device, model, line in (("MPF", "pfet_01v8_lvt", "xpf"), ("MPS", "pfet_01v8_lvt", "xps"),
+                                ("MNF", "nfet_01v8", "xnf"), ("MNS", "nfet_01v8", "xns")):
+        units = sum(mult(ring, f"{device}{stage}") for stage in (1, 2, 3))
+        assert re.search(rf"^{line} .*__{model} .*\bmult={units} m={units}$", load, re.MULTILINE), device

@@ -1,5 +1,5 @@
 * the control node carries the frequency in GHz; kv and the band law are the plan's
-.subckt ring band0 band1 band2 band3 istarve_p istarve_n pd p1 p2 p3 vdd vss
+.subckt ring band0 band1 band2 band3 istarve_p istarve_n istatic_p istatic_n pd p1 p2 p3 vdd vss
 .param fmid0 = 1.45 kv = 0.5
 bfreq control vss v = fmid0 / (1 + 0.18 * (b(v(band0)) + 2*b(v(band1)) + 4*b(v(band2)) + 8*b(v(band3))))
 + * (1 + kv * (v(istarve_n) - 0.9)) * (1 + v(istarve_p))

@@ -27,7 +27,7 @@ vst settle 0 0
 
 * DEVICE UNDER TEST
 xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref istarve_p istarve_n istatic_p istatic_n vdd vss v2i
-xload istarve_p istarve_n current vdd vss ring_starve_load
+xload istarve_p istarve_n istatic_p istatic_n current vdd vss ring_starve_load
 
 .control
 op

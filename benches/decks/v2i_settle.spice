@@ -37,7 +37,8 @@ xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref istarve_p is
 * The ring is held parked so that it loads the starve lines with its gates without oscillating.
 vring ringpd 0 {vdd}
 xring aux aux aux aux istarve_p istarve_n istatic_p istatic_n ringpd p1 p2 p3 aux vss ring
-xprobe probe istarve_n vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 mult=1 m=1
+xprobe_fast probe istarve_n vss vss sky130_fd_pr__nfet_01v8 L=0.7 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 mult=11 m=11
+xprobe_static probe istatic_n vss vss sky130_fd_pr__nfet_01v8 L=0.7 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 mult=10 m=10
 vprobe aux probe 0
 
 .control
