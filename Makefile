@@ -82,8 +82,16 @@ flow:
 # whole loop on transistors at one corner with the extracted ring, 45 to 55 minutes of CPU
 CORNER ?= tt
 .PHONY: loop-transistors
-loop-transistors: netlists extracted
+loop-transistors: netlists extracted build/dev/header_$(CORNER).spice
 	python3 -m benches.loop transistors --corner $(CORNER) --ring build/extracted/ring.spice
+
+# one corner's development header, made as make dev makes it; the old copy is removed first so that a
+# dynamics run that writes no header stops here instead of leaving a stale one
+build/dev/header_%.spice: | netlists
+	@mkdir -p build/dev
+	rm -f build/signoff/dev_$*/spec/dynamics/$*/header.spice
+	signoff sim signoff/assure_lock.toml dynamics --corner $* --out build/signoff/dev_$* >/dev/null 2>&1 || true
+	cp build/signoff/dev_$*/spec/dynamics/$*/header.spice $@
 
 # LAYOUT
 # the ring with its bank, drawn by Magic with the kit's device generators

@@ -47,6 +47,31 @@ def kick_phases(reference_edges, kick_times):
     return np.array(phases)
 
 
+def kick_times(edges, cycles, phases):
+    """Times at the given phases of the given cycles of an edge train: phase p of cycle c falls at
+    edges[c] + p (edges[c + 1] - edges[c])."""
+    edges = np.asarray(edges, dtype=float)
+    cycles = np.atleast_1d(np.asarray(cycles))
+    phases = np.atleast_1d(np.asarray(phases, dtype=float))
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise NoiseError("edges must be finite and increasing, two or more")
+    if cycles.shape != phases.shape or cycles.ndim != 1 or not np.issubdtype(cycles.dtype, np.integer):
+        raise NoiseError("need one whole cycle number a phase")
+    if np.any(cycles < 0) or np.any(cycles + 1 >= edges.size):
+        raise NoiseError(f"cycles {cycles.min()} to {cycles.max()} outside the {edges.size - 1} of the edge train")
+    if not (np.all(np.isfinite(phases)) and np.all(phases >= 0) and np.all(phases < 1)):
+        raise NoiseError("phases must lie in [0, 1)")
+    return edges[cycles] + phases * (edges[cycles + 1] - edges[cycles])
+
+
+def largest_phase_gap(phases):
+    """Largest gap between neighbouring phases around the cycle, in cycles (phases in [0, 1))."""
+    phases = np.sort(np.asarray(phases, dtype=float).ravel())
+    if phases.size < 2 or not np.all(np.isfinite(phases)) or phases[0] < 0 or phases[-1] >= 1:
+        raise NoiseError("need two or more finite phases in [0, 1)")
+    return float(np.max(np.diff(np.r_[phases, phases[0] + 1])))
+
+
 def periodic_interp(phases, values, at):
     """Linear interpolation of a function of phase over one period (phases in [0, 1))."""
     phases = np.asarray(phases, dtype=float)

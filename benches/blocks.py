@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from assure_lock.lockpoint import FREF, TEMPS, TRACKING, kvco_model, reached_dynamics
 from assure_lock.measure import fom_db
 from assure_lock.model import Loop, bandwidth_and_peaking
 from assure_lock.parameters import build, read_table, ring_fit
@@ -11,11 +12,8 @@ from assure_lock.plant import Plant, dump_parameters, load_parameters
 from benches import bias, divider, oscillator, power, pump, window
 from benches import noise as noise_bench
 from benches.logic import model_rows
-from benches.netlists import kit_cells
+from benches.netlists import BIAS_FOR_PUMP, kit_cells
 
-FREF = 32e6
-TEMPS = (-40.0, 27.0, 125.0)
-TRACKING = (0.45, 0.5, 0.55)
 CREEP_BANDS = (0, 15)       # every bank unit off, every unit on
 
 
@@ -31,12 +29,6 @@ def filter_values(sim):
     """R, C1 and C2 of the filter, with C2 carrying what the blocks on vctrl add."""
     resistor, c1, c2, load = filter_parts(sim)
     return resistor, c1, c2 + load
-
-
-BIAS_FOR_PUMP = """xbias 0 iref iref_v2i iref_track iref_range vdd 0 bias
-xv2i_load iref_v2i iref_v2i vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xtrack_load iref_track iref_track vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xrange_load iref_range iref_range vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1"""
 
 
 def pump_current(sim):
@@ -79,71 +71,6 @@ def loop_dynamics(sim, f_table, icp, resistor, c1, c2):
             if share == 0.5:
                 kvco_over_n[ndiv] = kvco / ndiv
     return min(bandwidths), max(bandwidths), max(peaks), kvco_over_n
-
-
-def lock_point(plant, band, trim, target):
-    """vctrl where the settled ring runs at target, or None outside the rails."""
-    low, high = 0.05 * plant.vdd, 0.95 * plant.vdd
-    f_low, f_high = plant.frequency(band, trim, low), plant.frequency(band, trim, high)
-    if not f_low <= target <= f_high:
-        return None
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        if plant.frequency(band, trim, middle) < target:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
-def tracked_code(plant, band, trim, target):
-    """The trim code that drift tracking settles on from trim: one LSB at a time until vctrl is inside."""
-    low, high = (share * plant.vdd for share in (TRACKING[0], TRACKING[-1]))
-    for _ in range(128):
-        vctrl = lock_point(plant, band, trim, target)
-        if vctrl is None:
-            step = 1 if plant.frequency(band, trim, plant.vdd / 2) < target else -1
-        elif vctrl > high:
-            step = 1
-        elif vctrl < low:
-            step = -1
-        else:
-            return trim, vctrl
-        if not 0 <= trim + step <= 127:
-            return trim, vctrl
-        trim += step
-    raise RuntimeError(f"tracking did not settle on band {band}")
-
-
-def kvco_model(plant, band, trim, vctrl, delta=5e-3):
-    return (plant.frequency(band, trim, vctrl + delta) - plant.frequency(band, trim, vctrl - delta)) / (2 * delta)
-
-
-def reached_dynamics(plant, icp, resistor, c1, c2):
-    """Bandwidth and peaking at the band that the search picks at each temperature and the trim code
-    that tracking reaches from there at each temperature, over the tracking window, for every N."""
-    vmid = plant.vdd / 2
-    bandwidths, peaks, codes, outside = [], [], [], 0
-    for ndiv in range(16, 32):
-        target = ndiv * FREF
-        for calibration in TEMPS:
-            plant.temp = calibration
-            band = min(range(16), key=lambda b: abs(plant.frequency(b, 64, vmid) - target))
-            for temp in TEMPS:
-                plant.temp = temp
-                trim, vctrl = tracked_code(plant, band, 64, target)
-                codes.append(trim)
-                if vctrl is None or not TRACKING[0] * plant.vdd <= vctrl <= TRACKING[-1] * plant.vdd:
-                    outside += 1
-                for share in TRACKING:
-                    kvco = kvco_model(plant, band, trim, share * plant.vdd)
-                    loop = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco, ndiv=ndiv, fref=FREF)
-                    bandwidth, peaking = bandwidth_and_peaking(loop)
-                    bandwidths.append(bandwidth)
-                    peaks.append(peaking)
-    plant.temp = TEMPS[1]
-    return {"bw_min": min(bandwidths), "bw_max": max(bandwidths), "peaking": max(peaks),
-            "trim_min": min(codes), "trim_max": max(codes), "outside": outside}
 
 
 def starve_tables(sim):

@@ -14,8 +14,7 @@ from pathlib import Path
 
 from assure_lock.spice import Simulator, with_includes
 from benches import bias, blocks, divider, oscillator, pump, window
-from benches.blocks import BIAS_FOR_PUMP
-from benches.netlists import development_netlist
+from benches.netlists import BIAS_FOR_PUMP, development_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADERS = ROOT / "build" / "dev"

@@ -10,9 +10,10 @@ so a slip in the filter shows without the ring sweep.
 
 import sys
 
+from assure_lock.lockpoint import reached_dynamics
 from assure_lock.plant import Plant, load_parameters
 from assure_lock.spice import Simulator
-from benches.blocks import filter_values, reached_dynamics
+from benches.blocks import filter_values
 from benches.logic import PARAMS_TT
 from benches.pump import DEFAULT_CODE
 

@@ -8,6 +8,12 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 
+# bias cell driving the pump's iref, its other outputs loaded by pfet diodes
+BIAS_FOR_PUMP = """xbias 0 iref iref_v2i iref_track iref_range vdd 0 bias
+xv2i_load iref_v2i iref_v2i vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xtrack_load iref_track iref_track vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xrange_load iref_range iref_range vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1"""
+
 
 def development_netlist(folder, ring=None):
     """Every netlisted cell in one file, as signoff lists them for a bench; ring, where given, replaces the
@@ -79,8 +85,8 @@ def fitted_current_ring(band, currents, frequencies):
     freq = " ".join(f"{x:.6g}" for x in [low] + f + [high])
     load = (ROOT / "benches" / "behavioural" / "ring_starve_load.spice").read_text()
     return f"""* band {band} fitted to the ring bench at this corner, against the starve current
-.subckt ring band0 band1 band2 band3 istarve_p istarve_n pd p1 p2 p3 vdd vss
-xload istarve_p istarve_n current vdd vss ring_starve_load
+.subckt ring band0 band1 band2 band3 istarve_p istarve_n istatic_p istatic_n pd p1 p2 p3 vdd vss
+xload istarve_p istarve_n istatic_p istatic_n current vdd vss ring_starve_load
 aosc current p1 oscillator
 rp2 p2 vss 1k
 rp3 p3 vss 1k

@@ -10,8 +10,9 @@ import numpy as np
 
 from assure_lock import measure
 from assure_lock import noise
+from assure_lock.lockpoint import kvco_model, tracked_code
 from assure_lock.model import Loop, jitter_transfer
-from benches.netlists import subcircuits
+from benches.netlists import BIAS_FOR_PUMP, subcircuits
 
 F0 = 992e6
 FREF = 32e6
@@ -21,11 +22,13 @@ OFFSET = 1e6                 # phase noise and figure of merit offset
 NODES = ("n1", "n2", "n3")
 PHASES = 24                  # single kicks, one at each 1/24 of a cycle
 DOUBLED = (0, 6, 12, 18)     # phases of the kicks at twice the charge
+GAP_LIMIT = 1.5 / PHASES     # cycles between neighbouring kick phases
 KICK = 2e-15                 # C, about 1 % of a node's swing charge
 KICK_WIDTH = 20e-12
 WARM = 40                    # cycles before the first kick
 SPACING = 8                  # cycles from kick to kick
 POINTS = 200                 # steps a cycle
+SLOW_MARGIN = 1.05           # run length over the nominal cycles, for a ring below F0
 BIAS_POINTS = 24
 SOURCES = ("ring", "v2i", "bias", "pump", "filter_resistor", "reference")
 
@@ -53,14 +56,34 @@ def probe_netlist(sim):
 
 # IMPULSE SENSITIVITY
 
-def kick_schedule(period):
-    """Kick times and charges: single kicks over one cycle, then the doubled ones."""
-    times, charges = [], []
-    for k in range(PHASES + len(DOUBLED)):
-        phase = k if k < PHASES else DOUBLED[k - PHASES]
-        times.append((WARM + k * SPACING + phase / PHASES) * period)
-        charges.append(KICK if k < PHASES else 2 * KICK)
-    return np.array(times), np.array(charges)
+def kick_plan():
+    """Cycle, phase and charge of every kick: single kicks over one cycle, then the doubled ones.
+
+    The single kicks alternate in sign, so the delay that the ring gathers from the kicks before stays
+    within about one kick's and each kick falls near its planned phase. Kicks of one sign gathered up to
+    0.027 of a cycle on the extracted ring at tt, which opened the gap between the first and the last
+    phase to 0.057 of a cycle. The doubled kicks are positive, as are the single kicks at their phases."""
+    count = PHASES + len(DOUBLED)
+    cycles = WARM + SPACING * np.arange(count)
+    phases = np.r_[np.arange(PHASES), DOUBLED] / PHASES
+    charges = np.r_[KICK * (-1.0) ** np.arange(PHASES), np.full(len(DOUBLED), 2 * KICK)]
+    return cycles, phases, charges
+
+
+def kick_schedule(edges):
+    """Kick times on the ring's own rising edges of n1 from a run without kicks, and their charges."""
+    cycles, phases, charges = kick_plan()
+    return noise.kick_times(edges, cycles, phases), charges
+
+
+def check_kick_phases(phases):
+    """Largest gap between neighbouring kick phases in cycles; a gap over GAP_LIMIT leaves the impulse
+    sensitivity unsampled there, and fails."""
+    gap = noise.largest_phase_gap(np.mod(phases, 1.0))
+    if gap > GAP_LIMIT:
+        raise NoiseBenchError(f"the kicks leave {gap:.4f} of a cycle between neighbouring phases, "
+                              f"more than {GAP_LIMIT:.4f}")
+    return gap
 
 
 def kick_source(times, charges):
@@ -71,27 +94,49 @@ def kick_source(times, charges):
     return " ".join(points)
 
 
-def isf_run(sim, probe, point, node):
-    """One transient with every kick into node: phases of the kicks, delays and the node voltages."""
+def mid_swing(time, waves, start, stop):
+    inside = (time > start) & (time < stop)
+    return 0.5 * (min(w[inside].min() for w in waves) + max(w[inside].max() for w in waves))
+
+
+def free_run(sim, probe, point):
+    """The ring at the point with no kick, as long as a kick run: the n1 rising edges that the kicks are
+    timed on, and the frequency over the kicks' span."""
+    cycles, _, _ = kick_plan()
     period = 1 / F0
-    times, charges = kick_schedule(period)
-    stop = times[-1] + (SPACING + 2) * period
-    values = dict(PROBE=probe, BAND=point["band"], TRIM=point["trim"], VCTRL=f"{point['vctrl']:.5f}", NODE=node,
-                  KICKS=kick_source(times, charges), TSTEP=f"{period / POINTS:.5e}", TSTOP=f"{stop:.5e}")
+    stop = SLOW_MARGIN * (cycles[-1] + SPACING + 4) * period
+    values = dict(PROBE=probe, BAND=point["band"], TRIM=point["trim"], VCTRL=f"{point['vctrl']:.5f}", NODE="n1",
+                  KICKS=f"0 0 {stop:.6e} 0", TSTEP=f"{period / POINTS:.5e}", TSTOP=f"{stop:.5e}")
+    _, folder = sim.run("ring_isf_free", sim.deck("ring_isf"), values)
+    time, waves = measure.read_wrdata(folder / "nodes.txt", 3)
+    level = mid_swing(time, waves, 0.5 * WARM * period, (WARM - 1) * period)
+    edges = measure.crossings(time, waves[0], level, "rise")
+    if edges.size < cycles[-1] + SPACING + 2:
+        raise NoiseBenchError(f"ring_isf_free: {edges.size} rising edges of n1, {cycles[-1] + SPACING + 2} needed")
+    first, last = edges[cycles[0]], edges[cycles[-1] + 1]
+    return dict(edges=edges, values=values, frequency=(cycles[-1] + 1 - cycles[0]) / (last - first))
+
+
+def isf_run(sim, probe, point, node, free):
+    """One transient with every kick into node, each kick timed on the free run's own edges: phases of the
+    kicks, delays and the node voltages."""
+    times, charges = kick_schedule(free["edges"])
+    values = dict(free["values"], NODE=node, KICKS=kick_source(times, charges))
     _, folder = sim.run(f"ring_isf_{node}", sim.deck("ring_isf"), values)
     time, waves = measure.read_wrdata(folder / "nodes.txt", 3)
-    warm = time < times[0] - period
-    low, high = min(w[warm & (time > times[0] / 2)].min() for w in waves), max(w[warm & (time > times[0] / 2)].max() for w in waves)
-    level = 0.5 * (low + high)
+    level = mid_swing(time, waves, times[0] / 2, times[0] - 1 / free["frequency"])
     reference = measure.crossings(time, waves[0], level, "rise")
     phases = noise.kick_phases(reference, times)
-    before = reference[(reference > times[0] / 2) & (reference < times[0])]
+    try:
+        gap = check_kick_phases(phases[:PHASES])
+    except NoiseBenchError as error:
+        raise NoiseBenchError(f"ring_isf_{node}: {error}") from error
     # every edge of the three nodes carries the delay; the median of the six trains drops a train whose
     # edge falls on the kick itself
     trains = [measure.crossings(time, w, level, edge) for w in waves for edge in ("rise", "fall")]
     shifts = np.median([noise.kick_shifts(train, times, 3, 2, 3) for train in trains], axis=0)
-    return dict(time=time, waves=waves, level=level, reference=reference, phases=phases, delays=shifts,
-                charges=charges, swing=high - low, frequency=(before.size - 1) / (before[-1] - before[0]))
+    return dict(time=time, waves=waves, reference=reference, kicks=times, phases=phases, gap=gap, delays=shifts,
+                charges=charges)
 
 
 def impulse_sensitivity(run):
@@ -109,7 +154,7 @@ def impulse_sensitivity(run):
 def bias_points(run, count=BIAS_POINTS):
     """Node voltages at count phases of the last whole cycle before the first kick, from the n1 rising edge."""
     time, waves, reference = run["time"], run["waves"], run["reference"]
-    first_kick = WARM / F0
+    first_kick = run["kicks"][0]
     start = reference[reference < first_kick - 1.2 / F0][-1]
     stop = reference[reference > start][0]
     at = start + (stop - start) * np.arange(count) / count
@@ -302,8 +347,6 @@ def reference_noise(sim, kit_cells):
 def operating_point(plant):
     """Band, trim and vctrl of the lock at 992 MHz: the band that the search picks at mid-rail, and the trim
     code that tracking settles on at the corner's own temperature."""
-    from benches.blocks import tracked_code
-
     band = min(range(16), key=lambda b: abs(plant.frequency(b, 64, plant.vdd / 2) - F0))
     trim, vctrl = tracked_code(plant, band, 64, F0)
     if vctrl is None:
@@ -322,11 +365,13 @@ def estimate(sim, point, loop, icp_lines, pump_on, load, kit_cells):
     pump conducts in a locked cycle (the detector's reset pulse)."""
     probe = probe_netlist(sim)
     with ThreadPoolExecutor(max_workers=8) as pool:
-        kicked = {node: pool.submit(isf_run, sim, probe, point, node) for node in NODES}
+        freed = pool.submit(free_run, sim, probe, point)
         gained = pool.submit(line_gains, sim, point)
         pumped = pool.submit(pump_noise, sim, icp_lines)
         filtered = pool.submit(filter_noise, sim, load)
         referenced = pool.submit(reference_noise, sim, kit_cells)
+        free = freed.result()
+        kicked = {node: pool.submit(isf_run, sim, probe, point, node, free) for node in NODES}
         runs = {node: future.result() for node, future in kicked.items()}
         gains = gained.result()
         bias_phases, voltages = bias_points(runs["n1"])
@@ -347,7 +392,8 @@ def estimate(sim, point, loop, icp_lines, pump_on, load, kit_cells):
     figures["isf_max_ps_per_fc"] = max(np.abs(isf).max() for _, isf in isfs.values()) * 1e-3
     figures["isf_linearity_pct"] = 100 * max(linearity, key=abs)
     figures.update(line_gain_p_mhz_per_v=gains["kp"] / 1e6, line_gain_n_mhz_per_v=gains["kn"] / 1e6,
-                   noise_ring_mhz=runs["n1"]["frequency"] / 1e6)
+                   isf_ring_mhz=free["frequency"] / 1e6,
+                   isf_largest_gap_cycles=max(run["gap"] for run in runs.values()))
 
     # OPEN-LOOP TIMING PSD OF EACH SOURCE
     grid = np.unique(np.r_[np.geomspace(1e3, 1e8, 301), OFFSET])
@@ -396,7 +442,6 @@ def estimate(sim, point, loop, icp_lines, pump_on, load, kit_cells):
 def main(argv=None):
     """The jitter estimate at one corner on the development headers, around a parameter set of the model."""
     from assure_lock.plant import Plant, load_parameters
-    from benches.blocks import BIAS_FOR_PUMP, kvco_model, tracked_code
     from benches.dev import CORNERS, simulator
     from benches.netlists import kit_cells
 
@@ -404,10 +449,16 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--params", required=True, help="the corner's params.toml from a blocks run")
     parser.add_argument("--load", type=float, default=0.9e-12, help="capacitance of the blocks on vctrl, F")
+    parser.add_argument("--ring", default="build/extracted/ring.spice",
+                        help="ring netlist, the extracted ring unless given (build/cells/ring.spice for the schematic)")
+    parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parent.parent
+    ring = Path(args.ring) if Path(args.ring).is_absolute() else root / args.ring
+    if not ring.exists():
+        raise NoiseBenchError(f"{ring} missing")
     folder = root / "build" / "noise" / args.corner
-    sim = simulator(args.corner, folder, root / "build" / "extracted" / "ring.spice", 4)
+    sim = simulator(args.corner, folder, ring, args.workers)
     params = load_parameters(args.params)
     plant = Plant(params, temp=sim.temp)
     point = operating_point(plant)

@@ -1,0 +1,54 @@
+import ast
+from pathlib import Path
+
+import pytest
+
+from assure_lock.lockpoint import TRACKING, kvco_model, lock_point, tracked_code
+from assure_lock.plant import Plant
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_lock_point_runs_the_ring_at_the_target(synthetic):
+    plant = Plant(synthetic, temp=27.0)
+    target = plant.frequency(2, 64, 0.8)
+    assert lock_point(plant, 2, 64, target) == pytest.approx(0.8, abs=1e-6)
+
+
+def test_lock_point_outside_the_rails_is_none(synthetic):
+    plant = Plant(synthetic, temp=27.0)
+    assert lock_point(plant, 2, 64, 1.5 * plant.frequency(2, 64, 0.95 * plant.vdd)) is None
+    assert lock_point(plant, 2, 64, 0.5 * plant.frequency(2, 64, 0.05 * plant.vdd)) is None
+
+
+@pytest.mark.parametrize("vctrl", [0.7, 1.1])
+def test_tracking_brings_vctrl_inside_the_window(synthetic, vctrl):
+    # targets below and above the window at trim 64, so tracking steps down in one case and up in the other
+    plant = Plant(synthetic, temp=27.0)
+    target = plant.frequency(2, 64, vctrl)
+    trim, locked = tracked_code(plant, 2, 64, target)
+    assert (trim < 64) == (vctrl < TRACKING[0] * plant.vdd)
+    assert TRACKING[0] * plant.vdd <= locked <= TRACKING[-1] * plant.vdd
+    assert plant.frequency(2, trim, locked) == pytest.approx(target, rel=1e-6)
+
+
+def test_kvco_of_the_plant(synthetic):
+    plant = Plant(synthetic, temp=27.0)
+    slope = (plant.frequency(2, 64, 0.92) - plant.frequency(2, 64, 0.88)) / 0.04
+    assert kvco_model(plant, 2, 64, 0.9) == pytest.approx(slope, rel=1e-3)
+
+
+def imported(path):
+    modules = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom):
+            modules.add(node.module)
+            modules.update(f"{node.module}.{alias.name}" for alias in node.names)
+        elif isinstance(node, ast.Import):
+            modules.update(alias.name for alias in node.names)
+    return modules
+
+
+def test_noise_bench_does_not_import_the_blocks_bench():
+    assert "benches.blocks" not in imported(ROOT / "benches" / "noise.py")
+    assert "benches.noise" in imported(ROOT / "benches" / "blocks.py")
