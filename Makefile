@@ -85,9 +85,10 @@ CORNER ?= tt
 loop-transistors: netlists extracted build/dev/header_$(CORNER).spice
 	python3 -m benches.loop transistors --corner $(CORNER) --ring build/extracted/ring.spice
 
-# one corner's development header, made as make dev makes it; the old copy is removed first so that a
-# dynamics run that writes no header stops here instead of leaving a stale one
-build/dev/header_%.spice: | netlists
+# one corner's development header, made as make dev makes it. signoff reads the drawn ring for every
+# bench, so the layout comes first; the old copy is removed so that a dynamics run that writes no header
+# stops here instead of leaving a stale one
+build/dev/header_%.spice: | netlists build/layout/ring.gds
 	@mkdir -p build/dev
 	rm -f build/signoff/dev_$*/spec/dynamics/$*/header.spice
 	signoff sim signoff/assure_lock.toml dynamics --corner $* --out build/signoff/dev_$* >/dev/null 2>&1 || true
