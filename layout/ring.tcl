@@ -1,7 +1,8 @@
 # SIZES (um)
-set starve_units 28           ;# starve devices a stage, each side
-set starve_p {3.5 0.35}
-set starve_n {1.25 0.3}
+set starve_fast 11            ;# units a stage on istarve_p and on istarve_n, the input's share of the current
+set starve_static 10          ;# units a stage on istatic_p and on istatic_n, the offset and trim share
+set starve_p {3.5 1}          ;# L 1 for flicker
+set starve_n {1.25 0.7}       ;# L 0.7 for flicker
 set switch_p_width 12         ;# pull-up switch, drawn as two fingers
 set switch_n_width 10         ;# pull-down switch, two fingers
 set unit_cap 2.9              ;# bank unit, square
@@ -77,8 +78,11 @@ lassign $starve_p starve_p_w starve_p_l
 lassign $starve_n starve_n_w starve_n_l
 set swp_w [expr {$switch_p_width / 2.0}]
 set swn_w [expr {$switch_n_width / 2.0}]
-device starve_p pfet_01v8_lvt w $starve_p_w l $starve_p_l nf $starve_units topc 0 botc 1
-device starve_n nfet_01v8 w $starve_n_w l $starve_n_l nf $starve_units topc 1 botc 0
+foreach group {fast static} {
+    set units [set starve_$group]
+    device starve_p_$group pfet_01v8_lvt w $starve_p_w l $starve_p_l nf $units topc 0 botc 1
+    device starve_n_$group nfet_01v8 w $starve_n_w l $starve_n_l nf $units topc 1 botc 0
+}
 device switch_p pfet_01v8_lvt w $swp_w l 0.35 nf 2 topc 0 botc 1
 # min_allc 0 keeps both gate contacts on top, facing the input; the generator alternates them otherwise
 device switch_n nfet_01v8_lvt w $swn_w l 0.15 nf 2 topc 1 botc 0 min_allc 0
@@ -106,8 +110,13 @@ set y_n_gate [expr {$y_middle + 0.6}]
 set y_n_bottom [expr {$y_n_gate + 0.275}]
 set y_vss [expr {$y_n_bottom + 1.5}]
 
-# core: starve nfet, pull-down, pull-up, starve pfet, vdd rail
-set y_sn [expr {$y_vss + 0.555}]
+# core: static and fast starve nfets, pull-down, pull-up, fast and static starve pfets, vdd rail
+# Both pfet groups of a stage in one row would be 27 um wide at L 1, more than the stage pitch of 21.6 um,
+# so every static group gets its own row and rail outside the fast one.
+set y_sn_static [expr {$y_vss + 0.555}]
+set y_istatic_n [expr {$y_sn_static + $starve_n_w + 0.32}]
+set y_vss_inner [expr {$y_istatic_n + 0.555}]
+set y_sn [expr {$y_vss_inner + 0.555}]
 set y_istarve_n [expr {$y_sn + $starve_n_w + 0.32}]     ;# above the contact centres, clear of the source strips
 set y_swn [expr {$y_istarve_n - 0.045 + 0.165 + 0.21 + 0.13}]
 set y_swn_gate [expr {$y_swn + $swn_w + 0.275}]
@@ -115,7 +124,10 @@ set y_swp [expr {$y_swn_gate + 0.165 + 0.21 + 0.165 + 0.32}]
 set y_swp_gate [expr {$y_swp - 0.32}]
 set y_sp [expr {$y_swp + $swp_w + 0.13 + 0.21 + 0.165 + 0.32}]
 set y_istarve_p [expr {$y_sp - 0.32}]
-set y_vdd [expr {$y_sp + $starve_p_w + 0.505}]
+set y_vdd_inner [expr {$y_sp + $starve_p_w + 0.505}]
+set y_istatic_p [expr {$y_vdd_inner + 0.555}]
+set y_sp_static [expr {$y_istatic_p + 0.32}]
+set y_vdd [expr {$y_sp_static + $starve_p_w + 0.505}]
 set y_input [expr {($y_swn_gate + $y_swp_gate) / 2.0}]
 set y_tracks [list [expr {$y_input - $track_pitch}] $y_input [expr {$y_input + $track_pitch}]]
 
@@ -229,52 +241,56 @@ proc bank {x} {
     stack $x $y_junction m2 m4
 }
 
+# STARVE ROW
+# one starve group of n units centred on x, its diffusion from y up: even columns to the rail at y_rail,
+# odd ones to the drain bar through the middle, gates joined on the bias line at y_bias
+proc starve {name x y w l n y_rail y_bias} {
+    place $name $x $y 1
+    set y_drain [expr {$y + $w / 2.0}]
+    set y_source [expr {$y_rail < $y ? $y : $y + $w}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set xk [column $x $n $l $k]
+        if {$k % 2} { stack $xk $y_drain m1 m2 } else { vline m1 $xk $y_rail $y_source 0.23 }
+    }
+    # The bar is as tall as the drain pads, so a riser that ends on it beside a pad leaves no notch.
+    hline m2 [column $x $n $l 1] [column $x $n $l [expr {$n - 1 + $n % 2}]] $y_drain 0.4
+    hline m1 [column $x $n $l 0.5] [column $x $n $l [expr {$n - 0.5}]] $y_bias 0.23
+}
+
 # STAGE
 # Switches in the middle, starve devices towards their rails. The node runs on a metal3 spine at x, from
 # the tap inverter up to the bank, and on its own metal4 track to the next stage.
 proc stage {x} {
-    global starve_units starve_p_l starve_n_l starve_p_w starve_n_w swn_w swp_w
-    global y_sn y_swn y_swp y_sp y_vss y_vdd y_istarve_n y_istarve_p y_swn_gate y_swp_gate
+    global starve_fast starve_static starve_p_l starve_n_l starve_p_w starve_n_w swn_w swp_w
+    global y_sn y_sn_static y_swn y_swp y_sp y_sp_static y_vss y_vss_inner y_vdd y_vdd_inner
+    global y_istarve_n y_istarve_p y_istatic_n y_istatic_p y_swn_gate y_swp_gate
     global y_input y_tracks y_junction y_middle
-    set n $starve_units
 
-    # starve nfet: even columns down to vss, odd ones to the sn bar
-    place starve_n $x $y_sn 1
-    set y_sn_bar [expr {$y_sn + $starve_n_w / 2.0}]
-    for {set k 0} {$k <= $n} {incr k} {
-        set xk [column $x $n $starve_n_l $k]
-        if {$k % 2} { stack $xk $y_sn_bar m1 m2 } else { vline m1 $xk $y_vss $y_sn 0.23 }
-    }
-    hline m2 [column $x $n $starve_n_l 1] [column $x $n $starve_n_l [expr {$n - 1}]] $y_sn_bar 0.3
-    hline m1 [column $x $n $starve_n_l 0.5] [column $x $n $starve_n_l [expr {$n - 0.5}]] $y_istarve_n 0.23
+    # starve nfets: static over the vss rail, fast over the inner one
+    starve starve_n_static $x $y_sn_static $starve_n_w $starve_n_l $starve_static $y_vss $y_istatic_n
+    starve starve_n_fast $x $y_sn $starve_n_w $starve_n_l $starve_fast $y_vss_inner $y_istarve_n
 
-    # pull-down: the middle column is the node, the outer ones go down to the sn bar
+    # pull-down: the middle column is the node, the outer ones go down through both sn bars
     place switch_n $x $y_swn 1
     foreach k {0 2} {
         set xk [column $x 2 0.15 $k]
         stack $xk [expr {$y_swn + 0.4}] m1 m2
-        vline m2 $xk $y_sn_bar [expr {$y_swn + 0.4}] 0.3
+        vline m2 $xk [expr {$y_sn_static + $starve_n_w / 2.0}] [expr {$y_swn + 0.4}] 0.3
     }
     stack $x [expr {$y_swn + $swn_w - 0.4}] m1 m3
 
-    # pull-up: the outer columns go up to the sp bar
+    # pull-up: the outer columns go up through both sp bars
     place switch_p $x $y_swp 1
-    set y_sp_bar [expr {$y_sp + $starve_p_w / 2.0}]
     foreach k {0 2} {
         set xk [column $x 2 0.35 $k]
         stack $xk [expr {$y_swp + $swp_w - 0.4}] m1 m2
-        vline m2 $xk [expr {$y_swp + $swp_w - 0.4}] $y_sp_bar 0.3
+        vline m2 $xk [expr {$y_swp + $swp_w - 0.4}] [expr {$y_sp_static + $starve_p_w / 2.0}] 0.3
     }
     stack $x [expr {$y_swp + 0.4}] m1 m3
 
-    # starve pfet: even columns up to vdd, odd ones to the sp bar
-    place starve_p $x $y_sp 1
-    for {set k 0} {$k <= $n} {incr k} {
-        set xk [column $x $n $starve_p_l $k]
-        if {$k % 2} { stack $xk $y_sp_bar m1 m2 } else { vline m1 $xk [expr {$y_sp + $starve_p_w}] $y_vdd 0.23 }
-    }
-    hline m2 [column $x $n $starve_p_l 1] [column $x $n $starve_p_l [expr {$n - 1}]] $y_sp_bar 0.3
-    hline m1 [column $x $n $starve_p_l 0.5] [column $x $n $starve_p_l [expr {$n - 0.5}]] $y_istarve_p 0.23
+    # starve pfets: fast under the inner vdd rail, static under the vdd rail
+    starve starve_p_fast $x $y_sp $starve_p_w $starve_p_l $starve_fast $y_vdd_inner $y_istarve_p
+    starve starve_p_static $x $y_sp_static $starve_p_w $starve_p_l $starve_static $y_vdd $y_istatic_p
 
     # input: both switch gates, then up to the previous node's track
     # The pull-down's two gate pads sit 0.15 apart, so they are joined in poly and local interconnect.
@@ -354,6 +370,8 @@ pd_inverter $x_pd
 # supplies: rails, wells and their taps, edge rails
 rail vdd $y_vdd_bottom
 rail vss $y_vss
+rail vss $y_vss_inner
+rail vdd $y_vdd_inner
 rail vdd $y_vdd
 foreach y [lrange $row_vss 0 2] { rail vss $y 0.34 }
 rect nwell 1.1 0 [expr {$x_end - 1.1}] [expr {$y_p_top + 0.7}]
@@ -409,7 +427,7 @@ for {set s 0} {$s < 3} {incr s} {
 }
 
 # bias and power-down lines
-foreach y [list $y_istarve_n $y_istarve_p] { hline m1 2.7 [expr {[lindex $x_stages 2] + 1}] $y 0.23 }
+foreach y [list $y_istarve_n $y_istarve_p $y_istatic_n $y_istatic_p] { hline m1 2.7 [expr {[lindex $x_stages 2] + 1}] $y 0.23 }
 hline m2 [expr {$x_pd - 1.2}] [expr {[lindex $x_stages 2] - 1.4}] $y_n_gate 0.3
 hline m2 [expr {$x_pd + 0.1}] [expr {[lindex $x_stages 1] - 1.4}] $y_p_gate 0.3
 
@@ -417,6 +435,8 @@ hline m2 [expr {$x_pd + 0.1}] [expr {[lindex $x_stages 1] - 1.4}] $y_p_gate 0.3
 foreach k {0 1 2 3} { pin band$k m1 3.0 [lindex $y_ports $k] }
 pin istarve_n m1 3.0 $y_istarve_n
 pin istarve_p m1 3.0 $y_istarve_p
+pin istatic_n m1 3.0 $y_istatic_n
+pin istatic_p m1 3.0 $y_istatic_p
 pin pd m2 [expr {$x_pd - 1.0}] $y_n_gate
 for {set s 0} {$s < 3} {incr s} {
     set x [lindex $x_stages $s]
