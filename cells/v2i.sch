@@ -154,12 +154,12 @@ C {devices/lab_pin.sym} 3000 790 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 2960 760 0 0 {name=l206 lab=u2}
 C {devices/lab_pin.sym} 3000 760 0 0 {name=l207 lab=vss}
 T {INPUT AND CLAMP} 40 870 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=1 W=20 nf=1 mult=84 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=1 W=20 nf=1 mult=96 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 950 0 0 {name=l102 lab=istarve_p}
 C {devices/lab_pin.sym} 120 1010 0 0 {name=l103 lab=src}
 C {devices/lab_pin.sym} 80 980 0 0 {name=l104 lab=vctrl}
 C {devices/lab_pin.sym} 120 980 0 0 {name=l105 lab=vss}
-T {input, lvt 84 x W 20 L 1: near weak inversion, gm Rd of four at vdd/3 at ss cold. Its drain is the fast pfet diode} 140 920 0 0 0.2 0.2 {}
+T {input, lvt 96 x W 20 L 1: near weak inversion, gm Rd of four at vdd/3 at ss cold. Its drain is the fast pfet diode} 140 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 420 980 0 0 {name=RD L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 950 0 0 {name=l106 lab=src}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l107 lab=rb}
@@ -176,13 +176,13 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 690 980 0 0 {name=RD4 L=19 model=res_high_
 C {devices/lab_pin.sym} 690 950 0 0 {name=l306 lab=src}
 C {devices/lab_pin.sym} 690 1010 0 0 {name=l307 lab=rb}
 C {devices/lab_pin.sym} 670 980 0 0 {name=l308 lab=vss}
-T {Rd, RD to RD7: seven of about 11 kOhm in parallel, drawn apart because the kit resistor's mult scales only its mismatch. Sets kv with the offset} 450 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 980 0 0 {name=MNL L=1 W=5 nf=1 mult=196 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Rd, RD to RD8: eight of about 11 kOhm in parallel, drawn apart because the kit resistor's mult scales only its mismatch. Sets kv with the offset} 450 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 980 0 0 {name=MNL L=1 W=5 nf=1 mult=224 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 950 0 0 {name=l109 lab=rb}
 C {devices/lab_pin.sym} 760 1010 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 720 980 0 0 {name=l111 lab=nb}
 C {devices/lab_pin.sym} 760 980 0 0 {name=l112 lab=vss}
-T {clamp, 196 times W 5 L 1 on the unit bias, scaled with the input. Triode inside the window, bounds the current above it} 780 920 0 0 0.2 0.2 {}
+T {clamp, 224 times W 5 L 1 on the unit bias, scaled with the input. Triode inside the window, bounds the current above it} 780 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 780 1060 0 0 {name=RD5 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 1030 0 0 {name=l401 lab=src}
 C {devices/lab_pin.sym} 780 1090 0 0 {name=l402 lab=rb}
@@ -191,6 +191,10 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 870 1060 0 0 {name=RD6 L=19 model=res_high
 C {devices/lab_pin.sym} 870 1030 0 0 {name=l404 lab=src}
 C {devices/lab_pin.sym} 870 1090 0 0 {name=l405 lab=rb}
 C {devices/lab_pin.sym} 850 1060 0 0 {name=l406 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 1060 0 0 {name=RD8 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1050 1030 0 0 {name=l480 lab=src}
+C {devices/lab_pin.sym} 1050 1090 0 0 {name=l481 lab=rb}
+C {devices/lab_pin.sym} 1030 1060 0 0 {name=l482 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 960 1060 0 0 {name=RD7 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 1030 0 0 {name=l407 lab=src}
 C {devices/lab_pin.sym} 960 1090 0 0 {name=l408 lab=rb}
@@ -335,12 +339,12 @@ C {devices/lab_pin.sym} 720 2100 0 0 {name=l441 lab=istarve_n}
 C {devices/lab_pin.sym} 760 2100 0 0 {name=l442 lab=vss}
 T {fast nfet diode, one stage's worth of the ring's units} 780 2040 0 0 0.2 0.2 {}
 T {STATIC PATH} 40 2210 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2320 0 0 {name=MPSD L=1 W=3.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2320 0 0 {name=MPSD L=1 W=3.5 nf=1 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 2290 0 0 {name=l443 lab=vdd}
 C {devices/lab_pin.sym} 120 2350 0 0 {name=l444 lab=sdp}
 C {devices/lab_pin.sym} 80 2320 0 0 {name=l445 lab=sdp}
 C {devices/lab_pin.sym} 120 2320 0 0 {name=l446 lab=vdd}
-T {static pfet diode, the offset and trim sum. Ten units, one for each static unit of a ring stage} 140 2260 0 0 0.2 0.2 {}
+T {static pfet diode, the offset and trim sum. Nine units for a ring stage's ten, which centres band 0 at ss} 140 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 420 2320 0 0 {name=RSP L=535 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2290 0 0 {name=l447 lab=sdp}
 C {devices/lab_pin.sym} 420 2350 0 0 {name=l448 lab=istatic_p}
@@ -363,7 +367,7 @@ C {devices/lab_pin.sym} 1400 2290 0 0 {name=l458 lab=vdd}
 C {devices/lab_pin.sym} 1400 2350 0 0 {name=l459 lab=sdn}
 C {devices/lab_pin.sym} 1360 2320 0 0 {name=l460 lab=sdp}
 C {devices/lab_pin.sym} 1400 2320 0 0 {name=l461 lab=vdd}
-T {copy into the static nfet diode, four tenths of the sum: its noise is filtered, so it need not be large} 1420 2260 0 0 0.2 0.2 {}
+T {copy into the static nfet diode, four ninths of the sum: its noise is filtered, so it need not be large} 1420 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 2320 0 0 {name=MNSD L=0.7 W=1.25 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 2290 0 0 {name=l462 lab=sdn}
 C {devices/lab_pin.sym} 1720 2350 0 0 {name=l463 lab=vss}
