@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+CONDITION_LIMIT = 100.0     # of the line steps, each scaled to one
 
 
 class NoiseError(ValueError):
@@ -79,6 +80,29 @@ def periodic_interp(phases, values, at):
     if phases.size < 2 or phases.shape != values.shape:
         raise NoiseError("need two or more phases, one value each")
     return np.interp(np.mod(at, 1.0), phases, values, period=1.0)
+
+
+# LINE GAINS
+
+def line_gains(states):
+    """Frequency gain of each line, Hz/V, from windows of one run: states holds a row a window of the
+    frequency and the mean voltage of every line, the first window the base and each later one with a
+    different line stepped."""
+    states = np.asarray(states, dtype=float)
+    if states.ndim != 2 or states.shape[1] < 2 or states.shape[0] != states.shape[1]:
+        raise NoiseError("need a base window and one window a line, each with the frequency and every line")
+    if not np.all(np.isfinite(states)):
+        raise NoiseError("a window's frequency or line voltage is not finite")
+    moved = states[1:] - states[0]
+    steps = moved[:, 1:]
+    size = np.linalg.norm(steps, axis=1)
+    if np.any(size == 0):
+        raise NoiseError("a window moved no line")
+    # the lines are coupled through the V-to-I, so a step moves more than its own line; windows whose
+    # moves are nearly alike leave the gains unknown
+    if np.linalg.cond(steps / size[:, None]) > CONDITION_LIMIT:
+        raise NoiseError("the windows do not tell the lines apart")
+    return np.linalg.solve(steps, moved[:, 0])
 
 
 # DEVICE NOISE AT THE BIAS POINTS

@@ -20,6 +20,13 @@ NDIV = 31
 BAND_LOW, BAND_HIGH = 10e3, 16e6
 OFFSET = 1e6                 # phase noise and figure of merit offset
 NODES = ("n1", "n2", "n3")
+RING_PORTS = ("band0", "band1", "band2", "band3", "istarve_p", "istarve_n", "istatic_p", "istatic_n", "pd",
+              "p1", "p2", "p3", "vdd", "vss")
+LINES = {"p": "istarve_p", "n": "istarve_n", "static_p": "istatic_p", "static_n": "istatic_n"}
+# A, drawn from a p line or pushed into an n line. The static lines' filters integrate the step, about
+# 0.3 mV/ns for 2 uA, so their steps are smaller to keep the ramp within a few mV over a window.
+LINE_STEPS = {"p": 2e-6, "n": 2e-6, "static_p": 0.25e-6, "static_n": 0.25e-6}
+LINE_WINDOW = 80             # cycles a step window, of which the first half settles
 PHASES = 24                  # single kicks, one at each 1/24 of a cycle
 DOUBLED = (0, 6, 12, 18)     # phases of the kicks at twice the charge
 GAP_LIMIT = 1.5 / PHASES     # cycles between neighbouring kick phases
@@ -46,6 +53,9 @@ def probe_netlist(sim):
     head, _, body = text.partition("\n")
     if not re.match(r"(?i)^\.subckt\s+ring\s", head):
         raise NoiseBenchError(f"unexpected ring header {head!r}")
+    ports = tuple(port.lower() for port in head.split()[2:])
+    if ports != RING_PORTS:
+        raise NoiseBenchError(f"ring ports {' '.join(ports)} in {sim.netlist}, not {' '.join(RING_PORTS)}")
     for node in NODES:
         if not re.search(rf"\s{node}\s", body):
             raise NoiseBenchError(f"node {node} not in the ring netlist")
@@ -171,31 +181,35 @@ def window_mean(time, value, start, stop):
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))
 
 
-def line_gains(sim, point, step=2e-6):
-    """Hz per volt of the p and the n starve line, from small current steps on each in turn."""
+def step_source(start, stop, current):
+    return f"0 0 {start:.5e} 0 {start + 1e-9:.5e} {current:.3e} {stop:.5e} {current:.3e} {stop + 1e-9:.5e} 0"
+
+
+def line_gains(sim, point):
+    """Hz per volt of each starve line, from a small current step on each in turn."""
     period = 1 / F0
-    t1, t2 = 60 * period, 120 * period
-    stop = 180 * period
+    starts = [(k + 1) * LINE_WINDOW * period for k in range(len(LINES) + 1)]
+    stop = starts[-1]
     values = dict(PROBE=sim.workdir / "ring_probe.spice", BAND=point["band"], TRIM=point["trim"],
-                  VCTRL=f"{point['vctrl']:.5f}", T1=f"{t1:.5e}", T1R=f"{t1 + 1e-9:.5e}", T2=f"{t2:.5e}",
-                  T2R=f"{t2 + 1e-9:.5e}", STEP_P=f"{step:.3e}", STEP_N=f"{step:.3e}",
-                  TSTEP=f"{period / 50:.5e}", TSTOP=f"{stop:.5e}")
+                  VCTRL=f"{point['vctrl']:.5f}", TSTEP=f"{period / 50:.5e}", TSTOP=f"{stop:.5e}")
+    for k, name in enumerate(LINES):
+        values[f"STEP_{name.upper()}"] = step_source(starts[k], starts[k + 1], LINE_STEPS[name])
     _, folder = sim.run("ring_line_gain", sim.deck("ring_line_gain"), values)
-    time, (ring, line_p, line_n) = measure.read_wrdata(folder / "lines.txt", 3)
+    time, (ring, *lines) = measure.read_wrdata(folder / "lines.txt", 1 + len(LINES))
     level = 0.5 * (ring.min() + ring.max())
     edges = measure.crossings(time, ring, level, "rise")
     states = []
-    for start, end in ((30 * period, t1), (t1 + 30 * period, t2), (t2 + 30 * period, stop - period)):
-        inside = edges[(edges >= start) & (edges <= end)]
+    for start, end in zip([0.0] + starts[:-1], starts):
+        inside = edges[(edges >= start + LINE_WINDOW * period / 2) & (edges <= end - period)]
         if inside.size < 10:
             raise NoiseBenchError(f"ring_line_gain: {inside.size} edges from {start:.3g} s")
         first, last = inside[0], inside[-1]
-        states.append(((inside.size - 1) / (last - first), window_mean(time, line_p, first, last),
-                       window_mean(time, line_n, first, last)))
-    base = np.array(states[0])
-    moved = np.array(states[1:]) - base
-    kp, kn = np.linalg.solve(moved[:, 1:], moved[:, 0])
-    return dict(kp=float(kp), kn=float(kn), f_ring=float(base[0]))
+        states.append([(inside.size - 1) / (last - first)] + [window_mean(time, line, first, last) for line in lines])
+    try:
+        gains = noise.line_gains(states)
+    except noise.NoiseError as error:
+        raise NoiseBenchError(f"ring_line_gain: {error}") from error
+    return dict(zip(LINES, map(float, gains)), f_ring=float(states[0][0]))
 
 
 # RING DEVICE NOISE AT THE BIAS POINTS
@@ -255,9 +269,9 @@ def ring_rate_psd(offsets, isfs, phases, device_noise):
 # V-TO-I AND BIAS
 
 V2I_GROUPS = (
-    ("v2i_starve", re.compile(r"\.xv2i\.x?(mps|mpm|mno2|mnc|mnk|mpo)\.")),
-    ("v2i_input", re.compile(r"\.xv2i\.x?(mni|rd)\.")),
-    ("v2i_offset_trim", re.compile(r"\.xv2i\.")),
+    ("v2i_fast", re.compile(r"\.xv2i\.x?(mpfd|mpfc|mnfd)\.")),
+    ("v2i_input", re.compile(r"\.xv2i\.x?(mni|rd\d*|mnl)\.")),
+    ("v2i_static", re.compile(r"\.xv2i\.")),
     ("bias", re.compile(r"\.xbias\.")),
 )
 
@@ -271,17 +285,21 @@ def group_of(name, groups):
 
 def v2i_noise(sim, point, gains):
     """Frequency noise (Hz^2/Hz) of each V-to-I group and of the bias, on the .noise sweep's frequencies."""
-    values = dict(BAND=point["band"], TRIM=point["trim"], VCTRL=f"{point['vctrl']:.5f}",
-                  KP=f"{gains['kp']:.6e}", KN=f"{gains['kn']:.6e}")
+    values = dict(BAND=point["band"], TRIM=point["trim"], VCTRL=f"{point['vctrl']:.5f}", KP=f"{gains['p']:.6e}",
+                  KN=f"{gains['n']:.6e}", KSP=f"{gains['static_p']:.6e}", KSN=f"{gains['static_n']:.6e}")
     _, folder = sim.run("v2i_noise", sim.deck("v2i_noise"), values)
     vectors = noise.read_raw(folder / "v2i_noise.raw")
     frequency = vectors["frequency"]
     groups = {group: np.zeros_like(frequency) for group, _ in V2I_GROUPS}
+    counts = dict.fromkeys(groups, 0)
     for name, (flicker, white) in noise.device_noise(vectors).items():
         group = group_of(name, V2I_GROUPS)
         if group is not None:
             groups[group] += flicker + white
+            counts[group] += 1
     for group, psd in groups.items():
+        if counts[group] == 0:
+            raise NoiseBenchError(f"v2i_noise: no device in group {group}")
         if not np.all(psd > 0):
             raise NoiseBenchError(f"v2i_noise: no noise in group {group}")
     return frequency, groups
@@ -391,8 +409,8 @@ def estimate(sim, point, loop, icp_lines, pump_on, load, kit_cells):
         linearity.append(error)
     figures["isf_max_ps_per_fc"] = max(np.abs(isf).max() for _, isf in isfs.values()) * 1e-3
     figures["isf_linearity_pct"] = 100 * max(linearity, key=abs)
-    figures.update(line_gain_p_mhz_per_v=gains["kp"] / 1e6, line_gain_n_mhz_per_v=gains["kn"] / 1e6,
-                   isf_ring_mhz=free["frequency"] / 1e6,
+    figures.update({f"line_gain_{name}_mhz_per_v": gains[name] / 1e6 for name in LINES})
+    figures.update(isf_ring_mhz=free["frequency"] / 1e6,
                    isf_largest_gap_cycles=max(run["gap"] for run in runs.values()))
 
     # OPEN-LOOP TIMING PSD OF EACH SOURCE
@@ -452,6 +470,9 @@ def main(argv=None):
     parser.add_argument("--ring", default="build/extracted/ring.spice",
                         help="ring netlist, the extracted ring unless given (build/cells/ring.spice for the schematic)")
     parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--point", nargs=3, type=float, metavar=("BAND", "TRIM", "VCTRL"),
+                        help="lock point in place of the parameter set's, for a ring that it does not describe")
+    parser.add_argument("--kvco", type=float, help="Kvco at the point in Hz/V, in place of the parameter set's")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parent.parent
     ring = Path(args.ring) if Path(args.ring).is_absolute() else root / args.ring
@@ -461,13 +482,17 @@ def main(argv=None):
     sim = simulator(args.corner, folder, ring, args.workers)
     params = load_parameters(args.params)
     plant = Plant(params, temp=sim.temp)
-    point = operating_point(plant)
+    if args.point:
+        point = dict(band=int(args.point[0]), trim=int(args.point[1]), vctrl=args.point[2])
+    else:
+        point = operating_point(plant)
+    kvco = args.kvco or kvco_model(plant, point["band"], point["trim"], point["vctrl"])
     icp = 0.5 * (params["pump"]["up"][1] + params["pump"]["down"][1])
     loop = Loop(icp=icp, resistor=params["filter"]["r"], c1=params["filter"]["c1"], c2=params["filter"]["c2"],
-                kvco=kvco_model(plant, point["band"], point["trim"], point["vctrl"]), ndiv=NDIV, fref=FREF)
+                kvco=kvco, ndiv=NDIV, fref=FREF)
     figures = estimate(sim, point, loop, BIAS_FOR_PUMP, params["detector"]["reset"], args.load,
                        kit_cells(["sky130_fd_sc_hd__buf_2"], folder))
-    for key, value in {**point, **figures}.items():
+    for key, value in {**point, "kvco_mhz_per_v": kvco / 1e6, **figures}.items():
         print(f"{key} = {float(value):.6g}")
 
 

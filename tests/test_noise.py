@@ -102,6 +102,37 @@ def test_unequal_sizes_fail():
         noise.kick_shifts(np.arange(5) * PERIOD, [3.5 * PERIOD])
 
 
+# LINE GAINS
+
+GAINS = np.array([-1.0e9, 4.6e9, -2.1e9, 7.3e9])     # Hz/V of four lines
+
+
+def line_windows(moves, base=(996e6, 1.0, 0.7, 1.0, 0.7)):
+    """A base window and one window a row of moves (V on each line), the frequency following GAINS."""
+    states = [np.array(base)]
+    for move in moves:
+        move = np.asarray(move, dtype=float)
+        states.append(np.r_[base[0] + GAINS @ move, np.asarray(base[1:]) + move])
+    return np.array(states)
+
+
+def test_line_gains_of_coupled_lines():
+    # a step on a p line moves its n line too, as the V-to-I's copy does
+    moves = [[-2e-3, 1.8e-3, 0, 0], [0, 1.5e-3, 0, 0], [0, 0, -1e-3, 0.4e-3], [0, 0, 0, 1.2e-3]]
+    assert noise.line_gains(line_windows(moves)) == pytest.approx(GAINS, rel=1e-6)
+
+
+@pytest.mark.parametrize("states", [
+    line_windows([[-2e-3, 0, 0, 0], [0, 1.5e-3, 0, 0], [0, 0, -1e-3, 0]]),                     # a line short
+    line_windows([[-2e-3, 0, 0, 0], [0, 1.5e-3, 0, 0], [0, 0, -1e-3, 0], [0, 0, 0, 0]]),        # a step moved nothing
+    line_windows([[-2e-3, 0, 0, 0], [0, 1.5e-3, 0, 0], [0, 0, -1e-3, 0], [0, 0, -1e-3, 1e-6]]),  # two steps alike
+    np.where(np.eye(5, dtype=bool), np.nan, line_windows(np.eye(4) * 1e-3)),                     # not a number
+])
+def test_garbled_line_windows_fail(states):
+    with pytest.raises(noise.NoiseError):
+        noise.line_gains(states)
+
+
 # INTEGRATION
 
 def test_integration_of_a_known_spectrum():

@@ -50,8 +50,8 @@ xdp pdl pd aux drive
 xds stl settle aux drive
 
 * DEVICE UNDER TEST
-xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref istarve_p istarve_n vdd vss v2i
-xring band0 band1 band2 band3 istarve_p istarve_n pd p1 p2 p3 vdd vss n1 n2 n3 ring_probe
+xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref istarve_p istarve_n istatic_p istatic_n vdd vss v2i
+xring band0 band1 band2 band3 istarve_p istarve_n istatic_p istatic_n pd p1 p2 p3 vdd vss n1 n2 n3 ring_probe
 
 * NEXT-STAGE LOADS
 .subckt tapload a aux

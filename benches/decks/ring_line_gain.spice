@@ -1,4 +1,4 @@
-ring_line_gain: ring frequency against its two starve lines, small current steps on each in turn
+ring_line_gain: ring frequency against its four starve lines, small current steps on each in turn
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@PROBE@"
@@ -50,8 +50,8 @@ xdp pdl pd aux drive
 xds stl settle aux drive
 
 * DEVICE UNDER TEST
-xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref istarve_p istarve_n vdd vss v2i
-xring band0 band1 band2 band3 istarve_p istarve_n pd p1 p2 p3 vdd vss n1 n2 n3 ring_probe
+xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref istarve_p istarve_n istatic_p istatic_n vdd vss v2i
+xring band0 band1 band2 band3 istarve_p istarve_n istatic_p istatic_n pd p1 p2 p3 vdd vss n1 n2 n3 ring_probe
 
 * NEXT-STAGE LOADS
 .subckt tapload a aux
@@ -64,16 +64,19 @@ xl2 p2 aux tapload
 xl3 p3 aux tapload
 
 * LINE STEPS
-* Current is drawn from the p line from t1 to t2 and pushed into the n line after t2, both raising the
-* frequency a few percent.
-iline_p istarve_p 0 pwl(0 0 @T1@ 0 @T1R@ @STEP_P@ @T2@ @STEP_P@ @T2R@ 0)
-iline_n vdd istarve_n pwl(0 0 @T2@ 0 @T2R@ @STEP_N@)
+* Each line is stepped in its own window, current drawn from a p line and pushed into an n line, so every
+* step raises the frequency. A static line sits behind its filter and ramps for as long as its step lasts,
+* and the frequency follows the ring-side voltage, so the window means still give its gain.
+iline_p istarve_p 0 pwl(@STEP_P@)
+iline_n vdd istarve_n pwl(@STEP_N@)
+iline_static_p istatic_p 0 pwl(@STEP_STATIC_P@)
+iline_static_n vdd istatic_n pwl(@STEP_STATIC_N@)
 
 .ic v(n1)=0
 
 .control
 let tstep = @TSTEP@
 tran $&tstep @TSTOP@ 0 $&tstep
-wrdata lines.txt v(n1) v(istarve_p) v(istarve_n)
+wrdata lines.txt v(n1) v(istarve_p) v(istarve_n) v(istatic_p) v(istatic_n)
 .endc
 .end

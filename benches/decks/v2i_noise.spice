@@ -1,4 +1,4 @@
-v2i_noise: bias and V-to-I noise on the starve lines, weighted into ring frequency
+v2i_noise: bias and V-to-I noise on the four starve lines, weighted into ring frequency
 .include "@HEADER@"
 .include "@NETLIST@"
 .option method=trap
@@ -49,11 +49,11 @@ xdp pdl pd aux drive
 xds stl settle aux drive
 
 * DEVICE UNDER TEST
-xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref istarve_p istarve_n vdd vss v2i
+xv2i vctrl trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd settle iref istarve_p istarve_n istatic_p istatic_n vdd vss v2i
 * The ring is held stopped, so that the operating point is a static one; only its starve gates load the lines.
 vringpd ringpdl 0 {vdd}
 xdr ringpdl ringpd aux drive
-xring band0 band1 band2 band3 istarve_p istarve_n ringpd p1 p2 p3 vdd vss ring
+xring band0 band1 band2 band3 istarve_p istarve_n istatic_p istatic_n ringpd p1 p2 p3 vdd vss ring
 
 * NEXT-STAGE LOADS
 .subckt tapload a aux
@@ -67,7 +67,7 @@ xl3 p3 aux tapload
 
 * FREQUENCY NOISE
 * Hz per volt of each line, from the ring_line_gain run at this point
-bfrequency fnoise 0 v = @KP@ * v(istarve_p) + @KN@ * v(istarve_n)
+bfrequency fnoise 0 v = @KP@ * v(istarve_p) + @KN@ * v(istarve_n) + @KSP@ * v(istatic_p) + @KSN@ * v(istatic_n)
 
 .control
 set filetype=ascii
