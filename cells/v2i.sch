@@ -154,12 +154,12 @@ C {devices/lab_pin.sym} 3000 790 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 2960 760 0 0 {name=l206 lab=u2}
 C {devices/lab_pin.sym} 3000 760 0 0 {name=l207 lab=vss}
 T {INPUT AND CLAMP} 40 870 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=1 W=20 nf=1 mult=96 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=0.5 W=10 nf=1 mult=96 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 950 0 0 {name=l102 lab=istarve_p}
 C {devices/lab_pin.sym} 120 1010 0 0 {name=l103 lab=src}
 C {devices/lab_pin.sym} 80 980 0 0 {name=l104 lab=vctrl}
 C {devices/lab_pin.sym} 120 980 0 0 {name=l105 lab=vss}
-T {input, lvt 96 x W 20 L 1: near weak inversion, gm Rd of four at vdd/3 at ss cold. Its drain is the fast pfet diode} 140 920 0 0 0.2 0.2 {}
+T {input, lvt 96 x W 10 L 0.5: near weak inversion, gm Rd of four at vdd/3 at ss cold. L 0.5 keeps the gate that the loop filter sees at a quarter of W 20 L 1 units. Its drain is the fast pfet diode} 140 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 420 980 0 0 {name=RD L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 950 0 0 {name=l106 lab=src}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l107 lab=rb}
@@ -345,23 +345,23 @@ C {devices/lab_pin.sym} 120 2350 0 0 {name=l444 lab=sdp}
 C {devices/lab_pin.sym} 80 2320 0 0 {name=l445 lab=sdp}
 C {devices/lab_pin.sym} 120 2320 0 0 {name=l446 lab=vdd}
 T {static pfet diode, the offset and trim sum. Nine units for a ring stage's ten, which centres band 0 at ss} 140 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 2320 0 0 {name=RSP L=535 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 2320 0 0 {name=RSP L=268 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2290 0 0 {name=l447 lab=sdp}
 C {devices/lab_pin.sym} 420 2350 0 0 {name=l448 lab=istatic_p}
 C {devices/lab_pin.sym} 400 2320 0 0 {name=l449 lab=vss}
-T {filter R, about 0.5 MOhm after the last noisy device of the p line} 450 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 2320 0 0 {name=CSP L=20 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {filter R, about 0.25 MOhm after the last noisy device of the p line. The ring's inner nodes pump a few nA into the line through the unit gates, so R is kept low and C large to hold the offset that this leaves} 450 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 2320 0 0 {name=CSP L=20 W=20 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 2290 0 0 {name=l450 lab=vdd}
 C {devices/lab_pin.sym} 760 2350 0 0 {name=l451 lab=vdd}
 C {devices/lab_pin.sym} 720 2320 0 0 {name=l452 lab=istatic_p}
 C {devices/lab_pin.sym} 760 2320 0 0 {name=l453 lab=vdd}
-T {filter C, gate of 800 um2, with the ring gates about 10 pF to vdd. Inverted at every corner} 780 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 2320 0 0 {name=MBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {filter C, gate of 2000 um2, with the ring gates about 20 pF to vdd. Inverted at every corner} 780 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 2320 0 0 {name=MBP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 2290 0 0 {name=l454 lab=sdp}
 C {devices/lab_pin.sym} 1080 2350 0 0 {name=l455 lab=istatic_p}
 C {devices/lab_pin.sym} 1040 2320 0 0 {name=l456 lab=settle_b}
 C {devices/lab_pin.sym} 1080 2320 0 0 {name=l457 lab=vdd}
-T {settle bypass} 1100 2260 0 0 0.2 0.2 {}
+T {settle bypass, W 4: the line must settle to 0.01 % within the sequencer's 400 ns} 1100 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2320 0 0 {name=MPSC L=1 W=3.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 2290 0 0 {name=l458 lab=vdd}
 C {devices/lab_pin.sym} 1400 2350 0 0 {name=l459 lab=sdn}
@@ -374,18 +374,18 @@ C {devices/lab_pin.sym} 1720 2350 0 0 {name=l463 lab=vss}
 C {devices/lab_pin.sym} 1680 2320 0 0 {name=l464 lab=sdn}
 C {devices/lab_pin.sym} 1720 2320 0 0 {name=l465 lab=vss}
 T {static nfet diode} 1740 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2020 2320 0 0 {name=RSN L=535 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 2320 0 0 {name=RSN L=268 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 2290 0 0 {name=l466 lab=sdn}
 C {devices/lab_pin.sym} 2020 2350 0 0 {name=l467 lab=istatic_n}
 C {devices/lab_pin.sym} 2000 2320 0 0 {name=l468 lab=vss}
 T {filter R of the n line} 2050 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 2320 0 0 {name=CSN L=20 W=20 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 2320 0 0 {name=CSN L=20 W=20 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2360 2290 0 0 {name=l469 lab=vss}
 C {devices/lab_pin.sym} 2360 2350 0 0 {name=l470 lab=vss}
 C {devices/lab_pin.sym} 2320 2320 0 0 {name=l471 lab=istatic_n}
 C {devices/lab_pin.sym} 2360 2320 0 0 {name=l472 lab=vss}
 T {filter C, lvt so that its channel is inverted at the line voltage} 2380 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2660 2320 0 0 {name=MBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 2320 0 0 {name=MBN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 2290 0 0 {name=l473 lab=sdn}
 C {devices/lab_pin.sym} 2680 2350 0 0 {name=l474 lab=istatic_n}
 C {devices/lab_pin.sym} 2640 2320 0 0 {name=l475 lab=settle}
