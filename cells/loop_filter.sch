@@ -7,27 +7,27 @@ E {}
 C {devices/iopin.sym} 100 -200 0 0 {name=p1 lab=vctrl}
 C {devices/iopin.sym} 180 -200 0 0 {name=p2 lab=vc1}
 C {devices/iopin.sym} 260 -200 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 100 100 0 0 {name=R1 L=20 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 100 0 0 {name=R1 L=11.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 70 0 0 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 100 130 0 0 {name=l2 lab=r1}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=vss}
-T {19.5 k in four 1.41 um wide segments: noise and matching. Centred on the drawn ring's gain} 130 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 100 0 0 {name=R2 L=20 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {11.7 k in four 1.41 um wide segments: noise and matching. With C1 it centres the bandwidth on the split oscillator's gain, which is highest on the slow bands} 130 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 100 0 0 {name=R2 L=11.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 70 0 0 {name=l4 lab=r1}
 C {devices/lab_pin.sym} 260 130 0 0 {name=l5 lab=r2}
 C {devices/lab_pin.sym} 240 100 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 100 0 0 {name=R3 L=20 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 100 0 0 {name=R3 L=11.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l7 lab=r2}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l8 lab=r3}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 580 100 0 0 {name=R4 L=20 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 580 100 0 0 {name=R4 L=11.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 580 70 0 0 {name=l10 lab=r3}
 C {devices/lab_pin.sym} 580 130 0 0 {name=l11 lab=vc1}
 C {devices/lab_pin.sym} 560 100 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 100 0 0 {name=C1 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 70 0 0 {name=l13 lab=vc1}
 C {devices/lab_pin.sym} 740 130 0 0 {name=l14 lab=vss}
-T {C1 38 pF: 47 units of 808 fF} 770 40 0 0 0.2 0.2 {}
+T {C1 61 pF: 75 units of 808 fF, so the zero stays low for the phase margin at the lower R} 770 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 100 0 0 {name=C2 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 70 0 0 {name=l15 lab=vc1}
 C {devices/lab_pin.sym} 900 130 0 0 {name=l16 lab=vss}
@@ -173,3 +173,87 @@ T {C2 1.9 pF: 2 units of 950 fF} 290 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1100 0 0 {name=C49 model=cap_mim_m3_1 W=21.65 L=21.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1070 0 0 {name=l109 lab=vctrl}
 C {devices/lab_pin.sym} 420 1130 0 0 {name=l110 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=C50 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1270 0 0 {name=l301 lab=vc1}
+C {devices/lab_pin.sym} 100 1330 0 0 {name=l302 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1300 0 0 {name=C51 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1270 0 0 {name=l303 lab=vc1}
+C {devices/lab_pin.sym} 260 1330 0 0 {name=l304 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1300 0 0 {name=C52 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1270 0 0 {name=l305 lab=vc1}
+C {devices/lab_pin.sym} 420 1330 0 0 {name=l306 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 1300 0 0 {name=C53 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1270 0 0 {name=l307 lab=vc1}
+C {devices/lab_pin.sym} 580 1330 0 0 {name=l308 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1300 0 0 {name=C54 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1270 0 0 {name=l309 lab=vc1}
+C {devices/lab_pin.sym} 740 1330 0 0 {name=l310 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C55 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1270 0 0 {name=l311 lab=vc1}
+C {devices/lab_pin.sym} 900 1330 0 0 {name=l312 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1300 0 0 {name=C56 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1270 0 0 {name=l313 lab=vc1}
+C {devices/lab_pin.sym} 1060 1330 0 0 {name=l314 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 1300 0 0 {name=C57 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=l315 lab=vc1}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1300 0 0 {name=C58 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1270 0 0 {name=l317 lab=vc1}
+C {devices/lab_pin.sym} 1380 1330 0 0 {name=l318 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 1300 0 0 {name=C59 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 1270 0 0 {name=l319 lab=vc1}
+C {devices/lab_pin.sym} 1540 1330 0 0 {name=l320 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1500 0 0 {name=C60 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1470 0 0 {name=l321 lab=vc1}
+C {devices/lab_pin.sym} 100 1530 0 0 {name=l322 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1500 0 0 {name=C61 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1470 0 0 {name=l323 lab=vc1}
+C {devices/lab_pin.sym} 260 1530 0 0 {name=l324 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1500 0 0 {name=C62 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l325 lab=vc1}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l326 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 1500 0 0 {name=C63 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1470 0 0 {name=l327 lab=vc1}
+C {devices/lab_pin.sym} 580 1530 0 0 {name=l328 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1500 0 0 {name=C64 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1470 0 0 {name=l329 lab=vc1}
+C {devices/lab_pin.sym} 740 1530 0 0 {name=l330 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1500 0 0 {name=C65 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1470 0 0 {name=l331 lab=vc1}
+C {devices/lab_pin.sym} 900 1530 0 0 {name=l332 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1500 0 0 {name=C66 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1470 0 0 {name=l333 lab=vc1}
+C {devices/lab_pin.sym} 1060 1530 0 0 {name=l334 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 1500 0 0 {name=C67 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l335 lab=vc1}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l336 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1500 0 0 {name=C68 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1470 0 0 {name=l337 lab=vc1}
+C {devices/lab_pin.sym} 1380 1530 0 0 {name=l338 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 1500 0 0 {name=C69 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 1470 0 0 {name=l339 lab=vc1}
+C {devices/lab_pin.sym} 1540 1530 0 0 {name=l340 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C70 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1670 0 0 {name=l341 lab=vc1}
+C {devices/lab_pin.sym} 100 1730 0 0 {name=l342 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1700 0 0 {name=C71 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1670 0 0 {name=l343 lab=vc1}
+C {devices/lab_pin.sym} 260 1730 0 0 {name=l344 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1700 0 0 {name=C72 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1670 0 0 {name=l345 lab=vc1}
+C {devices/lab_pin.sym} 420 1730 0 0 {name=l346 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 1700 0 0 {name=C73 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1670 0 0 {name=l347 lab=vc1}
+C {devices/lab_pin.sym} 580 1730 0 0 {name=l348 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1700 0 0 {name=C74 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1670 0 0 {name=l349 lab=vc1}
+C {devices/lab_pin.sym} 740 1730 0 0 {name=l350 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1700 0 0 {name=C75 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1670 0 0 {name=l351 lab=vc1}
+C {devices/lab_pin.sym} 900 1730 0 0 {name=l352 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1700 0 0 {name=C76 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1670 0 0 {name=l353 lab=vc1}
+C {devices/lab_pin.sym} 1060 1730 0 0 {name=l354 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 1700 0 0 {name=C77 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1670 0 0 {name=l355 lab=vc1}
+C {devices/lab_pin.sym} 1220 1730 0 0 {name=l356 lab=vss}

@@ -28,25 +28,25 @@ C {devices/lab_pin.sym} 120 130 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
 T {iref diode, 20 units of W 1 L 4. lvt: headroom at ss cold} 140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPC L=4 W=1 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MPC L=4 W=1 nf=1 mult=320 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 70 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 440 130 0 0 {name=l6 lab=cp}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l7 lab=iref}
 C {devices/lab_pin.sym} 440 100 0 0 {name=l8 lab=vdd}
-T {copy of 4 into the reference diode. Its noise, like every device of the static path, is filtered before the ring} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 100 0 0 {name=MPE L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of 16 into the reference diode: its current charges the unit gates on nb within the settle time. Its noise, like every device of the static path, is filtered before the ring} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 100 0 0 {name=MPE L=0.15 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 70 0 0 {name=l9 lab=cp}
 C {devices/lab_pin.sym} 760 130 0 0 {name=l10 lab=nb}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l11 lab=pd}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l12 lab=vdd}
-T {off in pd} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MND L=4 W=0.5 nf=1 mult=190 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {off in pd. Four units: 320 uA} 780 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MND L=4 W=0.5 nf=1 mult=760 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 70 0 0 {name=l13 lab=nb}
 C {devices/lab_pin.sym} 1080 130 0 0 {name=l14 lab=sd}
 C {devices/lab_pin.sym} 1040 100 0 0 {name=l15 lab=nb}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l16 lab=vss}
-T {190 units carry 80 uA at the density of the offset and trim units, so four units are one trim LSB} 1100 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 100 0 0 {name=MSD L=0.15 W=0.5 nf=1 mult=190 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {760 units carry 320 uA, so four units are one trim LSB} 1100 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 100 0 0 {name=MSD L=0.15 W=0.5 nf=1 mult=760 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 0 {name=l17 lab=sd}
 C {devices/lab_pin.sym} 1400 130 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 1360 100 0 0 {name=l19 lab=vdd}
@@ -154,12 +154,12 @@ C {devices/lab_pin.sym} 3000 790 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 2960 760 0 0 {name=l206 lab=u2}
 C {devices/lab_pin.sym} 3000 760 0 0 {name=l207 lab=vss}
 T {INPUT AND CLAMP} 40 870 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=0.5 W=10 nf=1 mult=96 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=0.5 W=10 nf=1 mult=144 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 950 0 0 {name=l102 lab=istarve_p}
 C {devices/lab_pin.sym} 120 1010 0 0 {name=l103 lab=src}
 C {devices/lab_pin.sym} 80 980 0 0 {name=l104 lab=vctrl}
 C {devices/lab_pin.sym} 120 980 0 0 {name=l105 lab=vss}
-T {input, lvt 96 x W 10 L 0.5: near weak inversion, gm Rd of four at vdd/3 at ss cold. L 0.5 keeps the gate that the loop filter sees at a quarter of W 20 L 1 units. Its drain is the fast pfet diode} 140 920 0 0 0.2 0.2 {}
+T {input, lvt 144 x W 10 L 0.5: near weak inversion, gm Rd of four at vdd/3 at ss cold. L 0.5 keeps the gate that the loop filter sees at a quarter of W 20 L 1 units. Its drain is the fast pfet diode} 140 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 420 980 0 0 {name=RD L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 950 0 0 {name=l106 lab=src}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l107 lab=rb}
@@ -176,13 +176,13 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 690 980 0 0 {name=RD4 L=19 model=res_high_
 C {devices/lab_pin.sym} 690 950 0 0 {name=l306 lab=src}
 C {devices/lab_pin.sym} 690 1010 0 0 {name=l307 lab=rb}
 C {devices/lab_pin.sym} 670 980 0 0 {name=l308 lab=vss}
-T {Rd, RD to RD8: eight of about 11 kOhm in parallel, drawn apart because the kit resistor's mult scales only its mismatch. Sets kv with the offset} 450 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 980 0 0 {name=MNL L=1 W=5 nf=1 mult=224 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Rd, RD to RD9: nine of about 11 kOhm in parallel, drawn apart because the kit resistor's mult scales only its mismatch. Sets kv with the offset} 450 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 980 0 0 {name=MNL L=1 W=5 nf=1 mult=252 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 950 0 0 {name=l109 lab=rb}
 C {devices/lab_pin.sym} 760 1010 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 720 980 0 0 {name=l111 lab=nb}
 C {devices/lab_pin.sym} 760 980 0 0 {name=l112 lab=vss}
-T {clamp, 224 times W 5 L 1 on the unit bias, scaled with the input. Triode inside the window, bounds the current above it} 780 920 0 0 0.2 0.2 {}
+T {clamp, 252 times W 5 L 1 on the unit bias, scaled with the input. Triode inside the window, bounds the current above it} 780 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 780 1060 0 0 {name=RD5 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 1030 0 0 {name=l401 lab=src}
 C {devices/lab_pin.sym} 780 1090 0 0 {name=l402 lab=rb}
@@ -191,6 +191,10 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 870 1060 0 0 {name=RD6 L=19 model=res_high
 C {devices/lab_pin.sym} 870 1030 0 0 {name=l404 lab=src}
 C {devices/lab_pin.sym} 870 1090 0 0 {name=l405 lab=rb}
 C {devices/lab_pin.sym} 850 1060 0 0 {name=l406 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1140 1060 0 0 {name=RD9 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1140 1030 0 0 {name=l483 lab=src}
+C {devices/lab_pin.sym} 1140 1090 0 0 {name=l484 lab=rb}
+C {devices/lab_pin.sym} 1120 1060 0 0 {name=l485 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1050 1060 0 0 {name=RD8 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1050 1030 0 0 {name=l480 lab=src}
 C {devices/lab_pin.sym} 1050 1090 0 0 {name=l481 lab=rb}
