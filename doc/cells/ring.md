@@ -1,6 +1,6 @@
 # ring
 
-The ring is three current-starved inverters. In each stage a starve pfet and a starve nfet sit at the rails and a switching pair between them drives the stage's node. The starve devices are 28 units of the same geometry as the v2i's output diodes, which are 252 units on the n line and 112 on the p line, so every stage carries 28/252 and 28/112 of their currents. Each node carries a 4-bit binary bank of cap_mim_m3_1 units (1, 2, 4 and 8 units, each its own capacitor) and an equal tap inverter that drives p1, p2 or p3. A band bit at 1 closes its group's switches and adds its capacitors, so band 0 is the fastest band and band 15 the slowest.
+The ring is three current-starved inverters. In each stage the starve pfets and nfets sit at the rails and a switching pair between them drives the stage's node. Each side's starve devices are two groups on the same inner node: 11 fast units on istarve_p or istarve_n, which copy the v2i's fast diodes one to one and carry the input's current, and 10 static units on istatic_p or istatic_n, which copy the filtered static diodes and carry the offset and trim current. The units are long (pfet L 1, nfet L 0.7), because the starve devices' flicker noise sets the ring's close-in phase noise. Each node carries a 4-bit binary bank of cap_mim_m3_1 units (1, 2, 4 and 8 units, each its own capacitor) and an equal tap inverter that drives p1, p2 or p3. A band bit at 1 closes its group's switches and adds its capacitors, so band 0 is the fastest band and band 15 the slowest.
 
 A band bit at 0 opens the switches and turns on the group's follower, a minimum pfet from the node to the group's bottom plates. The plates then follow the node over the top of every cycle, so they never float. An off plate used to find its level through the switch's junction after every start of the ring, and the frequency crept at fixed vctrl for microseconds (see the failure note on holding the off bank plates). With the follower the frequency at fixed vctrl holds from the first cycles on: the blocks bench prints the change from 50 ns to 2 us after the start (ring_creep_band0_pct and ring_creep_band15_pct).
 
@@ -9,8 +9,10 @@ Asserting pd parks the nodes: n1 and n3 are pulled low and n2 high. The park dev
 | Port | Direction | Description |
 |---|---|---|
 | band0 to band3 | in | bank code, band3 is the MSB; 1 adds capacitance |
-| istarve_p | in | gate of the v2i pfet output diode |
-| istarve_n | in | gate of the v2i nfet output diode |
+| istarve_p | in | gate of the v2i's fast pfet diode |
+| istarve_n | in | gate of the v2i's fast nfet diode |
+| istatic_p | in | filtered gate of the v2i's static pfet diode |
+| istatic_n | in | filtered gate of the v2i's static nfet diode |
 | pd | in | 1 stops the ring and parks its nodes |
 | p1 | out | tap of stage 1, to the divider |
 | p2 | out | tap of stage 2, to the output buffer |
@@ -21,8 +23,8 @@ Asserting pd parks the nodes: n1 and n3 are pulled low and n2 high. The park dev
 
 | Device | Size | Reason |
 |---|---|---|
-| starve pfet | 28 x pfet_01v8_lvt W 3.5 L 0.35 | copies of the v2i pfet diode unit; 28 put band 0 of the drawn ring 13 % above 992 MHz at ss; lvt keeps headroom at ss and -40 C |
-| starve nfet | 28 x nfet_01v8 W 1.25 L 0.3 | copies of the v2i nfet diode unit; twice minimum length for flicker |
+| starve pfet | 11 fast and 10 static x pfet_01v8_lvt W 3.5 L 1 | copies of the v2i's diode units; L 1 for flicker, and W held at 3.5 so that the inner node stays light (failure note on the wide starve units); lvt keeps headroom at ss and -40 C |
+| starve nfet | 11 fast and 10 static x nfet_01v8 W 1.25 L 0.7 | copies of the v2i's diode units; L 0.7 for flicker, since L 0.9 lowered band 0 at ss |
 | pull-up switch | pfet_01v8_lvt W 12 L 0.35 | its gate is much of the previous node's fixed load |
 | pull-down switch | nfet_01v8_lvt W 10 L 0.15 | speed |
 | bank unit | cap_mim_m3_1 2.9 x 2.9 um, about 19 fF | band 15 of the drawn ring at vdd/3 under 465 MHz at ff |
@@ -36,9 +38,9 @@ The taps are equal, but what they drive is not. p1 drives the divider's first ce
 
 ## Layout
 
-The ring is drawn by layout/ring.tcl (`make layout`, build/layout/ring.gds) with the kit's device generators in Magic, and signed off by signoff/ring.toml: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen and extraction with capacitance only. The cell is 69.8 x 45.1 um, 3149 um2.
+The ring is drawn by layout/ring.tcl (`make layout`, build/layout/ring.gds) with the kit's device generators in Magic, and signed off by signoff/ring.toml: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen and extraction with capacitance only. The cell is 69.8 x 52.7 um, 3676 um2 (the lvs check of signoff/ring.toml).
 
-The three stages sit in a row. Each stage has, from the bottom, its starve nfet above the vss rail, the two-finger pull-down and pull-up, and its starve pfet under the vdd rail. Its 15-unit bank sits in four rows above the vdd rail. Each unit's switch sits under the free end of its own plate, and one unit of each group also holds the group's follower. Each node runs on a metal3 spine from its tap inverter up to its bank, and on its own metal4 track to the next stage's gates. The three tracks are equally long, 4 um apart, with vss shields between them, so the three nodes couple alike (node to node 1.2 to 1.3 fF). The tap inverters and park devices sit under the vss rail along the bottom edge, where p1, p2 and p3 leave on metal3.
+The three stages sit in a row. Each stage has, from the bottom, its static starve nfets above the vss rail, an inner vss rail, the fast starve nfets, the two-finger pull-down and pull-up, the fast starve pfets, an inner vdd rail and the static starve pfets under the vdd rail. Each group is one generator device of 11 or 10 fingers, and istarve_p, istatic_p, istarve_n and istatic_n each cross the three stages on one metal1 line. Side by side the two pfet groups of a stage would need about 27 um at L 1, against a stage pitch of 21.6 um, so they are stacked. Its 15-unit bank sits in four rows above the vdd rail. Each unit's switch sits under the free end of its own plate, and one unit of each group also holds the group's follower. Each node runs on a metal3 spine from its tap inverter up to its bank, and on its own metal4 track to the next stage's gates. The three tracks are equally long, 4 um apart, with vss shields between them, so the three nodes couple alike (node to node 1.2 to 1.3 fF). The tap inverters and park devices sit under the vss rail along the bottom edge, where p1, p2 and p3 leave on metal3.
 
 ![Ring layout](../plots/ring_layout.png)
 
