@@ -195,3 +195,43 @@ The landed logic, model and corners were read as netlists and sign-off waveforms
      - low
      - With force_codes set and track_en clear, either range comparator asserted in lock is taken as the trim end whatever the code. The logic sets trim_end and lock_lost and goes to fail with cal_fail, without a search, as a loss at the trim end already does with forced codes. With track_en set, tracking still moves the forced trim and only a trim at its end counts.
      - logic case forced_codes_range_lock in tests/logic/cases.py (logic_bench), with a band past range_hi and one past range_lo (15 of 15 pass at tt, make logic-bench on 2e6ee05 with the repair)
+
+Review of the oscillator's noise and power
+------------------------------------------
+
+The landing that met the jitter row with the V-to-I at 16 times the reference was read as netlists, sign-off logs and the phase-noise plot at ss, against the plan's noise and power budgets. RV15 and RV16 are repaired in the V-to-I and the ring and its drawing, RV14 and RV19 in the benches and the make targets, and RV18 above in the logic. RV17 is answered in the loop filter, and its cause stays in the split ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV14
+     - The ISF kicks were timed at multiples of 1/F0 while the ring of the ISF runs ran at 996.1, 995.5 and 996.4 MHz, so the largest gap between kick phases was 0.072 to 0.079 of a cycle against 0.042, and at ff two kicks landed 0.0015 of a cycle apart.
+     - medium
+     - A run without kicks gives the ring's own edges, and each kick is placed at its phase of its own cycle of that train. The single kicks alternate in sign so that their delays do not pile up. The bench fails when the largest gap exceeds 1.5/24 of a cycle and prints the ISF run's frequency and the gap: 0.048, 0.048 and 0.046 of a cycle at 1011.4, 1004.2 and 1010.8 MHz (blocks bench, development runs on 637aca2).
+     - isf_ring_mhz and isf_largest_gap_cycles printed by blocks; tests/test_kick_schedule.py with rings 0.5 % off 992 MHz, which a nominal-period schedule fails
+   * - RV15
+     - At tt the V-to-I and ring took 17.8 of the loop's 19.1 mW, because the static offset and trim current, two thirds of each stage's, ran through the fast output diodes of nine and four stages' worth, and the offset and trim units' noise (4.9 ps) was not filtered.
+     - high
+     - Two paths. The offset and trim currents reach the ring through their own diodes onto istatic_p and istatic_n, filtered by 0.25 MOhm and about 20 pF after the last noisy device (corner 28 to 37 kHz), with a W 4 bypass while settle is asserted. Only the input's current runs on istarve_p and istarve_n, through diodes of one stage's worth. The plant passes a trim step through the filter's time constant. V-to-I and ring 3.43 mW and all blocks 4.74 mW at tt, static path 1.9 ps of jitter at most, temperature_ramp 0 losses at every corner (development runs on 637aca2).
+     - power, power_goal, jitter, jitter_goal, oscillator_fom, temperature_ramp, trim_step and trim_step_mismatch; the jitter breakdown by source (jitter_v2i_fast_ps, jitter_v2i_static_ps, jitter_v2i_input_ps)
+   * - RV16
+     - The free-running oscillator fell about 28 dB a decade from 1 kHz to beyond 1 MHz at ss, so the flicker of the L 0.3 and L 0.35 starve devices set the jitter and the 1 MHz figure of merit.
+     - medium
+     - Starve units and the fast and static diodes at pfet W 3.5 L 1 and nfet W 1.25 L 0.7, 11 fast and 10 static units a side and stage. Holding the saturation voltage with three times the width loaded the inner nodes so that the ring stopped being starved (failure note on the wide starve units), so the width stays and the saturation voltage rises. The ring's share went from 10.3 to 7.1 ps at tt, range_high is 1103 MHz at ss and band 15 at vdd/3 is 286 MHz at ff.
+     - range_high, ring_range_high, band_overlap, jitter, oscillator_fom
+   * - RV17
+     - Over N the bandwidth spanned 1.22 to 2.03 MHz over the corners while the row allows 2.2 MHz, and the VCO-referred jitter falls about as one over the bandwidth.
+     - low
+     - Not repaired. The long starve units raise kv on the slow bands, where the ring is fully starved, so kv spans 0.52 to 1.03 /V over bands and corners against 0.45 to 0.66 before. The filter was re-centred on that spread (R 11.7 kOhm, C1 61 pF), and the bandwidth spans 0.89 to 2.03 MHz at the codes reached, with 2.06 dB of peaking at most. At 992 MHz it now sits lower than before, which the jitter estimate carries.
+     - bandwidth_min, bandwidth_max, peaking, jitter, jitter_goal (on signoff/pending)
+   * - RV19
+     - make loop-transistors stopped on a clean clone for a missing development header, and the noise and blocks benches imported each other.
+     - low
+     - The target builds the header of its own corner, after the ring's GDS, and the lock-point helpers moved to assure_lock/lockpoint.py and the pump's bias lines to benches/netlists.py.
+     - tests/test_lockpoint.py, which also checks that the noise bench does not import the blocks bench; the target's run from a clean clone of 2e6ee05 with the new Makefile (header built in 5 s)

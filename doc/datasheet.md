@@ -61,103 +61,99 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from the `signoff run` of the CI job on a clean clone of commit 79c30ab (empty HOME, 8 cores, 2556 s, SIGNOFF PASS for assure_lock and for the ring). In that run every loop bench simulated the ring from its extracted layout (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters are measured at the same corner by the blocks bench. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from development runs of the blocks bench (benches/blocks.py, on the corner headers of `make dev`) on the cells of commit 637aca2, with the ring from its extracted layout (be2215e, capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the same runs measure at the same corner. Rows of the loop, trim, pump and flow benches come from the clean-clone `.ci/run` on 083c64a where they are given, and from the sign-off run on 79c30ab, on the V-to-I and ring before, where the row says so. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
-| Lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 267.5 | 193.4 | 370.0 | blocks bench ring sweep, extracted ring |
-| Highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1335 | 1081 | 1647 | blocks bench ring sweep, extracted ring |
-| Band overlap (% of the narrower span) | at least 10 | 53.2 | 40.7 | 64.7 | blocks bench ring sweep, extracted ring |
-| Trim step (% of f) | at most 1 | 0.71 | 0.64 | 0.74 | blocks bench ring sweep, extracted ring |
-| Trim step under mismatch, mean + 3 sigma of the largest carry (% of current) | at most 1 | 0.71 | | | trim deck, 12 fixed-seed samples, V-to-I schematic |
-| Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2212 MHz | 0 at 1662 MHz | 0 at 2823 MHz | divider bench, divider schematic |
-| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.40 to 1.91 | 1.22 to 1.79 | 1.59 to 2.03 | model, fitted to the extracted ring |
-| Peaking (dB) | at most 2.5 | 1.75 | 1.57 | 2.00 | model, fitted to the extracted ring |
-| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.7 | 13.8 | 14.4 | logic RTL around the model |
-| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.34 | 2.22 | 2.22 | logic RTL around the model |
+| Lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 206.6 | 150.3 | 286.0 | blocks bench ring sweep, extracted ring |
+| Highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1382 | 1103 | 1716 | blocks bench ring sweep, extracted ring |
+| Band overlap (% of the narrower span) | at least 10 | 53.3 | 45.9 | 59.4 | blocks bench ring sweep, extracted ring |
+| Trim step (% of f) | at most 1 | 0.55 | 0.50 | 0.59 | blocks bench ring sweep, extracted ring |
+| Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2081 MHz | 0 at 1584 MHz | 0 at 2641 MHz | blocks bench, divider schematic |
+| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.09 to 1.99 | 0.89 to 1.97 | 1.26 to 2.03 | model, fitted to the extracted ring |
+| Peaking (dB) | at most 2.5 | 1.80 | 1.66 | 2.06 | model, fitted to the extracted ring |
+| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.8 | 14.0 | 14.4 | logic RTL around the model |
+| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.53 | 2.81 | 2.34 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |
-| Reference spur (dBc) | at most -32 at ss | -89.2 | -90.6 | -94.6 | locked detector and pump bench, schematic, with the extracted ring's Kvco |
-| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 14.3 | 13.8 | 13.1 | blocks bench, estimate (see Jitter) |
-| Static phase error (ps) | at most 120 | 13.7 | 24.7 | 5.2 | loop bench settling run, transistors with a ring stand-in fitted to the extracted ring |
-| Static phase error under mismatch, mean -3 sigma to mean +3 sigma (ps) | within +-120 | -36.2 to 36.8 | | | pump deck, 12 fixed-seed samples, schematic |
-| Transistor loop locks | yes | yes | yes | yes | loop bench, settling run and ten cycles on the extracted ring |
-| Model agreement on the phase step (% of the step) | at most 20 | 7.2 | 9.1 | 6.2 | loop bench, transistors against the model |
-| Supply power at 992 MHz (mW) | at most 28 at tt | 19.1 | 16.9 | 24.9 | loop bench, ten transistor cycles with the extracted ring |
+| Reference spur (dBc) | at most -32 at ss | -87.1 | -88.9 | -90.7 | locked detector and pump bench, schematic, with the extracted ring's Kvco |
+| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 10.60 | 10.57 | 9.57 | blocks bench, estimate (see Jitter) |
+| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -145.0 | -148.6 | -143.1 | blocks bench, estimate (see Jitter) |
+| Sum of the blocks' power at 992 MHz (mW) | | 4.74 | 4.05 | 6.22 | blocks bench power by block, extracted ring |
 | Default pump current (uA) | | 20.05 | 16.30 | 24.57 | blocks bench, pump schematic fed by the bias cell |
-| Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic |
-| Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.087, 0.120, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
+| Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
+| Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.087, 0.120, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast, RTL of 70940e7 |
 
-The stretch goal of 1.5 us for relock is not met (2.22 to 2.34 us over the corners). The whole transistor loop (`make loop-transistors`, every block on transistors with the extracted ring), run on commit c79e254 whose cells are those of the sign-off run, locked at every corner with a static phase error of 2.4, 9.5 and 1.4 ps (tt, ss, ff), at 19.16, 16.89 and 24.90 mW, and agreed with the model to 3.6, 3.9 and 3.6 %.
+The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures on the present cells are those of the clean-clone run named in the README. The whole transistor loop (`make loop-transistors`) has not been run on the present cells.
 
-Band 0 at mid-rail and trim 64 runs at 965.5 MHz at ss and 125 C, below 992 MHz. At ss the loop therefore locks N = 31 on band 0 with vctrl at 0.92 V (0.54 vdd), inside the tracking window, and tracking raises the trim as the temperature moves. The rows that depend on it (range_high, cold_start, temperature_ramp) are met at ss.
+The stretch goal of 1.5 us for relock is not met (2.34 to 2.81 us over the corners).
 
-No offset is trimmed. The static phase error and both mismatch rows above are untrimmed figures. The 7-bit trim sets the V-to-I's offset current, which moves the ring's frequency, and drift tracking drives it to keep vctrl near mid-rail. It does not correct an offset.
+No offset is trimmed. The static phase error and both mismatch rows are untrimmed figures. The 7-bit trim sets the V-to-I's offset current, which moves the ring's frequency, and drift tracking drives it to keep vctrl near mid-rail. It does not correct an offset.
 
 ## Jitter
 
-Jitter and phase noise are estimates from simulated sensitivities and device noise. ngspice has no periodic noise analysis, and its devices are silent in transient, so no figure here comes from a noiseless transient. The ring's noise comes from its impulse sensitivity, measured with 24 small charge kicks over one cycle of the extracted ring (and four kicks of twice the charge to show the response is linear), and from .noise of the extracted ring at 24 bias points of its cycle. The bias, V-to-I, pump, filter resistor and reference driver come from .noise of their schematics. The model's loop shapes each source, and the sum is integrated from 10 kHz to 16 MHz at 992 MHz (N = 31). The jitter row is judged at ss.
+Jitter and phase noise are estimates from simulated sensitivities and device noise. ngspice has no periodic noise analysis, and its devices are silent in transient, so no figure here comes from a noiseless transient. The ring's noise comes from its impulse sensitivity, measured with 24 small charge kicks over one cycle of the extracted ring, each timed on the ring's own edges (and four kicks of twice the charge to show the response is linear), and from .noise of the extracted ring at 24 bias points of its cycle. The bias, V-to-I, pump, filter resistor and reference driver come from .noise of their schematics, and the V-to-I reaches the ring through the gains of its four starve lines. The model's loop shapes each source, and the sum is integrated from 10 kHz to 16 MHz at 992 MHz (N = 31). The jitter row is judged at ss.
 
 | Figure (estimate, ps rms unless stated) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss | 14.25 | 13.84 | 13.06 |
-| Ring, its own devices | | 10.32 | 9.87 | 9.42 |
-| V-to-I | | 9.42 | 9.19 | 8.74 |
-| of which starve mirrors and output diodes | | 8.01 | 7.75 | 7.62 |
-| of which offset and trim units | | 4.90 | 4.89 | 4.25 |
-| of which input and Rd | | 0.65 | 0.67 | 0.52 |
-| Bias | | 0.44 | 0.50 | 0.37 |
-| Pump | | 1.30 | 1.56 | 1.00 |
-| Filter resistor | | 1.95 | 2.15 | 1.65 |
-| Reference driver | | 1.48 | 1.51 | 1.26 |
-| Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -90.7 | -93.0 | -90.2 |
-| Oscillator phase noise at 1 MHz, ring, V-to-I and bias, free-running (dBc/Hz) | | -88.1 | -90.3 | -87.6 |
-| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -135.5 | -138.3 | -133.8 |
-| Band and vctrl of the estimate, trim 64 | | band 1, 0.811 V | band 0, 0.922 V | band 3, 0.873 V |
+| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 10.60 | 10.57 | 9.57 |
+| Ring, its own devices | | 7.13 | 7.74 | 6.04 |
+| V-to-I | | 7.08 | 6.28 | 6.86 |
+| of which the fast diodes | | 6.77 | 5.90 | 6.64 |
+| of which the static path (offset, trim, reference, static diodes and filter) | | 1.72 | 1.89 | 1.50 |
+| of which input and Rd | | 1.13 | 0.97 | 0.90 |
+| Bias | | 1.27 | 1.56 | 1.04 |
+| Pump | | 1.28 | 1.42 | 1.00 |
+| Filter resistor | | 2.45 | 2.46 | 2.10 |
+| Reference driver | | 1.45 | 1.37 | 1.26 |
+| Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -93.2 | -95.0 | -93.5 |
+| Oscillator phase noise at 1 MHz, ring, V-to-I and bias, free-running (dBc/Hz) | | -90.4 | -93.3 | -89.9 |
+| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -145.0 | -148.6 | -143.1 |
+| ISF run frequency (MHz), largest gap between kick phases (cycle) | at most 1.5/24 | 1011.4, 0.048 | 1004.2, 0.048 | 1010.8, 0.046 |
+| Band and vctrl of the estimate, trim 64 | | band 1, 0.819 V | band 0, 0.858 V | band 3, 0.917 V |
 
-The figure of merit uses the oscillator's phase noise and the supply power of the V-to-I and ring, and the stretch goal is not met. The jitter row was first missed by a factor of four, because the V-to-I's output diodes passed their noise to the ring with a large current gain. The V-to-I now runs at 16 times the reference, with output diodes of nine ring stages' worth on the n line and four on the p line, which costs about 16 mW at tt. The three attempts and their figures are in the attempts record on the jitter row.
+The figure of merit uses the oscillator's phase noise and the supply power of the V-to-I and ring. The V-to-I feeds the ring along two paths: the offset and trim current on static lines filtered after their last noisy device, and only the input's current on fast lines with diodes of one stage's worth. Before, all of the current ran through output diodes of nine and four stages' worth, which gave 13.8 ps at ss for about 16 mW more at tt. The attempts on the project's goal of 10 ps are in the attempts record on the jitter goal.
 
-In the run above, doubling one kick's charge changed the response by up to 2.9 % at tt, 8.9 % at ss and 3.1 % at ff. The single and doubled kicks scatter by a few percent at every phase, which is the resolution of the delay measurement on a ring whose period drifts by a few hundred ppm during the run, so the ring's share carries an uncertainty of that order.
+Doubling one kick's charge changed the response by up to 5.3 % at tt, 4.8 % at ss and 3.3 % at ff.
 
 ## Power by block
 
-The table gives the supply power of each block at 992 MHz (N = 31) from the blocks bench of the same run, each from its own deck at its operating point and loaded by its next stage. The V-to-I and ring run at trim 64 on the band nearest 992 MHz, at the control voltage where the ring runs at 992 MHz. Each reference current is counted in the block that receives it.
+The table gives the supply power of each block at 992 MHz (N = 31) from the blocks bench of the same runs, each from its own deck at its operating point and loaded by its next stage. The V-to-I and ring run at trim 64 on the band nearest 992 MHz, at the control voltage where the ring runs at 992 MHz. Each reference current is counted in the block that receives it.
 
 | Block | tt (uW) | ss (uW) | ff (uW) |
 |---|---|---|---|
-| V-to-I and ring | 17835 | 15683 | 23427 |
+| V-to-I and ring | 3434 | 2869 | 4751 |
 | Output buffer | 700 | 643 | 763 |
 | Divider | 309 | 293 | 333 |
 | Detector and pump | 177 | 145 | 217 |
 | Window comparators, both | 77.8 | 60.8 | 99.4 |
 | Bias | 35.6 | 29.5 | 44.0 |
 | control_ref ladder | 9.1 | 6.9 | 11.9 |
-| Sum | 19143 | 16861 | 24895 |
-| Whole loop, loop bench | 19145 | 16870 | 24876 |
+| Sum | 4742 | 4048 | 6219 |
 
-The sum lies within 0.1 % of the whole loop's figure at every corner. The V-to-I and ring take over 90 % of the power. Most of it is the V-to-I's output diodes, which carry nine and four times a ring stage's starve current to keep their noise below the ring's own (Jitter). The loop filter draws no supply current.
+The V-to-I and ring take about 72 % of the power. The loop filter draws no supply current.
 
-The logic was not simulated for power. The final report of `make flow` on the RTL of commit 70940e7, which gives the same slacks as the logic flow note (Results), holds a vectorless estimate of 0.83 mW at slow and 1.24 mW at fast, at the flow's default activity and with fdiv at its 148 MHz constraint. In lock fdiv runs at 32 MHz, so this is an upper estimate. Standby power was not measured.
+The logic was not simulated for power. The final report of `make flow` on the RTL of commit 70940e7 holds a vectorless estimate of 0.83 mW at slow and 1.24 mW at fast, at the flow's default activity and with fdiv at its 148 MHz constraint. In lock fdiv runs at 32 MHz, so this is an upper estimate. Standby power was not measured.
 
 ## Area
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| Ring with its bank | 3149 | drawn layout, 69.8 x 45.1 um, ring sign-off in the CI run on 79c30ab |
-| Loop filter | 23200 | estimate from the schematic |
-| V-to-I | 79400 | estimate from the schematic |
+| Ring with its bank | 3676 | drawn layout, 69.8 x 52.7 um, lvs check of signoff/ring.toml on be2215e |
+| Loop filter | 35700 | estimate from the schematic |
+| V-to-I | 74000 | estimate from the schematic |
 | control_ref | 8600 | estimate from the schematic |
 | Bias | 4000 | estimate from the schematic |
 | Charge pump | 3100 | estimate from the schematic |
 | Window comparators, both | 2500 | estimate from the schematic |
 | Detector, divider, output buffer and its dummy | 500 | estimate from the schematics |
 | Logic | 32202 (11790 of cells) | die of the logic flow, routed on sky130hd |
-| Total | about 156700 (0.157 mm2) | |
+| Total | about 164300 (0.164 mm2) | |
 
-The estimate sums W x L over every device of each schematic, with every instance counted (two window comparators, two buffers, four divider cells). MIM capacitors are multiplied by 1.15 for their spacing in an array. Transistors and resistors are multiplied by 5. That allows a factor of about 3 from W x L to each device's footprint (3.0 over these schematics, with 0.55 um of contacted diffusion beside every gate, 0.9 um across every finger and 2 um at each resistor head), and 1.75 for wiring, which is the drawn ring's area over the summed footprints of its own devices. The same method gives 1240 um2 for the ring against its drawn 3149 um2, because its minimum-length switches and small bank units carry the most overhead. The estimate is therefore low for the small cells, which add up to under 1 % of it. No analog block but the ring has been drawn, and the joined floorplan of the analog blocks and the logic has not been made.
+The estimate sums W x L over every device of each schematic, with every instance counted (two window comparators, two buffers, four divider cells). MIM capacitors are multiplied by 1.15 for their spacing in an array. Transistors, the V-to-I's MOS filter capacitors among them, and resistors are multiplied by 5. That allows a factor of about 3 from W x L to each device's footprint and 1.75 for wiring, which is the drawn ring's area over the summed footprints of its own devices. The same method gives 1950 um2 for the ring against its drawn 3676 um2. The V-to-I's estimate is dominated by its trim units and its static filter capacitors, and the loop filter's by C1, which grew from 38 to 61 pF with the split oscillator's higher gain. No analog block but the ring has been drawn, and the joined floorplan of the analog blocks and the logic has not been made.
 
 ## Plots
 
-The plots are drawn by `make plots` from the folders of the sign-off run on commit 79c30ab named above and from the layout that its clone built: the extracted ring's tuning at tt, the settling run's lock after a 1 ns step at tt, the phase noise at the output by source at ss (estimate, shown up to 16 MHz, where the integration ends) and the drawn ring. The plotting script drew them with its phase-noise range of the following commit.
+The tuning, lock and phase-noise plots are drawn by `make plots` from the folders of the sign-off run on commit 79c30ab, on the V-to-I and ring before, and were not redrawn on the split oscillator. The layout picture is the present ring's, drawn by `make layout-plot`. They show the extracted ring's tuning at tt, the settling run's lock after a 1 ns step at tt, the phase noise at the output by source at ss (estimate, shown up to 16 MHz, where the integration ends) and the drawn ring. The plotting script drew them with its phase-noise range of the following commit.
 
 ![Ring tuning at tt](plots/tuning_tt.png)
 
@@ -169,7 +165,7 @@ The plots are drawn by `make plots` from the folders of the sign-off run on comm
 
 ## Not run
 
-- The V-to-I cell's own testbenches (v2i_dc, v2i_settle) on the cell at 16 times the reference (the V-to-I cell note).
+- The V-to-I cell's own testbenches beyond v2i_dc (the V-to-I cell note), the whole transistor loop and the corner crossings on the split oscillator.
 - Mismatch at any corner but tt, and with more than 12 samples.
 - Layout, extraction and area of every analog block but the ring, and of the joined IP.
 - Power of the logic in simulation, and standby power.

@@ -64,3 +64,29 @@ pd = 1 opens the copy that feeds the reference diode, pulls nb, the static nfet 
 | filter capacitors CSP, CSN | pfet_01v8_lvt 5 x W 20 L 20 to vdd, nfet_01v8_lvt 6 x W 20 L 20 to vss | gate capacitance, inverted at the line voltage at every corner |
 | bypasses MBP, MBN | pfet_01v8 and nfet_01v8 W 4 L 0.15 | the lines settle within the sequencer's 400 ns |
 | decoder | NOR2 and NAND2 with inverters, pfet W 1 (W 2 in series), nfet W 0.5 (W 1 in series), L 0.15 | static, no current at rest |
+
+## Figures
+
+From the schematic, testbench v2i_dc on the cells of 637aca2 (iref from a bench sink of 20 uA times vdd/1.8, trim 64, the output read through one ring stage of n starve units, 11 fast and 10 static, with their drains at vdd):
+
+| Figure | tt, 27 C | ss, 125 C | ff, -40 C | ss, -40 C | ff, 125 C |
+|---|---|---|---|---|---|
+| gm Rd of the input at vctrl = vdd/3 | 3.58 | 3.22 | 4.10 | 2.28 | 4.40 |
+| stage current at vdd/2 (uA) | 619 | 542 | 719 | 493 | 766 |
+| (dI/dV)/I over 0.45 to 0.55 vdd (/V) | 1.11 | 0.99 | 1.18 | 1.29 | 0.91 |
+| clamped current at vctrl = vdd over vdd/2 | 1.36 | 1.27 | 1.45 | 1.39 | 1.28 |
+| supply current, with iref and the probe (uA) | 1970 | 1749 | 2260 | 1588 | 2412 |
+| input capacitance at vdd/2, ac at 1 MHz (pF) | 1.66 | 1.68 | 1.66 | 1.70 | 1.66 |
+
+gm Rd at vdd/3 stays under the plan's 4 at ss and -40 C (2.28). The input runs at the density of the cell before, but the fast diode at L 1 leaves it less drain voltage. More input units raise it slowly (2.59 with 192 units of W 10 L 0.5 at the fast path's current before the ninth resistor, with 2.2 pF on vctrl), so the input was kept at 144 units and its figure stands as a miss of the budget, not of a row.
+
+From the blocks bench (development runs on the cells of 637aca2, extracted ring), starve_table and v2i_settle:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| static filter corner (kHz) | 32.1 | 27.8 | 37.2 |
+| settling time constant of the ring current with settle = 1 (ns) | 102 | 187 | 64 |
+
+With settle = 1 the ring current still settles with 187 ns at ss, so after the sequencer's 406 ns about a tenth of the last step remains for the filter's own time constant. The band search then counts a little low at first. The cold start and temperature ramp rows hold at every corner, and the settling is not bounded by the bypass alone: at ss the time constant was 221 ns with W 1 bypasses and half the filter capacitance, 196 ns with W 4 bypasses, and 187 ns with the reference copy back at 320 uA (blocks bench development runs), so neither the switches nor the copy set it alone. What does set it has not been traced.
+
+The power of the V-to-I and ring at 992 MHz is 3.43 mW at tt (blocks bench power by block), against 17.8 mW for the cell before. The trim step under mismatch and the n to p ratio come from the trim deck of the sign-off (bench trim, 12 fixed-seed samples at tt). The trim into the ring (v2i_trim_ring) was not rerun on this cell.
