@@ -28,7 +28,7 @@ The long starve units of the split ring make kv rise on the slow bands, where th
 
 ## Results
 
-The figures below come from development runs of the blocks bench (benches/blocks.py, the same code that `signoff sim signoff/assure_lock.toml blocks` runs, on the corner headers of `make dev`) at tt, ss and ff on the cells of commit 637aca2, with the ring from its extracted layout (layout/ring.tcl of be2215e, capacitance only) and every other block from its schematic, unless the row names another run. Every specification row that the blocks bench holds was met at every corner in those runs. The rows of the other benches, the verdicts and the CI wall time come from the clean-clone `.ci/run` on 083c64a, named in the closing section of the Results.
+The figures below come from development runs of the blocks bench (benches/blocks.py, the same code that `signoff sim signoff/assure_lock.toml blocks` runs, on the corner headers of `make dev`) at tt, ss and ff on the cells of commit 637aca2, with the ring from its extracted layout (layout/ring.tcl of be2215e, capacitance only) and every other block from its schematic, unless the row names another run. Every specification row that the blocks bench holds was met at every corner in those runs. The clean-clone `.ci/run` on 083c64a (empty HOME, 8 cores) was still running when this was written. Its loop bench at tt gave a settling run that locked with a static phase error of 8.7 ps, an agreement with the model of 3.4 %, 5.46 mW over the ten transistor cycles (the power row and the project's power_goal of 8 mW), and locked = 0, because the ten cycles' check on the sign of the correction failed (failure note on the ten cycles). lock_typical and lock therefore stand on signoff/pending. Its trim deck gave largest carry steps of 0.46 to 0.49 % in the first samples read. The other rows of that run were not read.
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
