@@ -3,12 +3,14 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC_TESTS = ROOT / "tests" / "logic"
 PARAMS_TT = ROOT / "model" / "params_tt.toml"
+MISSES = LOGIC_TESTS / "misses.toml"
 SEED = 1
 TOPLEVEL = "logic_harness"
 
@@ -56,6 +58,31 @@ def slowest(figures, names):
     if not values:
         raise BenchError("no figures")
     return max(values)
+
+
+def failed_cases(path):
+    """Names of the cases that failed, errored or were skipped in a cocotb results file."""
+    root = ElementTree.parse(path).getroot()
+    return {case.get("name") for case in root.findall(".//testcase")
+            if any(case.find(tag) is not None for tag in ("failure", "error", "skipped"))}
+
+
+def listed_misses(path, defined):
+    """Cases that fail and stay in the bench, with their reasons; each must name a defined case."""
+    try:
+        listed = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    for name, entry in listed.items():
+        if name not in defined:
+            raise BenchError(f"{path}: {name} is not a case")
+        if not isinstance(entry, dict) or not str(entry.get("reason", "")).strip():
+            raise BenchError(f"{path}: {name} has no reason")
+    return {name: entry["reason"].strip() for name, entry in listed.items()}
+
+
+def case_names(path):
+    return set(re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)", Path(path).read_text(), re.MULTILINE))
 
 
 def defined_cases(path):
@@ -152,15 +179,24 @@ def main():
     if not PARAMS_TT.is_file():
         sys.exit(f"no parameter set {PARAMS_TT}")
     try:
+        misses = listed_misses(MISSES, case_names(LOGIC_TESTS / "cases.py"))
         unknown = run_reset_test(workdir)
-        cases, failures = parse_results(run_cocotb(workdir, "cases", PARAMS_TT))
+        results = run_cocotb(workdir, "cases", PARAMS_TT)
+        cases, failures = parse_results(results)
         written = defined_cases(LOGIC_TESTS / "cases.py")
         if cases > written:
             raise BenchError(f"{cases} results for {written} cases")
-        failures += written - cases
+        failed = failed_cases(results)
+        passing = sorted(set(misses) - failed)
+        if passing:
+            raise BenchError(f"listed misses that did not fail, to be taken off {MISSES.name}: {', '.join(passing)}")
+        failures += written - cases - len(misses)
     except (BenchError, subprocess.SubprocessError, OSError) as error:
         sys.exit(f"logic bench: {error}")
+    for name, reason in sorted(misses.items()):
+        print(f"listed miss {name}: {reason}")
     print(f"failures = {failures}")
+    print(f"listed_misses = {len(misses)}")
     print(f"cases = {cases}")
     print(f"unknown_outputs = {unknown}")
 

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from assure_lock.plant import Plant, load_parameters
-from benches.logic import PARAMS_TT, BenchError, defined_cases, parse_figure, parse_results, slowest
+from benches.logic import (MISSES, PARAMS_TT, BenchError, case_names, defined_cases, failed_cases, listed_misses,
+                           parse_figure, parse_results, slowest)
 
 sys.path.insert(0, str(Path(__file__).parent / "logic"))
 from loop import (EXTRA_BASE, FIELDS, PERIOD, SLOTS, Extremes, LossCounter, Outputs, decode,  # noqa: E402
@@ -38,6 +39,31 @@ def test_results_counted():
 def test_results_missing_or_garbled(name):
     with pytest.raises(BenchError):
         parse_results(CASES / name)
+
+
+def test_failed_cases_named():
+    assert failed_cases(CASES / "results_mixed.xml") == {"cold_start_n16", "reference_loss"}
+    assert failed_cases(CASES / "results_pass.xml") == set()
+
+
+# LISTED MISSES
+def test_listed_miss_read():
+    defined = {"registers", "cold_start_n16"}
+    assert listed_misses(CASES / "misses_listed.toml", defined) == {
+        "cold_start_n16": "band 11 picked where the plant's nearest is band 12"}
+
+
+@pytest.mark.parametrize("name", ["misses_unknown.toml", "misses_no_reason.toml", "misses_garbled.toml",
+                                  "no_such_misses.toml"])
+def test_listed_miss_refused(name):
+    with pytest.raises(BenchError):
+        listed_misses(CASES / name, {"registers", "cold_start_n16"})
+
+
+def test_project_misses_name_cases():
+    defined = case_names(Path(__file__).parent / "logic" / "cases.py")
+    assert len(defined) == defined_cases(Path(__file__).parent / "logic" / "cases.py")
+    listed_misses(MISSES, defined)
 
 
 def test_cases_defined():

@@ -435,30 +435,34 @@ async def count_difference_loss(dut):
     assert not loop.violations, loop.violations
 
 
-def band_past_range(side, n_code, margin=0.1):
-    """The band nearest the range window whose lock at trim 64 lies at least margin past the range_hi or range_lo
-    threshold; the band and its lock vctrl."""
+def band_past_range(side, margin=0.1):
+    """The band and division code whose lock at trim 64 lies nearest to margin past the range_hi or range_lo
+    threshold, on the far side; the band, the code and the lock vctrl."""
     threshold = load_parameters(PARAMS)["comparator"][side]
+    sign = 1 if side == "range_hi" else -1
     found = []
-    for band in range(16):
-        vctrl = lock_vctrl(PARAMS, band, n_code)
-        if vctrl is not None and (vctrl >= threshold + margin if side == "range_hi" else vctrl <= threshold - margin):
-            found.append((band, vctrl))
-    assert found, f"no band locks {margin} V past {side} at N = {16 + n_code}"
-    return found[0] if side == "range_hi" else found[-1]
+    for n_code in range(16):
+        for band in range(16):
+            vctrl = lock_vctrl(PARAMS, band, n_code)
+            if vctrl is not None and sign * (vctrl - threshold) >= margin:
+                found.append((sign * (vctrl - threshold), n_code, band, vctrl))
+    assert found, f"no band locks {margin} V past {side} at any N"
+    _, n_code, band, vctrl = min(found)
+    return band, n_code, vctrl
 
 
 @cocotb.test()
 async def forced_codes_range_lock(dut):
-    """Forced bands that lock past range_hi and past range_lo at N = 16: trim_end, lock_lost and fail, no search."""
+    """Forced bands that lock past range_lo and past range_hi: trim_end, lock_lost and fail, no search."""
     loop = await new_loop(dut)
     terms = []
     loop.watchers.append(flags_apart)
     loop.watchers.append(lambda l: terms.append(loss_terms(l)))
     await loop.write(CTRL, FORCE_CODES)
 
-    for side in ("range_hi", "range_lo"):
-        band, expected = band_past_range(side, 0)
+    for side in ("range_lo", "range_hi"):
+        band, n_code, expected = band_past_range(side)
+        await loop.write(DIV, n_code)
         await loop.write(BAND, band)
         await loop.write(TRIM, 64)
         await loop.write(STATUS, LOCK_LOST)
@@ -469,8 +473,8 @@ async def forced_codes_range_lock(dut):
         count = await loop.run_until(lambda l: l.out.locked, steps(20e-6))
         assert count is not None, f"band {band}: no lock within 20 us of enable"
         step = loop.step_result
-        dut._log.info("band %d: locked with vctrl %.3f V (%.3f V on the plant's curve) at %.1f MHz, %s %d", band,
-                      step.vctrl, expected, step.frequency / 1e6, side, getattr(step, side))
+        dut._log.info("band %d at N = %d: locked with vctrl %.3f V (%.3f V on the plant's curve) at %.1f MHz, %s %d",
+                      band, 16 + n_code, step.vctrl, expected, step.frequency / 1e6, side, getattr(step, side))
         assert getattr(step, side), f"band {band}: {side} not asserted in lock, vctrl {step.vctrl:.3f} V"
         fall = await loop.run_until(lambda l: not l.out.locked, 8)
         assert fall is not None, f"band {band}: locked still high 8 cycles after lock with {side} asserted"

@@ -1,0 +1,2 @@
+[cold_start_n16
+reason = "unterminated table name"

@@ -1,0 +1,2 @@
+[cold_start_n31]
+reason = "no such case in the module"

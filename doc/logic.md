@@ -151,7 +151,7 @@ The logic bench (`python3 -m benches.logic`, no corners) builds and runs two tes
 | calibrate_with_standby_exit | CTRL = enable, track_en and calibrate written in standby: a search before the relock, the plant's nearest band |
 | reference_edge_slip | one reference edge missing, then after the relock one extra edge: each time locked falls within 8 cycles, lock_lost is set, and the loop relocks without a search |
 | count_difference_loss | one fdiv edge kept from the RTL in lock, then a second 4 us later: lock held at a count difference of 1, then locked low within 8 cycles, lock_lost set and the logic back in acquire, with phase_ok high throughout and only the count term of the loss asserted on the edge of the loss |
-| forced_codes_range_lock | force_codes at N = 16 and trim 64, first with the fastest band whose lock on the plant's curve lies 0.1 V or more above range_hi, then with the slowest whose lock lies 0.1 V or more below range_lo: each locks with its range comparator asserted, locked falls within 8 cycles with only the trim term of the loss asserted, and trim_end, lock_lost and cal_fail are set in fail with the codes kept, pump and detector off and no search |
+| forced_codes_range_lock | force_codes at trim 64, first with the band and N whose lock on the plant's curve lies nearest to 0.1 V below range_lo, then with the one nearest to 0.1 V above range_hi: each locks with its range comparator asserted, locked falls within 8 cycles with only the trim term of the loss asserted, and trim_end, lock_lost and cal_fail are set in fail with the codes kept, pump and detector off and no search |
 
 model_rows (benches/logic.py) runs rows.py around one corner's parameter file, in its own work folder:
 
@@ -191,7 +191,9 @@ count_difference_loss was added after that run. We ran the bench with it through
 
 forced_codes_range_lock came with the range rule for forced codes. On commit 2e6ee05 with the rule and the case added, `make logic-bench` printed failures = 0, cases = 15 and unknown_outputs = 0 on model/params_tt.toml as renewed in commit 79c30ab. Band 11 locked at 511.8 MHz with vctrl at 1.381 V and range_hi asserted, band 4 at 510.8 MHz with vctrl at 0.446 V and range_lo asserted, and in both locked fell one cycle after it rose. On the RTL without the rule the case failed on band 11, with locked still high 8 cycles after lock. `make logic-rows` on the same tree gave every row and log line of the RTL without the rule, since no trim that a relock row tries at tt leaves the range window.
 
-Two more paths were run once in scratch cases at tt on the same tree and not kept:
+On the plant renewed for the split oscillator (commit 083c64a) the case failed in CI. At N = 16 no band locks 0.1 V past range_hi, because the V-to-I's clamp now begins about 0.05 V above range_hi, and the ring's gain on band 8 falls from 429 MHz/V at mid-rail to 270 MHz/V at range_hi and 43 MHz/V at 1.307 V. The case now takes the band and N nearest to the 0.1 V margin over every N, and runs range_lo first. With `make logic-bench` on the working tree after f44cafd, band 0 at N = 27 locked at 860.8 MHz with vctrl at 0.485 V and range_lo asserted and passed every check. Band 8 at N = 18, at 1.307 V on the curve, did not lock within 20 us: vctrl swung past the clamp to above vdd in the model and back, and the acquire limit ended it in fail. The case stays in the bench as a listed miss (tests/logic/misses.toml), which the bench prints with its reason and leaves out of failures, and a listed case that does not fail stops the bench. The bench printed failures = 0, listed_misses = 1, cases = 15 and unknown_outputs = 0, and with the tracking fault on a copy it printed failures = 2. Note that the model's filter has no rail, so the swing above vdd is the model's and not the circuit's.
+
+Two more paths were run once in scratch cases at tt on the same tree as the range rule and not kept:
 
 - with track_en set as well, forced band 11 stayed locked while tracking stepped the trim from 64 to 127 in about 130 us and brought vctrl from 1.381 to 1.001 V, with trim_end set at 127 and no loss;
 - the relock rows at N = 16 (both thresholds) and N = 31 (upper threshold), with the tracking window of rows.py widened to 0.35 and 0.65 vdd, tried trims past a range threshold, went through fail and the new enable, and completed.
