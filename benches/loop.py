@@ -332,17 +332,25 @@ def ten_cycles(sim, band, vctrl, stepped):
     """Ten reference cycles on transistors from N x Fref with the reference 200 ps late, and the ring's own
     phase over the same cycles with the pump held off, which the model takes as its disturbance."""
     target = 31 * FREF
-    # the ring in the loop runs a little off its bench curve, so a free run moves vctrl onto N x Fref
+    # The ring in the loop runs a little off its bench curve, so free runs move vctrl onto N x Fref. The 5 mV
+    # step's gain reads a few percent above the static gain, so a second run corrects along the secant.
     trial = LoopRun(sim, band, 64, vctrl, stop=PUMP_OFF, name="cycles_trial")
     trial_frequency = trial.free_frequency()
-    vlock = vctrl + (target - trial_frequency) / stepped.result()["kvco"]
+    vsecond = vctrl + (target - trial_frequency) / stepped.result()["kvco"]
+    second = LoopRun(sim, band, 64, vsecond, stop=PUMP_OFF, name="cycles_second")
+    second_frequency = second.free_frequency()
+    if second_frequency == trial_frequency:
+        raise measure.MeasurementError("the two free runs before the ten cycles read the same frequency")
+    slope = (second_frequency - trial_frequency) / (vsecond - vctrl)
+    vlock = vsecond + (target - second_frequency) / slope
     cycles = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF + 12 / FREF, step_error=CYCLES_STEP,
-                     name="cycles").time_from(trial, target)
+                     name="cycles").time_from(second, target)
     with ThreadPoolExecutor(max_workers=1) as pool:
         drift = pool.submit(cycles.free_drift, 10)
         cycles.run()
         drift = drift.result()
-    figures = dict(cycles_trial_frequency_mhz=trial_frequency / 1e6, lock_vctrl_v=vlock,
+    figures = dict(cycles_trial_frequency_mhz=trial_frequency / 1e6, cycles_second_frequency_mhz=second_frequency / 1e6,
+                   secant_kvco_mhz_per_v=slope / 1e6, lock_vctrl_v=vlock,
                    cycles_free_drift_ps=drift[-1] * 1e12)
     return cycles, drift, figures
 
