@@ -269,7 +269,7 @@ def ring_rate_psd(offsets, isfs, phases, device_noise):
 # V-TO-I AND BIAS
 
 V2I_GROUPS = (
-    ("v2i_fast", re.compile(r"\.xv2i\.x?(mpfd|mpfc|mnfd)\.")),
+    ("v2i_fast", re.compile(r"\.xv2i\.x?(mpfd|mpfc|mnfd|mnfm|mnfs)\.")),
     ("v2i_input", re.compile(r"\.xv2i\.x?(mni|rd\d*|mnl)\.")),
     ("v2i_static", re.compile(r"\.xv2i\.")),
     ("bias", re.compile(r"\.xbias\.")),

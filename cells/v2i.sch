@@ -336,12 +336,22 @@ C {devices/lab_pin.sym} 440 2130 0 0 {name=l436 lab=istarve_n}
 C {devices/lab_pin.sym} 400 2100 0 0 {name=l437 lab=istarve_p}
 C {devices/lab_pin.sym} 440 2100 0 0 {name=l438 lab=vdd}
 T {copy into the fast nfet diode} 460 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 2100 0 0 {name=MNFD L=0.7 W=1.25 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 2100 0 0 {name=MNFD L=0.7 W=1.25 nf=1 mult=33 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 2070 0 0 {name=l439 lab=istarve_n}
-C {devices/lab_pin.sym} 760 2130 0 0 {name=l440 lab=vss}
+C {devices/lab_pin.sym} 760 2130 0 0 {name=l440 lab=nfd_s1}
 C {devices/lab_pin.sym} 720 2100 0 0 {name=l441 lab=istarve_n}
 C {devices/lab_pin.sym} 760 2100 0 0 {name=l442 lab=vss}
-T {fast nfet diode, one stage's worth of the ring's units} 780 2040 0 0 0.2 0.2 {}
+T {fast nfet diode, a stack of three at three times the ring's units: one stage's W/L at nine times the area, because this diode's flicker reaches the three stages at once} 780 2010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2100 0 0 {name=MNFM L=0.7 W=1.25 nf=1 mult=33 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2070 0 0 {name=l486 lab=nfd_s1}
+C {devices/lab_pin.sym} 1320 2130 0 0 {name=l487 lab=nfd_s2}
+C {devices/lab_pin.sym} 1280 2100 0 0 {name=l488 lab=istarve_n}
+C {devices/lab_pin.sym} 1320 2100 0 0 {name=l489 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 2100 0 0 {name=MNFS L=0.7 W=1.25 nf=1 mult=33 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 2070 0 0 {name=l490 lab=nfd_s2}
+C {devices/lab_pin.sym} 1640 2130 0 0 {name=l491 lab=vss}
+C {devices/lab_pin.sym} 1600 2100 0 0 {name=l492 lab=istarve_n}
+C {devices/lab_pin.sym} 1640 2100 0 0 {name=l493 lab=vss}
 T {STATIC PATH} 40 2210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2320 0 0 {name=MPSD L=1 W=3.5 nf=1 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 2290 0 0 {name=l443 lab=vdd}

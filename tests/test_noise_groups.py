@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
     ("m.xv2i.xmpfd.msky130_fd_pr__pfet_01v8_lvt", "v2i_fast"),
     ("m.xv2i.xmpfc.msky130_fd_pr__pfet_01v8_lvt", "v2i_fast"),
     ("m.xv2i.xmnfd.msky130_fd_pr__nfet_01v8", "v2i_fast"),
+    ("m.xv2i.xmnfm.msky130_fd_pr__nfet_01v8", "v2i_fast"),
+    ("m.xv2i.xmnfs.msky130_fd_pr__nfet_01v8", "v2i_fast"),
     ("m.xv2i.xmni.msky130_fd_pr__nfet_01v8_lvt", "v2i_input"),
     ("r.xv2i.xrd.x0.rbody", "v2i_input"),
     ("r.xv2i.xrd4.x0.rhead", "v2i_input"),
@@ -33,7 +35,7 @@ def test_every_v2i_group_holds_a_device_of_the_cell():
     groups = {}
     for name in names:
         groups.setdefault(group_of(f"m.xv2i.x{name.lower()}.device", V2I_GROUPS), []).append(name.lower())
-    assert sorted(groups["v2i_fast"]) == ["mnfd", "mpfc", "mpfd"]
+    assert sorted(groups["v2i_fast"]) == ["mnfd", "mnfm", "mnfs", "mpfc", "mpfd"]
     assert "mni" in groups["v2i_input"] and "mnl" in groups["v2i_input"]
     assert {"rd", "rd2", "rd3", "rd4"} <= set(groups["v2i_input"])
     assert len(groups["v2i_static"]) > 10
