@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 560 100 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 100 0 0 {name=C1 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 70 0 0 {name=l13 lab=vc1}
 C {devices/lab_pin.sym} 740 130 0 0 {name=l14 lab=vss}
-T {C1 61 pF: 75 units of 808 fF, so the zero stays low for the phase margin at the lower R} 770 40 0 0 0.2 0.2 {}
+T {C1 55 pF: 68 units of 808 fF. The zero stays low for the phase margin at the lower R, and relock at ss keeps its margin under 3 us} 770 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 100 0 0 {name=C2 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 70 0 0 {name=l15 lab=vc1}
 C {devices/lab_pin.sym} 900 130 0 0 {name=l16 lab=vss}
@@ -236,24 +236,3 @@ C {devices/lab_pin.sym} 1540 1530 0 0 {name=l340 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C70 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1670 0 0 {name=l341 lab=vc1}
 C {devices/lab_pin.sym} 100 1730 0 0 {name=l342 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1700 0 0 {name=C71 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1670 0 0 {name=l343 lab=vc1}
-C {devices/lab_pin.sym} 260 1730 0 0 {name=l344 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1700 0 0 {name=C72 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1670 0 0 {name=l345 lab=vc1}
-C {devices/lab_pin.sym} 420 1730 0 0 {name=l346 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 580 1700 0 0 {name=C73 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 580 1670 0 0 {name=l347 lab=vc1}
-C {devices/lab_pin.sym} 580 1730 0 0 {name=l348 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 1700 0 0 {name=C74 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1670 0 0 {name=l349 lab=vc1}
-C {devices/lab_pin.sym} 740 1730 0 0 {name=l350 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1700 0 0 {name=C75 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1670 0 0 {name=l351 lab=vc1}
-C {devices/lab_pin.sym} 900 1730 0 0 {name=l352 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1700 0 0 {name=C76 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1670 0 0 {name=l353 lab=vc1}
-C {devices/lab_pin.sym} 1060 1730 0 0 {name=l354 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 1700 0 0 {name=C77 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1670 0 0 {name=l355 lab=vc1}
-C {devices/lab_pin.sym} 1220 1730 0 0 {name=l356 lab=vss}
