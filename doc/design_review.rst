@@ -194,7 +194,7 @@ The landed logic, model and corners were read as netlists and sign-off waveforms
      - With force_codes set, band 11 at N = 16 and trim 64 locked at 511.8 MHz with vctrl at 1.381 V and range_hi asserted, and locked stayed high with no flag. With forced codes and tracking off the trim cannot move, so the asserted range comparator is the trim end and the loop has no margin left against drift.
      - low
      - With force_codes set and track_en clear, either range comparator asserted in lock is taken as the trim end whatever the code. The logic sets trim_end and lock_lost and goes to fail with cal_fail, without a search, as a loss at the trim end already does with forced codes. With track_en set, tracking still moves the forced trim and only a trim at its end counts.
-     - logic case forced_codes_range_lock in tests/logic/cases.py (logic_bench), with a band past range_hi and one past range_lo (15 of 15 pass at tt, make logic-bench on 2e6ee05 with the repair)
+     - logic case forced_codes_range_lock in tests/logic/cases.py (logic_bench), with a band past range_hi and one past range_lo (15 of 15 pass at tt, make logic-bench on 2e6ee05 with the repair). On the plant renewed for the split oscillator its range_hi half finds no lock past range_hi, because the V-to-I's clamp begins about 0.05 V above it, and the case is a listed miss of the logic bench (the logic note gives the run); the range_lo half passes
 
 Review of the oscillator's noise and power
 ------------------------------------------

@@ -191,7 +191,9 @@ count_difference_loss was added after that run. We ran the bench with it through
 
 forced_codes_range_lock came with the range rule for forced codes. On commit 2e6ee05 with the rule and the case added, `make logic-bench` printed failures = 0, cases = 15 and unknown_outputs = 0 on model/params_tt.toml as renewed in commit 79c30ab. Band 11 locked at 511.8 MHz with vctrl at 1.381 V and range_hi asserted, band 4 at 510.8 MHz with vctrl at 0.446 V and range_lo asserted, and in both locked fell one cycle after it rose. On the RTL without the rule the case failed on band 11, with locked still high 8 cycles after lock. `make logic-rows` on the same tree gave every row and log line of the RTL without the rule, since no trim that a relock row tries at tt leaves the range window.
 
-On the plant renewed for the split oscillator (commit 083c64a) the case failed in CI. At N = 16 no band locks 0.1 V past range_hi, because the V-to-I's clamp now begins about 0.05 V above range_hi, and the ring's gain on band 8 falls from 429 MHz/V at mid-rail to 270 MHz/V at range_hi and 43 MHz/V at 1.307 V. The case now takes the band and N nearest to the 0.1 V margin over every N, and runs range_lo first. With `make logic-bench` on the working tree after f44cafd, band 0 at N = 27 locked at 860.8 MHz with vctrl at 0.485 V and range_lo asserted and passed every check. Band 8 at N = 18, at 1.307 V on the curve, did not lock within 20 us: vctrl swung past the clamp to above vdd in the model and back, and the acquire limit ended it in fail. The case stays in the bench as a listed miss (tests/logic/misses.toml), which the bench prints with its reason and leaves out of failures, and a listed case that does not fail stops the bench. The bench printed failures = 0, listed_misses = 1, cases = 15 and unknown_outputs = 0, and with the tracking fault on a copy it printed failures = 2. Note that the model's filter has no rail, so the swing above vdd is the model's and not the circuit's.
+On the plant renewed for the split oscillator (commit 083c64a) the case failed in CI. At N = 16 no band locks 0.1 V past range_hi, because the V-to-I's clamp now begins about 0.05 V above range_hi. On that plant the ring's gain on band 8 fell from 429 MHz/V at mid-rail to 270 MHz/V at range_hi and 43 MHz/V at 1.307 V. The case now takes the band and N nearest to the 0.1 V margin over every N, and runs range_lo first. It stays in the bench as a listed miss (tests/logic/misses.toml), which the bench prints with its reason and leaves out of failures, and a listed case that does not fail stops the bench.
+
+With `make logic-bench` on model/params_tt.toml as renewed from the tt development run of the blocks bench on the stacked fast diode and the 55 pF C1, band 0 at N = 28 locked at 892.7 MHz with vctrl at 0.499 V and range_lo asserted and passed every check. Band 6 at N = 22, at 1.344 V on the curve where the gain is 28 MHz/V against 511 MHz/V at mid-rail, did not lock within 20 us: vctrl swung past the clamp and back, and the acquire limit ended it in fail. The bench printed failures = 0, listed_misses = 1, cases = 15 and unknown_outputs = 0, and with the tracking fault on a copy it printed failures = 2. Note that the model's filter has no rail, so vctrl can swing above vdd in the model, which the circuit cannot.
 
 Two more paths were run once in scratch cases at tt on the same tree as the range rule and not kept:
 

@@ -155,6 +155,24 @@ Every run below has the ring from its extracted layout (signoff/ring.toml, Magic
 
 The whole loop locks at every corner and agrees with the model within 3.6 %. At ss, where the floating plates had let it overshoot to +459 ps and agree only to 43.6 %, it now follows the model started from one constant frequency. The step gains up and down agree within 0.7 %, where they had differed by 37 % at tt, because the ring no longer drifts after its start. The whole transistor run takes 45 to 52 minutes of CPU a corner, over the 30 minutes that the specification allows, so the sign-off keeps the two-run form.
 
+## On the split oscillator
+
+`make loop-transistors CORNER=...` on commit d220db5, one core each, the three corners side by side on the development headers. The cells are the split V-to-I with the stacked fast nfet diode and the split ring (extracted), with C1 still at 75 units. C1 went to 68 units in the next commit, and the whole loop was not rerun on that. The runs shared the 8 cores with blocks bench runs, so the CPU figures are high.
+
+| Figure (make loop-transistors, d220db5) | tt | ss | ff |
+|---|---|---|---|
+| band, start vctrl (V) | 2, 1.0030 | 0, 0.8090 | 4, 1.0265 |
+| start frequency from the free run (MHz), first phase error (ps) | 1002.41, -1000 | 996.73, -999 | 999.77, -998 |
+| locked (counts and errors under 100 ps over the last 0.5 us) | 1 | 1 | 1 |
+| static phase error, mean of the last 16 cycles (ps) | 5.8 | 13.2 | 10.5 |
+| power over the last 0.5 us (mW) | 5.36 | 3.96 | 6.73 |
+| agreement with the model, started from the run's own start frequency (%) | 3.8 | 4.5 | 3.2 |
+| Kvco from the pump pulse, up and down (MHz/V) | 633.5, 637.6 | 551.7, 552.9 | 825.8, 828.9 |
+| Kvco from the 5 mV step, up and down, and from the DC sweep (MHz/V) | 629.7, 623.0, 632.8 | 534.7, 528.6, 569.9 | 822.4, 818.0, 821.4 |
+| CPU of the 3 us run, of the whole target (s) | 3492, 3990 | 3122, 3631 | 3642, 4246 |
+
+The whole loop locks at every corner and agrees with the model within 4.5 %. The start frequency lies up to 1 % above N x 32 MHz, because the target starts at the bench curve's vctrl, and the loop pulls it in within the run. At tt the loop bench's settling run, whose ring is the fitted stand-in, gave 8.7 ps of static phase error and its ten transistor cycles 5.46 mW (signoff sim on the tree after daef215, cells before the stacked diode), against 5.8 ps and 5.36 mW here.
+
 ## Open items
 
 - The whole transistor runs are make targets, recorded here and in the README, and not part of the sign-off.

@@ -11,7 +11,7 @@ The filter is the second-order passive network of the loop: R from vctrl to vc1,
 ## Sizes
 
 - R is four series segments of res_high_po_1p41 with L = 11.6 um, about 11.7 kOhm in all. The wide body keeps the resistor noise and mismatch low.
-- C1 is 75 units of cap_mim_m3_1, 19.95 um x 19.95 um, each its own instance, about 61 pF.
+- C1 is 68 units of cap_mim_m3_1, 19.95 um x 19.95 um, each its own instance, about 55 pF. With 75 units (61 pF) relock from the lower tracking threshold at N = 31 and ss took 3.03 us in the blocks bench's model rows once the stacked fast diode had lowered kv by about 6 %. With 68 units it takes 2.66 us there (the model rows on that run's ss plant with C1 scaled, the ss run of the attempts note on the jitter goal), and the peaking rises to at most 2.26 dB in the model at the codes reached.
 - C2 is 2 units of cap_mim_m3_1, 21.65 um x 21.65 um.
 
 The kit's MIM model computes C = Ca (W + dw)(L + dw) with Ca = 2.0 fF/um2 and dw = 0.15 um at the nominal corner. This is an area term plus an edge term of 0.15 fF per um of perimeter (Ca dw / 2). One C1 unit is 808 fF and one C2 unit 950 fF at tt. The resistor body is 325 ohm per square with a single head of 346 ohm um over the width, so one segment is about 4.25 kOhm.
