@@ -2,7 +2,7 @@
 
 The sign-off corners pair slow transistors with a hot, low supply and fast transistors with a cold, high supply, with the resistors and capacitors following the transistors. The specification's ranges (1.71 to 1.89 V, -40 to 125 C) allow other combinations, and some of them are harder for a single block. We run each leaf block's shortest bench once at four such crossings, outside CI, with `make crossings`. The target runs two ngspice processes at a time and writes build/crossings/POINT/results.txt and results.json. `BLOCKS` and `POINTS` pick a subset, and tt, ss and ff are also accepted as points.
 
-Every run below was made on the V-to-I and ring before the split oscillator (static and fast starve lines, commit 7b183c5 and after). None has been repeated on the present V-to-I, ring and loop filter, so the crossings are open for them.
+Runs A to F were made on the V-to-I and ring before the split oscillator (static and fast starve lines, commit 7b183c5 and after). Run G repeats the V-to-I and the ring on the split oscillator with the stacked fast nfet diode. The loop at the crossings (runs D and E) has not been repeated on the split oscillator and its 55 pF C1, so that part stays open.
 
 The ring is simulated from its extracted layout (capacitance only), driven by the schematic V-to-I and bias. Every other block is simulated from its schematic. Each run below was made in a clean checkout of the named commit, where make rebuilt the netlists and extracted the ring again. The three extracted rings are identical.
 
@@ -53,6 +53,7 @@ We kept the supply and temperature of the sign-off corner for the two passives c
 | D | `make crossings BLOCKS=loop WORKERS=8` | 158d813 | 2026-12-23, 04:50 to 05:14 | the blocks bench at each point, its loop model and the RTL around it | 10997 s of CPU in all |
 | E | `make crossings BLOCKS="pfd loop" POINTS=ff_passives_high WORKERS=3` | 5ae2fe2 | 2026-12-23, 05:58 to 07:00 | detector, pump deck and the blocks bench at ff_passives_high after the phase window change, beside the CI run at low priority | 288 runs, 3995 s |
 | F | `make crossings BLOCKS=pfd POINTS="ss_cold ff_hot_low ss_passives_low" WORKERS=3` | e565339 | 2026-12-23, 07:00 to 07:04 | detector and pump deck at the other three points on the wider window (same circuit as 5ae2fe2) | |
+| G | `make crossings BLOCKS="v2i ring" WORKERS=2` | d220db5 | 2026-12-23, 23:29 to 23:50 | V-to-I and ring on the split oscillator with the stacked fast diode, beside other runs | |
 
 Run A holds the detector and pump before the RV11 and RV12 repair, and run B after it. Run C repeats the ring on the same ring as run A, and its range figures equal run A's to the last digit. The cp_dc testbench changed between runs A and B (331d949). In run A each code's window sweep is one run of cp_dc with its two code sources set. In run B cp_dc sweeps every code itself. Both take the worst of nine points from vdd/3 to 2vdd/3. The runs shared the machine's eight cores with other jobs through the project's core pool, so wall times are longer than the CPU alone would give.
 
@@ -98,16 +99,20 @@ Run E misses nothing at ff_passives_high. The clean-clone CI run on f6dd44b, whi
 
 ## Misses
 
-After the repair no specification row and no block budget of the detector or pump is missed at any crossing. The misses that stand are budgets from the plan's frequency plan, on the extracted ring (run C).
+No specification row of the V-to-I or the ring is missed at any crossing in run G. The misses that stand are budgets of the plan.
 
-| Point | Block | Figure | Value | Limit |
+| Point | Block | Figure | Value, run G | Limit |
 |---|---|---|---|---|
-| ss_cold | ring | band 0 at mid-rail, trim 64 | 1031 MHz | at least 1040 MHz (architecture, Frequency plan and loop budget) |
-| ss_cold | ring | kv, band 15 at mid-rail | 0.608 /V | 0.4 to 0.6 /V (same) |
-| ss_passives_low | ring | kv, band 0 at mid-rail | 0.333 /V | 0.4 to 0.6 /V (same) |
-| ff_passives_high | ring | kv, band 15 at mid-rail | 0.628 /V | 0.4 to 0.6 /V (same) |
+| ss_cold | v2i | gm Rd at vdd/3 | 2.28 | at least 4 (architecture, Blocks) |
+| ff_hot_low | v2i | gm Rd at vdd/3 | 3.62 | at least 4 (same) |
+| ss_passives_low | v2i | gm Rd at vdd/3 | 2.98 | at least 4 (same) |
+| ss_cold | ring | band 0 at mid-rail, trim 64 | 1008 MHz | at least 1040 MHz (architecture, Frequency plan and loop budget) |
+| ss_cold | ring | kv, band 0 and band 15 at mid-rail | 0.879 and 1.103 /V | 0.4 to 0.6 /V (same) |
+| ff_hot_low | ring | kv, band 15 at mid-rail | 0.699 /V | 0.4 to 0.6 /V (same) |
+| ss_passives_low | ring | kv, band 0 at mid-rail | 0.342 /V | 0.4 to 0.6 /V (same) |
+| ff_passives_high | ring | kv, band 0 and band 15 at mid-rail | 0.931 and 1.071 /V | 0.4 to 0.6 /V (same) |
 
-The sign-off corners already miss both budgets. In the sign-off run on 7e23d37 (README, Results) band 0 at mid-rail stays at 1015 MHz at ss, and kv at mid-rail spans 0.39 to 0.50 /V over the bands at ss. At ss_cold, 992 MHz still lies between band 0 at 0.45 vdd (987 MHz) and at mid-rail, inside the tracking window. kv of 0.333 /V keeps the bandwidth rows at ss_passives_low (run D, Loop at the crossings).
+The split ring's long starve units raise kv on every band (RV17), so the sign-off corners miss the kv budget as well, and the loop filter is centred on that spread. Band 0 at mid-rail at ss_cold lies under 1040 MHz as it did on the ring before. On the ring before, the misses of run C were band 0 at mid-rail at ss_cold (1031 MHz) and kv at mid-rail of 0.608, 0.333 and 0.628 /V at ss_cold, ss_passives_low and ff_passives_high.
 
 Run A's misses, all repaired in run B, were:
 
@@ -142,42 +147,44 @@ Run A, schematic, testbenches bias_dc, bias_startup, bias_compliance, bias_temp 
 
 ### V-to-I
 
-Run A, schematic, testbenches v2i_dc at trim 64 and v2i_settle with the settle bypass, where the extracted ring is parked as the load.
+Run G, schematic, testbenches v2i_dc at trim 64 and v2i_settle with the settle bypass, where the extracted ring is parked as the load.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| gm Rd at vdd/3 | at least 4 (architecture, Blocks) | 4.473 | 5.561 | 4.921 | 6.997 |
-| output current at vdd/2 (uA) |  | 25.91 | 30.97 | 29.99 | 31.18 |
-| (dI/dV)/I over 0.45 to 0.55 vdd (/V) |  | 0.7118 | 0.6938 | 0.7266 | 0.6116 |
-| clamped current over vdd/2 current |  | 1.426 | 1.495 | 1.497 | 1.499 |
-| input capacitance (pF) |  | 0.7779 | 0.7519 | 0.7562 | 0.7423 |
-| settling to 1 %, settle = 1 (ns) |  | 558.6 | 378.6 | 423.9 | 381.8 |
-| supply current in pd (uA) |  | 19 | 20.03 | 19.05 | 21 |
+| gm Rd at vdd/3 | at least 4 (architecture, Blocks) | 2.284, miss | 3.619, miss | 2.978, miss | 4.423 |
+| output current at vdd/2 (uA) |  | 522.7 | 688.6 | 649.4 | 660.9 |
+| (dI/dV)/I over 0.45 to 0.55 vdd (/V) |  | 1.295 | 0.9216 | 0.9747 | 1.033 |
+| clamped current over vdd/2 current |  | 1.382 | 1.237 | 1.196 | 1.448 |
+| input capacitance (pF) |  | 1.702 | 1.734 | 1.756 | 1.613 |
+| settling to 1 %, settle = 1 (ns) |  | 1092 | 404.1 | 791.4 | 316.6 |
+| supply current in pd (uA) |  | 19 | 21.03 | 19.14 | 21 |
+
+gm Rd at vdd/3 misses the plan's 4 at three points, as it does at ss and -40 C in the V-to-I note. With settle = 1 the current takes 1092 ns to settle to 1 % at ss_cold and 791 ns at ss_passives_low, against the sequencer's 406 ns bypass, so the band search there starts on a current still settling. What sets this time has not been traced (V-to-I note).
 
 ### Ring
 
-Run C, extracted layout driven by the schematic V-to-I and bias, testbench ring_tune at trim 64 and the point's own temperature. The clamped maximum is band 0 at trim 127 with vctrl at vdd.
+Run G, extracted layout driven by the schematic V-to-I and bias, testbench ring_tune at trim 64 and the point's own temperature. The clamped maximum is band 0 at trim 127 with vctrl at vdd.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| band 0 at 2vdd/3 (MHz) | at least 992 (spec row range_high) | 1164 | 1532 | 1273 | 1528 |
-| band 15 at vdd/3 (MHz) | at most 512 (spec row range_low) | 185.3 | 371.3 | 331.5 | 229.5 |
-| band 0 at mid-rail (MHz) | at least 1040 (architecture, Frequency plan and loop budget) | 1031, miss | 1381 | 1174 | 1310 |
-| band 15 at mid-rail (MHz) | at most 465 (architecture, Frequency plan and loop budget) | 224.9 | 438.4 | 381.6 | 286.5 |
-| clamped maximum, band 0, trim 127, vdd (MHz) |  | 1415 | 1811 | 1436 | 2014 |
-| ring and V-to-I power, band 0 at mid-rail (mW) |  | 1.339 | 2.137 | 1.756 | 2.228 |
-| kv, band 0 at vdd/3 (/V) |  | 0.5965 | 0.5698 | 0.4486 | 0.7242 |
-| kv, band 0 at mid-rail (/V) | 0.4 to 0.6 (architecture, Frequency plan and loop budget) | 0.4864 | 0.425 | 0.3331, miss | 0.5568 |
-| kv, band 0 at 2vdd/3 (/V) |  | 0.3742 | 0.3096 | 0.2393 | 0.4264 |
-| kv, band 15 at vdd/3 (/V) |  | 0.7329 | 0.6584 | 0.5642 | 0.7779 |
-| kv, band 15 at mid-rail (/V) | 0.4 to 0.6 (architecture, Frequency plan and loop budget) | 0.6081, miss | 0.5075 | 0.4223 | 0.6284, miss |
-| kv, band 15 at 2vdd/3 (/V) |  | 0.4754 | 0.378 | 0.3028 | 0.5 |
-| kv at vdd/3 over kv at mid-rail, band 0 |  | 1.226 | 1.341 | 1.347 | 1.301 |
-| kv at 2vdd/3 over kv at mid-rail, band 0 |  | 0.7693 | 0.7284 | 0.7182 | 0.7659 |
-| kv at vdd/3 over kv at mid-rail, band 15 |  | 1.205 | 1.297 | 1.336 | 1.238 |
-| kv at 2vdd/3 over kv at mid-rail, band 15 |  | 0.7818 | 0.7448 | 0.7171 | 0.7957 |
+| band 0 at 2vdd/3 (MHz) | at least 992 MHz (spec row range_high) | 1209 | 1518 | 1201 | 1712 |
+| band 15 at vdd/3 (MHz) | at most 512 MHz (spec row range_low) | 131 | 274.5 | 246.9 | 159.5 |
+| band 0 at mid-rail (MHz) | at least 1040 MHz (architecture, Frequency plan and loop budget) | 1008, miss | 1415 | 1140 | 1380 |
+| band 15 at mid-rail (MHz) | at most 465 MHz (architecture, Frequency plan and loop budget) | 197.6 | 367.7 | 319.2 | 246 |
+| clamped maximum, band 0, trim 127, vdd (MHz) |  | 1341 | 1606 | 1259 | 1982 |
+| ring and V-to-I power, band 0 at mid-rail (mW) |  | 2.802 | 4.067 | 3.663 | 4.169 |
+| kv, band 0 at vdd/3 (/V) |  | 1.571 | 1.114 | 0.9436 | 1.87 |
+| kv, band 0 at mid-rail (/V) | 0.4 to 0.6 /V (architecture, Frequency plan and loop budget) | 0.8793, miss | 0.4009 | 0.3424, miss | 0.9305, miss |
+| kv, band 0 at 2vdd/3 (/V) |  | 0.2943 | 0.1002 | 0.03914 | 0.492 |
+| kv, band 15 at vdd/3 (/V) |  | 1.711 | 1.403 | 1.265 | 1.707 |
+| kv, band 15 at mid-rail (/V) | 0.4 to 0.6 /V (architecture, Frequency plan and loop budget) | 1.103, miss | 0.6988, miss | 0.5893 | 1.071, miss |
+| kv, band 15 at 2vdd/3 (/V) |  | 0.3996 | 0.202 | 0.07549 | 0.6745 |
+| kv at vdd/3 over kv at mid-rail, band 0 |  | 1.787 | 2.779 | 2.756 | 2.009 |
+| kv at 2vdd/3 over kv at mid-rail, band 0 |  | 0.3347 | 0.2499 | 0.1143 | 0.5287 |
+| kv at vdd/3 over kv at mid-rail, band 15 |  | 1.551 | 2.007 | 2.146 | 1.594 |
+| kv at 2vdd/3 over kv at mid-rail, band 15 |  | 0.3623 | 0.2891 | 0.1281 | 0.6297 |
 
-The design review's DR6 asked for kv at both range thresholds at ss and -40 C. At ss_cold, kv at vdd/3 is 1.23 times its mid-rail value on band 0 and 1.21 times on band 15, so the V-to-I input is far from cut-off there (gm Rd 4.47 against at least 4).
+The split ring's gain falls steeply above mid-rail, because the V-to-I's clamp begins near 2vdd/3. At 2vdd/3 kv is between a tenth and a half of its mid-rail value, and at ss_passives_low 0.039 /V on band 0. The range_hi comparator therefore trips where the loop has little gain left (logic note, forced_codes_range_lock). In run C, on the ring before, the ratio was 0.72 to 0.80, and those figures are not repeated here.
 
 ### Divider
 
@@ -311,9 +318,10 @@ Run A, schematic, testbenches comparator_trip and comparator_step.
 ## Not run
 
 - The sign-off corners as points. The target accepts tt, ss and ff, and the sign-off run covers them.
-- Jitter at the crossings. The noise estimate is not built yet.
+- Jitter at the crossings. The noise estimate runs in the blocks bench at the sign-off corners only.
 - The whole loop on transistors, and the two-run loop bench.
 - Mismatch. Every run is nominal, including the pump deck, so its static phase offset is held here to the 40 ps budget and to static_phase_error_mismatch without the 3 sigma spread.
 - Trim steps (the trim deck) and the full ring sweep over bands, trims and three temperatures. The ring was run at trim 64, at the point's own temperature, on band 0 and band 15 alone.
 - The divider at other temperatures. Its test frequency is 1.2 times the clamped maximum at the point's own temperature, where the blocks bench takes the largest clamp over -40, 27 and 125 C.
+- The loop at the crossings (runs D and E) and the divider at the split ring's clamped maximum. The clamped maximum of run G is at most 1982 MHz (ff_passives_high), under the 2014 MHz of run C, whose 1.2 times (2417 MHz) the divider counted in run A.
 - The other blocks on a177a85. Between 5c4ea22 and a177a85 only the pump and detector schematics changed among the cells and the layout, so run A stands for the other blocks.

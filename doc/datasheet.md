@@ -61,31 +61,31 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from development runs of the blocks bench (benches/blocks.py, on the corner headers of `make dev`) on the cells of commit 637aca2, with the ring from its extracted layout (be2215e, capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the same runs measure at the same corner. Rows of the loop, trim, pump and flow benches come from the clean-clone `.ci/run` on 083c64a where they are given, and from the sign-off run on 79c30ab, on the V-to-I and ring before, where the row says so. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit f37b24f, with the ring from its extracted layout (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
-| Lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 206.6 | 150.3 | 286.0 | blocks bench ring sweep, extracted ring |
-| Highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1382 | 1103 | 1716 | blocks bench ring sweep, extracted ring |
-| Band overlap (% of the narrower span) | at least 10 | 53.3 | 45.9 | 59.4 | blocks bench ring sweep, extracted ring |
-| Trim step (% of f) | at most 1 | 0.55 | 0.50 | 0.59 | blocks bench ring sweep, extracted ring |
-| Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2081 MHz | 0 at 1584 MHz | 0 at 2641 MHz | blocks bench, divider schematic |
-| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.09 to 1.99 | 0.89 to 1.97 | 1.26 to 2.03 | model, fitted to the extracted ring |
-| Peaking (dB) | at most 2.5 | 1.80 | 1.66 | 2.06 | model, fitted to the extracted ring |
-| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.8 | 14.0 | 14.4 | logic RTL around the model |
-| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.53 | 2.81 | 2.34 | logic RTL around the model |
+| Lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 214.7 | 155.6 | 298.1 | blocks bench ring sweep, extracted ring |
+| Highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1399 | 1118 | 1734 | blocks bench ring sweep, extracted ring |
+| Band overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks bench ring sweep, extracted ring |
+| Trim step (% of f) | at most 1 | 0.52 | 0.48 | 0.56 | blocks bench ring sweep, extracted ring |
+| Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks bench, divider schematic |
+| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.01 to 1.97 | 0.85 to 2.00 | 1.17 to 2.00 | model, fitted to the extracted ring |
+| Peaking (dB) | at most 2.5 | 2.09 | 1.88 | 2.39 | model, fitted to the extracted ring |
+| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.0 | 14.6 | 14.5 | logic RTL around the model |
+| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.50 | 2.69 | 2.25 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |
-| Reference spur (dBc) | at most -32 at ss | -87.1 | -88.9 | -90.7 | locked detector and pump bench, schematic, with the extracted ring's Kvco |
-| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 10.60 | 10.57 | 9.57 | blocks bench, estimate (see Jitter) |
-| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -145.0 | -148.6 | -143.1 | blocks bench, estimate (see Jitter) |
-| Sum of the blocks' power at 992 MHz (mW) | | 4.74 | 4.05 | 6.22 | blocks bench power by block, extracted ring |
+| Reference spur (dBc) | at most -32 at ss | -87.2 | -89.2 | -91.8 | locked detector and pump bench, schematic, with the extracted ring's Kvco |
+| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 7.50 | 8.89 | 7.38 | blocks bench, estimate (see Jitter) |
+| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.5 | -150.1 | -145.8 | blocks bench, estimate (see Jitter) |
+| Sum of the blocks' power at 992 MHz (mW) | | 5.37 | 3.97 | 6.11 | blocks bench power by block, extracted ring |
 | Default pump current (uA) | | 20.05 | 16.30 | 24.57 | blocks bench, pump schematic fed by the bias cell |
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
-| Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.087, 0.120, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast, RTL of 70940e7 |
+| Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.090, 0.132, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures on the present cells are those of the clean-clone run named in the README. The whole transistor loop (`make loop-transistors`) has not been run on the present cells.
+The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors`) ran at tt, ss and ff on the stacked fast diode with C1 at 75 units and locked at every corner, and it was not rerun with the 55 pF C1.
 
-The stretch goal of 1.5 us for relock is not met (2.34 to 2.81 us over the corners).
+The stretch goal of 1.5 us for relock is not met (2.25 to 2.69 us over the corners).
 
 No offset is trimmed. The static phase error and both mismatch rows are untrimmed figures. The 7-bit trim sets the V-to-I's offset current, which moves the ring's frequency, and drift tracking drives it to keep vctrl near mid-rail. It does not correct an offset.
 
@@ -95,23 +95,23 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 | Figure (estimate, ps rms unless stated) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 10.60 | 10.57 | 9.57 |
-| Ring, its own devices | | 7.13 | 7.74 | 6.04 |
-| V-to-I | | 7.08 | 6.28 | 6.86 |
-| of which the fast diodes | | 6.77 | 5.90 | 6.64 |
-| of which the static path (offset, trim, reference, static diodes and filter) | | 1.72 | 1.89 | 1.50 |
-| of which input and Rd | | 1.13 | 0.97 | 0.90 |
-| Bias | | 1.27 | 1.56 | 1.04 |
-| Pump | | 1.28 | 1.42 | 1.00 |
-| Filter resistor | | 2.45 | 2.46 | 2.10 |
-| Reference driver | | 1.45 | 1.37 | 1.26 |
-| Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -93.2 | -95.0 | -93.5 |
-| Oscillator phase noise at 1 MHz, ring, V-to-I and bias, free-running (dBc/Hz) | | -90.4 | -93.3 | -89.9 |
-| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -145.0 | -148.6 | -143.1 |
-| ISF run frequency (MHz), largest gap between kick phases (cycle) | at most 1.5/24 | 1011.4, 0.048 | 1004.2, 0.048 | 1010.8, 0.046 |
-| Band and vctrl of the estimate, trim 64 | | band 1, 0.819 V | band 0, 0.858 V | band 3, 0.917 V |
+| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 7.50 | 8.89 | 7.38 |
+| Ring, its own devices | | 6.06 | 7.48 | 5.91 |
+| V-to-I | | 3.16 | 3.28 | 3.37 |
+| of which the fast diodes | | 2.67 | 2.59 | 2.93 |
+| of which the static path (offset, trim, reference, static diodes and filter) | | 1.48 | 1.72 | 1.39 |
+| of which input and Rd | | 0.82 | 1.03 | 0.93 |
+| Bias | | 1.16 | 1.53 | 0.99 |
+| Pump | | 1.20 | 1.44 | 1.02 |
+| Filter resistor | | 2.23 | 2.46 | 2.11 |
+| Reference driver | | 1.36 | 1.39 | 1.28 |
+| Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -95.6 | -95.3 | -93.6 |
+| Oscillator phase noise at 1 MHz, ring, V-to-I and bias, free-running (dBc/Hz) | | -94.7 | -94.7 | -92.5 |
+| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.5 | -150.1 | -145.8 |
+| ISF run frequency (MHz), largest gap between kick phases (cycle) | at most 1.5/24 | 1000.9, 0.046 | 1004.9, 0.048 | 1010.3, 0.046 |
+| Band and vctrl of the estimate, trim 64 | | band 2, 0.989 V | band 0, 0.817 V | band 3, 0.884 V |
 
-The figure of merit uses the oscillator's phase noise and the supply power of the V-to-I and ring. The V-to-I feeds the ring along two paths: the offset and trim current on static lines filtered after their last noisy device, and only the input's current on fast lines with diodes of one stage's worth. Before, all of the current ran through output diodes of nine and four stages' worth, which gave 13.8 ps at ss for about 16 mW more at tt. The attempts on the project's goal of 10 ps are in the attempts record on the jitter goal.
+The figure of merit uses the oscillator's phase noise and the supply power of the V-to-I and ring. The V-to-I feeds the ring along two paths: the offset and trim current on static lines filtered after their last noisy device, and only the input's current on fast lines with diodes of one stage's W/L. The fast nfet diode is a stack of three at nine times the area, because its flicker reaches the three stages at once. Before, all of the current ran through output diodes of nine and four stages' worth, which gave 13.8 ps at ss for about 16 mW more at tt. The attempts on the project's goal of 10 ps are in the attempts record on the jitter goal.
 
 Doubling one kick's charge changed the response by up to 5.3 % at tt, 4.8 % at ss and 3.3 % at ff.
 
@@ -121,16 +121,16 @@ The table gives the supply power of each block at 992 MHz (N = 31) from the bloc
 
 | Block | tt (uW) | ss (uW) | ff (uW) |
 |---|---|---|---|
-| V-to-I and ring | 3434 | 2869 | 4751 |
+| V-to-I and ring | 4064 | 2791 | 4644 |
 | Output buffer | 700 | 643 | 763 |
 | Divider | 309 | 293 | 333 |
 | Detector and pump | 177 | 145 | 217 |
 | Window comparators, both | 77.8 | 60.8 | 99.4 |
 | Bias | 35.6 | 29.5 | 44.0 |
 | control_ref ladder | 9.1 | 6.9 | 11.9 |
-| Sum | 4742 | 4048 | 6219 |
+| Sum | 5373 | 3970 | 6112 |
 
-The V-to-I and ring take about 72 % of the power. The loop filter draws no supply current.
+The V-to-I and ring take about 70 to 76 % of the power. At tt the search picks band 2 for 992 MHz, where the ring needs more current than on band 1, which it picked before the fast diode was stacked. The loop filter draws no supply current.
 
 The logic was not simulated for power. The final report of `make flow` on the RTL of commit 70940e7 holds a vectorless estimate of 0.83 mW at slow and 1.24 mW at fast, at the flow's default activity and with fdiv at its 148 MHz constraint. In lock fdiv runs at 32 MHz, so this is an upper estimate. Standby power was not measured.
 
@@ -138,22 +138,22 @@ The logic was not simulated for power. The final report of `make flow` on the RT
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| Ring with its bank | 3676 | drawn layout, 69.8 x 52.7 um, lvs check of signoff/ring.toml on be2215e |
-| Loop filter | 35700 | estimate from the schematic |
-| V-to-I | 74000 | estimate from the schematic |
+| Ring with its bank | 3676 | drawn layout, 69.8 x 52.7 um, lvs check of signoff/ring.toml |
+| Loop filter | 32500 | estimate from the schematic |
+| V-to-I | 74400 | estimate from the schematic |
 | control_ref | 8600 | estimate from the schematic |
 | Bias | 4000 | estimate from the schematic |
 | Charge pump | 3100 | estimate from the schematic |
 | Window comparators, both | 2500 | estimate from the schematic |
 | Detector, divider, output buffer and its dummy | 500 | estimate from the schematics |
-| Logic | 32202 (11790 of cells) | die of the logic flow, routed on sky130hd |
-| Total | about 164300 (0.164 mm2) | |
+| Logic | 32618 (11878 of cells) | die of the logic flow, routed on sky130hd |
+| Total | about 161900 (0.162 mm2) | |
 
-The estimate sums W x L over every device of each schematic, with every instance counted (two window comparators, two buffers, four divider cells). MIM capacitors are multiplied by 1.15 for their spacing in an array. Transistors, the V-to-I's MOS filter capacitors among them, and resistors are multiplied by 5. That allows a factor of about 3 from W x L to each device's footprint and 1.75 for wiring, which is the drawn ring's area over the summed footprints of its own devices. The same method gives 1950 um2 for the ring against its drawn 3676 um2. The V-to-I's estimate is dominated by its trim units and its static filter capacitors, and the loop filter's by C1, which grew from 38 to 61 pF with the split oscillator's higher gain. No analog block but the ring has been drawn, and the joined floorplan of the analog blocks and the logic has not been made.
+The estimate sums W x L over every device of each schematic, with every instance counted (two window comparators, two buffers, four divider cells). MIM capacitors are multiplied by 1.15 for their spacing in an array. Transistors, the V-to-I's MOS filter capacitors among them, and resistors are multiplied by 5. That allows a factor of about 3 from W x L to each device's footprint and 1.75 for wiring, which is the drawn ring's area over the summed footprints of its own devices. The same method gives 1950 um2 for the ring against its drawn 3676 um2. The V-to-I's estimate is dominated by its trim units and its static filter capacitors, and the loop filter's by C1, which grew from 38 to 55 pF with the split oscillator's higher gain. No analog block but the ring has been drawn, and the joined floorplan of the analog blocks and the logic has not been made.
 
 ## Plots
 
-The tuning, lock and phase-noise plots are drawn by `make plots` from the folders of the sign-off run on commit 79c30ab, on the V-to-I and ring before, and were not redrawn on the split oscillator. The layout picture is the present ring's, drawn by `make layout-plot`. They show the extracted ring's tuning at tt, the settling run's lock after a 1 ns step at tt, the phase noise at the output by source at ss (estimate, shown up to 16 MHz, where the integration ends) and the drawn ring. The plotting script drew them with its phase-noise range of the following commit.
+The tuning, lock and phase-noise plots are drawn by `make plots` from the folders of the sign-off run on commit f37b24f. The layout picture is the present ring's, drawn by `make layout-plot`. They show the extracted ring's tuning at tt, the settling run's lock after a 1 ns step at tt, the phase noise at the output by source at ss (estimate, shown up to 16 MHz, where the integration ends) and the drawn ring.
 
 ![Ring tuning at tt](plots/tuning_tt.png)
 
@@ -165,7 +165,7 @@ The tuning, lock and phase-noise plots are drawn by `make plots` from the folder
 
 ## Not run
 
-- The V-to-I cell's own testbenches beyond v2i_dc (the V-to-I cell note), the whole transistor loop and the corner crossings on the split oscillator.
+- The whole transistor loop with the 55 pF C1, and the loop at the corner crossings on the split oscillator (crossings note).
 - Mismatch at any corner but tt, and with more than 12 samples.
 - Layout, extraction and area of every analog block but the ring, and of the joined IP.
 - Power of the logic in simulation, and standby power.

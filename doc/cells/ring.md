@@ -48,26 +48,26 @@ The drawn ring runs well below its schematic, and below the schematic with the e
 
 ## Figures
 
-From the `.ci/run` sign-off run on a clean clone of commit 79c30ab (blocks bench, every corner), the extracted ring driven by the v2i and the bias cell on their schematics, trim code 64, f measured at p1 over 10 cycles, each tap loaded by an inverter of pfet W 1 and nfet W 0.5 plus 2 fF. Each corner was run at -40, 27 and 125 C, and kv at the corner's own temperature uses the tracking thresholds 0.45 and 0.55 vdd.
+From the clean-clone `.ci/run` on commit f37b24f (blocks bench, every corner), the extracted ring driven by the V-to-I and the bias cell on their schematics, trim code 64, f measured at p1 over 10 cycles, each tap loaded by an inverter of pfet W 1 and nfet W 0.5 plus 2 fF. Each corner was run at -40, 27 and 125 C, and kv at the corner's own temperature uses the tracking thresholds 0.45 and 0.55 vdd.
 
 | Figure | tt, 27 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
-| band 0 at mid-rail, own and slowest temperature (MHz) | 1222, 1182 | 966, 963 | 1544, 1445 |
-| band 15 at mid-rail, own and fastest temperature (MHz) | 317, 324 | 233, 233 | 442, 452 |
-| lowest frequency, band 15 at vdd/3, worst temperature (MHz) | 267.5 | 193.4 | 370.0 |
-| highest frequency, band 0 at 2vdd/3, worst temperature (MHz) | 1335 | 1081 | 1647 |
-| kv at mid-rail over bands 0 to 15 (/V) | 0.51 to 0.63 | 0.45 to 0.58 | 0.56 to 0.66 |
-| adjacent band overlap, smallest (% of the narrower span) | 53.2 | 40.7 | 64.7 |
-| largest single trim step at 0.45 and 0.55 vdd (%) | 0.71 | 0.64 | 0.74 |
-| drift at fixed codes over -40 to 125 C (+- %) | 4.6 | 8.3 | 4.5 |
-| creep at fixed vctrl from 50 ns to 2 us, band 0 and band 15 (%) | 0.000, 0.000 | -0.002, -0.002 | 0.000, -0.001 |
-| clamped maximum, band 0, trim 127, vctrl at vdd, fastest temperature (MHz) | 1843 | 1385 | 2352 |
-| ring and v2i power at mid-rail, band nearest 992 MHz (mW) | 19.23 | 15.09 | 24.91 |
+| band 0 at mid-rail, own and slowest temperature (MHz) | 1325, 1283 | 1024, 1008 | 1696, 1601 |
+| band 15 at mid-rail, own and fastest temperature (MHz) | 292, 292 | 209, 209 | 412, 414 |
+| lowest frequency, band 15 at vdd/3, worst temperature (MHz) | 214.7 | 155.6 | 298.1 |
+| highest frequency, band 0 at 2vdd/3, worst temperature (MHz) | 1399 | 1118 | 1734 |
+| kv at mid-rail over bands 0 to 15 (/V) | 0.65 to 0.91 | 0.48 to 0.74 | 0.75 to 0.99 |
+| adjacent band overlap, smallest (% of the narrower span) | 51.2 | 44.0 | 57.0 |
+| largest single trim step at 0.45 and 0.55 vdd (%) | 0.52 | 0.48 | 0.56 |
+| drift at fixed codes over -40 to 125 C (+- %) | 6.7 | 9.5 | 7.3 |
+| creep at fixed vctrl from 50 ns to 2 us, band 0 and band 15 (%) | -0.017, -0.023 | 0.041, -0.006 | -0.032, -0.030 |
+| clamped maximum, band 0, trim 127, vctrl at vdd, fastest temperature (MHz) | 1757 | 1341 | 2223 |
+| ring and V-to-I power at 992 MHz, band nearest (mW) | 4.06 | 2.79 | 4.64 |
 
-The gain is lowest on band 0, where the switches limit part of each transition, and lowest at ss and 125 C. The bandwidth rows hold at every corner with the 19.5 kOhm filter (README).
+The gain is highest on the slow bands, where the ring is fully starved, and lowest on band 0, where the switches limit part of each transition. range_high keeps 12.7 % of margin at ss (1118 MHz). The bandwidth rows hold at every corner with the 11.7 kOhm and 55 pF filter (README).
 
 ## Open items
 
-- Band 15 at mid-rail reaches 452 MHz at ff at the worst temperature, under the architecture's budget of 465 MHz, where it reached 477 MHz on the V-to-I before. It stays under 512 MHz, so the search for N = 16 always has a band on either side of its target.
+- Band 15 at mid-rail reaches 414 MHz at ff at the worst temperature, under the architecture's budget of 465 MHz and under 512 MHz, so the search for N = 16 always has a band on either side of its target.
 - The clamped maximum at ff sets the divider's test frequency (see the divider note).
 - The extraction has no wire resistance (parasitics = "c").

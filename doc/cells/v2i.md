@@ -67,26 +67,32 @@ pd = 1 opens the copy that feeds the reference diode, pulls nb, the static nfet 
 
 ## Figures
 
-From the schematic, testbench v2i_dc on the cells of 637aca2 (iref from a bench sink of 20 uA times vdd/1.8, trim 64, the output read through one ring stage of n starve units, 11 fast and 10 static, with their drains at vdd):
+From the schematic, testbenches v2i_dc (trim 64, the output read through one ring stage of starve units, 11 fast and 10 static, with their drains at vdd) and v2i_settle (settle = 1, the extracted ring parked as the load), run by `make crossings BLOCKS=v2i POINTS="tt ss ff"` on f37b24f and by run G of the crossings note on d220db5, which holds the same V-to-I:
 
 | Figure | tt, 27 C | ss, 125 C | ff, -40 C | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|
-| gm Rd of the input at vctrl = vdd/3 | 3.58 | 3.22 | 4.10 | 2.28 | 4.40 |
-| stage current at vdd/2 (uA) | 619 | 542 | 719 | 493 | 766 |
-| (dI/dV)/I over 0.45 to 0.55 vdd (/V) | 1.11 | 0.99 | 1.18 | 1.29 | 0.91 |
-| clamped current at vctrl = vdd over vdd/2 | 1.36 | 1.27 | 1.45 | 1.39 | 1.28 |
-| supply current, with iref and the probe (uA) | 1970 | 1749 | 2260 | 1588 | 2412 |
-| input capacitance at vdd/2, ac at 1 MHz (pF) | 1.66 | 1.68 | 1.66 | 1.70 | 1.66 |
+| gm Rd of the input at vctrl = vdd/3 | 3.58 | 3.22 | 4.10 | 2.28 | 3.62 |
+| stage current at vdd/2 (uA) | 655 | 577 | 758 | 523 | 689 |
+| (dI/dV)/I over 0.45 to 0.55 vdd (/V) | 1.09 | 0.95 | 1.14 | 1.29 | 0.92 |
+| clamped current at vctrl = vdd over vdd/2 | 1.34 | 1.25 | 1.43 | 1.38 | 1.24 |
+| input capacitance at vdd/2, ac at 1 MHz (pF) | 1.66 | 1.68 | 1.66 | 1.70 | 1.73 |
+| settling of the current to 1 % with settle = 1 (ns) | 474 | 894 | 300 | 1092 | 404 |
+| supply current with pd = 1 (uA) | 20.0 | 19.1 | 21.0 | 19.0 | 21.0 |
 
-gm Rd at vdd/3 stays under the plan's 4 at ss and -40 C (2.28). The input runs at the density of the cell before, but the fast diode at L 1 leaves it less drain voltage. More input units raise it slowly (2.59 with 192 units of W 10 L 0.5 at the fast path's current before the ninth resistor, with 2.2 pF on vctrl), so the input was kept at 144 units and its figure stands as a miss of the budget, not of a row.
+The ss, -40 C column is the crossing ss_cold (1.71 V) and the ff, 125 C column the crossing ff_hot_low (1.71 V).
 
-From the blocks bench (development runs on the cells of 637aca2, extracted ring), starve_table and v2i_settle:
+gm Rd at vdd/3 stays under the plan's 4 at ss and -40 C (2.28). The fast diode at L 1 leaves the input less drain voltage, and more input units raise it slowly (2.59 with 192 units of W 10 L 0.5 before the ninth resistor, with 2.2 pF on vctrl), so the input was kept at 144 units and its figure stands as a miss of the budget, not of a row.
+
+With settle = 1 the current still settles to 1 % in 474 ns at tt and 894 ns at ss, against the sequencer's 406 ns bypass, so the band search at ss counts on a current still settling. The blocks bench reads the same time constant from its own settle run (103, 194 and 65 ns at tt, ss and ff, clean-clone `.ci/run` on f37b24f). The cold start and temperature ramp rows hold at every corner. The time constant was 221 ns at ss with W 1 bypasses and half the filter capacitance, 196 ns with W 4 bypasses, and 187 ns with the reference copy back at 320 uA (blocks bench development runs), so neither the switches nor the copy set it alone. What does set it has not been traced.
+
+From the schematic, testbench v2i_trim_ring on band 8 (codes 48, 63, 64 and 80, the schematic ring, run with `python3 -m benches.dev` on f37b24f):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| static filter corner (kHz) | 32.1 | 27.8 | 37.2 |
-| settling time constant of the ring current with settle = 1 (ns) | 102 | 187 | 64 |
+| ring frequency at trim 80, band 8, vctrl 0.45 vdd (MHz) | 561 | 400 | 811 |
+| step from trim 63 to 64 (the carry into the unary groups), probe current and frequency (%) | 0.37, 0.34 | 0.34, 0.29 | 0.37, 0.38 |
+| exponent of frequency against probe current, trim 48 to 80 | 0.92 | 0.84 | 1.03 |
 
-With settle = 1 the ring current still settles with 187 ns at ss, so after the sequencer's 406 ns about a tenth of the last step remains for the filter's own time constant. The band search then counts a little low at first. The cold start and temperature ramp rows hold at every corner, and the settling is not bounded by the bypass alone: at ss the time constant was 221 ns with W 1 bypasses and half the filter capacitance, 196 ns with W 4 bypasses, and 187 ns with the reference copy back at 320 uA (blocks bench development runs), so neither the switches nor the copy set it alone. What does set it has not been traced.
+The probe is one more stage's starve units on all four lines with their drains held at mid-rail, so its current follows the sum of the fast and static currents that a stage receives.
 
-The power of the V-to-I and ring at 992 MHz is 3.43 mW at tt (blocks bench power by block), against 17.8 mW for the cell before. The trim step under mismatch and the n to p ratio come from the trim deck of the sign-off (bench trim, 12 fixed-seed samples at tt). The trim into the ring (v2i_trim_ring) was not rerun on this cell.
+The static filter corner is 32, 28 and 37 kHz at tt, ss and ff (starve_table in the blocks bench). The power of the V-to-I and ring at 992 MHz is 4.06 mW at tt on band 2, 2.79 mW at ss and 4.64 mW at ff (blocks bench power by block). The trim step under mismatch and the n to p ratio come from the trim deck of the sign-off (bench trim, 12 fixed-seed samples at tt).
