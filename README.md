@@ -136,7 +136,7 @@ The whole transistor loop is the make target `make loop-transistors CORNER=tt` (
 | start frequency, first phase error | 1002.4 MHz, -1000 ps | 996.7 MHz, -999 ps | 999.8 MHz, -998 ps |
 | CPU of the 3 us run, of the whole target (s) | 3492, 3990 | 3122, 3631 | 3642, 4246 |
 
-The whole loop and the loop bench agree at tt. The settling run, whose ring is the fitted stand-in, gives 11.9 ps of static phase error and the ten transistor cycles 5.36 mW in the CI run, against 5.8 ps and 5.36 mW on transistors alone. The loop note has the runs before.
+On the final cells with the 55 pF C1 the whole loop at ss locked with 4.0 ps of static phase error, 3.96 mW and 4.4 % agreement; the tt and ff runs on those cells had not finished when this was written. The whole loop and the loop bench agree at tt. The settling run, whose ring is the fitted stand-in, gives 11.9 ps of static phase error and the ten transistor cycles 5.36 mW in the CI run, against 5.8 ps and 5.36 mW on transistors alone. The loop note has the runs before.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
@@ -185,7 +185,7 @@ make test        # installs the Python requirements (cocotb among them) and runs
 
 `signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the ring's layout from its script, runs `make test` and then `signoff run` on every configuration in signoff/ (assure_lock.toml, kind models, and ring.toml, kind analog).
 
-While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring, `make extracted` writes its extracted netlist (build/extracted/ring.spice), `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop at the crossings was run only on the V-to-I before the present one.
+While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring, `make extracted` writes its extracted netlist (build/extracted/ring.spice), `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop model there (run H) misses peaking at two points and each bandwidth row at one, which stay open.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 The sign-off corners pair slow transistors with a hot, low supply and fast transistors with a cold, high supply, with the resistors and capacitors following the transistors. The specification's ranges (1.71 to 1.89 V, -40 to 125 C) allow other combinations, and some of them are harder for a single block. We run each leaf block's shortest bench once at four such crossings, outside CI, with `make crossings`. The target runs two ngspice processes at a time and writes build/crossings/POINT/results.txt and results.json. `BLOCKS` and `POINTS` pick a subset, and tt, ss and ff are also accepted as points.
 
-Runs A to F were made on the V-to-I and ring before the split oscillator (static and fast starve lines, commit 7b183c5 and after). Run G repeats the V-to-I and the ring on the split oscillator with the stacked fast nfet diode. The loop at the crossings (runs D and E) has not been repeated on the split oscillator and its 55 pF C1, so that part stays open.
+Runs A to F were made on the V-to-I and ring before the split oscillator (static and fast starve lines, commit 7b183c5 and after). Run G repeats the V-to-I and the ring on the split oscillator with the stacked fast nfet diode. Run H repeats the loop model at the four points on the split oscillator with the 55 pF C1, and it misses three specification rows there (Loop at the crossings).
 
 The ring is simulated from its extracted layout (capacitance only), driven by the schematic V-to-I and bias. Every other block is simulated from its schematic. Each run below was made in a clean checkout of the named commit, where make rebuilt the netlists and extracted the ring again. The three extracted rings are identical.
 
@@ -54,10 +54,28 @@ We kept the supply and temperature of the sign-off corner for the two passives c
 | E | `make crossings BLOCKS="pfd loop" POINTS=ff_passives_high WORKERS=3` | 5ae2fe2 | 2026-12-23, 05:58 to 07:00 | detector, pump deck and the blocks bench at ff_passives_high after the phase window change, beside the CI run at low priority | 288 runs, 3995 s |
 | F | `make crossings BLOCKS=pfd POINTS="ss_cold ff_hot_low ss_passives_low" WORKERS=3` | e565339 | 2026-12-23, 07:00 to 07:04 | detector and pump deck at the other three points on the wider window (same circuit as 5ae2fe2) | |
 | G | `make crossings BLOCKS="v2i ring" WORKERS=2` | d220db5 | 2026-12-23, 23:29 to 23:50 | V-to-I and ring on the split oscillator with the stacked fast diode, beside other runs | |
+| H | `make crossings BLOCKS=loop WORKERS=5` | 4b4b3b0 | 2026-12-24, 01:51 to 02:53 | the blocks bench at each point on the split oscillator with the 55 pF C1, beside three whole transistor loops | |
 
 Run A holds the detector and pump before the RV11 and RV12 repair, and run B after it. Run C repeats the ring on the same ring as run A, and its range figures equal run A's to the last digit. The cp_dc testbench changed between runs A and B (331d949). In run A each code's window sweep is one run of cp_dc with its two code sources set. In run B cp_dc sweeps every code itself. Both take the worst of nine points from vdd/3 to 2vdd/3. The runs shared the machine's eight cores with other jobs through the project's core pool, so wall times are longer than the CPU alone would give.
 
 ## Loop at the crossings
+
+Run H closes the loop model of the blocks bench at each point on the split oscillator, with the stacked fast diode and the 55 pF C1, fitted to the point's own ring sweep and blocks, with the present RTL around it.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| bandwidth, lowest over N and the codes reached (MHz) | at least 0.8 (spec row bandwidth_min) | 0.858 | 0.966 | 0.770, miss | 1.443 |
+| bandwidth, highest (MHz) | at most 2.2 (spec row bandwidth_max) | 1.968 | 1.984 | 1.977 | 2.211, miss |
+| peaking (dB) | at most 2.5 (spec row peaking) | 1.986 | 2.586, miss | 3.111, miss | 1.393 |
+| cold start (us) | at most 30 (spec row cold_start) | 14.59 | 14.31 | 14.41 | 15.03 |
+| relock from standby (us) | at most 3 (spec row relock) | 2.66 | 2.28 | 2.22 | 2.84 |
+| lock losses on the temperature ramps | 0 (spec row temperature_ramp) | 0 | 0 | 0 | 0 |
+| reference spur (dBc) | at most -32 (spec row reference_spur) | -77.8 | -89.8 | -86.3 | -91.6 |
+
+The split ring's wide kv spread (RV17) leaves the filter no room at the crossings. With low resistors and capacitors the zero of R and C1 moves up while the pump current rises, so the peaking reaches 3.11 dB and the lowest bandwidth 0.77 MHz at ss_passives_low. High passives with fast transistors put the highest bandwidth at 2.21 MHz. The 55 pF C1 that bought relock margin at ss raised the peaking everywhere. These misses are open. They need a narrower kv spread over the bands or a filter that tracks the passives, and were not repaired in this landing.
+
+Runs D and E below were made on the V-to-I and ring before the split oscillator.
+
 
 Run D closes the loop model of the blocks bench at each point, fitted to the point's own ring sweep and blocks, with the RTL of 70940e7 around it. It answers the question the kv misses below leave open. bandwidth_min holds at ss_passives_low with 0.99 MHz, where band 0's kv at mid-rail is 0.333 /V, because the loop's gain is kv times f, f is higher there (band 0 at mid-rail 1174 MHz against 1015 MHz at ss), and the pump current, vdd/3 across a resistor, rises as the resistors fall.
 
@@ -98,6 +116,8 @@ The third was taken into the circuit. The window inverters of the detector went 
 Run E misses nothing at ff_passives_high. The clean-clone CI run on f6dd44b, which holds the same circuit, gives relock of 2.44, 2.47 and 2.28 us at tt, ss and ff against 2.69, 2.84 and 2.47 us before, with the same bandwidth and peaking. The loop of run D at the other three points was not rerun on the wider window. A wider window only lets lock be declared sooner and keeps phase_ok high over a larger error, so their relock, cold start and ramp figures are expected to hold or improve, but that is an expectation, not a run. The detector and the pump deck at those three points on the new circuit are in run F.
 
 ## Misses
+
+Run H misses three specification rows of the loop: peaking at ff_hot_low (2.59 dB) and ss_passives_low (3.11 dB), bandwidth_min at ss_passives_low (0.77 MHz) and bandwidth_max at ff_passives_high (2.21 MHz), as above. The rest of this section concerns the V-to-I and the ring.
 
 No specification row of the V-to-I or the ring is missed at any crossing in run G. The misses that stand are budgets of the plan.
 
@@ -323,5 +343,5 @@ Run A, schematic, testbenches comparator_trip and comparator_step.
 - Mismatch. Every run is nominal, including the pump deck, so its static phase offset is held here to the 40 ps budget and to static_phase_error_mismatch without the 3 sigma spread.
 - Trim steps (the trim deck) and the full ring sweep over bands, trims and three temperatures. The ring was run at trim 64, at the point's own temperature, on band 0 and band 15 alone.
 - The divider at other temperatures. Its test frequency is 1.2 times the clamped maximum at the point's own temperature, where the blocks bench takes the largest clamp over -40, 27 and 125 C.
-- The loop at the crossings (runs D and E) and the divider at the split ring's clamped maximum. The clamped maximum of run G is at most 1982 MHz (ff_passives_high), under the 2014 MHz of run C, whose 1.2 times (2417 MHz) the divider counted in run A.
+- The divider at the split ring's clamped maximum. The clamped maximum of run G is at most 1982 MHz (ff_passives_high), under the 2014 MHz of run C, whose 1.2 times (2417 MHz) the divider counted in run A.
 - The other blocks on a177a85. Between 5c4ea22 and a177a85 only the pump and detector schematics changed among the cells and the layout, so run A stands for the other blocks.

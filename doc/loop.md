@@ -173,6 +173,8 @@ The whole loop locks at every corner and agrees with the model within 3.6 %. At 
 
 The whole loop locks at every corner and agrees with the model within 4.5 %. The start frequency lies up to 1 % above N x 32 MHz, because the target starts at the bench curve's vctrl, and the loop pulls it in within the run. At tt the loop bench's settling run, whose ring is the fitted stand-in, gave 8.7 ps of static phase error and its ten transistor cycles 5.46 mW (signoff sim on the tree after daef215, cells before the stacked diode), against 5.8 ps and 5.36 mW here.
 
+On the final cells (commit 4b4b3b0, C1 at 68 units) `make loop-transistors` was started at tt, ss and ff, one core each beside the loop crossings. The ss run locked with a static phase error of 4.0 ps, 3.96 mW and an agreement of 4.4 % (start 996.73 MHz, first error -999 ps, 3078 s of CPU for the 3 us run). The tt and ff runs had not finished when this was written.
+
 ## Open items
 
 - The whole transistor runs are make targets, recorded here and in the README, and not part of the sign-off.
