@@ -333,7 +333,7 @@ def ten_cycles(sim, band, vctrl, stepped):
     phase over the same cycles with the pump held off, which the model takes as its disturbance."""
     target = 31 * FREF
     # The ring in the loop runs a little off its bench curve, so free runs move vctrl onto N x Fref. The 5 mV
-    # step's gain reads a few percent above the static gain, so a second run corrects along the secant.
+    # step's gain reads a few percent off the gain over a larger move, so a second run corrects along the secant.
     trial = LoopRun(sim, band, 64, vctrl, stop=PUMP_OFF, name="cycles_trial")
     trial_frequency = trial.free_frequency()
     vsecond = vctrl + (target - trial_frequency) / stepped.result()["kvco"]

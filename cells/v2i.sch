@@ -341,7 +341,7 @@ C {devices/lab_pin.sym} 760 2070 0 0 {name=l439 lab=istarve_n}
 C {devices/lab_pin.sym} 760 2130 0 0 {name=l440 lab=nfd_s1}
 C {devices/lab_pin.sym} 720 2100 0 0 {name=l441 lab=istarve_n}
 C {devices/lab_pin.sym} 760 2100 0 0 {name=l442 lab=vss}
-T {fast nfet diode, a stack of three at three times the ring's units: one stage's W/L at nine times the area, because this diode's flicker reaches the three stages at once} 780 2010 0 0 0.2 0.2 {}
+T {fast nfet diode, a stack of three, each 33 of the ring's units: one stage's W/L at nine times the area, because this diode's flicker reaches the three stages at once} 780 2010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2100 0 0 {name=MNFM L=0.7 W=1.25 nf=1 mult=33 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 2070 0 0 {name=l486 lab=nfd_s1}
 C {devices/lab_pin.sym} 1320 2130 0 0 {name=l487 lab=nfd_s2}
