@@ -29,6 +29,7 @@ PUMP_LEAD = 20e-9           # the pump is on and settled before the first edge o
 # quarters of the time.
 SETTLING_STEP = 250e-12
 CYCLES_STEP = -200e-12       # reference 200 ps late at the start of the ten transistor cycles
+NEAR_LOCK = 0.02             # share of vdd either side of the lock point; the 1 ns step moves vctrl under 10 mV
 
 
 def agreement(measured, modelled, step):
@@ -320,6 +321,22 @@ def pump_offset(sim):
     return figures["phase_offset_ps"] * 1e-12
 
 
+def near_lock(sim, band, v, f, vctrl):
+    """The ring curve with two more points NEAR_LOCK of vdd either side of the lock point.
+
+    The settling run's stand-in is piecewise linear between its points, so with the window's three alone its
+    gain at the lock point is the chord from vdd/3, well above the ring's own gain there."""
+    fractions = [vctrl / sim.vdd - NEAR_LOCK, vctrl / sim.vdd + NEAR_LOCK]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(oscillator._job, sim, "near", sim.temp, band, 64, fraction,
+                            1.15 * float(np.interp(fraction * sim.vdd, v, f)), 1.3) for fraction in fractions]
+        points = list(zip(v, f)) + [(fraction * sim.vdd, run.result()[0]) for fraction, run in zip(fractions, runs)]
+    v_all, f_all = np.array(sorted(points)).T
+    if np.any(np.diff(v_all) <= 0) or np.any(np.diff(f_all) <= 0):
+        raise measure.MeasurementError("the ring curve near the lock point does not rise with vctrl")
+    return v_all, f_all
+
+
 def settling_ring(sim, band, controls, frequencies):
     """Ring stand-in run by the v2i current into an equal load, fitted to the ring curve at this corner."""
     _, folder = sim.run("v2i_load", sim.deck("loop_v2i_load"), {"TRIM": 64})
@@ -369,7 +386,8 @@ def bench(sim):
         measured = pool.submit(model_for, sim, band, vctrl, stepped)
         timed = pool.submit(ten_cycles, sim, band, vctrl, stepped)
         settling = LoopRun(sim, band, 64, vctrl, behavioural=("ring", "divider"), step=SETTLING_STEP,
-                           fitted={"ring": settling_ring(sim, band, v, f)}, name="settling").run()
+                           fitted={"ring": settling_ring(sim, band, *near_lock(sim, band, v, f, vctrl))},
+                           name="settling").run()
         model, figures = measured.result()
         cycles, drift, cycle_figures = timed.result()
     figures["cpu_seconds"] = _cpu() - cpu

@@ -228,7 +228,7 @@ The landing that met the jitter row with the V-to-I at 16 times the reference wa
    * - RV17
      - Over N the bandwidth spanned 1.22 to 2.03 MHz over the corners while the row allows 2.2 MHz, and the VCO-referred jitter falls about as one over the bandwidth.
      - low
-     - Not repaired. The long starve units raise kv on the slow bands, where the ring is fully starved, so kv spans 0.48 to 0.99 /V over bands and corners against 0.45 to 0.66 before. The filter was re-centred on that spread (R 11.7 kOhm, C1 55 pF after the fast diode was stacked), and the bandwidth spans 0.85 to 2.00 MHz at the codes reached, with 2.39 dB of peaking at most (clean-clone CI run on f37b24f). At 992 MHz it now sits lower than before, which the jitter estimate carries.
+     - Not repaired. The long starve units raise kv on the slow bands, where the ring is fully starved, so kv spans 0.48 to 0.99 /V over bands and corners against 0.45 to 0.66 before. The filter was re-centred on that spread (R 11.7 kOhm, C1 55 pF after the fast diode was stacked), and the bandwidth spans 0.85 to 2.00 MHz at the codes reached, with 2.39 dB of peaking at most (clean-clone CI run on f37b24f). At 992 MHz it now sits lower than before, which the jitter estimate carries. At the corner crossings the loop model misses peaking (3.11 dB at ss_passives_low), bandwidth_min (0.770 MHz there) and bandwidth_max (2.211 MHz at ff_passives_high), run H of the corner crossings note: kv falls by about half from -40 to 125 C at 1.71 V. Those three stand on signoff/pending (failure note on the loop's gain over temperature at the crossings).
      - bandwidth_min, bandwidth_max, peaking, jitter, jitter_goal (met at ss with 8.89 ps after the fast nfet diode was stacked, attempts note on the jitter goal)
    * - RV19
      - make loop-transistors stopped on a clean clone for a missing development header, and the noise and blocks benches imported each other.

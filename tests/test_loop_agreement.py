@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from assure_lock.measure import MeasurementError
+from benches import loop
 from benches.loop import agreement
 from benches.netlists import fitted_current_ring
 
@@ -62,3 +63,36 @@ def test_current_ring_rejects_falling_or_short_tables():
         fitted_current_ring(2, [0.8, 1.0, 1.2, 1.4, 2.0], [1000e6, 900e6, 800e6])
     with pytest.raises(ValueError):
         fitted_current_ring(2, [0.8, 1.0, 1.2, 2.0], [800e6, 900e6, 1000e6])
+
+
+class _Sim:
+    vdd = 1.8
+    temp = 27.0
+
+
+def _curved(frequency):
+    """oscillator._job stand-in: the ring's frequency as a function of vctrl, whatever the guess."""
+    def job(sim, tag, temp, band, trim, fraction, guess, window=1):
+        return frequency(fraction * sim.vdd), 1e-3
+    return job
+
+
+def test_near_lock_adds_two_points_beside_the_lock_point(monkeypatch):
+    def bowed(v):
+        return 1e9 * (0.2 + 1.2 * v - 0.4 * v * v)
+    monkeypatch.setattr(loop.oscillator, "_job", _curved(bowed))
+    v = np.array([0.6, 0.9, 1.2])
+    v_all, f_all = loop.near_lock(_Sim(), 0, v, bowed(v), 0.85)
+    near = [0.85 - loop.NEAR_LOCK * 1.8, 0.85 + loop.NEAR_LOCK * 1.8]
+    assert v_all == pytest.approx(sorted([0.6, 0.9, 1.2] + near))
+    assert f_all == pytest.approx(bowed(v_all))
+    # the chord through the new points is the curve's slope at the lock point, not the chord from 0.6 V
+    chord = (bowed(near[1]) - bowed(near[0])) / (near[1] - near[0])
+    assert chord == pytest.approx(1e9 * (1.2 - 0.8 * 0.85))
+
+
+def test_near_lock_rejects_a_curve_that_does_not_rise(monkeypatch):
+    monkeypatch.setattr(loop.oscillator, "_job", _curved(lambda v: 1e9 * (2.0 - v)))
+    v = np.array([0.6, 0.9, 1.2])
+    with pytest.raises(MeasurementError):
+        loop.near_lock(_Sim(), 0, v, 1e9 * np.array([0.8, 0.9, 1.0]), 0.85)

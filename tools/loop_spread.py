@@ -1,0 +1,79 @@
+"""Where the loop's bandwidth spread comes from, on the fitted plant of one run (params.toml).
+
+For every N, calibration temperature, operating temperature and tracking threshold it takes the band that
+the search picks and the trim code that tracking reaches, as the blocks bench's rows at the codes reached
+do, and prints the oscillator gain over frequency (kv / f, per volt) and the loop's bandwidth and peaking,
+grouped by operating temperature.
+
+The loop's bandwidth goes as Icp R kv / (2 pi) when the zero is well below it (Icp R Kvco / N with
+Kvco = kv f and f = N Fref), so at one pump current and one filter the spread of kv / f is the spread of the
+bandwidth. --exponent x scales the pump current by (T / 300.15 K) ** x at each operating temperature, a pump
+current that rises with temperature, which the design does not have (x = 0 is the design). This is a
+question put to the model, not a circuit.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from assure_lock.lockpoint import FREF, TEMPS, TRACKING, kvco_model, tracked_code  # noqa: E402
+from assure_lock.model import Loop, bandwidth_and_peaking  # noqa: E402
+from assure_lock.plant import Plant, load_parameters  # noqa: E402
+
+KELVIN = 273.15
+ROOM = 300.15
+
+
+def spread(params, exponent=0.0, c1_scale=1.0):
+    """{operating temperature: (kv/f values, bandwidths, peaks)} over N, calibration and the window."""
+    plant = Plant(params)
+    pump, filt = params["pump"], params["filter"]
+    icp = 0.5 * (pump["up"][1] + pump["down"][1])      # the default code, as the blocks bench takes it
+    out = {temp: ([], [], []) for temp in TEMPS}
+    for ndiv in range(16, 32):
+        target = ndiv * FREF
+        for calibration in TEMPS:
+            plant.temp = calibration
+            band = min(range(16), key=lambda b: abs(plant.frequency(b, 64, plant.vdd / 2) - target))
+            for temp in TEMPS:
+                plant.temp = temp
+                trim, _ = tracked_code(plant, band, 64, target)
+                scaled = icp * ((temp + KELVIN) / ROOM) ** exponent
+                for share in TRACKING:
+                    kvco = kvco_model(plant, band, trim, share * plant.vdd)
+                    loop = Loop(icp=scaled, resistor=filt["r"], c1=filt["c1"] * c1_scale, c2=filt["c2"],
+                                kvco=kvco, ndiv=ndiv, fref=FREF)
+                    bandwidth, peaking = bandwidth_and_peaking(loop)
+                    kvs, bandwidths, peaks = out[temp]
+                    kvs.append(kvco / target)
+                    bandwidths.append(bandwidth / 1e6)
+                    peaks.append(peaking)
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("params", nargs="+", help="params.toml of a blocks bench or crossings run")
+    parser.add_argument("--exponent", type=float, default=0.0, help="pump current as (T / 300.15 K) ** x")
+    parser.add_argument("--c1-scale", type=float, default=1.0, help="C1 times this")
+    args = parser.parse_args()
+    print(f"pump current x (T / 300.15 K) ** {args.exponent:g}, C1 x {args.c1_scale:g}")
+    print("| params | operating temperature (C) | kv / f (/V) | bandwidth (MHz) | peaking, highest (dB) |")
+    print("|---|---|---|---|---|")
+    for path in args.params:
+        figures = spread(load_parameters(path), args.exponent, args.c1_scale)
+        every = ([], [], [])
+        for temp, (kvs, bandwidths, peaks) in figures.items():
+            print(f"| {path} | {temp:g} | {min(kvs):.3f} to {max(kvs):.3f} | "
+                  f"{min(bandwidths):.3f} to {max(bandwidths):.3f} | {max(peaks):.2f} |")
+            for whole, part in zip(every, (kvs, bandwidths, peaks)):
+                whole.extend(part)
+        kvs, bandwidths, peaks = every
+        print(f"| {path} | all | {min(kvs):.3f} to {max(kvs):.3f} | "
+              f"{min(bandwidths):.3f} to {max(bandwidths):.3f} | {max(peaks):.2f} |")
+
+
+if __name__ == "__main__":
+    main()

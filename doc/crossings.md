@@ -72,7 +72,7 @@ Run H closes the loop model of the blocks bench at each point on the split oscil
 | lock losses on the temperature ramps | 0 (spec row temperature_ramp) | 0 | 0 | 0 | 0 |
 | reference spur (dBc) | at most -32 (spec row reference_spur) | -77.8 | -89.8 | -86.3 | -91.6 |
 
-The split ring's wide kv spread (RV17) leaves the filter no room at the crossings. With low resistors and capacitors the zero of R and C1 moves up while the pump current rises, so the peaking reaches 3.11 dB and the lowest bandwidth 0.77 MHz at ss_passives_low. High passives with fast transistors put the highest bandwidth at 2.21 MHz. The 55 pF C1 that bought relock margin at ss raised the peaking everywhere. These misses are open. They need a narrower kv spread over the bands or a filter that tracks the passives, and were not repaired in this landing.
+The bandwidth goes as Icp R kv / (2 pi), and Icp R does not move with the resistors, since the pump current is vdd/3 over a resistor of the filter resistor's kind. The spread is in kv = Kvco / f. `tools/loop_spread.py` on run H's plants splits it by operating temperature: at 1.71 V kv falls by about half from -40 to 125 C, and at 125 C by a further quarter across the tracking window, so at ss_passives_low the lowest kv (0.398 /V at 125 C) meets a low R C1, the damping is lowest, and the peaking reaches 3.11 dB and the lowest bandwidth 0.770 MHz. At 1.89 V kv falls by only a fifth with temperature, and high passives with fast, cold transistors put the highest bandwidth at 2.211 MHz. The 55 pF C1 that bought relock margin at ss lowered the damping everywhere. A pump current that rises with temperature, put to the model alone, narrows three points but not ff_passives_high, because kv's temperature coefficient depends on the supply (failure note on the loop's gain over temperature at the crossings). These misses are open and stand on signoff/pending. They need an oscillator gain that holds over temperature and the window (RV17), and were not repaired in this landing.
 
 Runs D and E below were made on the V-to-I and ring before the split oscillator.
 
@@ -117,7 +117,7 @@ Run E misses nothing at ff_passives_high. The clean-clone CI run on f6dd44b, whi
 
 ## Misses
 
-Run H misses three specification rows of the loop: peaking at ff_hot_low (2.59 dB) and ss_passives_low (3.11 dB), bandwidth_min at ss_passives_low (0.77 MHz) and bandwidth_max at ff_passives_high (2.21 MHz), as above. The rest of this section concerns the V-to-I and the ring.
+Run H misses three specification rows of the loop: peaking at ff_hot_low (2.59 dB) and ss_passives_low (3.11 dB), bandwidth_min at ss_passives_low (0.77 MHz) and bandwidth_max at ff_passives_high (2.21 MHz), as above, and they stand on signoff/pending. The rest of this section concerns the V-to-I and the ring.
 
 No specification row of the V-to-I or the ring is missed at any crossing in run G. The misses that stand are budgets of the plan.
 
