@@ -125,18 +125,18 @@ The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on 
 - Ten reference cycles run with every block on transistors and the extracted ring, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run. Two short free runs find the start point. The second is moved from the first by the 5 mV step's gain, and the ten cycles start on the secant through the two, because the step's gain reads a few percent off the gain over a larger move (failure note on the ten cycles).
 - Both runs are compared with the model cycle by cycle, the ten cycles with the ring's own phase as the model's disturbance, and model_agreement is the larger of the two differences. The bench also prints the ten cycles' agreement with a model that takes the ring at its measured start frequency instead. The model's Kvco is taken from one 1 ns pump pulse into the filter on the transistor V-to-I and extracted ring (benches/kvco.py).
 
-The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff), which builds what it needs from a clean clone. The table is from its runs on commit d220db5 (the split oscillator with the stacked fast diode, C1 still at 75 units; C1 went to 68 units in the next commit and the whole loop was not rerun on it), with the ring extracted, one core each beside other runs:
+The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff), which builds what it needs from a clean clone. The table is from its runs on the final cells (ss on commit 4b4b3b0, tt and ff on e275ffc; no cell changed after them), with the ring extracted, one core each beside other runs:
 
 | Figure (make loop-transistors, extracted ring) | tt | ss | ff |
 |---|---|---|---|
 | locked (counts and errors under 100 ps over the last 0.5 us) | 1 | 1 | 1 |
-| static phase error, mean of the last 16 cycles (ps) | 5.8 | 13.2 | 10.5 |
-| agreement with the model started from the run's own start frequency (%) | 3.8 | 4.5 | 3.2 |
+| static phase error, mean of the last 16 cycles (ps) | 11.4 | 4.0 | 10.3 |
+| agreement with the model started from the run's own start frequency (%) | 3.65 | 4.40 | 3.18 |
 | power over the last 0.5 us (mW) | 5.36 | 3.96 | 6.73 |
 | start frequency, first phase error | 1002.4 MHz, -1000 ps | 996.7 MHz, -999 ps | 999.8 MHz, -998 ps |
-| CPU of the 3 us run, of the whole target (s) | 3492, 3990 | 3122, 3631 | 3642, 4246 |
+| CPU of the 3 us run, of the whole target (s) | 3685, 4112 | 3078, 3420 | 4086, 4558 |
 
-On the final cells with the 55 pF C1 the whole loop at ss locked with 4.0 ps of static phase error, 3.96 mW and 4.4 % agreement; the tt and ff runs on those cells had not finished when this was written. The whole loop and the loop bench agree at tt. The settling run, whose ring is the fitted stand-in, gives 11.9 ps of static phase error and the ten transistor cycles 5.36 mW in the CI run, against 5.8 ps and 5.36 mW on transistors alone. The loop note has the runs before.
+The ten transistor cycles of the loop bench take the same power as the whole loop at each corner. The settling run, whose ring is the fitted stand-in, now has two curve points beside the lock point (failure note on the settling run's stand-in), and its static phase error agrees with the whole loop at tt and ff; at ss it gives about twice the whole loop's, which was not traced. The loop note has the runs before.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 

@@ -173,7 +173,23 @@ The whole loop locks at every corner and agrees with the model within 3.6 %. At 
 
 The whole loop locks at every corner and agrees with the model within 4.5 %. The start frequency lies up to 1 % above N x 32 MHz, because the target starts at the bench curve's vctrl, and the loop pulls it in within the run. At tt the loop bench's settling run, whose ring is the fitted stand-in, gave 8.7 ps of static phase error and its ten transistor cycles 5.46 mW (signoff sim on the tree after daef215, cells before the stacked diode), against 5.8 ps and 5.36 mW here.
 
-On the final cells (commit 4b4b3b0, C1 at 68 units) `make loop-transistors` was started at tt, ss and ff, one core each beside the loop crossings. The ss run locked with a static phase error of 4.0 ps, 3.96 mW and an agreement of 4.4 % (start 996.73 MHz, first error -999 ps, 3078 s of CPU for the 3 us run). The tt and ff runs had not finished when this was written.
+## On the final cells
+
+`make loop-transistors CORNER=...` on the final cells (the split oscillator with the stacked fast nfet diode, C1 at 68 units, 55 pF), ring extracted, one core each: ss on commit 4b4b3b0 beside the loop crossings (run H), tt and ff on commit e275ffc side by side, beside loop bench runs. Later commits changed no cell.
+
+| Figure (make loop-transistors, final cells) | tt | ss | ff |
+|---|---|---|---|
+| band, start vctrl (V) | 2, 1.0030 | 0, 0.8090 | 4, 1.0265 |
+| start frequency from the free run (MHz), first phase error (ps) | 1002.41, -1000 | 996.73, -999 | 999.77, -998 |
+| locked (counts and errors under 100 ps over the last 0.5 us) | 1 | 1 | 1 |
+| static phase error, mean of the last 16 cycles (ps) | 11.4 | 4.0 | 10.3 |
+| power over the last 0.5 us (mW) | 5.36 | 3.96 | 6.73 |
+| agreement with the model, started from the run's own start frequency (%) | 3.65 | 4.40 | 3.18 |
+| Kvco from the pump pulse, up and down (MHz/V) | 633.1, 637.4 | 551.7, 552.9 | 824.6, 828.2 |
+| Kvco from the 5 mV step, up and down, and from the DC sweep (MHz/V) | 629.6, 622.9, 632.8 | 534.7, 528.6, 569.9 | 822.3, 818.0, 821.4 |
+| CPU of the 3 us run, of the whole target (s) | 3685, 4112 | 3078, 3420 | 4086, 4558 |
+
+The whole loop locks at every corner and agrees with the model within 4.4 %. It takes 51 to 68 minutes of CPU for the 3 us run on a loaded machine, over the 30 minutes that the specification allows, so the sign-off keeps the two-run form. The loop bench's settling run, with two ring curve points beside the lock point (failure note on the settling run's stand-in), gives 11.0, 8.95 and 8.58 ps of static phase error and agrees with the model to 3.32, 4.99 and 2.64 % (signoff sim of the loop bench on e69daa5, same cells), and its ten transistor cycles take 5.36, 3.96 and 6.73 mW, against the whole loop's figures above. The settling run and the whole loop agree on static phase error at tt and ff. At ss the settling run gives 8.95 ps where the whole loop gives 4.0 ps; that difference was not traced.
 
 ## Open items
 
