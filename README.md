@@ -119,7 +119,7 @@ Each switched-off bank group has its bottom plates tied to its node by a minimum
 
 ## The loop on transistors
 
-The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on transistors with the extracted ring) takes 52 to 61 minutes of CPU a corner on the split oscillator (below, on a loaded machine), over the 30 minutes that the specification allows. The `loop` bench therefore takes the two-run form at every corner:
+The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on transistors with the extracted ring) takes 51 to 68 minutes of CPU a corner for its 3 us on the final cells (below, on a loaded machine), over the 30 minutes that the specification allows. The `loop` bench therefore takes the two-run form at every corner:
 
 - The settling run keeps every block on transistors but the ring and the divider. The ring is a current-controlled stand-in that loads the V-to-I with the ring's own starve devices on all four lines (33 fast and 30 static of each type) and runs at the frequency that the corner's sweep of the extracted ring gives for the sensed current, and the divider is a counter. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us with a 250 ps step. Lock and the static phase error come from this run.
 - Ten reference cycles run with every block on transistors and the extracted ring, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run. Two short free runs find the start point. The second is moved from the first by the 5 mV step's gain, and the ten cycles start on the secant through the two, because the step's gain reads a few percent off the gain over a larger move (failure note on the ten cycles).
