@@ -18,7 +18,7 @@ assure-lock is a clock generator IP for a SoC on SKY130. It is an integer-N char
 
 The bank scales the load capacitance, so every band spans about the same share of its own frequency over the control window and the oscillator gain is nearly proportional to frequency, Kvco = kv f. At lock f = N Fref, so Kvco / N = kv Fref and the loop gain depends little on N. One pump current serves every N.
 
-The table gives Kvco / N at mid-rail and trim 64 for every N, each at the band that the band search picks for it, from the ring sweep of the blocks bench at tt in the clean-clone `.ci/run` on f37b24f (drawn ring extracted, below). Over N = 16 to 31 it spreads by 16.5 % of its mean (32.6 % at ss and 12.0 % at ff, same run).
+The table gives Kvco / N at mid-rail and trim 64 for every N, each at the band that the band search picks for it, from the ring sweep of the blocks bench at tt in the clean-clone `.ci/run` on 5a6b0af (drawn ring extracted, below). Over N = 16 to 31 it spreads by 16.5 % of its mean (32.6 % at ss and 12.0 % at ff, same run).
 
 | N | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The long starve units of the split ring make kv rise on the slow bands, where th
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` on commit f37b24f (empty HOME, 8 cores), with the ring from its extracted layout (layout/ring.tcl, capacitance only) and every other block from its schematic, unless the row names another source. The same blocks bench, run by hand on the corner headers of `make dev` on the same cells, gave the same figures.
+The figures below come from the clean-clone `.ci/run` on commit 5a6b0af (empty HOME, 8 cores), with the ring from its extracted layout (layout/ring.tcl, capacitance only) and every other block from its schematic, unless the row names another source. The same blocks bench, run by hand on the corner headers of `make dev` on the same cells, gave the same figures.
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
@@ -53,13 +53,13 @@ The loop, pump and trim benches of the same run hold the rows on transistors:
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
 | lock_typical, lock | at least 1 | 1 | 1 | 1 | loop, settling run and ten transistor cycles, extracted ring |
-| static_phase_error, untrimmed (ps) | at most 120 | 11.9 | 10.4 | 8.9 | loop, settling run (fitted ring stand-in, every other block on transistors) |
-| model_agreement, larger of the two runs (%) | at most 20 | 7.2 | 16.1 | 7.0 | loop, settling run and ten cycles against the model |
+| static_phase_error, untrimmed (ps) | at most 120 | 11.0 | 8.95 | 8.58 | loop, settling run (fitted ring stand-in, every other block on transistors) |
+| model_agreement, larger of the two runs (%) | at most 20 | 7.2 | 8.1 | 7.0 | loop, settling run and ten cycles against the model |
 | power at 992 MHz, ten transistor cycles (mW) | at most 28 at tt (project goal 8) | 5.36 | 3.96 | 6.73 | loop, extracted ring, other blocks schematic |
 | static_phase_error_mismatch, mean and 3 sigma of 12 samples (ps) | -120 to 120 | -36.0 to 36.8 | | | pump, schematic, fixed seeds |
 | trim_step_mismatch, mean and 3 sigma of 12 samples (%) | at most 1 | 0.55 | | | trim, schematic, fixed seeds |
 
-The ten cycles started within 0.02 MHz of 992 MHz at every corner, with first errors of -203, -203 and -201 ps and mean errors of -98, -118 and -70 ps. At ss the settling run agreed with the model to 16.1 %, against 2.6 and 2.9 % at tt and ff and 8.1 % for the ten cycles at ss. That run was not traced further.
+The ten cycles started within 0.02 MHz of 992 MHz at every corner, with first errors of -203, -203 and -201 ps and mean errors of -98, -118 and -70 ps. The settling run agrees with the model to 3.3, 5.0 and 2.6 %, so the ten cycles give model_agreement at every corner. In the run before (f37b24f) the settling run at ss agreed to only 16.1 %, because its ring stand-in ran on the chord from vdd/3; it now has two curve points beside the lock point (failure note on the settling run's stand-in).
 
 The power row (at most 28 mW at tt) and the project's power_goal (at most 8 mW at tt) are judged on the loop bench's ten transistor cycles (5.36 mW at tt). The blocks bench's power by block is in the datasheet. At tt the V-to-I and ring take 4.06 mW on band 2, the band that the search picks for 992 MHz at tt, against 17.8 mW on the V-to-I before the split oscillator.
 
@@ -144,11 +144,11 @@ The ten transistor cycles of the loop bench take the same power as the whole loo
 
 ![Phase noise at the output by source at ss](doc/plots/phase_noise_ss.png)
 
-The tuning, lock and phase-noise plots are drawn by `make plots` (tools/plots.py) from the folders of the `.ci/run` sign-off run on commit f37b24f. The layout picture is the present ring's.
+The tuning, lock and phase-noise plots are drawn by `make plots` (tools/plots.py) from the folders of the `.ci/run` sign-off run on commit 5a6b0af. The layout picture is the present ring's.
 
 ## Logic
 
-The logic is synthesisable SystemVerilog in rtl/ (doc/logic.md), clocked by the reference, with an fdiv domain for the cycle counter and the reference watchdog. Yosys maps it to 1162 generic cells, 176 of them flops (make rtl-synth). The kit's stock OpenROAD flow takes it to a routed layout on sky130hd (flow/, doc/flow.md, `make flow`), and the `flow` bench judges the specification's slack and routing rows from the flow's own reports. In the flow bench of the clean-clone `.ci/run` on f37b24f the logic is 1138 standard cells with 11878 um2 of cell area on a 32618 um2 die. Setup slack is 2.090 ns at slow (ss, -40 C, 1.60 V) and 4.487 ns at fast (ff, -40 C, 1.95 V), hold slack 0.194 and 0.132 ns, with a 5 % derate, ref at 31.25 ns and fdiv at 6.75 ns, and the router ends with 0 violations. The flow took 211 s.
+The logic is synthesisable SystemVerilog in rtl/ (doc/logic.md), clocked by the reference, with an fdiv domain for the cycle counter and the reference watchdog. Yosys maps it to 1162 generic cells, 176 of them flops (make rtl-synth). The kit's stock OpenROAD flow takes it to a routed layout on sky130hd (flow/, doc/flow.md, `make flow`), and the `flow` bench judges the specification's slack and routing rows from the flow's own reports. In the flow bench of the clean-clone `.ci/run` on 5a6b0af the logic is 1138 standard cells with 11878 um2 of cell area on a 32618 um2 die. Setup slack is 2.090 ns at slow (ss, -40 C, 1.60 V) and 4.487 ns at fast (ff, -40 C, 1.95 V), hold slack 0.194 and 0.132 ns, with a 5 % derate, ref at 31.25 ns and fdiv at 6.75 ns, and the router ends with 0 violations. The flow took 227 s of wall time.
 
 | Addr | Register | Fields |
 |---|---|---|
@@ -172,7 +172,7 @@ The `logic` bench runs fifteen cocotb cases in Icarus around the plant with the 
 | tests/faults/divider_modulus_net.patch | the second divider cell takes its modulus input from the third cell's input (mod2) instead of its output (mod1), so it swallows on the wrong cycles | divider_count_alone (divider bench) |
 | tests/faults/ring_switch_off_plate.patch | the via stack on each bank switch's drain stops at metal2, one via short of its plate | lvs of signoff/ring.toml |
 
-The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, renewed from the blocks bench on the extracted ring), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. It prints the same bandwidth and peaking at tt as the blocks bench (1.01 to 1.97 MHz, 2.09 dB in the CI run on f37b24f). The committed plant comes from a tt development run of the blocks bench on the same cells, whose figures equal the CI run's. The blocks bench uses its own fresh plant at every corner in seconds, so the filter fault is judged there rather than by a blocks run at every corner. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
+The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, renewed from the blocks bench on the extracted ring), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. It prints the same bandwidth and peaking at tt as the blocks bench (1.01 to 1.97 MHz, 2.09 dB in the CI run on 5a6b0af). The committed plant comes from a tt development run of the blocks bench on the same cells, whose figures equal the CI run's. The blocks bench uses its own fresh plant at every corner in seconds, so the filter fault is judged there rather than by a blocks run at every corner. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
 
 ## Set-up and use
 

@@ -61,7 +61,7 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit f37b24f, with the ring from its extracted layout (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit 5a6b0af, with the ring from its extracted layout (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
@@ -83,9 +83,11 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.090, 0.132, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors`) ran at tt, ss and ff on the stacked fast diode with C1 at 75 units and locked at every corner, and it was not rerun with the 55 pF C1.
+The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors`) ran at tt, ss and ff on the final cells, with the 55 pF C1, and locked at every corner with 11.4, 4.0 and 10.3 ps of static phase error, 5.36, 3.96 and 6.73 mW, and 3.65, 4.40 and 3.18 % agreement with the model (README, The loop on transistors).
 
 The stretch goal of 1.5 us for relock is not met (2.25 to 2.69 us over the corners).
+
+Outside the sign-off corners, the loop model at the corner crossings misses three rows: peaking reaches 3.11 dB at ss_passives_low (ss transistors, low resistors and capacitors, 1.71 V, 125 C) and 2.59 dB at ff_hot_low, the lowest bandwidth is 0.770 MHz at ss_passives_low and the highest 2.211 MHz at ff_passives_high (run H of the corner crossings note, model). The three stand on signoff/pending.
 
 No offset is trimmed. The static phase error and both mismatch rows are untrimmed figures. The 7-bit trim sets the V-to-I's offset current, which moves the ring's frequency, and drift tracking drives it to keep vctrl near mid-rail. It does not correct an offset.
 
@@ -153,7 +155,7 @@ The estimate sums W x L over every device of each schematic, with every instance
 
 ## Plots
 
-The tuning, lock and phase-noise plots are drawn by `make plots` from the folders of the sign-off run on commit f37b24f. The layout picture is the present ring's, drawn by `make layout-plot`. They show the extracted ring's tuning at tt, the settling run's lock after a 1 ns step at tt, the phase noise at the output by source at ss (estimate, shown up to 16 MHz, where the integration ends) and the drawn ring.
+The tuning, lock and phase-noise plots are drawn by `make plots` from the folders of the sign-off run on commit 5a6b0af. The layout picture is the present ring's, drawn by `make layout-plot`. They show the extracted ring's tuning at tt, the settling run's lock after a 1 ns step at tt, the phase noise at the output by source at ss (estimate, shown up to 16 MHz, where the integration ends) and the drawn ring.
 
 ![Ring tuning at tt](plots/tuning_tt.png)
 
@@ -165,7 +167,6 @@ The tuning, lock and phase-noise plots are drawn by `make plots` from the folder
 
 ## Not run
 
-- The whole transistor loop with the 55 pF C1, and the loop at the corner crossings on the split oscillator (crossings note).
 - Mismatch at any corner but tt, and with more than 12 samples.
 - Layout, extraction and area of every analog block but the ring, and of the joined IP.
 - Power of the logic in simulation, and standby power.

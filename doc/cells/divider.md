@@ -64,9 +64,9 @@ The highest input frequencies were found by bisection on N = 16, 17, 30 and 31 (
 | ss, 1.71 V, -40 C | 2.875 | 3.0 |
 | ff, 1.89 V, 125 C | 5.1875 | 5.34 |
 
-The divider_count row compares the count with 1.2 times the clamped ring maximum at the same corner. In the clean-clone `.ci/run` on commit f37b24f the extracted ring's clamped maximum was 1757, 1341 and 2223 MHz at tt, ss and ff, so the divider counted every N correctly at 2109, 1609 and 2668 MHz, below every figure above. The slowest case is ss at -40 C.
+The divider_count row compares the count with 1.2 times the clamped ring maximum at the same corner. In the clean-clone `.ci/run` on commit 5a6b0af the extracted ring's clamped maximum was 1757, 1341 and 2223 MHz at tt, ss and ff, so the divider counted every N correctly at 2109, 1609 and 2668 MHz, below every figure above. The slowest case is ss at -40 C.
 
-The same comparison runs on its own in the divider bench (`signoff sim signoff/assure_lock.toml divider --corner C`), whose row divider_count_alone needs no miscount. It finds the clamped ring maximum first (band 0, trim 127, vctrl at vdd, at the corner's range temperatures) and then counts all 16 ratios at 1.2 times it, with the extracted ring driving the divider. In the clean-clone `.ci/run` on f37b24f it counted every ratio right at 2108.8 MHz at tt, 1608.7 MHz at ss and 2667.8 MHz at ff. The planted fault divider_modulus_net puts cell 1's mod_in on cell 2's modulus net, and at tt it miscounted all 16 ratios, so the row fails on it.
+The same comparison runs on its own in the divider bench (`signoff sim signoff/assure_lock.toml divider --corner C`), whose row divider_count_alone needs no miscount. It finds the clamped ring maximum first (band 0, trim 127, vctrl at vdd, at the corner's range temperatures) and then counts all 16 ratios at 1.2 times it, with the extracted ring driving the divider. In the clean-clone `.ci/run` on 5a6b0af it counted every ratio right at 2108.8 MHz at tt, 1608.7 MHz at ss and 2667.8 MHz at ff. The planted fault divider_modulus_net puts cell 1's mod_in on cell 2's modulus net, and at tt it miscounted all 16 ratios, so the row fails on it.
 
 | Figure | Value | Run |
 |---|---|---|

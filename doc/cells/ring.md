@@ -48,7 +48,7 @@ The drawn ring runs well below its schematic, and below the schematic with the e
 
 ## Figures
 
-From the clean-clone `.ci/run` on commit f37b24f (blocks bench, every corner), the extracted ring driven by the V-to-I and the bias cell on their schematics, trim code 64, f measured at p1 over 10 cycles, each tap loaded by an inverter of pfet W 1 and nfet W 0.5 plus 2 fF. Each corner was run at -40, 27 and 125 C, and kv at the corner's own temperature uses the tracking thresholds 0.45 and 0.55 vdd.
+From the clean-clone `.ci/run` on commit 5a6b0af (blocks bench, every corner), the extracted ring driven by the V-to-I and the bias cell on their schematics, trim code 64, f measured at p1 over 10 cycles, each tap loaded by an inverter of pfet W 1 and nfet W 0.5 plus 2 fF. Each corner was run at -40, 27 and 125 C, and kv at the corner's own temperature uses the tracking thresholds 0.45 and 0.55 vdd.
 
 | Figure | tt, 27 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
