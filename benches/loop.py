@@ -29,7 +29,7 @@ PUMP_LEAD = 20e-9           # the pump is on and settled before the first edge o
 # quarters of the time.
 SETTLING_STEP = 250e-12
 CYCLES_STEP = -200e-12       # reference 200 ps late at the start of the ten transistor cycles
-NEAR_LOCK = 0.02             # share of vdd either side of the lock point; the 1 ns step moves vctrl under 10 mV
+NEAR_LOCK = 0.02             # share of vdd either side of the lock point (34 to 38 mV); the settling run moves vctrl by 27 mV at most
 
 
 def agreement(measured, modelled, step):
