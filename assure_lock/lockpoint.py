@@ -46,28 +46,37 @@ def kvco_model(plant, band, trim, vctrl, delta=5e-3):
     return (plant.frequency(band, trim, vctrl + delta) - plant.frequency(band, trim, vctrl - delta)) / (2 * delta)
 
 
-def reached_dynamics(plant, icp, resistor, c1, c2):
-    """Bandwidth and peaking at the band that the search picks at each temperature and the trim code
-    that tracking reaches from there at each temperature, over the tracking window, for every N."""
+def codes_reached(plant):
+    """For every N, the band that the search picks at each calibration temperature and the trim code that
+    tracking reaches from there at each operating temperature: yields (ndiv, temp, band, trim, vctrl) with the
+    plant at temp, and leaves the plant at 27 C."""
     vmid = plant.vdd / 2
+    try:
+        for ndiv in range(16, 32):
+            target = ndiv * FREF
+            for calibration in TEMPS:
+                plant.temp = calibration
+                band = min(range(16), key=lambda b: abs(plant.frequency(b, 64, vmid) - target))
+                for temp in TEMPS:
+                    plant.temp = temp
+                    trim, vctrl = tracked_code(plant, band, 64, target)
+                    yield ndiv, temp, band, trim, vctrl
+    finally:
+        plant.temp = TEMPS[1]
+
+
+def reached_dynamics(plant, icp, resistor, c1, c2):
+    """Bandwidth and peaking at the codes reached (codes_reached), over the tracking window, for every N."""
     bandwidths, peaks, codes, outside = [], [], [], 0
-    for ndiv in range(16, 32):
-        target = ndiv * FREF
-        for calibration in TEMPS:
-            plant.temp = calibration
-            band = min(range(16), key=lambda b: abs(plant.frequency(b, 64, vmid) - target))
-            for temp in TEMPS:
-                plant.temp = temp
-                trim, vctrl = tracked_code(plant, band, 64, target)
-                codes.append(trim)
-                if vctrl is None or not TRACKING[0] * plant.vdd <= vctrl <= TRACKING[-1] * plant.vdd:
-                    outside += 1
-                for share in TRACKING:
-                    kvco = kvco_model(plant, band, trim, share * plant.vdd)
-                    loop = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco, ndiv=ndiv, fref=FREF)
-                    bandwidth, peaking = bandwidth_and_peaking(loop)
-                    bandwidths.append(bandwidth)
-                    peaks.append(peaking)
-    plant.temp = TEMPS[1]
+    for ndiv, _, band, trim, vctrl in codes_reached(plant):
+        codes.append(trim)
+        if vctrl is None or not TRACKING[0] * plant.vdd <= vctrl <= TRACKING[-1] * plant.vdd:
+            outside += 1
+        for share in TRACKING:
+            kvco = kvco_model(plant, band, trim, share * plant.vdd)
+            loop = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco, ndiv=ndiv, fref=FREF)
+            bandwidth, peaking = bandwidth_and_peaking(loop)
+            bandwidths.append(bandwidth)
+            peaks.append(peaking)
     return {"bw_min": min(bandwidths), "bw_max": max(bandwidths), "peaking": max(peaks),
             "trim_min": min(codes), "trim_max": max(codes), "outside": outside}

@@ -1,8 +1,7 @@
 """Where the loop's bandwidth spread comes from, on the fitted plant of one run (params.toml).
 
-For every N, calibration temperature, operating temperature and tracking threshold it takes the band that
-the search picks and the trim code that tracking reaches, as the blocks bench's rows at the codes reached
-do, and prints the oscillator gain over frequency (kv / f, per volt) and the loop's bandwidth and peaking,
+At the codes reached (assure_lock.lockpoint.codes_reached, as the blocks bench's rows take them), over every
+tracking threshold, it prints the oscillator gain over frequency (kv / f, per volt) and the loop's bandwidth and peaking,
 grouped by operating temperature.
 
 The loop's bandwidth goes as Icp R kv / (2 pi) when the zero is well below it (Icp R Kvco / N with
@@ -19,7 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from assure_lock.lockpoint import FREF, TEMPS, TRACKING, kvco_model, tracked_code  # noqa: E402
+from assure_lock.lockpoint import FREF, TEMPS, TRACKING, codes_reached, kvco_model  # noqa: E402
 from assure_lock.model import Loop, bandwidth_and_peaking  # noqa: E402
 from assure_lock.plant import Plant, load_parameters  # noqa: E402
 
@@ -34,24 +33,17 @@ def spread(params, exponent=0.0, c1_scale=1.0, supply_free=False):
     pump, filt = params["pump"], params["filter"]
     icp = 0.5 * (pump["up"][1] + pump["down"][1])      # the default code, as the blocks bench takes it
     out = {temp: ([], [], []) for temp in TEMPS}
-    for ndiv in range(16, 32):
-        target = ndiv * FREF
-        for calibration in TEMPS:
-            plant.temp = calibration
-            band = min(range(16), key=lambda b: abs(plant.frequency(b, 64, plant.vdd / 2) - target))
-            for temp in TEMPS:
-                plant.temp = temp
-                trim, _ = tracked_code(plant, band, 64, target)
-                scaled = icp * ((temp + KELVIN) / ROOM) ** exponent * (NOMINAL / plant.vdd if supply_free else 1.0)
-                for share in TRACKING:
-                    kvco = kvco_model(plant, band, trim, share * plant.vdd)
-                    loop = Loop(icp=scaled, resistor=filt["r"], c1=filt["c1"] * c1_scale, c2=filt["c2"],
-                                kvco=kvco, ndiv=ndiv, fref=FREF)
-                    bandwidth, peaking = bandwidth_and_peaking(loop)
-                    kvs, bandwidths, peaks = out[temp]
-                    kvs.append(kvco / target)
-                    bandwidths.append(bandwidth / 1e6)
-                    peaks.append(peaking)
+    for ndiv, temp, band, trim, _ in codes_reached(plant):
+        scaled = icp * ((temp + KELVIN) / ROOM) ** exponent * (NOMINAL / plant.vdd if supply_free else 1.0)
+        for share in TRACKING:
+            kvco = kvco_model(plant, band, trim, share * plant.vdd)
+            loop = Loop(icp=scaled, resistor=filt["r"], c1=filt["c1"] * c1_scale, c2=filt["c2"],
+                        kvco=kvco, ndiv=ndiv, fref=FREF)
+            bandwidth, peaking = bandwidth_and_peaking(loop)
+            kvs, bandwidths, peaks = out[temp]
+            kvs.append(kvco / (ndiv * FREF))
+            bandwidths.append(bandwidth / 1e6)
+            peaks.append(peaking)
     return out
 
 
