@@ -136,7 +136,7 @@ The whole transistor loop is the make target `make loop-transistors CORNER=tt` (
 | start frequency, first phase error | 1002.4 MHz, -1000 ps | 996.7 MHz, -999 ps | 999.8 MHz, -998 ps |
 | CPU of the 3 us run, of the whole target (s) | 3685, 4112 | 3078, 3420 | 4086, 4558 |
 
-The ten transistor cycles of the loop bench take the same power as the whole loop at each corner. The settling run, whose ring is the fitted stand-in, now has two curve points beside the lock point (failure note on the settling run's stand-in), and its static phase error agrees with the whole loop at tt and ff; at ss it gives about twice the whole loop's, which was not traced. The loop note has the runs before.
+The ten transistor cycles of the loop bench take the same power as the whole loop at each corner. The settling run, whose ring is the fitted stand-in, now has two curve points beside the lock point (failure note on the settling run's stand-in), and its static phase error is within 1.7 ps of the whole loop's at tt and ff (11.0 against 11.4 ps, 8.58 against 10.3 ps); at ss it gives about twice the whole loop's (8.95 against 4.0 ps), which was not traced. The loop note has the runs before.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 

@@ -189,7 +189,7 @@ The whole loop locks at every corner and agrees with the model within 4.5 %. The
 | Kvco from the 5 mV step, up and down, and from the DC sweep (MHz/V) | 629.6, 622.9, 632.8 | 534.7, 528.6, 569.9 | 822.3, 818.0, 821.4 |
 | CPU of the 3 us run, of the whole target (s) | 3685, 4112 | 3078, 3420 | 4086, 4558 |
 
-The whole loop locks at every corner and agrees with the model within 4.4 %. It takes 51 to 68 minutes of CPU for the 3 us run on a loaded machine, over the 30 minutes that the specification allows, so the sign-off keeps the two-run form. The loop bench's settling run, with two ring curve points beside the lock point (failure note on the settling run's stand-in), gives 11.0, 8.95 and 8.58 ps of static phase error and agrees with the model to 3.32, 4.99 and 2.64 % (signoff sim of the loop bench on e69daa5, same cells), and its ten transistor cycles take 5.36, 3.96 and 6.73 mW, against the whole loop's figures above. The settling run and the whole loop agree on static phase error at tt and ff. At ss the settling run gives 8.95 ps where the whole loop gives 4.0 ps; that difference was not traced.
+The whole loop locks at every corner and agrees with the model within 4.4 %. It takes 51 to 68 minutes of CPU for the 3 us run on a loaded machine, over the 30 minutes that the specification allows, so the sign-off keeps the two-run form. The loop bench's settling run, with two ring curve points beside the lock point (failure note on the settling run's stand-in), gives 11.0, 8.95 and 8.58 ps of static phase error and agrees with the model to 3.32, 4.99 and 2.64 % (signoff sim of the loop bench on e69daa5, same cells), and its ten transistor cycles take 5.36, 3.96 and 6.73 mW, against the whole loop's figures above. The settling run's static phase error is within 1.7 ps of the whole loop's at tt and ff. At ss the settling run gives 8.95 ps where the whole loop gives 4.0 ps; that difference was not traced.
 
 ## Open items
 
