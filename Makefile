@@ -44,12 +44,12 @@ model-params: deps netlists
 		build/signoff/assure_lock.sim.blocks/spec/blocks/tt/params.toml > model/params_tt.toml
 
 # doc/plots from the last sign-off run and the built layout; the layout picture needs klayout's python
-plots: build/layout/ring.gds
+plots: layout
 	python3 -m pip install -q matplotlib
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: klayout's python draws the layout"; exit 1; }
 	@mkdir -p build/plots
-	$(PYTHON_EXE) tools/layout_plot.py build/layout/ring.gds build/plots/ring_layout.png --width 800
-	python3 tools/plots.py build/signoff/assure_lock build/plots/ring_layout.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_plot.py build/layout/$$cell.gds build/plots/$${cell}_layout.png --width 800 || exit 1; done
+	python3 tools/plots.py build/signoff/assure_lock $(patsubst %,build/plots/%_layout.png,$(DRAWN))
 
 clean:
 	rm -rf build
@@ -85,37 +85,38 @@ CORNER ?= tt
 loop-transistors: netlists extracted build/dev/header_$(CORNER).spice
 	python3 -m benches.loop transistors --corner $(CORNER) --ring build/extracted/ring.spice
 
-# one corner's development header, made as make dev makes it. signoff reads the drawn ring for every
-# bench, so the layout comes first; the old copy is removed so that a dynamics run that writes no header
+# one corner's development header, made as make dev makes it. signoff reads the drawn ring and pump for
+# every bench, so the layouts come first; the old copy is removed so that a dynamics run that writes no header
 # stops here instead of leaving a stale one
-build/dev/header_%.spice: | netlists build/layout/ring.gds
+build/dev/header_%.spice: | netlists layout
 	@mkdir -p build/dev
 	rm -f build/signoff/dev_$*/spec/dynamics/$*/header.spice
 	signoff sim signoff/assure_lock.toml dynamics --corner $* --out build/signoff/dev_$* >/dev/null 2>&1 || true
 	cp build/signoff/dev_$*/spec/dynamics/$*/header.spice $@
 
 # LAYOUT
-# the ring with its bank, drawn by Magic with the kit's device generators
+# the ring with its bank and the charge pump, each drawn by its own Magic script with the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := ring charge_pump
 .PHONY: layout layout-plot extracted
 
-layout: build/layout/ring.gds
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-build/layout/ring.gds: layout/ring.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring.tcl < /dev/null > ring.log 2>&1
-	@test -f $@ || { tail -20 build/layout/ring.log; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1
+	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# doc/plots/ring_layout.png from the built layout
-layout-plot: build/layout/ring.gds
-	$(PYTHON_EXE) tools/layout_plot.py $< doc/plots/ring_layout.png
+# doc/plots/ring_layout.png and charge_pump_layout.png from the built layouts
+layout-plot: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_plot.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 
-# build/extracted/ring.spice, the extracted ring that the benches simulate
-extracted: build/extracted/ring.spice
+# build/extracted/CELL.spice, the extracted cells that the development benches simulate
+extracted: $(patsubst %,build/extracted/%.spice,$(DRAWN))
 
-build/extracted/ring.spice: build/cells/ring.spice build/layout/ring.gds
-	signoff extract signoff/ring.toml ring
+build/extracted/%.spice: build/cells/%.spice build/layout/%.gds
+	signoff extract signoff/$*.toml $*
 
 # CORNER CROSSINGS
 # each leaf block's shortest bench at the four crossings, two ngspice runs at a time, outside CI;

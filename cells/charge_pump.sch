@@ -325,14 +325,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1640 0 0 {name=C4 model=cap_mim_m3_1 W=16
 C {devices/lab_pin.sym} 1700 1610 0 0 {name=l298 lab=dump}
 C {devices/lab_pin.sym} 1700 1670 0 0 {name=l299 lab=vss}
 T {dump reservoir, 0.5 pF} 1730 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2020 1640 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2020 1610 0 0 {name=l300 lab=out}
-C {devices/lab_pin.sym} 2020 1670 0 0 {name=l301 lab=vss}
-T {wire load estimate} 2050 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2340 1640 0 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2340 1610 0 0 {name=l302 lab=dump}
-C {devices/lab_pin.sym} 2340 1670 0 0 {name=l303 lab=vss}
-T {wire load estimate} 2370 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1860 0 0 {name=M74 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1830 0 0 {name=l304 lab=g_up_b}
 C {devices/lab_pin.sym} 120 1890 0 0 {name=l305 lab=up_b}

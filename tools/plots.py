@@ -152,8 +152,11 @@ def phase_noise(spec, run, out):
 
 # LAYOUT
 
+TITLES = {"ring": "Ring with its bank as drawn", "charge_pump": "Charge pump as drawn"}
+
+
 def layout(source, out):
-    """The klayout picture of the drawn ring, with its size from the note that tools/layout_plot.py writes."""
+    """The klayout picture of a drawn cell, with its size from the note that tools/layout_plot.py writes."""
     with Image.open(source) as image:
         comment = image.info.get("Comment", "")
         picture = np.asarray(image.convert("RGB"))
@@ -164,14 +167,14 @@ def layout(source, out):
     figure, axes = plt.subplots(figsize=(7, 7 * picture.shape[0] / picture.shape[1] + 0.6), dpi=110)
     axes.imshow(picture, interpolation="antialiased")
     axes.set_axis_off()
-    axes.set_title(f"Ring with its bank as drawn, {width} x {height} um")
+    axes.set_title(f"{TITLES[cell]}, {width} x {height} um")
     save(figure, out, f"Drawn layout of cell {cell} ({gds}), built by make layout; no corner applies.")
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="sign-off run folder, for example build/signoff/assure_lock")
-    parser.add_argument("layout", type=Path, help="PNG of the drawn ring from tools/layout_plot.py")
+    parser.add_argument("layout", type=Path, nargs="+", help="PNGs of the drawn cells from tools/layout_plot.py")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     args = parser.parse_args(argv)
     spec = args.run / "spec"
@@ -179,7 +182,8 @@ def main(argv):
     tuning(spec, args.run, args.out / "tuning_tt.png")
     lock(spec, args.run, args.out / "lock_tt.png")
     phase_noise(spec, args.run, args.out / "phase_noise_ss.png")
-    layout(args.layout, args.out / "ring_layout.png")
+    for source in args.layout:
+        layout(source, args.out / source.name)
 
 
 if __name__ == "__main__":

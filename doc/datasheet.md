@@ -145,13 +145,13 @@ The logic was not simulated for power. The final report of `make flow` on the RT
 | V-to-I | 74400 | estimate from the schematic |
 | control_ref | 8600 | estimate from the schematic |
 | Bias | 4000 | estimate from the schematic |
-| Charge pump | 3100 | estimate from the schematic |
+| Charge pump | 8090 | drawn layout, 96.8 x 83.5 um, lvs check of signoff/charge_pump.toml (the estimate from the schematic was 3100) |
 | Window comparators, both | 2500 | estimate from the schematic |
 | Detector, divider, output buffer and its dummy | 500 | estimate from the schematics |
 | Logic | 32618 (11878 of cells) | die of the logic flow, routed on sky130hd |
-| Total | about 161900 (0.162 mm2) | |
+| Total | about 166900 (0.167 mm2) | |
 
-The estimate sums W x L over every device of each schematic, with every instance counted (two window comparators, two buffers, four divider cells). MIM capacitors are multiplied by 1.15 for their spacing in an array. Transistors, the V-to-I's MOS filter capacitors among them, and resistors are multiplied by 5. That allows a factor of about 3 from W x L to each device's footprint and 1.75 for wiring, which is the drawn ring's area over the summed footprints of its own devices. The same method gives 1950 um2 for the ring against its drawn 3676 um2. The V-to-I's estimate is dominated by its trim units and its static filter capacitors, and the loop filter's by C1, which grew from 38 to 55 pF with the split oscillator's higher gain. No analog block but the ring has been drawn, and the joined floorplan of the analog blocks and the logic has not been made.
+The estimate sums W x L over every device of each schematic, with every instance counted (two window comparators, two buffers, four divider cells). MIM capacitors are multiplied by 1.15 for their spacing in an array. Transistors, the V-to-I's MOS filter capacitors among them, and resistors are multiplied by 5. That allows a factor of about 3 from W x L to each device's footprint and 1.75 for wiring, which is the drawn ring's area over the summed footprints of its own devices. The same method gives 1950 um2 for the ring against its drawn 3676 um2. The V-to-I's estimate is dominated by its trim units and its static filter capacitors, and the loop filter's by C1, which grew from 38 to 55 pF with the split oscillator's higher gain. The ring and the charge pump are drawn; no other analog block has been, and the joined floorplan of the analog blocks and the logic has not been made.
 
 ## Plots
 
