@@ -102,7 +102,7 @@ DRAWN := ring charge_pump
 
 layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1

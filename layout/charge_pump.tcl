@@ -3,12 +3,13 @@
 #
 # Floorplan, bottom to top: four rows of single-finger devices, N1 (n sources, bias diodes, dump buffer
 # pair), N2 (n cascodes, n steering pair, n logic), P2 (p logic, p steering pair, p cascodes) and P1 (p
-# sources, bias, dump buffer load and output stage). Every device stands with its gate contact at the
-# bottom: its gate drops on metal1 to a track below the row, its source and drain rise on metal1 to
-# tracks above it. Tracks run on metal2; a net on tracks of more than one row, and every port, has a
-# metal3 riser in the channel left of the rows. The two MIM capacitors and the compensation resistor
-# of the dump buffer sit left of that channel. Each row has its substrate or well tap under the gate
-# contacts, strapped on metal2.
+# sources, bias, dump buffer load and output stage). Most devices stand with their gate contact at the
+# bottom: the gate drops on metal1 to a track below the row, source and drain rise on metal1 to tracks
+# above it; the devices listed in turned stand the other way up. Tracks run on metal2. A net on tracks
+# of more than one row has a metal3 riser: in the channel left of the rows, or, for the switch gates
+# and the detector drives, beside the pass gates. The two MIM capacitors sit right of the two short
+# middle rows, the dump buffer's compensation resistor left of the channel. Each row has its substrate
+# or well tap under the gate contacts, strapped on metal2.
 #
 # Matching: the up sources, the p mirror inputs and the dn sources are split into equal units and
 # placed in mirror-symmetric order about the middle of their row, so every group shares the row's
@@ -23,38 +24,12 @@ set riser_pitch 0.7    ;# metal3 risers, 0.4 wide at their spacing of 0.3
 set tap_below 0.9      ;# tap strip centre under a row's diffusion, clear of the gate contacts
 
 # HELPERS
-proc grid {v} { return [expr {round($v * 200) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-proc dot {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
-proc hline {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
-proc vline {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
-
-# vias from one layer up to another at x y, with a square pad on every layer
-set layers {li m1 m2 m3 m4}
-set cuts {mcon via1 via2 via3}
-array set pad {li 0.17 m1 0.19 m2 0.2 m3 0.25 m4 0.25}
-array set cut {mcon 0.085 via1 0.13 via2 0.14 via3 0.16}
-proc stack {x y from to} {
-    global layers cuts pad cut
-    set i [lsearch $layers $from]
-    set j [lsearch $layers $to]
-    for {set k $i} {$k <= $j} {incr k} { dot [lindex $layers $k] $x $y $pad([lindex $layers $k]) }
-    for {set k $i} {$k < $j} {incr k} { dot [lindex $cuts $k] $x $y $cut([lindex $cuts $k]) }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # a metal1 column onto a metal2 track: a via narrow enough for the 0.44 um column pitch of a short device
 proc drop {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
     dot via1 $x $y 0.13
-}
-
-proc pin {name layer x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
 }
 
 # DEVICES
@@ -213,7 +188,7 @@ set local_risers {g_dn g_dn_b g_up g_up_b dn dn_b up up_b}
 set ports {up up_b dn dn_b icp0 icp1 cp_en iref out vdd vss}
 
 # PLACEMENT
-# x of each device along its row; terminals collected as net -> list of {x y side}
+# x of each device along its row, and the y of each row's tracks, taps and diffusion
 set x_rows 2.0
 # twice: the first pass finds where each alignment mark falls in every row
 array set aligned {}
@@ -275,16 +250,28 @@ cellname create charge_pump
 load charge_pump
 
 # DRAWING THE ROWS
-array set span {}
-proc reach {r side net x} {
-    global span
-    set k $r/$side/$net
-    if {[info exists span($k)]} {
-        lassign $span($k) a b
-        set span($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+# the least and greatest coordinate seen so far under a key of a global array
+proc widen {name key v} {
+    upvar #0 $name a
+    if {[info exists a($key)]} {
+        lassign $a($key) lo hi
+        set a($key) [list [expr {min($lo, $v)}] [expr {max($hi, $v)}]]
     } else {
-        set span($k) [list $x $x]
+        set a($key) [list $v $v]
     }
+}
+
+# how far each track of a row's side reaches along x
+array set span {}
+proc reach {r side net x} { widen span $r/$side/$net $x }
+
+# a via from a track (via2) or a metal4 strap (via3) onto a net's riser, which then reaches that y
+array set riser_span {}
+proc land {net y cut} {
+    global x_riser
+    dot $cut $x_riser($net) $y [expr {$cut eq "via2" ? 0.14 : 0.16}]
+    dot m3 $x_riser($net) $y 0.2
+    widen riser_span $net $y
 }
 
 foreach r $rows {
@@ -330,7 +317,6 @@ foreach {mark nets} [list gates {g_dn g_dn_b g_up g_up_b} drives {dn dn_b up up_
 }
 
 # the tracks, each from its riser (if any) to its last terminal, with the riser's via
-array set riser_span {}
 foreach k [array names span] {
     lassign [split $k /] r side net
     lassign $span($k) a b
@@ -338,14 +324,7 @@ foreach k [array names span] {
     if {[info exists x_riser($net)]} {
         set a [expr {min($a, $x_riser($net))}]
         set b [expr {max($b, $x_riser($net))}]
-        dot via2 $x_riser($net) $yt 0.14
-        dot m3 $x_riser($net) $yt 0.2
-        if {[info exists riser_span($net)]} {
-            lassign $riser_span($net) lo hi
-            set riser_span($net) [list [expr {min($lo, $yt)}] [expr {max($hi, $yt)}]]
-        } else {
-            set riser_span($net) [list $yt $yt]
-        }
+        land $net $yt via2
     }
     hline m2 [expr {$a - 0.25}] [expr {$b + 0.25}] $yt 0.3
 }
@@ -373,10 +352,7 @@ foreach r $rows {
     }
     foreach x $xs { stack $x $yt li m2 }
     hline m2 [expr {$x_riser($net) - 0.25}] [expr {$x2}] $yt 0.3
-    dot via2 $x_riser($net) $yt 0.14
-    dot m3 $x_riser($net) $yt 0.2
-    lassign $riser_span($net) lo hi
-    set riser_span($net) [list [expr {min($lo, $yt)}] [expr {max($hi, $yt)}]]
+    land $net $yt via2
 }
 rect nwell [expr {$x_rows - 1.4}] [expr {$y_tap(P2) - 0.6}] [expr {max($x_end(P2), $x_end(P1))}] [expr {$y_above(P1) - 0.1}]
 
@@ -440,12 +416,7 @@ hline m4 [expr {$x_riser(dump) - 0.25}] [expr {$x_c4 - 6.0}] $y_c4top 0.5
 # buf_o: the Miller capacitor's top plate
 set y_c1top [expr {$y_c1b + 12.0}]
 hline m4 [expr {$x_riser(buf_o) - 0.25}] [expr {$x_c1 - 9.0}] $y_c1top 0.5
-foreach {net y} [list dump $y_rbot dump $y_c4top buf_o $y_c1top vss $y_vss4] {
-    dot via3 $x_riser($net) $y 0.16
-    dot m3 $x_riser($net) $y 0.2
-    lassign $riser_span($net) lo hi
-    set riser_span($net) [list [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
-}
+foreach {net y} [list dump $y_rbot dump $y_c4top buf_o $y_c1top vss $y_vss4] { land $net $y via3 }
 
 # the risers themselves; a port in the channel runs to the top edge, a port beside the pass gates ends
 # where its tracks do; each is labelled at its top
