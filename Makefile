@@ -85,6 +85,13 @@ CORNER ?= tt
 loop-transistors: netlists extracted build/dev/header_$(CORNER).spice
 	python3 -m benches.loop transistors --corner $(CORNER) --ring build/extracted/ring.spice
 
+# block figures that no row judges, on the extracted ring and pump at one corner, outside CI: the ring's creep
+# from 50 ns to 2 us after a start on band 0 and band 15, and the pump's charge balance at vdd/3, vdd/2 and
+# 2vdd/3; figures in build/extras/CORNER/figures.txt
+.PHONY: block-extras
+block-extras: netlists extracted build/dev/header_$(CORNER).spice
+	python3 -m benches.extras --corner $(CORNER)
+
 # one corner's development header, made as make dev makes it. signoff reads the drawn ring and pump for
 # every bench, so the layouts come first; the old copy is removed so that a dynamics run that writes no header
 # stops here instead of leaving a stale one

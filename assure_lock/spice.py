@@ -24,6 +24,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+def cores():
+    """Cores that this process may run on, as nproc counts them."""
+    return len(os.sched_getaffinity(0))
+
+
 class CoreSlots:
     """At most one ngspice run a core across every process of the project's command benches, one lock
     file a core.
@@ -35,7 +40,7 @@ class CoreSlots:
 
     def __init__(self, folder, count=None, poll=0.2):
         self.folder = Path(folder)
-        self.count = count or os.cpu_count() or 1
+        self.count = count or cores()
         self.poll = poll
 
     @contextmanager

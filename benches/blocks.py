@@ -14,9 +14,6 @@ from benches import noise as noise_bench
 from benches.logic import model_rows
 from benches.netlists import BIAS_FOR_PUMP, kit_cells
 
-CREEP_BANDS = (0, 15)       # every bank unit off, every unit on
-
-
 def filter_parts(sim):
     """R, C1 and C2 of the filter, and the capacitance that the blocks on vctrl add."""
     figures, _ = sim.run("filter_ac", sim.deck("filter_ac"))
@@ -134,14 +131,13 @@ def bench(sim):
     # need the ring's sweep is queued first, so that the long ones do not trail the sweep.
     with ThreadPoolExecutor(max_workers=8) as pool:
         pumps = pool.submit(pump.measure, sim)
-        ripple = pool.submit(pump.ripple, sim)
+        pump_locked = pool.submit(pump.locked, sim)
         pumped = pool.submit(pump_current, sim)
         filtered = pool.submit(filter_parts, sim)
         starves = pool.submit(starve_tables, sim)
         settled = pool.submit(settle_time, sim)
         biases = pool.submit(bias.measure, sim)
         windows = pool.submit(window.measure, sim)
-        creeps = {band: pool.submit(oscillator.creep, sim, band) for band in CREEP_BANDS}
         ring = oscillator.measure(sim, temps=TEMPS)
         counted = divider.measure(sim, divider.MARGIN * ring["f_clamp_mhz"] * 1e6)
         figures = dict(pumps.result())
@@ -150,13 +146,9 @@ def bench(sim):
         icp = pumped.result()
         resistor, c1, c2, vctrl_load = filtered.result()
         c2 += vctrl_load
-        amplitude = ripple.result()
+        pump_locked = pump_locked.result()
         starved = starves.result()
         settle = settled.result()
-        for band, future in creeps.items():
-            crept = future.result()
-            figures[f"ring_creep_band{band}_pct"] = crept["creep_pct"]
-            figures[f"ring_creep_band{band}_early_mhz"] = crept["f_early"] / 1e6
 
     for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct", "f_band0_mid_mhz",
                 "f_band15_mid_mhz", "f_band0_mid_min_mhz", "f_band15_mid_max_mhz", "f_clamp_mhz"):
@@ -179,7 +171,7 @@ def bench(sim):
     figures["kvco_over_n_spread_pct"] = 100 * (values.max() - values.min()) / values.mean()
 
     band = band_for(ring["f_table"], 31 * FREF, sim.vdd / 2, sim.temp)
-    figures["spur_dbc"] = pump.spur(amplitude, kvco_at(ring["f_table"], band, sim.temp, sim.vdd / 2))
+    figures["spur_dbc"] = pump.spur(pump_locked["ripple_a1_v"], kvco_at(ring["f_table"], band, sim.temp, sim.vdd / 2))
 
     # MODEL OF THE CORNER
     params, fit_error = model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle)
@@ -197,7 +189,7 @@ def bench(sim):
     with ThreadPoolExecutor(max_workers=2) as pool:
         jitter = pool.submit(noise_bench.estimate, sim, point, locked, BIAS_FOR_PUMP, figures["pfd_reset_ps"] * 1e-12,
                              vctrl_load, kit_cells(["sky130_fd_sc_hd__buf_2"], sim.workdir))
-        powered = pool.submit(power.measure, sim, point["band"])
+        powered = pool.submit(power.measure, sim, pump_locked, point["band"])
 
         # BANDWIDTH AND PEAKING AT THE CODES REACHED
         reached = reached_dynamics(plant, icp, resistor, c1, c2)

@@ -11,15 +11,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {"tt": (1.8, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
 
 
-def simulator(corner, folder, ring=None, workers=1):
-    """A simulator in folder on the corner's development header and the current netlists; ring, where given,
-    replaces the ring's schematic."""
+def simulator(corner, folder, *drawn, workers=1):
+    """A simulator in folder on the corner's development header and the current netlists; each netlist in drawn
+    replaces the schematic of its cell."""
     header = ROOT / "build" / "dev" / f"header_{corner}.spice"
     if not header.exists():
         sys.exit(f"{header} missing: run make dev")
     folder.mkdir(parents=True, exist_ok=True)
     vdd, temp = CORNERS[corner]
-    return Simulator(header, development_netlist(folder, ring), folder, corner, vdd, temp, workers=workers)
+    return Simulator(header, development_netlist(folder, *drawn), folder, corner, vdd, temp, workers=workers)
 
 
 def main(argv=None):

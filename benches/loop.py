@@ -28,7 +28,11 @@ PUMP_LEAD = 20e-9           # the pump is on and settled before the first edge o
 # steps gave 11.70 ps of static error against 11.85 ps with 100 ps steps, each cycle within 2.7 ps, in three
 # quarters of the time.
 SETTLING_STEP = 250e-12
-CYCLES_STEP = -200e-12       # reference 200 ps late at the start of the ten transistor cycles
+CYCLES = 10                  # reference cycles on transistors
+CYCLES_STEP = -200e-12       # reference 200 ps late at their start
+# Both ten-cycle runs end 10.75 periods after the pump's start. The tenth reference edge comes PUMP_LEAD plus
+# nine periods after it (9.64 periods), and its fdiv edge within half a period of that.
+CYCLES_SPAN = 10.75
 NEAR_LOCK = 0.02             # share of vdd either side of the lock point (34 to 38 mV); the settling run moves vctrl by 27 mV at most
 
 
@@ -360,10 +364,10 @@ def ten_cycles(sim, band, vctrl, stepped):
         raise measure.MeasurementError("the two free runs before the ten cycles read the same frequency")
     slope = (second_frequency - trial_frequency) / (vsecond - vctrl)
     vlock = vsecond + (target - second_frequency) / slope
-    cycles = LoopRun(sim, band, 64, vlock, stop=PUMP_OFF + 12 / FREF, step_error=CYCLES_STEP,
-                     name="cycles").time_from(second, target)
+    cycles = LoopRun(sim, band, 64, vlock, step_error=CYCLES_STEP, name="cycles").time_from(second, target)
+    cycles.stop = cycles.pump_start + CYCLES_SPAN * PERIOD
     with ThreadPoolExecutor(max_workers=1) as pool:
-        drift = pool.submit(cycles.free_drift, 10)
+        drift = pool.submit(cycles.free_drift, CYCLES)
         cycles.run()
         drift = drift.result()
     figures = dict(cycles_trial_frequency_mhz=trial_frequency / 1e6, cycles_second_frequency_mhz=second_frequency / 1e6,
@@ -403,7 +407,7 @@ def bench(sim):
     figures.update(cycle_figures)
     figures["cycles_start_frequency_mhz"] = cycles.start_frequency / 1e6
     figures["cycles_first_error_ps"] = cycles.first_error * 1e12
-    figures.update(cycles.cycle_figures(10, model, drift))
+    figures.update(cycles.cycle_figures(CYCLES, model, drift))
     figures["power_mw"] = figures["cycles_power_mw"]
 
     figures["agreement_pct"] = max(figures["settling_agreement_pct"], figures["cycles_agreement_pct"])

@@ -15,12 +15,12 @@ xtrack_load iref_track iref_track vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 a
 xrange_load iref_range iref_range vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1"""
 
 
-def development_netlist(folder, ring=None):
-    """Every netlisted cell in one file, as signoff lists them for a bench; ring, where given, replaces the
-    ring's schematic (for example the extracted ring)."""
-    paths = sorted((ROOT / "build" / "cells").glob("*.spice"))
-    if ring is not None:
-        paths = [path for path in paths if path.stem != "ring"] + [Path(ring)]
+def development_netlist(folder, *drawn):
+    """Every netlisted cell in one file, as signoff lists them for a bench; each netlist in drawn (for example
+    build/extracted/ring.spice) replaces the schematic of the cell that its file is named after."""
+    drawn = [Path(path) for path in drawn if path is not None]
+    replaced = {path.stem for path in drawn}
+    paths = [path for path in sorted((ROOT / "build" / "cells").glob("*.spice")) if path.stem not in replaced] + drawn
     netlist = Path(folder) / "cells.spice"
     netlist.write_text("".join(path.read_text() for path in paths))
     return netlist

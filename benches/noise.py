@@ -479,7 +479,7 @@ def main(argv=None):
     if not ring.exists():
         raise NoiseBenchError(f"{ring} missing")
     folder = root / "build" / "noise" / args.corner
-    sim = simulator(args.corner, folder, ring, args.workers)
+    sim = simulator(args.corner, folder, ring, workers=args.workers)
     params = load_parameters(args.params)
     plant = Plant(params, temp=sim.temp)
     if args.point:

@@ -218,7 +218,7 @@ def main(argv=None):
 
     tag = "schematic" if args.ring is None else Path(args.ring).stem
     folder = Path(__file__).resolve().parent.parent / "build" / "oscillator" / f"{tag}_{args.corner}"
-    sim = simulator(args.corner, folder, args.ring, WORKERS)
+    sim = simulator(args.corner, folder, args.ring, workers=WORKERS)
     for key, value in range_ends(sim).items():
         print(f"{key} = {value:.6g}")
 

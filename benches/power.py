@@ -2,6 +2,7 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
+from benches import pump
 from benches.oscillator import _first_guess
 
 TARGET_HZ = 992e6
@@ -118,18 +119,15 @@ def out_buffer(sim):
     return {"power_out_buffer_uw": 1e3 * need(figures, "power_mw", "out_buffer_duty")}
 
 
-def pfd_pump(sim):
-    """Detector and pump in lock on the locked spur deck, the pump's reference current included."""
-    figures, _ = sim.run("power_pfd_pump", sim.deck("spur"))
-    return {"power_pfd_pump_uw": need(figures, "power_uw", "spur")}
-
-
-def measure(sim, band=None, vctrl=None):
-    with ThreadPoolExecutor(max_workers=5) as pool:
-        jobs = [pool.submit(job, sim) for job in (pfd_pump, divider, out_buffer, window, bias)]
+def measure(sim, pump_locked, band=None, vctrl=None):
+    """pump_locked: the figures of the locked spur run (benches.pump.locked), which hold the detector and pump's
+    power with the pump's reference current."""
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = [pool.submit(job, sim) for job in (divider, out_buffer, window, bias)]
         figures = oscillator(sim, band, vctrl)
         for job in jobs:
             figures.update(job.result())
+    figures["power_pfd_pump_uw"] = need(pump_locked, "power_uw", "spur")
     blocks = [key for key in figures if key.startswith("power_")]
     figures["power_total_uw"] = sum(figures[key] for key in blocks)
     return figures
@@ -148,9 +146,9 @@ if __name__ == "__main__":
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args()
     folder = ROOT / "build" / "power" / args.corner
-    sim = simulator(args.corner, folder, args.ring, args.workers)
+    sim = simulator(args.corner, folder, args.ring, workers=args.workers)
     start = time.time()
-    for key, value in measure(sim).items():
+    for key, value in measure(sim, pump.locked(sim)).items():
         print(f"{key} = {value:.6g}")
     # runs of this call only, as the folder keeps older ones
     cpu = sum(float(path.read_text().split("=")[1]) for path in Path(folder).glob("*/cpu.txt")

@@ -82,11 +82,6 @@ def measure(sim):
     hot, _ = sim.run(f"cp_dc_{sim.corner}_125C", sim.deck("cp_dc"), {"IREF": IREF_SINK}, temp=125)
     figures["cp_leak_na"] = max(_need(hot, ["cp_leak_on_na", "cp_leak_off_na"], "cp_dc at 125 C"))
 
-    # CHARGE BALANCE OVER THE WINDOW
-    balance, _ = sim.run(f"cp_offset_{sim.corner}", sim.deck("cp_offset"))
-    keys = ["cp_offset_lo_ps", "cp_offset_mid_ps", "cp_offset_hi_ps", "cp_slope_ua"]
-    figures.update(zip(keys, _need(balance, keys, "cp_offset")))
-
     # TURN-ON KICK
     figures.update(kick(sim))
 
@@ -97,11 +92,19 @@ def measure(sim):
     return figures
 
 
-def ripple(sim):
-    """Amplitude in volts of the 32 MHz ripple of vctrl in lock, from the locked spur deck."""
+def balance(sim):
+    """Charge balance of detector and pump at vdd/3, vdd/2 and 2vdd/3, as the lock offset that it implies."""
+    figures, _ = sim.run(f"cp_offset_{sim.corner}", sim.deck("cp_offset"))
+    keys = ["cp_offset_lo_ps", "cp_offset_mid_ps", "cp_offset_hi_ps", "cp_slope_ua"]
+    return dict(zip(keys, _need(figures, keys, "cp_offset")))
+
+
+def locked(sim):
+    """Detector and pump in lock on the spur deck: the 32 MHz ripple of vctrl in volts (ripple_a1_v) and their
+    power (power_uw)."""
     figures, _ = sim.run(f"spur_{sim.corner}", sim.deck("spur"))
-    (amplitude,) = _need(figures, ["ripple_a1_v"], "spur")
-    return amplitude
+    keys = ["ripple_a1_v", "power_uw"]
+    return dict(zip(keys, _need(figures, keys, "spur")))
 
 
 def spur(amplitude, kvco_hz_per_v):

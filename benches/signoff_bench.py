@@ -2,14 +2,14 @@
 
 import sys
 
-from assure_lock.spice import Simulator
+from assure_lock.spice import Simulator, cores
 from benches import blocks, divider, loop, oscillator
 
 BENCHES = {"blocks": blocks.bench, "loop": loop.bench, "oscillator": oscillator.bench, "divider": divider.bench}
-# ngspice runs at once in one corner's process. Every run also waits for a core of the project's shared
-# pool (assure_lock.spice.CoreSlots), which holds the runs of every command bench and corner at the 8 cores; the
-# loop runs its model measurements and its ten transistor cycles beside the settling run.
-WORKERS = {"blocks": 8, "loop": 3, "oscillator": 4, "divider": 4}
+# ngspice runs at once in one corner's process, at most the machine's cores. Every run also waits for a core
+# of the project's shared pool (assure_lock.spice.CoreSlots), which holds the runs of every command bench and
+# corner at the cores; the loop runs its model measurements and its ten transistor cycles beside the settling run.
+WORKERS = {"blocks": cores(), "loop": min(3, cores()), "oscillator": min(4, cores()), "divider": min(4, cores())}
 
 
 def main(argv):

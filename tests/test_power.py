@@ -3,6 +3,7 @@ import pytest
 from benches import power
 
 VDD = 1.8
+LOCKED = {"ripple_a1_v": 1e-5, "power_uw": 177.0}     # the locked spur run's figures
 
 
 def ring_hz(band, vctrl):
@@ -36,14 +37,13 @@ class StubSim:
             "power_window_comparators": {"power_uw": 78.0, "power_ladder_uw": 9.0, "out_max_v": 1e-6},
             "divider_count": {"cycles_1": 31.0, "cycles_2": 31.0, "cycles_3": 31.0, "power_mw": 0.3},
             "out_buffer_duty": {"power_mw": 0.7},
-            "spur": {"power_uw": 177.0},
         }
         return figures[template], None
 
 
 def test_band_and_control_voltage_for_992_mhz():
     sim = StubSim()
-    figures = power.measure(sim)
+    figures = power.measure(sim, LOCKED)
 
     # band 2 runs 1083 MHz at mid-rail, band 3 929 MHz; band 2 is nearer
     assert figures["v2i_ring_band"] == 2
@@ -54,7 +54,7 @@ def test_band_and_control_voltage_for_992_mhz():
 
 
 def test_sum_of_blocks():
-    figures = power.measure(StubSim())
+    figures = power.measure(StubSim(), LOCKED)
     blocks = {"power_bias_uw": 35.0, "power_window_comparators_uw": 78.0, "power_control_ref_uw": 9.0,
               "power_divider_uw": 300.0, "power_out_buffer_uw": 700.0, "power_pfd_pump_uw": 177.0}
     for key, value in blocks.items():
@@ -64,7 +64,7 @@ def test_sum_of_blocks():
 
 def test_given_point_is_not_searched():
     sim = StubSim()
-    figures = power.measure(sim, band=5, vctrl=0.9)
+    figures = power.measure(sim, LOCKED, band=5, vctrl=0.9)
     # a first run for the step and window, then the measured one
     assert sim.ring_runs == [(5, 0.9), (5, 0.9)]
     assert figures["v2i_ring_band"] == 5
@@ -83,18 +83,22 @@ def test_target_outside_the_window_fails():
         return figures, folder
     sim.run = slow
     with pytest.raises(RuntimeError, match="control window"):
-        power.measure(sim)
+        power.measure(sim, LOCKED)
 
 
 @pytest.mark.parametrize("deck, figures, message", [
     ("divider_count", {"cycles_1": 31.0, "cycles_2": 32.0, "cycles_3": 31.0, "power_mw": 0.3}, "fdiv period 2"),
     ("power_window_comparators", {"power_uw": 78.0, "power_ladder_uw": 9.0, "out_max_v": 1.8}, "output is high"),
-    ("spur", {}, "power_uw missing"),
     ("out_buffer_duty", {"duty_out_pct": 50.0}, "power_mw missing"),
 ])
 def test_wrong_or_missing_figures_fail(deck, figures, message):
     with pytest.raises(RuntimeError, match=message):
-        power.measure(StubSim({deck: figures}))
+        power.measure(StubSim({deck: figures}), LOCKED)
+
+
+def test_locked_run_without_power_fails():
+    with pytest.raises(RuntimeError, match="power_uw missing"):
+        power.measure(StubSim(), {"ripple_a1_v": 1e-5})
 
 
 @pytest.mark.parametrize("scale, band", [(0.5, 0), (4.0, 15), (1.0, 2)])

@@ -2,6 +2,7 @@ bias start-up from 0 V, power-down and restart
 .include "@HEADER@"
 .include "@NETLIST@"
 .option method=trap
+.option klu
 
 * SUPPLY RAMP AND POWER-DOWN
 vsupply vdd 0 pwl(0 0 @RAMP@ {vdd})

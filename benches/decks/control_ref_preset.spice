@@ -3,6 +3,7 @@
 .include "@NETLIST@"
 
 .option method=trap
+.option klu
 Vdd vdd 0 {vdd}
 
 * PRESET DRIVER

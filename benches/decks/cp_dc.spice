@@ -1,6 +1,7 @@
 charge pump currents, match over the window, code steps and off leakage
 .include "@HEADER@"
 .include "@NETLIST@"
+.option klu
 
 vdd vdd 0 {vdd}
 vup up 0 {vdd}

@@ -59,6 +59,7 @@ cload clk_out 0 100f
 
 .ic v(vctrl)={vdd/2} v(vc1)={vdd/2} v(xring.n1)=0
 .option method=trap
+.option klu
 .tran 10p {ten+tread} 0 50p
 
 .control

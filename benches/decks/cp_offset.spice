@@ -43,6 +43,7 @@ xslope ref_src late_src slope vdd balance
 .ic v(xlo.vctrl)={vdd/3} v(xmid.vctrl)={vdd/2} v(xhi.vctrl)={2*vdd/3} v(xslope.vctrl)={vdd/2}
 
 .option method=trap minbreak=1e-15
+.option klu
 .tran 5p {t0+ncyc*tref} 0 10p
 
 * NET CHARGE PER CYCLE, LAST FOUR CYCLES

@@ -60,16 +60,38 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd
 
 * minbreak stops rounded pulse breakpoints from stalling the time step
 .option method=trap minbreak=1e-14
+.option klu
 .tran {tstep} {release+cycles*period} 0 {tstep}
 
 * FDIV PERIODS
 * Each period in input cycles is exactly N, because the source period is exact.
 .control
-run
 let fin = @FIN@
-let supply = mean(v(vdd_div))
 let tstart = 6.75/fin
+let tend = (6.75 + @CYCLES@)/fin
+let ratio = (@CYCLES@ - 24)/@PERIODS_PLUS_ONE@
+
+* The run pauses where the last fdiv edge that it measures is due (16 input cycles after the release, then
+* N a period) and goes on, half a period at a time, only while an edge is missing.
+let due = tstart + (18 + (@PERIODS_PLUS_ONE@ - 1)*ratio)/fin
+stop when time > $&due
+run
+let supply = mean(v(vdd_div))
 let half = supply/2
+while 1
+  let above = v(fdiv) gt half
+  let points = length(above)
+  let late = time gt tstart
+  let rises = mean((above[1,points-1] gt above[0,points-2])*late[1,points-1])*(points-1)
+  if rises ge @PERIODS_PLUS_ONE@ or time[points-1] ge 0.999*tend
+    break
+  end
+  delete all
+  let due = due + 0.5*ratio/fin
+  stop when time > $&due
+  resume
+end
+
 meas tran tfirst when v(fdiv)=$&half rise=1 from=$&tstart
 let start = (tfirst - tstart)*fin
 echo "start_cycles = $&start"

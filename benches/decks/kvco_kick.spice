@@ -2,6 +2,7 @@ kvco_kick: oscillator gain from a pump-sized charge into the loop filter, transi
 .include "@HEADER@"
 .include "@NETLIST@"
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

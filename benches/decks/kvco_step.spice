@@ -2,6 +2,7 @@ kvco_step: oscillator gain from a small vctrl step on the transistor v2i and rin
 .include "@HEADER@"
 .include "@NETLIST@"
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

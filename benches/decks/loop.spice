@@ -6,6 +6,7 @@ assure-lock closed loop, N = @NDIV@
 .include "@KITCELLS@"
 .param ndiv = @NDIV@
 .option method=trap
+.option klu
 
 * SUPPLIES
 * vdd feeds the IP alone, so its current is the IP's power

@@ -2,6 +2,7 @@ out_buffer duty cycle, power and power-down at 992 MHz into 100 fF
 .include "@HEADER@"
 .include "@NETLIST@"
 .option method=trap
+.option klu
 .param period={1/992e6}
 
 vbuffer vdd 0 {vdd}

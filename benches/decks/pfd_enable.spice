@@ -39,6 +39,7 @@ xlag ref lag_src en lag_up lag_up_b lag_dn lag_dn_b lag_ok vdd release
 xlead ref lead_src en lead_up lead_up_b lead_dn lead_dn_b lead_ok vdd release
 
 .option method=trap minbreak=1e-15
+.option klu
 .tran 5p {t0+7*tcyc} 0 10p
 
 * HELD OFF WHILE en IS LOW

@@ -47,6 +47,7 @@ iref iref 0 {20u*vdd/1.8}
 xpump up up_b dn dn_b icp0 icp1 cp_en iref out vdd vss charge_pump
 
 .option method=trap minbreak=1e-15
+.option klu
 .tran 5p {t0+10*tcyc} 0 5p
 
 * STEERING WIDTHS PER CYCLE

@@ -2,6 +2,7 @@ power_v2i_ring: supply power of the v2i and ring at one band, trim code and cont
 .include "@HEADER@"
 .include "@NETLIST@"
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 * The bias cell and its other receivers sit on vbias, so vdd carries the v2i and ring alone,

@@ -2,6 +2,7 @@ ring_creep: ring frequency at fixed vctrl early and late after the ring starts
 .include "@HEADER@"
 .include "@NETLIST@"
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

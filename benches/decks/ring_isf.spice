@@ -3,6 +3,7 @@ ring_isf: charge kicks into one node of the free-running ring at 992 MHz, one tr
 .include "@NETLIST@"
 .include "@PROBE@"
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

@@ -3,6 +3,7 @@ ring_line_gain: ring frequency against its four starve lines, small current step
 .include "@NETLIST@"
 .include "@PROBE@"
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

@@ -2,6 +2,7 @@ ring_pd: ring and v2i stopped and parked by pd during oscillation
 .include "@HEADER@"
 .include "@NETLIST@"
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

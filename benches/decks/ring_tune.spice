@@ -2,6 +2,7 @@ ring_tune: v2i and ring at one band, trim code and control voltage
 .include "@HEADER@"
 .include "@NETLIST@"
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -70,9 +71,28 @@ xl3 p3 aux tapload
 .control
 let tstep = 1/(50*@FMAX@)
 let tstop = @TSTOP@
+
+* The window is sized for the slowest point of a band, so the run pauses where the 14th rise of p1
+* is due and goes on, a tenth further each time, only while it is missing. A pause after that rise
+* leaves every point before it as the whole run has it.
+let due = 16.5/@FMAX@
+stop when time > $&due
 tran $&tstep $&tstop 0 $&tstep
 let supply = v(vdd)[0]
 let half = supply/2
+while 1
+  let above = v(p1) gt half
+  let points = length(above)
+  let rises = mean(above[1,points-1] gt above[0,points-2])*(points-1)
+  if rises ge 14 or time[points-1] ge 0.999*tstop
+    break
+  end
+  delete all
+  let due = 1.1*due
+  stop when time > $&due
+  resume
+end
+
 meas tran t_start when v(p1)=$&half rise=4
 meas tran t_stop when v(p1)=$&half rise=14
 let freq = 10/(t_stop-t_start)

@@ -48,6 +48,7 @@ xfilter vctrl vc1 0 loop_filter
 
 * minbreak merges the pulse source's own near-coincident breakpoints, which otherwise stop a fine-step run
 .option method=trap minbreak=1e-15
+.option klu
 .tran 10p {tdref + ncyc*tref} 0 20p
 
 * STATIC PHASE OFFSET, LAST 16 CYCLES

@@ -1,6 +1,7 @@
 starve_table: ring starve current of the v2i against vctrl at trim 0 and 127, and the mirror filter corner
 .include "@HEADER@"
 .include "@NETLIST@"
+.option klu
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

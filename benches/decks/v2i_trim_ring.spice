@@ -2,6 +2,7 @@ v2i_trim_ring: frequency against starve current over trim codes, ring at one ban
 .include "@HEADER@"
 .include "@NETLIST@"
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

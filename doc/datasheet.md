@@ -61,7 +61,7 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit 5a6b0af, with the ring from its extracted layout (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit 216e122, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
@@ -73,19 +73,19 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.01 to 1.97 | 0.85 to 2.00 | 1.17 to 2.00 | model, fitted to the extracted ring |
 | Peaking (dB) | at most 2.5 | 2.09 | 1.88 | 2.39 | model, fitted to the extracted ring |
 | Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.0 | 14.6 | 14.5 | logic RTL around the model |
-| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.50 | 2.69 | 2.25 | logic RTL around the model |
+| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.50 | 2.66 | 2.25 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |
-| Reference spur (dBc) | at most -32 at ss | -87.2 | -89.2 | -91.8 | locked detector and pump bench, schematic, with the extracted ring's Kvco |
+| Reference spur (dBc) | at most -32 at ss | -83.4 | -86.8 | -84.0 | locked detector and pump bench, extracted pump, with the extracted ring's Kvco |
 | Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 7.50 | 8.89 | 7.38 | blocks bench, estimate (see Jitter) |
 | Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.5 | -150.1 | -145.8 | blocks bench, estimate (see Jitter) |
-| Sum of the blocks' power at 992 MHz (mW) | | 5.37 | 3.97 | 6.11 | blocks bench power by block, extracted ring |
-| Default pump current (uA) | | 20.05 | 16.30 | 24.57 | blocks bench, pump schematic fed by the bias cell |
+| Sum of the blocks' power at 992 MHz (mW) | | 5.38 | 3.97 | 6.12 | blocks bench power by block, extracted ring and pump |
+| Default pump current (uA) | | 20.03 | 16.29 | 24.55 | blocks bench, extracted pump fed by the bias cell |
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.090, 0.132, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
 The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors`) ran at tt, ss and ff on the final cells, with the 55 pF C1, and locked at every corner with 11.4, 4.0 and 10.3 ps of static phase error, 5.36, 3.96 and 6.73 mW, and 3.65, 4.40 and 3.18 % agreement with the model (README, The loop on transistors).
 
-The stretch goal of 1.5 us for relock is not met (2.25 to 2.69 us over the corners).
+The stretch goal of 1.5 us for relock is not met (2.25 to 2.66 us over the corners).
 
 Outside the sign-off corners, the loop model at the corner crossings misses three rows: peaking reaches 3.11 dB at ss_passives_low (ss transistors, low resistors and capacitors, 1.71 V, 125 C) and 2.59 dB at ff_hot_low, the lowest bandwidth is 0.770 MHz at ss_passives_low and the highest 2.211 MHz at ff_passives_high (run H of the corner crossings note, model). The three stand on signoff/pending.
 
@@ -104,7 +104,7 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 | of which the static path (offset, trim, reference, static diodes and filter) | | 1.48 | 1.72 | 1.39 |
 | of which input and Rd | | 0.82 | 1.03 | 0.93 |
 | Bias | | 1.16 | 1.53 | 0.99 |
-| Pump | | 1.20 | 1.44 | 1.02 |
+| Pump (extracted) | | 1.14 | 1.37 | 0.97 |
 | Filter resistor | | 2.23 | 2.46 | 2.11 |
 | Reference driver | | 1.36 | 1.39 | 1.28 |
 | Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -95.6 | -95.3 | -93.6 |
@@ -126,11 +126,11 @@ The table gives the supply power of each block at 992 MHz (N = 31) from the bloc
 | V-to-I and ring | 4064 | 2791 | 4644 |
 | Output buffer | 700 | 643 | 763 |
 | Divider | 309 | 293 | 333 |
-| Detector and pump | 177 | 145 | 217 |
+| Detector and pump (extracted pump) | 181 | 149 | 222 |
 | Window comparators, both | 77.8 | 60.8 | 99.4 |
 | Bias | 35.6 | 29.5 | 44.0 |
 | control_ref ladder | 9.1 | 6.9 | 11.9 |
-| Sum | 5373 | 3970 | 6112 |
+| Sum | 5377 | 3974 | 6116 |
 
 The V-to-I and ring take about 70 to 76 % of the power. At tt the search picks band 2 for 992 MHz, where the ring needs more current than on band 1, which it picked before the fast diode was stacked. The loop filter draws no supply current.
 
