@@ -29,38 +29,90 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
+MARK = "ASSURE_LOCK_CORE"
+
+
+def foreign_pids():
+    """ngspice runs on this machine that hold no core of the project's pool: signoff's own deck runs,
+    which it starts itself, and those of any other process. Ours carry MARK in their environment."""
+    pids = set()
+    for entry in os.scandir("/proc"):
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (Path(entry.path) / "comm").read_text().strip() != "ngspice":
+                continue
+            state = (Path(entry.path) / "stat").read_text().rsplit(")", 1)[1].split()[0]
+            environ = (Path(entry.path) / "environ").read_bytes()
+        except OSError:
+            continue
+        if state != "Z" and f"{MARK}=".encode() not in environ:
+            pids.add(int(entry.name))
+    return pids
+
+
+def foreign_runs():
+    return len(foreign_pids())
+
+
 class CoreSlots:
-    """At most one ngspice run a core across every process of the project's command benches, one lock
-    file a core.
+    """At most one ngspice run a core across every process on the machine, one lock file a core.
 
     signoff starts every corner of every bench at once. Each process caps its own runs, but only a pool
     that all of them share keeps their runs together at the number of cores, so that the longest runs of
-    the loop keep a core of their own once they start. The deck benches (pump, trim) are run by signoff
-    itself and stay outside the pool."""
+    the loop keep a core of their own once they start. signoff runs the deck benches (pump, trim) and the
+    drawn cells' benches itself, outside the pool, so a slot is taken only while the slots held and those
+    foreign runs together leave a core free: two runs on one core cost half as much CPU again as one
+    after the other (eight copies of one pump deck on eight cores took 57 s of CPU each, sixteen 84 s)."""
 
-    def __init__(self, folder, count=None, poll=0.2):
+    def __init__(self, folder, count=None, poll=0.2, foreign=foreign_runs):
         self.folder = Path(folder)
         self.count = count or cores()
         self.poll = poll
+        self.foreign = foreign
+
+    def _try(self, k):
+        handle = open(self.folder / f"core{k}.lock", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            return None
+        return handle
+
+    def _admit(self):
+        """Under the admission lock: a free slot's handle if the machine has a core to spare, else None."""
+        with open(self.folder / "admit.lock", "w") as admit:
+            fcntl.flock(admit, fcntl.LOCK_EX)
+            free, held = [], 0
+            for k in range(self.count):
+                handle = self._try(k)
+                if handle is None:
+                    held += 1
+                else:
+                    free.append((k, handle))
+            taken = None
+            if free and held + self.foreign() < self.count:
+                taken = free.pop(0)
+            for _, handle in free:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return taken
 
     @contextmanager
     def core(self):
         self.folder.mkdir(parents=True, exist_ok=True)
         while True:
-            for k in range(self.count):
-                handle = open(self.folder / f"core{k}.lock", "w")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                try:
-                    yield k
-                finally:
-                    fcntl.flock(handle, fcntl.LOCK_UN)
-                    handle.close()
-                return
+            taken = self._admit()
+            if taken is not None:
+                break
             time.sleep(self.poll)
+        k, handle = taken
+        try:
+            yield k
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            handle.close()
 
 
 def fill(template, values):
@@ -139,7 +191,8 @@ class Simulator:
         (folder / "deck.spice").write_text(fill(template, used))
         log = folder / "run.log"
         with self.slots, self.cores.core(), open(log, "w") as out:
-            proc = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+            proc = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                    env={**os.environ, MARK: "1"})
             # wait4 gives this run's own CPU time, which the benches' reports add up
             _, status, usage = os.wait4(proc.pid, 0)
         returncode = proc.returncode = os.waitstatus_to_exitcode(status)

@@ -1,13 +1,17 @@
-"""The shared pool of ngspice slots: never more holders than cores, and every waiter gets a core."""
+"""The shared pool of ngspice slots: never more holders than cores less the foreign runs, and every waiter
+gets a core."""
 
+import os
+import shutil
+import subprocess
 import threading
 import time
 
-from assure_lock.spice import CoreSlots
+from assure_lock.spice import MARK, CoreSlots, foreign_pids
 
 
 def test_holders_never_exceed_the_count(tmp_path):
-    slots = CoreSlots(tmp_path, count=2, poll=0.01)
+    slots = CoreSlots(tmp_path, count=2, poll=0.01, foreign=lambda: 0)
     lock = threading.Lock()
     held, most, done = [0], [0], []
 
@@ -31,7 +35,8 @@ def test_holders_never_exceed_the_count(tmp_path):
 
 
 def test_a_second_pool_on_the_same_folder_shares_the_cores(tmp_path):
-    first, second = CoreSlots(tmp_path, count=1, poll=0.01), CoreSlots(tmp_path, count=1, poll=0.01)
+    first = CoreSlots(tmp_path, count=1, poll=0.01, foreign=lambda: 0)
+    second = CoreSlots(tmp_path, count=1, poll=0.01, foreign=lambda: 0)
     order = []
 
     def late():
@@ -45,3 +50,65 @@ def test_a_second_pool_on_the_same_folder_shares_the_cores(tmp_path):
         order.append("first")
     thread.join(timeout=10)
     assert order == ["first", "second"]
+
+
+def test_foreign_runs_take_cores_of_the_pool(tmp_path):
+    foreign = [2]
+    slots = CoreSlots(tmp_path, count=3, poll=0.01, foreign=lambda: foreign[0])
+    lock = threading.Lock()
+    held, most, done = [0], [0], []
+
+    def work():
+        with slots.core():
+            with lock:
+                held[0] += 1
+                most[0] = max(most[0], held[0])
+            time.sleep(0.3)
+            with lock:
+                held[0] -= 1
+        done.append(1)
+
+    threads = [threading.Thread(target=work) for _ in range(4)]
+    for thread in threads:
+        thread.start()
+    time.sleep(0.15)
+    assert most[0] == 1
+    foreign[0] = 0
+    for thread in threads:
+        thread.join(timeout=10)
+    assert len(done) == 4
+    assert most[0] == 3
+
+
+def test_no_core_while_foreign_runs_fill_the_machine(tmp_path):
+    foreign = [2]
+    slots = CoreSlots(tmp_path, count=2, poll=0.01, foreign=lambda: foreign[0])
+    started = []
+
+    def work():
+        with slots.core():
+            started.append(1)
+
+    thread = threading.Thread(target=work)
+    thread.start()
+    time.sleep(0.2)
+    assert not started
+    foreign[0] = 1
+    thread.join(timeout=10)
+    assert started
+
+
+def test_foreign_pids_leave_out_the_pools_own_runs(tmp_path):
+    if shutil.which("ngspice") is None:
+        raise AssertionError("ngspice is not on this machine")
+    deck = tmp_path / "wait.spice"
+    deck.write_text("wait\nv1 a 0 1\nr1 a 0 1k\n.control\nshell sleep 3\n.endc\n.end\n")
+    ours = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+                            env={**os.environ, MARK: "1"})
+    theirs = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    time.sleep(1)
+    seen = foreign_pids()
+    ours.wait(timeout=30)
+    theirs.wait(timeout=30)
+    assert theirs.pid in seen
+    assert ours.pid not in seen

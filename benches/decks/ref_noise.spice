@@ -17,10 +17,17 @@ vpfden pfd_en 0 {vdd}
 set filetype=ascii
 
 * SWITCHING POINT
-dc vbias 0 $&supply 1m
+* Three sweeps close in on it, each over a little more than two steps of the one before, so that the last
+* reads the trip on a 2 uV grid. Every point of a sweep through the detector's input stage needs gmin stepping
+* (at ff and -40 C about 0.13 s a point), so the points are kept few: about 640 in all.
+dc vbias 0 $&supply 10m
 meas dc coarse when v(ref)=$&half
-let low = coarse - 2m
-let high = coarse + 2m
+let low = coarse - 12m
+let high = coarse + 12m
+dc vbias $&low $&high 100u
+meas dc medium when v(ref)=$&half
+let low = medium - 200u
+let high = medium + 200u
 dc vbias $&low $&high 2u
 meas dc trip when v(ref)=$&half
 set trip_value = $&trip
