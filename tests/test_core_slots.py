@@ -10,28 +10,38 @@ import time
 from assure_lock.spice import MARK, CoreSlots, foreign_pids
 
 
+class Holders:
+    """Threads that each hold a core of the pool for a while, counting the most that hold one at once."""
+
+    def __init__(self, slots, count, hold):
+        self.slots, self.hold = slots, hold
+        self.lock = threading.Lock()
+        self.held = self.most = self.done = 0
+        self.threads = [threading.Thread(target=self.work) for _ in range(count)]
+        for thread in self.threads:
+            thread.start()
+
+    def work(self):
+        with self.slots.core():
+            with self.lock:
+                self.held += 1
+                self.most = max(self.most, self.held)
+            time.sleep(self.hold)
+            with self.lock:
+                self.held -= 1
+        with self.lock:
+            self.done += 1
+
+    def join(self):
+        for thread in self.threads:
+            thread.join(timeout=10)
+
+
 def test_holders_never_exceed_the_count(tmp_path):
-    slots = CoreSlots(tmp_path, count=2, poll=0.01, foreign=lambda: 0)
-    lock = threading.Lock()
-    held, most, done = [0], [0], []
-
-    def work():
-        with slots.core():
-            with lock:
-                held[0] += 1
-                most[0] = max(most[0], held[0])
-            time.sleep(0.05)
-            with lock:
-                held[0] -= 1
-        done.append(1)
-
-    threads = [threading.Thread(target=work) for _ in range(6)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join(timeout=10)
-    assert len(done) == 6
-    assert most[0] == 2
+    holders = Holders(CoreSlots(tmp_path, count=2, poll=0.01, foreign=lambda: 0), 6, 0.05)
+    holders.join()
+    assert holders.done == 6
+    assert holders.most == 2
 
 
 def test_a_second_pool_on_the_same_folder_shares_the_cores(tmp_path):
@@ -54,30 +64,13 @@ def test_a_second_pool_on_the_same_folder_shares_the_cores(tmp_path):
 
 def test_foreign_runs_take_cores_of_the_pool(tmp_path):
     foreign = [2]
-    slots = CoreSlots(tmp_path, count=3, poll=0.01, foreign=lambda: foreign[0])
-    lock = threading.Lock()
-    held, most, done = [0], [0], []
-
-    def work():
-        with slots.core():
-            with lock:
-                held[0] += 1
-                most[0] = max(most[0], held[0])
-            time.sleep(0.3)
-            with lock:
-                held[0] -= 1
-        done.append(1)
-
-    threads = [threading.Thread(target=work) for _ in range(4)]
-    for thread in threads:
-        thread.start()
+    holders = Holders(CoreSlots(tmp_path, count=3, poll=0.01, foreign=lambda: foreign[0]), 4, 0.3)
     time.sleep(0.15)
-    assert most[0] == 1
+    assert holders.most == 1
     foreign[0] = 0
-    for thread in threads:
-        thread.join(timeout=10)
-    assert len(done) == 4
-    assert most[0] == 3
+    holders.join()
+    assert holders.done == 4
+    assert holders.most == 3
 
 
 def test_no_core_while_foreign_runs_fill_the_machine(tmp_path):
