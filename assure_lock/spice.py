@@ -56,7 +56,8 @@ def foreign_runs():
 
 
 class CoreSlots:
-    """At most one ngspice run a core across every process on the machine, one lock file a core.
+    """One ngspice run a core: the project's runs share a pool of one lock file a core, and take a slot
+    only while the ngspice runs that signoff starts itself leave a core free.
 
     signoff starts every corner of every bench at once. Each process caps its own runs, but only a pool
     that all of them share keeps their runs together at the number of cores, so that the longest runs of

@@ -18,7 +18,7 @@ assure-lock is a clock generator IP for a SoC on SKY130. It is an integer-N char
 
 The bank scales the load capacitance, so every band spans about the same share of its own frequency over the control window and the oscillator gain is nearly proportional to frequency, Kvco = kv f. At lock f = N Fref, so Kvco / N = kv Fref and the loop gain depends little on N. One pump current serves every N.
 
-The table gives Kvco / N at mid-rail and trim 64 for every N, each at the band that the band search picks for it, from the ring sweep of the blocks bench at tt in the clean-clone `.ci/run` on 216e122 (drawn ring extracted, below). Over N = 16 to 31 it spreads by 16.5 % of its mean (32.6 % at ss and 12.0 % at ff, same run).
+The table gives Kvco / N at mid-rail and trim 64 for every N, each at the band that the band search picks for it, from the ring sweep of the blocks bench at tt in the clean-clone `.ci/run` on 5efd3d5 (drawn ring extracted, below). Over N = 16 to 31 it spreads by 16.5 % of its mean (32.6 % at ss and 12.0 % at ff, same run).
 
 | N | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The long starve units of the split ring make kv rise on the slow bands, where th
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` on commit 216e122 (empty HOME, 8 cores), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. The run before that the README cited (5a6b0af) had the pump on its schematic. Against it, the figures that the pump sets moved: the spur, the pump's jitter share, relock at ss by one reference cycle (2.69 to 2.66 us, through the extracted pump's kick and leakage in the plant), the loop bench's static phase error and agreement, and the mismatch spread. Every other figure is unchanged in its printed digits. The benches now run their transient decks on ngspice's KLU solver, which moved no figure of the blocks or loop bench at tt by more than 0.6 % (CPU and wall time of CI, doc/ci_time.md).
+The figures below come from the clean-clone `.ci/run` on commit 5efd3d5 (empty HOME, 8 cores), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. The run before that the README cited (5a6b0af) had the pump on its schematic. Against it, the figures that the pump sets moved: the spur, the pump's jitter share, relock at ss by one reference cycle (2.69 to 2.66 us, through the extracted pump's kick and leakage in the plant), the loop bench's static phase error and agreement, and the mismatch spread. Every other figure is unchanged in its printed digits. The benches now run their transient decks on ngspice's KLU solver, which moved no figure of the blocks or loop bench at tt by more than 0.6 % (CPU and wall time of CI, doc/ci_time.md). The clean-clone run on bd71c66, the code before the last cut of CI time, gave every figure of every bench the same as the run on 5efd3d5 to the last printed digit. Four figures below were rounded wrongly before and are corrected: bandwidth_min at tt (1.00488 MHz, 1.00, not 1.01), bandwidth_max at ss (1.99498 MHz, 1.99, not 2.00) and peaking at tt and ff (2.0988 and 2.3956 dB, 2.10 and 2.40, not 2.09 and 2.39).
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
@@ -37,8 +37,8 @@ The figures below come from the clean-clone `.ci/run` on commit 216e122 (empty H
 | band_overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks, ring sweep, extracted layout |
 | trim_step (% of f) | at most 1 | 0.52 | 0.48 | 0.56 | blocks, ring sweep, extracted layout |
 | divider_count, miscounted N | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks, divider schematic at 1.2 x the clamped maximum of the extracted ring |
-| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.01 to 1.97 | 0.85 to 2.00 | 1.17 to 2.00 | blocks, model at the codes reached, fitted to the extracted ring |
-| peaking (dB) | at most 2.5 | 2.09 | 1.88 | 2.39 | blocks, model at the codes reached, fitted to the extracted ring |
+| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.00 to 1.97 | 0.85 to 1.99 | 1.17 to 2.00 | blocks, model at the codes reached, fitted to the extracted ring |
+| peaking (dB) | at most 2.5 | 2.10 | 1.88 | 2.40 | blocks, model at the codes reached, fitted to the extracted ring |
 | cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.0 | 14.6 | 14.5 | blocks, RTL around the plant of the corner (model) |
 | relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.50 | 2.66 | 2.25 | blocks, RTL around the plant (model) |
 | temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
@@ -90,7 +90,7 @@ Block figures that no row holds, from the same run:
 |---|---|---|---|
 | band 0 and band 15 at mid-rail, own temperature (MHz) | 1325, 292 | 1024, 209 | 1696, 412 |
 | band 0 at mid-rail, slowest temperature; band 15 at mid-rail, fastest temperature (MHz) | 1283, 292 | 1008, 209 | 1601, 414 |
-| ring creep at fixed vctrl from 50 ns to 2 us after the start, band 0 and band 15 (%, make block-extras on 1f5b3e4) | -0.017, -0.023 | 0.041, -0.006 | -0.032, -0.030 |
+| ring creep at fixed vctrl from 50 ns to 2 us after the start, band 0 and band 15 (%, make block-extras on e03446f) | -0.017, -0.023 | 0.041, -0.006 | -0.032, -0.030 |
 | ring drift at fixed codes over -40 to 125 C (+- %) | 6.7 | 9.5 | 7.3 |
 | kv at mid-rail over the bands (/V) | 0.65 to 0.91 | 0.48 to 0.74 | 0.75 to 0.99 |
 | clamped ring maximum (MHz) | 1757 | 1341 | 2223 |
@@ -172,7 +172,7 @@ The `logic` bench runs fifteen cocotb cases in Icarus around the plant with the 
 | tests/faults/divider_modulus_net.patch | the second divider cell takes its modulus input from the third cell's input (mod2) instead of its output (mod1), so it swallows on the wrong cycles | divider_count_alone (divider bench) |
 | tests/faults/ring_switch_off_plate.patch | the via stack on each bank switch's drain stops at metal2, one via short of its plate | lvs of signoff/ring.toml |
 
-The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, renewed from the blocks bench on the extracted ring), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. It prints the same bandwidth and peaking at tt as the blocks bench (1.01 to 1.97 MHz, 2.09 dB in the CI run on 5a6b0af). The committed plant comes from a tt development run of the blocks bench on the same cells, whose figures equal the CI run's. The blocks bench uses its own fresh plant at every corner in seconds, so the filter fault is judged there rather than by a blocks run at every corner. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
+The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, renewed from the blocks bench on the extracted ring), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. It prints nearly the same bandwidth and peaking at tt as the blocks bench (1.01 to 1.97 MHz and 2.10 dB, against the blocks bench's 1.00 to 1.97 MHz and 2.10 dB, in the clean-clone CI run on 5efd3d5). The committed plant comes from a tt development run of the blocks bench on the same cells, whose figures equal the CI run's. The blocks bench uses its own fresh plant at every corner in seconds, so the filter fault is judged there rather than by a blocks run at every corner. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
 
 ## Set-up and use
 
@@ -183,7 +183,7 @@ make signoff     # builds the netlists and the ring's layout and runs the sign-o
 make test        # installs the Python requirements (cocotb among them) and runs the tests
 ```
 
-`signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the drawn cells' layouts from their scripts, runs `make test` and then `signoff run` on every configuration in signoff/ side by side (assure_lock.toml, kind models, and ring.toml and charge_pump.toml, kind analog), and ends with its CPU and wall time. In the clean-clone run on 216e122 it took 17258 s (287 minutes) of CPU and 2611 s of wall time on 8 cores, against 371 minutes and 57 minutes on 82c2c80. The same benches again in the clean-clone run on 0cecfb7, whose changes after 216e122 are documents only, took 18268 s (304 minutes) and 2743 s, and on 723a7c6 (the same runs, the decks' pause loop rewritten) 19744 s (329 minutes) and 2745 s, with every row figure the same. The CPU of the same work moves by up to 14 % between runs on this machine. That is still over the 200 minutes that a machine of two cores needs to end within CI's 120 minutes, so CI on two cores would not end in time. doc/ci_time.md gives each bench's CPU, and the attempts record on CI time what each cut bought and what was weighed and left.
+`signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the drawn cells' layouts from their scripts, runs `make test` and then `signoff run` on every configuration in signoff/ side by side (assure_lock.toml, kind models, and ring.toml and charge_pump.toml, kind analog), and ends with its CPU and wall time. In the clean-clone run on 5efd3d5 it took 14401 s (240 minutes) of CPU and 2073 s of wall time on 8 cores, against 371 minutes and 57 minutes on 82c2c80 (on the machine of an earlier session) and 220 minutes and 34 minutes on bd71c66 (on this machine, with the same figures: the same work moves by more than a tenth between runs here). That is over the project's 200 minutes and 30 minutes. On two cores (`taskset -c 0,1`) @TWOREADME@ doc/ci_time.md gives each bench's CPU, and the attempts record on CI time what each cut bought and what was weighed and left.
 
 While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring and the pump, `make extracted` writes their extracted netlists (build/extracted/ring.spice and charge_pump.spice), `make block-extras CORNER=tt` runs the figures that no row judges (the ring's creep after a start and the pump's charge balance over the window) on both, `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop model there (run H) misses peaking at two points and each bandwidth row at one. They stay open on signoff/pending: at 1.71 V the oscillator's gain falls by about half from -40 to 125 C (failure note on the loop's gain over temperature at the crossings, and `python3 tools/loop_spread.py PARAMS` on a run's fitted plant).
 

@@ -10,27 +10,33 @@ CI must land on a machine with two cores within 120 minutes, so `.ci/run` is hel
 - The blocks bench ran the locked spur deck twice at each corner, once for the spur and once for the detector and pump's power. One run now gives both.
 - The ring's creep after a start and the pump's charge balance at vdd/3, vdd/2 and 2vdd/3 are printed figures that no row judges. They left the blocks bench for `make block-extras CORNER=...` (benches/extras.py), on the extracted ring and pump, with its figures in build/extras/CORNER/figures.txt.
 - Worker pools and the shared pool of cores follow nproc, and the three sign-off configurations run side by side.
+- No two runs on one core. signoff starts its deck benches' runs itself (the pump and trim samples, the drawn pump's corners), outside the project's pool, and two runs on one core cost far more CPU than one after the other. The pool admits a run only while its held slots and those foreign runs leave a core free.
+- The reference noise deck closes in on the driver's switching point in three sweeps of about 640 points instead of two of 3952, each of which needs gmin stepping through the detector's input stage: 519 s of CPU at ff before, 107 s after, with the same figures to the last digit.
+- The benches' time-outs allow CI on two cores, where the runs of all three configurations share two cores.
 
 ## The clean-clone runs
 
-Both runs are `.ci/run` in a clean clone with an empty HOME on 8 cores, with nothing else on the machine. Before is the run on 82c2c80 (its CPU is the user time of `time .ci/run`, its bench figures the cpu.txt of each run folder), after is the run on 216e122, which prints its own total. The bench figures after are the sum of cpu.txt over each bench's run folders (for the pump's deck runs, which signoff makes itself, ngspice's own elapsed time).
+Every run is `.ci/run` in a clean clone with an empty HOME, with nothing else on the machine unless the row says so. The runs on 82c2c80 and 216e122 were made on the machine of an earlier session, the others on this one (8 cores, one thread a core). The CPU of the run on 82c2c80 is the user time of `time .ci/run`; every later run prints its own total. A bench's CPU is the sum of cpu.txt over its run folders.
 
-| Part | CPU before (s) | CPU after (s) |
-|---|---|---|
-| blocks, tt / ss / ff | 3770 to 4452 a corner | 2686 / 2632 / 3400 |
-| loop, tt / ss / ff | 2089 to 2574 a corner | 1658 / 1550 / 1919 |
-| divider, tt / ss / ff | about 180 a corner | 143 / 160 / 167 |
-| pump, 12 mismatch samples and the pump configuration's 3 corners | | 2122 |
-| faults, the divider bench at three corners | | 406 |
-| ring configuration, oscillator bench | | 142 |
-| whole `.ci/run` | 22260 (371 min) | 17258 (287 min) |
-| wall time of `.ci/run` | 57 min | 43.5 min |
+| Part | 82c2c80 | 216e122 | bd71c66 | 5efd3d5 |
+|---|---|---|---|---|
+| blocks, tt / ss / ff (s) | 3770 to 4452 a corner | 2686 / 2632 / 3400 | 1974 / 1844 / 2416 | 2052 / 2024 / 2217 |
+| loop, tt / ss / ff (s) | 2089 to 2574 a corner | 1658 / 1550 / 1919 | 1473 / 1407 / 1341 | 1697 / 1590 / 1986 |
+| divider, tt / ss / ff (s) | about 180 a corner | 143 / 160 / 167 | 106 / 100 / 106 | 121 / 120 / 129 |
+| faults, the divider bench at three corners (s) | | 406 | 324 | 348 |
+| ring configuration, oscillator bench (s) | | 142 | 156 | 98 |
+| the pump's 12 mismatch samples, ngspice's elapsed time (s) | | | 1375 | 923 |
+| the drawn pump's three corners, ngspice's elapsed time (s) | | | 661 | 230 |
+| whole `.ci/run`, CPU (s) | 22260 (371 min) | 17258 (287 min) | 13253 (220 min) | 14401 (240 min) |
+| whole `.ci/run`, wall (min) | 57 | 43.5 | 33.8 | 34.5 |
 
-The after run signed off all three configurations (SIGNOFF PASS) with 290 tests passed. The same code again in the clean-clone run on 0cecfb7 (documents changed only) took 18268 s (304 min) of CPU and 2743 s of wall time, with blocks at 2736 / 2760 / 3554 s and loop at 1737 / 1672 / 1978 s, and the same row figures. A third run on 723a7c6, where only the decks' pause loop was rewritten with the same points and results, took 19744 s (329 min) and 2745 s, with blocks at 2962 / 2904 / 3864 s and loop at 1953 / 1841 / 2267 s, and again the same row figures. Between runs of the same work the total moved by up to 14 %. Its longest chain is the blocks bench at ff, which ended last, about 42 minutes after the sign-off began, beside the other runs. Alone on eight cores the blocks bench takes 13.7 minutes at tt and the loop bench 12.3 (below), so no chain comes near 60 minutes. 287 minutes is still over the 200 that two cores need to end within 120 minutes, so CI on two cores would not end in time. The attempts record on CI time says what was weighed and left.
+Every run signed off all three configurations (SIGNOFF PASS). The runs on bd71c66 and 5efd3d5 gave every figure of every bench the same to the last printed digit; only their CPU differs. The same work moves by more than a tenth between runs: on the earlier machine three runs of the code of 216e122 took 287, 304 and 329 minutes, and here a pump sample run eight at a time took 57 s of CPU a copy before the run on bd71c66 and 64 to 72 s after the run on 5efd3d5, against 53.8 s alone. The longest chain is the blocks bench at ff, whose ring sweep, trim sweep, divider count and oscillator noise follow one another; it ended 33 minutes after the sign-off began, beside the other runs.
+
+On two cores (`taskset -c 0,1`, so nproc gives 2; e03446f, the code of 5efd3d5 with the benches' time-outs raised): @TWOLONG@
 
 ## Development runs at tt
 
-Each bench ran alone with `signoff sim signoff/assure_lock.toml BENCH --corner tt` on eight cores, before on d4268eb (the cells of 82c2c80) and after on 1f5b3e4. CPU is the user time of the whole command, wall its elapsed time.
+Each bench ran alone with `signoff sim signoff/assure_lock.toml BENCH --corner tt` on eight cores of the earlier machine, before on d4268eb (the cells of 82c2c80) and after on 1f5b3e4 (attempt 1; neither commit landed, and the code of 1f5b3e4 is part of bd71c66). CPU is the user time of the whole command, wall its elapsed time.
 
 | Bench at tt | CPU before (s) | CPU after (s) | Wall before (min) | Wall after (min) |
 |---|---|---|---|---|
@@ -41,6 +47,6 @@ Each bench ran alone with `signoff sim signoff/assure_lock.toml BENCH --corner t
 
 In the blocks bench the ring's 176 table points took 1784 s before and 1026 s after, its 51 trim points 614 and 258 s, the four ISF runs 1064 and 740 s, and the creep (941 s) and the charge balance (538 s) left it. The loop bench's step and free-window runs took 644 and 617 s before and 464 and 458 s after, and its settling run 372 and 259 s.
 
-Every figure of both benches came out as before, within the following. In the blocks bench the window comparators' trip offsets (below 0.1 mV) moved by up to 0.02 mV and their hysteresis by 0.6 %, the enable kick by 0.6 %, the starve lines' gains by up to 0.2 % and trim_step by 0.16 % (0.5211 to 0.5220 %). bandwidth, peaking, relock, cold start, jitter, the range and the spur are unchanged in their printed digits. Every figure of the loop bench is unchanged in its printed digits. The block-extras run at tt on 1f5b3e4 gives the creep and charge balance that the blocks bench gave before to the last digit.
+Every figure of both benches came out as before, within the following. In the blocks bench the window comparators' trip offsets (below 0.1 mV) moved by up to 0.02 mV and their hysteresis by 0.6 %, the enable kick by 0.6 %, the starve lines' gains by up to 0.2 % and trim_step by 0.16 % (0.5211 to 0.5220 %). bandwidth, peaking, relock, cold start, jitter, the range and the spur are unchanged in their printed digits. Every figure of the loop bench is unchanged in its printed digits. The block-extras run at tt on 1f5b3e4 gave the creep and charge balance that the blocks bench gave before to the last digit.
 
 The CPU of one run depends strongly on what else runs: the same pump sample took 296 s of CPU beside nine other runs and 83 s beside five. CPU figures are comparable only under the same load.

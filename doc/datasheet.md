@@ -61,7 +61,7 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit 216e122, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit 5efd3d5, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
@@ -70,8 +70,8 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Band overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks bench ring sweep, extracted ring |
 | Trim step (% of f) | at most 1 | 0.52 | 0.48 | 0.56 | blocks bench ring sweep, extracted ring |
 | Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks bench, divider schematic |
-| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.01 to 1.97 | 0.85 to 2.00 | 1.17 to 2.00 | model, fitted to the extracted ring |
-| Peaking (dB) | at most 2.5 | 2.09 | 1.88 | 2.39 | model, fitted to the extracted ring |
+| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.00 to 1.97 | 0.85 to 1.99 | 1.17 to 2.00 | model, fitted to the extracted ring |
+| Peaking (dB) | at most 2.5 | 2.10 | 1.88 | 2.40 | model, fitted to the extracted ring |
 | Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.0 | 14.6 | 14.5 | logic RTL around the model |
 | Relock after 10 ms of standby, slowest (us) | at most 3 | 2.50 | 2.66 | 2.25 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |

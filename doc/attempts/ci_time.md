@@ -1,6 +1,6 @@
 # CI time
 
-The target is at most 200 minutes of CPU for `.ci/run` on a clean clone, so that CI on a machine of two cores ends within its 120 minutes, and at most 30 minutes of wall time on eight. The clean-clone run on 82c2c80 took 371 minutes of CPU and 57 minutes of wall time. The best total so far is 287 minutes and 43.5 minutes (run on 216e122), so the target is not met. What each bench takes is in the note on CPU and wall time of CI.
+The target is at most 200 minutes of CPU for `.ci/run` on a clean clone, so that CI on a machine of two cores ends within its 120 minutes, and at most 30 minutes of wall time on eight. The clean-clone run on 82c2c80 took 371 minutes of CPU and 57 minutes of wall time. Attempts 1 to 3 were made in an earlier session on another machine; their commits (1f5b3e4, 216e122, 0cecfb7, 723a7c6, named below as they were then) did not land, and their code is in commit bd71c66. Attempt 4 and the runs named with it were made on this machine. The best total on eight cores is 220 minutes and 33.8 minutes (the clean-clone run on bd71c66), so the target is not met there; on two cores the same CI took @TWO@. What each bench takes is in the note on CPU and wall time of CI.
 
 ## Attempt 1: the solver, runs that stop, and figures that no row judges
 
@@ -41,4 +41,29 @@ Relock at tt moves by one reference cycle, 1.25 %, over the 1 % that a table cut
 - The mismatch samples of the pump (12 lock runs, 2122 s with the pump configuration's three corners) are the locked rows' own.
 - The divider bench beside the blocks bench's divider count (about 150 s a corner, and again for its fault). Its row is the project's own, which lets the divider fault run minutes instead of the blocks bench at every corner.
 
-What remains to reach 200 minutes is about 5300 s, of which no single part of the runs above is large enough without moving a row's bench or samples.
+What remained to reach 200 minutes after attempt 3 was about 5300 s on the machine of those runs, of which no single part was large enough without moving a row's bench or samples.
+
+## Attempt 4: no two runs on one core, and the reference noise deck
+
+Commit 5efd3d5, on this machine (8 cores, one thread a core). Two findings led to it.
+
+- A run's CPU grows with the runs beside it. Copies of one pump deck (a mismatch sample at tt) took 53.8 s of CPU alone, 55.0 s two at once, 58 s four at once, 57 s eight at once and 84 s sixteen at once on eight cores. In the clean-clone run on bd71c66 the pool held eight of the project's runs while signoff started its own deck runs beside them (the pump and trim samples, the drawn pump's corners), up to sixteen ngspice runs at once, and the drawn pump's three lock runs took 220 s each against 55 s alone. The pool (assure_lock/spice.py) now admits a run only while its held slots and the ngspice runs that signoff starts itself together leave a core free; the project's own runs carry a mark in their environment, so that every other ngspice run on the machine counts as foreign.
+- The reference noise deck swept the driver's input over the whole supply in 1 mV steps and then 2 mV either side of the switching point in 2 uV steps, 3952 points. With the detector's input stage on its output, every point needs gmin stepping, which at ff and -40 C takes about 0.13 s: the run took 519 s of CPU at ff and was the last run of the blocks bench. Three sweeps (10 mV, 100 uV, 2 uV, each over a little more than two steps of the one before) close in on the same point in about 640 points. The trip, the bias, both slopes and every value of the noise file came out the same to the last digit at tt and ff; the run took 11 s instead of 59 s at tt and 107 s instead of 519 s at ff, alone.
+
+| Clean-clone `.ci/run`, 8 cores | bd71c66 (before) | 5efd3d5 (after) |
+|---|---|---|
+| CPU, user plus system (s) | 13253 (220 min) | 14401 (240 min) |
+| wall (s) | 2028 | 2073 |
+| most ngspice runs at once | 16 | 9 |
+| the drawn pump's three lock runs, elapsed (s) | 661 | 230 |
+| the pump's 12 mismatch samples, elapsed (s) | 1375 | 923 |
+| blocks, tt / ss / ff (s) | 1974 / 1844 / 2416 | 2052 / 2024 / 2217 |
+| loop, tt / ss / ff (s) | 1473 / 1407 / 1341 | 1697 / 1590 / 1986 |
+
+Every figure of every bench came out the same in the two runs; only the CPU differs. Yet the total rose by 1148 s, because the machine ran slower under load in the second run: eight copies of the pump sample at once, each 57 s of CPU before the first run, took 64 to 72 s just after the second. The loop's runs, which are the same in both, took 12 to 46 % more. The cuts themselves are plain at the level of the runs: the reference noise run at ff fell by 412 s and the runs that signoff makes itself by about 880 s of elapsed time, and no run shares a core any more. On eight cores the target is still missed. The two-core run: @TWOLONG@
+
+Weighed in attempt 4 and left:
+
+- A pool smaller than the cores. Four runs at once on eight cores cost about 8 % less CPU a run than eight, but the wall time would grow by more than that, and it is already over 30 minutes.
+- Fewer cycles in the pump's lock deck (28 cycles, the last 16 measured) or a lock start nearer the lock point: about 300 s of CPU, but it moves the offset, and the deck is the locked rows' own.
+- Sharing the loop bench's own pump lock run (60 to 77 s a corner) with signoff's pump bench at the same corner: the two are separate processes that start at once, and the loop bench would have to read signoff's run folders.

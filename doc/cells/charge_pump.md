@@ -80,7 +80,7 @@ Charge balance with the detector, testbench cp_offset (zero phase error, out hel
 
 With one cascode for all units and the detector's dn pull-downs at W 0.84 the same testbench gave -9.1, 2.9 and 0.5 ps at tt, -6.4, 3.2 and 1.5 ps at ss and -13.3, 0.0 and -4.2 ps at ff.
 
-The table above is the schematic pump's. On the drawn pump, extracted, the same testbench gives the figures below (`make block-extras CORNER=C` on commit 1f5b3e4, which runs it on the extracted ring and pump; the blocks bench no longer runs it, because no row judges it). At tt they equal the blocks bench's figures before it left, on d4268eb.
+The table above is the schematic pump's. On the drawn pump, extracted, the same testbench gives the figures below (`make block-extras CORNER=C` on commit e03446f, which runs it on the extracted ring and pump; the blocks bench no longer runs it, because no row judges it). They equal those of the same target in an earlier session on 1f5b3e4, a commit that did not land, and at tt the blocks bench's own before the testbench left it, on d4268eb, also of that session.
 
 | Control voltage, extracted pump | tt | ss | ff |
 |---|---|---|---|

@@ -60,7 +60,7 @@ From the clean-clone `.ci/run` on commit 5a6b0af (blocks bench, every corner), t
 | adjacent band overlap, smallest (% of the narrower span) | 51.2 | 44.0 | 57.0 |
 | largest single trim step at 0.45 and 0.55 vdd (%) | 0.52 | 0.48 | 0.56 |
 | drift at fixed codes over -40 to 125 C (+- %) | 6.7 | 9.5 | 7.3 |
-| creep at fixed vctrl from 50 ns to 2 us, band 0 and band 15 (%, make block-extras on 1f5b3e4) | -0.017, -0.023 | 0.041, -0.006 | -0.032, -0.030 |
+| creep at fixed vctrl from 50 ns to 2 us, band 0 and band 15 (%, make block-extras on e03446f) | -0.017, -0.023 | 0.041, -0.006 | -0.032, -0.030 |
 | clamped maximum, band 0, trim 127, vctrl at vdd, fastest temperature (MHz) | 1757 | 1341 | 2223 |
 | ring and V-to-I power at 992 MHz, band nearest (mW) | 4.06 | 2.79 | 4.64 |
 
