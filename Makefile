@@ -79,11 +79,11 @@ logic-rows:
 flow:
 	flow/run build/flow
 
-# whole loop on transistors at one corner with the extracted ring, 45 to 55 minutes of CPU
+# whole loop on transistors at one corner with the extracted ring and pump, 51 to 68 minutes of CPU
 CORNER ?= tt
 .PHONY: loop-transistors
 loop-transistors: netlists extracted build/dev/header_$(CORNER).spice
-	python3 -m benches.loop transistors --corner $(CORNER) --ring build/extracted/ring.spice
+	python3 -m benches.loop transistors --corner $(CORNER) --drawn build/extracted/ring.spice build/extracted/charge_pump.spice
 
 # block figures that no row judges, on the extracted ring and pump at one corner, outside CI: the ring's creep
 # from 50 ns to 2 us after a start on band 0 and band 15, and the pump's charge balance at vdd/3, vdd/2 and

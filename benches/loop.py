@@ -423,10 +423,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=["transistors"])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--ring", help="ring netlist in place of the schematic, for example build/extracted/ring.spice")
+    parser.add_argument("--drawn", nargs="*", default=[],
+                        help="netlists of drawn cells in place of their schematics, for example build/extracted/ring.spice")
     args = parser.parse_args(argv)
 
-    sim = simulator(args.corner, Path(__file__).resolve().parent.parent / "build" / "loop" / args.corner, args.ring)
+    sim = simulator(args.corner, Path(__file__).resolve().parent.parent / "build" / "loop" / args.corner, *args.drawn)
     figures = transistors(sim)
     for key, value in figures.items():
         print(f"{key} = {float(value):.6g}")
