@@ -1,6 +1,6 @@
 # CI time
 
-The target is at most 200 minutes of CPU for `.ci/run` on a clean clone, so that CI on a machine of two cores ends within its 120 minutes, and at most 30 minutes of wall time on eight. The clean-clone run on 82c2c80 took 371 minutes of CPU and 57 minutes of wall time. Attempts 1 to 3 were made in an earlier session on another machine; their commits (1f5b3e4, 216e122, 0cecfb7, 723a7c6, named below as they were then) did not land, and their code is in commit bd71c66. Attempt 4 and the runs named with it were made on this machine. The best total on eight cores is 220 minutes and 33.8 minutes (the clean-clone run on bd71c66), so the target is not met there; on two cores the same CI took @TWO@. What each bench takes is in the note on CPU and wall time of CI.
+The target is at most 200 minutes of CPU for `.ci/run` on a clean clone, so that CI on a machine of two cores ends within its 120 minutes, and at most 30 minutes of wall time on eight. The clean-clone run on 82c2c80 took 371 minutes of CPU and 57 minutes of wall time. Attempts 1 to 3 were made in an earlier session on another machine; their commits (1f5b3e4, 216e122, 0cecfb7, 723a7c6, named below as they were then) did not land, and their code is in commit bd71c66. Attempt 4 and the runs named with it were made on this machine. The best total on eight cores is 220 minutes and 33.8 minutes (the clean-clone run on bd71c66), so the target is not met there. On two cores the clean-clone run on 215d55d took 251 minutes of CPU and 127.8 minutes of wall time, over the 120 minutes that CI is given there, so CI does not yet land on a machine of two cores. What each bench takes is in the note on CPU and wall time of CI.
 
 ## Attempt 1: the solver, runs that stop, and figures that no row judges
 
@@ -60,10 +60,26 @@ Commit 5efd3d5, on this machine (8 cores, one thread a core). Two findings led t
 | blocks, tt / ss / ff (s) | 1974 / 1844 / 2416 | 2052 / 2024 / 2217 |
 | loop, tt / ss / ff (s) | 1473 / 1407 / 1341 | 1697 / 1590 / 1986 |
 
-Every figure of every bench came out the same in the two runs; only the CPU differs. Yet the total rose by 1148 s, because the machine ran slower under load in the second run: eight copies of the pump sample at once, each 57 s of CPU before the first run, took 64 to 72 s just after the second. The loop's runs, which are the same in both, took 12 to 46 % more. The cuts themselves are plain at the level of the runs: the reference noise run at ff fell by 412 s and the runs that signoff makes itself by about 880 s of elapsed time, and no run shares a core any more. On eight cores the target is still missed. The two-core run: @TWOLONG@
+Every figure of every bench came out the same in the two runs; only the CPU differs. Yet the total rose by 1148 s, because the machine ran slower under load in the second run: eight copies of the pump sample at once, each 57 s of CPU before the first run, took 64 to 72 s just after the second. The loop's runs, which are the same in both, took 12 to 46 % more. The cuts themselves are plain at the level of the runs: the reference noise run at ff fell by 412 s and the runs that signoff makes itself by about 880 s of elapsed time, and no run shares a core any more. On eight cores the target is still missed. The run on two cores is in the last section.
 
 Weighed in attempt 4 and left:
 
 - A pool smaller than the cores. Four runs at once on eight cores cost about 8 % less CPU a run than eight, but the wall time would grow by more than that, and it is already over 30 minutes.
 - Fewer cycles in the pump's lock deck (28 cycles, the last 16 measured) or a lock start nearer the lock point: about 300 s of CPU, but it moves the offset, and the deck is the locked rows' own.
 - Sharing the loop bench's own pump lock run (60 to 77 s a corner) with signoff's pump bench at the same corner: the two are separate processes that start at once, and the loop bench would have to read signoff's run folders.
+
+## On two cores
+
+The clean-clone run on 215d55d (the code of 5efd3d5 with the benches' time-outs raised; `taskset -c 0,1`, so nproc gives 2, with an empty HOME) signed off all three configurations, and the figures of assure_lock's sign-off table came out as recorded from the runs on bd71c66 and 5efd3d5 (range, bandwidth, peaking, relock, cold start, jitter, spur, power, model agreement, static phase error, its mismatch spread and the trim step, compared at the digits recorded). It took 15090 s (251 minutes) of CPU and 7668 s (127.8 minutes) of wall time. Half the CPU is 125.8 minutes, so the two cores were busy for nearly the whole run and only less CPU can shorten it: to end within 120 minutes with some margin, the total has to come to about 220 minutes or less. `make loop-transistors` ran on other cores of the machine beside it (tt on one core for its first hour, ss and ff on two more after that), which shares the memory but not the two cores.
+
+| Clean-clone `.ci/run` on 215d55d, 2 cores | CPU (s) |
+|---|---|
+| blocks, tt / ss / ff | 2418 / 2304 / 2564 |
+| loop, tt / ss / ff | 1195 / 1510 / 1731 |
+| divider, tt / ss / ff | 146 / 138 / 136 |
+| the divider fault, the divider bench at three corners | 431 |
+| ring configuration, oscillator bench | 112 |
+| the pump's 12 mismatch samples, elapsed | 1463 |
+| the drawn pump's three lock runs, elapsed | 275 |
+
+In the blocks bench at tt the 176 ring table points took 801 s, the 51 trim points 210 s and the four ISF runs 632 s. One ring table run of that sign-off (band 0, trim code 64, -40 C, vctrl at vdd/3) took 5.4 s when run again alone, and 2.1 s of it went to reading the deck and the kit's models before any analysis: the same deck with an `op` alone took 2.1 s, and with `alterparam` and `reset` each further point cost that again (three `op` points in one process, 5.4 s). About 40 % of the table's CPU is therefore reading, which only a deck that holds several points in one circuit would save. Such points share one time step, so their figures would need the comparison against the full table of the same run that a table cut needs; that was not tried.
