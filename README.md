@@ -119,24 +119,24 @@ Each switched-off bank group has its bottom plates tied to its node by a minimum
 
 ## The loop on transistors
 
-The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on transistors with the extracted ring) takes 51 to 68 minutes of CPU a corner for its 3 us on the final cells (below, on a loaded machine), over the 30 minutes that the specification allows. The `loop` bench therefore takes the two-run form at every corner:
+The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on transistors with the extracted ring and pump) takes 39 to 43 minutes of CPU a corner for its 3 us (below, one core each), over the 30 minutes that the specification allows. The `loop` bench therefore takes the two-run form at every corner:
 
 - The settling run keeps every block on transistors but the ring and the divider. The ring is a current-controlled stand-in that loads the V-to-I with the ring's own starve devices on all four lines (33 fast and 30 static of each type) and runs at the frequency that the corner's sweep of the extracted ring gives for the sensed current, and the divider is a counter. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us with a 250 ps step. Lock and the static phase error come from this run.
 - Ten reference cycles run with every block on transistors and the extracted ring, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run. Two short free runs find the start point. The second is moved from the first by the 5 mV step's gain, and the ten cycles start on the secant through the two, because the step's gain reads a few percent off the gain over a larger move (failure note on the ten cycles).
 - Both runs are compared with the model cycle by cycle, the ten cycles with the ring's own phase as the model's disturbance, and model_agreement is the larger of the two differences. The bench also prints the ten cycles' agreement with a model that takes the ring at its measured start frequency instead. The model's Kvco is taken from one 1 ns pump pulse into the filter on the transistor V-to-I and extracted ring (benches/kvco.py).
 
-The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff), which builds what it needs from a clean clone. The table is from its runs on the final cells (ss on commit 4b4b3b0, tt and ff on e275ffc; no cell changed after them), with the ring extracted, one core each beside other runs:
+The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff), which builds what it needs from a clean clone. The table is from its runs on commit 215d55d, with the ring and the pump extracted, one core each, tt beside the two-core CI run and ss and ff side by side after it:
 
-| Figure (make loop-transistors, extracted ring) | tt | ss | ff |
+| Figure (make loop-transistors on 215d55d, extracted ring and pump) | tt | ss | ff |
 |---|---|---|---|
 | locked (counts and errors under 100 ps over the last 0.5 us) | 1 | 1 | 1 |
-| static phase error, mean of the last 16 cycles (ps) | 11.4 | 4.0 | 10.3 |
-| agreement with the model started from the run's own start frequency (%) | 3.65 | 4.40 | 3.18 |
-| power over the last 0.5 us (mW) | 5.36 | 3.96 | 6.73 |
-| start frequency, first phase error | 1002.4 MHz, -1000 ps | 996.7 MHz, -999 ps | 999.8 MHz, -998 ps |
-| CPU of the 3 us run, of the whole target (s) | 3685, 4112 | 3078, 3420 | 4086, 4558 |
+| static phase error, mean of the last 16 cycles (ps) | 3.65 | 17.8 | 13.1 |
+| agreement with the model started from the run's own start frequency (%) | 11.2 | 11.9 | 7.96 |
+| power over the last 0.5 us (mW) | 5.37 | 3.96 | 6.74 |
+| start frequency, first phase error | 1002.4 MHz, -1030 ps | 996.7 MHz, -1022 ps | 999.8 MHz, -1040 ps |
+| CPU of the 3 us run, of the whole target (s) | 2366, 2667 | 2351, 2642 | 2586, 2951 |
 
-The ten transistor cycles of the loop bench take the same power as the whole loop at each corner. The settling run, whose ring is the fitted stand-in, now has two curve points beside the lock point (failure note on the settling run's stand-in), and its static phase error is within 1.7 ps of the whole loop's at tt and ff (11.0 against 11.4 ps, 8.58 against 10.3 ps); at ss it gives about twice the whole loop's (8.95 against 4.0 ps), which was not traced. The loop note has the runs before.
+The sign-off's settling run, on the same cells, gives 3.63, 24.3 and 12.0 ps of static phase error: within 1.1 ps of the whole loop's at tt and ff, and 6.5 ps above it at ss, which was not traced. On the schematic pump the whole loop agreed with the model to 3.65, 4.40 and 3.18 % (ss on 4b4b3b0, tt and ff on e275ffc) and gave 11.4, 4.0 and 10.3 ps; on the drawn pump it agrees to 7.96 to 11.9 %. The design review (RV24) puts the fall down to the charge that each short pulse of the drawn pump delivers through its extracted steering and switch-gate nodes, which the model's ideal currents do not describe; the model does not yet take the drawn pump's own transfer, and the issue on the pump's switch drives carries that. The loop note has the runs before.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 

@@ -83,7 +83,7 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.090, 0.132, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors`) ran at tt, ss and ff on the final cells, with the 55 pF C1, and locked at every corner with 11.4, 4.0 and 10.3 ps of static phase error, 5.36, 3.96 and 6.73 mW, and 3.65, 4.40 and 3.18 % agreement with the model (README, The loop on transistors).
+The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors` on commit 215d55d, with the extracted ring and pump) ran at tt, ss and ff and locked at every corner with 3.65, 17.8 and 13.1 ps of static phase error, 5.37, 3.96 and 6.74 mW, and 11.2, 11.9 and 7.96 % agreement with the model (README, The loop on transistors).
 
 The stretch goal of 1.5 us for relock is not met (2.25 to 2.66 us over the corners).
 

@@ -191,6 +191,25 @@ The whole loop locks at every corner and agrees with the model within 4.5 %. The
 
 The whole loop locks at every corner and agrees with the model within 4.4 %. It takes 51 to 68 minutes of CPU for the 3 us run on a loaded machine, over the 30 minutes that the specification allows, so the sign-off keeps the two-run form. The loop bench's settling run, with two ring curve points beside the lock point (failure note on the settling run's stand-in), gives 11.0, 8.95 and 8.58 ps of static phase error and agrees with the model to 3.32, 4.99 and 2.64 % (signoff sim of the loop bench on e69daa5, same cells), and its ten transistor cycles take 5.36, 3.96 and 6.73 mW, against the whole loop's figures above. The settling run's static phase error is within 1.7 ps of the whole loop's at tt and ff. At ss the settling run gives 8.95 ps where the whole loop gives 4.0 ps; that difference was not traced.
 
+## On the drawn pump
+
+`make loop-transistors CORNER=...` on commit 215d55d, which builds the whole loop with the extracted ring and the extracted pump (every other cell on its schematic), one core each: tt beside the two-core clean-clone CI run, ss and ff side by side after it, on cores of their own.
+
+| Figure (make loop-transistors, 215d55d, extracted ring and pump) | tt | ss | ff |
+|---|---|---|---|
+| band, start vctrl (V) | 2, 1.0030 | 0, 0.8090 | 4, 1.0265 |
+| start frequency from the free run (MHz), first phase error (ps) | 1002.41, -1030 | 996.73, -1022 | 999.77, -1040 |
+| locked (counts and errors under 100 ps over the last 0.5 us) | 1 | 1 | 1 |
+| static phase error, mean of the last 16 cycles (ps) | 3.65 | 17.8 | 13.1 |
+| power over the last 0.5 us (mW) | 5.37 | 3.96 | 6.74 |
+| agreement with the model, started from the run's own start frequency (%) | 11.2 | 11.9 | 7.96 |
+| the model's pump offset (ps) | -2.12 | -10.7 | 6.20 |
+| Kvco from the pump pulse, up and down (MHz/V) | 633.1, 637.3 | 551.6, 552.6 | 825.0, 827.9 |
+| Kvco from the 5 mV step, up and down, and from the DC sweep (MHz/V) | 629.6, 622.9, 632.8 | 534.9, 528.6, 569.8 | 822.3, 818.0, 821.4 |
+| CPU of the 3 us run, of the whole target (s) | 2366, 2667 | 2351, 2642 | 2586, 2951 |
+
+The whole loop locks at every corner on the drawn pump. Against the same runs on the schematic pump (On the final cells) the static phase error fell at tt (11.4 to 3.65 ps) and rose at ss (4.0 to 17.8 ps) and ff (10.3 to 13.1 ps), the power is the same, and the agreement with the model fell from 3.18 to 4.40 % to 7.96 to 11.9 %. The design review (RV24) puts that fall down to the charge that each short pulse of the drawn pump delivers through its extracted steering and switch-gate nodes, which the model's ideal currents do not describe; the model does not take the drawn pump's own transfer yet. The sign-off's settling run on the same cells (clean-clone CI runs on 5efd3d5 and 215d55d) gives 3.63, 24.3 and 12.0 ps, within 1.1 ps of the whole loop at tt and ff and 6.5 ps above it at ss; that difference was not traced. The 3 us run took 39 to 43 minutes of CPU on a core of its own, still over the 30 minutes that the specification allows, so the sign-off keeps the two-run form.
+
 ## Open items
 
 - The whole transistor runs are make targets, recorded here and in the README, and not part of the sign-off.
