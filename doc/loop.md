@@ -208,7 +208,7 @@ The whole loop locks at every corner and agrees with the model within 4.4 %. It 
 | Kvco from the 5 mV step, up and down, and from the DC sweep (MHz/V) | 629.6, 622.9, 632.8 | 534.9, 528.6, 569.8 | 822.3, 818.0, 821.4 |
 | CPU of the 3 us run, of the whole target (s) | 2366, 2667 | 2351, 2642 | 2586, 2951 |
 
-The whole loop locks at every corner on the drawn pump. Against the same runs on the schematic pump (On the final cells) the static phase error fell at tt (11.4 to 3.65 ps) and rose at ss (4.0 to 17.8 ps) and ff (10.3 to 13.1 ps), the power is the same, and the agreement with the model fell from 3.18 to 4.40 % to 7.96 to 11.9 %. The design review (RV24) puts that fall down to the charge that each short pulse of the drawn pump delivers through its extracted steering and switch-gate nodes, which the model's ideal currents do not describe; the model does not take the drawn pump's own transfer yet. The sign-off's settling run on the same cells (clean-clone CI runs on 5efd3d5 and 215d55d) gives 3.63, 24.3 and 12.0 ps, within 1.1 ps of the whole loop at tt and ff and 6.5 ps above it at ss; that difference was not traced. The 3 us run took 39 to 43 minutes of CPU on a core of its own, still over the 30 minutes that the specification allows, so the sign-off keeps the two-run form.
+The whole loop locks at every corner on the drawn pump. Against the same runs on the schematic pump (On the final cells) the static phase error fell at tt (11.4 to 3.65 ps) and rose at ss (4.0 to 17.8 ps) and ff (10.3 to 13.1 ps), the power moved by at most 0.01 mW, and the agreement with the model fell from 3.18 to 4.40 % to 7.96 to 11.9 %. The design review (RV24) puts that fall down to the charge that each short pulse of the drawn pump delivers through its extracted steering and switch-gate nodes, which the model's ideal currents do not describe; the model does not take the drawn pump's own transfer yet. The sign-off's settling run on the same cells (clean-clone CI runs on 5efd3d5 and 215d55d) gives 3.63, 24.3 and 12.0 ps, within 1.1 ps of the whole loop at tt and ff and 6.5 ps above it at ss; that difference was not traced. The 3 us run took 39 to 43 minutes of CPU on a core of its own, still over the 30 minutes that the specification allows, so the sign-off keeps the two-run form.
 
 ## Open items
 
