@@ -125,7 +125,7 @@ The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on 
 - Ten reference cycles run with every block on transistors and the extracted ring, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run. Two short free runs find the start point. The second is moved from the first by the 5 mV step's gain, and the ten cycles start on the secant through the two, because the step's gain reads a few percent off the gain over a larger move (failure note on the ten cycles).
 - Both runs are compared with the model cycle by cycle, the ten cycles with the ring's own phase as the model's disturbance, and model_agreement is the larger of the two differences. The bench also prints the ten cycles' agreement with a model that takes the ring at its measured start frequency instead. The model's Kvco is taken from one 1 ns pump pulse into the filter on the transistor V-to-I and extracted ring (benches/kvco.py).
 
-The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff), which builds what it needs from a clean clone. The table is from its runs on commit 215d55d, with the ring and the pump extracted, one core each, tt beside the two-core CI run and ss and ff side by side after it:
+The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff), which builds what it needs from a clean clone. The table is from its runs on commit 215d55d, with the ring and the pump extracted, one core each and all three beside the two-core CI run (tt first, then ss and ff side by side; ff ended after it):
 
 | Figure (make loop-transistors on 215d55d, extracted ring and pump) | tt | ss | ff |
 |---|---|---|---|

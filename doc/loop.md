@@ -193,7 +193,7 @@ The whole loop locks at every corner and agrees with the model within 4.4 %. It 
 
 ## On the drawn pump
 
-`make loop-transistors CORNER=...` on commit 215d55d, which builds the whole loop with the extracted ring and the extracted pump (every other cell on its schematic), one core each: tt beside the two-core clean-clone CI run, ss and ff side by side after it, on cores of their own.
+`make loop-transistors CORNER=...` on commit 215d55d, which builds the whole loop with the extracted ring and the extracted pump (every other cell on its schematic), one core each, on cores of their own beside the two-core clean-clone CI run: tt first, then ss and ff side by side, ff ending after the CI run.
 
 | Figure (make loop-transistors, 215d55d, extracted ring and pump) | tt | ss | ff |
 |---|---|---|---|

@@ -72,14 +72,6 @@ Weighed in attempt 4 and left:
 
 The clean-clone run on 215d55d (the code of 5efd3d5 with the benches' time-outs raised; `taskset -c 0,1`, so nproc gives 2, with an empty HOME) signed off all three configurations, and the figures of assure_lock's sign-off table came out as recorded from the runs on bd71c66 and 5efd3d5 (range, bandwidth, peaking, relock, cold start, jitter, spur, power, model agreement, static phase error, its mismatch spread and the trim step, compared at the digits recorded). It took 15090 s (251 minutes) of CPU and 7668 s (127.8 minutes) of wall time. Half the CPU is 125.8 minutes, so the two cores were busy for nearly the whole run and only less CPU can shorten it: to end within 120 minutes with some margin, the total has to come to about 220 minutes or less. `make loop-transistors` ran on other cores of the machine beside it (tt on one core for its first hour, ss and ff on two more after that), which shares the memory but not the two cores.
 
-| Clean-clone `.ci/run` on 215d55d, 2 cores | CPU (s) |
-|---|---|
-| blocks, tt / ss / ff | 2418 / 2304 / 2564 |
-| loop, tt / ss / ff | 1195 / 1510 / 1731 |
-| divider, tt / ss / ff | 146 / 138 / 136 |
-| the divider fault, the divider bench at three corners | 431 |
-| ring configuration, oscillator bench | 112 |
-| the pump's 12 mismatch samples, elapsed | 1463 |
-| the drawn pump's three lock runs, elapsed | 275 |
+Each bench's CPU in that run is in the note on CPU and wall time of CI.
 
 In the blocks bench at tt the 176 ring table points took 801 s, the 51 trim points 210 s and the four ISF runs 632 s. One ring table run of that sign-off (band 0, trim code 64, -40 C, vctrl at vdd/3) took 5.4 s when run again alone, and 2.1 s of it went to reading the deck and the kit's models before any analysis: the same deck with an `op` alone took 2.1 s, and with `alterparam` and `reset` each further point cost that again (three `op` points in one process, 5.4 s). About 40 % of the table's CPU is therefore reading, which only a deck that holds several points in one circuit would save. Such points share one time step, so their figures would need the comparison against the full table of the same run that a table cut needs; that was not tried.
