@@ -1,7 +1,8 @@
 detector, pump and filter in lock, static phase offset
 .param tref=31.25n tdref=2n
-.param kdelay=1.2u lag0=300p
-.param ncyc=28
+.param kdelay=1.2u lag0=0
+* reset reloads the deck and drops an alter, so the lock point is a parameter
+.param lock=0.5
 
 * BENCH DRIVER
 .subckt bench_inv a y vdd vss
@@ -30,47 +31,89 @@ xref1 ref_src ref_n vdd 0 bench_inv
 xref2 ref_n ref vdd 0 bench_inv
 
 * OSCILLATOR AND DIVIDER STAND-IN
-* Test equipment only: the divided edge is the reference delayed by lag0 - kdelay*(vc1 - vdd/2).
+* Test equipment only: the divided edge is the reference delayed by lag0 - kdelay*(vc1 - lock*vdd).
 * vc1 is used rather than vctrl, so the resistor step during a pump pulse does not move the edge
 * it is acting on, as a real oscillator's phase would not jump. The edge is a tanh of a sine,
 * about 50 ps wide and smooth, so the time step control resolves it.
-bfdiv fdiv_src 0 v = {vdd/2} * (1 + tanh(200 * sin(2*pi*(time - tdref - lag0 + kdelay*(v(vc1) - vdd/2))/tref)))
+bfdiv fdiv_src 0 v = {vdd/2} * (1 + tanh(200 * sin(2*pi*(time - tdref - lag0 + kdelay*(v(vc1) - lock*vdd))/tref)))
 xfdiv1 fdiv_src fdiv_n vdd 0 bench_inv
 xfdiv2 fdiv_n fdiv vdd 0 bench_inv
 
 * DEVICES UNDER TEST
 xpfd ref fdiv pfd_en up up_b dn dn_b phase_ok vdd_core 0 pfd
 xpump up up_b dn dn_b icp0 icp1 cp_en iref_cp vctrl vdd_core 0 charge_pump
+* route from the detector, 4 fF on each drive as the top level carries it
+croute_up up 0 4f
+croute_up_b up_b 0 4f
+croute_dn dn 0 4f
+croute_dn_b dn_b 0 4f
 xfilter vctrl vc1 0 loop_filter
-.ic v(vctrl)={vdd/2} v(vc1)={vdd/2}
+.ic v(vctrl)={lock*vdd} v(vc1)={lock*vdd}
 
-* minbreak merges the pulse source's own near-coincident breakpoints, which otherwise stop a fine-step run
-.option method=trap minbreak=1e-15
+* minbreak merges the pulse source's own near-coincident breakpoints. With reltol 1e-4 the time step
+* follows the pulses, and 500 ps steps between them read within 0.3 ps of a run held to 10 ps steps
+* at tt and at ss.
+.option method=trap minbreak=1e-15 reltol=1e-4
 .option klu
-.tran 10p {tdref + ncyc*tref} 0 20p
 
-* STATIC PHASE OFFSET, LAST 16 CYCLES
-.meas tran skew1 trig v(ref) val={vdd/2} rise={ncyc-16} targ v(fdiv) val={vdd/2} rise={ncyc-16}
-.meas tran skew2 trig v(ref) val={vdd/2} rise={ncyc-15} targ v(fdiv) val={vdd/2} rise={ncyc-15}
-.meas tran skew3 trig v(ref) val={vdd/2} rise={ncyc-14} targ v(fdiv) val={vdd/2} rise={ncyc-14}
-.meas tran skew4 trig v(ref) val={vdd/2} rise={ncyc-13} targ v(fdiv) val={vdd/2} rise={ncyc-13}
-.meas tran skew5 trig v(ref) val={vdd/2} rise={ncyc-12} targ v(fdiv) val={vdd/2} rise={ncyc-12}
-.meas tran skew6 trig v(ref) val={vdd/2} rise={ncyc-11} targ v(fdiv) val={vdd/2} rise={ncyc-11}
-.meas tran skew7 trig v(ref) val={vdd/2} rise={ncyc-10} targ v(fdiv) val={vdd/2} rise={ncyc-10}
-.meas tran skew8 trig v(ref) val={vdd/2} rise={ncyc-9} targ v(fdiv) val={vdd/2} rise={ncyc-9}
-.meas tran skew9 trig v(ref) val={vdd/2} rise={ncyc-8} targ v(fdiv) val={vdd/2} rise={ncyc-8}
-.meas tran skew10 trig v(ref) val={vdd/2} rise={ncyc-7} targ v(fdiv) val={vdd/2} rise={ncyc-7}
-.meas tran skew11 trig v(ref) val={vdd/2} rise={ncyc-6} targ v(fdiv) val={vdd/2} rise={ncyc-6}
-.meas tran skew12 trig v(ref) val={vdd/2} rise={ncyc-5} targ v(fdiv) val={vdd/2} rise={ncyc-5}
-.meas tran skew13 trig v(ref) val={vdd/2} rise={ncyc-4} targ v(fdiv) val={vdd/2} rise={ncyc-4}
-.meas tran skew14 trig v(ref) val={vdd/2} rise={ncyc-3} targ v(fdiv) val={vdd/2} rise={ncyc-3}
-.meas tran skew15 trig v(ref) val={vdd/2} rise={ncyc-2} targ v(fdiv) val={vdd/2} rise={ncyc-2}
-.meas tran skew16 trig v(ref) val={vdd/2} rise={ncyc-1} targ v(fdiv) val={vdd/2} rise={ncyc-1}
-.meas tran phase_offset_ps param='1e12*(skew1+skew2+skew3+skew4+skew5+skew6+skew7+skew8+skew9+skew10+skew11+skew12+skew13+skew14+skew15+skew16)/16'
-.meas tran skew_spread_ps param='1e12*(skew16-skew1)'
+* LOCK AT VDD/3, VDD/2 AND 2VDD/3
+* The fdiv edge starts on the reference edge, so from cycle 12 on the cycles read within half a
+* picosecond of one another at tt, and the offset is the mean of cycles 12 to 19.
+.control
+let offset = vector(3)
+let spread = vector(3)
+let middle = vector(2)
+let k = 0
+foreach fraction 0.333333 0.5 0.666667
+  alterparam lock = $fraction
+  reset
+  tran 500p 627n 0 500p
+  let half = v(vdd)[0]/2
+  let total = 0
+  let first = 0
+  let last = 0
+  let cycle = 12
+  while cycle < 20
+    meas tran skew trig v(ref) val=$&half rise=$&cycle targ v(fdiv) val=$&half rise=$&cycle
+    let total = total + skew
+    if cycle = 12
+      let first = skew
+    end
+    let last = skew
+    let cycle = cycle + 1
+  end
+  let offset[k] = 1e12*total/8
+  let spread[k] = 1e12*(last - first)
+  if k = 1
+    meas tran vctrl_lock avg v(vctrl) from=345.75n to=595.75n
+    meas tran core_current avg i(vdd_core) from=345.75n to=595.75n
+    let middle[0] = vctrl_lock
+    let middle[1] = -1e6*core_current*v(vdd)[0]
+  end
+  let k = k + 1
+end
 
-* LOCK POINT AND POWER OF DETECTOR AND PUMP
-.meas tran vctrl_lock avg v(vctrl) from={tdref+(ncyc-17)*tref} to={tdref+(ncyc-1)*tref}
-.meas tran core_current avg i(vdd_core) from={tdref+(ncyc-17)*tref} to={tdref+(ncyc-1)*tref}
-.meas tran power_uw param='-1e6*core_current*vdd'
+* the worst of the three, with its sign
+let worst = offset[0]
+if abs(offset[1]) > abs(worst)
+  let worst = offset[1]
+end
+if abs(offset[2]) > abs(worst)
+  let worst = offset[2]
+end
+let spread_max = vecmax(abs(spread))
+let low = offset[0]
+let mid = offset[1]
+let high = offset[2]
+let vlock = middle[0]
+let power = middle[1]
+echo phase_offset_lo_ps = $&low
+echo phase_offset_mid_ps = $&mid
+echo phase_offset_hi_ps = $&high
+echo phase_offset_ps = $&worst
+echo skew_spread_ps = $&spread_max
+echo vctrl_lock = $&vlock
+echo power_uw = $&power
+.endc
 .end
+

@@ -10,6 +10,12 @@ xbias bias_pd iref_cp iref_v2i iref_track iref_range vdd vss bias
 * DETECTOR, PUMP AND FILTER
 xpfd ref fdiv pfd_en up up_b dn dn_b phase_ok vdd vss pfd
 xpump up up_b dn dn_b icp0 icp1 cp_en iref_cp vctrl vdd vss charge_pump
+* Route from the detector, placed beside the pump's drive-port edge: 50 um of minimum-width
+* metal2 at 17.5 aF/um2 and 37.76 aF/um a side comes to 3.9 fF on each drive.
+croute_up up vss 4f
+croute_up_b up_b vss 4f
+croute_dn dn vss 4f
+croute_dn_b dn_b vss 4f
 xfilter vctrl vc1 vss loop_filter
 xpreset preset_mid vctrl vc1 v_range_lo v_track_lo v_track_hi v_range_hi vdd vss control_ref
 

@@ -39,6 +39,11 @@ xbias 0 iref_cp iref_v2i iref_track iref_range vdd 0 bias
 * vpump and vfilter carry the charge that leaves the pump and the charge that enters the filter
 xpfd ref fdiv pfd_en up up_b dn dn_b phase_ok vdd 0 pfd
 xpump up up_b dn dn_b icp0 icp1 cp_en iref_cp pump_out vdd 0 charge_pump
+* route from the detector, 4 fF on each drive as the top level carries it
+croute_up up 0 4f
+croute_up_b up_b 0 4f
+croute_dn dn 0 4f
+croute_dn_b dn_b 0 4f
 vpump pump_out vctrl 0
 vfilter vctrl filter_in 0
 xfilter filter_in vc1 0 loop_filter

@@ -24,6 +24,11 @@ xf1 fdiv_src fdiv_n vdd 0 bench_inv
 xf2 fdiv_n fdiv vdd 0 bench_inv
 xpfd ref fdiv en up up_b dn dn_b phase_ok vdd 0 pfd
 xpump up up_b dn dn_b icp0 icp1 cp_en iref vctrl vdd 0 charge_pump
+* route from the detector, 4 fF on each drive as the top level carries it
+croute_up up 0 4f
+croute_up_b up_b 0 4f
+croute_dn dn 0 4f
+croute_dn_b dn_b 0 4f
 xfilter vctrl vc1 0 loop_filter
 .ends
 

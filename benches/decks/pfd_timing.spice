@@ -45,6 +45,11 @@ vcp_en cp_en 0 {vdd}
 vout out 0 {vdd/2}
 iref iref 0 {20u*vdd/1.8}
 xpump up up_b dn dn_b icp0 icp1 cp_en iref out vdd vss charge_pump
+* route from the detector, 4 fF on each drive as the top level carries it
+croute_up up vss 4f
+croute_up_b up_b vss 4f
+croute_dn dn vss 4f
+croute_dn_b dn_b vss 4f
 
 .option method=trap minbreak=1e-15
 .option klu

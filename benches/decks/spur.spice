@@ -43,6 +43,11 @@ xfdiv2 fdiv_n fdiv vdd 0 bench_inv
 * DEVICES UNDER TEST
 xpfd ref fdiv pfd_en up up_b dn dn_b phase_ok vdd_core 0 pfd
 xpump up up_b dn dn_b icp0 icp1 cp_en iref_cp vctrl vdd_core 0 charge_pump
+* route from the detector, 4 fF on each drive as the top level carries it
+croute_up up 0 4f
+croute_up_b up_b 0 4f
+croute_dn dn 0 4f
+croute_dn_b dn_b 0 4f
 xfilter vctrl vc1 0 loop_filter
 .ic v(vctrl)={vdd/2} v(vc1)={vdd/2}
 
