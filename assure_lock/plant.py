@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from assure_lock.model import Transfer
+
 MAX_SUBSTEP = 8e-9          # s, between events; vctrl relaxes with R C1 C2 / (C1 + C2), about 40 ns
 BIAS_SETTLED = 0.99
 
@@ -61,6 +63,10 @@ def load_parameters(path):
     for table in ("a", "b"):
         if np.shape(params["ring"][table]) != (len(temps), 16):
             raise ParameterError(f"{path}: ring.{table} is not temps x 16 bands")
+    if "transfer" in params:
+        transfer = params["transfer"]
+        if np.shape(transfer.get("charge")) != (len(transfer.get("vctrl", [])), len(transfer.get("error", []))):
+            raise ParameterError(f"{path}: transfer.charge is not vctrl x error")
     return params
 
 
@@ -128,6 +134,8 @@ class Plant:
         self.phase_error = None
         comparator = params["comparator"]
         self.thresholds = {name: comparator[name] for name in ("range_lo", "track_lo", "track_hi", "range_hi")}
+        transfer = params.get("transfer")
+        self.transfer = None if transfer is None else Transfer(transfer["error"], transfer["charge"], transfer["vctrl"])
         self.hysteresis = comparator["hysteresis"]
         self.outputs = {name: False for name in self.thresholds}
         self.previous = Controls()
@@ -238,13 +246,27 @@ class Plant:
         if self.up and self.reset_at is None:
             self.reset_at = t + self.params["detector"]["reset"]
 
-    def _reset(self, t):
+    def _reset(self, t, controls):
         width = t - self.pulse_start
         self.phase_ok = width < self.params["detector"]["window"]
         if self.ref_time is not None and self.fdiv_time is not None:
             self.phase_error = self.fdiv_time - self.ref_time
+            if self.transfer is not None and controls.cp_en:
+                self._correct_charge(self.phase_error, controls.icp)
         self.up = self.down = False
         self.reset_at = self.pulse_start = None
+
+    def _correct_charge(self, error, code):
+        """Move vctrl from the charge of the ideal pulses just ended to the measured transfer's charge.
+
+        The transfer is measured at the default code, so other codes scale it with their current."""
+        pump = self.params["pump"]
+        up, down = pump["up"][code], pump["down"][code]
+        reset = self.params["detector"]["reset"]
+        ideal = up * (reset + max(error, 0.0)) - down * (reset + max(-error, 0.0))
+        scale = (up + down) / (pump["up"][1] + pump["down"][1])
+        measured = scale * self.transfer.charge_at(error, self.vctrl)
+        self.vctrl += (measured - ideal) / self.params["filter"]["c2"]
 
     # STEP
 
@@ -321,7 +343,7 @@ class Plant:
                 pending_ref = None
                 self._ref_edge(self.time, controls)
             if self.reset_at is not None and self.time >= self.reset_at - 1e-15:
-                self._reset(self.time)
+                self._reset(self.time, controls)
 
         # the comparators answer in about 100 ns, so they are sampled once a step
         self._compare()

@@ -5,8 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from assure_lock.lockpoint import FREF, TEMPS, TRACKING, kvco_model, reached_dynamics
-from assure_lock.measure import fom_db
-from assure_lock.model import Loop, bandwidth_and_peaking
+from assure_lock.measure import MeasurementError, fom_db
+from assure_lock.model import Loop, Transfer, bandwidth_and_peaking
 from assure_lock.parameters import build, read_table, ring_fit
 from assure_lock.plant import Plant, dump_parameters, load_parameters
 from benches import bias, divider, oscillator, power, pump, window
@@ -34,6 +34,29 @@ def pump_current(sim):
     return 0.5 * (figures["cp_iup_code1_ua"] + figures["cp_idn_code1_ua"]) * 1e-6
 
 
+def transfer_voltages(vdd):
+    return np.array([1 / 3, 1 / 2, 2 / 3]) * vdd
+
+
+def read_transfer(figures, vdd):
+    """The cp_transfer deck's figures as a Transfer over its three control voltages, and the enable kick at
+    each (C)."""
+    points = sorted(int(key.rsplit("_", 1)[1]) for key in figures if key.startswith("transfer_error_ps_"))
+    if len(points) < 3:
+        raise MeasurementError(f"cp_transfer: {len(points)} phase errors")
+    sides = ("lo", "mid", "hi")
+    errors = [figures[f"transfer_error_ps_{k}"] * 1e-12 for k in points]
+    charges = [[figures[f"transfer_{side}_fc_{k}"] * 1e-15 for k in points] for side in sides]
+    kicks = [figures[f"transfer_kick_{side}_fc"] * 1e-15 for side in sides]
+    return Transfer(errors, charges, transfer_voltages(vdd)), np.array(kicks)
+
+
+def pump_transfer(sim):
+    """Charge per cycle against phase error of detector and pump, and their enable kick (cp_transfer deck)."""
+    figures, _ = sim.run("cp_transfer", sim.deck("cp_transfer"))
+    return read_transfer(figures, sim.vdd)
+
+
 def curve(f_table, band, temp):
     points = sorted((v, f) for (b, v, t), f in f_table.items() if b == band and t == temp)
     if len(points) < 3:
@@ -53,15 +76,17 @@ def kvco_at(f_table, band, temp, vctrl):
     return float(np.polyval(np.polyder(fit), vctrl))
 
 
-def loop_dynamics(sim, f_table, icp, resistor, c1, c2):
-    """Bandwidth and peaking over N and the tracking window at trim 64, and Kvco / N at mid-rail."""
+def loop_dynamics(sim, f_table, icp, resistor, c1, c2, transfer=None):
+    """Bandwidth and peaking over N and the tracking window at trim 64, and Kvco / N at mid-rail; the loop gain
+    is the transfer's slope at each lock point where a transfer is given."""
     vmid = sim.vdd / 2
     bandwidths, peaks, kvco_over_n = [], [], {}
     for ndiv in range(16, 32):
         band = band_for(f_table, ndiv * FREF, vmid, sim.temp)
         for share in TRACKING:
             kvco = kvco_at(f_table, band, sim.temp, share * sim.vdd)
-            loop = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco, ndiv=ndiv, fref=FREF)
+            at = None if transfer is None else transfer.at(share * sim.vdd)
+            loop = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco, ndiv=ndiv, fref=FREF, transfer=at)
             bandwidth, peaking = bandwidth_and_peaking(loop)
             bandwidths.append(bandwidth)
             peaks.append(peaking)
@@ -95,8 +120,9 @@ def settle_time(sim):
     return figures["settle_ns"] * 1e-9
 
 
-def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle):
-    """starved: the starve tables and mirror corner; settle: the ring current's settling time with the bypass."""
+def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle, transfer):
+    """starved: the starve tables and mirror corner; settle: the ring current's settling time with the bypass;
+    transfer: the charge per cycle of detector and pump over the three control voltages."""
     vgrid, base, top, mirror_corner = starved
     points = {}
     for (band, vctrl, temp), f in ring["f_table"].items():
@@ -123,6 +149,8 @@ def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle)
         blocks[f"trip_{name}_up"] = figures[f"window_trip_{name}_up_v"]
         blocks[f"trip_{name}_dn"] = figures[f"window_trip_{name}_dn_v"]
     params = build(sim.corner, sim.vdd, TEMPS, vgrid, base, top, ring_a, ring_b, blocks)
+    params["transfer"] = {"vctrl": transfer.voltages.tolist(), "error": transfer.errors.tolist(),
+                          "charge": transfer.charges.tolist()}
     return params, fit_error
 
 
@@ -133,6 +161,7 @@ def bench(sim):
         pumps = pool.submit(pump.measure, sim)
         pump_locked = pool.submit(pump.locked, sim)
         pumped = pool.submit(pump_current, sim)
+        transferred = pool.submit(pump_transfer, sim)
         filtered = pool.submit(filter_parts, sim)
         starves = pool.submit(starve_tables, sim)
         settled = pool.submit(settle_time, sim)
@@ -149,6 +178,7 @@ def bench(sim):
         pump_locked = pump_locked.result()
         starved = starves.result()
         settle = settled.result()
+        transfer, _ = transferred.result()
 
     for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct", "f_band0_mid_mhz",
                 "f_band15_mid_mhz", "f_band0_mid_min_mhz", "f_band15_mid_max_mhz", "f_clamp_mhz"):
@@ -161,8 +191,12 @@ def bench(sim):
     figures["divider_test_mhz"] = divider.MARGIN * ring["f_clamp_mhz"]
 
     # LOOP VALUES AND KVCO / N AT TRIM 64
-    figures.update(icp_ua=icp * 1e6, loop_r_kohm=resistor / 1e3, loop_c1_pf=c1 * 1e12, loop_c2_pf=c2 * 1e12)
-    bw_min, bw_max, peaking, kvco_over_n = loop_dynamics(sim, ring["f_table"], icp, resistor, c1, c2)
+    # The small-signal loop gain is the slope of the pump's transfer at lock, not its DC current.
+    middle = transfer.at(sim.vdd / 2)
+    gain = middle.slope()
+    figures.update(icp_ua=icp * 1e6, loop_r_kohm=resistor / 1e3, loop_c1_pf=c1 * 1e12, loop_c2_pf=c2 * 1e12,
+                   pump_gain_ua=gain * 1e6, pump_transfer_zero_ps=middle.zero() * 1e12)
+    bw_min, bw_max, peaking, kvco_over_n = loop_dynamics(sim, ring["f_table"], icp, resistor, c1, c2, transfer)
     figures.update(bw_mid_code_min_mhz=bw_min / 1e6, bw_mid_code_max_mhz=bw_max / 1e6,
                    peaking_mid_code_db=peaking)
     for ndiv, value in kvco_over_n.items():
@@ -174,7 +208,7 @@ def bench(sim):
     figures["spur_dbc"] = pump.spur(pump_locked["ripple_a1_v"], kvco_at(ring["f_table"], band, sim.temp, sim.vdd / 2))
 
     # MODEL OF THE CORNER
-    params, fit_error = model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle)
+    params, fit_error = model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle, transfer)
     path = sim.workdir / "params.toml"
     dump_parameters(params, path, f"the blocks bench (benches/blocks.py) at corner {sim.corner}")
     plant = Plant(load_parameters(path), temp=sim.temp)
@@ -185,14 +219,16 @@ def bench(sim):
     # JITTER ESTIMATE AND POWER BY BLOCK AT 992 MHZ, BESIDE THE MODEL'S ROWS
     point = noise_bench.operating_point(plant)
     locked = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, ndiv=noise_bench.NDIV, fref=FREF,
-                  kvco=kvco_model(plant, point["band"], point["trim"], point["vctrl"]))
+                  kvco=kvco_model(plant, point["band"], point["trim"], point["vctrl"]),
+                  transfer=transfer.at(point["vctrl"]))
     with ThreadPoolExecutor(max_workers=2) as pool:
         jitter = pool.submit(noise_bench.estimate, sim, point, locked, BIAS_FOR_PUMP, figures["pfd_reset_ps"] * 1e-12,
                              vctrl_load, kit_cells(["sky130_fd_sc_hd__buf_2"], sim.workdir))
         powered = pool.submit(power.measure, sim, pump_locked, point["band"])
 
         # BANDWIDTH AND PEAKING AT THE CODES REACHED
-        reached = reached_dynamics(plant, icp, resistor, c1, c2)
+        # the codes reached take the gain at mid-rail, where tracking holds the lock point
+        reached = reached_dynamics(plant, gain, resistor, c1, c2)
         rows = model_rows(path, sim.workdir / "model_rows")
         figures.update(jitter.result())
         figures.update(powered.result())

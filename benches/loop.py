@@ -11,7 +11,7 @@ from assure_lock import measure
 from assure_lock.model import Loop, phase_step
 from assure_lock.spice import with_includes
 from benches import kvco, oscillator
-from benches.blocks import filter_values, pump_current
+from benches.blocks import filter_values, pump_current, pump_transfer, transfer_voltages
 from benches.netlists import divider_netlist, fitted_current_ring, fitted_divider, kit_cells, with_stand_ins
 
 FREF = 32e6
@@ -193,6 +193,8 @@ class LoopRun:
         self.fdiv_edges = fdiv_edges[fdiv_edges > self.pump_start]
         self.errors = measure.phase_errors(self.ref_edges, self.fdiv_edges)
         self.first_error = self.errors[0]
+        # the pump's kick enters the model this long before the first pair of edges
+        self.enabled = min(self.fdiv_edges[0], self.ref_edges[self.ref_edges > self.pump_start][0]) - self.pump_start
         return self
 
     def lock_figures(self):
@@ -225,9 +227,10 @@ class LoopRun:
         end = np.interp(inside[-1], self.time, self.vctrl_wave)
         # fdiv late on average must pull vctrl up, early pull it down
         right_sign = np.sign(end - start) == np.sign(np.mean(errors)) and abs(np.mean(errors)) > 50e-12
-        modelled = phase_step(loop, self.first_error, cycles, free_drift=free_drift)
+        modelled = phase_step(loop, self.first_error, cycles, free_drift=free_drift, enabled=self.enabled)
         # the same model with the ring at its measured start frequency instead of its free phase
-        constant = phase_step(loop, self.first_error, cycles, start_frequency=self.start_frequency)
+        constant = phase_step(loop, self.first_error, cycles, start_frequency=self.start_frequency,
+                              enabled=self.enabled)
         return {
             "cycles_agreement_pct": agreement(self.errors[:cycles], modelled, self.step_error),
             "cycles_agreement_constant_pct": agreement(self.errors[:cycles], constant, self.step_error),
@@ -241,8 +244,8 @@ class LoopRun:
 
     def agreement_pct(self, loop):
         """Largest difference of loop and model phase errors over the run, as a share of the step."""
-        return agreement(self.errors, phase_step(loop, self.first_error, len(self.errors), self.start_frequency),
-                         self.step_error)
+        return agreement(self.errors, phase_step(loop, self.first_error, len(self.errors), self.start_frequency,
+                                                 enabled=self.enabled), self.step_error)
 
 
 def ring_curve(sim, target):
@@ -276,16 +279,23 @@ def ring_curve(sim, target):
 
 
 def model_for(sim, band, vctrl, stepped=None):
-    """The model at the lock point, with Kvco from a pump pulse into the filter on the transistor v2i and ring.
+    """The model at the lock point, with the pump's measured charge per cycle and its enable kick, and Kvco
+    from a pump pulse into the filter on the transistor v2i and ring.
 
     stepped, where given, is a future of the 5 mV step's gain, which is printed beside it."""
     icp = pump_current(sim)
     resistor, c1, c2 = filter_values(sim)
-    offset = pump_offset(sim)
+    offset = pump_offset(sim, vctrl)
+    transfer, enable_kick = pump_transfer(sim)
+    transfer = transfer.at(vctrl)
+    enable_kick = float(np.interp(vctrl, transfer_voltages(sim.vdd), enable_kick))
     kick = kvco.measure_kick(sim, band, 64, vctrl, icp)
     step = stepped.result() if stepped is not None else kvco.measure_kvco(sim, band, 64, vctrl)
-    model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kick["kvco"], ndiv=31, fref=FREF, offset=offset)
+    model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kick["kvco"], ndiv=31, fref=FREF, offset=offset,
+                 transfer=transfer, kick=enable_kick)
     figures = dict(model_icp_ua=icp * 1e6, model_c2_pf=c2 * 1e12, model_pump_offset_ps=offset * 1e12,
+                   model_transfer_zero_ps=transfer.zero() * 1e12, model_transfer_gain_ua=transfer.slope() * 1e6,
+                   model_enable_kick_fc=enable_kick * 1e15,
                    model_kvco_mhz_per_v=kick["kvco"] / 1e6, kick_kvco_up_mhz_per_v=kick["kvco_up"] / 1e6,
                    kick_kvco_down_mhz_per_v=kick["kvco_down"] / 1e6, step_kvco_mhz_per_v=step["kvco"] / 1e6,
                    step_kvco_up_mhz_per_v=step["kvco_up"] / 1e6, step_kvco_down_mhz_per_v=step["kvco_down"] / 1e6)
@@ -318,11 +328,13 @@ def report(sim, name, figures):
     (sim.workdir / f"{name}.txt").write_text("\n".join(lines) + "\n")
 
 
-def pump_offset(sim):
-    """Static phase offset of detector and pump from the locked pump deck, in seconds."""
+def pump_offset(sim, vctrl):
+    """Static phase offset of detector and pump from the locked pump deck at vctrl, in seconds, linear between
+    its locks at vdd/3, vdd/2 and 2vdd/3."""
     deck = with_includes((sim.root / "benches" / "pump.spice").read_text())
     figures, _ = sim.run("pump_locked", deck)
-    return figures["phase_offset_ps"] * 1e-12
+    offsets = [figures[f"phase_offset_{name}_ps"] for name in ("lo", "mid", "hi")]
+    return float(np.interp(vctrl, transfer_voltages(sim.vdd), offsets)) * 1e-12
 
 
 def near_lock(sim, band, v, f, vctrl):
