@@ -2,13 +2,13 @@ detector and pump charge per cycle against the phase of fdiv, out held at vdd/3,
 .include "@HEADER@"
 .include "@NETLIST@"
 * The detector and pump are enabled 20 ns before the first edge, as in the loop, and then take one error a
-* cycle after two cycles at zero error. Between 300 ps and 1.5 ns the charge is nearly straight, so the points
-* are sparse there. The cycle is shorter than the loop's 31.25 ns because every node of
-* the pump settles within a few ns of a pulse; a run at the loop's period gave the same charges (doc/model.md).
-.param tcyc=10n ten=2n t0=22n
-.param e0=0 e1=0 e2=-1.5n e3=-500p e4=-300p e5=-200p e6=-150p e7=-100p e8=-60p e9=-30p e10=0 e11=30p
-.param e12=60p e13=100p e14=150p e15=200p e16=300p e17=500p e18=1.5n
-.param ncyc=19
+* cycle after two cycles at zero error. The charge is nearly straight beyond 300 ps, so the points are sparse
+* there. Every cycle is the loop's own period: with 10 ns cycles the pump had not recovered between pulses
+* and a 1.5 ns pulse carried 3 % less charge.
+.param tcyc=31.25n ten=2n t0=22n
+.param e0=0 e1=0 e2=-1.5n e3=-1n e4=-500p e5=-300p e6=-200p e7=-150p e8=-100p e9=-60p e10=-30p e11=0
+.param e12=30p e13=60p e14=100p e15=150p e16=200p e17=300p e18=500p e19=1n e20=1.5n
+.param ncyc=21
 
 * BENCH DRIVER
 .subckt bench_inv a y vdd vss
@@ -68,6 +68,8 @@ vfdiv fdiv_src 0 pwl(
 + {t0+16*tcyc+e16} 0 {t0+16*tcyc+e16+50p} {vdd} {t0+16*tcyc+tcyc/2} {vdd} {t0+16*tcyc+tcyc/2+50p} 0
 + {t0+17*tcyc+e17} 0 {t0+17*tcyc+e17+50p} {vdd} {t0+17*tcyc+tcyc/2} {vdd} {t0+17*tcyc+tcyc/2+50p} 0
 + {t0+18*tcyc+e18} 0 {t0+18*tcyc+e18+50p} {vdd} {t0+18*tcyc+tcyc/2} {vdd} {t0+18*tcyc+tcyc/2+50p} 0
++ {t0+19*tcyc+e19} 0 {t0+19*tcyc+e19+50p} {vdd} {t0+19*tcyc+tcyc/2} {vdd} {t0+19*tcyc+tcyc/2+50p} 0
++ {t0+20*tcyc+e20} 0 {t0+20*tcyc+e20+50p} {vdd} {t0+20*tcyc+tcyc/2} {vdd} {t0+20*tcyc+tcyc/2+50p} 0
 + )
 
 * THREE CONTROL VOLTAGES
@@ -88,6 +90,8 @@ xhi enable_src ref_src fdiv_src hi vdd transfer
 * pulse of either sign. The error is taken at the detector's inputs, and positive charge raises vctrl.
 .control
 run
+
+* kick, from before the enable to before the first edge
 let from = enable - 1e-9
 let to = start - 1e-9
 meas tran qlo integ i(vlo) from=$&from to=$&to
@@ -99,6 +103,8 @@ let hi_fc = 1e15 * qhi
 echo "transfer_kick_lo_fc = $&lo_fc"
 echo "transfer_kick_mid_fc = $&mid_fc"
 echo "transfer_kick_hi_fc = $&hi_fc"
+
+* one error a cycle
 let k = 2
 while k < ncycles
   let from = start + (k - 0.5) * period
