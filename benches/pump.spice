@@ -50,9 +50,16 @@ croute_dn_b dn_b 0 4f
 xfilter vctrl vc1 0 loop_filter
 .ic v(vctrl)={lock*vdd} v(vc1)={lock*vdd}
 
+* STEP PILOT
+* Test equipment only. Its corners, 300 and 100 ps before each reference edge, restart the time step
+* ahead of an fdiv edge that leads the reference, which is no breakpoint. Without them a mismatch
+* sample with fdiv 35 to 45 ps ahead read cycles up to 12 ps apart at ss.
+vpilot pilot 0 pulse(0 {vdd} {tdref-0.3n} 0.2n 0.2n 0.5n {tref})
+rpilot pilot 0 10k
+
 * minbreak merges the pulse source's own near-coincident breakpoints. With reltol 1e-4 the time step
-* follows the pulses, and 500 ps steps between them read within 0.3 ps of a run held to 10 ps steps
-* at tt and at ss.
+* follows the pulses, so 500 ps steps are allowed between them. At vdd/2 the offset reads within
+* 0.5 ps of a run held to 10 ps steps, at tt and at ss.
 .option method=trap minbreak=1e-15 reltol=1e-4
 .option klu
 
