@@ -92,6 +92,14 @@ loop-transistors: netlists extracted build/dev/header_$(CORNER).spice
 block-extras: netlists extracted build/dev/header_$(CORNER).spice
 	python3 -m benches.extras --corner $(CORNER)
 
+# the pump's own figures at one corner, on its extracted layout or with PUMP=schematic on its schematic, beside the
+# extracted ring, in build/pump_figures/CORNER_PUMP/figures.txt; POOL=own for a run pinned to cores of its own
+PUMP ?= extracted
+POOL ?= shared
+.PHONY: pump-figures
+pump-figures: netlists extracted build/dev/header_$(CORNER).spice
+	python3 -m benches.pump_figures --corner $(CORNER) --pump $(PUMP) --pool $(POOL)
+
 # one corner's development header, made as make dev makes it. signoff reads the drawn ring and pump for
 # every bench, so the layouts come first; the old copy is removed so that a dynamics run that writes no header
 # stops here instead of leaving a stale one

@@ -1,0 +1,77 @@
+import pytest
+
+from benches import pump, pump_figures
+
+RIPPLE = 2e-6
+BAND0_MID = 1.4e9
+
+
+def ring_frequency(band, vctrl, vdd):
+    return BAND0_MID / (1 + 0.23 * band) * (0.7 + 0.6 * vctrl / vdd)
+
+
+class DeckSim:
+    """Figures by deck, with the ring's frequency a line in vctrl on each band."""
+
+    def __init__(self, corner, vdd, temp):
+        self.corner, self.vdd, self.temp = corner, vdd, temp
+        self.runs = []
+
+    def deck(self, name):
+        return name
+
+    def run(self, name, template, values=None, temp=None):
+        self.runs.append((name, temp))
+        if template == "cp_dc":
+            leak = 0.01 if (temp or self.temp) == 125 else 0.002
+            figures = {f"cp_i{side}_code{code}_ua": 10.0 * (code + 1) for code in range(4) for side in ("up", "dn")}
+            figures.update({f"cp_match_code{code}_pct": 0.1 * code for code in range(4)})
+            figures.update(cp_leak_on_na=leak, cp_leak_off_na=leak / 2, cp_match_pct=0.1)
+            return figures, None
+        if template == "cp_kick":
+            return {"cp_kick_mv": -0.006, "cp_kick_fc": -0.004, "kick_up_max": 0.0, "kick_dn_max": 0.0}, None
+        if template == "spur":
+            return {"ripple_a1_v": RIPPLE, "power_uw": 177.0}, None
+        if template == "ring_tune":
+            return {"freq": ring_frequency(values["BAND"], float(values["VCTRL"]), self.vdd), "power": 1e-4}, None
+        raise AssertionError(f"unexpected deck {template}")
+
+
+def test_figures_and_the_gain_at_992_mhz():
+    sim = DeckSim("tt", 1.8, 27.0)
+    figures = pump_figures.measure(sim)
+
+    currents = {f"cp_i{side}_code{code}_ua" for code in range(4) for side in ("up", "dn")}
+    matches = {f"cp_match_code{code}_pct" for code in range(4)}
+    rest = {"cp_leak_na", "cp_kick_mv", "cp_kick_fc", "ripple_a1_uv", "kvco_mhz_per_v", "kvco_band",
+            "kvco_vctrl_v", "spur_dbc"}
+    assert set(figures) == currents | matches | rest
+
+    # band 2 runs nearest 992 MHz at mid-rail, and its line gives the gain exactly
+    kvco = BAND0_MID / (1 + 0.23 * 2) * 0.6 / 1.8
+    assert figures["kvco_band"] == 2
+    assert figures["kvco_mhz_per_v"] == pytest.approx(kvco / 1e6)
+    assert ring_frequency(2, figures["kvco_vctrl_v"], 1.8) == pytest.approx(992e6)
+    assert figures["spur_dbc"] == pytest.approx(pump.spur(RIPPLE, kvco))
+
+
+def test_leakage_is_taken_at_125_c():
+    cool = DeckSim("tt", 1.8, 27.0)
+    assert pump_figures.measure(cool)["cp_leak_na"] == 0.01
+    assert ("cp_dc_tt_125C", 125.0) in cool.runs
+
+    hot = DeckSim("ss", 1.71, 125.0)
+    assert pump_figures.measure(hot)["cp_leak_na"] == 0.01
+    assert [name for name, _ in hot.runs if name.startswith("cp_dc")] == ["cp_dc_ss"]
+
+
+def test_a_missing_figure_fails():
+    class Broken(DeckSim):
+        def run(self, name, template, values=None, temp=None):
+            figures, folder = super().run(name, template, values, temp)
+            if template == "cp_dc":
+                del figures["cp_match_code3_pct"]
+            return figures, folder
+
+    with pytest.raises(RuntimeError, match="cp_match_code3_pct"):
+        pump_figures.measure(Broken("tt", 1.8, 27.0))
