@@ -2,14 +2,13 @@ detector and pump charge per cycle against the phase of fdiv, out held at vdd/3,
 .include "@HEADER@"
 .include "@NETLIST@"
 * The detector and pump are enabled 20 ns before the first edge, as in the loop, and then take one error a
-* cycle. The charge is nearly straight beyond 300 ps, so the points are sparse there. Every cycle is the
-* loop's own period: with 10 ns cycles the pump had not recovered between pulses and a 1.5 ns pulse carried
-* 3 % less charge. Each pulse still remembers the ones before it, so errors step in order, and the first
-* one is run twice: after zero-error cycles a 1.5 ns pulse carries 1.1 fC less than after a long one.
+* cycle, in rising order. Each cycle is the loop's own period: with 10 ns cycles the pump had not recovered
+* between pulses and a 1.5 ns pulse carried 3 % less charge. A pulse still remembers the ones before it, so
+* the first error runs twice: after zero-error cycles a 1.5 ns pulse carries 1.1 fC less than after another.
 .param tcyc=31.25n ten=2n t0=22n
-.param e0=0 e1=-1.5n e2=-1.5n e3=-1n e4=-500p e5=-300p e6=-200p e7=-150p e8=-100p e9=-60p e10=-30p e11=0
-.param e12=30p e13=60p e14=100p e15=150p e16=200p e17=300p e18=500p e19=1n e20=1.5n
-.param ncyc=21
+.param e0=0 e1=-1.5n e2=-1.5n e3=-1n e4=-500p e5=-300p e6=-200p e7=-100p e8=-60p e9=-30p e10=0
+.param e11=30p e12=60p e13=100p e14=200p e15=300p e16=500p e17=1n e18=1.5n
+.param ncyc=19
 
 * BENCH DRIVER
 .subckt bench_inv a y vdd vss
@@ -69,8 +68,6 @@ vfdiv fdiv_src 0 pwl(
 + {t0+16*tcyc+e16} 0 {t0+16*tcyc+e16+50p} {vdd} {t0+16*tcyc+tcyc/2} {vdd} {t0+16*tcyc+tcyc/2+50p} 0
 + {t0+17*tcyc+e17} 0 {t0+17*tcyc+e17+50p} {vdd} {t0+17*tcyc+tcyc/2} {vdd} {t0+17*tcyc+tcyc/2+50p} 0
 + {t0+18*tcyc+e18} 0 {t0+18*tcyc+e18+50p} {vdd} {t0+18*tcyc+tcyc/2} {vdd} {t0+18*tcyc+tcyc/2+50p} 0
-+ {t0+19*tcyc+e19} 0 {t0+19*tcyc+e19+50p} {vdd} {t0+19*tcyc+tcyc/2} {vdd} {t0+19*tcyc+tcyc/2+50p} 0
-+ {t0+20*tcyc+e20} 0 {t0+20*tcyc+e20+50p} {vdd} {t0+20*tcyc+tcyc/2} {vdd} {t0+20*tcyc+tcyc/2+50p} 0
 + )
 
 * THREE CONTROL VOLTAGES
