@@ -16,7 +16,7 @@ VIEWS = ("extracted", "schematic")
 POOLS = ("shared", "own")
 TARGET = 31 * FREF
 LEAK_TEMP = 125.0
-SOURCES = ("cells/charge_pump.sch", "layout/charge_pump.tcl")
+SOURCES = ("cells/charge_pump.sch", "layout/charge_pump.tcl", "layout/draw.tcl")
 CODES = range(4)
 
 
@@ -67,7 +67,7 @@ def cpu_seconds(folder):
 
 
 def revision():
-    """HEAD, marked where the pump's schematic or layout script differs from it."""
+    """HEAD, marked where the pump's schematic or layout scripts differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT, capture_output=True,
                              text=True)
@@ -91,7 +91,9 @@ def main(argv=None):
     drawn = [extracted / "ring.spice"]
     if args.pump == "extracted":
         drawn.append(extracted / "charge_pump.spice")
+    # the netlists are copied here, so the commit is read at the same moment
     sim = simulator(args.corner, folder, *drawn, workers=args.workers)
+    commit = revision()
     # The shared pool counts every unmarked ngspice on the machine against this process's cores, so a run
     # pinned beside other work would wait on runs that never touch its cores.
     if args.pool == "own":
@@ -102,7 +104,7 @@ def main(argv=None):
     pump_netlist = drawn[-1] if args.pump == "extracted" else ROOT / "build" / "cells" / "charge_pump.spice"
     lines = [
         f"# {args.corner}, {sim.vdd:g} V, {sim.temp:g} C, {args.pump} pump ({pump_netlist.relative_to(ROOT)}), "
-        f"extracted ring, development header, commit {revision()}",
+        f"extracted ring, development header, commit {commit}",
         f"# spur from the extracted ring's gain at {TARGET / 1e6:.0f} MHz: {figures['kvco_mhz_per_v']:.1f} MHz/V "
         f"on band {figures['kvco_band']}, trim 64, vctrl {figures['kvco_vctrl_v']:.4f} V (slope of the band's "
         "quadratic through vdd/3, vdd/2 and 2vdd/3)",
