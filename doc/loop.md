@@ -57,7 +57,7 @@ The whole transistor run gives 624 MHz/V read in the same way, close to the firs
 
 ## Agreement with the model
 
-The model (the sampled loop of the model's phase_step) is built from the pump current of the cp_bias deck (two operating points with the bias cell), R, C1 and C2 of the filter_ac deck with the vctrl_load capacitance added to C2, the static offset of the locked pump deck and the pump-pulse Kvco. The settling run's comparison starts the model from the run's own start frequency and first phase error. The ten cycles' comparison starts it from their first phase error and drives it with the ring's free phase, cycle by cycle. agreement_pct is the largest difference between the measured and modelled phase error of any cycle, as a share of the run's step. The sign-off figure is the larger of the settling run's (1 ns step, 3 us) and the ten cycles' (200 ps step).
+The model (the sampled loop of the model's phase_step) is built from the pump current of the cp_bias deck (two operating points with the bias cell), R, C1 and C2 of the filter_ac deck with the vctrl_load capacitance added to C2, the detector and pump's charge per cycle and enable kick from the cp_transfer deck at the lock point's vctrl (model note, Detector and pump charge) and the pump-pulse Kvco. The kick enters vctrl when the pump starts, 20 ns before the first edge. The locked pump deck's offset, interpolated at the lock voltage between its locks at vdd/3, vdd/2 and 2vdd/3, is printed beside the transfer's zero. Before the drawn pump the model took ideal up and down currents with the locked pump deck's offset at vdd/2 and no kick, and every table of this note before the section Agreement on the drawn pump was made with that model. The settling run's comparison starts the model from the run's own start frequency and first phase error. The ten cycles' comparison starts it from their first phase error and drives it with the ring's free phase, cycle by cycle. agreement_pct is the largest difference between the measured and modelled phase error of any cycle, as a share of the run's step. The sign-off figure is the larger of the settling run's (1 ns step, 3 us) and the ten cycles' (200 ps step).
 
 Figures from `signoff sim signoff/assure_lock.toml loop --corner tt` on the schematics. The first run took the model's Kvco from the step, the second from the pump pulse.
 
@@ -208,7 +208,32 @@ The whole loop locks at every corner and agrees with the model within 4.4 %. It 
 | Kvco from the 5 mV step, up and down, and from the DC sweep (MHz/V) | 629.6, 622.9, 632.8 | 534.9, 528.6, 569.8 | 822.3, 818.0, 821.4 |
 | CPU of the 3 us run, of the whole target (s) | 2366, 2667 | 2351, 2642 | 2586, 2951 |
 
-The whole loop locks at every corner on the drawn pump. Against the same runs on the schematic pump (On the final cells) the static phase error fell at tt (11.4 to 3.65 ps) and rose at ss (4.0 to 17.8 ps) and ff (10.3 to 13.1 ps), the power moved by at most 0.01 mW, and the agreement with the model fell from 3.18 to 4.40 % to 7.96 to 11.9 %. The design review (RV24) puts that fall down to the charge that each short pulse of the drawn pump delivers through its extracted steering and switch-gate nodes, which the model's ideal currents do not describe; the model does not take the drawn pump's own transfer yet. The sign-off's settling run on the same cells (clean-clone CI runs on 5efd3d5 and 215d55d) gives 3.63, 24.3 and 12.0 ps, within 1.1 ps of the whole loop at tt and ff and 6.5 ps above it at ss; that difference was not traced. The 3 us run took 39 to 43 minutes of CPU on a core of its own, still over the 30 minutes that the specification allows, so the sign-off keeps the two-run form.
+The whole loop locks at every corner on the drawn pump. Against the same runs on the schematic pump (On the final cells) the static phase error fell at tt (11.4 to 3.65 ps) and rose at ss (4.0 to 17.8 ps) and ff (10.3 to 13.1 ps), the power moved by at most 0.01 mW, and the agreement with the model fell from 3.18 to 4.40 % to 7.96 to 11.9 %. The design review (RV24) puts that fall down to the charge that each short pulse of the drawn pump delivers through its extracted steering and switch-gate nodes, which the model's ideal currents did not describe. The model now takes the pump's measured transfer (Agreement on the drawn pump). The sign-off's settling run on the same cells (clean-clone CI runs on 5efd3d5 and 215d55d) gives 3.63, 24.3 and 12.0 ps, within 1.1 ps of the whole loop at tt and ff and 6.5 ps above it at ss; that difference was not traced. The 3 us run took 39 to 43 minutes of CPU on a core of its own, still over the 30 minutes that the specification allows, so the sign-off keeps the two-run form.
+
+## Agreement on the drawn pump
+
+The model takes the drawn pump's charge per cycle and its enable kick (model note, Detector and pump charge). The runs below are `taskset -c 3-5 signoff sim signoff/assure_lock.toml loop --corner ss` and the same with `--corner tt,ff --out build/signoff/loop_ttff`, on commit f627927, with every bench on the extracted ring and the extracted pump and the 4 fF route from the detector on each drive in the top level and the decks. They ran side by side on three cores beside other runs.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| agreement_pct | 3.96 | 2.48 | 3.46 | 20 |
+| settling_agreement_pct | 1.54 | 1.71 | 1.82 | |
+| cycles_agreement_pct | 3.96 | 2.48 | 3.46 | |
+| cycles_agreement_constant_pct | 6.31 | 3.24 | 6.78 | |
+| ten cycles, first and mean error (ps) | -234.3, -134.9 | -225.8, -164.4 | -244.3, -99.6 | |
+| static_phase_error_ps (settling run) | 2.08 | 25.2 | 9.53 | 120 |
+| pump current icp, the transfer's slope at lock (uA) | 20.03, 28.89 | 16.29, 24.10 | 24.55, 32.26 | |
+| transfer's zero, locked pump deck at the lock voltage (ps) | -2.20, -1.82 | -14.59, -14.00 | 4.16, 4.87 | |
+| enable kick (fC) | 11.80 | 11.49 | 12.04 | |
+| power_mw (ten cycles) | 5.36 | 3.96 | 6.73 | 28 |
+| bench CPU (s) | 1052 | 968 | 1122 | |
+
+In the clean-clone CI run on 82c2c80, with the ideal pump in the model, the same bench gave 15.66, 19.18 and 16.06 % for the ten cycles and 10.6, 13.5 and 7.4 % for the settling run. The same model applied to the run folders of the clean-clone CI run on 215d55d (the same cells without the route capacitance), with the transfer of the runs above, gives 3.60, 2.15 and 4.21 % for the ten cycles and 1.59, 1.97 and 1.44 % for the settling run. The failure note on the disagreement on the drawn pump traces the ten cycles' mean error and the settling run's static phase error at ss.
+
+The settling run's static phase error is not what the model's last 16 cycles give. At ss the model gives -38.6 ps against the measured -25.2 ps. The difference lies in the tail of the start frequency step (the settling run starts at 999.2 MHz). With the transfer moved to zero offset the model's last 16 cycles give about -23 ps, while the measured error less the transfer's zero is about -11 ps, so the transistor loop pulls the tail in faster than the model. The difference stays inside the agreement figure.
+
+The whole transistor run (`make loop-transistors`) was not rerun with this model.
 
 ## Open items
 

@@ -4,6 +4,53 @@ The model has two parts. The linear sampled loop (assure_lock/model.py) gives th
 
 Both take their numbers from the blocks bench of the same corner. Nothing is typed in by hand.
 
+## Detector and pump charge
+
+The drawn pump does not deliver its DC current times the pulse width. Its switch gates and steering nodes carry their extracted capacitance, so each pulse delivers more charge than the ideal pump's, and the pump delivers a charge of its own when it is enabled. The model therefore takes the measured charge per cycle (the transfer) in place of the ideal currents.
+
+The testbench cp_transfer holds out at vdd/3, vdd/2 and 2vdd/3, three circuits in one deck. Each has the detector (schematic), the pump (extracted, as in every sign-off bench) fed by the bias cell, and 4 fF on each of up, up_b, dn and dn_b for the route from the detector. cp_en and the detector's enable rise 20 ns before the first edge, as in the loop, and the charge over those 20 ns is the enable kick. After one cycle at zero error, fdiv takes one error a cycle in rising order: 17 errors from -1.5 ns to 1.5 ns, dense inside the reset pulse (230 ps at tt, 290 ps at ss) and sparse beyond 300 ps, where the charge is nearly straight. Each cycle lasts the loop's 31.25 ns. With 10 ns cycles the pump did not recover between pulses, and a 1.5 ns pulse carried 3 % less charge. Even at 31.25 ns a pulse remembers the ones before it: after zero-error cycles a 1.5 ns pulse carries 1.1 fC less than after another long one, so the first error is run twice and only the second counts. The charge of a cycle is the integral of the held source's current from half a cycle before the reference edge to half a cycle after it, and the error is read at the detector's inputs.
+
+The deck took 55 to 70 s of CPU at ss beside six to eight other ngspice runs on 8 cores. At ss a variant with 41 errors and a 50 ps maximum step (250 s of CPU), on the netlists of the clean-clone CI run on 215d55d, which hold the same extracted pump, gave charges within 0.24 fC of the deck's interpolated table at every error and every voltage (at most 4.1 % of the charge, at 300 to 350 ps), zeros within 1.2 ps and slopes at the zero within 1 %.
+
+Mid-rail figures from the loop bench's own runs of the deck (`taskset -c 3-5 signoff sim signoff/assure_lock.toml loop --corner C` on f627927, extracted ring and pump). That deck also had errors of -150 and 150 ps, and leaving them out moves no interpolated charge by more than 0.1 fC.
+
+| Phase error (ps) | tt (fC) | tt, DC current (fC) | ss (fC) | ss, DC current (fC) |
+|---|---|---|---|---|
+| -1500 | -31.69 | -30.05 | -25.94 | -24.43 |
+| -200 | -5.04 | -4.02 | -4.02 | -3.25 |
+| -30 | -0.73 | -0.61 | -0.41 | -0.49 |
+| 0 | 0.12 | 0 | 0.31 | 0 |
+| 30 | 0.99 | 0.60 | 1.09 | 0.49 |
+| 200 | 5.64 | 4.01 | 5.06 | 3.26 |
+| 1500 | 31.34 | 30.05 | 25.85 | 24.45 |
+
+| Figure | tt | ss |
+|---|---|---|
+| DC pump current, cp_bias (uA) | 20.03 | 16.29 |
+| slope at the zero, vdd/3, vdd/2, 2vdd/3 (uA) | 27.97, 28.27, 30.21 | 24.06, 24.18, 25.09 |
+| zero, vdd/3, vdd/2, 2vdd/3 (ps) | -14.3, -4.4, 1.8 | -23.0, -12.9, -10.1 |
+| enable kick at vdd/2 (fC) | 11.80 | 11.49 |
+
+Inside the reset pulse each ps of error moves 1.4 to 1.5 times the DC current's charge, a pulse longer than the reset pulse carries 1.3 to 1.7 fC more than the DC current's, and beyond about 1 ns each ps adds the DC current's charge.
+
+How the model uses it:
+
+| Path | What it takes |
+|---|---|
+| phase_step (the loop bench's two runs, make loop-transistors) | the charge of each cycle from the transfer at the lock point's vctrl, interpolated between the three voltages and run on with the end slopes beyond 1.5 ns; the enable kick into vctrl at the pump's start |
+| jitter_transfer and bandwidth_and_peaking | the transfer's slope at its zero as the small-signal gain in place of icp |
+| blocks bench, bandwidth at trim 64 over the tracking window | the slope at each lock voltage |
+| blocks bench, bandwidth at the codes reached, jitter estimate | the slope at mid-rail, and at the jitter's lock point |
+| plant | a charge correction at each detector reset |
+
+Each cycle's charge still flows as a pulse of the DC pump current, as long as the charge needs, so that a linear transfer gives the ideal model exactly. The transfer's zero is the lock offset of detector and pump at that voltage. It agrees with the locked pump testbench at the lock voltage within 0.8 ps at every corner, so the model takes the offset from the transfer, and the loop bench prints the locked testbench's offset at the lock voltage beside it (model_pump_offset_ps against model_transfer_zero_ps).
+
+The jitter estimate still refers the pump's noise current to phase with icp. With the larger slope this overstates the pump's share.
+
+The slope is 1.3 to 1.5 times icp, so the loop is faster than the ideal pump made it. On the parameter sets of the blocks bench in the clean-clone CI run on 215d55d, with the slopes at mid-rail of the loop bench runs above (28.27, 24.18 and 32.26 uA at tt, ss and ff), the bandwidth at the codes reached rises from 1.97, 2.00 and 2.00 MHz to 2.78, 2.86 and 2.65 MHz at its widest, over the specification's 2.2 MHz at every corner, and the peaking falls from 2.10, 1.88 and 2.40 dB to 1.69, 1.46 and 2.02 dB. This was computed with reached_dynamics from those files, not by a run of the blocks bench. The dynamics bench still closes the loop with icp, because the committed typical plant has no transfer.
+
+In the plant, the pump runs on its ideal up and down currents while the detector's outputs are high, and at each reset vctrl is moved by the transfer's charge for that cycle's error, at the present vctrl, less the charge of the ideal pulses just ended. The transfer is measured at the default code, so other codes scale the correction with their current. The plant's kick stays the cp_kick testbench's charge into the filter. A parameter set without a transfer table keeps the ideal pump, and model/params_tt.toml has none until `make model-params` is run again.
+
 ## Plant
 
 The plant advances in steps of one reference period. Inside a step it cuts at every reference edge, fdiv edge and detector reset, and at least every 8 ns, so that vctrl's relaxation through R into C1 (about 40 ns) is followed.
@@ -12,7 +59,7 @@ The plant advances in steps of one reference period. Inside a step it cuts at ev
 - V-to-I. The starve current against vctrl comes from DC sweeps at trim 0 and 127 (benches/decks/starve_table.spice, with the real bias cell), and is linear in the code between them. This carries the drop of kv with the trim code, because the offset current adds to I but not to dI/dV. The input part alone is the sweep at trim 0 less its value at 0 V.
 - Static filter. The offset and trim current reaches the ring through the static lines, which are filtered after their diodes. The static current on the ring relaxes toward the current of the present code, scaled by the bias level, with the filter's time constant (the corner of starve_table), or with the settle bypass's (the time to 1 % after power-up, over ln 100) while settle or pd is asserted. A trim step therefore reaches the ring with the filter's time constant, and the loop follows it as a slow frequency step. pd discharges the lines, so every exit from standby needs the bypass again. The input's current has no filter of its own.
 - Bias. It rises from 0 with a time constant of the bias cell's start-up time over ln 100.
-- Detector and pump. A tri-state detector with the measured reset pulse. The pump delivers the measured up and down currents of the selected code, scaled to the bias cell's current, while cp_en is high. phase_ok falls when a pulse lasts longer than the measured phase window. pfd_en low clears the detector, so no state survives a standby. The pump's turn-on charge (the kick) is added to vctrl when cp_en rises. The leakage on vctrl (pump off plus the preset switches, both at 125 C) flows whenever the pump is off.
+- Detector and pump. A tri-state detector with the measured reset pulse. The pump delivers the measured up and down currents of the selected code, scaled to the bias cell's current, while cp_en is high, and each detector reset corrects the cycle's charge to the measured transfer (Detector and pump charge). phase_ok falls when a pulse lasts longer than the measured phase window. pfd_en low clears the detector, so no state survives a standby. The pump's turn-on charge (the kick) is added to vctrl when cp_en rises. The leakage on vctrl (pump off plus the preset switches, both at 125 C) flows whenever the pump is off.
 - Filter. R, C1 and C2 (C2 with the blocks on vctrl) are updated exactly for a constant current over each piece. preset_mid pulls vctrl and vc1 to vdd/2 with the time constant of the preset settling figure.
 - Divider. An fdiv edge comes every N ring cycles, counted from the release of div_rst_n. The crossing inside a piece is solved on a linear frequency ramp.
 - Comparators. The four trip points are the means of the measured rising and falling trips, with the largest measured hysteresis. They are sampled once a step, since the cells answer in about 100 ns.

@@ -39,3 +39,14 @@ The bench now runs the window of the ten cycles twice on transistors, on the sam
 The tt figures are from `signoff sim` of the loop bench at tt on commit ec78c6e, whose last step failed on a missing attribute after every run had finished; the figures were computed from the same run folders with the repaired bench.
 
 The `.ci/run` sign-off run on commit 5be016b gave the same figures at every corner (ten cycles 7.5, 4.3 and 7.1 %, settling run 4.4, 5.6 and 4.5 %). The row is met.
+
+## Attempt 4: the drawn pump's charge per cycle and its enable kick
+
+With every bench on the extracted pump (clean-clone CI run on 82c2c80) the ten cycles agreed to 15.66, 19.18 and 16.06 % and the settling run to 10.6, 13.5 and 7.4 % at tt, ss and ff. The drawn pump delivers an enable kick of about 11.5 fC and, inside the reset pulse, 1.4 to 1.5 times the ideal pump's charge per ps of error (failure note on the disagreement on the drawn pump). The model now takes the charge per cycle and the kick from the pump transfer testbench at the lock voltage (model note, Detector and pump charge).
+
+| Run (signoff sim loop, f627927, extracted ring and pump) | tt | ss | ff |
+|---|---|---|---|
+| settling run | 1.54 % | 1.71 % | 1.82 % |
+| ten cycles | 3.96 % | 2.48 % | 3.46 % |
+
+The commands and the other figures of these runs are in the loop note, Agreement on the drawn pump. The row is met with the margin that it had on the schematic pump.
