@@ -9,7 +9,7 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 - Enable. cp_en reaches the pump through the switch drivers alone. While cp_en is low the input gate of each half holds it at rest and the drivers park all four switch gates in the dump state, whatever the drives do. The units, cascodes, bias and dump buffer therefore stay at their operating point while the pump is disabled, and enabling it moves none of them. The output is isolated by the two open switches, whose far sides sit at dump, which the buffer holds at out, so the off leakage is small even with a drive still active. While disabled the pump still draws its current (20 uA at code 01), which runs from the up units through dump into the dn units.
 - Start-up. vbpc is sunk through the n mirror, which is fed through a cascode on vbpc, so the bias loop can rest at zero current. A long nfet diode from vbpc to ground pulls it out of that state and is off at the working point.
 - Steering pairs. The p pair is pfet_01v8_lvt, whose low threshold keeps it conducting with its gate near mid-rail. Both switches of a pair are on while they cross, which the drivers' latches guarantee (below).
-- Switch drivers. Each half has its own driver inside the cell, drawn beside its steering pair, so the switch gates no longer hang on the detector's outputs. The detector skews its last inverters, so up and dn_b lead with their weak edge and shrink to narrow pulses under load, while up_b and dn lead with their fast edge and only widen. Each half is therefore timed by its wide drive alone: up_b through a NOR with cp_off (pulse_up), dn through a NAND with cp_en (rest_dn), each followed by an inverter. The two switch gates of a half are a cross-coupled pair, NORs for the p switches and NANDs for the n switches, so a gate turns its switch off only once the other switch is on. A pulse starts on the detector's fast edge and ends on its slow one, and the slow edges of up_b and dn move alike with the load on them, which keeps the balance of the two halves. up and dn_b time nothing. Each ends on a copy of its partner's input gate, so the detector's pairs stay loaded alike. Designs that also read up and dn_b failed (failure note on the drivers and the detector's narrow drives).
+- Switch drivers. Each half has its own driver inside the cell, drawn beside its steering pair, so the switch gates no longer hang on the detector's outputs. The detector skews its last inverters, so up and dn_b lead with their weak edge and shrink to narrow pulses under load, while up_b and dn lead with their fast edge and only widen. Each half is therefore timed by its wide drive alone: up_b through a NOR with cp_off (pulse_up), dn through a NAND with cp_en (rest_dn), each followed by an inverter. The two switch gates of a half are a cross-coupled pair, NORs for the p switches and NANDs for the n switches, so a gate turns its switch off only once the other switch is on. A pulse starts on the detector's fast edge and ends on its slow one. The slow edges of up_b and dn move by similar amounts with the load on them, so the balance of the two halves shifts little with the route at tt. up and dn_b time nothing. Each ends on a copy of its partner's input gate, so the detector's pairs stay loaded alike. Designs that also read up and dn_b failed (failure note on the drivers and the detector's narrow drives).
 - Dump buffer. An nfet_01v8_lvt pair with a pfet_01v8_lvt load feeds a pfet_01v8_lvt common-source stage with a 10 uA sink, compensated by a 1 pF Miller capacitor with 15 kOhm in series. The up and dn units differ by a few percent, and between pulses that difference flows into dump. A single-stage follower turned it into millivolts between dump and out, each worth about 2 ps of lock offset, while two stages keep it to microvolts. A 0.5 pF capacitor on dump holds it during pulses.
 
 ## Ports
@@ -49,7 +49,7 @@ In lock with the detector, testbench pump of signoff/charge_pump.toml (detector,
 | Worst of the three, pump_phase_offset (ps) | -35.5 | 28.0 | -58.6 | +-120 |
 | Power of detector and pump at vdd/2 (uW) | 213.9 | 179.3 | 257.2 | |
 
-The drivers cost about 33 uW at tt, most of it in charging their own wiring (the pump before them read 181.3 uW in the former one-point testbench).
+The pump before the drivers read 181.3 uW at tt in the former one-point testbench, which carried no route, so the drivers cost about 33 uW. The extracted capacitances put most of that in charging the drivers' own wiring (about 20 fF a node, eight nodes) and the drives.
 
 The same deck with 0, 4 and 16 fF on each drive, in copies that differ from the testbench only in those four capacitors (extracted pump of f9a62db, ngspice on each copy):
 
