@@ -60,6 +60,8 @@ The same deck with 0, 4 and 16 fF on each drive, in copies that differ from the 
 
 The copies take the development headers, and at 4 fF they read within 0.7 ps of the sign-off run. At tt the offset moves by less than 6 ps over 16 fF. At ss it still moves by about 2 ps/fF, which has not been traced to an edge. ff was not run with other routes, and no mismatch samples have been run on the present circuit.
 
+An operating point of the extracted pump of f9a62db at tt, with cp_en low and both drives active (up_b low, dn high), put all four switch gates in the dump state, and out at 0.9 V drew about 1 fA. With cp_en high the same drives turned both halves to out. This was a check deck in the build tree, at 27 C only.
+
 ### Circuits before the local drivers
 
 The figures below are history. They come from the circuit whose switch gates were fed through pass gates, from the schematic at commit a177a85 unless a row says otherwise, and none has been rerun on the present circuit.
