@@ -325,6 +325,69 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1640 0 0 {name=C4 model=cap_mim_m3_1 W=16
 C {devices/lab_pin.sym} 1700 1610 0 0 {name=l298 lab=dump}
 C {devices/lab_pin.sym} 1700 1670 0 0 {name=l299 lab=vss}
 T {dump reservoir, 0.5 pF} 1730 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1860 0 0 {name=M74 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1830 0 0 {name=l304 lab=g_up_b}
+C {devices/lab_pin.sym} 120 1890 0 0 {name=l305 lab=up_b}
+C {devices/lab_pin.sym} 80 1860 0 0 {name=l306 lab=cp_en}
+C {devices/lab_pin.sym} 120 1860 0 0 {name=l307 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1860 0 0 {name=M75 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1830 0 0 {name=l308 lab=g_up_b}
+C {devices/lab_pin.sym} 440 1890 0 0 {name=l309 lab=up_b}
+C {devices/lab_pin.sym} 400 1860 0 0 {name=l310 lab=cp_off}
+C {devices/lab_pin.sym} 440 1860 0 0 {name=l311 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 740 1860 0 0 {name=M76 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1830 0 0 {name=l312 lab=g_up_b}
+C {devices/lab_pin.sym} 760 1890 0 0 {name=l313 lab=vdd}
+C {devices/lab_pin.sym} 720 1860 0 0 {name=l314 lab=cp_en}
+C {devices/lab_pin.sym} 760 1860 0 0 {name=l315 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1860 0 0 {name=M77 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1830 0 0 {name=l316 lab=g_up}
+C {devices/lab_pin.sym} 1080 1890 0 0 {name=l317 lab=up}
+C {devices/lab_pin.sym} 1040 1860 0 0 {name=l318 lab=cp_en}
+C {devices/lab_pin.sym} 1080 1860 0 0 {name=l319 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1860 0 0 {name=M78 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1830 0 0 {name=l320 lab=g_up}
+C {devices/lab_pin.sym} 1400 1890 0 0 {name=l321 lab=up}
+C {devices/lab_pin.sym} 1360 1860 0 0 {name=l322 lab=cp_off}
+C {devices/lab_pin.sym} 1400 1860 0 0 {name=l323 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1860 0 0 {name=M79 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1830 0 0 {name=l324 lab=g_up}
+C {devices/lab_pin.sym} 1720 1890 0 0 {name=l325 lab=vss}
+C {devices/lab_pin.sym} 1680 1860 0 0 {name=l326 lab=cp_off}
+C {devices/lab_pin.sym} 1720 1860 0 0 {name=l327 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1860 0 0 {name=M80 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 1830 0 0 {name=l328 lab=g_dn}
+C {devices/lab_pin.sym} 2040 1890 0 0 {name=l329 lab=dn}
+C {devices/lab_pin.sym} 2000 1860 0 0 {name=l330 lab=cp_en}
+C {devices/lab_pin.sym} 2040 1860 0 0 {name=l331 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 1860 0 0 {name=M81 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1830 0 0 {name=l332 lab=g_dn}
+C {devices/lab_pin.sym} 2360 1890 0 0 {name=l333 lab=dn}
+C {devices/lab_pin.sym} 2320 1860 0 0 {name=l334 lab=cp_off}
+C {devices/lab_pin.sym} 2360 1860 0 0 {name=l335 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 1860 0 0 {name=M82 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 1830 0 0 {name=l336 lab=g_dn}
+C {devices/lab_pin.sym} 2680 1890 0 0 {name=l337 lab=vss}
+C {devices/lab_pin.sym} 2640 1860 0 0 {name=l338 lab=cp_off}
+C {devices/lab_pin.sym} 2680 1860 0 0 {name=l339 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 1860 0 0 {name=M83 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1830 0 0 {name=l340 lab=g_dn_b}
+C {devices/lab_pin.sym} 3000 1890 0 0 {name=l341 lab=dn_b}
+C {devices/lab_pin.sym} 2960 1860 0 0 {name=l342 lab=cp_en}
+C {devices/lab_pin.sym} 3000 1860 0 0 {name=l343 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2080 0 0 {name=M84 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2050 0 0 {name=l344 lab=g_dn_b}
+C {devices/lab_pin.sym} 120 2110 0 0 {name=l345 lab=dn_b}
+C {devices/lab_pin.sym} 80 2080 0 0 {name=l346 lab=cp_off}
+C {devices/lab_pin.sym} 120 2080 0 0 {name=l347 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2080 0 0 {name=M85 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2050 0 0 {name=l348 lab=g_dn_b}
+C {devices/lab_pin.sym} 440 2110 0 0 {name=l349 lab=vdd}
+C {devices/lab_pin.sym} 400 2080 0 0 {name=l350 lab=cp_en}
+C {devices/lab_pin.sym} 440 2080 0 0 {name=l351 lab=vdd}
+T {switch gates pass the drives while cp_en is high. Low, they park in the dump state, so out is tri-stated and the units, cascodes and bias never move} 140 1790 0 0 0.2 0.2 {}
+T {pass gates W 1 and 2, L 0.15: a few ps against 15 fF of gate} 140 1810 0 0 0.2 0.2 {}
+T {minimum clamps, unloaded once the drives are parked} 780 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 2300 0 0 {name=M86 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 2270 0 0 {name=l352 lab=up_sb}
 C {devices/lab_pin.sym} 2040 2330 0 0 {name=l353 lab=up_k}
@@ -349,184 +412,3 @@ C {devices/lab_pin.sym} 3000 2330 0 0 {name=l365 lab=dn_sc}
 C {devices/lab_pin.sym} 2960 2300 0 0 {name=l366 lab=vbnc}
 C {devices/lab_pin.sym} 3000 2300 0 0 {name=l367 lab=vss}
 T {icp1 group cascode, W 4 for its two units} 3020 2240 0 0 0.2 0.2 {}
-T {local switch drivers: each half is timed by the drive whose leading edge is the detector's fast one (up_b, dn), and its two gates form a latch, so a pair is never off together. cp_en low parks both in the dump state} 140 1770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1860 0 0 {name=M74 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1830 0 0 {name=l400 lab=pulse_up}
-C {devices/lab_pin.sym} 120 1890 0 0 {name=l401 lab=vss}
-C {devices/lab_pin.sym} 80 1860 0 0 {name=l402 lab=up_b}
-C {devices/lab_pin.sym} 120 1860 0 0 {name=l403 lab=vss}
-T {up_b NOR, W 0.84 against W 4 in series: reads the slow rise of up_b where the halves balance} 140 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1860 0 0 {name=M75 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 1830 0 0 {name=l404 lab=pulse_up}
-C {devices/lab_pin.sym} 440 1890 0 0 {name=l405 lab=vss}
-C {devices/lab_pin.sym} 400 1860 0 0 {name=l406 lab=cp_off}
-C {devices/lab_pin.sym} 440 1860 0 0 {name=l407 lab=vss}
-T {as its partner} 460 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 1860 0 0 {name=M76 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 1830 0 0 {name=l408 lab=stack_up}
-C {devices/lab_pin.sym} 760 1890 0 0 {name=l409 lab=pulse_up}
-C {devices/lab_pin.sym} 720 1860 0 0 {name=l410 lab=up_b}
-C {devices/lab_pin.sym} 760 1860 0 0 {name=l411 lab=vdd}
-T {W 4 in series: pulse_up rises on the fast fall of up_b into some 20 fF of wiring} 780 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 1860 0 0 {name=M77 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 1830 0 0 {name=l412 lab=vdd}
-C {devices/lab_pin.sym} 1080 1890 0 0 {name=l413 lab=stack_up}
-C {devices/lab_pin.sym} 1040 1860 0 0 {name=l414 lab=cp_off}
-C {devices/lab_pin.sym} 1080 1860 0 0 {name=l415 lab=vdd}
-T {as its partner} 1100 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1860 0 0 {name=M78 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1830 0 0 {name=l416 lab=rest_up}
-C {devices/lab_pin.sym} 1400 1890 0 0 {name=l417 lab=vss}
-C {devices/lab_pin.sym} 1360 1860 0 0 {name=l418 lab=pulse_up}
-C {devices/lab_pin.sym} 1400 1860 0 0 {name=l419 lab=vss}
-T {inverter W 1.68 both: its pull-up sets how late the up half ends} 1420 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1860 0 0 {name=M79 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1830 0 0 {name=l420 lab=vdd}
-C {devices/lab_pin.sym} 1720 1890 0 0 {name=l421 lab=rest_up}
-C {devices/lab_pin.sym} 1680 1860 0 0 {name=l422 lab=pulse_up}
-C {devices/lab_pin.sym} 1720 1860 0 0 {name=l423 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 1860 0 0 {name=M80 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 1830 0 0 {name=l424 lab=g_up_b}
-C {devices/lab_pin.sym} 2040 1890 0 0 {name=l425 lab=vss}
-C {devices/lab_pin.sym} 2000 1860 0 0 {name=l426 lab=pulse_up}
-C {devices/lab_pin.sym} 2040 1860 0 0 {name=l427 lab=vss}
-T {latch NOR, n W 2: the gate node carries about 25 fF with its wiring, and half this width left the latch unfinished within a pulse} 2060 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1860 0 0 {name=M81 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 1830 0 0 {name=l428 lab=g_up_b}
-C {devices/lab_pin.sym} 2360 1890 0 0 {name=l429 lab=vss}
-C {devices/lab_pin.sym} 2320 1860 0 0 {name=l430 lab=g_up}
-C {devices/lab_pin.sym} 2360 1860 0 0 {name=l431 lab=vss}
-T {as its partner} 2380 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2660 1860 0 0 {name=M82 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 1830 0 0 {name=l432 lab=stack_up_b}
-C {devices/lab_pin.sym} 2680 1890 0 0 {name=l433 lab=g_up_b}
-C {devices/lab_pin.sym} 2640 1860 0 0 {name=l434 lab=pulse_up}
-C {devices/lab_pin.sym} 2680 1860 0 0 {name=l435 lab=vdd}
-T {W 4 in series: the turn-off edge about as fast as the turn-on} 2700 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2980 1860 0 0 {name=M83 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 1830 0 0 {name=l436 lab=vdd}
-C {devices/lab_pin.sym} 3000 1890 0 0 {name=l437 lab=stack_up_b}
-C {devices/lab_pin.sym} 2960 1860 0 0 {name=l438 lab=g_up}
-C {devices/lab_pin.sym} 3000 1860 0 0 {name=l439 lab=vdd}
-T {as its partner} 3020 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2080 0 0 {name=M84 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2050 0 0 {name=l440 lab=g_up}
-C {devices/lab_pin.sym} 120 2110 0 0 {name=l441 lab=vss}
-C {devices/lab_pin.sym} 80 2080 0 0 {name=l442 lab=rest_up}
-C {devices/lab_pin.sym} 120 2080 0 0 {name=l443 lab=vss}
-T {other latch NOR, sized as the first} 140 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2080 0 0 {name=M85 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 2050 0 0 {name=l444 lab=g_up}
-C {devices/lab_pin.sym} 440 2110 0 0 {name=l445 lab=vss}
-C {devices/lab_pin.sym} 400 2080 0 0 {name=l446 lab=g_up_b}
-C {devices/lab_pin.sym} 440 2080 0 0 {name=l447 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 740 2080 0 0 {name=M90 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 2050 0 0 {name=l448 lab=stack_up_c}
-C {devices/lab_pin.sym} 760 2110 0 0 {name=l449 lab=g_up}
-C {devices/lab_pin.sym} 720 2080 0 0 {name=l450 lab=rest_up}
-C {devices/lab_pin.sym} 760 2080 0 0 {name=l451 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 2080 0 0 {name=M91 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 2050 0 0 {name=l452 lab=vdd}
-C {devices/lab_pin.sym} 1080 2110 0 0 {name=l453 lab=stack_up_c}
-C {devices/lab_pin.sym} 1040 2080 0 0 {name=l454 lab=g_up_b}
-C {devices/lab_pin.sym} 1080 2080 0 0 {name=l455 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 2080 0 0 {name=M92 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 2050 0 0 {name=l456 lab=rest_dn}
-C {devices/lab_pin.sym} 1400 2110 0 0 {name=l457 lab=stack_dn}
-C {devices/lab_pin.sym} 1360 2080 0 0 {name=l458 lab=dn}
-C {devices/lab_pin.sym} 1400 2080 0 0 {name=l459 lab=vss}
-T {dn NAND, W 2 in series against W 3: reads the slow fall of dn where the halves balance} 1420 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2080 0 0 {name=M93 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2050 0 0 {name=l460 lab=stack_dn}
-C {devices/lab_pin.sym} 1720 2110 0 0 {name=l461 lab=vss}
-C {devices/lab_pin.sym} 1680 2080 0 0 {name=l462 lab=cp_en}
-C {devices/lab_pin.sym} 1720 2080 0 0 {name=l463 lab=vss}
-T {as its partner} 1740 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 2080 0 0 {name=M94 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2040 2050 0 0 {name=l464 lab=vdd}
-C {devices/lab_pin.sym} 2040 2110 0 0 {name=l465 lab=rest_dn}
-C {devices/lab_pin.sym} 2000 2080 0 0 {name=l466 lab=dn}
-C {devices/lab_pin.sym} 2040 2080 0 0 {name=l467 lab=vdd}
-T {W 3: rest_dn falls on the fast rise of dn} 2060 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 2080 0 0 {name=M95 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 2050 0 0 {name=l468 lab=vdd}
-C {devices/lab_pin.sym} 2360 2110 0 0 {name=l469 lab=rest_dn}
-C {devices/lab_pin.sym} 2320 2080 0 0 {name=l470 lab=cp_en}
-C {devices/lab_pin.sym} 2360 2080 0 0 {name=l471 lab=vdd}
-T {as its partner} 2380 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2660 2080 0 0 {name=M96 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 2050 0 0 {name=l472 lab=pulse_dn}
-C {devices/lab_pin.sym} 2680 2110 0 0 {name=l473 lab=vss}
-C {devices/lab_pin.sym} 2640 2080 0 0 {name=l474 lab=rest_dn}
-C {devices/lab_pin.sym} 2680 2080 0 0 {name=l475 lab=vss}
-T {inverter W 1.68 both, as in the up half} 2700 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2980 2080 0 0 {name=M97 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 2050 0 0 {name=l476 lab=vdd}
-C {devices/lab_pin.sym} 3000 2110 0 0 {name=l477 lab=pulse_dn}
-C {devices/lab_pin.sym} 2960 2080 0 0 {name=l478 lab=rest_dn}
-C {devices/lab_pin.sym} 3000 2080 0 0 {name=l479 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2300 0 0 {name=M98 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2270 0 0 {name=l480 lab=g_dn}
-C {devices/lab_pin.sym} 120 2330 0 0 {name=l481 lab=stack_dn_b}
-C {devices/lab_pin.sym} 80 2300 0 0 {name=l482 lab=rest_dn}
-C {devices/lab_pin.sym} 120 2300 0 0 {name=l483 lab=vss}
-T {latch NAND, W 2 in series, as the up half's latch for the same wiring} 140 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2300 0 0 {name=M99 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 2270 0 0 {name=l484 lab=stack_dn_b}
-C {devices/lab_pin.sym} 440 2330 0 0 {name=l485 lab=vss}
-C {devices/lab_pin.sym} 400 2300 0 0 {name=l486 lab=g_dn_b}
-C {devices/lab_pin.sym} 440 2300 0 0 {name=l487 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 740 2300 0 0 {name=M100 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 2270 0 0 {name=l488 lab=vdd}
-C {devices/lab_pin.sym} 760 2330 0 0 {name=l489 lab=g_dn}
-C {devices/lab_pin.sym} 720 2300 0 0 {name=l490 lab=rest_dn}
-C {devices/lab_pin.sym} 760 2300 0 0 {name=l491 lab=vdd}
-T {W 2: turns the n switch on} 780 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 2300 0 0 {name=M101 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 2270 0 0 {name=l492 lab=vdd}
-C {devices/lab_pin.sym} 1080 2330 0 0 {name=l493 lab=g_dn}
-C {devices/lab_pin.sym} 1040 2300 0 0 {name=l494 lab=g_dn_b}
-C {devices/lab_pin.sym} 1080 2300 0 0 {name=l495 lab=vdd}
-T {as its partner} 1100 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 2300 0 0 {name=M102 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 2270 0 0 {name=l496 lab=g_dn_b}
-C {devices/lab_pin.sym} 1400 2330 0 0 {name=l497 lab=stack_dn_c}
-C {devices/lab_pin.sym} 1360 2300 0 0 {name=l498 lab=pulse_dn}
-C {devices/lab_pin.sym} 1400 2300 0 0 {name=l499 lab=vss}
-T {other latch NAND, sized as the first} 1420 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2300 0 0 {name=M103 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2270 0 0 {name=l500 lab=stack_dn_c}
-C {devices/lab_pin.sym} 1720 2330 0 0 {name=l501 lab=vss}
-C {devices/lab_pin.sym} 1680 2300 0 0 {name=l502 lab=g_dn}
-C {devices/lab_pin.sym} 1720 2300 0 0 {name=l503 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2520 0 0 {name=M104 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2490 0 0 {name=l504 lab=vdd}
-C {devices/lab_pin.sym} 120 2550 0 0 {name=l505 lab=g_dn_b}
-C {devices/lab_pin.sym} 80 2520 0 0 {name=l506 lab=pulse_dn}
-C {devices/lab_pin.sym} 120 2520 0 0 {name=l507 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2520 0 0 {name=M105 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 2490 0 0 {name=l508 lab=vdd}
-C {devices/lab_pin.sym} 440 2550 0 0 {name=l509 lab=g_dn_b}
-C {devices/lab_pin.sym} 400 2520 0 0 {name=l510 lab=g_dn}
-C {devices/lab_pin.sym} 440 2520 0 0 {name=l511 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 740 2520 0 0 {name=M106 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 760 2490 0 0 {name=l512 lab=vss}
-C {devices/lab_pin.sym} 760 2550 0 0 {name=l513 lab=vss}
-C {devices/lab_pin.sym} 720 2520 0 0 {name=l514 lab=up}
-C {devices/lab_pin.sym} 760 2520 0 0 {name=l515 lab=vss}
-T {up and dn_b time nothing here. Each ends on a copy of its partner's input, so the detector's pairs stay loaded alike} 780 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 2520 0 0 {name=M107 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 2490 0 0 {name=l516 lab=vdd}
-C {devices/lab_pin.sym} 1080 2550 0 0 {name=l517 lab=vdd}
-C {devices/lab_pin.sym} 1040 2520 0 0 {name=l518 lab=up}
-C {devices/lab_pin.sym} 1080 2520 0 0 {name=l519 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 2520 0 0 {name=M108 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 2490 0 0 {name=l520 lab=vss}
-C {devices/lab_pin.sym} 1400 2550 0 0 {name=l521 lab=vss}
-C {devices/lab_pin.sym} 1360 2520 0 0 {name=l522 lab=dn_b}
-C {devices/lab_pin.sym} 1400 2520 0 0 {name=l523 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 2520 0 0 {name=M109 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2490 0 0 {name=l524 lab=vdd}
-C {devices/lab_pin.sym} 1720 2550 0 0 {name=l525 lab=vdd}
-C {devices/lab_pin.sym} 1680 2520 0 0 {name=l526 lab=dn_b}
-C {devices/lab_pin.sym} 1720 2520 0 0 {name=l527 lab=vdd}

@@ -145,7 +145,7 @@ The logic was not simulated for power. The final report of `make flow` on the RT
 | V-to-I | 74400 | estimate from the schematic |
 | control_ref | 8600 | estimate from the schematic |
 | Bias | 4000 | estimate from the schematic |
-| Charge pump | 12199 | drawn layout with its local switch drivers, 121.3 x 100.6 um, lvs check of `signoff run signoff/charge_pump.toml` on f9a62db (8090 before the drivers, and the estimate from the schematic was 3100) |
+| Charge pump | 8090 | drawn layout, 96.8 x 83.5 um, lvs check of `signoff run signoff/charge_pump.toml` on 68bb864 (the estimate from the schematic was 3100) |
 | Window comparators, both | 2500 | estimate from the schematic |
 | Detector, divider, output buffer and its dummy | 500 | estimate from the schematics |
 | Logic | 32618 (11878 of cells) | die of the logic flow, routed on sky130hd |

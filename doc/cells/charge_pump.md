@@ -1,23 +1,22 @@
 # charge_pump
 
-The pump is a cascoded current-steering pump. Each half has four 10 uA source units in three groups (one always on, one for icp0, two for icp1), a cascode for each group and a steering pair with its own switch driver. The units run all the time, also while the pump is disabled, and the pair sends their current either to out or to a dump node, so no node between a source and its switch ever swings when the pump turns on or off. dump is held at out by a two-stage buffer, so the steering node sits at the same voltage whichever path it feeds. In lock both halves steer to out together for the detector's reset pulse (about 250 ps at tt), which the drivers lengthen, and between pulses the up current flows into dump and the dn current out of it.
+The pump is a cascoded current-steering pump. Each half has four 10 uA source units in three groups (one always on, one for icp0, two for icp1), a cascode for each group and a steering pair. The units run all the time, also while the pump is disabled, and the pair sends their current either to out or to a dump node, so no node between a source and its switch ever swings when the pump turns on or off. dump is held at out by a two-stage buffer, so the steering node sits at the same voltage whichever path it feeds. In lock both halves steer to out together for the 250 ps reset pulse, and between pulses the up current flows into dump and the dn current out of it.
 
 ## Design
 
 - Mirrors. The bias cell sinks its reference current from iref, which is the bottom of a low-voltage cascode stack of two p units. The unit gates are taken from iref, below the cascode. One more p unit feeds the n mirror, built the same way. The cascode gates come from long diodes at 2.5 uA. Each unit group has its own cascode, sized for the same current density as the mirror input's cascode, so the units sit at the mirror input's source-drain voltage at every code. A single cascode for all four units carried twice that density at code 11 and pushed the units to the edge of saturation (failure note on the pump's top code).
 - Code. A unit is on when its gate is steered to the mirror gate and off when it is pulled to the rail. Only icp0 and icp1 do this, and the first unit of each half is wired on.
-- Enable. cp_en reaches the pump through the switch drivers alone. While cp_en is low the input gate of each half holds it at rest and the drivers park all four switch gates in the dump state, whatever the drives do. The units, cascodes, bias and dump buffer therefore stay at their operating point while the pump is disabled, and enabling it moves none of them. The output is isolated by the two open switches, whose far sides sit at dump, which the buffer holds at out, so the off leakage is small even with a drive still active. While disabled the pump still draws its current (20 uA at code 01), which runs from the up units through dump into the dn units.
+- Enable. cp_en reaches the pump through the four steering switch gates alone. Each gate is fed from its drive through a pass gate that is on while cp_en is high, and a clamp parks it in the dump state while cp_en is low, whatever the drives do. The units, cascodes, bias and dump buffer therefore stay at their operating point while the pump is disabled, and enabling it moves none of them. The output is isolated by the two open switches, whose far sides sit at dump, which the buffer holds at out, so the off leakage is small even with a drive still active. While disabled the pump still draws its current (20 uA at code 01), which runs from the up units through dump into the dn units.
 - Start-up. vbpc is sunk through the n mirror, which is fed through a cascode on vbpc, so the bias loop can rest at zero current. A long nfet diode from vbpc to ground pulls it out of that state and is off at the working point.
-- Steering pairs. The p pair is pfet_01v8_lvt, whose low threshold keeps it conducting with its gate near mid-rail. Both switches of a pair are on while they cross, which the drivers' latches guarantee (below).
-- Switch drivers. Each half has its own driver inside the cell, drawn beside its steering pair, so the switch gates no longer hang on the detector's outputs. The detector skews its last inverters, so up and dn_b lead with their weak edge and shrink to narrow pulses under load, while up_b and dn lead with their fast edge and only widen. Each half is therefore timed by its wide drive alone: up_b through a NOR with cp_off (pulse_up), dn through a NAND with cp_en (rest_dn), each followed by an inverter. The two switch gates of a half are a cross-coupled pair, NORs for the p switches and NANDs for the n switches, so a gate turns its switch off only once the other switch is on. A pulse starts on the detector's fast edge and ends on its slow one. The slow edges of up_b and dn move by similar amounts with the load on them, so the balance of the two halves shifts little with the route at tt. up and dn_b time nothing. Each ends on a copy of its partner's input gate, so the detector's pairs stay loaded alike. Designs that also read up and dn_b failed (failure note on the drivers and the detector's narrow drives).
+- Steering pairs. The p pair is pfet_01v8_lvt, whose low threshold keeps it conducting with its gate near mid-rail. The detector skews its drives so that both switches of a pair are on while they cross.
 - Dump buffer. An nfet_01v8_lvt pair with a pfet_01v8_lvt load feeds a pfet_01v8_lvt common-source stage with a 10 uA sink, compensated by a 1 pF Miller capacitor with 15 kOhm in series. The up and dn units differ by a few percent, and between pulses that difference flows into dump. A single-stage follower turned it into millivolts between dump and out, each worth about 2 ps of lock offset, while two stages keep it to microvolts. A 0.5 pF capacitor on dump holds it during pulses.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| up_b, up | in | p steering drive (up_b low sends the up current to out); up only loads a dummy gate |
-| dn, dn_b | in | n steering drive (dn high sends the dn current to out); dn_b only loads a dummy gate |
+| up, up_b | in | p steering drives (up_b low sends the up current to out) |
+| dn, dn_b | in | n steering drives (dn high sends the dn current to out) |
 | icp0, icp1 | in | 10, 20, 30, 40 uA for icp1 icp0 = 00, 01, 10, 11 |
 | cp_en | in | 0 parks all four switch gates in the dump state and tri-states out, while the units keep running |
 | iref | inout | the bias cell sinks 20 uA times vdd/1.8 from this node |
@@ -31,40 +30,13 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 - Steering pairs: pfet_01v8_lvt W 2, L 0.35 and nfet_01v8 W 1, L 0.15. They are small because the charge held at the steering nodes, times the voltage between dump and out, is what reaches the loop at each change of path.
 - Cascode bias diodes W 0.42, L 4, which leave about 0.3 V across the units.
 - Buffer: pair W 16, L 2 (offset 0.4 mV, and 2.1 mV sigma over 16 mismatch samples at tt), load W 2, L 4 at high overdrive so that its mismatch counts little, tail 2.5 uA, second stage W 8, L 1 at 10 uA. Its loop crosses unity at 3.4 to 5 MHz with at least 70 degrees of margin at every corner and crossing over vdd/3 to 2vdd/3.
-- Driver input gates: the up_b NOR has n W 0.84 against two p of W 4 in series, the dn NAND two n of W 2 in series against p W 3, and the inverters after them W 1.68 for both devices. These ratios set where each slow drive edge is read and so the balance of the two halves. At these widths the drives see about 16 to 19 fF of wiring each in the extraction, which now runs to the top edge.
-- Latch gates: NORs with n W 2 and p W 4 in series, NANDs with n W 2 in series and p W 2. Every driver node carries about 18 to 26 fF of wiring in the extraction, because each meets both middle rows on a riser across them. At half these widths and half the input widths the up latch did not finish within a pulse on the drawn pump.
-- Dummy loads on up and dn_b: copies of the up_b and dn input devices, with source and drain on their rail.
+- Switch gate pass gates: nfet W 1 and pfet W 2, L 0.15. They add a few ps to the drive edges into about 15 fF of gate and wire. Larger ones load the detector's output inverters and shift the charge balance further (W 3 and 6 doubled the shift in pfd_timing at tt).
+- Switch gate clamps W 0.42, L 0.15. They only hold a gate that nothing else drives.
+- 5 fF and 2 fF wire load estimates on out and dump.
 
 ## Measured figures
 
-Each corner is at its own temperature (tt 27 C, ss 125 C, ff -40 C).
-
-In lock with the detector, testbench pump of signoff/charge_pump.toml (detector, bias cell and loop filter from their schematics, the extracted pump, 4 fF of route on each drive, locked in turn at vdd/3, vdd/2 and 2vdd/3, offset the mean of cycles 12 to 19, fdiv ahead of ref counted negative). From `signoff run signoff/charge_pump.toml` on commit f9a62db (SIGNOFF PASS), no mismatch:
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Static phase offset at vdd/3 (ps) | 1.1 | 28.0 | -18.5 | |
-| Static phase offset at vdd/2 (ps) | -19.6 | 2.1 | -35.8 | |
-| Static phase offset at 2vdd/3 (ps) | -35.5 | -8.9 | -58.6 | |
-| Worst of the three, pump_phase_offset (ps) | -35.5 | 28.0 | -58.6 | +-120 |
-| Power of detector and pump at vdd/2 (uW) | 213.9 | 179.3 | 257.2 | |
-
-The pump before the drivers read 181.3 uW at tt in the former one-point testbench, which carried no route, so the drivers cost about 33 uW. The extracted capacitances put most of that in charging the drivers' own wiring (about 20 fF a node, eight nodes) and the drives.
-
-The same deck with 0, 4 and 16 fF on each drive, in copies that differ from the testbench only in those four capacitors (extracted pump of f9a62db, ngspice on each copy):
-
-| Route on each drive | 0 fF | 4 fF | 16 fF |
-|---|---|---|---|
-| tt, vdd/3, vdd/2, 2vdd/3 (ps) | 0.7, -20.6, -36.7 | 1.0, -19.6, -35.5 | 0.7, -17.9, -30.9 |
-| ss, vdd/3, vdd/2, 2vdd/3 (ps) | 20.8, -6.5, -19.9 | 27.3, 1.6, -9.5 | 45.3, 21.8, 12.9 |
-
-The copies take the development headers, and at 4 fF they read within 0.7 ps of the sign-off run. At tt the offset moves by less than 6 ps over 16 fF. At ss it still moves by about 2 ps/fF, which has not been traced to an edge. ff was not run with other routes, and no mismatch samples have been run on the present circuit.
-
-An operating point of the extracted pump of f9a62db at tt, with cp_en low and both drives active (up_b low, dn high), put all four switch gates in the dump state, and out at 0.9 V drew about 1 fA. With cp_en high the same drives turned both halves to out. This was a check deck in the build tree, at 27 C only.
-
-### Circuits before the local drivers
-
-The figures below are history. They come from the circuit whose switch gates were fed through pass gates, from the schematic at commit a177a85 unless a row says otherwise, and none has been rerun on the present circuit.
+All figures come from the schematic at commit a177a85, with each corner at its own temperature (tt 27 C, ss 125 C, ff -40 C) unless a row says otherwise.
 
 Pump alone, testbench cp_dc (iref from a bench sink of 20 uA times vdd/1.8), run as `python3 -m benches.dev benches/decks/cp_dc.spice --corner C -D 'IREF=iref iref 0 {20u*vdd/1.8}'`. The leakage row is at 125 C in every column (`--temp 125` at tt and ff).
 

@@ -7,3 +7,5 @@
 **Fix.** Each half is timed by its wide drive alone (up_b, dn), whose fast edge starts the pulse and whose slow edge ends it, and the two switch gates of a half form a cross-coupled pair. up and dn_b end on dummy gates.
 
 **Seen on the drawn pump.** At half the present driver widths the extracted pump gave +63.2 ps at tt with cycles 80 ps apart (`signoff sim signoff/charge_pump.toml pump --corner tt` on an uncommitted layout with the present floorplan), because the driver nodes carry 18 to 26 fF of wiring in place of the 2 to 5 fF that the schematic estimate assumed, and the up latch did not finish within a pulse. The widths were doubled, and neighbouring risers, which coupled up to 12 fF between driver nodes, were set at twice the channel's pitch.
+
+**Withdrawn.** The pump with these drivers (f9a62db) missed the mismatch rows. Its 12 samples spread with a sigma of 44 ps at tt and 61 ps at ss, against 23 ps at ss with the pass gates, and 3 sigma reached -164.9 ps at tt and +191.2 ps at ss against 120 ps (`signoff sim signoff/assure_lock.toml pump` on dffb32c, extracted pump, 4 fF of route). Each half's timing now runs through a gated input gate and a regenerating pair of L 0.15 devices, whose thresholds set when the latch flips, while the pass gates only passed the detector's edges. The offset also moved by 37 to 40 ps over the lock window at each corner, against 12 to 16 ps with the pass gates at tt and ss. Drivers that restore the independence from the wiring need full-swing drives from the detector (no skewed last stage) and the overlap made inside the pump, with devices sized for timing match. That is open.

@@ -6,4 +6,4 @@
 
 **Fix.** The pass gates were placed beside the steering pairs in both middle rows, at the same x. The n cascodes, the n steering pair and the p halves and clamps of the pass gates were turned over (gate contact above, source and drain below). Each switch gate and each detector drive now meets its pass gates across the gap between the two middle rows, on a short riser beside the pass gates, on tracks that are not next to another switch gate. The switch gates came to 10.6 to 12.2 fF and the drives to 15 to 20 fF, and the offset to -26.9, -55.6 and -5.5 ps at tt, ss and ff. The drive ports then still ran up to the top edge; once they ended at their riser beside the pass gates, the offset was -2.1, -10.7 and +6.2 ps at tt, ss and ff (signoff run of signoff/charge_pump.toml on 68bb864, extracted pump, the detector, bias cell and filter from their schematics).
 
-**Local drivers.** That figure still rested on the drive ports ending inside the cell, and any route from the detector would have added to them. The pass gates and clamps are now replaced by a driver for each half inside the pump (cell note on the charge pump), drawn beside its steering pair, and the four drive ports run on metal3 to the top edge with the other ports. The switch gates are driven from inside the cell and carry 20 to 26 fF of wiring, and the drives 16 to 19 fF, which the detector now charges alone. With 4 fF of route on each drive and the lock at vdd/3, vdd/2 and 2vdd/3, the worst offsets are -35.5, +28.0 and -58.6 ps at tt, ss and ff (`signoff run signoff/charge_pump.toml` on f9a62db, extracted pump, SIGNOFF PASS). Copies of the same deck with 0, 4 and 16 fF on each drive gave -20.6, -19.6 and -17.9 ps at vdd/2 at tt and -6.5, +1.6 and +21.8 ps at ss (extracted pump of f9a62db). The offset no longer swings by tens of picoseconds with a few femtofarads at tt, but at ss it still moves by about 2 ps/fF, and the offset now changes by up to 40 ps over the lock window.
+**Local drivers, withdrawn.** That figure rests on the drive ports ending inside the cell, and any route from the detector adds to them. A driver for each half in place of the pass gates and clamps, with the four drive ports on metal3 at the top edge (f9a62db, failure note on the drivers that read the detector's narrow drives), gave -35.5, +28.0 and -58.6 ps at tt, ss and ff with 4 fF of route on each drive, worst of vdd/3, vdd/2 and 2vdd/3 (`signoff run signoff/charge_pump.toml`, SIGNOFF PASS). With 0, 4 and 16 fF on each drive it read -20.6, -19.6 and -17.9 ps at vdd/2 at tt, but -6.5, +1.6 and +21.8 ps at ss. Its 12 mismatch samples missed the specification at tt and ss (3 sigma -164.9 ps at tt and +191.2 ps at ss, sigma 44 and 61 ps, `signoff sim signoff/assure_lock.toml pump` on dffb32c), where the pump with pass gates gives -92.1 ps at ss. The pump therefore keeps its pass gates, and the independence from the drive wiring stays open (signoff/pending).
