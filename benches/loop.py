@@ -285,7 +285,8 @@ def model_for(sim, band, vctrl, stepped=None):
     stepped, where given, is a future of the 5 mV step's gain, which is printed beside it."""
     icp = pump_current(sim)
     resistor, c1, c2 = filter_values(sim)
-    offset = pump_offset(sim, vctrl)
+    offsets = pump_offsets(sim)
+    offset = pump_offset(sim, vctrl, offsets)
     transfer, enable_kick = pump_transfer(sim)
     transfer = transfer.at(vctrl)
     enable_kick = float(np.interp(vctrl, transfer_voltages(sim.vdd), enable_kick))
@@ -294,6 +295,8 @@ def model_for(sim, band, vctrl, stepped=None):
     model = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kick["kvco"], ndiv=31, fref=FREF, offset=offset,
                  transfer=transfer, kick=enable_kick)
     figures = dict(model_icp_ua=icp * 1e6, model_c2_pf=c2 * 1e12, model_pump_offset_ps=offset * 1e12,
+                   pump_offset_lo_ps=offsets[0] * 1e12, pump_offset_mid_ps=offsets[1] * 1e12,
+                   pump_offset_hi_ps=offsets[2] * 1e12,
                    model_transfer_zero_ps=transfer.zero() * 1e12, model_transfer_gain_ua=transfer.slope() * 1e6,
                    model_enable_kick_fc=enable_kick * 1e15,
                    model_kvco_mhz_per_v=kick["kvco"] / 1e6, kick_kvco_up_mhz_per_v=kick["kvco_up"] / 1e6,
@@ -328,13 +331,19 @@ def report(sim, name, figures):
     (sim.workdir / f"{name}.txt").write_text("\n".join(lines) + "\n")
 
 
-def pump_offset(sim, vctrl):
-    """Static phase offset of detector and pump from the locked pump deck at vctrl, in seconds, linear between
-    its locks at vdd/3, vdd/2 and 2vdd/3."""
+def pump_offsets(sim):
+    """Static phase offsets of detector and pump from the locked pump deck at vdd/3, vdd/2 and 2vdd/3, in
+    seconds."""
     deck = with_includes((sim.root / "benches" / "pump.spice").read_text())
     figures, _ = sim.run("pump_locked", deck)
-    offsets = [figures[f"phase_offset_{name}_ps"] for name in ("lo", "mid", "hi")]
-    return float(np.interp(vctrl, transfer_voltages(sim.vdd), offsets)) * 1e-12
+    return [figures[f"phase_offset_{name}_ps"] * 1e-12 for name in ("lo", "mid", "hi")]
+
+
+def pump_offset(sim, vctrl, offsets=None):
+    """The offset at vctrl, linear between the pump deck's three locks."""
+    if offsets is None:
+        offsets = pump_offsets(sim)
+    return float(np.interp(vctrl, transfer_voltages(sim.vdd), offsets))
 
 
 def near_lock(sim, band, v, f, vctrl):
@@ -413,7 +422,9 @@ def bench(sim):
     figures.update({f"settling_{key}": value for key, value in settling.lock_figures().items()})
     figures["settling_start_frequency_mhz"] = settling.start_frequency / 1e6
     figures["settling_agreement_pct"] = settling.agreement_pct(model)
-    figures["static_phase_error_ps"] = figures["settling_static_phase_error_ps"]
+    # The loop rests anywhere in the window, so the detector and pump's offset at its ends counts as well.
+    figures["static_phase_error_ps"] = max(figures["settling_static_phase_error_ps"],
+                                           *(abs(figures[f"pump_offset_{end}_ps"]) for end in ("lo", "mid", "hi")))
 
     # TEN CYCLES ON TRANSISTORS
     figures.update(cycle_figures)
