@@ -1,0 +1,30 @@
+# Loop gain with the pump's transfer
+
+With the model on the drawn pump's own transfer (design review RV24), the loop's small-signal gain is the slope of the pump's charge per cycle against phase error at the lock point, not its DC current. On the extracted pump that slope is 28.1, 24.1 and 31.3 uA at vdd/2 at tt, ss and ff, where the default code's current is 20.0, 16.3 and 24.5 uA, so the loop's bandwidth is about 1.4 times what the model gave before. The slope is steepest within about 60 ps of zero error and returns to the pump's current beyond a few hundred picoseconds. With it the blocks bench gives 1.25 to 2.85 MHz over the codes reached and 2.06 dB of peaking at most, and bandwidth_max is missed at every corner (`signoff sim signoff/assure_lock.toml blocks` on 5584212, extracted ring and pump, three corners).
+
+| Figure (blocks bench on 5584212) | tt | ss | ff |
+|---|---|---|---|
+| bandwidth at the codes reached (MHz) | 1.39 to 2.76 | 1.25 to 2.85 | 1.45 to 2.57 |
+| peaking (dB) | 1.69 | 1.47 | 2.06 |
+| relock (us) | | 2.78 | |
+
+## Attempt 1: the filter re-centred on the new gain
+
+The filter values of each corner's plant (params.toml of the run above) were scaled and put back into the model: reached_dynamics at the codes reached for bandwidth and peaking, and the model rows (the RTL around the plant, benches/logic.py model_rows) for relock and cold start at ss, where relock is tightest. No circuit was changed and no transistor run was made for these points.
+
+| R, C1, C2 scale | bandwidth, tt / ss / ff (MHz) | peaking, tt / ss / ff (dB) | relock at ss (us) |
+|---|---|---|---|
+| 1, 1, 1 | 1.39-2.76 / 1.25-2.85 / 1.45-2.57 | 1.69 / 1.47 / 2.06 | 2.78 |
+| 0.75, 1.0, 1 | 1.10-2.10 / 0.97-2.25 / 1.19-1.96 | 2.44 / 2.12 / 2.95 | 2.50 |
+| 0.70, 1.2, 1 | 1.01-1.93 / 0.89-2.09 / 1.09-1.80 | 2.30 / 1.99 / 2.78 | 2.72 |
+| 0.75, 1.2, 1 | 1.06-2.07 / 0.94-2.24 / 1.14-1.92 | 2.10 / 1.82 / 2.55 | 2.91 |
+| 0.70, 1.5, 1 | 0.96-1.90 / 0.86-2.07 / 1.04-1.75 | 1.91 / 1.65 / 2.33 | 3.28 |
+| 0.70, 1.6, 1 | 0.95-1.89 / 0.85-2.07 / 1.02-1.73 | 1.81 / 1.56 / 2.21 | 3.44 |
+| 0.72, 1.7, 1 | 0.97-1.94 / 0.86-2.13 / 1.03-1.77 | 1.65 / 1.42 / 2.03 | 3.63 |
+| 0.72, 1.3, 0.74 | 1.00-1.94 / 0.88-2.11 / 1.08-1.80 | 1.98 / 1.71 / 2.42 | not run |
+
+A lower R brings the bandwidth under 2.2 MHz but raises the peaking at ff, a larger C1 brings the peaking back but slows relock at ss past 3 us, and a smaller C2 buys little. The one point that meets bandwidth and peaking at every corner (R 0.72, C1 1.3, C2 0.74) does so by 0.08 dB and 0.09 MHz and was not run for relock, where C1 1.2 and 1.5 give 2.72 and 3.28 us. No filter was changed. The bandwidth spread over the codes reached (2.3 to 1 with the transfer) comes mostly from the oscillator's gain, and the V-to-I's clamp (RV21) is one of its causes.
+
+## The pump's excess gain
+
+A run of the transfer deck at tt on copies of the extracted pump of 5584212 (not committed) with the dump capacitor at 2 pF in place of 0.5 pF gave a slope of 24.9, 26.0 and 26.5 uA at vdd/3, vdd/2 and 2vdd/3 against 27.7, 28.1 and 30.1 uA, and an enable kick of 0.0006 fC against 11.8 fC. A further 100 pF on dump gave the same figures, so the dump node's disturbance during a pulse accounts for the kick and for about a quarter of the excess gain. Where the rest comes from has not been traced.
