@@ -27,4 +27,4 @@ A lower R brings the bandwidth under 2.2 MHz but raises the peaking at ff, a lar
 
 ## The pump's excess gain
 
-The transfer deck at tt on the pump's schematic of 5584212 (development run, not committed) gives a slope of 24.9, 26.0 and 26.5 uA at vdd/3, vdd/2 and 2vdd/3 and no enable kick, against 27.7, 28.1 and 30.1 uA and 11.8 fC on the extraction. Copies of the extracted pump with the dump capacitor at 2 pF in place of 0.5 pF, or with 100 pF more on dump, gave 27.1 to 30.1 uA and 11.5 to 11.8 fC, so the dump node is not the cause. Most of the excess is in the circuit itself and a seventh of the gain comes with the drawing. Its cause has not been traced.
+The transfer deck at tt on the pump's schematic of 5584212 (development run, not committed) gives a slope of 24.9, 26.0 and 26.5 uA at vdd/3, vdd/2 and 2vdd/3 and no enable kick, against 27.7, 28.1 and 30.1 uA and 11.8 fC on the extraction. Copies of the extracted pump with the dump capacitor at 2 pF in place of 0.5 pF, or with 100 pF more on dump, gave 27.1 to 30.1 uA and 11.5 to 11.8 fC, so the dump node is not the cause. Most of the excess over the pump current is in the circuit itself, and the drawing adds about a quarter of it. Its cause has not been traced.
