@@ -36,7 +36,26 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 
 ## Measured figures
 
-All figures come from the schematic at commit a177a85, with each corner at its own temperature (tt 27 C, ss 125 C, ff -40 C) unless a row says otherwise.
+### The present pump, drawn and schematic
+
+The pump's own figures at each corner on its extracted layout beside its schematic, from `make pump-figures CORNER=C` and `make pump-figures CORNER=C PUMP=schematic` in a clean clone of 85c5d3f, whose pump is the present one (development headers, each corner at its own temperature, the extracted ring in both). Currents are at vdd/2 from a bench sink of 20 uA times vdd/1.8, the mismatch is the worst over vdd/3 to 2vdd/3, the leakage is at 125 C at every corner, and the spur takes the extracted ring's gain at 992 MHz and trim 64 (632.8, 569.8 and 821.4 MHz/V at tt, ss and ff, band 2, 0 and 4).
+
+| Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|
+| up at codes 00, 01, 10, 11 (uA) | 10.00, 19.99, 29.99, 39.98 | 10.01, 20.01, 29.99, 39.99 | 9.50, 18.99, 28.47, 37.92 | 9.50, 19.00, 28.47, 37.93 | 10.50, 20.99, 31.49, 41.99 | 10.51, 21.02, 31.50, 42.01 |
+| dn at codes 00, 01, 10, 11 (uA) | 10.00, 20.00, 30.00, 40.00 | 10.01, 20.02, 30.05, 40.06 | 9.50, 19.00, 28.49, 37.98 | 9.51, 19.01, 28.53, 38.03 | 10.50, 21.01, 31.51, 42.01 | 10.52, 21.03, 31.58, 42.10 |
+| up and dn mismatch, codes 00, 01, 10, 11 (%) | 0.16, 0.22, 0.31, 0.42 | 0.16, 0.23, 0.47, 0.57 | 0.43, 0.62, 0.91, 1.35 | 0.45, 0.66, 1.11, 1.62 | 0.11, 0.12, 0.13, 0.15 | 0.12, 0.12, 0.35, 0.32 |
+| off leakage at 125 C (nA) | 0.0098 | 0.0098 | 0.0099 | 0.0098 | 0.0098 | 0.0097 |
+| enable kick, vctrl step (mV) | 2.11 | -0.0075 | 2.11 | -0.0035 | 2.04 | -0.0066 |
+| enable kick, charge into the filter (fC) | 7.93 | 0.072 | 7.58 | 0.010 | 8.35 | 0.052 |
+| 32 MHz ripple on vctrl in lock (uV) | 5.64 | 3.88 | 5.81 | 4.44 | 4.35 | 2.02 |
+| reference spur (dBc) | -85.1 | -88.3 | -85.7 | -88.1 | -85.1 | -91.7 |
+
+The drawing adds the enable kick. On the schematic it is a few microvolts, and on the extraction about 2 mV. The loop bench's model takes the 11.8 and 11.5 fC that the transfer testbench gives into a held out at tt and ss, and the plant the 7.6 to 8.4 fC of this testbench, which reach the filter. Its cause has not been traced, and a larger dump capacitor does not remove it (attempts record on the loop gain). The spur here takes the gain at the lock point of 992 MHz, where the blocks bench takes it at mid-rail, so the extracted spur at ss reads 1 dB above the sign-off's -86.8 dBc.
+
+### History
+
+The figures below come from the schematic at commit a177a85 and from circuits before it, with each corner at its own temperature (tt 27 C, ss 125 C, ff -40 C) unless a row says otherwise. The locked offset bench then locked at vdd/2 alone, with no route on the drives.
 
 Pump alone, testbench cp_dc (iref from a bench sink of 20 uA times vdd/1.8), run as `python3 -m benches.dev benches/decks/cp_dc.spice --corner C -D 'IREF=iref iref 0 {20u*vdd/1.8}'`. The leakage row is at 125 C in every column (`--temp 125` at tt and ff).
 
