@@ -258,5 +258,5 @@ The landing that drew the charge pump was read as netlists, layout scripts, logi
    * - RV24
      - With every bench on the extracted pump the model agreed with the ten transistor cycles to 15.7 to 19.2 %, because it took the pump as ideal currents.
      - high
-     - A transfer testbench (cp_transfer) measures the charge per cycle of detector and extracted pump against phase error, 17 errors of either sign through the reset pulse, at vdd/3, vdd/2 and 2vdd/3, and its enable kick. The loop model delivers that charge each cycle and the kick before the first edge, the plant corrects each detector cycle to it, and the small-signal gain is its slope at lock. The ten cycles' mean error at ss came from the kick (11.5 fC on the extraction, none on the schematic), and the settling run's static error from the offset at the lock voltage. The slope is 1.2 to 1.5 times the pump's current, which puts bandwidth_max at 2.57 to 2.85 MHz (signoff/pending, attempts record on the loop gain).
+     - A transfer testbench (cp_transfer) measures the charge per cycle of detector and extracted pump against phase error, 17 errors of either sign through the reset pulse, at vdd/3, vdd/2 and 2vdd/3, and its enable kick. The loop model delivers that charge each cycle and the kick before the first edge, the plant corrects each detector cycle to it, and the small-signal gain is its slope at lock. The ten cycles' mean error at ss came from the kick (11.5 fC on the extraction, none on the schematic), and the settling run's static error from the offset at the lock voltage. The slope is 1.3 to 1.5 times the pump's current, which puts bandwidth_max at 2.57 to 2.85 MHz (signoff/pending, attempts record on the loop gain).
      - model_agreement, the settling run's agreement, bandwidth_min, bandwidth_max, peaking; tests/test_pump_transfer.py; the whole transistor run on the extracted ring and pump
