@@ -61,7 +61,7 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit 5efd3d5, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit b3496db, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
@@ -70,22 +70,24 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Band overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks bench ring sweep, extracted ring |
 | Trim step (% of f) | at most 1 | 0.52 | 0.48 | 0.56 | blocks bench ring sweep, extracted ring |
 | Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks bench, divider schematic |
-| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.00 to 1.97 | 0.85 to 1.99 | 1.17 to 2.00 | model, fitted to the extracted ring |
-| Peaking (dB) | at most 2.5 | 2.10 | 1.88 | 2.40 | model, fitted to the extracted ring |
-| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.0 | 14.6 | 14.5 | logic RTL around the model |
-| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.50 | 2.66 | 2.25 | logic RTL around the model |
+| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.39 to 2.76 | 1.25 to 2.85 | 1.45 to 2.57 | model, fitted to the extracted ring, gain from the extracted pump's transfer; the upper limit is missed (below) |
+| Peaking (dB) | at most 2.5 | 1.69 | 1.47 | 2.06 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
+| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.0 | 14.5 | 14.4 | logic RTL around the model |
+| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.50 | 2.78 | 2.22 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |
-| Reference spur (dBc) | at most -32 at ss | -83.4 | -86.8 | -84.0 | locked detector and pump bench, extracted pump, with the extracted ring's Kvco |
-| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 7.50 | 8.89 | 7.38 | blocks bench, estimate (see Jitter) |
+| Reference spur (dBc) | at most -32 at ss | -83.6 | -86.7 | -84.3 | locked detector and pump bench, extracted pump, with the extracted ring's Kvco |
+| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 6.26 | 7.39 | 6.52 | blocks bench, estimate (see Jitter) |
 | Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.5 | -150.1 | -145.8 | blocks bench, estimate (see Jitter) |
 | Sum of the blocks' power at 992 MHz (mW) | | 5.38 | 3.97 | 6.12 | blocks bench power by block, extracted ring and pump |
 | Default pump current (uA) | | 20.03 | 16.29 | 24.55 | blocks bench, extracted pump fed by the bias cell |
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.090, 0.132, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors` on commit 215d55d, with the extracted ring and pump) ran at tt, ss and ff and locked at every corner with 3.65, 17.8 and 13.1 ps of static phase error, 5.37, 3.96 and 6.74 mW, and 11.2, 11.9 and 7.96 % agreement with the model (README, The loop on transistors).
+The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors` on commit 215d55d, with the extracted ring and pump, and the model before it took the pump's transfer) ran at tt, ss and ff and locked at every corner with 3.65, 17.8 and 13.1 ps of static phase error, 5.37, 3.96 and 6.74 mW, and 11.2, 11.9 and 7.96 % agreement with the model (README, The loop on transistors).
 
-The stretch goal of 1.5 us for relock is not met (2.25 to 2.66 us over the corners).
+The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 28.1, 24.1 and 31.3 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. With it the closed-loop bandwidth exceeds 2.2 MHz at every corner, which stands in signoff/pending. No change of the loop filter alone met the bandwidth, peaking and relock rows together in the model (attempts record on the loop gain).
+
+The stretch goal of 1.5 us for relock is not met (2.22 to 2.78 us over the corners).
 
 Outside the sign-off corners, the loop model at the corner crossings misses three rows: peaking reaches 3.11 dB at ss_passives_low (ss transistors, low resistors and capacitors, 1.71 V, 125 C) and 2.59 dB at ff_hot_low, the lowest bandwidth is 0.770 MHz at ss_passives_low and the highest 2.211 MHz at ff_passives_high (run H of the corner crossings note, model). The three stand on signoff/pending.
 
@@ -97,16 +99,16 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 | Figure (estimate, ps rms unless stated) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 7.50 | 8.89 | 7.38 |
-| Ring, its own devices | | 6.06 | 7.48 | 5.91 |
-| V-to-I | | 3.16 | 3.28 | 3.37 |
-| of which the fast diodes | | 2.67 | 2.59 | 2.93 |
-| of which the static path (offset, trim, reference, static diodes and filter) | | 1.48 | 1.72 | 1.39 |
-| of which input and Rd | | 0.82 | 1.03 | 0.93 |
-| Bias | | 1.16 | 1.53 | 0.99 |
-| Pump (extracted) | | 1.14 | 1.37 | 0.97 |
-| Filter resistor | | 2.23 | 2.46 | 2.11 |
-| Reference driver | | 1.36 | 1.39 | 1.28 |
+| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 6.26 | 7.39 | 6.52 |
+| Ring, its own devices | | 4.96 | 6.14 | 5.17 |
+| V-to-I | | 2.49 | 2.53 | 2.91 |
+| of which the fast diodes | | 2.16 | 2.07 | 2.55 |
+| of which the static path (offset, trim, reference, static diodes and filter) | | 1.03 | 1.17 | 1.10 |
+| of which input and Rd | | 0.71 | 0.88 | 0.85 |
+| Bias | | 0.81 | 1.04 | 0.79 |
+| Pump (extracted) | | 1.32 | 1.60 | 1.06 |
+| Filter resistor | | 1.87 | 2.03 | 1.89 |
+| Reference driver | | 1.58 | 1.64 | 1.41 |
 | Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -95.6 | -95.3 | -93.6 |
 | Oscillator phase noise at 1 MHz, ring, V-to-I and bias, free-running (dBc/Hz) | | -94.7 | -94.7 | -92.5 |
 | Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.5 | -150.1 | -145.8 |
