@@ -233,6 +233,8 @@ In the clean-clone CI run on 82c2c80, with the ideal pump in the model, the same
 
 The settling run's static phase error is not what the model's last 16 cycles give. At ss the model gives -38.6 ps against the measured -25.2 ps. The difference lies in the tail of the start frequency step (the settling run starts at 999.2 MHz). With the transfer moved to zero offset the model's last 16 cycles give about -23 ps, while the measured error less the transfer's zero is about -11 ps, so the transistor loop pulls the tail in faster than the model. The difference stays inside the agreement figure.
 
+The clean-clone CI run on b3496db, with the same model, cells and route, gave 4.15, 2.48 and 2.89 % for the ten cycles and 1.54, 1.65 and 1.82 % for the settling run at tt, ss and ff, and the settling run's static phase error was 2.08, 25.2 and 9.53 ps. The loop bench's static_phase_error is now the larger of that and the locked pump deck's offsets at vdd/3, vdd/2 and 2vdd/3 (-13.9, -3.6 and 1.6 ps at tt, -22.9, -12.3 and -10.4 ps at ss, -10.0, 3.4 and 9.0 ps at ff), which gives 13.9, 25.2 and 10.0 ps.
+
 The whole transistor run (`make loop-transistors`) was not rerun with this model.
 
 ## Open items
