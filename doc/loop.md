@@ -235,7 +235,7 @@ The settling run's static phase error is not what the model's last 16 cycles giv
 
 The clean-clone CI run on b3496db, with the same model, cells and route, gave 4.15, 2.48 and 2.89 % for the ten cycles and 1.54, 1.65 and 1.82 % for the settling run at tt, ss and ff, and the settling run's static phase error was 2.08, 25.2 and 9.53 ps. The loop bench's static_phase_error is now the larger of that and the locked pump deck's offsets at vdd/3, vdd/2 and 2vdd/3 (-13.9, -3.6 and 1.6 ps at tt, -22.9, -12.3 and -10.4 ps at ss, -10.0, 3.4 and 9.0 ps at ff), which gives 13.9, 25.2 and 10.0 ps.
 
-The whole transistor run (`make loop-transistors`) was not rerun with this model.
+The whole transistor run (`make loop-transistors CORNER=tt` and `CORNER=ss` on b3496db, extracted ring and pump, one core each) locked at both corners with 2.17 and 18.2 ps of static phase error and 5.37 and 3.96 mW, and agreed with this model to 2.52 and 2.67 %, against 11.2 and 11.9 % on 215d55d with the ideal pump. Its 3 us run took 2425 and 2162 s of CPU. ff was not rerun.
 
 ## Open items
 
