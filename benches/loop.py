@@ -339,10 +339,8 @@ def pump_offsets(sim):
     return [figures[f"phase_offset_{name}_ps"] * 1e-12 for name in ("lo", "mid", "hi")]
 
 
-def pump_offset(sim, vctrl, offsets=None):
+def pump_offset(sim, vctrl, offsets):
     """The offset at vctrl, linear between the pump deck's three locks."""
-    if offsets is None:
-        offsets = pump_offsets(sim)
     return float(np.interp(vctrl, transfer_voltages(sim.vdd), offsets))
 
 
