@@ -25,6 +25,25 @@ The filter values of each corner's plant (params.toml of the run above) were sca
 
 A lower R brings the bandwidth under 2.2 MHz but raises the peaking at ff, a larger C1 brings the peaking back but slows relock at ss past 3 us, and a smaller C2 buys little. The one point that meets bandwidth and peaking at every corner (R 0.72, C1 1.3, C2 0.74) does so by 0.08 dB and 0.09 MHz and was not run for relock, where C1 1.2 and 1.5 give 2.72 and 3.28 us. No filter was changed. The bandwidth spread over the codes reached (2.3 to 1 with the transfer) comes mostly from the oscillator's gain, and the V-to-I's clamp (RV21) is one of its causes.
 
+## Attempt 2: the detector's reset pulse and output stage
+
+The excess lies within a few hundred picoseconds of zero error, so we took it for the later half's pulse, which is only the reset pulse long, not switching the pump fully on the drawn pump's slower switch gates. The detector is a schematic cell, so its reset and its last inverters can change without a redraw. Each variant ran the transfer deck at vdd/2 alone (a copy of cp_transfer without the vdd/3 and 2vdd/3 instances) on the extracted pump of 433def3, with the detector's schematic edited in the run's netlist, and the reset was read from pfd_timing on the same pump. These are development runs on the headers of `make dev`; no variant was committed. The slope is taken as the model takes it, at the zero of the transfer.
+
+| Detector | reset, tt / ss / ff (ps) | slope, tt / ss / ff (uA) |
+|---|---|---|
+| as drawn (clear gate L 0.18) | 225 / 286 / 175 | 28.2 / 24.1 / 31.5 |
+| clear gate L 0.25 | 261 / 342 / 199 | 25.5 / 21.8 / 28.3 |
+| clear gate L 0.35 | 307 / 408 / not run | 24.1 / 20.5 / not run |
+| clear gate L 0.5 | 380 / not run / not run | 23.0 / not run / not run |
+| last inverters twice as wide | not run | 33.6 / 28.4 / 41.4 |
+| last inverters half as wide (the 0.42 um devices kept) | not run | 37.6 at tt |
+| weak devices of the last inverters doubled | not run | 29.6 at tt |
+| pump current (bias cell) | | 20.0 / 16.3 / 24.5 |
+
+A longer reset lowers the slope, but slowly. Even 380 ps at tt, above the plan's 250 ps plus 40 %, leaves 23.0 uA, 15 % over the current, and the clear gate at L 0.25 already takes the reset at ss to 342 ps. At the bench's figures that gate would bring bandwidth_max to about 2.5, 2.6 and 2.3 MHz at tt, ss and ff, still over 2.2 MHz. Stronger or weaker last inverters both make the excess larger, so the present sizes sit near its least value. No detector change was kept.
+
 ## The pump's excess gain
 
-The transfer deck at tt on the pump's schematic of 5584212 (development run, not committed) gives a slope of 24.9, 26.0 and 26.5 uA at vdd/3, vdd/2 and 2vdd/3 and no enable kick, against 27.7, 28.1 and 30.1 uA and 11.8 fC on the extraction. Copies of the extracted pump with the dump capacitor at 2 pF in place of 0.5 pF, or with 100 pF more on dump, gave 27.1 to 30.1 uA and 11.5 to 11.8 fC, so the dump node is not the cause. Most of the excess over the pump current is in the circuit itself, and the drawing adds about a quarter of it. Its cause has not been traced.
+The transfer deck at tt on the pump's schematic (development runs on 5584212 and on 433def3) gives a slope of 24.9, 26.0 and 26.5 uA at vdd/3, vdd/2 and 2vdd/3 and no enable kick, against 27.7, 28.1 and 30.1 uA and 11.8 fC on the extraction. Copies of the extracted pump with the dump capacitor at 2 pF in place of 0.5 pF, or with 100 pF more on dump, gave 27.1 to 30.1 uA and 11.5 to 11.8 fC, so the dump node is not the cause.
+
+The charge less the pump current times the error shows its shape. On the extraction at vdd/2 and tt it runs from -1.9 fC at errors below -500 ps to +1.6 fC above +200 ps, and most of the step lies within 200 ps of zero. On the schematic the same step is about 0.6 fC and lies within 60 ps of zero. A pulse longer than the other half's thus carries a fixed extra charge of its own sign, which builds up over the first 200 ps or so by which it outlasts the other. The reset pulse does not set its width (attempt 2), so it is a settling of the pump's own nodes at each change of path, larger on the drawing. Which node has not been found.
