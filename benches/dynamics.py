@@ -1,7 +1,7 @@
 """Sign-off bench dynamics: the loop filter on its schematic, closed around the committed typical plant.
 
 The filter's R, C1 and C2 (with what the blocks on vctrl add) come from two AC runs at the typical corner.
-The ring, the trim and the pump current come from the committed parameter set of a typical blocks run
+The ring, the trim, the pump current and its transfer come from the committed parameter set of a typical blocks run
 (model/params_tt.toml). Bandwidth and peaking are then computed as the blocks bench computes them: at the
 band and trim code that the search and tracking reach for every N at -40, 27 and 125 C. The blocks bench
 judges the same rows at every corner with its own measured plant; this bench takes seconds, not the blocks bench's half hour of CPU a corner,
@@ -25,13 +25,16 @@ def bench(sim):
     plant = Plant(params, temp=sim.temp)
     pump = params["pump"]
     icp = 0.5 * (pump["up"][DEFAULT_CODE] + pump["down"][DEFAULT_CODE])
+    # the loop's gain is the transfer's slope at mid-rail where the plant carries one, as in the blocks bench
+    gain = icp if plant.transfer is None else plant.transfer.at(plant.vdd / 2).slope()
     resistor, c1, c2 = filter_values(sim)
-    reached = reached_dynamics(plant, icp, resistor, c1, c2)
+    reached = reached_dynamics(plant, gain, resistor, c1, c2)
     return {
         "r_kohm": resistor / 1e3,
         "c1_pf": c1 * 1e12,
         "c2_pf": c2 * 1e12,
         "icp_ua": icp * 1e6,
+        "pump_gain_ua": gain * 1e6,
         "bw_min_mhz": reached["bw_min"] / 1e6,
         "bw_max_mhz": reached["bw_max"] / 1e6,
         "peaking_db": reached["peaking"],

@@ -425,7 +425,8 @@ def estimate(sim, point, loop, icp_lines, pump_on, load, kit_cells):
     duty = pump_on * FREF
     pump_current = noise.switched_current_psd(on_grid(grid, pump_frequency, pump_white),
                                               on_grid(grid, pump_frequency, pump_flicker), duty)
-    open_loop["pump"] = pump_current * (loop.period / loop.icp) ** 2
+    # a noise charge moves the lock point by itself over the transfer's slope, not over the DC current
+    open_loop["pump"] = pump_current * (loop.period / loop.gain) ** 2
     open_loop["reference"] = on_grid(grid, reference_frequency, reference_psd)
 
     # THE LOOP'S SHAPING
@@ -489,7 +490,8 @@ def main(argv=None):
     kvco = args.kvco or kvco_model(plant, point["band"], point["trim"], point["vctrl"])
     icp = 0.5 * (params["pump"]["up"][1] + params["pump"]["down"][1])
     loop = Loop(icp=icp, resistor=params["filter"]["r"], c1=params["filter"]["c1"], c2=params["filter"]["c2"],
-                kvco=kvco, ndiv=NDIV, fref=FREF)
+                kvco=kvco, ndiv=NDIV, fref=FREF,
+                transfer=None if plant.transfer is None else plant.transfer.at(point["vctrl"]))
     figures = estimate(sim, point, loop, BIAS_FOR_PUMP, params["detector"]["reset"], args.load,
                        kit_cells(["sky130_fd_sc_hd__buf_2"], folder))
     for key, value in {**point, "kvco_mhz_per_v": kvco / 1e6, **figures}.items():
