@@ -46,4 +46,10 @@ A longer reset lowers the slope, but slowly. Even 380 ps at tt, above the plan's
 
 The transfer deck at tt on the pump's schematic (development runs on 5584212 and on 433def3) gives a slope of 24.9, 26.0 and 26.5 uA at vdd/3, vdd/2 and 2vdd/3 and no enable kick, against 27.7, 28.1 and 30.1 uA and 11.8 fC on the extraction. Copies of the extracted pump with the dump capacitor at 2 pF in place of 0.5 pF, or with 100 pF more on dump, gave 27.1 to 30.1 uA and 11.5 to 11.8 fC, so the dump node is not the cause.
 
-The charge less the pump current times the error shows its shape. On the extraction at vdd/2 and tt it runs from -1.9 fC at errors below -500 ps to +1.6 fC above +200 ps, and most of the step lies within 200 ps of zero. On the schematic the same step is about 0.6 fC and lies within 60 ps of zero. A pulse longer than the other half's thus carries a fixed extra charge of its own sign, which builds up over the first 200 ps or so by which it outlasts the other. The reset pulse does not set its width (attempt 2), so it is a settling of the pump's own nodes at each change of path, larger on the drawing. Which node has not been found.
+The charge less the pump current times the error shows its shape. On the extraction at vdd/2 and tt it runs from -1.9 fC at errors below -500 ps to +1.6 fC above +200 ps, and most of the step lies within 200 ps of zero. On the schematic the same step is about 0.6 fC and lies within 60 ps of zero. A pulse longer than the other half's thus carries an extra charge of its own sign, which builds up over the first 200 ps or so by which it outlasts the other.
+
+The switch gates show where it comes from. A copy of the transfer deck at tt on the extracted pump (vdd/2 alone, errors of 0, +150 and -150 ps in turn, 2 ps steps, development run on 4ef6017) wrote the gates out. At zero error g_up, which must rise to turn the p dump switch off, peaks at 0.90 V, and g_dn_b, which must fall to turn the n dump switch off, reaches only 1.30 V, 0.53 V above dn_k. Both are the weak edges of the detector's skewed last inverters, reaching the drawn gates through the pass gates, and the reset pulse ends before they are half done. Near zero error each half's pulse is therefore a runt, with its dump switch still partly on, and its charge grows with its width much faster than the pump current does. At +150 ps g_up goes on to 1.44 V and the up pulse carries 1.05 fC more than 150 ps of the pump current, while at -150 ps the dn pulse carries 0.70 fC more. A longer reset deepens every runt alike, which is why it lowers the excess only slowly. A fast clear gate followed by two inverters, so that the reset no longer depends on how close the two edges come, gave the same slope as a slow clear gate with the same reset (24.1 uA at 325 ps at tt).
+
+The same deck with the errors in a shuffled order shows that a cycle also carries about 2.5 % of the charge of the cycle before it. Taken out, the shuffled points give a slope of about 27 uA within 60 ps of zero at tt, so the excess is a property of each cycle and not of the rising order of the table.
+
+The runts come from gates that the detector's weak edges drive through the pump's pass gates and wiring. Drivers inside the pump that make the overlap next to the switch gates, the repair of design review RV22, would remove them.
