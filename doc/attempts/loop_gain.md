@@ -52,4 +52,4 @@ The switch gates show where it comes from. A copy of the transfer deck at tt on 
 
 The same deck with the errors in a shuffled order shows that a cycle also carries about 2.5 % of the charge of the cycle before it. Taken out, the shuffled points give a slope of about 27 uA within 60 ps of zero at tt, so the excess is a property of each cycle and not of the rising order of the table.
 
-The runts come from gates that the detector's weak edges drive through the pump's pass gates and wiring. Drivers inside the pump that make the overlap next to the switch gates, the repair of design review RV22, would remove them.
+The runts come from gates that the detector's weak edges drive through the pump's pass gates and wiring. Drivers inside the pump that make the overlap next to the switch gates (the repair of design review RV22) would drive them with short local edges, but whether that removes the excess has not been run. Note that the detector's last inverters made twice as strong, which speeds every edge, raised the slope to 33.6 uA, so edge speed alone does not set it.
