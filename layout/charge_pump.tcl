@@ -2,14 +2,14 @@
 # Run by make layout from build/layout; writes charge_pump.gds there.
 #
 # Floorplan, bottom to top: four rows of single-finger devices, N1 (n sources, bias diodes, dump buffer
-# pair), N2 (n cascodes, n steering pair, n logic), P2 (p logic, p steering pair, p cascodes) and P1 (p
-# sources, bias, dump buffer load and output stage). Most devices stand with their gate contact at the
-# bottom: the gate drops on metal1 to a track below the row, source and drain rise on metal1 to tracks
-# above it; the devices listed in turned stand the other way up. Tracks run on metal2. A net on tracks
-# of more than one row has a metal3 riser: in the channel left of the rows, or, for the switch gates
-# and the detector drives, beside the pass gates. The two MIM capacitors sit right of the two short
-# middle rows, the dump buffer's compensation resistor left of the channel. Each row has its substrate
-# or well tap under the gate contacts, strapped on metal2.
+# pair), N2 (n cascodes, n steering pair, switch drivers, n logic), P2 (p cascodes, p steering pair,
+# switch drivers, p logic) and P1 (p sources, bias, dump buffer load and output stage). Most devices stand
+# with their gate contact at the bottom: the gate drops on metal1 to a track below the row, source and
+# drain rise on metal1 to tracks above it; the devices listed in turned stand the other way up. Tracks run
+# on metal2. A net on tracks of more than one row has a metal3 riser: in the channel left of the rows,
+# or, for the drives and the drivers' nodes, in a space before each half's drivers. The two MIM
+# capacitors sit right of the two short middle rows, the dump buffer's compensation resistor left of the
+# channel. Each row has its substrate or well tap under the gate contacts, strapped on metal2.
 #
 # Matching: the up sources, the p mirror inputs and the dn sources are split into equal units and
 # placed in mirror-symmetric order about the middle of their row, so every group shares the row's
@@ -78,7 +78,8 @@ set row(N1) [list $D $R $C $B $A $Cx $Cx $A $B $C $R $D gap \
     {M69 nl 8 2 buf_t out buf_o} \
     {M68 nl 8 2 buf_t dump buf_d}]
 
-# n cascodes (L 0.5, W 2 a unit) beside the n steering pair, then the enable pass gates and the code logic
+# n cascodes (L 0.5, W 2 a unit) beside the n steering pair, then the n halves of the up and dn drivers,
+# each after the space for its risers, and the code logic
 set row(N2) [list \
     {M6 n 2 0.5 nn_s vbnc vbn} \
     {M62 n 2 0.5 dn_sa vbnc dn_k} \
@@ -87,15 +88,22 @@ set row(N2) [list \
     {M89 n 2 0.5 dn_sc vbnc dn_k} \
     {M60 n 1 0.15 out g_dn dn_k} \
     {M61 n 1 0.15 dump g_dn_b dn_k} \
-    {align gates} {space 3.2} \
-    {M80 n 1 0.15 dn cp_en g_dn} \
-    {M82 n 0.42 0.15 vss cp_off g_dn} \
-    {M83 n 1 0.15 dn_b cp_en g_dn_b} \
-    {M77 n 1 0.15 up cp_en g_up} \
-    {M79 n 0.42 0.15 vss cp_off g_up} \
-    {M74 n 1 0.15 up_b cp_en g_up_b} \
+    {align gates} {space 8.8} \
+    {M74 n 1.5 0.15 vss up_b pre_up_b} \
+    {M75 n 1.5 0.15 pre_up_b cp_off vss} \
+    {M79 n 2.52 0.15 vss pre_up_b g_up_b} \
+    {M85 n 2.52 0.15 g_up pre_up vss} \
+    {M82 n 3 0.15 pre_up up stack_up} \
+    {M83 n 3 0.15 stack_up cp_en vss} \
+    {align dn} {space 8.8} \
+    {M96 n 1.5 0.15 vss dn_b pre_dn_b} \
+    {M97 n 1.5 0.15 pre_dn_b cp_off vss} \
+    {M101 n 1.5 0.3 vss pre_dn_b g_dn_b} \
+    {M95 n 1.5 0.3 g_dn pre_dn vss} \
+    {M92 n 3 0.15 pre_dn dn stack_dn} \
+    {M93 n 3 0.15 stack_dn cp_en vss} \
+    {align logic} \
     {M14 n 0.42 0.15 vss cp_en cp_off} \
-    {align drives} {space 3.2} \
     {M18 n 0.42 0.15 vss icp0 bit0_off} \
     {M32 n 0.42 0.15 vss bit0_off b_on} \
     {M33 n 0.42 0.15 iref b_on gp_b} \
@@ -107,8 +115,8 @@ set row(N2) [list \
     {M44 n 0.42 0.15 vbn c_on gn_c} \
     {M46 n 0.42 0.15 vss bit1_off gn_c}]
 
-# p cascodes (L 0.5, W 2 a unit) and the mirror input's cascode M3 beside the p steering pair, then
-# the enable pass gates and the code logic, in the order of the n row above
+# p cascodes (L 0.5, W 2 a unit) and the mirror input's cascode M3 beside the p steering pair, then the
+# p halves of the drivers and the code logic, each over its n half
 set row(P2) [list \
     {M5 p 2 0.5 pn_s vbpc vbn} \
     {M57 p 2 0.5 up_sa vbpc up_k} \
@@ -118,15 +126,26 @@ set row(P2) [list \
     gap_vt \
     {M58 pl 2 0.35 out g_up_b up_k} \
     {M59 pl 2 0.35 dump g_up up_k} \
-    {align gates} {space 3.2} \
-    {M81 p 2 0.15 dn cp_off g_dn} \
-    {M84 p 2 0.15 dn_b cp_off g_dn_b} \
-    {M85 p 0.42 0.15 vdd cp_en g_dn_b} \
-    {M78 p 2 0.15 up cp_off g_up} \
-    {M75 p 2 0.15 up_b cp_off g_up_b} \
-    {M76 p 0.42 0.15 vdd cp_en g_up_b} \
+    {align gates} {space 8.8} \
+    {M77 p 3 0.15 pre_up_b up_b stack_up_b} \
+    {M77 p 3 0.15 stack_up_b up_b pre_up_b} \
+    {M76 p 3 0.15 vdd cp_off stack_up_b} \
+    {M76 p 3 0.15 stack_up_b cp_off vdd} \
+    {M78 p 3 0.3 vdd pre_up_b g_up_b} \
+    {M84 p 3 0.3 g_up pre_up vdd} \
+    {M80 p 3 0.15 vdd up pre_up} \
+    {M81 p 3 0.15 pre_up cp_en vdd} \
+    {align dn} {space 8.8} \
+    {M99 p 3 0.15 pre_dn_b dn_b stack_dn_b} \
+    {M99 p 3 0.15 stack_dn_b dn_b pre_dn_b} \
+    {M98 p 3 0.15 vdd cp_off stack_dn_b} \
+    {M98 p 3 0.15 stack_dn_b cp_off vdd} \
+    {M100 p 4 0.15 vdd pre_dn_b g_dn_b} \
+    {M94 p 4 0.15 g_dn pre_dn vdd} \
+    {M90 p 3 0.15 vdd dn pre_dn} \
+    {M91 p 3 0.15 pre_dn cp_en vdd} \
+    {align logic} \
     {M13 p 0.84 0.15 vdd cp_en cp_off} \
-    {align drives} {space 3.2} \
     {M16 p 0.42 0.15 vdd icp0 bit0_off} \
     {M31 p 0.84 0.15 vdd bit0_off b_on} \
     {M34 p 0.42 0.15 iref bit0_off gp_b} \
@@ -162,29 +181,32 @@ set row(P1) [list $N $P $C $B $A $Cx $Px $Px $Cx $A $B $C $P $N gap \
 set rows {N1 N2 P2 P1}
 
 # Devices that stand the other way up, gate contact above and source and drain down: the n cascodes and
-# steering pair, and the p halves and clamps of the switch gates' pass gates. The n steering node and
-# the n sources' drains then meet below row N2, and each switch gate and detector drive meets its pass
-# gates across the short gap between rows N2 and P2 (failure note on the drawn pump's switch gates).
-set turned {M6 M62 M88 M89 M60 M61 M81 M84 M85 M78 M75 M76}
+# steering pair, and the p halves of the switch drivers. The n steering node and the n sources' drains
+# then meet below row N2, and every driver output and switch gate lies in the short gap between rows N2
+# and P2 (failure note on the drawn pump's switch gates).
+set turned {M6 M62 M88 M89 M60 M61 M76 M77 M78 M80 M81 M84 M90 M91 M94 M98 M99 M100}
 
 # the metal2 tracks of each row, below it (gates) and above it (sources and drains), bottom up
 set below(N1) {vbn gn_c gn_b vbnc vbpc dump out}
 set above(N1) {vss dump nn_s dn_sc dn_sb dn_sa vbpc buf_t vbnc buf_d buf_o}
-# The switch gates and drives take the top tracks above N2 and the bottom ones below P2, in mirrored
-# order, with no two switch gates on neighbouring tracks.
-set below(N2) {nn_s vbn dn_sa dn_sb dn_sc dn_k out dump cp_en cp_off icp0 bit0_off b_on icp1 bit1_off c_on}
-set above(N2) {vbnc vss vbn cp_off bit0_off b_on iref gp_b gn_b bit1_off c_on gp_c gn_c g_up dn g_dn up_b g_up_b dn_b g_dn_b up}
-set below(P2) {up g_dn_b dn_b g_up_b up_b g_dn dn g_up vdd vbpc cp_en icp0 bit0_off b_on icp1 bit1_off c_on}
-set above(P2) {pn_s up_sa up_sb up_sc up_k vbn out dump pin_s iref vdd cp_off cp_en bit0_off b_on gp_b gn_b bit1_off c_on gp_c gn_c}
+# The steering nodes, out and dump keep the tracks next to their rows, and the drivers' nodes the next
+# ones, so that their metal1 runs are short. The switch gates take the tracks across the gap between N2
+# and P2, with a driver node or a stack node between two of them. The code logic and the static nets
+# lie furthest out.
+set below(N2) {vbn icp0 bit0_off b_on icp1 bit1_off c_on cp_en cp_off up dn_b up_b dn pre_up_b pre_up pre_dn_b pre_dn nn_s dn_sa dn_sb dn_sc dump out dn_k}
+set above(N2) {vss pre_up_b g_up_b stack_up g_up pre_up pre_dn_b g_dn_b stack_dn g_dn pre_dn vbnc vbn cp_off bit0_off b_on iref gp_b gn_b bit1_off c_on gp_c gn_c}
+set below(P2) {icp0 bit0_off b_on icp1 bit1_off c_on cp_en vbpc pre_dn g_dn stack_dn_b g_dn_b pre_dn_b pre_up g_up stack_up_b g_up_b pre_up_b vdd}
+set above(P2) {up_k out dump pn_s up_sa up_sb up_sc up_b pre_up_b pre_up up dn_b pre_dn_b pre_dn dn vbn pin_s iref vdd cp_off cp_en bit0_off b_on gp_b gn_b bit1_off c_on gp_c gn_c}
 set below(P1) {iref gp_c gp_b vbpc buf_d buf_o}
 set above(P1) {vdd pn_s pin_s up_sc up_sb up_sa vbnc vbpc buf_d buf_o dump}
 
 # the riser channel, right to left
 set risers {vss vdd iref out cp_en icp0 icp1 dump buf_o vbn vbnc vbpc cp_off bit0_off bit1_off b_on c_on gp_b gp_c gn_b gn_c nn_s dn_sa dn_sb dn_sc pn_s pin_s up_sa up_sb up_sc buf_d}
-# The detector's drives and the four switch gates rise beside the pass gates instead, which keeps the
-# gates' wiring near the 15 fF that the detector's skew was set for (failure note on the drawn pump's
-# switch gates).
-set local_risers {g_dn g_dn_b g_up g_up_b dn dn_b up up_b}
+# The drives and the driver nodes of each half rise in the space before its drivers, at twice the
+# channel's pitch, because neighbouring risers this long coupled 10 fF between driver nodes. The drives
+# go on up to the top edge, where the other ports are.
+set riser_groups {gates {up_b pre_up_b g_up_b up pre_up g_up} dn {dn_b pre_dn_b g_dn_b dn pre_dn g_dn}}
+set local_risers [concat [lindex $riser_groups 1] [lindex $riser_groups 3]]
 set ports {up up_b dn dn_b icp0 icp1 cp_en iref out vdd vss}
 
 # PLACEMENT
@@ -307,11 +329,11 @@ foreach net $risers {
     incr k
 }
 set x_left [expr {$x_channel - $k * $riser_pitch}]
-# the switch gates' risers between the steering pairs and the pass gates, the drives' after the pass gates
-foreach {mark nets} [list gates {g_dn g_dn_b g_up g_up_b} drives {dn dn_b up up_b}] {
+# the drivers' risers, each half's in the space before its drivers
+foreach {mark nets} $riser_groups {
     set k 0
     foreach net $nets {
-        set x_riser($net) [expr {$aligned($mark) + 0.5 + $k * $riser_pitch}]
+        set x_riser($net) [expr {$aligned($mark) + 0.6 + $k * 2 * $riser_pitch}]
         incr k
     }
 }
@@ -418,13 +440,12 @@ set y_c1top [expr {$y_c1b + 12.0}]
 hline m4 [expr {$x_riser(buf_o) - 0.25}] [expr {$x_c1 - 9.0}] $y_c1top 0.5
 foreach {net y} [list dump $y_rbot dump $y_c4top buf_o $y_c1top vss $y_vss4] { land $net $y via3 }
 
-# the risers themselves; a port in the channel runs to the top edge, a port beside the pass gates ends
-# where its tracks do; each is labelled at its top
+# the risers themselves; every port runs to the top edge and is labelled there
 foreach net [concat $risers $local_risers] {
     if {![info exists riser_span($net)]} { error "riser $net joins nothing" }
     lassign $riser_span($net) lo hi
     if {$lo == $hi && [lsearch $ports $net] < 0} { error "riser $net joins one track only" }
-    if {[lsearch $ports $net] >= 0 && [lsearch $risers $net] >= 0} { set hi $y_top }
+    if {[lsearch $ports $net] >= 0} { set hi $y_top }
     vline m3 $x_riser($net) [expr {$lo - 0.2}] [expr {$hi + 0.2}] 0.4
     set y_pin($net) $hi
 }
