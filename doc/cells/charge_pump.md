@@ -6,9 +6,10 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 
 - Mirrors. The bias cell sinks its reference current from iref, which is the bottom of a low-voltage cascode stack of two p units. The unit gates are taken from iref, below the cascode. One more p unit feeds the n mirror, built the same way. The cascode gates come from long diodes at 2.5 uA. Each unit group has its own cascode, sized for the same current density as the mirror input's cascode, so the units sit at the mirror input's source-drain voltage at every code. A single cascode for all four units carried twice that density at code 11 and pushed the units to the edge of saturation (failure note on the pump's top code).
 - Code. A unit is on when its gate is steered to the mirror gate and off when it is pulled to the rail. Only icp0 and icp1 do this, and the first unit of each half is wired on.
-- Enable. cp_en reaches the pump through the four steering switch gates alone. Each gate is fed from its drive through a pass gate that is on while cp_en is high, and a clamp parks it in the dump state while cp_en is low, whatever the drives do. The units, cascodes, bias and dump buffer therefore stay at their operating point while the pump is disabled, and enabling it moves none of them. The output is isolated by the two open switches, whose far sides sit at dump, which the buffer holds at out, so the off leakage is small even with a drive still active. While disabled the pump still draws its current (20 uA at code 01), which runs from the up units through dump into the dn units.
+- Enable. cp_en reaches the pump through the four steering switch gates alone. Each gate has its own driver, whose first gate takes cp_en, so while cp_en is low g_up and g_dn sit low and g_up_b and g_dn_b high, the dump state, whatever the drives do. The units, cascodes, bias and dump buffer therefore stay at their operating point while the pump is disabled, and enabling it moves none of them. The output is isolated by the two open switches, whose far sides sit at dump, which the buffer holds at out, so the off leakage is small. While disabled the pump still draws its current (20 uA at code 01), which runs from the up units through dump into the dn units.
 - Start-up. vbpc is sunk through the n mirror, which is fed through a cascode on vbpc, so the bias loop can rest at zero current. A long nfet diode from vbpc to ground pulls it out of that state and is off at the working point.
-- Steering pairs. The p pair is pfet_01v8_lvt, whose low threshold keeps it conducting with its gate near mid-rail. The detector skews its drives so that both switches of a pair are on while they cross.
+- Steering pairs. The p pair is pfet_01v8_lvt, whose low threshold keeps it conducting with its gate near mid-rail. Both switches of a pair are on while their gates cross, so the steering node never floats.
+- Switch drivers. Each switch gate is driven by two static gates placed beside its steering pair: a NAND with cp_en for g_up and g_dn, a NOR with cp_off for g_up_b and g_dn_b, then an inverter. The detector's drives are full swing and unskewed, and each one reaches only the first gate of its driver. The route from the detector therefore moves that gate's input edge alone, and the switch gates' edges come from the inverters beside them, whose load is the drawn gate and its short wire. The last inverters make the overlap. In the p half they pull down hard and pull up weakly, in the n half the reverse, so a switch turns on fast and off slowly. There is no latch, so every edge is an inverter delay and no regenerating pair decides when a switch turns (failure note on the drivers that read the detector's narrow drives).
 - Dump buffer. An nfet_01v8_lvt pair with a pfet_01v8_lvt load feeds a pfet_01v8_lvt common-source stage with a 10 uA sink, compensated by a 1 pF Miller capacitor with 15 kOhm in series. The up and dn units differ by a few percent, and between pulses that difference flows into dump. A single-stage follower turned it into millivolts between dump and out, each worth about 2 ps of lock offset, while two stages keep it to microvolts. A 0.5 pF capacitor on dump holds it during pulses.
 
 ## Ports
@@ -30,15 +31,34 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 - Steering pairs: pfet_01v8_lvt W 2, L 0.35 and nfet_01v8 W 1, L 0.15. They are small because the charge held at the steering nodes, times the voltage between dump and out, is what reaches the loop at each change of path.
 - Cascode bias diodes W 0.42, L 4, which leave about 0.3 V across the units.
 - Buffer: pair W 16, L 2 (offset 0.4 mV, and 2.1 mV sigma over 16 mismatch samples at tt), load W 2, L 4 at high overdrive so that its mismatch counts little, tail 2.5 uA, second stage W 8, L 1 at 10 uA. Its loop crosses unity at 3.4 to 5 MHz with at least 70 degrees of margin at every corner and crossing over vdd/3 to 2vdd/3.
-- Switch gate pass gates: nfet W 1 and pfet W 2, L 0.15. They add a few ps to the drive edges into about 15 fF of gate and wire. Larger ones load the detector's output inverters and shift the charge balance further (W 3 and 6 doubled the shift in pfd_timing at tt).
-- Switch gate clamps W 0.42, L 0.15. They only hold a gate that nothing else drives.
+- Driver first gates, L 0.15: NAND pfets W 3 and series nfets W 3, NOR nfets W 1.5 and series pfets W 6 (drawn as two units of W 3). The NAND's single pull-up matches the NOR's single pull-down and the two series stacks match each other, so both halves see the same first-stage delay on their on and off edges, and the two gates switch at the same input level. Each output carries about 20 fF of drawn wire besides the last inverter, so these widths are twice those of a first cut that was fast enough on the schematic alone.
+- Last inverters of the p half: nfet W 2.52, L 0.15 and pfet W 3, L 0.3. Of the n half: pfet W 4, L 0.15 and nfet W 1.5, L 0.3. The weak device's slow edge sets how long both switches share the current, so its threshold spread turns into charge, and it is drawn at twice the minimum length for area. It must also finish its swing well inside the shortest reset pulse. With a weak pfet W 1.68, L 0.35 and a weak nfet W 0.84, L 0.3, and half the first-stage widths, neither dump switch turned off in lock, and the transfer slope at lock rose to 3.0 to 4.4 times the pump current (figures below). The strong device turns its switch on well inside the weak edge.
 - 5 fF and 2 fF wire load estimates on out and dump.
 
 ## Measured figures
 
-### The present pump, drawn and schematic
+### Switch drivers, drawn
 
-The pump's own figures at each corner on its extracted layout beside its schematic, from `make pump-figures CORNER=C` and `make pump-figures CORNER=C PUMP=schematic` in a clean clone of 85c5d3f, whose pump is the present one (development headers, each corner at its own temperature, the extracted ring in both). Currents are at vdd/2 from a bench sink of 20 uA times vdd/1.8, the mismatch is the worst over vdd/3 to 2vdd/3, the leakage is at 125 C at every corner, and the spur takes the extracted ring's gain at 992 MHz and trim 64 (632.8, 569.8 and 821.4 MHz/V at tt, ss and ff, band 2, 0 and 4).
+The figures below are from the extracted pump of bad5bd0, with the detector, bias cell and filter from their schematics and 4 fF of route on each drive unless a row says otherwise. The offset rows come from `signoff run signoff/charge_pump.toml` (SIGNOFF PASS) and the mismatch rows from `signoff sim signoff/assure_lock.toml pump --corner C`, 12 fixed-seed samples, each corner run alone. The wiring row is the pump testbench with its four route capacitors removed or set to 16 fF, in uncommitted copies run through `signoff sim` at one corner. The transfer slope is taken from testbench cp_transfer on the extracted pump (`simulator(corner, folder, extracted pump)` of the development benches, then `sim.run`), at the zero of the charge at vdd/2, as the loop model's transfer takes it.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Static phase offset at vdd/3, vdd/2 and 2vdd/3 (ps) | -6.1, -2.0, 5.9 | -8.4, -4.0, 0.2 | -3.5, -1.5, 8.5 | +-120 |
+| With mismatch, mean (ps) | 4.2 | -3.2 | 7.1 | |
+| With mismatch, sigma (ps) | 16.9 | 21.9 | 12.1 | |
+| With mismatch, mean - 3 sigma to mean + 3 sigma (ps) | -46.5 to 54.9 | -69.0 to 62.7 | -29.1 to 43.3 | +-120 |
+| Offset at vdd/2 with 0, 4 and 16 fF on each drive (ps) | -1.3, -2.0, -4.5 | -2.0, -4.0, -7.2 | -1.9, -1.5, -1.0 | |
+| Transfer slope at lock, vdd/2 (uA) | 28.9 | 22.3 | 38.2 | |
+| Enable kick into a held out, vdd/2 (fC) | 14.8 | 14.5 | 14.9 | |
+| Power of detector and pump (uW) | 212.0 | 177.9 | 254.6 | 200 at tt |
+
+The mismatch rows take the worst of the three lock points in each sample, which is 2vdd/3 in most. With the pass gates the CI run on b3496db gave -72.1 to 62.1, -92.1 to 48.3 and -60.7 to 63.4 ps (design review, RV22), so the drivers do not widen the spread, and the wiring row moves by 3.2, 5.1 and 0.9 ps at tt, ss and ff over 0 to 16 fF. The slope is 1.4 times the code 01 current at tt and 1.6 times at ff (20.0 and 24.5 uA in the blocks bench on 5584212), near the 28.1, 24.1 and 31.3 uA of the pump with pass gates in the same runs, so the loop's excess gain (design review RV24) is still open. The power has risen from the 176.9 uW that the pump with pass gates gave on its schematic at tt (a177a85), mostly because every driver node and detector drive carries 15 to 20 fF of drawn wire and switches once a cycle. The detector and pump therefore miss their 200 uW at tt. The drawing is 121.6 x 96.6 um (11743 um2, the area figure of the same sign-off run), against 96.8 x 83.6 um (8090 um2) for the pump with pass gates at 4ef6017. The longer middle rows push the two capacitors to the right, and the drivers' tracks and wider devices add height.
+
+A first cut (uncommitted, the same commands) had half the first-stage widths, a weak pfet W 1.68, L 0.35 and a weak nfet W 0.84, L 0.3, and the detector's last inverters at pfet W 2.52, nfet W 1.26. It passed the same rows (offset 3.8, -3.4 and 6.3 ps, mismatch -24.6 to 32.5, -44.6 to 45.7 and -13.1 to 31.2 ps), but at zero phase error at tt the dump switch gate of the p half rose only to 0.47 V and that of the n half fell only to 1.33 V, so neither dump switch turned off in lock. Its transfer slope was 70.1, 49.2 and 108.4 uA at tt, ss and ff. The same cut on its schematic gave 23.4 uA at tt, because the drawn wire on the driver nodes was missing there.
+
+### The pump with pass gates, drawn and schematic
+
+The pump's own figures at each corner on its extracted layout beside its schematic, from `make pump-figures CORNER=C` and `make pump-figures CORNER=C PUMP=schematic` in a clean clone of 85c5d3f, whose pump had pass gates and clamps in place of the switch drivers (development headers, each corner at its own temperature, the extracted ring in both). They have not been rerun on the drivers. Currents are at vdd/2 from a bench sink of 20 uA times vdd/1.8, the mismatch is the worst over vdd/3 to 2vdd/3, the leakage is at 125 C at every corner, and the spur takes the extracted ring's gain at 992 MHz and trim 64 (632.8, 569.8 and 821.4 MHz/V at tt, ss and ff, band 2, 0 and 4).
 
 | Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
 |---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The detector is a tri-state phase-frequency detector built from two static edge-triggered flip-flops with D tied high (the six-NAND 7474 form with an active-low clear). An AOI21 gate clears both flops when both outputs are high or when en is low, and its L = 0.18 um input devices set the reset pulse. The flops are drawn at twice the minimum widths, so that their mismatch adds only about 5 ps (sigma) to the lock offset.
 
-Each flop drives a pair of outputs for one half of the steering pump: the true output through two inverters, the complement through a pass gate and an inverter, so that the pair crosses together. The last inverters are skewed on purpose. up and up_b pull down hard and pull up weakly, dn and dn_b the reverse, so both p switches (and both n switches) of the pump are on while their drives cross and the steering node never floats. The two halves therefore turn at different gate levels and their crossing times differ by 27 to 54 ps over the corners and crossings, while the charge they deliver balances. We judge the path match by that charge, taken at the pump output.
+Each flop drives a pair of outputs for one half of the steering pump: the true output through two inverters, the complement through a pass gate and an inverter, so that the pair crosses together. The four last inverters are alike and unskewed, and swing rail to rail into the route and the first gates of the pump's switch drivers. The overlap that keeps both switches of a pump half on while they cross is made by the pump's own drivers beside the switch gates, so the route to the pump only moves the edges at those first gates. We judge the path match by the charge taken at the pump output.
 
 ## Phase window
 
@@ -30,7 +30,7 @@ en low clears both detector flops and the one-shot, and presets the sample flop,
 
 - Flop NANDs 1.68 to 3.36 um wide, twice the first cut, for matching.
 - Clear gate W 3.36, L 0.18 um: three loaded gates in the reset loop give 250 ps at tt.
-- up and up_b last inverters: nfet 2.52, pfet 1.26. dn and dn_b last inverters: nfet 0.42, pfet 6.72. These ratios set the net charge at zero phase error and vdd/2. The pump's switch gates are fed through pass gates, which slow every drive edge a little, and with the earlier dn pull-up of 5.04 the net charge in pfd_timing at tt was -0.31 fC over two cycles. The pull-up of 6.72 brought it to -0.12 fC. The dn pull-down was 0.84 until the pump got its group cascodes. At the minimum width it moves the slow, cold crossing further than the fast, hot one, and so centres the two inside the 10 ps budget (failure note on the detector's path skew at the crossings).
+- Last inverters of up, up_b, dn and dn_b: pfet W 3.36 and nfet W 1.68, L 0.15, for equal rising and falling edges. Each drives about 35 fF: the 5 fF estimate below, the 4 fF route of the pump testbench, about 16 fF of the pump's own drawn wire to its driver and a NAND or NOR input of W 6 or 7.5 in all. Until the pump had its own switch drivers these inverters were skewed (up and up_b nfet 2.52, pfet 1.26, dn and dn_b nfet 0.42, pfet 6.72) and set the pump's charge balance through its pass gates.
 - Phase window inverters W 0.42/0.84, L 0.7 um, four stages: at least 1 ns at every corner at little power. At L = 0.55 um the window was 0.75 ns at ff, and the loop model lost lock on trim steps at ff with high passives (failure note on the phase window at fast corners).
 - 5 fF wire load estimates on up, up_b, dn and dn_b.
 
@@ -52,5 +52,7 @@ The tt, ss and ff windows at L = 0.7 um are from pfd_timing (`python3 -m benches
 | up and dn held while en is low, phase_ok held at 0 | yes | yes | yes | yes | yes | |
 
 Before the pump's group cascodes and the narrower dn pull-downs, the same runs gave a path skew of -3.0, -3.2 and 0.8 ps at tt, ss and ff, -9.1 ps at ss, 1.71 V, -40 C and 12.3 ps at ff, 1.71 V, 125 C, which missed the budget (failure note on the detector's path skew at the crossings). The reset pulse was 247, 316, 193, 282 and 257 ps, so it has moved by 0.6 % at most. On the circuit before the pump's pass gates the path skew was 13.3 ps at ss, -40 C and 25.4 ps at ff, 125 C.
+
+The table is from the skewed output inverters. With the unskewed ones of bad5bd0, the same testbenches through detector() at tt, ss and ff, on the schematics with icp taken as 20 uA times vdd/1.8, gave a reset pulse of 249, 319 and 194 ps, no dead zone, a path skew of 0.7, 2.4 and 1.6 ps in magnitude, a phase window of 1.33, 1.77 and 1.01 ns with every phase_ok verdict right, and a first pulse after en 278, 350 and 221 ps longer than the error. At the crossing points (`python3 -m benches.crossings --blocks pfd --points ss_cold ff_hot_low --workers 2` on bad5bd0) the path skew is 2.2 ps at ss, 1.71 V, -40 C and 10.25 ps at ff, 1.71 V, 125 C, both with up delivering more, so the hot crossing misses the 10 ps budget by 0.25 ps. The reset pulse there is 284 and 258 ps, and the pump testbench in lock (schematic pump, no mismatch) reads 1.4 and -8.3 ps.
 
 With 12 fixed-seed mismatch samples at tt, mismatch in the detector alone spread the lock offset by 4.8 ps (sigma, charge balance testbench cp_offset's circuit), on the circuit before the pump's pass gates. This has not been rerun. The supply current of the detector is included in the pump's power figure.
