@@ -52,4 +52,6 @@ The switch gates show where it comes from. A copy of the transfer deck at tt on 
 
 The same deck with the errors in a shuffled order shows that a cycle also carries about 2.5 % of the charge of the cycle before it. Taken out, the shuffled points give a slope of about 27 uA within 60 ps of zero at tt, so the excess is a property of each cycle and not of the rising order of the table.
 
-The runts come from gates that the detector's weak edges drive through the pump's pass gates and wiring. Drivers inside the pump that make the overlap next to the switch gates (the repair of design review RV22) would drive them with short local edges, but whether that removes the excess has not been run. Note that the detector's last inverters made twice as strong, which speeds every edge, raised the slope to 33.6 uA, so edge speed alone does not set it.
+The runts come from gates that the detector's weak edges drive through the pump's pass gates and wiring. Note that the detector's last inverters made twice as strong, which speeds every edge, raised the slope to 33.6 uA, so edge speed alone does not set it.
+
+The pump's switch drivers of 3b24a88 (design review RV22) drive the switch gates from static gates beside them. The same copy of the deck on that extracted pump (development run at tt) shows both dump-switch gates completing their swing at zero error (g_up to 1.76 V, g_dn_b to -0.04 V), yet the slope at lock stays at 28.9, 22.3 and 38.2 uA at tt, ss and ff (failure note on the drawn pump's switch gates). Its zero-error cycle shows the net current swinging by about 15 uA either way while both halves are on, with the dn half's charge leading the up half's by up to 1.2 fC in mid-pulse and the two meeting again by the end of the reset. Runt pulses are thus one cause of the excess but not the only one, and what remains has not been traced.
