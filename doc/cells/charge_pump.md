@@ -39,7 +39,7 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 
 ### Switch drivers, drawn
 
-The figures below are from the extracted pump of bad5bd0, with the detector, bias cell and filter from their schematics and 4 fF of route on each drive unless a row says otherwise. The offset rows come from `signoff run signoff/charge_pump.toml` (SIGNOFF PASS) and the mismatch rows from `signoff sim signoff/assure_lock.toml pump --corner C`, 12 fixed-seed samples, each corner run alone. The wiring row is the pump testbench with its four route capacitors removed or set to 16 fF, in uncommitted copies run through `signoff sim` at one corner. The transfer slope is taken from testbench cp_transfer on the extracted pump (`simulator(corner, folder, extracted pump)` of the development benches, then `sim.run`), at the zero of the charge at vdd/2, as the loop model's transfer takes it.
+The figures below are from the extracted pump of 3b24a88, with the detector, bias cell and filter from their schematics and 4 fF of route on each drive unless a row says otherwise. The offset rows come from `signoff run signoff/charge_pump.toml` (SIGNOFF PASS) and the mismatch rows from `signoff sim signoff/assure_lock.toml pump --corner C`, 12 fixed-seed samples, each corner run alone. The wiring row is the pump testbench with its four route capacitors removed or set to 16 fF, in uncommitted copies run through `signoff sim` at one corner. The transfer slope is taken from testbench cp_transfer on the extracted pump (`simulator(corner, folder, extracted pump)` of the development benches, then `sim.run`), at the zero of the charge at vdd/2, as the loop model's transfer takes it.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|

@@ -53,7 +53,7 @@ The tt, ss and ff windows at L = 0.7 um are from pfd_timing (`python3 -m benches
 
 Before the pump's group cascodes and the narrower dn pull-downs, the same runs gave a path skew of -3.0, -3.2 and 0.8 ps at tt, ss and ff, -9.1 ps at ss, 1.71 V, -40 C and 12.3 ps at ff, 1.71 V, 125 C, which missed the budget (failure note on the detector's path skew at the crossings). The reset pulse was 247, 316, 193, 282 and 257 ps, so it has moved by 0.6 % at most. On the circuit before the pump's pass gates the path skew was 13.3 ps at ss, -40 C and 25.4 ps at ff, 125 C.
 
-The table is from the skewed output inverters. With the unskewed ones of bad5bd0, the same testbenches through detector() at tt, ss and ff, on the schematics with icp taken as 20 uA times vdd/1.8, gave a reset pulse of 249, 319 and 194 ps, no dead zone, a path skew of -0.7, -2.4 and 1.6 ps, a phase window of 1.33, 1.77 and 1.01 ns with every phase_ok verdict right, and a first pulse after en 278, 350 and 221 ps longer than the error. At the crossing points (`python3 -m benches.crossings --blocks pfd --points ss_cold ff_hot_low --workers 2` on bad5bd0) the path skew is 2.2 ps at ss, 1.71 V, -40 C and 10.25 ps at ff, 1.71 V, 125 C, both with up delivering more, so the hot crossing misses the 10 ps budget by 0.25 ps. The reset pulse there is 284 and 258 ps, and the pump testbench in lock (schematic pump, no mismatch) reads 1.4 and -8.3 ps.
+The table is from the skewed output inverters. With the unskewed ones of 3b24a88, the same testbenches through detector() at tt, ss and ff, on the schematics with icp taken as 20 uA times vdd/1.8, gave a reset pulse of 249, 319 and 194 ps, no dead zone, a path skew of -0.7, -2.4 and 1.6 ps, a phase window of 1.33, 1.77 and 1.01 ns with every phase_ok verdict right, and a first pulse after en 278, 350 and 221 ps longer than the error. At the crossing points (`python3 -m benches.crossings --blocks pfd --points ss_cold ff_hot_low --workers 2` on 3b24a88) the path skew is 2.2 ps at ss, 1.71 V, -40 C and 10.25 ps at ff, 1.71 V, 125 C, both with up delivering more, so the hot crossing misses the 10 ps budget by 0.25 ps. The reset pulse there is 284 and 258 ps, and the pump testbench in lock (schematic pump, no mismatch) reads 1.4 and -8.3 ps.
 
 Narrowing the series pfets of the pump's up_b NOR from W 6 to W 5 delays the up on-edge and brought the path skew to -2.6, -8.2, -1.4, -7.8 and 7.1 ps at tt, ss, ff and the two crossings (uncommitted, the same commands). On the drawn pump it moved the lock offset by +7.5 to +15.2 ps, to a worst of 17.6, 15.4 and 17.0 ps at tt, ss and ff (`signoff run signoff/charge_pump.toml`, SIGNOFF PASS), away from the centre that the mismatch rows need, so it was not kept.
 
