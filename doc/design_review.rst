@@ -239,7 +239,7 @@ The landing that met the jitter row with the V-to-I at 16 times the reference wa
 Review of the split oscillator and the drawn pump
 -------------------------------------------------
 
-The landing that drew the charge pump was read as netlists, layout scripts, logic and model. RV24 is repaired in the model and the benches. RV22 is answered in the benches, and its repair in the pump was tried and withdrawn. RV20, RV21 and RV23 belong to later work.
+The landing that drew the charge pump was read as netlists, layout scripts, logic and model. RV24 is repaired in the model and the benches. RV22 is repaired in the pump and answered in the benches. RV20, RV21 and RV23 belong to later work.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +253,7 @@ The landing that drew the charge pump was read as netlists, layout scripts, logi
    * - RV22
      - The drawn pump's offset rested on drive ports that ended beside the pass gates; ending them at the cell's edge moved it by 25 to 45 ps, the pump bench joined the detector to the pump with no wire, and it locked at vdd/2 alone.
      - medium
-     - The top level and every testbench that joins the detector to the pump carry 4 fF on each drive, the route of a detector placed beside the pump's drive-port edge (50 um of metal2 at the kit's coefficients). The pump bench locks at vdd/3, vdd/2 and 2vdd/3 and its figure is the worst of the three, which the loop bench's static_phase_error also takes. Mismatch rows of the project's own hold the pump's offset and the trim step at ss and ff with the locked rows' samples and statistic. pump_phase_offset is -13.9, -22.9 and -10.0 ps and the mismatch spread -72.1 to 62.1, -92.1 to 48.3 and -60.7 to 63.4 ps at tt, ss and ff (clean-clone CI run on b3496db). Local drivers with a latch on each half made the offset nearly independent of the wiring at tt but missed the mismatch rows (3 sigma -164.9 ps at tt and +191.2 ps at ss), so the pump keeps its pass gates and the repair stays open (signoff/pending, pump_drive_wiring).
+     - Each switch gate has its own driver beside its steering pair, a NAND with cp_en or a NOR with cp_off and then an inverter that makes the overlap, and the detector's four drives are full swing and unskewed (3b24a88), so the drive wiring moves only the drivers' input edges. The drive ports are on metal3 at the cell's top edge. The top level and every testbench that joins the detector to the pump carry 4 fF on each drive, the route of a detector placed beside that edge (50 um of metal2 at the kit's coefficients). The pump bench locks at vdd/3, vdd/2 and 2vdd/3 and its figure is the worst of the three, which the loop bench's static_phase_error also takes. Mismatch rows of the project's own hold the pump's offset and the trim step at ss and ff with the locked rows' samples and statistic. With 0, 4 and 16 fF on each drive the offset at vdd/2 moves by 3.2, 5.1 and 0.9 ps at tt, ss and ff (failure note on the drawn pump's switch gates). pump_phase_offset is -6.1, -8.4 and +8.5 ps and the mismatch spread -46.5 to 54.9, -69.0 to 62.7 and -29.1 to 43.3 ps at tt, ss and ff (`signoff run signoff/charge_pump.toml` on 3b24a88 and `signoff run signoff/assure_lock.toml` on c797a37, extracted pump), against -72.1 to 62.1, -92.1 to 48.3 and -60.7 to 63.4 ps with the pass gates. Local drivers with a latch on each half were tried first and missed the mismatch rows (3 sigma -164.9 ps at tt and +191.2 ps at ss).
      - pump_phase_offset, static_phase_error, static_phase_error_mismatch, static_phase_error_mismatch_corners, trim_step_mismatch_corners
    * - RV24
      - With every bench on the extracted pump the model agreed with the ten transistor cycles to 15.7 to 19.2 %, because it took the pump as ideal currents.
