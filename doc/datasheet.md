@@ -147,11 +147,11 @@ The logic was not simulated for power. The final report of `make flow` on the RT
 | V-to-I | 74400 | estimate from the schematic |
 | control_ref | 8600 | estimate from the schematic |
 | Bias | 4000 | estimate from the schematic |
-| Charge pump | 8090 | drawn layout, 96.8 x 83.5 um, lvs check of `signoff run signoff/charge_pump.toml` on 68bb864 (the estimate from the schematic was 3100) |
+| Charge pump | 11743 | drawn layout, 121.6 x 96.6 um, with its switch drivers, area figure of `signoff run signoff/charge_pump.toml` on 3b24a88 (the pump with pass gates was 8090, and the estimate from the schematic 3100) |
 | Window comparators, both | 2500 | estimate from the schematic |
 | Detector, divider, output buffer and its dummy | 500 | estimate from the schematics |
 | Logic | 32618 (11878 of cells) | die of the logic flow, routed on sky130hd |
-| Total | about 166900 (0.167 mm2) | |
+| Total | about 170600 (0.171 mm2) | |
 
 The estimate sums W x L over every device of each schematic, with every instance counted (two window comparators, two buffers, four divider cells). MIM capacitors are multiplied by 1.15 for their spacing in an array. Transistors, the V-to-I's MOS filter capacitors among them, and resistors are multiplied by 5. That allows a factor of about 3 from W x L to each device's footprint and 1.75 for wiring, which is the drawn ring's area over the summed footprints of its own devices. The same method gives 1950 um2 for the ring against its drawn 3676 um2. The V-to-I's estimate is dominated by its trim units and its static filter capacitors, and the loop filter's by C1, which grew from 38 to 55 pF with the split oscillator's higher gain. The ring and the charge pump are drawn; no other analog block has been, and the joined floorplan of the analog blocks and the logic has not been made.
 
