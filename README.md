@@ -173,7 +173,7 @@ The `logic` bench runs fifteen cocotb cases in Icarus around the plant with the 
 | tests/faults/divider_modulus_net.patch | the second divider cell takes its modulus input from the third cell's input (mod2) instead of its output (mod1), so it swallows on the wrong cycles | divider_count_alone (divider bench) |
 | tests/faults/ring_switch_off_plate.patch | the via stack on each bank switch's drain stops at metal2, one via short of its plate | lvs of signoff/ring.toml |
 
-The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, written by `make model-params` on 4ef6017 from the blocks bench on the extracted ring and pump), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. Its loop gain is the slope of the pump's transfer at mid-rail, which the committed plant now carries, as the blocks bench takes it. It prints the blocks bench's own bandwidth and peaking at tt (1.39 to 2.76 MHz and 1.69 dB, `signoff sim signoff/assure_lock.toml dynamics --corner tt` on that plant), so typical_filter_bandwidth_max is missed with bandwidth_max and stands in signoff/pending. This bench takes seconds, so the filter fault is judged here rather than by a blocks run at every corner. On a copy with the fault's patch it gave 4.00 dB of peaking. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
+The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, written by `make model-params` on 86afea3 from the blocks bench on the extracted ring and pump), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. Its loop gain is the slope of the pump's transfer at mid-rail, which the committed plant now carries, as the blocks bench takes it. It prints the blocks bench's own bandwidth and peaking at tt (1.43 to 2.83 MHz and 1.67 dB, `signoff sim signoff/assure_lock.toml dynamics --corner tt` on that plant), so typical_filter_bandwidth_max is missed with bandwidth_max and stands in signoff/pending. This bench takes seconds, so the filter fault is judged here rather than by a blocks run at every corner. On a copy with the fault's patch it gave 3.94 dB of peaking on that plant. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
 
 ## Set-up and use
 
