@@ -56,9 +56,26 @@ The mismatch rows take the worst of the three lock points in each sample, which 
 
 A first cut (uncommitted, the same commands) had half the first-stage widths, a weak pfet W 1.68, L 0.35 and a weak nfet W 0.84, L 0.3, and the detector's last inverters at pfet W 2.52, nfet W 1.26. It passed the same rows (offset 3.8, -3.4 and 6.3 ps, mismatch -24.6 to 32.5, -44.6 to 45.7 and -13.1 to 31.2 ps), but at zero phase error at tt the dump switch gate of the p half rose only to 0.47 V and that of the n half fell only to 1.33 V, so neither dump switch turned off in lock. Its transfer slope was 70.1, 49.2 and 108.4 uA at tt, ss and ff. The same cut on its schematic gave 23.4 uA at tt, because the drawn wire on the driver nodes was missing there.
 
-### The pump with pass gates, drawn and schematic
+### The present pump, drawn and schematic
 
-The pump's own figures at each corner on its extracted layout beside its schematic, from `make pump-figures CORNER=C` and `make pump-figures CORNER=C PUMP=schematic` in a clean clone of 85c5d3f, whose pump had pass gates and clamps in place of the switch drivers (development headers, each corner at its own temperature, the extracted ring in both). They have not been rerun on the drivers. Currents are at vdd/2 from a bench sink of 20 uA times vdd/1.8, the mismatch is the worst over vdd/3 to 2vdd/3, the leakage is at 125 C at every corner, and the spur takes the extracted ring's gain at 992 MHz and trim 64 (632.8, 569.8 and 821.4 MHz/V at tt, ss and ff, band 2, 0 and 4).
+The pump's own figures at each corner on its extracted layout beside its schematic, from `make pump-figures CORNER=C` and `make pump-figures CORNER=C PUMP=schematic` on 86afea3 (the cells of 3b24a88 with the switch drivers; development headers, each corner at its own temperature, the extracted ring in both). Currents are at vdd/2 from a bench sink of 20 uA times vdd/1.8, the mismatch is the worst over vdd/3 to 2vdd/3, the leakage is at 125 C at every corner, and the spur takes the extracted ring's gain at 992 MHz and trim 64 (632.8, 569.8 and 821.4 MHz/V at tt, ss and ff, band 2, 0 and 4).
+
+| Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|
+| up at codes 00, 01, 10, 11 (uA) | 10.00, 19.99, 29.99, 39.98 | 10.01, 20.01, 29.99, 39.99 | 9.50, 18.99, 28.47, 37.92 | 9.50, 19.00, 28.47, 37.93 | 10.50, 20.99, 31.49, 41.99 | 10.51, 21.02, 31.50, 42.01 |
+| dn at codes 00, 01, 10, 11 (uA) | 10.00, 20.00, 30.00, 40.00 | 10.01, 20.02, 30.05, 40.06 | 9.50, 19.00, 28.49, 37.98 | 9.51, 19.01, 28.53, 38.03 | 10.50, 21.01, 31.51, 42.01 | 10.52, 21.03, 31.58, 42.10 |
+| up and dn mismatch, codes 00, 01, 10, 11 (%) | 0.16, 0.22, 0.31, 0.42 | 0.16, 0.23, 0.47, 0.57 | 0.43, 0.62, 0.91, 1.35 | 0.45, 0.66, 1.11, 1.62 | 0.11, 0.12, 0.13, 0.15 | 0.12, 0.12, 0.35, 0.32 |
+| off leakage at 125 C (nA) | 0.0098 | 0.0098 | 0.0099 | 0.0098 | 0.0098 | 0.0097 |
+| enable kick, vctrl step (mV) | 2.65 | -0.0072 | 2.68 | -0.0036 | 2.52 | -0.0050 |
+| enable kick, charge into the filter (fC) | 10.06 | 0.041 | 9.54 | 0.010 | 10.43 | 0.044 |
+| 32 MHz ripple on vctrl in lock (uV) | 10.15 | 3.66 | 11.07 | 5.20 | 9.92 | 4.78 |
+| reference spur (dBc) | -80.0 | -88.8 | -80.1 | -86.7 | -77.9 | -84.2 |
+
+The drivers leave the currents, their match and the leakage as they were, since the units, cascodes and steering pairs did not change. The ripple and the spur rise by about 5 dB on the extraction, and the enable kick into the filter from about 8 to 10 fC. On the schematic the kick is still a few microvolts, so the drawing adds it, and its cause has not been traced. The loop bench's model takes the kick that the transfer testbench gives into a held out, and the plant the charge of this testbench, which reaches the filter. The spur here takes the gain at the lock point of 992 MHz, where the blocks bench takes it at mid-rail.
+
+### History: the pump with pass gates, drawn and schematic
+
+The pump's own figures at each corner on its extracted layout beside its schematic, from `make pump-figures CORNER=C` and `make pump-figures CORNER=C PUMP=schematic` in a clean clone of 85c5d3f, whose pump had pass gates and clamps in place of the switch drivers (development headers, each corner at its own temperature, the extracted ring in both). Currents are at vdd/2 from a bench sink of 20 uA times vdd/1.8, the mismatch is the worst over vdd/3 to 2vdd/3, the leakage is at 125 C at every corner, and the spur takes the extracted ring's gain at 992 MHz and trim 64 (632.8, 569.8 and 821.4 MHz/V at tt, ss and ff, band 2, 0 and 4).
 
 | Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
 |---|---|---|---|---|---|---|
