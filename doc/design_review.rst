@@ -253,10 +253,10 @@ The landing that drew the charge pump was read as netlists, layout scripts, logi
    * - RV22
      - The drawn pump's offset rested on drive ports that ended beside the pass gates; ending them at the cell's edge moved it by 25 to 45 ps, the pump bench joined the detector to the pump with no wire, and it locked at vdd/2 alone.
      - medium
-     - Each switch gate has its own driver beside its steering pair, a NAND with cp_en or a NOR with cp_off and then an inverter that makes the overlap, and the detector's four drives are full swing and unskewed (3b24a88), so the drive wiring moves only the drivers' input edges. The drive ports are on metal3 at the cell's top edge. The top level and every testbench that joins the detector to the pump carry 4 fF on each drive, the route of a detector placed beside that edge (50 um of metal2 at the kit's coefficients). The pump bench locks at vdd/3, vdd/2 and 2vdd/3 and its figure is the worst of the three, which the loop bench's static_phase_error also takes. Mismatch rows of the project's own hold the pump's offset and the trim step at ss and ff with the locked rows' samples and statistic. With 0, 4 and 16 fF on each drive the offset at vdd/2 moves by 3.2, 5.1 and 0.9 ps at tt, ss and ff (failure note on the drawn pump's switch gates). pump_phase_offset is -6.1, -8.4 and +8.5 ps and the mismatch spread -46.5 to 54.9, -69.0 to 62.7 and -29.1 to 43.3 ps at tt, ss and ff (`signoff run signoff/charge_pump.toml` on 3b24a88 and `signoff run signoff/assure_lock.toml` on c797a37, extracted pump), against -72.1 to 62.1, -92.1 to 48.3 and -60.7 to 63.4 ps with the pass gates. Local drivers with a latch on each half were tried first and missed the mismatch rows (3 sigma -164.9 ps at tt and +191.2 ps at ss).
+     - Each switch gate has its own driver beside its steering pair, a NAND with cp_en or a NOR with cp_off and then an inverter that makes the overlap, and the detector's four drives are full swing and unskewed (3b24a88), so the drive wiring moves only the drivers' input edges. The drive ports are on metal3 at the cell's top edge. The top level and every testbench that joins the detector to the pump carry 4 fF on each drive, the route of a detector placed beside that edge (50 um of metal2 at the kit's coefficients). The pump bench locks at vdd/3, vdd/2 and 2vdd/3 and its figure is the worst of the three, which the loop bench's static_phase_error also takes. Mismatch rows of the project's own hold the pump's offset and the trim step at ss and ff with the locked rows' samples and statistic. With 0, 4 and 16 fF on each drive the offset at vdd/2 moves by 3.2, 5.1 and 0.9 ps at tt, ss and ff (failure note on the drawn pump's switch gates). pump_phase_offset is -6.1, -8.4 and +8.5 ps and the mismatch spread -46.5 to 54.9, -69.0 to 62.7 and -29.1 to 43.3 ps at tt, ss and ff (clean-clone CI run on 8b298c0, extracted pump), against -72.1 to 62.1, -92.1 to 48.3 and -60.7 to 63.4 ps with the pass gates. Local drivers with a latch on each half were tried first and missed the mismatch rows (3 sigma -164.9 ps at tt and +191.2 ps at ss).
      - pump_phase_offset, static_phase_error, static_phase_error_mismatch, static_phase_error_mismatch_corners, trim_step_mismatch_corners
    * - RV24
      - With every bench on the extracted pump the model agreed with the ten transistor cycles to 15.7 to 19.2 %, because it took the pump as ideal currents.
      - high
-     - A transfer testbench (cp_transfer) measures the charge per cycle of detector and extracted pump against phase error, 17 errors of either sign through the reset pulse, at vdd/3, vdd/2 and 2vdd/3, and its enable kick. The loop model delivers that charge each cycle and the kick before the first edge, the plant corrects each detector cycle to it, and the small-signal gain is its slope at lock. The ten cycles' mean error at ss came from the kick (11.5 fC on the extraction, none on the schematic), and the settling run's static error from the offset at the lock voltage. model_agreement is 4.15, 2.48 and 2.89 % at tt, ss and ff and the settling run's 1.54, 1.65 and 1.82 % (clean-clone CI run on b3496db). The slope is 1.3 to 1.5 times the pump's current, which puts bandwidth_max at 2.57 to 2.85 MHz (signoff/pending, attempts record on the loop gain).
+     - A transfer testbench (cp_transfer) measures the charge per cycle of detector and extracted pump against phase error, 17 errors of either sign through the reset pulse, at vdd/3, vdd/2 and 2vdd/3, and its enable kick. The loop model delivers that charge each cycle and the kick before the first edge, the plant corrects each detector cycle to it, and the small-signal gain is its slope at lock. The ten cycles' mean error at ss came from the kick (11.5 fC on the extraction, none on the schematic), and the settling run's static error from the offset at the lock voltage. model_agreement is 4.15, 2.48 and 2.89 % at tt, ss and ff and the settling run's 1.54, 1.65 and 1.82 % (clean-clone CI run on b3496db), and with the pump's switch drivers 2.44, 2.23 and 1.25 % and 1.53, 1.78 and 1.04 % (clean-clone CI run on 8b298c0). The committed typical plant of the logic and dynamics benches carries the transfer as well (make model-params). The slope is 1.4 to 1.6 times the pump's current, which puts bandwidth_max at 2.66 to 3.16 MHz (signoff/pending). Runt pulses at the dump-switch gates explain part of the excess on the pump with pass gates, but not on the switch drivers (attempts record on the loop gain).
      - model_agreement, the settling run's agreement, bandwidth_min, bandwidth_max, peaking; tests/test_pump_transfer.py; the whole transistor run on the extracted ring and pump

@@ -28,7 +28,7 @@ The long starve units of the split ring make kv rise on the slow bands, where th
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` on commit b3496db (empty HOME, 8 cores), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. assure_lock is SIGNOFF OPEN in that run: bandwidth_max is missed at every corner and stands in signoff/pending, while the ring and the charge pump are SIGNOFF PASS. Against the run before (5efd3d5, whose figures 43356af repeated) the model now takes the drawn pump's measured charge per cycle against phase error (model note, Detector and pump charge), and the detector's drives carry 4 fF each, the route from a detector placed beside the pump. The transfer's slope at lock, the model's small-signal gain, is 28.1, 24.1 and 31.3 uA at tt, ss and ff where the pump's current is 20.0, 16.3 and 24.5 uA, so the bandwidth, peaking, jitter, relock at ss and cold start moved, and the model's agreement with the transistor runs came back from 15.7 to 19.2 % to 2.5 to 4.1 %. The pump bench locks at vdd/3, vdd/2 and 2vdd/3 and takes the worst, and the mismatch rows are held at ss and ff as well. Every other figure is unchanged in its printed digits, the spur within 0.3 dB.
+The figures below come from the clean-clone `.ci/run` on commit 8b298c0 (empty HOME, 8 cores), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. assure_lock is SIGNOFF OPEN in that run: bandwidth_max, and with it the project's typical_filter_bandwidth_max, are missed and stand in signoff/pending, while the ring and the charge pump are SIGNOFF PASS. Against the run before (b3496db) each switch gate of the pump has its own driver beside its steering pair, and the detector's drives are full swing (design review RV22, pump note). The pump's offset no longer depends on its drive wiring, and its mismatch spread narrowed at every corner. The transfer's slope at lock, the model's small-signal gain, is now 28.9, 22.3 and 38.2 uA at tt, ss and ff where the pump's current is 20.0, 16.3 and 24.5 uA (28.1, 24.1 and 31.3 uA before), so the bandwidth, peaking, jitter, relock and cold start moved with it. The ring's figures are unchanged in their printed digits.
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
@@ -37,47 +37,47 @@ The figures below come from the clean-clone `.ci/run` on commit b3496db (empty H
 | band_overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks, ring sweep, extracted layout |
 | trim_step (% of f) | at most 1 | 0.52 | 0.48 | 0.56 | blocks, ring sweep, extracted layout |
 | divider_count, miscounted N | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks, divider schematic at 1.2 x the clamped maximum of the extracted ring |
-| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.39 to 2.76 | 1.25 to 2.85 | 1.45 to 2.57 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer; bandwidth_max missed, on signoff/pending |
-| peaking (dB) | at most 2.5 | 1.69 | 1.47 | 2.06 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
+| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.43 to 2.83 | 1.16 to 2.66 | 1.77 to 3.16 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer; bandwidth_max missed, on signoff/pending |
+| peaking (dB) | at most 2.5 | 1.67 | 1.54 | 1.82 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
 | cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.0 | 14.5 | 14.4 | blocks, RTL around the plant of the corner (model) |
-| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.50 | 2.78 | 2.22 | blocks, RTL around the plant (model) |
+| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.50 | 2.81 | 2.22 | blocks, RTL around the plant (model) |
 | temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
-| jitter, integrated from 10 kHz to 16 MHz at 992 MHz (ps rms) | at most 15 at ss | 6.26 | 7.39 | 6.52 | blocks, estimate: extracted ring and pump, other blocks schematic, loop shaping from the model (below) |
-| jitter_goal, the project's own (ps rms) | at most 10 at ss | | 7.39 | | the same estimate |
-| reference_spur (dBc) | at most -32 at ss | -83.6 | -86.7 | -84.3 | blocks, locked detector and pump bench with the extracted ring's Kvco, extracted pump |
+| jitter, integrated from 10 kHz to 16 MHz at 992 MHz (ps rms) | at most 15 at ss | 6.20 | 7.55 | 5.77 | blocks, estimate: extracted ring and pump, other blocks schematic, loop shaping from the model (below) |
+| jitter_goal, the project's own (ps rms) | at most 10 at ss | | 7.55 | | the same estimate |
+| reference_spur (dBc) | at most -32 at ss | -78.5 | -81.1 | -77.2 | blocks, locked detector and pump bench with the extracted ring's Kvco, extracted pump |
 | oscillator_fom, stretch, at 1 MHz from 992 MHz (dB) | at most -140 | -148.5 | -150.1 | -145.8 | blocks, estimate from the oscillator's phase noise and the V-to-I and ring power at 992 MHz |
-| power of the blocks at 992 MHz, sum of the power bench (mW) | | 5.38 | 3.97 | 6.12 | blocks, power by block, extracted ring and pump, other blocks schematic |
+| power of the blocks at 992 MHz, sum of the power bench (mW) | | 5.41 | 4.00 | 6.15 | blocks, power by block, extracted ring and pump, other blocks schematic |
 
 The loop, pump and trim benches of the same run hold the rows on transistors:
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
 | lock_typical, lock | at least 1 | 1 | 1 | 1 | loop, settling run and ten transistor cycles, extracted ring and pump |
-| static_phase_error, untrimmed (ps) | at most 120 | 13.9 | 25.2 | 10.0 | loop, the larger of the settling run (fitted ring stand-in, every other block on transistors, pump extracted) and the pump bench's offset at vdd/3, vdd/2 and 2vdd/3 |
-| model_agreement, larger of the two runs (%) | at most 20 | 4.15 | 2.48 | 2.89 | loop, settling run and ten cycles against the model |
-| power at 992 MHz, ten transistor cycles (mW) | at most 28 at tt (project goal 8) | 5.36 | 3.96 | 6.73 | loop, extracted ring and pump, other blocks schematic |
-| static_phase_error_mismatch, mean and 3 sigma of 12 samples, worst of vdd/3, vdd/2 and 2vdd/3 (ps) | -120 to 120 | -72.1 to 62.1 | -92.1 to 48.3 | -60.7 to 63.4 | pump, extracted pump with 4 fF of route on each drive, other blocks schematic, fixed seeds; ss and ff are the project's row static_phase_error_mismatch_corners |
+| static_phase_error, untrimmed (ps) | at most 120 | 6.57 | 14.2 | 8.46 | loop, the larger of the settling run (fitted ring stand-in, every other block on transistors, pump extracted) and the pump bench's offset at vdd/3, vdd/2 and 2vdd/3 |
+| model_agreement, larger of the two runs (%) | at most 20 | 2.44 | 2.23 | 1.25 | loop, settling run and ten cycles against the model |
+| power at 992 MHz, ten transistor cycles (mW) | at most 28 at tt (project goal 8) | 5.39 | 3.99 | 6.77 | loop, extracted ring and pump, other blocks schematic |
+| static_phase_error_mismatch, mean and 3 sigma of 12 samples, worst of vdd/3, vdd/2 and 2vdd/3 (ps) | -120 to 120 | -46.5 to 54.9 | -69.0 to 62.7 | -29.1 to 43.3 | pump, extracted pump with 4 fF of route on each drive, other blocks schematic, fixed seeds; ss and ff are the project's row static_phase_error_mismatch_corners |
 | trim_step_mismatch, mean and 3 sigma of 12 samples (%) | at most 1 | 0.55 | 0.51 | 0.55 | trim, schematic, fixed seeds; ss and ff are the project's row trim_step_mismatch_corners |
-| pump_phase_offset (charge_pump.toml), worst of vdd/3, vdd/2 and 2vdd/3 (ps) | -120 to 120 | -13.9 | -22.9 | -10.0 | pump, drawn pump extracted, 4 fF of route on each drive, detector, bias cell and filter schematic |
+| pump_phase_offset (charge_pump.toml), worst of vdd/3, vdd/2 and 2vdd/3 (ps) | -120 to 120 | -6.1 | -8.4 | 8.5 | pump, drawn pump extracted with its switch drivers, 4 fF of route on each drive, detector, bias cell and filter schematic |
 
-The ten cycles started within 0.03 MHz of 992 MHz at every corner, with first errors of -234, -226 and -244 ps and mean errors of -135, -164 and -100 ps. The settling run agrees with the model to 1.54, 1.65 and 1.82 %, so the ten cycles give model_agreement at every corner. Before the model took the pump's transfer (run on 5efd3d5) they agreed to 15.7, 19.2 and 16.1 % and the settling run to 10.6, 13.6 and 7.4 %. The ten cycles' mean error at ss comes from the drawn pump's enable kick (11.5 fC into a held out), and the settling run's static phase error at ss (25.2 ps) from the pump's offset at its lock voltage, 0.47 vdd (failure note on the disagreement on the drawn pump). The pump bench's offsets at vdd/3, vdd/2 and 2vdd/3 are -13.9, -3.6 and 1.6 ps at tt, -22.9, -12.3 and -10.4 ps at ss and -10.0, 3.4 and 9.0 ps at ff.
+The ten cycles started within 0.03 MHz of 992 MHz at every corner, with first errors of -241, -231 and -255 ps and mean errors of -160, -184 and -125 ps. The settling run agrees with the model to 1.53, 1.78 and 1.04 %, so the ten cycles give model_agreement at every corner. Before the model took the pump's transfer (run on 5efd3d5) they agreed to 15.7, 19.2 and 16.1 % and the settling run to 10.6, 13.6 and 7.4 %. With the pump's pass gates the ten cycles' mean error was traced to the drawn pump's enable kick (failure note on the disagreement on the drawn pump), which is now 14.8, 14.5 and 14.9 fC into a held out at tt, ss and ff. The pump bench's offsets at vdd/3, vdd/2 and 2vdd/3 are -6.1, -2.0 and 5.9 ps at tt, -8.4, -4.0 and 0.2 ps at ss and -3.5, -1.5 and 8.5 ps at ff, and the settling run's static phase error is 6.57, 14.18 and 5.95 ps.
 
-The power row (at most 28 mW at tt) and the project's power_goal (at most 8 mW at tt) are judged on the loop bench's ten transistor cycles (5.36 mW at tt). The blocks bench's power by block is in the datasheet. At tt the V-to-I and ring take 4.06 mW on band 2, the band that the search picks for 992 MHz at tt, against 17.8 mW on the V-to-I before the split oscillator.
+The power row (at most 28 mW at tt) and the project's power_goal (at most 8 mW at tt) are judged on the loop bench's ten transistor cycles (5.39 mW at tt). The blocks bench's power by block is in the datasheet. At tt the V-to-I and ring take 4.06 mW on band 2, the band that the search picks for 992 MHz at tt, against 17.8 mW on the V-to-I before the split oscillator.
 
 Every jitter and phase-noise figure is an estimate from simulated sensitivities and device noise, printed by the blocks bench, and none comes from a transient noise simulation. The ring's impulse sensitivity comes from charge kicks on its extracted layout, timed on the ring's own edges from a run without kicks (the ISF runs ran at 1000.9, 1004.9 and 1010.3 MHz, and the largest gap between kick phases was 0.046, 0.048 and 0.046 of a cycle against the bench's limit of 1.5/24), with .noise of the ring at bias points of its cycle. The V-to-I, bias, filter resistor and reference driver are .noise runs on their schematics and the pump on its extraction, and the V-to-I and bias reach the ring through the gains of its four starve lines measured on the extracted ring. The loop's shaping comes from the model at the lock point on 992 MHz (N = 31, band 2 at 0.99 V at tt, band 0 at 0.82 V at ss, band 3 at 0.88 V at ff). The sources add as squares.
 
 | Jitter by source, 10 kHz to 16 MHz at 992 MHz (ps rms, estimate) | tt | ss | ff |
 |---|---|---|---|
-| ring (extracted) | 4.96 | 6.14 | 5.17 |
-| V-to-I | 2.49 | 2.53 | 2.91 |
-| of which the fast diodes | 2.16 | 2.07 | 2.55 |
-| of which the static path | 1.03 | 1.17 | 1.10 |
-| of which the input and Rd | 0.71 | 0.88 | 0.85 |
-| filter resistor | 1.87 | 2.03 | 1.89 |
-| reference driver | 1.58 | 1.64 | 1.41 |
-| pump (extracted) | 1.32 | 1.60 | 1.06 |
-| bias | 0.81 | 1.04 | 0.79 |
-| total (the jitter row) | 6.26 | 7.39 | 6.52 |
+| ring (extracted) | 4.96 | 6.36 | 4.54 |
+| V-to-I | 2.49 | 2.65 | 2.52 |
+| of which the fast diodes | 2.16 | 2.15 | 2.23 |
+| of which the static path | 1.03 | 1.25 | 0.87 |
+| of which the input and Rd | 0.71 | 0.91 | 0.78 |
+| filter resistor | 1.87 | 2.10 | 1.68 |
+| reference driver | 1.58 | 1.59 | 1.58 |
+| pump (extracted) | 0.95 | 1.16 | 0.76 |
+| bias | 0.81 | 1.11 | 0.62 |
+| total (the jitter row) | 6.20 | 7.55 | 5.77 |
 | free-running ring alone, phase noise at 1 MHz (dBc/Hz) | -95.6 | -95.3 | -93.6 |
 | free-running oscillator (ring, V-to-I and bias), phase noise at 1 MHz (dBc/Hz) | -94.7 | -94.7 | -92.5 |
 
@@ -95,16 +95,16 @@ Block figures that no row holds, from the same run:
 | ring drift at fixed codes over -40 to 125 C (+- %) | 6.7 | 9.5 | 7.3 |
 | kv at mid-rail over the bands (/V) | 0.65 to 0.91 | 0.48 to 0.74 | 0.75 to 0.99 |
 | clamped ring maximum (MHz) | 1757 | 1341 | 2223 |
-| pump current, default code, bias cell (uA) | 20.05 | 16.30 | 24.57 |
-| loop R (kOhm), C1 (pF), C2 with its loads (pF) | 11.8, 54.9, 3.68 | 14.1, 61.7, 3.94 | 9.9, 48.4, 3.45 |
-| bandwidth and peaking at trim 64, own temperature (MHz, dB) | 1.66 to 2.47, 1.52 | 1.03 to 2.11, 1.67 | 2.02 to 2.60, 1.68 |
+| pump current, default code, bias cell (uA) | 20.03 | 16.29 | 24.55 |
+| loop R (kOhm), C1 (pF), C2 with its loads (pF) | 11.8, 54.9, 3.71 | 14.1, 61.7, 3.97 | 9.9, 48.4, 3.48 |
+| bandwidth and peaking at trim 64, own temperature (MHz, dB) | 1.66 to 2.57, 1.52 | 0.94 to 1.99, 1.77 | 2.33 to 3.34, 1.55 |
 | trim codes reached by tracking | 52 to 80 | 26 to 93 | 64 |
-| cold start at N = 16 and N = 31 (us) | 14.0, 13.6 | 13.8, 14.6 | 14.3, 14.5 |
-| relock from the lower and upper threshold, N = 31 (us) | 2.50, 1.31 | 2.50, 2.59 | 2.25, 1.28 |
+| cold start at N = 16 and N = 31 (us) | 14.0, 13.6 | 13.7, 14.5 | 14.2, 14.4 |
+| relock from the lower and upper threshold, N = 31 (us) | 2.44, 1.31 | 2.81, 2.59 | 2.19, 1.44 |
 | model fit: ring power law, trim points (largest error, %) | 2.39, 3.02 | 1.95, 3.75 | 2.94, 2.32 |
 | static filter corner, and the ring current's settling time constant with settle = 1 (kHz, ns) | 32, 103 | 28, 194 | 37, 65 |
 
-The bandwidth at trim 64 at ss falls to 0.70 MHz, under the row's 0.8 MHz, at a code that the logic does not reach there: tracking raises the trim, which lowers kv less than the lower vctrl raises it. The row is judged at the codes reached (0.85 MHz).
+At ss the bandwidth at trim 64 is lower than at the codes that the logic reaches (0.94 against 1.16 MHz at least), because tracking raises the trim, which lowers kv less than the lower vctrl raises it. The row is judged at the codes reached.
 
 The ring creeps by up to 0.04 % over the first 2 us after a start, because the ring's inner nodes pump a few nA into the filtered static lines through the unit gates and the offset that this leaves across the filter resistor builds up with the filter's time constant. The loop follows it as a slow frequency drift of a tenth of a trim LSB. With settle = 1 the ring current still settles with 194 ns at ss, so the sequencer's 406 ns bypass leaves a tenth of a step to the filter. What sets that time has not been traced.
 
@@ -120,7 +120,7 @@ Each switched-off bank group has its bottom plates tied to its node by a minimum
 
 ## The loop on transistors
 
-The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on transistors with the extracted ring and pump) takes 39 to 43 minutes of CPU a corner for its 3 us (below, one core each), over the 30 minutes that the specification allows. The `loop` bench therefore takes the two-run form at every corner:
+The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on transistors with the extracted ring and pump) takes 38 to 43 minutes of CPU a corner for its 3 us (below, one core each), over the 30 minutes that the specification allows. The `loop` bench therefore takes the two-run form at every corner:
 
 - The settling run keeps every block on transistors but the ring and the divider. The ring is a current-controlled stand-in that loads the V-to-I with the ring's own starve devices on all four lines (33 fast and 30 static of each type) and runs at the frequency that the corner's sweep of the extracted ring gives for the sensed current, and the divider is a counter. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us with a 250 ps step. Lock and the static phase error come from this run.
 - Ten reference cycles run with every block on transistors and the extracted ring, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run. Two short free runs find the start point. The second is moved from the first by the 5 mV step's gain, and the ten cycles start on the secant through the two, because the step's gain reads a few percent off the gain over a larger move (failure note on the ten cycles).
@@ -184,7 +184,7 @@ make signoff     # builds the netlists and the ring's layout and runs the sign-o
 make test        # installs the Python requirements (cocotb among them) and runs the tests
 ```
 
-`signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the drawn cells' layouts from their scripts, runs `make test` and then `signoff run` on every configuration in signoff/ side by side (assure_lock.toml, kind models, and ring.toml and charge_pump.toml, kind analog), and ends with its CPU and wall time. In the clean-clone run on 5efd3d5 it took 14401 s (240 minutes) of CPU and 2073 s of wall time on 8 cores, against 371 minutes and 57 minutes on 82c2c80 (on the machine of an earlier session) and 220 minutes and 34 minutes on bd71c66 (on this machine, with the same figures: the same work moves by more than a tenth between runs here). The clean-clone run on 43356af, with the same work, took 16462 s (274 minutes) and 38.9 minutes on 8 cores. The last, on b3496db, whose pump bench locks at three points and runs its mismatch samples at ss and ff as well, took 16729 s (278 minutes) and 39.2 minutes on 8 cores, with two whole transistor loops on two of the cores beside it; it signed off the ring and the charge pump and left assure_lock SIGNOFF OPEN on bandwidth_max. That is over the project's 200 minutes and 30 minutes. On two cores (`taskset -c 0,1`) the clean-clone run on 215d55d took 15090 s (251 minutes) of CPU and 127.8 minutes of wall time, over the 120 minutes that CI is given, so CI does not yet land on a machine of two cores; signoff/pending carries this as ci_cpu_time. doc/ci_time.md gives each bench's CPU, and the attempts record on CI time what each cut bought and what was weighed and left.
+`signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the drawn cells' layouts from their scripts, runs `make test` and then `signoff run` on every configuration in signoff/ side by side (assure_lock.toml, kind models, and ring.toml and charge_pump.toml, kind analog), and ends with its CPU and wall time. In the clean-clone run on 5efd3d5 it took 14401 s (240 minutes) of CPU and 2073 s of wall time on 8 cores, against 371 minutes and 57 minutes on 82c2c80 (on the machine of an earlier session) and 220 minutes and 34 minutes on bd71c66 (on this machine, with the same figures: the same work moves by more than a tenth between runs here). The clean-clone run on 43356af, with the same work, took 16462 s (274 minutes) and 38.9 minutes on 8 cores. The last, on b3496db, whose pump bench locks at three points and runs its mismatch samples at ss and ff as well, took 16729 s (278 minutes) and 39.2 minutes on 8 cores, with two whole transistor loops on two of the cores beside it; it signed off the ring and the charge pump and left assure_lock SIGNOFF OPEN on bandwidth_max. The run on 8b298c0, with the pump's switch drivers and nothing else on the machine, took 16103 s (268 minutes) and 36.9 minutes on 8 cores and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max. That is over the project's 200 minutes and 30 minutes. On two cores (`taskset -c 0,1`) the clean-clone run on 215d55d took 15090 s (251 minutes) of CPU and 127.8 minutes of wall time, over the 120 minutes that CI is given, so CI does not yet land on a machine of two cores; signoff/pending carries this as ci_cpu_time. doc/ci_time.md gives each bench's CPU, and the attempts record on CI time what each cut bought and what was weighed and left.
 
 While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring and the pump, `make extracted` writes their extracted netlists (build/extracted/ring.spice and charge_pump.spice), `make block-extras CORNER=tt` runs the figures that no row judges (the ring's creep after a start and the pump's charge balance over the window) on both, `make pump-figures CORNER=tt` (and `PUMP=schematic`) gives the pump's own currents, mismatch at each code, leakage, enable kick and spur on its extraction or its schematic, `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop model there (run H) misses peaking at two points and each bandwidth row at one. They stay open on signoff/pending: at 1.71 V the oscillator's gain falls by about half from -40 to 125 C (failure note on the loop's gain over temperature at the crossings, and `python3 tools/loop_spread.py PARAMS` on a run's fitted plant).
 

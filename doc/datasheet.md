@@ -61,7 +61,7 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit b3496db, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit 8b298c0, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
@@ -70,24 +70,24 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Band overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks bench ring sweep, extracted ring |
 | Trim step (% of f) | at most 1 | 0.52 | 0.48 | 0.56 | blocks bench ring sweep, extracted ring |
 | Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks bench, divider schematic |
-| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.39 to 2.76 | 1.25 to 2.85 | 1.45 to 2.57 | model, fitted to the extracted ring, gain from the extracted pump's transfer; the upper limit is missed (below) |
-| Peaking (dB) | at most 2.5 | 1.69 | 1.47 | 2.06 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
+| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.43 to 2.83 | 1.16 to 2.66 | 1.77 to 3.16 | model, fitted to the extracted ring, gain from the extracted pump's transfer; the upper limit is missed (below) |
+| Peaking (dB) | at most 2.5 | 1.67 | 1.54 | 1.82 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
 | Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.0 | 14.5 | 14.4 | logic RTL around the model |
-| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.50 | 2.78 | 2.22 | logic RTL around the model |
+| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.50 | 2.81 | 2.22 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |
-| Reference spur (dBc) | at most -32 at ss | -83.6 | -86.7 | -84.3 | locked detector and pump bench, extracted pump, with the extracted ring's Kvco |
-| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 6.26 | 7.39 | 6.52 | blocks bench, estimate (see Jitter) |
+| Reference spur (dBc) | at most -32 at ss | -78.5 | -81.1 | -77.2 | locked detector and pump bench, extracted pump, with the extracted ring's Kvco |
+| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 6.20 | 7.55 | 5.77 | blocks bench, estimate (see Jitter) |
 | Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.5 | -150.1 | -145.8 | blocks bench, estimate (see Jitter) |
-| Sum of the blocks' power at 992 MHz (mW) | | 5.38 | 3.97 | 6.12 | blocks bench power by block, extracted ring and pump |
+| Sum of the blocks' power at 992 MHz (mW) | | 5.41 | 4.00 | 6.15 | blocks bench power by block, extracted ring and pump |
 | Default pump current (uA) | | 20.03 | 16.29 | 24.55 | blocks bench, extracted pump fed by the bias cell |
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.090, 0.132, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors` on commit b3496db at tt and ss, with the extracted ring and pump) locked with 2.17 and 18.2 ps of static phase error, 5.37 and 3.96 mW, and 2.52 and 2.67 % agreement with the model. At ff it last ran on 215d55d, with the model before it took the pump's transfer, and locked with 13.1 ps, 6.74 mW and 7.96 % (README, The loop on transistors).
+The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors` on commit c797a37 at tt and ss, with the extracted ring and pump) locked with 8.12 and 7.10 ps of static phase error, 5.40 and 3.99 mW, and 2.50 and 2.41 % agreement with the model. At ff it last ran on 215d55d, before the pump's switch drivers and with the model before it took the pump's transfer, and locked with 13.1 ps, 6.74 mW and 7.96 % (README, The loop on transistors).
 
-The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 28.1, 24.1 and 31.3 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. With it the closed-loop bandwidth exceeds 2.2 MHz at every corner, which stands in signoff/pending. No change of the loop filter alone met the bandwidth, peaking and relock rows together in the model (attempts record on the loop gain).
+The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 28.9, 22.3 and 38.2 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. With it the closed-loop bandwidth exceeds 2.2 MHz at every corner, which stands in signoff/pending. No change of the loop filter alone, and no longer reset pulse within the plan's range, met the bandwidth, peaking and relock rows together in the model (attempts record on the loop gain).
 
-The stretch goal of 1.5 us for relock is not met (2.22 to 2.78 us over the corners).
+The stretch goal of 1.5 us for relock is not met (2.22 to 2.81 us over the corners).
 
 Outside the sign-off corners, the loop model at the corner crossings misses three rows: peaking reaches 3.11 dB at ss_passives_low (ss transistors, low resistors and capacitors, 1.71 V, 125 C) and 2.59 dB at ff_hot_low, the lowest bandwidth is 0.770 MHz at ss_passives_low and the highest 2.211 MHz at ff_passives_high (run H of the corner crossings note, model). The three stand on signoff/pending.
 
@@ -99,16 +99,16 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 | Figure (estimate, ps rms unless stated) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 6.26 | 7.39 | 6.52 |
-| Ring, its own devices | | 4.96 | 6.14 | 5.17 |
-| V-to-I | | 2.49 | 2.53 | 2.91 |
-| of which the fast diodes | | 2.16 | 2.07 | 2.55 |
-| of which the static path (offset, trim, reference, static diodes and filter) | | 1.03 | 1.17 | 1.10 |
-| of which input and Rd | | 0.71 | 0.88 | 0.85 |
-| Bias | | 0.81 | 1.04 | 0.79 |
-| Pump (extracted) | | 1.32 | 1.60 | 1.06 |
-| Filter resistor | | 1.87 | 2.03 | 1.89 |
-| Reference driver | | 1.58 | 1.64 | 1.41 |
+| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 6.20 | 7.55 | 5.77 |
+| Ring, its own devices | | 4.96 | 6.36 | 4.54 |
+| V-to-I | | 2.49 | 2.65 | 2.52 |
+| of which the fast diodes | | 2.16 | 2.15 | 2.23 |
+| of which the static path (offset, trim, reference, static diodes and filter) | | 1.03 | 1.25 | 0.87 |
+| of which input and Rd | | 0.71 | 0.91 | 0.78 |
+| Bias | | 0.81 | 1.11 | 0.62 |
+| Pump (extracted) | | 0.95 | 1.16 | 0.76 |
+| Filter resistor | | 1.87 | 2.10 | 1.68 |
+| Reference driver | | 1.58 | 1.59 | 1.58 |
 | Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -95.6 | -95.3 | -93.6 |
 | Oscillator phase noise at 1 MHz, ring, V-to-I and bias, free-running (dBc/Hz) | | -94.7 | -94.7 | -92.5 |
 | Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.5 | -150.1 | -145.8 |
@@ -128,11 +128,11 @@ The table gives the supply power of each block at 992 MHz (N = 31) from the bloc
 | V-to-I and ring | 4064 | 2791 | 4644 |
 | Output buffer | 700 | 643 | 763 |
 | Divider | 309 | 293 | 333 |
-| Detector and pump (extracted pump) | 181 | 149 | 222 |
+| Detector and pump (extracted pump, with its switch drivers) | 212 | 178 | 255 |
 | Window comparators, both | 77.8 | 60.8 | 99.4 |
 | Bias | 35.6 | 29.5 | 44.0 |
 | control_ref ladder | 9.1 | 6.9 | 11.9 |
-| Sum | 5377 | 3974 | 6116 |
+| Sum | 5408 | 4002 | 6149 |
 
 The V-to-I and ring take about 70 to 76 % of the power. At tt the search picks band 2 for 992 MHz, where the ring needs more current than on band 1, which it picked before the fast diode was stacked. The loop filter draws no supply current.
 
@@ -144,7 +144,7 @@ The logic was not simulated for power. The final report of `make flow` on the RT
 |---|---|---|
 | Ring with its bank | 3676 | drawn layout, 69.8 x 52.7 um, lvs check of signoff/ring.toml |
 | Loop filter | 32500 | estimate from the schematic |
-| V-to-I | 74400 | estimate from the schematic |
+| V-to-I | | 2.49 | 2.65 | 2.52 |
 | control_ref | 8600 | estimate from the schematic |
 | Bias | 4000 | estimate from the schematic |
 | Charge pump | 11743 | drawn layout, 121.6 x 96.6 um, with its switch drivers, area figure of `signoff run signoff/charge_pump.toml` on 3b24a88 (the pump with pass gates was 8090, and the estimate from the schematic 3100) |
