@@ -45,9 +45,9 @@ How the model uses it:
 
 Each cycle's charge still flows as a pulse of the DC pump current, as long as the charge needs, so that a linear transfer gives the ideal model exactly. The transfer's zero is the lock offset of detector and pump at that voltage. It agrees with the locked pump testbench at the lock voltage within 0.8 ps at every corner, so the model takes the offset from the transfer, and the loop bench prints the locked testbench's offset at the lock voltage beside it (model_pump_offset_ps against model_transfer_zero_ps).
 
-The jitter estimate still refers the pump's noise current to phase with icp. With the larger slope this overstates the pump's share.
+The jitter estimate refers the pump's noise charge to phase with the slope at its lock point, since a charge moves the lock point by itself over the slope. It took icp before b1201a0, which overstated the pump's share (1.60 against 1.16 ps at ss in the CI runs on b3496db and 8b298c0, with the pump's loop gain changed between them as well).
 
-The slope is 1.3 to 1.5 times icp, so the loop is faster than the ideal pump made it. On the parameter sets of the blocks bench in the clean-clone CI run on 215d55d, with the slopes at mid-rail of the loop bench runs above (28.27, 24.18 and 32.26 uA at tt, ss and ff), the bandwidth at the codes reached rises from 1.97, 2.00 and 2.00 MHz to 2.78, 2.86 and 2.65 MHz at its widest, over the specification's 2.2 MHz at every corner, and the peaking falls from 2.10, 1.88 and 2.40 dB to 1.69, 1.46 and 2.02 dB. This was computed with reached_dynamics from those files, not by a run of the blocks bench. The dynamics bench still closes the loop with icp, because the committed typical plant has no transfer.
+The slope is 1.3 to 1.5 times icp, so the loop is faster than the ideal pump made it. With the pump's switch drivers it is 1.4 to 1.6 times icp (28.9, 22.3 and 38.2 uA at tt, ss and ff, clean-clone CI run on 8b298c0), and bandwidth_max is 2.83, 2.66 and 3.16 MHz. On the parameter sets of the blocks bench in the clean-clone CI run on 215d55d, with the slopes at mid-rail of the loop bench runs above (28.27, 24.18 and 32.26 uA at tt, ss and ff), the bandwidth at the codes reached rises from 1.97, 2.00 and 2.00 MHz to 2.78, 2.86 and 2.65 MHz at its widest, over the specification's 2.2 MHz at every corner, and the peaking falls from 2.10, 1.88 and 2.40 dB to 1.69, 1.46 and 2.02 dB. This was computed with reached_dynamics from those files, not by a run of the blocks bench. The dynamics bench still closes the loop with icp, because the committed typical plant has no transfer.
 
 In the plant, the pump runs on its ideal up and down currents while the detector's outputs are high, and at each reset vctrl is moved by the transfer's charge for that cycle's error, at the present vctrl, less the charge of the ideal pulses just ended. The transfer is measured at the default code, so other codes scale the correction with their current. The plant's kick stays the cp_kick testbench's charge into the filter. A parameter set without a transfer table keeps the ideal pump, and model/params_tt.toml has none until `make model-params` is run again.
 
