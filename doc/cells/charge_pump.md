@@ -136,13 +136,13 @@ Charge balance with the detector, testbench cp_offset (zero phase error, out hel
 
 With one cascode for all units and the detector's dn pull-downs at W 0.84 the same testbench gave -9.1, 2.9 and 0.5 ps at tt, -6.4, 3.2 and 1.5 ps at ss and -13.3, 0.0 and -4.2 ps at ff.
 
-The table above is the schematic pump's. On the drawn pump, extracted, the same testbench gives the figures below (`make block-extras CORNER=C` on commit e03446f, which runs it on the extracted ring and pump; the blocks bench no longer runs it, because no row judges it). They equal those of the same target in an earlier session on 1f5b3e4, a commit that did not land, and at tt the blocks bench's own before the testbench left it, on d4268eb, also of that session.
+The table above is the schematic pump's. On the drawn pump with its switch drivers, extracted, the same testbench gives the figures below (`make block-extras CORNER=C` on commit 7409200, which runs it on the extracted ring and pump; the blocks bench no longer runs it, because no row judges it). The last column of each corner is the drawn pump with pass gates (the same target on e03446f).
 
-| Control voltage, extracted pump | tt | ss | ff |
-|---|---|---|---|
-| vdd/3 (ps) | -13.8 | -27.6 | -10.0 |
-| vdd/2 (ps) | -3.1 | -12.4 | 2.9 |
-| 2vdd/3 (ps) | 3.8 | -12.7 | 12.6 |
+| Control voltage, extracted pump | tt | ss | ff | tt, ss, ff with pass gates |
+|---|---|---|---|---|
+| vdd/3 (ps) | -9.9 | -11.6 | -8.5 | -13.8, -27.6, -10.0 |
+| vdd/2 (ps) | -2.5 | -2.4 | -5.4 | -3.1, -12.4, 2.9 |
+| 2vdd/3 (ps) | 9.2 | 2.5 | 12.0 | 3.8, -12.7, 12.6 |
 
 Turn-on, testbench cp_kick. cp_en and pfd_en rise together through bench inverters while ref and fdiv idle low, so the detector never fires. The pump is fed by the real bias cell and loaded by the loop filter, control_ref, both window comparators and the V-to-I, which drives a running ring with the divider and output buffers on its outputs, as in the loop. The step is the 5 ns average of vctrl 20 ns after the enable minus the one before it, and the charge is the running integral of the filter current, averaged over the same windows so the ring ripple cancels. Both are signed, positive raising vctrl, and the blocks bench prints them as cp_kick_mv and cp_kick_fc.
 
