@@ -136,7 +136,7 @@ Charge balance with the detector, testbench cp_offset (zero phase error, out hel
 
 With one cascode for all units and the detector's dn pull-downs at W 0.84 the same testbench gave -9.1, 2.9 and 0.5 ps at tt, -6.4, 3.2 and 1.5 ps at ss and -13.3, 0.0 and -4.2 ps at ff.
 
-The table above is the schematic pump's. On the drawn pump with its switch drivers, extracted, the same testbench gives the figures below (`make block-extras CORNER=C` on commit 7409200, which runs it on the extracted ring and pump; the blocks bench no longer runs it, because no row judges it). The last column of each corner is the drawn pump with pass gates (the same target on e03446f).
+The table above is the schematic pump's. On the drawn pump with its switch drivers, extracted, the same testbench gives the figures below (`make block-extras CORNER=C` on commit 7409200, which runs it on the extracted ring and pump; the blocks bench no longer runs it, because no row judges it). The last column gives the drawn pump with pass gates at tt, ss and ff (the same target on e03446f).
 
 | Control voltage, extracted pump | tt | ss | ff | tt, ss, ff with pass gates |
 |---|---|---|---|---|
