@@ -120,24 +120,24 @@ Each switched-off bank group has its bottom plates tied to its node by a minimum
 
 ## The loop on transistors
 
-The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on transistors with the extracted ring and pump) takes 38 to 43 minutes of CPU a corner for its 3 us (below, one core each), over the 30 minutes that the specification allows. The `loop` bench therefore takes the two-run form at every corner:
+The whole transistor loop (N = 31, 3 us, trap with a 20 ps step, every block on transistors with the extracted ring and pump) takes 37 to 40 minutes of CPU a corner for its 3 us (below, one core each), over the 30 minutes that the specification allows. The `loop` bench therefore takes the two-run form at every corner:
 
 - The settling run keeps every block on transistors but the ring and the divider. The ring is a current-controlled stand-in that loads the V-to-I with the ring's own starve devices on all four lines (33 fast and 30 static of each type) and runs at the frequency that the corner's sweep of the extracted ring gives for the sensed current, and the divider is a counter. The pump is off for 100 ns, the ring frequency is taken from the fdiv edges, and the pump then starts with the reference 1 ns late. It runs 3 us with a 250 ps step. Lock and the static phase error come from this run.
 - Ten reference cycles run with every block on transistors and the extracted ring, started on N x 32 MHz with the reference 200 ps late, and the same window runs once more with the pump held off, which gives the ring's own phase. Every reference edge must have its fdiv edge, every fdiv period 31 ring cycles, and vctrl must move with the sign of the mean error. Power comes from this run. Two short free runs find the start point. The second is moved from the first by the 5 mV step's gain, and the ten cycles start on the secant through the two, because the step's gain reads a few percent off the gain over a larger move (failure note on the ten cycles).
 - Both runs are compared with the model cycle by cycle, the ten cycles with the ring's own phase as the model's disturbance, and model_agreement is the larger of the two differences. The bench also prints the ten cycles' agreement with a model that takes the ring at its measured start frequency instead. The model's Kvco is taken from one 1 ns pump pulse into the filter on the transistor V-to-I and extracted ring (benches/kvco.py).
 
-The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff), which builds what it needs from a clean clone. The table is from its runs at tt and ss on commit c797a37 (the cells of the sign-off above, with the pump's switch drivers), with the ring and the pump extracted, one core each, beside a sign-off run. ff was not rerun, and its column is the run on 215d55d, before the route and the switch drivers and with the model on ideal pump currents.
+The whole transistor loop is the make target `make loop-transistors CORNER=tt` (and ss, ff), which builds what it needs from a clean clone. The table is from its runs at tt and ss on commit c797a37, beside a sign-off run, and at ff on 7409200 alone, whose cells are those of the sign-off above with the pump's switch drivers, with the ring and the pump extracted and one core each.
 
-| Figure (make loop-transistors, extracted ring and pump) | tt, c797a37 | ss, c797a37 | ff, 215d55d |
+| Figure (make loop-transistors, extracted ring and pump) | tt, c797a37 | ss, c797a37 | ff, 7409200 |
 |---|---|---|---|
 | locked (counts and errors under 100 ps over the last 0.5 us) | 1 | 1 | 1 |
-| static phase error, mean of the last 16 cycles (ps) | 8.12 | 7.10 | 13.1 |
-| agreement with the model started from the run's own start frequency (%) | 2.50 | 2.41 | 7.96 |
-| power over the last 0.5 us (mW) | 5.40 | 3.99 | 6.74 |
-| start frequency, first phase error | 1002.4 MHz, -1037 ps | 996.7 MHz, -1027 ps | 999.8 MHz, -1040 ps |
-| CPU of the 3 us run, of the whole target (s) | 2388, 2755 | 2310, 2661 | 2586, 2951 |
+| static phase error, mean of the last 16 cycles (ps) | 8.12 | 7.10 | 7.23 |
+| agreement with the model started from the run's own start frequency (%) | 2.50 | 2.41 | 1.64 |
+| power over the last 0.5 us (mW) | 5.40 | 3.99 | 6.77 |
+| start frequency, first phase error | 1002.4 MHz, -1037 ps | 996.7 MHz, -1027 ps | 999.8 MHz, -1050 ps |
+| CPU of the 3 us run, of the whole target (s) | 2388, 2755 | 2310, 2661 | 2199, 2595 |
 
-The whole loop agrees with the model to 2.50 and 2.41 % at tt and ss, as it did with the pump's pass gates (2.52 and 2.67 % on b3496db), and against 11.2 and 11.9 % on 215d55d with the model on ideal pump currents. Its static phase error is 8.12 and 7.10 ps, where the settling run of the sign-off run on c797a37 gives 6.57 and 14.18 ps. On the schematic pump the whole loop agreed with the model to 3.65, 4.40 and 3.18 % (ss on 4b4b3b0, tt and ff on e275ffc) and gave 11.4, 4.0 and 10.3 ps. The loop note has the runs before.
+The whole loop agrees with the model to 2.50, 2.41 and 1.64 % at tt, ss and ff, as it did with the pump's pass gates (2.52 and 2.67 % at tt and ss on b3496db), and against 11.2, 11.9 and 7.96 % on 215d55d with the model on ideal pump currents. Its static phase error is 8.12, 7.10 and 7.23 ps, where the settling run of the sign-off gives 6.57, 14.18 and 5.95 ps. On the schematic pump the whole loop agreed with the model to 3.65, 4.40 and 3.18 % (ss on 4b4b3b0, tt and ff on e275ffc) and gave 11.4, 4.0 and 10.3 ps. The loop note has the runs before.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 

@@ -83,7 +83,7 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.090, 0.132, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors` on commit c797a37 at tt and ss, with the extracted ring and pump) locked with 8.12 and 7.10 ps of static phase error, 5.40 and 3.99 mW, and 2.50 and 2.41 % agreement with the model. At ff it last ran on 215d55d, before the pump's switch drivers and with the model before it took the pump's transfer, and locked with 13.1 ps, 6.74 mW and 7.96 % (README, The loop on transistors).
+The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors` on commit c797a37 at tt and ss and on 7409200 at ff, the same cells, with the extracted ring and pump) locked with 8.12, 7.10 and 7.23 ps of static phase error, 5.40, 3.99 and 6.77 mW, and 2.50, 2.41 and 1.64 % agreement with the model (README, The loop on transistors).
 
 The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 28.9, 22.3 and 38.2 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. With it the closed-loop bandwidth exceeds 2.2 MHz at every corner, which stands in signoff/pending. No change of the loop filter alone, and no longer reset pulse within the plan's range, met the bandwidth, peaking and relock rows together in the model (attempts record on the loop gain).
 

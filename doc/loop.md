@@ -237,7 +237,7 @@ The clean-clone CI run on b3496db, with the same model, cells and route, gave 4.
 
 The whole transistor run (`make loop-transistors CORNER=tt` and `CORNER=ss` on b3496db, extracted ring and pump, one core each) locked at both corners with 2.17 and 18.2 ps of static phase error and 5.37 and 3.96 mW, and agreed with this model to 2.52 and 2.67 %, against 11.2 and 11.9 % on 215d55d with the ideal pump. Its 3 us run took 2425 and 2162 s of CPU. ff was not rerun.
 
-With the pump's switch drivers (3b24a88), the whole transistor run on c797a37 (same commands) locked at tt and ss with 8.12 and 7.10 ps of static phase error and 5.40 and 3.99 mW, and agreed with the model to 2.50 and 2.41 %. Its 3 us run took 2388 and 2310 s of CPU. The sign-off run on the same commit gave 2.44, 2.23 and 1.25 % for the ten cycles and 1.53, 1.78 and 1.04 % for the settling run at tt, ss and ff, with the settling run's static phase error at 6.57, 14.18 and 5.95 ps. ff was not rerun.
+With the pump's switch drivers (3b24a88), the whole transistor run on c797a37 (same commands) locked at tt and ss with 8.12 and 7.10 ps of static phase error and 5.40 and 3.99 mW, and agreed with the model to 2.50 and 2.41 %. Its 3 us run took 2388 and 2310 s of CPU. The sign-off run on the same commit gave 2.44, 2.23 and 1.25 % for the ten cycles and 1.53, 1.78 and 1.04 % for the settling run at tt, ss and ff, with the settling run's static phase error at 6.57, 14.18 and 5.95 ps. At ff the whole run on 7409200 (the same cells) locked with 7.23 ps and 6.77 mW and agreed with the model to 1.64 %, in 2199 s of CPU.
 
 ## Open items
 
