@@ -3,7 +3,7 @@
 import bisect
 import math
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +12,8 @@ from assure_lock.model import Transfer
 
 MAX_SUBSTEP = 8e-9          # s, between events; vctrl relaxes with R C1 C2 / (C1 + C2), about 40 ns
 BIAS_SETTLED = 0.99
+ACQUIRE_CODE = 3            # icp while acquiring; the code switch is measured from it to each other code
+CODES = range(4)
 
 
 @dataclass
@@ -64,10 +66,27 @@ def load_parameters(path):
         if np.shape(params["ring"][table]) != (len(temps), 16):
             raise ParameterError(f"{path}: ring.{table} is not temps x 16 bands")
     if "transfer" in params:
-        transfer = params["transfer"]
-        if np.shape(transfer.get("charge")) != (len(transfer.get("vctrl", [])), len(transfer.get("error", []))):
-            raise ParameterError(f"{path}: transfer.charge is not vctrl x error")
+        check_transfer(params["transfer"], path)
     return params
+
+
+def check_transfer(transfer, source):
+    """The [transfer] table: the charge per cycle at each measured code and the code switch's charge, every one
+    over the same control voltages."""
+    if "charge" in transfer or "error" in transfer:
+        raise ParameterError(f"{source}: transfer holds one table for every code; rerun make model-params")
+    voltages = len(transfer.get("vctrl", []))
+    codes = [code for code in CODES if f"charge_code{code}" in transfer or f"error_code{code}" in transfer]
+    if voltages < 2 or not codes:
+        raise ParameterError(f"{source}: transfer has {voltages} control voltages and codes {codes}")
+    for code in codes:
+        shape = (voltages, len(transfer.get(f"error_code{code}", [])))
+        if np.shape(transfer.get(f"charge_code{code}")) != shape:
+            raise ParameterError(f"{source}: transfer.charge_code{code} is not vctrl x error_code{code}")
+    for code in CODES:
+        name = f"switch_to{code}"
+        if name in transfer and np.shape(transfer[name]) != (voltages,):
+            raise ParameterError(f"{source}: transfer.{name} is not one charge a control voltage")
 
 
 def _toml_value(value):
@@ -134,8 +153,20 @@ class Plant:
         self.phase_error = None
         comparator = params["comparator"]
         self.thresholds = {name: comparator[name] for name in ("range_lo", "track_lo", "track_hi", "range_hi")}
+        # A plant without a [transfer] table runs the ideal pump. With one, every code that the controls
+        # give must have its own measured table and every switch from the acquisition code its charge.
         transfer = params.get("transfer")
-        self.transfer = None if transfer is None else Transfer(transfer["error"], transfer["charge"], transfer["vctrl"])
+        self.measured = transfer is not None
+        self.transfers, self.switches = {}, {}
+        if self.measured:
+            check_transfer(transfer, "parameters")
+            voltages = transfer["vctrl"]
+            for code in CODES:
+                if f"charge_code{code}" in transfer:
+                    self.transfers[code] = Transfer(transfer[f"error_code{code}"], transfer[f"charge_code{code}"],
+                                                    voltages)
+                if f"switch_to{code}" in transfer:
+                    self.switches[code] = (list(voltages), list(transfer[f"switch_to{code}"]))
         self.hysteresis = comparator["hysteresis"]
         self.outputs = {name: False for name in self.thresholds}
         self.previous = Controls()
@@ -201,6 +232,23 @@ class Plant:
         """Settled ring frequency at a code and control voltage, bias up."""
         return self.frequency_at(band, trim, vctrl, self.static_current(trim, vctrl))
 
+    def pump_transfer(self, code):
+        """The measured charge per cycle of detector and pump at an icp code."""
+        if code not in self.transfers:
+            raise ParameterError(f"no pump transfer at icp code {code:02b} (transfer.charge_code{code}); "
+                                 f"the parameter set has codes {[f'{c:02b}' for c in sorted(self.transfers)]}")
+        return self.transfers[code]
+
+    def code_switch(self, before, after, vctrl):
+        """Charge into vctrl when icp changes from before to after, linear in vctrl between the measured points
+        and held beyond them. Only a switch from the acquisition code is measured, and any other carries none."""
+        if not self.measured or before == after or before != ACQUIRE_CODE:
+            return 0.0
+        if after not in self.switches:
+            raise ParameterError(f"no code switch charge from icp {before:02b} to {after:02b} "
+                                 f"(transfer.switch_to{after})")
+        return float(np.interp(vctrl, *self.switches[after]))
+
     # FILTER
 
     def _filter(self, vc1, vctrl, current, dt, preset):
@@ -251,21 +299,19 @@ class Plant:
         self.phase_ok = width < self.params["detector"]["window"]
         if self.ref_time is not None and self.fdiv_time is not None:
             self.phase_error = self.fdiv_time - self.ref_time
-            if self.transfer is not None and controls.cp_en:
+            if self.measured and controls.cp_en:
                 self._correct_charge(self.phase_error, controls.icp)
         self.up = self.down = False
         self.reset_at = self.pulse_start = None
 
     def _correct_charge(self, error, code):
-        """Move vctrl from the charge of the ideal pulses just ended to the measured transfer's charge.
-
-        The transfer is measured at the default code, so other codes scale it with their current."""
+        """Move vctrl from the charge of the ideal pulses just ended to the measured transfer's charge at the
+        pulses' code."""
         pump = self.params["pump"]
         up, down = pump["up"][code], pump["down"][code]
         reset = self.params["detector"]["reset"]
         ideal = up * (reset + max(error, 0.0)) - down * (reset + max(-error, 0.0))
-        scale = (up + down) / (pump["up"][1] + pump["down"][1])
-        measured = scale * self.transfer.charge_at(error, self.vctrl)
+        measured = self.pump_transfer(code).charge_at(error, self.vctrl)
         self.vctrl += (measured - ideal) / self.params["filter"]["c2"]
 
     # STEP
@@ -284,7 +330,11 @@ class Plant:
         if controls.cp_en and not previous.cp_en:
             # turn-on charge of the pump, into vctrl
             self.vctrl += self.params["pump"]["kick"] / self.params["filter"]["c2"]
-        self.previous = controls
+        if controls.icp != previous.icp:
+            # the switch out of the acquisition code when lock is declared
+            self.vctrl += self.code_switch(previous.icp, controls.icp, self.vctrl) / self.params["filter"]["c2"]
+        # a copy, since a caller may change one Controls in place between steps
+        self.previous = replace(controls)
 
         bias_tau = self.params["bias"]["tau"]
         static_tau = self.params["v2i"]["tau_settle" if controls.settle or controls.pd else "tau_filter"]

@@ -14,6 +14,9 @@ from benches import noise as noise_bench
 from benches.logic import model_rows
 from benches.netlists import BIAS_FOR_PUMP, kit_cells
 
+CODES = range(4)
+
+
 def filter_parts(sim):
     """R, C1 and C2 of the filter, and the capacitance that the blocks on vctrl add."""
     figures, _ = sim.run("filter_ac", sim.deck("filter_ac"))
@@ -38,9 +41,17 @@ def transfer_voltages(vdd):
     return np.array([1 / 3, 1 / 2, 2 / 3]) * vdd
 
 
-def read_transfer(figures, vdd):
+def read_transfer(figures, vdd, code=None):
     """The cp_transfer deck's figures as a Transfer over its three control voltages, and the enable kick at
-    each (C)."""
+    each (C). With code given, the run must have held icp at that code."""
+    if code is not None:
+        if figures.get("transfer_code") != code:
+            raise MeasurementError(f"cp_transfer: run at code {figures.get('transfer_code')}, not {code}")
+        for bit in (0, 1):
+            level = figures.get(f"transfer_icp{bit}_v")
+            want = (code >> bit) & 1
+            if level is None or not abs(level - want * vdd) < 0.1 * vdd:
+                raise MeasurementError(f"cp_transfer: icp{bit} at {level} V at code {code:02b}")
     points = sorted(int(key.rsplit("_", 1)[1]) for key in figures if key.startswith("transfer_error_ps_"))
     if len(points) < 3:
         raise MeasurementError(f"cp_transfer: {len(points)} phase errors")
@@ -51,10 +62,27 @@ def read_transfer(figures, vdd):
     return Transfer(errors, charges, transfer_voltages(vdd)), np.array(kicks)
 
 
-def pump_transfer(sim):
-    """Charge per cycle against phase error of detector and pump, and their enable kick (cp_transfer deck)."""
-    figures, _ = sim.run("cp_transfer", sim.deck("cp_transfer"))
-    return read_transfer(figures, sim.vdd)
+def pump_transfer(sim, code):
+    """Charge per cycle against phase error of detector and pump at one icp code, and their enable kick
+    (cp_transfer deck)."""
+    figures, _ = sim.run(f"cp_transfer_code{code}", sim.deck("cp_transfer"), {"CODE": code})
+    return read_transfer(figures, sim.vdd, code)
+
+
+def code_currents(figures, icp):
+    """Pump current of every code at mid-rail, up and down averaged, scaled from the bench sink of cp_dc to the
+    bias cell's current at the default code (icp)."""
+    sink = [0.5e-6 * (figures[f"cp_iup_code{code}_ua"] + figures[f"cp_idn_code{code}_ua"]) for code in CODES]
+    return [icp / sink[pump.DEFAULT_CODE] * current for current in sink]
+
+
+def slope_ratios(transfers, currents, vdd):
+    """The transfer's slope at its zero over the code's current at vdd/3, vdd/2 and 2vdd/3, for every code."""
+    ratios = {}
+    for code in CODES:
+        for side, vctrl in zip(("lo", "mid", "hi"), transfer_voltages(vdd)):
+            ratios[f"pump_slope_ratio_code{code}_{side}"] = transfers[code].at(vctrl).slope() / currents[code]
+    return ratios
 
 
 def curve(f_table, band, temp):
@@ -120,9 +148,25 @@ def settle_time(sim):
     return figures["settle_ns"] * 1e-9
 
 
-def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle, transfer):
+def transfer_table(transfers, figures, vdd):
+    """The plant's [transfer] table: per code the phase errors and the charge per cycle over vctrl, and the
+    charge of the switch from the acquisition code to each other code over the same vctrl (C)."""
+    voltages = transfer_voltages(vdd)
+    table = {"vctrl": voltages.tolist()}
+    for code, transfer in sorted(transfers.items()):
+        if not np.allclose(transfer.voltages, voltages):
+            raise MeasurementError(f"cp_transfer at code {code}: control voltages {transfer.voltages}")
+        table[f"error_code{code}"] = transfer.errors.tolist()
+        table[f"charge_code{code}"] = transfer.charges.tolist()
+    for code in pump.SWITCHED_TO:
+        table[f"switch_to{code}"] = [figures[f"cp_code_kick_to{code:02b}_{side}_fc"] * 1e-15
+                                     for side in ("lo", "mid", "hi")]
+    return table
+
+
+def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle, transfers):
     """starved: the starve tables and mirror corner; settle: the ring current's settling time with the bypass;
-    transfer: the charge per cycle of detector and pump over the three control voltages."""
+    transfers: the charge per cycle of detector and pump over the three control voltages at each code."""
     vgrid, base, top, mirror_corner = starved
     points = {}
     for (band, vctrl, temp), f in ring["f_table"].items():
@@ -149,19 +193,19 @@ def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle,
         blocks[f"trip_{name}_up"] = figures[f"window_trip_{name}_up_v"]
         blocks[f"trip_{name}_dn"] = figures[f"window_trip_{name}_dn_v"]
     params = build(sim.corner, sim.vdd, TEMPS, vgrid, base, top, ring_a, ring_b, blocks)
-    params["transfer"] = {"vctrl": transfer.voltages.tolist(), "error": transfer.errors.tolist(),
-                          "charge": transfer.charges.tolist()}
+    params["transfer"] = transfer_table(transfers, figures, sim.vdd)
     return params, fit_error
 
 
 def bench(sim):
     # The threads only queue runs and the simulator caps how many run at once. Every run that does not
     # need the ring's sweep is queued first, so that the long ones do not trail the sweep.
-    with ThreadPoolExecutor(max_workers=8) as pool:
+    with ThreadPoolExecutor(max_workers=14) as pool:
         pumps = pool.submit(pump.measure, sim)
         pump_locked = pool.submit(pump.locked, sim)
         pumped = pool.submit(pump_current, sim)
-        transferred = pool.submit(pump_transfer, sim)
+        transferred = {code: pool.submit(pump_transfer, sim, code) for code in CODES}
+        code_kicked = pool.submit(pump.code_kick, sim)
         filtered = pool.submit(filter_parts, sim)
         starves = pool.submit(starve_tables, sim)
         settled = pool.submit(settle_time, sim)
@@ -178,7 +222,8 @@ def bench(sim):
         pump_locked = pump_locked.result()
         starved = starves.result()
         settle = settled.result()
-        transfer, _ = transferred.result()
+        transfers = {code: run.result()[0] for code, run in transferred.items()}
+        figures.update(code_kicked.result())
 
     for key in ("f_lowest_mhz", "f_highest_mhz", "band_overlap_pct", "trim_step_pct", "f_band0_mid_mhz",
                 "f_band15_mid_mhz", "f_band0_mid_min_mhz", "f_band15_mid_max_mhz", "f_clamp_mhz"):
@@ -190,8 +235,14 @@ def bench(sim):
     figures["divider_errors"] = counted["divider_errors"]
     figures["divider_test_mhz"] = divider.MARGIN * ring["f_clamp_mhz"]
 
+    # PUMP TRANSFER AT EVERY CODE
+    figures.update(slope_ratios(transfers, code_currents(figures, icp), sim.vdd))
+    figures["pump_slope_ratio_worst_pct"] = 100 * max(abs(value - 1) for key, value in figures.items()
+                                                      if key.startswith("pump_slope_ratio_code"))
+
     # LOOP VALUES AND KVCO / N AT TRIM 64
     # The small-signal loop gain is the slope of the pump's transfer at lock, not its DC current.
+    transfer = transfers[pump.DEFAULT_CODE]
     middle = transfer.at(sim.vdd / 2)
     gain = middle.slope()
     figures.update(icp_ua=icp * 1e6, loop_r_kohm=resistor / 1e3, loop_c1_pf=c1 * 1e12, loop_c2_pf=c2 * 1e12,
@@ -208,7 +259,7 @@ def bench(sim):
     figures["spur_dbc"] = pump.spur(pump_locked["ripple_a1_v"], kvco_at(ring["f_table"], band, sim.temp, sim.vdd / 2))
 
     # MODEL OF THE CORNER
-    params, fit_error = model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle, transfer)
+    params, fit_error = model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle, transfers)
     path = sim.workdir / "params.toml"
     dump_parameters(params, path, f"the blocks bench (benches/blocks.py) at corner {sim.corner}")
     plant = Plant(load_parameters(path), temp=sim.temp)

@@ -25,8 +25,9 @@ def bench(sim):
     plant = Plant(params, temp=sim.temp)
     pump = params["pump"]
     icp = 0.5 * (pump["up"][DEFAULT_CODE] + pump["down"][DEFAULT_CODE])
-    # the loop's gain is the transfer's slope at mid-rail where the plant carries one, as in the blocks bench
-    gain = icp if plant.transfer is None else plant.transfer.at(plant.vdd / 2).slope()
+    # the loop's gain is the default code's transfer slope at mid-rail where the plant carries transfers, as in
+    # the blocks bench
+    gain = plant.pump_transfer(DEFAULT_CODE).at(plant.vdd / 2).slope() if plant.measured else icp
     resistor, c1, c2 = filter_values(sim)
     reached = reached_dynamics(plant, gain, resistor, c1, c2)
     return {

@@ -13,6 +13,7 @@ from assure_lock.spice import with_includes
 from benches import kvco, oscillator
 from benches.blocks import filter_values, pump_current, pump_transfer, transfer_voltages
 from benches.netlists import divider_netlist, fitted_current_ring, fitted_divider, kit_cells, with_stand_ins
+from benches.pump import DEFAULT_CODE
 
 FREF = 32e6
 PERIOD = 1 / FREF
@@ -287,7 +288,7 @@ def model_for(sim, band, vctrl, stepped=None):
     resistor, c1, c2 = filter_values(sim)
     offsets = pump_offsets(sim)
     offset = pump_offset(sim, vctrl, offsets)
-    transfer, enable_kick = pump_transfer(sim)
+    transfer, enable_kick = pump_transfer(sim, DEFAULT_CODE)
     transfer = transfer.at(vctrl)
     enable_kick = float(np.interp(vctrl, transfer_voltages(sim.vdd), enable_kick))
     kick = kvco.measure_kick(sim, band, 64, vctrl, icp)

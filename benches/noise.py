@@ -463,6 +463,7 @@ def main(argv=None):
     from assure_lock.plant import Plant, load_parameters
     from benches.dev import CORNERS, simulator
     from benches.netlists import kit_cells
+    from benches.pump import DEFAULT_CODE
 
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
@@ -488,10 +489,10 @@ def main(argv=None):
     else:
         point = operating_point(plant)
     kvco = args.kvco or kvco_model(plant, point["band"], point["trim"], point["vctrl"])
-    icp = 0.5 * (params["pump"]["up"][1] + params["pump"]["down"][1])
+    icp = 0.5 * (params["pump"]["up"][DEFAULT_CODE] + params["pump"]["down"][DEFAULT_CODE])
     loop = Loop(icp=icp, resistor=params["filter"]["r"], c1=params["filter"]["c1"], c2=params["filter"]["c2"],
                 kvco=kvco, ndiv=NDIV, fref=FREF,
-                transfer=None if plant.transfer is None else plant.transfer.at(point["vctrl"]))
+                transfer=plant.pump_transfer(DEFAULT_CODE).at(point["vctrl"]) if plant.measured else None)
     figures = estimate(sim, point, loop, BIAS_FOR_PUMP, params["detector"]["reset"], args.load,
                        kit_cells(["sky130_fd_sc_hd__buf_2"], folder))
     for key, value in {**point, "kvco_mhz_per_v": kvco / 1e6, **figures}.items():

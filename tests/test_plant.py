@@ -81,7 +81,7 @@ def test_kick_moves_vctrl_on_pump_enable():
     before = c1 * plant.vc1 + c2 * plant.vctrl
     controls.cp_en = True
     plant.advance(PERIOD, controls)
-    assert c1 * plant.vc1 + c2 * plant.vctrl - before == pytest.approx(15e-15, rel=1e-6)
+    assert c1 * plant.vc1 + c2 * plant.vctrl - before == pytest.approx(15e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("vctrl, flags", [(1.00, {"track_hi"}), (0.80, {"track_lo"}), (1.25, {"track_hi", "range_hi"}),

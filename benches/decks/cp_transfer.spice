@@ -1,4 +1,4 @@
-detector and pump charge per cycle against the phase of fdiv, out held at vdd/3, vdd/2 and 2vdd/3
+detector and pump charge per cycle against the phase of fdiv at one icp code, out held at vdd/3, vdd/2 and 2vdd/3
 .include "@HEADER@"
 .include "@NETLIST@"
 * The detector and pump are enabled 20 ns before the first edge, as in the loop, and then take one error a
@@ -9,6 +9,9 @@ detector and pump charge per cycle against the phase of fdiv, out held at vdd/3,
 .param e0=0 e1=-1.5n e2=-1.5n e3=-1n e4=-500p e5=-300p e6=-200p e7=-100p e8=-60p e9=-30p e10=0
 .param e11=30p e12=60p e13=100p e14=200p e15=300p e16=500p e17=1n e18=1.5n
 .param ncyc=19
+* icp1 icp0 = code, from 0 (10 uA) to 3 (40 uA)
+.param code=@CODE@
+.param icp0_level={vdd*(code-2*floor(code/2))} icp1_level={vdd*floor(code/2)}
 
 * BENCH DRIVER
 .subckt bench_inv a y vdd vss
@@ -22,8 +25,8 @@ xcp1 enable_src cp_en_n vdd 0 bench_inv
 xcp2 cp_en_n cp_en vdd 0 bench_inv
 xen1 enable_src en_n vdd 0 bench_inv
 xen2 en_n en vdd 0 bench_inv
-vicp0 icp0 0 {vdd}
-vicp1 icp1 0 0
+vicp0 icp0 0 {icp0_level}
+vicp1 icp1 0 {icp1_level}
 vbias_pd bias_pd 0 0
 xbias bias_pd iref iref_v2i iref_track iref_range vdd 0 bias
 xload_v2i iref_v2i iref_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
@@ -81,7 +84,7 @@ xhi enable_src ref_src fdiv_src hi vdd transfer
 .option method=trap minbreak=1e-15 reltol=1e-4
 .option klu
 .tran 5p {t0+ncyc*tcyc} 0 200p
-.csparam period={tcyc} enable={ten} start={t0} ncycles={ncyc} half={vdd/2}
+.csparam period={tcyc} code={code} enable={ten} start={t0} ncycles={ncyc} half={vdd/2}
 
 * CHARGE INTO out AT ENABLE AND PER CYCLE
 * Each window runs from half a cycle before its reference edge to half a cycle after, so it holds the whole
@@ -98,6 +101,11 @@ meas tran qhi integ i(vhi) from=$&from to=$&to
 let lo_fc = 1e15 * qlo
 let mid_fc = 1e15 * qmid
 let hi_fc = 1e15 * qhi
+meas tran bit0 avg v(xmid.icp0) from=$&from to=$&to
+meas tran bit1 avg v(xmid.icp1) from=$&from to=$&to
+echo "transfer_code = $&code"
+echo "transfer_icp0_v = $&bit0"
+echo "transfer_icp1_v = $&bit1"
 echo "transfer_kick_lo_fc = $&lo_fc"
 echo "transfer_kick_mid_fc = $&mid_fc"
 echo "transfer_kick_hi_fc = $&hi_fc"
