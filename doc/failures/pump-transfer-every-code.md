@@ -1,0 +1,20 @@
+# The pump's transfer is 38 to 54 % steeper than its current at every code
+
+The pump transfer testbench now runs at codes 00, 01, 10 and 11. In `make model-params` on 36cca31 (blocks bench at tt, extracted pump, schematic detector) the slope of the charge per cycle at its zero, over the code's own current, came out as follows:
+
+| Code | vdd/3 | vdd/2 | 2vdd/3 |
+|---|---|---|---|
+| 00 | 1.54 | 1.47 | 1.44 |
+| 01 | 1.48 | 1.44 | 1.40 |
+| 10 | 1.45 | 1.42 | 1.39 |
+| 11 | 1.45 | 1.41 | 1.38 |
+
+The target is within 5 % of 1 at every corner, code and voltage, so every point misses it by a factor of about eight. The excess does not vanish at any code, and it is largest at the lowest current.
+
+## Cause
+
+The code 01 transfer was already known to be steep near zero error (design review, RV25): each half's current at the end of the detector's reset pulse is well above its DC value, so the charge steps by about 1.5 to 2 fC within 200 ps of zero. The other codes show the same step in proportion to their current, which points at the short reset (237 ps at tt in the same run) rather than at anything in one unit group.
+
+## Fix
+
+Open. The detector's reset is being lengthened on its own branch, and the lead reruns `make model-params` after that lands. The blocks bench prints the ratios (pump_slope_ratio_codeC_lo, _mid, _hi and pump_slope_ratio_worst_pct), so the target can be read at each corner. The plant already takes each code's own table, so whatever the slopes become, acquisition at code 11 runs on a measured transfer.
