@@ -46,7 +46,16 @@ The blocks bench prints the transfer's slope at its zero over the code's own cur
 | 10 | 30.04 | 1.45, 1.42, 1.39 | -7.6, -2.9, 4.8 | 15.21 |
 | 11 | 40.06 | 1.45, 1.41, 1.38 | -6.2, -1.9, 2.7 | 15.63 |
 
-The excess is 38 to 54 % at every code, a little larger at the lowest code. Scaling code 01's table by the ratio of currents, as the plant did before, gave slopes within 2.4 % of the measured ones at code 11 and within 3.6 % at code 00, but the zeros at 2vdd/3 run from 2.7 ps at code 11 to 13.5 ps at code 00, which no scaling carries. The target is missed at every code (failure note on the pump's transfer at every code).
+At ss and ff the same functions of the blocks bench (pump_transfer at each code, code_kick, pump_current and cp_dc, then slope_ratios) were run on benches.dev's simulator with the extracted pump, on 449c7ef (development headers, each corner at its own temperature, interim as well):
+
+| Code | ss, slope / current at vdd/3, vdd/2, 2vdd/3 | ff, slope / current at vdd/3, vdd/2, 2vdd/3 |
+|---|---|---|
+| 00 | 1.48, 1.38, 1.36 | 1.88, 1.52, 1.10 |
+| 01 | 1.43, 1.37, 1.36 | 1.74, 1.56, 1.41 |
+| 10 | 1.41, 1.36, 1.35 | 1.61, 1.49, 1.50 |
+| 11 | 1.41, 1.36, 1.36 | 1.58, 1.49, 1.48 |
+
+The bias cell's code 01 current was 16.29 uA at ss and 24.55 uA at ff. The excess is 38 to 54 % at every code at tt, 35 to 48 % at ss and 10 to 88 % at ff, largest at the lowest code and at vdd/3. Scaling code 01's table by the ratio of currents, as the plant did before, gave slopes within 2.4 % of the measured ones at code 11 and within 3.6 % at code 00, but the zeros at 2vdd/3 run from 2.7 ps at code 11 to 13.5 ps at code 00, which no scaling carries. The target is missed at every code (failure note on the pump's transfer at every code).
 
 ### Code switch
 
@@ -58,7 +67,7 @@ The testbench cp_code_kick measures the charge of the switch from code 11 to 00,
 | 11 to 01 | -0.38 | -0.29 | -0.21 |
 | 11 to 10 | -0.52 | -0.48 | -0.44 |
 
-These are from the same run (tt, interim), about a tenth of a millivolt on vctrl. The deck took 165 s of CPU.
+These are from the same run (tt, interim), about a tenth of a millivolt on vctrl. The development runs on 449c7ef above gave -0.93, -0.71 and -0.57 fC (11 to 00), -0.39, -0.26 and -0.18 fC (to 01) and -0.50, -0.44 and -0.40 fC (to 10) at ss, and -1.00, -0.85 and -0.72, -0.41, -0.33 and -0.25, -0.55, -0.52 and -0.48 fC at ff. At ss and ff as at tt the difference moved by under 0.03 fC from 300 ns after the switch to the window's end. The deck took 165 s of CPU at tt.
 
 How the model uses it:
 

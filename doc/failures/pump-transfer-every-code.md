@@ -9,7 +9,7 @@ The pump transfer testbench now runs at codes 00, 01, 10 and 11. In `make model-
 | 10 | 1.45 | 1.42 | 1.39 |
 | 11 | 1.45 | 1.41 | 1.38 |
 
-The target is within 5 % of 1 at every corner, code and voltage, so every point misses it by a factor of about eight. The excess does not vanish at any code, and it is largest at the lowest current.
+The target is within 5 % of 1 at every corner, code and voltage, so every point misses it by a factor of about eight. Development runs of the same functions on 449c7ef gave 1.35 to 1.48 at ss and 1.10 to 1.88 at ff (model note, Detector and pump charge). The excess does not vanish at any code, and it is largest at the lowest current.
 
 ## Cause
 
