@@ -37,7 +37,7 @@ Inside the reset pulse each ps of error moves 1.4 to 1.5 times the DC current's 
 
 ### At every code
 
-The blocks bench prints the transfer's slope at its zero over the code's own current (the cp_dc currents at mid-rail, scaled to the bias cell's current as the plant's pump currents are) at vdd/3, vdd/2 and 2vdd/3 for every code, as pump_slope_ratio_codeC_lo, _mid and _hi, and the largest deviation from 1 as pump_slope_ratio_worst_pct. The target is a ratio within 5 % of 1 at every corner, code and voltage. The figures below are from `make model-params` on 36cca31 (blocks bench at tt, extracted pump, detector schematic with its reset before the detector's change). They are interim, and the run after the detector's longer reset replaces them.
+The blocks bench prints the transfer's slope at its zero over the code's own current (the cp_dc currents at mid-rail, scaled to the bias cell's current as the plant's pump currents are) at vdd/3, vdd/2 and 2vdd/3 for every code, as pump_slope_ratio_codeC_lo, _mid and _hi, and the largest deviation from 1 as pump_slope_ratio_worst_pct. The target is a ratio within 5 % of 1 at every corner, code and voltage. The figures below are from `make model-params` on 36cca31 (blocks bench at tt, extracted pump, detector schematic with its present reset of 237 ps). They are interim, and the run after the detector's longer reset replaces them.
 
 | Code | Current (uA) | Slope / current at vdd/3, vdd/2, 2vdd/3 | Zero at vdd/3, vdd/2, 2vdd/3 (ps) | Enable kick at vdd/2 (fC) |
 |---|---|---|---|---|
