@@ -187,27 +187,62 @@ set rows {N1 N2 P2 P1}
 set turned {M6 M62 M88 M89 M60 M61 M76 M77 M78 M80 M81 M84 M90 M91 M94 M98 M99 M100}
 
 # the metal2 tracks of each row, below it (gates) and above it (sources and drains), bottom up
-set below(N1) {vbn gn_c gn_b vbnc vbpc dump out}
-set above(N1) {vss dump nn_s dn_sc dn_sb dn_sa vbpc buf_t vbnc buf_d buf_o}
+# Wherever out and dump have tracks they lie side by side between two supply tracks, the entries
+# {shield NET}, which run as far as their neighbours and join NET's riser. Below N1 they sit furthest
+# from the row, so that no gate column of the sources crosses them.
+set below(N1) {{shield vss} out dump {shield vdd} vbn gn_c gn_b vbnc vbpc}
+set above(N1) {vss dump {shield vdd} nn_s dn_sc dn_sb dn_sa vbpc buf_t vbnc buf_d buf_o}
 # The steering nodes, out and dump keep the tracks next to their rows, and the drivers' nodes the next
 # ones, so that their metal1 runs are short. The switch gates take the tracks across the gap between N2
 # and P2, with a driver node or a stack node between two of them. The code logic and the static nets
 # lie furthest out.
-set below(N2) {vbn icp0 bit0_off b_on icp1 bit1_off c_on cp_en cp_off up dn_b up_b dn pre_up_b pre_up pre_dn_b pre_dn nn_s dn_sa dn_sb dn_sc dump out dn_k}
+set below(N2) {vbn icp0 bit0_off b_on icp1 bit1_off c_on cp_en cp_off up dn_b up_b dn pre_up_b pre_up pre_dn_b pre_dn nn_s dn_sa dn_sb dn_sc {shield vss} dump out {shield vdd} dn_k}
 set above(N2) {vss pre_up_b g_up_b stack_up g_up pre_up pre_dn_b g_dn_b stack_dn g_dn pre_dn vbnc vbn cp_off bit0_off b_on iref gp_b gn_b bit1_off c_on gp_c gn_c}
 set below(P2) {icp0 bit0_off b_on icp1 bit1_off c_on cp_en vbpc pre_dn g_dn stack_dn_b g_dn_b pre_dn_b pre_up g_up stack_up_b g_up_b pre_up_b vdd}
-set above(P2) {up_k out dump pn_s up_sa up_sb up_sc up_b pre_up_b pre_up up dn_b pre_dn_b pre_dn dn vbn pin_s iref vdd cp_off cp_en bit0_off b_on gp_b gn_b bit1_off c_on gp_c gn_c}
+set above(P2) {up_k {shield vss} out dump {shield vdd} pn_s up_sa up_sb up_sc up_b pre_up_b pre_up up dn_b pre_dn_b pre_dn dn vbn pin_s iref vdd cp_off cp_en bit0_off b_on gp_b gn_b bit1_off c_on gp_c gn_c}
 set below(P1) {iref gp_c gp_b vbpc buf_d buf_o}
-set above(P1) {vdd pn_s pin_s up_sc up_sb up_sa vbnc vbpc buf_d buf_o dump}
+set above(P1) {vdd pn_s pin_s up_sc up_sb up_sa vbnc vbpc buf_d buf_o {shield vss} dump {shield vdd}}
 
-# the riser channel, right to left
-set risers {vss vdd iref out cp_en icp0 icp1 dump buf_o vbn vbnc vbpc cp_off bit0_off bit1_off b_on c_on gp_b gp_c gn_b gn_c nn_s dn_sa dn_sb dn_sc pn_s pin_s up_sa up_sb up_sc buf_d}
+# The riser channel, right to left. out and dump each run between two supply risers, the second vss
+# riser a shield that only meets the N rows' tap straps, and the static bias nets come next. The code
+# logic and cp_en rise furthest out, because cp_en beside out and icp1 beside dump coupled about 8 fF
+# each, and that charge reached the filter at every enable and code switch (failure note on the enable
+# kick of the drawn pump).
+set risers {vss out vdd dump {shield vss} iref buf_o vbn vbnc vbpc nn_s dn_sa dn_sb dn_sc pn_s pin_s up_sa up_sb up_sc buf_d gn_b gn_c gp_b gp_c b_on c_on bit0_off bit1_off cp_off icp0 icp1 cp_en}
+set quiet {out dump}
 # The drives and the driver nodes of each half rise in the space before its drivers, at twice the
 # channel's pitch, because neighbouring risers this long coupled 10 fF between driver nodes. The drives
 # go on up to the top edge, where the other ports are.
 set riser_groups {gates {up_b pre_up_b g_up_b up pre_up g_up} dn {dn_b pre_dn_b g_dn_b dn pre_dn g_dn}}
 set local_risers [concat [lindex $riser_groups 1] [lindex $riser_groups 3]]
 set ports {up up_b dn dn_b icp0 icp1 cp_en iref out vdd vss}
+
+# out and dump between supplies in the channel, and no digital net beside them on any row's tracks
+proc beside {list net} {
+    set k [lsearch -exact $list $net]
+    if {$k < 0} { return {} }
+    set nets {}
+    foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+        if {$j >= 0 && $j < [llength $list]} { lappend nets [lindex [lindex $list $j] end] }
+    }
+    return $nets
+}
+foreach net $quiet {
+    foreach other [beside $risers $net] {
+        if {$other ni {vss vdd}} { error "riser $other beside $net" }
+    }
+    foreach r $rows {
+        foreach side {below above} {
+            set list [set ${side}($r)]
+            if {$net ni $list} continue
+            set others [beside $list $net]
+            if {[llength $others] < 2} { error "$net at the end of the tracks $side row $r" }
+            foreach other $others {
+                if {$other ni [concat vss vdd $quiet]} { error "$other beside $net $side row $r" }
+            }
+        }
+    }
+}
 
 # PLACEMENT
 # x of each device along its row, and the y of each row's tracks, taps and diffusion
@@ -260,12 +295,15 @@ foreach k [array names seen] {
 set y_top $y
 
 # track y of a net in a row's region
-proc track_y {r side net} {
-    global below above y_below y_above track
-    set list [set ${side}($r)]
-    set k [lsearch -exact $list $net]
-    if {$k < 0} { error "no $side track for $net in row $r" }
+proc track_at {r side k} {
+    global y_below y_above track
     return [expr {[set y_${side}($r)] + $k * $track + $track / 2.0}]
+}
+proc track_y {r side net} {
+    global below above
+    set k [lsearch -exact [set ${side}($r)] $net]
+    if {$k < 0} { error "no $side track for $net in row $r" }
+    return [track_at $r $side $k]
 }
 
 cellname create charge_pump
@@ -323,12 +361,15 @@ foreach r $rows {
 # RISERS
 set x_channel [expr {$x_rows - 1.0}]
 array set x_riser {}
+set shields {}
 set k 0
 foreach net $risers {
-    set x_riser($net) [expr {$x_channel - $k * $riser_pitch}]
+    set x [expr {$x_channel - $k * $riser_pitch}]
+    if {[lindex $net 0] eq "shield"} { lappend shields [list [lindex $net 1] $x] } else { set x_riser($net) $x }
     incr k
 }
 set x_left [expr {$x_channel - $k * $riser_pitch}]
+set x_res [expr {$x_left - 1.0}]
 # the drivers' risers, each half's in the space before its drivers
 foreach {mark nets} $riser_groups {
     set k 0
@@ -338,7 +379,10 @@ foreach {mark nets} $riser_groups {
     }
 }
 
-# the tracks, each from its riser (if any) to its last terminal, with the riser's via
+# the tracks, each from its riser (if any) to its last terminal, with the riser's via; dump's track above
+# N1 runs on out to the compensation resistor
+reach N1 above dump $x_res
+array set extent {}
 foreach k [array names span] {
     lassign [split $k /] r side net
     lassign $span($k) a b
@@ -349,6 +393,30 @@ foreach k [array names span] {
         land $net $yt via2
     }
     hline m2 [expr {$a - 0.25}] [expr {$b + 0.25}] $yt 0.3
+    set extent($k) [list $a $b]
+}
+
+# the shield tracks, as far as their neighbours reach and on to their own riser
+foreach r $rows {
+    foreach side {below above} {
+        set list [set ${side}($r)]
+        for {set k 0} {$k < [llength $list]} {incr k} {
+            lassign [lindex $list $k] kind net
+            if {$kind ne "shield"} continue
+            set a $x_riser($net)
+            set b $a
+            foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+                set key $r/$side/[lindex $list $j]
+                if {![info exists extent($key)]} continue
+                lassign $extent($key) lo hi
+                set a [expr {min($a, $lo)}]
+                set b [expr {max($b, $hi)}]
+            }
+            set yt [track_at $r $side $k]
+            hline m2 [expr {$a - 0.25}] [expr {$b + 0.25}] $yt 0.3
+            land $net $yt via2
+        }
+    }
 }
 
 # TAPS
@@ -373,7 +441,15 @@ foreach r $rows {
         lappend xs [expr {(($xa + ($la + 0.58) / 2.0) + ($xb - ($lb + 0.58) / 2.0)) / 2.0}]
     }
     foreach x $xs { stack $x $yt li m2 }
-    hline m2 [expr {$x_riser($net) - 0.25}] [expr {$x2}] $yt 0.3
+    set x0 $x_riser($net)
+    foreach s $shields {
+        lassign $s n x
+        if {$n ne $net} continue
+        set x0 [expr {min($x0, $x)}]
+        dot via2 $x $yt 0.14
+        dot m3 $x $yt 0.2
+    }
+    hline m2 [expr {$x0 - 0.25}] [expr {$x2}] $yt 0.3
     land $net $yt via2
 }
 rect nwell [expr {$x_rows - 1.4}] [expr {$y_tap(P2) - 0.6}] [expr {max($x_end(P2), $x_end(P1))}] [expr {$y_above(P1) - 0.1}]
@@ -425,30 +501,41 @@ hline m4 [expr {$x_riser(vss) - 0.25}] $x_c4 $y_vss4 0.5
 set y_bufz [expr {$y_c1b - 0.8}]
 vline m3 $x_c1 $y_bufz [expr {$y_c1b + 0.5}] 0.5
 stack $x_c1 $y_bufz m3 m4
-set x_res [expr {$x_left - 1.0}]
 getcell $cells(r1) child 0 0 parent [grid $x_res]um [grid [expr {$y_bufz - 8.0}]]um
 stack $x_res $y_bufz m1 m4
 hline m4 [expr {$x_res - 0.25}] $x_c1 $y_bufz 0.5
-# dump: the resistor's bottom end and the hold capacitor's top plate
+# dump: the resistor's bottom end drops on metal1 to dump's track above row N1. The hold capacitor's top
+# plate is reached on metal4 along that track and up past the vss tab, because a strap straight across
+# row N2's gate columns coupled the code and enable lines into dump.
 set y_rbot [expr {$y_bufz - 16.0}]
-stack $x_res $y_rbot m1 m4
-hline m4 [expr {$x_res - 0.25}] [expr {$x_riser(dump) + 0.25}] $y_rbot 0.5
+set y_dump [track_y N1 above dump]
+dot m1 $x_res $y_rbot 0.19
+vline m1 $x_res $y_dump $y_rbot 0.26
+drop $x_res $y_dump
+set x_dump [expr {$x_c4 + 1.0}]
 set y_c4top [expr {$y_c4b + 5.0}]
-hline m4 [expr {$x_riser(dump) - 0.25}] [expr {$x_c4 - 6.0}] $y_c4top 0.5
+hline m4 [expr {$x_riser(dump) - 0.25}] [expr {$x_dump + 0.25}] $y_dump 0.5
+vline m4 $x_dump $y_dump [expr {$y_c4top + 0.25}] 0.5
 # buf_o: the Miller capacitor's top plate
 set y_c1top [expr {$y_c1b + 12.0}]
 hline m4 [expr {$x_riser(buf_o) - 0.25}] [expr {$x_c1 - 9.0}] $y_c1top 0.5
-foreach {net y} [list dump $y_rbot dump $y_c4top buf_o $y_c1top vss $y_vss4] { land $net $y via3 }
+foreach {net y} [list dump $y_dump buf_o $y_c1top vss $y_vss4] { land $net $y via3 }
 
 # the risers themselves; every port runs to the top edge and is labelled there
+set y_quiet $y_top
+foreach net $quiet { set y_quiet [expr {min($y_quiet, [lindex $riser_span($net) 0])}] }
 foreach net [concat $risers $local_risers] {
+    if {[lindex $net 0] eq "shield"} continue
     if {![info exists riser_span($net)]} { error "riser $net joins nothing" }
     lassign $riser_span($net) lo hi
     if {$lo == $hi && [lsearch $ports $net] < 0} { error "riser $net joins one track only" }
     if {[lsearch $ports $net] >= 0} { set hi $y_top }
+    # the supplies reach down as far as out and dump, to screen them over their whole length
+    if {$net in {vss vdd}} { set lo [expr {min($lo, $y_quiet)}] }
     vline m3 $x_riser($net) [expr {$lo - 0.2}] [expr {$hi + 0.2}] 0.4
     set y_pin($net) $hi
 }
+foreach s $shields { vline m3 [lindex $s 1] [expr {$y_quiet - 0.2}] [expr {$y_top + 0.2}] 0.4 }
 
 # PORTS
 foreach net $ports { pin $net m3 $x_riser($net) $y_pin($net) }
