@@ -18,6 +18,9 @@ TARGET = 31 * FREF
 LEAK_TEMP = 125.0
 SOURCES = ("cells/charge_pump.sch", "layout/charge_pump.tcl", "layout/draw.tcl")
 CODES = range(4)
+QUIET = ("out", "dump")
+DIGITAL = ("cp_en", "icp0", "icp1", "up", "up_b", "dn", "dn_b")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def currents(sim, temp=None):
@@ -28,6 +31,52 @@ def currents(sim, temp=None):
     keys = ([f"cp_i{side}_code{code}_ua" for code in CODES for side in ("up", "dn")]
             + [f"cp_match_code{code}_pct" for code in CODES] + ["cp_leak_on_na", "cp_leak_off_na"])
     return dict(zip(keys, pump._need(figures, keys, name)))
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def couplings(netlist, nets=QUIET, ports=DIGITAL):
+    """Capacitance (F) between each of nets and each of ports, summed over the capacitors of an extracted
+    netlist. A pair with no capacitor reads zero; a net that the netlist never names is an error."""
+    lines = []
+    for line in netlist.read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    named = set()
+    total = {(net, port): 0.0 for net in nets for port in ports}
+    for line in lines:
+        fields = line.split()
+        if fields[0].lower() == ".subckt":
+            named.update(fields[2:])
+            continue
+        if fields[0].startswith("."):
+            continue
+        if fields[0][0] in "cC":
+            a, b, value = fields[1], fields[2], spice_number(fields[3])
+            named.update((a, b))
+            for pair in ((a, b), (b, a)):
+                if pair in total:
+                    total[pair] += value
+        else:
+            named.update(field for field in fields[1:] if "=" not in field)
+
+    missing = [net for net in (*nets, *ports) if net not in named]
+    if missing:
+        raise RuntimeError(f"{netlist}: no net {', '.join(missing)}")
+    return total
+
+
+def coupling_figures(netlist):
+    return {f"cp_couple_{net}_{port}_ff": value * 1e15 for (net, port), value in couplings(netlist).items()}
 
 
 def oscillator_gain(sim):
@@ -94,12 +143,14 @@ def main(argv=None):
     # the netlists are copied here, so the commit is read at the same moment
     sim = simulator(args.corner, folder, *drawn, workers=args.workers)
     commit = revision()
+    coupled = coupling_figures(drawn[-1]) if args.pump == "extracted" else {}
     # The shared pool counts every unmarked ngspice on the machine against this process's cores, so a run
     # pinned beside other work would wait on runs that never touch its cores.
     if args.pool == "own":
         sim.cores = CoreSlots(folder / "cores", foreign=lambda: 0)
 
     figures = measure(sim)
+    figures.update(coupled)
     figures["cpu_seconds"] = cpu_seconds(folder)
     pump_netlist = drawn[-1] if args.pump == "extracted" else ROOT / "build" / "cells" / "charge_pump.spice"
     lines = [

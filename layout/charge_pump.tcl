@@ -189,27 +189,32 @@ set turned {M6 M62 M88 M89 M60 M61 M76 M77 M78 M80 M81 M84 M90 M91 M94 M98 M99 M
 # the metal2 tracks of each row, below it (gates) and above it (sources and drains), bottom up
 # Wherever out and dump have tracks they lie side by side between two supply tracks, the entries
 # {shield NET}, which run as far as their neighbours and join NET's riser. Below N1 they sit furthest
-# from the row, so that no gate column of the sources crosses them.
-set below(N1) {{shield vss} out dump {shield vdd} vbn gn_c gn_b vbnc vbpc}
+# from the row, so that no gate column of the sources crosses them. The bias lines have no switching
+# neighbour either: cp_en beside vbpc and cp_off beside vbn moved the mirrors at every enable, and the
+# dump buffer's tail carried that into out.
+set below(N1) {{shield vss} out dump {shield vdd} gn_c gn_b {shield vss} vbn vbnc vbpc}
 set above(N1) {vss dump {shield vdd} nn_s dn_sc dn_sb dn_sa vbpc buf_t vbnc buf_d buf_o}
 # The steering nodes, out and dump keep the tracks next to their rows, and the drivers' nodes the next
 # ones, so that their metal1 runs are short. The switch gates take the tracks across the gap between N2
 # and P2, with a driver node or a stack node between two of them. The code logic and the static nets
 # lie furthest out.
-set below(N2) {vbn icp0 bit0_off b_on icp1 bit1_off c_on cp_en cp_off up dn_b up_b dn pre_up_b pre_up pre_dn_b pre_dn nn_s dn_sa dn_sb dn_sc {shield vss} dump out {shield vdd} dn_k}
-set above(N2) {vss pre_up_b g_up_b stack_up g_up pre_up pre_dn_b g_dn_b stack_dn g_dn pre_dn vbnc vbn cp_off bit0_off b_on iref gp_b gn_b bit1_off c_on gp_c gn_c}
-set below(P2) {icp0 bit0_off b_on icp1 bit1_off c_on cp_en vbpc pre_dn g_dn stack_dn_b g_dn_b pre_dn_b pre_up g_up stack_up_b g_up_b pre_up_b vdd}
-set above(P2) {up_k {shield vss} out dump {shield vdd} pn_s up_sa up_sb up_sc up_b pre_up_b pre_up up dn_b pre_dn_b pre_dn dn vbn pin_s iref vdd cp_off cp_en bit0_off b_on gp_b gn_b bit1_off c_on gp_c gn_c}
-set below(P1) {iref gp_c gp_b vbpc buf_d buf_o}
+set below(N2) {vbn {shield vss} icp0 bit0_off b_on icp1 bit1_off c_on cp_en cp_off up dn_b up_b dn pre_up_b pre_up pre_dn_b pre_dn nn_s dn_sa dn_sb dn_sc {shield vss} dump out {shield vdd} dn_k}
+set above(N2) {vss pre_up_b g_up_b stack_up g_up pre_up pre_dn_b g_dn_b stack_dn g_dn pre_dn {shield vdd} vbnc vbn iref {shield vss} cp_off bit0_off b_on gp_b gn_b bit1_off c_on gp_c gn_c}
+set below(P2) {icp0 bit0_off b_on icp1 bit1_off c_on cp_en {shield vdd} vbpc {shield vss} pre_dn g_dn stack_dn_b g_dn_b pre_dn_b pre_up g_up stack_up_b g_up_b pre_up_b vdd}
+set above(P2) {up_k {shield vss} out dump {shield vdd} pn_s up_sa up_sb up_sc up_b pre_up_b pre_up up dn_b pre_dn_b pre_dn dn {shield vss} vbn pin_s iref vdd cp_off cp_en bit0_off b_on gp_b gn_b bit1_off c_on gp_c gn_c}
+set below(P1) {gp_c gp_b {shield vdd} iref vbpc buf_d buf_o}
 set above(P1) {vdd pn_s pin_s up_sc up_sb up_sa vbnc vbpc buf_d buf_o {shield vss} dump {shield vdd}}
 
-# The riser channel, right to left. out and dump each run between two supply risers, the second vss
-# riser a shield that only meets the N rows' tap straps, and the static bias nets come next. The code
-# logic and cp_en rise furthest out, because cp_en beside out and icp1 beside dump coupled about 8 fF
-# each, and that charge reached the filter at every enable and code switch (failure note on the enable
-# kick of the drawn pump).
-set risers {vss out vdd dump {shield vss} iref buf_o vbn vbnc vbpc nn_s dn_sa dn_sb dn_sc pn_s pin_s up_sa up_sb up_sc buf_d gn_b gn_c gp_b gp_c b_on c_on bit0_off bit1_off cp_off icp0 icp1 cp_en}
+# The riser channel, right to left. out and dump each run between two supply risers, and the dump
+# buffer's nodes and the bias lines come next. The code logic and cp_en rise furthest out, beyond a vdd
+# shield, because cp_en beside out and icp1 beside dump coupled about 8 fF each, and that charge reached
+# the filter at every enable and code switch (failure note on the enable kick of the drawn pump). A
+# shield riser {shield NET} meets only the tap straps of NET's rows.
+set risers {vss out vdd dump {shield vss} buf_o buf_d iref vbn vbnc vbpc nn_s dn_sa dn_sb dn_sc pn_s pin_s up_sa up_sb up_sc {shield vdd} gn_b gn_c gp_b gp_c b_on c_on bit0_off bit1_off cp_off icp0 icp1 cp_en}
 set quiet {out dump}
+set bias {vbn vbnc vbpc iref}
+set switching {up up_b dn dn_b icp0 icp1 cp_en cp_off bit0_off bit1_off b_on c_on gp_b gp_c gn_b gn_c
+    pre_up pre_up_b pre_dn pre_dn_b g_up g_up_b g_dn g_dn_b stack_up stack_up_b stack_dn stack_dn_b}
 # The drives and the driver nodes of each half rise in the space before its drivers, at twice the
 # channel's pitch, because neighbouring risers this long coupled 10 fF between driver nodes. The drives
 # go on up to the top edge, where the other ports are.
@@ -217,7 +222,8 @@ set riser_groups {gates {up_b pre_up_b g_up_b up pre_up g_up} dn {dn_b pre_dn_b 
 set local_risers [concat [lindex $riser_groups 1] [lindex $riser_groups 3]]
 set ports {up up_b dn dn_b icp0 icp1 cp_en iref out vdd vss}
 
-# out and dump between supplies in the channel, and no digital net beside them on any row's tracks
+# out and dump between supplies in the channel and on every row's tracks, and no switching net beside a
+# bias line
 proc beside {list net} {
     set k [lsearch -exact $list $net]
     if {$k < 0} { return {} }
@@ -239,6 +245,15 @@ foreach net $quiet {
             if {[llength $others] < 2} { error "$net at the end of the tracks $side row $r" }
             foreach other $others {
                 if {$other ni [concat vss vdd $quiet]} { error "$other beside $net $side row $r" }
+            }
+        }
+    }
+}
+foreach net $bias {
+    foreach r $rows {
+        foreach side {below above} {
+            foreach other [beside [set ${side}($r)] $net] {
+                if {$other in $switching} { error "$other beside $net $side row $r" }
             }
         }
     }

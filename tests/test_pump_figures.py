@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from benches import pump, pump_figures
+
+CASES = Path(__file__).parent / "cases" / "pump"
 
 RIPPLE = 2e-6
 BAND0_MID = 1.4e9
@@ -75,3 +79,32 @@ def test_a_missing_figure_fails():
 
     with pytest.raises(RuntimeError, match="cp_match_code3_pct"):
         pump_figures.measure(Broken("tt", 1.8, 27.0))
+
+
+def test_coupling_sums_both_orders_and_continuations():
+    figures = pump_figures.coupling_figures(CASES / "coupling.spice")
+
+    assert len(figures) == len(pump_figures.QUIET) * len(pump_figures.DIGITAL)
+    assert figures["cp_couple_out_cp_en_ff"] == pytest.approx(2.0)
+    assert figures["cp_couple_dump_icp1_ff"] == pytest.approx(2.25)
+    assert figures["cp_couple_dump_up_b_ff"] == pytest.approx(0.03)
+    # iref and vss are no digital ports, and a pair with no capacitor reads zero
+    assert figures["cp_couple_out_icp1_ff"] == 0.0
+    assert figures["cp_couple_dump_cp_en_ff"] == 0.0
+
+
+def test_coupling_fails_on_a_missing_net():
+    with pytest.raises(RuntimeError, match="no net dump"):
+        pump_figures.coupling_figures(CASES / "coupling_no_dump.spice")
+
+
+def test_coupling_fails_on_a_garbled_value():
+    with pytest.raises(ValueError, match="ten"):
+        pump_figures.coupling_figures(CASES / "coupling_garbled.spice")
+
+
+def test_spice_numbers():
+    assert pump_figures.spice_number("7.92f") == pytest.approx(7.92e-15)
+    assert pump_figures.spice_number("8.25e-15") == pytest.approx(8.25e-15)
+    assert pump_figures.spice_number("2MEG") == pytest.approx(2e6)
+    assert pump_figures.spice_number("3m") == pytest.approx(3e-3)
