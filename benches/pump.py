@@ -5,6 +5,8 @@ import math
 REFERENCE_HZ = 32e6
 IREF_SINK = "iref iref 0 {20u*vdd/1.8}"
 DEFAULT_CODE = 1        # icp1 icp0 = 01, 20 uA
+ACQUIRE_CODE = 3        # icp while acquiring, 40 uA
+SWITCHED_TO = (0, 1, 2)  # codes that the acquisition code gives way to at lock
 
 
 def _need(figures, names, deck):
@@ -61,6 +63,33 @@ def kick(sim):
         raise ValueError(f"cp_kick: up {up} V, dn {dn} V after enable on idle inputs")
     # Positive is charge into vctrl, raising it. The loop model adds it at every enable.
     return {"cp_kick_mv": step, "cp_kick_fc": charge}
+
+
+def code_kick(sim):
+    """Charge into a held out at vdd/3, vdd/2 and 2vdd/3 when icp switches from 11 to 00, 01 and 10 with the pump
+    enabled and idle, less the same window without the switch, in fC (positive raises vctrl)."""
+    figures, _ = sim.run(f"cp_code_kick_{sim.corner}", sim.deck("cp_code_kick"))
+    sides = ("lo", "mid", "hi")
+    copies = ("hold",) + tuple(f"to{code}" for code in SWITCHED_TO)
+    charges = dict(zip([(side, copy) for side in sides for copy in copies],
+                       _need(figures, [f"code_kick_{side}_{copy}_fc" for side in sides for copy in copies],
+                             "cp_code_kick")))
+    if not all(math.isfinite(value) for value in charges.values()):
+        raise ValueError(f"cp_code_kick: charges {charges}")
+
+    # every copy must reach its code, and a drive that rose means the detector fired
+    for copy, code in [("hold", ACQUIRE_CODE)] + [(f"to{code}", code) for code in SWITCHED_TO]:
+        bits = _need(figures, [f"code_kick_{copy}_icp0_v", f"code_kick_{copy}_icp1_v"], "cp_code_kick")
+        for bit, level in enumerate(bits):
+            want = (code >> bit) & 1
+            if not abs(level - want * sim.vdd) < 0.1 * sim.vdd:
+                raise ValueError(f"cp_code_kick: icp{bit} at {level} V in the copy that ends at code {code:02b}")
+    (drive,) = _need(figures, ["code_kick_drive_max_v"], "cp_code_kick")
+    if not drive < 0.5 * sim.vdd:
+        raise ValueError(f"cp_code_kick: a drive reached {drive} V on idle inputs")
+
+    return {f"cp_code_kick_to{code:02b}_{side}_fc": charges[side, f"to{code}"] - charges[side, "hold"]
+            for code in SWITCHED_TO for side in sides}
 
 
 def measure(sim):
