@@ -91,6 +91,7 @@ def measure(sim):
     with ThreadPoolExecutor(max_workers=4) as pool:
         locked = pool.submit(pump.locked, sim)
         kicked = pool.submit(pump.kick, sim)
+        switched = pool.submit(pump.code_kick, sim)
         measured = pool.submit(currents, sim)
         # the corner's own run gives the leakage where it is already at 125 C
         hot = measured if sim.temp == LEAK_TEMP else pool.submit(currents, sim, LEAK_TEMP)
@@ -99,6 +100,9 @@ def measure(sim):
         figures = {key: value for key, value in measured.result().items() if not key.startswith("cp_leak_")}
         figures["cp_leak_na"] = max(hot.result()["cp_leak_on_na"], hot.result()["cp_leak_off_na"])
         figures.update(kicked.result())
+        codes = switched.result()
+        figures.update(codes)
+        figures["cp_code_kick_worst_fc"] = max(codes.values(), key=abs)
         ripple = locked.result()["ripple_a1_v"]
         band, vctrl, kvco = gain.result()
     figures.update(ripple_a1_uv=ripple * 1e6, kvco_mhz_per_v=kvco / 1e6, kvco_band=band, kvco_vctrl_v=vctrl,

@@ -7,6 +7,9 @@ from benches import pump, pump_figures
 CASES = Path(__file__).parent / "cases" / "pump"
 
 RIPPLE = 2e-6
+SIDES = ("lo", "mid", "hi")
+CODE_CHARGE = {"hold": 0.25, "to0": -0.5, "to1": 0.45, "to2": 0.05}
+SIDE_CHARGE = {"lo": 0.1, "mid": 0.0, "hi": -0.1}
 BAND0_MID = 1.4e9
 
 
@@ -32,6 +35,14 @@ class DeckSim:
             figures.update({f"cp_match_code{code}_pct": 0.1 * code for code in range(4)})
             figures.update(cp_leak_on_na=leak, cp_leak_off_na=leak / 2, cp_match_pct=0.1)
             return figures, None
+        if template == "cp_code_kick":
+            figures = {f"code_kick_{side}_{copy}_fc": CODE_CHARGE[copy] + SIDE_CHARGE[side]
+                       for side in SIDES for copy in CODE_CHARGE}
+            for copy, code in (("hold", 3), ("to0", 0), ("to1", 1), ("to2", 2)):
+                figures[f"code_kick_{copy}_icp0_v"] = self.vdd * (code & 1)
+                figures[f"code_kick_{copy}_icp1_v"] = self.vdd * (code >> 1)
+            figures["code_kick_drive_max_v"] = 0.0
+            return figures, None
         if template == "cp_kick":
             return {"cp_kick_mv": -0.006, "cp_kick_fc": -0.004, "kick_up_max": 0.0, "kick_dn_max": 0.0}, None
         if template == "spur":
@@ -48,8 +59,14 @@ def test_figures_and_the_gain_at_992_mhz():
     currents = {f"cp_i{side}_code{code}_ua" for code in range(4) for side in ("up", "dn")}
     matches = {f"cp_match_code{code}_pct" for code in range(4)}
     rest = {"cp_leak_na", "cp_kick_mv", "cp_kick_fc", "ripple_a1_uv", "kvco_mhz_per_v", "kvco_band",
-            "kvco_vctrl_v", "spur_dbc"}
-    assert set(figures) == currents | matches | rest
+            "kvco_vctrl_v", "spur_dbc", "cp_code_kick_worst_fc"}
+    codes = {f"cp_code_kick_to{code:02b}_{side}_fc" for code in range(3) for side in SIDES}
+    assert set(figures) == currents | matches | rest | codes
+
+    # each switch less the copy that holds code 11, and the largest in size with its sign
+    assert figures["cp_code_kick_to00_mid_fc"] == pytest.approx(-0.75)
+    assert figures["cp_code_kick_to01_hi_fc"] == pytest.approx(0.2)
+    assert figures["cp_code_kick_worst_fc"] == pytest.approx(-0.75)
 
     # band 2 runs nearest 992 MHz at mid-rail, and its line gives the gain exactly
     kvco = BAND0_MID / (1 + 0.23 * 2) * 0.6 / 1.8
