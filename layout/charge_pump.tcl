@@ -190,8 +190,8 @@ set turned {M6 M62 M88 M89 M60 M61 M76 M77 M78 M80 M81 M84 M90 M91 M94 M98 M99 M
 # Wherever out and dump have tracks they lie side by side between two supply tracks, the entries
 # {shield NET}, which run as far as their neighbours and join NET's riser. Below N1 they sit furthest
 # from the row, so that no gate column of the sources crosses them. The bias lines have no switching
-# neighbour either: cp_en beside vbpc and cp_off beside vbn moved the mirrors at every enable, and the
-# dump buffer's tail carried that into out.
+# neighbour either: with out shielded, cp_en beside vbpc and cp_off beside vbn still left 0.8 fC of
+# enable kick.
 set below(N1) {{shield vss} out dump {shield vdd} gn_c gn_b {shield vss} vbn vbnc vbpc}
 set above(N1) {vss dump {shield vdd} nn_s dn_sc dn_sb dn_sa vbpc buf_t vbnc buf_d buf_o}
 # The steering nodes, out and dump keep the tracks next to their rows, and the drivers' nodes the next
@@ -207,9 +207,9 @@ set above(P1) {vdd pn_s pin_s up_sc up_sb up_sa vbnc vbpc buf_d buf_o {shield vs
 
 # The riser channel, right to left. out and dump each run between two supply risers, and the dump
 # buffer's nodes and the bias lines come next. The code logic and cp_en rise furthest out, beyond a vdd
-# shield, because cp_en beside out and icp1 beside dump coupled about 8 fF each, and that charge reached
-# the filter at every enable and code switch (failure note on the enable kick of the drawn pump). A
-# shield riser {shield NET} meets only the tap straps of NET's rows.
+# shield, because cp_en beside out and icp1 beside dump coupled about 8 fF each, and every enable put
+# cp_en's share into the filter (failure note on the enable kick of the drawn pump). A shield riser
+# {shield NET} meets only the tap straps of NET's rows.
 set risers {vss out vdd dump {shield vss} buf_o buf_d iref vbn vbnc vbpc nn_s dn_sa dn_sb dn_sc pn_s pin_s up_sa up_sb up_sc {shield vdd} gn_b gn_c gp_b gp_c b_on c_on bit0_off bit1_off cp_off icp0 icp1 cp_en}
 set quiet {out dump}
 set bias {vbn vbnc vbpc iref}
@@ -520,8 +520,8 @@ getcell $cells(r1) child 0 0 parent [grid $x_res]um [grid [expr {$y_bufz - 8.0}]
 stack $x_res $y_bufz m1 m4
 hline m4 [expr {$x_res - 0.25}] $x_c1 $y_bufz 0.5
 # dump: the resistor's bottom end drops on metal1 to dump's track above row N1. The hold capacitor's top
-# plate is reached on metal4 along that track and up past the vss tab, because a strap straight across
-# row N2's gate columns coupled the code and enable lines into dump.
+# plate is reached on metal4 along that track and up past the vss tab, which keeps the strap off row
+# N2's gate columns and the drivers' risers.
 set y_rbot [expr {$y_bufz - 16.0}]
 set y_dump [track_y N1 above dump]
 dot m1 $x_res $y_rbot 0.19
