@@ -35,7 +35,48 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 - Last inverters of the p half: nfet W 2.52, L 0.15 and pfet W 3, L 0.3. Of the n half: pfet W 4, L 0.15 and nfet W 1.5, L 0.3. The weak device's slow edge sets how long both switches share the current, so its threshold spread turns into charge, and it is drawn at twice the minimum length for area. It must also finish its swing well inside the shortest reset pulse. With a weak pfet W 1.68, L 0.35 and a weak nfet W 0.84, L 0.3, and half the first-stage widths, neither dump switch turned off in lock, and the transfer slope at lock rose to 3.0 to 4.4 times the pump current (figures below). The strong device turns its switch on well inside the weak edge.
 - 5 fF and 2 fF wire load estimates on out and dump.
 
+## Drawing
+
+The layout script draws four rows of single-finger devices, bottom to top N1 (n sources, bias diodes, the buffer's input pair), N2 (n cascodes and steering pair, the n halves of the drivers, n code logic), P2 (the same for p) and P1 (p sources, bias, the buffer's load and output stage), with the two MIM capacitors to the right of the middle rows and the buffer's resistor to the left. Tracks run on metal2 above and below each row. A net on more than one row rises on metal3 in a channel left of the rows, except the drives and driver nodes, which rise in a space before each half's drivers and go on to the top edge. Every port is labelled on metal3 at the top edge.
+
+The risers in the channel, from the rows outwards:
+
+- vss, out, vdd, dump and a second vss riser, so that out and dump each run between two supply lines over their whole length. The shield riser meets only the tap straps of the n rows.
+- buf_o, buf_d and iref, then the bias lines (vbn, vbnc, vbpc) and the unit source nodes.
+- A vdd shield riser, which meets the tap straps of the p rows.
+- The code logic (gn_b, gn_c, gp_b, gp_c, b_on, c_on, bit0_off, bit1_off), cp_off, icp0, icp1 and cp_en, furthest out.
+
+On the tracks, out and dump (side by side where both have one) lie between a vss and a vdd track in every row region. Below N1 they sit on the far side of the gate tracks, so that no gate column of the sources crosses them. No enable, drive, driver or code net runs beside a bias line (vbn, vbnc, vbpc, iref), and a supply track lies between them where the order cannot change. dump reaches the hold capacitor and the resistor along its own track above N1, under a metal4 strap of the same net. The script stops on a track order that breaks these rules. Before this floorplan cp_en ran beside out and icp1 beside dump, and the pump kicked the loop at every enable (failure note on the enable kick of the drawn pump).
+
+Extracted coupling from out and dump to the digital ports (fF), from `make pump-figures CORNER=tt` on c2889bb, the netlist of `make extracted`. The coupling does not depend on the corner.
+
+| Net | cp_en | icp0 | icp1 | up | up_b | dn | dn_b |
+|---|---|---|---|---|---|---|---|
+| out | 0.092 | 0.067 | 0.061 | 0 | 0.008 | 0 | 0 |
+| dump | 0.102 | 0.074 | 0.072 | 0.057 | 0.081 | 0.057 | 0.057 |
+
+The same extraction before the new floorplan (345f12c) gave 7.92 fF from cp_en to out and 8.25 fF from icp1 to dump. The drawing is 123.0 x 105.1 um (12924 um2, the area figure of `signoff run signoff/charge_pump.toml` on c2889bb), against 121.6 x 96.6 um before. The shield tracks add the height.
+
 ## Measured figures
+
+### Kicks on the drawn pump
+
+The figures below are from the extracted pump of c2889bb, whose drawing is that of the present commit (557a4e0 changes comments only and extracts to the same netlist). The enable kick into the filter, the code-switch kick, the ripple and the spur come from `make pump-figures CORNER=C`. The enable kick into a held out and the transfer come from testbench cp_transfer on the extracted pump through the development simulator (`pump_transfer` of the blocks bench on `simulator(corner, folder, extracted ring, extracted pump)`, an uncommitted script), and the offset from `signoff run signoff/charge_pump.toml` (SIGNOFF PASS, the layout fault caught by lvs).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Enable kick into the filter (fC) | -0.081 | 0.017 | -0.032 | under 1 |
+| Enable kick into a held out, vdd/3, vdd/2 and 2vdd/3 (fC) | -0.04, -0.04, -0.04 | -0.01, -0.01, -0.01 | -0.06, -0.06, -0.06 | |
+| Code-switch kick into a held out, worst of 11 to 00, 01 and 10 over vdd/3 to 2vdd/3 (fC) | -0.284 | -0.287 | -0.313 | under 1 |
+| Static phase offset at vdd/3, vdd/2 and 2vdd/3 (ps) | 2.4, 8.6, 10.9 | 1.1, 6.8, 4.4 | 3.9, 7.6, 14.9 | +-120 |
+| Transfer zero at vdd/2 (ps) | 8.2 | 6.0 | 10.1 | |
+| Transfer slope at lock, vdd/2 (uA) | 30.2 | 23.5 | 38.4 | |
+| 32 MHz ripple on vctrl in lock (uV) | 2.69 | 4.32 | 2.07 | |
+| Reference spur (dBc) | -91.5 | -88.3 | -91.5 | |
+
+The code-switch kick is largest when the code falls to 00 at vdd/3. It is taken into a held out, which bounds the charge that reaches the filter. The drawing before the new floorplan gave 14.8, 14.5 and 14.9 fC for the enable kick into a held out (table below), and -0.95 fC for the worst code-switch kick at tt (345f12c, the same testbench). The ripple was about 10 uV and the spur about -80 dBc on the same bench before (86afea3, below). With out and dump shielded but the bias lines not yet (364645b) the ripple at tt was still 9.43 uV, so most of it came from the drives and driver nodes beside vbn and vbpc.
+
+The offset at every point has moved by +4 to +11 ps against the drawing of 3b24a88, and the transfer slope by +1.3, +1.2 and +0.2 uA. Neither has been traced. The mismatch rows of the table below have not been rerun on this drawing.
 
 ### Switch drivers, drawn
 
@@ -58,7 +99,7 @@ A first cut (uncommitted, the same commands) had half the first-stage widths, a 
 
 ### The present pump, drawn and schematic
 
-The pump's own figures at each corner on its extracted layout beside its schematic, from `make pump-figures CORNER=C` and `make pump-figures CORNER=C PUMP=schematic` on 86afea3 (the cells of 3b24a88 with the switch drivers; development headers, each corner at its own temperature, the extracted ring in both). Currents are at vdd/2 from a bench sink of 20 uA times vdd/1.8, the mismatch is the worst over vdd/3 to 2vdd/3, the leakage is at 125 C at every corner, and the spur takes the extracted ring's gain at 992 MHz and trim 64 (632.8, 569.8 and 821.4 MHz/V at tt, ss and ff, band 2, 0 and 4).
+The pump's own figures at each corner on its extracted layout beside its schematic. The extracted columns come from `make pump-figures CORNER=C` on c2889bb, and the schematic columns from `make pump-figures CORNER=C PUMP=schematic` on 86afea3, whose cells and testbenches are those of c2889bb (development headers, each corner at its own temperature, the extracted ring in both). Currents are at vdd/2 from a bench sink of 20 uA times vdd/1.8, the mismatch is the worst over vdd/3 to 2vdd/3, the leakage is at 125 C at every corner, and the spur takes the extracted ring's gain at 992 MHz and trim 64 (632.8, 569.8 and 821.4 MHz/V at tt, ss and ff, band 2, 0 and 4).
 
 | Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
 |---|---|---|---|---|---|---|
@@ -66,12 +107,13 @@ The pump's own figures at each corner on its extracted layout beside its schemat
 | dn at codes 00, 01, 10, 11 (uA) | 10.00, 20.00, 30.00, 40.00 | 10.01, 20.02, 30.05, 40.06 | 9.50, 19.00, 28.49, 37.98 | 9.51, 19.01, 28.53, 38.03 | 10.50, 21.01, 31.51, 42.01 | 10.52, 21.03, 31.58, 42.10 |
 | up and dn mismatch, codes 00, 01, 10, 11 (%) | 0.16, 0.22, 0.31, 0.42 | 0.16, 0.23, 0.47, 0.57 | 0.43, 0.62, 0.91, 1.35 | 0.45, 0.66, 1.11, 1.62 | 0.11, 0.12, 0.13, 0.15 | 0.12, 0.12, 0.35, 0.32 |
 | off leakage at 125 C (nA) | 0.0098 | 0.0098 | 0.0099 | 0.0098 | 0.0098 | 0.0097 |
-| enable kick, vctrl step (mV) | 2.65 | -0.0072 | 2.68 | -0.0036 | 2.52 | -0.0050 |
-| enable kick, charge into the filter (fC) | 10.06 | 0.041 | 9.54 | 0.010 | 10.43 | 0.044 |
-| 32 MHz ripple on vctrl in lock (uV) | 10.15 | 3.66 | 11.07 | 5.20 | 9.92 | 4.78 |
-| reference spur (dBc) | -80.0 | -88.8 | -80.1 | -86.7 | -77.9 | -84.2 |
+| enable kick, vctrl step (mV) | -0.0205 | -0.0072 | -0.0072 | -0.0036 | -0.0243 | -0.0050 |
+| enable kick, charge into the filter (fC) | -0.081 | 0.041 | 0.017 | 0.010 | -0.032 | 0.044 |
+| code-switch kick into a held out, worst (fC) | -0.284 | @TT_SCH@ | -0.287 | @SS_SCH@ | -0.313 | @FF_SCH@ |
+| 32 MHz ripple on vctrl in lock (uV) | 2.69 | 3.66 | 4.32 | 5.20 | 2.07 | 4.78 |
+| reference spur (dBc) | -91.5 | -88.8 | -88.3 | -86.7 | -91.5 | -84.2 |
 
-The drivers leave the currents, their match and the leakage as they were, since the units, cascodes and steering pairs did not change. The ripple and the spur rise by about 5 dB on the extraction, and the enable kick into the filter from about 8 to 10 fC. On the schematic the kick is still a few microvolts, so the drawing adds it, and its cause has not been traced. The loop bench's model takes the kick that the transfer testbench gives into a held out, and the plant the charge of this testbench, which reaches the filter. The spur here takes the gain at the lock point of 992 MHz, where the blocks bench takes it at mid-rail.
+The currents, their match and the leakage are those of the drawing before the new floorplan, to the last digit. That drawing (86afea3) gave an enable kick of 2.65, 2.68 and 2.52 mV (10.06, 9.54 and 10.43 fC into the filter), 10.15, 11.07 and 9.92 uV of ripple and a spur of -80.0, -80.1 and -77.9 dBc at tt, ss and ff. The extracted ripple now lies below the schematic's. The loop bench's model takes the kick that the transfer testbench gives into a held out, and the plant the charge of this testbench, which reaches the filter. The spur here takes the gain at the lock point of 992 MHz, where the blocks bench takes it at mid-rail.
 
 ### History: the pump with pass gates, drawn and schematic
 
