@@ -109,11 +109,10 @@ The pump's own figures at each corner on its extracted layout beside its schemat
 | off leakage at 125 C (nA) | 0.0098 | 0.0098 | 0.0099 | 0.0098 | 0.0098 | 0.0097 |
 | enable kick, vctrl step (mV) | -0.0205 | -0.0072 | -0.0072 | -0.0036 | -0.0243 | -0.0050 |
 | enable kick, charge into the filter (fC) | -0.081 | 0.041 | 0.017 | 0.010 | -0.032 | 0.044 |
-| code-switch kick into a held out, worst (fC) | -0.284 | @TT_SCH@ | -0.287 | @SS_SCH@ | -0.313 | @FF_SCH@ |
 | 32 MHz ripple on vctrl in lock (uV) | 2.69 | 3.66 | 4.32 | 5.20 | 2.07 | 4.78 |
 | reference spur (dBc) | -91.5 | -88.8 | -88.3 | -86.7 | -91.5 | -84.2 |
 
-The currents, their match and the leakage are those of the drawing before the new floorplan, to the last digit. That drawing (86afea3) gave an enable kick of 2.65, 2.68 and 2.52 mV (10.06, 9.54 and 10.43 fC into the filter), 10.15, 11.07 and 9.92 uV of ripple and a spur of -80.0, -80.1 and -77.9 dBc at tt, ss and ff. The extracted ripple now lies below the schematic's. The loop bench's model takes the kick that the transfer testbench gives into a held out, and the plant the charge of this testbench, which reaches the filter. The spur here takes the gain at the lock point of 992 MHz, where the blocks bench takes it at mid-rail.
+The currents, their match and the leakage are those of the drawing before the new floorplan, to the last digit. That drawing (86afea3) gave an enable kick of 2.65, 2.68 and 2.52 mV (10.06, 9.54 and 10.43 fC into the filter), 10.15, 11.07 and 9.92 uV of ripple and a spur of -80.0, -80.1 and -77.9 dBc at tt, ss and ff. The extracted ripple now lies below the schematic's. The code-switch kick (table above) has no schematic figure, because testbench cp_code_kick on the schematic pump had not finished at tt after 37 minutes of CPU, where the extracted pump takes under 3 minutes. The loop bench's model takes the kick that the transfer testbench gives into a held out, and the plant the charge of this testbench, which reaches the filter. The spur here takes the gain at the lock point of 992 MHz, where the blocks bench takes it at mid-rail.
 
 ### History: the pump with pass gates, drawn and schematic
 
