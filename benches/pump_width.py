@@ -35,11 +35,16 @@ def read_sweep(figures, period):
         cycles = sorted(int(key.rsplit("_", 1)[1]) for key in figures if key.startswith(f"width_{side}_ps_"))
         if len(cycles) < 4:
             raise WidthError(f"cp_width: {len(cycles)} widths for {side}")
-        widths = [figures[f"width_{side}_ps_{k}"] * 1e-12 for k in cycles]
-        # a crossing missed in its own cycle is found in the next one
-        starts = [figures.get(f"width_{side}_on_ps_{k}", math.nan) * 1e-12 for k in cycles]
-        if not all(0 < start < period / 2 for start in starts):
+        # A crossing missed in its own cycle is found in the next one. The narrowest pulses can be runts
+        # whose drives never cross at a slow corner, so those are dropped from the front.
+        inside = [0 < figures[f"width_{side}_on_ps_{k}"] * 1e-12 < period / 2 for k in cycles]
+        while cycles and not inside[0]:
+            cycles, inside = cycles[1:], inside[1:]
+        if not all(inside):
             raise WidthError(f"cp_width: {side} pulse starts outside its cycle")
+        if len(cycles) < 4:
+            raise WidthError(f"cp_width: {len(cycles)} widths for {side} with both drives crossing")
+        widths = [figures[f"width_{side}_ps_{k}"] * 1e-12 for k in cycles]
         if not all(b > a > 0 for a, b in zip(widths, widths[1:])):
             raise WidthError(f"cp_width: {side} widths not rising")
         sign = 1 if side == "up" else -1
@@ -65,16 +70,29 @@ def slopes(widths, charges):
     return middles, values
 
 
-def settled_from(sweep, tolerance=TOLERANCE):
-    """The width from which every later dQ/dw stays within tolerance of the settled current."""
+def settled_from(sweep, tolerance=TOLERANCE, reference=None):
+    """The width from which every later dQ/dw stays within tolerance of reference (the settled current if
+    not given)."""
+    reference = sweep.current if reference is None else reference
     middles, values = slopes(sweep.widths, sweep.charges)
-    if not abs(values[-1] / sweep.current - 1) <= tolerance:
-        raise WidthError(f"dQ/dw {values[-1]:.3g} A at the widest pulse is not the current {sweep.current:.3g} A")
+    if not abs(values[-1] / reference - 1) <= tolerance:
+        raise WidthError(f"dQ/dw {values[-1]:.3g} A at the widest pulse is not {reference:.3g} A")
     index = len(values) - 1
-    while index > 0 and abs(values[index - 1] / sweep.current - 1) <= tolerance:
+    while index > 0 and abs(values[index - 1] / reference - 1) <= tolerance:
         index -= 1
     # the pair before the first good one ends at this width
     return sweep.widths[index]
+
+
+def slope_at(sweep, width):
+    """dQ/dw at a width, linear between the middles of neighbouring pairs."""
+    middles, values = slopes(sweep.widths, sweep.charges)
+    if not middles[0] <= width <= middles[-1]:
+        raise WidthError(f"{width:.3g} s outside the swept widths")
+    for (m0, v0), (m1, v1) in zip(zip(middles, values), zip(middles[1:], values[1:])):
+        if m0 <= width <= m1:
+            return v0 + (v1 - v0) * (width - m0) / (m1 - m0)
+    return values[-1]
 
 
 def sweep(sim, code):
@@ -89,6 +107,7 @@ def main(argv=None):
     parser.add_argument("--codes", nargs="+", type=int, default=[0, 1, 2, 3])
     parser.add_argument("--pump", choices=["extracted", "schematic"], default="extracted")
     parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--at", type=float, nargs="*", default=[], help="widths in ps to read dQ/dw at")
     args = parser.parse_args(argv)
 
     drawn = [ROOT / "build" / "extracted" / "charge_pump.spice"] if args.pump == "extracted" else []
@@ -103,8 +122,10 @@ def main(argv=None):
         for (side, level), result in sweeps.items():
             middles, values = slopes(result.widths, result.charges)
             ratios = " ".join(f"{1e12 * m:.0f}:{v / result.current:.3f}" for m, v in zip(middles, values))
+            at = " ".join(f"{width:g}:{slope_at(result, width * 1e-12) / result.current:.3f}" for width in args.at)
             print(f"{corner} code {code:02b} {side} {level} current {1e6 * result.current:.2f} uA"
-                  f" settled from {1e12 * settled_from(result):.0f} ps  dQ/dw over I at {ratios}")
+                  f" settled from {1e12 * settled_from(result):.0f} ps  dQ/dw over I at {ratios}"
+                  + (f"  at {at}" if at else ""))
 
 
 if __name__ == "__main__":

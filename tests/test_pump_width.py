@@ -1,6 +1,6 @@
 import pytest
 
-from benches.pump_width import Sweep, WidthError, read_sweep, settled_from, slopes
+from benches.pump_width import Sweep, WidthError, read_sweep, settled_from, slope_at, slopes
 
 PERIOD = 31.25e-9
 WIDTHS_PS = [100, 200, 300, 400, 500, 600]
@@ -54,6 +54,16 @@ def test_settled_from_finds_the_end_of_the_excess():
         settled_from(Sweep(widths, charges(20e-6, 0), 10e-6))
 
 
+def test_slope_at_interpolates_between_pairs():
+    widths = [w * 1e-12 for w in WIDTHS_PS]
+    sweep = Sweep(widths, charges(20e-6, 300), 20e-6)
+    assert slope_at(sweep, 200e-12) == pytest.approx(26e-6)
+    assert slope_at(sweep, 300e-12) == pytest.approx(23e-6)
+    assert slope_at(sweep, 500e-12) == pytest.approx(20e-6)
+    with pytest.raises(WidthError):
+        slope_at(sweep, 50e-12)
+
+
 # DECK FIGURES
 
 def test_read_sweep_turns_the_dn_half_positive():
@@ -69,6 +79,15 @@ def test_read_sweep_rejects_a_pulse_found_in_the_next_cycle():
     values["width_up_on_ps_3"] = 1e12 * PERIOD
     with pytest.raises(WidthError):
         read_sweep(values, PERIOD)
+
+
+def test_read_sweep_drops_leading_runts():
+    values = figures()
+    values["width_dn_on_ps_1"] = 1e12 * PERIOD + 250
+    values["width_dn_ps_1"] = values["width_dn_ps_2"]
+    sweeps = read_sweep(values, PERIOD)
+    assert sweeps[("dn", "mid")].widths[0] == pytest.approx(200e-12)
+    assert sweeps[("up", "mid")].widths[0] == pytest.approx(100e-12)
 
 
 def test_read_sweep_rejects_missing_and_wrong_sign():
