@@ -123,9 +123,11 @@ def main(argv=None):
             middles, values = slopes(result.widths, result.charges)
             ratios = " ".join(f"{1e12 * m:.0f}:{v / result.current:.3f}" for m, v in zip(middles, values))
             at = " ".join(f"{width:g}:{slope_at(result, width * 1e-12) / result.current:.3f}" for width in args.at)
+            # With the other half in dump, dump drifts through a long pulse, so the widest pair is the
+            # reference for where the turn-on transient ends.
             print(f"{corner} code {code:02b} {side} {level} current {1e6 * result.current:.2f} uA"
-                  f" settled from {1e12 * settled_from(result):.0f} ps  dQ/dw over I at {ratios}"
-                  + (f"  at {at}" if at else ""))
+                  f" transient over from {1e12 * settled_from(result, reference=values[-1]):.0f} ps"
+                  f"  dQ/dw over I at {ratios}" + (f"  at {at}" if at else ""))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # charge_pump
 
-The pump is a cascoded current-steering pump. Each half has four 10 uA source units in three groups (one always on, one for icp0, two for icp1), a cascode for each group and a steering pair. The units run all the time, also while the pump is disabled, and the pair sends their current either to out or to a dump node, so no node between a source and its switch ever swings when the pump turns on or off. dump is held at out by a two-stage buffer, so the steering node sits at the same voltage whichever path it feeds. In lock both halves steer to out together for the 250 ps reset pulse, and between pulses the up current flows into dump and the dn current out of it.
+The pump is a cascoded current-steering pump. Each half has four 10 uA source units in three groups (one always on, one for icp0, two for icp1), a cascode for each group and a steering pair. The units run all the time, also while the pump is disabled, and the pair sends their current either to out or to a dump node, so no node between a source and its switch ever swings when the pump turns on or off. dump is held at out by a two-stage buffer, so the steering node sits at the same voltage whichever path it feeds. In lock both halves steer to out together for the detector's reset pulse (0.42 to 0.66 ns), and between pulses the up current flows into dump and the dn current out of it.
 
 ## Design
 
@@ -36,6 +36,31 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 - 5 fF and 2 fF wire load estimates on out and dump.
 
 ## Measured figures
+
+### Each half against pulse width, drawn
+
+Each half was driven alone through two inverters sized as the detector's last ones (pfet W 3.36, nfet W 1.68, L 0.15) and 4 fF of route, with the other half's drives idle in the dump state and cp_en high. One pulse comes each reference cycle of 31.25 ns, the first width is repeated so that every read pulse follows another, and the charge is read into out held at vdd/3, vdd/2 and 2vdd/3 (testbench cp_width, `python3 -m benches.pump_width --workers 2` on 5374f41, the extracted pump of 345f12c with its bias cell, development headers, each corner at its own temperature). The width is taken where the half's two drives cross, as the detector's reset pulse is. dQ/dw is taken between neighbouring widths (about 50 ps to 1.5 ns, thirteen widths) and given over the up half's current at the end of a 40 ns pulse at the same voltage. Peak and 5 % width are the worst of the three voltages, the other columns their range. The old reset is that of 345f12c (237, 306 and 183 ps at tt, ss and ff) and the new one that of 1d6aa5c (528, 655 and 416 ps).
+
+| Corner, code | up current (uA) | up peak | up within 5 % from (ps) | up at the old reset | up at the new reset | dn peak | dn transient over from (ps) | dn at the old reset | dn at the new reset | dn at 1.35 ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 00 | 10.1 | 3.2 | 401 | 1.22 to 1.37 | 0.99 to 1.00 | 2.3 | 401 | 1.15 to 1.29 | 1.08 to 1.10 | 1.09 to 1.10 |
+| tt, 01 | 20.1 | 3.1 | 300 | 1.24 to 1.33 | 1.01 | 2.1 | 249 | 1.12 to 1.18 | 1.05 to 1.06 | 1.06 |
+| tt, 10 | 30.1 | 3.0 | 501 | 1.23 to 1.31 | 1.01 | 1.9 | 249 | 1.12 to 1.16 | 1.04 | 1.05 |
+| tt, 11 | 40.1 | 2.8 | 300 | 1.24 to 1.28 | 1.02 | 1.9 | 249 | 1.10 to 1.15 | 1.03 | 1.04 to 1.05 |
+| ss, 00 | 8.2 | 2.5 | 702 | 1.19 to 1.24 | 0.99 to 1.06 | 2.2 | 298 | 1.21 to 1.23 | 1.07 to 1.08 | 1.08 |
+| ss, 01 | 16.3 | 2.6 | 400 | 1.19 to 1.22 | 1.00 to 1.02 | 2.5 | 298 | 1.14 to 1.18 | 1.04 to 1.05 | 1.04 to 1.05 |
+| ss, 10 | 24.5 | 2.6 | 501 | 1.18 to 1.24 | 1.01 | 2.6 | 298 | 1.12 to 1.15 | 1.03 | 1.03 to 1.04 |
+| ss, 11 | 32.6 | 2.6 | 400 | 1.20 to 1.23 | 1.01 to 1.02 | 2.6 | 298 | 1.10 to 1.13 | 1.02 to 1.03 | 1.02 to 1.04 |
+| ff, 00 | 12.3 | 2.3 | 250 | 1.08 to 1.40 | 0.99 to 1.00 | 2.6 | 301 | 1.25 to 1.46 | 1.09 to 1.11 | 1.09 |
+| ff, 01 | 24.6 | 2.3 | 250 | 1.19 to 1.41 | 1.00 to 1.01 | 2.6 | 301 | 1.21 to 1.31 | 1.06 | 1.07 |
+| ff, 10 | 36.9 | 2.4 | 301 | 1.22 to 1.38 | 1.02 | 2.6 | 301 | 1.18 to 1.27 | 1.04 | 1.06 |
+| ff, 11 | 49.1 | 2.4 | 250 | 1.24 to 1.35 | 1.01 | 2.6 | 301 | 1.17 to 1.25 | 1.04 | 1.05 to 1.06 |
+
+A half carries almost nothing until its drives have been apart for about 100 ps, because the switch drivers beside the steering pairs take 100 to 150 ps to move the switch gates and a narrower pulse does not make them swing fully. Its charge then catches up with the current within the next 100 to 200 ps, so dQ/dw peaks at 2 to 3 times the current near 150 to 200 ps. The up half is within 5 % of its current from 250 to 300 ps at ff, 300 to 500 ps at tt and 400 to 700 ps at ss, where the slowest is code 00 at 2vdd/3. The detector's reset is set from this (detector note).
+
+The dn half's turn-on transient is over by 250 to 400 ps as well, but its dQ/dw stays 2 to 10 % above the current out to 1.5 ns, most at the lowest code. While a dn pulse lasts, the parked up half sends its whole current into dump and nothing takes it out. dump rose from 0.89 to 1.41 V over the 40 ns pulse at tt and code 01, while in the up half's runs it fell by 0.13 V and came back, since the buffer can raise its pull-up current but has only its fixed sink to pull down. We take the dn half's excess for this testbench's, because in lock both halves leave dump together. It has not been measured with the up half on as well.
+
+At ss the narrowest pulse (a 70 ps source pulse) never makes the drives cross, and the sweep starts from the next width there.
 
 ### Switch drivers, drawn
 
