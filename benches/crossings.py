@@ -337,9 +337,10 @@ def pfd_rows(point):
     currents = point.cp_dc()
     icp = 0.5e-6 * (need(currents, "cp_iup_code1_ua", "cp_dc") + need(currents, "cp_idn_code1_ua", "cp_dc"))
     figures = pump.detector(point.sim, icp)
-    # Each pump half's dQ/dw is within 5 % of its current from about 300 ps at ff and 700 ps at ss (the
-    # pump's width sweep), and every picosecond of reset turns the up and dn mismatch into offset.
-    rows.add("reset pulse", figures["pfd_reset_ps"], "ps", between(450, 1000))
+    # Each pump half's dQ/dw is within 5 % of its current from about 300 ps at ff (the pump's width sweep),
+    # and every picosecond of reset turns the up and dn mismatch into offset: at 720 ps and more at ss
+    # the mismatch row was missed.
+    rows.add("reset pulse", figures["pfd_reset_ps"], "ps", between(350, 700))
     rows.add("dead zone", figures["pfd_dead_zone_ps"], "ps", at_most(5))
     rows.add("path skew, charge-based", figures["pfd_path_skew_ps"], "ps", at_most(10))
     rows.add("phase window", figures["pfd_ok_window_ns"], "ns")

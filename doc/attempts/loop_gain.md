@@ -55,3 +55,23 @@ The same deck with the errors in a shuffled order shows that a cycle also carrie
 The runts come from gates that the detector's weak edges drive through the pump's pass gates and wiring. Note that the detector's last inverters made twice as strong, which speeds every edge, raised the slope to 33.6 uA, so edge speed alone does not set it.
 
 The pump's switch drivers of 3b24a88 (design review RV22) drive the switch gates from static gates beside them. The same copy of the deck on that extracted pump (development run at tt) shows both dump-switch gates completing their swing at zero error (g_up to 1.76 V, g_dn_b to -0.04 V), yet the slope at lock stays at 28.9, 22.3 and 38.2 uA at tt, ss and ff (failure note on the drawn pump's switch gates). Its zero-error cycle shows the net current swinging by about 15 uA either way while both halves are on, with the dn half's charge leading the up half's by up to 1.2 fC in mid-pulse and the two meeting again by the end of the reset. Runt pulses are thus one cause of the excess but not the only one, and what remains has not been traced.
+
+## Attempt 3: a reset that outlasts each half's turn-on
+
+Each half of the drawn pump was first measured alone against the width of its drive pulse (width sweep in the charge_pump note). A half carries almost nothing for the first 100 ps or so, while its switch drivers move the switch gates, and then catches up, so its dQ/dw peaks at 2 to 3 times its current near 150 to 200 ps. At the old reset (237, 306 and 183 ps at tt, ss and ff) the up half's dQ/dw was still 1.08 to 1.41 times its current, and it is within 5 % from 250 to 300 ps at ff, 300 to 500 ps at tt and 400 to 700 ps at ss. This is the unsettled current that attempt 2 suspected. A reset beyond those widths reads each half in its flat part.
+
+The detector's clear now runs through a NAND, one inverter of the drivers' own device types at L 0.3 and a NOR with en_b, and the phase window is built from the same inverter (detector note). Resets of 0.42 to 1.08 ns were tried on copies of the detector's netlist with the transfer testbench at vdd/2 and code 01 (a copy with a 20 ps maximum time step, extracted pump, development headers; the committed 200 ps step moves the slope by several percent). The same circuit read in a deck with one control voltage and in one with three differs by up to 3 % (1.08 and 1.05 at ff for 1d6aa5c), which is the resolution of these figures.
+
+| Reset, tt / ss / ff (ps) | slope over current, tt / ss / ff |
+|---|---|
+| 237 / 306 / 183 (345f12c) | 1.44 / 1.37 / 1.56 |
+| 528 / 655 / 416 (1d6aa5c) | 0.99 / 0.98 / 1.05 |
+| 582 / not run / 460 | 1.02 / not run / 1.08 |
+| 684 / 837 / 541 (1d43d36) | 1.08 / 1.01 / 1.04 |
+| 831 / not run / 649 | 1.08 (200 ps step) / not run / 1.11 |
+| 1077 / not run / 836 | 1.07 (200 ps step) / not run / 1.09 |
+
+The excess falls from 37 to 56 % to a few percent, which is what the reset can buy. What stays at ff is a step of a few tenths of a femtocoulomb within about 60 ps of zero error, which does not shrink with a longer reset, so it is a second effect, where both halves turn on within one switch edge of each other. It has not been traced. A longer reset also spread the lock offset with mismatch past 120 ps at ss (failure note on the long reset at the slow corner), so the reset was kept at 0.42 to 0.66 ns, the shortest that reads each half's flat part at tt and ff.
+
+The slope at every corner and code on 1d6aa5c is in the detector note. Neither the blocks bench nor the loop model has been rerun on it, and bandwidth_max is therefore not shown met. At 1.1 times the current the committed typical plant gives 1.10 to 2.17 MHz (design review, RV25).
+
