@@ -64,7 +64,7 @@ The detector's clear now runs through a NAND, one inverter of the drivers' own d
 
 | Reset, tt / ss / ff (ps) | slope over current, tt / ss / ff |
 |---|---|
-| 237 / 306 / 183 (345f12c) | 1.44 / 1.37 / 1.56 |
+| 237 / 306 / 183 (345f12c) | 1.39 / 1.36 / 1.54 |
 | 528 / 655 / 416 (1d6aa5c) | 0.99 / 0.98 / 1.05 |
 | 582 / not run / 460 | 1.02 / not run / 1.08 |
 | 684 / 837 / 541 (1d43d36) | 1.08 / 1.01 / 1.04 |
