@@ -71,7 +71,7 @@ The detector's clear now runs through a NAND, one inverter of the drivers' own d
 | 831 / not run / 649 | 1.08 (200 ps step) / not run / 1.11 |
 | 1077 / not run / 836 | 1.07 (200 ps step) / not run / 1.09 |
 
-The excess falls from 37 to 56 % to a few percent, which is what the reset can buy. What stays at ff is a step of a few tenths of a femtocoulomb within about 60 ps of zero error, which does not shrink with a longer reset, so it is a second effect, where both halves turn on within one switch edge of each other. It has not been traced. A longer reset also spread the lock offset with mismatch past 120 ps at ss (failure note on the long reset at the slow corner), so the reset was kept at 0.42 to 0.66 ns, the shortest that reads each half's flat part at tt and ff.
+The excess falls from 36 to 54 % to a few percent, which is what the reset can buy. What stays at ff is a step of a few tenths of a femtocoulomb within about 60 ps of zero error, which does not shrink with a longer reset, so it is a second effect, where both halves turn on within one switch edge of each other. It has not been traced. A longer reset also spread the lock offset with mismatch past 120 ps at ss (failure note on the long reset at the slow corner), so the reset was kept at 0.42 to 0.66 ns, the shortest that reads each half's flat part at tt and ff.
 
 The slope at every corner and code on 1d6aa5c is in the detector note. Neither the blocks bench nor the loop model has been rerun on it, and bandwidth_max is therefore not shown met. At 1.1 times the current the committed typical plant gives 1.10 to 2.17 MHz (design review, RV25).
 
