@@ -39,7 +39,7 @@ The pump is a cascoded current-steering pump. Each half has four 10 uA source un
 
 ### Each half against pulse width, drawn
 
-Each half was driven alone through two inverters sized as the detector's last ones (pfet W 3.36, nfet W 1.68, L 0.15) and 4 fF of route, with the other half's drives idle in the dump state and cp_en high. One pulse comes each reference cycle of 31.25 ns, the first width is repeated so that every read pulse follows another, and the charge is read into out held at vdd/3, vdd/2 and 2vdd/3 (testbench cp_width, `python3 -m benches.pump_width --workers 2` on 5374f41, the extracted pump of 345f12c with its bias cell, development headers, each corner at its own temperature). The width is taken where the half's two drives cross, as the detector's reset pulse is. dQ/dw is taken between neighbouring widths (about 50 ps to 1.5 ns, thirteen widths) and given over the up half's current at the end of a 40 ns pulse at the same voltage. Peak and 5 % width are the worst of the three voltages, the other columns their range. The old reset is that of 345f12c (237, 306 and 183 ps at tt, ss and ff) and the new one that of 1d6aa5c (528, 655 and 416 ps).
+Each half was driven alone through two inverters sized as the detector's last ones (pfet W 3.36, nfet W 1.68, L 0.15) and 4 fF of route, with the other half's drives idle in the dump state and cp_en high. One pulse comes each reference cycle of 31.25 ns, the first width is repeated so that every read pulse follows another, and the charge is read into out held at vdd/3, vdd/2 and 2vdd/3 (testbench cp_width, run logs of `python3 -m benches.pump_width --workers 2` on 5374f41, whose printout stopped at the dn half and was mended in e371ec5, the extracted pump of 345f12c with its bias cell, development headers, each corner at its own temperature). The width is taken where the half's two drives cross, as the detector's reset pulse is. dQ/dw is taken between neighbouring widths (about 50 ps to 1.5 ns, thirteen widths) and given over the up half's current at the end of a 40 ns pulse at the same voltage. Peak and 5 % width are the worst of the three voltages, the other columns their range. The old reset is that of 345f12c (237, 306 and 183 ps at tt, ss and ff) and the new one that of 1d6aa5c (528, 655 and 416 ps).
 
 | Corner, code | up current (uA) | up peak | up within 5 % from (ps) | up at the old reset | up at the new reset | dn peak | dn transient over from (ps) | dn at the old reset | dn at the new reset | dn at 1.35 ns |
 |---|---|---|---|---|---|---|---|---|---|---|
