@@ -260,3 +260,43 @@ The landing that drew the charge pump was read as netlists, layout scripts, logi
      - high
      - A transfer testbench (cp_transfer) measures the charge per cycle of detector and extracted pump against phase error, 17 errors of either sign through the reset pulse, at vdd/3, vdd/2 and 2vdd/3, and its enable kick. The loop model delivers that charge each cycle and the kick before the first edge, the plant corrects each detector cycle to it, and the small-signal gain is its slope at lock. The ten cycles' mean error at ss came from the kick (11.5 fC on the extraction, none on the schematic), and the settling run's static error from the offset at the lock voltage. model_agreement is 4.15, 2.48 and 2.89 % at tt, ss and ff and the settling run's 1.54, 1.65 and 1.82 % (clean-clone CI run on b3496db), and with the pump's switch drivers 2.44, 2.23 and 1.25 % and 1.53, 1.78 and 1.04 % (clean-clone CI run on 8b298c0). The committed typical plant of the logic and dynamics benches carries the transfer as well (make model-params). The slope is 1.4 to 1.6 times the pump's current, which puts bandwidth_max at 2.66 to 3.16 MHz (signoff/pending). Runt pulses at the dump-switch gates explain part of the excess on the pump with pass gates, but not on the switch drivers (attempts record on the loop gain).
      - model_agreement, the settling run's agreement, bandwidth_min, bandwidth_max, peaking; tests/test_pump_transfer.py; the whole transistor run on the extracted ring and pump
+
+Review of the pump's switch drivers and the model on the pump's transfer
+------------------------------------------------------------------------
+
+The landing that gave the pump its own switch drivers and the model the drawn pump's transfer was read as netlists, layout script, extraction, RTL, plant and notes. With the model on the drawn pump's transfer, the binding bandwidth row was missed at every corner. RV25 to RV27 are repaired in the detector, the pump's drawing, the benches and the plant. RV28 and RV29 stay open for the work on every resting lock point and on fast relock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV25
+     - The transfer's slope at lock was 1.4 to 1.6 times the pump's current (28.9, 22.3 and 38.2 uA at tt, ss and ff against 20.0, 16.3 and 24.5 uA), so bandwidth_max read 2.83, 2.66 and 3.16 MHz. Each half's current at the end of the 249, 319 and 194 ps reset was far from settled.
+     - high
+     - A width sweep of each pump half alone (testbench cp_width, the other half parked in dump, codes 00 to 11, three control voltages) shows almost no charge for the first 100 ps, while the switch drivers move the gates, and dQ/dw at 2 to 3 times the current near 150 to 200 ps. It is within 5 % of the current from 250 to 300 ps at ff, 300 to 500 ps at tt and 400 to 700 ps at ss. The detector's reset now runs from one delay stage, a NAND of the two flops, one L 0.3 inverter of the drivers' device types and a NOR with en_b, and the phase window is eight copies of that stage. The reset is 527, 654 and 416 ps and the window 1.88, 2.43 and 1.45 ns at tt, ss and ff. The slope at lock at code 01 and vdd/2 is 1.02, 1.00 and 1.04 times the current, and the present filter gives 1.02 to 2.00, 0.85 to 1.99 and 1.20 to 2.08 MHz with 2.08, 1.88 and 2.34 dB (blocks bench of the clean-clone .ci/run on 39b0185). Over every code and control voltage the slope is 0.99 to 1.13 times the current, and what remains is a step of a few tenths of a femtocoulomb within 60 ps of zero error that a longer reset does not remove (pump_transfer_slope, pending). The 12 mismatch samples span -55.3 to 80.9, -83.0 to 110.4 and -33.8 to 68.5 ps (same run), about half again wider than with the short reset, and a longer reset of 0.54 to 0.84 ns missed the mismatch row at ss (failure note on the long reset at the slow corner).
+     - bandwidth_min, bandwidth_max, peaking, typical_filter_bandwidth_max, static_phase_error_mismatch, static_phase_error_mismatch_corners; pump_slope_ratio_codeC_lo, _mid and _hi printed by blocks; tests/test_pump_width.py
+   * - RV26
+     - The drawn pump kicked 14.8, 14.5 and 14.9 fC into a held out at every enable, from 7.92 fF between cp_en and out, and icp1 ran beside dump with 8.25 fF.
+     - medium
+     - The risers are reordered so that out and dump each run between two supply lines over their whole length, with the code logic and cp_en furthest out, and no switching net runs beside a bias line. The script stops on a track order that breaks these rules. The coupling from out and dump to every digital port is 0.06 to 0.10 fF, printed by the pump figures. The enable kick into the filter is -0.08, 0.02 and -0.03 fC and the worst code-switch kick into a held out -0.28, -0.29 and -0.31 fC at tt, ss and ff (make pump-figures on c2889bb). The last 0.84 fC came from cp_en beside vbpc and cp_off beside vbn (failure note on the enable kick of the drawn pump). The drawing grew to 12924 um2.
+     - cp_kick_fc and cp_code_kick printed by blocks; the coupling, enable kick and code-switch kick of make pump-figures; tests/test_pump_figures.py; charge_pump_cascode_bias
+   * - RV27
+     - The logic acquires at code 11 on a transfer measured at code 01 and scaled by the ratio of currents, and the switch from 11 to the register's code at lock carried no charge.
+     - medium
+     - cp_transfer runs at one code, and the blocks bench runs it at codes 00 to 11 side by side at every corner. The plant takes the table of the code its controls give and stops with an error naming a missing code. cp_code_kick measures the charge of the switch from 11 to 00, 01 and 10 into a held out at three control voltages, and the plant adds it at the switch. Scaling code 01's table had put the slope within 2.4 to 3.6 % of the other codes' own, but not their zeros (2.7 to 13.5 ps at 2vdd/3 on the old detector). A switch into code 11 is not measured, and the plant adds no charge for it.
+     - relock, cold_start, temperature_ramp; tests/test_plant.py, tests/test_pump_transfer.py and tests/test_pump_code_kick.py
+   * - RV28
+     - The loop's gain goes as 1/Rd and with the V-to-I's Gm/I over the window and temperature, and the clamp allows 1.33 times the mid-rail current at 125 C, so the bandwidth spreads by about two to one over the codes reached.
+     - high
+     - Open. It is taken by the work on every lock point the logic can rest in, with the V-to-I's clamp above the window. With the linear pump the bandwidth at trim 64 and the corner's own temperature is 0.71 to 1.46 MHz at ss, under 0.8 MHz right after a search (blocks bench of the clean-clone .ci/run on 39b0185).
+     - bandwidth_min, bandwidth_max and peaking at every resting lock point and at the crossings (missing); crossings:loop:peaking, crossings:loop:bandwidth_min and crossings:loop:bandwidth_max (pending)
+   * - RV29
+     - Relock rests on the mid-rail preset, C1's charge through R and about 1 us of fixed time, not on the bandwidth.
+     - medium
+     - Open. It is taken by the work on fast relock. Relock is 2.38, 2.50 and 2.16 us at tt, ss and ff with the linear pump (blocks bench of the clean-clone .ci/run on 39b0185), and relock_fast (1.5 us) is missed.
+     - relock, relock_fast

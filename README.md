@@ -18,70 +18,73 @@ assure-lock is a clock generator IP for a SoC on SKY130. It is an integer-N char
 
 The bank scales the load capacitance, so every band spans about the same share of its own frequency over the control window and the oscillator gain is nearly proportional to frequency, Kvco = kv f. At lock f = N Fref, so Kvco / N = kv Fref and the loop gain depends little on N. One pump current serves every N.
 
-The table gives Kvco / N at mid-rail and trim 64 for every N, each at the band that the band search picks for it, from the ring sweep of the blocks bench at tt in the clean-clone `.ci/run` on 5efd3d5 (drawn ring extracted, below). Over N = 16 to 31 it spreads by 16.5 % of its mean (32.6 % at ss and 12.0 % at ff, same run).
+The table gives Kvco / N at mid-rail and trim 64 for every N, each at the band that the band search picks for it, from the ring sweep of the blocks bench at tt in the clean-clone `.ci/run` on 39b0185 (drawn ring extracted, below). Over N = 16 to 31 it spreads by 16.5 % of its mean (32.6 % at ss and 12.0 % at ff, same run), as on 5efd3d5, since the ring has not changed.
 
 | N | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Kvco / N (MHz/V) | 27.95 | 28.69 | 27.10 | 28.45 | 27.03 | 28.44 | 27.15 | 25.97 | 28.23 | 27.10 | 26.06 | 25.09 | 26.87 | 25.94 | 25.08 | 24.27 |
 
-The long starve units of the split ring make kv rise on the slow bands, where the ring is fully starved (0.65 /V on band 0 and 0.91 /V on band 15 at tt), so Kvco / N falls towards N = 31. The filter is centred on that spread (R 11.8 kOhm, C1 55 pF at tt), and the bandwidth rows hold at the codes that the logic reaches.
+The long starve units of the split ring make kv rise on the slow bands, where the ring is fully starved (0.65 /V on band 0 and 0.91 /V on band 15 at tt), so Kvco / N falls towards N = 31. The filter is centred on that spread (R 11.8 kOhm, C1 55 pF at tt). The loop's small-signal gain is the slope of the pump's charge per cycle at lock, which the detector's delayed reset brings within 4 % of the pump's current at code 01, so Icp R Kvco / N sets the bandwidth as the plan intends. The bandwidth rows hold at the codes that the logic reaches once tracking has settled (1.02 to 2.00, 0.85 to 1.99 and 1.20 to 2.08 MHz at tt, ss and ff, same run). Right after a search, at trim 64 with tracking off, the bandwidth at ss and 125 C reaches down to 0.71 MHz, under the row (design review RV21 and RV28, open).
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` on commit 8b298c0 (empty HOME, 8 cores), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. assure_lock is SIGNOFF OPEN in that run: bandwidth_max, and with it the project's typical_filter_bandwidth_max, are missed and stand in signoff/pending, while the ring and the charge pump are SIGNOFF PASS. Against the run before (b3496db) each switch gate of the pump has its own driver beside its steering pair, and the detector's drives are full swing (design review RV22, pump note). The pump's offset no longer depends on its drive wiring, and its mismatch spread narrowed at every corner. The transfer's slope at lock, the model's small-signal gain, is now 28.9, 22.3 and 38.2 uA at tt, ss and ff where the pump's current is 20.0, 16.3 and 24.5 uA (28.1, 24.1 and 31.3 uA before), so the bandwidth, peaking, jitter, relock and cold start moved with it. The ring's figures are unchanged in their printed digits.
+The figures below come from the clean-clone `.ci/run` on commit 39b0185 (empty HOME, 8 cores, with one whole transistor loop on a core beside it), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. assure_lock, the ring and the charge pump are SIGNOFF PASS in that run. Against the run before (8b298c0) the detector's reset runs from one delay stage and is about twice as long (527, 654 and 416 ps at tt, ss and ff), long enough that each pump half's current has settled by its end, and the pump's risers are redrawn so that out and dump run between supply lines (design review RV25 and RV26, detector and pump notes). The transfer's slope at lock, the model's small-signal gain, is now 20.4, 16.3 and 25.5 uA at tt, ss and ff where the pump's current is 20.0, 16.3 and 24.5 uA (28.9, 22.3 and 38.2 uA before), so the bandwidth falls back inside its row with the filter unchanged, and the peaking, jitter, relock and cold start moved with it. The enable kick into the filter fell from about 10 fC to under 0.1 fC. The ring's figures are unchanged in their printed digits.
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
 | range_low, lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 214.7 | 155.6 | 298.1 | blocks, ring sweep, extracted layout |
 | range_high, highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1399 | 1118 | 1734 | blocks, ring sweep, extracted layout |
 | band_overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks, ring sweep, extracted layout |
-| trim_step (% of f) | at most 1 | 0.52 | 0.48 | 0.56 | blocks, ring sweep, extracted layout |
+| trim_step (% of f) | at most 1 | 0.52 | 0.47 | 0.55 | blocks, ring sweep, extracted layout |
 | divider_count, miscounted N | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks, divider schematic at 1.2 x the clamped maximum of the extracted ring |
-| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.43 to 2.83 | 1.16 to 2.66 | 1.77 to 3.16 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer; bandwidth_max missed, on signoff/pending |
-| peaking (dB) | at most 2.5 | 1.67 | 1.54 | 1.82 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
-| cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.0 | 14.5 | 14.4 | blocks, RTL around the plant of the corner (model) |
-| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.50 | 2.81 | 2.22 | blocks, RTL around the plant (model) |
+| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.02 to 2.00 | 0.853 to 1.99 | 1.20 to 2.08 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
+| peaking (dB) | at most 2.5 | 2.08 | 1.88 | 2.34 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
+| cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 13.9 | 14.4 | 14.4 | blocks, RTL around the plant of the corner (model) |
+| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.38 | 2.50 | 2.16 | blocks, RTL around the plant (model) |
 | temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
-| jitter, integrated from 10 kHz to 16 MHz at 992 MHz (ps rms) | at most 15 at ss | 6.20 | 7.55 | 5.77 | blocks, estimate: extracted ring and pump, other blocks schematic, loop shaping from the model (below) |
-| jitter_goal, the project's own (ps rms) | at most 10 at ss | | 7.55 | | the same estimate |
-| reference_spur (dBc) | at most -32 at ss | -78.5 | -81.1 | -77.2 | blocks, locked detector and pump bench with the extracted ring's Kvco, extracted pump |
+| jitter, integrated from 10 kHz to 16 MHz at 992 MHz (ps rms) | at most 15 at ss | 7.55 | 9.01 | 7.32 | blocks, estimate: extracted ring and pump, other blocks schematic, loop shaping from the model (below) |
+| jitter_goal, the project's own (ps rms) | at most 10 at ss | | 9.01 | | the same estimate |
+| reference_spur (dBc) | at most -32 at ss | -77.7 | -79.3 | -77.0 | blocks, locked detector and pump bench with the extracted ring's Kvco, extracted pump |
 | oscillator_fom, stretch, at 1 MHz from 992 MHz (dB) | at most -140 | -148.5 | -150.1 | -145.8 | blocks, estimate from the oscillator's phase noise and the V-to-I and ring power at 992 MHz |
-| power of the blocks at 992 MHz, sum of the power bench (mW) | | 5.41 | 4.00 | 6.15 | blocks, power by block, extracted ring and pump, other blocks schematic |
+| relock_fast, stretch (us) | at most 1.5 | 2.38 | 2.50 | 2.16 | blocks, RTL around the plant (model); missed, printed only |
+| power of the blocks at 992 MHz, sum of the power bench (mW) | | 5.42 | 4.01 | 6.16 | blocks, power by block, extracted ring and pump, other blocks schematic |
+
+The margins at the worst corner are 0.053 MHz on bandwidth_min (ss), 0.12 MHz on bandwidth_max (ff) and 0.16 dB on peaking (ff). The bandwidth spread over the codes reached (about two to one at ss) comes from the oscillator's gain (design review RV28), and the filter was not re-centred here.
 
 The loop, pump and trim benches of the same run hold the rows on transistors:
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
 | lock_typical, lock | at least 1 | 1 | 1 | 1 | loop, settling run and ten transistor cycles, extracted ring and pump |
-| static_phase_error, untrimmed (ps) | at most 120 | 6.57 | 14.2 | 8.46 | loop, the larger of the settling run (fitted ring stand-in, every other block on transistors, pump extracted) and the pump bench's offset at vdd/3, vdd/2 and 2vdd/3 |
-| model_agreement, larger of the two runs (%) | at most 20 | 2.44 | 2.23 | 1.25 | loop, settling run and ten cycles against the model |
-| power at 992 MHz, ten transistor cycles (mW) | at most 28 at tt (project goal 8) | 5.39 | 3.99 | 6.77 | loop, extracted ring and pump, other blocks schematic |
-| static_phase_error_mismatch, mean and 3 sigma of 12 samples, worst of vdd/3, vdd/2 and 2vdd/3 (ps) | -120 to 120 | -46.5 to 54.9 | -69.0 to 62.7 | -29.1 to 43.3 | pump, extracted pump with 4 fF of route on each drive, other blocks schematic, fixed seeds; ss and ff are the project's row static_phase_error_mismatch_corners |
+| static_phase_error, untrimmed (ps) | at most 120 | 19.96 | 7.59 | 15.72 | loop, the larger of the settling run (fitted ring stand-in, every other block on transistors, pump extracted) and the pump bench's offset at vdd/3, vdd/2 and 2vdd/3 |
+| model_agreement, larger of the two runs (%) | at most 20 | 3.35 | 3.90 | 2.26 | loop, settling run and ten cycles against the model |
+| power at 992 MHz, ten transistor cycles (mW) | at most 28 at tt (project goal 8) | 5.41 | 4.00 | 6.78 | loop, extracted ring and pump, other blocks schematic |
+| static_phase_error_mismatch, mean and 3 sigma of 12 samples, worst of vdd/3, vdd/2 and 2vdd/3 (ps) | -120 to 120 | -55.3 to 80.9 | -83.0 to 110.4 | -33.8 to 68.5 | pump, extracted pump with 4 fF of route on each drive, other blocks schematic, fixed seeds; ss and ff are the project's row static_phase_error_mismatch_corners |
 | trim_step_mismatch, mean and 3 sigma of 12 samples (%) | at most 1 | 0.55 | 0.51 | 0.55 | trim, schematic, fixed seeds; ss and ff are the project's row trim_step_mismatch_corners |
-| pump_phase_offset (charge_pump.toml), worst of vdd/3, vdd/2 and 2vdd/3 (ps) | -120 to 120 | -6.1 | -8.4 | 8.5 | pump, drawn pump extracted with its switch drivers, 4 fF of route on each drive, detector, bias cell and filter schematic |
+| pump_phase_offset (charge_pump.toml), worst of vdd/3, vdd/2 and 2vdd/3 (ps) | -120 to 120 | 4.3 | 6.3 | 12.2 | pump, drawn pump extracted with its switch drivers and shielded risers, 4 fF of route on each drive, detector, bias cell and filter schematic |
 
-The ten cycles started within 0.03 MHz of 992 MHz at every corner, with first errors of -241, -231 and -255 ps and mean errors of -160, -184 and -125 ps. The settling run agrees with the model to 1.53, 1.78 and 1.04 %, so the ten cycles give model_agreement at every corner. Before the model took the pump's transfer (run on 5efd3d5) they agreed to 15.7, 19.2 and 16.1 % and the settling run to 10.6, 13.6 and 7.4 %. With the pump's pass gates the ten cycles' mean error was traced to the drawn pump's enable kick (failure note on the disagreement on the drawn pump), which is now 14.8, 14.5 and 14.9 fC into a held out at tt, ss and ff. The pump bench's offsets at vdd/3, vdd/2 and 2vdd/3 are -6.1, -2.0 and 5.9 ps at tt, -8.4, -4.0 and 0.2 ps at ss and -3.5, -1.5 and 8.5 ps at ff, and the settling run's static phase error is 6.57, 14.18 and 5.95 ps.
+The ten cycles started within 0.03 MHz of 992 MHz at every corner, with first errors of -204, -203 and -201 ps and mean errors of -106, -129 and -76 ps. The settling run agrees with the model to 1.31, 2.28 and 1.14 %, so the ten cycles give model_agreement at every corner. The pump bench's offsets at vdd/3, vdd/2 and 2vdd/3 are -0.7, 4.2 and 4.3 ps at tt, -0.9, 6.3 and 1.7 ps at ss and 2.0, 6.2 and 12.2 ps at ff, and the settling run's static phase error is 19.96, 7.59 and 15.72 ps, which sets the row. The settling run ends 3 us after the step, and with the loop's gain back at the pump's current its last cycles still carry some of the step's slow tail through the filter's zero, which the lock plot shows. The longer reset widened the mismatch spread by about half (failure note on the long reset at the slow corner), which leaves 9.6 ps of margin at ss.
 
-The power row (at most 28 mW at tt) and the project's power_goal (at most 8 mW at tt) are judged on the loop bench's ten transistor cycles (5.39 mW at tt). The blocks bench's power by block is in the datasheet. At tt the V-to-I and ring take 4.06 mW on band 2, the band that the search picks for 992 MHz at tt, against 17.8 mW on the V-to-I before the split oscillator.
+The power row (at most 28 mW at tt) and the project's power_goal (at most 8 mW at tt) are judged on the loop bench's ten transistor cycles (5.41 mW at tt). The blocks bench's power by block is in the datasheet. At tt the V-to-I and ring take 4.06 mW on band 2, the band that the search picks for 992 MHz at tt, and the detector and pump 224 uW, against the plan's 250 uW.
 
 Every jitter and phase-noise figure is an estimate from simulated sensitivities and device noise, printed by the blocks bench, and none comes from a transient noise simulation. The ring's impulse sensitivity comes from charge kicks on its extracted layout, timed on the ring's own edges from a run without kicks (the ISF runs ran at 1000.9, 1004.9 and 1010.3 MHz, and the largest gap between kick phases was 0.046, 0.048 and 0.046 of a cycle against the bench's limit of 1.5/24), with .noise of the ring at bias points of its cycle. The V-to-I, bias, filter resistor and reference driver are .noise runs on their schematics and the pump on its extraction, and the V-to-I and bias reach the ring through the gains of its four starve lines measured on the extracted ring. The loop's shaping comes from the model at the lock point on 992 MHz (N = 31, band 2 at 0.99 V at tt, band 0 at 0.82 V at ss, band 3 at 0.88 V at ff). The sources add as squares.
 
 | Jitter by source, 10 kHz to 16 MHz at 992 MHz (ps rms, estimate) | tt | ss | ff |
 |---|---|---|---|
-| ring (extracted) | 4.96 | 6.36 | 4.54 |
-| V-to-I | 2.49 | 2.65 | 2.52 |
-| of which the fast diodes | 2.16 | 2.15 | 2.23 |
-| of which the static path | 1.03 | 1.25 | 0.87 |
-| of which the input and Rd | 0.71 | 0.91 | 0.78 |
-| filter resistor | 1.87 | 2.10 | 1.68 |
-| reference driver | 1.58 | 1.59 | 1.58 |
-| pump (extracted) | 0.95 | 1.16 | 0.76 |
-| bias | 0.81 | 1.11 | 0.62 |
-| total (the jitter row) | 6.20 | 7.55 | 5.77 |
+| ring (extracted) | 6.00 | 7.46 | 5.80 |
+| V-to-I | 3.13 | 3.27 | 3.30 |
+| of which the fast diodes | 2.65 | 2.58 | 2.87 |
+| of which the static path | 1.45 | 1.71 | 1.35 |
+| of which the input and Rd | 0.81 | 1.03 | 0.92 |
+| filter resistor | 2.21 | 2.45 | 2.08 |
+| reference driver | 1.42 | 1.48 | 1.27 |
+| pump (extracted) | 1.72 | 2.05 | 1.45 |
+| bias | 1.14 | 1.52 | 0.96 |
+| total (the jitter row) | 7.55 | 9.01 | 7.32 |
 | free-running ring alone, phase noise at 1 MHz (dBc/Hz) | -95.6 | -95.3 | -93.6 |
 | free-running oscillator (ring, V-to-I and bias), phase noise at 1 MHz (dBc/Hz) | -94.7 | -94.7 | -92.5 |
 
-The fast nfet diode is a stack of three devices at nine times the area of one stage's units, so its flicker, which reaches the three stages at once, no longer sets the V-to-I's share (attempts note on the jitter goal). What remains is mostly the ring's own starve units.
+The jitter rose from 6.20, 7.55 and 5.77 ps with the loop's gain. The loop now suppresses the oscillator's own noise over a narrower band, so the ring and V-to-I shares grew, and the pump's share grew with the reset, because both halves carry their noise for the whole reset. The jitter goal at ss is met by 1.0 ps.
 
 oscillator_fom is the oscillator's phase noise at 1 MHz less 20 log(992 MHz / 1 MHz), plus 10 log of the V-to-I and ring power in mW.
 
@@ -96,15 +99,23 @@ Block figures that no row holds, from the same run:
 | kv at mid-rail over the bands (/V) | 0.65 to 0.91 | 0.48 to 0.74 | 0.75 to 0.99 |
 | clamped ring maximum (MHz) | 1757 | 1341 | 2223 |
 | pump current, default code, bias cell (uA) | 20.03 | 16.29 | 24.55 |
-| loop R (kOhm), C1 (pF), C2 with its loads (pF) | 11.8, 54.9, 3.71 | 14.1, 61.7, 3.97 | 9.9, 48.4, 3.48 |
-| bandwidth and peaking at trim 64, own temperature (MHz, dB) | 1.66 to 2.57, 1.52 | 0.94 to 1.99, 1.77 | 2.33 to 3.34, 1.55 |
+| transfer's slope at lock, code 01 and vdd/2 (uA) | 20.35 | 16.26 | 25.48 |
+| transfer's slope over the code's current, every code and control voltage | 0.987 to 1.096 | 0.998 to 1.076 | 1.029 to 1.126 |
+| detector reset and phase window (ps, ns) | 527, 1.88 | 654, 2.43 | 416, 1.45 |
+| detector path skew, charge-based (ps) | 5.5 | 3.4 | 7.7 |
+| enable kick into the filter (fC) | 0.067 | 0.017 | -0.001 |
+| code-switch kick from 11 to 00, 01 and 10, worst over the window, into a held out (fC) | -0.28 | -0.29 | -0.31 |
+| loop R (kOhm), C1 (pF), C2 with its loads (pF) | 11.8, 54.9, 3.72 | 14.1, 61.7, 3.98 | 9.9, 48.4, 3.48 |
+| bandwidth and peaking at trim 64, own temperature (MHz, dB) | 1.18 to 1.80, 1.88 | 0.71 to 1.46, 2.15 | 1.58 to 2.11, 1.95 |
 | trim codes reached by tracking | 52 to 80 | 26 to 93 | 64 |
-| cold start at N = 16 and N = 31 (us) | 14.0, 13.6 | 13.7, 14.5 | 14.2, 14.4 |
-| relock from the lower and upper threshold, N = 31 (us) | 2.44, 1.31 | 2.81, 2.59 | 2.19, 1.44 |
+| cold start at N = 16 and N = 31 (us) | 13.9, 13.6 | 13.7, 14.4 | 14.2, 14.4 |
+| relock from the lower and upper threshold, N = 31 (us) | 2.38, 1.31 | 2.34, 2.47 | 2.16, 1.28 |
 | model fit: ring power law, trim points (largest error, %) | 2.39, 3.02 | 1.95, 3.75 | 2.94, 2.32 |
 | static filter corner, and the ring current's settling time constant with settle = 1 (kHz, ns) | 32, 103 | 28, 194 | 37, 65 |
 
-At ss the bandwidth at trim 64 is lower than at the codes that the logic reaches (0.94 against 1.16 MHz at least), because tracking raises the trim, which lowers kv less than the lower vctrl raises it. The row is judged at the codes reached.
+The transfer's slope over the current misses the plan's 5 % at some codes and control voltages, most at code 00 and 2vdd/3 at ff (signoff/pending, pump_transfer_slope). Code 01 at vdd/2, the loop's gain in lock, is within 4 % at every corner.
+
+At ss the bandwidth at trim 64 is lower than at the codes that the logic reaches (0.71 against 0.85 MHz at least), because tracking raises the trim, which lowers kv less than the lower vctrl raises it. The row is judged at the codes reached. The loop rests at trim 64 right after a search while tracking is off, where 0.71 MHz is under the row (design review RV21 and RV28, open).
 
 The ring creeps by up to 0.04 % over the first 2 us after a start, because the ring's inner nodes pump a few nA into the filtered static lines through the unit gates and the offset that this leaves across the filter resistor builds up with the filter's time constant. The loop follows it as a slow frequency drift of a tenth of a trim LSB. With settle = 1 the ring current still settles with 194 ns at ss, so the sequencer's 406 ns bypass leaves a tenth of a step to the filter. What sets that time has not been traced.
 
@@ -145,7 +156,7 @@ The whole loop agrees with the model to 2.50, 2.41 and 1.64 % at tt, ss and ff, 
 
 ![Phase noise at the output by source at ss](doc/plots/phase_noise_ss.png)
 
-The tuning, lock and phase-noise plots are drawn by `make plots` (tools/plots.py) from the folders of the `.ci/run` sign-off run on commit 5a6b0af. The layout picture is the present ring's.
+The tuning, lock and phase-noise plots are drawn by `make plots` (tools/plots.py) from the folders of the clean-clone `.ci/run` sign-off run on commit 39b0185, and the layout pictures from the layouts of the same commit.
 
 ## Logic
 
@@ -173,7 +184,7 @@ The `logic` bench runs fifteen cocotb cases in Icarus around the plant with the 
 | tests/faults/divider_modulus_net.patch | the second divider cell takes its modulus input from the third cell's input (mod2) instead of its output (mod1), so it swallows on the wrong cycles | divider_count_alone (divider bench) |
 | tests/faults/ring_switch_off_plate.patch | the via stack on each bank switch's drain stops at metal2, one via short of its plate | lvs of signoff/ring.toml |
 
-The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, written by `make model-params` on 86afea3 from the blocks bench on the extracted ring and pump), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. Its loop gain is the slope of the pump's transfer at mid-rail, which the committed plant now carries, as the blocks bench takes it. It prints the blocks bench's own bandwidth and peaking at tt (1.43 to 2.83 MHz and 1.67 dB, `signoff sim signoff/assure_lock.toml dynamics --corner tt` on that plant), so typical_filter_bandwidth_max is missed with bandwidth_max and stands in signoff/pending. This bench takes seconds, so the filter fault is judged here rather than by a blocks run at every corner. On a copy with the fault's patch it gave 3.94 dB of peaking on that plant. Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
+The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, written by `make model-params` on 66e28a5 from the blocks bench on the extracted ring and pump, with the pump's transfer at every code), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. Its loop gain is the slope of the pump's transfer at mid-rail, as the blocks bench takes it. It prints the blocks bench's own bandwidth and peaking at tt (1.02 to 2.00 MHz and 2.08 dB in the clean-clone `.ci/run` on 39b0185). This bench takes seconds, so the filter fault is judged here rather than by a blocks run at every corner. On a copy of the same tree with the fault's patch it gave 4.79 dB of peaking and 0.72 MHz (`signoff sim signoff/assure_lock.toml dynamics`). Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
 
 ## Set-up and use
 
@@ -184,9 +195,9 @@ make signoff     # builds the netlists and the ring's layout and runs the sign-o
 make test        # installs the Python requirements (cocotb among them) and runs the tests
 ```
 
-`signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the drawn cells' layouts from their scripts, runs `make test` and then `signoff run` on every configuration in signoff/ side by side (assure_lock.toml, kind models, and ring.toml and charge_pump.toml, kind analog), and ends with its CPU and wall time. In the clean-clone run on 5efd3d5 it took 14401 s (240 minutes) of CPU and 2073 s of wall time on 8 cores, against 371 minutes and 57 minutes on 82c2c80 (on the machine of an earlier session) and 220 minutes and 34 minutes on bd71c66 (on this machine, with the same figures: the same work moves by more than a tenth between runs here). The clean-clone run on 43356af, with the same work, took 16462 s (274 minutes) and 38.9 minutes on 8 cores. The last, on b3496db, whose pump bench locks at three points and runs its mismatch samples at ss and ff as well, took 16729 s (278 minutes) and 39.2 minutes on 8 cores, with two whole transistor loops on two of the cores beside it; it signed off the ring and the charge pump and left assure_lock SIGNOFF OPEN on bandwidth_max. The run on 8b298c0, with the pump's switch drivers and nothing else on the machine, took 16103 s (268 minutes) and 36.9 minutes on 8 cores and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max. That is over the project's 200 minutes and 30 minutes. On two cores (`taskset -c 0,1`) the clean-clone run on 215d55d took 15090 s (251 minutes) of CPU and 127.8 minutes of wall time, over the 120 minutes that CI is given, so CI does not yet land on a machine of two cores; signoff/pending carries this as ci_cpu_time. doc/ci_time.md gives each bench's CPU, and the attempts record on CI time what each cut bought and what was weighed and left.
+`signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the drawn cells' layouts from their scripts, runs `make test` and then `signoff run` on every configuration in signoff/ side by side (assure_lock.toml, kind models, and ring.toml and charge_pump.toml, kind analog), and ends with its CPU and wall time. In the clean-clone run on 5efd3d5 it took 14401 s (240 minutes) of CPU and 2073 s of wall time on 8 cores, against 371 minutes and 57 minutes on 82c2c80 (on the machine of an earlier session) and 220 minutes and 34 minutes on bd71c66 (on this machine, with the same figures: the same work moves by more than a tenth between runs here). The clean-clone run on 43356af, with the same work, took 16462 s (274 minutes) and 38.9 minutes on 8 cores. The last, on b3496db, whose pump bench locks at three points and runs its mismatch samples at ss and ff as well, took 16729 s (278 minutes) and 39.2 minutes on 8 cores, with two whole transistor loops on two of the cores beside it; it signed off the ring and the charge pump and left assure_lock SIGNOFF OPEN on bandwidth_max. The run on 8b298c0, with the pump's switch drivers and nothing else on the machine, took 16103 s (268 minutes) and 36.9 minutes on 8 cores and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max. The run on 39b0185, with the detector's delayed reset, the transfer at every pump code and one whole transistor loop on a core beside it, took 17178 s (286 minutes) and 39.7 minutes on 8 cores and signed off all three configurations. That is over the project's 200 minutes and 30 minutes. On two cores (`taskset -c 0,1`) the clean-clone run on 215d55d took 15090 s (251 minutes) of CPU and 127.8 minutes of wall time, over the 120 minutes that CI is given, so CI does not yet land on a machine of two cores; signoff/pending carries this as ci_cpu_time. doc/ci_time.md gives each bench's CPU, and the attempts record on CI time what each cut bought and what was weighed and left.
 
-While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring and the pump, `make extracted` writes their extracted netlists (build/extracted/ring.spice and charge_pump.spice), `make block-extras CORNER=tt` runs the figures that no row judges (the ring's creep after a start and the pump's charge balance over the window) on both, `make pump-figures CORNER=tt` (and `PUMP=schematic`) gives the pump's own currents, mismatch at each code, leakage, enable kick and spur on its extraction or its schematic, `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop model there (run H) misses peaking at two points and each bandwidth row at one. They stay open on signoff/pending: at 1.71 V the oscillator's gain falls by about half from -40 to 125 C (failure note on the loop's gain over temperature at the crossings, and `python3 tools/loop_spread.py PARAMS` on a run's fitted plant).
+While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring and the pump, `make extracted` writes their extracted netlists (build/extracted/ring.spice and charge_pump.spice), `make block-extras CORNER=tt` runs the figures that no row judges (the ring's creep after a start and the pump's charge balance over the window) on both, `make pump-figures CORNER=tt` (and `PUMP=schematic`) gives the pump's own currents, mismatch at each code, leakage, enable kick, code-switch kick, spur and the extracted coupling from out and dump to every digital port on its extraction or its schematic, `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop model there (run H) misses peaking at two points and each bandwidth row at one. They stay open on signoff/pending: at 1.71 V the oscillator's gain falls by about half from -40 to 125 C (failure note on the loop's gain over temperature at the crossings, and `python3 tools/loop_spread.py PARAMS` on a run's fitted plant).
 
 ## Layout of the repository
 

@@ -18,17 +18,17 @@ CI must land on a machine with two cores within 120 minutes, so `.ci/run` is hel
 
 Every run is `.ci/run` in a clean clone with an empty HOME, with nothing else on the machine unless the row says so. The runs on 82c2c80 and 216e122 were made on the machine of an earlier session, the others on this one (8 cores, one thread a core). The CPU of the run on 82c2c80 is the user time of `time .ci/run`; every later run prints its own total. A bench's CPU is the sum of cpu.txt over its run folders.
 
-| Part | 82c2c80 | 216e122 | bd71c66 | 5efd3d5 | 215d55d, 2 cores | 43356af | b3496db | 8b298c0 |
-|---|---|---|---|---|---|---|---|---|
-| blocks, tt / ss / ff (s) | 3770 to 4452 a corner | 2686 / 2632 / 3400 | 1974 / 1844 / 2416 | 2052 / 2024 / 2217 | 2418 / 2304 / 2564 | 2522 / 2498 / 2846 | 2447 / 2410 / 2677 | 2362 / 2311 / 2617 |
-| loop, tt / ss / ff (s) | 2089 to 2574 a corner | 1658 / 1550 / 1919 | 1473 / 1407 / 1341 | 1697 / 1590 / 1986 | 1195 / 1510 / 1731 | 1510 / 1519 / 1693 | 1423 / 1519 / 1665 | 1343 / 1245 / 1466 |
-| divider, tt / ss / ff (s) | about 180 a corner | 143 / 160 / 167 | 106 / 100 / 106 | 121 / 120 / 129 | 146 / 138 / 136 | 170 / 153 / 183 | 143 / 149 / 143 | 152 / 162 / 168 |
-| faults, the divider bench at three corners (s) | | 406 | 324 | 348 | 431 | 513 | 436 | 464 |
-| ring configuration, oscillator bench (s) | | 142 | 156 | 98 | 112 | 122 | 115 | 115 |
-| the pump's 12 mismatch samples, ngspice's elapsed time (s) | | | 1375 | 923 | 1463 | 1261 | 607 at tt, 559 at ss, 683 at ff (three lock points each, run times from the run folders) | 633 at tt, 633 at ss, 664 at ff |
-| the drawn pump's three corners, ngspice's elapsed time (s) | | | 661 | 230 | 275 | 300 | 155 (three lock points each) | 204 |
-| whole `.ci/run`, CPU (s) | 22260 (371 min) | 17258 (287 min) | 13253 (220 min) | 14401 (240 min) | 15090 (251 min) | 16462 (274 min) | 16729 (278 min) | 16103 (268 min) |
-| whole `.ci/run`, wall (min) | 57 | 43.5 | 33.8 | 34.5 | 127.8 | 38.9 | 39.2 | 36.9 |
+| Part | 82c2c80 | 216e122 | bd71c66 | 5efd3d5 | 215d55d, 2 cores | 43356af | b3496db | 8b298c0 | 39b0185 |
+|---|---|---|---|---|---|---|---|---|---|
+| blocks, tt / ss / ff (s) | 3770 to 4452 a corner | 2686 / 2632 / 3400 | 1974 / 1844 / 2416 | 2052 / 2024 / 2217 | 2418 / 2304 / 2564 | 2522 / 2498 / 2846 | 2447 / 2410 / 2677 | 2362 / 2311 / 2617 | 2708 / 2669 / 2932 |
+| loop, tt / ss / ff (s) | 2089 to 2574 a corner | 1658 / 1550 / 1919 | 1473 / 1407 / 1341 | 1697 / 1590 / 1986 | 1195 / 1510 / 1731 | 1510 / 1519 / 1693 | 1423 / 1519 / 1665 | 1343 / 1245 / 1466 | 1415 / 1238 / 1376 |
+| divider, tt / ss / ff (s) | about 180 a corner | 143 / 160 / 167 | 106 / 100 / 106 | 121 / 120 / 129 | 146 / 138 / 136 | 170 / 153 / 183 | 143 / 149 / 143 | 152 / 162 / 168 | 125 / 122 / 130 |
+| faults, the divider bench at three corners (s) | | 406 | 324 | 348 | 431 | 513 | 436 | 464 | not read |
+| ring configuration, oscillator bench (s) | | 142 | 156 | 98 | 112 | 122 | 115 | 115 | not read |
+| the pump's 12 mismatch samples, ngspice's elapsed time (s) | | | 1375 | 923 | 1463 | 1261 | 607 at tt, 559 at ss, 683 at ff (three lock points each, run times from the run folders) | 633 at tt, 633 at ss, 664 at ff | not read |
+| the drawn pump's three corners, ngspice's elapsed time (s) | | | 661 | 230 | 275 | 300 | 155 (three lock points each) | 204 | not read |
+| whole `.ci/run`, CPU (s) | 22260 (371 min) | 17258 (287 min) | 13253 (220 min) | 14401 (240 min) | 15090 (251 min) | 16462 (274 min) | 16729 (278 min) | 16103 (268 min) | 17178 (286 min) |
+| whole `.ci/run`, wall (min) | 57 | 43.5 | 33.8 | 34.5 | 127.8 | 38.9 | 39.2 | 36.9 | 39.7 |
 
 Every run signed off all three configurations (SIGNOFF PASS). The runs on bd71c66 and 5efd3d5 gave every figure of every bench the same to the last printed digit; only their CPU differs. The same work moves by more than a tenth between runs: on the earlier machine three runs of the code of 216e122 took 287, 304 and 329 minutes, and here a pump sample run eight at a time took 57 s of CPU a copy before the run on bd71c66 and 64 to 72 s after the run on 5efd3d5, against 53.8 s alone. The longest chain is the blocks bench at ff, whose ring sweep, trim sweep, divider count and oscillator noise follow one another; it ended 33 minutes after the sign-off began, beside the other runs.
 
@@ -39,6 +39,8 @@ The run on 43356af (documents only changed after 215d55d) was the last of this w
 The run on b3496db is the last of the work on the pump's transfer and route (issue on the pump's switch drives). Its pump bench locks at vdd/3, vdd/2 and 2vdd/3 in one run, with a pilot source and 500 ps steps between the pulses (failure note on the pump bench's time step), and runs its 12 mismatch samples at ss and ff as well as tt. The trim bench's samples run at the three corners too (105 to 143 s a corner). The blocks and loop benches each run the pump transfer deck once a corner. Two whole transistor loops (`make loop-transistors` at tt and ss) ran on two of the eight cores beside it. It signed off the ring and the charge pump (SIGNOFF PASS) and left assure_lock SIGNOFF OPEN on bandwidth_max alone, which stands in signoff/pending. Its CPU is 1.6 % above the run on 43356af, and its wall time of 39.2 minutes is over the 30 minutes.
 
 The run on 8b298c0 is the last of the work on the pump's switch drivers (issue on the pump's switch drives). Its pump has a static driver beside each switch gate in place of the pass gates, and the model's committed typical plant carries the pump's transfer. It signed off the ring and the charge pump (SIGNOFF PASS) and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max, which stand in signoff/pending. Nothing else ran on the machine beside it. Its CPU is 3.7 % under the run on b3496db and its wall time 36.9 minutes, still over the 200 minutes and 30 minutes. The drawn pump's three corners ran 65, 67 and 72 s each, from the run folders' times.
+
+The run on 39b0185 is the last of the work on the pump's linear transfer. Its blocks bench runs the transfer deck at the four pump codes and the code-switch deck at every corner, which added about 300 s of CPU a corner against 8b298c0, and one whole transistor loop (`make loop-transistors CORNER=ss`) ran on a core beside it for the first 40 minutes. The per-bench figures are the sums of the cpu.txt files of each bench's run folders; the faults, the ring configuration and the pump's samples were not read.
 
 ## Development runs at tt
 

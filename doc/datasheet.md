@@ -61,33 +61,36 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit 8b298c0, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit 39b0185, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
 | Lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 214.7 | 155.6 | 298.1 | blocks bench ring sweep, extracted ring |
 | Highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1399 | 1118 | 1734 | blocks bench ring sweep, extracted ring |
 | Band overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks bench ring sweep, extracted ring |
-| Trim step (% of f) | at most 1 | 0.52 | 0.48 | 0.56 | blocks bench ring sweep, extracted ring |
+| Trim step (% of f) | at most 1 | 0.52 | 0.47 | 0.55 | blocks bench ring sweep, extracted ring |
 | Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks bench, divider schematic |
-| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.43 to 2.83 | 1.16 to 2.66 | 1.77 to 3.16 | model, fitted to the extracted ring, gain from the extracted pump's transfer; the upper limit is missed (below) |
-| Peaking (dB) | at most 2.5 | 1.67 | 1.54 | 1.82 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
-| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.0 | 14.5 | 14.4 | logic RTL around the model |
-| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.50 | 2.81 | 2.22 | logic RTL around the model |
+| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.02 to 2.00 | 0.853 to 1.99 | 1.20 to 2.08 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
+| Peaking (dB) | at most 2.5 | 2.08 | 1.88 | 2.34 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
+| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 13.9 | 14.4 | 14.4 | logic RTL around the model |
+| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.38 | 2.50 | 2.16 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |
-| Reference spur (dBc) | at most -32 at ss | -78.5 | -81.1 | -77.2 | locked detector and pump bench, extracted pump, with the extracted ring's Kvco |
-| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 6.20 | 7.55 | 5.77 | blocks bench, estimate (see Jitter) |
+| Reference spur (dBc) | at most -32 at ss | -77.7 | -79.3 | -77.0 | locked detector and pump bench, extracted pump, with the extracted ring's Kvco |
+| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 7.55 | 9.01 | 7.32 | blocks bench, estimate (see Jitter) |
 | Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.5 | -150.1 | -145.8 | blocks bench, estimate (see Jitter) |
-| Sum of the blocks' power at 992 MHz (mW) | | 5.41 | 4.00 | 6.15 | blocks bench power by block, extracted ring and pump |
+| Sum of the blocks' power at 992 MHz (mW) | | 5.42 | 4.01 | 6.16 | blocks bench power by block, extracted ring and pump |
 | Default pump current (uA) | | 20.03 | 16.29 | 24.55 | blocks bench, extracted pump fed by the bias cell |
+| Transfer's slope at lock, code 01 and vdd/2 (uA) | | 20.35 | 16.26 | 25.48 | blocks bench, detector schematic and extracted pump (cp_transfer) |
+| Detector reset pulse (ps) | | 527 | 654 | 416 | blocks bench, detector schematic on the extracted pump (pfd_timing) |
+| Enable kick into the filter (fC) | | 0.067 | 0.017 | -0.001 | blocks bench, cp_kick, extracted pump |
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.090, 0.132, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The whole transistor loop (`make loop-transistors` on commit c797a37 at tt and ss and on 7409200 at ff, the same cells, with the extracted ring and pump) locked with 8.12, 7.10 and 7.23 ps of static phase error, 5.40, 3.99 and 6.77 mW, and 2.50, 2.41 and 1.64 % agreement with the model (README, The loop on transistors).
+The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The static phase error is 19.96, 7.59 and 15.72 ps at tt, ss and ff, and with 12 mismatch samples it spans -55.3 to 80.9, -83.0 to 110.4 and -33.8 to 68.5 ps (mean and 3 sigma, worst of vdd/3, vdd/2 and 2vdd/3). The whole transistor loop on the cells before the delayed reset (`make loop-transistors` on commit c797a37 at tt and ss and on 7409200 at ff, with the extracted ring and pump) locked with 8.12, 7.10 and 7.23 ps of static phase error, 5.40, 3.99 and 6.77 mW, and 2.50, 2.41 and 1.64 % agreement with the model (README, The loop on transistors).
 
-The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 28.9, 22.3 and 38.2 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. With it the closed-loop bandwidth exceeds 2.2 MHz at every corner, which stands in signoff/pending. No change of the loop filter alone, and no longer reset pulse within the plan's range, met the bandwidth, peaking and relock rows together in the model (attempts record on the loop gain).
+The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 20.4, 16.3 and 25.5 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. The detector's reset is long enough that each pump half's current has settled by its end (detector note). Over every pump code and control voltage the slope is 0.99 to 1.13 times the code's current, against the plan's 5 %, which stands in signoff/pending as pump_transfer_slope. The bandwidth rows hold at the codes that the logic reaches once tracking has settled. Right after a band search, at trim 64 with tracking off, the bandwidth at ss and 125 C reaches down to 0.71 MHz (blocks bench, same run), under the specification's 0.8 MHz. That state is not yet judged by a row.
 
-The stretch goal of 1.5 us for relock is not met (2.22 to 2.81 us over the corners).
+The stretch goal of 1.5 us for relock is not met (2.16 to 2.50 us over the corners).
 
 Outside the sign-off corners, the loop model at the corner crossings misses three rows: peaking reaches 3.11 dB at ss_passives_low (ss transistors, low resistors and capacitors, 1.71 V, 125 C) and 2.59 dB at ff_hot_low, the lowest bandwidth is 0.770 MHz at ss_passives_low and the highest 2.211 MHz at ff_passives_high (run H of the corner crossings note, model). The three stand on signoff/pending.
 
@@ -99,21 +102,21 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 | Figure (estimate, ps rms unless stated) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 6.20 | 7.55 | 5.77 |
-| Ring, its own devices | | 4.96 | 6.36 | 4.54 |
-| V-to-I | | 2.49 | 2.65 | 2.52 |
-| of which the fast diodes | | 2.16 | 2.15 | 2.23 |
-| of which the static path (offset, trim, reference, static diodes and filter) | | 1.03 | 1.25 | 0.87 |
-| of which input and Rd | | 0.71 | 0.91 | 0.78 |
-| Bias | | 0.81 | 1.11 | 0.62 |
-| Pump (extracted) | | 0.95 | 1.16 | 0.76 |
-| Filter resistor | | 1.87 | 2.10 | 1.68 |
-| Reference driver | | 1.58 | 1.59 | 1.58 |
+| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 7.55 | 9.01 | 7.32 |
+| Ring, its own devices | | 6.00 | 7.46 | 5.80 |
+| V-to-I | | 3.13 | 3.27 | 3.30 |
+| of which the fast diodes | | 2.65 | 2.58 | 2.87 |
+| of which the static path (offset, trim, reference, static diodes and filter) | | 1.45 | 1.71 | 1.35 |
+| of which input and Rd | | 0.81 | 1.03 | 0.92 |
+| Bias | | 1.14 | 1.52 | 0.96 |
+| Pump (extracted) | | 1.72 | 2.05 | 1.45 |
+| Filter resistor | | 2.21 | 2.45 | 2.08 |
+| Reference driver | | 1.42 | 1.48 | 1.27 |
 | Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -95.6 | -95.3 | -93.6 |
 | Oscillator phase noise at 1 MHz, ring, V-to-I and bias, free-running (dBc/Hz) | | -94.7 | -94.7 | -92.5 |
 | Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.5 | -150.1 | -145.8 |
 | ISF run frequency (MHz), largest gap between kick phases (cycle) | at most 1.5/24 | 1000.9, 0.046 | 1004.9, 0.048 | 1010.3, 0.046 |
-| Band and vctrl of the estimate, trim 64 | | band 2, 0.989 V | band 0, 0.817 V | band 3, 0.884 V |
+| Band and vctrl of the estimate | | band 2, trim 66, 0.989 V | band 0, trim 64, 0.817 V | band 3, trim 64, 0.884 V |
 
 The figure of merit uses the oscillator's phase noise and the supply power of the V-to-I and ring. The V-to-I feeds the ring along two paths: the offset and trim current on static lines filtered after their last noisy device, and only the input's current on fast lines with diodes of one stage's W/L. The fast nfet diode is a stack of three at nine times the area, because its flicker reaches the three stages at once. Before, all of the current ran through output diodes of nine and four stages' worth, which gave 13.8 ps at ss for about 16 mW more at tt. The attempts on the project's goal of 10 ps are in the attempts record on the jitter goal.
 
@@ -128,11 +131,11 @@ The table gives the supply power of each block at 992 MHz (N = 31) from the bloc
 | V-to-I and ring | 4064 | 2791 | 4644 |
 | Output buffer | 700 | 643 | 763 |
 | Divider | 309 | 293 | 333 |
-| Detector and pump (extracted pump, with its switch drivers) | 212 | 178 | 255 |
+| Detector and pump (extracted pump, with its switch drivers and shielded risers) | 224 | 189 | 268 |
 | Window comparators, both | 77.8 | 60.8 | 99.4 |
 | Bias | 35.6 | 29.5 | 44.0 |
 | control_ref ladder | 9.1 | 6.9 | 11.9 |
-| Sum | 5408 | 4002 | 6149 |
+| Sum | 5420 | 4013 | 6163 |
 
 The V-to-I and ring take about 70 to 76 % of the power. At tt the search picks band 2 for 992 MHz, where the ring needs more current than on band 1, which it picked before the fast diode was stacked. The loop filter draws no supply current.
 
@@ -144,20 +147,20 @@ The logic was not simulated for power. The final report of `make flow` on the RT
 |---|---|---|
 | Ring with its bank | 3676 | drawn layout, 69.8 x 52.7 um, lvs check of signoff/ring.toml |
 | Loop filter | 32500 | estimate from the schematic |
-| V-to-I | | 2.49 | 2.65 | 2.52 |
+| V-to-I | 74400 | estimate from the schematic |
 | control_ref | 8600 | estimate from the schematic |
 | Bias | 4000 | estimate from the schematic |
-| Charge pump | 11743 | drawn layout, 121.6 x 96.6 um, with its switch drivers, area figure of `signoff run signoff/charge_pump.toml` on 3b24a88 (the pump with pass gates was 8090, and the estimate from the schematic 3100) |
+| Charge pump | 12924 | drawn layout, 123.0 x 105.1 um, with its switch drivers and out and dump shielded by supply lines, area figure of `signoff run signoff/charge_pump.toml` in the clean-clone `.ci/run` on 39b0185 (11743 before the shields, 8090 with pass gates, and 3100 estimated from the schematic) |
 | Window comparators, both | 2500 | estimate from the schematic |
 | Detector, divider, output buffer and its dummy | 500 | estimate from the schematics |
 | Logic | 32618 (11878 of cells) | die of the logic flow, routed on sky130hd |
-| Total | about 170600 (0.171 mm2) | |
+| Total | about 171800 (0.172 mm2) | |
 
 The estimate sums W x L over every device of each schematic, with every instance counted (two window comparators, two buffers, four divider cells). MIM capacitors are multiplied by 1.15 for their spacing in an array. Transistors, the V-to-I's MOS filter capacitors among them, and resistors are multiplied by 5. That allows a factor of about 3 from W x L to each device's footprint and 1.75 for wiring, which is the drawn ring's area over the summed footprints of its own devices. The same method gives 1950 um2 for the ring against its drawn 3676 um2. The V-to-I's estimate is dominated by its trim units and its static filter capacitors, and the loop filter's by C1, which grew from 38 to 55 pF with the split oscillator's higher gain. The ring and the charge pump are drawn; no other analog block has been, and the joined floorplan of the analog blocks and the logic has not been made.
 
 ## Plots
 
-The tuning, lock and phase-noise plots are drawn by `make plots` from the folders of the sign-off run on commit 5a6b0af. The layout picture is the present ring's, drawn by `make layout-plot`. They show the extracted ring's tuning at tt, the settling run's lock after a 1 ns step at tt, the phase noise at the output by source at ss (estimate, shown up to 16 MHz, where the integration ends) and the drawn ring.
+The tuning, lock and phase-noise plots are drawn by `make plots` from the folders of the sign-off run of the clean-clone `.ci/run` on commit 39b0185, and the layout pictures by the same target from that commit's layouts. They show the extracted ring's tuning at tt, the settling run's lock after a 1 ns step at tt, the phase noise at the output by source at ss (estimate, shown up to 16 MHz, where the integration ends) and the drawn ring and pump.
 
 ![Ring tuning at tt](plots/tuning_tt.png)
 
@@ -167,8 +170,10 @@ The tuning, lock and phase-noise plots are drawn by `make plots` from the folder
 
 ![Ring layout](plots/ring_layout.png)
 
+![Charge pump layout](plots/charge_pump_layout.png)
+
 ## Not run
 
-- Mismatch at any corner but tt, and with more than 12 samples.
-- Layout, extraction and area of every analog block but the ring, and of the joined IP.
+- Mismatch with more than 12 samples.
+- Layout, extraction and area of every analog block but the ring and the charge pump, and of the joined IP.
 - Power of the logic in simulation, and standby power.

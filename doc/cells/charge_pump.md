@@ -76,7 +76,7 @@ The figures below are from the extracted pump of c2889bb, whose drawing is that 
 
 The code-switch kick is largest when the code falls to 00 at vdd/3. It is taken into a held out, which bounds the charge that reaches the filter. The drawing before the new floorplan gave 14.8, 14.5 and 14.9 fC for the enable kick into a held out (table below), and -0.95 fC for the worst code-switch kick at tt (345f12c, the same testbench). The ripple was about 10 uV and the spur about -80 dBc on the same bench before (86afea3, below). With out and dump shielded but the bias lines not yet (364645b) the ripple at tt was still 9.43 uV, so most of it came from the drives and driver nodes beside vbn and vbpc.
 
-The offset at every point has moved by +4 to +11 ps against the drawing of 3b24a88, and the transfer slope by +1.3, +1.2 and +0.2 uA. The offset moved with the shields of the bias lines, not with those of out and dump (364645b gives -6.8, -2.6 and 4.9 ps at tt). Where dn, pre_dn and g_dn ran beside vbn and vbpc they now run beside supply tracks, so each gained 1.7 to 2.3 fF to the supplies and lost 1.0 to 1.7 fF to vbn and vbpc. The pump testbench at tt on the present extraction (`simulator` of the development benches, uncommitted copies of the netlist) gives -5.9, -1.6 and 5.3 ps with the first fix's capacitances on the drive and driver nodes put back, and 0.3, 0.9 and 0.4 ps with only their capacitance to the supplies put back. The n half's driver nodes therefore move the offset by a few ps per fF. Out's and dump's added capacitance to the supplies, and the coupling between dump and buf_o that the new route removed, move it by under 0.05 ps. The slope has not been traced. The mismatch rows of the table below have not been rerun on this drawing, because their testbench runs its twelve samples at once.
+The offset at every point has moved by +4 to +11 ps against the drawing of 3b24a88, and the transfer slope by +1.3, +1.2 and +0.2 uA. The offset moved with the shields of the bias lines, not with those of out and dump (364645b gives -6.8, -2.6 and 4.9 ps at tt). Where dn, pre_dn and g_dn ran beside vbn and vbpc they now run beside supply tracks, so each gained 1.7 to 2.3 fF to the supplies and lost 1.0 to 1.7 fF to vbn and vbpc. The pump testbench at tt on the present extraction (`simulator` of the development benches, uncommitted copies of the netlist) gives -5.9, -1.6 and 5.3 ps with the first fix's capacitances on the drive and driver nodes put back, and 0.3, 0.9 and 0.4 ps with only their capacitance to the supplies put back. The n half's driver nodes therefore move the offset by a few ps per fF. Out's and dump's added capacitance to the supplies, and the coupling between dump and buf_o that the new route removed, move it by under 0.05 ps. The slope has not been traced. The mismatch rows of the table below are from the drawing before. On this drawing, with the detector's delayed reset, the clean-clone `.ci/run` on 39b0185 gives -55.3 to 80.9, -83.0 to 110.4 and -33.8 to 68.5 ps (mean and 3 sigma of 12 samples, worst of the three lock points).
 
 ### Each half against pulse width, drawn
 

@@ -46,6 +46,8 @@ en low clears both detector flops and the one-shot, and presets the sample flop,
 
 ## Measured figures
 
+With the pump's shielded risers (the cells of the clean-clone `.ci/run` on 39b0185, blocks, loop and pump benches, extracted pump) the detector reads a reset of 527, 654 and 416 ps, a phase window of 1.88, 2.43 and 1.45 ns, no dead zone and a path skew of 5.5, 3.4 and 7.7 ps at tt, ss and ff, with every phase_ok verdict and the release right. The transfer's slope at lock over the pump's current is 0.987 to 1.096, 0.998 to 1.076 and 1.029 to 1.126 over every code and control voltage, and 1.02, 1.00 and 1.04 at code 01 and vdd/2. The locked offsets at vdd/3, vdd/2 and 2vdd/3 are -0.7, 4.2 and 4.3 ps at tt, -0.9, 6.3 and 1.7 ps at ss and 2.0, 6.2 and 12.2 ps at ff, and the 12 mismatch samples span -55.3 to 80.9, -83.0 to 110.4 and -33.8 to 68.5 ps (mean and 3 sigma). The detector and pump draw 224 uW at tt. The figures below are from the drawing before the shields.
+
 From the schematic detector on the extracted pump at commit 1d6aa5c, testbenches pfd_timing and pfd_enable (edges through two bench inverters, the charge_pump's extraction as load with its output held at vdd/2, a bench iref sink of 20 uA times vdd/1.8 and 4 fF of route on each drive), run through the pump bench's detector() on the development simulator (`simulator(corner, folder, build/extracted/charge_pump.spice)`). The path skew is the net charge into the held output over two cycles at zero phase error, per cycle, over the pump current, positive where up delivers more. The dead zone is 5 ps minus the width response to a +-5 ps step.
 
 | Figure | tt | ss | ff | Limit |
