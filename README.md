@@ -148,6 +148,8 @@ The whole transistor loop is the make target `make loop-transistors CORNER=tt` (
 | start frequency, first phase error | 1002.4 MHz, -1037 ps | 996.7 MHz, -1027 ps | 999.8 MHz, -1050 ps |
 | CPU of the 3 us run, of the whole target (s) | 2388, 2755 | 2310, 2661 | 2199, 2595 |
 
+On the present cells, with the detector's delayed reset and the pump's shielded risers, `make loop-transistors CORNER=ss` on 66e28a5 (the cells of the CI run above, one core) locked with 8.90 ps of static phase error and 4.00 mW, and agreed with the model to 3.25 %, from 996.7 MHz and a first phase error of -999 ps. Its 3 us run took 2061 s of CPU and the whole target 2503 s. The settling run of the sign-off gives 7.59 ps at ss on the same cells. tt and ff were not rerun on these cells, and the table above is from the cells before the delayed reset.
+
 The whole loop agrees with the model to 2.50, 2.41 and 1.64 % at tt, ss and ff, as it did with the pump's pass gates (2.52 and 2.67 % at tt and ss on b3496db), and against 11.2, 11.9 and 7.96 % on 215d55d with the model on ideal pump currents. Its static phase error is 8.12, 7.10 and 7.23 ps, where the settling run of the sign-off gives 6.57, 14.18 and 5.95 ps. On the schematic pump the whole loop agreed with the model to 3.65, 4.40 and 3.18 % (ss on 4b4b3b0, tt and ff on e275ffc) and gave 11.4, 4.0 and 10.3 ps. The loop note has the runs before.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)

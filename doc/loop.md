@@ -239,6 +239,10 @@ The whole transistor run (`make loop-transistors CORNER=tt` and `CORNER=ss` on b
 
 With the pump's switch drivers (3b24a88), the whole transistor run on c797a37 (same commands) locked at tt and ss with 8.12 and 7.10 ps of static phase error and 5.40 and 3.99 mW, and agreed with the model to 2.50 and 2.41 %. Its 3 us run took 2388 and 2310 s of CPU. The sign-off run on the same commit gave 2.44, 2.23 and 1.25 % for the ten cycles and 1.53, 1.78 and 1.04 % for the settling run at tt, ss and ff, with the settling run's static phase error at 6.57, 14.18 and 5.95 ps. At ff the whole run on 7409200 (the same cells) locked with 7.23 ps and 6.77 mW and agreed with the model to 1.64 %, in 2199 s of CPU.
 
+## On the delayed reset
+
+With the detector's delayed reset (RV25) and the pump's shielded risers (RV26), `make loop-transistors CORNER=ss` on commit 66e28a5, whose cells are those of the clean-clone CI run on 39b0185, ran with the extracted ring and pump on one core beside the tt, ss and ff blocks benches and then beside that CI run. It started from band 0 at 0.809 V and 996.7 MHz with a first phase error of -999 ps, locked, and gave 8.90 ps of static phase error and 4.00 mW. It agreed with the model to 3.25 %, where the model took the transfer's slope at lock, 16.4 uA on a current of 16.3 uA. Its 3 us run took 2061 s of CPU and the whole target 2503 s. The sign-off's settling run at ss on the same cells gives 7.59 ps and agrees with the model to 2.28 %, and its ten cycles to 3.90 %. tt and ff were not rerun on these cells.
+
 ## Open items
 
 - The whole transistor runs are make targets, recorded here and in the README, and not part of the sign-off.
