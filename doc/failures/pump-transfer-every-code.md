@@ -17,4 +17,4 @@ The code 01 transfer was already known to be steep near zero error (design revie
 
 ## Fix
 
-Open. The detector's reset is being lengthened on its own branch, and the lead reruns `make model-params` after that lands. The blocks bench prints the ratios (pump_slope_ratio_codeC_lo, _mid, _hi and pump_slope_ratio_worst_pct), so the target can be read at each corner. The plant already takes each code's own table, so whatever the slopes become, acquisition at code 11 runs on a measured transfer.
+The detector's reset now runs from one delay stage and is about twice as long (527, 654 and 416 ps at tt, ss and ff, detector note). In the clean-clone CI run on 39b0185 the ratios are 0.987 to 1.096 at tt, 0.998 to 1.076 at ss and 1.029 to 1.126 at ff over every code and control voltage, and code 01 at vdd/2 is within 4 % at every corner. What stays outside 5 %, most at code 00 and 2vdd/3 at ff, is a step within about 60 ps of zero error that a longer reset does not remove (failure note on what the delayed reset leaves open), and it stands in signoff/pending as pump_transfer_slope. The blocks bench prints the ratios (pump_slope_ratio_codeC_lo, _mid, _hi and pump_slope_ratio_worst_pct) at every corner. The plant takes each code's own table, so acquisition at code 11 runs on a measured transfer.
