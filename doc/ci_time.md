@@ -36,9 +36,9 @@ The run on 215d55d was made on two cores (`taskset -c 0,1`, so nproc gives 2), w
 
 The run on 43356af (documents only changed after 215d55d) was the last of this work, on eight cores with nothing else on the machine. It signed off all three configurations, and the sign-off tables of assure_lock and charge_pump came out the same, row for row, as in the two-core run. Its CPU was 9 % above the two-core run's, with the blocks bench 4 to 11 % above it at each corner, and 16462 s (274 minutes) against 14401 s (240 minutes) on 5efd3d5 for the same work. The loop bench took more at tt and less at ff than on two cores. What part of the rise comes from eight cores running at once was not measured. Its wall time of 38.9 minutes is over the 30 minutes as well.
 
-The run on b3496db is the last of the work on the pump's transfer and route (issue on the pump's switch drives). Its pump bench locks at vdd/3, vdd/2 and 2vdd/3 in one run, with a pilot source and 500 ps steps between the pulses (failure note on the pump bench's time step), and runs its 12 mismatch samples at ss and ff as well as tt. The trim bench's samples run at the three corners too (105 to 143 s a corner). The blocks and loop benches each run the pump transfer deck once a corner. Two whole transistor loops (`make loop-transistors` at tt and ss) ran on two of the eight cores beside it. It signed off the ring and the charge pump (SIGNOFF PASS) and left assure_lock SIGNOFF OPEN on bandwidth_max alone, which stands in signoff/pending. Its CPU is 1.6 % above the run on 43356af, and its wall time of 39.2 minutes is over the 30 minutes.
+The run on b3496db is the last of the work on the pump's transfer and route. Its pump bench locks at vdd/3, vdd/2 and 2vdd/3 in one run, with a pilot source and 500 ps steps between the pulses (failure note on the pump bench's time step), and runs its 12 mismatch samples at ss and ff as well as tt. The trim bench's samples run at the three corners too (105 to 143 s a corner). The blocks and loop benches each run the pump transfer deck once a corner. Two whole transistor loops (`make loop-transistors` at tt and ss) ran on two of the eight cores beside it. It signed off the ring and the charge pump (SIGNOFF PASS) and left assure_lock SIGNOFF OPEN on bandwidth_max alone, which stands in signoff/pending. Its CPU is 1.6 % above the run on 43356af, and its wall time of 39.2 minutes is over the 30 minutes.
 
-The run on 8b298c0 is the last of the work on the pump's switch drivers (issue on the pump's switch drives). Its pump has a static driver beside each switch gate in place of the pass gates, and the model's committed typical plant carries the pump's transfer. It signed off the ring and the charge pump (SIGNOFF PASS) and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max, which stand in signoff/pending. Nothing else ran on the machine beside it. Its CPU is 3.7 % under the run on b3496db and its wall time 36.9 minutes, still over the 200 minutes and 30 minutes. The drawn pump's three corners ran 65, 67 and 72 s each, from the run folders' times.
+The run on 8b298c0 is the last of the work on the pump's switch drivers. Its pump has a static driver beside each switch gate in place of the pass gates, and the model's committed typical plant carries the pump's transfer. It signed off the ring and the charge pump (SIGNOFF PASS) and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max, which stand in signoff/pending. Nothing else ran on the machine beside it. Its CPU is 3.7 % under the run on b3496db and its wall time 36.9 minutes, still over the 200 minutes and 30 minutes. The drawn pump's three corners ran 65, 67 and 72 s each, from the run folders' times.
 
 The run on 39b0185 is the last of the work on the pump's linear transfer. Its blocks bench runs the transfer deck at the four pump codes and the code-switch deck at every corner, which added about 300 s of CPU a corner against 8b298c0, and one whole transistor loop (`make loop-transistors CORNER=ss`) ran on a core beside it for the first 40 minutes. The per-bench figures are the sums of the cpu.txt files of each bench's run folders; the faults, the ring configuration and the pump's samples were not read.
 
