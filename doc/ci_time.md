@@ -40,7 +40,7 @@ The run on b3496db is the last of the work on the pump's transfer and route. Its
 
 The run on 8b298c0 is the last of the work on the pump's switch drivers. Its pump has a static driver beside each switch gate in place of the pass gates, and the model's committed typical plant carries the pump's transfer. It signed off the ring and the charge pump (SIGNOFF PASS) and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max, which stand in signoff/pending. Nothing else ran on the machine beside it. Its CPU is 3.7 % under the run on b3496db and its wall time 36.9 minutes, still over the 200 minutes and 30 minutes. The drawn pump's three corners ran 65, 67 and 72 s each, from the run folders' times.
 
-The run on 39b0185 is the last of the work on the pump's linear transfer. Its blocks bench runs the transfer deck at the four pump codes and the code-switch deck at every corner, which added about 300 s of CPU a corner against 8b298c0, and one whole transistor loop (`make loop-transistors CORNER=ss`) ran on a core beside it for the whole run. The per-bench figures are the sums of the cpu.txt files of each bench's run folders; the faults, the ring configuration and the pump's samples were not read.
+The run on 39b0185 is the last of the work on the pump's linear transfer. Its blocks bench runs the transfer deck at the four pump codes and the code-switch deck at every corner, which added about 300 s of CPU a corner against 8b298c0, and one whole transistor loop (`make loop-transistors CORNER=ss`) ran on a core beside it for the whole run. The per-bench figures are the sums of the cpu.txt files of each bench's run folders; the faults, the ring configuration and the pump's samples were not read. A second clean-clone run on d50d6aa, whose changes after 39b0185 are documents and pending text only, gave the same values.csv row for row and took 19531 s (325 minutes) of CPU and 43.7 minutes of wall time with nothing else running on the machine, so the same work moved by 14 % between two runs here.
 
 ## Development runs at tt
 
