@@ -8,14 +8,11 @@ from assure_lock.lockpoint import FREF, TEMPS, TRACKING, kvco_model, reached_dyn
 from assure_lock.measure import MeasurementError, fom_db
 from assure_lock.model import Loop, Transfer, bandwidth_and_peaking
 from assure_lock.parameters import build, read_table, ring_fit
-from assure_lock.plant import Plant, dump_parameters, load_parameters
+from assure_lock.plant import CODES, Plant, dump_parameters, load_parameters
 from benches import bias, divider, oscillator, power, pump, window
 from benches import noise as noise_bench
 from benches.logic import model_rows
 from benches.netlists import BIAS_FOR_PUMP, kit_cells
-
-CODES = range(4)
-
 
 def filter_parts(sim):
     """R, C1 and C2 of the filter, and the capacitance that the blocks on vctrl add."""

@@ -2,10 +2,11 @@
 
 import math
 
+from assure_lock.plant import ACQUIRE_CODE
+
 REFERENCE_HZ = 32e6
 IREF_SINK = "iref iref 0 {20u*vdd/1.8}"
 DEFAULT_CODE = 1        # icp1 icp0 = 01, 20 uA
-ACQUIRE_CODE = 3        # icp while acquiring, 40 uA
 SWITCHED_TO = (0, 1, 2)  # codes that the acquisition code gives way to at lock
 
 

@@ -96,8 +96,8 @@ def slope_at(sweep, width):
 
 
 def sweep(sim, code):
-    text = (ROOT / "benches" / "decks" / "cp_width.spice").read_text()
-    figures, _ = sim.run(f"cp_width_{sim.corner}_code{code}", text, {"ICP0": code & 1, "ICP1": code >> 1})
+    figures, _ = sim.run(f"cp_width_{sim.corner}_code{code}", sim.deck("cp_width"),
+                         {"ICP0": code & 1, "ICP1": code >> 1})
     return read_sweep(figures, 31.25e-9)
 
 
