@@ -28,6 +28,28 @@ def read_table(path):
     return np.array(rows).T
 
 
+def read_columns(path, count):
+    """wrdata output of count vectors over one time axis: the times and a row for each vector."""
+    rows = []
+    for number, line in enumerate(open(path), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise FitError(f"{path}:{number}: {len(fields)} columns for {count} vectors")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise FitError(f"{path}:{number}: cannot read {line.strip()!r}") from error
+        if any(values[2 * k] != values[0] for k in range(count)):
+            raise FitError(f"{path}:{number}: vectors on different time points")
+        rows.append([values[0]] + values[1::2])
+    if len(rows) < 3:
+        raise FitError(f"{path}: {len(rows)} rows")
+    table = np.array(rows).T
+    return table[0], table[1:]
+
+
 def power_law(currents, frequencies):
     """ln f = a + b ln I by least squares; returns a, b and the largest relative error of the fit."""
     currents = np.asarray(currents, dtype=float)
@@ -64,6 +86,68 @@ def ring_fit(temps, vgrid, base, top, points, bands=range(16)):
     return a, b, worst
 
 
+def release_response(times, fall, tau_source, tau_bypass, tau_filter):
+    """Static current as a share of its settled value after a release of pd at time 0: the diodes follow
+    with tau_source, the lines follow the diodes with tau_bypass until settle falls at fall, then with
+    tau_filter. Exact for the two cascaded first-order lags."""
+    times = np.asarray(times, dtype=float)
+
+    def cascade(t, source_gap, line_gap, line_tau):
+        source_decay = np.exp(-t / tau_source)
+        line_decay = np.exp(-t / line_tau)
+        if abs(tau_source - line_tau) < 1e-6 * line_tau:
+            coupled = source_gap * t / line_tau * line_decay
+        else:
+            coupled = source_gap * tau_source / (tau_source - line_tau) * (source_decay - line_decay)
+        return source_gap * source_decay, line_gap * line_decay + coupled
+
+    before = np.clip(times, 0.0, fall)
+    _, line = cascade(before, -1.0, -1.0, tau_bypass)
+    source_gap, line_gap = cascade(fall, -1.0, -1.0, tau_bypass)
+    _, after = cascade(np.clip(times - fall, 0.0, None), source_gap, line_gap, tau_filter)
+    share = np.where(times <= fall, 1.0 + line, 1.0 + after)
+    return np.where(times < 0, 0.0, share)
+
+
+def fit_release(times, share, fall, tau_filter):
+    """tau_source and tau_bypass of the static path from its share of the settled current after a release
+    of pd at time 0, with settle falling at fall and the filter's own time constant known, and the largest
+    difference between the fitted and the measured share.
+
+    The two lags give the same response while the bypass is on, so only what the diodes still move after
+    the fall tells them apart. Where that is nothing, the faster lag is taken as the diodes' own."""
+    from scipy.optimize import least_squares
+
+    times = np.asarray(times, dtype=float)
+    share = np.asarray(share, dtype=float)
+    if times.size < 20 or times.size != share.size or not np.all(np.isfinite(share)):
+        raise FitError(f"release: {times.size} times for {share.size} shares")
+    if not 0 < fall < times[-1] or not np.any(times > fall) or not np.any((times > 0) & (times < fall)):
+        raise FitError(f"release: settle falls at {fall} s outside the run from {times[0]} to {times[-1]} s")
+    if not tau_filter > 0:
+        raise FitError(f"release: filter time constant {tau_filter} s")
+    kept = times >= 0
+
+    def error(logs):
+        return release_response(times[kept], fall, *np.exp(logs), tau_filter) - share[kept]
+
+    # the cost has a valley for each order of the lags, so the best grid points start a fit in both orders
+    grid = np.log(np.geomspace(1e-9, 30e-6, 36))
+    ranked = sorted((float(np.sum(error((a, b)) ** 2)), a, b) for a in grid for b in grid)
+    fits = []
+    for _, a, b in ranked[:4]:
+        for start in ((a, b), (b, a)):
+            fitted = least_squares(error, start, xtol=1e-12, ftol=1e-12)
+            tau_source, tau_bypass = np.exp(fitted.x)
+            rms = float(np.sqrt(2 * fitted.cost / kept.sum()))
+            fits.append((rms, tau_source > tau_bypass, float(tau_source), float(tau_bypass)))
+    # fits within 1e-5 of the best rms error are the same fit
+    best = min(rms for rms, *_ in fits)
+    _, tau_source, tau_bypass = min(fit[1:] for fit in fits if fit[0] <= best + 1e-5)
+    worst = float(np.max(np.abs(error(np.log([tau_source, tau_bypass])))))
+    return tau_source, tau_bypass, worst
+
+
 def time_constant(settle_time, swing):
     """First-order time constant from the time to settle within SETTLED_SHARE (or an absolute error)."""
     if not settle_time > 0 or not swing > 0:
@@ -75,9 +159,9 @@ def build(corner, vdd, temps, vgrid, base, top, ring_a, ring_b, blocks):
     """The parameter set that assure_lock.plant.load_parameters reads.
 
     blocks holds the figures of the side benches: pump currents by code (A), leakage (A), kick (C),
-    filter R, C1, C2, the reset pulse and phase window (s), the mirror corner (Hz), the settle time
-    with the bypass (s), the bias start-up (s), the preset settling (s), the trip points and the
-    largest hysteresis (V).
+    filter R, C1, C2, the reset pulse and phase window (s), the static path's time constants (s, the
+    filter's from the mirror corner, the diodes' and the bypass's from the release run), the bias
+    start-up (s), the preset settling (s), the trip points and the largest hysteresis (V).
     """
     comparator = {name: 0.5 * (blocks[f"trip_{name}_up"] + blocks[f"trip_{name}_dn"])
                   for name in ("range_lo", "track_lo", "track_hi", "range_hi")}
@@ -93,8 +177,8 @@ def build(corner, vdd, temps, vgrid, base, top, ring_a, ring_b, blocks):
                  "leakage": blocks["leakage"], "kick": blocks["kick"]},
         "filter": {"r": blocks["r"], "c1": blocks["c1"], "c2": blocks["c2"]},
         "detector": {"reset": blocks["reset"], "window": blocks["window"]},
-        "v2i": {"tau_filter": 1 / (2 * math.pi * blocks["mirror_corner"]),
-                "tau_settle": time_constant(blocks["settle"], 1 / SETTLED_SHARE)},
+        "v2i": {"tau_filter": blocks["tau_filter"], "tau_source": blocks["tau_source"],
+                "tau_bypass": blocks["tau_bypass"]},
         "bias": {"tau": time_constant(blocks["bias_startup"], 1 / SETTLED_SHARE)},
         "preset": {"tau": time_constant(blocks["preset_settle"], (vdd / 2) / PRESET_ERROR)},
         "comparator": comparator,

@@ -65,6 +65,9 @@ def load_parameters(path):
     for table in ("a", "b"):
         if np.shape(params["ring"][table]) != (len(temps), 16):
             raise ParameterError(f"{path}: ring.{table} is not temps x 16 bands")
+    missing = [key for key in ("tau_source", "tau_bypass", "tau_filter") if key not in params["v2i"]]
+    if missing:
+        raise ParameterError(f"{path}: v2i has no {', '.join(missing)}; rerun make model-params")
     if "transfer" in params:
         check_transfer(params["transfer"], path)
     return params
@@ -140,7 +143,8 @@ class Plant:
 
         # analog state at power-up
         self.bias = 0.0
-        self.static = 0.0               # offset and trim current on the ring, after the static filter
+        self.source = 0.0               # offset and trim current at the static diodes, before the filter
+        self.static = 0.0               # the same current on the ring, after the static filter
         self.vc1 = 0.0
         self.vctrl = 0.0
         self.ring_phase = 0.0           # ring cycles since the divider was released
@@ -265,6 +269,23 @@ class Plant:
         difference = final + (vctrl - vc1 - final) * math.exp(-dt / tau)
         return (charge - c2 * difference) / total, (charge + c1 * difference) / total
 
+    def _static_after(self, dt, target, line_tau):
+        """Diode and line current of the static path after dt, exact for a constant target.
+
+        The diodes follow the target with tau_source and the lines follow the diodes with line_tau,
+        the bypass's time constant or the filter's.
+        """
+        source_tau = self.params["v2i"]["tau_source"]
+        gap_source = self.source - target
+        gap_line = self.static - target
+        line_decay = math.exp(-dt / line_tau)
+        source_decay = math.exp(-dt / source_tau)
+        if abs(source_tau - line_tau) < 1e-6 * line_tau:
+            coupled = gap_source * dt / line_tau * line_decay
+        else:
+            coupled = gap_source * source_tau / (source_tau - line_tau) * (source_decay - line_decay)
+        return target + gap_source * source_decay, target + gap_line * line_decay + coupled
+
     def _pump_current(self, controls):
         pump = self.params["pump"]
         current = -pump["leakage"]
@@ -337,7 +358,8 @@ class Plant:
         self.previous = replace(controls)
 
         bias_tau = self.params["bias"]["tau"]
-        static_tau = self.params["v2i"]["tau_settle" if controls.settle or controls.pd else "tau_filter"]
+        # in power-down the clamps hold the diodes and lines at the rails, as the bypass would
+        line_tau = self.params["v2i"]["tau_bypass" if controls.settle or controls.pd else "tau_filter"]
         running = not controls.pd
         counting = running and controls.div_rst_n
 
@@ -359,7 +381,7 @@ class Plant:
             bias = target_bias + (self.bias - target_bias) * math.exp(-dt / bias_tau)
             level = 0.0 if controls.pd or controls.bias_pd else self.bias
             target = level * self.static_current(controls.trim, self.vctrl)
-            static = target + (self.static - target) * math.exp(-dt / static_tau)
+            source, static = self._static_after(dt, target, line_tau)
             f0 = self.frequency_at(controls.band, controls.trim, self.vctrl, self.static) if running else 0.0
             f1 = self.frequency_at(controls.band, controls.trim, vctrl, static) if running else 0.0
             phase = self.ring_phase + 0.5 * (f0 + f1) * dt
@@ -375,7 +397,7 @@ class Plant:
                 x = min(max(x, 0.0), dt)
                 vc1, vctrl = self._filter(self.vc1, self.vctrl, current, x, controls.preset_mid)
                 bias = target_bias + (self.bias - target_bias) * math.exp(-x / bias_tau)
-                static = target + (self.static - target) * math.exp(-x / static_tau)
+                source, static = self._static_after(x, target, line_tau)
                 stop, phase = t + x, 0.0
                 edge = True
             else:
@@ -383,7 +405,8 @@ class Plant:
                 if not counting:
                     phase = 0.0
 
-            self.vc1, self.vctrl, self.bias, self.static, self.ring_phase = vc1, vctrl, bias, static, phase
+            self.vc1, self.vctrl, self.bias, self.ring_phase = vc1, vctrl, bias, phase
+            self.source, self.static = source, static
             t = stop
             self.time = origin + t
             if edge:

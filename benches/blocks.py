@@ -7,12 +7,20 @@ import numpy as np
 from assure_lock.lockpoint import FREF, TEMPS, TRACKING, kvco_model, reached_dynamics
 from assure_lock.measure import MeasurementError, fom_db
 from assure_lock.model import Loop, Transfer, bandwidth_and_peaking
-from assure_lock.parameters import build, read_table, ring_fit
-from assure_lock.plant import CODES, Plant, dump_parameters, load_parameters
+from assure_lock.parameters import build, fit_release, read_columns, read_table, ring_fit
+from assure_lock.plant import CODES, Controls, Plant, dump_parameters, load_parameters
 from benches import bias, divider, oscillator, power, pump, window
 from benches import noise as noise_bench
 from benches.logic import model_rows
 from benches.netlists import BIAS_FOR_PUMP, kit_cells
+
+# the release run: pd falls at RELEASE_START, settle falls as long after it as the sequencer holds it
+# (13 reference cycles), and the ring's frequency is compared RELEASE_SPAN after that
+RELEASE_START = 200e-9
+RELEASE_FALL = RELEASE_START + 13 / FREF
+RELEASE_SPAN = 4e-6
+RELEASE_BAND = 15
+
 
 def filter_parts(sim):
     """R, C1 and C2 of the filter, and the capacitance that the blocks on vctrl add."""
@@ -138,11 +146,47 @@ def starve_tables(sim):
     return vgrid, np.array(base), np.array(top), corner
 
 
-def settle_time(sim):
-    """Time for the ring current to reach 1 % of its final value after pd falls, settle bypass on."""
-    figures, _ = sim.run("v2i_settle_bypass", sim.deck("v2i_settle"),
-                         {"SETTLE": 1, "TSTOP": "1.6u", "TFINAL": "1.2u"})
-    return figures["settle_ns"] * 1e-9
+def release(sim):
+    """The static path after a release of pd with the sequencer's settle time (v2i_release deck, extracted ring
+    on its slowest band): the deck's figures, and the static current of the two lines as a share of its settled
+    value, their mean, against the time from the release."""
+    values = {"BAND": RELEASE_BAND, "TRIM": 64, "TSTEP": "50p", "START": RELEASE_START, "FALL": RELEASE_FALL,
+              "TSTOP": RELEASE_FALL + RELEASE_SPAN + 50e-9}
+    figures, folder = sim.run("v2i_release", sim.deck("v2i_release"), values)
+    times, (line_n, line_p) = read_columns(folder / "release_probe.txt", 2)
+    settled = [figures[f"release_probe_{side}_dc_ua"] * 1e-6 for side in ("n", "p")]
+    if not all(current > 0 for current in settled):
+        raise MeasurementError(f"v2i_release: settled probe currents {settled} A")
+    share = 0.5 * (line_n / settled[0] + line_p / settled[1])
+    return figures, times - RELEASE_START, share
+
+
+def model_release_drift(plant, band, trim, fall=RELEASE_FALL - RELEASE_START, span=RELEASE_SPAN, cycles=20,
+                        step=1e-9):
+    """The plant's ring frequency change from the fall of settle to span after it, each taken over cycles ring
+    cycles as the v2i_release deck takes them, after a release of pd with settle held for fall (%)."""
+    vdd = plant.params["vdd"]
+    plant.bias = 1.0
+    plant.vctrl = plant.vc1 = vdd / 2
+    controls = Controls(band=band, trim=trim, pd=True, bias_pd=False, settle=True, preset_mid=True)
+    plant.advance(10e-6, controls)
+    controls.pd = False
+    times, frequencies = [0.0], [0.0]
+    for settle, duration in ((True, fall), (False, span)):
+        controls.settle = settle
+        for _ in range(int(round(duration / step))):
+            frequencies.append(plant.advance(step, controls).frequency)
+            times.append(times[-1] + step)
+    times, frequencies = np.array(times), np.array(frequencies)
+
+    def mean(start, stop):
+        inside = (times > start) & (times <= stop)
+        return float(np.mean(frequencies[inside]))
+
+    early = mean(fall, fall + cycles / frequencies[times > fall][0])
+    end = fall + span
+    late = mean(end - cycles / frequencies[-1], end)
+    return 100 * (late / early - 1)
 
 
 def transfer_table(transfers, figures, vdd):
@@ -161,10 +205,11 @@ def transfer_table(transfers, figures, vdd):
     return table
 
 
-def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle, transfers):
-    """starved: the starve tables and mirror corner; settle: the ring current's settling time with the bypass;
-    transfers: the charge per cycle of detector and pump over the three control voltages at each code."""
-    vgrid, base, top, mirror_corner = starved
+def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, lags, transfers):
+    """starved: the starve tables and mirror corner; lags: the static path's time constants of the diodes, the
+    bypass and the filter; transfers: the charge per cycle of detector and pump over the three control voltages
+    at each code."""
+    vgrid, base, top, _ = starved
     points = {}
     for (band, vctrl, temp), f in ring["f_table"].items():
         points.setdefault((temp, band), []).append((vctrl, f))
@@ -180,8 +225,7 @@ def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle,
         "r": resistor, "c1": c1, "c2": c2,
         "reset": figures["pfd_reset_ps"] * 1e-12,
         "window": figures["pfd_ok_window_ns"] * 1e-9,
-        "mirror_corner": mirror_corner,
-        "settle": settle,
+        **lags,
         "bias_startup": figures["bias_startup_us"] * 1e-6,
         "preset_settle": figures["window_preset_settle_ns"] * 1e-9,
         "hysteresis": figures["window_hysteresis_max_mv"] * 1e-3,
@@ -205,7 +249,7 @@ def bench(sim):
         code_kicked = pool.submit(pump.code_kick, sim)
         filtered = pool.submit(filter_parts, sim)
         starves = pool.submit(starve_tables, sim)
-        settled = pool.submit(settle_time, sim)
+        released = pool.submit(release, sim)
         biases = pool.submit(bias.measure, sim)
         windows = pool.submit(window.measure, sim)
         ring = oscillator.measure(sim, temps=TEMPS)
@@ -218,7 +262,7 @@ def bench(sim):
         c2 += vctrl_load
         pump_locked = pump_locked.result()
         starved = starves.result()
-        settle = settled.result()
+        release_figures, release_times, release_share = released.result()
         transfers = {code: run.result()[0] for code, run in transferred.items()}
         figures.update(code_kicked.result())
 
@@ -255,12 +299,23 @@ def bench(sim):
     band = band_for(ring["f_table"], 31 * FREF, sim.vdd / 2, sim.temp)
     figures["spur_dbc"] = pump.spur(pump_locked["ripple_a1_v"], kvco_at(ring["f_table"], band, sim.temp, sim.vdd / 2))
 
+    # STATIC PATH AFTER A RELEASE
+    # the filter's time constant from the mirror corner, the diodes' and the bypass's from the release run
+    figures.update(release_figures)
+    lags = {"tau_filter": 1 / (2 * np.pi * starved[3])}
+    lags["tau_source"], lags["tau_bypass"], release_error = fit_release(
+        release_times, release_share, RELEASE_FALL - RELEASE_START, lags["tau_filter"])
+    figures.update(v2i_tau_source_ns=lags["tau_source"] * 1e9, v2i_tau_bypass_ns=lags["tau_bypass"] * 1e9,
+                   v2i_tau_filter_us=lags["tau_filter"] * 1e6, model_release_fit_error_pct=100 * release_error)
+
     # MODEL OF THE CORNER
-    params, fit_error = model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, settle, transfers)
+    params, fit_error = model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, lags, transfers)
     path = sim.workdir / "params.toml"
     dump_parameters(params, path, f"the blocks bench (benches/blocks.py) at corner {sim.corner}")
     plant = Plant(load_parameters(path), temp=sim.temp)
     figures["model_ring_fit_error_pct"] = 100 * fit_error
+    figures["model_release_drift_pct"] = model_release_drift(Plant(load_parameters(path), temp=sim.temp),
+                                                             RELEASE_BAND, 64)
     figures["model_trim_error_pct"] = 100 * max(
         abs(plant.frequency(band, code, vctrl) / f - 1) for (band, vctrl, code), f in ring["trim_table"].items())
 

@@ -29,7 +29,7 @@ def synthetic_parameters(kick=0.0, leakage=0.1e-9):
     blocks = {
         "pump_up": [10e-6, 20e-6, 30e-6, 40e-6], "pump_down": [10e-6, 20e-6, 30e-6, 40e-6],
         "leakage": leakage, "kick": kick, "r": 17e3, "c1": 38e-12, "c2": 2.8e-12,
-        "reset": 250e-12, "window": 1e-9, "mirror_corner": 20e3, "settle": 350e-9,
+        "reset": 250e-12, "window": 1e-9, "tau_filter": 8e-6, "tau_source": 30e-9, "tau_bypass": 50e-9,
         "bias_startup": 1e-6, "preset_settle": 130e-9, "hysteresis": 7e-3,
     }
     for name, share in (("range_lo", 1 / 3), ("track_lo", 0.45), ("track_hi", 0.55), ("range_hi", 2 / 3)):

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from assure_lock.parameters import FitError, power_law, read_table, ring_fit, settled_current, time_constant
+from assure_lock.parameters import (FitError, fit_release, power_law, read_columns, read_table, release_response, ring_fit,
+                                   settled_current, time_constant)
 
 
 def test_power_law_known_answer():
@@ -68,3 +69,79 @@ def test_read_table_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(FitError):
         read_table(path)
+
+
+# RELEASE OF THE STATIC PATH
+FALL = 406.25e-9
+FILTER = 5e-6
+
+
+def test_release_response_known_points():
+    times = np.array([-1e-9, 0.0, FALL, FALL + FILTER])
+    share = release_response(times, FALL, 20e-9, 100e-9, FILTER)
+    assert share[0] == 0.0 and share[1] == pytest.approx(0.0, abs=1e-12)
+    # two lags of 20 and 100 ns: the gap at the fall is (100 e^-t/100 - 20 e^-t/20) / 80
+    gap = (100 * math.exp(-406.25 / 100) - 20 * math.exp(-406.25 / 20)) / 80
+    assert share[2] == pytest.approx(1 - gap, rel=1e-9)
+    # the diodes have settled by the fall, so the lines close the gap with the filter's time constant
+    assert 1 - share[3] == pytest.approx(gap / math.e, rel=1e-3)
+
+
+def test_release_response_equal_lags():
+    times = np.array([50e-9])
+    share = release_response(times, FALL, 50e-9, 50e-9, FILTER)
+    assert share[0] == pytest.approx(1 - 2 / math.e, rel=1e-6)
+
+
+@pytest.mark.parametrize("source, bypass", [(30e-9, 400e-9), (400e-9, 30e-9), (60e-9, 2e-6)])
+def test_fit_release_finds_both_lags(source, bypass):
+    times = np.linspace(-100e-9, FALL + 4e-6, 900)
+    share = release_response(times, FALL, source, bypass, FILTER)
+    tau_source, tau_bypass, worst = fit_release(times, share, FALL, FILTER)
+    assert tau_source == pytest.approx(source, rel=0.02)
+    assert tau_bypass == pytest.approx(bypass, rel=0.02)
+    assert worst < 1e-4
+
+
+def test_fit_release_takes_the_faster_lag_for_the_diodes_when_both_settle():
+    times = np.linspace(-100e-9, FALL + 4e-6, 900)
+    share = release_response(times, FALL, 40e-9, 15e-9, FILTER)
+    tau_source, tau_bypass, worst = fit_release(times, share, FALL, FILTER)
+    assert tau_source == pytest.approx(15e-9, rel=0.02) and tau_bypass == pytest.approx(40e-9, rel=0.02)
+    assert worst < 1e-4
+
+
+def test_fit_release_reports_its_error():
+    times = np.linspace(0.0, FALL + 4e-6, 400)
+    share = np.where(times < 1e-6, 0.5, 1.0)
+    assert fit_release(times, share, FALL, FILTER)[2] > 0.1
+
+
+@pytest.mark.parametrize("times, share, fall", [
+    (np.linspace(0, 5e-6, 10), np.ones(10), FALL),
+    (np.linspace(0, 5e-6, 100), np.ones(99), FALL),
+    (np.linspace(0, 5e-6, 100), np.full(100, np.nan), FALL),
+    (np.linspace(0, 5e-6, 100), np.ones(100), 6e-6),
+])
+def test_fit_release_rejects_bad_input(times, share, fall):
+    with pytest.raises(FitError):
+        fit_release(times, share, fall, FILTER)
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "probe.txt"
+    path.write_text(" 0 1e-6 0 2e-6\n 1e-9 3e-6 1e-9 4e-6\n 2e-9 5e-6 2e-9 6e-6\n")
+    times, (first, second) = read_columns(path, 2)
+    assert list(times) == [0.0, 1e-9, 2e-9]
+    assert list(first) == [1e-6, 3e-6, 5e-6] and list(second) == [2e-6, 4e-6, 6e-6]
+
+
+@pytest.mark.parametrize("text", [" 0 1e-6 0 2e-6\n 1e-9 3e-6 2e-9 4e-6\n 2e-9 5e-6 2e-9 6e-6\n",
+                                  " 0 1e-6 0 2e-6\n 1e-9 3e-6 1e-9\n 2e-9 5e-6 2e-9 6e-6\n",
+                                  " 0 1e-6 0 x\n 1e-9 3e-6 1e-9 4e-6\n 2e-9 5e-6 2e-9 6e-6\n",
+                                  " 0 1e-6 0 2e-6\n"])
+def test_read_columns_garbled_fails(tmp_path, text):
+    path = tmp_path / "probe.txt"
+    path.write_text(text)
+    with pytest.raises(FitError):
+        read_columns(path, 2)

@@ -157,3 +157,49 @@ def test_parameter_file_wrong_shape_fails(synthetic, tmp_path):
     dump_parameters(synthetic, path, "a test")
     with pytest.raises(ParameterError):
         load_parameters(path)
+
+
+# RELEASE OF THE STATIC PATH
+@pytest.mark.parametrize("bypass", [400e-9, 2e-6])
+def test_release_drift_follows_the_static_lags(bypass):
+    from assure_lock.parameters import release_response
+    from benches.blocks import RELEASE_FALL, RELEASE_SPAN, RELEASE_START, model_release_drift
+
+    params = synthetic_parameters()
+    params["v2i"]["tau_bypass"] = bypass
+    drift = model_release_drift(Plant(params), 15, 64)
+
+    # the share of the static current at the middle of each 20-cycle window, through the ring's law
+    plant = Plant(params)
+    fall = RELEASE_FALL - RELEASE_START
+    lags = (params["v2i"]["tau_source"], bypass, params["v2i"]["tau_filter"])
+    static = plant.static_current(64, VDD / 2)
+    early_period = 1 / plant.frequency_at(15, 64, VDD / 2, static * release_response([fall], fall, *lags)[0])
+    late_period = 1 / plant.frequency(15, 64, VDD / 2)
+    early, late = release_response([fall + 10 * early_period, fall + RELEASE_SPAN - 10 * late_period], fall, *lags)
+    expected = plant.frequency_at(15, 64, VDD / 2, static * late) / plant.frequency_at(15, 64, VDD / 2, static * early)
+    assert drift == pytest.approx(100 * (expected - 1), rel=0.03)
+    assert drift > 1
+
+
+def test_release_drift_small_once_the_lines_settle_in_the_bypass(synthetic):
+    from benches.blocks import model_release_drift
+
+    assert abs(model_release_drift(Plant(synthetic), 15, 64)) < 0.05
+
+
+@pytest.mark.parametrize("settle, lag", [(True, "tau_bypass"), (False, "tau_filter")])
+def test_trim_step_reaches_the_ring_through_the_line_lag(synthetic, settle, lag):
+    plant, controls = settled_plant(synthetic)
+    for _ in range(400):
+        plant.advance(PERIOD, controls)
+    before = plant.static
+    controls.trim, controls.settle = 110, settle
+    target = plant.static_current(110, plant.vctrl)
+    # one line lag after the step, with the diodes' own lag in cascade
+    duration = synthetic["v2i"][lag]
+    for _ in range(round(duration / 1e-9)):
+        plant.advance(1e-9, controls)
+    source, line = synthetic["v2i"]["tau_source"], synthetic["v2i"][lag]
+    gap = (source * math.exp(-duration / source) - line * math.exp(-duration / line)) / (source - line)
+    assert (target - plant.static) / (target - before) == pytest.approx(gap, rel=1e-3)
