@@ -10,6 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC_TESTS = ROOT / "tests" / "logic"
 PARAMS_TT = ROOT / "model" / "params_tt.toml"
+PARAMS_SS = ROOT / "model" / "params_ss.toml"
+PLANTS = {"tt": PARAMS_TT, "ss": PARAMS_SS}
+SUITES = (("cases", "tt"), ("research", "tt"), ("research", "ss"))     # cocotb module and plant
 MISSES = LOGIC_TESTS / "misses.toml"
 SEED = 1
 TOPLEVEL = "logic_harness"
@@ -68,17 +71,27 @@ def failed_cases(path):
 
 
 def listed_misses(path, defined):
-    """Cases that fail and stay in the bench, with their reasons; each must name a defined case."""
+    """Cases that fail and stay in the bench, with their reasons, keyed by (module, plant, case). Each table is
+    named module.plant.case, and defined maps every (module, plant) that the bench runs to its case names."""
     try:
         listed = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{path}: {error}") from error
-    for name, entry in listed.items():
-        if name not in defined:
-            raise BenchError(f"{path}: {name} is not a case")
-        if not isinstance(entry, dict) or not str(entry.get("reason", "")).strip():
-            raise BenchError(f"{path}: {name} has no reason")
-    return {name: entry["reason"].strip() for name, entry in listed.items()}
+    modules = {module for module, _ in defined}
+    misses = {}
+    for module, plants in listed.items():
+        if module not in modules or not isinstance(plants, dict):
+            raise BenchError(f"{path}: {module} is not a module of the bench")
+        for plant, entries in plants.items():
+            if (module, plant) not in defined or not isinstance(entries, dict):
+                raise BenchError(f"{path}: the bench does not run {module} on {plant}")
+            for name, entry in entries.items():
+                if name not in defined[module, plant]:
+                    raise BenchError(f"{path}: {name} is not a case of {module}")
+                if not isinstance(entry, dict) or not str(entry.get("reason", "")).strip():
+                    raise BenchError(f"{path}: {module}.{plant}.{name} has no reason")
+                misses[module, plant, name] = entry["reason"].strip()
+    return misses
 
 
 def case_names(path):
@@ -91,6 +104,21 @@ def defined_cases(path):
     if not count:
         raise BenchError(f"no cases in {path}")
     return count
+
+
+def judge(results, written, listed):
+    """Cases run and failures of one module on one plant, less its listed misses. results is None when the
+    plant's parameters are missing, and every case then fails. A listed miss that did not fail stops the bench."""
+    if results is None:
+        return 0, written
+    cases, failures = parse_results(results)
+    if cases > written:
+        raise BenchError(f"{results}: {cases} results for {written} cases")
+    passing = sorted(set(listed) - failed_cases(results))
+    if passing:
+        raise BenchError(f"{results}: listed misses that did not fail, to be taken off {MISSES.name}: "
+                         f"{', '.join(passing)}")
+    return cases, failures + written - cases - len(listed)
 
 
 # BUILD AND RUN
@@ -176,29 +204,39 @@ def main():
     if workdir == ROOT or ROOT in workdir.parents and "build" not in workdir.relative_to(ROOT).parts:
         sys.exit(f"{workdir} is in the source tree")
     workdir.mkdir(parents=True, exist_ok=True)
-    if not PARAMS_TT.is_file():
-        sys.exit(f"no parameter set {PARAMS_TT}")
+    suites, missing = {}, []
     try:
-        misses = listed_misses(MISSES, case_names(LOGIC_TESTS / "cases.py"))
+        defined = {(module, plant): case_names(LOGIC_TESTS / f"{module}.py") for module, plant in SUITES}
+        misses = listed_misses(MISSES, defined)
         unknown = run_reset_test(workdir)
-        results = run_cocotb(workdir, "cases", PARAMS_TT)
-        cases, failures = parse_results(results)
-        written = defined_cases(LOGIC_TESTS / "cases.py")
-        if cases > written:
-            raise BenchError(f"{cases} results for {written} cases")
-        failed = failed_cases(results)
-        passing = sorted(set(misses) - failed)
-        if passing:
-            raise BenchError(f"listed misses that did not fail, to be taken off {MISSES.name}: {', '.join(passing)}")
-        failures += written - cases - len(misses)
+        for module, plant in SUITES:
+            folder = workdir / plant
+            folder.mkdir(exist_ok=True)
+            written = defined_cases(LOGIC_TESTS / f"{module}.py")
+            listed = {key[2] for key in misses if key[:2] == (module, plant)}
+
+            # a plant not yet generated fails its cases, and old results are removed so that none is read for it
+            if PLANTS[plant].is_file():
+                results = run_cocotb(folder, module, PLANTS[plant])
+            else:
+                (folder / f"{module}.xml").unlink(missing_ok=True)
+                results = None
+                missing.append(f"no parameter set {PLANTS[plant].relative_to(ROOT)}, so the {written} {module} "
+                               f"cases on {plant} did not run and count as failures")
+            suites[module, plant] = judge(results, written, listed)
     except (BenchError, subprocess.SubprocessError, OSError) as error:
         sys.exit(f"logic bench: {error}")
-    for name, reason in sorted(misses.items()):
-        print(f"listed miss {name}: {reason}")
-    print(f"failures = {failures}")
+
+    for (module, plant, name), reason in sorted(misses.items()):
+        print(f"listed miss {module}.{name} on {plant}: {reason}")
+    for (module, plant), (_, failures) in suites.items():
+        print(f"{module}_{plant}_failures = {failures}")
+    print(f"failures = {sum(failures for _, failures in suites.values())}")
     print(f"listed_misses = {len(misses)}")
-    print(f"cases = {cases}")
+    print(f"cases = {sum(cases for cases, _ in suites.values())}")
     print(f"unknown_outputs = {unknown}")
+    if missing:
+        sys.exit("logic bench: " + "; ".join(missing))
 
 
 if __name__ == "__main__":

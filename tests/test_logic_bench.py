@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from assure_lock.plant import Plant, load_parameters
-from benches.logic import (MISSES, PARAMS_TT, BenchError, case_names, defined_cases, failed_cases, listed_misses,
-                           parse_figure, parse_results, slowest)
+from benches.logic import (LOGIC_TESTS, MISSES, PARAMS_TT, PLANTS, SUITES, BenchError, case_names, defined_cases,
+                           failed_cases, judge, listed_misses, parse_figure, parse_results, slowest)
 
 sys.path.insert(0, str(Path(__file__).parent / "logic"))
 from loop import (EXTRA_BASE, FIELDS, PERIOD, SLOTS, Extremes, LossCounter, Outputs, decode,  # noqa: E402
@@ -47,23 +47,62 @@ def test_failed_cases_named():
 
 
 # LISTED MISSES
+DEFINED = {("cases", "tt"): {"registers", "cold_start_n16"}, ("research", "tt"): {"calibrate_after_drift_to_top_trim"},
+           ("research", "ss"): {"calibrate_after_drift_to_top_trim"}}
+
+
 def test_listed_miss_read():
-    defined = {"registers", "cold_start_n16"}
-    assert listed_misses(CASES / "misses_listed.toml", defined) == {
-        "cold_start_n16": "band 11 picked where the plant's nearest is band 12"}
+    assert listed_misses(CASES / "misses_listed.toml", DEFINED) == {
+        ("cases", "tt", "cold_start_n16"): "band 11 picked where the plant's nearest is band 12",
+        ("research", "ss", "calibrate_after_drift_to_top_trim"): "cal_fail after the calibrate"}
 
 
 @pytest.mark.parametrize("name", ["misses_unknown.toml", "misses_no_reason.toml", "misses_garbled.toml",
-                                  "no_such_misses.toml"])
+                                  "no_such_misses.toml", "misses_flat.toml", "misses_unknown_plant.toml",
+                                  "misses_cases_on_ss.toml", "misses_other_module.toml",
+                                  "misses_case_not_table.toml"])
 def test_listed_miss_refused(name):
     with pytest.raises(BenchError):
-        listed_misses(CASES / name, {"registers", "cold_start_n16"})
+        listed_misses(CASES / name, DEFINED)
 
 
 def test_project_misses_name_cases():
-    defined = case_names(Path(__file__).parent / "logic" / "cases.py")
-    assert len(defined) == defined_cases(Path(__file__).parent / "logic" / "cases.py")
+    defined = {}
+    for module, plant in SUITES:
+        defined[module, plant] = case_names(LOGIC_TESTS / f"{module}.py")
+        assert len(defined[module, plant]) == defined_cases(LOGIC_TESTS / f"{module}.py")
     listed_misses(MISSES, defined)
+
+
+def test_suites_on_known_plants():
+    assert {plant for _, plant in SUITES} == set(PLANTS)
+    assert len(case_names(LOGIC_TESTS / "research.py")) == 9
+
+
+# JUDGING ONE MODULE ON ONE PLANT
+def test_judged_known():
+    mixed = CASES / "results_mixed.xml"
+    assert judge(mixed, 4, set()) == (4, 2)
+    assert judge(mixed, 4, {"cold_start_n16"}) == (4, 1)
+    assert judge(mixed, 5, {"cold_start_n16", "reference_loss"}) == (4, 1)
+    assert judge(CASES / "results_pass.xml", 2, set()) == (2, 0)
+
+
+def test_judged_plant_missing():
+    assert judge(None, 9, set()) == (0, 9)
+    assert judge(None, 9, {"calibrate_after_drift_to_top_trim"}) == (0, 9)
+
+
+@pytest.mark.parametrize("name, written, listed", [
+    ("results_mixed.xml", 4, {"registers"}),
+    ("results_mixed.xml", 4, {"cold_start_n31"}),
+    ("results_mixed.xml", 3, set()),
+    ("results_garbled.xml", 4, set()),
+    ("results_empty.xml", 4, set()),
+    ("no_such_file.xml", 4, set())])
+def test_judged_refused(name, written, listed):
+    with pytest.raises(BenchError):
+        judge(CASES / name, written, listed)
 
 
 def test_cases_defined():

@@ -5,7 +5,7 @@ import cocotb
 from assure_lock.plant import load_parameters
 from loop import (BAND, CAL_FAIL, CTRL, DIV, ENABLE, FORCE_CODES, LOCK_LOST, PERIOD, PUMP, REF_LOST, STANDBY,
                   STATE_ACQUIRE, STATE_FAIL, STATE_SEARCH, STATUS, TRACK_EN, TRIM, TRIM_END, CALIBRATE, Extremes,
-                  Loop, lock_vctrl, nearest_bands, plant_band_frequencies)
+                  Loop, drift, lock_vctrl, nearest_bands, plant_band_frequencies)
 
 PARAMS = os.environ["LOGIC_PARAMS"]
 BIAS_SETTLE = 1.0e-6                # the bias settles within about 1 us of bias_pd falling
@@ -153,14 +153,7 @@ async def search_fails(dut):
 
 async def drift_to_loss(loop, step_size=0.002, limit=400):
     """Ring slowed by step_size a microsecond until lock_lost rises; the trims seen and the step of the loss."""
-    trims = [loop.out.trim]
-    for _ in range(limit):
-        loop.plant.scale_frequency *= 1 - step_size
-        count = await loop.run_until(lambda l: l.out.lock_lost, steps(1e-6))
-        trims.append(loop.out.trim)
-        if count is not None:
-            return trims, loop.steps
-    return trims, None
+    return await drift(loop, -step_size, lambda l: l.out.lock_lost, limit)
 
 
 @cocotb.test()

@@ -272,6 +272,19 @@ class LossCounter:
         return self.losses
 
 
+async def drift(loop, rate, until, limit=400):
+    """Ring frequency scaled by 1 + rate every microsecond, stopped on the step where until(loop) holds; the trims
+    seen and that step, or None after limit microseconds."""
+    trims = [loop.out.trim]
+    for _ in range(limit):
+        loop.plant.scale_frequency *= 1 + rate
+        count = await loop.run_until(until, round(1e-6 / PERIOD))
+        trims.append(loop.out.trim)
+        if count is not None:
+            return trims, loop.steps
+    return trims, None
+
+
 def plant_band_frequencies(params_path, n_code, temp=27.0, scale=1.0, trim=64):
     """Ring frequency of every band with vctrl preset to mid-rail, from a plant of its own."""
     params = load_parameters(params_path)

@@ -1,2 +1,2 @@
-[cold_start_n16]
+[cases.tt.cold_start_n16]
 reason = " "

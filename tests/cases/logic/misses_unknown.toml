@@ -1,2 +1,2 @@
-[cold_start_n31]
+[cases.tt.cold_start_n31]
 reason = "no such case in the module"

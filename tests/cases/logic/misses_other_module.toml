@@ -1,0 +1,2 @@
+[research.tt.cold_start_n16]
+reason = "a case of another module"
