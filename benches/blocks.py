@@ -161,6 +161,14 @@ def release(sim):
     return figures, times - RELEASE_START, share
 
 
+def share_at(times, share, when, window=20e-9):
+    """Mean share of the static current over window just before when."""
+    inside = (times > when - window) & (times <= when)
+    if not inside.any():
+        raise MeasurementError(f"v2i_release: no point within {window * 1e9:.0f} ns before {when * 1e9:.1f} ns")
+    return float(np.mean(share[inside]))
+
+
 def model_release_drift(plant, band, trim, fall=RELEASE_FALL - RELEASE_START, span=RELEASE_SPAN, cycles=20,
                         step=1e-9):
     """The plant's ring frequency change from the fall of settle to span after it, each taken over cycles ring
@@ -305,6 +313,7 @@ def bench(sim):
     lags = {"tau_filter": 1 / (2 * np.pi * starved[3])}
     lags["tau_source"], lags["tau_bypass"], release_error = fit_release(
         release_times, release_share, RELEASE_FALL - RELEASE_START, lags["tau_filter"])
+    figures["release_share_at_fall_pct"] = 100 * share_at(release_times, release_share, RELEASE_FALL - RELEASE_START)
     figures.update(v2i_tau_source_ns=lags["tau_source"] * 1e9, v2i_tau_bypass_ns=lags["tau_bypass"] * 1e9,
                    v2i_tau_filter_us=lags["tau_filter"] * 1e6, model_release_fit_error_pct=100 * release_error)
 

@@ -283,6 +283,11 @@ def v2i_rows(point):
                         {"SETTLE": 1, "TSTOP": "1.6u", "TFINAL": "1.2u"})
     rows.add("settling to 1 %, settle = 1", need(figures, "settle_ns", "v2i_settle"), "ns")
     rows.add("supply current in pd", need(figures, "i_pd_ua", "v2i_settle"), "uA")
+    figures, times, share = blocks.release(point.sim)
+    fall = blocks.RELEASE_FALL - blocks.RELEASE_START
+    rows.add("static share at the fall of settle", 100 * blocks.share_at(times, share, fall), "%")
+    rows.add("ring's change from the fall of settle to 4 us after it", need(figures, "release_drift_pct", "v2i_release"),
+             "%")
     return rows
 
 
@@ -504,7 +509,7 @@ def loop_rows(point):
 # block: (function, source)
 MEASURES = {
     "bias": (bias_rows, "schematic"),
-    "v2i": (v2i_rows, "schematic, extracted ring as the parked load in v2i_settle"),
+    "v2i": (v2i_rows, "schematic, extracted ring as the parked load in v2i_settle and running on band 15 in v2i_release"),
     "ring": (ring_rows, "extracted layout, schematic V-to-I and bias"),
     "div23": (divider_rows, "schematic divider at 1.2 x the extracted ring's clamped maximum"),
     "out_buffer": (out_buffer_rows, "schematic"),

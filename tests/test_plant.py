@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 from conftest import BAND0_MID, EXPONENT, VDD, starve, synthetic_parameters
 
@@ -203,3 +204,14 @@ def test_trim_step_reaches_the_ring_through_the_line_lag(synthetic, settle, lag)
     source, line = synthetic["v2i"]["tau_source"], synthetic["v2i"][lag]
     gap = (source * math.exp(-duration / source) - line * math.exp(-duration / line)) / (source - line)
     assert (target - plant.static) / (target - before) == pytest.approx(gap, rel=1e-3)
+
+
+def test_share_at_the_fall_is_the_mean_just_before_it():
+    from assure_lock.measure import MeasurementError
+    from benches.blocks import share_at
+
+    times = (np.arange(100) + 0.5) * 1e-9
+    share = times / 100e-9
+    assert share_at(times, share, 50e-9, window=10e-9) == pytest.approx(0.45, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        share_at(times, share, 200e-9, window=10e-9)
