@@ -39,6 +39,7 @@ signoff: deps netlists layout
 PLANTS := tt ss
 model-params: deps netlists layout
 	# the parameter files themselves are the test of this step, not the exit status of sim, which also judges the rows
+	@mkdir -p build/signoff
 	for corner in $(PLANTS); do \
 		rm -f build/signoff/plant_$$corner/spec/blocks/$$corner/params.toml; \
 		signoff sim signoff/assure_lock.toml blocks --corner $$corner --out build/signoff/plant_$$corner > build/signoff/plant_$$corner.log 2>&1 & \
