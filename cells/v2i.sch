@@ -370,12 +370,12 @@ C {devices/lab_pin.sym} 760 2350 0 0 {name=l451 lab=vdd}
 C {devices/lab_pin.sym} 720 2320 0 0 {name=l452 lab=istatic_p}
 C {devices/lab_pin.sym} 760 2320 0 0 {name=l453 lab=vdd}
 T {filter C, gate of 2000 um2, with the ring gates about 20 pF to vdd. Inverted at every corner} 780 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 2320 0 0 {name=MBP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2320 0 0 {name=MBP L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 2290 0 0 {name=l454 lab=sdp}
 C {devices/lab_pin.sym} 1080 2350 0 0 {name=l455 lab=istatic_p}
 C {devices/lab_pin.sym} 1040 2320 0 0 {name=l456 lab=settle_b}
 C {devices/lab_pin.sym} 1080 2320 0 0 {name=l457 lab=vdd}
-T {settle bypass, W 4: the line must settle to 0.01 % within the sequencer's 400 ns} 1100 2260 0 0 0.2 0.2 {}
+T {settle bypass, a transmission gate of lvt devices with MBPN. One device alone near 0.8 V has its body effect and leaves 0.1 to 6 MOhm} 1100 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2320 0 0 {name=MPSC L=1 W=3.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 2290 0 0 {name=l458 lab=vdd}
 C {devices/lab_pin.sym} 1400 2350 0 0 {name=l459 lab=sdn}
@@ -399,9 +399,21 @@ C {devices/lab_pin.sym} 2360 2350 0 0 {name=l470 lab=vss}
 C {devices/lab_pin.sym} 2320 2320 0 0 {name=l471 lab=istatic_n}
 C {devices/lab_pin.sym} 2360 2320 0 0 {name=l472 lab=vss}
 T {filter C, lvt so that its channel is inverted at the line voltage} 2380 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2660 2320 0 0 {name=MBN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 2320 0 0 {name=MBN L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2680 2290 0 0 {name=l473 lab=sdn}
 C {devices/lab_pin.sym} 2680 2350 0 0 {name=l474 lab=istatic_n}
 C {devices/lab_pin.sym} 2640 2320 0 0 {name=l475 lab=settle}
 C {devices/lab_pin.sym} 2680 2320 0 0 {name=l476 lab=vss}
-T {settle bypass} 2700 2260 0 0 0.2 0.2 {}
+T {settle bypass, a transmission gate with MBNP, so that both lines settle with the diodes themselves within the sequencer's 406 ns} 2700 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 2320 0 0 {name=MBPN L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3000 2290 0 0 {name=l494 lab=sdp}
+C {devices/lab_pin.sym} 3000 2350 0 0 {name=l495 lab=istatic_p}
+C {devices/lab_pin.sym} 2960 2320 0 0 {name=l496 lab=settle}
+C {devices/lab_pin.sym} 3000 2320 0 0 {name=l497 lab=vss}
+T {nfet half of the p line's bypass, strong at the line's 0.6 to 0.9 V} 3020 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2320 0 0 {name=MBNP L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 2290 0 0 {name=l498 lab=sdn}
+C {devices/lab_pin.sym} 3320 2350 0 0 {name=l499 lab=istatic_n}
+C {devices/lab_pin.sym} 3280 2320 0 0 {name=l500 lab=settle_b}
+C {devices/lab_pin.sym} 3320 2320 0 0 {name=l501 lab=vdd}
+T {pfet half of the n line's bypass, which carries it at ss and -40 C, where the line sits near 1 V} 3340 2260 0 0 0.2 0.2 {}

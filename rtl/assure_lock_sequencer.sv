@@ -145,6 +145,29 @@ module assure_lock_sequencer (
     assign div_kept           = enable && div_write && state == STANDBY;
     assign restart            = calibrate_accepted || div_accepted;
 
+    // SEARCH REQUESTS
+    logic search_next, search_load;
+    always_comb begin
+        search_next = search_needed;
+        if (state == OFF && state_next == BIAS)
+            search_next = !force_codes || calibrate;
+        else if (calibrate_accepted || calibrate_kept)
+            search_next = 1'b1;
+        else if ((div_accepted || div_kept) && !force_codes)
+            search_next = 1'b1;
+        else if (state_next == SETTLE && !force_codes
+                 && ((state == ACQUIRE && timed_out) || (state == LOCKED && trim_stuck)))
+            search_next = 1'b1;
+        else if (state == SEARCH && (state_next == ARM || state_next == FAIL))
+            search_next = 1'b0;
+    end
+
+    // The search's first band and mid trim go out on the edge that starts settle, so the static
+    // lines take the new trim through the bypass and not through the filter during the counts.
+    // A search asked for in settle loads them and starts settle again.
+    assign search_load = enable && state_next == SETTLE && search_next
+                      && !(state == SETTLE && search_needed);
+
     // A reference loss seen in lock is a loss of lock as well.
     logic lost_event;
     assign lost_event = enable && state == LOCKED && !restart && !standby
@@ -217,21 +240,10 @@ module assure_lock_sequencer (
         end else begin
             state     <= state_next;
             fdiv_last <= fdiv_count;
-            if (state_next != state) timer <= '0;
+            if (state_next != state || search_load) timer <= '0;
             else if (timer != 7'd127) timer <= timer + 7'd1;
 
-            // search requests
-            if (state == OFF && state_next == BIAS)
-                search_needed <= !force_codes || calibrate;
-            else if (calibrate_accepted || calibrate_kept)
-                search_needed <= 1'b1;
-            else if ((div_accepted || div_kept) && !force_codes)
-                search_needed <= 1'b1;
-            else if (state_next == SETTLE && !force_codes
-                     && ((state == ACQUIRE && timed_out) || (state == LOCKED && trim_stuck)))
-                search_needed <= 1'b1;
-            else if (state == SEARCH && (state_next == ARM || state_next == FAIL))
-                search_needed <= 1'b0;
+            search_needed <= search_next;
 
             if (state == OFF || restart || calibrate_kept || div_kept || state_next == LOCKED)
                 retried <= 1'b0;
@@ -250,6 +262,11 @@ module assure_lock_sequencer (
                 phase_low <= '0;
 
             // band search
+            if (search_load) begin
+                band <= 4'd8;
+                if (!force_codes) trim <= TRIM_MID;
+            end
+
             if (state_next == SEARCH && state != SEARCH) begin
                 band        <= 4'd8;
                 result      <= '0;
@@ -257,7 +274,6 @@ module assure_lock_sequencer (
                 final_count <= 1'b0;
                 cal_fail    <= 1'b0;
                 trim_end    <= 1'b0;
-                if (!force_codes) trim <= TRIM_MID;
             end else if (state == SEARCH && state_next == SEARCH) begin
                 if (timer == COUNT_START)
                     count_start <= fdiv_count;
