@@ -6,6 +6,7 @@ import numpy as np
 
 SETTLED_SHARE = 0.01        # settle times are read to 1 % of the final value
 PRESET_ERROR = 1e-3         # V, the preset settling figure is read to 1 mV
+FIT_FROM = 0.75             # share of the settle time from which the release run is fitted
 
 
 class FitError(ValueError):
@@ -114,8 +115,10 @@ def fit_release(times, share, fall, tau_filter):
     of pd at time 0, with settle falling at fall and the filter's own time constant known, and the largest
     difference between the fitted and the measured share.
 
-    The two lags give the same response while the bypass is on, so only what the diodes still move after
-    the fall tells them apart. Where that is nothing, the faster lag is taken as the diodes' own."""
+    The fit runs from FIT_FROM of the settle time on. Before that the lines slew from the rails, which two lags
+    do not describe and which no count sees. The two lags give the same response while the bypass is on, so only
+    what the diodes still move after the fall tells them apart. Where that is nothing, the faster lag is taken
+    as the diodes' own."""
     from scipy.optimize import least_squares
 
     times = np.asarray(times, dtype=float)
@@ -126,7 +129,7 @@ def fit_release(times, share, fall, tau_filter):
         raise FitError(f"release: settle falls at {fall} s outside the run from {times[0]} to {times[-1]} s")
     if not tau_filter > 0:
         raise FitError(f"release: filter time constant {tau_filter} s")
-    kept = times >= 0
+    kept = times >= FIT_FROM * fall
 
     def error(logs):
         return release_response(times[kept], fall, *np.exp(logs), tau_filter) - share[kept]
