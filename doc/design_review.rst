@@ -239,7 +239,7 @@ The landing that met the jitter row with the V-to-I at 16 times the reference wa
 Review of the split oscillator and the drawn pump
 -------------------------------------------------
 
-The landing that drew the charge pump was read as netlists, layout scripts, logic and model. RV24 is repaired in the model and the benches. RV22 is repaired in the pump and answered in the benches. RV20, RV21 and RV23 belong to later work.
+The landing that drew the charge pump was read as netlists, layout scripts, logic and model. RV24 is repaired in the model and the benches. RV22 is repaired in the pump and answered in the benches. RV20 was repaired later, in the sequencer and the V-to-I's bypass. RV21 and RV23 belong to later work.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +250,11 @@ The landing that drew the charge pump was read as netlists, layout scripts, logi
      - Severity
      - Fix
      - Covered by
+   * - RV20
+     - Searches after tracking, and starts from pd, counted a settling ring, since the trim loaded after settle and the bypasses sat near threshold.
+     - high
+     - Codes load as settle starts, and the bypasses are lvt transmission gates.
+     - restart cases, release_drift_pct
    * - RV22
      - The drawn pump's offset rested on drive ports that ended beside the pass gates; ending them at the cell's edge moved it by 25 to 45 ps, the pump bench joined the detector to the pump with no wire, and it locked at vdd/2 alone.
      - medium

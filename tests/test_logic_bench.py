@@ -76,7 +76,7 @@ def test_project_misses_name_cases():
 
 def test_suites_on_known_plants():
     assert {plant for _, plant in SUITES} == set(PLANTS)
-    assert len(case_names(LOGIC_TESTS / "research.py")) == 9
+    assert len(case_names(LOGIC_TESTS / "research.py")) == 15
 
 
 # JUDGING ONE MODULE ON ONE PLANT

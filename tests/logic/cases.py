@@ -158,15 +158,20 @@ async def drift_to_loss(loop, step_size=0.002, limit=400):
 
 @cocotb.test()
 async def trim_end(dut):
-    """A drift the trim cannot follow: the trim steps up to 127, trim_end, then loss of lock by range_hi."""
+    """A drift the trim cannot follow: the trim steps up to 127, trim_end, then loss of lock by range_hi, and the
+    search's mid trim on the edge of the loss."""
     loop = await new_loop(dut)
     await cold_start(loop, 0, track=True)
     trims, lost = await drift_to_loss(loop)
     assert lost is not None, f"no loss of lock down to scale {loop.plant.scale_frequency:.3f}"
-    dut._log.info("lock lost at scale %.3f, trim %d, vctrl %.3f V", loop.plant.scale_frequency, loop.out.trim,
+    held = loop.history[-2][1].trim
+    dut._log.info("lock lost at scale %.3f, trim %d, vctrl %.3f V", loop.plant.scale_frequency, held,
                   loop.step_result.vctrl)
-    assert all(b >= a for a, b in zip(trims, trims[1:])), "trim stepped down on a falling frequency"
-    assert loop.out.trim == 127, f"lost lock at trim {loop.out.trim}"
+
+    # the edge of the loss starts the search's settle, which loads trim 64
+    assert all(b >= a for a, b in zip(trims[:-1], trims[1:-1] + [held])), "trim stepped down on a falling frequency"
+    assert held == 127, f"lost lock at trim {held}"
+    assert loop.out.trim == 64 and loop.out.settle, f"trim {loop.out.trim}, settle {loop.out.settle} after the loss"
     assert loop.status & TRIM_END, "trim_end not set"
     assert loop.step_result.range_hi or loop.history[-2][2].range_hi, "loss without range_hi"
     assert not loop.violations, loop.violations

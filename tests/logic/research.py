@@ -4,8 +4,9 @@ from cases import PARAMS, cold_start, flags_apart, new_loop, searched, state_of,
 from loop import (CALIBRATE, CTRL, DIV, ENABLE, PERIOD, STATE_SEARCH, TRACK_EN, drift, nearest_bands,
                   plant_band_frequencies)
 
-N_CODE = 15
-NEW_N_CODE = 14
+# N = 31 at the top of the range, and N = 27, where the slow corner's bands still reach the target after the ring
+# has slowed to 0.81 of its frequency; a DIV write goes one lower
+N_CODES = {31: 15, 27: 11}
 # One trim step moves the ring by about 0.27 % and tracking takes a step every 64 cycles (2 us). A drift of
 # 0.1 % a microsecond stays within what tracking follows.
 DRIFT_RATE = 0.001
@@ -95,7 +96,7 @@ def count_errors(trials, settled, n_code):
     return errors
 
 
-async def restart(loop, path):
+async def restart(loop, path, n_code):
     if path == "enable":
         loop.writes.append((CTRL, TRACK_EN))
         await loop.run(OFF_CYCLES)
@@ -103,16 +104,16 @@ async def restart(loop, path):
     elif path == "calibrate":
         loop.writes.append((CTRL, ENABLE | TRACK_EN | CALIBRATE))
     else:
-        loop.writes.append((DIV, NEW_N_CODE))
-    return NEW_N_CODE if path == "div_write" else N_CODE
+        loop.writes.append((DIV, n_code - 1))
+    return n_code - 1 if path == "div_write" else n_code
 
 
-async def check_restart(dut, target, path):
-    """Cold start at N = 31 with tracking and a drift to the target trim, then a restart by the path. The search
+async def check_restart(dut, target, path, ndiv=31):
+    """Cold start at ndiv with tracking and a drift to the target trim, then a restart by the path. The search
     must count the ring as it runs settled at mid trim and lock on the plant's nearest band, without cal_fail."""
     loop = await new_loop(dut)
     loop.watchers.append(flags_apart)
-    await cold_start(loop, N_CODE, track=True)
+    await cold_start(loop, N_CODES[ndiv], track=True)
     await settle_tracking(loop)
     tracked = loop.out.trim
     scale = await drift_to_trim(loop, TRIMS[target])
@@ -123,7 +124,7 @@ async def check_restart(dut, target, path):
     watch = RestartWatch()
     loop.watchers.append(watch)
     started = len(loop.history)
-    n_code = await restart(loop, path)
+    n_code = await restart(loop, path, N_CODES[ndiv])
     start = loop.time
     count = await loop.run_until(lambda l: watch.failed or watch.searched and l.out.locked and l.out.n_code == n_code,
                                  steps(RESTART_LIMIT))
@@ -205,3 +206,34 @@ async def div_write_after_drift_to_top_trim(dut):
 @cocotb.test()
 async def div_write_after_drift_to_bottom_trim(dut):
     await check_restart(dut, "bottom", "div_write")
+
+
+# AT N = 27
+@cocotb.test()
+async def enable_after_drift_to_high_trim_at_n27(dut):
+    await check_restart(dut, "high", "enable", 27)
+
+
+@cocotb.test()
+async def enable_after_drift_to_top_trim_at_n27(dut):
+    await check_restart(dut, "top", "enable", 27)
+
+
+@cocotb.test()
+async def calibrate_after_drift_to_high_trim_at_n27(dut):
+    await check_restart(dut, "high", "calibrate", 27)
+
+
+@cocotb.test()
+async def calibrate_after_drift_to_top_trim_at_n27(dut):
+    await check_restart(dut, "top", "calibrate", 27)
+
+
+@cocotb.test()
+async def div_write_after_drift_to_high_trim_at_n27(dut):
+    await check_restart(dut, "high", "div_write", 27)
+
+
+@cocotb.test()
+async def div_write_after_drift_to_top_trim_at_n27(dut):
+    await check_restart(dut, "top", "div_write", 27)

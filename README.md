@@ -177,7 +177,7 @@ While the loop acquires, the pump runs at its top code, and it returns to the PU
 
 The `logic` bench runs fifteen cocotb cases in Icarus around the plant with the committed parameter set model/params_tt.toml (`make model-params` writes it from a tt run of the blocks bench): cold start at N = 16 and N = 31, a band search that cannot succeed, the trim driven to its end, loss and return of the reference, standby entry and exit with the codes held, and register write and read-back, and six for the mode changes that once left the logic waiting for ever or flagging wrongly: a DIV write in lock, forced codes out of reach, the trim driven to its end by drift with a search after it, cal_fail cleared by a new enable, a calibrate written with the standby exit, and a missing and an extra reference edge in lock. The fourteenth keeps two fdiv edges from the logic in lock, 4 us apart, so that only the running count difference flags the loss, and the fifteenth (forced_codes_range_lock) locks forced codes past range_hi and past range_lo with tracking off, which sets trim_end and ends in fail without a search. An Icarus reset test counts unknown outputs after reset. Acquire now gives up after 256 reference cycles and searches, and four cycles of phase_ok low in lock are a loss (doc/logic.md).
 
-The bench also runs nine restart cases (tests/logic/research.py) on the typical plant and on the slow plant model/params_ss.toml. Each starts cold at N = 31 with tracking, drifts the ring slowly until tracking has taken the trim to 110, 127 or 0, and then restarts the loop by a new enable, a calibrate or a DIV write to N = 30. The search must lock on the plant's nearest band within 30 us without cal_fail, and each of its trials must count within one edge of the ring settled at trim 64. Each plant's results go in a folder of their own, and a plant whose parameter file is missing fails all its cases. Cases that fail and stay in the bench are listed in tests/logic/misses.toml by module and plant, each with its reason.
+The bench also runs fifteen restart cases (tests/logic/research.py) on the typical plant and on the slow plant model/params_ss.toml. Each starts cold with tracking, drifts the ring slowly until tracking has taken the trim to 110, 127 or 0, and then restarts the loop by a new enable, a calibrate or a DIV write one N lower, nine of them at N = 31 and six at N = 27. The search must lock on the plant's nearest band within 30 us without cal_fail, and each of its trials must count within one edge of the ring settled at trim 64. Each plant's results go in a folder of their own, and a plant whose parameter file is missing fails all its cases. Cases that fail and stay in the bench are listed in tests/logic/misses.toml by module and plant, each with its reason.
 
 ## Faults
 

@@ -21,11 +21,11 @@ Arm lasts one reference cycle and holds the divider reset with vctrl still prese
 
 ## Start-up
 
-Setting CTRL.enable takes the logic from off to bias, and bias_pd falls on that edge. The bias settles in about 1 us, and we wait 48 cycles (1.5 us) with settle and preset_mid already high and the ring still powered down. In settle the ring runs, the divider is held, and settle and preset_mid stay high for 13 more cycles (406 ns). The V-to-I offset and trim filters are therefore charged well before the first count, and vctrl sits at mid-rail. The band search follows, unless force_codes was set at enable without a calibrate, in which case the logic goes straight to arm with the written band and trim.
+Setting CTRL.enable takes the logic from off to bias, and bias_pd falls on that edge. The bias settles in about 1 us, and we wait 48 cycles (1.5 us) with settle and preset_mid already high and the ring still powered down. In settle the ring runs, the divider is held, and settle and preset_mid stay high for 13 more cycles (406 ns) while vctrl is preset to mid-rail. When a search follows, band 8 and trim 64 are loaded on the edge that enters settle, so the V-to-I's static lines take the search's trim through the settle bypass and not through their filter (V-to-I note). The band search follows, unless force_codes was set at enable without a calibrate, in which case the logic goes straight to arm with the written band and trim.
 
 ## Band search
 
-The search sets the trim to 64 (unless force_codes is set) and runs a 4-step binary search with vctrl preset to mid-rail and the pump off. Band 0 is the fastest band and band 15 the slowest. Each step sets a band, waits 4 cycles for the synchroniser, and counts fdiv edges over 64 reference cycles. The target is 64 edges. A count at or above the target keeps the trial bit, since a slower band can still reach it. Trials run 8, then r+4, r+2, r+1.
+The search starts from the band and trim loaded at the start of settle (trim 64, or the forced trim with force_codes set) and runs a 4-step binary search with vctrl preset to mid-rail and the pump off. Band 0 is the fastest band and band 15 the slowest. Each step sets a band, waits 4 cycles for the synchroniser, and counts fdiv edges over 64 reference cycles. The target is 64 edges. A count at or above the target keeps the trial bit, since a slower band can still reach it. Trials run 8, then r+4, r+2, r+1.
 
 After the fourth count the logic holds the counts of two adjacent bands, or makes one more count to get them:
 
@@ -36,7 +36,7 @@ The band whose count is nearer 64 wins (the earlier count on a tie). The band st
 
 ## Restarts
 
-A new search runs on CTRL.calibrate (self-clearing) and on a DIV write that changes n_code. From settle, search, arm, acquire, lock and fail the logic goes through settle to the search at once. In bias and standby a calibrate is kept, and so is a DIV write in standby, and the search follows the bias wait or the standby exit. A DIV write in bias needs nothing, since the divider has not counted yet. A calibrate written together with the standby exit (CTRL = enable | calibrate while in standby) is therefore kept, and the exit searches instead of relocking on the held codes. A DIV write of the value already held does nothing, so software can rewrite DIV without disturbing a locked loop.
+A new search runs on CTRL.calibrate (self-clearing) and on a DIV write that changes n_code. From settle, search, arm, acquire, lock and fail the logic goes through settle to the search at once. Every way into a search, the restarts after a loss at the trim end and after a time-out in acquire included, passes through settle with the search's codes loaded on its first edge, so a trim that tracking has moved returns to 64 while the bypass is on. A search asked for while the logic is already in settle for a relock loads the codes and starts the 13 cycles again. In bias and standby a calibrate is kept, and so is a DIV write in standby, and the search follows the bias wait or the standby exit. A DIV write in bias needs nothing, since the divider has not counted yet. A calibrate written together with the standby exit (CTRL = enable | calibrate while in standby) is therefore kept, and the exit searches instead of relocking on the held codes. A DIV write of the value already held does nothing, so software can rewrite DIV without disturbing a locked loop.
 
 With force_codes set, a DIV write restarts the loop through settle and arm on the forced codes, without a search, because the user chose the codes. A calibrate searches even then, keeping the forced trim.
 
@@ -129,7 +129,7 @@ A Gray count sampled mid-change reads as either neighbour, so a count taken by t
 
 ## Verification
 
-The logic bench (`python3 -m benches.logic`, no corners) builds and runs two tests in its run folder with model/params_tt.toml, and prints failures, cases and unknown_outputs.
+The logic bench (`python3 -m benches.logic`, no corners) builds and runs three tests in its run folder: the reset test, the cases of tests/logic/cases.py on model/params_tt.toml, and the restart cases of tests/logic/research.py on model/params_tt.toml and model/params_ss.toml (`make model-params` writes both). It prints failures, cases and unknown_outputs, and the failures of each module on each plant.
 
 - The Icarus reset test runs both clocks, holds every input at a defined level, and counts X or Z bits on every output, reg_rdata at every address included, for 8 cycles in reset and 128 after it. With the reset value of icp removed from a scratch copy of the RTL it counted 306 unknown bits.
 - The cocotb bench closes the loops around the plant. The harness makes the reference edge, the fdiv pulses at the plant's edge times, and the comparator and phase_ok levels 500 ps before the next edge. Python samples the outputs 1 ps after each reference edge, advances the plant one reference period, and writes the next period's stimulus. Every case also checks that pfd_en is never high with the pump off and that the pump is released on the same edge as the divider and the detector.
@@ -141,7 +141,7 @@ The logic bench (`python3 -m benches.logic`, no corners) builds and runs two tes
 | registers | write and read-back of every register, codes ignored without force_codes, calibrate self-clearing and ignored when disabled |
 | cold_start_n16, cold_start_n31 | bias first, settle and preset held at least 1.4 us from bias_pd falling with no fdiv edge, lock, the band the plant calls nearest (within one count of error), lock held for 2 us |
 | search_fails | plant.scale_frequency = 0.5 at N = 31: cal_fail, band at the best band, pump and detector off |
-| trim_end | plant.scale_frequency falling 0.2 % a microsecond with tracking on: the trim never steps down, reaches 127, trim_end, then a loss of lock with range_hi, all read on the cycle of the loss |
+| trim_end | plant.scale_frequency falling 0.2 % a microsecond with tracking on: the trim never steps down and holds 127 when the loss is decided, trim_end and range_hi are read on the cycle of the loss, and the search's settle has loaded trim 64 on that cycle |
 | reference_loss | ref stopped in lock: ref_lost within 8 fdiv edges, pump, detector and locked off, codes frozen for 3 us; relock after return without a search, lock_lost set and cleared by a write of 1 |
 | standby | codes held, bias on, pump and detector off; on exit settle and preset for at least 400 ns, relock without a search |
 | div_write_in_lock | DIV written from 16 to 31 in lock: a search, lock at N = 31 within 25 us on the plant's nearest band, no lock_lost, no acquisition reaching the limit |
@@ -152,6 +152,14 @@ The logic bench (`python3 -m benches.logic`, no corners) builds and runs two tes
 | reference_edge_slip | one reference edge missing, then after the relock one extra edge: each time locked falls within 8 cycles, lock_lost is set, and the loop relocks without a search |
 | count_difference_loss | one fdiv edge kept from the RTL in lock, then a second 4 us later: lock held at a count difference of 1, then locked low within 8 cycles, lock_lost set and the logic back in acquire, with phase_ok high throughout and only the count term of the loss asserted on the edge of the loss |
 | forced_codes_range_lock | force_codes at trim 64, first with the band and N whose lock on the plant's curve lies nearest to 0.1 V below range_lo, then with the one nearest to 0.1 V above range_hi: each locks with its range comparator asserted, locked falls within 8 cycles with only the trim term of the loss asserted, and trim_end, lock_lost and cal_fail are set in fail with the codes kept, pump and detector off and no search |
+
+The restart cases start cold with tracking on, wait until the trim has held for 6 us, and slow or speed the ring by 0.1 % a microsecond until tracking has taken the trim to 110 (111 where a step passes it), to 127 or to 0. The loop is then restarted by a new enable after 160 cycles with enable clear, by a calibrate, or by a DIV write to one N lower. Each restart must search, lock within 30 us without cal_fail on a band that the plant calls nearest for a search from a settled trim at the same scale, and hold lock for 2 us. Each of the five trials must also count within one fdiv edge of the ring settled at trim 64, the counter's resolution. The nine cases at N = 31 take every trim and path, and six more at N = 27 take the trims 110 and 127, where the slow corner's bands still reach the target after the ring has slowed.
+
+| Restart case | tt plant | ss plant |
+|---|---|---|
+| enable, calibrate and DIV write after a drift to trim 110 and to 127, N = 31 | pass, every trial within 0.01 edges | listed miss: the ring at 0.84 and 0.81 of its frequency leaves band 0 under 992 MHz by more than half a band step, and a search from a settled trim ends in cal_fail as well |
+| the same after a drift to trim 0, N = 31 | pass | pass |
+| the same after a drift to trim 110 and to 127, N = 27 | pass | pass |
 
 model_rows (benches/logic.py) runs rows.py around one corner's parameter file, in its own work folder:
 

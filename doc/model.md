@@ -97,7 +97,7 @@ The plant advances in steps of one reference period. Inside a step it cuts at ev
 
 - Ring. The frequency of band b at temperature T is f = exp(a + b_exp ln I), where I is the starve current of one ring unit. a and b_exp are fitted per band and temperature to the ring sweep at trim 64 (vdd/3, 0.45, 0.5, 0.55 and 2vdd/3 at the corner's own temperature, vdd/3, vdd/2 and 2vdd/3 at the other two). Between -40, 27 and 125 C the fit constants and the current tables are blended linearly.
 - V-to-I. The starve current against vctrl comes from DC sweeps at trim 0 and 127 (benches/decks/starve_table.spice, with the real bias cell), and is linear in the code between them. This carries the drop of kv with the trim code, because the offset current adds to I but not to dI/dV. The input part alone is the sweep at trim 0 less its value at 0 V.
-- Static filter. The offset and trim current reaches the ring through the static lines, which are filtered after their diodes. The static current on the ring relaxes toward the current of the present code, scaled by the bias level, with the filter's time constant (the corner of starve_table), or with the settle bypass's (the time to 1 % after power-up, over ln 100) while settle or pd is asserted. A trim step therefore reaches the ring with the filter's time constant, and the loop follows it as a slow frequency step. pd discharges the lines, so every exit from standby needs the bypass again. The input's current has no filter of its own.
+- Static path. The offset and trim current reaches the ring through the static lines, which are filtered after their diodes, so the plant carries it as two lags in cascade. The diodes follow the current of the present code, scaled by the bias level, with tau_source, and the lines follow the diodes with tau_bypass while settle or pd is asserted and with the filter's time constant (the corner of starve_table) otherwise. pd takes the target to zero, as the clamps take the diodes and lines to the rails. A trim step in lock therefore reaches the ring with the filter's time constant, and the loop follows it as a slow frequency step, while a step made with settle high reaches it within the bypass's lags. The two lags come from the release testbench (v2i_release), which releases pd with settle held for the sequencer's 13 reference cycles and probes one ring stage's static units on each line for 4 us after settle falls. Their mean share of the settled current is fitted with the filter's time constant held. The two lags give the same response while settle is high, so the fit tells them apart only by what the diodes still move after the fall, and takes the faster as the diodes' own where that is nothing. The blocks bench prints the plant's change of the ring frequency from the fall of settle to 4 us after it beside the transistors' (model_release_drift_pct and release_drift_pct). The input's current has no filter of its own.
 - Bias. It rises from 0 with a time constant of the bias cell's start-up time over ln 100.
 - Detector and pump. A tri-state detector with the measured reset pulse. The pump delivers the measured up and down currents of the selected code, scaled to the bias cell's current, while cp_en is high, and each detector reset corrects the cycle's charge to the measured transfer of that code (Detector and pump charge). A code switch from 11 adds its measured charge to vctrl. phase_ok falls when a pulse lasts longer than the measured phase window. pfd_en low clears the detector, so no state survives a standby. The pump's turn-on charge (the kick) is added to vctrl when cp_en rises. The leakage on vctrl (pump off plus the preset switches, both at 125 C) flows whenever the pump is off.
 - Filter. R, C1 and C2 (C2 with the blocks on vctrl) are updated exactly for a constant current over each piece. preset_mid pulls vctrl and vc1 to vdd/2 with the time constant of the preset settling figure.

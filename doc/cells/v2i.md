@@ -29,7 +29,7 @@ The ring's inner nodes couple into the static lines through the unit gates, and 
 
 ## Settle and power-down
 
-settle = 1 shorts both filter resistors (MBP, a pfet driven by settle_b, and MBN), so the static lines charge in a few tens of nanoseconds at start-up and after standby. The sequencer holds settle for 406 ns before the band search counts.
+settle = 1 shorts both filter resistors, so the lines follow their diodes while the sequencer holds settle for 406 ns after every release of pd and every start of a search. Each bypass is a transmission gate of lvt devices (MBP and MBPN on the p line, MBN and MBNP on the n line). The lines sit at 0.6 to 1.0 V, where a single switch with its body at a rail is near its threshold. The nfet carries the p line, which sits lowest at ss and -40 C, and the pfet carries the n line, which sits highest there. What the bypass leaves when settle falls is the diodes' own settling from the rails into the 20 pF lines.
 
 pd = 1 opens the copy that feeds the reference diode, pulls nb, the static nfet diode and istatic_n, and istarve_n to vss, and pulls the static pfet diode, istatic_p and istarve_p to vdd, which stops the ring's starve devices and the clamp. The iref diode stays connected, so the bias cell's 20 uA still flows.
 
@@ -62,7 +62,8 @@ pd = 1 opens the copy that feeds the reference diode, pulls nb, the static nfet 
 | static copy MPSC, nfet diode MNSD | 4 x pfet_01v8_lvt W 3.5 L 1, 4 x nfet_01v8 W 1.25 L 0.7 | four ninths of the sum; the filter removes their noise, so they need not be large |
 | filter resistors RSP, RSN | res_high_po_0p35 L 268, about 0.25 MOhm | corner near 32 kHz with the line capacitance |
 | filter capacitors CSP, CSN | pfet_01v8_lvt 5 x W 20 L 20 to vdd, nfet_01v8_lvt 6 x W 20 L 20 to vss | gate capacitance, inverted at the line voltage at every corner |
-| bypasses MBP, MBN | pfet_01v8 and nfet_01v8 W 4 L 0.15 | the lines settle within the sequencer's 400 ns |
+| bypass of the p line MBPN, MBP | nfet_01v8_lvt W 16 L 0.15, pfet_01v8_lvt W 8 L 0.35 | lvt and both types, so that the gate is on at the line's 0.6 to 0.9 V at every corner and crossing |
+| bypass of the n line MBN, MBNP | nfet_01v8_lvt W 16 L 0.15, pfet_01v8_lvt W 16 L 0.35 | the pfet at W 16 carries the line at ss and -40 C, where it sits near 1 V |
 | decoder | NOR2 and NAND2 with inverters, pfet W 1 (W 2 in series), nfet W 0.5 (W 1 in series), L 0.15 | static, no current at rest |
 
 ## Figures
