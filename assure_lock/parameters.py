@@ -87,25 +87,26 @@ def ring_fit(temps, vgrid, base, top, points, bands=range(16)):
     return a, b, worst
 
 
+def lag_gaps(t, source_gap, line_gap, source_tau, line_tau):
+    """Gaps of two first-order lags in cascade after t, each from its target, for a constant target: the source
+    follows the target with source_tau and the line follows the source with line_tau."""
+    source_decay = np.exp(-t / source_tau)
+    line_decay = np.exp(-t / line_tau)
+    if abs(source_tau - line_tau) < 1e-6 * line_tau:
+        coupled = source_gap * t / line_tau * line_decay
+    else:
+        coupled = source_gap * source_tau / (source_tau - line_tau) * (source_decay - line_decay)
+    return source_gap * source_decay, line_gap * line_decay + coupled
+
+
 def release_response(times, fall, tau_source, tau_bypass, tau_filter):
     """Static current as a share of its settled value after a release of pd at time 0: the diodes follow
     with tau_source, the lines follow the diodes with tau_bypass until settle falls at fall, then with
-    tau_filter. Exact for the two cascaded first-order lags."""
+    tau_filter."""
     times = np.asarray(times, dtype=float)
-
-    def cascade(t, source_gap, line_gap, line_tau):
-        source_decay = np.exp(-t / tau_source)
-        line_decay = np.exp(-t / line_tau)
-        if abs(tau_source - line_tau) < 1e-6 * line_tau:
-            coupled = source_gap * t / line_tau * line_decay
-        else:
-            coupled = source_gap * tau_source / (tau_source - line_tau) * (source_decay - line_decay)
-        return source_gap * source_decay, line_gap * line_decay + coupled
-
-    before = np.clip(times, 0.0, fall)
-    _, line = cascade(before, -1.0, -1.0, tau_bypass)
-    source_gap, line_gap = cascade(fall, -1.0, -1.0, tau_bypass)
-    _, after = cascade(np.clip(times - fall, 0.0, None), source_gap, line_gap, tau_filter)
+    _, line = lag_gaps(np.clip(times, 0.0, fall), -1.0, -1.0, tau_source, tau_bypass)
+    source_gap, line_gap = lag_gaps(fall, -1.0, -1.0, tau_source, tau_bypass)
+    _, after = lag_gaps(np.clip(times - fall, 0.0, None), source_gap, line_gap, tau_source, tau_filter)
     share = np.where(times <= fall, 1.0 + line, 1.0 + after)
     return np.where(times < 0, 0.0, share)
 

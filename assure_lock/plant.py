@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from assure_lock.model import Transfer
+from assure_lock.parameters import lag_gaps
 
 MAX_SUBSTEP = 8e-9          # s, between events; vctrl relaxes with R C1 C2 / (C1 + C2), about 40 ns
 BIAS_SETTLED = 0.99
@@ -275,16 +276,9 @@ class Plant:
         The diodes follow the target with tau_source and the lines follow the diodes with line_tau,
         the bypass's time constant or the filter's.
         """
-        source_tau = self.params["v2i"]["tau_source"]
-        gap_source = self.source - target
-        gap_line = self.static - target
-        line_decay = math.exp(-dt / line_tau)
-        source_decay = math.exp(-dt / source_tau)
-        if abs(source_tau - line_tau) < 1e-6 * line_tau:
-            coupled = gap_source * dt / line_tau * line_decay
-        else:
-            coupled = gap_source * source_tau / (source_tau - line_tau) * (source_decay - line_decay)
-        return target + gap_source * source_decay, target + gap_line * line_decay + coupled
+        source, line = lag_gaps(dt, self.source - target, self.static - target, self.params["v2i"]["tau_source"],
+                                line_tau)
+        return target + float(source), target + float(line)
 
     def _pump_current(self, controls):
         pump = self.params["pump"]
