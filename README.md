@@ -28,7 +28,7 @@ The long starve units of the split ring make kv rise on the slow bands, where th
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` on commit 39b0185 (empty HOME, 8 cores, with one whole transistor loop on a core beside it), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. assure_lock, the ring and the charge pump are SIGNOFF PASS in that run. Against the run before (8b298c0) the detector's reset runs from one delay stage and is about twice as long (527, 654 and 416 ps at tt, ss and ff), long enough that each pump half's current has settled by its end, and the pump's risers are redrawn so that out and dump run between supply lines (design review RV25 and RV26, detector and pump notes). The transfer's slope at lock, the model's small-signal gain, is now 20.4, 16.3 and 25.5 uA at tt, ss and ff where the pump's current is 20.0, 16.3 and 24.5 uA (28.9, 22.3 and 38.2 uA before), so the bandwidth falls back inside its row with the filter unchanged, and the peaking, jitter, relock and cold start moved with it. The enable kick into the filter fell from about 10 fC to under 0.1 fC. The ring's figures are unchanged in their printed digits.
+The figures below come from the clean-clone `.ci/run` on commit c04ec8a (empty HOME, 8 cores, with one whole transistor loop on a core beside it), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. assure_lock, the ring and the charge pump are SIGNOFF PASS in that run. Against the run before (39b0185) the V-to-I's settle bypasses are transmission gates of lvt devices, the sequencer loads the search's band and trim as settle starts, and the plant carries the static path as two lags fitted to a release of pd on transistors (design review RV20, V-to-I and logic notes). From a release of pd the ring now moves by -0.021, 0.024 and 0.012 % from the fall of settle to 4 us after it at tt, ss and ff, where it rose by 3.3 % at tt and 2.8 % at ss with the W 4 bypasses. The ring's, pump's and detector's figures are unchanged in their printed digits, and the model rows moved by at most 0.13 us (relock at ss).
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
@@ -39,14 +39,14 @@ The figures below come from the clean-clone `.ci/run` on commit 39b0185 (empty H
 | divider_count, miscounted N | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks, divider schematic at 1.2 x the clamped maximum of the extracted ring |
 | bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.02 to 2.00 | 0.853 to 1.99 | 1.20 to 2.08 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
 | peaking (dB) | at most 2.5 | 2.08 | 1.88 | 2.34 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
-| cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 13.9 | 14.4 | 14.4 | blocks, RTL around the plant of the corner (model) |
-| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.38 | 2.50 | 2.16 | blocks, RTL around the plant (model) |
+| cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 13.9 | 14.5 | 14.4 | blocks, RTL around the plant of the corner (model) |
+| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.38 | 2.63 | 2.16 | blocks, RTL around the plant (model) |
 | temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
 | jitter, integrated from 10 kHz to 16 MHz at 992 MHz (ps rms) | at most 15 at ss | 7.55 | 9.01 | 7.32 | blocks, estimate: extracted ring and pump, other blocks schematic, loop shaping from the model (below) |
 | jitter_goal, the project's own (ps rms) | at most 10 at ss | | 9.01 | | the same estimate |
 | reference_spur (dBc) | at most -32 at ss | -77.7 | -79.3 | -77.0 | blocks, locked detector and pump bench with the extracted ring's Kvco, extracted pump |
 | oscillator_fom, stretch, at 1 MHz from 992 MHz (dB) | at most -140 | -148.5 | -150.1 | -145.8 | blocks, estimate from the oscillator's phase noise and the V-to-I and ring power at 992 MHz |
-| relock_fast, stretch (us) | at most 1.5 | 2.38 | 2.50 | 2.16 | blocks, RTL around the plant (model); missed, printed only |
+| relock_fast, stretch (us) | at most 1.5 | 2.38 | 2.63 | 2.16 | blocks, RTL around the plant (model); missed, printed only |
 | power of the blocks at 992 MHz, sum of the power bench (mW) | | 5.42 | 4.01 | 6.16 | blocks, power by block, extracted ring and pump, other blocks schematic |
 
 The margins at the worst corner are 0.053 MHz on bandwidth_min (ss), 0.12 MHz on bandwidth_max (ff) and 0.16 dB on peaking (ff). The bandwidth spread over the codes reached (about two to one at ss) comes from the oscillator's gain (design review RV28), and the filter was not re-centred here.
@@ -56,14 +56,14 @@ The loop, pump and trim benches of the same run hold the rows on transistors:
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
 | lock_typical, lock | at least 1 | 1 | 1 | 1 | loop, settling run and ten transistor cycles, extracted ring and pump |
-| static_phase_error, untrimmed (ps) | at most 120 | 19.96 | 7.59 | 15.72 | loop, the larger of the settling run (fitted ring stand-in, every other block on transistors, pump extracted) and the pump bench's offset at vdd/3, vdd/2 and 2vdd/3 |
-| model_agreement, larger of the two runs (%) | at most 20 | 3.35 | 3.90 | 2.26 | loop, settling run and ten cycles against the model |
+| static_phase_error, untrimmed (ps) | at most 120 | 20.17 | 7.57 | 16.03 | loop, the larger of the settling run (fitted ring stand-in, every other block on transistors, pump extracted) and the pump bench's offset at vdd/3, vdd/2 and 2vdd/3 |
+| model_agreement, larger of the two runs (%) | at most 20 | 3.39 | 3.99 | 2.21 | loop, settling run and ten cycles against the model |
 | power at 992 MHz, ten transistor cycles (mW) | at most 28 at tt (project goal 8) | 5.41 | 4.00 | 6.78 | loop, extracted ring and pump, other blocks schematic |
 | static_phase_error_mismatch, mean and 3 sigma of 12 samples, worst of vdd/3, vdd/2 and 2vdd/3 (ps) | -120 to 120 | -55.3 to 80.9 | -83.0 to 110.4 | -33.8 to 68.5 | pump, extracted pump with 4 fF of route on each drive, other blocks schematic, fixed seeds; ss and ff are the project's row static_phase_error_mismatch_corners |
 | trim_step_mismatch, mean and 3 sigma of 12 samples (%) | at most 1 | 0.55 | 0.51 | 0.55 | trim, schematic, fixed seeds; ss and ff are the project's row trim_step_mismatch_corners |
 | pump_phase_offset (charge_pump.toml), worst of vdd/3, vdd/2 and 2vdd/3 (ps) | -120 to 120 | 4.3 | 6.3 | 12.2 | pump, drawn pump extracted with its switch drivers and shielded risers, 4 fF of route on each drive, detector, bias cell and filter schematic |
 
-The ten cycles started within 0.03 MHz of 992 MHz at every corner, with first errors of -204, -203 and -201 ps and mean errors of -106, -129 and -76 ps. The settling run agrees with the model to 1.31, 2.28 and 1.14 %, so the ten cycles give model_agreement at every corner. The pump bench's offsets at vdd/3, vdd/2 and 2vdd/3 are -0.7, 4.2 and 4.3 ps at tt, -0.9, 6.3 and 1.7 ps at ss and 2.0, 6.2 and 12.2 ps at ff, and the settling run's static phase error is 19.96, 7.59 and 15.72 ps, which sets the row. The settling run ends 3 us after the step, and with the loop's gain back at the pump's current its last cycles still carry some of the step's slow tail through the filter's zero, which the lock plot shows. The longer reset widened the mismatch spread by about half (failure note on the long reset at the slow corner), which leaves 9.6 ps of margin at ss.
+The ten cycles started within 0.03 MHz of 992 MHz at every corner, with first errors of -204, -202 and -201 ps and mean errors of -106, -128 and -76 ps. The settling run agrees with the model to 1.31, 2.32 and 1.13 %, so the ten cycles give model_agreement at every corner. The pump bench's offsets at vdd/3, vdd/2 and 2vdd/3 are -0.7, 4.2 and 4.3 ps at tt, -0.9, 6.3 and 1.7 ps at ss and 2.0, 6.2 and 12.2 ps at ff, and the settling run's static phase error is 20.17, 7.57 and 16.03 ps, which sets the row. The settling run ends 3 us after the step, and with the loop's gain back at the pump's current its last cycles still carry some of the step's slow tail through the filter's zero, which the lock plot shows. The longer reset widened the mismatch spread by about half (failure note on the long reset at the slow corner), which leaves 9.6 ps of margin at ss.
 
 The power row (at most 28 mW at tt) and the project's power_goal (at most 8 mW at tt) are judged on the loop bench's ten transistor cycles (5.41 mW at tt). The blocks bench's power by block is in the datasheet. At tt the V-to-I and ring take 4.06 mW on band 2, the band that the search picks for 992 MHz at tt, and the detector and pump 224 uW, against the plan's 250 uW.
 
@@ -103,21 +103,24 @@ Block figures that no row holds, from the same run:
 | transfer's slope over the code's current, every code and control voltage | 0.987 to 1.096 | 0.998 to 1.076 | 1.029 to 1.126 |
 | detector reset and phase window (ps, ns) | 527, 1.88 | 654, 2.43 | 416, 1.45 |
 | detector path skew, charge-based (ps) | 5.5 | 3.4 | 7.7 |
-| enable kick into the filter (fC) | 0.067 | 0.017 | -0.001 |
+| enable kick into the filter (fC) | 0.130 | 0.011 | 0.030 |
 | code-switch kick from 11 to 00, 01 and 10, worst over the window, into a held out (fC) | -0.28 | -0.29 | -0.31 |
 | loop R (kOhm), C1 (pF), C2 with its loads (pF) | 11.8, 54.9, 3.72 | 14.1, 61.7, 3.98 | 9.9, 48.4, 3.48 |
 | bandwidth and peaking at trim 64, own temperature (MHz, dB) | 1.18 to 1.80, 1.88 | 0.71 to 1.46, 2.15 | 1.58 to 2.11, 1.95 |
 | trim codes reached by tracking | 52 to 80 | 26 to 93 | 64 |
-| cold start at N = 16 and N = 31 (us) | 13.9, 13.6 | 13.7, 14.4 | 14.2, 14.4 |
-| relock from the lower and upper threshold, N = 31 (us) | 2.38, 1.31 | 2.34, 2.47 | 2.16, 1.28 |
+| cold start at N = 16 and N = 31 (us) | 13.9, 13.6 | 13.8, 14.5 | 14.2, 14.4 |
+| relock from the lower and upper threshold, N = 31 (us) | 2.38, 1.31 | 2.50, 2.41 | 2.16, 1.28 |
 | model fit: ring power law, trim points (largest error, %) | 2.39, 3.02 | 1.95, 3.75 | 2.94, 2.32 |
-| static filter corner, and the ring current's settling time constant with settle = 1 (kHz, ns) | 32, 103 | 28, 194 | 37, 65 |
+| static filter corner (kHz) | 32 | 28 | 37 |
+| static path's lags in settle, diodes and lines, fitted to the release run (ns) | 5.9, 10.6 | 45.3, 45.5 | 1, 1 |
+| static current at the fall of settle after a release of pd, share of its settled value (%) | 100.3 | 99.9 | 100.1 |
+| ring's change from the fall of settle to 4 us after it, transistors and plant (%) | -0.021, 0.000 | 0.024, 0.019 | 0.012, 0.000 |
 
 The transfer's slope over the current misses the plan's 5 % at some codes and control voltages, most at code 00 and 2vdd/3 at ff (signoff/pending, pump_transfer_slope). Code 01 at vdd/2, the loop's gain in lock, is within 4 % at every corner.
 
 At ss the bandwidth at trim 64 is lower than at the codes that the logic reaches (0.71 against 0.85 MHz at least), because tracking raises the trim, which lowers kv less than the lower vctrl raises it. The row is judged at the codes reached. The loop rests at trim 64 right after a search while tracking is off, where 0.71 MHz is under the row (design review RV21 and RV28, open).
 
-The ring creeps by up to 0.04 % over the first 2 us after a start, because the ring's inner nodes pump a few nA into the filtered static lines through the unit gates and the offset that this leaves across the filter resistor builds up with the filter's time constant. The loop follows it as a slow frequency drift of a tenth of a trim LSB. With settle = 1 the ring current still settles with 194 ns at ss, so the sequencer's 406 ns bypass leaves a tenth of a step to the filter. What sets that time has not been traced.
+The ring creeps by up to 0.04 % over the first 2 us after a start from static lines that are already settled, which is how the creep run starts, because the ring's inner nodes pump a few nA into the filtered static lines through the unit gates and the offset that this leaves across the filter resistor builds up with the filter's time constant. The loop follows it as a slow frequency drift of a tenth of a trim LSB. Every enable and standby exit starts from pd instead, which the release run of the blocks bench measures: the sequencer holds settle for 406 ns after pd falls, and the ring then moves by at most 0.024 % over the next 4 us at the three corners, and by 0.13 and -0.25 % at the crossings ss_cold and ff_hot_low (V-to-I note). At ff the release run finds the lines settled from the start of its fit window, three quarters into settle, so both lags read at the fit's lower end of 1 ns.
 
 ## The drawn ring
 
@@ -148,7 +151,7 @@ The whole transistor loop is the make target `make loop-transistors CORNER=tt` (
 | start frequency, first phase error | 1002.4 MHz, -1037 ps | 996.7 MHz, -1027 ps | 999.8 MHz, -1050 ps |
 | CPU of the 3 us run, of the whole target (s) | 2388, 2755 | 2310, 2661 | 2199, 2595 |
 
-On the present cells, with the detector's delayed reset and the pump's shielded risers, `make loop-transistors CORNER=ss` on 66e28a5 (the cells of the CI run above, one core) locked with 8.90 ps of static phase error and 4.00 mW, and agreed with the model to 3.25 %, from 996.7 MHz and a first phase error of -999 ps. Its 3 us run took 2061 s of CPU and the whole target 2503 s. The settling run of the sign-off gives 7.59 ps at ss on the same cells. tt and ff were not rerun on these cells, and the table above is from the cells before the delayed reset.
+On the cells of the CI run above, with the transmission-gate bypasses, `make loop-transistors CORNER=tt` on c04ec8a (one core, beside that run) locked with 22.83 ps of static phase error and 5.41 mW, and agreed with the model to 1.95 %, from 1002.4 MHz and a first phase error of -1000 ps. Its 3 us run took 4574 s of CPU and the whole target 5229 s on this machine, where the sign-off's own runs also took about twice the CPU of the earlier machine (CI time note). The settling run of the sign-off gives 20.17 ps at tt on the same cells. On the cells before the bypasses, with the detector's delayed reset and the pump's shielded risers, `make loop-transistors CORNER=ss` on 66e28a5 locked with 8.90 ps and 4.00 mW and agreed with the model to 3.25 %. ff was not rerun on either, and the table above is from the cells before the delayed reset.
 
 The whole loop agrees with the model to 2.50, 2.41 and 1.64 % at tt, ss and ff, as it did with the pump's pass gates (2.52 and 2.67 % at tt and ss on b3496db), and against 11.2, 11.9 and 7.96 % on 215d55d with the model on ideal pump currents. Its static phase error is 8.12, 7.10 and 7.23 ps, where the settling run of the sign-off gives 6.57, 14.18 and 5.95 ps. On the schematic pump the whole loop agreed with the model to 3.65, 4.40 and 3.18 % (ss on 4b4b3b0, tt and ff on e275ffc) and gave 11.4, 4.0 and 10.3 ps. The loop note has the runs before.
 

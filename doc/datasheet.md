@@ -9,7 +9,7 @@ The IP has two views, joined by the internal interface below: the analog top lev
 In normal use the user sets the ratio, enables the loop and waits for lock:
 
 - Write DIV with n_code = N - 16. PUMP keeps its reset code 1 (20 uA) unless the loop is to be re-centred.
-- Write CTRL with enable and track_en set. The logic powers up the bias, waits 1.5 us, runs the ring with the V-to-I filters bypassed and vctrl preset to mid-rail, and then runs a binary band search over 16 bands. The search counts fdiv edges for 64 reference cycles on each trial band, with vctrl held at mid-rail.
+- Write CTRL with enable and track_en set. The logic powers up the bias, waits 1.5 us, runs the ring for 406 ns with the V-to-I filters bypassed, the search's first band and mid trim loaded and vctrl preset to mid-rail, and then runs a binary band search over 16 bands. The search counts fdiv edges for 64 reference cycles on each trial band, with vctrl held at mid-rail.
 - The detector and pump are released on a reference edge together with the divider. Lock is declared after 16 cycles in a row with phase_ok high and matching counts, and `locked` rises. A cold start takes about 15 us.
 - While locked, drift tracking watches vctrl with the tracking comparators (0.45 vdd and 0.55 vdd). When vctrl leaves that window, the trim steps one LSB toward mid-rail and the logic waits 64 cycles. The loop follows temperature from -40 to 125 C in this way without a new search.
 
@@ -61,7 +61,7 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit 39b0185, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit c04ec8a, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
@@ -72,8 +72,8 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks bench, divider schematic |
 | Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.02 to 2.00 | 0.853 to 1.99 | 1.20 to 2.08 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
 | Peaking (dB) | at most 2.5 | 2.08 | 1.88 | 2.34 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
-| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 13.9 | 14.4 | 14.4 | logic RTL around the model |
-| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.38 | 2.50 | 2.16 | logic RTL around the model |
+| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 13.9 | 14.5 | 14.4 | logic RTL around the model |
+| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.38 | 2.63 | 2.16 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |
 | Reference spur (dBc) | at most -32 at ss | -77.7 | -79.3 | -77.0 | locked detector and pump bench, extracted pump, with the extracted ring's Kvco |
 | Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 7.55 | 9.01 | 7.32 | blocks bench, estimate (see Jitter) |
@@ -82,15 +82,15 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Default pump current (uA) | | 20.03 | 16.29 | 24.55 | blocks bench, extracted pump fed by the bias cell |
 | Transfer's slope at lock, code 01 and vdd/2 (uA) | | 20.35 | 16.26 | 25.48 | blocks bench, detector schematic and extracted pump (cp_transfer) |
 | Detector reset pulse (ps) | | 527 | 654 | 416 | blocks bench, detector schematic on the extracted pump (pfd_timing) |
-| Enable kick into the filter (fC) | | 0.067 | 0.017 | -0.001 | blocks bench, cp_kick, extracted pump |
+| Enable kick into the filter (fC) | | 0.130 | 0.011 | 0.030 | blocks bench, cp_kick, extracted pump |
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.090, 0.132, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The static phase error is 19.96, 7.59 and 15.72 ps at tt, ss and ff, and with 12 mismatch samples it spans -55.3 to 80.9, -83.0 to 110.4 and -33.8 to 68.5 ps (mean and 3 sigma, worst of vdd/3, vdd/2 and 2vdd/3). The whole transistor loop on the cells before the delayed reset (`make loop-transistors` on commit c797a37 at tt and ss and on 7409200 at ff, with the extracted ring and pump) locked with 8.12, 7.10 and 7.23 ps of static phase error, 5.40, 3.99 and 6.77 mW, and 2.50, 2.41 and 1.64 % agreement with the model. On the present cells the whole loop at ss (`make loop-transistors CORNER=ss` on 66e28a5) locked with 8.90 ps, 4.00 mW and 3.25 % agreement; tt and ff were not rerun on them (README, The loop on transistors).
+The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The static phase error is 20.17, 7.57 and 16.03 ps at tt, ss and ff, and with 12 mismatch samples it spans -55.3 to 80.9, -83.0 to 110.4 and -33.8 to 68.5 ps (mean and 3 sigma, worst of vdd/3, vdd/2 and 2vdd/3). The whole transistor loop on the cells before the delayed reset (`make loop-transistors` on commit c797a37 at tt and ss and on 7409200 at ff, with the extracted ring and pump) locked with 8.12, 7.10 and 7.23 ps of static phase error, 5.40, 3.99 and 6.77 mW, and 2.50, 2.41 and 1.64 % agreement with the model. On the present cells the whole loop at tt (`make loop-transistors CORNER=tt` on c04ec8a) locked with 22.83 ps, 5.41 mW and 1.95 % agreement, and at ss on the cells before the transmission-gate bypasses (66e28a5) with 8.90 ps, 4.00 mW and 3.25 %; ff was not rerun on either (README, The loop on transistors).
 
 The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 20.4, 16.3 and 25.5 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. The detector's reset is long enough that each pump half's current has settled by its end (detector note). Over every pump code and control voltage the slope is 0.99 to 1.13 times the code's current, against the plan's 5 %, which stands in signoff/pending as pump_transfer_slope. The bandwidth rows hold at the codes that the logic reaches once tracking has settled. Right after a band search, at trim 64 with tracking off, the bandwidth at ss and 125 C reaches down to 0.71 MHz (blocks bench, same run), under the specification's 0.8 MHz. That state is not yet judged by a row.
 
-The stretch goal of 1.5 us for relock is not met (2.16 to 2.50 us over the corners).
+The stretch goal of 1.5 us for relock is not met (2.16 to 2.63 us over the corners).
 
 Outside the sign-off corners, the loop model at the corner crossings misses three rows: peaking reaches 3.11 dB at ss_passives_low (ss transistors, low resistors and capacitors, 1.71 V, 125 C) and 2.59 dB at ff_hot_low, the lowest bandwidth is 0.770 MHz at ss_passives_low and the highest 2.211 MHz at ff_passives_high (run H of the corner crossings note, model). The three stand on signoff/pending.
 

@@ -243,6 +243,8 @@ With the pump's switch drivers (3b24a88), the whole transistor run on c797a37 (s
 
 With the detector's delayed reset (RV25) and the pump's shielded risers (RV26), `make loop-transistors CORNER=ss` on commit 66e28a5, whose cells are those of the clean-clone CI run on 39b0185, ran with the extracted ring and pump on one core beside the tt, ss and ff blocks benches and then beside that CI run. It started from band 0 at 0.809 V and 996.7 MHz with a first phase error of -999 ps, locked, and gave 8.90 ps of static phase error and 4.00 mW. It agreed with the model to 3.25 %, where the model took the transfer's slope at lock, 16.4 uA on a current of 16.3 uA. Its 3 us run took 2061 s of CPU and the whole target 2503 s. The sign-off's settling run at ss on the same cells gives 7.59 ps and agrees with the model to 2.28 %, and its ten cycles to 3.90 %. tt and ff were not rerun on these cells.
 
+With the V-to-I's transmission-gate bypasses and the search's codes loaded as settle starts (RV20), `make loop-transistors CORNER=tt` on commit c04ec8a, whose cells are those of the clean-clone CI run on the same commit, ran on one core beside that run. It started from band 2 at 1.003 V and 1002.4 MHz with a first phase error of -1000 ps, locked, and gave 22.83 ps of static phase error and 5.41 mW. It agreed with the model to 1.95 %. Its 3 us run took 4574 s of CPU and the whole target 5229 s, about twice the CPU of the same target on the earlier machine. The sign-off's settling run at tt on the same cells gives 20.17 ps and agrees with the model to 1.31 %, and its ten cycles to 3.39 %. The run starts from DC with pd and settle low, so it does not pass through a release of pd. ss and ff were not rerun on these cells.
+
 ## Open items
 
 - The whole transistor runs are make targets, recorded here and in the README, and not part of the sign-off.

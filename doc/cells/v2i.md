@@ -68,23 +68,25 @@ pd = 1 opens the copy that feeds the reference diode, pulls nb, the static nfet 
 
 ## Figures
 
-From the schematic, testbenches v2i_dc (trim 64, the output read through one ring stage of starve units, 11 fast and 10 static, with their drains at vdd) and v2i_settle (settle = 1, the extracted ring parked as the load), run by `make crossings BLOCKS=v2i POINTS="tt ss ff"` on f37b24f and by run G of the crossings note on d220db5, which holds the same V-to-I:
+From the schematic, testbenches v2i_dc (trim 64, the output read through one ring stage of starve units, 11 fast and 10 static, with their drains at vdd), v2i_settle (settle = 1, the extracted ring parked as the load) and v2i_release (pd released with settle held for 406 ns, the extracted ring running on band 15 at trim 64 and vdd/2, one ring stage's static units on each line as probes), run by `make crossings BLOCKS=v2i POINTS="tt ss ff ss_cold ff_hot_low"` on 3c7e98a:
 
 | Figure | tt, 27 C | ss, 125 C | ff, -40 C | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|
 | gm Rd of the input at vctrl = vdd/3 | 3.58 | 3.22 | 4.10 | 2.28 | 3.62 |
 | stage current at vdd/2 (uA) | 655 | 577 | 758 | 523 | 689 |
-| (dI/dV)/I over 0.45 to 0.55 vdd (/V) | 1.09 | 0.95 | 1.14 | 1.29 | 0.92 |
+| (dI/dV)/I over 0.45 to 0.55 vdd (/V) | 1.09 | 0.95 | 1.14 | 1.30 | 0.92 |
 | clamped current at vctrl = vdd over vdd/2 | 1.34 | 1.25 | 1.43 | 1.38 | 1.24 |
 | input capacitance at vdd/2, ac at 1 MHz (pF) | 1.66 | 1.68 | 1.66 | 1.70 | 1.73 |
-| settling of the current to 1 % with settle = 1 (ns) | 474 | 894 | 300 | 1092 | 404 |
+| settling of the current to 1 % with settle = 1 (ns) | 275 | 345 | 240 | 327 | 294 |
 | supply current with pd = 1 (uA) | 20.0 | 19.1 | 21.0 | 19.0 | 21.0 |
+| static current at the fall of settle, share of its settled value (%) | 100.3 | 99.9 | 100.1 | 99.6 | 101.7 |
+| ring's frequency change from the fall of settle to 4 us after it (%) | -0.021 | 0.024 | 0.012 | 0.134 | -0.252 |
 
 The ss, -40 C column is the crossing ss_cold (1.71 V) and the ff, 125 C column the crossing ff_hot_low (1.71 V).
 
 gm Rd at vdd/3 stays under the plan's 4 at ss and -40 C (2.28). The fast diode at L 1 leaves the input less drain voltage, and more input units raise it slowly (2.59 with 192 units of W 10 L 0.5 before the ninth resistor, with 2.2 pF on vctrl), so the input was kept at 144 units and its figure stands as a miss of the budget, not of a row.
 
-With settle = 1 the current still settles to 1 % in 474 ns at tt and 894 ns at ss, against the sequencer's 406 ns bypass, so the band search at ss counts on a current still settling. The blocks bench reads the same time constant from its own settle run (103, 194 and 65 ns at tt, ss and ff, clean-clone `.ci/run` on f37b24f). The cold start and temperature ramp rows hold at every corner. The time constant was 221 ns at ss with W 1 bypasses and half the filter capacitance, 196 ns with W 4 bypasses, and 187 ns with the reference copy back at 320 uA (blocks bench development runs), so neither the switches nor the copy set it alone. What does set it has not been traced.
+A band search counts 64 reference cycles, so one fdiv edge is 1.6 % of the frequency. From a release of pd the ring is within 0.03 % of its settled frequency 4 us after settle falls at the three corners, and within 0.26 % at the crossings. What the lines still move after the fall is the diodes' own settling from the rails, which v2i_settle's 1 % time of 240 to 345 ns includes. At ff and 125 C the static current stands 1.7 % above its settled value when settle falls and returns to it through the filter, which has not been traced further. With the earlier W 4 bypasses the ring rose by 3.3 % at tt, 2.8 % at ss and 27 % at ss and -40 C over the same 4 us (failure note on the settle bypass).
 
 From the schematic, testbench v2i_trim_ring on band 8 (codes 48, 63, 64 and 80, the schematic ring, run with `python3 -m benches.dev` on f37b24f):
 
