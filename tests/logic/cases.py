@@ -168,8 +168,9 @@ async def trim_end(dut):
     dut._log.info("lock lost at scale %.3f, trim %d, vctrl %.3f V", loop.plant.scale_frequency, held,
                   loop.step_result.vctrl)
 
-    # the edge of the loss starts the search's settle, which loads trim 64
-    assert all(b >= a for a, b in zip(trims[:-1], trims[1:-1] + [held])), "trim stepped down on a falling frequency"
+    # the edge of the loss starts the search's settle, which loads trim 64, so the climb ends on the trim held
+    climb = trims[:-1] + [held]
+    assert all(b >= a for a, b in zip(climb, climb[1:])), "trim stepped down on a falling frequency"
     assert held == 127, f"lost lock at trim {held}"
     assert loop.out.trim == 64 and loop.out.settle, f"trim {loop.out.trim}, settle {loop.out.settle} after the loss"
     assert loop.status & TRIM_END, "trim_end not set"
