@@ -298,7 +298,7 @@ The landing that gave the pump its own switch drivers and the model the drawn pu
    * - RV28
      - The loop's gain goes as 1/Rd and with the V-to-I's Gm/I over the window and temperature, and the clamp allows 1.33 times the mid-rail current at 125 C, so the bandwidth spreads by about two to one over the codes reached.
      - high
-     - Open. It is taken by the work on every lock point the logic can rest in, with the V-to-I's clamp above the window. With the linear pump the bandwidth at trim 64 and the corner's own temperature is 0.71 to 1.46 MHz at ss, under 0.8 MHz right after a search (blocks bench of the clean-clone .ci/run on 39b0185).
+     - Open. It is taken by the work on every lock point the logic can rest in, with the V-to-I's clamp above the window. With the linear pump the bandwidth at trim 64 over the tracking window and the corner's own temperature is 0.71 to 1.46 MHz at ss (blocks bench of the clean-clone .ci/run on 39b0185). The rows fail at ss in the upper part of the window and right after a search.
      - bandwidth_min, bandwidth_max and peaking at every resting lock point and at the crossings (missing); crossings:loop:peaking, crossings:loop:bandwidth_min and crossings:loop:bandwidth_max (pending)
    * - RV29
      - Relock rests on the mid-rail preset, C1's charge through R and about 1 us of fixed time, not on the bandwidth.

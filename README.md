@@ -24,7 +24,7 @@ The table gives Kvco / N at mid-rail and trim 64 for every N, each at the band t
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Kvco / N (MHz/V) | 27.95 | 28.69 | 27.10 | 28.45 | 27.03 | 28.44 | 27.15 | 25.97 | 28.23 | 27.10 | 26.06 | 25.09 | 26.87 | 25.94 | 25.08 | 24.27 |
 
-The long starve units of the split ring make kv rise on the slow bands, where the ring is fully starved (0.65 /V on band 0 and 0.91 /V on band 15 at tt), so Kvco / N falls towards N = 31. The filter is centred on that spread (R 11.8 kOhm, C1 55 pF at tt). The loop's small-signal gain is the slope of the pump's charge per cycle at lock, which the detector's delayed reset brings within 4 % of the pump's current at code 01, so Icp R Kvco / N sets the bandwidth as the plan intends. The bandwidth rows hold at the codes that the logic reaches once tracking has settled (1.02 to 2.00, 0.85 to 1.99 and 1.20 to 2.08 MHz at tt, ss and ff, same run). Right after a search, at trim 64 with tracking off, the bandwidth at ss and 125 C reaches down to 0.71 MHz, under the row (design review RV21 and RV28, open).
+The long starve units of the split ring make kv rise on the slow bands, where the ring is fully starved (0.65 /V on band 0 and 0.91 /V on band 15 at tt), so Kvco / N falls towards N = 31. The filter is centred on that spread (R 11.8 kOhm, C1 55 pF at tt). The loop's small-signal gain is the slope of the pump's charge per cycle at lock, which the detector's delayed reset brings within 4 % of the pump's current at code 01, so Icp R Kvco / N sets the bandwidth as the plan intends. At tt and ff the bandwidth rows hold at the codes that the logic reaches once tracking has settled (1.02 to 2.00 and 1.20 to 2.08 MHz, same run). At ss they fail where the lock point sits in the upper part of the tracking window and right after a search: over the tracking window at trim 64 the blocks bench gives down to 0.71 MHz at ss (same run), under the row (design review RV21 and RV28, open).
 
 ## Results
 
@@ -37,8 +37,8 @@ The figures below come from the clean-clone `.ci/run` on commit c04ec8a (empty H
 | band_overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks, ring sweep, extracted layout |
 | trim_step (% of f) | at most 1 | 0.52 | 0.47 | 0.55 | blocks, ring sweep, extracted layout |
 | divider_count, miscounted N | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks, divider schematic at 1.2 x the clamped maximum of the extracted ring |
-| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.02 to 2.00 | 0.853 to 1.99 | 1.20 to 2.08 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
-| peaking (dB) | at most 2.5 | 2.08 | 1.88 | 2.34 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
+| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.02 to 2.00 | fails in the upper part of the tracking window and after a search (below); the plant's codes reached give 0.853 to 1.99 | 1.20 to 2.08 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
+| peaking (dB) | at most 2.5 | 2.08 | fails after a search (below); the plant's codes reached give 1.88 | 2.34 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
 | cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 13.9 | 14.5 | 14.4 | blocks, RTL around the plant of the corner (model) |
 | relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.38 | 2.63 | 2.16 | blocks, RTL around the plant (model) |
 | temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
@@ -49,7 +49,7 @@ The figures below come from the clean-clone `.ci/run` on commit c04ec8a (empty H
 | relock_fast, stretch (us) | at most 1.5 | 2.38 | 2.63 | 2.16 | blocks, RTL around the plant (model); missed, printed only |
 | power of the blocks at 992 MHz, sum of the power bench (mW) | | 5.42 | 4.01 | 6.16 | blocks, power by block, extracted ring and pump, other blocks schematic |
 
-The margins at the worst corner are 0.053 MHz on bandwidth_min (ss), 0.12 MHz on bandwidth_max (ff) and 0.16 dB on peaking (ff). The bandwidth spread over the codes reached (about two to one at ss) comes from the oscillator's gain (design review RV28), and the filter was not re-centred here.
+At ss bandwidth_min and peaking fail in the states named below, so they have no margin there. At tt and ff the margins are 0.22 MHz on bandwidth_min (tt), 0.12 MHz on bandwidth_max (ff) and 0.16 dB on peaking (ff). The bandwidth spread over the codes reached (about two to one at ss) comes from the oscillator's gain (design review RV28), and the filter was not re-centred here.
 
 The loop, pump and trim benches of the same run hold the rows on transistors:
 
@@ -106,7 +106,7 @@ Block figures that no row holds, from the same run:
 | enable kick into the filter (fC) | 0.130 | 0.011 | 0.030 |
 | code-switch kick from 11 to 00, 01 and 10, worst over the window, into a held out (fC) | -0.28 | -0.29 | -0.31 |
 | loop R (kOhm), C1 (pF), C2 with its loads (pF) | 11.8, 54.9, 3.72 | 14.1, 61.7, 3.98 | 9.9, 48.4, 3.48 |
-| bandwidth and peaking at trim 64, own temperature (MHz, dB) | 1.18 to 1.80, 1.88 | 0.71 to 1.46, 2.15 | 1.58 to 2.11, 1.95 |
+| bandwidth and peaking at trim 64 over the tracking window (0.45 to 0.55 vdd), own temperature (MHz, dB) | 1.18 to 1.80, 1.88 | 0.71 to 1.46, 2.15 | 1.58 to 2.11, 1.95 |
 | trim codes reached by tracking | 52 to 80 | 26 to 93 | 64 |
 | cold start at N = 16 and N = 31 (us) | 13.9, 13.6 | 13.8, 14.5 | 14.2, 14.4 |
 | relock from the lower and upper threshold, N = 31 (us) | 2.38, 1.31 | 2.50, 2.41 | 2.16, 1.28 |
@@ -118,7 +118,7 @@ Block figures that no row holds, from the same run:
 
 The transfer's slope over the current misses the plan's 5 % at some codes and control voltages, most at code 00 and 2vdd/3 at ff (signoff/pending, pump_transfer_slope). Code 01 at vdd/2, the loop's gain in lock, is within 4 % at every corner.
 
-At ss the bandwidth at trim 64 is lower than at the codes that the logic reaches (0.71 against 0.85 MHz at least), because tracking raises the trim, which lowers kv less than the lower vctrl raises it. The row is judged at the codes reached. The loop rests at trim 64 right after a search while tracking is off, where 0.71 MHz is under the row (design review RV21 and RV28, open).
+At ss the bandwidth at trim 64 over the tracking window reaches down to 0.71 MHz, under the specification's 0.8 MHz, and the row fails at ss wherever the lock point sits in the upper part of the window. The 0.853 MHz that the plant gives at the codes reached does not hold there. Right after a search the loop rests at trim 64 while tracking is off, and for some N its lock point sits above 0.55 vdd, outside the points that either figure evaluates. At its own lock point that state fails both the bandwidth row and the peaking row. No run of this project has yet taken figures at that point (design review RV21 and RV28, open).
 
 The ring creeps by up to 0.04 % over the first 2 us after a start from static lines that are already settled, which is how the creep run starts, because the ring's inner nodes pump a few nA into the filtered static lines through the unit gates and the offset that this leaves across the filter resistor builds up with the filter's time constant. The loop follows it as a slow frequency drift of a tenth of a trim LSB. Every enable and standby exit starts from pd instead, which the release run of the blocks bench measures: the sequencer holds settle for 406 ns after pd falls, and the ring then moves by at most 0.024 % over the next 4 us at the three corners, and by 0.13 and -0.25 % at the crossings ss_cold and ff_hot_low (V-to-I note). At ff the release run finds the lines settled from the start of its fit window, three quarters into settle, so both lags read at the fit's lower end of 1 ns.
 

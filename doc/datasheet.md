@@ -70,8 +70,8 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Band overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks bench ring sweep, extracted ring |
 | Trim step (% of f) | at most 1 | 0.52 | 0.47 | 0.55 | blocks bench ring sweep, extracted ring |
 | Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks bench, divider schematic |
-| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.02 to 2.00 | 0.853 to 1.99 | 1.20 to 2.08 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
-| Peaking (dB) | at most 2.5 | 2.08 | 1.88 | 2.34 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
+| Closed-loop bandwidth over N, temperature and codes reached (MHz) | 0.8 to 2.2 | 1.02 to 2.00 | fails in the upper part of the tracking window and after a search (below); the plant's codes reached give 0.853 to 1.99 | 1.20 to 2.08 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
+| Peaking (dB) | at most 2.5 | 2.08 | fails after a search (below); the plant's codes reached give 1.88 | 2.34 | model, fitted to the extracted ring, gain from the extracted pump's transfer |
 | Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 13.9 | 14.5 | 14.4 | logic RTL around the model |
 | Relock after 10 ms of standby, slowest (us) | at most 3 | 2.38 | 2.63 | 2.16 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |
@@ -88,7 +88,7 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 
 The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The static phase error is 20.17, 7.57 and 16.03 ps at tt, ss and ff, and with 12 mismatch samples it spans -55.3 to 80.9, -83.0 to 110.4 and -33.8 to 68.5 ps (mean and 3 sigma, worst of vdd/3, vdd/2 and 2vdd/3). The whole transistor loop on the cells before the delayed reset (`make loop-transistors` on commit c797a37 at tt and ss and on 7409200 at ff, with the extracted ring and pump) locked with 8.12, 7.10 and 7.23 ps of static phase error, 5.40, 3.99 and 6.77 mW, and 2.50, 2.41 and 1.64 % agreement with the model. On the present cells the whole loop at tt (`make loop-transistors CORNER=tt` on c04ec8a) locked with 22.83 ps, 5.41 mW and 1.95 % agreement, and at ss on the cells before the transmission-gate bypasses (66e28a5) with 8.90 ps, 4.00 mW and 3.25 %; ff was not rerun on either (README, The loop on transistors).
 
-The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 20.4, 16.3 and 25.5 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. The detector's reset is long enough that each pump half's current has settled by its end (detector note). Over every pump code and control voltage the slope is 0.99 to 1.13 times the code's current, against the plan's 5 %, which stands in signoff/pending as pump_transfer_slope. The bandwidth rows hold at the codes that the logic reaches once tracking has settled. Right after a band search, at trim 64 with tracking off, the bandwidth at ss and 125 C reaches down to 0.71 MHz (blocks bench, same run), under the specification's 0.8 MHz. That state is not yet judged by a row.
+The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 20.4, 16.3 and 25.5 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. The detector's reset is long enough that each pump half's current has settled by its end (detector note). Over every pump code and control voltage the slope is 0.99 to 1.13 times the code's current, against the plan's 5 %, which stands in signoff/pending as pump_transfer_slope. At tt and ff the bandwidth rows hold at the codes that the logic reaches once tracking has settled. At ss they fail where the lock point sits in the upper part of the tracking window: at trim 64 over the window the bandwidth reaches down to 0.71 MHz at ss and 125 C (blocks bench, same run), under the specification's 0.8 MHz. Right after a band search the loop rests at trim 64 with tracking off, and for some N its lock point sits above 0.55 vdd. At that lock point the state fails both the bandwidth row and the peaking row. No figures of that state from this project's runs are given.
 
 The stretch goal of 1.5 us for relock is not met (2.16 to 2.63 us over the corners).
 
