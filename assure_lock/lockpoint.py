@@ -65,6 +65,22 @@ def codes_reached(plant):
         plant.temp = TEMPS[1]
 
 
+def resting_points(plant, search_locks):
+    """Lock points that the logic can rest in at the plant's own temperature, for every N.
+
+    search_locks: {ndiv: (band, vctrl)} right after the band search, at trim 64 with tracking off. At the codes
+    reached (a search at each calibration temperature, then tracking at the plant's own) the tracking window's
+    edges and mid-rail are taken. Yields (state, ndiv, band, trim, vctrl)."""
+    own = plant.temp
+    for ndiv, (band, vctrl) in sorted(search_locks.items()):
+        yield "after_search", ndiv, band, 64, vctrl
+    reached = sorted({(ndiv, band, trim) for ndiv, temp, band, trim, _ in codes_reached(plant) if temp == own})
+    plant.temp = own
+    for ndiv, band, trim in reached:
+        for share in TRACKING:
+            yield "reached", ndiv, band, trim, share * plant.vdd
+
+
 def reached_dynamics(plant, icp, resistor, c1, c2):
     """Bandwidth and peaking at the codes reached (codes_reached), over the tracking window, for every N."""
     bandwidths, peaks, codes, outside = [], [], [], 0

@@ -51,17 +51,37 @@ def read_columns(path, count):
     return table[0], table[1:]
 
 
-def power_law(currents, frequencies):
-    """ln f = a + b ln I by least squares; returns a, b and the largest relative error of the fit."""
+def log_quadratic(currents, frequencies):
+    """ln f = a + b x + c x^2 with x = ln I by least squares, exact through three points; returns a, b, c,
+    the span of x and the largest relative error of the fit."""
     currents = np.asarray(currents, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
-    if currents.size < 2 or currents.size != frequencies.size:
+    if currents.size < 3 or currents.size != frequencies.size:
         raise FitError(f"{currents.size} currents for {frequencies.size} frequencies")
     if np.any(currents <= 0) or np.any(frequencies <= 0):
         raise FitError("currents and frequencies must be positive")
-    b, a = np.polyfit(np.log(currents), np.log(frequencies), 1)
-    error = np.max(np.abs(np.exp(a + b * np.log(currents)) / frequencies - 1))
-    return float(a), float(b), float(error)
+    x = np.log(currents)
+    c, b, a = np.polyfit(x, np.log(frequencies), 2)
+    law = RingLaw(a, b, c, x.min(), x.max())
+    error = np.max(np.abs(np.exp([law.log_frequency(value) for value in x]) / frequencies - 1))
+    if law.slope(x.min()) <= 0 or law.slope(x.max()) <= 0:
+        raise FitError(f"ring law falls with current over {currents.min():.3g} to {currents.max():.3g} A")
+    return float(a), float(b), float(c), float(x.min()), float(x.max()), float(error)
+
+
+class RingLaw:
+    """ln f against x = ln I: a quadratic over the fitted span of x, and straight on with its end slopes outside,
+    so that the ring never slows with more current."""
+
+    def __init__(self, a, b, c, low, high):
+        self.a, self.b, self.c, self.low, self.high = a, b, c, low, high
+
+    def slope(self, x):
+        return self.b + 2 * self.c * x
+
+    def log_frequency(self, x):
+        edge = min(max(x, self.low), self.high)
+        return self.a + self.b * edge + self.c * edge * edge + self.slope(edge) * (x - edge)
 
 
 def settled_current(vgrid, base, top, vctrl, trim):
@@ -70,10 +90,13 @@ def settled_current(vgrid, base, top, vctrl, trim):
     return low + trim / 127 * (np.interp(vctrl, vgrid, top) - low)
 
 
+RING_LAW = ("a", "b", "c", "low", "high")
+
+
 def ring_fit(temps, vgrid, base, top, points, bands=range(16)):
-    """points: {(temp, band): [(vctrl, f), ...]} at trim 64 -> a, b (temps x bands) and the worst error."""
-    a = np.zeros((len(temps), len(bands)))
-    b = np.zeros_like(a)
+    """points: {(temp, band): [(vctrl, f), ...]} at trim 64 -> {name: temps x bands} of the ring law of each band
+    and temperature (log_quadratic, RING_LAW) and the worst error."""
+    law = {name: np.zeros((len(temps), len(bands))) for name in RING_LAW}
     worst = 0.0
     for row, temp in enumerate(temps):
         for band in bands:
@@ -82,9 +105,11 @@ def ring_fit(temps, vgrid, base, top, points, bands=range(16)):
                 raise FitError(f"band {band} has too few points at {temp} C")
             v, f = np.array(sorted(pairs)).T
             currents = settled_current(vgrid, base[row], top[row], v, 64)
-            a[row, band], b[row, band], error = power_law(currents, f)
+            *values, error = log_quadratic(currents, f)
+            for name, value in zip(RING_LAW, values):
+                law[name][row, band] = value
             worst = max(worst, error)
-    return a, b, worst
+    return law, worst
 
 
 def lag_gaps(t, source_gap, line_gap, source_tau, line_tau):
@@ -159,7 +184,7 @@ def time_constant(settle_time, swing):
     return settle_time / math.log(swing)
 
 
-def build(corner, vdd, temps, vgrid, base, top, ring_a, ring_b, blocks):
+def build(corner, vdd, temps, vgrid, base, top, ring, blocks):
     """The parameter set that assure_lock.plant.load_parameters reads.
 
     blocks holds the figures of the side benches: pump currents by code (A), leakage (A), kick (C),
@@ -176,7 +201,7 @@ def build(corner, vdd, temps, vgrid, base, top, ring_a, ring_b, blocks):
         "temps": [float(t) for t in temps],
         "vctrl": [float(v) for v in vgrid],
         "current": {"base": np.asarray(base).tolist(), "top": np.asarray(top).tolist()},
-        "ring": {"a": np.asarray(ring_a).tolist(), "b": np.asarray(ring_b).tolist()},
+        "ring": {name: np.asarray(ring[name]).tolist() for name in RING_LAW},
         "pump": {"up": list(blocks["pump_up"]), "down": list(blocks["pump_down"]),
                  "leakage": blocks["leakage"], "kick": blocks["kick"]},
         "filter": {"r": blocks["r"], "c1": blocks["c1"], "c2": blocks["c2"]},

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from assure_lock.model import Transfer
-from assure_lock.parameters import lag_gaps
+from assure_lock.parameters import RING_LAW, RingLaw, lag_gaps
 
 MAX_SUBSTEP = 8e-9          # s, between events; vctrl relaxes with R C1 C2 / (C1 + C2), about 40 ns
 BIAS_SETTLED = 0.99
@@ -63,7 +63,9 @@ def load_parameters(path):
     for table in ("base", "top"):
         if np.shape(params["current"][table]) != (len(temps), len(params["vctrl"])):
             raise ParameterError(f"{path}: current.{table} is not temps x vctrl")
-    for table in ("a", "b"):
+    for table in RING_LAW:
+        if table not in params["ring"]:
+            raise ParameterError(f"{path}: no ring.{table}; rerun make model-params")
         if np.shape(params["ring"][table]) != (len(temps), 16):
             raise ParameterError(f"{path}: ring.{table} is not temps x 16 bands")
     missing = [key for key in ("tau_source", "tau_bypass", "tau_filter") if key not in params["v2i"]]
@@ -119,9 +121,9 @@ def dump_parameters(params, path, generator):
 class Plant:
     """Bias, V-to-I, ring, divider, detector, pump, filter, preset and comparators at one corner.
 
-    Every ring frequency is f = exp(a + b ln I) of the band at the temperature, with I the starve
-    current of one ring unit from the V-to-I tables at trim 0 and 127 (linear in the code between).
-    Between tabulated temperatures ln f is interpolated linearly.
+    Every ring frequency follows the ring law of the band at the temperature (RingLaw, ln f quadratic in ln I
+    over the fitted span), with I the starve current of one ring unit from the V-to-I tables at trim 0 and 127
+    (linear in the code between). Between tabulated temperatures ln f is interpolated linearly.
     """
 
     def __init__(self, params, temp=27.0, seed=1):
@@ -135,8 +137,9 @@ class Plant:
         self.vgrid = np.array(params["vctrl"], dtype=float)
         self.base = np.array(params["current"]["base"], dtype=float)
         self.top = np.array(params["current"]["top"], dtype=float)
-        self.ring_a = np.array(params["ring"]["a"], dtype=float)
-        self.ring_b = np.array(params["ring"]["b"], dtype=float)
+        ring = params["ring"]
+        self.laws = [[RingLaw(*(ring[name][row][band] for name in RING_LAW)) for band in range(16)]
+                     for row in range(len(self.temps))]
         self._grid = self.vgrid.tolist()
         self._currents_key = self._currents_cached = None
         self._law_key = self._law_cached = None
@@ -199,13 +202,12 @@ class Plant:
         return self._currents_cached
 
     def _law(self, band):
-        """The ring's power law of one band, blended at the temperature."""
+        """The ring laws of one band at the two tabulated temperatures around the plant's, their weights and
+        the frequency scale."""
         key = (self.temp, band, self.scale_frequency)
         if self._law_key != key:
             k, w = self._weights()
-            a = (1 - w) * self.ring_a[k][band] + w * self.ring_a[k + 1][band] + math.log(self.scale_frequency)
-            b = (1 - w) * self.ring_b[k][band] + w * self.ring_b[k + 1][band]
-            self._law_cached = (a, b)
+            self._law_cached = (self.laws[k][band], self.laws[k + 1][band], w, math.log(self.scale_frequency))
             self._law_key = key
         return self._law_cached
 
@@ -227,11 +229,12 @@ class Plant:
         noisy device, so a code acts on the ring with the filter's time constant.
         """
         alone, _ = self._currents(trim)
-        a, b = self._law(band)
+        below, above, weight, scale = self._law(band)
         current = self._at(alone, vctrl) + static
         if current <= 0:
             return 0.0
-        return math.exp(a + b * math.log(current))
+        x = math.log(current)
+        return math.exp((1 - weight) * below.log_frequency(x) + weight * above.log_frequency(x) + scale)
 
     def frequency(self, band, trim, vctrl):
         """Settled ring frequency at a code and control voltage, bias up."""

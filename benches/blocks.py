@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from assure_lock.lockpoint import FREF, TEMPS, TRACKING, kvco_model, reached_dynamics
+from assure_lock.lockpoint import FREF, TEMPS, TRACKING, kvco_model, reached_dynamics, resting_points
 from assure_lock.measure import MeasurementError, fom_db
 from assure_lock.model import Loop, Transfer, bandwidth_and_peaking
 from assure_lock.parameters import build, fit_release, read_columns, read_table, ring_fit
@@ -20,6 +20,8 @@ RELEASE_START = 200e-9
 RELEASE_FALL = RELEASE_START + 13 / FREF
 RELEASE_SPAN = 4e-6
 RELEASE_BAND = 15
+
+SLOPE_STEP = 0.01   # share of vdd either side of a lock point for the ring's measured slope
 
 
 def filter_parts(sim):
@@ -128,6 +130,77 @@ def loop_dynamics(sim, f_table, icp, resistor, c1, c2, transfer=None):
     return min(bandwidths), max(bandwidths), max(peaks), kvco_over_n
 
 
+def lock_voltage(f_table, band, temp, target):
+    """vctrl where the band runs at target at trim 64, from a quadratic through its sweep, or None outside it."""
+    v, f = curve(f_table, band, temp)
+    fit = np.polyfit(v, f, 2)
+    grid = np.linspace(v[0], v[-1], 2001)
+    values = np.polyval(fit, grid)
+    if not values[0] <= target <= values[-1] or np.any(np.diff(values) <= 0):
+        return None
+    return float(np.interp(target, values, grid))
+
+
+def search_locks(sim, f_table):
+    """{ndiv: (band, vctrl)} right after a band search at the corner's own temperature: the band nearest the
+    target at mid-rail and trim 64, and the lock point on it; N whose lock point lies outside the sweep are left
+    out and returned apart."""
+    locks, outside = {}, []
+    for ndiv in range(16, 32):
+        band = band_for(f_table, ndiv * FREF, sim.vdd / 2, sim.temp)
+        vctrl = lock_voltage(f_table, band, sim.temp, ndiv * FREF)
+        if vctrl is None:
+            outside.append(ndiv)
+        else:
+            locks[ndiv] = (band, vctrl)
+    return locks, outside
+
+
+def measured_slopes(sim, f_table, points):
+    """Kvco on transistors at each (band, trim, vctrl) of points: the ring at vctrl held SLOPE_STEP of vdd either
+    side, both runs with the same step and window."""
+    step = SLOPE_STEP * sim.vdd
+    jobs = {}
+    for band, trim, vctrl in points:
+        guess = 1.15 * float(np.interp(vctrl, *curve(f_table, band, sim.temp)))
+        for side in (-1, 1):
+            jobs[(band, trim, vctrl, side)] = (sim.temp, band, trim, (vctrl + side * step) / sim.vdd, guess, 1.3)
+    runs = oscillator._run_all(sim, "slope", jobs)
+    return {(band, trim, vctrl): (runs[(band, trim, vctrl, 1)][0] - runs[(band, trim, vctrl, -1)][0]) / (2 * step)
+            for band, trim, vctrl in points}
+
+
+def resting_dynamics(sim, f_table, plant, icp, resistor, c1, c2, transfer):
+    """Bandwidth and peaking at every lock point that the logic can rest in (resting_points), each with the
+    ring's measured slope there and the pump's transfer at that vctrl, by state; and the plant's largest
+    error on Kvco at the same points."""
+    locks, outside = search_locks(sim, f_table)
+    points = list(resting_points(plant, locks))
+    slopes = measured_slopes(sim, f_table, sorted({(band, trim, round(v, 6)) for _, _, band, trim, v in points}))
+    figures, kvco_error = {"after_search_outside": len(outside)}, 0.0
+    for state in ("after_search", "reached"):
+        results = []
+        for kind, ndiv, band, trim, vctrl in points:
+            if kind != state:
+                continue
+            kvco = slopes[(band, trim, round(vctrl, 6))]
+            kvco_error = max(kvco_error, abs(kvco_model(plant, band, trim, vctrl) / kvco - 1))
+            loop = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, kvco=kvco, ndiv=ndiv, fref=FREF,
+                        transfer=transfer.at(vctrl))
+            bandwidth, peaking = bandwidth_and_peaking(loop)
+            results.append((bandwidth, peaking, ndiv, vctrl / sim.vdd, kvco))
+        low = min(results)
+        figures.update({
+            f"bw_{state}_min_mhz": low[0] / 1e6, f"bw_{state}_max_mhz": max(results)[0] / 1e6,
+            f"peaking_{state}_db": max(result[1] for result in results),
+            f"bw_{state}_worst_n": low[2], f"bw_{state}_worst_vctrl_share": low[3],
+            f"bw_{state}_worst_kvco_mhz_per_v": low[4] / 1e6,
+            f"{state}_vctrl_share_min": min(result[3] for result in results),
+            f"{state}_vctrl_share_max": max(result[3] for result in results)})
+    figures["model_kvco_error_pct"] = 100 * kvco_error
+    return figures
+
+
 def starve_tables(sim):
     """V-to-I starve current against vctrl at trim 0 and 127 for each temperature, and the mirror corner."""
     base, top, corner = [], [], None
@@ -221,7 +294,7 @@ def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, lags, t
     points = {}
     for (band, vctrl, temp), f in ring["f_table"].items():
         points.setdefault((temp, band), []).append((vctrl, f))
-    ring_a, ring_b, fit_error = ring_fit(TEMPS, vgrid, base, top, points)
+    law, fit_error = ring_fit(TEMPS, vgrid, base, top, points)
     # the pump deck's codes run on a bench sink; the bias cell's own current scales them
     scale = icp / (0.5e-6 * (figures["cp_iup_code1_ua"] + figures["cp_idn_code1_ua"]))
     blocks = {
@@ -241,7 +314,7 @@ def model_parameters(sim, ring, figures, icp, resistor, c1, c2, starved, lags, t
     for name in ("range_lo", "track_lo", "track_hi", "range_hi"):
         blocks[f"trip_{name}_up"] = figures[f"window_trip_{name}_up_v"]
         blocks[f"trip_{name}_dn"] = figures[f"window_trip_{name}_dn_v"]
-    params = build(sim.corner, sim.vdd, TEMPS, vgrid, base, top, ring_a, ring_b, blocks)
+    params = build(sim.corner, sim.vdd, TEMPS, vgrid, base, top, law, blocks)
     params["transfer"] = transfer_table(transfers, figures, sim.vdd)
     return params, fit_error
 
@@ -333,23 +406,30 @@ def bench(sim):
     locked = Loop(icp=icp, resistor=resistor, c1=c1, c2=c2, ndiv=noise_bench.NDIV, fref=FREF,
                   kvco=kvco_model(plant, point["band"], point["trim"], point["vctrl"]),
                   transfer=transfer.at(point["vctrl"]))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         jitter = pool.submit(noise_bench.estimate, sim, point, locked, BIAS_FOR_PUMP, figures["pfd_reset_ps"] * 1e-12,
                              vctrl_load, kit_cells(["sky130_fd_sc_hd__buf_2"], sim.workdir))
         powered = pool.submit(power.measure, sim, pump_locked, point["band"])
 
-        # BANDWIDTH AND PEAKING AT THE CODES REACHED
-        # the codes reached take the gain at mid-rail, where tracking holds the lock point
+        # BANDWIDTH AND PEAKING AT EVERY RESTING LOCK POINT
+        # the plant's own figures at the codes reached take the gain at mid-rail, where tracking holds the lock point
+        rows = pool.submit(model_rows, path, sim.workdir / "model_rows")
+        figures.update(resting_dynamics(sim, ring["f_table"], Plant(load_parameters(path), temp=sim.temp), icp,
+                                        resistor, c1, c2, transfer))
         reached = reached_dynamics(plant, gain, resistor, c1, c2)
-        rows = model_rows(path, sim.workdir / "model_rows")
+        rows = rows.result()
         figures.update(jitter.result())
         figures.update(powered.result())
     figures.update(jitter_point_band=point["band"], jitter_point_trim=point["trim"], jitter_point_vctrl_v=point["vctrl"])
     figures["fom_db"] = fom_db(noise_bench.F0, noise_bench.OFFSET, figures["oscillator_pn_1mhz_dbc"],
                                figures["power_v2i_ring_uw"] * 1e-3)
-    figures.update(bw_min_mhz=reached["bw_min"] / 1e6, bw_max_mhz=reached["bw_max"] / 1e6,
-                   peaking_db=reached["peaking"], reached_trim_min=reached["trim_min"],
+    figures.update(bw_model_min_mhz=reached["bw_min"] / 1e6, bw_model_max_mhz=reached["bw_max"] / 1e6,
+                   peaking_model_db=reached["peaking"], reached_trim_min=reached["trim_min"],
                    reached_trim_max=reached["trim_max"], reached_outside_window=reached["outside"])
+    states = ("after_search", "reached")
+    figures.update(bw_min_mhz=min(figures[f"bw_{state}_min_mhz"] for state in states),
+                   bw_max_mhz=max(figures[f"bw_{state}_max_mhz"] for state in states),
+                   peaking_db=max(figures[f"peaking_{state}_db"] for state in states))
 
     # LOGIC AROUND THE MODEL
     figures.update(rows)

@@ -20,12 +20,13 @@ def synthetic_parameters(kick=0.0, leakage=0.1e-9):
     base = np.array([starve(VGRID, 0, t) for t in TEMPS])
     top = np.array([starve(VGRID, 127, t) for t in TEMPS])
     mid_current = starve(np.array([VDD / 2]), 64, 27.0)[0]
-    ring_a = np.zeros((3, 16))
-    ring_b = np.full((3, 16), EXPONENT)
+    # a pure power law, and so no curvature, over a span wider than the tables reach
+    ring = {"a": np.zeros((3, 16)), "b": np.full((3, 16), EXPONENT), "c": np.zeros((3, 16)),
+            "low": np.full((3, 16), np.log(1e-6)), "high": np.full((3, 16), np.log(1e-3))}
     for row, temp in enumerate(TEMPS):
         for band in range(16):
             f_mid = BAND0_MID / (1 + 0.23 * band) * (1 - 0.0004 * (temp - 27))
-            ring_a[row, band] = np.log(f_mid) - EXPONENT * np.log(mid_current)
+            ring["a"][row, band] = np.log(f_mid) - EXPONENT * np.log(mid_current)
     blocks = {
         "pump_up": [10e-6, 20e-6, 30e-6, 40e-6], "pump_down": [10e-6, 20e-6, 30e-6, 40e-6],
         "leakage": leakage, "kick": kick, "r": 17e3, "c1": 38e-12, "c2": 2.8e-12,
@@ -35,7 +36,7 @@ def synthetic_parameters(kick=0.0, leakage=0.1e-9):
     for name, share in (("range_lo", 1 / 3), ("track_lo", 0.45), ("track_hi", 0.55), ("range_hi", 2 / 3)):
         blocks[f"trip_{name}_up"] = share * VDD + 3.5e-3
         blocks[f"trip_{name}_dn"] = share * VDD - 3.5e-3
-    return build("tt", VDD, TEMPS, VGRID, base, top, ring_a, ring_b, blocks)
+    return build("tt", VDD, TEMPS, VGRID, base, top, ring, blocks)
 
 
 class StubSim:

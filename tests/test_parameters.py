@@ -3,31 +3,45 @@ import math
 import numpy as np
 import pytest
 
-from assure_lock.parameters import (FIT_FROM, FitError, fit_release, power_law, read_columns, read_table, release_response,
-                                   ring_fit, settled_current, time_constant)
+from assure_lock.parameters import (FIT_FROM, FitError, RingLaw, fit_release, log_quadratic, read_columns, read_table,
+                                   release_response, ring_fit, settled_current, time_constant)
 
 
-def test_power_law_known_answer():
+def test_log_quadratic_known_answer():
     currents = np.array([10e-6, 20e-6, 30e-6, 45e-6])
-    frequencies = 2e9 * (currents / 10e-6) ** 0.8
-    a, b, error = power_law(currents, frequencies)
-    assert b == pytest.approx(0.8, abs=1e-9)
-    assert a == pytest.approx(math.log(2e9) - 0.8 * math.log(10e-6), abs=1e-6)
+    x = np.log(currents)
+    frequencies = np.exp(2.0 + 0.9 * x - 0.01 * x * x)
+    a, b, c, low, high, error = log_quadratic(currents, frequencies)
+    assert (a, b, c) == pytest.approx((2.0, 0.9, -0.01), abs=1e-6)
+    assert (low, high) == pytest.approx((x[0], x[-1]))
     assert error < 1e-9
 
 
-def test_power_law_reports_its_error():
-    currents = np.array([10e-6, 20e-6, 30e-6])
-    frequencies = np.array([1e9, 2e9, 2e9])
-    assert power_law(currents, frequencies)[2] > 0.05
+def test_log_quadratic_reports_its_error():
+    currents = np.array([10e-6, 20e-6, 30e-6, 40e-6])
+    frequencies = np.array([1e9, 2e9, 2e9, 3e9])
+    assert log_quadratic(currents, frequencies)[-1] > 0.05
+
+
+def test_log_quadratic_refuses_a_ring_that_slows():
+    with pytest.raises(FitError):
+        log_quadratic([10e-6, 20e-6, 30e-6], [1e9, 1.2e9, 1.1e9])
 
 
 @pytest.mark.parametrize("currents, frequencies", [([1e-6, 0.0, 2e-6], [1e9, 2e9, 3e9]),
-                                                   ([1e-6, 2e-6], [1e9, 2e9, 3e9]),
-                                                   ([1e-6], [1e9])])
-def test_power_law_rejects_bad_input(currents, frequencies):
+                                                   ([1e-6, 2e-6], [1e9, 2e9]),
+                                                   ([1e-6, 2e-6, 3e-6], [1e9, 2e9])])
+def test_log_quadratic_rejects_bad_input(currents, frequencies):
     with pytest.raises(FitError):
-        power_law(currents, frequencies)
+        log_quadratic(currents, frequencies)
+
+
+def test_ring_law_goes_straight_on_outside_its_span():
+    law = RingLaw(1.0, 2.0, -0.5, 0.0, 1.0)
+    assert law.log_frequency(0.5) == pytest.approx(1.0 + 1.0 - 0.125)
+    # end slopes 2.0 at 0 and 1.0 at 1
+    assert law.log_frequency(-1.0) == pytest.approx(1.0 - 2.0)
+    assert law.log_frequency(3.0) == pytest.approx(2.5 + 2.0)
 
 
 def test_settled_current_is_linear_in_code():
@@ -43,8 +57,8 @@ def test_ring_fit_needs_every_band():
     base = np.tile(10e-6 + 10e-6 * vgrid, (2, 1))
     top = 1.5 * base
     points = {(t, b): [(0.6, 1e9), (0.9, 1.2e9), (1.2, 1.4e9)] for t in (27.0, 125.0) for b in range(16)}
-    a, b, _ = ring_fit((27.0, 125.0), vgrid, base, top, points)
-    assert a.shape == (2, 16)
+    law, _ = ring_fit((27.0, 125.0), vgrid, base, top, points)
+    assert law["c"].shape == (2, 16)
     del points[(125.0, 7)]
     with pytest.raises(FitError):
         ring_fit((27.0, 125.0), vgrid, base, top, points)
