@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from assure_lock.lockpoint import TRACKING, kvco_model, lock_point, tracked_code
+from assure_lock.lockpoint import TRACKING, kvco_model, lock_point, resting_points, tracked_code
 from assure_lock.plant import Plant
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,3 +52,21 @@ def imported(path):
 def test_noise_bench_does_not_import_the_blocks_bench():
     assert "benches.blocks" not in imported(ROOT / "benches" / "noise.py")
     assert "benches.noise" in imported(ROOT / "benches" / "blocks.py")
+
+
+def test_resting_points_of_both_states(synthetic):
+    plant = Plant(synthetic, temp=125.0)
+    points = list(resting_points(plant, {16: (9, 0.95), 31: (2, 0.8)}))
+    assert points[:2] == [("after_search", 16, 9, 64, 0.95), ("after_search", 31, 2, 64, 0.8)]
+    reached = [point for point in points if point[0] == "reached"]
+    assert {ndiv for _, ndiv, *_ in reached} == set(range(16, 32))
+    assert {vctrl for *_, vctrl in reached} == {share * plant.vdd for share in TRACKING}
+    assert plant.temp == 125.0
+
+
+def test_lock_voltage_on_a_band_sweep():
+    from benches.blocks import lock_voltage
+
+    table = {(3, v, 27.0): 1e9 + 5e8 * (v - 0.9) for v in (0.6, 0.81, 0.9, 0.99, 1.2)}
+    assert lock_voltage(table, 3, 27.0, 1.05e9) == pytest.approx(1.0, abs=1e-4)
+    assert lock_voltage(table, 3, 27.0, 1.2e9) is None

@@ -95,7 +95,7 @@ With the tables per code and the switch charge, the logic's model rows on the ty
 
 The plant advances in steps of one reference period. Inside a step it cuts at every reference edge, fdiv edge and detector reset, and at least every 8 ns, so that vctrl's relaxation through R into C1 (about 40 ns) is followed.
 
-- Ring. The frequency of band b at temperature T is f = exp(a + b_exp ln I), where I is the starve current of one ring unit. a and b_exp are fitted per band and temperature to the ring sweep at trim 64 (vdd/3, 0.45, 0.5, 0.55 and 2vdd/3 at the corner's own temperature, vdd/3, vdd/2 and 2vdd/3 at the other two). Between -40, 27 and 125 C the fit constants and the current tables are blended linearly.
+- Ring. For band b at temperature T, ln f is a quadratic in x = ln I, where I is the starve current of one ring unit. It is fitted per band and temperature to the ring sweep at trim 64 (vdd/3, 0.45, 0.5, 0.55 and 2vdd/3 at the corner's own temperature, vdd/3, vdd/2 and 2vdd/3 at the other two), and outside the fitted span of x it goes on straight with the end slopes, so the ring never slows with more current. Between -40, 27 and 125 C ln f and the current tables are blended linearly. A single power law per band, as before, missed the ring's falling exponent on the fast bands at 125 C, where the ring runs near its own speed limit, and gave Kvco up to 42 % high at ss in the upper part of the tracking window.
 - V-to-I. The starve current against vctrl comes from DC sweeps at trim 0 and 127 (benches/decks/starve_table.spice, with the real bias cell), and is linear in the code between them. This carries the drop of kv with the trim code, because the offset current adds to I but not to dI/dV. The input part alone is the sweep at trim 0 less its value at 0 V.
 - Static path. The offset and trim current reaches the ring through the static lines, which are filtered after their diodes, so the plant carries it as two lags in cascade. The diodes follow the current of the present code, scaled by the bias level, with tau_source, and the lines follow the diodes with tau_bypass while settle or pd is asserted and with the filter's time constant (the corner of starve_table) otherwise. pd takes the target to zero, as the clamps take the diodes and lines to the rails. A trim step in lock therefore reaches the ring with the filter's time constant, and the loop follows it as a slow frequency step, while a step made with settle high reaches it within the bypass's lags. The two lags come from the release testbench (v2i_release), which releases pd with settle held for the sequencer's 13 reference cycles and probes one ring stage's static units on each line for 4 us after settle falls. Their mean share of the settled current is fitted with the filter's time constant held. The two lags give the same response while settle is high, so the fit tells them apart only by what the diodes still move after the fall, and takes the faster as the diodes' own where that is nothing. The blocks bench prints the plant's change of the ring frequency from the fall of settle to 4 us after it beside the transistors' (model_release_drift_pct and release_drift_pct). The input's current has no filter of its own.
 - Bias. It rises from 0 with a time constant of the bias cell's start-up time over ln 100.
@@ -110,6 +110,11 @@ What the plant leaves out: device noise, the comparators' delay, the ring's star
 
 The blocks bench writes the plant's parameters of its corner to params.toml in its run folder, and the logic runs of that corner read it from there. The logic bench uses one committed set, model/params_tt.toml, written by `make model-params` from a tt run of the blocks bench. Its first line says so.
 
-## Bandwidth at the codes reached
+## Bandwidth at every resting lock point
 
-The rows bandwidth_min, bandwidth_max and peaking are taken at the codes that the logic reaches, not at trim 64. For every N, the band is the one that the search picks at each of -40, 27 and 125 C (trim 64, vctrl at mid-rail). At each of the three temperatures the trim code is then the one that tracking settles on from 64, stepping one LSB until the lock point sits inside the tracking window. Kvco is taken from the plant at that band and code at 0.45, 0.5 and 0.55 vdd. The blocks bench prints the range of codes reached and the number of cases in which tracking could not bring the lock point inside the window.
+The rows bandwidth_min, bandwidth_max and peaking are taken at every lock point the loop can rest in at the corner's own temperature, for every N, with Kvco measured on transistors at each point: the ring and V-to-I runs with vctrl held 0.01 vdd either side of it, on the extracted ring. The loop gain is the pump's transfer slope at that vctrl. Two states are judged, each by its own rows as well (bandwidth_after_search_min, bandwidth_after_search_max, peaking_after_search, and the same for reached).
+
+- After a search. The band is the one nearest the target at mid-rail and trim 64, as the search picks it, and the lock point is where that band's sweep at trim 64 meets N times 32 MHz. The loop rests there while track_en is clear.
+- At the codes reached. For every N the band is the one that the search picks at each of -40, 27 and 125 C (trim 64, vctrl at mid-rail, on the plant), and the trim code is the one that tracking settles on from 64 at the corner's own temperature, stepping one LSB until the lock point sits inside the tracking window. The points are 0.45, 0.5 and 0.55 vdd at that band and code.
+
+The blocks bench also prints the plant's own figures at the codes reached over all nine pairs of calibration and operating temperature (bw_model_min_mhz, bw_model_max_mhz and peaking_model_db, Kvco from the plant, gain at mid-rail), the range of codes reached, and the plant's largest error on Kvco against the measured points (model_kvco_error_pct).

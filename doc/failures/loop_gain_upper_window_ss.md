@@ -1,0 +1,36 @@
+# The loop's gain falls away at ss in the upper part of the control window
+
+At ss (1.71 V, 125 C) the loop's bandwidth fell under the specification's 0.8 MHz wherever the lock point sat in the upper part of the tracking window, and lowest right after a band search, where the loop rests at trim 64 with tracking off. The rows did not show it, because they took Kvco from the plant at the codes reached, and the plant's ring law gave the fast bands' Kvco up to 42 % high there.
+
+## Cause
+
+- The ring. On the fast bands at 125 C the ring runs close to its own speed limit, so its frequency grows ever more slowly with the starve current. On band 0 at ss, trim 64, the local exponent d ln f / d ln I is 0.54 at 0.45 vdd, 0.42 at 0.55 vdd and 0.37 at 0.61 vdd. On the slow bands, which are fully starved, it stays near 1.
+- The V-to-I. The input MNI loses headroom at the top of the window. Between 0.45 and 0.55 vdd its drain (the fast pfet diode) falls from 0.80 to 0.71 V while its source rises from 0.32 to 0.44 V, so its Gm drops from 587 uA/V at 0.38 vdd to 514 at 0.55 vdd and 451 at 0.61 vdd (one ring stage's units, trim 0). The clamp MNL stays in triode throughout at ss and 125 C. The real ceiling there is MNI entering triode near 0.64 vdd.
+- Together, Kvco on band 0 falls from 608 MHz/V at 0.45 vdd to 394 at 0.55 vdd and 292 at 0.61 vdd (development ring runs at ss on c7876b3, extracted ring, vctrl 0.01 vdd either side).
+- The plant. Its ring law was one power law per band and temperature, fitted over vdd/3 to 2vdd/3. The fit's frequency error was under 2 %, but a power law cannot follow a falling exponent, so its slope at the window's upper edge was far too high.
+
+## Fix
+
+- The blocks bench judges bandwidth and peaking at every lock point the loop rests in, with Kvco measured on transistors at each point (loop model note, Bandwidth at every resting lock point).
+- The plant's ring law is quadratic in ln I over the fitted span, which brings its Kvco within 6.7 % of the measured points at ss and 1.7 % at tt (development runs on the stored blocks runs of 3c7e98a).
+- The circuit is not repaired. The rows stand on signoff/pending with their figures, and the attempts are below.
+
+## Attempts
+
+Each attempt changes the V-to-I alone, as a netlist variant run with the extracted ring on the development headers (ring_tune at trim 64, Kvco from runs 0.01 vdd either side). None was drawn into the schematic.
+
+- A1, headroom. MNI becomes a regular-Vt nfet_01v8 of the same size, so its source sits lower, and the offset grows from 256 to 404 units to keep the stage current at mid-rail.
+- A2, an expanding branch. A1 and a second input (nfet_01v8, 96 x W 10 L 0.5) over a diode of the same size and about 2.75 kOhm into istarve_p. The two stacked gate-source voltages let it conduct at ss and 125 C but hardly at ff and -40 C.
+- A3, a new split. MNI regular-Vt with Rd of seven resistors (about 1.57 kOhm) and 520 offset units, and the branch at 200 units over nine resistors (about 1.22 kOhm). The stage current at mid-rail stays within 5 % at every corner, and the V-to-I and ring take 3 to 8 % less power.
+
+| Kvco (MHz/V) | before | A1 | A2 | A3 |
+|---|---|---|---|---|
+| ss, band 0 at 0.45, 0.55 and 0.61 vdd | 608, 394, 292 | 673, 459, 353 | 708, 488, 369 | 655, 521, 416 |
+| ss, band 1 at the same points | 594, 392, 292 | 650, 453, 351 | 685, 483, 368 | 629, 513, 413 |
+| ff, band 15 at 0.45, 0.55 and 0.61 vdd | 434, 380, 343 | 434, 394, 362 | 436, 410, 402 | 336, 350, 389 |
+| clamped maximum at ff and -40 C (MHz) | 2224 | 2285 | 2304 | 2296 |
+| input capacitance on vctrl (pF) | 1.66 | 1.80 | 3.16 | 4.56 |
+
+The range ends hold in all three. With the loop model on the ss filter and the pump's slope at the lock point, A3's 413 MHz/V at the after-search lock point of N = 29 gives 0.79 MHz, and its extra 2.9 pF on vctrl raises the peaking there from 2.01 to 2.36 dB. In the model A3 would therefore close the codes-reached miss (513 MHz/V at 0.55 vdd) but not the after-search one, and it needs a larger branch, which reached only 408 MHz/V at 280 units, or the filter re-centred, which the greatest bandwidth at ff (2.15 MHz) leaves little room for.
+
+The ring's exponent on the fast bands sets most of the fall (0.54 to 0.37 over the window and above it on band 0), and the V-to-I can offset it only by a gain that rises with vctrl on every band. What stays open is A3 with a filter re-centred on it, or a ring with speed to spare at 992 MHz at ss and 125 C.
