@@ -70,6 +70,10 @@ def failed_cases(path):
             if any(case.find(tag) is not None for tag in ("failure", "error", "skipped"))}
 
 
+def reported_cases(path):
+    return {case.get("name") for case in ElementTree.parse(path).getroot().findall(".//testcase")}
+
+
 def listed_misses(path, defined):
     """Cases that fail and stay in the bench, with their reasons, keyed by (module, plant, case). Each table is
     named module.plant.case, and defined maps every (module, plant) that the bench runs to its case names."""
@@ -107,18 +111,20 @@ def defined_cases(path):
 
 
 def judge(results, written, listed):
-    """Cases run and failures of one module on one plant, less its listed misses. results is None when the
-    plant's parameters are missing, and every case then fails. A listed miss that did not fail stops the bench."""
+    """Cases run and failures of one module on one plant, less its listed misses, and the listed misses that
+    passed. results is None when the plant's parameters are missing, and every case then fails. A listed miss
+    that passed counts as a failure, because its listing no longer holds."""
     if results is None:
-        return 0, written
+        return 0, written, []
     cases, failures = parse_results(results)
     if cases > written:
         raise BenchError(f"{results}: {cases} results for {written} cases")
-    passing = sorted(set(listed) - failed_cases(results))
-    if passing:
-        raise BenchError(f"{results}: listed misses that did not fail, to be taken off {MISSES.name}: "
-                         f"{', '.join(passing)}")
-    return cases, failures + written - cases - len(listed)
+    failed, reported = failed_cases(results), reported_cases(results)
+    if len(set(listed) - reported) > written - cases:
+        raise BenchError(f"{results}: listed misses {', '.join(sorted(set(listed) - reported))} are not among "
+                         f"its results")
+    passing = sorted(set(listed) & reported - failed)
+    return cases, failures + written - cases - len(set(listed) & failed) + len(passing), passing
 
 
 # BUILD AND RUN
@@ -229,11 +235,14 @@ def main():
 
     for (module, plant, name), reason in sorted(misses.items()):
         print(f"listed miss {module}.{name} on {plant}: {reason}")
-    for (module, plant), (_, failures) in suites.items():
+    for (module, plant), (_, _, passing) in suites.items():
+        for name in passing:
+            print(f"listed miss {module}.{name} on {plant} passed and counts as a failure; take it off {MISSES.name}")
+    for (module, plant), (_, failures, _) in suites.items():
         print(f"{module}_{plant}_failures = {failures}")
-    print(f"failures = {sum(failures for _, failures in suites.values())}")
+    print(f"failures = {sum(failures for _, failures, _ in suites.values())}")
     print(f"listed_misses = {len(misses)}")
-    print(f"cases = {sum(cases for cases, _ in suites.values())}")
+    print(f"cases = {sum(cases for cases, _, _ in suites.values())}")
     print(f"unknown_outputs = {unknown}")
     if missing:
         sys.exit("logic bench: " + "; ".join(missing))

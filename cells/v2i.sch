@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 760 950 0 0 {name=l109 lab=rb}
 C {devices/lab_pin.sym} 760 1010 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 720 980 0 0 {name=l111 lab=nb}
 C {devices/lab_pin.sym} 760 980 0 0 {name=l112 lab=vss}
-T {clamp, 252 times W 5 L 1 on the unit bias, scaled with the input. Triode inside the window, bounds the current above it} 780 920 0 0 0.2 0.2 {}
+T {clamp, 252 times W 5 L 1 on the unit bias, scaled with the input. In triode up to the rail, so the ceiling is the input's own headroom} 780 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 780 1060 0 0 {name=RD5 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 1030 0 0 {name=l401 lab=src}
 C {devices/lab_pin.sym} 780 1090 0 0 {name=l402 lab=rb}

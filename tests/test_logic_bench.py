@@ -82,19 +82,28 @@ def test_suites_on_known_plants():
 # JUDGING ONE MODULE ON ONE PLANT
 def test_judged_known():
     mixed = CASES / "results_mixed.xml"
-    assert judge(mixed, 4, set()) == (4, 2)
-    assert judge(mixed, 4, {"cold_start_n16"}) == (4, 1)
-    assert judge(mixed, 5, {"cold_start_n16", "reference_loss"}) == (4, 1)
-    assert judge(CASES / "results_pass.xml", 2, set()) == (2, 0)
+    assert judge(mixed, 4, set()) == (4, 2, [])
+    assert judge(mixed, 4, {"cold_start_n16"}) == (4, 1, [])
+    assert judge(mixed, 5, {"cold_start_n16", "reference_loss"}) == (4, 1, [])
+    assert judge(CASES / "results_pass.xml", 2, set()) == (2, 0, [])
+
+
+def test_listed_miss_that_passed_fails():
+    mixed = CASES / "results_mixed.xml"
+    assert judge(mixed, 4, {"registers"}) == (4, 3, ["registers"])
+    assert judge(mixed, 4, {"registers", "cold_start_n16"}) == (4, 2, ["registers"])
+
+
+def test_listed_miss_that_never_reported_fails():
+    assert judge(CASES / "results_mixed.xml", 5, {"cold_start_n31"}) == (4, 3, [])
 
 
 def test_judged_plant_missing():
-    assert judge(None, 9, set()) == (0, 9)
-    assert judge(None, 9, {"calibrate_after_drift_to_top_trim"}) == (0, 9)
+    assert judge(None, 9, set()) == (0, 9, [])
+    assert judge(None, 9, {"calibrate_after_drift_to_top_trim"}) == (0, 9, [])
 
 
 @pytest.mark.parametrize("name, written, listed", [
-    ("results_mixed.xml", 4, {"registers"}),
     ("results_mixed.xml", 4, {"cold_start_n31"}),
     ("results_mixed.xml", 3, set()),
     ("results_garbled.xml", 4, set()),

@@ -24,11 +24,11 @@ The table gives Kvco / N at mid-rail and trim 64 for every N, each at the band t
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Kvco / N (MHz/V) | 27.95 | 28.69 | 27.10 | 28.45 | 27.03 | 28.44 | 27.15 | 25.97 | 28.23 | 27.10 | 26.06 | 25.09 | 26.87 | 25.94 | 25.08 | 24.27 |
 
-The long starve units of the split ring make kv rise on the slow bands, where the ring is fully starved (0.65 /V on band 0 and 0.91 /V on band 15 at tt), so Kvco / N falls towards N = 31. The filter is centred on that spread (R 11.8 kOhm, C1 55 pF at tt). The loop's small-signal gain is the slope of the pump's charge per cycle at lock, which the detector's delayed reset brings within 4 % of the pump's current at code 01, so Icp R Kvco / N sets the bandwidth as the plan intends. At tt and ff the bandwidth rows hold at the codes that the logic reaches once tracking has settled (1.02 to 2.00 and 1.20 to 2.08 MHz, same run). At ss they fail where the lock point sits in the upper part of the tracking window and right after a search: over the tracking window at trim 64 the blocks bench gives down to 0.71 MHz at ss (same run), under the row (design review RV21 and RV28, open).
+The long starve units of the split ring make kv rise on the slow bands, where the ring is fully starved (0.65 /V on band 0 and 0.91 /V on band 15 at tt), so Kvco / N falls towards N = 31. The filter is centred on that spread (R 11.8 kOhm, C1 55 pF at tt). The loop's small-signal gain is the slope of the pump's charge per cycle at lock, which the detector's delayed reset brings within 4 % of the pump's current at code 01, so Icp R Kvco / N sets the bandwidth as the plan intends. The bandwidth rows are judged at every lock point the loop rests in, right after a search and at the codes that tracking reaches, with Kvco measured on the extracted ring at each point (loop model note). They hold at tt and ff (1.19 to 1.92 and 1.59 to 2.15 MHz in the clean-clone `.ci/run` on 3841dc4). At ss they fail in the upper part of the control window, where the ring's exponent on the fast bands and the V-to-I's Gm fall at 125 C: 0.587 MHz right after a search for N = 29, whose lock point sits at 0.605 vdd, and 0.667 MHz at 0.55 vdd at the codes reached (design review RV28, open, and the failure note on the loop's gain at ss in the upper part of the control window).
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` on commit c04ec8a (empty HOME, 8 cores, with one whole transistor loop on a core beside it), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. assure_lock, the ring and the charge pump are SIGNOFF PASS in that run. Against the run before (39b0185) the V-to-I's settle bypasses are transmission gates of lvt devices, the sequencer loads the search's band and trim as settle starts, and the plant carries the static path as two lags fitted to a release of pd on transistors (design review RV20, V-to-I and logic notes). From a release of pd the ring now moves by -0.021, 0.024 and 0.012 % from the fall of settle to 4 us after it at tt, ss and ff, where it rose by 3.3 % at tt and 2.8 % at ss with the W 4 bypasses. The ring's, pump's and detector's figures are unchanged in their printed digits, and the model rows moved by at most 0.13 us (relock at ss).
+The figures below come from the clean-clone `.ci/run` on commit 3841dc4 (empty HOME, 8 cores), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. The ring and the charge pump are SIGNOFF PASS in that run, and assure_lock is SIGNOFF OPEN on bandwidth_min and the project's rows bandwidth_after_search_min and bandwidth_reached_min at ss, which stand on signoff/pending. The cells are those of the run before (c04ec8a). What changed is the judgement and the model: the bandwidth rows take the ring's measured slope at every resting lock point, and the plant's ring law is quadratic in ln I, which brings its Kvco within 1.5, 5.6 and 3.0 % of the measured points at tt, ss and ff where the power law read up to 42 % high at ss. With it the jitter estimate, the power at 992 MHz at ff (band 4 is now the plant's nearest band there, band 3 before) and the model rows moved.
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
@@ -37,19 +37,21 @@ The figures below come from the clean-clone `.ci/run` on commit c04ec8a (empty H
 | band_overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks, ring sweep, extracted layout |
 | trim_step (% of f) | at most 1 | 0.52 | 0.47 | 0.55 | blocks, ring sweep, extracted layout |
 | divider_count, miscounted N | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks, divider schematic at 1.2 x the clamped maximum of the extracted ring |
-| bandwidth_min, bandwidth_max (MHz) | 0.8 to 2.2 | 1.02 to 2.00 | fails in the upper part of the tracking window and after a search (below); the plant's codes reached give 0.853 to 1.99 | 1.20 to 2.08 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
-| peaking (dB) | at most 2.5 | 2.08 | fails after a search (below); the plant's codes reached give 1.88 | 2.34 | blocks, model at the codes reached, fitted to the extracted ring, gain from the extracted pump's transfer |
-| cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 13.9 | 14.5 | 14.4 | blocks, RTL around the plant of the corner (model) |
-| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.38 | 2.63 | 2.16 | blocks, RTL around the plant (model) |
+| bandwidth_min, bandwidth_max, every resting lock point (MHz) | 0.8 to 2.2 | 1.19 to 1.92 | 0.587, miss, to 1.63 | 1.59 to 2.15 | blocks, model with Kvco measured on the extracted ring at each lock point and the extracted pump's transfer there |
+| peaking, every resting lock point (dB) | at most 2.5 | 1.87 | 2.46 | 1.94 | the same |
+| the project's rows right after a search: bandwidth (MHz), peaking (dB) | 0.8 to 2.2, at most 2.5 | 1.20 to 1.74, 1.86 | 0.587, miss, to 1.44, 2.46 | 1.63 to 2.10, 1.92 | the same, trim 64, lock points 0.469 to 0.550, 0.436 to 0.605 and 0.475 to 0.538 vdd |
+| the project's rows at the codes reached: bandwidth (MHz), peaking (dB) | 0.8 to 2.2, at most 2.5 | 1.19 to 1.92, 1.87 | 0.667, miss, to 1.63, 2.24 | 1.59 to 2.15, 1.94 | the same, 0.45, 0.5 and 0.55 vdd |
+| cold_start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.2 | 14.8 | 14.3 | blocks, RTL around the plant of the corner (model) |
+| relock, 10 ms standby from each tracking threshold, slowest (us) | at most 3 | 2.50 | 2.56 | 2.28 | blocks, RTL around the plant (model) |
 | temperature_ramp, losses of lock in four ramps | 0 | 0 | 0 | 0 | blocks, RTL around the plant (model) |
-| jitter, integrated from 10 kHz to 16 MHz at 992 MHz (ps rms) | at most 15 at ss | 7.55 | 9.01 | 7.32 | blocks, estimate: extracted ring and pump, other blocks schematic, loop shaping from the model (below) |
-| jitter_goal, the project's own (ps rms) | at most 10 at ss | | 9.01 | | the same estimate |
+| jitter, integrated from 10 kHz to 16 MHz at 992 MHz (ps rms) | at most 15 at ss | 8.14 | 9.17 | 7.14 | blocks, estimate: extracted ring and pump, other blocks schematic, loop shaping from the model (below) |
+| jitter_goal, the project's own (ps rms) | at most 10 at ss | | 9.17 | | the same estimate |
 | reference_spur (dBc) | at most -32 at ss | -77.7 | -79.3 | -77.0 | blocks, locked detector and pump bench with the extracted ring's Kvco, extracted pump |
-| oscillator_fom, stretch, at 1 MHz from 992 MHz (dB) | at most -140 | -148.5 | -150.1 | -145.8 | blocks, estimate from the oscillator's phase noise and the V-to-I and ring power at 992 MHz |
-| relock_fast, stretch (us) | at most 1.5 | 2.38 | 2.63 | 2.16 | blocks, RTL around the plant (model); missed, printed only |
-| power of the blocks at 992 MHz, sum of the power bench (mW) | | 5.42 | 4.01 | 6.16 | blocks, power by block, extracted ring and pump, other blocks schematic |
+| oscillator_fom, stretch, at 1 MHz from 992 MHz (dB) | at most -140 | -148.4 | -149.9 | -146.6 | blocks, estimate from the oscillator's phase noise and the V-to-I and ring power at 992 MHz |
+| relock_fast, stretch (us) | at most 1.5 | 2.50 | 2.56 | 2.28 | blocks, RTL around the plant (model); missed, printed only |
+| power of the blocks at 992 MHz, sum of the power bench (mW) | | 5.42 | 4.01 | 6.80 | blocks, power by block, extracted ring and pump, other blocks schematic |
 
-At ss bandwidth_min and peaking fail in the states named below, so they have no margin there. At tt and ff the margins are 0.22 MHz on bandwidth_min (tt), 0.12 MHz on bandwidth_max (ff) and 0.16 dB on peaking (ff). The bandwidth spread over the codes reached (about two to one at ss) comes from the oscillator's gain (design review RV28), and the filter was not re-centred here.
+At ss bandwidth_min fails, and the peaking after a search for N = 29 leaves 0.04 dB. At tt and ff the margins are 0.39 MHz on bandwidth_min (tt), 0.05 MHz on bandwidth_max (ff) and 0.56 dB on peaking (ff). The bandwidth spreads by 2.8 to 1 at ss alone, more than the 2.75 to 1 between the limits, so no re-centring of the filter can meet both bandwidth rows there. The spread comes from the oscillator's gain (design review RV28).
 
 The loop, pump and trim benches of the same run hold the rows on transistors:
 
@@ -67,24 +69,24 @@ The ten cycles started within 0.03 MHz of 992 MHz at every corner, with first er
 
 The power row (at most 28 mW at tt) and the project's power_goal (at most 8 mW at tt) are judged on the loop bench's ten transistor cycles (5.41 mW at tt). The blocks bench's power by block is in the datasheet. At tt the V-to-I and ring take 4.06 mW on band 2, the band that the search picks for 992 MHz at tt, and the detector and pump 224 uW, against the plan's 250 uW.
 
-Every jitter and phase-noise figure is an estimate from simulated sensitivities and device noise, printed by the blocks bench, and none comes from a transient noise simulation. The ring's impulse sensitivity comes from charge kicks on its extracted layout, timed on the ring's own edges from a run without kicks (the ISF runs ran at 1000.9, 1004.9 and 1010.3 MHz, and the largest gap between kick phases was 0.046, 0.048 and 0.046 of a cycle against the bench's limit of 1.5/24), with .noise of the ring at bias points of its cycle. The V-to-I, bias, filter resistor and reference driver are .noise runs on their schematics and the pump on its extraction, and the V-to-I and bias reach the ring through the gains of its four starve lines measured on the extracted ring. The loop's shaping comes from the model at the lock point on 992 MHz (N = 31, band 2 at 0.99 V at tt, band 0 at 0.82 V at ss, band 3 at 0.88 V at ff). The sources add as squares.
+Every jitter and phase-noise figure is an estimate from simulated sensitivities and device noise, printed by the blocks bench, and none comes from a transient noise simulation. The ring's impulse sensitivity comes from charge kicks on its extracted layout, timed on the ring's own edges from a run without kicks (the ISF runs ran at 993.6, 992.4 and 994.1 MHz, and the largest gap between kick phases was 0.046, 0.048 and 0.045 of a cycle against the bench's limit of 1.5/24), with .noise of the ring at bias points of its cycle. The V-to-I, bias, filter resistor and reference driver are .noise runs on their schematics and the pump on its extraction, and the V-to-I and bias reach the ring through the gains of its four starve lines measured on the extracted ring. The loop's shaping comes from the model at the lock point on 992 MHz (N = 31, band 2 at 0.99 V at tt, band 0 at 0.80 V at ss, band 4 at 1.02 V at ff). The sources add as squares.
 
 | Jitter by source, 10 kHz to 16 MHz at 992 MHz (ps rms, estimate) | tt | ss | ff |
 |---|---|---|---|
-| ring (extracted) | 6.00 | 7.46 | 5.80 |
-| V-to-I | 3.13 | 3.27 | 3.30 |
-| of which the fast diodes | 2.65 | 2.58 | 2.87 |
-| of which the static path | 1.45 | 1.71 | 1.35 |
-| of which the input and Rd | 0.81 | 1.03 | 0.92 |
-| filter resistor | 2.21 | 2.45 | 2.08 |
-| reference driver | 1.42 | 1.48 | 1.27 |
-| pump (extracted) | 1.72 | 2.05 | 1.45 |
-| bias | 1.14 | 1.52 | 0.96 |
-| total (the jitter row) | 7.55 | 9.01 | 7.32 |
-| free-running ring alone, phase noise at 1 MHz (dBc/Hz) | -95.6 | -95.3 | -93.6 |
-| free-running oscillator (ring, V-to-I and bias), phase noise at 1 MHz (dBc/Hz) | -94.7 | -94.7 | -92.5 |
+| ring (extracted) | 6.62 | 7.63 | 5.71 |
+| V-to-I | 3.49 | 3.32 | 3.30 |
+| of which the fast diodes | 2.92 | 2.63 | 2.89 |
+| of which the static path | 1.69 | 1.72 | 1.41 |
+| of which the input and Rd | 0.88 | 1.08 | 0.78 |
+| filter resistor | 2.06 | 2.46 | 1.83 |
+| reference driver | 1.34 | 1.49 | 1.15 |
+| pump (extracted) | 1.62 | 2.06 | 1.31 |
+| bias | 1.32 | 1.54 | 1.03 |
+| total (the jitter row) | 8.14 | 9.17 | 7.14 |
+| free-running ring alone, phase noise at 1 MHz (dBc/Hz) | -95.5 | -95.0 | -95.1 |
+| free-running oscillator (ring, V-to-I and bias), phase noise at 1 MHz (dBc/Hz) | -94.6 | -94.4 | -93.9 |
 
-The jitter rose from 6.20, 7.55 and 5.77 ps with the loop's gain. The loop now suppresses the oscillator's own noise over a narrower band, so the ring and V-to-I shares grew, and the pump's share grew with the reset, because both halves carry their noise for the whole reset. The jitter goal at ss is met by 1.0 ps.
+Against the run on c04ec8a (7.55, 9.01 and 7.32 ps) the jitter moved with the plant's Kvco at the lock point, which the power law had read high, so the loop now suppresses the oscillator's own noise over a narrower band at tt and ss. At ff the lock point moved to band 4. The jitter goal at ss is met by 0.8 ps.
 
 oscillator_fom is the oscillator's phase noise at 1 MHz less 20 log(992 MHz / 1 MHz), plus 10 log of the V-to-I and ring power in mW.
 
@@ -106,11 +108,13 @@ Block figures that no row holds, from the same run:
 | enable kick into the filter (fC) | 0.130 | 0.011 | 0.030 |
 | code-switch kick from 11 to 00, 01 and 10, worst over the window, into a held out (fC) | -0.28 | -0.29 | -0.31 |
 | loop R (kOhm), C1 (pF), C2 with its loads (pF) | 11.8, 54.9, 3.72 | 14.1, 61.7, 3.98 | 9.9, 48.4, 3.48 |
-| bandwidth and peaking at trim 64 over the tracking window (0.45 to 0.55 vdd), own temperature (MHz, dB) | 1.18 to 1.80, 1.88 | 0.71 to 1.46, 2.15 | 1.58 to 2.11, 1.95 |
-| trim codes reached by tracking | 52 to 80 | 26 to 93 | 64 |
-| cold start at N = 16 and N = 31 (us) | 13.9, 13.6 | 13.8, 14.5 | 14.2, 14.4 |
-| relock from the lower and upper threshold, N = 31 (us) | 2.38, 1.31 | 2.50, 2.41 | 2.16, 1.28 |
-| model fit: ring power law, trim points (largest error, %) | 2.39, 3.02 | 1.95, 3.75 | 2.94, 2.32 |
+| bandwidth and peaking at trim 64 over the tracking window (0.45 to 0.55 vdd), own temperature, Kvco from a quadratic through the sweep (MHz, dB) | 1.18 to 1.80, 1.88 | 0.71 to 1.46, 2.15 | 1.58 to 2.11, 1.95 |
+| bandwidth and peaking on the plant at the codes reached, every pair of calibration and operating temperature (MHz, dB) | 0.80 to 2.06, 2.47 | 0.64 to 1.98, 2.32 | 0.95 to 2.13, 2.78 |
+| plant's Kvco against the measured slope at the resting lock points, largest error (%) | 1.5 | 5.6 | 3.0 |
+| trim codes reached by tracking, every pair of temperatures (plant) | 51 to 74 | 38 to 92 | 64 to 68 |
+| cold start at N = 16 and N = 31 (us) | 14.2, 13.9 | 13.9, 14.8 | 14.3, 14.2 |
+| relock from the lower and upper threshold, N = 31 (us) | 2.50, 1.69 | 2.56, 2.22 | 2.28, 1.88 |
+| model fit: ring law, trim points (largest error, %) | 0.10, 3.05 | 0.05, 3.62 | 0.11, 2.18 |
 | static filter corner (kHz) | 32 | 28 | 37 |
 | static path's lags in settle, diodes and lines, fitted to the release run (ns) | 5.9, 10.6 | 45.3, 45.5 | 1, 1 |
 | static current at the fall of settle after a release of pd, share of its settled value (%) | 100.3 | 99.9 | 100.1 |
@@ -118,7 +122,7 @@ Block figures that no row holds, from the same run:
 
 The transfer's slope over the current misses the plan's 5 % at some codes and control voltages, most at code 00 and 2vdd/3 at ff (signoff/pending, pump_transfer_slope). Code 01 at vdd/2, the loop's gain in lock, is within 4 % at every corner.
 
-At ss the bandwidth at trim 64 over the tracking window reaches down to 0.71 MHz, under the specification's 0.8 MHz, and the row fails at ss wherever the lock point sits in the upper part of the window. The 0.853 MHz that the plant gives at the codes reached does not hold there. Right after a search the loop rests at trim 64 while tracking is off, and for some N its lock point sits above 0.55 vdd, outside the points that either figure evaluates. At its own lock point that state fails both the bandwidth row and the peaking row. No run of this project has yet taken figures at that point (design review RV21 and RV28, open).
+Right after a search the loop rests at trim 64 while tracking is off, and at ss the lock points of the 16 N span 0.436 to 0.605 vdd. At N = 29 the ring's measured slope at 0.605 vdd is 300 MHz/V, and the state gives 0.587 MHz and 2.46 dB, under the bandwidth row and 0.04 dB inside the peaking row. At the codes reached the least is 0.667 MHz, at N = 29 and 0.55 vdd (351 MHz/V). The plant's figures over every pair of calibration and operating temperature include the corners' processes at temperatures off the corners, where the fast transistors at 1.89 V and 125 C give 2.78 dB of peaking and the slow ones at 1.71 V and 125 C 0.64 MHz. These are printed and not judged, as the crossing rows on signoff/pending judge the same fall of the oscillator's gain with temperature.
 
 The ring creeps by up to 0.04 % over the first 2 us after a start from static lines that are already settled, which is how the creep run starts, because the ring's inner nodes pump a few nA into the filtered static lines through the unit gates and the offset that this leaves across the filter resistor builds up with the filter's time constant. The loop follows it as a slow frequency drift of a tenth of a trim LSB. Every enable and standby exit starts from pd instead, which the release run of the blocks bench measures: the sequencer holds settle for 406 ns after pd falls, and the ring then moves by at most 0.024 % over the next 4 us at the three corners, and by 0.13 and -0.25 % at the crossings ss_cold and ff_hot_low (V-to-I note). At ff the release run finds the lines settled from the start of its fit window, three quarters into settle, so both lags read at the fit's lower end of 1 ns.
 
@@ -191,7 +195,7 @@ The bench also runs fifteen restart cases (tests/logic/research.py) on the typic
 | tests/faults/divider_modulus_net.patch | the second divider cell takes its modulus input from the third cell's input (mod2) instead of its output (mod1), so it swallows on the wrong cycles | divider_count_alone (divider bench) |
 | tests/faults/ring_switch_off_plate.patch | the via stack on each bank switch's drain stops at metal2, one via short of its plate | lvs of signoff/ring.toml |
 
-The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, written by `make model-params` on 66e28a5 from the blocks bench on the extracted ring and pump, with the pump's transfer at every code), at the band and trim code that the search and tracking reach for every N at -40, 27 and 125 C, as the blocks bench does with its own plant at every corner. Its loop gain is the slope of the pump's transfer at mid-rail, as the blocks bench takes it. It prints the blocks bench's own bandwidth and peaking at tt (1.02 to 2.00 MHz and 2.08 dB in the clean-clone `.ci/run` on 39b0185). This bench takes seconds, so the filter fault is judged here rather than by a blocks run at every corner. On a copy of the same tree with the fault's patch it gave 4.79 dB of peaking and 0.72 MHz (`signoff sim signoff/assure_lock.toml dynamics`). Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
+The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, written by `make model-params` on f515879 from the blocks bench on the extracted ring and pump, with the pump's transfer at every code and the ring law quadratic in ln I), at the band and trim code that the search and tracking reach for every N and every pair of calibration and operating temperature among -40, 27 and 125 C, with Kvco from the plant. Its loop gain is the slope of the pump's transfer at mid-rail. It gives 0.80 to 2.06 MHz and 2.47 dB (clean-clone `.ci/run` on 3841dc4), the blocks bench's bw_model figures at tt, where the least bandwidth and the most peaking come from operation at 125 C with the typical process. The blocks bench's own rows take the ring's measured slope at the corner's own temperature instead. This bench takes seconds, so the filter fault is judged here rather than by a blocks run at every corner. On a copy of the same tree with the fault's patch it gave 4.79 dB of peaking and 0.72 MHz (`signoff sim signoff/assure_lock.toml dynamics`). Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
 
 ## Set-up and use
 
@@ -204,7 +208,7 @@ make test        # installs the Python requirements (cocotb among them) and runs
 
 `signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the drawn cells' layouts from their scripts, runs `make test` and then `signoff run` on every configuration in signoff/ side by side (assure_lock.toml, kind models, and ring.toml and charge_pump.toml, kind analog), and ends with its CPU and wall time. In the clean-clone run on 5efd3d5 it took 14401 s (240 minutes) of CPU and 2073 s of wall time on 8 cores, against 371 minutes and 57 minutes on 82c2c80 (on the machine of an earlier session) and 220 minutes and 34 minutes on bd71c66 (on this machine, with the same figures: the same work moves by more than a tenth between runs here). The clean-clone run on 43356af, with the same work, took 16462 s (274 minutes) and 38.9 minutes on 8 cores. The last, on b3496db, whose pump bench locks at three points and runs its mismatch samples at ss and ff as well, took 16729 s (278 minutes) and 39.2 minutes on 8 cores, with two whole transistor loops on two of the cores beside it; it signed off the ring and the charge pump and left assure_lock SIGNOFF OPEN on bandwidth_max. The run on 8b298c0, with the pump's switch drivers and nothing else on the machine, took 16103 s (268 minutes) and 36.9 minutes on 8 cores and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max. The run on 39b0185, with the detector's delayed reset, the transfer at every pump code and one whole transistor loop on a core beside it, took 17178 s (286 minutes) and 39.7 minutes on 8 cores and signed off all three configurations. A second clean-clone run on d50d6aa (documents only after 39b0185), alone on the machine, gave the same figures in 19531 s (325 minutes) and 43.7 minutes. That is over the project's 200 minutes and 30 minutes. On two cores (`taskset -c 0,1`) the clean-clone run on 215d55d took 15090 s (251 minutes) of CPU and 127.8 minutes of wall time, over the 120 minutes that CI is given, so CI does not yet land on a machine of two cores; signoff/pending carries this as ci_cpu_time. doc/ci_time.md gives each bench's CPU, and the attempts record on CI time what each cut bought and what was weighed and left.
 
-While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring and the pump, `make extracted` writes their extracted netlists (build/extracted/ring.spice and charge_pump.spice), `make block-extras CORNER=tt` runs the figures that no row judges (the ring's creep after a start and the pump's charge balance over the window) on both, `make pump-figures CORNER=tt` (and `PUMP=schematic`) gives the pump's own currents, mismatch at each code, leakage, enable kick, code-switch kick, spur and the extracted coupling from out and dump to every digital port on its extraction or its schematic, `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop model there (run H) misses peaking at two points and each bandwidth row at one. They stay open on signoff/pending: at 1.71 V the oscillator's gain falls by about half from -40 to 125 C (failure note on the loop's gain over temperature at the crossings, and `python3 tools/loop_spread.py PARAMS` on a run's fitted plant).
+While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring and the pump, `make extracted` writes their extracted netlists (build/extracted/ring.spice and charge_pump.spice), `make block-extras CORNER=tt` runs the figures that no row judges (the ring's creep after a start and the pump's charge balance over the window) on both, `make pump-figures CORNER=tt` (and `PUMP=schematic`) gives the pump's own currents, mismatch at each code, leakage, enable kick, code-switch kick, spur and the extracted coupling from out and dump to every digital port on its extraction or its schematic, `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop model there (run H) misses peaking at two points and each bandwidth row at one. Run H took Kvco from the plant's earlier power law at the codes reached, which reads high in the upper part of the window at 125 C, and was not rerun with the measured slopes. They stay open on signoff/pending: at 1.71 V the oscillator's gain falls by about half from -40 to 125 C (failure note on the loop's gain over temperature at the crossings, and `python3 tools/loop_spread.py PARAMS` on a run's fitted plant).
 
 ## Layout of the repository
 

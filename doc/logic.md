@@ -157,7 +157,7 @@ The restart cases start cold with tracking on, wait until the trim has held for 
 
 | Restart case | tt plant | ss plant |
 |---|---|---|
-| enable, calibrate and DIV write after a drift to trim 110 and to 127, N = 31 | pass, every trial within 0.01 edges | listed miss: the ring at 0.84 and 0.81 of its frequency leaves band 0 under 992 MHz by more than half a band step, and a search from a settled trim ends in cal_fail as well |
+| enable, calibrate and DIV write after a drift to trim 110 and to 127, N = 31 | pass, every trial within 0.01 edges | listed miss: the ring at 0.83 and 0.80 of its frequency leaves band 0 under 992 MHz by more than half a band step, and a search from a settled trim ends in cal_fail as well |
 | the same after a drift to trim 0, N = 31 | pass | pass |
 | the same after a drift to trim 110 and to 127, N = 27 | pass | pass |
 
@@ -169,7 +169,7 @@ model_rows (benches/logic.py) runs rows.py around one corner's parameter file, i
 
 A case that fails, for example one that never locks, makes model_rows raise rather than return a figure.
 
-The fault tests/faults/logic_tracking_direction.patch steps the trim up on track_lo instead of track_hi. The trim_end and trim_end_search cases fail on it.
+The fault tests/faults/logic_tracking_direction.patch steps the trim up on track_lo instead of track_hi. On the plants of f515879, where trim_end and trim_end_search are listed misses, the restart cases catch it: `make logic-bench` on a patched copy of the tree printed 15 failures of research.py on the tt plant and 9 on the ss plant, and reference_edge_slip, listed, passed and counted as a failure.
 
 model_rows also records, for each row, the longest acquisition (pump on and not locked) and the longest run of phase_ok low in lock, in reference cycles. They are printed in its model_rows.json and set the two counts above.
 
@@ -199,7 +199,7 @@ count_difference_loss was added after that run. We ran the bench with it through
 
 forced_codes_range_lock came with the range rule for forced codes. On commit 2e6ee05 with the rule and the case added, `make logic-bench` printed failures = 0, cases = 15 and unknown_outputs = 0 on model/params_tt.toml as renewed in commit 79c30ab. Band 11 locked at 511.8 MHz with vctrl at 1.381 V and range_hi asserted, band 4 at 510.8 MHz with vctrl at 0.446 V and range_lo asserted, and in both locked fell one cycle after it rose. On the RTL without the rule the case failed on band 11, with locked still high 8 cycles after lock. `make logic-rows` on the same tree gave every row and log line of the RTL without the rule, since no trim that a relock row tries at tt leaves the range window.
 
-On the plant renewed for the split oscillator (commit 083c64a) the case failed in CI. At N = 16 no band locks 0.1 V past range_hi, because the V-to-I's clamp now begins about 0.05 V above range_hi. On that plant the ring's gain on band 8 fell from 429 MHz/V at mid-rail to 270 MHz/V at range_hi and 43 MHz/V at 1.307 V. The case now takes the band and N nearest to the 0.1 V margin over every N, and runs range_lo first. It stays in the bench as a listed miss (tests/logic/misses.toml), which the bench prints with its reason and leaves out of failures, and a listed case that does not fail stops the bench.
+On the plant renewed for the split oscillator (commit 083c64a) the case failed in CI. At N = 16 no band locks 0.1 V past range_hi, because the V-to-I's clamp now begins about 0.05 V above range_hi. On that plant the ring's gain on band 8 fell from 429 MHz/V at mid-rail to 270 MHz/V at range_hi and 43 MHz/V at 1.307 V. The case now takes the band and N nearest to the 0.1 V margin over every N, and runs range_lo first. It stays in the bench as a listed miss (tests/logic/misses.toml), which the bench prints with its reason and leaves out of failures, and a listed case that passes counts as a failure.
 
 With `make logic-bench` on model/params_tt.toml as renewed from the tt development run of the blocks bench on the stacked fast diode and the 55 pF C1, band 0 at N = 28 locked at 892.7 MHz with vctrl at 0.499 V and range_lo asserted and passed every check. Band 6 at N = 22, at 1.344 V on the curve where the gain is 28 MHz/V against 511 MHz/V at mid-rail, did not lock within 20 us: vctrl swung past the clamp and back, and the acquire limit ended it in fail. The bench printed failures = 0, listed_misses = 1, cases = 15 and unknown_outputs = 0, and with the tracking fault on a copy it printed failures = 2. Note that the model's filter has no rail, so vctrl can swing above vdd in the model, which the circuit cannot.
 
@@ -230,6 +230,14 @@ Every row meets the specification's limits (cold start at most 30 us, relock at 
 We also ran the bench's 13 cases once on the ss and ff files, outside the bench. At ff all 13 passed. At ss 12 passed and reference_edge_slip failed its bound of 8 cycles on the extra edge, with locked falling after 9. There the plant's detector did not report the whole period of phase error that it reports at tt. The phase error stayed between 0.1 and 1.9 ns, the frequency moved by at most 3.2 %, and phase_ok rose for one cycle among the lows, which restarted the count. We have not traced why the ss detector takes the extra edge differently. The loss was flagged, later and at a far smaller error than on the missing edge (8 cycles and 14.8 % at ss).
 
 The README gives the three corners from the sign-off run. Relock is about 1 us of fixed sequence (13 settle cycles, one arm cycle, 16 qualifying cycles and two or three synchroniser cycles) plus the loop's own settling from mid-rail. It meets the specification's 3 us and misses the 1.5 us stretch row. Before the pump ran at its top code in acquire, relock from the lower threshold took 2.88 us at tt and 3.22 us at ss.
+
+On the plants that `make model-params` wrote on f515879, whose ring law follows the ring's falling exponent at high current, `make logic-bench` on 3841dc4 printed failures = 0, listed_misses = 11, cases = 45 and unknown_outputs = 0. Four cases of cases.py fail on the tt plant and are listed with what was traced:
+
+- trim_end and trim_end_search. Near range_hi a trim LSB now moves band 7 by 0.15 %, against 0.52 % at mid-rail, so the cases' drift of 0.2 % a microsecond outruns tracking. Lock is lost first at trim 121 with vctrl at 1.287 V, locks again on band 7 within 0.7 us, and is lost by range_hi at the trim end, after which the search picks band 4.
+- reference_edge_slip. locked falls 9 cycles after the extra edge, one more than the case allows, and 8 after the missing edge. Not traced.
+- forced_codes_range_lock. The range_hi half forces band 8 at N = 18, whose lock point lies at 1.379 V, where Kvco is 10 MHz/V against 413 MHz/V at mid-rail, and the loop does not lock within 20 us.
+
+count_difference_loss and the six ss restart cases at N = 31 stay listed.
 
 model_rows takes about 45 s of CPU a file, most of it the plant's stepping in the four 2 ms ramps.
 

@@ -18,10 +18,10 @@ The kit's MIM model computes C = Ca (W + dw)(L + dw) with Ca = 2.0 fF/um2 and dw
 
 ## Measured values
 
-From the schematic, testbench cp_filter (small-signal admittance at 100 kHz):
+From the schematic, testbench filter_ac of the blocks bench (C1 and C2 from the admittance at 10 kHz, R and C2 at 100 MHz), clean-clone `.ci/run` on 3841dc4:
 
 | Corner | R | C1 | C2 |
 |---|---|---|---|
-| tt, 27 C | 17.00 kOhm | 37.98 pF | 1.905 pF |
-| ss, 125 C | 20.32 kOhm | 42.75 pF | 2.143 pF |
-| ff, -40 C | 14.23 kOhm | 33.48 pF | 1.680 pF |
+| tt, 27 C | 11.80 kOhm | 54.86 pF | 1.904 pF |
+| ss, 125 C | 14.07 kOhm | 61.67 pF | 2.141 pF |
+| ff, -40 C | 9.89 kOhm | 48.40 pF | 1.679 pF |
