@@ -157,17 +157,22 @@ def search_locks(sim, f_table):
 
 
 def measured_slopes(sim, f_table, points):
-    """Kvco on transistors at each (band, trim, vctrl) of points: the ring at vctrl held SLOPE_STEP of vdd either
-    side, both runs with the same step and window."""
-    step = SLOPE_STEP * sim.vdd
-    jobs = {}
-    for band, trim, vctrl in points:
+    """Kvco on transistors at each (band, trim, vctrl) of points: the ring with vctrl held about SLOPE_STEP of vdd
+    either side. The held voltages sit on the 0.001 vdd grid that names a ring run, so two points whose runs
+    would share a name share the run itself."""
+    jobs, ends = {}, {}
+    for point in points:
+        band, trim, vctrl = point
         guess = 1.15 * float(np.interp(vctrl, *curve(f_table, band, sim.temp)))
-        for side in (-1, 1):
-            jobs[(band, trim, vctrl, side)] = (sim.temp, band, trim, (vctrl + side * step) / sim.vdd, guess, 1.3)
+        ends[point] = [round((vctrl + side * SLOPE_STEP * sim.vdd) / sim.vdd, 3) for side in (-1, 1)]
+        for fraction in ends[point]:
+            jobs.setdefault((band, trim, fraction), (sim.temp, band, trim, fraction, guess, 1.3))
     runs = oscillator._run_all(sim, "slope", jobs)
-    return {(band, trim, vctrl): (runs[(band, trim, vctrl, 1)][0] - runs[(band, trim, vctrl, -1)][0]) / (2 * step)
-            for band, trim, vctrl in points}
+    slopes = {}
+    for (band, trim, vctrl), (low, high) in ends.items():
+        rise = runs[(band, trim, high)][0] - runs[(band, trim, low)][0]
+        slopes[(band, trim, vctrl)] = rise / ((high - low) * sim.vdd)
+    return slopes
 
 
 def resting_dynamics(sim, f_table, plant, icp, resistor, c1, c2, transfer):

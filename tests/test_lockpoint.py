@@ -70,3 +70,22 @@ def test_lock_voltage_on_a_band_sweep():
     table = {(3, v, 27.0): 1e9 + 5e8 * (v - 0.9) for v in (0.6, 0.81, 0.9, 0.99, 1.2)}
     assert lock_voltage(table, 3, 27.0, 1.05e9) == pytest.approx(1.0, abs=1e-4)
     assert lock_voltage(table, 3, 27.0, 1.2e9) is None
+
+
+def test_slope_runs_that_share_a_name_are_one_run(monkeypatch):
+    from benches import blocks, oscillator
+
+    class Sim:
+        vdd, temp = 1.8, 27.0
+
+    runs = []
+
+    def run_all(sim, tag, jobs):
+        runs.extend(jobs)
+        return {key: (1e9 + 5e8 * fraction * sim.vdd, 0.0) for key, (_, _, _, fraction, _, _) in jobs.items()}
+
+    monkeypatch.setattr(oscillator, "_run_all", run_all)
+    table = {(3, v, 27.0): 1e9 + 5e8 * v for v in (0.6, 0.81, 0.9, 0.99, 1.2)}
+    slopes = blocks.measured_slopes(Sim, table, [(3, 64, 0.9), (3, 64, 0.9004)])
+    assert sorted(runs) == [(3, 64, 0.49), (3, 64, 0.51)]
+    assert all(slope == pytest.approx(5e8) for slope in slopes.values())

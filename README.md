@@ -24,11 +24,11 @@ The table gives Kvco / N at mid-rail and trim 64 for every N, each at the band t
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Kvco / N (MHz/V) | 27.95 | 28.69 | 27.10 | 28.45 | 27.03 | 28.44 | 27.15 | 25.97 | 28.23 | 27.10 | 26.06 | 25.09 | 26.87 | 25.94 | 25.08 | 24.27 |
 
-The long starve units of the split ring make kv rise on the slow bands, where the ring is fully starved (0.65 /V on band 0 and 0.91 /V on band 15 at tt), so Kvco / N falls towards N = 31. The filter is centred on that spread (R 11.8 kOhm, C1 55 pF at tt). The loop's small-signal gain is the slope of the pump's charge per cycle at lock, which the detector's delayed reset brings within 4 % of the pump's current at code 01, so Icp R Kvco / N sets the bandwidth as the plan intends. The bandwidth rows are judged at every lock point the loop rests in, right after a search and at the codes that tracking reaches, with Kvco measured on the extracted ring at each point (loop model note). They hold at tt and ff (1.19 to 1.92 and 1.59 to 2.15 MHz in the clean-clone `.ci/run` on 3841dc4). At ss they fail in the upper part of the control window, where the ring's exponent on the fast bands and the V-to-I's Gm fall at 125 C: 0.587 MHz right after a search for N = 29, whose lock point sits at 0.605 vdd, and 0.667 MHz at 0.55 vdd at the codes reached (design review RV28, open, and the failure note on the loop's gain at ss in the upper part of the control window).
+The long starve units of the split ring make kv rise on the slow bands, where the ring is fully starved (0.65 /V on band 0 and 0.91 /V on band 15 at tt), so Kvco / N falls towards N = 31. The filter is centred on that spread (R 11.8 kOhm, C1 55 pF at tt). The loop's small-signal gain is the slope of the pump's charge per cycle at lock, which the detector's delayed reset brings within 4 % of the pump's current at code 01, so Icp R Kvco / N sets the bandwidth as the plan intends. The bandwidth rows are judged at every lock point the loop rests in, right after a search and at the codes that tracking reaches, with Kvco measured on the extracted ring at each point (loop model note). They hold at tt and ff (1.19 to 1.92 and 1.59 to 2.15 MHz in the clean-clone `.ci/run` on a070ab6). At ss they fail in the upper part of the control window, where the ring's exponent on the fast bands and the V-to-I's Gm fall at 125 C: 0.587 MHz right after a search for N = 29, whose lock point sits at 0.605 vdd, and 0.667 MHz at 0.55 vdd at the codes reached (design review RV28, open, and the failure note on the loop's gain at ss in the upper part of the control window).
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` on commit 3841dc4 (empty HOME, 8 cores), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. The ring and the charge pump are SIGNOFF PASS in that run, and assure_lock is SIGNOFF OPEN on bandwidth_min and the project's rows bandwidth_after_search_min and bandwidth_reached_min at ss, which stand on signoff/pending. The cells are those of the run before (c04ec8a). What changed is the judgement and the model: the bandwidth rows take the ring's measured slope at every resting lock point, and the plant's ring law is quadratic in ln I, which brings its Kvco within 1.5, 5.6 and 3.0 % of the measured points at tt, ss and ff where the power law read up to 42 % high at ss. With it the jitter estimate, the power at 992 MHz at ff (band 4 is now the plant's nearest band there, band 3 before) and the model rows moved.
+The figures below come from the clean-clone `.ci/run` on commit a070ab6 (empty HOME, 8 cores), with the ring and the charge pump from their extracted layouts (layout/ring.tcl and layout/charge_pump.tcl, capacitance only) and every other block from its schematic, unless the row names another source. The ring and the charge pump are SIGNOFF PASS in that run, and assure_lock is SIGNOFF OPEN on bandwidth_min and the project's rows bandwidth_after_search_min and bandwidth_reached_min at ss, which stand on signoff/pending. The cells are those of the run before (c04ec8a). A run on 3841dc4 gave the same figures and failed only on the logic fault, whose run stopped on a listed case that passed (logic note). What changed is the judgement and the model: the bandwidth rows take the ring's measured slope at every resting lock point, and the plant's ring law is quadratic in ln I, which brings its Kvco within 1.5, 5.6 and 3.0 % of the measured points at tt, ss and ff where the power law read up to 42 % high at ss. With it the jitter estimate, the power at 992 MHz at ff (band 4 is now the plant's nearest band there, band 3 before) and the model rows moved.
 
 | Row | Limit | tt | ss | ff | Bench, run and source |
 |---|---|---|---|---|---|
@@ -184,7 +184,7 @@ While the loop acquires, the pump runs at its top code, and it returns to the PU
 
 The `logic` bench runs fifteen cocotb cases in Icarus around the plant with the committed parameter set model/params_tt.toml (`make model-params` writes it from a tt run of the blocks bench): cold start at N = 16 and N = 31, a band search that cannot succeed, the trim driven to its end, loss and return of the reference, standby entry and exit with the codes held, and register write and read-back, and six for the mode changes that once left the logic waiting for ever or flagging wrongly: a DIV write in lock, forced codes out of reach, the trim driven to its end by drift with a search after it, cal_fail cleared by a new enable, a calibrate written with the standby exit, and a missing and an extra reference edge in lock. The fourteenth keeps two fdiv edges from the logic in lock, 4 us apart, so that only the running count difference flags the loss, and the fifteenth (forced_codes_range_lock) locks forced codes past range_hi and past range_lo with tracking off, which sets trim_end and ends in fail without a search. An Icarus reset test counts unknown outputs after reset. Acquire now gives up after 256 reference cycles and searches, and four cycles of phase_ok low in lock are a loss (doc/logic.md).
 
-The bench also runs fifteen restart cases (tests/logic/research.py) on the typical plant and on the slow plant model/params_ss.toml. Each starts cold with tracking, drifts the ring slowly until tracking has taken the trim to 110, 127 or 0, and then restarts the loop by a new enable, a calibrate or a DIV write one N lower, nine of them at N = 31 and six at N = 27. The search must lock on the plant's nearest band within 30 us without cal_fail, and each of its trials must count within one edge of the ring settled at trim 64. Each plant's results go in a folder of their own, and a plant whose parameter file is missing fails all its cases. Cases that fail and stay in the bench are listed in tests/logic/misses.toml by module and plant, each with its reason.
+The bench also runs fifteen restart cases (tests/logic/research.py) on the typical plant and on the slow plant model/params_ss.toml. Each starts cold with tracking, drifts the ring slowly until tracking has taken the trim to 110, 127 or 0, and then restarts the loop by a new enable, a calibrate or a DIV write one N lower, nine of them at N = 31 and six at N = 27. The search must lock on the plant's nearest band within 30 us without cal_fail, and each of its trials must count within one edge of the ring settled at trim 64. Each plant's results go in a folder of their own, and a plant whose parameter file is missing fails all its cases. Cases that fail and stay in the bench are listed in tests/logic/misses.toml by module and plant, each with its reason. A listed case that passes counts as a failure, since its listing no longer holds.
 
 ## Faults
 
@@ -195,7 +195,7 @@ The bench also runs fifteen restart cases (tests/logic/research.py) on the typic
 | tests/faults/divider_modulus_net.patch | the second divider cell takes its modulus input from the third cell's input (mod2) instead of its output (mod1), so it swallows on the wrong cycles | divider_count_alone (divider bench) |
 | tests/faults/ring_switch_off_plate.patch | the via stack on each bank switch's drain stops at metal2, one via short of its plate | lvs of signoff/ring.toml |
 
-The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, written by `make model-params` on f515879 from the blocks bench on the extracted ring and pump, with the pump's transfer at every code and the ring law quadratic in ln I), at the band and trim code that the search and tracking reach for every N and every pair of calibration and operating temperature among -40, 27 and 125 C, with Kvco from the plant. Its loop gain is the slope of the pump's transfer at mid-rail. It gives 0.80 to 2.06 MHz and 2.47 dB (clean-clone `.ci/run` on 3841dc4), the blocks bench's bw_model figures at tt, where the least bandwidth and the most peaking come from operation at 125 C with the typical process. The blocks bench's own rows take the ring's measured slope at the corner's own temperature instead. This bench takes seconds, so the filter fault is judged here rather than by a blocks run at every corner. On a copy of the same tree with the fault's patch it gave 4.79 dB of peaking and 0.72 MHz (`signoff sim signoff/assure_lock.toml dynamics`). Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
+The `dynamics` bench measures the filter's R, C1 and C2 (with what the blocks on vctrl add) on the schematic at tt and closes the loop around the committed typical plant (model/params_tt.toml, written by `make model-params` on f515879 from the blocks bench on the extracted ring and pump, with the pump's transfer at every code and the ring law quadratic in ln I), at the band and trim code that the search and tracking reach for every N and every pair of calibration and operating temperature among -40, 27 and 125 C, with Kvco from the plant. Its loop gain is the slope of the pump's transfer at mid-rail. It gives 0.80 to 2.06 MHz and 2.47 dB (clean-clone `.ci/run` on a070ab6), the blocks bench's bw_model figures at tt, where the least bandwidth and the most peaking come from operation at 125 C with the typical process. The blocks bench's own rows take the ring's measured slope at the corner's own temperature instead. This bench takes seconds, so the filter fault is judged here rather than by a blocks run at every corner. On a copy of the same tree with the fault's patch it gave 4.79 dB of peaking and 0.72 MHz (`signoff sim signoff/assure_lock.toml dynamics`). Its three rows (typical_filter_bandwidth_min, typical_filter_bandwidth_max, typical_filter_peaking) are the project's own and hold the specification's limits.
 
 ## Set-up and use
 
@@ -208,7 +208,7 @@ make test        # installs the Python requirements (cocotb among them) and runs
 
 `signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the drawn cells' layouts from their scripts, runs `make test` and then `signoff run` on every configuration in signoff/ side by side (assure_lock.toml, kind models, and ring.toml and charge_pump.toml, kind analog), and ends with its CPU and wall time. In the clean-clone run on 5efd3d5 it took 14401 s (240 minutes) of CPU and 2073 s of wall time on 8 cores, against 371 minutes and 57 minutes on 82c2c80 (on the machine of an earlier session) and 220 minutes and 34 minutes on bd71c66 (on this machine, with the same figures: the same work moves by more than a tenth between runs here). The clean-clone run on 43356af, with the same work, took 16462 s (274 minutes) and 38.9 minutes on 8 cores. The last, on b3496db, whose pump bench locks at three points and runs its mismatch samples at ss and ff as well, took 16729 s (278 minutes) and 39.2 minutes on 8 cores, with two whole transistor loops on two of the cores beside it; it signed off the ring and the charge pump and left assure_lock SIGNOFF OPEN on bandwidth_max. The run on 8b298c0, with the pump's switch drivers and nothing else on the machine, took 16103 s (268 minutes) and 36.9 minutes on 8 cores and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max. The run on 39b0185, with the detector's delayed reset, the transfer at every pump code and one whole transistor loop on a core beside it, took 17178 s (286 minutes) and 39.7 minutes on 8 cores and signed off all three configurations. A second clean-clone run on d50d6aa (documents only after 39b0185), alone on the machine, gave the same figures in 19531 s (325 minutes) and 43.7 minutes. That is over the project's 200 minutes and 30 minutes. On two cores (`taskset -c 0,1`) the clean-clone run on 215d55d took 15090 s (251 minutes) of CPU and 127.8 minutes of wall time, over the 120 minutes that CI is given, so CI does not yet land on a machine of two cores; signoff/pending carries this as ci_cpu_time. doc/ci_time.md gives each bench's CPU, and the attempts record on CI time what each cut bought and what was weighed and left.
 
-While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring and the pump, `make extracted` writes their extracted netlists (build/extracted/ring.spice and charge_pump.spice), `make block-extras CORNER=tt` runs the figures that no row judges (the ring's creep after a start and the pump's charge balance over the window) on both, `make pump-figures CORNER=tt` (and `PUMP=schematic`) gives the pump's own currents, mismatch at each code, leakage, enable kick, code-switch kick, spur and the extracted coupling from out and dump to every digital port on its extraction or its schematic, `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop model there (run H) misses peaking at two points and each bandwidth row at one. Run H took Kvco from the plant's earlier power law at the codes reached, which reads high in the upper part of the window at 125 C, and was not rerun with the measured slopes. They stay open on signoff/pending: at 1.71 V the oscillator's gain falls by about half from -40 to 125 C (failure note on the loop's gain over temperature at the crossings, and `python3 tools/loop_spread.py PARAMS` on a run's fitted plant).
+While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring and the pump, `make extracted` writes their extracted netlists (build/extracted/ring.spice and charge_pump.spice), `make block-extras CORNER=tt` runs the figures that no row judges (the ring's creep after a start and the pump's charge balance over the window) on both, `make pump-figures CORNER=tt` (and `PUMP=schematic`) gives the pump's own currents, mismatch at each code, leakage, enable kick, code-switch kick, spur and the extracted coupling from out and dump to every digital port on its extraction or its schematic, `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop model there (run H) misses peaking at two points and each bandwidth row at one. They stay open on signoff/pending: at 1.71 V the oscillator's gain falls by about half from -40 to 125 C (failure note on the loop's gain over temperature at the crossings, and `python3 tools/loop_spread.py PARAMS` on a run's fitted plant). Run H took Kvco from the plant's earlier power law at the codes reached, which reads high in the upper part of the window at 125 C, and was not rerun with the measured slopes.
 
 ## Layout of the repository
 

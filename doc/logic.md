@@ -231,7 +231,7 @@ We also ran the bench's 13 cases once on the ss and ff files, outside the bench.
 
 The README gives the three corners from the sign-off run. Relock is about 1 us of fixed sequence (13 settle cycles, one arm cycle, 16 qualifying cycles and two or three synchroniser cycles) plus the loop's own settling from mid-rail. It meets the specification's 3 us and misses the 1.5 us stretch row. Before the pump ran at its top code in acquire, relock from the lower threshold took 2.88 us at tt and 3.22 us at ss.
 
-On the plants that `make model-params` wrote on f515879, whose ring law follows the ring's falling exponent at high current, `make logic-bench` on 3841dc4 printed failures = 0, listed_misses = 11, cases = 45 and unknown_outputs = 0. Four cases of cases.py fail on the tt plant and are listed with what was traced:
+On the plants that `make model-params` wrote on f515879, whose ring law follows the ring's falling exponent at high current, the logic bench of the clean-clone `.ci/run` on a070ab6 printed failures = 0, listed_misses = 11, cases = 45 and unknown_outputs = 0. Four cases of cases.py fail on the tt plant and are listed with what was traced:
 
 - trim_end and trim_end_search. Near range_hi a trim LSB now moves band 7 by 0.15 %, against 0.52 % at mid-rail, so the cases' drift of 0.2 % a microsecond outruns tracking. Lock is lost first at trim 121 with vctrl at 1.287 V, locks again on band 7 within 0.7 us, and is lost by range_hi at the trim end, after which the search picks band 4.
 - reference_edge_slip. locked falls 9 cycles after the extra edge, one more than the case allows, and 8 after the missing edge. Not traced.

@@ -18,7 +18,7 @@ The kit's MIM model computes C = Ca (W + dw)(L + dw) with Ca = 2.0 fF/um2 and dw
 
 ## Measured values
 
-From the schematic, testbench filter_ac of the blocks bench (C1 and C2 from the admittance at 10 kHz, R and C2 at 100 MHz), clean-clone `.ci/run` on 3841dc4:
+From the schematic, testbench filter_ac of the blocks bench (C1 and C2 from the admittance at 10 kHz, R and C2 at 100 MHz), clean-clone `.ci/run` on a070ab6:
 
 | Corner | R | C1 | C2 |
 |---|---|---|---|

@@ -5,7 +5,7 @@ At ss (1.71 V, 125 C) the loop's bandwidth fell under the specification's 0.8 MH
 ## Cause
 
 - The ring. On the fast bands at 125 C the ring runs close to its own speed limit, so its frequency grows ever more slowly with the starve current. On band 0 at ss, trim 64, the local exponent d ln f / d ln I is 0.54 at 0.45 vdd, 0.42 at 0.55 vdd and 0.37 at 0.61 vdd. On the slow bands, which are fully starved, it stays near 1.
-- The V-to-I. The input MNI loses headroom at the top of the window. Between 0.45 and 0.55 vdd its drain (the fast pfet diode) falls from 0.80 to 0.71 V while its source rises from 0.32 to 0.44 V, so its Gm drops from 587 uA/V at 0.38 vdd to 514 at 0.55 vdd and 451 at 0.61 vdd (one ring stage's units, trim 0). The clamp MNL stays in triode throughout at ss and 125 C. The real ceiling there is MNI entering triode near 0.64 vdd.
+- The V-to-I. MNI's own Gm holds at 575, 597 and 587 uA/V at 0.45, 0.55 and 0.61 vdd, but the current that reaches one stage's fast nfet units grows ever less than MNI's, with 572, 518 and 457 uA/V at the same points (development DC runs at ss and trim 64 on c7876b3). That line is copied by MPFC from the fast pfet diode into the three-high nfet diode, and MPFC is squeezed between the stack's gate, which rises from 0.99 to 1.10 V over those points, and its own gate, which falls from 0.81 to 0.66 V. Above the window MNI itself enters triode near 0.64 vdd, as its source rises into its falling drain, and that is the real ceiling. The clamp MNL stays in triode throughout.
 - Together, Kvco on band 0 falls from 608 MHz/V at 0.45 vdd to 394 at 0.55 vdd and 292 at 0.61 vdd (development ring runs at ss on c7876b3, extracted ring, vctrl 0.01 vdd either side).
 - The plant. Its ring law was one power law per band and temperature, fitted over vdd/3 to 2vdd/3. The fit's frequency error was under 2 %, but a power law cannot follow a falling exponent, so its slope at the window's upper edge was far too high.
 
