@@ -206,7 +206,7 @@ make signoff     # builds the netlists and the ring's layout and runs the sign-o
 make test        # installs the Python requirements (cocotb among them) and runs the tests
 ```
 
-`signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the drawn cells' layouts from their scripts, runs `make test` and then `signoff run` on every configuration in signoff/ side by side (assure_lock.toml, kind models, and ring.toml and charge_pump.toml, kind analog), and ends with its CPU and wall time. In the clean-clone run on 5efd3d5 it took 14401 s (240 minutes) of CPU and 2073 s of wall time on 8 cores, against 371 minutes and 57 minutes on 82c2c80 (on the machine of an earlier session) and 220 minutes and 34 minutes on bd71c66 (on this machine, with the same figures: the same work moves by more than a tenth between runs here). The clean-clone run on 43356af, with the same work, took 16462 s (274 minutes) and 38.9 minutes on 8 cores. The last, on b3496db, whose pump bench locks at three points and runs its mismatch samples at ss and ff as well, took 16729 s (278 minutes) and 39.2 minutes on 8 cores, with two whole transistor loops on two of the cores beside it; it signed off the ring and the charge pump and left assure_lock SIGNOFF OPEN on bandwidth_max. The run on 8b298c0, with the pump's switch drivers and nothing else on the machine, took 16103 s (268 minutes) and 36.9 minutes on 8 cores and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max. The run on 39b0185, with the detector's delayed reset, the transfer at every pump code and one whole transistor loop on a core beside it, took 17178 s (286 minutes) and 39.7 minutes on 8 cores and signed off all three configurations. A second clean-clone run on d50d6aa (documents only after 39b0185), alone on the machine, gave the same figures in 19531 s (325 minutes) and 43.7 minutes. That is over the project's 200 minutes and 30 minutes. On two cores (`taskset -c 0,1`) the clean-clone run on 215d55d took 15090 s (251 minutes) of CPU and 127.8 minutes of wall time, over the 120 minutes that CI is given, so CI does not yet land on a machine of two cores; signoff/pending carries this as ci_cpu_time. doc/ci_time.md gives each bench's CPU, and the attempts record on CI time what each cut bought and what was weighed and left.
+`signoff` is a tool the project needs and does not contain (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. CI (`.ci/run`) installs what it uses, builds the netlists from the schematics and the drawn cells' layouts from their scripts, runs `make test` and then `signoff run` on every configuration in signoff/ side by side (assure_lock.toml, kind models, and ring.toml and charge_pump.toml, kind analog), and ends with its CPU and wall time. In the clean-clone run on 5efd3d5 it took 14401 s (240 minutes) of CPU and 2073 s of wall time on 8 cores, against 371 minutes and 57 minutes on 82c2c80 (on the machine of an earlier session) and 220 minutes and 34 minutes on bd71c66 (on this machine, with the same figures: the same work moves by more than a tenth between runs here). The clean-clone run on 43356af, with the same work, took 16462 s (274 minutes) and 38.9 minutes on 8 cores. The last, on b3496db, whose pump bench locks at three points and runs its mismatch samples at ss and ff as well, took 16729 s (278 minutes) and 39.2 minutes on 8 cores, with two whole transistor loops on two of the cores beside it; it signed off the ring and the charge pump and left assure_lock SIGNOFF OPEN on bandwidth_max. The run on 8b298c0, with the pump's switch drivers and nothing else on the machine, took 16103 s (268 minutes) and 36.9 minutes on 8 cores and left assure_lock SIGNOFF OPEN on bandwidth_max and typical_filter_bandwidth_max. The run on 39b0185, with the detector's delayed reset, the transfer at every pump code and one whole transistor loop on a core beside it, took 17178 s (286 minutes) and 39.7 minutes on 8 cores and signed off all three configurations. A second clean-clone run on d50d6aa (documents only after 39b0185), alone on the machine, gave the same figures in 19531 s (325 minutes) and 43.7 minutes. The run on c04ec8a, with the V-to-I's release run and the restart cases, took 39459 s (657 minutes) and 99.0 minutes, and the run on a070ab6, with the slope runs at every resting lock point, 39010 s (650 minutes) and 87.9 minutes, leaving assure_lock SIGNOFF OPEN on the three bandwidth rows of signoff/pending. That is over the project's 200 minutes and 30 minutes. On two cores (`taskset -c 0,1`) the clean-clone run on 215d55d took 15090 s (251 minutes) of CPU and 127.8 minutes of wall time, over the 120 minutes that CI is given, so CI does not yet land on a machine of two cores; signoff/pending carries this as ci_cpu_time. doc/ci_time.md gives each bench's CPU, and the attempts record on CI time what each cut bought and what was weighed and left.
 
 While designing, one bench runs at one corner with `signoff sim signoff/assure_lock.toml BENCH --corner tt`, and one block deck with `python3 -m benches.dev benches/decks/DECK.spice --corner tt` after `make dev`. `make layout` draws the ring and the pump, `make extracted` writes their extracted netlists (build/extracted/ring.spice and charge_pump.spice), `make block-extras CORNER=tt` runs the figures that no row judges (the ring's creep after a start and the pump's charge balance over the window) on both, `make pump-figures CORNER=tt` (and `PUMP=schematic`) gives the pump's own currents, mismatch at each code, leakage, enable kick, code-switch kick, spur and the extracted coupling from out and dump to every digital port on its extraction or its schematic, `make layout-plot` redraws its picture, and `python3 -m benches.oscillator --corner tt --ring build/extracted/ring.spice` runs the ring's range ends on the development headers. `make model-params` renews the logic bench's parameter set, `make rtl-lint` and `make rtl-synth` check the RTL, and `make loop-transistors CORNER=tt` runs the whole transistor loop with the extracted ring. `make flow` takes the logic through the stock OpenROAD flow. `make crossings` runs each leaf block's shortest bench at four corner crossings outside CI (slow transistors cold, fast transistors hot at low supply, and each transistor corner against the other corner's resistors and capacitors), and `make crossings BLOCKS=loop WORKERS=8` the blocks bench's loop model there. doc/crossings.md holds every result with its run. The V-to-I and the ring were run there on the present cells (run G) and miss no specification row. The loop model there (run H) misses peaking at two points and each bandwidth row at one. They stay open on signoff/pending: at 1.71 V the oscillator's gain falls by about half from -40 to 125 C (failure note on the loop's gain over temperature at the crossings, and `python3 tools/loop_spread.py PARAMS` on a run's fitted plant). Run H took Kvco from the plant's earlier power law at the codes reached, which reads high in the upper part of the window at 125 C, and was not rerun with the measured slopes.
 
