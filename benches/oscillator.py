@@ -23,9 +23,13 @@ class MissingFigure(RuntimeError):
     pass
 
 
+def _name(tag, temp, band, trim, fraction):
+    return f"ring_{tag}_{temp:g}C_b{band}_t{trim}_v{fraction * 1000:.0f}"
+
+
 def _job(sim, tag, temp, band, trim, fraction, guess, window=1):
     """One ring_tune run; guess is the expected frequency in Hz, window stretches the run."""
-    name = f"ring_{tag}_{temp:g}C_b{band}_t{trim}_v{fraction * 1000:.0f}"
+    name = _name(tag, temp, band, trim, fraction)
     values = dict(BAND=band, TRIM=trim, VCTRL=f"{fraction * sim.vdd:.5f}",
                   FMAX=f"{guess:.5g}", TSTOP=f"{window * CYCLES / (0.9 * guess):.5g}")
     try:
@@ -42,6 +46,12 @@ def _job(sim, tag, temp, band, trim, fraction, guess, window=1):
 
 def _run_all(sim, tag, jobs):
     """jobs: {key: (temp, band, trim, fraction, guess, window)} -> {key: (freq, power)}"""
+    # two different runs under one name would share a run folder at once
+    named = {}
+    for args in jobs.values():
+        name = _name(tag, *args[:4])
+        if named.setdefault(name, args) != args:
+            raise ValueError(f"{name}: two different runs under one name, {named[name]} and {args}")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {key: pool.submit(_job, sim, tag, *args) for key, args in jobs.items()}
         return {key: future.result() for key, future in futures.items()}

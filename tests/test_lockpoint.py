@@ -89,3 +89,14 @@ def test_slope_runs_that_share_a_name_are_one_run(monkeypatch):
     slopes = blocks.measured_slopes(Sim, table, [(3, 64, 0.9), (3, 64, 0.9004)])
     assert sorted(runs) == [(3, 64, 0.49), (3, 64, 0.51)]
     assert all(slope == pytest.approx(5e8) for slope in slopes.values())
+
+
+def test_two_different_runs_under_one_name_are_refused():
+    from benches import oscillator
+
+    class Sim:
+        vdd, temp = 1.8, 27.0
+
+    jobs = {"a": (27.0, 3, 64, 0.49, 1e9, 1.3), "b": (27.0, 3, 64, 0.4902, 1e9, 1.3)}
+    with pytest.raises(ValueError):
+        oscillator._run_all(Sim, "slope", jobs)
