@@ -270,7 +270,7 @@ def ring_rate_psd(offsets, isfs, phases, device_noise):
 
 V2I_GROUPS = (
     ("v2i_fast", re.compile(r"\.xv2i\.x?(mpfd|mpfc|mnfd|mnfm|mnfs)\.")),
-    ("v2i_input", re.compile(r"\.xv2i\.x?(mni|rd\d*|mnl)\.")),
+    ("v2i_input", re.compile(r"\.xv2i\.x?(mni|rd\d*|mnl|mnx|mnxs\d+|rx\d+|mnxl)\.")),
     ("v2i_static", re.compile(r"\.xv2i\.")),
     ("bias", re.compile(r"\.xbias\.")),
 )

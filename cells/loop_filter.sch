@@ -7,20 +7,20 @@ E {}
 C {devices/iopin.sym} 100 -200 0 0 {name=p1 lab=vctrl}
 C {devices/iopin.sym} 180 -200 0 0 {name=p2 lab=vc1}
 C {devices/iopin.sym} 260 -200 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 100 100 0 0 {name=R1 L=11.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 100 0 0 {name=R1 L=12.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 70 0 0 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 100 130 0 0 {name=l2 lab=r1}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=vss}
-T {11.7 k in four 1.41 um wide segments: noise and matching. With C1 it centres the bandwidth on the split oscillator's gain, which is highest on the slow bands} 130 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 100 0 0 {name=R2 L=11.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {12.6 k in four 1.41 um wide segments: noise and matching. With C1 it centres the bandwidth on the oscillator's gain, which the V-to-I's expanding branch holds over the window} 130 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 100 0 0 {name=R2 L=12.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 70 0 0 {name=l4 lab=r1}
 C {devices/lab_pin.sym} 260 130 0 0 {name=l5 lab=r2}
 C {devices/lab_pin.sym} 240 100 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 100 0 0 {name=R3 L=11.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 100 0 0 {name=R3 L=12.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l7 lab=r2}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l8 lab=r3}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 580 100 0 0 {name=R4 L=11.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 580 100 0 0 {name=R4 L=12.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 580 70 0 0 {name=l10 lab=r3}
 C {devices/lab_pin.sym} 580 130 0 0 {name=l11 lab=vc1}
 C {devices/lab_pin.sym} 560 100 0 0 {name=l12 lab=vss}
@@ -169,10 +169,7 @@ C {devices/lab_pin.sym} 100 1130 0 0 {name=l106 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1100 0 0 {name=C48 model=cap_mim_m3_1 W=21.65 L=21.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1070 0 0 {name=l107 lab=vctrl}
 C {devices/lab_pin.sym} 260 1130 0 0 {name=l108 lab=vss}
-T {C2 1.9 pF: 2 units of 950 fF} 290 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1100 0 0 {name=C49 model=cap_mim_m3_1 W=21.65 L=21.65 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1070 0 0 {name=l109 lab=vctrl}
-C {devices/lab_pin.sym} 420 1130 0 0 {name=l110 lab=vss}
+T {C2 0.95 pF: one unit. The V-to-I's input adds about 4.5 pF on vctrl, so the node holds about 5.5 pF in all} 290 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=C50 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1270 0 0 {name=l301 lab=vc1}
 C {devices/lab_pin.sym} 100 1330 0 0 {name=l302 lab=vss}

@@ -58,13 +58,13 @@ C {devices/lab_pin.sym} 440 350 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 400 320 0 0 {name=l36 lab=pd}
 C {devices/lab_pin.sym} 440 320 0 0 {name=l37 lab=vss}
 T {OFFSET AND TRIM} 40 430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 540 0 0 {name=MNO L=4 W=0.5 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 540 0 0 {name=MNO L=4 W=0.5 nf=1 mult=520 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 510 0 0 {name=l38 lab=sdp}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l39 lab=so}
 C {devices/lab_pin.sym} 80 540 0 0 {name=l40 lab=nb}
 C {devices/lab_pin.sym} 120 540 0 0 {name=l41 lab=vss}
-T {offset units, 256} 140 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 540 0 0 {name=MSO L=0.15 W=0.5 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {offset units, 520: with the regular-Vt input and seven Rd resistors the stage current at mid-rail stays within 5 % of the lvt input with 256 at every corner} 140 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 540 0 0 {name=MSO L=0.15 W=0.5 nf=1 mult=520 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 510 0 0 {name=l42 lab=so}
 C {devices/lab_pin.sym} 440 570 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 400 540 0 0 {name=l44 lab=vdd}
@@ -154,12 +154,12 @@ C {devices/lab_pin.sym} 3000 790 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 2960 760 0 0 {name=l206 lab=u2}
 C {devices/lab_pin.sym} 3000 760 0 0 {name=l207 lab=vss}
 T {INPUT AND CLAMP} 40 870 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=MNI L=0.5 W=10 nf=1 mult=144 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 980 0 0 {name=MNI L=0.5 W=10 nf=1 mult=144 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 950 0 0 {name=l102 lab=istarve_p}
 C {devices/lab_pin.sym} 120 1010 0 0 {name=l103 lab=src}
 C {devices/lab_pin.sym} 80 980 0 0 {name=l104 lab=vctrl}
 C {devices/lab_pin.sym} 120 980 0 0 {name=l105 lab=vss}
-T {input, lvt 144 x W 10 L 0.5: near weak inversion, gm Rd of four at vdd/3 at ss cold. L 0.5 keeps the gate that the loop filter sees at a quarter of W 20 L 1 units. Its drain is the fast pfet diode} 140 920 0 0 0.2 0.2 {}
+T {input, regular Vt 144 x W 10 L 0.5: its source sits lower than an lvt's, so at ss and 125 C it stays out of triode over the window. L 0.5 keeps the gate that the loop filter sees at a quarter of W 20 L 1 units. Its drain is the fast pfet diode} 140 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 420 980 0 0 {name=RD L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 950 0 0 {name=l106 lab=src}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l107 lab=rb}
@@ -176,13 +176,13 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 690 980 0 0 {name=RD4 L=19 model=res_high_
 C {devices/lab_pin.sym} 690 950 0 0 {name=l306 lab=src}
 C {devices/lab_pin.sym} 690 1010 0 0 {name=l307 lab=rb}
 C {devices/lab_pin.sym} 670 980 0 0 {name=l308 lab=vss}
-T {Rd, RD to RD9: nine of about 11 kOhm in parallel, drawn apart because the kit resistor's mult scales only its mismatch. Sets kv with the offset} 450 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 980 0 0 {name=MNL L=1 W=5 nf=1 mult=252 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Rd, RD to RD7: seven of about 11 kOhm in parallel, drawn apart because the kit resistor's mult scales only its mismatch. Sets kv at the lower edge of the window with the offset; the branch adds the rest above it} 450 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 980 0 0 {name=MNL L=1 W=5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 950 0 0 {name=l109 lab=rb}
 C {devices/lab_pin.sym} 760 1010 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 720 980 0 0 {name=l111 lab=nb}
 C {devices/lab_pin.sym} 760 980 0 0 {name=l112 lab=vss}
-T {clamp, 252 times W 5 L 1 on the unit bias, scaled with the input. In triode up to the rail, so the ceiling is the input's own headroom} 780 920 0 0 0.2 0.2 {}
+T {clamp, 64 times W 5 L 1 on the unit bias: the input's current ceiling, which with the branch's clamp keeps the clamped maximum under the divider's reach at ff and -40 C} 780 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 780 1060 0 0 {name=RD5 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 1030 0 0 {name=l401 lab=src}
 C {devices/lab_pin.sym} 780 1090 0 0 {name=l402 lab=rb}
@@ -191,18 +191,66 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 870 1060 0 0 {name=RD6 L=19 model=res_high
 C {devices/lab_pin.sym} 870 1030 0 0 {name=l404 lab=src}
 C {devices/lab_pin.sym} 870 1090 0 0 {name=l405 lab=rb}
 C {devices/lab_pin.sym} 850 1060 0 0 {name=l406 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1140 1060 0 0 {name=RD9 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1140 1030 0 0 {name=l483 lab=src}
-C {devices/lab_pin.sym} 1140 1090 0 0 {name=l484 lab=rb}
-C {devices/lab_pin.sym} 1120 1060 0 0 {name=l485 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1050 1060 0 0 {name=RD8 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1050 1030 0 0 {name=l480 lab=src}
-C {devices/lab_pin.sym} 1050 1090 0 0 {name=l481 lab=rb}
-C {devices/lab_pin.sym} 1030 1060 0 0 {name=l482 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 960 1060 0 0 {name=RD7 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 1030 0 0 {name=l407 lab=src}
 C {devices/lab_pin.sym} 960 1090 0 0 {name=l408 lab=rb}
 C {devices/lab_pin.sym} 940 1060 0 0 {name=l409 lab=vss}
+T {EXPANDING BRANCH} 1300 870 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 980 0 0 {name=MNX L=0.5 W=10 nf=1 mult=200 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 950 0 0 {name=l502 lab=istarve_p}
+C {devices/lab_pin.sym} 1400 1010 0 0 {name=l503 lab=xs1}
+C {devices/lab_pin.sym} 1360 980 0 0 {name=l504 lab=vctrl}
+C {devices/lab_pin.sym} 1400 980 0 0 {name=l505 lab=vss}
+T {second input, 200 x W 10 L 0.5 into the fast pfet diode beside MNI. Over MNXS1 it needs two gate-source drops, so it adds gain in the upper part of the window, where the fast bands' own exponent falls at ss and 125 C} 1420 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 980 0 0 {name=MNXS1 L=0.5 W=10 nf=1 mult=200 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 950 0 0 {name=l506 lab=xs1}
+C {devices/lab_pin.sym} 1720 1010 0 0 {name=l507 lab=xs2}
+C {devices/lab_pin.sym} 1680 980 0 0 {name=l508 lab=xs1}
+C {devices/lab_pin.sym} 1720 980 0 0 {name=l509 lab=vss}
+T {level shift, a diode of MNX's size: the branch's onset follows the input's Vt twice over, so it conducts early at ss and 125 C and late at ff and -40 C} 1740 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2020 980 0 0 {name=RX1 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 950 0 0 {name=l510 lab=xs2}
+C {devices/lab_pin.sym} 2020 1010 0 0 {name=l511 lab=xrb}
+C {devices/lab_pin.sym} 2000 980 0 0 {name=l512 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2110 980 0 0 {name=RX2 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2110 950 0 0 {name=l513 lab=xs2}
+C {devices/lab_pin.sym} 2110 1010 0 0 {name=l514 lab=xrb}
+C {devices/lab_pin.sym} 2090 980 0 0 {name=l515 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2200 980 0 0 {name=RX3 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 950 0 0 {name=l516 lab=xs2}
+C {devices/lab_pin.sym} 2200 1010 0 0 {name=l517 lab=xrb}
+C {devices/lab_pin.sym} 2180 980 0 0 {name=l518 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2290 980 0 0 {name=RX4 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2290 950 0 0 {name=l519 lab=xs2}
+C {devices/lab_pin.sym} 2290 1010 0 0 {name=l520 lab=xrb}
+C {devices/lab_pin.sym} 2270 980 0 0 {name=l521 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2380 980 0 0 {name=RX5 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2380 950 0 0 {name=l522 lab=xs2}
+C {devices/lab_pin.sym} 2380 1010 0 0 {name=l523 lab=xrb}
+C {devices/lab_pin.sym} 2360 980 0 0 {name=l524 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2470 980 0 0 {name=RX6 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2470 950 0 0 {name=l525 lab=xs2}
+C {devices/lab_pin.sym} 2470 1010 0 0 {name=l526 lab=xrb}
+C {devices/lab_pin.sym} 2450 980 0 0 {name=l527 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2560 980 0 0 {name=RX7 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2560 950 0 0 {name=l528 lab=xs2}
+C {devices/lab_pin.sym} 2560 1010 0 0 {name=l529 lab=xrb}
+C {devices/lab_pin.sym} 2540 980 0 0 {name=l530 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2650 980 0 0 {name=RX8 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2650 950 0 0 {name=l531 lab=xs2}
+C {devices/lab_pin.sym} 2650 1010 0 0 {name=l532 lab=xrb}
+C {devices/lab_pin.sym} 2630 980 0 0 {name=l533 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2740 980 0 0 {name=RX9 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2740 950 0 0 {name=l534 lab=xs2}
+C {devices/lab_pin.sym} 2740 1010 0 0 {name=l535 lab=xrb}
+C {devices/lab_pin.sym} 2720 980 0 0 {name=l536 lab=vss}
+T {Rx, RX1 to RX9: nine of about 11 kOhm in parallel, drawn apart like Rd. They set the branch's slope once it conducts} 2050 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 980 0 0 {name=MNXL L=1 W=5 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3080 950 0 0 {name=l540 lab=xrb}
+C {devices/lab_pin.sym} 3080 1010 0 0 {name=l541 lab=vss}
+C {devices/lab_pin.sym} 3040 980 0 0 {name=l542 lab=nb}
+C {devices/lab_pin.sym} 3080 980 0 0 {name=l543 lab=vss}
+T {branch clamp, 80 x W 5 L 1 on the unit bias: limits the branch above the window and turns it off in pd with MNL} 3100 1040 0 0 0.2 0.2 {}
 T {POWER-DOWN CLAMPS OF THE LINES} 40 1090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 1200 0 0 {name=MPP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 1170 0 0 {name=l125 lab=vdd}

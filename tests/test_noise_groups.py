@@ -15,7 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
     ("m.xv2i.xmnfd.msky130_fd_pr__nfet_01v8", "v2i_fast"),
     ("m.xv2i.xmnfm.msky130_fd_pr__nfet_01v8", "v2i_fast"),
     ("m.xv2i.xmnfs.msky130_fd_pr__nfet_01v8", "v2i_fast"),
-    ("m.xv2i.xmni.msky130_fd_pr__nfet_01v8_lvt", "v2i_input"),
+    ("m.xv2i.xmni.msky130_fd_pr__nfet_01v8", "v2i_input"),
+    ("m.xv2i.xmnx.msky130_fd_pr__nfet_01v8", "v2i_input"),
+    ("m.xv2i.xmnxs1.msky130_fd_pr__nfet_01v8", "v2i_input"),
+    ("r.xv2i.xrx9.x0.rbody", "v2i_input"),
+    ("m.xv2i.xmnxl.msky130_fd_pr__nfet_01v8", "v2i_input"),
     ("r.xv2i.xrd.x0.rbody", "v2i_input"),
     ("r.xv2i.xrd4.x0.rhead", "v2i_input"),
     ("m.xv2i.xmnl.msky130_fd_pr__nfet_01v8", "v2i_input"),
@@ -37,6 +41,7 @@ def test_every_v2i_group_holds_a_device_of_the_cell():
         groups.setdefault(group_of(f"m.xv2i.x{name.lower()}.device", V2I_GROUPS), []).append(name.lower())
     assert sorted(groups["v2i_fast"]) == ["mnfd", "mnfm", "mnfs", "mpfc", "mpfd"]
     assert "mni" in groups["v2i_input"] and "mnl" in groups["v2i_input"]
+    assert {"mnx", "mnxs1", "mnxl", "rx1", "rx9"} <= set(groups["v2i_input"])
     assert {"rd", "rd2", "rd3", "rd4"} <= set(groups["v2i_input"])
     assert len(groups["v2i_static"]) > 10
     assert None not in groups
