@@ -42,10 +42,10 @@ set v_third = "$&third"
 set v_low = "$&low"
 set v_half = "$&half"
 set v_high = "$&high"
-save all @m.xv2i.xmni.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xv2i.xmni.msky130_fd_pr__nfet_01v8_lvt[id]
+save all @m.xv2i.xmni.msky130_fd_pr__nfet_01v8[gm] @m.xv2i.xmni.msky130_fd_pr__nfet_01v8[id]
 dc vctrl 0 $v_stop 0.005
 let i_out = i(vprobe)
-let gm_rd_all = @m.xv2i.xmni.msky130_fd_pr__nfet_01v8_lvt[gm]*(v(xv2i.src)-v(xv2i.rb))/@m.xv2i.xmni.msky130_fd_pr__nfet_01v8_lvt[id]
+let gm_rd_all = @m.xv2i.xmni.msky130_fd_pr__nfet_01v8[gm]*(v(xv2i.src)-v(xv2i.rb))/@m.xv2i.xmni.msky130_fd_pr__nfet_01v8[id]
 meas dc gm_rd find gm_rd_all at=$v_third
 meas dc i_mid find i_out at=$v_half
 meas dc i_low find i_out at=$v_low
