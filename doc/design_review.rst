@@ -298,8 +298,8 @@ The landing that gave the pump its own switch drivers and the model the drawn pu
    * - RV28
      - The loop's gain goes as 1/Rd and with the V-to-I's Gm/I over the window and temperature, and the clamp allows 1.33 times the mid-rail current at 125 C, so the bandwidth spreads by about two to one over the codes reached.
      - high
-     - Open. The rows now take Kvco measured at every resting lock point, where the plant's power law had read it up to 42 % high. At ss they give 0.587 MHz after a search and 0.667 MHz at the codes reached (clean-clone .ci/run on a070ab6). Three V-to-I attempts fell short (failure note on the loop's gain at ss in the upper part of the control window).
-     - bandwidth_min, bandwidth_after_search_min and bandwidth_reached_min (pending at ss), bandwidth_max, peaking and their after-search and codes-reached rows; crossings:loop:peaking, crossings:loop:bandwidth_min and crossings:loop:bandwidth_max (pending)
+     - The V-to-I's second input, over two gate-source drops, adds gain in the upper window, and the filter is re-centred (12.7 kOhm, one C2 unit). Resting lock points give 0.916 to 1.90 MHz, 2.18 dB peaking (clean-clone CI, e7416ba).
+     - bandwidth_min, bandwidth_after_search_min, bandwidth_reached_min, bandwidth_max, peaking and their after-search and codes-reached rows; crossings:loop:peaking, crossings:loop:bandwidth_min and crossings:loop:bandwidth_max (pending)
    * - RV29
      - Relock rests on the mid-rail preset, C1's charge through R and about 1 us of fixed time, not on the bandwidth.
      - medium

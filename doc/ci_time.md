@@ -18,17 +18,17 @@ CI must land on a machine with two cores within 120 minutes, so `.ci/run` is hel
 
 Every run is `.ci/run` in a clean clone with an empty HOME, with nothing else on the machine unless the row says so. The runs on 82c2c80 and 216e122 were made on the machine of an earlier session, the others on this one (8 cores, one thread a core). The CPU of the run on 82c2c80 is the user time of `time .ci/run`; every later run prints its own total. A bench's CPU is the sum of cpu.txt over its run folders.
 
-| Part | 82c2c80 | 216e122 | bd71c66 | 5efd3d5 | 215d55d, 2 cores | 43356af | b3496db | 8b298c0 | 39b0185 | c04ec8a | a070ab6 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| blocks, tt / ss / ff (s) | 3770 to 4452 a corner | 2686 / 2632 / 3400 | 1974 / 1844 / 2416 | 2052 / 2024 / 2217 | 2418 / 2304 / 2564 | 2522 / 2498 / 2846 | 2447 / 2410 / 2677 | 2362 / 2311 / 2617 | 2708 / 2669 / 2932 | 6283 / 6080 / 6777 | 6714 / 6640 / 7033 |
-| loop, tt / ss / ff (s) | 2089 to 2574 a corner | 1658 / 1550 / 1919 | 1473 / 1407 / 1341 | 1697 / 1590 / 1986 | 1195 / 1510 / 1731 | 1510 / 1519 / 1693 | 1423 / 1519 / 1665 | 1343 / 1245 / 1466 | 1415 / 1238 / 1376 | 3292 / 3003 / 3518 | 3003 / 2692 / 3149 |
-| divider, tt / ss / ff (s) | about 180 a corner | 143 / 160 / 167 | 106 / 100 / 106 | 121 / 120 / 129 | 146 / 138 / 136 | 170 / 153 / 183 | 143 / 149 / 143 | 152 / 162 / 168 | 125 / 122 / 130 | 273 / 262 / 276 | 230 / 236 / 227 |
-| faults, the divider bench at three corners (s) | | 406 | 324 | 348 | 431 | 513 | 436 | 464 | not read | not read | not read |
-| ring configuration, oscillator bench (s) | | 142 | 156 | 98 | 112 | 122 | 115 | 115 | not read | not read | not read |
-| the pump's 12 mismatch samples, ngspice's elapsed time (s) | | | 1375 | 923 | 1463 | 1261 | 607 at tt, 559 at ss, 683 at ff (three lock points each, run times from the run folders) | 633 at tt, 633 at ss, 664 at ff | not read | not read | not read |
-| the drawn pump's three corners, ngspice's elapsed time (s) | | | 661 | 230 | 275 | 300 | 155 (three lock points each) | 204 | not read | not read | not read |
-| whole `.ci/run`, CPU (s) | 22260 (371 min) | 17258 (287 min) | 13253 (220 min) | 14401 (240 min) | 15090 (251 min) | 16462 (274 min) | 16729 (278 min) | 16103 (268 min) | 17178 (286 min) | 39459 (657 min) | 39010 (650 min) |
-| whole `.ci/run`, wall (min) | 57 | 43.5 | 33.8 | 34.5 | 127.8 | 38.9 | 39.2 | 36.9 | 39.7 | 99.0 | 87.9 |
+| Part | 82c2c80 | 216e122 | bd71c66 | 5efd3d5 | 215d55d, 2 cores | 43356af | b3496db | 8b298c0 | 39b0185 | c04ec8a | a070ab6 | e7416ba |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| blocks, tt / ss / ff (s) | 3770 to 4452 a corner | 2686 / 2632 / 3400 | 1974 / 1844 / 2416 | 2052 / 2024 / 2217 | 2418 / 2304 / 2564 | 2522 / 2498 / 2846 | 2447 / 2410 / 2677 | 2362 / 2311 / 2617 | 2708 / 2669 / 2932 | 6283 / 6080 / 6777 | 6714 / 6640 / 7033 | 6160 / 6159 / 6790 |
+| loop, tt / ss / ff (s) | 2089 to 2574 a corner | 1658 / 1550 / 1919 | 1473 / 1407 / 1341 | 1697 / 1590 / 1986 | 1195 / 1510 / 1731 | 1510 / 1519 / 1693 | 1423 / 1519 / 1665 | 1343 / 1245 / 1466 | 1415 / 1238 / 1376 | 3292 / 3003 / 3518 | 3003 / 2692 / 3149 | 2654 / 2596 / 3037 |
+| divider, tt / ss / ff (s) | about 180 a corner | 143 / 160 / 167 | 106 / 100 / 106 | 121 / 120 / 129 | 146 / 138 / 136 | 170 / 153 / 183 | 143 / 149 / 143 | 152 / 162 / 168 | 125 / 122 / 130 | 273 / 262 / 276 | 230 / 236 / 227 | 177 / 178 / 181 |
+| faults, the divider bench at three corners (s) | | 406 | 324 | 348 | 431 | 513 | 436 | 464 | not read | not read | not read | not read |
+| ring configuration, oscillator bench (s) | | 142 | 156 | 98 | 112 | 122 | 115 | 115 | not read | not read | not read | not read |
+| the pump's 12 mismatch samples, ngspice's elapsed time (s) | | | 1375 | 923 | 1463 | 1261 | 607 at tt, 559 at ss, 683 at ff (three lock points each, run times from the run folders) | 633 at tt, 633 at ss, 664 at ff | not read | not read | not read | not read |
+| the drawn pump's three corners, ngspice's elapsed time (s) | | | 661 | 230 | 275 | 300 | 155 (three lock points each) | 204 | not read | not read | not read | not read |
+| whole `.ci/run`, CPU (s) | 22260 (371 min) | 17258 (287 min) | 13253 (220 min) | 14401 (240 min) | 15090 (251 min) | 16462 (274 min) | 16729 (278 min) | 16103 (268 min) | 17178 (286 min) | 39459 (657 min) | 39010 (650 min) | 36202 (603 min) |
+| whole `.ci/run`, wall (min) | 57 | 43.5 | 33.8 | 34.5 | 127.8 | 38.9 | 39.2 | 36.9 | 39.7 | 99.0 | 87.9 | 90.1 |
 
 The runs up to 43356af signed off all three configurations (SIGNOFF PASS), and the later ones are described below. The runs on bd71c66 and 5efd3d5 gave every figure of every bench the same to the last printed digit; only their CPU differs. The same work moves by more than a tenth between runs: on the earlier machine three runs of the code of 216e122 took 287, 304 and 329 minutes, and here a pump sample run eight at a time took 57 s of CPU a copy before the run on bd71c66 and 64 to 72 s after the run on 5efd3d5, against 53.8 s alone. The longest chain is the blocks bench at ff, whose ring sweep, trim sweep, divider count and oscillator noise follow one another; it ended 33 minutes after the sign-off began, beside the other runs.
 
@@ -45,6 +45,8 @@ The run on 39b0185 is the last of the work on the pump's linear transfer. Its bl
 The run on c04ec8a is the last of the work on the V-to-I's settle bypass. Its blocks bench runs the release testbench (v2i_release, 4.7 us of the V-to-I and the extracted ring on band 15) in place of the parked settle run, which took 568, 450 and 521 s of CPU at tt, ss and ff, and its logic bench runs fifteen restart cases on the tt and ss plants. One whole transistor loop (`make loop-transistors CORNER=tt`) ran on a core beside it. The run took 39459 s (657 minutes) of CPU and 99.0 minutes of wall time and signed off all three configurations. The blocks bench took 6283, 6080 and 6777 s at tt, ss and ff, and the loop bench, whose code and cells did not change, 3292, 3003 and 3518 s against 1415, 1238 and 1376 s on 39b0185. The whole transistor loop's target took 5229 s against 2755 s on c797a37. Most of the rise is therefore the machine of this run, whose load and speed were not measured apart, and not the new runs.
 
 The run on a070ab6 is the last of the work on the bandwidth at every resting lock point. Its blocks bench adds 134 to 154 ring runs a corner for the slopes at the lock points, and the plant's ring law. Its assure_lock configuration is SIGNOFF OPEN on the three bandwidth rows that stand on signoff/pending. The unchanged loop bench took 3003, 2692 and 3149 s against 3292, 3003 and 3518 s on c04ec8a, so the machine was a little less loaded.
+
+The run on e7416ba is the last of the work on the V-to-I's second input, with the filter re-centred and the plants renewed. It signed off all three configurations (SIGNOFF PASS). Two `make crossings` runs (runs I and J of the corner crossings note) shared the machine with it for most of its 90.1 minutes, with up to four and two ngspice processes, so its wall time is longer than the run alone would take; its CPU is its own. The blocks bench took 6160, 6159 and 6790 s, against 6714, 6640 and 7033 s on a070ab6.
 
 ## Development runs at tt
 

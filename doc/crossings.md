@@ -2,7 +2,7 @@
 
 The sign-off corners pair slow transistors with a hot, low supply and fast transistors with a cold, high supply, with the resistors and capacitors following the transistors. The specification's ranges (1.71 to 1.89 V, -40 to 125 C) allow other combinations, and some of them are harder for a single block. We run each leaf block's shortest bench once at four such crossings, outside CI, with `make crossings`. The target runs two ngspice processes at a time and writes build/crossings/POINT/results.txt and results.json. `BLOCKS` and `POINTS` pick a subset, and tt, ss and ff are also accepted as points.
 
-Runs A to F were made on the V-to-I and ring before the split oscillator (static and fast starve lines, commit 7b183c5 and after). Run G repeats the V-to-I and the ring on the split oscillator with the stacked fast nfet diode. Run H repeats the loop model at the four points on the split oscillator with the 55 pF C1, and it misses three specification rows there (Loop at the crossings).
+Runs A to F were made on the V-to-I and ring before the split oscillator (static and fast starve lines, commit 7b183c5 and after). Run G repeats the V-to-I and the ring on the split oscillator with the stacked fast nfet diode. Run H repeats the loop model at the four points on the split oscillator with the 55 pF C1, and it misses three specification rows there (Loop at the crossings). Run I was to repeat it on the V-to-I with its second input and stopped at the pump's code-switch deck, and run J repeats the V-to-I and the ring on that V-to-I.
 
 The ring is simulated from its extracted layout (capacitance only), driven by the schematic V-to-I and bias. Every other block is simulated from its schematic. Each run below was made in a clean checkout of the named commit, where make rebuilt the netlists and extracted the ring again. The three extracted rings are identical.
 
@@ -41,7 +41,7 @@ The same review found about 12 ps of charge-based path skew at ff, 125 C and 1.7
 
 Each header is the corner header of make dev for the transistor corner, with the four resistor and capacitor lines taken from the other corner's header and the point's own temperature and supply. A header that lacks one of those lines, or holds it twice, or names another process, stops the run.
 
-We kept the supply and temperature of the sign-off corner for the two passives crossings. Each then differs from ss or ff in its resistors and capacitors alone, so any change from the sign-off figures is theirs. This pairing also stresses the currents. The bias cell sets its current as vdd/3 over res_high_po, so low resistors raise every current copied from it while slow, hot transistors at 1.71 V have the least headroom. High resistors lower the currents while fast, cold transistors at 1.89 V run fastest, which gives the divider the highest test frequency of the four points (2417 MHz).
+We kept the supply and temperature of the sign-off corner for the two passives crossings. Each then differs from ss or ff in its resistors and capacitors alone, so any change from the sign-off figures is theirs. This pairing also stresses the currents. The bias cell sets its current as vdd/3 over res_high_po, so low resistors raise every current copied from it while slow, hot transistors at 1.71 V have the least headroom. High resistors lower the currents while fast, cold transistors at 1.89 V run fastest, which gives the divider the highest test frequency of the four points (2417 MHz in run A, 2486 MHz in run I).
 
 ## Runs
 
@@ -55,12 +55,16 @@ We kept the supply and temperature of the sign-off corner for the two passives c
 | F | `make crossings BLOCKS=pfd POINTS="ss_cold ff_hot_low ss_passives_low" WORKERS=3` | e565339 | 2026-12-23, 07:00 to 07:04 | detector and pump deck at the other three points on the wider window (same circuit as 5ae2fe2) | |
 | G | `make crossings BLOCKS="v2i ring" WORKERS=2` | d220db5 | 2026-12-23, 23:29 to 23:50 | V-to-I and ring on the split oscillator with the stacked fast diode, beside other runs | |
 | H | `make crossings BLOCKS=loop WORKERS=5` | 4b4b3b0 | 2026-12-24, 01:51 to 02:53 | the blocks bench at each point on the split oscillator with the 55 pF C1, beside three whole transistor loops | |
+| I | `make crossings BLOCKS=loop POINTS="ss_passives_low ff_passives_high ff_hot_low" WORKERS=4` | a3c167a | 2026-12-27, 01:58 to 04:16 | the blocks bench at three points on the V-to-I with its second input and the re-centred filter, beside other runs; stopped at cp_code_kick (Loop at the crossings) | |
+| J | `make crossings BLOCKS="v2i ring"` at ss_cold, tt, ss and ff (a3c167a, v2i again on 13b6bd7), then at ff_hot_low, ss_passives_low and ff_passives_high (e7416ba) | a3c167a, 13b6bd7, e7416ba | 2026-12-27, 02:00 to 04:40 | V-to-I and ring on the V-to-I with its second input | |
 
 Run A holds the detector and pump before the RV11 and RV12 repair, and run B after it. Run C repeats the ring on the same ring as run A, and its range figures equal run A's to the last digit. The cp_dc testbench changed between runs A and B (331d949). In run A each code's window sweep is one run of cp_dc with its two code sources set. In run B cp_dc sweeps every code itself. Both take the worst of nine points from vdd/3 to 2vdd/3. The runs shared the machine's eight cores with other jobs through the project's core pool, so wall times are longer than the CPU alone would give.
 
 ## Loop at the crossings
 
-Run H closes the loop model of the blocks bench at each point on the split oscillator, with the stacked fast diode and the 55 pF C1, fitted to the point's own ring sweep and blocks, with the present RTL around it.
+Run I was to close the loop model on the V-to-I with its second input and the re-centred filter (a3c167a) at ss_passives_low, ff_passives_high and ff_hot_low. It gave no loop figure: the blocks bench's cp_code_kick deck (the pump's code switch from 11 into a held out, added after run H) stopped with a timestep too small at 0.1 ps on the detector's u_q node at ff_hot_low and ff_passives_high, and at ss_passives_low it ran for more than 2 h without ending, against 4 min of CPU at ss, and was stopped. The deck at the crossings was not traced, and the three crossing rows of the loop stay on signoff/pending with run H's figures, which were made on the V-to-I before its second input. Development ring runs of the same V-to-I (attempt A3 of the failure note on the loop's gain at ss in the upper part of the control window) give Kvco on band 15 at ff_hot_low of 330, 290 and 243 MHz/V at 0.45, 0.55 and 0.61 vdd, against 301, 215 and 170 before, and on band 0 at ss_cold 797, 700 and 656 MHz/V against 989, 787 and 669; these are ring runs, not the loop.
+
+Run H closes the loop model of the blocks bench at each point on the split oscillator, with the stacked fast diode and the 55 pF C1, fitted to the point's own ring sweep and blocks, with the RTL of its commit around it.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
@@ -119,18 +123,16 @@ Run E misses nothing at ff_passives_high. The clean-clone CI run on f6dd44b, whi
 
 Run H misses three specification rows of the loop: peaking at ff_hot_low (2.59 dB) and ss_passives_low (3.11 dB), bandwidth_min at ss_passives_low (0.77 MHz) and bandwidth_max at ff_passives_high (2.21 MHz), as above, and they stand on signoff/pending. The rest of this section concerns the V-to-I and the ring.
 
-No specification row of the V-to-I or the ring is missed at any crossing in run G. The misses that stand are budgets of the plan.
+No specification row of the V-to-I or the ring is missed at any crossing in run J, on the V-to-I with its second input, nor in run G before it. The misses that stand are budgets of the plan.
 
-| Point | Block | Figure | Value, run G | Limit |
+| Point | Block | Figure | Value, run J | Limit |
 |---|---|---|---|---|
-| ss_cold | v2i | gm Rd at vdd/3 | 2.28 | at least 4 (architecture, Blocks) |
-| ff_hot_low | v2i | gm Rd at vdd/3 | 3.62 | at least 4 (same) |
-| ss_passives_low | v2i | gm Rd at vdd/3 | 2.98 | at least 4 (same) |
-| ss_cold | ring | band 0 at mid-rail, trim 64 | 1008 MHz | at least 1040 MHz (architecture, Frequency plan and loop budget) |
-| ss_cold | ring | kv, band 0 and band 15 at mid-rail | 0.879 and 1.103 /V | 0.4 to 0.6 /V (same) |
-| ff_hot_low | ring | kv, band 15 at mid-rail | 0.699 /V | 0.4 to 0.6 /V (same) |
-| ss_passives_low | ring | kv, band 0 at mid-rail | 0.342 /V | 0.4 to 0.6 /V (same) |
-| ff_passives_high | ring | kv, band 0 and band 15 at mid-rail | 0.931 and 1.071 /V | 0.4 to 0.6 /V (same) |
+| every point | v2i | gm Rd at vdd/3 | 0.77 to 2.16 | at least 4 (architecture, Blocks) |
+| ss_cold | ring | band 0 at mid-rail, trim 64 | 972 MHz | at least 1040 MHz (architecture, Frequency plan and loop budget) |
+| ss_cold | ring | kv, band 0 and band 15 at mid-rail | 0.772 and 0.903 /V | 0.4 to 0.6 /V (same) |
+| ff_hot_low | ring | kv, band 15 at mid-rail | 0.862 /V | 0.4 to 0.6 /V (same) |
+| ss_passives_low | ring | kv, band 15 at mid-rail | 0.702 /V | 0.4 to 0.6 /V (same) |
+| ff_passives_high | ring | kv, band 0 and band 15 at mid-rail | 0.874 and 0.919 /V | 0.4 to 0.6 /V (same) |
 
 The split ring's long starve units raise kv on every band (RV17), so the sign-off corners miss the kv budget as well, and the loop filter is centred on that spread. Band 0 at mid-rail at ss_cold lies under 1040 MHz as it did on the ring before. On the ring before, the misses of run C were band 0 at mid-rail at ss_cold (1031 MHz) and kv at mid-rail of 0.608, 0.333 and 0.628 /V at ss_cold, ss_passives_low and ff_passives_high.
 
@@ -167,44 +169,46 @@ Run A, schematic, testbenches bias_dc, bias_startup, bias_compliance, bias_temp 
 
 ### V-to-I
 
-Run G, schematic, testbenches v2i_dc at trim 64 and v2i_settle with the settle bypass, where the extracted ring is parked as the load.
+Run J, on the V-to-I with its second input (13b6bd7 at ss_cold, e7416ba at the other three points, the same cell), schematic, testbenches v2i_dc at trim 64, v2i_settle with the settle bypass, where the extracted ring is parked as the load, and v2i_release.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| gm Rd at vdd/3 | at least 4 (architecture, Blocks) | 2.284, miss | 3.619, miss | 2.978, miss | 4.423 |
-| output current at vdd/2 (uA) |  | 522.7 | 688.6 | 649.4 | 660.9 |
-| (dI/dV)/I over 0.45 to 0.55 vdd (/V) |  | 1.295 | 0.9216 | 0.9747 | 1.033 |
-| clamped current over vdd/2 current |  | 1.382 | 1.237 | 1.196 | 1.448 |
-| input capacitance (pF) |  | 1.702 | 1.734 | 1.756 | 1.613 |
-| settling to 1 %, settle = 1 (ns) |  | 1092 | 404.1 | 791.4 | 316.6 |
-| supply current in pd (uA) |  | 19 | 21.03 | 19.14 | 21 |
+| gm Rd at vdd/3 | at least 4 (architecture, Blocks) | 0.7698, miss | 2.144, miss | 1.795, miss | 2.156, miss |
+| output current at vdd/2 (uA) |  | 508.9 | 673.9 | 631.3 | 638.9 |
+| (dI/dV)/I over 0.45 to 0.55 vdd (/V) |  | 1.014 | 1.085 | 1.09 | 0.8619 |
+| clamped current over vdd/2 current |  | 1.492 | 1.41 | 1.353 | 1.661 |
+| input capacitance (pF) |  | 4.624 | 4.697 | 4.695 | 4.43 |
+| settling to 1 %, settle = 1 (ns) |  | 301.2 | 243.6 | 285 | 203.3 |
+| supply current in pd (uA) |  | 19 | 21.11 | 19.23 | 21 |
+| static share at the fall of settle (%) |  | 100 | 101.8 | 100.4 | 100.2 |
+| ring's change from the fall of settle to 4 us after it (%) |  | 0.03851 | -0.359 | -0.08653 | -0.03042 |
 
-gm Rd at vdd/3 misses the plan's 4 at three points, as it does at ss and -40 C in the V-to-I note. With settle = 1 the current takes 1092 ns to settle to 1 % at ss_cold and 791 ns at ss_passives_low, against the sequencer's 406 ns bypass, so the band search there starts on a current still settling. What sets this time has not been traced (V-to-I note).
+gm Rd at vdd/3 misses the plan's 4 at every point, and at the sign-off corners (V-to-I note): the regular-Vt input sits nearer weak inversion at vdd/3, and the second input sets more of the gain above mid-rail. No specification row judges it. The current settles to 1 % with settle = 1 within 204 to 301 ns at the four points, inside the sequencer's 406 ns, where run G gave 1092 ns at ss_cold and 791 ns at ss_passives_low on the V-to-I before. The ring moves by -0.36 % over the 4 us after settle falls at ff_hot_low, where the static current stands 1.8 % above its settled value at the fall (V-to-I note).
 
 ### Ring
 
-Run G, extracted layout driven by the schematic V-to-I and bias, testbench ring_tune at trim 64 and the point's own temperature. The clamped maximum is band 0 at trim 127 with vctrl at vdd.
+Run J, extracted layout driven by the schematic V-to-I with its second input and bias (a3c167a at ss_cold, e7416ba at the other three points, the same cells), testbench ring_tune at trim 64 and the point's own temperature. The clamped maximum is band 0 at trim 127 with vctrl at vdd.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| band 0 at 2vdd/3 (MHz) | at least 992 MHz (spec row range_high) | 1209 | 1518 | 1201 | 1712 |
-| band 15 at vdd/3 (MHz) | at most 512 MHz (spec row range_low) | 131 | 274.5 | 246.9 | 159.5 |
-| band 0 at mid-rail (MHz) | at least 1040 MHz (architecture, Frequency plan and loop budget) | 1008, miss | 1415 | 1140 | 1380 |
-| band 15 at mid-rail (MHz) | at most 465 MHz (architecture, Frequency plan and loop budget) | 197.6 | 367.7 | 319.2 | 246 |
-| clamped maximum, band 0, trim 127, vdd (MHz) |  | 1341 | 1606 | 1259 | 1982 |
-| ring and V-to-I power, band 0 at mid-rail (mW) |  | 2.802 | 4.067 | 3.663 | 4.169 |
-| kv, band 0 at vdd/3 (/V) |  | 1.571 | 1.114 | 0.9436 | 1.87 |
-| kv, band 0 at mid-rail (/V) | 0.4 to 0.6 /V (architecture, Frequency plan and loop budget) | 0.8793, miss | 0.4009 | 0.3424, miss | 0.9305, miss |
-| kv, band 0 at 2vdd/3 (/V) |  | 0.2943 | 0.1002 | 0.03914 | 0.492 |
-| kv, band 15 at vdd/3 (/V) |  | 1.711 | 1.403 | 1.265 | 1.707 |
-| kv, band 15 at mid-rail (/V) | 0.4 to 0.6 /V (architecture, Frequency plan and loop budget) | 1.103, miss | 0.6988, miss | 0.5893 | 1.071, miss |
-| kv, band 15 at 2vdd/3 (/V) |  | 0.3996 | 0.202 | 0.07549 | 0.6745 |
-| kv at vdd/3 over kv at mid-rail, band 0 |  | 1.787 | 2.779 | 2.756 | 2.009 |
-| kv at 2vdd/3 over kv at mid-rail, band 0 |  | 0.3347 | 0.2499 | 0.1143 | 0.5287 |
-| kv at vdd/3 over kv at mid-rail, band 15 |  | 1.551 | 2.007 | 2.146 | 1.594 |
-| kv at 2vdd/3 over kv at mid-rail, band 15 |  | 0.3623 | 0.2891 | 0.1281 | 0.6297 |
+| band 0 at 2vdd/3 (MHz) | at least 992 MHz (spec row range_high) | 1166 | 1566 | 1235 | 1671 |
+| band 15 at vdd/3 (MHz) | at most 512 MHz (spec row range_low) | 144.1 | 272 | 247.3 | 169.3 |
+| band 0 at mid-rail (MHz) | at least 1040 MHz (architecture, Frequency plan and loop budget) | 972.1, miss | 1410 | 1131 | 1303 |
+| band 15 at mid-rail (MHz) | at most 465 MHz (architecture, Frequency plan and loop budget) | 190.7 | 364.6 | 315.7 | 232.3 |
+| clamped maximum, band 0, trim 127, vdd (MHz) |  | 1358 | 1650 | 1280 | 2071 |
+| ring and V-to-I power, band 0 at mid-rail (mW) |  | 2.632 | 3.911 | 3.514 | 3.851 |
+| kv, band 0 at vdd/3 (/V) |  | 0.7613 | 0.9535 | 0.7955 | 1.093 |
+| kv, band 0 at mid-rail (/V) | 0.4 to 0.6 /V (architecture, Frequency plan and loop budget) | 0.7724, miss | 0.5507 | 0.4586 | 0.8736, miss |
+| kv, band 0 at 2vdd/3 (/V) |  | 0.5499 | 0.2169 | 0.1448 | 0.6968 |
+| kv, band 15 at vdd/3 (/V) |  | 0.749 | 1.128 | 0.9646 | 1.007 |
+| kv, band 15 at mid-rail (/V) | 0.4 to 0.6 /V (architecture, Frequency plan and loop budget) | 0.9028, miss | 0.8623, miss | 0.7015, miss | 0.9188, miss |
+| kv, band 15 at 2vdd/3 (/V) |  | 0.7118 | 0.4272 | 0.2658 | 0.907 |
+| kv at vdd/3 over kv at mid-rail, band 0 |  | 0.9856 | 1.731 | 1.734 | 1.251 |
+| kv at 2vdd/3 over kv at mid-rail, band 0 |  | 0.712 | 0.3939 | 0.3156 | 0.7976 |
+| kv at vdd/3 over kv at mid-rail, band 15 |  | 0.8297 | 1.308 | 1.375 | 1.096 |
+| kv at 2vdd/3 over kv at mid-rail, band 15 |  | 0.7884 | 0.4954 | 0.3789 | 0.9872 |
 
-The split ring's gain falls steeply above mid-rail, because the V-to-I's clamp begins near 2vdd/3. At 2vdd/3 kv is between a tenth and a half of its mid-rail value, and at ss_passives_low 0.039 /V on band 0. The range_hi comparator therefore trips where the loop has little gain left (logic note, forced_codes_range_lock). In run C, on the ring before, the ratio was 0.72 to 0.80, and those figures are not repeated here.
+range_low and range_high hold at every point. The second input flattens the ring's gain over the window: at 2vdd/3 kv on band 0 is 0.32 to 0.80 of its mid-rail value, where run G gave 0.11 to 0.53, and at vdd/3 1.0 to 1.7 times it, where run G gave 1.8 to 2.8. Band 0 at mid-rail at ss_cold lies under 1040 MHz (972 MHz, 1008 MHz in run G), a budget of the plan. The blocks bench of run I at the three points it reached counted every ratio right at 1.2 times its own clamped maximum (2486, 2356 and 1768 MHz at ff_passives_high, ff_hot_low and ss_passives_low; each of the three fdiv periods of every divider run within the bench's 0.1 input cycles of N, read from the run logs, since run I stopped before it printed its figures).
 
 ### Divider
 
@@ -343,5 +347,5 @@ Run A, schematic, testbenches comparator_trip and comparator_step.
 - Mismatch. Every run is nominal, including the pump deck, so its static phase offset is held here to the 40 ps budget and to static_phase_error_mismatch without the 3 sigma spread.
 - Trim steps (the trim deck) and the full ring sweep over bands, trims and three temperatures. The ring was run at trim 64, at the point's own temperature, on band 0 and band 15 alone.
 - The divider at other temperatures. Its test frequency is 1.2 times the clamped maximum at the point's own temperature, where the blocks bench takes the largest clamp over -40, 27 and 125 C.
-- The divider at the split ring's clamped maximum. The clamped maximum of run G is at most 1982 MHz (ff_passives_high), under the 2014 MHz of run C, whose 1.2 times (2417 MHz) the divider counted in run A.
+- The divider bench of the crossings (run A) at the present ring's clamped maximum. Run J's clamped maximum at the point's own temperature is at most 2071 MHz (ff_passives_high), above the 2014 MHz of run C; the divider runs inside run I's blocks bench counted right at 2486 MHz there, 1.2 times the blocks bench's own clamp over three temperatures (Ring, above).
 - The other blocks on a177a85. Between 5c4ea22 and a177a85 only the pump and detector schematics changed among the cells and the layout, so run A stands for the other blocks.

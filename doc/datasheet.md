@@ -61,24 +61,24 @@ A DIV write that changes n_code while the loop runs starts a new search. A write
 
 ## Performance
 
-Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit a070ab6, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
+Unless a row names another run, every figure comes from the clean-clone `.ci/run` on commit e7416ba, with the ring and the charge pump from their extracted layouts (capacitance only) and every other analog block from its schematic. The model rows come from the sampled loop model and plant, whose parameters the blocks bench measures at the same corner. Corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss | ff | Run and source |
 |---|---|---|---|---|---|
-| Lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 214.7 | 155.6 | 298.1 | blocks bench ring sweep, extracted ring |
-| Highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1399 | 1118 | 1734 | blocks bench ring sweep, extracted ring |
-| Band overlap (% of the narrower span) | at least 10 | 51.2 | 44.0 | 57.0 | blocks bench ring sweep, extracted ring |
-| Trim step (% of f) | at most 1 | 0.52 | 0.47 | 0.55 | blocks bench ring sweep, extracted ring |
-| Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2109 MHz | 0 at 1609 MHz | 0 at 2668 MHz | blocks bench, divider schematic |
-| Closed-loop bandwidth over N at every resting lock point, after a search and at the codes reached (MHz) | 0.8 to 2.2 | 1.19 to 1.92 | 0.587 to 1.63, fails | 1.59 to 2.15 | model, Kvco measured on the extracted ring at each lock point, gain from the extracted pump's transfer there |
-| Peaking at the same points (dB) | at most 2.5 | 1.87 | 2.46 | 1.94 | the same |
-| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.2 | 14.8 | 14.3 | logic RTL around the model |
-| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.50 | 2.56 | 2.28 | logic RTL around the model |
+| Lowest frequency of band 15 at vdd/3, worst of -40, 27, 125 C (MHz) | at most 512 | 218.2 | 159.4 | 300.3 | blocks bench ring sweep, extracted ring |
+| Highest frequency of band 0 at 2vdd/3, worst of -40, 27, 125 C (MHz) | at least 992 | 1449 | 1151 | 1804 | blocks bench ring sweep, extracted ring |
+| Band overlap (% of the narrower span) | at least 10 | 57.8 | 50.2 | 63.4 | blocks bench ring sweep, extracted ring |
+| Trim step (% of f) | at most 1 | 0.48 | 0.39 | 0.54 | blocks bench ring sweep, extracted ring |
+| Divide ratios miscounted at 1.2 times the clamped ring maximum | 0 | 0 at 2158 MHz | 0 at 1629 MHz | 0 at 2754 MHz | blocks bench, divider schematic |
+| Closed-loop bandwidth over N at every resting lock point, after a search and at the codes reached (MHz) | 0.8 to 2.2 | 1.39 to 1.82 | 0.916 to 1.85 | 1.57 to 1.90 | model, Kvco measured on the extracted ring at each lock point, gain from the extracted pump's transfer there |
+| Peaking at the same points (dB) | at most 2.5 | 1.88 | 1.93 | 2.18 | the same |
+| Cold start, enable to locked, slower of N = 16 and 31 (us) | at most 30 | 14.7 | 14.2 | 14.3 | logic RTL around the model |
+| Relock after 10 ms of standby, slowest (us) | at most 3 | 2.41 | 2.84 | 2.25 | logic RTL around the model |
 | Losses of lock in four temperature ramps of 1 ms | 0 | 0 | 0 | 0 | logic RTL around the model |
-| Reference spur (dBc) | at most -32 at ss | -77.7 | -79.3 | -77.0 | locked detector and pump bench, extracted pump, with the extracted ring's Kvco |
-| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 8.14 | 9.17 | 7.14 | blocks bench, estimate (see Jitter) |
-| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.4 | -149.9 | -146.6 | blocks bench, estimate (see Jitter) |
-| Sum of the blocks' power at 992 MHz (mW) | | 5.42 | 4.01 | 6.80 | blocks bench power by block, extracted ring and pump |
+| Reference spur (dBc) | at most -32 at ss | -71.9 | -73.0 | -72.1 | locked detector and pump bench, extracted pump, with the extracted ring's Kvco |
+| Integrated jitter, 10 kHz to 16 MHz, at 992 MHz (ps rms) | at most 15 at ss | 9.21 | 9.20 | 8.41 | blocks bench, estimate (see Jitter) |
+| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -147.4 | -149.9 | -146.1 | blocks bench, estimate (see Jitter) |
+| Sum of the blocks' power at 992 MHz (mW) | | 4.64 | 3.95 | 6.03 | blocks bench power by block, extracted ring and pump |
 | Default pump current (uA) | | 20.03 | 16.29 | 24.55 | blocks bench, extracted pump fed by the bias cell |
 | Transfer's slope at lock, code 01 and vdd/2 (uA) | | 20.35 | 16.26 | 25.48 | blocks bench, detector schematic and extracted pump (cp_transfer) |
 | Detector reset pulse (ps) | | 527 | 654 | 416 | blocks bench, detector schematic on the extracted pump (pfd_timing) |
@@ -86,11 +86,11 @@ Unless a row names another run, every figure comes from the clean-clone `.ci/run
 | Output duty cycle at 992 MHz into 100 fF (%) | | 51.2 | 50.9 | 51.6 | out_buffer cell note (Results), schematic, cells before |
 | Logic setup slack, hold slack (ns), route violations | at least 0, at least 0, 0 | 2.084, 0.077, 0 | | | logic flow, stock OpenROAD flow on sky130hd, worst of slow and fast |
 
-The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The static phase error is 20.17, 7.57 and 16.03 ps at tt, ss and ff, and with 12 mismatch samples it spans -55.3 to 80.9, -83.0 to 110.4 and -33.8 to 68.5 ps (mean and 3 sigma, worst of vdd/3, vdd/2 and 2vdd/3). The whole transistor loop on the cells before the delayed reset (`make loop-transistors` on commit c797a37 at tt and ss and on 7409200 at ff, with the extracted ring and pump) locked with 8.12, 7.10 and 7.23 ps of static phase error, 5.40, 3.99 and 6.77 mW, and 2.50, 2.41 and 1.64 % agreement with the model. On the present cells the whole loop at tt (`make loop-transistors CORNER=tt` on c04ec8a) locked with 22.83 ps, 5.41 mW and 1.95 % agreement, and at ss on the cells before the transmission-gate bypasses (66e28a5) with 8.90 ps, 4.00 mW and 3.25 %; ff was not rerun on either (README, The loop on transistors).
+The static phase error, its mismatch spread, lock on transistors, the model's agreement, the trim step under mismatch and the supply power on transistors are judged by the loop, pump and trim benches of the sign-off, and their figures are those of the same run (README, The loop on transistors). The static phase error is 10.38, 12.49 and 12.05 ps at tt, ss and ff, and with 12 mismatch samples it spans -57.1 to 80.3, -87.6 to 109.7 and -34.9 to 67.8 ps (mean and 3 sigma, worst of vdd/3, vdd/2 and 2vdd/3). The model agrees with the loop bench's runs to 3.25, 5.04 and 3.59 %, and the ten transistor cycles take 4.63, 3.93 and 6.01 mW. The whole transistor loop on the cells before the delayed reset (`make loop-transistors` on commit c797a37 at tt and ss and on 7409200 at ff, with the extracted ring and pump) locked with 8.12, 7.10 and 7.23 ps of static phase error, 5.40, 3.99 and 6.77 mW, and 2.50, 2.41 and 1.64 % agreement with the model. On the cells before the V-to-I's second input the whole loop at tt (`make loop-transistors CORNER=tt` on c04ec8a) locked with 22.83 ps, 5.41 mW and 1.95 % agreement, and at ss on the cells before the transmission-gate bypasses (66e28a5) with 8.90 ps, 4.00 mW and 3.25 %; ff was not rerun on either (README, The loop on transistors). On the present cells the whole transistor loop was not run to its end; the loop bench's ten transistor cycles above are the whole-loop figures on them.
 
-The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 20.4, 16.3 and 25.5 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. The detector's reset is long enough that each pump half's current has settled by its end (detector note). Over every pump code and control voltage the slope is 0.99 to 1.13 times the code's current, against the plan's 5 %, which stands in signoff/pending as pump_transfer_slope. The bandwidth and peaking rows are judged at every lock point the loop rests in at the corner's own temperature, right after a band search (trim 64, tracking off) and at the codes that tracking reaches, with the ring's slope measured there. They hold at tt and ff. At ss they fail in the upper part of the control window, where the oscillator's gain falls at 125 C. Right after a search for N = 29 the lock point sits at 0.605 vdd, and the loop gives 0.587 MHz with 2.46 dB of peaking, and at the codes reached the least is 0.667 MHz at 0.55 vdd. The bandwidth spreads by 2.8 to 1 at ss alone, so re-centring the filter cannot meet both limits there (design review RV28).
+The model's small-signal gain is the slope of the pump's measured charge per cycle at lock, 20.4, 16.3 and 25.5 uA at tt, ss and ff, where the pump's current is 20.0, 16.3 and 24.5 uA. The detector's reset is long enough that each pump half's current has settled by its end (detector note). Over every pump code and control voltage the slope is 0.99 to 1.13 times the code's current, against the plan's 5 %, which stands in signoff/pending as pump_transfer_slope. The bandwidth and peaking rows are judged at every lock point the loop rests in at the corner's own temperature, right after a band search (trim 64, tracking off) and at the codes that tracking reaches, with the ring's slope measured there. They hold at every corner. The least is 0.916 MHz at ss, right after a search for N = 29 with the lock point at 0.586 vdd, where the V-to-I's second input holds the oscillator's gain as the fast bands' own exponent falls at 125 C, and the most is 1.90 MHz at ff (design review RV28).
 
-The stretch goal of 1.5 us for relock is not met (2.28 to 2.56 us over the corners).
+The stretch goal of 1.5 us for relock is not met (2.25 to 2.84 us over the corners).
 
 Outside the sign-off corners, the loop model at the corner crossings misses three rows: peaking reaches 3.11 dB at ss_passives_low (ss transistors, low resistors and capacitors, 1.71 V, 125 C) and 2.59 dB at ff_hot_low, the lowest bandwidth is 0.770 MHz at ss_passives_low and the highest 2.211 MHz at ff_passives_high (run H of the corner crossings note, model). The three stand on signoff/pending.
 
@@ -102,25 +102,25 @@ Jitter and phase noise are estimates from simulated sensitivities and device noi
 
 | Figure (estimate, ps rms unless stated) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 8.14 | 9.17 | 7.14 |
-| Ring, its own devices | | 6.62 | 7.63 | 5.71 |
-| V-to-I | | 3.49 | 3.32 | 3.30 |
-| of which the fast diodes | | 2.92 | 2.63 | 2.89 |
-| of which the static path (offset, trim, reference, static diodes and filter) | | 1.69 | 1.72 | 1.41 |
-| of which input and Rd | | 0.88 | 1.08 | 0.78 |
-| Bias | | 1.32 | 1.54 | 1.03 |
-| Pump (extracted) | | 1.62 | 2.06 | 1.31 |
-| Filter resistor | | 2.06 | 2.46 | 1.83 |
-| Reference driver | | 1.34 | 1.49 | 1.15 |
-| Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -95.5 | -95.0 | -95.1 |
-| Oscillator phase noise at 1 MHz, ring, V-to-I and bias, free-running (dBc/Hz) | | -94.6 | -94.4 | -93.9 |
-| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -148.4 | -149.9 | -146.6 |
-| ISF run frequency (MHz), largest gap between kick phases (cycle) | at most 1.5/24 | 993.6, 0.046 | 992.4, 0.048 | 994.1, 0.045 |
-| Band and vctrl of the estimate | | band 2, trim 64, 0.985 V | band 0, trim 64, 0.795 V | band 4, trim 64, 1.017 V |
+| Integrated jitter, 10 kHz to 16 MHz | at most 15 at ss (the project's goal 10) | 9.21 | 9.20 | 8.41 |
+| Ring, its own devices | | 7.50 | 7.50 | 6.88 |
+| V-to-I | | 3.78 | 3.39 | 3.71 |
+| of which the fast diodes | | 3.00 | 2.66 | 2.99 |
+| of which the static path (offset, trim, reference, static diodes and filter) | | 1.83 | 1.59 | 1.89 |
+| of which the two inputs, Rd and the second input's resistors and clamp | | 1.40 | 1.38 | 1.12 |
+| Bias | | 1.73 | 1.73 | 1.71 |
+| Pump (extracted) | | 1.84 | 2.19 | 1.35 |
+| Filter resistor | | 2.34 | 2.58 | 1.86 |
+| Reference driver | | 1.52 | 1.58 | 1.18 |
+| Ring phase noise at 1 MHz, its own devices, free-running (dBc/Hz) | | -93.5 | -95.1 | -93.7 |
+| Oscillator phase noise at 1 MHz, ring, V-to-I and bias, free-running (dBc/Hz) | | -92.6 | -94.4 | -92.7 |
+| Oscillator figure of merit at 1 MHz (dB) | stretch, at most -140 | -147.4 | -149.9 | -146.1 |
+| ISF run frequency (MHz), largest gap between kick phases (cycle) | at most 1.5/24 | 992.5, 0.048 | 991.9, 0.048 | 992.4, 0.046 |
+| Band and vctrl of the estimate | | band 1, trim 61, 0.812 V | band 0, trim 64, 0.809 V | band 3, trim 64, 0.920 V |
 
-The figure of merit uses the oscillator's phase noise and the supply power of the V-to-I and ring. The V-to-I feeds the ring along two paths: the offset and trim current on static lines filtered after their last noisy device, and only the input's current on fast lines with diodes of one stage's W/L. The fast nfet diode is a stack of three at nine times the area, because its flicker reaches the three stages at once. Before, all of the current ran through output diodes of nine and four stages' worth, which gave 13.8 ps at ss for about 16 mW more at tt. The attempts on the project's goal of 10 ps are in the attempts record on the jitter goal.
+The figure of merit uses the oscillator's phase noise and the supply power of the V-to-I and ring. The V-to-I feeds the ring along two paths: the offset and trim current on static lines filtered after their last noisy device, and only the inputs' current on fast lines with diodes of one stage's W/L. The fast nfet diode is a stack of three at nine times the area, because its flicker reaches the three stages at once. Before, all of the current ran through output diodes of nine and four stages' worth, which gave 13.8 ps at ss for about 16 mW more at tt. The attempts on the project's goal of 10 ps are in the attempts record on the jitter goal.
 
-Doubling one kick's charge changed the response by up to 3.5 % at tt, 1.1 % at ss and 2.7 % at ff.
+Doubling one kick's charge changed the response by up to 5.1 % at tt, 1.1 % at ss and 3.3 % at ff.
 
 ## Power by block
 
@@ -128,16 +128,16 @@ The table gives the supply power of each block at 992 MHz (N = 31) from the bloc
 
 | Block | tt (uW) | ss (uW) | ff (uW) |
 |---|---|---|---|
-| V-to-I and ring | 4064 | 2791 | 5283 |
+| V-to-I and ring | 3286 | 2727 | 4509 |
 | Output buffer | 700 | 643 | 763 |
 | Divider | 309 | 293 | 333 |
 | Detector and pump (extracted pump, with its switch drivers and shielded risers) | 224 | 189 | 268 |
 | Window comparators, both | 77.8 | 60.8 | 99.4 |
 | Bias | 35.6 | 29.5 | 44.0 |
 | control_ref ladder | 9.1 | 6.9 | 11.9 |
-| Sum | 5420 | 4013 | 6803 |
+| Sum | 4642 | 3949 | 6028 |
 
-The V-to-I and ring take about 70 to 78 % of the power. At tt the search picks band 2 for 992 MHz, where the ring needs more current than on band 1, which it picked before the fast diode was stacked. At ff the plant's nearest band for 992 MHz is band 4, where the power law had picked band 3. The loop filter draws no supply current.
+The V-to-I and ring take about 69 to 75 % of the power. With the V-to-I's second input the plant's nearest band for 992 MHz is band 1 at tt and band 3 at ff (band 2 and band 4 before), where the ring needs less current. The loop filter draws no supply current.
 
 The logic was not simulated for power. The final report of `make flow` on the RTL of commit 70940e7 holds a vectorless estimate of 0.83 mW at slow and 1.24 mW at fast, at the flow's default activity and with fdiv at its 148 MHz constraint. In lock fdiv runs at 32 MHz, so this is an upper estimate. Standby power was not measured.
 

@@ -231,13 +231,10 @@ We also ran the bench's 13 cases once on the ss and ff files, outside the bench.
 
 The README gives the three corners from the sign-off run. Relock is about 1 us of fixed sequence (13 settle cycles, one arm cycle, 16 qualifying cycles and two or three synchroniser cycles) plus the loop's own settling from mid-rail. It meets the specification's 3 us and misses the 1.5 us stretch row. Before the pump ran at its top code in acquire, relock from the lower threshold took 2.88 us at tt and 3.22 us at ss.
 
-On the plants that `make model-params` wrote on f515879, whose ring law follows the ring's falling exponent at high current, the logic bench of the clean-clone `.ci/run` on a070ab6 printed failures = 0, listed_misses = 11, cases = 45 and unknown_outputs = 0. Four cases of cases.py fail on the tt plant and are listed with what was traced:
+On the plants that `make model-params` wrote on a3c167a, with the V-to-I's second input, `make logic-bench` printed failures = 0, listed_misses = 8, cases = 45 and unknown_outputs = 0. trim_end, trim_end_search and forced_codes_range_lock, which failed on the plants of f515879, pass on the new tt plant and are no longer listed. On the old plant they failed where the ring's gain fell near range_hi, which the second input raises; the passing runs were not traced further. Listed and still failing:
 
-- trim_end and trim_end_search. Near range_hi a trim LSB now moves band 7 by 0.15 %, against 0.52 % at mid-rail, so the cases' drift of 0.2 % a microsecond outruns tracking. Lock is lost first at trim 121 with vctrl at 1.287 V, locks again on band 7 within 0.7 us, and is lost by range_hi at the trim end, after which the search picks band 4.
 - reference_edge_slip. locked falls 9 cycles after the extra edge, one more than the case allows, and 8 after the missing edge. Not traced.
-- forced_codes_range_lock. The range_hi half forces band 8 at N = 18, whose lock point lies at 1.379 V, where Kvco is 10 MHz/V against 413 MHz/V at mid-rail, and the loop does not lock within 20 us.
-
-count_difference_loss and the six ss restart cases at N = 31 stay listed.
+- count_difference_loss, and the six ss restart cases at N = 31, where tracking reaches trim 111 and 127 only once the ring has slowed to 0.8563 and 0.8277 of its frequency, and the search after the restart ends in cal_fail on band 0.
 
 model_rows takes about 45 s of CPU a file, most of it the plant's stepping in the four 2 ms ramps.
 

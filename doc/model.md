@@ -119,4 +119,4 @@ The rows bandwidth_min, bandwidth_max and peaking are taken at every lock point 
 
 The blocks bench also prints the plant's own figures at the codes reached over all nine pairs of calibration and operating temperature (bw_model_min_mhz, bw_model_max_mhz and peaking_model_db, Kvco from the plant, gain at mid-rail), the range of codes reached, and the plant's largest error on Kvco against the measured points (model_kvco_error_pct).
 
-In the clean-clone `.ci/run` on a070ab6 the resting lock points give 1.19 to 1.92 MHz and 1.87 dB at tt, 0.587 to 1.63 MHz and 2.46 dB at ss, and 1.59 to 2.15 MHz and 1.94 dB at ff. At ss the least is right after a search for N = 29, at 0.605 vdd on band 1, where the ring's slope is 300 MHz/V, and at the codes reached it is 0.667 MHz at 0.55 vdd (351 MHz/V). The plant's Kvco is within 1.5, 5.6 and 1.4 % of the measured points (1.5 % at ff on dc238fa, README). Its own figures at the codes reached over the nine pairs of temperatures are 0.80 to 2.06, 0.64 to 1.98 and 0.95 to 2.13 MHz with 2.47, 2.32 and 2.78 dB of peaking, the widest at each corner's process operating at a temperature off the corner's own.
+In the clean-clone `.ci/run` on e7416ba (and in `signoff sim signoff/assure_lock.toml blocks` on a3c167a, the same circuit, with the same figures), with the V-to-I's second input and the re-centred filter, the resting lock points give 1.39 to 1.82 MHz and 1.88 dB at tt, 0.916 to 1.85 MHz and 1.93 dB at ss, and 1.57 to 1.90 MHz and 2.18 dB at ff. At ss the least is right after a search for N = 29, at 0.586 vdd, where the ring's slope is 454 MHz/V, and at the codes reached it is 0.958 MHz at N = 29 and 0.55 vdd (478 MHz/V). The plant's Kvco is within 3.4, 7.3 and 3.2 % of the measured points. Its own figures at the codes reached over the nine pairs of temperatures are 1.17 to 1.99, 0.91 to 1.87 and 1.33 to 2.10 MHz with 2.07, 1.94 and 2.39 dB of peaking.

@@ -21,7 +21,7 @@ control_ref holds the comparator thresholds and the mid-rail preset of the loop 
 
 - vc1 is driven through MC1N (nfet_01v8_lvt, W 12) and MC1P (pfet_01v8_lvt, W 60, L 0.35). The lvt devices still conduct with vc1 at mid-rail at ss, -40 C, and when open their gates sit at least 0.6 V beyond their sources.
 - The nfet is kept small because its drain junction leaks about 3 pA per um of perimeter at 125 C, out of the filter. MC1D, a pfet dummy of half the size of MC1P with source and drain on vc1, takes back most of MC1P's channel charge at release.
-- vctrl has its own small gate (W 1 each), since C2 is only 1.9 pF.
+- vctrl has its own small gate (W 1 each), since the filter's own C2 is only 0.95 pF and the node holds about 5.7 pF in all with the V-to-I's inputs.
 - When preset is released the divider floats, and the keeper MK ties the mid node to vmid. The filter switches then see less than 0.3 V across them with vctrl inside the range window. MK passes the leakage imbalance of the rail switches (3 to 4 nA at 125 C) into the ladder, which moves the taps by at most 0.45 mV.
 
 ## Ports

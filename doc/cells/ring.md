@@ -48,23 +48,23 @@ The drawn ring runs well below its schematic, and below the schematic with the e
 
 ## Figures
 
-From the clean-clone `.ci/run` on commit 5a6b0af (blocks bench, every corner), the extracted ring driven by the V-to-I and the bias cell on their schematics, trim code 64, f measured at p1 over 10 cycles, each tap loaded by an inverter of pfet W 1 and nfet W 0.5 plus 2 fF. Each corner was run at -40, 27 and 125 C, and kv at the corner's own temperature uses the tracking thresholds 0.45 and 0.55 vdd.
+From the clean-clone `.ci/run` on e7416ba (blocks bench, every corner; `signoff sim signoff/assure_lock.toml blocks` on a3c167a printed the same), the extracted ring driven by the V-to-I with its second input and the bias cell on their schematics, trim code 64, f measured at p1 over 10 cycles, each tap loaded by an inverter of pfet W 1 and nfet W 0.5 plus 2 fF. Each corner was run at -40, 27 and 125 C, and kv at the corner's own temperature uses the tracking thresholds 0.45 and 0.55 vdd.
 
 | Figure | tt, 27 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
-| band 0 at mid-rail, own and slowest temperature (MHz) | 1325, 1283 | 1024, 1008 | 1696, 1601 |
-| band 15 at mid-rail, own and fastest temperature (MHz) | 292, 292 | 209, 209 | 412, 414 |
-| lowest frequency, band 15 at vdd/3, worst temperature (MHz) | 214.7 | 155.6 | 298.1 |
-| highest frequency, band 0 at 2vdd/3, worst temperature (MHz) | 1399 | 1118 | 1734 |
-| kv at mid-rail over bands 0 to 15 (/V) | 0.65 to 0.91 | 0.48 to 0.74 | 0.75 to 0.99 |
-| adjacent band overlap, smallest (% of the narrower span) | 51.2 | 44.0 | 57.0 |
-| largest single trim step at 0.45 and 0.55 vdd (%) | 0.52 | 0.48 | 0.56 |
-| drift at fixed codes over -40 to 125 C (+- %) | 6.7 | 9.5 | 7.3 |
-| creep at fixed vctrl from 50 ns to 2 us, band 0 and band 15 (%, make block-extras on e03446f) | -0.017, -0.023 | 0.041, -0.006 | -0.032, -0.030 |
-| clamped maximum, band 0, trim 127, vctrl at vdd, fastest temperature (MHz) | 1757 | 1341 | 2223 |
-| ring and V-to-I power at 992 MHz, band nearest (mW) | 4.06 | 2.79 | 4.64 |
+| band 0 at mid-rail, own and slowest temperature (MHz) | 1282, 1280 | 1020, 972 | 1618, 1609 |
+| band 15 at mid-rail, own and fastest temperature (MHz) | 281, 292 | 208, 208 | 390, 412 |
+| lowest frequency, band 15 at vdd/3, worst temperature (MHz) | 218.2 | 159.4 | 300.3 |
+| highest frequency, band 0 at 2vdd/3, worst temperature (MHz) | 1449 | 1151 | 1804 |
+| kv at mid-rail over bands 0 to 15 (/V) | 0.68 to 0.88 | 0.58 to 0.83 | 0.73 to 0.89 |
+| adjacent band overlap, smallest (% of the narrower span) | 57.8 | 50.2 | 63.4 |
+| largest single trim step at 0.45 and 0.55 vdd (%) | 0.48 | 0.39 | 0.54 |
+| drift at fixed codes over -40 to 125 C (+- %) | 4.2 | 6.1 | 4.5 |
+| creep at fixed vctrl from 50 ns to 2 us, band 0 and band 15 (%, make block-extras on e03446f, the V-to-I before its second input; not rerun) | -0.017, -0.023 | 0.041, -0.006 | -0.032, -0.030 |
+| clamped maximum, band 0, trim 127, vctrl at vdd, fastest temperature (MHz) | 1798 | 1358 | 2295 |
+| ring and V-to-I power at 992 MHz, band nearest (mW) | 3.29 | 2.73 | 4.51 |
 
-The gain is highest on the slow bands, where the ring is fully starved, and lowest on band 0, where the switches limit part of each transition. range_high keeps 12.7 % of margin at ss (1118 MHz). The bandwidth rows hold at every corner with the 11.7 kOhm and 55 pF filter (README).
+The gain is highest on the slow bands, where the ring is fully starved, and lowest on band 0, where the switches limit part of each transition. range_high keeps 16.0 % of margin at ss (1151 MHz). The bandwidth rows hold at every corner and every resting lock point with the 12.7 kOhm and 55 pF filter (README).
 
 ## Open items
 

@@ -5,19 +5,20 @@ At ss (1.71 V, 125 C) the loop's bandwidth fell under the specification's 0.8 MH
 ## Cause
 
 - The ring. On the fast bands at 125 C the ring runs close to its own speed limit, so its frequency grows ever more slowly with the starve current. On band 0 at ss, trim 64, the local exponent d ln f / d ln I is 0.54 at 0.45 vdd, 0.42 at 0.55 vdd and 0.37 at 0.61 vdd. On the slow bands, which are fully starved, it stays near 1.
-- The V-to-I. MNI's own Gm holds at 575, 597 and 587 uA/V at 0.45, 0.55 and 0.61 vdd, but the current that reaches one stage's fast nfet units grows ever less than MNI's, with 572, 518 and 457 uA/V at the same points (development DC runs at ss and trim 64 on c7876b3). That line is copied by MPFC from the fast pfet diode into the three-high nfet diode, and MPFC is squeezed between the stack's gate, which rises from 0.99 to 1.10 V over those points, and its own gate, which falls from 0.81 to 0.66 V. Above the window MNI itself enters triode near 0.64 vdd, as its source rises into its falling drain, and that is the real ceiling. The clamp MNL stays in triode throughout.
-- Together, Kvco on band 0 falls from 608 MHz/V at 0.45 vdd to 394 at 0.55 vdd and 292 at 0.61 vdd (development ring runs at ss on c7876b3, extracted ring, vctrl 0.01 vdd either side).
+- The V-to-I. MNI's own Gm holds at 575, 597 and 587 uA/V at 0.45, 0.55 and 0.61 vdd, but the current that reaches one stage's fast nfet units grows ever less than MNI's, with 572, 518 and 457 uA/V at the same points (development DC runs at ss and trim 64 on c7876b3). That line is copied by MPFC from the fast pfet diode into the three-high nfet diode, and MPFC is squeezed between the stack's gate, which rises from 0.99 to 1.10 V over those points, and its own gate, which falls from 0.81 to 0.66 V. Above the window the lvt MNI itself entered triode near 0.64 vdd, as its source rose into its falling drain.
+- Together, Kvco on band 0 fell from 608 MHz/V at 0.45 vdd to 394 at 0.55 vdd and 292 at 0.61 vdd (development ring runs at ss on c7876b3, extracted ring, vctrl 0.01 vdd either side).
 - The plant. Its ring law was one power law per band and temperature, fitted over vdd/3 to 2vdd/3. The fit's frequency error was under 2 %, but a power law cannot follow a falling exponent, so its slope at the window's upper edge was far too high.
 
 ## Fix
 
-- The blocks bench judges bandwidth and peaking at every lock point the loop rests in, with Kvco measured on transistors at each point (loop model note, Bandwidth at every resting lock point).
-- The plant's ring law is quadratic in ln I over the fitted span, which brings its Kvco within 6.7 % of the measured points at ss and 1.7 % at tt (development runs on the stored blocks runs of 3c7e98a).
-- The circuit is not repaired. The rows stand on signoff/pending with their figures, and the attempts are below.
+- The blocks bench judges bandwidth and peaking at every lock point the loop rests in, with Kvco measured on transistors at each point (loop model note, Bandwidth at every resting lock point), and the plant's ring law is quadratic in ln I.
+- The V-to-I takes attempt A3 below (a3c167a): a regular-Vt input with seven Rd resistors and 520 offset units, and a second input over a diode of its own size, nine resistors and a clamp of 80 units, into the fast pfet diode. The second input needs two gate-source drops, so it adds gain in the upper part of the window, and the gain over the window is flatter at every corner: at ff it falls at the window's lower edge, where Kvco was highest.
+- Its input adds about 2.9 pF on vctrl, so the filter's own C2 went from two units to one (0.95 pF), and R was re-centred from 11.8 to 12.7 kOhm at tt.
+- `signoff sim signoff/assure_lock.toml blocks` on a3c167a and the clean-clone `.ci/run` on e7416ba give 1.39 to 1.82, 0.916 to 1.85 and 1.57 to 1.90 MHz over every resting lock point at tt, ss and ff, and 1.88, 1.93 and 2.18 dB. The worst point at ss is still N = 29 right after a search, now at 0.586 vdd with 454 MHz/V. Relock at ss went from 2.56 to 2.84 us in the same run, most of it at N = 31 from the lower threshold; the filter's R accounts for 0.06 us of it (model rows on the run's ss plant with R put back).
 
 ## Attempts
 
-Each attempt changes the V-to-I alone, as a netlist variant run with the extracted ring on the development headers (ring_tune at trim 64, Kvco from runs 0.01 vdd either side). None was drawn into the schematic.
+Each attempt changes the V-to-I alone, as a netlist variant run with the extracted ring on the development headers (ring_tune at trim 64, Kvco from runs 0.01 vdd either side).
 
 - A1, headroom. MNI becomes a regular-Vt nfet_01v8 of the same size, so its source sits lower, and the offset grows from 256 to 404 units to keep the stage current at mid-rail.
 - A2, an expanding branch. A1 and a second input (nfet_01v8, 96 x W 10 L 0.5) over a diode of the same size and about 2.75 kOhm into istarve_p. The two stacked gate-source voltages let it conduct at ss and 125 C but hardly at ff and -40 C.
@@ -31,6 +32,4 @@ Each attempt changes the V-to-I alone, as a netlist variant run with the extract
 | clamped maximum at ff and -40 C (MHz) | 2224 | 2285 | 2304 | 2296 |
 | input capacitance on vctrl (pF) | 1.66 | 1.80 | 3.16 | 4.56 |
 
-The range ends hold in all three. With the loop model on the ss filter and the pump's slope at the lock point, A3's 413 MHz/V at the after-search lock point of N = 29 gives 0.79 MHz, and its extra 2.9 pF on vctrl raises the peaking there from 2.01 to 2.36 dB. In the model A3 would therefore close the codes-reached miss (513 MHz/V at 0.55 vdd) but not the after-search one, and it needs a larger branch, which reached only 408 MHz/V at 280 units, or the filter re-centred, which the greatest bandwidth at ff (2.15 MHz) leaves little room for.
-
-The ring's exponent on the fast bands sets most of the fall (0.54 to 0.37 over the window and above it on band 0), and the V-to-I can offset it only by a gain that rises with vctrl on every band. What stays open is A3 with a filter re-centred on it, or a ring with speed to spare at 992 MHz at ss and 125 C.
+With the loop model on the old filter, A3's 413 MHz/V at the after-search lock point of N = 29 gave 0.79 MHz, and its extra 2.9 pF on vctrl raised the peaking there from 2.01 to 2.36 dB. A3 also lowers the highest Kvco at ff, and the bandwidth's spread over the three corners fell far enough that the filter could be re-centred on it, which is the fix above.
