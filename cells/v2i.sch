@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 120 510 0 0 {name=l38 lab=sdp}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l39 lab=so}
 C {devices/lab_pin.sym} 80 540 0 0 {name=l40 lab=nb}
 C {devices/lab_pin.sym} 120 540 0 0 {name=l41 lab=vss}
-T {offset units, 520: with the regular-Vt input and seven Rd resistors the stage current at mid-rail stays within 5 % of the lvt input with 256 at every corner} 140 480 0 0 0.2 0.2 {}
+T {offset units, 520: with the regular-Vt input and seven Rd resistors they keep the stage current at mid-rail within 9 % of the lvt input with 256, so the bands stay where the search and range rows had them} 140 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 540 0 0 {name=MSO L=0.15 W=0.5 nf=1 mult=520 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 510 0 0 {name=l42 lab=so}
 C {devices/lab_pin.sym} 440 570 0 0 {name=l43 lab=vss}

@@ -12,7 +12,7 @@ The second input MNX (200 devices of W 10 L 0.5) sinks from the same diode throu
 
 ## Static path
 
-The bias cell sinks 20 uA times vdd/1.8 from iref into a pfet_01v8_lvt diode MPR of 20 units. A copy MPC of 320 units feeds the nfet reference diode MND of 760 units of W 0.5 L 4, so the unit gates settle within the settle bypass, and four offset units carry one LSB. The offset is 520 units of W 0.5 L 4 (130 LSB), sized with the regular-Vt input and seven Rd resistors so that the stage current at mid-rail stays within 5 % of the earlier lvt input's at every corner. The trim is segmented: trim0 to trim4 switch binary groups of 4 to 64 units of W 1.1 L 8 (1 to 16 LSB), and trim5 and trim6 select how many of three unary groups of 128 units (32 LSB each) are on.
+The bias cell sinks 20 uA times vdd/1.8 from iref into a pfet_01v8_lvt diode MPR of 20 units. A copy MPC of 320 units feeds the nfet reference diode MND of 760 units of W 0.5 L 4, so the unit gates settle within the settle bypass, and four offset units carry one LSB. The offset is 520 units of W 0.5 L 4 (130 LSB), sized with the regular-Vt input and seven Rd resistors so that the stage current at mid-rail stays near the earlier lvt input's: 627, 584 and 694 uA at tt, ss and ff against 655, 577 and 758 uA (v2i_dc in run J of the corner crossings note, and on 3c7e98a before), and band 0 at mid-rail within 5 % of its earlier frequency. The trim is segmented: trim0 to trim4 switch binary groups of 4 to 64 units of W 1.1 L 8 (1 to 16 LSB), and trim5 and trim6 select how many of three unary groups of 128 units (32 LSB each) are on.
 
 | trim6 trim5 | Unary groups on | Added units (LSB) |
 |---|---|---|

@@ -22,7 +22,7 @@ Each attempt changes the V-to-I alone, as a netlist variant run with the extract
 
 - A1, headroom. MNI becomes a regular-Vt nfet_01v8 of the same size, so its source sits lower, and the offset grows from 256 to 404 units to keep the stage current at mid-rail.
 - A2, an expanding branch. A1 and a second input (nfet_01v8, 96 x W 10 L 0.5) over a diode of the same size and about 2.75 kOhm into istarve_p. The two stacked gate-source voltages let it conduct at ss and 125 C but hardly at ff and -40 C.
-- A3, a new split. MNI regular-Vt with Rd of seven resistors (about 1.57 kOhm) and 520 offset units, and the branch at 200 units over nine resistors (about 1.22 kOhm). The stage current at mid-rail stays within 5 % at every corner, and the V-to-I and ring take 3 to 8 % less power.
+- A3, a new split. MNI regular-Vt with Rd of seven resistors (about 1.57 kOhm) and 520 offset units, and the branch at 200 units over nine resistors (about 1.22 kOhm). In the development runs the ring's band 0 at mid-rail stayed within 5 % of its frequency before at every corner, and the V-to-I and ring took 3 to 8 % less power; the schematic's v2i_dc runs later gave a stage current at mid-rail 4.3 % lower at tt, 1.2 % higher at ss and 8.4 % lower at ff (corner crossings note, run J).
 
 | Kvco (MHz/V) | before | A1 | A2 | A3 |
 |---|---|---|---|---|
