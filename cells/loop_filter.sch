@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 100 1130 0 0 {name=l106 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1100 0 0 {name=C48 model=cap_mim_m3_1 W=21.65 L=21.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1070 0 0 {name=l107 lab=vctrl}
 C {devices/lab_pin.sym} 260 1130 0 0 {name=l108 lab=vss}
-T {C2 0.95 pF: one unit. The V-to-I's input adds about 4.5 pF on vctrl, so the node holds about 5.5 pF in all} 290 1040 0 0 0.2 0.2 {}
+T {C2 0.95 pF: one unit. The V-to-I's input adds about 4.5 pF on vctrl, and with the pump and comparators the node holds about 5.7 pF in all at tt} 290 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=C50 model=cap_mim_m3_1 W=19.95 L=19.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1270 0 0 {name=l301 lab=vc1}
 C {devices/lab_pin.sym} 100 1330 0 0 {name=l302 lab=vss}
